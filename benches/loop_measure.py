@@ -1,0 +1,73 @@
+"""Loop measurements: phase error per reference cycle, modulator phase, residual and power"""
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def _edges(name, values):
+    edges = np.asarray(values, dtype=float)
+    if edges.ndim != 1 or edges.size == 0:
+        raise MeasurementError(f"{name}: no edges")
+    if not np.all(np.isfinite(edges)):
+        raise MeasurementError(f"{name}: edge times are not finite")
+    if np.any(np.diff(edges) <= 0):
+        raise MeasurementError(f"{name}: edge times are not increasing")
+    return edges
+
+
+def phase_errors(ref_edges, div_edges, period):
+    """Divider edge less reference edge, for each reference edge, from the nearest divider edge.
+
+    Each reference edge must have exactly one divider edge within half a reference period.
+    """
+    ref_edges = _edges("reference", ref_edges)
+    div_edges = _edges("divider", div_edges)
+    errors = []
+    for edge in ref_edges:
+        near = div_edges[np.abs(div_edges - edge) < period / 2]
+        if near.size != 1:
+            raise MeasurementError(f"reference edge at {edge:.4e} s has {near.size} divider edges within half a period")
+        errors.append(near[0] - edge)
+    return np.array(errors)
+
+
+def modulator_phase(ratios, mean_ratio, period):
+    """Divider edge displacement that the ratio sequence alone causes, with the oscillator at mean_ratio / period.
+
+    ratios[k] is the count of the divider period that ends at divider edge k + 1, and the result is zero at edge 0.
+    """
+    ratios = np.asarray(ratios, dtype=float)
+    if ratios.ndim != 1 or ratios.size == 0 or not np.all(np.isfinite(ratios)):
+        raise MeasurementError("modulator ratios missing or not finite")
+    oscillator_period = period / mean_ratio
+    return np.concatenate(([0.0], oscillator_period * np.cumsum(ratios - mean_ratio)))
+
+
+def residual_pct(errors, step_index, step, before=3, after=10):
+    """Share of a reference phase step left after `after` cycles, from errors less their pre-step mean.
+
+    The step delays the reference edge with index step_index and every later one by `step` seconds, which lowers
+    the phase error by `step` until the loop corrects it.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if step <= 0:
+        raise MeasurementError("step must be positive")
+    if step_index < before or step_index + after >= errors.size:
+        raise MeasurementError(f"need {before} cycles before and {after} after the step, have {errors.size} in all")
+    baseline = np.mean(errors[step_index - before:step_index])
+    return 100.0 * (baseline - errors[step_index + after]) / step
+
+
+def mean_power(time, current, vdd, start, stop):
+    """Supply power averaged from start to stop, from the current delivered by the supply."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.size != current.size or time.size < 2:
+        raise MeasurementError("power: time and current differ in length or are empty")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError("power: no samples in the window")
+    t = time[inside]
+    return vdd * np.trapezoid(current[inside], t) / (t[-1] - t[0])

@@ -1,0 +1,163 @@
+"""Pump bench measurements"""
+import math
+import re
+
+import numpy as np
+
+
+HARMONICS = 16
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _waveform(time, values, name="waveform"):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape:
+        raise MeasureError(f"{name}: time and values differ in shape")
+    if time.size < 4:
+        raise MeasureError(f"{name}: fewer than 4 points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise MeasureError(f"{name}: not a number in the data")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{name}: time does not increase")
+    return time, values
+
+
+def tone_amplitude(time, values, frequency, periods):
+    """Peak amplitude of one tone over the last whole periods of a record, fitted with its harmonics and a drift."""
+    time, values = _waveform(time, values, "ripple")
+    if frequency <= 0 or periods < 1 or int(periods) != periods:
+        raise MeasureError("tone: frequency must be positive and periods a whole number")
+    span = periods / frequency
+    end = time[-1]
+    start = end - span
+    if start < time[0]:
+        raise MeasureError(f"ripple: record of {end - time[0]:.3e} s is shorter than {periods} periods")
+
+    # resample on a uniform grid of whole periods
+    points = int(periods) * 256
+    grid = start + np.arange(points) * (span / points)
+    sampled = np.interp(grid, time, values)
+
+    # fit the tone together with the drift of an integrating node
+    offset = grid - start
+    phase = 2 * np.pi * frequency * offset
+    columns = [np.ones(points), offset / span]
+    for harmonic in range(1, HARMONICS + 1):
+        columns += [np.cos(harmonic * phase), np.sin(harmonic * phase)]
+    basis = np.column_stack(columns)
+    coefficients = np.linalg.lstsq(basis, sampled, rcond=None)[0]
+    in_phase, quadrature = coefficients[2], coefficients[3]
+    return float(math.hypot(in_phase, quadrature))
+
+
+def spur_dbc(kvco_hz_per_v, amplitude_v, fref_hz):
+    """Narrow-band FM sideband of a control-voltage tone at the reference frequency."""
+    if kvco_hz_per_v <= 0 or fref_hz <= 0:
+        raise MeasureError("spur: oscillator gain and reference frequency must be positive")
+    if amplitude_v <= 0 or not math.isfinite(amplitude_v):
+        raise MeasureError(f"spur: ripple amplitude {amplitude_v} is not a positive number")
+    return 20 * math.log10(kvco_hz_per_v * amplitude_v / (2 * fref_hz))
+
+
+def high_intervals(time, values, threshold):
+    """Intervals where a waveform is above the threshold, with linearly interpolated crossings."""
+    time, values = _waveform(time, values, "logic")
+    above = values > threshold
+    intervals = []
+    start = time[0] if above[0] else None
+    for index in np.nonzero(above[1:] != above[:-1])[0]:
+        t0, t1 = time[index], time[index + 1]
+        v0, v1 = values[index], values[index + 1]
+        crossing = t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+        if above[index + 1]:
+            start = crossing
+        else:
+            intervals.append((start, crossing))
+            start = None
+    if start is not None:
+        intervals.append((start, time[-1]))
+    return intervals
+
+
+def reset_overlap(time, up, dn, threshold):
+    """Longest time that UP and DN are both high, in seconds."""
+    up_intervals = high_intervals(time, up, threshold)
+    dn_intervals = high_intervals(time, dn, threshold)
+    if not up_intervals or not dn_intervals:
+        raise MeasureError("overlap: UP or DN never goes high")
+    longest = 0.0
+    for up_start, up_end in up_intervals:
+        for dn_start, dn_end in dn_intervals:
+            longest = max(longest, min(up_end, dn_end) - max(up_start, dn_start))
+    if longest <= 0:
+        raise MeasureError("overlap: UP and DN are never high together")
+    return longest
+
+
+def mismatch_pct(up_current, dn_current):
+    """Up less down, as a share of their mean."""
+    if up_current <= 0 or dn_current <= 0:
+        raise MeasureError(f"mismatch: currents {up_current}, {dn_current} must both be positive")
+    return 100 * (up_current - dn_current) / (0.5 * (up_current + dn_current))
+
+
+SEARCH_LINE = re.compile(r"^\s*search\s+(\w+)\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
+
+
+def search_points(log, label):
+    """(offset, charge) pairs that the deck's search printed as 'search LABEL offset charge'."""
+    points = []
+    for match in SEARCH_LINE.finditer(log):
+        if match.group(1) != label:
+            continue
+        try:
+            points.append((float(match.group(2)), float(match.group(3))))
+        except ValueError:
+            raise MeasureError(f"search {label}: unreadable line '{match.group(0).strip()}'") from None
+    if len(points) < 2:
+        raise MeasureError(f"search {label}: {len(points)} points printed, at least 2 needed")
+    return points
+
+
+def zero_offset(points):
+    """Offset of zero net charge, interpolated between the closest pair of points of opposite sign."""
+    ordered = sorted(points)
+    for (t0, q0), (t1, q1) in zip(ordered, ordered[1:]):
+        if not (math.isfinite(q0) and math.isfinite(q1)):
+            raise MeasureError("search: not a number in the charges")
+    best = None
+    for (t0, q0), (t1, q1) in zip(ordered, ordered[1:]):
+        if q0 == 0:
+            return t0
+        if (q0 < 0) != (q1 < 0) and q1 != 0:
+            if best is None or t1 - t0 < best[1][0] - best[0][0]:
+                best = ((t0, q0), (t1, q1))
+    if ordered[-1][1] == 0:
+        return ordered[-1][0]
+    if best is None:
+        raise MeasureError("search: the charge never changes sign, the zero is outside the searched range")
+    (t0, q0), (t1, q1) = best
+    return t0 - q0 * (t1 - t0) / (q1 - q0)
+
+
+def frequency(time, values, threshold, skip_edges=2):
+    """Mean frequency from rising crossings, leaving out the first edges."""
+    intervals = high_intervals(time, values, threshold)
+    starts = [start for start, _ in intervals if start > time[0]]
+    starts = starts[skip_edges:]
+    if len(starts) < 3:
+        raise MeasureError(f"frequency: {len(starts)} rising edges after the first {skip_edges}, at least 3 needed")
+    return (len(starts) - 1) / (starts[-1] - starts[0])
+
+
+def gain(frequency_low, frequency_high, vtune_low, vtune_high):
+    """Oscillator gain in Hz/V from two tuning points."""
+    if vtune_high <= vtune_low:
+        raise MeasureError("gain: tuning points must increase")
+    if frequency_low <= 0 or frequency_high <= 0:
+        raise MeasureError("gain: frequencies must be positive")
+    return (frequency_high - frequency_low) / (vtune_high - vtune_low)

@@ -1,0 +1,57 @@
+#!/usr/bin/env bash
+# Modulator library build for d_cosim
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+sources=("$root/rtl/modulator_cosim.sv" "$root/rtl/mash111.sv")
+
+build_one() {
+  local name=$1 nint=$2 num=$3 den=$4 seed=$5
+  local out="$root/build/cosim/$name"
+  local config="NINT=$nint NUM=$num DEN=$den SEED=$seed"
+  local library="$out/modulator_cosim.so"
+
+  # Refuse a name that could reach outside its own folder
+  if [[ ! $name =~ ^[A-Za-z0-9_]+$ ]]; then
+    echo "cosim: bad configuration name '$name'" >&2
+    exit 2
+  fi
+
+  # Skip a library that is newer than its sources and has the same settings
+  if [[ -f $library && -f $out/config && "$(cat "$out/config")" == "$config" ]] \
+     && [[ $library -nt ${sources[0]} && $library -nt ${sources[1]} ]]; then
+    echo "cosim $name: up to date ($config)"
+    return
+  fi
+
+  # Build in an empty folder, since vlnggen refuses one that holds generated headers
+  echo "cosim $name: building ($config)"
+  rm -rf "$out"
+  mkdir -p "$out/work"
+  local start=$SECONDS
+  (cd "$out/work" && ngspice vlnggen -- --top-module modulator_cosim \
+     -GNINT="$nint" -GNUM="$num" -GDEN="$den" -GSEED="$seed" "${sources[@]}" \
+     > "$out/vlnggen.log" 2>&1 < /dev/null) || true
+
+  # Take the one library that vlnggen made, whatever it named it
+  mapfile -t made < <(find "$out/work" -maxdepth 1 -name '*.so')
+  if [[ ${#made[@]} -ne 1 ]]; then
+    echo "cosim $name: vlnggen made ${#made[@]} libraries, see $out/vlnggen.log" >&2
+    tail -n 20 "$out/vlnggen.log" >&2
+    exit 1
+  fi
+  mv "${made[0]}" "$library"
+  echo "$config" > "$out/config"
+  echo "cosim $name: $library in $((SECONDS - start)) s"
+}
+
+# Build the loop configuration and the integer one unless told otherwise
+if [[ $# -eq 0 ]]; then
+  build_one n24p46 24 23 50 0
+  build_one n24 24 0 50 0
+elif [[ $# -eq 5 ]]; then
+  build_one "$@"
+else
+  echo "usage: $0 [NAME NINT NUM DEN SEED]" >&2
+  exit 2
+fi

@@ -1,0 +1,36 @@
+* nicfracn analog top level
+
+.param cc_vco_div=0.2f
+
+.subckt pll vdd vss ref_in clk_out b4 b3 b2 b1 b0 code2 code1 code0 en_bias en_vco en_cp offset_en preset
++ r4 r3 r2 r1 r0 div_clk
+
+* Reference buffer
+xrefbuf ref_in vss vss vdd vdd ref sky130_fd_sc_hd__buf_2
+
+* Bias and oscillator
+xbias vdd vss en_bias ib_vco ib_cp ib_amp bias
+xvco vdd vss vtune b4 b3 b2 b1 b0 ib_vco en_vco ck_div ck_out vco
+xout vdd vss ck_out clk_out out_buffer
+
+* Divider and retimer
+xdivider vdd vss ck_div r4 r3 r2 r1 r0 ps_out div_clk divider
+
+* Oscillator to divider output coupling
+* The prescaler's extracted capacitance between its clock and output nets will replace this wire estimate.
+c_couple_vco_div ck_div ps_out {cc_vco_div}
+
+* Detector, pump and filter
+xpfd vdd vss ref div_clk up upb dn dnb pfd
+xpump vdd vss up upb dn dnb cp dummy ib_cp code2 code1 code0 offset_en en_cp charge_pump
+xamp vdd vss cp dummy ib_amp cp_amp
+xfilter vdd vss cp vtune preset loop_filter
+
+* Wire estimates
+c_wire_ref ref vss 10f
+c_wire_div_clk div_clk vss 10f
+c_wire_up up vss 5f
+c_wire_dn dn vss 5f
+c_wire_cp cp vss 20f
+c_wire_vtune vtune vss 20f
+.ends pll

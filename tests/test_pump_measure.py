@@ -1,0 +1,147 @@
+"""Pump measurement tests"""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import pump_measure as pm  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+FREF = 100e6
+
+
+def ripple(amplitude, frequency=FREF, drift=0.0, periods=20, harmonic=0.0):
+    time = np.linspace(0, periods / FREF, periods * 500 + 1)
+    values = 0.9 + drift * time + amplitude * np.sin(2 * np.pi * frequency * time + 0.3)
+    values += harmonic * np.sin(4 * np.pi * FREF * time)
+    return time, values
+
+
+def pulse(time, start, width):
+    # 20 ps edges
+    rise = np.clip((time - start) / 20e-12, 0, 1)
+    fall = np.clip((time - start - width) / 20e-12, 0, 1)
+    return 1.8 * (rise - fall)
+
+
+def test_tone_amplitude_known():
+    print("tone of 1 mV at the reference")
+    time, values = ripple(1e-3)
+    assert pm.tone_amplitude(time, values, FREF, 10) == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_tone_amplitude_with_drift_and_harmonic():
+    print("tone of 0.5 mV on a 1 V/us drift with a second harmonic")
+    time, values = ripple(0.5e-3, drift=1e6, harmonic=2e-3)
+    assert pm.tone_amplitude(time, values, FREF, 10) == pytest.approx(0.5e-3, rel=0.02)
+
+
+def test_tone_amplitude_other_frequency_rejected():
+    print("tone at 200 MHz reads nothing at 100 MHz")
+    time, values = ripple(1e-3, frequency=2 * FREF)
+    assert pm.tone_amplitude(time, values, FREF, 10) < 1e-6
+
+
+def test_tone_amplitude_short_record():
+    time, values = ripple(1e-3, periods=5)
+    with pytest.raises(pm.MeasureError):
+        pm.tone_amplitude(time, values, FREF, 10)
+
+
+def test_tone_amplitude_garbled():
+    time, values = ripple(1e-3)
+    values[100] = np.nan
+    with pytest.raises(pm.MeasureError):
+        pm.tone_amplitude(time, values, FREF, 10)
+    with pytest.raises(pm.MeasureError):
+        pm.tone_amplitude(time[::-1], values, FREF, 10)
+
+
+def test_spur_known_and_factor_two():
+    print("spur of 1 mV at 40 MHz/V")
+    spur = pm.spur_dbc(40e6, 1e-3, FREF)
+    assert spur == pytest.approx(20 * math.log10(2e-4), abs=1e-9)
+    assert pm.spur_dbc(40e6, 2e-3, FREF) - spur == pytest.approx(6.0206, abs=1e-3)
+    assert pm.spur_dbc(80e6, 1e-3, FREF) - spur == pytest.approx(6.0206, abs=1e-3)
+
+
+def test_spur_rejects_zero():
+    with pytest.raises(pm.MeasureError):
+        pm.spur_dbc(40e6, 0.0, FREF)
+    with pytest.raises(pm.MeasureError):
+        pm.spur_dbc(0.0, 1e-3, FREF)
+
+
+def test_overlap_both_orders():
+    print("overlap with UP first, then DN first")
+    time = np.linspace(0, 10e-9, 20001)
+    up = pulse(time, 2e-9, 1.7e-9)
+    dn = pulse(time, 3.2e-9, 0.5e-9)
+    assert pm.reset_overlap(time, up, dn, 0.9) == pytest.approx(0.5e-9, abs=2e-12)
+    assert pm.reset_overlap(time, dn, up, 0.9) == pytest.approx(0.5e-9, abs=2e-12)
+    up = pulse(time, 4e-9, 0.3e-9)
+    dn = pulse(time, 2e-9, 2.3e-9)
+    assert pm.reset_overlap(time, up, dn, 0.9) == pytest.approx(0.3e-9, abs=2e-12)
+    assert pm.reset_overlap(time, dn, up, 0.9) == pytest.approx(0.3e-9, abs=2e-12)
+
+
+def test_overlap_missing_pulse():
+    time = np.linspace(0, 10e-9, 2001)
+    with pytest.raises(pm.MeasureError):
+        pm.reset_overlap(time, pulse(time, 2e-9, 1e-9), np.zeros_like(time), 0.9)
+    with pytest.raises(pm.MeasureError):
+        pm.reset_overlap(time, pulse(time, 2e-9, 1e-9), pulse(time, 5e-9, 1e-9), 0.9)
+
+
+def test_mismatch_sign_and_size():
+    assert pm.mismatch_pct(303e-6, 297e-6) == pytest.approx(2.0, rel=1e-9)
+    assert pm.mismatch_pct(297e-6, 303e-6) == pytest.approx(-2.0, rel=1e-9)
+    with pytest.raises(pm.MeasureError):
+        pm.mismatch_pct(-300e-6, 300e-6)
+
+
+def test_search_from_log_case():
+    print("search log of tests/cases/pump_search.log")
+    log = (CASES / "pump_search.log").read_text()
+    points = pm.search_points(log, "int")
+    assert len(points) == 10
+    # charge = 300 uA * (offset - 23 ps)
+    assert pm.zero_offset(points) == pytest.approx(23e-12, abs=0.1e-12)
+    assert pm.zero_offset(pm.search_points(log, "frac")) == pytest.approx(1.2e-9, abs=1e-12)
+
+
+def test_zero_offset_either_slope():
+    rising = [(-300e-12, -1e-13), (300e-12, 1.4e-13), (0.0, -0.1e-13)]
+    falling = [(t, -q) for t, q in rising]
+    assert pm.zero_offset(rising) == pytest.approx(pm.zero_offset(falling))
+    assert pm.zero_offset(rising) == pytest.approx(300e-12 / 15 * 1, rel=1e-9)
+
+
+def test_zero_offset_no_sign_change():
+    with pytest.raises(pm.MeasureError):
+        pm.zero_offset([(-1e-10, 1e-15), (1e-10, 2e-15)])
+
+
+def test_search_garbled_or_missing():
+    with pytest.raises(pm.MeasureError):
+        pm.search_points("search int 1e-10 nan-ish\n", "int")
+    with pytest.raises(pm.MeasureError):
+        pm.search_points("search int 1e-10 x\nsearch int 2e-10 y\n", "int")
+    with pytest.raises(pm.MeasureError):
+        pm.search_points("nothing here\n", "int")
+
+
+def test_frequency_and_gain():
+    print("2.4 GHz square wave, and a 40 MHz/V gain")
+    time = np.linspace(0, 20e-9, 40001)
+    values = 0.9 + 0.9 * np.sign(np.sin(2 * np.pi * 2.4e9 * time + 0.1))
+    assert pm.frequency(time, values, 0.9) == pytest.approx(2.4e9, rel=1e-3)
+    assert pm.gain(2.396e9, 2.404e9, 0.8, 1.0) == pytest.approx(40e6, rel=1e-9)
+    assert pm.gain(2.404e9, 2.396e9, 0.8, 1.0) == pytest.approx(-40e6, rel=1e-9)
+    with pytest.raises(pm.MeasureError):
+        pm.gain(2.4e9, 2.5e9, 1.0, 0.8)
+    with pytest.raises(pm.MeasureError):
+        pm.frequency(time, np.zeros_like(time), 0.9)
