@@ -48,3 +48,7 @@ build/cosim/divider_modulator.so: benches/behavioural/divider_modulator.sv rtl/m
 	rm -rf build/cosim/divider_modulator && mkdir -p build/cosim/divider_modulator
 	cd build/cosim/divider_modulator && ngspice vlnggen -- --top-module divider_modulator $(abspath $^) >build.log 2>&1 </dev/null
 	mv build/cosim/divider_modulator/.so $@
+
+# Loop on behavioural blocks, for development
+loop-behavioural: build/cosim/divider_modulator.so
+	scripts/loop_behavioural.sh

@@ -69,10 +69,12 @@ def count_cycles(clock_edges, divider_edges, expected):
         raise CountError("expected ratios must be positive integers")
 
     # Check that the clock covers every period without gaps
-    period = np.median(np.diff(clock))
     if clock[0] > divider[0] or clock[-1] < divider[-1]:
         raise CountError("oscillator edges do not span the divider edges")
-    spacing = np.diff(clock)
+    first = max(np.searchsorted(clock, divider[0], side="right") - 1, 0)
+    last = np.searchsorted(clock, divider[-1], side="left") + 1
+    spacing = np.diff(clock[first:last + 1])
+    period = np.median(spacing)
     if spacing.max() > 1.5 * period:
         raise CountError(f"oscillator edges have a gap of {spacing.max() / period:.2f} periods")
     if spacing.min() < 0.5 * period:

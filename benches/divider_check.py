@@ -19,7 +19,10 @@ CASES = {
     "sequence": [20, 28, 23, 31, 16, 24, 17, 30, 21, 27, 19, 25, 18, 29, 22, 26],
 }
 CELLS = ("prescaler", "div_counters", "retimer")
+# The first output period may be wrong after start-up, so errors count from the second and leading_wrong reports it
 SKIP = 1
+START_CLOCKS = 3
+MARGIN = (0.25, 0.75)
 
 
 def state_file(ratios):
@@ -33,11 +36,81 @@ def state_file(ratios):
     return "\n".join(lines) + "\n"
 
 
-def deck(corner, vdd, temp, frequency, ratios, periods, data_file):
+def clock_source(vdd, period):
+    return f"""* oscillator clock through a source resistance and two inverters
+vclock src 0 pulse(0 {vdd} 0 30p 30p {period / 2 - 30e-12:.6e} {period:.6e})
+rclock src src_r 100
+xi1 ck_b src_r vb vb sky130_fd_pr__pfet_01v8 L=0.15 W=3
+xi2 ck_b src_r 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.5
+xi3 ck ck_b vb vb sky130_fd_pr__pfet_01v8 L=0.15 W=6
+xi4 ck ck_b 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=3
+"""
+
+
+def start_deck(corner, vdd, temp, frequency, control):
+    """Eight prescalers, each set by .ic to one state of its three flops."""
     period = 1 / frequency
-    stop = (periods + 2) * max(ratios) * period + 40 * period
+    lines = [f"* prescaler start {corner}",
+             f".lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice {corner}",
+             f".include {ROOT}/build/cells/prescaler.spice",
+             f".temp {temp}", ".options method=trap",
+             f"vdiv vdd 0 {vdd}", f"vbench vb 0 {vdd}", clock_source(vdd, period),
+             f"vmc mc 0 {control * vdd}"]
+    for state in range(8):
+        first, second, third = state >> 2 & 1, state >> 1 & 1, state & 1
+        lines.append(f"xp{state} vdd 0 ck mc ps{state} prescaler")
+        lines.append(f"* wire estimate\nc_wire_ps{state} ps{state} 0 40f")
+        lines.append(f".ic v(xp{state}.q1b)={(1 - first) * vdd} v(xp{state}.q2)={second * vdd} "
+                     f"v(xp{state}.q3b)={(1 - third) * vdd}")
+    vectors = " ".join(f"v(xp{state}.q1b) v(xp{state}.q2) v(xp{state}.q3b) v(ps{state})" for state in range(8))
+    lines += [".control", f"tran {period / 200:.4e} {30 * period:.6e} 0 {period / 200:.4e}",
+              f"wrdata start.txt v(ck) {vectors}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def start_check(corner, frequency, workdir):
+    """Latest clock by which every start state has joined the prescaler's cycle, for mc = 0 and 1."""
+    vdd, temp = CORNERS[corner]
+    period = 1 / frequency
+    cycles = {0: {0b000, 0b100, 0b110, 0b010}, 1: {0b000, 0b100, 0b110, 0b010, 0b001}}
+    columns = ["ck"] + [f"{name}{state}" for state in range(8) for name in ("q1b", "q2", "q3b", "ps")]
+    worst = 0
+    for control, modulus in ((0, 4), (1, 5)):
+        directory = Path(workdir) / f"{corner}_start_mc{control}"
+        run(start_deck(corner, vdd, temp, frequency, control), directory, "start")
+        waves = read_wrdata(directory / "start.txt", columns)
+        time = waves["time"]
+        clock = edge_times(time, waves["ck"], vdd / 2)
+        for state in range(8):
+            # Decode the state just before each clock edge
+            sample = np.searchsorted(time, clock - 0.05 * period)
+            first = waves[f"q1b{state}"][sample] < vdd / 2
+            second = waves[f"q2{state}"][sample] > vdd / 2
+            third = waves[f"q3b{state}"][sample] < vdd / 2
+            code = 4 * first + 2 * second + third
+            outside = np.flatnonzero([value not in cycles[control] for value in code])
+            joined = int(outside[-1] + 1) if outside.size else 0
+            if joined > len(code) - 2 * modulus:
+                raise SimulationError(f"{corner} mc={control} state {state:03b} never joins the cycle: {code}")
+
+            # Check the ps_out train from its second edge
+            edges = edge_times(time, waves[f"ps{state}"], vdd / 2)
+            spacing = np.round(np.diff(edges) / period)
+            if spacing.size < 3 or np.any(spacing[1:] != modulus):
+                raise SimulationError(f"{corner} mc={control} state {state:03b}: ps_out spacing {spacing}")
+            worst = max(worst, joined)
+            print(f"  mc={control} state {state:03b}: states {[format(value, '03b') for value in code[:4]]}, "
+                  f"in the cycle after {joined} clocks", flush=True)
+    return worst
+
+
+def deck(corner, vdd, temp, frequency, ratios, periods, data_file, ratio_delay):
+    period = 1 / frequency
+    cycles = sum(ratios[index % len(ratios)] for index in range(periods + 2))
+    stop = (cycles + 40) * period
     start = 0.4 * stop
     netlists = "\n".join(f".include {ROOT}/build/cells/{cell}.spice" for cell in CELLS)
+    clock = clock_source(vdd, period)
     return f"""* divider check {corner}
 .lib {PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice {corner}
 .include {PDK_ROOT}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -50,20 +123,13 @@ def deck(corner, vdd, temp, frequency, ratios, periods, data_file):
 vdiv vdd 0 {vdd}
 vbench vb 0 {vdd}
 
-* oscillator clock through a source resistance and two inverters
-vclock src 0 pulse(0 {vdd} 0 30p 30p {period / 2 - 30e-12:.6e} {period:.6e})
-rclock src src_r 100
-xi1 ck_b src_r vb vb sky130_fd_pr__pfet_01v8 L=0.15 W=3
-xi2 ck_b src_r 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.5
-xi3 ck ck_b vb vb sky130_fd_pr__pfet_01v8 L=0.15 W=6
-xi4 ck ck_b 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=3
-
-* ratio register stepped by div_clk, valid 1.5 ns after its edge
+{clock}
+* ratio register stepped by div_clk, through buffers
 vreset reset 0 0
 aclock [div_clk reset] [div_clk_d reset_d] to_digital
 .model to_digital adc_bridge(in_low={0.45 * vdd} in_high={0.55 * vdd} rise_delay=1p fall_delay=1p)
 aratio [reset_d] div_clk_d reset_d [d4 d3 d2 d1 d0] ratio_table
-.model ratio_table d_state(clk_delay=1.35n reset_delay=1p state_file="{data_file}" reset_state=0)
+.model ratio_table d_state(clk_delay={ratio_delay:.4e} reset_delay=1p state_file="{data_file}" reset_state=0)
 aanalog [d4 d3 d2 d1 d0] [a4 a3 a2 a1 a0] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=80p t_fall=80p)
 xb4 a4 0 0 vb vb r4 sky130_fd_sc_hd__buf_2
@@ -80,6 +146,11 @@ xpfd div_clk vb vb 0 0 vb vb up sky130_fd_sc_hd__dfrtp_1
 xtree div_clk 0 0 vb vb tree sky130_fd_sc_hd__clkbuf_1
 * wire estimate
 c_wire_div_clk div_clk 0 10f
+
+* frequency counter clock as the ps_out load
+xcounter ps_out 0 0 vb vb count_clock sky130_fd_sc_hd__clkbuf_1
+* wire estimate
+c_wire_counter ps_out 0 10f
 
 .control
 tran {period / 200:.4e} {stop:.6e} 0 {period / 200:.4e}
@@ -104,13 +175,13 @@ def settling(time, clock, data, threshold, period, start):
     return (following - changes) / period
 
 
-def check(corner, case, frequency, periods, workdir):
+def check(corner, case, frequency, periods, workdir, ratio_delay):
     vdd, temp = CORNERS[corner]
     ratios = CASES[case]
     directory = Path(workdir) / f"{corner}_{case}"
     directory.mkdir(parents=True, exist_ok=True)
     (directory / "ratios.txt").write_text(state_file(ratios))
-    log = run(deck(corner, vdd, temp, frequency, ratios, periods, "ratios.txt"), directory, "divider")
+    log = run(deck(corner, vdd, temp, frequency, ratios, periods, "ratios.txt", ratio_delay), directory, "divider")
     power = None
     for line in log.splitlines():
         if line.strip().startswith("power_mw"):
@@ -148,6 +219,9 @@ def main():
     parser.add_argument("--cases", nargs="+", default=list(CASES), choices=list(CASES))
     parser.add_argument("--frequency", type=float, default=2.8e9)
     parser.add_argument("--periods", type=int, default=12)
+    parser.add_argument("--ratio-delay", type=float, default=1.35e-9,
+                        help="d_state delay from div_clk to the new ratio, before the kit buffers")
+    parser.add_argument("--start", action="store_true", help="prescaler start from all eight states instead")
     parser.add_argument("--workdir", default=str(ROOT / "build" / "divider_check"))
     arguments = parser.parse_args()
 
@@ -156,19 +230,32 @@ def main():
         if not (ROOT / "build" / "cells" / f"{cell}.spice").is_file():
             sys.exit(f"missing build/cells/{cell}.spice, run make netlists first")
 
+    if arguments.start:
+        late = 0
+        for corner in arguments.corners:
+            print(f"{corner} prescaler start at {arguments.frequency / 1e9:.2f} GHz", flush=True)
+            clocks = start_check(corner, arguments.frequency, arguments.workdir)
+            print(f"  {corner}_start_clocks = {clocks}", flush=True)
+            late += clocks > START_CLOCKS
+        return 1 if late else 0
+
     failures = 0
+    outside = 0
     for corner in arguments.corners:
         for case in arguments.cases:
             print(f"{corner} {case} at {arguments.frequency / 1e9:.2f} GHz", flush=True)
-            figures = check(corner, case, arguments.frequency, arguments.periods, arguments.workdir)
+            figures = check(corner, case, arguments.frequency, arguments.periods, arguments.workdir,
+                            arguments.ratio_delay)
             print(f"  counts {figures['counts']}")
             for name in ("periods", "errors", "leading_wrong", "margin_min", "margin_max", "power_mw"):
                 value = figures[name]
                 print(f"  {corner}_{case}_{name} = {value:.4g}" if isinstance(value, float)
                       else f"  {corner}_{case}_{name} = {value}", flush=True)
             failures += figures["errors"]
+            outside += not MARGIN[0] <= figures["margin_min"] <= figures["margin_max"] <= MARGIN[1]
     print(f"divide_errors = {failures}")
-    return 1 if failures else 0
+    print(f"margin_outside = {outside}")
+    return 1 if failures or outside else 0
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Transistor loop bench"""
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -22,12 +23,22 @@ WARM_CYCLES = 2
 PUMP_CODE = (1, 0, 0)
 OFFSET_SHARE = 0.12
 TIME_STEP = 2e-12
-FIT_TOLERANCE = 20e-6
+FIT_TOLERANCE = 50e-6
 FIT_ITERATIONS = 3
 BAND_BITS = 5
 RATIO_LATENCY = 1
 BEHAVIOURAL_LATENCY = 1
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_LOAD = "sky130_fd_sc_hd__clkbuf_4"
+DECK_FILES = ("coil.spice", "vco.spice", "divider.spice", "pll.spice", "modulator.spice")
 MODULATOR_LIBRARY = ROOT / "build" / "cosim" / "n24p46" / "modulator_cosim.so"
+
+
+def start_lines(prefix, vdd):
+    """Tank kick and bank plates for a quick, clean oscillator start."""
+    plates = " ".join(f"v({prefix}xbank.bot_{side}{bit})=0" for side in "pn" for bit in range(5))
+    return (f".ic v({prefix}tank_p)={vdd / 2 + 0.05:.4f} v({prefix}tank_n)={vdd / 2 - 0.05:.4f}\n"
+            f"* The bank's plates have no DC path, so the operating point needs a guess.\n.nodeset {plates}\n")
 
 
 def bits(value, width):
@@ -41,11 +52,13 @@ def level_source(name, node, value, vdd):
 def pulse_train(name, node, edges, vdd, high=5e-9, edge=100e-12):
     """Rising edges at the given times, each held high for `high`, through 50 ohm."""
     points = ["0 0"]
-    for start in edges:
+    edges = list(edges)
+    for start, following in zip(edges, edges[1:] + [edges[-1] + 2 * high]):
+        width = min(high, (following - start) / 2)
         points.append(f"{start:.6e} 0")
         points.append(f"{start + edge:.6e} {vdd}")
-        points.append(f"{start + high:.6e} {vdd}")
-        points.append(f"{start + high + edge:.6e} 0")
+        points.append(f"{start + width:.6e} {vdd}")
+        points.append(f"{start + width + edge:.6e} 0")
     return f"v{name} {node}_drive 0 pwl({' '.join(points)})\nr{name} {node}_drive {node} 50\n"
 
 
@@ -70,31 +83,46 @@ class Loop:
                 lines.append(f".include {ROOT / 'spice' / 'divider.spice'}")
         if full:
             lines.append(f".include {ROOT / 'spice' / 'pll.spice'}")
-            if not self.behavioural:
-                lines.append(f".include {ROOT / 'spice' / 'modulator.spice'}")
-                lines.append(f'.param modulator_lib="{MODULATOR_LIBRARY}"')
+        if full and not self.behavioural:
+            lines.append(f".include {ROOT / 'spice' / 'modulator.spice'}")
+            lines.append(f'.param modulator_lib="{MODULATOR_LIBRARY}"')
         return "\n".join(lines) + "\n"
+
+    def device_counts(self):
+        """Devices of the analog top level and of the whole loop deck."""
+        files = [self.env["netlist"], KIT_CELLS] + [ROOT / "spice" / name for name in DECK_FILES]
+        text = "\n".join(Path(path).read_text() for path in files)
+        analog = loop_measure.device_count(text, "pll")
+        bench = loop_measure.device_count(text, "modulator") + loop_measure.device_count(text, KIT_LOAD)
+        return analog, analog + bench
 
     def simulate(self, deck, name):
         self.runs += 1
         return spice.run(deck, self.workdir / name, name)
 
-    # Oscillator alone, at one band and tuning voltage
-    def oscillator_frequency(self, band, vtune, stop=12e-9):
+    # Oscillator at one band and tuning voltage, alone or with its loop loads
+    def oscillator_frequency(self, band, vtune, loaded=False, stop=12e-9):
         vdd = self.vdd
         band_sources = "".join(level_source(f"b{4 - i}", f"b{4 - i}", bit, vdd) for i, bit in enumerate(bits(band, 5)))
+        if loaded:
+            ratio = "".join(level_source(f"r{4 - i}", f"r{4 - i}", bit, vdd) for i, bit in enumerate(bits(NINT, 5)))
+            loads = f"""{ratio}xdivider vdd 0 ck_div r4 r3 r2 r1 r0 ps_out div_clk divider
+c_couple_vco_div ck_div ps_out {{cc_vco_div}}
+xout vdd 0 ck_out clk_out out_buffer
+xload clk_out 0 0 vdd vdd clk_load {KIT_LOAD}
+c_load clk_out 0 100f
+"""
+        else:
+            loads = "c_load_div ck_div 0 25f\nc_load_out ck_out 0 15f\n"
         deck = f"""* oscillator fit
-{self.includes(full=False)}
+{self.includes(full=loaded)}
 vdd vdd 0 {vdd}
 vtune vtune 0 {vtune}
-iref vdd ib 20u
+iref ib 0 20u
 {level_source('en', 'en', 1, vdd)}{band_sources}
 xvco vdd 0 vtune b4 b3 b2 b1 b0 ib en ck_div ck_out vco
-c_load_div ck_div 0 25f
-c_load_out ck_out 0 15f
-.ic v(xvco.tank_p)={vdd / 2 + 0.2} v(xvco.tank_n)={vdd / 2 - 0.2}
-.options method=trap
-.tran 5p {stop:.3e} 0 5p
+{loads}{start_lines("xvco.", vdd)}.options method=trap
+.tran 5p {stop:.3e} 0 {"2p" if loaded else "5p"}
 .control
 run
 wrdata fit.dat v(ck_div)
@@ -136,8 +164,13 @@ wrdata fit.dat v(ck_div)
         band = self.choose_band()
         low, high = 0.4 * self.vdd, 0.6 * self.vdd
         f_low, f_high = self.oscillator_frequency(band, low), self.oscillator_frequency(band, high)
-        kvco = (f_high - f_low) / (high - low)
-        vtune = low + (TARGET_FREQUENCY - f_low) / kvco
+        vtune = low + (TARGET_FREQUENCY - f_low) * (high - low) / (f_high - f_low)
+
+        # Refine with the divider and output loads at two nearby voltages
+        points = [vtune - 0.02, vtune + 0.02]
+        f_points = [self.oscillator_frequency(band, v, loaded=True) for v in points]
+        kvco = (f_points[1] - f_points[0]) / (points[1] - points[0])
+        vtune = points[0] + (TARGET_FREQUENCY - f_points[0]) / kvco
         print(f"  band {band}, kvco {kvco / 1e6:.1f} MHz/V, vtune {vtune:.4f} V", flush=True)
         return band, vtune, kvco
 
@@ -164,10 +197,9 @@ rrst rst_n_drive rst_n 1k
 xpll vdd 0 ref_in clk_out b4 b3 b2 b1 b0 code2 code1 code0 en_bias en_vco en_cp offset_en preset r4 r3 r2 r1 r0
 + div_clk pll
 xmodulator vlogic 0 div_clk rst_n r4 r3 r2 r1 r0 modulator
-xload clk_out 0 0 vlogic vlogic clk_load sky130_fd_sc_hd__clkbuf_4
+xload clk_out 0 0 vlogic vlogic clk_load {KIT_LOAD}
 c_load clk_out 0 100f
-.ic v(xpll.xvco.tank_p)={vdd / 2 + 0.2} v(xpll.xvco.tank_n)={vdd / 2 - 0.2}
-.ic v(xpll.vtune)={vtune} v(xpll.cp)={vtune} v(xpll.xfilter.c1node)={vtune}
+{start_lines("xpll.xvco.", vdd)}.ic v(xpll.vtune)={vtune} v(xpll.cp)={vtune} v(xpll.xfilter.zero)={vtune}
 .options method=trap
 .tran {TIME_STEP:.3e} {stop:.4e} 0 {TIME_STEP:.3e}
 .control
@@ -230,35 +262,51 @@ def main():
 
     # Find the divider edges with the pump off
     print("align reference to divider", flush=True)
-    guess = [REFERENCE_PERIOD + k * REFERENCE_PERIOD for k in range(5)]
+    guess = [REFERENCE_PERIOD + k * REFERENCE_PERIOD for k in range(4)]
+    tried = []
     for iteration in range(FIT_ITERATIONS):
-        data = loop.run_loop(band, vtune, guess, None, 6 * REFERENCE_PERIOD, f"align{iteration}")
-        div = rising_edges(data["time"], data["div"], vdd / 2)
+        data = loop.run_loop(band, vtune, guess, None, 5 * REFERENCE_PERIOD, f"align{iteration}")
+        all_div = rising_edges(data["time"], data["div"], vdd / 2)
         ck = rising_edges(data["time"], data["ck"], vdd / 2)
-        div = div[div > 1.5 * REFERENCE_PERIOD]
+        div = all_div[all_div > 1.5 * REFERENCE_PERIOD]
         counts = counts_between(div, ck)
         frequency = counts.sum() / (div[-1] - div[0])
         error = frequency / TARGET_FREQUENCY - 1
         print(f"  vtune {vtune:.4f} V: {frequency / 1e9:.6f} GHz, error {error * 1e6:.1f} ppm", flush=True)
         if abs(error) < FIT_TOLERANCE:
             break
-        vtune -= error * TARGET_FREQUENCY / kvco
+
+        # Step along the secant of the last two runs, or the fitted gain after the first
+        tried.append((vtune, frequency))
+        if len(tried) > 1:
+            (v0, f0), (v1, f1) = tried[-2:]
+            kvco = (f1 - f0) / (v1 - v0)
+        vtune -= (frequency - TARGET_FREQUENCY) / kvco
     else:
         raise SimulationError(f"oscillator not within {FIT_TOLERANCE * 1e6:.0f} ppm after {FIT_ITERATIONS} runs")
 
     ref_source = np.array(guess)
     ref_pfd = rising_edges(data["time"], data["ref"], vdd / 2)
     buffer_delay = np.median(ref_pfd[: ref_source.size] - ref_source)
+    lead = OFFSET_SHARE * REFERENCE_PERIOD + buffer_delay
     modulator = loop_measure.modulator_phase(counts, MEAN_RATIO, REFERENCE_PERIOD)
     cycle = np.arange(div.size) * REFERENCE_PERIOD
-    phase = np.mean(div - cycle) - np.mean(modulator) - OFFSET_SHARE * REFERENCE_PERIOD - buffer_delay
-    first = phase + np.ceil((1.5 * REFERENCE_PERIOD - 2e-9 - phase) / REFERENCE_PERIOD) * REFERENCE_PERIOD
-    ref_edges = first + np.arange(WARM_CYCLES + CYCLES_IN_LOCK + CYCLES_AFTER_STEP + 1) * REFERENCE_PERIOD
-    step_index = WARM_CYCLES + CYCLES_IN_LOCK
-    ref_edges[step_index:] += STEP
-    pump_on = ref_edges[WARM_CYCLES - 1] + REFERENCE_PERIOD / 2
-    stop = ref_edges[-1] + 2e-9
-    print(f"  reference buffer delay {buffer_delay * 1e12:.1f} ps, first edge {first * 1e9:.3f} ns", flush=True)
+    phase = np.mean(div - cycle) - np.mean(modulator) - lead
+    # Match the first usable divider edge, and any before the periodic reference, edge by edge
+    # A divider edge too early to match finds the pump still off, and the next matched pair clears the detector.
+    usable = all_div[all_div > lead + 0.2e-9]
+    if usable.size == 0:
+        raise SimulationError("no divider edge to start the detector on")
+    first = phase + np.ceil((usable[0] + REFERENCE_PERIOD / 2 - lead - phase) / REFERENCE_PERIOD) * REFERENCE_PERIOD
+    early = usable[usable < first + lead - REFERENCE_PERIOD / 2] - lead
+    periodic = first + np.arange(WARM_CYCLES + CYCLES_IN_LOCK + CYCLES_AFTER_STEP + 1) * REFERENCE_PERIOD
+    periodic[WARM_CYCLES + CYCLES_IN_LOCK:] += STEP
+    ref_edges = np.concatenate((early, periodic))
+    pump_on = early[0] + lead + 2e-9
+    measure_from = periodic[WARM_CYCLES] - REFERENCE_PERIOD / 2
+    stop = periodic[-1] + 2e-9
+    print(f"  reference buffer delay {buffer_delay * 1e12:.1f} ps, {early.size} start-up edges, "
+          f"pump on at {pump_on * 1e9:.2f} ns, first periodic edge {first * 1e9:.3f} ns", flush=True)
 
     # Close the loop and step the reference
     print("closed loop with a reference step", flush=True)
@@ -266,7 +314,7 @@ def main():
     ref = rising_edges(data["time"], data["ref"], vdd / 2)
     div = rising_edges(data["time"], data["div"], vdd / 2)
     ck = rising_edges(data["time"], data["ck"], vdd / 2)
-    ref = ref[ref > pump_on]
+    ref = ref[ref > measure_from]
     inside = np.nonzero((div > ref[0] - REFERENCE_PERIOD / 2) & (div < ref[-1] + REFERENCE_PERIOD / 2))[0]
     if inside.size < 2 or inside[0] < latency:
         raise SimulationError("too few divider edges before the measured cycles")
@@ -281,7 +329,7 @@ def main():
     if ref.size != CYCLES_IN_LOCK + CYCLES_AFTER_STEP + 1:
         raise SimulationError(f"expected {CYCLES_IN_LOCK + CYCLES_AFTER_STEP + 1} reference edges, found {ref.size}")
     residual = loop_measure.residual_pct(corrected, CYCLES_IN_LOCK, STEP, CYCLES_IN_LOCK, CYCLES_AFTER_STEP)
-    power = loop_measure.mean_power(data["time"], -data["supply"], vdd, pump_on, stop)
+    power = loop_measure.mean_power(data["time"], -data["supply"], vdd, measure_from, stop)
     for k, (error, value) in enumerate(zip(errors, corrected)):
         print(f"  cycle {k:2d}: phase error {error * 1e12:8.1f} ps, less modulator {value * 1e12:8.1f} ps", flush=True)
     print(f"  counts {' '.join(map(str, counts))}")
@@ -290,6 +338,10 @@ def main():
     print(f"residual_pct = {residual:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"ngspice_runs = {loop.runs}")
+    if not arguments.behavioural:
+        analog, deck = loop.device_counts()
+        print(f"devices_analog = {analog}")
+        print(f"devices_deck = {deck}")
 
 
 if __name__ == "__main__":

@@ -71,3 +71,59 @@ def mean_power(time, current, vdd, start, stop):
         raise MeasurementError("power: no samples in the window")
     t = time[inside]
     return vdd * np.trapezoid(current[inside], t) / (t[-1] - t[0])
+
+
+def _subcircuits(text):
+    """Body lines of every .subckt in a netlist, continuation lines joined."""
+    joined = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if stripped.startswith("+") and joined:
+            joined[-1] += " " + stripped[1:]
+        elif stripped and not stripped.startswith("*"):
+            joined.append(stripped)
+    bodies, name = {}, None
+    for line in joined:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            name = words[1].lower()
+            bodies[name] = []
+        elif keyword == ".ends":
+            name = None
+        elif name is not None:
+            bodies[name].append(words)
+    return bodies
+
+
+def device_count(text, top):
+    """Devices in subcircuit `top`, flattened: every element, with kit primitives counted once each."""
+    bodies = _subcircuits(text)
+    memo = {}
+
+    def count(name, path):
+        if name in path:
+            raise MeasurementError(f"subcircuit {name} instantiates itself")
+        if name not in bodies:
+            raise MeasurementError(f"subcircuit {name} is not defined")
+        if name not in memo:
+            total = 0
+            for words in bodies[name]:
+                kind = words[0][0].lower()
+                if kind == ".":
+                    continue
+                if kind != "x":
+                    total += 1
+                    continue
+                target = next((word.lower() for word in words[1:] if "=" not in word and word.lower() in bodies), None)
+                model = next((word.lower() for word in words[1:] if word.lower().startswith("sky130_fd_pr__")), None)
+                if target is not None:
+                    total += count(target, path | {name})
+                elif model is not None:
+                    total += 1
+                else:
+                    raise MeasurementError(f"instance {words[0]} in {name} names no known subcircuit or kit device")
+            memo[name] = total
+        return memo[name]
+
+    return count(top.lower(), frozenset())

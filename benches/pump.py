@@ -8,24 +8,32 @@ import spice  # noqa: E402
 
 FREF = 100e6
 FIRST_EDGE = 5e-9
+OFFSET_START = 2.5e-9
 BIAS_CURRENT = 20e-6
 
 # static error search
 SEARCH_SPAN = 300e-12
 SEARCH_STEPS = 8
 SEARCH_EDGE = 25e-9
+SEARCH_STOP = 31e-9
 FRACTION_GUESSES = (0.8e-9, 1.6e-9)
 CURRENT_OFFSET = 3e-9
 
 # ripple runs
 RIPPLE_PERIODS = 10
-RIPPLE_STOP = 190e-9
+RIPPLE_STOP = 160e-9
 
 # oscillator gain
 VCO_BAND = (1, 0, 0, 0, 0)
 VCO_STEP = 0.1
-VCO_STOP = 30e-9
-VCO_SETTLE = 12e-9
+VCO_STEP_TIME = 7e-12
+VCO_STOP = 24e-9
+VCO_SETTLE = 6e-9
+
+
+def at_stop(stop):
+    """Trap can give up on the very last step of a run, after every measured point."""
+    return f"Timestep too small; time = {stop:g},"
 
 
 def harness(env, load):
@@ -58,11 +66,11 @@ c_wire_dnb dnb 0 5f
 c_wire_cp cp 0 20f
 c_wire_dummy dummy 0 10f
 
-* controls
+* controls, with the offset switched on once the preset has opened
 vcode2 code2 0 {{vdd}}
 vcode1 code1 0 0
 vcode0 code0 0 0
-voffset offset_en 0 {{offen*vdd}}
+voffset offset_en 0 pwl(0 0 {OFFSET_START} 0 {OFFSET_START + 0.1e-9} {{offen*vdd}})
 ven en 0 {{vdd}}
 iib_pump ib_pump 0 {BIAS_CURRENT}
 iib_amp ib_amp 0 {BIAS_CURRENT}
@@ -71,6 +79,10 @@ xpfd vdd_pfd 0 ref div up upb dn dnb pfd
 xpump vdd_pump 0 up upb dn dnb cp dummy ib_pump code2 code1 code0 offset_en en charge_pump
 xamp vdd_amp 0 cp dummy ib_amp cp_amp
 {load}
+
+* Start both flops low and the dummy node at mid-supply. A flop that powers up high steers a full source into
+* the dummy node, which the amplifier then needs far longer than the run to pull back.
+.ic v(xpfd.qup)=0 v(xpfd.qdn)=0 v(dummy)={{vdd/2}}
 """
 
 
@@ -78,8 +90,9 @@ def search_deck(env):
     """Static error and pump currents with cp held at the window centre, all in one session."""
     start = SEARCH_EDGE - 4.5e-9
     stop = SEARCH_EDGE + 5.5e-9
+    # Cap the step at 3 ps: with the default cap of 4 ps, trap stops with "timestep too small" at some offsets.
     run = f"""reset
-tran 4p {stop + 0.5e-9}
+tran 4p {SEARCH_STOP} 0 3p
 meas tran charge integ i(vhold) from={start} to={stop}"""
     return harness(env, "vhold cp 0 {vdd/2}") + f"""
 .options method=trap
@@ -133,7 +146,7 @@ end
 let t_zero = t_low - q_low * (t_high - t_low) / (q_high - q_low)
 alterparam toff = $&t_zero
 {run}
-wrdata pulses.txt v(up) v(dn)
+wrdata pulses.txt v(xpfd.qup) v(xpfd.qdn)
 
 * pump currents from long single pulses
 alterparam toff = {CURRENT_OFFSET}
@@ -174,7 +187,9 @@ xfilter vdd 0 cp vtune preset loop_filter
 * varactors with the tank at its common-mode level
 vtank tank 0 {vdd/2}
 xvaractor tank tank vtune vco_varactor
-c_wire_vtune vtune 0 20f"""
+c_wire_vtune vtune 0 20f
+* Start the operating point at the preset level: gmin stepping drives the varactor model out of its range.
+.nodeset v(vtune)={vdd/2} v(cp)={vdd/2} v(xfilter.zero)={vdd/2}"""
     start = RIPPLE_STOP - RIPPLE_PERIODS / FREF
     runs = []
     for mode, (offset, enable) in offsets.items():
@@ -197,44 +212,41 @@ set noaskquit
 
 
 def vco_deck(env, vtune_values):
-    """Oscillator in a mid band at two tuning voltages."""
+    """Oscillator in a mid band at two tuning voltages, in one session."""
     root = spice.ROOT
     bands = "\n".join(f"vb{4 - index} b{4 - index} 0 {{{bit}*vdd}}" for index, bit in enumerate(VCO_BAND))
     runs = []
     for index, value in enumerate(vtune_values):
-        runs.append(f"""alterparam vt = {value:.6f}
-reset
-tran 8p {VCO_STOP}
-wrdata vco_{index}.txt v(ck_div)""")
+        runs.append(f"""alter vtune = {value:.6f}
+tran {VCO_STEP_TIME} {VCO_STOP} 0 {VCO_STEP_TIME}
+wrdata vco_{index}.txt v(xvco.tank_p) v(xvco.tank_n)
+destroy all""")
     return f"""* oscillator gain
 .include {env['header']}
 .include {env['netlist']}
 .include {root}/spice/coil.spice
 .include {root}/spice/vco.spice
-.param vt=0.9
 vdd vdd 0 {{vdd}}
-vtune vtune 0 {{vt}}
+vtune vtune 0 {vtune_values[0]:.6f}
 ivco ib 0 {BIAS_CURRENT}
 ven en 0 {{vdd}}
 {bands}
 xvco vdd 0 vtune b4 b3 b2 b1 b0 ib en ck_div ck_out vco
-* next stages and wire estimates
-xdiv_load ck_div 0 0 vdd vdd ck_div_load sky130_fd_sc_hd__inv_2
-xout_load ck_out 0 0 vdd vdd ck_out_load sky130_fd_sc_hd__inv_2
-c_wire_ck_div ck_div 0 10f
-c_wire_ck_out ck_out 0 10f
+
+* next stages, as the oscillator bench loads them
+c_load_div ck_div 0 25f
+c_load_out ck_out 0 15f
+
+* start the tank 0.1 V apart
+.ic v(xvco.tank_p)=0.8 v(xvco.tank_n)=0.7
 .options method=trap
 .control
 set noaskquit
+save v(xvco.tank_p) v(xvco.tank_n)
 """ + "\n\n".join(runs) + """
 .endc
 .end
 """
-
-
-def waveform(path, name):
-    data = spice.read_wrdata(path, [name])
-    return data["time"], data[name]
 
 
 def main():
@@ -246,34 +258,23 @@ def main():
 
     # static error, currents, fractional offset
     print("searching for zero net charge", flush=True)
-    log = spice.run(search_deck(env), workdir, "search")
-    values = spice.figures(log)
+    log = spice.run(search_deck(env), workdir, "search", allow=(at_stop(SEARCH_STOP),))
     toff_int = pm.zero_offset(pm.search_points(log, "int"))
     toff_frac = pm.zero_offset(pm.search_points(log, "frac"))
-    for name in ("current_up", "current_dn"):
-        if name not in values:
-            raise spice.SimulationError(f"search: no {name} in the log")
-    current_up = values["current_up"]
-    current_dn = -values["current_dn"]
-    time, up = waveform(workdir / "pulses.txt", "up")
-    _, dn = waveform(workdir / "pulses.txt", "dn")
-    overlap = pm.reset_overlap(time, up, dn, vdd / 2)
+    current_up = pm.measured(log, "current_up")
+    current_dn = -pm.measured(log, "current_dn")
+    pulses = spice.read_wrdata(workdir / "pulses.txt", ["up", "dn"])
+    overlap = pm.reset_overlap(pulses["time"], pulses["up"], pulses["dn"], vdd / 2)
 
     # ripple through the filter
     print("ripple in integer and fractional mode", flush=True)
     offsets = {"int": (toff_int, 0), "frac": (toff_frac, 1)}
-    log = spice.run(ripple_deck(env, offsets, netlist_text), workdir, "ripple")
-    values = spice.figures(log)
+    log = spice.run(ripple_deck(env, offsets, netlist_text), workdir, "ripple", allow=(at_stop(RIPPLE_STOP),))
     amplitudes = {}
     for mode in offsets:
-        time, vtune = waveform(workdir / f"ripple_{mode}.txt", "vtune")
-        amplitudes[mode] = pm.tone_amplitude(time, vtune, FREF, RIPPLE_PERIODS)
-    power = {}
-    for block in ("pfd", "pump", "amp"):
-        key = f"power_{block}_int"
-        if key not in values:
-            raise spice.SimulationError(f"ripple: no {key} in the log")
-        power[block] = -values[key] * vdd * 1e3
+        ripple = spice.read_wrdata(workdir / f"ripple_{mode}.txt", ["vtune"])
+        amplitudes[mode] = pm.tone_amplitude(ripple["time"], ripple["vtune"], FREF, RIPPLE_PERIODS)
+    power = {block: -pm.measured(log, f"power_{block}_int") * vdd * 1e3 for block in ("pfd", "pump", "amp")}
 
     # oscillator gain
     print("oscillator gain", flush=True)
@@ -283,9 +284,10 @@ def main():
     spice.run(vco_deck(env, vtune_values), workdir, "vco")
     frequencies = []
     for index in range(len(vtune_values)):
-        time, clock = waveform(workdir / f"vco_{index}.txt", "ck_div")
-        keep = time >= VCO_SETTLE
-        frequencies.append(pm.frequency(time[keep], clock[keep], vdd / 2))
+        data = spice.read_wrdata(workdir / f"vco_{index}.txt", ["tank_p", "tank_n"])
+        keep = data["time"] >= VCO_SETTLE
+        differential = data["tank_p"][keep] - data["tank_n"][keep]
+        frequencies.append(pm.frequency(data["time"][keep], differential, 0.0))
     kvco = pm.gain(frequencies[0], frequencies[1], *vtune_values)
     spurs = {mode: pm.spur_dbc(abs(kvco), amplitude, FREF) for mode, amplitude in amplitudes.items()}
 

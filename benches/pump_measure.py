@@ -105,6 +105,21 @@ def mismatch_pct(up_current, dn_current):
     return 100 * (up_current - dn_current) / (0.5 * (up_current + dn_current))
 
 
+def measured(log, name):
+    """Last value of an ngspice measure line 'name = value from= ... to= ...'."""
+    pattern = re.compile(rf"^{re.escape(name)}\s*=\s*(\S+)", re.MULTILINE | re.IGNORECASE)
+    matches = pattern.findall(log)
+    if not matches:
+        raise MeasureError(f"measure {name}: not in the log")
+    try:
+        value = float(matches[-1])
+    except ValueError:
+        raise MeasureError(f"measure {name}: unreadable value '{matches[-1]}'") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"measure {name}: value is {value}")
+    return value
+
+
 SEARCH_LINE = re.compile(r"^\s*search\s+(\w+)\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
 
 

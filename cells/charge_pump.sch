@@ -185,12 +185,12 @@ C {devices/lab_pin.sym} 2020 870 0 0 {name=l113 sig_type=std_logic lab=cp}
 C {devices/lab_pin.sym} 1980 900 0 0 {name=l114 sig_type=std_logic lab=offset_en}
 C {devices/lab_pin.sym} 2020 930 0 0 {name=l115 sig_type=std_logic lab=noff}
 C {devices/lab_pin.sym} 2020 900 0 0 {name=l116 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 900 0 0 {name=MN_off_dummy L=0.15 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2420 870 0 0 {name=l117 sig_type=std_logic lab=dummy}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 900 0 0 {name=MN_off_vdd L=0.15 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 870 0 0 {name=l117 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2380 900 0 0 {name=l118 sig_type=std_logic lab=offset_enb}
 C {devices/lab_pin.sym} 2420 930 0 0 {name=l119 sig_type=std_logic lab=noff}
 C {devices/lab_pin.sym} 2420 900 0 0 {name=l120 sig_type=std_logic lab=vss}
-T {keeps the offset source running in integer mode} 2460 940 0 0 0.2 0.2 {}
+T {keeps the offset source running in integer mode, away from the dummy node} 2460 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 900 0 0 {name=MP_offset_enb L=0.15 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 870 0 0 {name=l121 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2780 900 0 0 {name=l122 sig_type=std_logic lab=offset_en}

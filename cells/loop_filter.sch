@@ -27,10 +27,10 @@ C {devices/lab_pin.sym} 1200 -30 0 0 {name=l8 sig_type=std_logic lab=cp}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=l9 sig_type=std_logic lab=vtune}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l10 sig_type=std_logic lab=vss}
 T {R3 22 kohm} 1240 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=C3 model=cap_mim_m3_1 W=19.2 L=19.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=C3 model=cap_mim_m3_1 W=16.4 L=16.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1600 -30 0 0 {name=l11 sig_type=std_logic lab=vtune}
 C {devices/lab_pin.sym} 1600 30 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {C3 0.75 pF, third pole 14 times the crossover} 1640 40 0 0 0.2 0.2 {}
+T {C3 0.55 pF, with about 0.2 pF of varactor the third pole sits at 14 times the crossover} 1640 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 0 0 0 {name=MP_presetb L=0.15 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -30 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l14 sig_type=std_logic lab=preset}

@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {Oscillator capacitor bank} -400 -500 0 0 0.4 0.4 {}
+T {A bit at 1 switches its capacitor pair in, so a higher code gives a lower frequency (code 0 is the top band).} -400 -560 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=vss}
 C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=tank_p}
 C {devices/iopin.sym} -400 -340 0 0 {name=p3 lab=tank_n}
@@ -13,15 +14,15 @@ C {devices/ipin.sym} -400 -280 0 0 {name=p5 lab=b3}
 C {devices/ipin.sym} -400 -250 0 0 {name=p6 lab=b2}
 C {devices/ipin.sym} -400 -220 0 0 {name=p7 lab=b1}
 C {devices/ipin.sym} -400 -190 0 0 {name=p8 lab=b0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CFIX model=cap_mim_m3_1 W=21.4 L=21.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=CFIX model=cap_mim_m3_1 W=19.0 L=19.0 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=tank_p}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=tank_n}
 T {W, L: sets code 0 at 2.64 GHz, typical, top of the window} 40 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=CP4 model=cap_mim_m3_1 W=4.9 L=4.9 MF=16 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=CP4 model=cap_mim_m3_1 W=5.2 L=5.2 MF=16 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -30 0 1 {name=l3 sig_type=std_logic lab=tank_p}
 C {devices/lab_pin.sym} 400 30 0 1 {name=l4 sig_type=std_logic lab=bot_p4}
 T {16 units} 440 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CN4 model=cap_mim_m3_1 W=4.9 L=4.9 MF=16 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CN4 model=cap_mim_m3_1 W=5.2 L=5.2 MF=16 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -30 0 1 {name=l5 sig_type=std_logic lab=tank_n}
 C {devices/lab_pin.sym} 800 30 0 1 {name=l6 sig_type=std_logic lab=bot_n4}
 T {matches CP4} 840 -70 0 0 0.2 0.2 {}
@@ -31,11 +32,11 @@ C {devices/lab_pin.sym} 1180 0 0 0 {name=l8 sig_type=std_logic lab=b4}
 C {devices/lab_pin.sym} 1220 30 0 1 {name=l9 sig_type=std_logic lab=bot_n4}
 C {devices/lab_pin.sym} 1220 0 0 1 {name=l10 sig_type=std_logic lab=vss}
 T {16 units, scaled with the capacitors} 1240 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=CP3 model=cap_mim_m3_1 W=4.9 L=4.9 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 300 0 0 {name=CP3 model=cap_mim_m3_1 W=5.2 L=5.2 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 0 270 0 1 {name=l11 sig_type=std_logic lab=tank_p}
 C {devices/lab_pin.sym} 0 330 0 1 {name=l12 sig_type=std_logic lab=bot_p3}
 T {8 units} 40 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 300 0 0 {name=CN3 model=cap_mim_m3_1 W=4.9 L=4.9 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 300 0 0 {name=CN3 model=cap_mim_m3_1 W=5.2 L=5.2 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 400 270 0 1 {name=l13 sig_type=std_logic lab=tank_n}
 C {devices/lab_pin.sym} 400 330 0 1 {name=l14 sig_type=std_logic lab=bot_n3}
 T {matches CP3} 440 230 0 0 0.2 0.2 {}
@@ -45,11 +46,11 @@ C {devices/lab_pin.sym} 780 300 0 0 {name=l16 sig_type=std_logic lab=b3}
 C {devices/lab_pin.sym} 820 330 0 1 {name=l17 sig_type=std_logic lab=bot_n3}
 C {devices/lab_pin.sym} 820 300 0 1 {name=l18 sig_type=std_logic lab=vss}
 T {8 units, scaled with the capacitors} 840 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 300 0 0 {name=CP2 model=cap_mim_m3_1 W=4.9 L=4.9 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 300 0 0 {name=CP2 model=cap_mim_m3_1 W=5.2 L=5.2 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 270 0 1 {name=l19 sig_type=std_logic lab=tank_p}
 C {devices/lab_pin.sym} 1200 330 0 1 {name=l20 sig_type=std_logic lab=bot_p2}
 T {4 units} 1240 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=CN2 model=cap_mim_m3_1 W=4.9 L=4.9 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=CN2 model=cap_mim_m3_1 W=5.2 L=5.2 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 0 570 0 1 {name=l21 sig_type=std_logic lab=tank_n}
 C {devices/lab_pin.sym} 0 630 0 1 {name=l22 sig_type=std_logic lab=bot_n2}
 T {matches CP2} 40 530 0 0 0.2 0.2 {}
@@ -59,11 +60,11 @@ C {devices/lab_pin.sym} 380 600 0 0 {name=l24 sig_type=std_logic lab=b2}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l25 sig_type=std_logic lab=bot_n2}
 C {devices/lab_pin.sym} 420 600 0 1 {name=l26 sig_type=std_logic lab=vss}
 T {4 units, scaled with the capacitors} 440 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 600 0 0 {name=CP1 model=cap_mim_m3_1 W=4.9 L=4.9 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 600 0 0 {name=CP1 model=cap_mim_m3_1 W=5.2 L=5.2 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 800 570 0 1 {name=l27 sig_type=std_logic lab=tank_p}
 C {devices/lab_pin.sym} 800 630 0 1 {name=l28 sig_type=std_logic lab=bot_p1}
 T {2 units} 840 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=CN1 model=cap_mim_m3_1 W=4.9 L=4.9 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=CN1 model=cap_mim_m3_1 W=5.2 L=5.2 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 570 0 1 {name=l29 sig_type=std_logic lab=tank_n}
 C {devices/lab_pin.sym} 1200 630 0 1 {name=l30 sig_type=std_logic lab=bot_n1}
 T {matches CP1} 1240 530 0 0 0.2 0.2 {}
@@ -73,11 +74,11 @@ C {devices/lab_pin.sym} -20 900 0 0 {name=l32 sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l33 sig_type=std_logic lab=bot_n1}
 C {devices/lab_pin.sym} 20 900 0 1 {name=l34 sig_type=std_logic lab=vss}
 T {2 units, scaled with the capacitors} 40 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 900 0 0 {name=CP0 model=cap_mim_m3_1 W=4.9 L=4.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 900 0 0 {name=CP0 model=cap_mim_m3_1 W=5.2 L=5.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 870 0 1 {name=l35 sig_type=std_logic lab=tank_p}
 C {devices/lab_pin.sym} 400 930 0 1 {name=l36 sig_type=std_logic lab=bot_p0}
 T {unit about 21 fF differential, one band step} 440 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 900 0 0 {name=CN0 model=cap_mim_m3_1 W=4.9 L=4.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 900 0 0 {name=CN0 model=cap_mim_m3_1 W=5.2 L=5.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 870 0 1 {name=l37 sig_type=std_logic lab=tank_n}
 C {devices/lab_pin.sym} 800 930 0 1 {name=l38 sig_type=std_logic lab=bot_n0}
 T {matches CP0} 840 830 0 0 0.2 0.2 {}

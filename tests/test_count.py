@@ -129,6 +129,14 @@ def test_missing_clock_edges_raise():
         count_cycles(clock[:30], divider, [16, 17, 18])
 
 
+def test_irregular_clock_outside_periods_ignored():
+    ratios = [16, 17, 18]
+    clock, divider = train(ratios, start=8)
+    startup = np.concatenate([clock[:3] * 0.3, clock[4:]])
+    result = count_cycles(startup, divider, ratios)
+    assert list(result.counts) == ratios
+
+
 def test_wrong_expected_length_raises():
     clock, divider = train([16, 17, 18])
     with pytest.raises(CountError):

@@ -101,3 +101,68 @@ def test_mean_power_rejects_bad_input():
         mean_power([0, 1e-9], [1e-3], 1.8, 0, 1e-9)
     with pytest.raises(MeasurementError):
         mean_power(np.linspace(0, 1e-9, 10), np.ones(10), 1.8, 2e-9, 3e-9)
+
+
+def _modulated_run(start, growth, step=300e-12, step_index=3, cycles=14):
+    """Phase errors of a locked loop at 24.46 whose step response grows or decays by `growth` a cycle."""
+    from mash_reference import ratios
+
+    sequence = np.array(ratios(24, 23, 50, start + cycles))[start:start + cycles - 1]
+    modulator = modulator_phase(sequence, 24.46, PERIOD)
+    response = np.zeros(cycles)
+    response[step_index:] = -step * growth ** np.arange(cycles - step_index)
+    return modulator, 1.2e-9 + modulator + response
+
+
+def test_modulator_phase_hides_an_inverted_loop_unless_removed():
+    # Find a run where the raw errors would read as a passing correction
+    hidden = [
+        start for start in range(100)
+        if 0 <= residual_pct(_modulated_run(start, 1.03)[1], 3, 300e-12) <= 95
+    ]
+    assert hidden, "no start state hides the inverted loop; the case no longer exercises the measurement"
+    for start in hidden:
+        modulator, errors = _modulated_run(start, 1.03)
+        assert residual_pct(errors - modulator, 3, 300e-12) == pytest.approx(100 * 1.03 ** 10, rel=1e-9)
+
+
+def test_modulator_phase_removed_from_a_correcting_loop():
+    for start in (0, 17, 60):
+        modulator, errors = _modulated_run(start, 0.97)
+        assert residual_pct(errors - modulator, 3, 300e-12) == pytest.approx(100 * 0.97 ** 10, rel=1e-9)
+
+
+HIERARCHY = """* test netlist
+.subckt inverter a y vdd vss
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=1
++ l=0.15
+.ends
+.subckt chain a y vdd vss
+x1 a m vdd vss inverter
+x2 m y vdd vss inverter
+cwire m vss 1f
+.ends
+.subckt top in out vdd vss
+xchain in mid vdd vss chain
+xlast mid out vdd vss inverter
+xcap out vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+.ends
+"""
+
+
+def test_device_count_of_known_hierarchy():
+    from loop_measure import device_count
+
+    assert device_count(HIERARCHY, "inverter") == 2
+    assert device_count(HIERARCHY, "chain") == 5
+    assert device_count(HIERARCHY, "TOP") == 8
+
+
+def test_device_count_rejects_unknown_parts():
+    from loop_measure import device_count
+
+    with pytest.raises(MeasurementError, match="not defined"):
+        device_count(HIERARCHY, "missing")
+    with pytest.raises(MeasurementError, match="names no known"):
+        device_count(HIERARCHY.replace("xlast mid out vdd vss inverter", "xlast mid out vdd vss buffer"), "top")

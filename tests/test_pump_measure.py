@@ -145,3 +145,13 @@ def test_frequency_and_gain():
         pm.gain(2.4e9, 2.5e9, 1.0, 0.8)
     with pytest.raises(pm.MeasureError):
         pm.frequency(time, np.zeros_like(time), 0.9)
+
+
+def test_measured_lines():
+    log = "current_up          =  2.962679e-04 from=  2.6e-08 to=  2.78e-08\nCURRENT_DN = -2.9e-04 from= 1 to= 2\n"
+    assert pm.measured(log, "current_up") == pytest.approx(2.962679e-04)
+    assert pm.measured(log, "current_dn") == pytest.approx(-2.9e-04)
+    with pytest.raises(pm.MeasureError):
+        pm.measured(log, "power_pump_int")
+    with pytest.raises(pm.MeasureError):
+        pm.measured("power_pump_int = failed\n", "power_pump_int")

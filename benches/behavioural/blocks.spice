@@ -65,8 +65,8 @@ efollow out vss inp vss 1
 
 * Passive filter with ideal parts
 .subckt loop_filter vdd vss cp vtune preset r1=9k c1=230p c2=2.9p r3=2k c3=8p
-r1 cp c1node {r1}
-c1 c1node vss {c1}
+r1 cp zero {r1}
+c1 zero vss {c1}
 c2 cp vss {c2}
 r3 cp vtune {r3}
 c3 vtune vss {c3}

@@ -1,0 +1,177 @@
+"""Oscillator measurements"""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+from vco_measure import (  # noqa: E402
+    MeasureError,
+    coverage,
+    frequency,
+    overlaps,
+    peak_swing,
+    quality_factor,
+    read_trace,
+)
+
+CASES = ROOT / "tests" / "cases"
+STEP = 7e-12
+
+
+def sine(hertz, stop=8e-9, amplitude=0.6, phase=0.3):
+    time = np.arange(0, stop, STEP)
+    return time, amplitude * np.sin(2 * np.pi * hertz * time + phase)
+
+
+# Frequency of a sampled sine
+
+
+def test_sine_frequency():
+    print("2.4 GHz sine at 50 steps a cycle")
+    time, wave = sine(2.4e9)
+    assert frequency(time, wave, 4e-9) == pytest.approx(2.4e9, rel=2e-4)
+
+
+def test_sine_frequency_ignores_start():
+    print("wave that doubles its frequency at 4 ns, measured after 4 ns")
+    time, slow = sine(1.2e9)
+    _, fast = sine(2.4e9)
+    wave = np.where(time < 4e-9, slow, fast)
+    assert frequency(time, wave, 4.2e-9) == pytest.approx(2.4e9, rel=5e-4)
+
+
+def test_inverted_wave_same_frequency():
+    print("swapped tank nodes give the same frequency")
+    time, wave = sine(2.2e9)
+    assert frequency(time, -wave, 4e-9) == pytest.approx(2.2e9, rel=2e-4)
+
+
+def test_dead_oscillator_raises():
+    print("10 mV residue is no oscillation")
+    time, wave = sine(2.4e9, amplitude=0.01)
+    with pytest.raises(MeasureError, match="no oscillation"):
+        frequency(time, wave, 4e-9)
+
+
+def test_too_few_cycles_raises():
+    print("two cycles in the window are too few")
+    time, wave = sine(0.5e9)
+    with pytest.raises(MeasureError, match="crossings"):
+        frequency(time, wave, 4e-9)
+
+
+def test_peak_swing():
+    print("peak of a 0.6 V sine")
+    time, wave = sine(2.4e9)
+    assert peak_swing(time, wave, 4e-9) == pytest.approx(0.6, rel=2e-3)
+
+
+# Band overlap and range
+
+
+def test_overlap_known_pairs():
+    print("three bands of 30, 20 and 40 MHz with known overlaps")
+    table = np.array([[2.400e9, 2.415e9, 2.430e9], [2.420e9, 2.430e9, 2.440e9], [2.436e9, 2.456e9, 2.476e9]])
+    # pair 0: common 2.420 to 2.430 = 10 MHz of the narrower 20 MHz; pair 1: 4 MHz of 20 MHz
+    assert overlaps(table) == pytest.approx([50.0, 20.0])
+    assert overlaps(table).min() == pytest.approx(20.0)
+
+
+def test_overlap_worst_pair_in_either_order():
+    print("the narrow overlap found first or last")
+    table = np.array([[2.400e9, 2.430e9], [2.425e9, 2.445e9], [2.435e9, 2.475e9]])
+    forward = overlaps(table)
+    backward = overlaps(table[::-1])
+    assert forward == pytest.approx([25.0, 50.0])
+    assert backward == pytest.approx([50.0, 25.0])
+    assert forward.min() == backward.min() == pytest.approx(25.0)
+
+
+def test_overlap_swapped_band_order():
+    print("frequency falling with code gives the same overlaps reversed")
+    table = np.array([[2.50e9, 2.53e9], [2.48e9, 2.51e9], [2.46e9, 2.49e9]])
+    assert overlaps(table) == pytest.approx([100 / 3, 100 / 3])
+    assert overlaps(table[::-1]) == pytest.approx([100 / 3, 100 / 3])
+
+
+def test_overlap_tuning_direction_does_not_matter():
+    print("falling tuning within each band")
+    table = np.array([[2.43e9, 2.40e9], [2.44e9, 2.42e9]])
+    assert overlaps(table) == pytest.approx([50.0])
+
+
+def test_gap_is_negative():
+    print("a 5 MHz gap between 10 MHz bands")
+    table = np.array([[2.40e9, 2.41e9], [2.415e9, 2.425e9]])
+    assert overlaps(table) == pytest.approx([-50.0])
+
+
+def test_coverage():
+    print("lowest and highest frequency of any band")
+    table = np.array([[2.50e9, 2.53e9, 2.54e9], [2.16e9, 2.17e9, 2.18e9]])
+    assert coverage(table) == pytest.approx((2.16e9, 2.54e9))
+
+
+def test_band_that_does_not_tune_raises():
+    print("a band stuck at one frequency")
+    table = np.array([[2.40e9, 2.40e9], [2.42e9, 2.44e9]])
+    with pytest.raises(MeasureError, match="does not tune"):
+        overlaps(table)
+
+
+def test_bad_table_raises():
+    print("one band, NaN and a zero are rejected")
+    with pytest.raises(MeasureError):
+        overlaps(np.array([[2.4e9, 2.5e9]]))
+    with pytest.raises(MeasureError):
+        overlaps(np.array([[2.4e9, np.nan], [2.4e9, 2.5e9]]))
+    with pytest.raises(MeasureError):
+        coverage(np.array([[0.0, 2.5e9], [2.4e9, 2.5e9]]))
+
+
+# Coil quality factor
+
+
+def test_quality_factor():
+    print("Q of 3.3 + 37.7j ohm")
+    assert quality_factor(complex(3.3, 37.7)) == pytest.approx(37.7 / 3.3)
+
+
+def test_quality_factor_rejects_bad_impedance():
+    print("no resistance, capacitive and NaN impedances")
+    for impedance in (complex(0, 37.7), complex(3.3, -37.7), complex(np.nan, 37.7)):
+        with pytest.raises(MeasureError):
+            quality_factor(impedance)
+
+
+# Trace files
+
+
+def test_read_trace():
+    print("two vectors from a wrdata file")
+    trace = read_trace(CASES / "vco_trace.txt", ("tank_p", "tank_n"))
+    assert trace["time"].size == 4
+    assert trace["tank_p"][1] == pytest.approx(0.95)
+    assert trace["tank_n"][1] == pytest.approx(0.75)
+
+
+def test_missing_trace_raises():
+    print("missing file")
+    with pytest.raises(MeasureError, match="no data file"):
+        read_trace(CASES / "vco_absent.txt", ("tank_p", "tank_n"))
+
+
+def test_garbled_trace_raises():
+    print("garbled file")
+    with pytest.raises(MeasureError, match="unreadable"):
+        read_trace(CASES / "vco_garbled.txt", ("tank_p", "tank_n"))
+
+
+def test_wrong_columns_raise():
+    print("three vectors asked of a two-vector file")
+    with pytest.raises(MeasureError, match="columns"):
+        read_trace(CASES / "vco_trace.txt", ("tank_p", "tank_n", "supply"))

@@ -1,0 +1,99 @@
+# Divider
+
+The divider turns the buffered oscillator clock `ck` into `div_clk`, which has one rising edge every N oscillator cycles, with N = 16 to 31 taken from the ratio `r4..r0`. It is a pulse-swallow chain of three leaf cells. The TSPC prescaler divides `ck` by 4 or 5, and the counters count its output and set its modulus so that each output period holds N = 4P + S oscillator cycles, with P = r[4:2] (4 to 7) and S = r[1:0] (0 to 3). The retimer moves the counters' output back onto an edge of `ck` before it leaves the block.
+
+`spice/divider.spice` connects the three cells and adds wire estimates on `ck` (12 fF), `ps_out` (15 fF), `mc` and `div_out` (4 fF each). The whole divider contains 173 transistors.
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.8 V supply, ground |
+| ck | in | Oscillator clock, full-swing CMOS from `vco_buffer` |
+| r4..r0 | in | Ratio N, 16 to 31, from the modulator |
+| ps_out | out | Prescaler output, ck / 4 or ck / 5, for `freq_counter` |
+| div_clk | out | Retimed divider output for the phase detector and the modulator |
+
+| Cell | Ports | Transistors |
+|---|---|---|
+| prescaler | vdd vss ck mc ps_out | 37 |
+| div_counters | vdd vss ps_out r4 r3 r2 r1 r0 mc div_out | 113 |
+| retimer | vdd vss ck ps_out div_out div_clk | 23 |
+
+Inside the divider, `mc` is high to make the prescaler divide by 5, and `div_out` is low for one prescaler cycle in each output period.
+
+## Prescaler
+
+The prescaler (`cells/prescaler.sch`, 37 transistors) holds three TSPC flops. With q1, q2 and q3 as the state, the next state is q1 = not (q2 or q3), q2 = q1 and q3 = mc and q2 and not q1. The cell stores q1 and q3 inverted, so each flop's first stage is a plain NAND or inverter, and one inverter makes q2b for flop 1.
+
+| mc | Cycle of q1 q2 q3 | Division |
+|---|---|---|
+| 0 | 000, 100, 110, 010 | 4 |
+| 1 | 000, 100, 110, 010, 001 | 5 |
+
+Because q3 samples `mc` only in state 010, the modulus is decided at one `ck` edge of each prescaler cycle. `ps_out` is one inverter from q2, so it rises just after that edge and the counters have four oscillator periods to settle `mc` for the next decision. Every state outside the cycle (001, 011, 101, 111) joins it within two clocks for either value of `mc`.
+
+The NMOS are `nfet_01v8_lvt`. The PMOS are the standard `pfet_01v8` at 0.15 um, because `pfet_01v8_lvt` has a 0.35 um minimum length and gives less current per width (118 against 154 uA/um at ss, 125 C, from an operating point run).
+
+Note that in every TSPC flop of the divider the clock PMOS of the first stage sits next to the stage's output x, below the data pull-up. With the clock device at the supply side, x floats low while the clock is high, and an input that turns on a data PMOS shares the charge of the pull-up's inner nodes onto x. In the first counter this raised x to about 1 V and the second stage evaluated it as a 1.
+
+## Counters
+
+The counters (`cells/div_counters.sch`, 113 transistors) run on the rising edge of `ps_out`. The program counter holds c2, g1 and g0. The low bits g1 g0 are a Johnson counter that steps 00, 01, 11, 10, and c2 clears when they leave 10. State 011 is the terminal state. It asserts the load, which at the next `ps_out` edge sets c2 = 1, g1 = not r3 and g0 = r3 xor r2. The counter then passes through exactly P states, for example 110, 000, 001, 011 for P = 4.
+
+The swallow counter s1 s0 loads r1 r0 on the same edge and counts down to 00, where it stays. `mc` is high while s1 s0 is not zero, so the S prescaler cycles after the first one in each output period divide by 5. The load forces `mc` low in the terminal state. In normal operation the swallow counter is already at zero there, but after start-up this keeps a stale swallow count out of the first period.
+
+`div_out` is low for the one prescaler cycle of the terminal state. Because the load happens only in state 011, the ratio is taken exactly once per output period. r4 is 1 for every legal ratio and is not used, so the top bit of P is always loaded as 1.
+
+## Retimer
+
+The retimer (`cells/retimer.sch`, 23 transistors) has a TSPC flop on `ps_out` and a static-output flop on `ck`. The first flop turns `div_out` into `pulse`, which is high for one prescaler cycle and changes about 160 (ff) to 260 ps (ss) after a `ck` edge with the bench's loads. The last flop is a master-slave pair of clocked inverters with a local `ckb`, followed by two inverters that drive `div_clk`. It samples `pulse` on the next rising edge of `ck`, and `div_clk` rises 136 ps (ff), 173 ps (tt) or 223 ps (ss) after that edge. Note that the last flop must not be TSPC, because a TSPC output droops by about 0.4 V at every clock edge while it holds a 1, and `div_clk` clocks the detector's flip-flop.
+
+The bench loads `div_clk` with a `sky130_fd_sc_hd__dfrtp_1` clock input, a `clkbuf_1` input for the modulator's clock tree and 10 fF of wire, and `ps_out` with a `clkbuf_1` input and 10 fF for the frequency counter.
+
+## Ratio timing
+
+The modulator presents a new ratio after each rising edge of `div_clk`, valid from 1.5 ns after that edge until the next one. The counters load it at the `ps_out` edge that ends the terminal state, which comes one oscillator period plus the `div_clk` delay before the next `div_clk` edge. The output period that starts at a `div_clk` rising edge therefore holds the ratio that `r4..r0` carry at that edge, which is the one the modulator presented after the edge before. At tt this leaves about 3.8 ns of setup at 2.8 GHz and N = 16, and the ratio stays stable for about 0.4 ns plus the modulator's own delay after the load.
+
+## Start-up
+
+The divider has no reset. From any state that the operating point gives, the program counter reaches its terminal state within seven prescaler cycles, and the first `div_clk` edge follows that first load. In every run below the count was right from the first output period. The first period from t = 0 up to that first edge is a partial one and is not counted. You can therefore count every period after the first `div_clk` edge.
+
+## Verification
+
+`benches/divider_check.py` is the development bench. It clocks the divider at 2.8 GHz through 100 ohm and two inverters (about 30 ps edges), and drives `r4..r0` from an XSPICE `d_state` table stepped by `div_clk` with a 1.35 ns clock delay, through `sky130_fd_sc_hd__buf_2` cells. The divider has its own supply for the power figure. The counts come from `benches/count.py`.
+
+```
+make netlists
+python3 benches/divider_check.py                      # tt ss ff, ratios 16, 31 and a sequence
+python3 benches/divider_check.py --start              # prescaler from all eight states
+python3 benches/divider_check.py --cases fixed16 --frequency 2.46e9
+```
+
+The sequence case steps through 20, 28, 23, 31, 16, 24, 17, 30, 21, 27, 19, 25, 18. The settling margin is the time from each change of `pulse` to the next rising edge of `ck`, as a share of the `ck` period, and must lie between 0.25 and 0.75. The rows below are from the schematic with the kit's corner models (tt 1.8 V 27 C, ss 1.71 V 125 C, ff 1.89 V -40 C), 2.8 GHz, run with `--periods 10`. Wrong periods counts from the second output period, and wrong from start is the number of wrong periods at the start of the run.
+
+| Corner | Ratio | Periods | Wrong periods | Wrong from start | Settling margin | Power |
+|---|---|---|---|---|---|---|
+| tt | 16 | 13 | 0 | 0 | 0.49 to 0.50 | 0.43 mW |
+| tt | 31 | 12 | 0 | 0 | 0.49 to 0.50 | 0.41 mW |
+| tt | sequence | 13 | 0 | 0 | 0.49 to 0.51 | 0.42 mW |
+| ss | 16 | 13 | 0 | 0 | 0.34 | 0.41 mW |
+| ss | 31 | 12 | 0 | 0 | 0.34 to 0.35 | 0.38 mW |
+| ss | sequence | 13 | 0 | 0 | 0.33 to 0.35 | 0.40 mW |
+| ff | 16 | 13 | 0 | 0 | 0.60 to 0.62 | 0.46 mW |
+| ff | 31 | 12 | 0 | 0 | 0.61 to 0.62 | 0.44 mW |
+| ff | sequence | 13 | 0 | 0 | 0.60 to 0.62 | 0.45 mW |
+
+These 2.8 GHz runs were made before the bench gained the frequency counter's load on `ps_out` (a `clkbuf_1` input and 10 fF). The runs at the ends of the output range include it, with ratio 16 and `--periods 3`.
+
+| Corner | Settling margin at 2.34 GHz | Settling margin at 2.46 GHz |
+|---|---|---|
+| tt | 0.52 to 0.53 | 0.50 to 0.51 |
+| ss | 0.39 | 0.36 |
+| ff | 0.63 to 0.64 | 0.61 to 0.62 |
+
+The whole divider draws about 0.4 mW, well under the 4 mW budget of its three cells, because the TSPC flops carry no static current and the counters run at a quarter of the oscillator's rate.
+
+With `--start`, eight prescalers on one clock are each set by `.ic` to one of the eight states, and the state is decoded before every clock edge. Every state had joined the cycle after at most one clock edge at tt and ff and two at ss, for either value of `mc`, and each `ps_out` train was regular from its second edge. At ss the first edge of the bench's clock, which starts from the operating point, is too weak to clock the flops, and it is one of the two.
+
+## Counting measurement
+
+`benches/count.py` is shared with the oscillator and loop benches. `edge_times(time, wave, threshold, rising=True)` gives the crossing times of a sampled waveform, linearly interpolated. `count_cycles(clock_edges, divider_edges, expected)` counts the oscillator rising edges in each divider period, from just after one divider rising edge up to and including the next, and returns the counts and the number of periods that differ from `expected`, which must hold one ratio for each period. It raises `CountError` for an empty, unsorted or non-finite edge list, a wrong number of expected ratios, a clock that does not span the divider edges, and a clock with a gap over 1.5 periods or a glitch under half a period. `count_waves` does both steps on two waveforms.
