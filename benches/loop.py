@@ -19,10 +19,10 @@ TARGET_FREQUENCY = MEAN_RATIO / REFERENCE_PERIOD
 STEP = 300e-12
 CYCLES_IN_LOCK = 3
 CYCLES_AFTER_STEP = 10
-WARM_CYCLES = 2
+WARM_CYCLES = 3
 PUMP_CODE = (1, 0, 0)
 OFFSET_SHARE = 0.12
-TIME_STEP = 2e-12
+TIME_STEP = 2.5e-12
 FIT_TOLERANCE = 50e-6
 FIT_ITERATIONS = 3
 BAND_BITS = 5
@@ -101,7 +101,9 @@ class Loop:
         return spice.run(deck, self.workdir / name, name)
 
     # Oscillator at one band and tuning voltage, alone or with its loop loads
-    def oscillator_frequency(self, band, vtune, loaded=False, stop=12e-9):
+    def oscillator_frequency(self, band, vtune, loaded=False):
+        # The tail filter settles over tens of ns, so the loaded fit waits longer before it counts.
+        stop = 30e-9 if loaded else 12e-9
         vdd = self.vdd
         band_sources = "".join(level_source(f"b{4 - i}", f"b{4 - i}", bit, vdd) for i, bit in enumerate(bits(band, 5)))
         if loaded:
@@ -133,7 +135,7 @@ wrdata fit.dat v(ck_div)
         self.simulate(deck, name)
         data = spice.read_wrdata(self.workdir / name / "fit.dat", ["ck"])
         edges = rising_edges(data["time"], data["ck"], vdd / 2)
-        edges = edges[edges > stop / 2]
+        edges = edges[edges > 0.6 * stop]
         if edges.size < 5:
             raise SimulationError(f"oscillator did not run at band {band}, vtune {vtune:.3f} V")
         return (edges.size - 1) / (edges[-1] - edges[0])
@@ -200,6 +202,9 @@ xmodulator vlogic 0 div_clk rst_n r4 r3 r2 r1 r0 modulator
 xload clk_out 0 0 vlogic vlogic clk_load {KIT_LOAD}
 c_load clk_out 0 100f
 {start_lines("xpll.xvco.", vdd)}.ic v(xpll.vtune)={vtune} v(xpll.cp)={vtune} v(xpll.xfilter.zero)={vtune}
+* Start the detector idle, because a flop that settles high at the operating point pairs each divider edge
+* with the next reference edge and slips the loop.
+.ic v(xpll.xpfd.qup)=0 v(xpll.xpfd.qdn)=0
 .options method=trap
 .tran {TIME_STEP:.3e} {stop:.4e} 0 {TIME_STEP:.3e}
 .control
@@ -243,6 +248,32 @@ def ratios_at(edges, data, vdd, before=300e-12):
 
 def counts_between(div_edges, ck_edges):
     return np.array([np.count_nonzero((ck_edges > a) & (ck_edges <= b)) for a, b in zip(div_edges[:-1], div_edges[1:])])
+
+
+def cycle_measure(data, vdd, measure_from, latency):
+    """Phase errors, counts and ratios of the measured reference cycles of one loop run."""
+    ref = rising_edges(data["time"], data["ref"], vdd / 2)
+    div = rising_edges(data["time"], data["div"], vdd / 2)
+    ck = rising_edges(data["time"], data["ck"], vdd / 2)
+    ref = ref[ref > measure_from]
+    if ref.size != CYCLES_IN_LOCK + CYCLES_AFTER_STEP + 1:
+        raise SimulationError(f"expected {CYCLES_IN_LOCK + CYCLES_AFTER_STEP + 1} reference edges, found {ref.size}")
+    inside = np.nonzero((div > ref[0] - REFERENCE_PERIOD / 2) & (div < ref[-1] + REFERENCE_PERIOD / 2))[0]
+    if inside.size < 2 or inside[0] < latency:
+        raise SimulationError("too few divider edges before the measured cycles")
+    words = ratios_at(div, data, vdd)
+    ratios = words[inside[:-1] + 1 - latency]
+    div = div[inside]
+    counts = counts_between(div, ck)
+    return {
+        "errors": loop_measure.phase_errors(ref, div, REFERENCE_PERIOD),
+        "modulator": loop_measure.modulator_phase(ratios, MEAN_RATIO, REFERENCE_PERIOD),
+        "counts": counts,
+        "ratios": ratios,
+        "count_errors": int(np.count_nonzero(counts != ratios)),
+        "time": data["time"],
+        "supply": data["supply"],
+    }
 
 
 def main():
@@ -304,38 +335,37 @@ def main():
     ref_edges = np.concatenate((early, periodic))
     pump_on = early[0] + lead + 2e-9
     measure_from = periodic[WARM_CYCLES] - REFERENCE_PERIOD / 2
-    stop = periodic[-1] + 2e-9
+    stop = periodic[-1] + 4e-9
     print(f"  reference buffer delay {buffer_delay * 1e12:.1f} ps, {early.size} start-up edges, "
           f"pump on at {pump_on * 1e9:.2f} ns, first periodic edge {first * 1e9:.3f} ns", flush=True)
 
-    # Close the loop and step the reference
-    print("closed loop with a reference step", flush=True)
-    data = loop.run_loop(band, vtune, list(ref_edges), pump_on, stop, "loop")
-    ref = rising_edges(data["time"], data["ref"], vdd / 2)
-    div = rising_edges(data["time"], data["div"], vdd / 2)
-    ck = rising_edges(data["time"], data["ck"], vdd / 2)
-    ref = ref[ref > measure_from]
-    inside = np.nonzero((div > ref[0] - REFERENCE_PERIOD / 2) & (div < ref[-1] + REFERENCE_PERIOD / 2))[0]
-    if inside.size < 2 or inside[0] < latency:
-        raise SimulationError("too few divider edges before the measured cycles")
-    words = ratios_at(div, data, vdd)
-    ratios = words[inside[:-1] + 1 - latency]
-    div = div[inside]
-    errors = loop_measure.phase_errors(ref, div, REFERENCE_PERIOD)
-    counts = counts_between(div, ck)
-    count_errors = int(np.count_nonzero(counts != ratios))
-    modulator = loop_measure.modulator_phase(ratios, MEAN_RATIO, REFERENCE_PERIOD)
-    corrected = errors - modulator
-    if ref.size != CYCLES_IN_LOCK + CYCLES_AFTER_STEP + 1:
-        raise SimulationError(f"expected {CYCLES_IN_LOCK + CYCLES_AFTER_STEP + 1} reference edges, found {ref.size}")
-    residual = loop_measure.residual_pct(corrected, CYCLES_IN_LOCK, STEP, CYCLES_IN_LOCK, CYCLES_AFTER_STEP)
-    power = loop_measure.mean_power(data["time"], -data["supply"], vdd, measure_from, stop)
-    for k, (error, value) in enumerate(zip(errors, corrected)):
-        print(f"  cycle {k:2d}: phase error {error * 1e12:8.1f} ps, less modulator {value * 1e12:8.1f} ps", flush=True)
-    print(f"  counts {' '.join(map(str, counts))}")
-    print(f"  ratios {' '.join(map(str, ratios))}")
+    # Close the loop with and without the reference step
+    # The modulator's phase and the loop's answer to it are the same in both runs, so their difference is the
+    # step response alone.
+    reference_edges = ref_edges.copy()
+    reference_edges[early.size + WARM_CYCLES + CYCLES_IN_LOCK:] -= STEP
+    runs = {}
+    for name, edges in (("loop", ref_edges), ("loop_unstepped", reference_edges)):
+        print(f"closed loop, {name}", flush=True)
+        data = loop.run_loop(band, vtune, list(edges), pump_on, stop, name)
+        runs[name] = cycle_measure(data, vdd, measure_from, latency)
+    stepped, unstepped = runs["loop"], runs["loop_unstepped"]
+    response = stepped["errors"] - unstepped["errors"]
+    residual = loop_measure.residual_pct(response, CYCLES_IN_LOCK, STEP, CYCLES_IN_LOCK, CYCLES_AFTER_STEP)
+    residual_single = loop_measure.residual_pct(
+        stepped["errors"] - stepped["modulator"], CYCLES_IN_LOCK, STEP, CYCLES_IN_LOCK, CYCLES_AFTER_STEP)
+    power = loop_measure.mean_power(stepped["time"], -stepped["supply"], vdd, measure_from, stop)
+    for k in range(response.size):
+        print(f"  cycle {k:2d}: phase error {stepped['errors'][k] * 1e12:8.1f} ps, "
+              f"less modulator {(stepped['errors'][k] - stepped['modulator'][k]) * 1e12:8.1f} ps, "
+              f"unstepped {unstepped['errors'][k] * 1e12:8.1f} ps, step response {response[k] * 1e12:8.1f} ps",
+              flush=True)
+    print(f"  counts {' '.join(map(str, stepped['counts']))}")
+    print(f"  ratios {' '.join(map(str, stepped['ratios']))}")
+    count_errors = stepped["count_errors"] + unstepped["count_errors"]
     print(f"count_errors = {count_errors}")
     print(f"residual_pct = {residual:.2f}")
+    print(f"residual_less_modulator_pct = {residual_single:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"ngspice_runs = {loop.runs}")
     if not arguments.behavioural:

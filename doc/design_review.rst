@@ -99,11 +99,16 @@ Second review
      - At 24.46 the modulator moves the phase error by up to 855 ps, far more than the 75 ps that the loop corrects
        in ten cycles, so subtracting a pre-step mean lets an inverted loop read as a passing correction.
      - serious
-     - The loop bench subtracts the modulator's known accumulated phase, the oscillator period times the running sum
-       of the ratio less 24.46, from every cycle's phase error before the residual is taken. The model will do the
-       same before agreement is computed.
+     - The loop bench runs the transistor loop twice from the same preset state, with and without the step, and
+       takes the residual from the difference of the two runs' phase errors. The modulator's phase, the loop's
+       answer to it and any drift left by the preset cancel exactly. The bench also prints each cycle's phase error
+       less the modulator's known accumulated phase (the oscillator period times the running sum of the ratio less
+       24.46), and the model must use the same difference before agreement is computed.
      - ``tests/test_loop_measure.py`` plants an inverted loop under the 23/50 sequence at every start state that
-       hides it and checks that the residual reads above 100 %. Bench loop prints both phase errors per cycle.
+       hides it from a pre-step mean, and a drifting run that only the difference reads right. Bench loop prints
+       the residual from the difference (residual_pct) and from one run less the modulator's phase
+       (residual_less_modulator_pct). In ``make loop-behavioural`` (behavioural blocks, tt) the two read 84.8 % and
+       33.7 %, so the single-run figure is not used for the row.
    * - S4
      - The sequencer enables the bias on a steady supply, but the bias bench only ramped the supply, so a start-up
        leg kicked only by the ramp could pass and then leave the PLL without current.

@@ -166,3 +166,14 @@ def test_device_count_rejects_unknown_parts():
         device_count(HIERARCHY, "missing")
     with pytest.raises(MeasurementError, match="names no known"):
         device_count(HIERARCHY.replace("xlast mid out vdd vss inverter", "xlast mid out vdd vss buffer"), "top")
+
+
+def test_difference_of_runs_removes_modulator_and_drift():
+    # A run that drifts 12 ps a cycle, with and without the step, differs by the step response alone
+    for start in (0, 41):
+        modulator, unstepped = _modulated_run(start, 0.97, step=0.0)
+        _, stepped = _modulated_run(start, 0.97)
+        drift = 12e-12 * np.arange(unstepped.size)
+        response = (stepped + drift) - (unstepped + drift)
+        assert residual_pct(response, 3, 300e-12) == pytest.approx(100 * 0.97 ** 10, rel=1e-9)
+        assert residual_pct(stepped + drift - modulator, 3, 300e-12) != pytest.approx(100 * 0.97 ** 10, rel=0.05)

@@ -68,21 +68,21 @@ python3 benches/divider_check.py --start              # prescaler from all eight
 python3 benches/divider_check.py --cases fixed16 --frequency 2.46e9
 ```
 
-The sequence case steps through 20, 28, 23, 31, 16, 24, 17, 30, 21, 27, 19, 25, 18. The settling margin is the time from each change of `pulse` to the next rising edge of `ck`, as a share of the `ck` period, and must lie between 0.25 and 0.75. The rows below are from the schematic with the kit's corner models (tt 1.8 V 27 C, ss 1.71 V 125 C, ff 1.89 V -40 C), 2.8 GHz, run with `--periods 10`. Wrong periods counts from the second output period, and wrong from start is the number of wrong periods at the start of the run.
+The sequence case steps through 20, 28, 23, 31, 16, 24, 17, 30, 21, 27, 19, 25, 18. The settling margin is the time from each change of `pulse` to the next rising edge of `ck`, as a share of the `ck` period, and must lie between 0.25 and 0.75. The bench exits non-zero on any wrong period after the first or any margin outside that range. The rows below are from the schematic with the kit's corner models (tt 1.8 V 27 C, ss 1.71 V 125 C, ff 1.89 V -40 C), 2.8 GHz, run with `--periods 10`. Wrong periods counts from the second output period, and wrong from start is the number of wrong periods at the start of the run.
 
 | Corner | Ratio | Periods | Wrong periods | Wrong from start | Settling margin | Power |
 |---|---|---|---|---|---|---|
-| tt | 16 | 13 | 0 | 0 | 0.49 to 0.50 | 0.43 mW |
-| tt | 31 | 12 | 0 | 0 | 0.49 to 0.50 | 0.41 mW |
-| tt | sequence | 13 | 0 | 0 | 0.49 to 0.51 | 0.42 mW |
-| ss | 16 | 13 | 0 | 0 | 0.34 | 0.41 mW |
-| ss | 31 | 12 | 0 | 0 | 0.34 to 0.35 | 0.38 mW |
-| ss | sequence | 13 | 0 | 0 | 0.33 to 0.35 | 0.40 mW |
-| ff | 16 | 13 | 0 | 0 | 0.60 to 0.62 | 0.46 mW |
-| ff | 31 | 12 | 0 | 0 | 0.61 to 0.62 | 0.44 mW |
-| ff | sequence | 13 | 0 | 0 | 0.60 to 0.62 | 0.45 mW |
+| tt | 16 | 13 | 0 | 0 | 0.43 to 0.44 | 0.46 mW |
+| tt | 31 | 12 | 0 | 0 | 0.43 to 0.44 | 0.43 mW |
+| tt | sequence | 13 | 0 | 0 | 0.43 to 0.44 | 0.45 mW |
+| ss | 16 | 13 | 0 | 0 | 0.27 to 0.28 | 0.43 mW |
+| ss | 31 | 12 | 0 | 0 | 0.26 to 0.29 | 0.40 mW |
+| ss | sequence | 13 | 0 | 0 | 0.25 to 0.29 | 0.42 mW |
+| ff | 16 | 13 | 0 | 0 | 0.55 to 0.57 | 0.49 mW |
+| ff | 31 | 12 | 0 | 0 | 0.56 | 0.46 mW |
+| ff | sequence | 13 | 0 | 0 | 0.55 to 0.57 | 0.48 mW |
 
-These 2.8 GHz runs were made before the bench gained the frequency counter's load on `ps_out` (a `clkbuf_1` input and 10 fF). The runs at the ends of the output range include it, with ratio 16 and `--periods 3`.
+Note that at 2.8 GHz the ss margin is down to 0.25, because the retimer's delay is a fixed time and 2.8 GHz lies above the output range. Over the output range itself the margin stays between 0.36 and 0.64 (ratio 16, `--periods 3`).
 
 | Corner | Settling margin at 2.34 GHz | Settling margin at 2.46 GHz |
 |---|---|---|
@@ -90,7 +90,7 @@ These 2.8 GHz runs were made before the bench gained the frequency counter's loa
 | ss | 0.39 | 0.36 |
 | ff | 0.63 to 0.64 | 0.61 to 0.62 |
 
-The whole divider draws about 0.4 mW, well under the 4 mW budget of its three cells, because the TSPC flops carry no static current and the counters run at a quarter of the oscillator's rate.
+The whole divider draws 0.40 to 0.49 mW at 2.8 GHz, well under the 4 mW budget of its three cells, because the TSPC flops carry no static current and the counters run at a quarter of the oscillator's rate.
 
 With `--start`, eight prescalers on one clock are each set by `.ic` to one of the eight states, and the state is decoded before every clock edge. Every state had joined the cycle after at most one clock edge at tt and ff and two at ss, for either value of `mc`, and each `ps_out` train was regular from its second edge. At ss the first edge of the bench's clock, which starts from the operating point, is too weak to clock the flops, and it is one of the two.
 

@@ -24,7 +24,7 @@ Icp = 75 uA x code, where code = 4 code2 + 2 code1 + code0
 
 which gives 300 uA at the nominal code 3'b100. The up source is mirrored once more through a PMOS reference branch that carries 60 uA, because the area of that branch sets most of the up/down matching. Every mirror device is 4 um long and cascoded, with low-voltage cascode bias that keeps about 0.25 V across each source. The cascode gates have 1 pF of MIM each to hold them through the switching kicks. The switches are lvt devices so that they stay on with the output at either end of the tuning window.
 
-The offset current is 36 uA at code 3'b100 (9 units against 75, so 12 % of Icp at every code). It always sinks from cp when offset_en = 1. In fractional mode the loop therefore settles with the reference leading the divider by about 1.27 ns, and every cycle carries an up pulse. The down pulse is only the reset overlap, so the pump never changes quadrant over the modulator's swing. With offset_en = 0 the offset source keeps running into vdd, so switching the mode moves no charge onto cp. With en = 0 the NMOS reference gate is pulled to vss and the PMOS one to vdd, which turns off both output sources and the offset.
+The offset current is 36 uA at code 3'b100 (9 units against 75, so 12 % of Icp at every code). It always sinks from cp when offset_en = 1. In fractional mode the loop therefore settles with the reference leading the divider by about 1.27 ns, and every cycle carries an up pulse. The down pulse is only the reset overlap, so the pump never changes quadrant over the modulator's swing. With offset_en = 0 the offset source keeps running into vdd, so switching the mode moves no charge onto cp. With en = 0, switches in series with the UP, DN and offset outputs open while the mirrors stay biased, so the pump delivers its full current within about three reference cycles of en rising. Matching always-on switches sit in the dummy legs. Turning the bias cell off is what removes the pump's current.
 
 | Port | Dir | Description |
 |---|---|---|
@@ -89,24 +89,25 @@ The figures below are from the schematics, each from `signoff sim signoff/nicfra
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| ref_spur_dbc | -63.0 | -70.7 | -59.1 |
-| ref_spur_int_dbc | -102.0 | -107.3 | -100.5 |
-| ripple_frac_uv | 2760 | 2109 | 3552 |
-| ripple_int_uv | 31.0 | 30.9 | 30.1 |
-| static_error_ps | 13.4 | 11.5 | 7.8 |
-| frac_offset_ns | 1.274 | 1.277 | 1.283 |
-| reset_overlap_ns | 0.558 | 0.775 | 0.421 |
-| up_current_ua | 296.3 | 294.1 | 295.8 |
-| down_current_ua | 298.2 | 296.9 | 298.3 |
-| up_down_mismatch_pct | -0.66 | -0.96 | -0.83 |
-| kvco_mhz_per_v | 51.3 | 27.8 | 62.4 |
+| ref_spur_dbc | -64.1 | -70.7 | -59.1 |
+| ref_spur_int_dbc | -102.7 | -107.1 | -99.9 |
+| ripple_frac_uv | 2936 | 2107 | 3556 |
+| ripple_int_uv | 34.4 | 31.7 | 32.3 |
+| static_error_ps | 10.4 | 8.5 | 4.3 |
+| frac_offset_ns | 1.270 | 1.273 | 1.279 |
+| reset_overlap_ns | 0.560 | 0.776 | 0.419 |
+| up_current_ua | 296.3 | 294.1 | 295.9 |
+| down_current_ua | 298.2 | 296.9 | 298.2 |
+| up_down_mismatch_pct | -0.63 | -0.94 | -0.78 |
+| kvco_mhz_per_v | 42.5 | 27.8 | 62.4 |
+| vco_mid_ghz | 2.361 | 2.268 | 2.445 |
 | power_pfd_mw | 0.074 | 0.069 | 0.081 |
 | power_pump_mw | 0.798 | 0.753 | 0.839 |
 | power_amp_mw | 0.317 | 0.307 | 0.330 |
 
 The fractional mode sets the reference spur, because its ripple is the offset current's sawtooth. In integer mode the ripple comes from switching transients and stays near 30 uV. Most of the static error at nominal devices comes from the charge that the switches move when they turn on and off. The up/down mismatch times the overlap adds only 3 to 7 ps.
 
-Six ss_hot mismatch samples (seeds 1 to 6) were run one at a time with the headers that `signoff sim signoff/nicfracn.toml pump --corner ss_hot` wrote, and benches/pump.py run directly on each. Seed 4 is from the search deck alone, rerun after the start-up fix described below.
+Six ss_hot mismatch samples (seeds 1 to 6) were run one at a time with the headers that `signoff sim signoff/nicfracn.toml pump --corner ss_hot` wrote, and benches/pump.py run directly on each. These runs predate the start-up fix described below, except seed 4, whose search deck alone was rerun after it. At nominal devices the fix moved the ss_hot static error from 11.5 to 8.5 ps.
 
 | Seed | Static offset (ps) | Up (uA) | Down (uA) | Mismatch (%) | ref_spur_dbc |
 |---|---|---|---|---|---|
