@@ -93,7 +93,9 @@ def read_wrdata(path, columns):
     except ValueError as error:
         raise SimulationError(f"{path}: unreadable data ({error})") from None
     if data.shape[0] < 2 or data.shape[1] != 2 * len(columns):
-        raise SimulationError(f"{path}: expected {2 * len(columns)} columns, found {data.shape[1]}")
+        raise SimulationError(f"{path}: expected {2 * len(columns)} columns and 2 rows or more, found shape {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: data are not all finite")
     result = {"time": data[:, 0]}
     for index, column in enumerate(columns):
         result[column] = data[:, 2 * index + 1]

@@ -148,7 +148,7 @@ def measure_bands(workdir, vdd):
     """Frequency, swing and supply figures of every run."""
     results = {}
     for code, fraction in band_points():
-        trace = vco_measure.read_trace(workdir / trace_name(code, fraction), ("tank_p", "tank_n", "supply", "tail"))
+        trace = spice.read_wrdata(workdir / trace_name(code, fraction), ("tank_p", "tank_n", "supply", "tail"))
         wave = trace["tank_p"] - trace["tank_n"]
         time = trace["time"]
         try:
@@ -203,7 +203,7 @@ def divide_errors(env, workdir, common, frequency):
     for ratio in DIVIDE_RATIOS:
         name = f"divide{ratio}"
         spice.run(divide_deck(env, ratio, f"{name}.txt", common, frequency), workdir, name)
-        trace = vco_measure.read_trace(workdir / f"{name}.txt", ("ck_div", "div_clk"))
+        trace = spice.read_wrdata(workdir / f"{name}.txt", ("ck_div", "div_clk"))
         threshold = 0.5 * env["vdd"]
         try:
             clock = count.edge_times(trace["time"], trace["ck_div"], threshold)

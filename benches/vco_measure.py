@@ -1,30 +1,10 @@
 """Oscillator measurements"""
-from pathlib import Path
 
 import numpy as np
 
 
 class MeasureError(ValueError):
     pass
-
-
-def read_trace(path, columns):
-    """Columns of an ngspice wrdata file, which repeats the time column before each vector."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"no data file {path}")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path}: unreadable data ({error})") from None
-    if data.shape[0] < 2 or data.shape[1] != 2 * len(columns):
-        raise MeasureError(f"{path}: expected {2 * len(columns)} columns and 2 rows or more, found shape {data.shape}")
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: data are not all finite")
-    trace = {"time": data[:, 0]}
-    for index, column in enumerate(columns):
-        trace[column] = data[:, 2 * index + 1]
-    return trace
 
 
 def rising_crossings(time, wave, level=0.0):

@@ -15,8 +15,8 @@ from vco_measure import (  # noqa: E402
     overlaps,
     peak_swing,
     quality_factor,
-    read_trace,
 )
+from spice import SimulationError, read_wrdata  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 STEP = 7e-12
@@ -151,9 +151,9 @@ def test_quality_factor_rejects_bad_impedance():
 # Trace files
 
 
-def test_read_trace():
+def test_read_wrdata():
     print("two vectors from a wrdata file")
-    trace = read_trace(CASES / "vco_trace.txt", ("tank_p", "tank_n"))
+    trace = read_wrdata(CASES / "vco_trace.txt", ("tank_p", "tank_n"))
     assert trace["time"].size == 4
     assert trace["tank_p"][1] == pytest.approx(0.95)
     assert trace["tank_n"][1] == pytest.approx(0.75)
@@ -161,17 +161,17 @@ def test_read_trace():
 
 def test_missing_trace_raises():
     print("missing file")
-    with pytest.raises(MeasureError, match="no data file"):
-        read_trace(CASES / "vco_absent.txt", ("tank_p", "tank_n"))
+    with pytest.raises(SimulationError, match="no data file"):
+        read_wrdata(CASES / "vco_absent.txt", ("tank_p", "tank_n"))
 
 
 def test_garbled_trace_raises():
     print("garbled file")
-    with pytest.raises(MeasureError, match="unreadable"):
-        read_trace(CASES / "vco_garbled.txt", ("tank_p", "tank_n"))
+    with pytest.raises(SimulationError, match="unreadable"):
+        read_wrdata(CASES / "vco_garbled.txt", ("tank_p", "tank_n"))
 
 
 def test_wrong_columns_raise():
     print("three vectors asked of a two-vector file")
-    with pytest.raises(MeasureError, match="columns"):
-        read_trace(CASES / "vco_trace.txt", ("tank_p", "tank_n", "supply"))
+    with pytest.raises(SimulationError, match="columns"):
+        read_wrdata(CASES / "vco_trace.txt", ("tank_p", "tank_n", "supply"))
