@@ -44,7 +44,8 @@ First review
      - serious
      - Up and down within 2 % in every mismatch sample, budget at ss_hot, overlap printed.
      - Bench pump: static_phase_error over 10 samples, up and down mismatch and reset overlap printed at each
-       corner.
+       corner. The 2 % bound holds at tt and ff_cold but not at ss_hot (-1.7 to -2.3 %) since the pump's
+       enable switches were added, and static_phase_error misses in two ss_hot samples. Both are pending.
    * - R5
      - A stopped reference leaves DN set, vtune falls to ground and lock stays asserted.
      - serious

@@ -24,15 +24,36 @@ prescaler layout and the spur prediction follow. Everything not built or not met
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/nicfracn.toml` on the schematic netlists of the leaf cells
-(no layout exists yet). The run column names the bench and corner. No figure here comes from the model, which is
-not built yet.
+Every figure below comes from one `signoff run signoff/nicfracn.toml` (the run that `make test` makes) on the
+schematic netlists of the leaf cells, since no layout exists yet. The bench column names the bench, and each value
+column its corner. No figure here comes from the model, which is not built yet.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_hot | ff_cold | Bench | Status |
+|---|---|---|---|---|---|---|
+| Least band overlap (band_overlap) | at least 20 % | 67.4 % | 48.4 % | 76.3 % | vco | met |
+| Lowest frequency in the window (band_low) | at most 2.34 GHz | 2.147 GHz | 2.041 GHz | 2.221 GHz | vco | met |
+| Highest frequency in the window (band_high) | at least 2.46 GHz | 2.645 GHz | 2.535 GHz | 2.751 GHz | vco | met |
+| Coil Q at 2.4 GHz (coil_q) | 10.5 to 11.5 at tt | 11.01 | 8.25 | 14.29 | vco | met |
+| Wrong divider periods at ratios 16 and 31, top band (divider_top) | 0 | 0 | 0 | 0 | vco | met |
+| Bias start, slower of ramp and enable (bias_start) | at most 2 us | 0.81 us | 0.80 us | 0.81 us | bias | met |
+| Reference spur (ref_spur) | at most -45 dBc | -64.6 dBc | -71.3 dBc | -59.6 dBc | pump | met |
+| Static phase error, 10 mismatch samples (static_phase_error) | at most 50 ps | 29.1 ps | 59.4 ps, and one sample with no value | 18.2 ps | pump | missed at ss_hot, pending |
+| Wrong counts in the transistor loop (lock_tt, lock) | 0 | 0 | no value | 0 | loop | lock_tt met, lock pending |
+| Phase step left after ten cycles (correction_tt, correction) | 0 to 95 % | 68.2 % | no value | 58.2 % | loop | correction_tt met, correction pending |
+| Power of the analog blocks in the loop (power) | at most 90 mW at tt | 9.07 mW | | | loop | met |
 
-The transistor loop deck holds LOOP_DEVICES devices (LOOP_ANALOG in the analog top level `pll`, the rest in the
-modulator's bridges and kit buffers and the output load) and took LOOP_MINUTES minutes at tt on one thread, its
-oscillator fits included.
+Not built yet, so pending: lock_time, phase_margin, loop_bandwidth, frac_spur (bench model), jitter (bench noise),
+agreement, settle, and the logic's bench, reset test and flow. The static phase error column gives the worst
+sample at each corner. At ss_hot one sample's search found no zero of the pump charge inside its range, and the
+loop gave no value because the bench's oscillator fit left the tuning window (see `signoff/pending`). Other
+figures that the benches print, such as the oscillator gain (45.0, 31.2 and 64.3 MHz/V at mid-window in band 16),
+the reset overlap (0.56, 0.78 and 0.42 ns) and the up and down mismatch, are in each bench's log under
+`build/signoff/nicfracn/spec/`.
+
+The transistor loop deck holds 465 devices (422 in the analog top level `pll`, the rest in the
+modulator's bridges and kit buffers and the output load). At tt the bench took 17 minutes on one thread in
+`make sim`, its oscillator fits included, and 21 minutes inside the whole signoff run, where seven other runs shared
+the machine.
 
 ## Sign-off
 
