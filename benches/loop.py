@@ -13,7 +13,7 @@ import spice  # noqa: E402
 from spice import ROOT, SimulationError  # noqa: E402
 
 REFERENCE_PERIOD = 10e-9
-NINT, NUM, DEN, SEED = 24, 23, 50, 0
+NINT, NUM, DEN = 24, 23, 50
 MEAN_RATIO = NINT + NUM / DEN
 TARGET_FREQUENCY = MEAN_RATIO / REFERENCE_PERIOD
 STEP = 300e-12
