@@ -96,5 +96,6 @@ the kit under `$PDK_ROOT` come with the build machine.
 | `doc/pump.md` | Phase detector, charge pump, amplifier and loop filter |
 | `doc/bias.md` | Bias reference and output buffer |
 | `doc/modulator.md` | Modulator and its co-simulation |
+| `doc/loop.md` | Transistor loop bench: fits, preset start, step response and figures |
 | `doc/design_failures.rst` | Each failure met while the first loop was brought up, with its cause and fix |
 | `doc/design_review.rst` | Review findings, their fixes and the test or run that covers each |
