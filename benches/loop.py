@@ -27,7 +27,6 @@ FIT_TOLERANCE = 50e-6
 FIT_ITERATIONS = 3
 BAND_BITS = 5
 RATIO_LATENCY = 1
-BEHAVIOURAL_LATENCY = 1
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_LOAD = "sky130_fd_sc_hd__clkbuf_4"
 DECK_FILES = ("coil.spice", "vco.spice", "divider.spice", "pll.spice", "modulator.spice")
@@ -282,7 +281,7 @@ def main():
     arguments = parser.parse_args()
     environment = spice.environment()
     loop = Loop(environment, arguments.behavioural)
-    latency = BEHAVIOURAL_LATENCY if arguments.behavioural else RATIO_LATENCY
+    latency = RATIO_LATENCY
     vdd = environment["vdd"]
     print(f"loop bench at {environment['corner']}", flush=True)
 
