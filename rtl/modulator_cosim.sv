@@ -25,16 +25,32 @@ module modulator_cosim #(
   // Unpack the control vector
   assign {div_clk, rst_n} = control;
 
-  mash111 #(.RESET_RATIO(5'(NINT))) modulator (
-    .clk     (div_clk),
-    .rst_n   (rst_n),
-    .restart (1'b0),
-    .nint    (5'(NINT)),
-    .num     (16'(NUM)),
-    .den     (16'(DEN)),
-    .seed    (16'(SEED)),
-    .ratio   (core_ratio)
+  // Divider-domain logic with its ratio set fixed
+  // No reference reaches the library, so its monitor flags a lost reference, which acts only on
+  // outputs that the library leaves open.
+  /* verilator lint_off PINCONNECTEMPTY */
+  divider_domain #(
+    .RESET_NINT (5'(NINT)),
+    .RESET_NUM  (16'(NUM)),
+    .RESET_DEN  (16'(DEN)),
+    .RESET_SEED (16'(SEED))
+  ) divider (
+    .div_clk      (div_clk),
+    .rst_n        (rst_n),
+    .set_req      (1'b0),
+    .set_nint     (5'(NINT)),
+    .set_num      (16'(NUM)),
+    .set_den      (16'(DEN)),
+    .set_seed     (16'(SEED)),
+    .set_ack      (),
+    .force_search (1'b0),
+    .ref_beat     (1'b0),
+    .ref_lost_ack (1'b0),
+    .ref_lost     (),
+    .period_gray  (),
+    .ratio        (core_ratio)
   );
+  /* verilator lint_on PINCONNECTEMPTY */
 
   // Hold the reset ratio until the first clock edge
   // Registers start at zero in the compiled model, which sees no reset edge at time

@@ -3,7 +3,8 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-sources=("$root/rtl/modulator_cosim.sv" "$root/rtl/mash111.sv")
+sources=("$root/rtl/modulator_cosim.sv" "$root/rtl/divider_domain.sv" "$root/rtl/mash111.sv"
+         "$root/rtl/synchroniser.sv" "$root/rtl/reset_sync.sv")
 
 build_one() {
   local name=$1 nint=$2 num=$3 den=$4 seed=$5
@@ -18,10 +19,15 @@ build_one() {
   fi
 
   # Skip a library that is newer than its sources and has the same settings
-  if [[ -f $library && -f $out/config && "$(cat "$out/config")" == "$config" ]] \
-     && [[ $library -nt ${sources[0]} && $library -nt ${sources[1]} ]]; then
-    echo "cosim $name: up to date ($config)"
-    return
+  if [[ -f $library && -f $out/config && "$(cat "$out/config")" == "$config" ]]; then
+    local stale=0 source
+    for source in "${sources[@]}"; do
+      [[ $library -nt $source ]] || stale=1
+    done
+    if [[ $stale -eq 0 ]]; then
+      echo "cosim $name: up to date ($config)"
+      return
+    fi
   fi
 
   # Build in an empty folder, since vlnggen refuses one that holds generated headers
@@ -47,7 +53,7 @@ build_one() {
 
 # Build the loop configuration and the integer one unless told otherwise
 if [[ $# -eq 0 ]]; then
-  build_one n24p46 24 23 50 0
+  build_one n24p46 24 23 50 15
   build_one n24 24 0 50 0
 elif [[ $# -eq 5 ]]; then
   build_one "$@"

@@ -141,15 +141,18 @@ def test_rtl_restart_loads_new_seed(tmp_path):
     assert cycles[restart_at:] == mash_reference.ratios(24, 23, 50, 300 - restart_at, seed=31)
 
 
+WRAPPER_SOURCES = [str(ROOT / "rtl" / name) for name in
+                   ("modulator_cosim.sv", "divider_domain.sv", "mash111.sv", "synchroniser.sv", "reset_sync.sv")]
+
+
 def test_rtl_lints_clean():
-    subprocess.run([tool("verilator"), "--lint-only", "-Wall", str(ROOT / "rtl/modulator_cosim.sv"),
-                    str(ROOT / "rtl/mash111.sv")], check=True, capture_output=True)
+    subprocess.run([tool("verilator"), "--lint-only", "-Wall", "--top-module", "modulator_cosim",
+                    *WRAPPER_SOURCES], check=True, capture_output=True)
 
 
 def test_wrapper_refuses_illegal_configuration():
-    result = subprocess.run([tool("verilator"), "--lint-only", "-GNUM=60", "-GDEN=50",
-                             str(ROOT / "rtl/modulator_cosim.sv"), str(ROOT / "rtl/mash111.sv")],
-                            capture_output=True, text=True)
+    result = subprocess.run([tool("verilator"), "--lint-only", "-GNUM=60", "-GDEN=50", "--top-module",
+                             "modulator_cosim", *WRAPPER_SOURCES], capture_output=True, text=True)
     assert result.returncode != 0 and "modulator_cosim" in result.stderr
 
 
