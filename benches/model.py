@@ -1,0 +1,239 @@
+#!/usr/bin/env python3
+"""Real-number model bench"""
+import argparse
+import math
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model_measure  # noqa: E402
+from model_measure import MeasurementError  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL = ROOT / "build" / "model" / "Vnicfracn_model_tb"
+REFERENCE_PERIOD = 10e-9
+MAIN_SETTING = (24, 23, 50)
+MODULATOR_PERIOD = 100
+WIDE_SETTING = (23, 26869, 65535)
+MARGIN_SETTINGS = {"2.34": (23, 2, 5), "2.40": (24, 0, 2), "2.46": (24, 3, 5)}
+RUN_CYCLES = 9000
+SPUR_CYCLES = 2000
+STEP = 300e-12
+STEP_CYCLE = 8000
+STEP_BEFORE = 3
+STEP_AFTER = 10
+RUN_TIMEOUT = 120
+LOCKED_STATE = 6
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?", text.strip().lower())
+    if not match:
+        raise ModelError(f"not a SPICE number: {text}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2) or "", 1.0)
+
+
+def coupling_amplitude(frequency):
+    """Divider edge shift, peak, from the coupling capacitance of spice/pll.spice onto ps_out.
+
+    The oscillator clock's fundamental (half the supply, peak) reaches ps_out through Cc over the node's
+    capacitance, and ps_out is taken to slew like that clock at full swing (pi f vdd), so the shift is
+    Cc / (Cc + Cnode) / (2 pi f). Cnode is the wire estimate of spice/divider.spice alone, without the gate
+    loads, which overstates the shift.
+    """
+    pll = (ROOT / "spice" / "pll.spice").read_text()
+    divider = (ROOT / "spice" / "divider.spice").read_text()
+    coupling = re.search(r"^\.param\s+cc_vco_div\s*=\s*(\S+)", pll, re.MULTILINE | re.IGNORECASE)
+    node = re.search(r"^c_wire_ps_out\s+ps_out\s+vss\s+(\S+)", divider, re.MULTILINE | re.IGNORECASE)
+    if not coupling or not node:
+        raise ModelError("coupling: cc_vco_div or c_wire_ps_out not found in spice/")
+    cc, cnode = spice_number(coupling.group(1)), spice_number(node.group(1))
+    return cc / (cc + cnode) / (2 * math.pi * frequency), cc
+
+
+def build():
+    """Build the model with the logic, through the Makefile."""
+    result = subprocess.run(["make", "-s", "model"], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode != 0 or not MODEL.is_file():
+        raise ModelError("model build failed:\n" + result.stdout[-2000:] + result.stderr[-2000:])
+
+
+def run(parameters, workdir, name, setting, cycles=RUN_CYCLES, extra=()):
+    """One model run from reset; returns its records and wall time."""
+    nint, num, den = setting
+    records = workdir / f"{name}.txt"
+    command = [str(MODEL), f"+params={parameters}", f"+records={records}", f"+cycles={cycles}",
+               f"+nint={nint}", f"+num={num}", f"+den={den}", *extra]
+    start = time.monotonic()
+    try:
+        result = subprocess.run(command, cwd=workdir, capture_output=True, text=True, timeout=RUN_TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise ModelError(f"model run {name} passed {RUN_TIMEOUT} s") from None
+    elapsed = time.monotonic() - start
+    (workdir / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "%Error" in result.stdout + result.stderr or "%Fatal" in result.stdout + result.stderr:
+        raise ModelError(f"model run {name} failed:\n" + (result.stdout + result.stderr)[-2000:])
+    print(f"  run {name}: {elapsed:.1f} s", flush=True)
+    return model_measure.read_records(records), elapsed
+
+
+def locked_tail(records, cycles, name):
+    """The last `cycles` records, which must all be in lock."""
+    tail = {key: value[-cycles:] for key, value in records.items()}
+    if tail["lock"].size < cycles or not np.all(tail["lock"] > 0.5):
+        raise MeasurementError(f"{name}: lock not held over the last {cycles} cycles")
+    return tail
+
+
+def smallest_pulse(records, name):
+    """Shortest UP pulse less the DN pulse over the locked tail: the pump's net up time."""
+    tail = locked_tail(records, SPUR_CYCLES, name)
+    return float(np.min(tail["up_width"] - tail["dn_width"]))
+
+
+def lock_point(records, name):
+    """Band and mean vtune over the last modulator period of a locked run."""
+    tail = locked_tail(records, MODULATOR_PERIOD, name)
+    bands = np.unique(tail["band"])
+    codes = np.unique(tail["pump_code"])
+    if bands.size != 1 or codes.size != 1:
+        raise MeasurementError(f"{name}: band or pump code changes in lock")
+    return int(bands[0]), int(codes[0]), float(np.mean(tail["vtune"]))
+
+
+def margin_at(parameters, band, code, vtune, ratio):
+    gain = model_measure.tank_gain(parameters, band, vtune)
+    pump = 0.5 * (parameters["pump_up"] + parameters["pump_down"]) * code / parameters["pump_code_fit"]
+    margin, crossover, bandwidth = model_measure.loop_figures(parameters, pump, gain, ratio, REFERENCE_PERIOD)
+    return margin, crossover, bandwidth, gain
+
+
+def step_response(parameters, workdir, setting=MAIN_SETTING, step_cycle=STEP_CYCLE, step=STEP):
+    """Model's response to a reference phase step in lock, from two runs that differ only in the step.
+
+    Returns the phase error difference, less its mean over the three cycles before the step, from three cycles
+    before the step to ten after it, as the agreement row compares it.
+    """
+    cycles = step_cycle + STEP_AFTER + 20
+    stepped, _ = run(parameters, workdir, "step", setting, cycles, (f"+step_cycle={step_cycle}", f"+step={step:.6e}"))
+    unstepped, _ = run(parameters, workdir, "step_reference", setting, cycles)
+    index = int(np.nonzero(stepped["cycle"] == step_cycle)[0][0])
+    if not np.all(stepped["lock"][index - STEP_BEFORE:index] > 0.5):
+        raise MeasurementError("step response: the model is not in lock before the step")
+    return model_measure.step_response(model_measure.phase_errors(stepped), model_measure.phase_errors(unstepped),
+                                       index, STEP_BEFORE, STEP_AFTER)
+
+
+def fit_parameters(environment, path):
+    """Fit every key of the parameters file at the corner from the block benches' runs."""
+    try:
+        import model_fit  # noqa: F401
+        import oscillator_fit  # noqa: F401
+    except ImportError as error:
+        raise ModelError(f"block fits not available: {error}") from None
+    raise ModelError("block fits: benches/model_fit.py and benches/oscillator_fit.py give no parameters file yet")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--params", type=Path,
+                        help="run on this parameters file instead of fitting the blocks (development only)")
+    parser.add_argument("--workdir", type=Path, help="folder for the runs when not run by signoff")
+    arguments = parser.parse_args()
+    start = time.monotonic()
+
+    # Parameters: fitted at the corner, or given
+    if arguments.params is None:
+        sys.path.insert(0, str(ROOT / "benches"))
+        import spice
+        environment = spice.environment()
+        workdir = environment["dir"]
+        parameters_path = workdir / "model_parameters.txt"
+        print(f"model bench at {environment['corner']}: fitting the blocks", flush=True)
+        fit_parameters(environment, parameters_path)
+    else:
+        workdir = arguments.workdir or Path.cwd()
+        parameters_path = arguments.params.resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    parameters = model_measure.read_parameters(parameters_path)
+    print(f"parameters {parameters_path} at {parameters['corner']}", flush=True)
+
+    build()
+    nint, num, den = MAIN_SETTING
+    ratio = nint + num / den
+    amplitude, cc = coupling_amplitude(ratio / REFERENCE_PERIOD)
+    print(f"coupling {cc * 1e15:.2f} fF, divider edge shift {amplitude * 1e12:.3f} ps peak", flush=True)
+
+    # Lock from reset at 24.46, the whole model
+    print("model from reset at N = 24.46", flush=True)
+    full, lock_run_time = run(parameters_path, workdir, "n24p46", MAIN_SETTING, extra=(f"+couple={amplitude:.6e}",))
+    lock_time = model_measure.lock_time(full["t_ref"], full["phase_cycles"], full["lock"], ratio, MODULATOR_PERIOD)
+    band, code, vtune = lock_point(full, "n24p46")
+    pulse = smallest_pulse(full, "n24p46")
+
+    # Spur terms, each from its own run
+    print("spur terms", flush=True)
+    tail = locked_tail(full, SPUR_CYCLES, "n24p46")
+    spur, offset = model_measure.spur_dbc(tail["phase_cycles"], ratio, MODULATOR_PERIOD)
+    terms = {}
+    for name, extra in (("modulator", ("+linear",)), ("pump", ()),
+                        ("fixed_instant", (f"+couple={amplitude:.6e}", "+fixed_instant"))):
+        records, _ = run(parameters_path, workdir, f"n24p46_{name}", MAIN_SETTING, extra=extra)
+        terms[name] = model_measure.spur_dbc(locked_tail(records, SPUR_CYCLES, name)["phase_cycles"], ratio,
+                                             MODULATOR_PERIOD)
+
+    # Widest modulator swing
+    print("model at N = 23.41, M = 65535", flush=True)
+    wide, _ = run(parameters_path, workdir, "n23p41", WIDE_SETTING, extra=(f"+couple={amplitude:.6e}",))
+    wide_pulse = smallest_pulse(wide, "n23p41")
+
+    # Phase margin in the bands that the search picks
+    print("phase margin", flush=True)
+    margins = {}
+    for label, setting in MARGIN_SETTINGS.items():
+        records, _ = run(parameters_path, workdir, f"margin_{label.replace('.', 'p')}", setting,
+                         extra=(f"+couple={amplitude:.6e}",))
+        point = lock_point(records, label)
+        margin, crossover, _, gain = margin_at(parameters, *point, setting[0] + setting[1] / setting[2])
+        margins[label] = margin
+        print(f"  {label} GHz: band {point[0]}, pump code {point[1]}, vtune {point[2]:.3f} V, "
+              f"gain {gain / 1e6:.1f} MHz/V, crossover {crossover / 1e3:.0f} kHz, margin {margin:.1f} deg", flush=True)
+    worst, margin = model_measure.least(margins)
+    _, crossover, bandwidth, gain = margin_at(parameters, band, code, vtune, ratio)
+
+    print(f"lock_band = {band}")
+    print(f"lock_vtune_v = {vtune:.4f}")
+    print(f"lock_centre_distance_v = {abs(vtune - parameters['vdd'] / 2):.4f}")
+    print(f"lock_gain_mhz_per_v = {gain / 1e6:.2f}")
+    print(f"lock_time_us = {lock_time * 1e6:.2f}")
+    print(f"phase_margin_deg = {margin:.2f}")
+    print(f"phase_margin_at_ghz = {worst}")
+    print(f"crossover_mhz = {crossover / 1e6:.4f}")
+    print(f"bandwidth_mhz = {bandwidth / 1e6:.4f}")
+    print(f"pump_pulse_min_ns = {pulse * 1e9:.4f}")
+    print(f"pump_pulse_min_n23p41_ns = {wide_pulse * 1e9:.4f}")
+    print(f"frac_spur_modulator_dbc = {terms['modulator'][0]:.2f}")
+    print(f"frac_spur_pump_dbc = {terms['pump'][0]:.2f}")
+    print(f"frac_spur_dbc = {spur:.2f}")
+    print(f"frac_spur_offset_mhz = {offset / REFERENCE_PERIOD / 1e6:.2f}")
+    print(f"frac_spur_fixed_instant_dbc = {terms['fixed_instant'][0]:.2f}")
+    print(f"model_lock_run_s = {lock_run_time:.2f}")
+    print(f"bench_minutes = {(time.monotonic() - start) / 60:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ModelError, MeasurementError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

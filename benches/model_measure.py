@@ -1,0 +1,264 @@
+"""Model measurements: records, lock time, loop margin and bandwidth, spurs and step response"""
+import math
+from pathlib import Path
+
+import numpy as np
+
+COLUMNS = ("cycle", "t_ref", "div_edges", "t_div", "phase_cycles", "vtune", "up_width", "dn_width", "lock", "status",
+           "band", "pump_code", "in_window")
+PARAMETER_KEYS = ("corner", "vdd", "vco_inductance", "vco_c_fixed", "vco_c_unit", "vco_tune_v", "vco_tune_c",
+                  "vco_lock_band", "vco_start", "divider_delay", "pump_up", "pump_down", "pump_offset",
+                  "pump_code_fit", "pump_overlap", "window_delay", "filter_r1", "filter_c1", "filter_c2",
+                  "filter_r3", "filter_c3", "bias_start")
+LIST_KEYS = ("vco_tune_v", "vco_tune_c")
+STATE_SHIFT = 8
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def read_parameters(path):
+    """Model parameters file as a dict: lists as arrays, the corner as text, every other key as a float."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"parameters: no file {path}")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        key, equals, value = (part.strip() for part in line.partition("="))
+        if not equals or not key or not value:
+            raise MeasurementError(f"parameters line {number}: not 'name = value'")
+        if key in values:
+            raise MeasurementError(f"parameters: {key} given twice")
+        if key not in PARAMETER_KEYS:
+            raise MeasurementError(f"parameters: unknown key {key}")
+        if key == "corner":
+            values[key] = value
+            continue
+        try:
+            numbers = [float(word) for word in value.split()]
+        except ValueError:
+            raise MeasurementError(f"parameters line {number}: {key} is not a number") from None
+        if key in LIST_KEYS:
+            values[key] = np.array(numbers)
+        elif len(numbers) != 1:
+            raise MeasurementError(f"parameters: {key} needs one value")
+        else:
+            values[key] = numbers[0]
+    missing = [key for key in PARAMETER_KEYS if key not in values]
+    if missing:
+        raise MeasurementError("parameters: missing " + ", ".join(missing))
+    if values["vco_tune_v"].size < 5 or values["vco_tune_v"].size != values["vco_tune_c"].size:
+        raise MeasurementError("parameters: vco_tune_v and vco_tune_c need five or more values each, as many")
+    if np.any(np.diff(values["vco_tune_v"]) <= 0):
+        raise MeasurementError("parameters: vco_tune_v is not ascending")
+    return values
+
+
+def write_parameters(path, values):
+    """Write a parameters file in the order of PARAMETER_KEYS."""
+    lines = []
+    for key in PARAMETER_KEYS:
+        if key not in values:
+            raise MeasurementError(f"parameters: {key} missing")
+        value = values[key]
+        if key == "corner":
+            lines.append(f"{key} = {value}")
+        elif key in LIST_KEYS:
+            lines.append(f"{key} = " + " ".join(f"{float(item):.6e}" for item in value))
+        else:
+            lines.append(f"{key} = {float(value):.6e}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_records(path):
+    """Per-reference-cycle records of one model run, as arrays by column name."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"records: no file {path}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if line.startswith("#") or not line.strip():
+            continue
+        words = line.split()
+        if len(words) != len(COLUMNS):
+            raise MeasurementError(f"records line {number}: {len(words)} fields, expected {len(COLUMNS)}")
+        try:
+            row = [float(word) if name != "status" else float(int(word, 16)) for name, word in zip(COLUMNS, words)]
+        except ValueError:
+            raise MeasurementError(f"records line {number}: a field is not a number") from None
+        rows.append(row)
+    if not rows:
+        raise MeasurementError(f"records: {path} holds no cycle")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError("records: a value is not finite")
+    records = {name: table[:, index] for index, name in enumerate(COLUMNS)}
+    if np.any(np.diff(records["cycle"]) != 1):
+        raise MeasurementError("records: cycles are not consecutive")
+    records["state"] = (records["status"].astype(int) >> STATE_SHIFT) & 0xF
+    return records
+
+
+def phase_errors(records):
+    """Divider edge less reference edge for each cycle, NaN where the cycle has no single divider edge."""
+    single = records["div_edges"] == 1
+    return np.where(single, records["t_div"] - records["t_ref"], np.nan)
+
+
+def frequency_error(phase_cycles, ratio, window):
+    """Frequency error of each window of `window` reference cycles ending at each cycle, as a fraction."""
+    phase_cycles = np.asarray(phase_cycles, dtype=float)
+    if window < 1 or phase_cycles.size <= window:
+        raise MeasurementError("frequency error: fewer cycles than one window")
+    return (phase_cycles[window:] - phase_cycles[:-window]) / (ratio * window) - 1.0
+
+
+def lock_time(times, phase_cycles, lock, ratio, window, tolerance=1e-6, hold=None):
+    """Time from which the lock output stays asserted and the frequency, averaged over `window` reference
+    cycles, stays within `tolerance` to the end of the run.
+
+    The run must hold both for `hold` cycles (two windows unless given) after that time, or no lock is found.
+    """
+    times = np.asarray(times, dtype=float)
+    lock = np.asarray(lock) > 0.5
+    error = frequency_error(phase_cycles, ratio, window)
+    hold = 2 * window if hold is None else hold
+    good = np.zeros(times.size, dtype=bool)
+    good[window:] = (np.abs(error) <= tolerance) & lock[window:]
+    bad = np.nonzero(~good)[0]
+    first = 0 if bad.size == 0 else bad[-1] + 1
+    if first >= times.size or times.size - first < hold:
+        raise MeasurementError(f"no lock held for {hold} cycles before the end of the run")
+    return times[first]
+
+
+def least(figures):
+    """The least of named figures, with its name; an empty or non-finite set fails."""
+    if not figures:
+        raise MeasurementError("no figure to choose from")
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise MeasurementError(f"figure at {name} is not finite")
+    name = min(figures, key=figures.get)
+    return name, figures[name]
+
+
+def tank_frequency(parameters, band, vtune):
+    """Oscillator frequency from the tank equation, varactor interpolated and held flat beyond its table."""
+    varactor = np.interp(vtune, parameters["vco_tune_v"], parameters["vco_tune_c"])
+    capacitance = parameters["vco_c_fixed"] + band * parameters["vco_c_unit"] + varactor
+    return 1.0 / (2 * math.pi * np.sqrt(parameters["vco_inductance"] * capacitance))
+
+
+def tank_gain(parameters, band, vtune):
+    """Slope of the tank equation at vtune, over the varactor table's segment that holds it."""
+    voltages = parameters["vco_tune_v"]
+    if not voltages[0] <= vtune <= voltages[-1]:
+        raise MeasurementError(f"vtune {vtune:.3f} V outside the fitted table")
+    index = min(max(np.searchsorted(voltages, vtune) - 1, 0), voltages.size - 2)
+    low, high = voltages[index], voltages[index + 1]
+    return (tank_frequency(parameters, band, high) - tank_frequency(parameters, band, low)) / (high - low)
+
+
+def filter_transimpedance(parameters, s):
+    """vtune over pump current of the third-order filter, at complex frequency s."""
+    r1, c1, c2 = parameters["filter_r1"], parameters["filter_c1"], parameters["filter_c2"]
+    r3, c3 = parameters["filter_r3"], parameters["filter_c3"]
+    admittance = s * c2 + 1 / (r1 + 1 / (s * c1)) + 1 / (r3 + 1 / (s * c3))
+    return 1 / admittance / (1 + s * r3 * c3)
+
+
+def open_loop(parameters, frequency, pump_current, gain, ratio, reference_period):
+    """Open-loop gain of the loop with the detector's half-period sampling delay."""
+    s = 2j * math.pi * np.asarray(frequency, dtype=float)
+    delay = np.exp(-s * reference_period / 2)
+    return pump_current * filter_transimpedance(parameters, s) * gain / (ratio * s) * delay
+
+
+def loop_figures(parameters, pump_current, gain, ratio, reference_period):
+    """Phase margin (deg), crossover (Hz) and closed-loop -3 dB bandwidth of the jitter transfer (Hz)."""
+    frequency = np.logspace(3, 8, 20001)
+    loop = open_loop(parameters, frequency, pump_current, gain, ratio, reference_period)
+    magnitude = np.abs(loop)
+    below = np.nonzero(magnitude < 1)[0]
+    if below.size == 0 or below[0] == 0 or magnitude[0] < 1:
+        raise MeasurementError("open loop has no single crossover between 1 kHz and 100 MHz")
+    index = below[0]
+    fraction = math.log(magnitude[index - 1]) / (math.log(magnitude[index - 1]) - math.log(magnitude[index]))
+    crossover = frequency[index - 1] * (frequency[index] / frequency[index - 1]) ** fraction
+    phase = np.angle(open_loop(parameters, crossover, pump_current, gain, ratio, reference_period), deg=True)
+    margin = 180 + (phase if phase <= 0 else phase - 360)
+    closed = np.abs(loop / (1 + loop))
+    outside = np.nonzero(closed < 1 / math.sqrt(2))[0]
+    outside = outside[frequency[outside] > crossover / 10]
+    if outside.size == 0:
+        raise MeasurementError("closed loop does not fall 3 dB below 100 MHz")
+    index = outside[0]
+    bandwidth = np.interp(1 / math.sqrt(2), [closed[index], closed[index - 1]], [frequency[index], frequency[index - 1]])
+    return margin, crossover, bandwidth
+
+
+def spur_dbc(phase_cycles, ratio, period):
+    """Largest line of the output phase off the reference harmonics, in dBc, with its offset as a fraction of
+    the reference frequency.
+
+    phase_cycles holds the oscillator phase in cycles at consecutive reference edges. The whole modulator periods
+    at the end of the run are used, less a straight line, so that a residual frequency error leaks no line.
+    """
+    phase_cycles = np.asarray(phase_cycles, dtype=float)
+    periods = phase_cycles.size // period
+    if periods < 2:
+        raise MeasurementError("spur: fewer than two modulator periods")
+    used = phase_cycles[-periods * period:]
+    index = np.arange(used.size)
+    excess = used - ratio * index
+    excess -= np.polyval(np.polyfit(index, excess, 1), index)
+    spectrum = np.abs(np.fft.rfft(2 * math.pi * excess)) / used.size
+    spectrum[0] = 0
+    if used.size % 2 == 0:
+        spectrum[-1] /= 2
+    line = int(np.argmax(spectrum))
+    if spectrum[line] <= 0:
+        return -math.inf, 0.0
+    return 20 * math.log10(spectrum[line]), line / used.size
+
+
+def step_response(stepped, unstepped, step_index, before=3, after=10):
+    """Difference of two runs' phase errors, less its mean over `before` cycles ahead of the step, from the
+    first cycle before the step to `after` cycles after it."""
+    stepped = np.asarray(stepped, dtype=float)
+    unstepped = np.asarray(unstepped, dtype=float)
+    if stepped.shape != unstepped.shape or stepped.ndim != 1:
+        raise MeasurementError("step response: runs differ in length")
+    if step_index < before or step_index + after >= stepped.size:
+        raise MeasurementError(f"step response: need {before} cycles before and {after} after the step")
+    window = slice(step_index - before, step_index + after + 1)
+    if not np.all(np.isfinite(stepped[window])) or not np.all(np.isfinite(unstepped[window])):
+        raise MeasurementError("step response: a cycle has no phase error")
+    difference = stepped - unstepped
+    return difference[window] - np.mean(difference[step_index - before:step_index])
+
+
+def agreement_pct(model, transistors, step, before=3):
+    """Largest difference of two step responses over the cycles after the step, as a share of the model's
+    correction at the last of them.
+
+    Both responses start `before` cycles ahead of the step, as step_response gives them, and the step lowers
+    the phase error by `step` seconds.
+    """
+    model = np.asarray(model, dtype=float)
+    transistors = np.asarray(transistors, dtype=float)
+    if model.shape != transistors.shape or model.size <= before + 1:
+        raise MeasurementError("agreement: responses differ in length or hold no cycle after the step")
+    if step <= 0:
+        raise MeasurementError("agreement: step must be positive")
+    if not np.all(np.isfinite(model)) or not np.all(np.isfinite(transistors)):
+        raise MeasurementError("agreement: a response is not finite")
+    correction = model[-1] + step
+    if correction <= 0:
+        raise MeasurementError("agreement: the model does not correct the step")
+    return 100 * np.max(np.abs(model[before:] - transistors[before:])) / correction

@@ -1,0 +1,59 @@
+// nicfracn real-number model
+`timescale 1ns/1fs
+
+module nicfracn_model (
+  input  logic        rst_n,
+  input  logic        ref_clk,
+  input  logic        pclk,
+  input  logic        psel,
+  input  logic        penable,
+  input  logic        pwrite,
+  input  logic [3:0]  paddr,
+  input  logic [15:0] pwdata,
+  output logic [15:0] prdata,
+  output logic        pready,
+  output logic        pslverr,
+  output logic        lock,
+  output logic        lock_lost,
+  input  logic        linear_pump,
+  input  real         couple_amplitude,
+  input  logic        couple_fixed_instant
+);
+
+  logic in_window, count_window, count_clear;
+  logic [11:0] count;
+  logic en_bias, en_vco, en_cp, offset_en, preset;
+  logic [4:0] band, ratio;
+  logic [2:0] pump_code;
+  logic bias_ok, vco_on, ck, ps_out, div_clk, up, dn, current_event;
+  real vtune, cp, current, phase, edge_time, frequency, div_shift;
+
+  assign vco_on = en_vco && bias_ok;
+
+  nicfracn_logic logic_top (
+    .rst_n, .ref_clk, .in_window, .count, .count_window, .count_clear,
+    .en_bias, .en_vco, .en_cp, .offset_en, .preset, .band, .pump_code,
+    .div_clk, .ratio,
+    .pclk, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
+    .lock, .lock_lost
+  );
+
+  bias_rn bias (.en_bias, .bias_ok);
+
+  vco_rn vco (.en(vco_on), .band, .vtune, .ck, .phase, .edge_time, .frequency);
+
+  coupling_rn coupling (.ck, .ref_clk, .phase, .edge_time, .frequency, .amplitude(couple_amplitude),
+                        .fixed_instant(couple_fixed_instant), .div_shift);
+
+  divider_rn divider (.ck, .ratio, .running(vco_on), .div_shift, .ps_out, .div_clk);
+
+  freq_counter_rn freq_counter (.ps_out, .count_window, .count_clear, .count);
+
+  pfd_cp_rn pfd_cp (.ref_clk, .div_clk, .en_cp, .offset_en, .pump_code, .bias_ok, .linear(linear_pump),
+                    .up, .dn, .current, .current_event);
+
+  lock_window_rn lock_window (.ref_clk, .div_clk, .up, .dn, .in_window);
+
+  loop_filter_rn loop_filter (.current, .current_event, .preset, .sample(ck), .vtune, .cp);
+
+endmodule

@@ -1,0 +1,61 @@
+// LC oscillator
+`timescale 1ns/1fs
+
+module vco_rn (
+  input  logic       en,
+  input  logic [4:0] band,
+  input  real        vtune,
+  output logic       ck,
+  output real        phase,
+  output real        edge_time,
+  output real        frequency
+);
+  import model_params::*;
+
+  localparam real PI = 3.14159265358979323846;
+
+  // Varactor capacitance, linear in the fitted table and flat beyond it
+  function automatic real varactor(input real v);
+    int i;
+    if (v <= vco_tune_v[0]) return vco_tune_c[0];
+    if (v >= vco_tune_v[vco_tune_points - 1]) return vco_tune_c[vco_tune_points - 1];
+    i = 1;
+    while (vco_tune_v[i] < v) i++;
+    return vco_tune_c[i - 1] + (vco_tune_c[i] - vco_tune_c[i - 1]) * (v - vco_tune_v[i - 1])
+           / (vco_tune_v[i] - vco_tune_v[i - 1]);
+  endfunction
+
+  // Tank equation
+  function automatic real tank_frequency(input int code, input real v);
+    return 1.0 / (2.0 * PI * $sqrt(vco_inductance * (vco_c_fixed + code * vco_c_unit + varactor(v))));
+  endfunction
+
+  real next_edge;
+
+  initial begin
+    ck = 1'b0;
+    phase = 0.0;
+    edge_time = 0.0;
+    frequency = 0.0;
+  end
+
+  // Half-cycle steps at the frequency of the present band and vtune
+  // Each edge is scheduled from the exact time of the one before, so the rounding of a delay to the time
+  // precision never accumulates.
+  always begin
+    wait (en);
+    #(ns(vco_start));
+    edge_time = now();
+    while (en) begin
+      frequency = tank_frequency(band, vtune);
+      next_edge = edge_time + 0.5 / frequency;
+      #(ns(next_edge - now()));
+      edge_time = next_edge;
+      phase = phase + 0.5;
+      ck = ~ck;
+    end
+    ck = 1'b0;
+    frequency = 0.0;
+  end
+
+endmodule

@@ -1,0 +1,225 @@
+"""Model measurement tests"""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import model_measure as measure  # noqa: E402
+from model_measure import MeasurementError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+PERIOD = 10e-9
+RATIO = 24.46
+
+
+def parameters():
+    return measure.read_parameters(CASES / "model_params_tt.txt")
+
+
+def test_parameters_read_and_written_back(tmp_path):
+    print("parameters file round trip")
+    values = parameters()
+    assert values["corner"] == "tt"
+    assert values["filter_c1"] == pytest.approx(231e-12)
+    assert values["vco_tune_v"].tolist() == pytest.approx([0.45, 0.675, 0.9, 1.125, 1.35])
+    measure.write_parameters(tmp_path / "copy.txt", values)
+    again = measure.read_parameters(tmp_path / "copy.txt")
+    for key in measure.PARAMETER_KEYS:
+        assert np.all(again[key] == values[key]) if key == "corner" else np.allclose(again[key], values[key])
+
+
+def test_garbled_or_missing_parameters_fail(tmp_path):
+    print("garbled parameters")
+    with pytest.raises(MeasurementError, match="not a number"):
+        measure.read_parameters(CASES / "model_params_garbled.txt")
+    text = (CASES / "model_params_tt.txt").read_text()
+    (tmp_path / "short.txt").write_text(text.replace("filter_c2 = 2.91e-12\n", ""))
+    with pytest.raises(MeasurementError, match="missing filter_c2"):
+        measure.read_parameters(tmp_path / "short.txt")
+    (tmp_path / "twice.txt").write_text(text + "vdd = 1.7\n")
+    with pytest.raises(MeasurementError, match="twice"):
+        measure.read_parameters(tmp_path / "twice.txt")
+    with pytest.raises(MeasurementError, match="no file"):
+        measure.read_parameters(tmp_path / "none.txt")
+
+
+def test_records_and_phase_error():
+    print("records of a locked run")
+    records = measure.read_records(CASES / "model_records.txt")
+    assert records["cycle"].size == 12
+    errors = measure.phase_errors(records)
+    assert errors[0] == pytest.approx(7.017573832900000e-05 - 7.017470000000000e-05, abs=1e-15)
+    assert errors == pytest.approx(records["up_width"] - records["dn_width"], abs=1e-15)
+    records["div_edges"][3] = 2
+    records["div_edges"][4] = 0
+    errors = measure.phase_errors(records)
+    assert np.isnan(errors[3]) and np.isnan(errors[4]) and np.isfinite(errors[5])
+
+
+def test_garbled_or_missing_records_fail(tmp_path):
+    print("garbled records")
+    with pytest.raises(MeasurementError, match="not a number"):
+        measure.read_records(CASES / "model_records_garbled.txt")
+    with pytest.raises(MeasurementError, match="no file"):
+        measure.read_records(tmp_path / "none.txt")
+    (tmp_path / "empty.txt").write_text("# header only\n")
+    with pytest.raises(MeasurementError, match="no cycle"):
+        measure.read_records(tmp_path / "empty.txt")
+    lines = (CASES / "model_records.txt").read_text().splitlines()
+    (tmp_path / "gap.txt").write_text("\n".join(lines[:5] + lines[6:]) + "\n")
+    with pytest.raises(MeasurementError, match="consecutive"):
+        measure.read_records(tmp_path / "gap.txt")
+
+
+def _settling(error_until, lock_from, cycles=2000, error=1e-3):
+    """Phase at each reference edge with a frequency error up to one cycle, and the lock output."""
+    steps = np.full(cycles - 1, RATIO)
+    steps[:error_until] *= 1 + error
+    phase = np.concatenate(([0.0], np.cumsum(steps)))
+    lock = (np.arange(cycles) >= lock_from).astype(float)
+    return np.arange(cycles) * PERIOD, phase, lock
+
+
+def test_lock_time_waits_for_frequency_and_lock_in_both_orders():
+    print("lock time")
+    times, phase, lock = _settling(error_until=300, lock_from=250)
+    assert measure.lock_time(times, phase, lock, RATIO, 100) == pytest.approx(400 * PERIOD)
+    times, phase, lock = _settling(error_until=300, lock_from=700)
+    assert measure.lock_time(times, phase, lock, RATIO, 100) == pytest.approx(700 * PERIOD)
+
+
+def test_lock_time_tolerance_and_failures():
+    print("lock time tolerance")
+    times, phase, lock = _settling(error_until=2000, lock_from=0, error=0.5e-6)
+    assert measure.lock_time(times, phase, lock, RATIO, 100) == pytest.approx(100 * PERIOD)
+    times, phase, lock = _settling(error_until=2000, lock_from=0, error=2e-6)
+    with pytest.raises(MeasurementError, match="no lock"):
+        measure.lock_time(times, phase, lock, RATIO, 100)
+    times, phase, lock = _settling(error_until=300, lock_from=1900)
+    with pytest.raises(MeasurementError, match="no lock"):
+        measure.lock_time(times, phase, lock, RATIO, 100)
+    with pytest.raises(MeasurementError, match="window"):
+        measure.lock_time(times[:50], phase[:50], lock[:50], RATIO, 100)
+
+
+def test_least_picks_the_worst_in_both_orders():
+    print("least of three")
+    assert measure.least({"2.34": 61.0, "2.40": 58.5, "2.46": 60.0}) == ("2.40", 58.5)
+    assert measure.least({"2.46": 60.0, "2.40": 58.5, "2.34": 61.0}) == ("2.40", 58.5)
+    with pytest.raises(MeasurementError):
+        measure.least({})
+    with pytest.raises(MeasurementError):
+        measure.least({"2.34": float("nan"), "2.40": 58.5})
+
+
+def test_tank_frequency_and_gain():
+    print("tank equation")
+    values = parameters()
+    capacitance = values["vco_c_fixed"] + 11 * values["vco_c_unit"] + 100e-15
+    expected = 1 / (2 * math.pi * math.sqrt(2.5e-9 * capacitance))
+    assert measure.tank_frequency(values, 11, 0.9) == pytest.approx(expected, rel=1e-12)
+    assert measure.tank_frequency(values, 11, 0.2) == pytest.approx(measure.tank_frequency(values, 11, 0.45))
+    assert measure.tank_frequency(values, 12, 0.9) < measure.tank_frequency(values, 11, 0.9)
+    step = measure.tank_frequency(values, 11, 0.9) - measure.tank_frequency(values, 11, 0.675)
+    assert measure.tank_gain(values, 11, 0.8) == pytest.approx(step / 0.225, rel=1e-12)
+    assert measure.tank_gain(values, 11, 0.8) > 0
+    with pytest.raises(MeasurementError):
+        measure.tank_gain(values, 11, 1.6)
+
+
+def test_loop_figures_match_the_filter_design():
+    # doc/pump.md: Kvco 40 MHz/V, N 24.46, 300 uA: crossover 687 kHz, margin 71.7 deg, bandwidth 963 kHz,
+    # 71.6 deg at half the gain and 64.1 deg at twice, without the detector's delay
+    print("loop figures against the filter design")
+    values = parameters()
+    margin, crossover, bandwidth = measure.loop_figures(values, 300e-6, 40e6, RATIO, 1e-300)
+    assert crossover == pytest.approx(687e3, rel=0.01)
+    assert margin == pytest.approx(71.7, abs=0.2)
+    assert bandwidth == pytest.approx(963e3, rel=0.01)
+    assert measure.loop_figures(values, 150e-6, 40e6, RATIO, 1e-300)[0] == pytest.approx(71.6, abs=0.2)
+    assert measure.loop_figures(values, 600e-6, 40e6, RATIO, 1e-300)[0] == pytest.approx(64.1, abs=0.2)
+
+    # The half-period delay takes 360 fc T / 2 from the margin
+    delayed, crossover_delayed, _ = measure.loop_figures(values, 300e-6, 40e6, RATIO, PERIOD)
+    assert crossover_delayed == pytest.approx(crossover, rel=1e-9)
+    assert margin - delayed == pytest.approx(360 * crossover * PERIOD / 2, rel=0.01)
+
+    # Twice the gain doubles the crossover roughly, never halves it
+    assert measure.loop_figures(values, 600e-6, 40e6, RATIO, PERIOD)[1] > 1.5 * crossover
+
+
+def test_loop_without_crossover_fails():
+    values = parameters()
+    with pytest.raises(MeasurementError, match="crossover"):
+        measure.loop_figures(values, 1e-12, 1.0, RATIO, PERIOD)
+
+
+def _tones(amplitudes, cycles=2000, drift=0.0):
+    """Oscillator phase in cycles with phase tones of the given peak radians at fractions of the reference."""
+    k = np.arange(cycles)
+    excess = drift * k
+    for fraction, amplitude in amplitudes.items():
+        excess += amplitude * np.sin(2 * math.pi * fraction * k + 0.3) / (2 * math.pi)
+    return RATIO * k + 1234.5 + excess
+
+
+def test_spur_of_a_known_tone():
+    print("spur of a known tone")
+    level, offset = measure.spur_dbc(_tones({0.08: 0.01}), RATIO, 100)
+    assert level == pytest.approx(20 * math.log10(0.01 / 2), abs=0.01)
+    assert offset == pytest.approx(0.08)
+    level, _ = measure.spur_dbc(_tones({0.08: 0.01}, drift=3e-6), RATIO, 100)
+    assert level == pytest.approx(20 * math.log10(0.01 / 2), abs=0.05)
+
+
+def test_spur_picks_the_larger_line_in_both_orders():
+    print("largest line")
+    level, offset = measure.spur_dbc(_tones({0.02: 0.004, 0.3: 0.002}), RATIO, 100)
+    assert offset == pytest.approx(0.02) and level == pytest.approx(20 * math.log10(0.002), abs=0.01)
+    level, offset = measure.spur_dbc(_tones({0.02: 0.002, 0.3: 0.004}), RATIO, 100)
+    assert offset == pytest.approx(0.3) and level == pytest.approx(20 * math.log10(0.002), abs=0.01)
+
+
+def test_spur_needs_two_periods():
+    with pytest.raises(MeasurementError, match="two modulator periods"):
+        measure.spur_dbc(_tones({0.08: 0.01}, cycles=150), RATIO, 100)
+
+
+def _response(decay, step=300e-12, before=3, after=10):
+    k = np.arange(after + 1)
+    return np.concatenate((np.zeros(before), -step * decay ** k))
+
+
+def test_step_response_from_two_runs():
+    print("step response")
+    unstepped = 1.2e-9 + 40e-12 * np.sin(np.arange(30))
+    response = _response(0.97)
+    stepped = unstepped.copy()
+    stepped[4:18] += response + 5e-12
+    result = measure.step_response(stepped, unstepped, 7)
+    assert result == pytest.approx(response, abs=1e-16)
+    assert result[3] == pytest.approx(-300e-12, abs=1e-16)
+    with pytest.raises(MeasurementError):
+        measure.step_response(stepped, unstepped[:-1], 7)
+    with pytest.raises(MeasurementError):
+        measure.step_response(stepped, unstepped, 25)
+    stepped[10] = np.nan
+    with pytest.raises(MeasurementError, match="no phase error"):
+        measure.step_response(stepped, unstepped, 7)
+
+
+def test_agreement_of_known_responses_in_both_orders():
+    print("agreement")
+    model, transistors = _response(0.97), _response(0.96)
+    expected = 100 * np.max(np.abs(model - transistors)) / (300e-12 * (1 - 0.97 ** 10))
+    assert measure.agreement_pct(model, transistors, 300e-12) == pytest.approx(expected, rel=1e-9)
+    swapped = 100 * np.max(np.abs(model - transistors)) / (300e-12 * (1 - 0.96 ** 10))
+    assert measure.agreement_pct(transistors, model, 300e-12) == pytest.approx(swapped, rel=1e-9)
+    assert measure.agreement_pct(model, model, 300e-12) == 0
+    with pytest.raises(MeasurementError, match="does not correct"):
+        measure.agreement_pct(_response(1.01), model, 300e-12)
+    with pytest.raises(MeasurementError):
+        measure.agreement_pct(model, transistors[:-1], 300e-12)
