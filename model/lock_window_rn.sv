@@ -20,8 +20,11 @@ module lock_window_rn (
   end
 
   // Delay both edges by the window delay
-  always @(ref_clk) ref_late <= #(ns(window_delay)) ref_clk;
-  always @(div_clk) div_late <= #(ns(window_delay)) div_clk;
+  // Each edge has its own delayed assignment, so that a pulse shorter than the delay still passes.
+  always @(posedge ref_clk) ref_late <= #(ns(window_delay)) 1'b1;
+  always @(negedge ref_clk) ref_late <= #(ns(window_delay)) 1'b0;
+  always @(posedge div_clk) div_late <= #(ns(window_delay)) 1'b1;
+  always @(negedge div_clk) div_late <= #(ns(window_delay)) 1'b0;
 
   // Sample UP and DN on the delayed edges
   always @(posedge ref_late) up_sampled <= up;

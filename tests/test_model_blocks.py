@@ -1,0 +1,121 @@
+"""Model block tests: each real-number block against its equation"""
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import model_measure as measure  # noqa: E402
+
+PARAMETERS = ROOT / "tests" / "cases" / "model_params_tt.txt"
+BLOCKS = ["model_params", "vco_rn", "divider_rn", "pfd_cp_rn", "lock_window_rn", "loop_filter_rn"]
+
+
+@pytest.fixture(scope="module")
+def lines(tmp_path_factory):
+    """Output of the block testbench, built and run once."""
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator not found")
+    folder = tmp_path_factory.mktemp("model_blocks")
+    sources = [str(ROOT / "model" / f"{name}.sv") for name in BLOCKS] + [str(ROOT / "tests" / "model_blocks_tb.sv")]
+    print("building the block testbench")
+    build = subprocess.run(["verilator", "--binary", "--timing", "--build-jobs", "1", "-Wno-WIDTH", "-Wno-ZERODLY",
+                            "--timescale", "1ns/1fs", "--top-module", "model_blocks_tb", "-Mdir", str(folder), *sources],
+                           capture_output=True, text=True)
+    assert build.returncode == 0, build.stdout[-3000:] + build.stderr[-3000:]
+    print("running the block testbench")
+    result = subprocess.run([str(folder / "Vmodel_blocks_tb"), f"+params={PARAMETERS}"], capture_output=True, text=True,
+                            timeout=60)
+    assert result.returncode == 0, result.stdout[-3000:] + result.stderr[-3000:]
+    return [line.split() for line in result.stdout.splitlines() if line and not line.startswith("-")]
+
+
+def rows(lines, name):
+    return [words[1:] for words in lines if words[0] == name]
+
+
+def test_oscillator_follows_the_tank_equation(lines):
+    print("oscillator frequency and phase")
+    values = measure.read_parameters(PARAMETERS)
+    (band, vtune, frequency, phase, time), = [[float(word) for word in row] for row in rows(lines, "vco")]
+    expected = measure.tank_frequency(values, int(band), vtune)
+    assert frequency == pytest.approx(expected, rel=1e-12)
+    assert phase == math.floor(2 * (time - values["vco_start"]) * expected) / 2
+
+
+def test_divider_counts_the_ratio_and_adds_its_delay(lines):
+    print("divider counts and delay")
+    values = measure.read_parameters(PARAMETERS)
+    periods = [[float(word) for word in row] for row in rows(lines, "divider")][1:]
+    counts = [int(row[1]) for row in periods]
+    assert set(counts) == {27, 16, 31}
+    assert all(counts.count(ratio) >= 10 for ratio in (27, 16, 31))
+    for ratio, count, div_time, oscillator_time in periods:
+        assert div_time - oscillator_time == pytest.approx(values["divider_delay"], abs=2e-15)
+
+    # Each count is the ratio held when its period began
+    held = [int(row[0]) for row in periods]
+    assert all(count == ratio for count, ratio in zip(counts[1:], held[:-1]))
+
+
+def test_detector_overlap_and_charge(lines):
+    print("detector pulses and pump charge")
+    values = measure.read_parameters(PARAMETERS)
+    up = [float(row[0]) for row in rows(lines, "up_width")]
+    down = [float(row[0]) for row in rows(lines, "dn_width")]
+    overlap = values["pump_overlap"]
+    assert up[:2] == pytest.approx([1.2e-9 + overlap, overlap], abs=1e-15)
+    assert down[:2] == pytest.approx([overlap, 0.9e-9 + overlap], abs=1e-15)
+    charges = {row[0]: float(row[1]) for row in rows(lines, "charge")}
+    assert charges["reference_first"] == pytest.approx(
+        values["pump_up"] * (1.2e-9 + overlap) - values["pump_down"] * overlap, rel=1e-9)
+    assert charges["divider_first"] == pytest.approx(
+        values["pump_up"] * overlap - values["pump_down"] * (0.9e-9 + overlap), rel=1e-9)
+    assert rows(lines, "pump_off") == [["0", "0"]]
+
+
+def test_lock_window_rejects_a_pulse_longer_than_its_delay(lines):
+    print("lock window")
+    assert rows(lines, "in_window") == [["1"]]
+    assert rows(lines, "in_window_long") == [["0"]]
+
+
+def _expm(matrix):
+    scale = max(0, int(math.ceil(math.log2(max(np.abs(matrix).sum(axis=1).max(), 1e-30)))) + 1)
+    small = matrix / 2 ** scale
+    result, term = np.eye(len(matrix)), np.eye(len(matrix))
+    for k in range(1, 25):
+        term = term @ small / k
+        result = result + term
+    for _ in range(scale):
+        result = result @ result
+    return result
+
+
+def test_filter_matches_the_matrix_exponential(lines):
+    print("loop filter against a matrix exponential")
+    values = measure.read_parameters(PARAMETERS)
+    r1, c1, c2, r3, c3 = (values[key] for key in ("filter_r1", "filter_c1", "filter_c2", "filter_r3", "filter_c3"))
+    matrix = np.array([[-1 / (r1 * c1), 1 / (r1 * c1), 0],
+                       [1 / (r1 * c2), -(1 / r1 + 1 / r3) / c2, 1 / (r3 * c2)],
+                       [0, 1 / (r3 * c3), -1 / (r3 * c3)]])
+
+    def advance(state, current, dt):
+        augmented = np.zeros((4, 4))
+        augmented[:3, :3] = matrix
+        augmented[:3, 3] = np.array([0, 1 / c2, 0]) * current
+        return (_expm(augmented * dt) @ np.append(state, 1.0))[:3]
+
+    start = advance(np.full(3, values["vdd"] / 2), 300e-6, 2e-9)
+    samples = [[float(word) for word in row] for row in rows(lines, "filter")]
+    assert len(samples) == 40
+    for time, vtune, cp in samples:
+        state = advance(start, -36e-6, time - 2e-9)
+        assert vtune == pytest.approx(state[2], abs=1e-9)
+        assert cp == pytest.approx(state[1], abs=1e-9)
+    assert samples[-1][1] < 0.6
