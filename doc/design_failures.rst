@@ -134,3 +134,33 @@ Modulator and loop bench
    * - Fitted frequency 400 ppm from the loop's
      - The tail filter settles over tens of ns, after the fit had counted
      - The loaded fit runs 30 ns and counts over the last 12 ns
+
+Model
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The oscillator model stopped on "missed a time slot" at its first edge
+     - $realtime in a package reads whole time units in Verilator, so the package's clock stood still between
+       nanoseconds
+     - The parameters package keeps a femtosecond time unit
+   * - No divider edge, then vtune at the rail once the pump was enabled
+     - The logic's ratio read 0 before its first reset edge, and the divider model loaded P = 0
+     - The divider loads the top bit of P as 1, as the counters do, and the testbench pulses reset so every
+       asynchronous reset sees an edge
+   * - vtune left the rails at the first pump pulse after the band search
+     - A pulse of up to a reference period into C2 (2.9 pF) swings the pump output by about 1 V, and the filter
+       model had no headroom limit
+     - The pump current stops at either rail, checked at every oscillator edge
+   * - The lock window passed pulses longer than its delay in the block test
+     - One delayed assignment for both edges drops a pulse shorter than the delay in Verilator
+     - Each edge has its own delayed assignment
+   * - Step response one cycle late
+     - The testbench's record read the cycle counter in the same time step in which the reference generator
+       advanced it
+     - The cycle index is taken at the rising edge

@@ -1,7 +1,9 @@
 // nicfracn real-number model
 `timescale 1ns/1fs
 
-module nicfracn_model (
+module nicfracn_model #(
+  parameter logic [3:0] LAST_STATE = 4'd8
+) (
   input  logic        rst_n,
   input  logic        ref_clk,
   input  logic        pclk,
@@ -55,5 +57,11 @@ module nicfracn_model (
   lock_window_rn lock_window (.ref_clk, .div_clk, .up, .dn, .in_window);
 
   loop_filter_rn loop_filter (.current, .current_event, .preset, .sample(ck), .vtune, .cp);
+
+  // Sequencer inside its states, OFF (0) to REF_WAIT (LAST_STATE)
+  always @(posedge ref_clk)
+    if (rst_n)
+      assert (logic_top.state_code <= LAST_STATE)
+      else $fatal(1, "nicfracn_model: sequencer state %0d outside its states at %0t", logic_top.state_code, $realtime);
 
 endmodule

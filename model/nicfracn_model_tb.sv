@@ -121,8 +121,11 @@ module nicfracn_model_tb;
   end
 
   // Oscillator phase at each rising reference edge, in cycles
+  // The generator counts cycles at the falling edge, so the index is taken here, half a cycle before.
   real ref_time, ref_phase, ref_vtune;
+  int ref_index = -1;
   always @(posedge ref_clk) begin
+    ref_index = cycle;
     ref_time = now();
     ref_phase = dut.vco.phase + dut.vco.frequency * (ref_time - dut.vco.edge_time);
     ref_vtune = dut.vtune;
@@ -130,13 +133,13 @@ module nicfracn_model_tb;
 
   // One record a reference cycle, written half a cycle after its edge
   always @(negedge ref_clk) begin
-    if (cycle >= 0 && rst_n) begin
+    if (ref_index >= 0 && rst_n) begin
       $fwrite(records, "%0d %.15e %0d %.15e %.12f %.9f %.6e %.6e %0d %04h %0d %0d %0d\n",
-              cycle, ref_time - release_time, div_edges, div_time - release_time, ref_phase, ref_vtune,
+              ref_index, ref_time - release_time, div_edges, div_time - release_time, ref_phase, ref_vtune,
               up_width, dn_width, lock, status, dut.band, dut.pump_code, dut.in_window);
       up_width = 0.0;
       dn_width = 0.0;
-      if (cycle >= cycles) begin
+      if (ref_index >= cycles) begin
         $fclose(records);
         $finish;
       end
