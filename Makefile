@@ -19,18 +19,19 @@ cosim:
 # Real-number model around the logic, by Verilator
 MODEL_SOURCES := model/model_params.sv $(filter-out model/model_params.sv,$(wildcard model/*.sv))
 LOGIC_SOURCES ?= $(filter-out rtl/modulator_cosim.sv,$(wildcard rtl/*.sv))
-MODEL := build/model/Vnicfracn_model_tb
+MODEL_DIR ?= build/model
+MODEL := $(MODEL_DIR)/Vnicfracn_model_tb
 
 model: $(MODEL)
 
 # Every delay of the model is computed from the parameters file, hence -Wno-ZERODLY
 $(MODEL): $(MODEL_SOURCES) $(LOGIC_SOURCES)
 	@echo "$(LOGIC_SOURCES)" | grep -q nicfracn_logic.sv || { echo "model: no nicfracn_logic.sv among the logic sources"; exit 1; }
-	rm -rf build/model && mkdir -p build/model
+	rm -rf $(MODEL_DIR) && mkdir -p $(MODEL_DIR)
 	verilator --binary --timing -O2 --build-jobs 1 -Wno-WIDTH -Wno-ZERODLY --timescale 1ns/1fs --top-module nicfracn_model_tb \
-	  -Mdir build/model/obj $(MODEL_SOURCES) $(LOGIC_SOURCES) >build/model/build.log 2>&1 \
-	  || { tail -20 build/model/build.log; exit 1; }
-	mv build/model/obj/Vnicfracn_model_tb $@
+	  -Mdir $(MODEL_DIR)/obj $(MODEL_SOURCES) $(LOGIC_SOURCES) >$(MODEL_DIR)/build.log 2>&1 \
+	  || { tail -20 $(MODEL_DIR)/build.log; exit 1; }
+	mv $(MODEL_DIR)/obj/Vnicfracn_model_tb $@
 
 # Unit tests of the measurements and the modulator
 unit: cosim

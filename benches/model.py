@@ -15,7 +15,6 @@ import model_measure  # noqa: E402
 from model_measure import MeasurementError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-MODEL = ROOT / "build" / "model" / "Vnicfracn_model_tb"
 REFERENCE_PERIOD = 10e-9
 MAIN_SETTING = (24, 23, 50)
 MODULATOR_PERIOD = 100
@@ -61,18 +60,22 @@ def coupling_amplitude(frequency):
     return cc / (cc + cnode) / (2 * math.pi * frequency), cc
 
 
-def build():
-    """Build the model with the logic, through the Makefile."""
-    result = subprocess.run(["make", "-s", "model"], cwd=ROOT, capture_output=True, text=True)
-    if result.returncode != 0 or not MODEL.is_file():
+def build(workdir):
+    """Build the model with the logic in the run's own folder, since corners run side by side."""
+    folder = (workdir / "model_build").resolve()
+    print(f"building the model in {folder}", flush=True)
+    result = subprocess.run(["make", "-s", "model", f"MODEL_DIR={folder}"], cwd=ROOT, capture_output=True, text=True)
+    model = folder / "Vnicfracn_model_tb"
+    if result.returncode != 0 or not model.is_file():
         raise ModelError("model build failed:\n" + result.stdout[-2000:] + result.stderr[-2000:])
+    return model
 
 
-def run(parameters, workdir, name, setting, cycles=RUN_CYCLES, extra=()):
+def run(model, parameters, workdir, name, setting, cycles=RUN_CYCLES, extra=()):
     """One model run from reset; returns its records and wall time."""
     nint, num, den = setting
     records = workdir / f"{name}.txt"
-    command = [str(MODEL), f"+params={parameters}", f"+records={records}", f"+cycles={cycles}",
+    command = [str(model), f"+params={parameters}", f"+records={records}", f"+cycles={cycles}",
                f"+nint={nint}", f"+num={num}", f"+den={den}", *extra]
     start = time.monotonic()
     try:
@@ -118,15 +121,18 @@ def margin_at(parameters, band, code, vtune, ratio):
     return margin, crossover, bandwidth, gain
 
 
-def step_response(parameters, workdir, setting=MAIN_SETTING, step_cycle=STEP_CYCLE, step=STEP):
+def step_response(parameters, workdir, model=None, setting=MAIN_SETTING, step_cycle=STEP_CYCLE, step=STEP):
     """Model's response to a reference phase step in lock, from two runs that differ only in the step.
 
     Returns the phase error difference, less its mean over the three cycles before the step, from three cycles
-    before the step to ten after it, as the agreement row compares it.
+    before the step to ten after it, as the agreement row compares it. The model is built first unless given.
     """
+    workdir = Path(workdir)
+    model = build(workdir) if model is None else model
     cycles = step_cycle + STEP_AFTER + 20
-    stepped, _ = run(parameters, workdir, "step", setting, cycles, (f"+step_cycle={step_cycle}", f"+step={step:.6e}"))
-    unstepped, _ = run(parameters, workdir, "step_reference", setting, cycles)
+    extra = (f"+step_cycle={step_cycle}", f"+step={step:.6e}")
+    stepped, _ = run(model, parameters, workdir, "step", setting, cycles, extra)
+    unstepped, _ = run(model, parameters, workdir, "step_reference", setting, cycles)
     index = int(np.nonzero(stepped["cycle"] == step_cycle)[0][0])
     if not np.all(stepped["lock"][index - STEP_BEFORE:index] > 0.5):
         raise MeasurementError("step response: the model is not in lock before the step")
@@ -168,7 +174,7 @@ def main():
     parameters = model_measure.read_parameters(parameters_path)
     print(f"parameters {parameters_path} at {parameters['corner']}", flush=True)
 
-    build()
+    model = build(workdir)
     nint, num, den = MAIN_SETTING
     ratio = nint + num / den
     amplitude, cc = coupling_amplitude(ratio / REFERENCE_PERIOD)
@@ -176,7 +182,8 @@ def main():
 
     # Lock from reset at 24.46, the whole model
     print("model from reset at N = 24.46", flush=True)
-    full, lock_run_time = run(parameters_path, workdir, "n24p46", MAIN_SETTING, extra=(f"+couple={amplitude:.6e}",))
+    coupled = (f"+couple={amplitude:.6e}",)
+    full, lock_run_time = run(model, parameters_path, workdir, "n24p46", MAIN_SETTING, extra=coupled)
     lock_time = model_measure.lock_time(full["t_ref"], full["phase_cycles"], full["lock"], ratio, MODULATOR_PERIOD)
     band, code, vtune = lock_point(full, "n24p46")
     pulse = smallest_pulse(full, "n24p46")
@@ -188,21 +195,21 @@ def main():
     terms = {}
     for name, extra in (("modulator", ("+linear",)), ("pump", ()),
                         ("fixed_instant", (f"+couple={amplitude:.6e}", "+fixed_instant"))):
-        records, _ = run(parameters_path, workdir, f"n24p46_{name}", MAIN_SETTING, extra=extra)
+        records, _ = run(model, parameters_path, workdir, f"n24p46_{name}", MAIN_SETTING, extra=extra)
         terms[name] = model_measure.spur_dbc(locked_tail(records, SPUR_CYCLES, name)["phase_cycles"], ratio,
                                              MODULATOR_PERIOD)
 
     # Widest modulator swing
     print("model at N = 23.41, M = 65535", flush=True)
-    wide, _ = run(parameters_path, workdir, "n23p41", WIDE_SETTING, extra=(f"+couple={amplitude:.6e}",))
+    wide, _ = run(model, parameters_path, workdir, "n23p41", WIDE_SETTING, extra=coupled)
     wide_pulse = smallest_pulse(wide, "n23p41")
 
     # Phase margin in the bands that the search picks
     print("phase margin", flush=True)
     margins = {}
     for label, setting in MARGIN_SETTINGS.items():
-        records, _ = run(parameters_path, workdir, f"margin_{label.replace('.', 'p')}", setting,
-                         extra=(f"+couple={amplitude:.6e}",))
+        records, _ = run(model, parameters_path, workdir, f"margin_{label.replace('.', 'p')}", setting,
+                         extra=coupled)
         point = lock_point(records, label)
         margin, crossover, _, gain = margin_at(parameters, *point, setting[0] + setting[1] / setting[2])
         margins[label] = margin

@@ -198,7 +198,8 @@ def loop_figures(parameters, pump_current, gain, ratio, reference_period):
     if outside.size == 0:
         raise MeasurementError("closed loop does not fall 3 dB below 100 MHz")
     index = outside[0]
-    bandwidth = np.interp(1 / math.sqrt(2), [closed[index], closed[index - 1]], [frequency[index], frequency[index - 1]])
+    bandwidth = np.interp(1 / math.sqrt(2), [closed[index], closed[index - 1]],
+                          [frequency[index], frequency[index - 1]])
     return margin, crossover, bandwidth
 
 

@@ -102,7 +102,8 @@ package model_params;
           equals = i;
           break;
         end
-      if (equals <= 0 || equals == line.len() - 1) $fatal(1, "model parameters: line is not 'name = value': '%s'", line);
+      if (equals <= 0 || equals == line.len() - 1)
+        $fatal(1, "model parameters: line is not 'name = value': '%s'", line);
       key = trim(line.substr(0, equals - 1));
       value = trim(line.substr(equals + 1, line.len() - 1));
       if (seen.exists(key)) $fatal(1, "model parameters: %s given twice", key);
@@ -146,7 +147,8 @@ package model_params;
     // Check completeness and ranges
     foreach (required[i])
       if (!seen.exists(required[i])) $fatal(1, "model parameters: %s missing from %s", required[i], path);
-    if (vco_tune_points < 5) $fatal(1, "model parameters: vco_tune_v needs five or more voltages, has %0d", vco_tune_points);
+    if (vco_tune_points < 5)
+      $fatal(1, "model parameters: vco_tune_v needs five or more voltages, has %0d", vco_tune_points);
     if (tune_c_points != vco_tune_points)
       $fatal(1, "model parameters: %0d tuning voltages but %0d capacitances", vco_tune_points, tune_c_points);
     for (int i = 1; i < vco_tune_points; i++)

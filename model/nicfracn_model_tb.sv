@@ -41,9 +41,11 @@ module nicfracn_model_tb;
     load(parameters_path);
     records = $fopen(records_path, "w");
     if (records == 0) $fatal(1, "model testbench: cannot write %s", records_path);
-    $fwrite(records, "# corner %s nint %0d num %0d den %0d seed %0d linear %0d couple %.6e fixed_instant %0d step_cycle %0d step %.6e\n",
-            corner, nint, num, den, seed, linear_pump, couple_amplitude, couple_fixed_instant, step_cycle, step);
-    $fwrite(records, "# cycle t_ref div_edges t_div phase_cycles vtune up_width dn_width lock status band pump_code in_window\n");
+    $fwrite(records, "# corner %s nint %0d num %0d den %0d seed %0d linear %0d couple %.6e fixed_instant %0d",
+            corner, nint, num, den, seed, linear_pump, couple_amplitude, couple_fixed_instant);
+    $fwrite(records, " step_cycle %0d step %.6e\n", step_cycle, step);
+    $fwrite(records, "# cycle t_ref div_edges t_div phase_cycles vtune up_width dn_width lock status band pump_code");
+    $fwrite(records, " in_window\n");
   end
 
   // Reference at 100 MHz, each edge at its exact time, delayed by the step from step_cycle on

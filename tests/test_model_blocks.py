@@ -24,9 +24,9 @@ def lines(tmp_path_factory):
     folder = tmp_path_factory.mktemp("model_blocks")
     sources = [str(ROOT / "model" / f"{name}.sv") for name in BLOCKS] + [str(ROOT / "tests" / "model_blocks_tb.sv")]
     print("building the block testbench")
-    build = subprocess.run(["verilator", "--binary", "--timing", "--build-jobs", "1", "-Wno-WIDTH", "-Wno-ZERODLY",
-                            "--timescale", "1ns/1fs", "--top-module", "model_blocks_tb", "-Mdir", str(folder), *sources],
-                           capture_output=True, text=True)
+    command = ["verilator", "--binary", "--timing", "--build-jobs", "1", "-Wno-WIDTH", "-Wno-ZERODLY",
+               "--timescale", "1ns/1fs", "--top-module", "model_blocks_tb", "-Mdir", str(folder), *sources]
+    build = subprocess.run(command, capture_output=True, text=True)
     assert build.returncode == 0, build.stdout[-3000:] + build.stderr[-3000:]
     print("running the block testbench")
     result = subprocess.run([str(folder / "Vmodel_blocks_tb"), f"+params={PARAMETERS}"], capture_output=True, text=True,
