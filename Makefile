@@ -28,7 +28,7 @@ model: $(MODEL)
 $(MODEL): $(MODEL_SOURCES) $(LOGIC_SOURCES)
 	@echo "$(LOGIC_SOURCES)" | grep -q nicfracn_logic.sv || { echo "model: no nicfracn_logic.sv among the logic sources"; exit 1; }
 	rm -rf $(MODEL_DIR) && mkdir -p $(MODEL_DIR)
-	verilator --binary --timing -O2 --build-jobs 1 -Wno-WIDTH -Wno-ZERODLY --timescale 1ns/1fs --top-module nicfracn_model_tb \
+	verilator --binary --timing -O2 --build-jobs 1 --x-initial unique -Wno-WIDTH -Wno-ZERODLY --timescale 1ns/1fs --top-module nicfracn_model_tb \
 	  -Mdir $(MODEL_DIR)/obj $(MODEL_SOURCES) $(LOGIC_SOURCES) >$(MODEL_DIR)/build.log 2>&1 \
 	  || { tail -20 $(MODEL_DIR)/build.log; exit 1; }
 	mv $(MODEL_DIR)/obj/Vnicfracn_model_tb $@

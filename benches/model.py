@@ -75,7 +75,8 @@ def run(model, parameters, workdir, name, setting, cycles=RUN_CYCLES, extra=()):
     """One model run from reset; returns its records and wall time."""
     nint, num, den = setting
     records = workdir / f"{name}.txt"
-    command = [str(model), f"+params={parameters}", f"+records={records}", f"+cycles={cycles}",
+    # Registers start at all ones, so that the pulsed reset reaches every asynchronous reset as an edge.
+    command = [str(model), "+verilator+rand+reset+1", f"+params={parameters}", f"+records={records}", f"+cycles={cycles}",
                f"+nint={nint}", f"+num={num}", f"+den={den}", *extra]
     start = time.monotonic()
     try:

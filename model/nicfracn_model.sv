@@ -58,9 +58,12 @@ module nicfracn_model #(
 
   loop_filter_rn loop_filter (.current, .current_event, .preset, .sample(ck), .vtune, .cp);
 
-  // Sequencer inside its states, OFF (0) to REF_WAIT (LAST_STATE)
+  // Sequencer inside its states, OFF (0) to REF_WAIT (LAST_STATE), once reset has been applied
+  logic reset_seen = 1'b0;
+  always @(negedge rst_n) reset_seen = 1'b1;
+
   always @(posedge ref_clk)
-    if (rst_n)
+    if (rst_n && reset_seen)
       assert (logic_top.state_code <= LAST_STATE)
       else $fatal(1, "nicfracn_model: sequencer state %0d outside its states at %0t", logic_top.state_code, $realtime);
 
