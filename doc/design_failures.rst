@@ -160,6 +160,10 @@ Model
    * - The lock window passed pulses longer than its delay in the block test
      - One delayed assignment for both edges drops a pulse shorter than the delay in Verilator
      - Each edge has its own delayed assignment
+   * - The modulator flagged a ratio of 3 at the first divider edge
+     - Registers start at zero in Verilator, so the divider domain's reset synchroniser never fell and its
+       asynchronous resets did not act
+     - The model starts every register at ones and the testbench pulses reset
    * - Step response one cycle late
      - The testbench's record read the cycle counter in the same time step in which the reference generator
        advanced it

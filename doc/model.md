@@ -91,7 +91,12 @@ continuously. Half a cycle after each reference edge it writes one record.
 | lock, status, band, pump_code, in_window | logic outputs and the last STATUS read |
 
 You build the model with `make model`, which compiles `model/` and the logic in `rtl/` (all but the d_cosim
-wrapper) into `build/model/Vnicfracn_model_tb`. A run of 90 us takes under a second.
+wrapper) into `build/model/Vnicfracn_model_tb` (`MODEL_DIR=` moves it). A run of 90 us takes under a second.
+
+Note that the bench starts the model with `+verilator+rand+reset+1`, which sets every register to ones at time
+zero (the build uses `--x-initial unique`). Verilator otherwise starts registers at zero, and a reset synchroniser
+that already reads 0 gives no falling edge, so the asynchronous resets behind it never act and the modulator
+sees Nint = 0 at its first clock. With ones, the pulsed `rst_n` reaches every asynchronous reset as an edge.
 
 ## Bench model
 
