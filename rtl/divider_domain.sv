@@ -20,7 +20,7 @@ module divider_domain #(
 
   // Band search and reference monitor
   input  logic        force_search,
-  input  logic        ref_beat,
+  input  logic [1:0]  ref_beat,
   input  logic        ref_lost_ack,
   output logic        ref_lost,
   output logic [7:0]  period_gray,
@@ -40,7 +40,8 @@ module divider_domain #(
   logic force_sync;
   logic [4:0] modulator_ratio;
   logic [7:0] period_count;
-  logic beat_sync, beat_last, ref_lost_ack_sync;
+  logic [1:0] beat_sync, beat_last;
+  logic ref_lost_ack_sync;
   logic [QUIET_WIDTH-1:0] quiet;
 
   reset_sync reset_synchroniser (.clk(div_clk), .rst_n(rst_n), .rst_n_sync(rst_div_n));
@@ -102,13 +103,15 @@ module divider_domain #(
       period_gray  <= (period_count + 8'd1) ^ ((period_count + 8'd1) >> 1);
     end
 
-  // Watch the reference toggle
-  synchroniser #(.WIDTH(2)) beat_synchroniser (.clk(div_clk), .rst_n(rst_div_n),
+  // Watch the reference's Gray count
+  // A single toggle would read the same after two reference edges, which happens whenever the
+  // modulator puts one divider edge just before a reference edge and the next just after.
+  synchroniser #(.WIDTH(3)) beat_synchroniser (.clk(div_clk), .rst_n(rst_div_n),
     .d({ref_beat, ref_lost_ack}), .q({beat_sync, ref_lost_ack_sync}));
 
   always_ff @(posedge div_clk or negedge rst_div_n)
     if (!rst_div_n) begin
-      beat_last <= 1'b0;
+      beat_last <= '0;
       quiet     <= '0;
     end else begin
       beat_last <= beat_sync;

@@ -44,7 +44,7 @@ module modulator_cosim #(
     .set_seed     (16'(SEED)),
     .set_ack      (),
     .force_search (1'b0),
-    .ref_beat     (1'b0),
+    .ref_beat     (2'b00),
     .ref_lost_ack (1'b0),
     .ref_lost     (),
     .period_gray  (),

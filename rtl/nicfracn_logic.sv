@@ -56,7 +56,8 @@ module nicfracn_logic #(
   logic [9:0] set_lock_count;
   logic [5:0] set_drop_count;
   logic sequencer_en_cp, sequencer_preset;
-  logic force_search, ref_beat, ref_lost, ref_lost_ack;
+  logic force_search, ref_lost, ref_lost_ack;
+  logic [1:0] ref_beat;
   logic [7:0] period_gray;
   logic [3:0] state_code;
   logic sequencer_locked, cal_fail, loss_toggle;

@@ -67,7 +67,7 @@ module registers #(
   logic [9:0] lock_count;
   logic [5:0] drop_count;
   logic commit, cfg_error, pending;
-  logic ack_reference_sync, ack_divider_sync, ref_lost_sync, ref_lost_last, loss_last;
+  logic ack_reference_sync, ack_divider_sync, ref_lost_sync, ref_lost_last, loss_last, stale;
   logic access, write, known, shadow, refused, legal;
 
   assign pready = 1'b1;
@@ -182,7 +182,15 @@ module registers #(
       else if (write && paddr == STATUS && pwdata[1])                  lock_lost <= 1'b0;
     end
 
-  assign lock = sequencer_locked && !ref_lost_sync;
+  // Hold lock low after a lost reference until the sequencer reports that it has dropped lock
+  // The sequencer's status crosses by its own handshake, which can still carry the lock of before the
+  // stop for a few cycles after the divider domain has cleared ref_lost.
+  always_ff @(posedge pclk or negedge rst_n)
+    if (!rst_n)                             stale <= 1'b0;
+    else if (ref_lost_sync)                 stale <= 1'b1;
+    else if (!sequencer_locked)             stale <= 1'b0;
+
+  assign lock = sequencer_locked && !ref_lost_sync && !stale;
 
   // Read back
   always_comb

@@ -51,7 +51,7 @@ module sequencer #(
   input  logic [7:0]  period_gray,
   input  logic        ref_lost,
   output logic        force_search,
-  output logic        ref_beat,
+  output logic [1:0]  ref_beat,
   output logic        ref_lost_ack,
 
   // Status
@@ -261,7 +261,7 @@ module sequencer #(
       force_search <= 1'b0;
       band         <= RESET_BAND;
       pump_code    <= RESET_PUMP;
-      ref_beat     <= 1'b0;
+      ref_beat     <= '0;
       ref_lost_ack <= 1'b0;
       state_code   <= OFF;
       locked       <= 1'b0;
@@ -273,7 +273,7 @@ module sequencer #(
       force_search <= state == SEARCH;
       band         <= state == SEARCH ? search_band : chosen_band;
       pump_code    <= chosen_pump;
-      ref_beat     <= ~ref_beat;
+      ref_beat     <= {ref_beat[0], ~ref_beat[1]};
       ref_lost_ack <= state == REF_WAIT;
       state_code   <= state;
       locked       <= state == LOCKED;
