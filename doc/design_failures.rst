@@ -168,3 +168,24 @@ Model
      - The testbench's record read the cycle counter in the same time step in which the reference generator
        advanced it
      - The cycle index is taken at the rising edge
+
+Logic
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - ngspice hung in the modulator library check once the wrapper took the divider domain
+     - Registers start at zero in the compiled library, so the modulator saw Nint = 0 at its first edge, its range
+       check stopped the library, and the d_cosim shim then waits on a Verilator context that it has already freed
+     - Until the first commit, the divider domain gives the modulator its reset set as constants
+   * - ref_lost set with the reference running, and a new search every few microseconds
+     - The reference monitor watched a one-bit toggle, which reads the same when one divider edge falls just before
+       a reference edge and the next just after, as the modulator does around lock
+     - The monitor watches a 2-bit Gray count of reference cycles
+   * - lock read 1 for about 100 ns after the reference returned
+     - The sequencer's status crosses to pclk by its own handshake and still carried the lock of before the stop when
+       the divider domain cleared ref_lost
+     - The register side holds lock low after ref_lost until the status shows that the sequencer dropped lock
+

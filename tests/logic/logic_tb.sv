@@ -146,6 +146,13 @@ module logic_tb;
   always @(posedge dut.div_clk)
     if (dut.count_window && dut.ratio != 5'd24) window_ratio_ok = 1'b0;
 
+  // Longest run of in-window cycles while the pump is on
+  int window_run = 0, longest_run = 0;
+  always @(posedge ref_clk) begin
+    window_run = (dut.in_window && dut.en_cp) ? window_run + 1 : 0;
+    if (window_run > longest_run) longest_run = window_run;
+  end
+
   task automatic forget_windows();
     for (int i = 0; i < 32; i++) window_seen[i] = 1'b0;
     window_ratio_ok = 1'b1;
@@ -467,7 +474,10 @@ module logic_tb;
     cycles_over(1000, cycles);
     $display("info %s: %.6f oscillator cycles a reference cycle", case_name, cycles / 1000);
     check("oscillator runs 0.1 % fast", magnitude(cycles / 1000 / 24.46 - 1.001) < 1e-4);
+    longest_run = 0;
     wait_lock(100e-6, taken);
+    $display("info %s: longest in-window run %0d cycles against LOCKCFG's %0d", case_name, longest_run,
+             dut.logic_top.control.lock_count);
     check("lock never asserted in 100 us", taken < 0.0);
     release dut.vtune;
     release dut.band;

@@ -7,7 +7,7 @@ The modulator is a MASH 1-1-1 made of three first-order accumulators that wrap a
 
 where ci is the carry of stage i. The first stage adds the numerator K. The second and third stages add the residue that the stage before leaves in the same cycle, so the three 16-bit adders and compares form one combinational path. The output y lies in -3 to +4 and its mean over a whole period is exactly K/M. At K/M = 23/50 the sequence repeats every 100 cycles, because the second accumulator gains 25 in each 50 cycles. The full range -3 to +4 is reached at N = 23.41 with M = 65535 (K = 26869).
 
-The RTL is rtl/mash111.sv. It runs on the retimed divider clock and updates on the rising edge of div_clk.
+The RTL is rtl/mash111.sv. It runs on the retimed divider clock and updates on the rising edge of div_clk. In the chip it sits inside divider_domain (rtl/divider_domain.sv), which holds its settings, restarts it on a new ratio set and forces the ratio to 24 during the band search (doc/logic.md).
 
 ## Ports
 
@@ -53,28 +53,45 @@ The seed is a port, so it is loaded synchronously, one cycle after the reset is 
 
 When restart is high at an edge, the state is reloaded at that edge and the next edge gives Nint + y[0] of the new sequence. Asserting rst_n sets the ratio to RESET_RATIO at once, without a clock.
 
+## Start value
+
+The third accumulator's start value sets which lines the modulator puts on the output. scripts/choose_seed.py runs
+the sequence from every seed below M, takes the accumulated excess count over one whole period as the divider's
+phase, passes it through the linear loop (the filter of doc/pump.md, Kvco = 40 MHz/V, Icp = 300 uA, N = 24.46,
+crossover 0.686 MHz) and prints the largest line for each seed. You run it as
+`python3 scripts/choose_seed.py --num K --den M`. At 23/50 it gives:
+
+| Seed | Largest line | At |
+|---|---|---|
+| 0 | -48.97 dBc | 8 MHz |
+| 15 (also 16, 33, 34) | -55.61 dBc | 21 MHz |
+| worst (8, 9, 40, 41) | -47.81 dBc | 4 MHz |
+
+Seed 15 is therefore the SEED register's reset value and the seed of the n24p46 library. The figures are from the
+script's linear loop alone, without the pump's nonlinearity or coupling.
+
 ## Co-simulation in ngspice
 
 ### Wrapper and build
 
-rtl/modulator_cosim.sv wraps mash111 for the d_cosim model. It has one input vector and one output vector, because vlnggen reorders separate ports:
+rtl/modulator_cosim.sv wraps divider_domain, and with it mash111, for the d_cosim model, so the loop runs the chip's own divider-domain RTL. It has one input vector and one output vector, because vlnggen reorders separate ports:
 
 | Port | Width | Bits |
 |---|---|---|
 | control | 2 | {div_clk, rst_n} |
 | ratio | 5 | ratio[4:0] |
 
-The configuration is set by the wrapper's parameters NINT, NUM, DEN and SEED, which are given to Verilator when the library is built. The wrapper refuses an illegal set at build time and passes NINT as RESET_RATIO. It also holds the ratio at NINT until the first div_clk edge, because compiled registers start at zero and the model sees no reset edge at time zero.
+The configuration is set by the wrapper's parameters NINT, NUM, DEN and SEED, which are given to Verilator when the library is built as divider_domain's reset set. The wrapper refuses an illegal set at build time. No set is ever committed and no search is forced, so the ratio sequence is the modulator's own. The wrapper also holds the ratio at NINT until the first div_clk edge, because compiled registers start at zero and the model sees no reset edge at time zero. For the same reason divider_domain feeds the modulator its reset set as constants until a first commit. The library gets no reference, so its reference monitor flags a lost reference, which acts only on outputs that the wrapper leaves open.
 
 You build the two standard configurations with
 
     scripts/build_cosim.sh
 
-and any other one with `scripts/build_cosim.sh NAME NINT NUM DEN SEED`. Each lands in build/cosim/NAME/ as modulator_cosim.so, with its settings in a file named config. The script skips a library that is newer than both RTL files and has the same settings. It needs ngspice with its vlnggen script, Verilator and g++.
+and any other one with `scripts/build_cosim.sh NAME NINT NUM DEN SEED`. Each lands in build/cosim/NAME/ as modulator_cosim.so, with its settings in a file named config. The script skips a library that is newer than each of its RTL files and has the same settings. It needs ngspice with its vlnggen script, Verilator and g++.
 
 | Name | NINT | NUM | DEN | SEED | N |
 |---|---|---|---|---|---|
-| n24p46 | 24 | 23 | 50 | 0 | 24.46, the loop configuration |
+| n24p46 | 24 | 23 | 50 | 15 | 24.46, the loop configuration |
 | n24 | 24 | 0 | 50 | 0 | 24, integer |
 
 One build takes about 13 s, of which vlnggen's C++ compile is about 11 s. vlnggen names its output after the first source file and mishandles the .sv suffix and folder names, so the script builds in an empty folder and takes whichever library appears there.
@@ -101,6 +118,7 @@ These are the larger of the rise and fall delays of a kit dfrtp_1 driving a buf_
 
 ### Hazards
 
+- A $error or $fatal inside the library hangs ngspice rather than stopping it, because the shim frees its Verilator context after set-up. A library must never reach one, which is why divider_domain starts from constants.
 - A d_cosim that cannot load its library prints only a line with "Message:" and the run goes on with the outputs at 0. Check the log for it, as benches/cosim_check.py does.
 - The outputs read 0 until the first output event has passed the buffers, 0.52 ns after time zero at tt (ratio_valid_from_ns).
 - The adc_bridge turns the clock crossing into an event at the first time point after it, so the ratio edges move by up to one time step.

@@ -1,0 +1,199 @@
+# Logic
+
+The logic sets the PLL up from reset, finds the oscillator band, decides lock and holds the ratio that the divider
+uses in each reference cycle. It runs in three clock domains. The registers run on the SoC's pclk, the sequencer
+on the reference (ref_clk), and the modulator with its ratio register on the retimed divider output (div_clk). The
+top is `nicfracn_logic` in rtl/nicfracn_logic.sv, synthesisable SystemVerilog with one module a file.
+
+| Module | File | Domain | Content |
+|---|---|---|---|
+| nicfracn_logic | rtl/nicfracn_logic.sv | all | Top, reset synchronisers, gating of preset and en_cp by a lost reference |
+| registers | rtl/registers.sv | pclk | APB registers, commit check, holding register, status and sticky flags |
+| sequencer | rtl/sequencer.sv | reference | Start-up states, analog controls, PUMP table, relock |
+| band_search | rtl/band_search.sv | reference | Target 64 N, five binary steps and the neighbour step, cal_fail |
+| lock_detector | rtl/lock_detector.sv | reference | In-window count, slip check, loss of lock |
+| divider_domain | rtl/divider_domain.sv | divider | Ratio set, modulator restart, forced ratio 24, period count, reference monitor |
+| mash111 | rtl/mash111.sv | divider | MASH 1-1-1 modulator (doc/modulator.md) |
+| bus_sync | rtl/bus_sync.sv | two | Bus crossing by request and acknowledge |
+| synchroniser | rtl/synchroniser.sv | one | Two-flop synchroniser |
+| reset_sync | rtl/reset_sync.sv | one | Reset with asynchronous assertion and synchronous release |
+
+The ngspice co-simulation (rtl/modulator_cosim.sv) wraps divider_domain, so the transistor loop runs the same RTL
+as the chip with its settings fixed at build time (doc/modulator.md).
+
+## Ports
+
+| Port | Dir | Domain | Description |
+|---|---|---|---|
+| rst_n | in | async | Reset, active low, released synchronously in each domain |
+| ref_clk | in | reference | Reference after the kit buffer |
+| in_window | in | reference | Lock window bit, sampled on the rising edge of ref_clk |
+| count[11:0] | in | prescaler | freq_counter value, read through a synchroniser 10 cycles after count_window falls |
+| count_window | out | reference | High for exactly 256 reference cycles in each search step |
+| count_clear | out | reference | Clears freq_counter, high for 4 cycles and low 1 cycle before the window |
+| en_bias, en_vco, en_cp, offset_en, preset | out | reference | Analog controls, active high. en_cp also releases the detector's reset |
+| band[4:0] | out | reference | Capacitor bank code, a higher code gives a lower frequency |
+| pump_code[2:0] | out | reference | Pump current code, Icp = 75 uA x code |
+| div_clk | in | divider | Retimed divider output |
+| ratio[4:0] | out | divider | Ratio for the next divider period, 24 during the search |
+| pclk, psel, penable, pwrite, paddr[3:0], pwdata[15:0] | in | pclk | APB |
+| prdata[15:0], pready, pslverr | out | pclk | APB read data, always ready, error response |
+| lock, lock_lost | out | pclk | Locked, and sticky loss of lock or of the reference |
+
+preset and en_cp are the only outputs that two domains drive. A lost reference stops the sequencer's own clock, so
+the divider domain's ref_lost flop closes the preset and turns the pump off directly.
+
+## Registers
+
+Every register is 16 bits wide. A write to an address above 8 answers pslverr, and so does a read.
+
+| Addr | Name | Bits | Reset | Description |
+|---|---|---|---|---|
+| 0 | CTRL | 0 enable | 1 | Runs the sequencer. 0 turns every analog block off and closes the preset |
+| | | 1 frac_en | 1 | Fractional mode. With 0, K is taken as 0 |
+| | | 2 offset_en | 1 | Pump offset current, for fractional mode |
+| | | 3 auto_relock | 1 | A new search after a loss of lock |
+| | | 4 band_force | 0 | Skip the search and use BAND and PUMP |
+| | | 5 commit | 0 | Write 1 to check and apply the set. Reads 0 |
+| 1 | NINT | 4:0 | 24 | Nint, 19 to 27 with frac_en, 16 to 31 without |
+| 2 | NUM | 15:0 | 23 | K, below M |
+| 3 | DEN | 15:0 | 50 | M, at least 2 |
+| 4 | SEED | 15:0 | 15 | Start value of the third accumulator, below M |
+| 5 | BAND | 4:0 | 16 | Write: forced band. Read: the band on the output, the trial band during a search |
+| 6 | PUMP | 2:0 | 4 | Write: forced pump code. Read: the code on the output |
+| 7 | LOCKCFG | 9:0 | 640 | In-window reference cycles in a row to assert lock |
+| | | 15:10 | 4 | Out-of-window cycles in a row allowed before lock drops |
+| 8 | STATUS | 0 locked | 0 | Same as the lock output |
+| | | 1 lock_lost | 0 | Sticky loss of lock or of the reference. Write 1 to clear |
+| | | 2 ref_lost | 0 | No reference edge in 8 divider periods, live |
+| | | 3 cal_fail | 0 | The last search ended more than half a band step plus two counts from the target |
+| | | 4 cfg_error | 0 | The last commit was refused. A legal commit clears it |
+| | | 5 pending | 0 | A committed set is on its way to the reference and divider domains |
+| | | 11:8 state | 0 | Sequencer state (table below) |
+
+The registers at addresses 0 to 7 are shadows. Nothing that you write to them acts until you commit, except CTRL's
+enable and auto_relock, which act at once. A commit checks the whole set (Nint for the mode, K below M, M at least 2,
+seed below M). A legal set is copied into a holding register, which passes by request and acknowledge to the
+divider domain at its next edge and to the sequencer at its next reference edge. The modulator then restarts from
+its start state and a new search starts. The holding register is released only when both domains have
+acknowledged, and STATUS.pending shows the transfer. An illegal set is refused whole, cfg_error is set, and the
+running ratio is kept.
+
+While a transfer is pending, a write to a shadow register answers pslverr and changes nothing. A CTRL write also
+answers pslverr then, but its enable and auto_relock bits still act. This is what lets you finish a transfer that
+waits for the oscillator, because the divider domain only takes a set while the oscillator runs.
+
+To move from one fraction to another, write NUM and DEN in either order and then commit. For example, 24.46 to 24.6
+is NUM = 60, DEN = 100 and CTRL = 0x002F.
+
+## Sequence
+
+The sequencer leaves reset in BIAS, with the preset closed, and goes on without any register access.
+
+| Code | State | Outputs | Leaves |
+|---|---|---|---|
+| 0 | OFF | All off, preset closed | When enable is 1 |
+| 1 | BIAS | en_bias | After 2 us |
+| 2 | OSCILLATOR | en_bias, en_vco | After 1 us |
+| 3 | SEARCH | Ratio forced to 24, trial bands | When the search ends, to PREPARE or CAL_FAIL |
+| 4 | PREPARE | Chosen band and PUMP code, ratio released, preset still closed | After 16 cycles |
+| 5 | ACQUIRE | Preset open, en_cp | When lock is detected |
+| 6 | LOCKED | As ACQUIRE, lock | On loss of lock, to SEARCH with auto_relock, else ACQUIRE |
+| 7 | CAL_FAIL | Preset closed, pump off, cal_fail | On a commit |
+| 8 | REF_WAIT | Preset closed, pump off | When the reference is back, to SEARCH |
+
+A commit in any state from SEARCH on starts a new search. With band_force, SEARCH passes straight to PREPARE
+with the forced band and pump code.
+
+### Band search
+
+The search first finds the target 64 N in sixteenths of a count, from Nint and a ten-cycle restoring division of K by
+M. With the ratio forced to 24 (S = 0) the prescaler divides by 4, so the count over 256 reference cycles is the
+oscillator frequency times 0.64 us, 1.5625 MHz a count. Each step sets a trial band, waits 8 cycles, clears the
+counter, opens the window for 256 cycles and reads the count 10 cycles after it closes, 274 cycles in all.
+
+Five binary steps keep each band bit while the count is still above the target. The last step has measured one of
+the two bands on either side of the target, and a sixth step measures the other one. The nearer of the two is kept.
+cal_fail is set when the nearer one is more than half their difference plus two counts from the target, which only
+happens outside the bank's range. The whole search takes 16.5 us.
+
+The PUMP code comes from a table indexed by the chosen band, the parameter PUMP_TABLE of nicfracn_logic. The
+default is 3'b100 for bands 4 to 23, 3 for bands 0 to 3 and 5 for bands 24 to 31. It follows Icp x Kvco / N, which
+rises as f squared, to the nearest code against the tt band table of doc/vco.md. That puts 2.40 GHz (band 13 or 14)
+and the whole 2.34 to 2.46 GHz range on 3'b100, and changes the code only at 2.57 and 2.26 GHz.
+
+### Lock and loss of lock
+
+The lock detector runs in ACQUIRE and LOCKED. Lock is asserted after LOCKCFG[9:0] in-window cycles in a row, while
+a slip check finds exactly 100 divider periods in each 100 reference cycles. Once locked, an out-of-window run
+longer than LOCKCFG[15:10] or one failed slip check drops lock and sets lock_lost.
+
+The reset count of 640 cycles is set by an oscillator that is 0.1 % off. Its phase drifts by 10 ps a reference
+cycle, and in the model at tt it stays in the window for at most 300 cycles in a row (bench logic, case
+stuck_fast). A window delay of 4 ns at ss_hot can lengthen that run by up to half. Lock is therefore declared 6.4 us
+after the phase has settled into the window.
+
+### Lost reference
+
+The divider domain watches a 2-bit Gray count of reference cycles. When it has not changed for 8 divider periods,
+ref_lost is set. This drops lock, sets lock_lost, closes the preset and turns the pump off at once, without the
+reference clock. When the reference returns, the sequencer sees ref_lost, acknowledges it in REF_WAIT, and starts a
+new search once the divider domain has cleared it. The lock output stays low until the sequencer's status shows that
+lock was dropped.
+
+## Crossings
+
+| From | To | Signals | Scheme |
+|---|---|---|---|
+| async | each domain | rst_n | Reset synchroniser, asynchronous assertion |
+| pclk | reference | enable, auto_relock | Two-flop synchroniser |
+| pclk | reference, divider | Committed set | Request toggle and holding register, one acknowledge from each domain |
+| reference | pclk | State, lock, cal_fail, loss toggle, band, pump code | Request and acknowledge (bus_sync) |
+| reference | divider | Search flag, lost-reference acknowledge | Two-flop synchroniser |
+| reference | divider | Reference count, 2 bits | Gray code, two-flop synchroniser |
+| divider | reference | Divider period count, 8 bits | Gray code, two-flop synchroniser whose first flop takes the falling ref_clk edge |
+| divider | reference, pclk | ref_lost | Two-flop synchroniser |
+| prescaler | reference | count[11:0] | Two-flop synchroniser, read 10 cycles after the window closes |
+
+The first flop of the period count takes the falling edge because in lock the divider edge lies within a few
+nanoseconds of the rising reference edge. The count is then sampled half a reference period away from its changes.
+
+## Verification
+
+The bench `logic` (benches/logic.py, `signoff sim signoff/nicfracn.toml logic --corner tt`) runs two tests. An
+Icarus testbench (tests/logic/reset_tb.sv) holds reset with all three clocks running, releases it, and counts the
+output bits that are X or Z at any nanosecond of the next 5 us. The cases (tests/logic/logic_tb.sv) close the logic's
+loops around the real-number model of model/ in Verilator, with the model's hand-written tt parameters
+(tests/cases/model_params_tt.txt). Each case is a run of its own that prints its checks and counts as one failure
+if any check fails or the run does not finish.
+
+| Case | What it checks |
+|---|---|
+| lock_24p46 | Lock from reset within 40 us with no register access, search within half a step plus two counts, ratio 24 in every count window, mean ratio 24.46, lock held 20 us |
+| integer_24 | The same in integer mode at 24, offset off, ratio 24 in every period |
+| fraction_23p41 | The same at 23 + 26869/65535, cycles within 8 of N over 2000 reference cycles |
+| unreachable | N = 27, beyond the top band: cal_fail, no lock in 80 us, preset closed |
+| window_phase | Target 0.5 MHz below band 11 at the window centre, oscillator start moved by eighths of a prescaler period: band 11 chosen in all eight |
+| search_after_modulator | Commit after lock, so that the modulator ran before the search: search ends right, relock |
+| reference_stop | Reference stopped for 5 us: lock low within 1 us, ref_lost and lock_lost, preset closed and pump off; relock after |
+| num_then_den, den_then_num | 24.46 to 24.6 in both write orders, then relock at a mean ratio of 24.6 |
+| illegal_sets | K = 60 with M = 50, Nint = 31 with frac_en, M = 1: each refused with cfg_error, lock and ratio kept |
+| pending_write | Commit while the oscillator is off: pending, pslverr and no change on a shadow write, pslverr on address 9 |
+| stuck_fast | Oscillator held 0.1 % fast after the search: lock never asserted in 100 us |
+
+The figures below are from one run of bench logic (tt), which took 40 s, most of it the Verilator build. They come
+from the model, not from the schematic or a layout.
+
+| Figure | Value |
+|---|---|
+| reset_unknowns | 0 |
+| bench_failures | 0 of 19 |
+| Lock from reset at 24.46 | 28.7 us, band 11, 5.7 MHz below the target |
+| Lock from reset at 24 (integer) | 26.3 us, band 14 |
+| Lock from reset at 23.41, M = 65535 | 28.0 us, band 18 |
+| Relock after the reference returns | 24.8 us |
+
+tests/faults/logic_search_ratio.patch removes the forced ratio 24. With it, 16 of the 19 cases fail.
+
+A generic Yosys synthesis (`yosys -p "read_slang rtl/*.sv without modulator_cosim.sv; synth -top nicfracn_logic"`)
+gives 637 flip-flops and 3080 cells with no latch.
