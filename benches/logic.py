@@ -23,7 +23,8 @@ WINDOW_PHASES = 8
 CASES = ([("lock_24p46", 0.0), ("integer_24", 0.0), ("fraction_23p41", 0.0), ("unreachable", 0.0)]
          + [("window_phase", step * PRESCALER_PERIOD / WINDOW_PHASES) for step in range(WINDOW_PHASES)]
          + [("search_after_modulator", 0.0), ("reference_stop", 0.0), ("num_then_den", 0.0),
-            ("den_then_num", 0.0), ("illegal_sets", 0.0), ("pending_write", 0.0), ("stuck_fast", 0.0)])
+            ("den_then_num", 0.0), ("illegal_sets", 0.0), ("pending_write", 0.0), ("stuck_fast", 0.0),
+            ("band_forced", 0.0)])
 
 
 class BenchError(RuntimeError):

@@ -437,10 +437,14 @@ module logic_tb;
     logic [15:0] status, value;
     reset_and_release();
 
-    // Commit with the oscillator still off, so that the transfer waits
-    set_ratio(24, 0, 50);
+    // Turn the sequencer off, then commit, so that the transfer waits for the oscillator
+    write_ok(CTRL, 16'h0000);
+    write_ok(NINT, 16'd24);
+    write_ok(NUM, 16'd0);
+    #3000;
+    write_ok(CTRL, COMMIT);
     apb_read(STATUS, status);
-    check("transfer pending while the oscillator is off", status[PENDING_BIT]);
+    check("transfer pending while the oscillator is off", status[PENDING_BIT] && !dut.en_vco);
     apb_write(NUM, 16'd7, error);
     check("shadow write while pending answers pslverr", error);
     apb_read(NUM, value);
@@ -448,12 +452,29 @@ module logic_tb;
     apb_write(4'd9, 16'd1, error);
     check("unknown address answers pslverr", error);
 
-    // The transfer finishes once the divider runs
+    // Enable acts even while pending, and the transfer then finishes
+    apb_write(CTRL, mode(0), error);
+    check("CTRL write while pending answers pslverr", error);
     wait_lock(LOCK_BUDGET, taken);
-    check("lock within 40 us of reset", taken > 0.0);
+    check("lock within 40 us of the enable", taken > 0.0);
     apb_read(STATUS, status);
     check("pending clear after the transfer", !status[PENDING_BIT]);
+    check("integer mode taken", !dut.offset_en);
     check_search(24.0 * REFERENCE_HZ);
+  endtask
+
+  task automatic band_forced();
+    real taken;
+    reset_and_release();
+    write_ok(BAND, 16'(vco_lock_band));
+    write_ok(PUMP, 16'd3);
+    write_ok(CTRL, mode(1) | 16'h0010 | COMMIT);
+    forget_windows();
+    wait_lock(LOCK_BUDGET, taken);
+    check("lock within 40 us of reset", taken > 0.0);
+    check("no count window", windows == 0);
+    check($sformatf("forced band %0d and pump code 3 on the outputs (%0d, %0d)", vco_lock_band, dut.band,
+                    dut.pump_code), int'(dut.band) == vco_lock_band && dut.pump_code == 3'd3);
   endtask
 
   task automatic stuck_fast();
@@ -502,6 +523,7 @@ module logic_tb;
       "illegal_sets":           illegal_sets();
       "pending_write":          pending_write();
       "stuck_fast":             stuck_fast();
+      "band_forced":            band_forced();
       default: $fatal(1, "logic bench: unknown case %s", case_name);
     endcase
     $display("case %s failures = %0d", case_name, failures);

@@ -178,7 +178,8 @@ if any check fails or the run does not finish.
 | reference_stop | Reference stopped for 5 us: lock low within 1 us, ref_lost and lock_lost, preset closed and pump off; relock after |
 | num_then_den, den_then_num | 24.46 to 24.6 in both write orders, then relock at a mean ratio of 24.6 |
 | illegal_sets | K = 60 with M = 50, Nint = 31 with frac_en, M = 1: each refused with cfg_error, lock and ratio kept |
-| pending_write | Commit while the oscillator is off: pending, pslverr and no change on a shadow write, pslverr on address 9 |
+| pending_write | Commit with enable off: pending, pslverr and no change on a shadow write, pslverr on address 9, then enable written while pending: pslverr, and the transfer and lock follow |
+| band_forced | band_force with BAND and PUMP: no count window, both on the outputs, lock |
 | stuck_fast | Oscillator held 0.1 % fast after the search: lock never asserted in 100 us |
 
 The figures below are from one run of bench logic (tt), which took 40 s, most of it the Verilator build. They come
@@ -187,13 +188,13 @@ from the model, not from the schematic or a layout.
 | Figure | Value |
 |---|---|
 | reset_unknowns | 0 |
-| bench_failures | 0 of 19 |
+| bench_failures | 0 of 20 |
 | Lock from reset at 24.46 | 28.7 us, band 11, 5.7 MHz below the target |
 | Lock from reset at 24 (integer) | 26.3 us, band 14 |
 | Lock from reset at 23.41, M = 65535 | 28.0 us, band 18 |
 | Relock after the reference returns | 24.8 us |
 
-tests/faults/logic_search_ratio.patch removes the forced ratio 24. With it, 16 of the 19 cases fail.
+tests/faults/logic_search_ratio.patch removes the forced ratio 24. With it, 16 of the 20 cases fail, 11 of them on the model's check that vtune stays inside the rails, after the search picked band 3.
 
 A generic Yosys synthesis (`yosys -p "read_slang rtl/*.sv without modulator_cosim.sv; synth -top nicfracn_logic"`)
 gives 637 flip-flops and 3080 cells with no latch.
