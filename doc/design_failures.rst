@@ -188,4 +188,7 @@ Logic
      - The sequencer's status crosses to pclk by its own handshake and still carried the lock of before the stop when
        the divider domain cleared ref_lost
      - The register side holds lock low after ref_lost until the status shows that the sequencer dropped lock
-
+   * - The loop bench stopped with "d_cosim failed to load simulation binary" in its second run
+     - The modulator libraries were rebuilt while the bench ran, and the build script removed the library's folder
+       before building
+     - The build script keeps the old library until the new one replaces it by a rename

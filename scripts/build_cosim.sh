@@ -31,8 +31,10 @@ build_one() {
   fi
 
   # Build in an empty folder, since vlnggen refuses one that holds generated headers
+  # The old library stays in place until the new one replaces it by a rename, so that a bench
+  # that is running meanwhile still finds a library to load.
   echo "cosim $name: building ($config)"
-  rm -rf "$out"
+  rm -rf "$out/work" "$out/config"
   mkdir -p "$out/work"
   local start=$SECONDS
   (cd "$out/work" && ngspice vlnggen -- --top-module modulator_cosim \
