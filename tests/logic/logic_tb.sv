@@ -138,10 +138,14 @@ module logic_tb;
   bit window_seen[32];
   bit window_ratio_ok = 1'b1;
   int windows = 0;
+  int window_count[32];
   always @(negedge dut.count_window) begin
-    window_frequency[dut.band] = dut.vco.frequency;
-    window_seen[dut.band] = 1'b1;
+    automatic int code = int'(dut.band);
+    window_frequency[code] = dut.vco.frequency;
+    window_seen[code] = 1'b1;
     windows++;
+    repeat (6) @(posedge ref_clk);
+    window_count[code] = int'(dut.count);
   end
   always @(posedge dut.div_clk)
     if (dut.count_window && dut.ratio != 5'd24) window_ratio_ok = 1'b0;
@@ -216,6 +220,8 @@ module logic_tb;
       distance = magnitude(window_frequency[chosen] - target);
       $display("info %s: band %0d at %.4f GHz, target %.4f GHz, step %.2f MHz, off by %.2f MHz", case_name,
                chosen, window_frequency[chosen] / 1e9, target / 1e9, step / 1e6, distance / 1e6);
+      $display("info %s: counts %0d in band %0d and %0d in band %0d against %.2f", case_name, window_count[chosen],
+               chosen, window_count[other], other, target * 0.64e-6);
       check("chosen band within half a step plus two counts", distance <= step / 2 + 2 * COUNT_HZ);
     end
   endtask
