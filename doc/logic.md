@@ -193,6 +193,8 @@ from the model, not from the schematic or a layout.
 | Lock from reset at 24 (integer) | 26.3 us, band 14 |
 | Lock from reset at 23.41, M = 65535 | 28.0 us, band 18 |
 | Relock after the reference returns | 24.8 us |
+| Counts of band 11 over the window-phase sweep | 1561 in 2 phases, 1562 in 6, against a target of 1561.46 |
+| Longest in-window run with the oscillator 0.1 % fast | 300 cycles |
 
 tests/faults/logic_search_ratio.patch removes the forced ratio 24. With it, 16 of the 20 cases fail, 11 of them on the model's check that vtune stays inside the rails, after the search picked band 3.
 
