@@ -88,7 +88,7 @@ is NUM = 60, DEN = 100 and CTRL = 0x002F.
 
 ## Sequence
 
-The sequencer leaves reset in BIAS, with the preset closed, and goes on without any register access.
+The sequencer goes from OFF to BIAS one cycle after reset is released, with the preset closed, and on through the states below without any register access.
 
 | Code | State | Outputs | Leaves |
 |---|---|---|---|
