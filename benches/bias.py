@@ -8,7 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bias_measure
 import spice
 
-OUTPUTS = ("ib_vco", "ib_cp", "ib_amp")
+OUTPUTS = ("ib_vco", "ib_cp", "ib_amp", "ib_win")
+SOURCES = ("ib_win",)
 RAMP_US = 1.0
 ENABLE_AT_US = 2.0
 WINDOW_US = 8.0
@@ -17,8 +18,8 @@ STARTED_UA = 10.0
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 BENCH = """\
-* Each output sinks from a PMOS diode, as its consumer does
-xbias vdd 0 en ib_vco ib_cp ib_amp bias
+* Each sink draws from a PMOS diode and the source feeds an NMOS diode, as their consumers do
+xbias vdd 0 en ib_vco ib_cp ib_amp ib_win bias
 {loads}
 
 * Wire estimates, about 300 um of route to each consumer
@@ -28,6 +29,10 @@ xbias vdd 0 en ib_vco ib_cp ib_amp bias
 LOAD = """xload_{name} diode_{name} diode_{name} vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 + nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
 vsense_{name} diode_{name} {name} 0"""
+
+SOURCE_LOAD = """xload_{name} diode_{name} diode_{name} 0 0 sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
++ nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
+vsense_{name} {name} diode_{name} 0"""
 
 RAMP = """\
 vsupply vdd 0 pwl(0 0 {ramp}u {{vdd}})
@@ -83,7 +88,7 @@ print buffer_duty_pct buffer_delay_ps buffer_rise_ps buffer_fall_ps buffer_power
 
 
 def deck(env, name, stimulus, stop_us):
-    loads = "\n".join(LOAD.format(name=output) for output in OUTPUTS)
+    loads = "\n".join((SOURCE_LOAD if output in SOURCES else LOAD).format(name=output) for output in OUTPUTS)
     wires = "\n".join(f"c_wire_{output} {output} 0 60f" for output in OUTPUTS)
     vectors = " ".join(f"i(vsense_{output})" for output in OUTPUTS)
     return f"""bias start-up, {name}

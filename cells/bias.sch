@@ -110,3 +110,10 @@ C {devices/ipin.sym} -160 -300 0 0 {name=p3 lab=en}
 C {devices/opin.sym} -80 -300 0 0 {name=p4 lab=ib_vco}
 C {devices/opin.sym} 0 -300 0 0 {name=p5 lab=ib_cp}
 C {devices/opin.sym} 80 -300 0 0 {name=p6 lab=ib_amp}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 500 0 0 {name=MP3 L=2 W=20 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 470 0 1 {name=l80 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1480 500 0 0 {name=l81 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 1520 530 0 1 {name=l82 sig_type=std_logic lab=ib_win}
+C {devices/lab_pin.sym} 1520 500 0 1 {name=l83 sig_type=std_logic lab=vdd}
+T {copy of MP2: sources 20 uA into the lock window's NMOS diode} 1540 440 0 0 0.2 0.2 {}
+C {devices/opin.sym} 160 -300 0 0 {name=p7 lab=ib_win}

@@ -134,3 +134,25 @@ Modulator and loop bench
    * - Fitted frequency 400 ppm from the loop's
      - The tail filter settles over tens of ns, after the fit had counted
      - The loaded fit runs 30 ns and counts over the last 12 ns
+
+Lock window
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first window took only 1.2 ns of reference lead at tt, with its bit falling 3 ns after the edge
+     - The ramp ran while the delayed pulse was high, so the replica delay moved both ends of the ramp and dropped
+       out of the window
+     - The ramp starts on the delayed pulse and stops on the undelayed one (MN_late and MN_either in series)
+   * - A divider lead of 3 ns read in window at the next reference edge
+     - The first latch cleared when each pulse started, so a pulse that began before the reference edge showed its
+       own unfinished state to the logic
+     - in_window changes only when a pulse ends or the ramp trips, and floats while a pulse is on
+   * - "Timestep too small" on the pump's enable node at a reference edge in the window bench
+     - Trap with a 4 ps step cap, as in the pump bench
+     - The window bench caps the step at 3 ps

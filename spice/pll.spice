@@ -3,13 +3,13 @@
 .param cc_vco_div=0.2f
 
 .subckt pll vdd vss ref_in clk_out b4 b3 b2 b1 b0 code2 code1 code0 en_bias en_vco en_cp offset_en preset
-+ r4 r3 r2 r1 r0 div_clk
++ r4 r3 r2 r1 r0 div_clk in_window
 
 * Reference buffer
 xrefbuf ref_in vss vss vdd vdd ref sky130_fd_sc_hd__buf_2
 
 * Bias and oscillator
-xbias vdd vss en_bias ib_vco ib_cp ib_amp bias
+xbias vdd vss en_bias ib_vco ib_cp ib_amp ib_win bias
 xvco vdd vss vtune b4 b3 b2 b1 b0 ib_vco en_vco ck_div ck_out vco
 xout vdd vss ck_out clk_out out_buffer
 
@@ -25,6 +25,12 @@ xpfd vdd vss ref div_clk up upb dn dnb pfd
 xpump vdd vss up upb dn dnb cp dummy ib_cp code2 code1 code0 offset_en en_cp charge_pump
 xamp vdd vss cp dummy ib_amp cp_amp
 xfilter vdd vss cp vtune preset loop_filter
+
+* Lock window, beside the detector
+xwindow vdd vss upb dnb ib_win in_window lock_window
+c_wire_window_upb upb vss 2f
+c_wire_window_dnb dnb vss 2f
+c_wire_in_window in_window vss 10f
 
 * Wire estimates
 c_wire_ref ref vss 10f

@@ -4,7 +4,7 @@
 
 The bias cell (`cells/bias.sch`) is a beta multiplier. MN1 is a unit NMOS in diode connection and MN2 is four units with R1 in its source. The PMOS pair MP1 and MP2 forces equal currents in the two branches, so the current settles where the gate-source difference of MN1 and MN2 equals the drop across R1. The units run in moderate inversion, which makes the current close to n·VT·ln 4 / R1. R1 is a `sky130_fd_pr__res_high_po_0p69` of L = 5.8 um, the loop filter's type, which is 3.26 kohm at tt.
 
-Each output is a copy of MN1 whose drain sinks the reference current from its consumer. The consumer takes the current in a PMOS diode to vdd.
+Each output is a copy of MN1 whose drain sinks the reference current from its consumer. The consumer takes the current in a PMOS diode to vdd. The lock window's output `ib_win` is the exception: MP3, a copy of MP2, sources the current into an NMOS diode in the window, whose ramp needs an NMOS sink.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -13,8 +13,9 @@ Each output is a copy of MN1 whose drain sinks the reference current from its co
 | ib_vco | out | 20 uA sink for the oscillator tail |
 | ib_cp | out | 20 uA sink for the charge pump |
 | ib_amp | out | 20 uA sink for the pump amplifier |
+| ib_win | out | 20 uA source for the lock window's ramp |
 
-The cell contains 17 transistors and one resistor. The decoupling device MC1 (about 0.7 pF) on nbias damps the kicks that the consumers' switching couples back through the output drains.
+The cell contains 18 transistors and one resistor. The decoupling device MC1 (about 0.7 pF) on nbias damps the kicks that the consumers' switching couples back through the output drains.
 
 ### Enable and start-up
 
@@ -26,7 +27,7 @@ Note that MS3 pulls pbias to vss. With its source on nbias, MS3 would short the 
 
 ### Consumers
 
-The bench loads each output with a pfet_01v8 diode of W = 10 um, L = 1 um, which leaves 0.56 V on the output drain at tt. A 2/1 diode leaves only 0.29 V at tt (0.25 V at ss_hot), and the current drops by 3 % (operating point runs of the schematic with the kit's tt and ss models). You should size the consumer's diode to keep at least 0.3 V across the sink.
+The bench loads each sink with a pfet_01v8 diode of W = 10 um, L = 1 um, which leaves 0.56 V on the output drain at tt, and `ib_win` with an nfet_01v8 diode of the same size, as the window has. A 2/1 diode leaves only 0.29 V at tt (0.25 V at ss_hot), and the current drops by 3 % (operating point runs of the schematic with the kit's tt and ss models). You should size the consumer's diode to keep at least 0.3 V across the sink.
 
 ### Current over corners
 
