@@ -80,12 +80,13 @@ Results of `signoff sim` on the schematic:
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | start_ramp_us | 0.81 | 0.80 | 0.81 |
-| start_enable_us | 0.042 | 0.045 | 0.034 |
+| start_enable_us | 0.050 | 0.056 | 0.041 |
 | start_us | 0.81 | 0.80 | 0.81 |
 | ib_vco_ua, ib_cp_ua, ib_amp_ua | 19.80 | 20.63 | 20.24 |
-| power_mw (bias and its three loads) | 0.182 | 0.179 | 0.196 |
-| power_off_nw | 0.05 | 2.7 | 0.04 |
-| output_off_na | 0.002 | 0.20 | 0.001 |
+| ib_win_ua | 20.03 | 20.80 | 20.51 |
+| power_mw (bias and its four loads) | 0.218 | 0.214 | 0.235 |
+| power_off_nw | 0.05 | 3.0 | 0.05 |
+| output_off_na | 0.003 | 0.20 | 0.002 |
 | buffer_duty_pct | 50.7 | 49.4 | 51.0 |
 | buffer_delay_ps | 183 | 229 | 146 |
 | buffer_rise_ps, buffer_fall_ps (20 to 80 %) | 56, 43 | 65, 55 | 48, 32 |
