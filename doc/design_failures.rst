@@ -156,3 +156,9 @@ Lock window
    * - "Timestep too small" on the pump's enable node at a reference edge in the window bench
      - Trap with a 4 ps step cap, as in the pump bench
      - The window bench caps the step at 3 ps
+   * - At ff_hot (1.71 V, 125 C, low passives) the window took only 1.45 ns of lead, and at ss_cold a 6 ns UP
+       pulse read in window
+     - The ramp current comes from the bias cell, which is proportional to absolute temperature over the poly
+       resistor, so it runs from 14 to 28 uA over the crossings
+     - Not fixed. The ramp needs a current that does not follow temperature, or a delay referred to the reference
+       period

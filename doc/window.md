@@ -93,8 +93,27 @@ vdd, and refuses any other port that it does not know. The measurement functions
 
 You run it with `signoff sim signoff/nicfracn.toml window --corner tt`. A run takes about 3 minutes on one thread.
 
+## Crossings
+
+The window fails at two crossings of the corners. These runs used `measure()` outside signoff, with hand-written
+headers in the form that signoff writes (the kit's corner files, temperature and supply), on the same netlists.
+
+| Crossing | Transistors, passives, supply, temperature | Result |
+|---|---|---|
+| ff_hot | ff, low, 1.71 V, 125 C | largest lead in window 1.445 ns, against 2.13 ns needed |
+| ss_cold | ss, high, 1.71 V, -40 C | a 6 ns UP pulse after a pulse in window reads in window |
+
+The ramp current is the bias cell's, which is proportional to absolute temperature over the poly resistor. The
+signoff corners pair a hot die with high resistors and a cold die with low ones, so the current stays within 20 to
+21 uA there. At the crossings it runs from about 14 uA (ss_cold) to 28 uA (ff_hot), and the ramp time follows it.
+At ff_hot most fractional-mode cycles in lock would read out of window, so lock would not be asserted, and at
+ss_cold the lock detector would accept phase errors of 6 ns. The window needs a ramp current that does not follow temperature, or a delay referred to the reference
+period. This is not fixed yet.
+
 ## Limits
 
 The window's state before the first pulse after power-up is undefined, so the first bit after the pump is enabled
-must not be counted. Only the UP side is searched. The DN side is checked with one long pulse and its decision time.
-The crossings of the corners have not been run.
+must not be counted. The weak recharge of the ramp leaves it short of vdd for a few nanoseconds after a long pulse,
+so the pulse after a long one sees a slightly narrower window. At ss_cold this effect is large, which is why a
+5 ns pulse there read out of window during the search while a 6 ns pulse after a pulse in window did not. Only the
+UP side is searched. The DN side is checked with one long pulse and its decision time.
