@@ -176,6 +176,9 @@ Logic
    :header-rows: 1
    :widths: 34 33 33
 
+   * - Failure
+     - Cause
+     - Fix
    * - ngspice hung in the modulator library check once the wrapper took the divider domain
      - Registers start at zero in the compiled library, so the modulator saw Nint = 0 at its first edge, its range
        check stopped the library, and the d_cosim shim then waits on a Verilator context that it has already freed
@@ -192,3 +195,31 @@ Logic
      - The modulator libraries were rebuilt while the bench ran, and the build script removed the library's folder
        before building
      - The build script keeps the old library until the new one replaces it by a rename
+
+Lock window
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first window took only 1.2 ns of reference lead at tt, with its bit falling 3 ns after the edge
+     - The ramp ran while the delayed pulse was high, so the replica delay moved both ends of the ramp and dropped
+       out of the window
+     - The ramp starts on the delayed pulse and stops on the undelayed one (MN_late and MN_either in series)
+   * - A divider lead of 3 ns read in window at the next reference edge
+     - The first latch cleared when each pulse started, so a pulse that began before the reference edge showed its
+       own unfinished state to the logic
+     - in_window changes only when a pulse ends or the ramp trips, and floats while a pulse is on
+   * - "Timestep too small" on the pump's enable node at a reference edge in the window bench
+     - Trap with a 4 ps step cap, as in the pump bench
+     - The window bench caps the step at 3 ps
+   * - At ff_hot (1.71 V, 125 C, low passives) the window took only 1.45 ns of lead, and at ss_cold a 6 ns UP
+       pulse read in window
+     - The ramp current comes from the bias cell, which is proportional to absolute temperature over the poly
+       resistor, so it runs from 14 to 28 uA over the crossings
+     - Not fixed. The ramp needs a current that does not follow temperature, or a delay referred to the reference
+       period
