@@ -138,25 +138,52 @@ def search_points(log, label):
     return points
 
 
-def zero_offset(points):
-    """Offset of zero net charge, interpolated between the closest pair of points of opposite sign."""
+def near_zero(points, reach):
+    """Offset of zero net charge from a few points on a nearly straight line.
+
+    The zero is interpolated between the closest pair of points of opposite charge. Without a sign change it is
+    extrapolated from the two points of smallest charge, and refused if it lies more than reach beyond the
+    nearest point.
+    """
+    if len(points) < 2:
+        raise MeasureError(f"search: {len(points)} points, at least 2 needed")
     ordered = sorted(points)
-    for (t0, q0), (t1, q1) in zip(ordered, ordered[1:]):
-        if not (math.isfinite(q0) and math.isfinite(q1)):
-            raise MeasureError("search: not a number in the charges")
-    best = None
-    for (t0, q0), (t1, q1) in zip(ordered, ordered[1:]):
-        if q0 == 0:
-            return t0
-        if (q0 < 0) != (q1 < 0) and q1 != 0:
-            if best is None or t1 - t0 < best[1][0] - best[0][0]:
-                best = ((t0, q0), (t1, q1))
-    if ordered[-1][1] == 0:
-        return ordered[-1][0]
-    if best is None:
-        raise MeasureError("search: the charge never changes sign, the zero is outside the searched range")
-    (t0, q0), (t1, q1) = best
-    return t0 - q0 * (t1 - t0) / (q1 - q0)
+    for offset, charge in ordered:
+        if not (math.isfinite(offset) and math.isfinite(charge)):
+            raise MeasureError("search: not a number in the points")
+    offsets = [offset for offset, _ in ordered]
+    if len(set(offsets)) != len(offsets):
+        raise MeasureError("search: two points at the same offset")
+    slopes = [(q1 - q0) / (t1 - t0) for (t0, q0), (t1, q1) in zip(ordered, ordered[1:])]
+    if not (all(slope > 0 for slope in slopes) or all(slope < 0 for slope in slopes)):
+        raise MeasureError("search: the charge is not monotonic in the offset")
+
+    # bracketed zero
+    for offset, charge in ordered:
+        if charge == 0:
+            return offset
+    pairs = [(a, b) for a, b in zip(ordered, ordered[1:]) if (a[1] < 0) != (b[1] < 0)]
+    if pairs:
+        (t0, q0), (t1, q1) = min(pairs, key=lambda pair: pair[1][0] - pair[0][0])
+        return t0 - q0 * (t1 - t0) / (q1 - q0)
+
+    # extrapolated zero, near the points only
+    (t0, q0), (t1, q1) = sorted(sorted(ordered, key=lambda point: abs(point[1]))[:2])
+    zero = t0 - q0 * (t1 - t0) / (q1 - q0)
+    distance = min(abs(zero - offset) for offset in offsets)
+    if distance > reach:
+        raise MeasureError(f"search: the zero at {zero:.4g} s lies {distance:.3g} s beyond the points")
+    return zero
+
+
+def worst(values):
+    """Key of the value of largest magnitude."""
+    if not values:
+        raise MeasureError("worst: no values")
+    for key, value in values.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"worst: {key} is {value}")
+    return max(values, key=lambda key: abs(values[key]))
 
 
 def frequency(time, values, threshold, skip_edges=2):

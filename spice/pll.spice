@@ -21,7 +21,7 @@ xdivider vdd vss ck_div r4 r3 r2 r1 r0 ps_out div_clk divider
 c_couple_vco_div ck_div ps_out {cc_vco_div}
 
 * Detector, pump and filter
-xpfd vdd vss ref div_clk up upb dn dnb pfd
+xpfd vdd vss ref div_clk up upb dn dnb en_cp pfd
 xpump vdd vss up upb dn dnb cp dummy ib_cp code2 code1 code0 offset_en en_cp charge_pump
 xamp vdd vss cp dummy ib_amp cp_amp
 xfilter vdd vss cp vtune preset loop_filter

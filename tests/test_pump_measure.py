@@ -104,25 +104,58 @@ def test_mismatch_sign_and_size():
 
 
 def test_search_from_log_case():
-    print("search log of tests/cases/pump_search.log")
-    log = (CASES / "pump_search.log").read_text()
-    points = pm.search_points(log, "int")
-    assert len(points) == 10
-    # charge = 300 uA * (offset - 23 ps)
-    assert pm.zero_offset(points) == pytest.approx(23e-12, abs=0.1e-12)
-    assert pm.zero_offset(pm.search_points(log, "frac")) == pytest.approx(1.2e-9, abs=1e-12)
+    print("search log of tests/cases/pump_levels.log")
+    log = (CASES / "pump_levels.log").read_text()
+    # charge = 280 uA * (offset - zero), zeros at -41, 9.5 and 23 ps
+    for label, zero in (("low", -41e-12), ("centre", 9.5e-12), ("high", 23e-12)):
+        points = pm.search_points(log, label)
+        assert len(points) == 3
+        assert pm.near_zero(points, 30e-12) == pytest.approx(zero, abs=0.1e-12)
+    assert pm.near_zero(pm.search_points(log, "frac"), 30e-12) == pytest.approx(1.27e-9, abs=1e-12)
+    assert pm.measured(log, "current_up_high") == pytest.approx(272.4e-6)
+    assert pm.measured(log, "up_off_delay") == pytest.approx(809.1e-12)
 
 
-def test_zero_offset_either_slope():
-    rising = [(-300e-12, -1e-13), (300e-12, 1.4e-13), (0.0, -0.1e-13)]
+def test_near_zero_either_slope():
+    print("zero at 20 ps from a rising and a falling line")
+    rising = [(-100e-12, -1.2e-13), (100e-12, 0.8e-13), (20e-12, 0.0004e-13)]
     falling = [(t, -q) for t, q in rising]
-    assert pm.zero_offset(rising) == pytest.approx(pm.zero_offset(falling))
-    assert pm.zero_offset(rising) == pytest.approx(300e-12 / 15 * 1, rel=1e-9)
+    assert pm.near_zero(rising, 30e-12) == pytest.approx(pm.near_zero(falling, 30e-12))
+    assert pm.near_zero(rising[:2], 30e-12) == pytest.approx(20e-12, rel=1e-9)
 
 
-def test_zero_offset_no_sign_change():
+def test_near_zero_extrapolates_near_points_only():
+    print("zero 10 ps beyond the points is kept, 50 ps beyond is refused")
+    line = lambda zero: [(t, 3e-4 * (t - zero)) for t in (-100e-12, 100e-12)]
+    assert pm.near_zero(line(110e-12), 30e-12) == pytest.approx(110e-12, rel=1e-9)
+    assert pm.near_zero(line(-110e-12), 30e-12) == pytest.approx(-110e-12, rel=1e-9)
     with pytest.raises(pm.MeasureError):
-        pm.zero_offset([(-1e-10, 1e-15), (1e-10, 2e-15)])
+        pm.near_zero(line(150e-12), 30e-12)
+    with pytest.raises(pm.MeasureError):
+        pm.near_zero(line(-150e-12), 30e-12)
+
+
+def test_near_zero_refuses_bent_or_garbled():
+    with pytest.raises(pm.MeasureError):
+        pm.near_zero([(-1e-10, 1e-15), (0.0, 2e-15), (1e-10, 1.5e-15)], 30e-12)
+    with pytest.raises(pm.MeasureError):
+        pm.near_zero([(-1e-10, 1e-15), (-1e-10, 2e-15)], 30e-12)
+    with pytest.raises(pm.MeasureError):
+        pm.near_zero([(-1e-10, 1e-15), (1e-10, float("nan"))], 30e-12)
+    with pytest.raises(pm.MeasureError):
+        pm.near_zero([(-1e-10, 1e-15)], 30e-12)
+
+
+def test_worst_either_order_and_sign():
+    print("worst of unequal values in both orders")
+    assert pm.worst({"low": -42.5, "centre": 9.7, "high": 22.8}) == "low"
+    assert pm.worst({"high": 22.8, "centre": 9.7, "low": -42.5}) == "low"
+    assert pm.worst({"low": -1.6, "high": -3.2}) == "high"
+    assert pm.worst({"high": 3.2, "low": -1.6}) == "high"
+    with pytest.raises(pm.MeasureError):
+        pm.worst({})
+    with pytest.raises(pm.MeasureError):
+        pm.worst({"low": float("nan"), "high": 1.0})
 
 
 def test_search_garbled_or_missing():
