@@ -86,6 +86,20 @@ Pump, detector and filter
      - en pulled the mirror gates off, and they recharged from 20 uA through 4 um gates
      - en now opens switches in series with the outputs while the mirrors stay biased, and matching always-on
        switches keep the dummy legs balanced
+   * - Static phase error of 59.4 ps in a mismatch sample at ss_hot, and no zero found in another
+     - The kit flip-flops' clock-to-Q and reset-to-Q delays, on minimum devices, differed between the UP and DN
+       paths, and the slow edges of the 0.42 um skewed inverters added more
+     - TSPC flops of sized transistors, fast balanced drivers on the switch commands, and the dummy commands
+       one inverter after them on both paths
+   * - Up and down currents 2 to 4 % apart at ss_hot
+     - The bench averaged each current from 1.2 ns into a 3 ns pulse, while the dummy switch was still turning
+       off and took part of it
+     - 4 ns pulses averaged from 2.3 ns on. The settled currents agree within 0.6 % at nominal devices
+   * - Static error 30 to 52 ps apart between 0.25 V below and 0.25 V above the window centre
+     - The switches' charge and timing follow the output level, with the PMOS switch weakest at the bottom and
+       the NMOS switch at the top. Switch drivers 1.6 times stronger changed the spread by less than 3 ps, so the
+       command edges are not the cause
+     - Not removed. The DN polarity inverter is unbalanced so that the two ends sit either side of zero
 
 Bias
 ----
