@@ -5,6 +5,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import pump_measure as pm  # noqa: E402
 import spice  # noqa: E402
+import window as window_bench  # noqa: E402
 
 FREF = 100e6
 PERIOD = 1 / FREF
@@ -38,6 +39,10 @@ VCO_STEP = 0.1
 VCO_STEP_TIME = 7e-12
 VCO_STOP = 24e-9
 VCO_SETTLE = 6e-9
+
+# lock window against the reference lead in lock
+# The modulator swings the divider by up to two oscillator periods at 2.34 GHz (23.41 with M = 65535).
+MODULATOR_EXCURSION = 2 / 2.34e9
 
 
 def at_stop(stop):
@@ -403,10 +408,18 @@ def main():
     print(f"reset_held_mv = {held * 1e3:.2f}")
     print(f"reset_released_v = {released:.4f}")
 
+    # lock window beside the detector
+    print("lock window", flush=True)
+    figures = window_bench.measure(env, workdir / "window")
+    window_bench.print_figures(figures)
+    lock_lead = abs(toff_frac) + MODULATOR_EXCURSION
+    print(f"lock_lead_ns = {lock_lead * 1e9:.4f}")
+    print(f"window_margin_ns = {(figures['window_lead'] - lock_lead) * 1e9:.4f}")
+
 
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, pm.MeasureError) as error:
+    except (spice.SimulationError, pm.MeasureError, window_bench.MeasureError) as error:
         print(f"pump bench failed: {error}", file=sys.stderr)
         sys.exit(1)

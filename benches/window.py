@@ -290,21 +290,9 @@ def measure(env, workdir):
             "window_decision": up_decision, "window_decision_dn": dn_decision, "window_power": power}
 
 
-def main():
-    env = spice.environment()
-    print(f"window bench at {env['corner']}", flush=True)
-    figures = measure(env, env["dir"])
-    print(f"window_delay_ns = {figures['window_delay'] * 1e9:.4f}")
-    print(f"window_up_pulse_ns = {figures['window_up_pulse'] * 1e9:.4f}")
-    print(f"window_lead_ns = {figures['window_lead'] * 1e9:.4f}")
-    print(f"window_lead_out_ns = {figures['window_lead_out'] * 1e9:.4f}")
-    print(f"window_decision_ns = {figures['window_decision'] * 1e9:.4f}")
-    print(f"window_decision_dn_ns = {figures['window_decision_dn'] * 1e9:.4f}")
+def print_figures(figures):
+    """Print the window figures in the units of their names."""
+    for name in ("window_delay", "window_up_pulse", "window_lead", "window_lead_out", "window_decision",
+                 "window_decision_dn"):
+        print(f"{name}_ns = {figures[name] * 1e9:.4f}")
     print(f"window_power_uw = {figures['window_power'] * 1e6:.3f}")
-
-if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SimulationError, MeasureError) as error:
-        print(f"window bench failed: {error}", file=sys.stderr)
-        sys.exit(1)

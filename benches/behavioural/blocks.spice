@@ -31,18 +31,20 @@ cdiv div_clk vss 20f
 .subckt modulator vdd vss div_clk rst_n r4 r3 r2 r1 r0
 .ends modulator
 
-* Phase detector with a fixed reset delay
-.subckt pfd vdd vss ref div up upb dn dnb
-aadc [ref div] [dref ddiv] adc
+* Phase detector with a fixed reset delay, held clear while rst_n is low
+.subckt pfd vdd vss ref div up upb dn dnb rst_n
+aadc [ref div rst_n] [dref ddiv drst_n] adc
 aone one_high one
 aup one_high dref null reset dup dupb flop
 adn one_high ddiv null reset ddn ddnb flop
-aand [dup ddn] reset and
+aand [dup ddn] both and
+aclear [both ~drst_n] reset or
 adac [dup dupb ddn ddnb] [up upb dn dnb] dac
 .model adc adc_bridge(in_low=0.8 in_high=1.0 rise_delay=1p fall_delay=1p)
 .model one d_pullup(load=0)
 .model flop d_dff(clk_delay=50p set_delay=50p reset_delay=50p)
 .model and d_and(rise_delay=300p fall_delay=100p)
+.model or d_or(rise_delay=1p fall_delay=1p)
 .model dac dac_bridge(out_low=0 out_high=1.8 t_rise=30p t_fall=30p)
 .ends pfd
 
@@ -60,8 +62,13 @@ efollow out vss inp vss 1
 .ends cp_amp
 
 * Bias currents
-.subckt bias vdd vss en ib_vco ib_cp ib_amp
+.subckt bias vdd vss en ib_vco ib_cp ib_amp ib_win
 .ends bias
+
+* Lock window, never in window
+.subckt lock_window vdd vss upb dnb ib in_window
+rlow in_window vss 1k
+.ends lock_window
 
 * Passive filter with ideal parts
 .subckt loop_filter vdd vss cp vtune preset r1=9k c1=230p c2=2.9p r3=2k c3=8p
