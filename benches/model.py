@@ -20,6 +20,7 @@ MAIN_SETTING = (24, 23, 50)
 MODULATOR_PERIOD = 100
 WIDE_SETTING = (23, 26869, 65535)
 MARGIN_SETTINGS = {"2.34": (23, 2, 5), "2.40": (24, 0, 2), "2.46": (24, 3, 5)}
+MARGIN_SEED = 0
 RUN_CYCLES = 9000
 SPUR_CYCLES = 2000
 STEP = 300e-12
@@ -209,8 +210,9 @@ def main():
     print("phase margin", flush=True)
     margins = {}
     for label, setting in MARGIN_SETTINGS.items():
+        # The SEED register's reset value is chosen for 23/50 and may not lie below these moduli
         records, _ = run(model, parameters_path, workdir, f"margin_{label.replace('.', 'p')}", setting,
-                         extra=coupled)
+                         extra=coupled + (f"+seed={MARGIN_SEED}",))
         point = lock_point(records, label)
         margin, crossover, _, gain = margin_at(parameters, *point, setting[0] + setting[1] / setting[2])
         margins[label] = margin

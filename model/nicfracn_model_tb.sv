@@ -103,6 +103,8 @@ module nicfracn_model_tb;
     apb_write(4'd3, 16'(den));
     if (seed >= 0) apb_write(4'd4, 16'(seed));
     apb_write(4'd0, 16'h0001 | ((num != 0) ? 16'h0002 : 16'h0000) | (offset ? 16'h0004 : 16'h0000) | 16'h0020);
+    apb_read(4'd8, status);
+    if (status[4]) $fatal(1, "model testbench: the logic refused Nint %0d, K %0d, M %0d (cfg_error)", nint, num, den);
     configured = 1;
     forever apb_read(4'd8, status);
   end

@@ -51,8 +51,9 @@ def test_records_and_phase_error():
     records = measure.read_records(CASES / "model_records.txt")
     assert records["cycle"].size == 12
     errors = measure.phase_errors(records)
-    assert errors[0] == pytest.approx(7.017573832900000e-05 - 7.017470000000000e-05, abs=1e-15)
+    assert errors[0] == pytest.approx(7.018518268500000e-05 - 7.018470000000000e-05, abs=1e-15)
     assert errors == pytest.approx(records["up_width"] - records["dn_width"], abs=1e-15)
+    assert np.all(records["state"] == 6) and np.all(records["lock"] == 1)
     records["div_edges"][3] = 2
     records["div_edges"][4] = 0
     errors = measure.phase_errors(records)

@@ -68,13 +68,14 @@ tests and development runs only.
 
 `model/nicfracn_model_tb.sv` drives the reference at 100 MHz with exact edge times, pulses `rst_n`, and writes NINT,
 NUM, DEN and CTRL (enable, frac_en when K is not 0, offset_en, commit) over APB at 80 MHz. It then reads STATUS
-continuously. Half a cycle after each reference edge it writes one record.
+continuously. A refused setting (cfg_error after the commit) stops the run. Half a cycle after each reference
+edge it writes one record.
 
 | Plusarg | Meaning |
 |---|---|
 | `+params=FILE`, `+records=FILE`, `+cycles=N` | parameters, records and reference cycles after reset |
 | `+nint=`, `+num=`, `+den=` | ratio, 24 23 50 unless given |
-| `+seed=` | SEED written over APB, the register's reset value unless given |
+| `+seed=` | SEED written over APB, the register's reset value unless given. The logic refuses a seed that is not below M, so give one for any other modulus |
 | `+offset=0` | offset current off in fractional mode |
 | `+linear` | up and down currents both at their mean |
 | `+couple=S` | peak `div_clk` shift of the coupling, in seconds |
