@@ -28,7 +28,7 @@ STEP_CYCLE = 8000
 STEP_BEFORE = 3
 STEP_AFTER = 10
 RUN_TIMEOUT = 120
-LOCKED_STATE = 6
+ACQUIRE_STATE = 5
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -187,6 +187,12 @@ def main():
     coupled = (f"+couple={amplitude:.6e}",)
     full, lock_run_time = run(model, parameters_path, workdir, "n24p46", MAIN_SETTING, extra=coupled)
     lock_time = model_measure.lock_time(full["t_ref"], full["phase_cycles"], full["lock"], ratio, MODULATOR_PERIOD)
+    always = np.ones_like(full["lock"])
+    settle_time = model_measure.lock_time(full["t_ref"], full["phase_cycles"], always, ratio, MODULATOR_PERIOD)
+    acquiring = np.nonzero(full["state"] == ACQUIRE_STATE)[0]
+    if acquiring.size == 0:
+        raise MeasurementError("n24p46: the sequencer never reached acquisition")
+    search_end = full["t_ref"][acquiring[0]]
     band, code, vtune = lock_point(full, "n24p46")
     pulse = smallest_pulse(full, "n24p46")
 
@@ -226,6 +232,8 @@ def main():
     print(f"lock_centre_distance_v = {abs(vtune - parameters['vdd'] / 2):.4f}")
     print(f"lock_gain_mhz_per_v = {gain / 1e6:.2f}")
     print(f"lock_time_us = {lock_time * 1e6:.2f}")
+    print(f"search_end_us = {search_end * 1e6:.2f}")
+    print(f"frequency_settled_us = {settle_time * 1e6:.2f}")
     print(f"phase_margin_deg = {margin:.2f}")
     print(f"phase_margin_at_ghz = {worst}")
     print(f"crossover_mhz = {crossover / 1e6:.4f}")

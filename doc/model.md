@@ -116,6 +116,7 @@ builds the model and runs it from reset eight times, about a second each.
 | Figure | Meaning |
 |---|---|
 | lock_time_us | reset release to the time from which lock stays asserted and the frequency, averaged over one modulator period (100 cycles), stays within 1 ppm |
+| search_end_us, frequency_settled_us | reset release to the sequencer's ACQUIRE state, and to the frequency alone held within 1 ppm |
 | phase_margin_deg | least margin of the three margin runs, with the detector's half-period delay |
 | bandwidth_mhz | closed-loop -3 dB bandwidth of the jitter transfer at 24.46 |
 | lock_centre_distance_v | distance of the lock point's vtune from half the supply |
