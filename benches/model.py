@@ -228,6 +228,7 @@ def main():
     _, crossover, bandwidth, gain = margin_at(parameters, band, code, vtune, ratio)
 
     print(f"lock_band = {band}")
+    print(f"fit_lock_band = {int(parameters['vco_lock_band'])}")
     print(f"lock_vtune_v = {vtune:.4f}")
     print(f"lock_centre_distance_v = {abs(vtune - parameters['vdd'] / 2):.4f}")
     print(f"lock_gain_mhz_per_v = {gain / 1e6:.2f}")

@@ -120,6 +120,7 @@ builds the model and runs it from reset eight times, about a second each.
 | phase_margin_deg | least margin of the three margin runs, with the detector's half-period delay |
 | bandwidth_mhz | closed-loop -3 dB bandwidth of the jitter transfer at 24.46 |
 | lock_centre_distance_v | distance of the lock point's vtune from half the supply |
+| lock_band, fit_lock_band | band that the logic's search chose at 24.46, and the band that the oscillator fit locks in |
 | pump_pulse_min_ns, pump_pulse_min_n23p41_ns | shortest UP pulse less the DN pulse over the last 2,000 cycles |
 | frac_spur_dbc | largest line of the output phase off the reference harmonics, whole model |
 | frac_spur_modulator_dbc, frac_spur_pump_dbc, frac_spur_fixed_instant_dbc | the same for each term |
