@@ -1,0 +1,567 @@
+#!/usr/bin/env python3
+"""Block fits for the model"""
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import bias_measure  # noqa: E402
+import count  # noqa: E402
+import spice  # noqa: E402
+from spice import ROOT, SimulationError  # noqa: E402
+
+TARGET_FREQUENCY = 2.446e9
+PUMP_CODE = (1, 0, 0)
+PUMP_CODE_FIT = 4
+DIVIDER_RATIO = 24
+EDGE = 100e-12
+
+# Pump run: UP alone, DN alone, both together, then the offset
+UP_EDGE = 5e-9
+DN_EDGE = 15e-9
+BOTH_EDGE = 25e-9
+PULSE = 2.5e-9
+SETTLE_AFTER_SWITCH = 1.0e-9
+QUIET = (29e-9, 31.5e-9)
+OFFSET_ON = 32e-9
+OFFSET_WINDOW = (35e-9, 38e-9)
+PUMP_STOP = 38.5e-9
+
+# Filter measurement frequencies
+FILTER_FREQUENCIES = "dec 2 1k 100meg"
+FILTER_MISFIT = 0.02
+
+# Divider run
+TANK_SWING = 0.5
+DIVIDER_STOP = 36e-9
+
+# Bias run
+BIAS_ENABLE = 0.1e-6
+BIAS_STOP = 1.1e-6
+BIAS_TAIL = 0.3e-6
+BIAS_STARTED = 10e-6
+
+# Oscillator start run
+VCO_ENABLE = 0.1e-9
+VCO_KICK = 0.01
+VCO_STOP = 100e-9
+VCO_TAIL = 10e-9
+VCO_FULL = 0.9
+TAIL_SPREAD = 0.05
+
+WIRES = """* Wire estimates, as in pll
+c_wire_ref ref 0 10f
+c_wire_div_clk div 0 10f
+c_wire_up up 0 5f
+c_wire_dn dn 0 5f
+c_wire_cp cp 0 20f
+c_wire_vtune vtune 0 20f
+"""
+
+
+class FitError(ValueError):
+    pass
+
+
+# Parameters file
+
+def format_value(value):
+    if isinstance(value, str):
+        return value
+    if isinstance(value, (list, tuple, np.ndarray)):
+        return " ".join(f"{float(item):.6g}" for item in value)
+    if isinstance(value, (int, np.integer)):
+        return str(int(value))
+    return f"{float(value):.6g}"
+
+
+def format_parameters(values, notes=()):
+    """Text of a model parameters file: the notes as comments, then one 'name = value' a line."""
+    lines = [f"# {note}" for note in notes]
+    for name, value in values.items():
+        if not re.fullmatch(r"[a-z][a-z0-9_]*", name):
+            raise FitError(f"parameter name '{name}' is not lower case letters, digits and underscores")
+        lines.append(f"{name} = {format_value(value)}")
+    return "\n".join(lines) + "\n"
+
+
+def read_parameters(path):
+    """Parameters file as a dictionary: numbers, lists of numbers, or text for corner."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"no parameters file {path}")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.split("#", 1)[0].strip()
+        if not text:
+            continue
+        match = re.fullmatch(r"([a-z][a-z0-9_]*)\s*=\s*(\S.*)", text)
+        if match is None:
+            raise FitError(f"{path}:{number}: not a 'name = value' line: {line.strip()}")
+        name, words = match.group(1), match.group(2).split()
+        if name in values:
+            raise FitError(f"{path}:{number}: {name} given twice")
+        if name == "corner":
+            values[name] = match.group(2).strip()
+            continue
+        try:
+            numbers = [float(word) for word in words]
+        except ValueError:
+            raise FitError(f"{path}:{number}: {name} is not a number or a list of numbers") from None
+        if not all(math.isfinite(item) for item in numbers):
+            raise FitError(f"{path}:{number}: {name} is not finite")
+        values[name] = numbers if len(numbers) > 1 or name.endswith(("_v", "_c")) else numbers[0]
+    return values
+
+
+# Deck helpers
+
+def subckt_ports(netlist_text, cell):
+    match = re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s+(.*(?:\n\+.*)*)", netlist_text, re.MULTILINE | re.IGNORECASE)
+    if match is None:
+        raise FitError(f"the netlist holds no subckt {cell}")
+    return [word.lower() for word in match.group(1).replace("\n+", " ").split() if "=" not in word]
+
+
+def instance(name, cell, netlist_text, nets, spare=None):
+    """Instance line that connects each port by its name, and at most one port that nets lacks to `spare`."""
+    ports = subckt_ports(netlist_text, cell)
+    unknown = [port for port in ports if port not in nets]
+    if len(unknown) > 1 or (unknown and spare is None):
+        raise FitError(f"{cell} has ports {', '.join(unknown)} that this fit does not know how to connect")
+    return f"{name} " + " ".join(nets.get(port, spare) for port in ports) + f" {cell}\n"
+
+
+def level(name, value, vdd):
+    return f"v{name} {name}_drive 0 {vdd if value else 0}\nr{name} {name}_drive {name} 1k\n"
+
+
+def edge_source(name, node, edges, vdd, high=4e-9):
+    """Rising edges at the given times through 50 ohm, each held high for `high`."""
+    points = ["0 0"]
+    for start in edges:
+        points += [f"{start:.6e} 0", f"{start + EDGE:.6e} {vdd}", f"{start + high:.6e} {vdd}",
+                   f"{start + high + EDGE:.6e} 0"]
+    return f"v{name} {name}_drive 0 pwl({' '.join(points)})\nr{name} {name}_drive {node} 50\n"
+
+
+def header(env, title):
+    return f"* {title}\n.include {env['header']}\n.include {env['netlist']}\n"
+
+
+def bank_guess(netlist_text, prefix):
+    """Operating-point guess for bank plates that have no DC path, where the bank still has such plates."""
+    if not re.search(r"\bbot_p0\b", netlist_text):
+        return ""
+    plates = " ".join(f"v({prefix}xbank.bot_{side}{bit})=0" for side in "pn" for bit in range(5))
+    return f".nodeset {plates}\n"
+
+
+# Pump
+
+def pump_deck(env, netlist_text, vtune):
+    vdd = env["vdd"]
+    pfd_nets = {"vdd": "vdd", "vss": "0", "ref": "ref", "div": "div", "up": "up", "upb": "upb", "dn": "dn",
+                "dnb": "dnb"}
+    pfd = instance("xpfd", "pfd", netlist_text, pfd_nets, spare="pfd_reset")
+    has_reset = len(subckt_ports(netlist_text, "pfd")) > len(pfd_nets)
+    if has_reset:
+        idle = f"vpfd_reset pfd_reset 0 pwl(0 0 2n 0 2.1n {vdd})\n"
+    else:
+        idle = "* This detector has no reset input, so its flops start low by initial condition.\n"
+        idle += ".ic v(xpfd.qup)=0 v(xpfd.qdn)=0\n"
+    codes = "".join(level(f"code{2 - i}", bit, vdd) for i, bit in enumerate(PUMP_CODE))
+    return header(env, "pump fit") + f"""vdd vdd 0 {vdd}
+
+* Bias cell as in pll, with the oscillator tail's diode on its own output
+{level('en_bias', 1, vdd)}xbias vdd 0 en_bias ib_vco ib_cp ib_amp bias
+xtail_diode ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 mult=2 m=2
+
+* Edges through 50 ohm and a kit buffer, as the reference buffer and the retimer drive the detector
+{edge_source('ref', 'ref_pad', [UP_EDGE, DN_EDGE + PULSE, BOTH_EDGE], vdd)}xref_buffer ref_pad 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
+{edge_source('div', 'div_pad', [UP_EDGE + PULSE, DN_EDGE, BOTH_EDGE], vdd)}xdiv_buffer div_pad 0 0 vdd vdd div sky130_fd_sc_hd__buf_2
+
+* Detector, pump, amplifier and filter, the filter through a sense source
+{pfd}{codes}{level('en_cp', 1, vdd)}{level('preset', 0, vdd)}voffset_en offset_en_drive 0 pwl(0 0 {OFFSET_ON:.4e} 0 {OFFSET_ON + EDGE:.4e} {vdd})
+roffset_en offset_en_drive offset_en 1k
+xpump vdd 0 up upb dn dnb cp dummy ib_cp code2 code1 code0 offset_en en_cp charge_pump
+xamp vdd 0 cp dummy ib_amp cp_amp
+vsense cp cp_filter 0
+xfilter vdd 0 cp_filter vtune preset loop_filter
+{WIRES}
+{idle}.ic v(cp)={vtune:.4f} v(cp_filter)={vtune:.4f} v(xfilter.zero)={vtune:.4f} v(vtune)={vtune:.4f} v(dummy)={vtune:.4f}
+.options method=trap
+.tran 5p {PUMP_STOP:.4e} 0 10p
+.control
+run
+wrdata pump.dat i(vsense) v(up) v(dn) v(cp)
+.endc
+.end
+"""
+
+
+def window_mean(time, values, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise FitError(f"no samples from {start:.3e} to {stop:.3e} s")
+    t = time[inside]
+    return float(np.trapezoid(values[inside], t) / (t[-1] - t[0]))
+
+
+def overlap(time, up, dn, threshold, start, stop):
+    """Time that UP and DN are both above threshold between start and stop."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 4:
+        raise FitError("overlap: too few samples")
+    t = time[inside]
+    both = (up[inside] > threshold) & (dn[inside] > threshold)
+    rising = count.edge_times(t, both.astype(float), 0.5) if both.any() and not both.all() else np.array([])
+    if rising.size != 1:
+        raise FitError(f"overlap: UP and DN are high together {rising.size} times in the aligned cycle, not once")
+
+    # Interpolate each end on the later rise and the earlier fall
+    up_rise = count.edge_times(t, up[inside], threshold)[-1]
+    dn_rise = count.edge_times(t, dn[inside], threshold)[-1]
+    up_fall = count.edge_times(t, up[inside], threshold, rising=False)[-1]
+    dn_fall = count.edge_times(t, dn[inside], threshold, rising=False)[-1]
+    width = min(up_fall, dn_fall) - max(up_rise, dn_rise)
+    if width <= 0:
+        raise FitError("overlap: UP and DN are never high together")
+    return width
+
+
+def pump_figures(data, vdd):
+    """Up, down and offset currents into the filter, and the reset overlap, from the pump run."""
+    time, current = data["time"], data["current"]
+    quiet = window_mean(time, current, *QUIET)
+    up = window_mean(time, current, UP_EDGE + SETTLE_AFTER_SWITCH, UP_EDGE + PULSE - 0.2e-9) - quiet
+    down = quiet - window_mean(time, current, DN_EDGE + SETTLE_AFTER_SWITCH, DN_EDGE + PULSE - 0.2e-9)
+    offset = quiet - window_mean(time, current, *OFFSET_WINDOW)
+    both = overlap(time, data["up"], data["dn"], vdd / 2, BOTH_EDGE - 1e-9, BOTH_EDGE + 4e-9)
+    for name, value in (("up", up), ("down", down), ("offset", offset)):
+        if value <= 0:
+            raise FitError(f"pump {name} current reads {value * 1e6:.2f} uA, which has the wrong sign")
+    return {"pump_up": up, "pump_down": down, "pump_offset": offset, "pump_code_fit": PUMP_CODE_FIT,
+            "pump_overlap": both}
+
+
+def fit_pump(env, workdir, vtune=None):
+    vdd = env["vdd"]
+    vtune = vdd / 2 if vtune is None else vtune
+    netlist_text = env["netlist"].read_text()
+    spice.run(pump_deck(env, netlist_text, vtune), workdir / "pump", "pump")
+    data = spice.read_wrdata(workdir / "pump" / "pump.dat", ["current", "up", "dn", "cp"])
+    return pump_figures(data, vdd)
+
+
+# Loop filter
+
+def filter_deck(env, netlist_text, vtune):
+    vdd = env["vdd"]
+    varactor = instance("xvaractor", "vco_varactor", netlist_text,
+                        {"tank_p": "tank", "tank_n": "tank", "vtune": "vtune", "vss": "0", "vdd": "vdd"})
+    return header(env, "loop filter fit") + f"""vdd vdd 0 {vdd}
+vcp cp 0 dc {vtune:.4f} ac 1
+vpreset preset 0 0
+xfilter vdd 0 cp vtune preset loop_filter
+
+* Varactors with the tank at its common-mode level, and wire estimates as in pll and vco
+vtank tank 0 {vdd / 2:.4f}
+{varactor}c_wire_cp cp 0 20f
+c_wire_vtune vtune 0 20f
+c_wire_vco_vtune vtune 0 5f
+.control
+ac {FILTER_FREQUENCIES}
+wrdata filter.dat real(v(xfilter.zero)) imag(v(xfilter.zero)) real(v(vtune)) imag(v(vtune)) real(i(vcp)) imag(i(vcp))
+.endc
+.end
+"""
+
+
+def filter_values(frequency, zero, tune, admittance):
+    """R1, C1, C2, R3 and C3 from the C1 node and tuning transfers and the input admittance of the filter.
+
+    zero and tune are the C1 node and tuning voltages per volt at the pump output, admittance the current into it.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    zero, tune, admittance = (np.asarray(item, dtype=complex) for item in (zero, tune, admittance))
+    if frequency.ndim != 1 or frequency.size < 3 or any(item.shape != frequency.shape for item in (zero, tune, admittance)):
+        raise FitError("filter: need three frequencies or more, with one value of each transfer at each")
+    if not (np.all(np.isfinite(frequency)) and all(np.all(np.isfinite(item)) for item in (zero, tune, admittance))):
+        raise FitError("filter: not a number in the data")
+    if np.any(frequency <= 0) or np.any(zero == 0) or np.any(tune == 0):
+        raise FitError("filter: a frequency is not positive or a transfer is zero")
+    omega = 2 * np.pi * frequency
+
+    # Time constants from each RC section's transfer
+    tau1 = np.median(((1 / zero - 1) / (1j * omega)).real)
+    tau3 = np.median(((1 / tune - 1) / (1j * omega)).real)
+
+    # Capacitances from the admittance, Y / jw = C2 + C1 zero + C3 tune
+    basis = np.column_stack([np.ones_like(zero), zero, tune])
+    target = admittance / (1j * omega)
+    system = np.vstack([basis.real, basis.imag])
+    c2, c1, c3 = np.linalg.lstsq(system, np.concatenate([target.real, target.imag]), rcond=None)[0]
+    if min(tau1, tau3, c1, c2, c3) <= 0:
+        raise FitError("filter: a fitted value is not positive, so the network is not R1 C1 parallel C2, then R3 C3")
+    values = {"filter_r1": tau1 / c1, "filter_c1": c1, "filter_c2": c2, "filter_r3": tau3 / c3, "filter_c3": c3}
+
+    # Refuse a fit that does not reproduce the admittance
+    model = 1j * omega * (c2 + c1 / (1 + 1j * omega * tau1) + c3 / (1 + 1j * omega * tau3))
+    misfit = np.max(np.abs(model - admittance) / np.abs(admittance))
+    if misfit > FILTER_MISFIT:
+        raise FitError(f"filter: the fitted network misses the admittance by {misfit * 100:.1f} %")
+    return values
+
+
+def fit_filter(env, workdir, vtune=None):
+    vdd = env["vdd"]
+    vtune = vdd / 2 if vtune is None else vtune
+    netlist_text = env["netlist"].read_text()
+    spice.run(filter_deck(env, netlist_text, vtune), workdir / "filter", "filter")
+    data = spice.read_wrdata(workdir / "filter" / "filter.dat", ["zero_re", "zero_im", "tune_re", "tune_im",
+                                                                 "current_re", "current_im"])
+    zero = data["zero_re"] + 1j * data["zero_im"]
+    tune = data["tune_re"] + 1j * data["tune_im"]
+    # The source's current flows into the network from its negative side
+    admittance = -(data["current_re"] + 1j * data["current_im"])
+    return filter_values(data["time"], zero, tune, admittance)
+
+
+# Divider
+
+def divider_deck(env, netlist_text):
+    vdd = env["vdd"]
+    period = 1 / TARGET_FREQUENCY
+    common = 0.48 * vdd
+    buffer = instance("xbuffer", "vco_buffer", netlist_text,
+                      {"vdd": "vdd", "vss": "0", "tank_p": "tank_p", "tank_n": "tank_n", "ck_div": "ck_div",
+                       "ck_out": "ck_out", "en": "vdd"})
+    ratio = "".join(level(f"r{4 - i}", bit, vdd) for i, bit in enumerate(bits(DIVIDER_RATIO, 5)))
+    return header(env, "divider fit") + f""".include {ROOT / 'spice' / 'divider.spice'}
+vdd vdd 0 {vdd}
+
+* Tank swing at the target, through the tank's own impedance at resonance
+vtank_p tank_p_drive 0 sin({common:.4f} {TANK_SWING} {TARGET_FREQUENCY:.6e} 0 0 0)
+vtank_n tank_n_drive 0 sin({common:.4f} {TANK_SWING} {TARGET_FREQUENCY:.6e} 0 0 180)
+rtank_p tank_p_drive tank_p 200
+rtank_n tank_n_drive tank_n 200
+
+* Oscillator buffer into the divider and the output buffer, loads as in vco and pll
+{buffer}c_wire_ck_div ck_div 0 5f
+c_wire_ck_out ck_out 0 5f
+xout vdd 0 ck_out clk_out out_buffer
+c_load clk_out 0 100f
+{ratio}xdivider vdd 0 ck_div r4 r3 r2 r1 r0 ps_out div_clk divider
+c_couple_vco_div ck_div ps_out 0.2f
+c_wire_div_clk div_clk 0 10f
+xdetector_load div_clk vdd vdd 0 0 vdd vdd detector_q sky130_fd_sc_hd__dfrtp_1
+xmodulator_load div_clk 0 0 vdd vdd modulator_clock sky130_fd_sc_hd__clkbuf_1
+xcounter_load ps_out 0 0 vdd vdd counter_clock sky130_fd_sc_hd__clkbuf_1
+.options method=trap
+.tran 2p {DIVIDER_STOP:.4e} 0 {period / 100:.3e}
+.control
+run
+wrdata divider.dat v(tank_p) v(tank_n) v(ck_div) v(div_clk)
+.endc
+.end
+"""
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in reversed(range(width))]
+
+
+def divider_delay(data, vdd, ratio=DIVIDER_RATIO, hold=30e-12):
+    """Mean delay from the tank edge that clocks the retimer's last flop to the div_clk edge that follows.
+
+    That flop's clock edge is the last ck_div edge at least `hold` before each div_clk edge, and its tank edge the
+    last rising zero crossing of the tank before that. Every divider period after the first must hold `ratio`.
+    """
+    time = data["time"]
+    tank = count.edge_times(time, data["tank_p"] - data["tank_n"], 0.0)
+    clock = count.edge_times(time, data["ck_div"], vdd / 2)
+    divider = count.edge_times(time, data["div_clk"], vdd / 2)
+    if divider.size < 3:
+        raise FitError(f"divider: {divider.size} div_clk edges, at least 3 needed")
+    counts = count.count_cycles(clock, divider[1:], [ratio] * (divider.size - 2))
+    if counts.errors:
+        raise FitError(f"divider: periods hold {list(counts.counts)} oscillator cycles, not {ratio}")
+    delays = []
+    for edge in divider[1:]:
+        clocked = clock[clock < edge - hold]
+        if clocked.size == 0:
+            raise FitError("divider: no clock edge before a div_clk edge")
+        source = tank[tank < clocked[-1]]
+        if source.size == 0:
+            raise FitError("divider: no tank edge before a clock edge")
+        delays.append(edge - source[-1])
+    delays = np.array(delays)
+    if np.ptp(delays) > 20e-12:
+        raise FitError(f"divider: delays spread over {np.ptp(delays) * 1e12:.1f} ps at a fixed frequency")
+    return float(np.mean(delays))
+
+
+def fit_divider(env, workdir):
+    netlist_text = env["netlist"].read_text()
+    spice.run(divider_deck(env, netlist_text), workdir / "divider", "divider")
+    data = spice.read_wrdata(workdir / "divider" / "divider.dat", ["tank_p", "tank_n", "ck_div", "div_clk"])
+    return {"divider_delay": divider_delay(data, env["vdd"])}
+
+
+# Bias
+
+def bias_deck(env):
+    vdd = env["vdd"]
+    loads = "".join(f"xload_{name} diode_{name} diode_{name} vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 mult=1 m=1\n"
+                    f"vsense_{name} diode_{name} {name} 0\nc_wire_{name} {name} 0 60f\n"
+                    for name in ("ib_vco", "ib_cp", "ib_amp"))
+    return header(env, "bias start fit") + f"""vdd vdd 0 {vdd}
+ven en_drive 0 pwl(0 0 {BIAS_ENABLE:.4e} 0 {BIAS_ENABLE + EDGE:.4e} {vdd})
+ren en_drive en 1k
+xbias vdd 0 en ib_vco ib_cp ib_amp bias
+* Each output sinks from a consumer's diode
+{loads}
+* Gear, because trap rings step to step on the sensed currents once the steps grow long
+.options method=gear
+.tran 1n {BIAS_STOP:.4e} 0 5n
+.control
+run
+wrdata bias.dat i(vsense_ib_vco) i(vsense_ib_cp) i(vsense_ib_amp)
+.endc
+.end
+"""
+
+
+def fit_bias(env, workdir):
+    spice.run(bias_deck(env), workdir / "bias", "bias")
+    names = ("ib_vco", "ib_cp", "ib_amp")
+    data = spice.read_wrdata(workdir / "bias" / "bias.dat", list(names))
+    currents = {name: data[name] for name in names}
+    try:
+        slowest, seconds, _, _ = bias_measure.start_time(data["time"], currents, BIAS_ENABLE, BIAS_TAIL, BIAS_STARTED)
+    except bias_measure.MeasureError as error:
+        raise FitError(f"bias: {error}") from None
+    if seconds is None:
+        raise FitError(f"bias: {slowest} has not settled within {(BIAS_STOP - BIAS_ENABLE) * 1e6:.1f} us of en")
+    return {"bias_start": seconds}
+
+
+# Oscillator start
+
+def vco_deck(env, netlist_text, band):
+    vdd = env["vdd"]
+    bands = "".join(level(f"b{4 - i}", bit, vdd) for i, bit in enumerate(bits(band, 5)))
+    common = vdd / 2
+    return header(env, "oscillator start fit") + f""".include {ROOT / 'spice' / 'coil.spice'}
+.include {ROOT / 'spice' / 'vco.spice'}
+vdd vdd 0 {vdd}
+vtune vtune 0 {vdd / 2:.4f}
+{level('en_bias', 1, vdd)}xbias vdd 0 en_bias ib_vco ib_cp ib_amp bias
+xdiode_cp ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 mult=1 m=1
+xdiode_amp ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 mult=1 m=1
+{bands}ven en_drive 0 pwl(0 0 {VCO_ENABLE:.4e} 0 {VCO_ENABLE + EDGE:.4e} {vdd})
+ren en_drive en 1k
+xvco vdd 0 vtune b4 b3 b2 b1 b0 ib_vco en ck_div ck_out vco
+c_load_div ck_div 0 25f
+c_load_out ck_out 0 15f
+
+* A 10 mV differential kick stands in for the noise that starts a real tank.
+.ic v(xvco.tank_p)={common + VCO_KICK / 2:.4f} v(xvco.tank_n)={common - VCO_KICK / 2:.4f}
+{bank_guess(netlist_text, 'xvco.')}.options method=trap
+.tran 5p {VCO_STOP:.4e} 0 5p
+.control
+run
+wrdata vco.dat v(xvco.tank_p) v(xvco.tank_n)
+.endc
+.end
+"""
+
+
+def start_time(time, differential, start, tail=VCO_TAIL, share=VCO_FULL):
+    """Time from start until the peak of every later half cycle is at least `share` of the final swing."""
+    time = np.asarray(time, dtype=float)
+    differential = np.asarray(differential, dtype=float)
+    if time.ndim != 1 or time.shape != differential.shape or time.size < 10:
+        raise FitError("oscillator start: time and swing differ in shape or are too short")
+    crossings = np.sort(np.concatenate([count.edge_times(time, differential, 0.0),
+                                        count.edge_times(time, differential, 0.0, rising=False)]))
+    crossings = crossings[crossings > start]
+    if crossings.size < 10:
+        raise FitError("oscillator start: the tank never oscillates")
+    peaks = []
+    for low, high in zip(crossings[:-1], crossings[1:]):
+        inside = (time >= low) & (time <= high)
+        if np.any(inside):
+            peaks.append((low, float(np.max(np.abs(differential[inside])))))
+    peaks = np.array(peaks)
+    final = peaks[peaks[:, 0] >= time[-1] - tail, 1]
+    if final.size < 4:
+        raise FitError("oscillator start: too few half cycles in the tail")
+    if np.ptp(final) > TAIL_SPREAD * np.mean(final):
+        raise FitError("oscillator start: the swing still moves in the tail")
+    level = share * float(np.mean(final))
+    below = np.flatnonzero(peaks[:, 1] < level)
+    if below.size == 0:
+        return float(peaks[0, 0] - start)
+    if peaks[below[-1], 0] >= time[-1] - tail:
+        raise FitError("oscillator start: the swing is still below its final level in the tail")
+    return float(peaks[below[-1] + 1, 0] - start)
+
+
+def fit_vco_start(env, workdir, band=16):
+    netlist_text = env["netlist"].read_text()
+    spice.run(vco_deck(env, netlist_text, band), workdir / "vco_start", "vco_start")
+    data = spice.read_wrdata(workdir / "vco_start" / "vco.dat", ["tank_p", "tank_n"])
+    return {"vco_start": start_time(data["time"], data["tank_p"] - data["tank_n"], VCO_ENABLE)}
+
+
+# Lock window
+
+def fit_window(env, workdir):
+    """The lock window's delay, or None while the netlist holds no lock window cell."""
+    if not re.search(r"^\s*\.subckt\s+lock_window\b", env["netlist"].read_text(), re.MULTILINE | re.IGNORECASE):
+        return None
+    raise FitError("the netlist holds a lock_window cell, but this fit has no measurement of it yet")
+
+
+def fit_all(env, workdir, vtune=None, band=16):
+    """Every key but the oscillator's, measured at the corner, with notes on what was left out."""
+    values = {"corner": env["corner"], "vdd": env["vdd"]}
+    notes = [f"Block fits at {env['corner']}, {env['vdd']} V, {env['temp']} C, from benches/model_fit.py"]
+    steps = (("pump", lambda: fit_pump(env, workdir, vtune)), ("filter", lambda: fit_filter(env, workdir, vtune)),
+             ("divider", lambda: fit_divider(env, workdir)), ("bias", lambda: fit_bias(env, workdir)),
+             ("oscillator start", lambda: fit_vco_start(env, workdir, band)))
+    for name, step in steps:
+        print(f"fit {name}", flush=True)
+        values.update(step())
+    window = fit_window(env, workdir)
+    if window is None:
+        print("  window_delay not measured: the netlist holds no lock_window cell", flush=True)
+        notes.append("window_delay is absent: the netlist holds no lock_window cell")
+    else:
+        values.update(window)
+    return values, notes
+
+
+def main():
+    env = spice.environment()
+    workdir = env["dir"]
+    print(f"model fits at {env['corner']}", flush=True)
+    values, notes = fit_all(env, workdir)
+    text = format_parameters(values, notes)
+    (workdir / "model_parameters.txt").write_text(text)
+    for name, value in values.items():
+        if name != "corner":
+            print(f"{name} = {format_value(value)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, FitError, count.CountError) as error:
+        print(f"model fits failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,241 @@
+"""Block fit tests"""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import model_fit  # noqa: E402
+from model_fit import FitError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+VDD = 1.8
+
+
+def test_parameters_round_trip(tmp_path):
+    print("parameters file written and read back")
+    values = {"corner": "ss_hot", "vdd": 1.71, "vco_tune_v": [0.5, 0.7, 0.9], "pump_code_fit": 4,
+              "pump_up": 2.9e-4}
+    path = tmp_path / "parameters.txt"
+    path.write_text(model_fit.format_parameters(values, ["fits at ss_hot"]))
+    assert path.read_text().startswith("# fits at ss_hot\ncorner = ss_hot\n")
+    read = model_fit.read_parameters(path)
+    assert read == {"corner": "ss_hot", "vdd": 1.71, "vco_tune_v": [0.5, 0.7, 0.9], "pump_code_fit": 4.0,
+                    "pump_up": 2.9e-4}
+
+
+def test_parameters_case_file():
+    print("hand-written parameters file")
+    values = model_fit.read_parameters(CASES / "model_parameters.txt")
+    assert values["pump_up"] == pytest.approx(296.3e-6)
+    assert values["vco_tune_c"][0] == pytest.approx(2.1e-13)
+    assert values["corner"] == "tt"
+
+
+def test_garbled_parameters_fail():
+    print("a line without '=' is refused with its line number")
+    with pytest.raises(FitError, match=":4: not a 'name = value' line"):
+        model_fit.read_parameters(CASES / "model_parameters_garbled.txt")
+
+
+def test_missing_parameters_file_fails(tmp_path):
+    print("a missing parameters file is refused")
+    with pytest.raises(FitError, match="no parameters file"):
+        model_fit.read_parameters(tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize("line", ["pump_up = 3e-4 x", "pump_up = nan", "Pump_Up = 1"])
+def test_bad_parameter_values_fail(tmp_path, line):
+    print(f"refused: {line}")
+    path = tmp_path / "parameters.txt"
+    path.write_text(f"corner = tt\n{line}\n")
+    with pytest.raises(FitError):
+        model_fit.read_parameters(path)
+
+
+def test_repeated_parameter_fails(tmp_path):
+    path = tmp_path / "parameters.txt"
+    path.write_text("vdd = 1.8\nvdd = 1.71\n")
+    with pytest.raises(FitError, match="twice"):
+        model_fit.read_parameters(path)
+
+
+NETLIST = """.subckt pfd vdd vss ref div up upb dn dnb
++ rst_n
+.ends
+.subckt vco_varactor tank_p tank_n vtune
+.ends
+"""
+
+
+def test_instance_by_port_name():
+    print("instances connect by port name, and one spare port takes the spare net")
+    nets = {"vdd": "vdd", "vss": "0", "ref": "r", "div": "d", "up": "u", "upb": "ub", "dn": "n", "dnb": "nb"}
+    assert model_fit.instance("x1", "pfd", NETLIST, nets, spare="reset") == "x1 vdd 0 r d u ub n nb reset pfd\n"
+    with pytest.raises(FitError, match="rst_n"):
+        model_fit.instance("x1", "pfd", NETLIST, nets)
+    with pytest.raises(FitError, match="no subckt"):
+        model_fit.instance("x1", "nokit_cell", NETLIST, nets)
+
+
+def filter_response(frequency, r1, c1, c2, r3, c3):
+    s = 2j * np.pi * frequency
+    zero = 1 / (1 + s * r1 * c1)
+    tune = 1 / (1 + s * r3 * c3)
+    admittance = s * (c2 + c1 * zero + c3 * tune)
+    return zero, tune, admittance
+
+
+def test_filter_values_known_network():
+    print("filter values from the responses of a known network")
+    frequency = np.logspace(3, 8, 11)
+    known = (9.0e3, 231e-12, 2.91e-12, 22.0e3, 0.75e-12)
+    values = model_fit.filter_values(frequency, *filter_response(frequency, *known))
+    for key, expected in zip(("filter_r1", "filter_c1", "filter_c2", "filter_r3", "filter_c3"), known):
+        assert values[key] == pytest.approx(expected, rel=1e-6), key
+
+
+def test_filter_values_swapped_sections():
+    print("unequal sections in both orders stay apart")
+    frequency = np.logspace(3, 8, 11)
+    known = (22.0e3, 100e-12, 5e-12, 9.0e3, 2e-12)
+    values = model_fit.filter_values(frequency, *filter_response(frequency, *known))
+    assert values["filter_r1"] == pytest.approx(22.0e3, rel=1e-6)
+    assert values["filter_r3"] == pytest.approx(9.0e3, rel=1e-6)
+    assert values["filter_c3"] == pytest.approx(2e-12, rel=1e-6)
+
+
+def test_filter_values_wrong_network_fails():
+    print("a response the network cannot give is refused")
+    frequency = np.logspace(3, 8, 11)
+    zero, tune, admittance = filter_response(frequency, 9.0e3, 231e-12, 2.91e-12, 22.0e3, 0.75e-12)
+    admittance = admittance + 1e-4
+    with pytest.raises(FitError):
+        model_fit.filter_values(frequency, zero, tune, admittance)
+
+
+def test_filter_values_short_data_fails():
+    with pytest.raises(FitError, match="three frequencies"):
+        model_fit.filter_values([1e3, 1e4], [1, 1], [1, 1], [1j, 1j])
+
+
+def clock_record(delay, ratio=24, frequency=2.446e9, periods=4, buffer=60e-12, step=2e-12):
+    """Tank, buffered clock and a divider output that rises `delay` after every ratio-th tank edge."""
+    time = np.arange(0, (periods * ratio + 8) / frequency, step)
+    tank = np.sin(2 * np.pi * frequency * time)
+    clock = VDD * (np.sin(2 * np.pi * frequency * (time - buffer)) > 0)
+    tank_edges = np.arange(1, periods * ratio + 8) / frequency
+    divider_edges = tank_edges[3::ratio][:periods] + delay
+    divider = np.zeros_like(time)
+    for edge in divider_edges:
+        divider[(time >= edge) & (time < edge + 2e-9)] = VDD
+    return {"time": time, "tank_p": tank / 2, "tank_n": -tank / 2, "ck_div": clock, "div_clk": divider}
+
+
+@pytest.mark.parametrize("delay", [250e-12, 380e-12])
+def test_divider_delay_known(delay):
+    print(f"divider delay of {delay * 1e12:.0f} ps")
+    assert model_fit.divider_delay(clock_record(delay), VDD) == pytest.approx(delay, abs=3e-12)
+
+
+def test_divider_delay_wrong_ratio_fails():
+    print("a divider that counts 23 where 24 is set is refused")
+    with pytest.raises(FitError, match="not 24"):
+        model_fit.divider_delay(clock_record(300e-12, ratio=23), VDD)
+
+
+def test_divider_delay_too_few_edges_fails():
+    with pytest.raises(FitError, match="at least 3"):
+        model_fit.divider_delay(clock_record(300e-12, periods=2), VDD)
+
+
+def pump_record(up=300e-6, down=310e-6, offset=36e-6, overlap=0.5e-9):
+    """Filter current and switch commands of the pump run, with known currents and overlap."""
+    time = np.arange(0, model_fit.PUMP_STOP, 5e-12)
+    current = np.zeros_like(time)
+    up_wave = np.zeros_like(time)
+    dn_wave = np.zeros_like(time)
+    pulse = model_fit.PULSE
+    spans = ((model_fit.UP_EDGE, pulse + overlap, 0), (model_fit.DN_EDGE, overlap, pulse + overlap),
+             (model_fit.BOTH_EDGE, overlap, overlap))
+    for start, up_width, dn_width in spans:
+        up_on = (time >= start) & (time < start + up_width)
+        dn_on = (time >= start) & (time < start + dn_width)
+        up_wave[up_on] = VDD
+        dn_wave[dn_on] = VDD
+        current += up * up_on - down * dn_on
+    current -= offset * (time >= model_fit.OFFSET_ON)
+    current += 1e-7
+    return {"time": time, "current": current, "up": up_wave, "dn": dn_wave}
+
+
+def test_pump_figures_known():
+    print("pump currents and overlap from a record with known values")
+    figures = model_fit.pump_figures(pump_record(), VDD)
+    assert figures["pump_up"] == pytest.approx(300e-6, rel=1e-6)
+    assert figures["pump_down"] == pytest.approx(310e-6, rel=1e-6)
+    assert figures["pump_offset"] == pytest.approx(36e-6, rel=1e-6)
+    assert figures["pump_overlap"] == pytest.approx(0.5e-9, abs=10e-12)
+    assert figures["pump_code_fit"] == 4
+
+
+def test_pump_figures_unequal_both_orders():
+    print("up above down and down above up")
+    figures = model_fit.pump_figures(pump_record(up=320e-6, down=280e-6), VDD)
+    assert figures["pump_up"] > figures["pump_down"]
+    figures = model_fit.pump_figures(pump_record(up=280e-6, down=320e-6), VDD)
+    assert figures["pump_up"] < figures["pump_down"]
+
+
+def test_pump_swapped_sign_fails():
+    print("a pump whose up current sinks is refused")
+    with pytest.raises(FitError, match="wrong sign"):
+        model_fit.pump_figures(pump_record(up=-300e-6), VDD)
+
+
+def test_pump_without_overlap_fails():
+    print("a detector whose outputs never overlap is refused")
+    record = pump_record()
+    both = record["time"] >= model_fit.BOTH_EDGE - 1e-9
+    record["dn"][both] = 0
+    with pytest.raises(FitError, match="overlap"):
+        model_fit.pump_figures(record, VDD)
+
+
+def envelope_record(rise=30e-9, start=0.1e-9, stop=100e-9, frequency=2.4e9, swing=1.0):
+    """Tank whose swing grows linearly to its final value `rise` after start."""
+    time = np.arange(0, stop, 5e-12)
+    envelope = swing * np.clip((time - start) / rise, 0.002, 1.0)
+    return time, envelope * np.sin(2 * np.pi * frequency * time)
+
+
+@pytest.mark.parametrize("rise", [20e-9, 50e-9])
+def test_oscillator_start_known(rise):
+    print(f"oscillator swing reaching 90 % at {0.9 * rise * 1e9:.0f} ns")
+    time, differential = envelope_record(rise)
+    assert model_fit.start_time(time, differential, 0.1e-9) == pytest.approx(0.9 * rise, abs=0.3e-9)
+
+
+def test_oscillator_start_unsettled_fails():
+    print("a swing still growing in the tail is refused")
+    time, differential = envelope_record(120e-9)
+    with pytest.raises(FitError, match="tail"):
+        model_fit.start_time(time, differential, 0.1e-9)
+
+
+def test_oscillator_that_never_runs_fails():
+    time = np.arange(0, 100e-9, 5e-12)
+    with pytest.raises(Exception):
+        model_fit.start_time(time, 1e-3 * np.ones_like(time), 0.1e-9)
+
+
+def test_window_absent_says_so(tmp_path):
+    print("without a lock window cell the window fit gives nothing")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    assert model_fit.fit_window({"netlist": netlist}, tmp_path) is None
+    netlist.write_text(NETLIST + ".subckt lock_window vdd vss up dn ref div in_window\n.ends\n")
+    with pytest.raises(FitError, match="lock_window"):
+        model_fit.fit_window({"netlist": netlist}, tmp_path)
