@@ -33,6 +33,37 @@ def phase_errors(ref_edges, div_edges, period):
     return np.array(errors)
 
 
+def quiet_enable(ref_edges, div_edges, period, margin):
+    """Moment to enable the pump and release the detector, midway from a matched pair to the next reference edge.
+
+    A matched pair is a reference edge followed within half a period by a divider edge, with no edge between. The
+    first edges after the moment must again be a matched pair, and the moment must lie `margin` or more from
+    either neighbouring edge.
+    """
+    ref = _edges("reference", ref_edges)
+    div = _edges("divider", div_edges)
+
+    def partner(edge):
+        following = div[div > edge]
+        if following.size == 0 or following[0] - edge >= period / 2 or np.any((ref > edge) & (ref < following[0])):
+            return None
+        return following[0]
+
+    for edge in ref:
+        paired = partner(edge)
+        if paired is None:
+            continue
+        following = ref[ref > paired]
+        if following.size == 0:
+            break
+        moment = (paired + following[0]) / 2
+        if np.any((div > paired) & (div < following[0])) or partner(following[0]) is None:
+            continue
+        if min(moment - paired, following[0] - moment) >= margin:
+            return float(moment)
+    raise MeasurementError("no quiet moment between matched pairs to enable the pump")
+
+
 def modulator_phase(ratios, mean_ratio, period):
     """Divider edge displacement that the ratio sequence alone causes, with the oscillator at mean_ratio / period.
 

@@ -134,3 +134,23 @@ Modulator and loop bench
    * - Fitted frequency 400 ppm from the loop's
      - The tail filter settles over tens of ns, after the fit had counted
      - The loaded fit runs 30 ns and counts over the last 12 ns
+   * - The loop bench gave no value at ss_hot
+     - The band was chosen at mid-window from the unloaded oscillator with an ideal 20 uA bias, and the loaded
+       oscillator then needed a tuning voltage above the window, so the secant left it
+     - The fit chooses the band and the tuning table from the loop deck's own top level with the pump off, biased
+       by the bias cell, and every preset stays inside the window
+   * - At tt the band nearest 2.446 GHz at mid-window (band 11 at a 2.5 ps step) locks at 1.22 V, where the gain is
+       5 MHz/V
+     - The varactor's curve flattens above about 1 V, so the frequency at mid-window does not show where the lock
+       point lands
+     - The fit moves to the neighbour band whose lock point the tank equation puts nearest mid-window (band 10,
+       0.77 V, 73 MHz/V). The sequencer's count at the preset can still pick the flat band
+   * - The loop deck ran 0.1 to 0.2 % faster than the fit runs at the same preset with a 10 ps step
+     - Trapezoidal integration's phase error falls with the step, and the loop deck's co-simulation events
+       shorten its steps
+     - The first alignment run measures the offset, and the next preset comes from the fitted curve shifted by it
+   * - The oscillator fell 2.5 % within 60 ns of the pump's enable, and the loop never locked (runs at 5 and 10 ps)
+     - The DN flop left its .ic state within the first nanosecond and came up set, so the first divider edge
+       left DN high and the detector paired each divider edge with the next reference edge
+     - A lone reference edge 4 ns after the first divider edge clears the detector from any state before the
+       matched pair and the pump's enable

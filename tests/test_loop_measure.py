@@ -177,3 +177,38 @@ def test_difference_of_runs_removes_modulator_and_drift():
         response = (stepped + drift) - (unstepped + drift)
         assert residual_pct(response, 3, 300e-12) == pytest.approx(100 * 0.97 ** 10, rel=1e-9)
         assert residual_pct(stepped + drift - modulator, 3, 300e-12) != pytest.approx(100 * 0.97 ** 10, rel=0.05)
+
+
+def test_quiet_enable_midway_after_a_matched_pair():
+    from loop_measure import quiet_enable
+
+    div = np.array([2.0, 12.1, 22.05, 32.2]) * 1e-9
+    ref = div - 1.2e-9
+    assert quiet_enable(ref, div, PERIOD, 1e-9) == pytest.approx((2.0e-9 + 10.9e-9) / 2, abs=1e-15)
+
+
+def test_quiet_enable_skips_an_unmatched_divider_edge():
+    from loop_measure import quiet_enable
+
+    # The first divider edge has no reference edge before it, and the first reference edge's partner comes late
+    div = np.array([0.6, 11.0, 21.0, 31.0]) * 1e-9
+    ref = np.array([4.0, 19.8, 29.8]) * 1e-9
+    assert quiet_enable(ref, div, PERIOD, 1e-9) == pytest.approx((21.0e-9 + 29.8e-9) / 2, abs=1e-15)
+
+
+def test_quiet_enable_needs_a_following_pair_and_margin():
+    from loop_measure import quiet_enable
+
+    # A divider edge that leads its reference edge breaks the pair after the first
+    div = np.array([2.0, 11.5]) * 1e-9
+    ref = np.array([0.8, 11.9]) * 1e-9
+    with pytest.raises(MeasurementError, match="no quiet moment"):
+        quiet_enable(ref, div, PERIOD, 1e-9)
+
+    # Pairs closer than twice the margin leave no quiet moment
+    div = np.array([2.0, 3.5, 5.0]) * 1e-9
+    ref = np.array([1.8, 3.3, 4.8]) * 1e-9
+    with pytest.raises(MeasurementError, match="no quiet moment"):
+        quiet_enable(ref, div, 2e-9, 1e-9)
+    with pytest.raises(MeasurementError):
+        quiet_enable([], div, PERIOD, 1e-9)

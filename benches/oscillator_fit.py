@@ -1,0 +1,484 @@
+"""Loaded oscillator fit"""
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import count  # noqa: E402
+import spice  # noqa: E402
+from spice import ROOT  # noqa: E402
+
+BAND_BITS = 5
+WINDOW = (0.25, 0.75)
+LINE_BANDS = (4, 20)
+BRACKET = (0.3, 0.7)
+SPACING = 0.03
+EDGE_MARGIN = 0.01
+BAND_SHIFTS = 2
+RATIO = 24
+PUMP_CODE = (1, 0, 0)
+RUN_TIME = 27e-9
+SETTLE_TIME = 5e-9
+PARALLEL = 2
+AC_FREQUENCY = 2.4e9
+KIT_LOAD = "sky130_fd_sc_hd__clkbuf_4"
+OSCILLATOR_KEYS = ("vco_inductance", "vco_c_fixed", "vco_c_unit", "vco_tune_v", "vco_tune_c", "vco_lock_band")
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+class FitError(ValueError):
+    pass
+
+
+# Tank arithmetic
+
+def tank_capacitance(frequency, inductance):
+    """Tank capacitance that resonates with the inductance at each frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    if inductance <= 0 or not np.all(np.isfinite(frequency)) or np.any(frequency <= 0):
+        raise FitError("tank: frequencies and inductance must be positive and finite")
+    return 1.0 / (inductance * (2 * np.pi * frequency) ** 2)
+
+
+def tank_frequency(capacitance, inductance):
+    capacitance = np.asarray(capacitance, dtype=float)
+    if inductance <= 0 or not np.all(np.isfinite(capacitance)) or np.any(capacitance <= 0):
+        raise FitError("tank: capacitances and inductance must be positive and finite")
+    return 1.0 / (2 * np.pi * np.sqrt(inductance * capacitance))
+
+
+def band_line(bands, frequencies, inductance):
+    """Capacitance at band 0 and per band step, from runs in two or more bands at one tuning voltage."""
+    bands = np.asarray(bands, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if bands.ndim != 1 or bands.shape != frequencies.shape or np.unique(bands).size < 2:
+        raise FitError("band line: needs one frequency for each of two or more different bands")
+    capacitance = tank_capacitance(frequencies, inductance)
+    c_unit, c_zero = np.polyfit(bands, capacitance, 1)
+    if c_unit == 0:
+        raise FitError("band line: the band code does not change the frequency")
+    return float(c_zero), float(c_unit)
+
+
+def nearest_band(c_zero, c_unit, target, inductance, bits=BAND_BITS):
+    """Band whose frequency on the band line lies nearest the target."""
+    bands = np.arange(2 ** bits)
+    capacitance = c_zero + bands * c_unit
+    if np.any(capacitance <= 0):
+        raise FitError("band line gives a negative tank capacitance")
+    return int(bands[np.argmin(np.abs(tank_frequency(capacitance, inductance) - target))])
+
+
+def _table(voltages, frequencies):
+    voltages = np.asarray(voltages, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if voltages.ndim != 1 or voltages.shape != frequencies.shape or voltages.size < 2:
+        raise FitError("tuning table: needs two or more voltages, each with one frequency")
+    if not (np.all(np.isfinite(voltages)) and np.all(np.isfinite(frequencies))):
+        raise FitError("tuning table: values are not all finite")
+    order = np.argsort(voltages)
+    voltages, frequencies = voltages[order], frequencies[order]
+    if np.any(np.diff(voltages) <= 0):
+        raise FitError("tuning table: two points share a voltage")
+    steps = np.diff(frequencies)
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise FitError("tuning table: frequency is not monotonic in the tuning voltage")
+    return voltages, frequencies
+
+
+def lock_voltage(voltages, frequencies, target):
+    """Tuning voltage for the target, interpolated linearly in the table."""
+    voltages, frequencies = _table(voltages, frequencies)
+    if not frequencies.min() <= target <= frequencies.max():
+        raise FitError(f"target {target / 1e9:.4f} GHz outside the table's {frequencies.min() / 1e9:.4f} to "
+                       f"{frequencies.max() / 1e9:.4f} GHz")
+    if frequencies[0] > frequencies[-1]:
+        voltages, frequencies = voltages[::-1], frequencies[::-1]
+    return float(np.interp(target, frequencies, voltages))
+
+
+def gain_at(voltages, frequencies, vtune):
+    """Slope df/dv at vtune from the parabola through the three table points nearest it."""
+    voltages, frequencies = _table(voltages, frequencies)
+    if voltages.size < 3:
+        raise FitError("gain: needs three points or more")
+    nearest = np.sort(np.argsort(np.abs(voltages - vtune))[:3])
+    a, b, _ = np.polyfit(voltages[nearest], frequencies[nearest], 2)
+    return float(2 * a * vtune + b)
+
+
+def fill_points(centre, low, high, spacing, existing, count):
+    """The `count` voltages nearest centre on a grid offset half a spacing from it, inside low to high.
+
+    A grid point within a quarter spacing of an existing voltage is passed over, so that no run repeats another.
+    """
+    if spacing <= 0 or high <= low:
+        raise FitError("tuning points: empty window or spacing")
+    grid = centre + spacing * (np.arange(-12, 12) + 0.5)
+    chosen = []
+    for point in sorted(grid, key=lambda v: abs(v - centre)):
+        taken = list(existing) + chosen
+        if low <= point <= high and (not taken or np.min(np.abs(np.asarray(taken) - point)) > spacing / 4):
+            chosen.append(float(point))
+        if len(chosen) == count:
+            return np.array(chosen)
+    raise FitError(f"only {len(chosen)} new tuning points fit inside the window")
+
+
+def neighbour_estimates(bracket, band, c_unit, target, inductance, bits=BAND_BITS):
+    """Preset voltages for the target in the band and its neighbours, along the line through two points of the band.
+
+    A neighbour's target is carried into the measured band through the tank equation, as the frequency that the
+    measured band must reach for the same tank capacitance.
+    """
+    presets = [point["setting"] for point in bracket]
+    frequencies = [point["frequency"] for point in bracket]
+    slope = (frequencies[1] - frequencies[0]) / (presets[1] - presets[0])
+    if slope == 0:
+        raise FitError(f"band {band}: the tuning voltage does not move the frequency")
+    estimates = {}
+    for candidate in (band - 1, band, band + 1):
+        if 0 <= candidate < 2 ** bits:
+            capacitance = tank_capacitance(target, inductance) - (candidate - band) * c_unit
+            equivalent = float(tank_frequency(capacitance, inductance))
+            estimates[candidate] = presets[0] + (equivalent - frequencies[0]) / slope
+    return estimates
+
+
+def curve_estimate(points, target):
+    """Preset for the target, linear between the points that bracket it, or along the nearest end segment."""
+    presets, frequencies = _table([point["setting"] for point in points], [point["frequency"] for point in points])
+    if frequencies[0] > frequencies[-1]:
+        presets, frequencies = presets[::-1], frequencies[::-1]
+    segment = int(np.clip(np.searchsorted(frequencies, target) - 1, 0, presets.size - 2))
+    slope = (presets[segment + 1] - presets[segment]) / (frequencies[segment + 1] - frequencies[segment])
+    return float(presets[segment] + (target - frequencies[segment]) * slope)
+
+
+def varactor_table(frequencies, band, inductance, c_fixed, c_unit):
+    """Varactor capacitance at each table point: the tank's capacitance less the fixed and bank parts."""
+    return tank_capacitance(frequencies, inductance) - c_fixed - band * c_unit
+
+
+def model_frequency(band, vtune, values):
+    """f(band, vtune) of the tank equation from a parameter set, Cvar held flat beyond the table."""
+    c_var = np.interp(vtune, values["vco_tune_v"], values["vco_tune_c"])
+    capacitance = values["vco_c_fixed"] + band * values["vco_c_unit"] + c_var
+    return float(tank_frequency(capacitance, values["vco_inductance"]))
+
+
+# Netlist values
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*", text.strip().lower())
+    if not match:
+        raise FitError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def coil_inductance(text, subcircuit="coil"):
+    """Sum of the inductors inside the coil's subcircuit."""
+    inside, total, found = False, 0.0, False
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = words[1].lower() == subcircuit
+        elif keyword.startswith(".ends"):
+            inside = False
+        elif inside and keyword.startswith("l"):
+            if len(words) < 4:
+                raise FitError(f"inductor line cut short: {line.strip()}")
+            total += spice_number(words[3])
+            found = True
+    if not found:
+        raise FitError(f"no inductor in subcircuit {subcircuit}")
+    return total
+
+
+# Model parameters file
+
+def format_value(value):
+    if isinstance(value, str):
+        return value
+    if isinstance(value, (int, np.integer)):
+        return str(int(value))
+    if np.ndim(value) == 1:
+        return " ".join(f"{float(item):.6e}" for item in value)
+    return f"{float(value):.6e}"
+
+
+def read_parameters(path):
+    """name = value lines of a parameters file; numbers as floats, lists as arrays, words as strings."""
+    values = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        match = re.fullmatch(r"([A-Za-z_]\w*)\s*=\s*(\S.*)", line)
+        if not match:
+            raise FitError(f"{path}:{number}: not a name = value line")
+        name, text = match.group(1), match.group(2).split()
+        try:
+            numbers = [float(word) for word in text]
+        except ValueError:
+            if len(text) != 1:
+                raise FitError(f"{path}:{number}: {name} mixes words and numbers") from None
+            values[name] = text[0]
+            continue
+        values[name] = numbers[0] if len(numbers) == 1 and not name.endswith(("_v", "_c")) else np.array(numbers)
+    return values
+
+
+def write_parameters(path, values, heading):
+    """Set keys in a parameters file, keeping the keys that it already holds."""
+    path = Path(path)
+    merged = read_parameters(path) if path.is_file() else {}
+    merged.update(values)
+    lines = [f"# {heading}"] + [f"{name} = {format_value(value)}" for name, value in merged.items()]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def oscillator_parameters(fit):
+    values = (fit["inductance"], fit["c_fixed"], fit["c_unit"], fit["voltages"], fit["tune_c"], fit["band"])
+    return dict(zip(OSCILLATOR_KEYS, values))
+
+
+# Runs
+
+class Runner:
+    """ngspice runs, at most `parallel` at once, each timed."""
+
+    def __init__(self, workdir, parallel=PARALLEL):
+        self.workdir = Path(workdir)
+        self.parallel = parallel
+        self.times = []
+
+    def run(self, decks):
+        def one(item):
+            name, deck = item
+            start = time.monotonic()
+            spice.run(deck, self.workdir / name, name)
+            elapsed = time.monotonic() - start
+            print(f"  run {name} took {elapsed:.1f} s", flush=True)
+            return name, elapsed
+
+        with ThreadPoolExecutor(max_workers=self.parallel) as pool:
+            done = list(pool.map(one, decks))
+        self.times.extend(done)
+        return [self.workdir / name for name, _ in done]
+
+    @property
+    def count(self):
+        return len(self.times)
+
+
+def bits(value, width):
+    return [(value >> index) & 1 for index in reversed(range(width))]
+
+
+def level_source(name, node, value, vdd):
+    return f"v{name} {node}_drive 0 {vdd if value else 0}\nr{name} {node}_drive {node} 1k\n"
+
+
+def start_lines(prefix, vdd):
+    """Tank kick and bank plates for a quick, clean oscillator start."""
+    plates = " ".join(f"v({prefix}xbank.bot_{side}{bit})=0" for side in "pn" for bit in range(5))
+    return (f".ic v({prefix}tank_p)={vdd / 2 + 0.05:.4f} v({prefix}tank_n)={vdd / 2 - 0.05:.4f}\n"
+            f"* The bank's plates have no DC path, so the operating point needs a guess.\n.nodeset {plates}\n")
+
+
+def loaded_deck(env, band, vtune, time_step, includes=None):
+    """The loop deck's analog top level with the pump disabled, the ratio held at 24 and vtune preset."""
+    vdd = env["vdd"]
+    sources = "".join(level_source(f"b{4 - i}", f"b{4 - i}", bit, vdd) for i, bit in enumerate(bits(band, 5)))
+    sources += "".join(level_source(f"code{2 - i}", f"code{2 - i}", bit, vdd) for i, bit in enumerate(PUMP_CODE))
+    sources += "".join(level_source(f"r{4 - i}", f"r{4 - i}", bit, vdd) for i, bit in enumerate(bits(RATIO, 5)))
+    for name, value in (("en_bias", 1), ("en_vco", 1), ("en_cp", 0), ("offset_en", 1), ("preset", 0)):
+        sources += level_source(name, name, value, vdd)
+    if includes is None:
+        includes = f".include {env['header']}\n.include {env['netlist']}\n" + "".join(
+            f".include {ROOT / 'spice' / name}\n" for name in ("coil.spice", "vco.spice", "divider.spice", "pll.spice"))
+    return f"""* loaded oscillator fit
+{includes}vana vdd 0 {vdd}
+vlogic vlogic 0 {vdd}
+{sources}vref ref_in_drive 0 0
+rref ref_in_drive ref_in 50
+xpll vdd 0 ref_in clk_out b4 b3 b2 b1 b0 code2 code1 code0 en_bias en_vco en_cp offset_en preset r4 r3 r2 r1 r0
++ div_clk pll
+* Modulator clock pin and wire
+x_clk div_clk 0 0 vlogic vlogic clk_in sky130_fd_sc_hd__clkbuf_1
+c_wire_div_clk div_clk 0 20f
+xload clk_out 0 0 vlogic vlogic clk_load {KIT_LOAD}
+c_load clk_out 0 100f
+{start_lines("xpll.xvco.", vdd)}.ic v(xpll.vtune)={vtune:.5f} v(xpll.cp)={vtune:.5f} v(xpll.xfilter.zero)={vtune:.5f}
+.ic v(xpll.xpfd.qup)=0 v(xpll.xpfd.qdn)=0
+.options method=trap
+.tran {time_step:.3e} {RUN_TIME:.3e} 0 {time_step:.3e}
+.control
+run
+wrdata fit.dat v(xpll.ck_div) v(div_clk) v(xpll.vtune) v(xpll.xvco.tank_p) v(xpll.xvco.tank_n)
+.endc
+.end
+"""
+
+
+def varactor_deck(env, vtune, common):
+    """Small-signal differential capacitance of the varactor pair at one tuning voltage."""
+    return f"""* varactor capacitance
+.include {env['header']}
+.include {env['netlist']}
+vcommon common 0 {common:.4f}
+vtune vtune 0 {vtune:.4f}
+vp tank_p common dc 0 ac 0.5
+vn tank_n common dc 0 ac 0.5 180
+xvaractor tank_p tank_n vtune vco_varactor
+.control
+ac lin 1 {AC_FREQUENCY:.4e} {AC_FREQUENCY:.4e}
+let c_diff = abs(imag(i(vp))) / (2 * pi * {AC_FREQUENCY:.4e})
+print c_diff
+.endc
+.end
+"""
+
+
+def loaded_measure(path, vdd, settle=SETTLE_TIME):
+    """Frequency over whole divider periods after settle, with the mean tuning and tank voltages there."""
+    data = spice.read_wrdata(path, ["ck", "div", "vtune", "tank_p", "tank_n"])
+    try:
+        clock = count.edge_times(data["time"], data["ck"], vdd / 2)
+        divider = count.edge_times(data["time"], data["div"], vdd / 2)
+        divider = divider[divider > settle]
+        result = count.count_cycles(clock, divider, np.full(divider.size - 1, RATIO))
+    except count.CountError as error:
+        raise FitError(f"{path}: {error}") from None
+    if result.errors:
+        raise FitError(f"{path}: {result.errors} divider periods miscount at ratio {RATIO}")
+    inside = (data["time"] >= divider[0]) & (data["time"] <= divider[-1])
+    return {
+        "frequency": result.counts.sum() / (divider[-1] - divider[0]),
+        "vtune": float(np.mean(data["vtune"][inside])),
+        "common": float(np.mean(data["tank_p"][inside] + data["tank_n"][inside]) / 2),
+    }
+
+
+def fit_oscillator(env, runner, target, time_step, alongside=None, includes=None):
+    """Band and tuning table for the target, from the oscillator loaded as in the loop deck.
+
+    alongside(band, vtune) may give one more (name, deck) to run beside the last table points, at the lock point
+    that the first four points predict.
+    """
+    vdd = env["vdd"]
+    low, high = WINDOW[0] * vdd, WINDOW[1] * vdd
+    inner_low, inner_high = low + EDGE_MARGIN * vdd, high - EDGE_MARGIN * vdd
+    inductance = coil_inductance((ROOT / "spice" / "coil.spice").read_text())
+
+    def measure(settings, extra=()):
+        decks = [(f"fit_b{band:02d}_{round(v * 1000):04d}mv", loaded_deck(env, band, v, time_step, includes))
+                 for band, v in settings]
+        # Start the extra run first, since it is the longest
+        folders = runner.run(list(extra) + decks)
+        extra_folders, folders = folders[:len(extra)], folders[len(extra):]
+        found = []
+        for (band, v), folder in zip(settings, folders):
+            point = loaded_measure(folder / "fit.dat", vdd)
+            if not low <= point["vtune"] <= high:
+                raise FitError(f"band {band}: vtune settled at {point['vtune']:.3f} V, outside the window")
+            point["setting"] = v
+            print(f"  band {band}: {point['frequency'] / 1e9:.5f} GHz at {point['vtune']:.4f} V "
+                  f"(preset {v:.4f} V)", flush=True)
+            found.append(point)
+        return found, extra_folders
+
+    # Fit the band line at mid-window
+    print("fit oscillator: band line at mid-window", flush=True)
+    line = measure([(band, vdd / 2) for band in LINE_BANDS])[0]
+    c_zero, c_unit = band_line(LINE_BANDS, [point["frequency"] for point in line], inductance)
+    band = nearest_band(c_zero, c_unit, target, inductance)
+    common = float(np.mean([point["common"] for point in line]))
+    print(f"  tank {c_zero * 1e15:.1f} fF at band 0 and {c_unit * 1e15:+.2f} fF a band: band {band}", flush=True)
+
+    # Bracket the lock point, and move to a neighbour band whose lock point the tank equation puts nearer mid-window
+    varactor = [("fit_varactor", varactor_deck(env, vdd / 2, common))]
+    brackets = {}
+    for attempt in range(BAND_SHIFTS + 1):
+        print(f"fit oscillator: bracket in band {band}", flush=True)
+        brackets[band], extra = measure([(band, share * vdd) for share in BRACKET], varactor)
+        if varactor:
+            c_var = varactor_capacitance(extra[0])
+            varactor = []
+        estimates = neighbour_estimates(brackets[band], band, c_unit, target, inductance)
+        best = min(estimates, key=lambda candidate: abs(estimates[candidate] - vdd / 2))
+        print("  lock point estimates: " + ", ".join(f"band {b} {v:.3f} V" for b, v in sorted(estimates.items())),
+              flush=True)
+        if best == band or best in brackets:
+            break
+        band = best
+    if best not in brackets:
+        raise FitError(f"band {best} still looks nearer mid-window after {BAND_SHIFTS} band moves")
+    band = best
+    bracket = brackets[band]
+
+    # Add three points about the lock point, with the first alignment run beside them
+    # The band line's frequency at mid-window joins the bracket here, since the tuning curve bends strongly.
+    centre = {"setting": vdd / 2, "frequency": float(tank_frequency(c_zero + band * c_unit, inductance))}
+    try:
+        estimate = curve_estimate(bracket + [centre], target)
+    except FitError:
+        estimate = curve_estimate(bracket, target)
+    if not inner_low <= estimate <= inner_high:
+        raise FitError(f"lock point {estimate:.3f} V in band {band} lies outside the window")
+    print(f"fit oscillator: table around {estimate:.3f} V", flush=True)
+    points = fill_points(estimate, inner_low, inner_high, SPACING * vdd, [share * vdd for share in BRACKET], 3)
+    extra = [alongside(band, estimate)] if alongside else []
+    found, extra_folders = measure([(band, v) for v in points], extra)
+    table = bracket + found
+    voltages = np.array([point["vtune"] for point in table])
+    frequencies = np.array([point["frequency"] for point in table])
+    order = np.argsort(voltages)
+    voltages, frequencies = voltages[order], frequencies[order]
+    vtune = lock_voltage(voltages, frequencies, target)
+    gain = gain_at(voltages, frequencies, vtune)
+
+    # Preset for the loop deck, from the table of preset voltages, since vtune moves a little from its preset
+    presets, preset_frequencies = _table([point["setting"] for point in table], [point["frequency"] for point in table])
+    preset = lock_voltage(presets, preset_frequencies, target)
+    print(f"  lock point {vtune:.4f} V in band {band} (preset {preset:.4f} V), gain {gain / 1e6:.1f} MHz/V",
+          flush=True)
+
+    # Split the constant part between the fixed tank and the varactor at mid-window
+    c_fixed = c_zero - c_var
+    return {
+        "band": band,
+        "vtune": vtune,
+        "gain": gain,
+        "voltages": voltages,
+        "frequencies": frequencies,
+        "inductance": inductance,
+        "c_fixed": c_fixed,
+        "c_unit": c_unit,
+        "c_var_centre": c_var,
+        "tune_c": varactor_table(frequencies, band, inductance, c_fixed, c_unit),
+        "estimate": estimate,
+        "preset": preset,
+        "presets": presets,
+        "preset_frequencies": preset_frequencies,
+        "alongside": extra_folders[0] if extra_folders else None,
+    }
+
+
+def varactor_capacitance(folder):
+    log = (Path(folder) / f"{Path(folder).name}.log").read_text()
+    match = re.search(r"^\s*c_diff\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
+    if not match:
+        raise FitError(f"{folder}: no varactor capacitance in the log")
+    value = float(match.group(1))
+    if not 0 < value < 1e-11:
+        raise FitError(f"{folder}: varactor capacitance {value:.3e} F is not plausible")
+    return value

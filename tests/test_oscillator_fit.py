@@ -1,0 +1,223 @@
+"""Loaded oscillator fit arithmetic"""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+from oscillator_fit import (  # noqa: E402
+    FitError, band_line, coil_inductance, fill_points, gain_at, lock_voltage, model_frequency, nearest_band,
+    curve_estimate, neighbour_estimates,
+    oscillator_parameters, read_parameters, spice_number, tank_capacitance, tank_frequency, varactor_table,
+    write_parameters,
+)
+
+CASES = ROOT / "tests" / "cases"
+L = 2.5e-9
+C_ZERO = 1.45e-12
+C_UNIT = 21.6e-15
+TARGET = 2.446e9
+
+
+def tank(band, c_var=0.0):
+    return tank_frequency(C_ZERO + band * C_UNIT + c_var, L)
+
+
+# Tank equation
+
+def test_tank_capacitance_and_frequency_invert():
+    assert tank_frequency(1e-12, 1e-9) == pytest.approx(1 / (2 * np.pi * np.sqrt(1e-21)), rel=1e-12)
+    assert tank_capacitance(tank_frequency(1.6e-12, L), L) == pytest.approx(1.6e-12, rel=1e-12)
+    assert tank_capacitance(2 * 2.4e9, L) == pytest.approx(tank_capacitance(2.4e9, L) / 4, rel=1e-12)
+
+
+def test_tank_rejects_bad_values():
+    for call in (lambda: tank_capacitance(0.0, L), lambda: tank_capacitance(2.4e9, -L),
+                 lambda: tank_frequency(np.nan, L), lambda: tank_frequency(-1e-12, L)):
+        with pytest.raises(FitError):
+            call()
+
+
+def test_band_line_recovers_tank_in_either_order():
+    for bands in ((4, 20), (20, 4), (0, 9, 31)):
+        c_zero, c_unit = band_line(bands, [tank(band) for band in bands], L)
+        assert c_zero == pytest.approx(C_ZERO, rel=1e-9)
+        assert c_unit == pytest.approx(C_UNIT, rel=1e-9)
+
+
+def test_band_line_sign_follows_the_bank():
+    # A bank whose higher code raises the frequency gives a negative step
+    falling = [float(tank_frequency(C_ZERO + 31 * C_UNIT - band * C_UNIT, L)) for band in (4, 20)]
+    assert band_line((4, 20), falling, L)[1] == pytest.approx(-C_UNIT, rel=1e-9)
+
+
+def test_band_line_needs_two_bands():
+    with pytest.raises(FitError):
+        band_line((4, 4), [tank(4), tank(4)], L)
+    with pytest.raises(FitError):
+        band_line((4, 20), [tank(4)], L)
+
+
+def test_nearest_band_of_known_tank():
+    best = min(range(32), key=lambda band: abs(tank(band) - TARGET))
+    assert nearest_band(C_ZERO, C_UNIT, TARGET, L) == best
+    assert nearest_band(C_ZERO, C_UNIT, tank(17) * 1.0001, L) == 17
+    assert nearest_band(C_ZERO, C_UNIT, 10e9, L) == 0
+    assert nearest_band(C_ZERO, C_UNIT, 1e9, L) == 31
+
+
+def test_neighbour_estimates_follow_the_tank():
+    # A varactor whose capacitance falls linearly with vtune, 60 fF over a volt, locking band 11 at 1.0 V
+    base = float(tank_capacitance(TARGET, L)) - C_ZERO - 11 * C_UNIT + 6e-15
+
+    def c_var(v):
+        return base - 60e-15 * (v - 0.9)
+
+    bracket = [{"setting": v, "frequency": tank(11, c_var(v))} for v in (0.54, 1.26)]
+    estimates = neighbour_estimates(bracket, 11, C_UNIT, TARGET, L)
+    assert sorted(estimates) == [10, 11, 12]
+
+    # Against the exact lock points, within the line's error over this span
+    for band, estimate in estimates.items():
+        exact = 0.9 + (C_ZERO + band * C_UNIT + base - float(tank_capacitance(TARGET, L))) / 60e-15
+        assert estimate == pytest.approx(exact, abs=0.01)
+    assert estimates[11] == pytest.approx(1.0, abs=0.01)
+    assert estimates[10] < estimates[11] < estimates[12]
+    assert estimates[11] - estimates[10] == pytest.approx(C_UNIT / 60e-15, rel=0.05)
+
+    # Swapped points give the same line, and band 0 has no lower neighbour
+    assert neighbour_estimates(bracket[::-1], 11, C_UNIT, TARGET, L)[11] == pytest.approx(estimates[11], abs=1e-12)
+    assert sorted(neighbour_estimates(bracket, 0, C_UNIT, TARGET, L)) == [0, 1]
+    flat = [{"setting": 0.54, "frequency": 2.4e9}, {"setting": 1.26, "frequency": 2.4e9}]
+    with pytest.raises(FitError):
+        neighbour_estimates(flat, 11, C_UNIT, TARGET, L)
+
+
+# Tuning table
+
+VOLTAGES = np.array([0.54, 0.9, 0.98, 1.05, 1.12, 1.24])
+
+
+def curve(v):
+    return 2.40e9 + 60e6 * (v - 0.5) - 8e6 * (v - 0.5) ** 2
+
+
+def test_lock_voltage_interpolates_in_any_order():
+    frequencies = curve(VOLTAGES)
+    target = float(curve(1.0))
+    exact = lock_voltage(VOLTAGES, frequencies, target)
+    assert exact == pytest.approx(1.0, abs=2e-4)
+    shuffled = np.array([3, 0, 5, 1, 4, 2])
+    assert lock_voltage(VOLTAGES[shuffled], frequencies[shuffled], target) == pytest.approx(exact, abs=1e-12)
+    assert lock_voltage(VOLTAGES, frequencies[::-1], float(frequencies[1])) == pytest.approx(VOLTAGES[-2], abs=1e-12)
+
+
+def test_lock_voltage_rejects_target_outside_and_bad_tables():
+    frequencies = curve(VOLTAGES)
+    with pytest.raises(FitError, match="outside"):
+        lock_voltage(VOLTAGES, frequencies, float(frequencies.max()) + 1e6)
+    with pytest.raises(FitError, match="monotonic"):
+        lock_voltage(VOLTAGES, np.array([1, 3, 2, 4, 5, 6]) * 1e9, 2.5e9)
+    with pytest.raises(FitError, match="share"):
+        lock_voltage([0.9, 0.9, 1.0], [2.40e9, 2.41e9, 2.42e9], 2.405e9)
+    with pytest.raises(FitError):
+        lock_voltage([0.9], [2.4e9], 2.4e9)
+    with pytest.raises(FitError):
+        lock_voltage([0.9, np.nan], [2.4e9, 2.5e9], 2.45e9)
+
+
+def test_curve_estimate_inside_and_beyond_the_points():
+    points = [{"setting": v, "frequency": f} for v, f in ((0.54, 2.42e9), (0.9, 2.45e9), (1.26, 2.46e9))]
+    assert curve_estimate(points, 2.446e9) == pytest.approx(0.54 + 0.36 * 26 / 30, abs=1e-9)
+    assert curve_estimate(points[::-1], 2.455e9) == pytest.approx(1.08, abs=1e-9)
+    assert curve_estimate(points, 2.41e9) == pytest.approx(0.54 - 0.36 / 3, abs=1e-9)
+    assert curve_estimate(points, 2.47e9) == pytest.approx(1.62, abs=1e-9)
+    falling = [{"setting": p["setting"], "frequency": 4.9e9 - p["frequency"]} for p in points]
+    assert curve_estimate(falling, 4.9e9 - 2.446e9) == pytest.approx(0.54 + 0.36 * 26 / 30, abs=1e-9)
+    with pytest.raises(FitError):
+        curve_estimate(points[:2] + [{"setting": 1.26, "frequency": 2.43e9}], 2.446e9)
+
+
+def test_gain_of_a_parabola_is_exact():
+    frequencies = curve(VOLTAGES)
+    for v in (0.95, 1.0, 1.2):
+        assert gain_at(VOLTAGES, frequencies, v) == pytest.approx(60e6 - 16e6 * (v - 0.5), rel=1e-6)
+    assert gain_at(VOLTAGES[::-1], frequencies[::-1], 1.0) == pytest.approx(52e6, rel=1e-6)
+    assert gain_at(VOLTAGES, -frequencies, 1.0) == pytest.approx(-52e6, rel=1e-6)
+    with pytest.raises(FitError):
+        gain_at(VOLTAGES[:2], frequencies[:2], 0.6)
+
+
+def test_fill_points_straddle_the_centre_and_skip_repeats():
+    low, high, spacing = 0.468, 1.332, 0.054
+    assert fill_points(0.9, low, high, spacing, [0.54, 1.26], 2) == pytest.approx([0.873, 0.927])
+
+    # The same centre again gives the next points out, not repeats
+    again = fill_points(0.9, low, high, spacing, [0.54, 1.26, 0.873, 0.927], 2)
+    assert sorted(again) == pytest.approx([0.819, 0.981])
+
+    # Near the window's top the points stay inside it
+    top = fill_points(1.33, low, high, spacing, [0.54, 1.26], 2)
+    assert np.all(top <= high) and np.all(top >= low)
+    assert np.min(np.abs(top - 1.26)) > spacing / 4
+    with pytest.raises(FitError):
+        fill_points(0.9, 0.89, 0.91, spacing, [], 2)
+
+
+def test_varactor_table_and_model_frequency_reproduce_the_runs():
+    c_var = 0.2e-12 + 0.05e-12 * (VOLTAGES - 0.9)
+    frequencies = tank(10, c_var)
+    c_fixed = C_ZERO - 0.2e-12
+    table = varactor_table(frequencies, 10, L, c_fixed, C_UNIT)
+    assert table == pytest.approx(c_var, rel=1e-9)
+    values = {"vco_inductance": L, "vco_c_fixed": c_fixed, "vco_c_unit": C_UNIT, "vco_tune_v": VOLTAGES,
+              "vco_tune_c": table}
+    for v, f in zip(VOLTAGES, frequencies):
+        assert model_frequency(10, v, values) == pytest.approx(f, rel=1e-9)
+
+    # Beyond the table Cvar is held flat
+    assert model_frequency(10, 0.2, values) == pytest.approx(frequencies[0], rel=1e-9)
+    assert model_frequency(12, 1.24, values) < model_frequency(10, 1.24, values)
+
+
+# Netlist values and the parameters file
+
+def test_spice_numbers_and_coil():
+    assert spice_number("2.5n") == pytest.approx(2.5e-9)
+    assert spice_number("40f") == pytest.approx(40e-15)
+    assert spice_number("3.31") == pytest.approx(3.31)
+    assert spice_number("1meg") == pytest.approx(1e6)
+    assert spice_number("5nH") == pytest.approx(5e-9)
+    with pytest.raises(FitError):
+        spice_number("n2.5")
+    assert coil_inductance((ROOT / "spice" / "coil.spice").read_text()) == pytest.approx(2.5e-9)
+    text = (CASES / "coil_split.spice").read_text()
+    assert coil_inductance(text) == pytest.approx(2.5e-9)
+    assert coil_inductance(text, "nokit_coil") == pytest.approx(7e-9)
+    with pytest.raises(FitError, match="no inductor"):
+        coil_inductance(text, "missing")
+
+
+def test_parameters_round_trip_and_merge(tmp_path):
+    path = tmp_path / "model_parameters.txt"
+    path.write_text("# pump fit\npump_up = 3.01e-4\n")
+    fit = {"inductance": L, "c_fixed": 1.25e-12, "c_unit": C_UNIT, "voltages": VOLTAGES,
+           "tune_c": np.linspace(0.1e-12, 0.3e-12, 6), "band": 10}
+    write_parameters(path, {"corner": "tt", "vdd": 1.8, **oscillator_parameters(fit)}, "oscillator fit")
+    values = read_parameters(path)
+    assert values["pump_up"] == pytest.approx(3.01e-4)
+    assert values["corner"] == "tt"
+    assert values["vco_lock_band"] == 10
+    assert values["vco_inductance"] == pytest.approx(L)
+    assert values["vco_tune_v"] == pytest.approx(VOLTAGES)
+    assert values["vco_tune_c"] == pytest.approx(fit["tune_c"])
+    assert set(oscillator_parameters(fit)) == {"vco_inductance", "vco_c_fixed", "vco_c_unit", "vco_tune_v",
+                                               "vco_tune_c", "vco_lock_band"}
+
+
+def test_garbled_parameters_fail():
+    with pytest.raises(FitError, match="not a name = value"):
+        read_parameters(CASES / "parameters_garbled.txt")
