@@ -268,7 +268,6 @@ Modulator and loop bench
    * - Fitted frequency 400 ppm from the loop's
      - The tail filter settles over tens of ns, after the fit had counted
      - The loaded fit runs 30 ns and counts over the last 12 ns
-<<<<<<< HEAD
 
 Model
 -----
