@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop_linear  # noqa: E402
 import model_measure  # noqa: E402
 from model_measure import MeasurementError  # noqa: E402
 
@@ -28,6 +29,9 @@ STEP_CYCLE = 8000
 STEP_BEFORE = 3
 STEP_AFTER = 10
 RUN_TIMEOUT = 120
+TARGET_FREQUENCY = 2.446e9
+FIT_PARALLEL = 1
+FIT_TIME_STEP = 5e-12
 ACQUIRE_STATE = 5
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -117,10 +121,13 @@ def lock_point(records, name):
 
 
 def margin_at(parameters, band, code, vtune, ratio):
+    """Margin, crossover and bandwidth of the linear loop at a lock point, with the gain of the tank equation."""
     gain = model_measure.tank_gain(parameters, band, vtune)
-    pump = 0.5 * (parameters["pump_up"] + parameters["pump_down"]) * code / parameters["pump_code_fit"]
-    margin, crossover, bandwidth = model_measure.loop_figures(parameters, pump, gain, ratio, REFERENCE_PERIOD)
-    return margin, crossover, bandwidth, gain
+    try:
+        loop = loop_linear.from_parameters(parameters, gain, ratio, code)
+        return loop.phase_margin(), loop.crossover(), loop.bandwidth(), gain
+    except loop_linear.LoopError as error:
+        raise MeasurementError(f"linear loop at band {band}, {vtune:.3f} V: {error}") from None
 
 
 def step_response(parameters, workdir, model=None, setting=MAIN_SETTING, step_cycle=STEP_CYCLE, step=STEP):
@@ -143,13 +150,24 @@ def step_response(parameters, workdir, model=None, setting=MAIN_SETTING, step_cy
 
 
 def fit_parameters(environment, path):
-    """Fit every key of the parameters file at the corner from the block benches' runs."""
+    """Fit every key of the parameters file at the corner: the loaded oscillator first, then the other blocks at
+    its lock point."""
+    import count
+    import model_fit
+    import oscillator_fit
+    import spice
+    workdir = environment["dir"]
     try:
-        import model_fit  # noqa: F401
-        import oscillator_fit  # noqa: F401
-    except ImportError as error:
-        raise ModelError(f"block fits not available: {error}") from None
-    raise ModelError("block fits: benches/model_fit.py and benches/oscillator_fit.py give no parameters file yet")
+        runner = oscillator_fit.Runner(workdir, FIT_PARALLEL)
+        fit = oscillator_fit.fit_oscillator(environment, runner, TARGET_FREQUENCY, FIT_TIME_STEP)
+        values, notes = model_fit.fit_all(environment, workdir, fit["vtune"], fit["band"])
+    except (oscillator_fit.FitError, model_fit.FitError, spice.SimulationError, count.CountError) as error:
+        raise ModelError(f"block fits failed: {error}") from None
+    values.update(oscillator_fit.oscillator_parameters(fit))
+    for note in notes:
+        print(f"  {note}", flush=True)
+    print(f"  {len(runner.times)} oscillator runs", flush=True)
+    model_measure.write_parameters(path, values)
 
 
 def main():
@@ -226,6 +244,12 @@ def main():
               f"gain {gain / 1e6:.1f} MHz/V, crossover {crossover / 1e3:.0f} kHz, margin {margin:.1f} deg", flush=True)
     worst, margin = model_measure.least(margins)
     _, crossover, bandwidth, gain = margin_at(parameters, band, code, vtune, ratio)
+    linear_residual = loop_linear.from_parameters(parameters, gain, ratio, code).residual_pct()
+
+    # Ten-cycle step response, as the agreement row takes it
+    print("step response", flush=True)
+    response = step_response(parameters_path, workdir, model)
+    step_residual = -100 * response[-1] / STEP
 
     print(f"lock_band = {band}")
     print(f"fit_lock_band = {int(parameters['vco_lock_band'])}")
@@ -239,6 +263,8 @@ def main():
     print(f"phase_margin_at_ghz = {worst}")
     print(f"crossover_mhz = {crossover / 1e6:.4f}")
     print(f"bandwidth_mhz = {bandwidth / 1e6:.4f}")
+    print(f"step_residual_pct = {step_residual:.2f}")
+    print(f"linear_residual_pct = {linear_residual:.2f}")
     print(f"pump_pulse_min_ns = {pulse * 1e9:.4f}")
     print(f"pump_pulse_min_n23p41_ns = {wide_pulse * 1e9:.4f}")
     print(f"frac_spur_modulator_dbc = {terms['modulator'][0]:.2f}")

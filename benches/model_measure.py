@@ -1,4 +1,4 @@
-"""Model measurements: records, lock time, loop margin and bandwidth, spurs and step response"""
+"""Model measurements: records, lock time, tank gain, spurs and step response"""
 import math
 from pathlib import Path
 
@@ -162,45 +162,6 @@ def tank_gain(parameters, band, vtune):
     index = min(max(np.searchsorted(voltages, vtune) - 1, 0), voltages.size - 2)
     low, high = voltages[index], voltages[index + 1]
     return (tank_frequency(parameters, band, high) - tank_frequency(parameters, band, low)) / (high - low)
-
-
-def filter_transimpedance(parameters, s):
-    """vtune over pump current of the third-order filter, at complex frequency s."""
-    r1, c1, c2 = parameters["filter_r1"], parameters["filter_c1"], parameters["filter_c2"]
-    r3, c3 = parameters["filter_r3"], parameters["filter_c3"]
-    admittance = s * c2 + 1 / (r1 + 1 / (s * c1)) + 1 / (r3 + 1 / (s * c3))
-    return 1 / admittance / (1 + s * r3 * c3)
-
-
-def open_loop(parameters, frequency, pump_current, gain, ratio, reference_period):
-    """Open-loop gain of the loop with the detector's half-period sampling delay."""
-    s = 2j * math.pi * np.asarray(frequency, dtype=float)
-    delay = np.exp(-s * reference_period / 2)
-    return pump_current * filter_transimpedance(parameters, s) * gain / (ratio * s) * delay
-
-
-def loop_figures(parameters, pump_current, gain, ratio, reference_period):
-    """Phase margin (deg), crossover (Hz) and closed-loop -3 dB bandwidth of the jitter transfer (Hz)."""
-    frequency = np.logspace(3, 8, 20001)
-    loop = open_loop(parameters, frequency, pump_current, gain, ratio, reference_period)
-    magnitude = np.abs(loop)
-    below = np.nonzero(magnitude < 1)[0]
-    if below.size == 0 or below[0] == 0 or magnitude[0] < 1:
-        raise MeasurementError("open loop has no single crossover between 1 kHz and 100 MHz")
-    index = below[0]
-    fraction = math.log(magnitude[index - 1]) / (math.log(magnitude[index - 1]) - math.log(magnitude[index]))
-    crossover = frequency[index - 1] * (frequency[index] / frequency[index - 1]) ** fraction
-    phase = np.angle(open_loop(parameters, crossover, pump_current, gain, ratio, reference_period), deg=True)
-    margin = 180 + (phase if phase <= 0 else phase - 360)
-    closed = np.abs(loop / (1 + loop))
-    outside = np.nonzero(closed < 1 / math.sqrt(2))[0]
-    outside = outside[frequency[outside] > crossover / 10]
-    if outside.size == 0:
-        raise MeasurementError("closed loop does not fall 3 dB below 100 MHz")
-    index = outside[0]
-    bandwidth = np.interp(1 / math.sqrt(2), [closed[index], closed[index - 1]],
-                          [frequency[index], frequency[index - 1]])
-    return margin, crossover, bandwidth
 
 
 def spur_dbc(phase_cycles, ratio, period):

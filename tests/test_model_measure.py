@@ -131,33 +131,6 @@ def test_tank_frequency_and_gain():
         measure.tank_gain(values, 11, 1.6)
 
 
-def test_loop_figures_match_the_filter_design():
-    # doc/pump.md: Kvco 40 MHz/V, N 24.46, 300 uA: crossover 687 kHz, margin 71.7 deg, bandwidth 963 kHz,
-    # 71.6 deg at half the gain and 64.1 deg at twice, without the detector's delay
-    print("loop figures against the filter design")
-    values = parameters()
-    margin, crossover, bandwidth = measure.loop_figures(values, 300e-6, 40e6, RATIO, 1e-300)
-    assert crossover == pytest.approx(687e3, rel=0.01)
-    assert margin == pytest.approx(71.7, abs=0.2)
-    assert bandwidth == pytest.approx(963e3, rel=0.01)
-    assert measure.loop_figures(values, 150e-6, 40e6, RATIO, 1e-300)[0] == pytest.approx(71.6, abs=0.2)
-    assert measure.loop_figures(values, 600e-6, 40e6, RATIO, 1e-300)[0] == pytest.approx(64.1, abs=0.2)
-
-    # The half-period delay takes 360 fc T / 2 from the margin
-    delayed, crossover_delayed, _ = measure.loop_figures(values, 300e-6, 40e6, RATIO, PERIOD)
-    assert crossover_delayed == pytest.approx(crossover, rel=1e-9)
-    assert margin - delayed == pytest.approx(360 * crossover * PERIOD / 2, rel=0.01)
-
-    # Twice the gain doubles the crossover roughly, never halves it
-    assert measure.loop_figures(values, 600e-6, 40e6, RATIO, PERIOD)[1] > 1.5 * crossover
-
-
-def test_loop_without_crossover_fails():
-    values = parameters()
-    with pytest.raises(MeasurementError, match="crossover"):
-        measure.loop_figures(values, 1e-12, 1.0, RATIO, PERIOD)
-
-
 def _tones(amplitudes, cycles=2000, drift=0.0):
     """Oscillator phase in cycles with phase tones of the given peak radians at fractions of the reference."""
     k = np.arange(cycles)

@@ -102,7 +102,7 @@ sees Nint = 0 at its first clock. With ones, the pulsed `rst_n` reaches every as
 ## Bench model
 
 `benches/model.py` (bench `model`) fits the blocks at the corner, writes the parameters file in `$SIGNOFF_DIR`,
-builds the model and runs it from reset eight times, about a second each.
+builds the model and runs it from reset ten times, about a second each.
 
 | Run | Setting | Gives |
 |---|---|---|
@@ -112,6 +112,7 @@ builds the model and runs it from reset eight times, about a second each.
 | n24p46_fixed_instant | 24.46, fixed-instant coupling | the bound of the coupling's fixed-instant form |
 | n23p41 | 23 + 26869/65535, coupling | smallest pump pulse at the widest modulator swing |
 | margin_2p34, margin_2p40, margin_2p46 | 23.4, 24 and 24.6 | band, pump code and vtune that the search and the loop pick |
+| step, step_reference | 24.46 with and without a 300 ps reference step at cycle 8000 | the step response |
 
 | Figure | Meaning |
 |---|---|
@@ -121,13 +122,14 @@ builds the model and runs it from reset eight times, about a second each.
 | bandwidth_mhz | closed-loop -3 dB bandwidth of the jitter transfer at 24.46 |
 | lock_centre_distance_v | distance of the lock point's vtune from half the supply |
 | lock_band, fit_lock_band | band that the logic's search chose at 24.46, and the band that the oscillator fit locks in |
+| step_residual_pct, linear_residual_pct | share of a 300 ps reference step left ten cycles after it, in the model and in the linear loop of `benches/loop_linear.py` at the same lock point |
 | pump_pulse_min_ns, pump_pulse_min_n23p41_ns | shortest UP pulse less the DN pulse over the last 2,000 cycles |
 | frac_spur_dbc | largest line of the output phase off the reference harmonics, whole model |
 | frac_spur_modulator_dbc, frac_spur_pump_dbc, frac_spur_fixed_instant_dbc | the same for each term |
 
-Margin and bandwidth come from the open loop I Z(s) Kvco / (N s) e^(-s T/2), with I the mean of the fitted pump
-currents at the code that the logic chose, Z(s) the filter's transimpedance to vtune, and Kvco the slope of the tank
-equation at the lock point. The spur is taken from the oscillator phase at 2,000 consecutive reference edges in lock
+Margin and bandwidth come from the linear loop of `benches/loop_linear.py` (open loop I Z(s) Kvco / (N s) with the
+detector's half-period delay), with I the mean of the fitted pump currents at the code that the logic chose and
+Kvco the slope of the tank equation at the lock point that the model reached. The spur is taken from the oscillator phase at 2,000 consecutive reference edges in lock
 (20 modulator periods), less a straight line, through an FFT. A line of peak phase deviation b radians reads
 20 log10(b / 2) dBc.
 
