@@ -160,14 +160,18 @@ def fit_parameters(environment, path):
     try:
         runner = oscillator_fit.Runner(workdir, FIT_PARALLEL)
         fit = oscillator_fit.fit_oscillator(environment, runner, TARGET_FREQUENCY, FIT_TIME_STEP)
-        values, notes = model_fit.fit_all(environment, workdir, fit["vtune"], fit["band"])
+        values, notes = model_fit.fit_all(environment, workdir, fit["vtune"])
     except (oscillator_fit.FitError, model_fit.FitError, spice.SimulationError, count.CountError) as error:
         raise ModelError(f"block fits failed: {error}") from None
     values.update(oscillator_fit.oscillator_parameters(fit))
     for note in notes:
         print(f"  {note}", flush=True)
     print(f"  {len(runner.times)} oscillator runs", flush=True)
-    model_measure.write_parameters(path, values)
+    missing = [key for key in model_measure.PARAMETER_KEYS if key not in values]
+    if missing:
+        model_measure.write_parameters(path, values, notes, complete=False)
+        raise ModelError(f"block fits give no {', '.join(missing)} (partial file {path})")
+    model_measure.write_parameters(path, values, notes)
 
 
 def main():

@@ -58,10 +58,14 @@ def read_parameters(path):
     return values
 
 
-def write_parameters(path, values):
-    """Write a parameters file in the order of PARAMETER_KEYS."""
-    lines = []
+def write_parameters(path, values, notes=(), complete=True):
+    """Write a parameters file in the order of PARAMETER_KEYS, with notes as comments first.
+
+    With complete False a missing key is left out, so that a partial fit can still be read."""
+    lines = [f"# {note}" for note in notes]
     for key in PARAMETER_KEYS:
+        if key not in values and not complete:
+            continue
         if key not in values:
             raise MeasurementError(f"parameters: {key} missing")
         value = values[key]

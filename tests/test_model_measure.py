@@ -25,10 +25,21 @@ def test_parameters_read_and_written_back(tmp_path):
     assert values["corner"] == "tt"
     assert values["filter_c1"] == pytest.approx(231e-12)
     assert values["vco_tune_v"].tolist() == pytest.approx([0.45, 0.675, 0.9, 1.125, 1.35])
-    measure.write_parameters(tmp_path / "copy.txt", values)
+    measure.write_parameters(tmp_path / "copy.txt", values, ["written back"])
     again = measure.read_parameters(tmp_path / "copy.txt")
     for key in measure.PARAMETER_KEYS:
         assert np.all(again[key] == values[key]) if key == "corner" else np.allclose(again[key], values[key])
+
+
+def test_partial_parameters_are_written_only_on_request(tmp_path):
+    print("partial parameters")
+    values = parameters()
+    del values["window_delay"]
+    with pytest.raises(MeasurementError, match="window_delay missing"):
+        measure.write_parameters(tmp_path / "partial.txt", values)
+    measure.write_parameters(tmp_path / "partial.txt", values, complete=False)
+    with pytest.raises(MeasurementError, match="missing window_delay"):
+        measure.read_parameters(tmp_path / "partial.txt")
 
 
 def test_garbled_or_missing_parameters_fail(tmp_path):
