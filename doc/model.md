@@ -104,6 +104,12 @@ sees Nint = 0 at its first clock. With ones, the pulsed `rst_n` reaches every as
 `benches/model.py` (bench `model`) fits the blocks at the corner, writes the parameters file in `$SIGNOFF_DIR`,
 builds the model and runs it from reset ten times, about a second each.
 
+The fits come first. `fit_oscillator()` of `benches/oscillator_fit.py` finds the band and the tuning table around
+the lock point from the loop deck's own top level with the pump off (about seven runs of 30 to 50 s, two at a time).
+`fit_all()` of `benches/model_fit.py` then measures the pump and the filter at that lock point, the divider's delay,
+the bias start and the oscillator start. A key that the fits cannot give stops the bench, and the keys that they
+did give are left in `model_parameters.txt` for you to read.
+
 | Run | Setting | Gives |
 |---|---|---|
 | n24p46 | N = 24.46, coupling | lock time, lock point, smallest pump pulse, frac_spur_dbc |
