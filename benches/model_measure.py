@@ -11,6 +11,7 @@ PARAMETER_KEYS = ("corner", "vdd", "vco_inductance", "vco_c_fixed", "vco_c_unit"
                   "pump_code_fit", "pump_overlap", "window_delay", "filter_r1", "filter_c1", "filter_c2",
                   "filter_r3", "filter_c3", "bias_start")
 LIST_KEYS = ("vco_tune_v", "vco_tune_c")
+INTEGER_KEYS = ("vco_lock_band", "pump_code_fit")
 STATE_SHIFT = 8
 
 
@@ -73,6 +74,10 @@ def write_parameters(path, values, notes=(), complete=True):
             lines.append(f"{key} = {value}")
         elif key in LIST_KEYS:
             lines.append(f"{key} = " + " ".join(f"{float(item):.6e}" for item in value))
+        elif key in INTEGER_KEYS:
+            if float(value) != round(float(value)):
+                raise MeasurementError(f"parameters: {key} is not a whole number")
+            lines.append(f"{key} = {round(float(value))}")
         else:
             lines.append(f"{key} = {float(value):.6e}")
     Path(path).write_text("\n".join(lines) + "\n")

@@ -26,6 +26,7 @@ def test_parameters_read_and_written_back(tmp_path):
     assert values["filter_c1"] == pytest.approx(231e-12)
     assert values["vco_tune_v"].tolist() == pytest.approx([0.45, 0.675, 0.9, 1.125, 1.35])
     measure.write_parameters(tmp_path / "copy.txt", values, ["written back"])
+    assert "vco_lock_band = 11\n" in (tmp_path / "copy.txt").read_text()
     again = measure.read_parameters(tmp_path / "copy.txt")
     for key in measure.PARAMETER_KEYS:
         assert np.all(again[key] == values[key]) if key == "corner" else np.allclose(again[key], values[key])

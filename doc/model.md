@@ -155,6 +155,35 @@ transistor loop's response in the same form.
 For development you can run the bench on a given parameters file with
 `python3 benches/model.py --params tests/cases/model_params_tt.txt --workdir /tmp/model`.
 
+## Results
+
+No whole `signoff sim signoff/nicfracn.toml model` run has given figures yet. At tt the bench's fits ran on the
+schematic netlists, but the oscillator start fit of `benches/model_fit.py` found no oscillation in its 100 ns (the
+tank's swing decayed from the kick), and the netlist holds no lock window cell, so window_delay has no fit either.
+The column below is from the model run by `python3 benches/model.py --params FILE` on the other keys as those fits
+gave them at tt (schematic), with vco_start = 30 ns as in `tests/cases/model_params_tt.txt` and window_delay =
+3.898 ns from the lock window cell's own bench at tt. The fits took 5.1 minutes on one thread and the model runs
+24 s, the build included.
+
+| Figure | tt |
+|---|---|
+| lock_time_us | 29.52 |
+| search_end_us | 19.82 |
+| lock_band (fit_lock_band) | 10 (10) |
+| lock_vtune_v, lock_centre_distance_v | 0.779, 0.121 |
+| lock_gain_mhz_per_v | 76.4 |
+| phase_margin_deg | 63.1, least at 2.46 GHz (band 9, 77.9 MHz/V) |
+| bandwidth_mhz | 1.84 |
+| step_residual_pct, linear_residual_pct | 61.7, 62.5 |
+| pump_pulse_min_ns, pump_pulse_min_n23p41_ns | 0.513, 0.428 |
+| frac_spur_modulator_dbc, frac_spur_pump_dbc | -52.2, -52.1 |
+| frac_spur_dbc, frac_spur_fixed_instant_dbc | -52.1 (line at 4 MHz), -52.1 |
+
+The bandwidth is above the 1.25 MHz that the specification allows, because the oscillator's gain at the lock point
+is 76 MHz/V against the 40 MHz/V that the filter was designed for, and the pump code stays at 3'b100 in every band.
+The model's ten-cycle residual agrees with the linear loop within a point. The coupling's edge shift of 0.86 ps
+leaves every spur term within 0.1 dB of the pump term, below the modulator's own line.
+
 ## Tests
 
 `tests/test_model_blocks.py` builds the blocks with `tests/model_blocks_tb.sv` and checks each against its equation:
