@@ -13,6 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loop_linear  # noqa: E402
 import model_measure  # noqa: E402
+import oscillator_fit  # noqa: E402
 from model_measure import MeasurementError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -33,21 +34,13 @@ TARGET_FREQUENCY = 2.446e9
 FIT_PARALLEL = 2
 FIT_TIME_STEP = 5e-12
 ACQUIRE_STATE = 5
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
 class ModelError(RuntimeError):
     pass
 
 
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?", text.strip().lower())
-    if not match:
-        raise ModelError(f"not a SPICE number: {text}")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2) or "", 1.0)
-
-
-def coupling_amplitude(frequency):
+def coupling_amplitude(frequency, pll=None, divider=None):
     """Divider edge shift, peak, from the coupling capacitance of spice/pll.spice onto ps_out.
 
     The oscillator clock's fundamental (half the supply, peak) reaches ps_out through Cc over the node's
@@ -55,13 +48,16 @@ def coupling_amplitude(frequency):
     Cc / (Cc + Cnode) / (2 pi f). Cnode is the wire estimate of spice/divider.spice alone, without the gate
     loads, which overstates the shift.
     """
-    pll = (ROOT / "spice" / "pll.spice").read_text()
-    divider = (ROOT / "spice" / "divider.spice").read_text()
+    pll = (ROOT / "spice" / "pll.spice").read_text() if pll is None else pll
+    divider = (ROOT / "spice" / "divider.spice").read_text() if divider is None else divider
     coupling = re.search(r"^\.param\s+cc_vco_div\s*=\s*(\S+)", pll, re.MULTILINE | re.IGNORECASE)
     node = re.search(r"^c_wire_ps_out\s+ps_out\s+vss\s+(\S+)", divider, re.MULTILINE | re.IGNORECASE)
     if not coupling or not node:
         raise ModelError("coupling: cc_vco_div or c_wire_ps_out not found in spice/")
-    cc, cnode = spice_number(coupling.group(1)), spice_number(node.group(1))
+    try:
+        cc, cnode = oscillator_fit.spice_number(coupling.group(1)), oscillator_fit.spice_number(node.group(1))
+    except oscillator_fit.FitError as error:
+        raise ModelError(f"coupling: {error}") from None
     return cc / (cc + cnode) / (2 * math.pi * frequency), cc
 
 
@@ -154,7 +150,6 @@ def fit_parameters(environment, path):
     its lock point."""
     import count
     import model_fit
-    import oscillator_fit
     import spice
     workdir = environment["dir"]
     try:

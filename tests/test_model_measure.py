@@ -209,3 +209,17 @@ def test_agreement_of_known_responses_in_both_orders():
         measure.agreement_pct(_response(1.01), model, 300e-12)
     with pytest.raises(MeasurementError):
         measure.agreement_pct(model, transistors[:-1], 300e-12)
+
+
+def test_coupling_shift_from_the_spice_estimates():
+    print("coupling edge shift")
+    import model
+    shift, cc = model.coupling_amplitude(2.446e9, ".param cc_vco_div=0.2f\n", "c_wire_ps_out ps_out vss 15f\n")
+    assert cc == pytest.approx(0.2e-15)
+    assert shift == pytest.approx(0.2 / 15.2 / (2 * math.pi * 2.446e9), rel=1e-9)
+    double, _ = model.coupling_amplitude(2.446e9, ".param cc_vco_div=0.4f\n", "c_wire_ps_out ps_out vss 15f\n")
+    assert double == pytest.approx(shift * 2 * 15.2 / 15.4, rel=1e-9)
+    with pytest.raises(model.ModelError, match="not found"):
+        model.coupling_amplitude(2.446e9, "* no coupling\n", "c_wire_ps_out ps_out vss 15f\n")
+    with pytest.raises(model.ModelError):
+        model.coupling_amplitude(2.446e9, ".param cc_vco_div=f0.2\n", "c_wire_ps_out ps_out vss 15f\n")
