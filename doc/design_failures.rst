@@ -188,3 +188,8 @@ Model
      - The testbench's record read the cycle counter in the same time step in which the reference generator
        advanced it
      - The cycle index is taken at the rising edge
+   * - At ss_hot the model railed vtune at 23.41 and at 2.34 GHz
+     - The search keeps the band nearest the target at mid-window, and the fitted tuning curve rises only 5.4 MHz
+       above mid-window against a 16 MHz band step, so a target just above that band is out of reach
+     - None yet. The search must keep the band whose mid-window frequency lies above the target, or the varactor
+       must be centred on the window, which is listed as pending

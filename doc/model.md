@@ -160,29 +160,38 @@ For development you can run the bench on a given parameters file with
 No whole `signoff sim signoff/nicfracn.toml model` run has given figures yet. At tt the bench's fits ran on the
 schematic netlists, but the oscillator start fit of `benches/model_fit.py` found no oscillation in its 100 ns (the
 tank's swing decayed from the kick), and the netlist holds no lock window cell, so window_delay has no fit either.
-The column below is from the model run by `python3 benches/model.py --params FILE` on the other keys as those fits
-gave them at tt (schematic), with vco_start = 30 ns as in `tests/cases/model_params_tt.txt` and window_delay =
-3.898 ns from the lock window cell's own bench at tt. The fits took 5.1 minutes on one thread and the model runs
-24 s, the build included.
+The columns below come from the model, run by `python3 benches/model.py --params FILE` on the other keys as those
+fits gave them at each corner (schematic netlists, one thread, about 5 minutes a corner), with vco_start = 30 ns as in
+`tests/cases/model_params_tt.txt` and window_delay from the lock window cell's own bench at the corner (3.898,
+3.640 and 3.738 ns). The model's runs take about 24 s a corner, the build included.
 
-| Figure | tt |
-|---|---|
-| lock_time_us | 29.52 |
-| search_end_us | 19.82 |
-| lock_band (fit_lock_band) | 10 (10) |
-| lock_vtune_v, lock_centre_distance_v | 0.779, 0.121 |
-| lock_gain_mhz_per_v | 76.4 |
-| phase_margin_deg | 63.1, least at 2.46 GHz (band 9, 77.9 MHz/V) |
-| bandwidth_mhz | 1.84 |
-| step_residual_pct, linear_residual_pct | 61.7, 62.5 |
-| pump_pulse_min_ns, pump_pulse_min_n23p41_ns | 0.513, 0.428 |
-| frac_spur_modulator_dbc, frac_spur_pump_dbc | -52.2, -52.1 |
-| frac_spur_dbc, frac_spur_fixed_instant_dbc | -52.1 (line at 4 MHz), -52.1 |
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| lock_time_us | 29.52 | 37.09 | 29.73 |
+| lock_band (fit_lock_band) | 10 (10) | 4 (4) | 17 (16) |
+| lock_vtune_v | 0.779 | 0.738 | 0.961 |
+| lock_gain_mhz_per_v | 76.4 | 54.9 | 46.3 |
+| phase_margin_deg | 63.1 (2.46 GHz) | 62.5 at 24.46 only | 57.5 (2.34 GHz, band 24, 87.9 MHz/V) |
+| bandwidth_mhz | 1.84 | 1.64 | 0.86 |
+| step_residual_pct | 61.7 | | 79.8 |
+| linear_residual_pct | 62.5 | 70.9 | 79.9 |
+| pump_pulse_min_ns | 0.513 | 0.557 | 0.517 |
+| pump_pulse_min_n23p41_ns | 0.428 | no lock | 0.479 |
+| frac_spur_modulator_dbc | -52.2 | -54.0 | -58.2 |
+| frac_spur_pump_dbc | -52.1 | -54.2 | -58.1 |
+| frac_spur_dbc | -52.1 | -54.2 | -58.0 |
 
-The bandwidth is above the 1.25 MHz that the specification allows, because the oscillator's gain at the lock point
-is 76 MHz/V against the 40 MHz/V that the filter was designed for, and the pump code stays at 3'b100 in every band.
-The model's ten-cycle residual agrees with the linear loop within a point. The coupling's edge shift of 0.86 ps
-leaves every spur term within 0.1 dB of the pump term, below the modulator's own line.
+At ss_hot the model does not lock at 23.41 or at 2.34 GHz. The search keeps band 11 for 2.341 GHz, 7.7 MHz below
+the target at mid-window, and the fitted curve of that corner rises only 5.4 MHz from mid-window to its last point
+at 1.19 V, so the pump drives vtune into the rail and the assertion stops the run. The ss_hot figures at 24.46 come
+from the same runs with the 23.41 setting replaced, read from the records. Note that the model holds the varactor
+flat beyond the fitted table, so it cannot tell whether the transistor oscillator would still reach the target above
+1.19 V.
+
+The bandwidth at tt and ss_hot is above the 1.25 MHz that the specification allows, because the oscillator's gain
+at the lock point is 55 to 76 MHz/V against the 40 MHz/V that the filter was designed for. The model's ten-cycle
+residual agrees with the linear loop within a point. The coupling's edge shift of 0.86 ps leaves every spur term
+within 0.2 dB of the pump term, below the modulator's own line.
 
 ## Tests
 
