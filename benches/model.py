@@ -11,7 +11,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import loop_linear  # noqa: E402
 import model_measure  # noqa: E402
+import oscillator_fit  # noqa: E402
 from model_measure import MeasurementError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,6 +22,7 @@ MAIN_SETTING = (24, 23, 50)
 MODULATOR_PERIOD = 100
 WIDE_SETTING = (23, 26869, 65535)
 MARGIN_SETTINGS = {"2.34": (23, 2, 5), "2.40": (24, 0, 2), "2.46": (24, 3, 5)}
+MARGIN_SEED = 0
 RUN_CYCLES = 9000
 SPUR_CYCLES = 2000
 STEP = 300e-12
@@ -27,22 +30,17 @@ STEP_CYCLE = 8000
 STEP_BEFORE = 3
 STEP_AFTER = 10
 RUN_TIMEOUT = 120
-LOCKED_STATE = 6
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+TARGET_FREQUENCY = 2.446e9
+FIT_PARALLEL = 2
+FIT_TIME_STEP = 5e-12
+ACQUIRE_STATE = 5
 
 
 class ModelError(RuntimeError):
     pass
 
 
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?", text.strip().lower())
-    if not match:
-        raise ModelError(f"not a SPICE number: {text}")
-    return float(match.group(1)) * SUFFIXES.get(match.group(2) or "", 1.0)
-
-
-def coupling_amplitude(frequency):
+def coupling_amplitude(frequency, pll=None, divider=None):
     """Divider edge shift, peak, from the coupling capacitance of spice/pll.spice onto ps_out.
 
     The oscillator clock's fundamental (half the supply, peak) reaches ps_out through Cc over the node's
@@ -50,13 +48,16 @@ def coupling_amplitude(frequency):
     Cc / (Cc + Cnode) / (2 pi f). Cnode is the wire estimate of spice/divider.spice alone, without the gate
     loads, which overstates the shift.
     """
-    pll = (ROOT / "spice" / "pll.spice").read_text()
-    divider = (ROOT / "spice" / "divider.spice").read_text()
+    pll = (ROOT / "spice" / "pll.spice").read_text() if pll is None else pll
+    divider = (ROOT / "spice" / "divider.spice").read_text() if divider is None else divider
     coupling = re.search(r"^\.param\s+cc_vco_div\s*=\s*(\S+)", pll, re.MULTILINE | re.IGNORECASE)
     node = re.search(r"^c_wire_ps_out\s+ps_out\s+vss\s+(\S+)", divider, re.MULTILINE | re.IGNORECASE)
     if not coupling or not node:
         raise ModelError("coupling: cc_vco_div or c_wire_ps_out not found in spice/")
-    cc, cnode = spice_number(coupling.group(1)), spice_number(node.group(1))
+    try:
+        cc, cnode = oscillator_fit.spice_number(coupling.group(1)), oscillator_fit.spice_number(node.group(1))
+    except oscillator_fit.FitError as error:
+        raise ModelError(f"coupling: {error}") from None
     return cc / (cc + cnode) / (2 * math.pi * frequency), cc
 
 
@@ -116,10 +117,13 @@ def lock_point(records, name):
 
 
 def margin_at(parameters, band, code, vtune, ratio):
+    """Margin, crossover and bandwidth of the linear loop at a lock point, with the gain of the tank equation."""
     gain = model_measure.tank_gain(parameters, band, vtune)
-    pump = 0.5 * (parameters["pump_up"] + parameters["pump_down"]) * code / parameters["pump_code_fit"]
-    margin, crossover, bandwidth = model_measure.loop_figures(parameters, pump, gain, ratio, REFERENCE_PERIOD)
-    return margin, crossover, bandwidth, gain
+    try:
+        loop = loop_linear.from_parameters(parameters, gain, ratio, code)
+        return loop.phase_margin(), loop.crossover(), loop.bandwidth(), gain
+    except loop_linear.LoopError as error:
+        raise MeasurementError(f"linear loop at band {band}, {vtune:.3f} V: {error}") from None
 
 
 def step_response(parameters, workdir, model=None, setting=MAIN_SETTING, step_cycle=STEP_CYCLE, step=STEP):
@@ -142,13 +146,27 @@ def step_response(parameters, workdir, model=None, setting=MAIN_SETTING, step_cy
 
 
 def fit_parameters(environment, path):
-    """Fit every key of the parameters file at the corner from the block benches' runs."""
+    """Fit every key of the parameters file at the corner: the loaded oscillator first, then the other blocks at
+    its lock point."""
+    import count
+    import model_fit
+    import spice
+    workdir = environment["dir"]
     try:
-        import model_fit  # noqa: F401
-        import oscillator_fit  # noqa: F401
-    except ImportError as error:
-        raise ModelError(f"block fits not available: {error}") from None
-    raise ModelError("block fits: benches/model_fit.py and benches/oscillator_fit.py give no parameters file yet")
+        runner = oscillator_fit.Runner(workdir, FIT_PARALLEL)
+        fit = oscillator_fit.fit_oscillator(environment, runner, TARGET_FREQUENCY, FIT_TIME_STEP)
+        values, notes = model_fit.fit_all(environment, workdir, fit["vtune"])
+    except (oscillator_fit.FitError, model_fit.FitError, spice.SimulationError, count.CountError) as error:
+        raise ModelError(f"block fits failed: {error}") from None
+    values.update(oscillator_fit.oscillator_parameters(fit))
+    for note in notes:
+        print(f"  {note}", flush=True)
+    print(f"  {len(runner.times)} oscillator runs", flush=True)
+    missing = [key for key in model_measure.PARAMETER_KEYS if key not in values]
+    if missing:
+        model_measure.write_parameters(path, values, notes, complete=False)
+        raise ModelError(f"block fits give no {', '.join(missing)} (partial file {path})")
+    model_measure.write_parameters(path, values, notes)
 
 
 def main():
@@ -186,6 +204,12 @@ def main():
     coupled = (f"+couple={amplitude:.6e}",)
     full, lock_run_time = run(model, parameters_path, workdir, "n24p46", MAIN_SETTING, extra=coupled)
     lock_time = model_measure.lock_time(full["t_ref"], full["phase_cycles"], full["lock"], ratio, MODULATOR_PERIOD)
+    always = np.ones_like(full["lock"])
+    settle_time = model_measure.lock_time(full["t_ref"], full["phase_cycles"], always, ratio, MODULATOR_PERIOD)
+    acquiring = np.nonzero(full["state"] == ACQUIRE_STATE)[0]
+    if acquiring.size == 0:
+        raise MeasurementError("n24p46: the sequencer never reached acquisition")
+    search_end = full["t_ref"][acquiring[0]]
     band, code, vtune = lock_point(full, "n24p46")
     pulse = smallest_pulse(full, "n24p46")
 
@@ -209,8 +233,9 @@ def main():
     print("phase margin", flush=True)
     margins = {}
     for label, setting in MARGIN_SETTINGS.items():
+        # The SEED register's reset value is chosen for 23/50 and may not lie below these moduli
         records, _ = run(model, parameters_path, workdir, f"margin_{label.replace('.', 'p')}", setting,
-                         extra=coupled)
+                         extra=coupled + (f"+seed={MARGIN_SEED}",))
         point = lock_point(records, label)
         margin, crossover, _, gain = margin_at(parameters, *point, setting[0] + setting[1] / setting[2])
         margins[label] = margin
@@ -218,16 +243,27 @@ def main():
               f"gain {gain / 1e6:.1f} MHz/V, crossover {crossover / 1e3:.0f} kHz, margin {margin:.1f} deg", flush=True)
     worst, margin = model_measure.least(margins)
     _, crossover, bandwidth, gain = margin_at(parameters, band, code, vtune, ratio)
+    linear_residual = loop_linear.from_parameters(parameters, gain, ratio, code).residual_pct()
+
+    # Ten-cycle step response, as the agreement row takes it
+    print("step response", flush=True)
+    response = step_response(parameters_path, workdir, model)
+    step_residual = -100 * response[-1] / STEP
 
     print(f"lock_band = {band}")
+    print(f"fit_lock_band = {int(parameters['vco_lock_band'])}")
     print(f"lock_vtune_v = {vtune:.4f}")
     print(f"lock_centre_distance_v = {abs(vtune - parameters['vdd'] / 2):.4f}")
     print(f"lock_gain_mhz_per_v = {gain / 1e6:.2f}")
     print(f"lock_time_us = {lock_time * 1e6:.2f}")
+    print(f"search_end_us = {search_end * 1e6:.2f}")
+    print(f"frequency_settled_us = {settle_time * 1e6:.2f}")
     print(f"phase_margin_deg = {margin:.2f}")
     print(f"phase_margin_at_ghz = {worst}")
     print(f"crossover_mhz = {crossover / 1e6:.4f}")
     print(f"bandwidth_mhz = {bandwidth / 1e6:.4f}")
+    print(f"step_residual_pct = {step_residual:.2f}")
+    print(f"linear_residual_pct = {linear_residual:.2f}")
     print(f"pump_pulse_min_ns = {pulse * 1e9:.4f}")
     print(f"pump_pulse_min_n23p41_ns = {wide_pulse * 1e9:.4f}")
     print(f"frac_spur_modulator_dbc = {terms['modulator'][0]:.2f}")

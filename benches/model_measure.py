@@ -1,4 +1,4 @@
-"""Model measurements: records, lock time, loop margin and bandwidth, spurs and step response"""
+"""Model measurements: records, lock time, tank gain, spurs and step response"""
 import math
 from pathlib import Path
 
@@ -11,6 +11,7 @@ PARAMETER_KEYS = ("corner", "vdd", "vco_inductance", "vco_c_fixed", "vco_c_unit"
                   "pump_code_fit", "pump_overlap", "window_delay", "filter_r1", "filter_c1", "filter_c2",
                   "filter_r3", "filter_c3", "bias_start")
 LIST_KEYS = ("vco_tune_v", "vco_tune_c")
+INTEGER_KEYS = ("vco_lock_band", "pump_code_fit")
 STATE_SHIFT = 8
 
 
@@ -58,10 +59,14 @@ def read_parameters(path):
     return values
 
 
-def write_parameters(path, values):
-    """Write a parameters file in the order of PARAMETER_KEYS."""
-    lines = []
+def write_parameters(path, values, notes=(), complete=True):
+    """Write a parameters file in the order of PARAMETER_KEYS, with notes as comments first.
+
+    With complete False a missing key is left out, so that a partial fit can still be read."""
+    lines = [f"# {note}" for note in notes]
     for key in PARAMETER_KEYS:
+        if key not in values and not complete:
+            continue
         if key not in values:
             raise MeasurementError(f"parameters: {key} missing")
         value = values[key]
@@ -69,6 +74,10 @@ def write_parameters(path, values):
             lines.append(f"{key} = {value}")
         elif key in LIST_KEYS:
             lines.append(f"{key} = " + " ".join(f"{float(item):.6e}" for item in value))
+        elif key in INTEGER_KEYS:
+            if float(value) != round(float(value)):
+                raise MeasurementError(f"parameters: {key} is not a whole number")
+            lines.append(f"{key} = {round(float(value))}")
         else:
             lines.append(f"{key} = {float(value):.6e}")
     Path(path).write_text("\n".join(lines) + "\n")
@@ -162,45 +171,6 @@ def tank_gain(parameters, band, vtune):
     index = min(max(np.searchsorted(voltages, vtune) - 1, 0), voltages.size - 2)
     low, high = voltages[index], voltages[index + 1]
     return (tank_frequency(parameters, band, high) - tank_frequency(parameters, band, low)) / (high - low)
-
-
-def filter_transimpedance(parameters, s):
-    """vtune over pump current of the third-order filter, at complex frequency s."""
-    r1, c1, c2 = parameters["filter_r1"], parameters["filter_c1"], parameters["filter_c2"]
-    r3, c3 = parameters["filter_r3"], parameters["filter_c3"]
-    admittance = s * c2 + 1 / (r1 + 1 / (s * c1)) + 1 / (r3 + 1 / (s * c3))
-    return 1 / admittance / (1 + s * r3 * c3)
-
-
-def open_loop(parameters, frequency, pump_current, gain, ratio, reference_period):
-    """Open-loop gain of the loop with the detector's half-period sampling delay."""
-    s = 2j * math.pi * np.asarray(frequency, dtype=float)
-    delay = np.exp(-s * reference_period / 2)
-    return pump_current * filter_transimpedance(parameters, s) * gain / (ratio * s) * delay
-
-
-def loop_figures(parameters, pump_current, gain, ratio, reference_period):
-    """Phase margin (deg), crossover (Hz) and closed-loop -3 dB bandwidth of the jitter transfer (Hz)."""
-    frequency = np.logspace(3, 8, 20001)
-    loop = open_loop(parameters, frequency, pump_current, gain, ratio, reference_period)
-    magnitude = np.abs(loop)
-    below = np.nonzero(magnitude < 1)[0]
-    if below.size == 0 or below[0] == 0 or magnitude[0] < 1:
-        raise MeasurementError("open loop has no single crossover between 1 kHz and 100 MHz")
-    index = below[0]
-    fraction = math.log(magnitude[index - 1]) / (math.log(magnitude[index - 1]) - math.log(magnitude[index]))
-    crossover = frequency[index - 1] * (frequency[index] / frequency[index - 1]) ** fraction
-    phase = np.angle(open_loop(parameters, crossover, pump_current, gain, ratio, reference_period), deg=True)
-    margin = 180 + (phase if phase <= 0 else phase - 360)
-    closed = np.abs(loop / (1 + loop))
-    outside = np.nonzero(closed < 1 / math.sqrt(2))[0]
-    outside = outside[frequency[outside] > crossover / 10]
-    if outside.size == 0:
-        raise MeasurementError("closed loop does not fall 3 dB below 100 MHz")
-    index = outside[0]
-    bandwidth = np.interp(1 / math.sqrt(2), [closed[index], closed[index - 1]],
-                          [frequency[index], frequency[index - 1]])
-    return margin, crossover, bandwidth
 
 
 def spur_dbc(phase_cycles, ratio, period):

@@ -25,10 +25,22 @@ def test_parameters_read_and_written_back(tmp_path):
     assert values["corner"] == "tt"
     assert values["filter_c1"] == pytest.approx(231e-12)
     assert values["vco_tune_v"].tolist() == pytest.approx([0.45, 0.675, 0.9, 1.125, 1.35])
-    measure.write_parameters(tmp_path / "copy.txt", values)
+    measure.write_parameters(tmp_path / "copy.txt", values, ["written back"])
+    assert "vco_lock_band = 11\n" in (tmp_path / "copy.txt").read_text()
     again = measure.read_parameters(tmp_path / "copy.txt")
     for key in measure.PARAMETER_KEYS:
         assert np.all(again[key] == values[key]) if key == "corner" else np.allclose(again[key], values[key])
+
+
+def test_partial_parameters_are_written_only_on_request(tmp_path):
+    print("partial parameters")
+    values = parameters()
+    del values["window_delay"]
+    with pytest.raises(MeasurementError, match="window_delay missing"):
+        measure.write_parameters(tmp_path / "partial.txt", values)
+    measure.write_parameters(tmp_path / "partial.txt", values, complete=False)
+    with pytest.raises(MeasurementError, match="missing window_delay"):
+        measure.read_parameters(tmp_path / "partial.txt")
 
 
 def test_garbled_or_missing_parameters_fail(tmp_path):
@@ -51,8 +63,9 @@ def test_records_and_phase_error():
     records = measure.read_records(CASES / "model_records.txt")
     assert records["cycle"].size == 12
     errors = measure.phase_errors(records)
-    assert errors[0] == pytest.approx(7.017573832900000e-05 - 7.017470000000000e-05, abs=1e-15)
+    assert errors[0] == pytest.approx(7.018518268500000e-05 - 7.018470000000000e-05, abs=1e-15)
     assert errors == pytest.approx(records["up_width"] - records["dn_width"], abs=1e-15)
+    assert np.all(records["state"] == 6) and np.all(records["lock"] == 1)
     records["div_edges"][3] = 2
     records["div_edges"][4] = 0
     errors = measure.phase_errors(records)
@@ -130,33 +143,6 @@ def test_tank_frequency_and_gain():
         measure.tank_gain(values, 11, 1.6)
 
 
-def test_loop_figures_match_the_filter_design():
-    # doc/pump.md: Kvco 40 MHz/V, N 24.46, 300 uA: crossover 687 kHz, margin 71.7 deg, bandwidth 963 kHz,
-    # 71.6 deg at half the gain and 64.1 deg at twice, without the detector's delay
-    print("loop figures against the filter design")
-    values = parameters()
-    margin, crossover, bandwidth = measure.loop_figures(values, 300e-6, 40e6, RATIO, 1e-300)
-    assert crossover == pytest.approx(687e3, rel=0.01)
-    assert margin == pytest.approx(71.7, abs=0.2)
-    assert bandwidth == pytest.approx(963e3, rel=0.01)
-    assert measure.loop_figures(values, 150e-6, 40e6, RATIO, 1e-300)[0] == pytest.approx(71.6, abs=0.2)
-    assert measure.loop_figures(values, 600e-6, 40e6, RATIO, 1e-300)[0] == pytest.approx(64.1, abs=0.2)
-
-    # The half-period delay takes 360 fc T / 2 from the margin
-    delayed, crossover_delayed, _ = measure.loop_figures(values, 300e-6, 40e6, RATIO, PERIOD)
-    assert crossover_delayed == pytest.approx(crossover, rel=1e-9)
-    assert margin - delayed == pytest.approx(360 * crossover * PERIOD / 2, rel=0.01)
-
-    # Twice the gain doubles the crossover roughly, never halves it
-    assert measure.loop_figures(values, 600e-6, 40e6, RATIO, PERIOD)[1] > 1.5 * crossover
-
-
-def test_loop_without_crossover_fails():
-    values = parameters()
-    with pytest.raises(MeasurementError, match="crossover"):
-        measure.loop_figures(values, 1e-12, 1.0, RATIO, PERIOD)
-
-
 def _tones(amplitudes, cycles=2000, drift=0.0):
     """Oscillator phase in cycles with phase tones of the given peak radians at fractions of the reference."""
     k = np.arange(cycles)
@@ -223,3 +209,17 @@ def test_agreement_of_known_responses_in_both_orders():
         measure.agreement_pct(_response(1.01), model, 300e-12)
     with pytest.raises(MeasurementError):
         measure.agreement_pct(model, transistors[:-1], 300e-12)
+
+
+def test_coupling_shift_from_the_spice_estimates():
+    print("coupling edge shift")
+    import model
+    shift, cc = model.coupling_amplitude(2.446e9, ".param cc_vco_div=0.2f\n", "c_wire_ps_out ps_out vss 15f\n")
+    assert cc == pytest.approx(0.2e-15)
+    assert shift == pytest.approx(0.2 / 15.2 / (2 * math.pi * 2.446e9), rel=1e-9)
+    double, _ = model.coupling_amplitude(2.446e9, ".param cc_vco_div=0.4f\n", "c_wire_ps_out ps_out vss 15f\n")
+    assert double == pytest.approx(shift * 2 * 15.2 / 15.4, rel=1e-9)
+    with pytest.raises(model.ModelError, match="not found"):
+        model.coupling_amplitude(2.446e9, "* no coupling\n", "c_wire_ps_out ps_out vss 15f\n")
+    with pytest.raises(model.ModelError):
+        model.coupling_amplitude(2.446e9, ".param cc_vco_div=f0.2\n", "c_wire_ps_out ps_out vss 15f\n")

@@ -68,13 +68,14 @@ tests and development runs only.
 
 `model/nicfracn_model_tb.sv` drives the reference at 100 MHz with exact edge times, pulses `rst_n`, and writes NINT,
 NUM, DEN and CTRL (enable, frac_en when K is not 0, offset_en, commit) over APB at 80 MHz. It then reads STATUS
-continuously. Half a cycle after each reference edge it writes one record.
+continuously. A refused setting (cfg_error after the commit) stops the run. Half a cycle after each reference
+edge it writes one record.
 
 | Plusarg | Meaning |
 |---|---|
 | `+params=FILE`, `+records=FILE`, `+cycles=N` | parameters, records and reference cycles after reset |
 | `+nint=`, `+num=`, `+den=` | ratio, 24 23 50 unless given |
-| `+seed=` | SEED written over APB, the register's reset value unless given |
+| `+seed=` | SEED written over APB, the register's reset value unless given. The logic refuses a seed that is not below M, so give one for any other modulus |
 | `+offset=0` | offset current off in fractional mode |
 | `+linear` | up and down currents both at their mean |
 | `+couple=S` | peak `div_clk` shift of the coupling, in seconds |
@@ -101,7 +102,13 @@ sees Nint = 0 at its first clock. With ones, the pulsed `rst_n` reaches every as
 ## Bench model
 
 `benches/model.py` (bench `model`) fits the blocks at the corner, writes the parameters file in `$SIGNOFF_DIR`,
-builds the model and runs it from reset eight times, about a second each.
+builds the model and runs it from reset ten times, about a second each.
+
+The fits come first. `fit_oscillator()` of `benches/oscillator_fit.py` finds the band and the tuning table around
+the lock point from the loop deck's own top level with the pump off (about seven runs of 30 to 50 s, two at a time).
+`fit_all()` of `benches/model_fit.py` then measures the pump and the filter at that lock point, the divider's delay,
+the bias start and the oscillator start. A key that the fits cannot give stops the bench, and the keys that they
+did give are left in `model_parameters.txt` for you to read.
 
 | Run | Setting | Gives |
 |---|---|---|
@@ -111,20 +118,24 @@ builds the model and runs it from reset eight times, about a second each.
 | n24p46_fixed_instant | 24.46, fixed-instant coupling | the bound of the coupling's fixed-instant form |
 | n23p41 | 23 + 26869/65535, coupling | smallest pump pulse at the widest modulator swing |
 | margin_2p34, margin_2p40, margin_2p46 | 23.4, 24 and 24.6 | band, pump code and vtune that the search and the loop pick |
+| step, step_reference | 24.46 with and without a 300 ps reference step at cycle 8000 | the step response |
 
 | Figure | Meaning |
 |---|---|
 | lock_time_us | reset release to the time from which lock stays asserted and the frequency, averaged over one modulator period (100 cycles), stays within 1 ppm |
+| search_end_us, frequency_settled_us | reset release to the sequencer's ACQUIRE state, and to the frequency alone held within 1 ppm |
 | phase_margin_deg | least margin of the three margin runs, with the detector's half-period delay |
 | bandwidth_mhz | closed-loop -3 dB bandwidth of the jitter transfer at 24.46 |
 | lock_centre_distance_v | distance of the lock point's vtune from half the supply |
+| lock_band, fit_lock_band | band that the logic's search chose at 24.46, and the band that the oscillator fit locks in |
+| step_residual_pct, linear_residual_pct | share of a 300 ps reference step left ten cycles after it, in the model and in the linear loop of `benches/loop_linear.py` at the same lock point |
 | pump_pulse_min_ns, pump_pulse_min_n23p41_ns | shortest UP pulse less the DN pulse over the last 2,000 cycles |
 | frac_spur_dbc | largest line of the output phase off the reference harmonics, whole model |
 | frac_spur_modulator_dbc, frac_spur_pump_dbc, frac_spur_fixed_instant_dbc | the same for each term |
 
-Margin and bandwidth come from the open loop I Z(s) Kvco / (N s) e^(-s T/2), with I the mean of the fitted pump
-currents at the code that the logic chose, Z(s) the filter's transimpedance to vtune, and Kvco the slope of the tank
-equation at the lock point. The spur is taken from the oscillator phase at 2,000 consecutive reference edges in lock
+Margin and bandwidth come from the linear loop of `benches/loop_linear.py` (open loop I Z(s) Kvco / (N s) with the
+detector's half-period delay), with I the mean of the fitted pump currents at the code that the logic chose and
+Kvco the slope of the tank equation at the lock point that the model reached. The spur is taken from the oscillator phase at 2,000 consecutive reference edges in lock
 (20 modulator periods), less a straight line, through an FFT. A line of peak phase deviation b radians reads
 20 log10(b / 2) dBc.
 
@@ -143,6 +154,44 @@ transistor loop's response in the same form.
 
 For development you can run the bench on a given parameters file with
 `python3 benches/model.py --params tests/cases/model_params_tt.txt --workdir /tmp/model`.
+
+## Results
+
+No whole `signoff sim signoff/nicfracn.toml model` run has given figures yet. At tt the bench's fits ran on the
+schematic netlists, but the oscillator start fit of `benches/model_fit.py` found no oscillation in its 100 ns (the
+tank's swing decayed from the kick), and the netlist holds no lock window cell, so window_delay has no fit either.
+The columns below come from the model, run by `python3 benches/model.py --params FILE` on the other keys as those
+fits gave them at each corner (schematic netlists, one thread, about 5 minutes a corner), with vco_start = 30 ns as in
+`tests/cases/model_params_tt.txt` and window_delay from the lock window cell's own bench at the corner (3.898,
+3.640 and 3.738 ns). The model's runs take about 24 s a corner, the build included.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| lock_time_us | 29.52 | 37.09 | 29.73 |
+| lock_band (fit_lock_band) | 10 (10) | 4 (4) | 17 (16) |
+| lock_vtune_v | 0.779 | 0.738 | 0.961 |
+| lock_gain_mhz_per_v | 76.4 | 54.9 | 46.3 |
+| phase_margin_deg | 63.1 (2.46 GHz) | 62.5 at 24.46 only | 57.5 (2.34 GHz, band 24, 87.9 MHz/V) |
+| bandwidth_mhz | 1.84 | 1.64 | 0.86 |
+| step_residual_pct | 61.7 | | 79.8 |
+| linear_residual_pct | 62.5 | 70.9 | 79.9 |
+| pump_pulse_min_ns | 0.513 | 0.557 | 0.517 |
+| pump_pulse_min_n23p41_ns | 0.428 | no lock | 0.479 |
+| frac_spur_modulator_dbc | -52.2 | -54.0 | -58.2 |
+| frac_spur_pump_dbc | -52.1 | -54.2 | -58.1 |
+| frac_spur_dbc | -52.1 | -54.2 | -58.0 |
+
+At ss_hot the model does not lock at 23.41 or at 2.34 GHz. The search keeps band 11 for 2.341 GHz, 7.7 MHz below
+the target at mid-window, and the fitted curve of that corner rises only 5.4 MHz from mid-window to its last point
+at 1.19 V, so the pump drives vtune into the rail and the assertion stops the run. The ss_hot figures at 24.46 come
+from the same runs with the 23.41 setting replaced, read from the records. Note that the model holds the varactor
+flat beyond the fitted table, so it cannot tell whether the transistor oscillator would still reach the target above
+1.19 V.
+
+The bandwidth at tt and ss_hot is above the 1.25 MHz that the specification allows, because the oscillator's gain
+at the lock point is 55 to 76 MHz/V against the 40 MHz/V that the filter was designed for. The model's ten-cycle
+residual agrees with the linear loop within a point. The coupling's edge shift of 0.86 ps leaves every spur term
+within 0.2 dB of the pump term, below the modulator's own line.
 
 ## Tests
 
