@@ -17,22 +17,24 @@ capacitors. Each run lasts 27 ns. Its frequency is counted over whole divider pe
 the pulling that the divider's own edges cause within a period, and the mean vtune over the same periods is
 taken as the run's tuning voltage.
 
-The fit works in four rounds of two runs, at most two ngspice processes at a time.
+The fit works in three rounds, with at most two ngspice processes at a time.
 
 1. Bands 4 and 20 at half the supply give the band line, the tank capacitance C = 1 / (L (2 pi f)^2) against the
-   band code. The band nearest 2.446 GHz on that line is chosen.
-2. The chosen band is run at 30 % and 70 % of the supply, and the lock point is estimated along the line between
-   them. Where that estimate lies outside the tuning window (25 % to 75 % of the supply, less 1 % of the supply
-   at each end), the next band towards it is tried, at most twice. A small-signal run of the varactor cell at
-   half the supply runs beside this round.
-3. Two runs 0.03 times the supply apart, straddling the estimate, refine it by interpolation in the four
-   points.
-4. Two more runs straddle the refined estimate. The first alignment run of the loop deck (below) runs beside
-   them.
+   band code. The band nearest 2.446 GHz on that line is tried first.
+2. That band is run at 30 % and 70 % of the supply. Through the tank equation these two points also estimate the
+   lock point in each neighbour band, and the band whose lock point lies nearest mid-window is kept. A move to a
+   neighbour repeats this round in the new band (at most twice). A small-signal run of the varactor cell at half
+   the supply runs beside the first of these rounds.
+3. Three runs 0.03 times the supply apart are placed about the lock point, estimated from the two points and the
+   band line's frequency at mid-window. The first alignment run of the loop deck (below) runs beside them.
 
-Every preset lies inside the window, and a run whose vtune settles outside it stops the bench. The lock point is
-interpolated in the six points and the gain is the slope at the lock point of the parabola through the three
-nearest points.
+Every preset lies inside the tuning window (25 % to 75 % of the supply, less 1 % of the supply at each end), and a
+run whose vtune settles outside the window stops the bench. The lock point is interpolated in the five points and
+the gain is the slope at the lock point of the parabola through the three nearest points.
+
+Note that the band kept is not always the one whose frequency at mid-window is nearest the target. At tt with a
+2.5 ps step the band line picks band 11, whose lock point lies at 1.22 V where the varactor's curve has flattened to
+about 5 MHz/V, and the fit moves to band 10 (0.77 V, 74 MHz/V). Both are from bench loop at tt on the schematic.
 
 The fit writes the oscillator keys of the model parameters file to `model_parameters.txt` in the bench's run
 folder. `vco_inductance` is the coil model's inductance. The band line gives `vco_c_unit` and the tank
@@ -48,19 +50,22 @@ C1 node, the pump output and vtune at the fitted preset, both detector flops low
 The reference is a PWL source with 100 ps edges through 50 ohm into the kit reference buffer.
 
 An alignment run of the whole deck for 50 ns with the pump disabled gives the divider's edges and the true
-frequency. The first one runs at the fit's refined estimate. If its frequency is more than 50 ppm from the target,
-the next preset comes from the fitted curve shifted by the offset that the run showed, and any third run follows
-the secant of the last two (three runs at most). Note that the loop deck reads a few hundred ppm faster than the
-fit runs at the same preset, because its co-simulation events shorten the time steps and the trapezoidal
-integration's phase error falls with the step.
+frequency. The first one runs at the lock point estimated in the fit's last round. If its frequency is more than 50
+ppm from the target, the next preset comes from the fitted curve shifted by the offset that the run showed, and any
+third run follows the secant of the last two (three runs at most). Note that the loop deck can read up to a few
+hundred ppm faster than the fit runs at the same preset, because its co-simulation events shorten the time steps
+and the trapezoidal integration's phase error falls with the step.
 
-The first divider edge that can be matched gets a reference edge 1.2 ns plus the buffer delay ahead of it, so the
-detector starts with a clean pair. The pump is enabled midway between the divider edge of the first matched pair
-and the next reference edge, at least 1 ns from both, and the bench checks that the next two edges form a matched
-pair again. The start therefore works with a detector that is free from the start and with one that is held in
-reset until `en_cp` rises. The periodic reference follows, phased from the alignment run so that the reference
-leads the divider by the offset current's 12 % of a period. Three warm cycles let the pump's cascodes settle after
-its enable. Three cycles in lock follow, then the reference steps 300 ps late and ten more cycles run.
+A kit flip-flop in the detector does not always keep its .ic state, and its DN flop can come up set within the
+first nanosecond. The reference therefore starts with a lone edge 4 ns after the first divider edge, which leaves
+the detector idle whichever state it came up in. The next divider edge gets a reference edge 1.2 ns plus the
+buffer delay ahead of it, so the detector sees a clean pair. The pump is enabled midway between that pair's
+divider edge and the next reference edge, at least 1 ns from both, and the bench checks that the next two edges
+form a matched pair again. The start therefore works with today's detector and with one that is held in reset
+until `en_cp` rises, which ignores the edges before it. The periodic reference follows, phased from the alignment
+run so that the reference leads the divider by the offset current's 12 % of a period. Three warm cycles let the
+pump's cascodes settle after its enable. Three cycles in lock follow, then the reference steps 300 ps late and ten
+more cycles run.
 
 The run with the step and the run without it are independent decks, so they run side by side as two single-thread
 ngspice processes.
@@ -90,9 +95,45 @@ same deck until the step, so their phase errors agree exactly before it.
 The divider loads the ratio at a fixed state, and the period that starts at a `div_clk` rising edge has the ratio
 that r4..r0 carry at that edge. The modulator holds its reset ratio (24) for the first three edges after reset.
 
+## Results
+
+The figures below come from `signoff sim signoff/nicfracn.toml loop` on the schematic netlists, one run at each
+corner with the 5 ps step. Three to eight other simulations shared the eight cores during these runs, so the wall
+times are those of a loaded machine.
+
+| Figure | tt | ss_hot |
+|---|---|---|
+| count_errors | 0 | 0 |
+| residual_pct | 67.54 % | 76.2 % |
+| residual_less_modulator_pct | -43.80 % | 8.54 % |
+| power_mw | 9.060 | 8.661 |
+| fit_band | 10 | 4 |
+| fit_vtune_v | 0.782 V | 0.740 V |
+| kvco_mhz_per_v | 71.7 | 52.3 |
+| ngspice_runs | 12 | 12 |
+| Bench wall time | 9.7 min | 8.7 min |
+| Closed-loop runs, side by side | 4.7 min | 4.5 min |
+
 ## Time step and run time
 
-RESULTS
+Every run of the bench, fits included, uses a largest time step of 5 ps (about 80 steps an oscillator cycle). It
+was adopted after the whole bench ran at tt with 2.5 ps and with 5 ps, the same start sequence and the same band.
+Count errors agree and the residual differs by 0.8 of a point.
+
+| Step | count_errors | residual_pct | fit_vtune_v | Closed-loop runs, side by side | Bench wall time |
+|---|---|---|---|---|---|
+| 2.5 ps | 0 | 68.36 % | 0.770 V | 6.8 min | 15.1 min (14 runs) |
+| 5 ps | 0 | 67.54 % | 0.782 V | 4.7 min | 9.7 min (12 runs) |
+
+Both are bench loop at tt on the schematic. The 2.5 ps run was made outside signoff with `--time-step-ps 2.5` and
+the header and netlist of a signoff run, with four to five other simulations on the machine, and it spent one more
+round of fits on a band move. The 5 ps run is the one in the results above. A 10 ps step was tried before the
+detector's start was fixed. Its fit runs read 0.1 to 0.2 % slower than the loop deck at the same preset, and it
+was not run again.
+
+The bench makes 12 ngspice runs at most corners: seven fit runs, the varactor's small-signal run, two alignment runs
+and the two closed-loop runs. A band move adds two fit runs and a third alignment run is rare. At most two run at
+once, each on one thread. The closed-loop pair is about half of the bench's time, the fits about a quarter.
 
 You can compare time steps yourself by running the bench outside signoff with `--time-step-ps`, with the
 SIGNOFF_ variables set as signoff sets them.
