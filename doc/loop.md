@@ -101,18 +101,21 @@ The figures below come from `signoff sim signoff/nicfracn.toml loop` on the sche
 corner with the 5 ps step. Three to eight other simulations shared the eight cores during these runs, so the wall
 times are those of a loaded machine.
 
-| Figure | tt | ss_hot |
-|---|---|---|
-| count_errors | 0 | 0 |
-| residual_pct | 67.54 % | 76.2 % |
-| residual_less_modulator_pct | -43.80 % | 8.54 % |
-| power_mw | 9.060 | 8.661 |
-| fit_band | 10 | 4 |
-| fit_vtune_v | 0.782 V | 0.740 V |
-| kvco_mhz_per_v | 71.7 | 52.3 |
-| ngspice_runs | 12 | 12 |
-| Bench wall time | 9.7 min | 8.7 min |
-| Closed-loop runs, side by side | 4.7 min | 4.5 min |
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| count_errors | 0 | 0 | 0 |
+| residual_pct | 67.54 % | 76.2 % | 64.77 % |
+| residual_less_modulator_pct | -43.80 % | 8.54 % | -25.9 % |
+| power_mw | 9.060 | 8.661 | 9.86 |
+| fit_band | 10 | 4 | 16 |
+| fit_vtune_v | 0.782 V | 0.740 V | 0.733 V |
+| kvco_mhz_per_v | 71.7 | 52.3 | 107.1 |
+| ngspice_runs | 12 | 12 | 15 |
+| Bench wall time | 9.7 min | 8.7 min | 11.5 min |
+| Closed-loop runs, side by side | 4.7 min | 4.5 min | 4.3 min |
+
+At ff_cold the fit moved from band 17 to band 16, and the alignment took three runs, which adds three runs to the
+usual twelve.
 
 ## Time step and run time
 
@@ -131,8 +134,8 @@ round of fits on a band move. The 5 ps run is the one in the results above. A 10
 detector's start was fixed. Its fit runs read 0.1 to 0.2 % slower than the loop deck at the same preset, and it
 was not run again.
 
-The bench makes 12 ngspice runs at most corners: seven fit runs, the varactor's small-signal run, two alignment runs
-and the two closed-loop runs. A band move adds two fit runs and a third alignment run is rare. At most two run at
+Without a band move or a third alignment run the bench makes 12 ngspice runs: seven fit runs, the varactor's
+small-signal run, two alignment runs and the two closed-loop runs. A band move adds two fit runs. At most two run at
 once, each on one thread. The closed-loop pair is about half of the bench's time, the fits about a quarter.
 
 You can compare time steps yourself by running the bench outside signoff with `--time-step-ps`, with the
