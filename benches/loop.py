@@ -2,6 +2,7 @@
 """Transistor loop bench"""
 import argparse
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -58,7 +59,7 @@ class Loop:
         self.behavioural = behavioural
         self.runner = oscillator_fit.Runner(environment["dir"])
 
-    def includes(self, modulator=True):
+    def includes(self):
         lines = [f".include {self.env['header']}"]
         if self.behavioural:
             lines.append(f".include {ROOT / 'benches' / 'behavioural' / 'blocks.spice'}")
@@ -68,7 +69,7 @@ class Loop:
             for name in ("coil.spice", "vco.spice", "divider.spice"):
                 lines.append(f".include {ROOT / 'spice' / name}")
         lines.append(f".include {ROOT / 'spice' / 'pll.spice'}")
-        if modulator and not self.behavioural:
+        if not self.behavioural:
             lines.append(f".include {ROOT / 'spice' / 'modulator.spice'}")
             lines.append(f'.param modulator_lib="{MODULATOR_LIBRARY}"')
         return "\n".join(lines) + "\n"
@@ -82,8 +83,21 @@ class Loop:
         return analog, analog + bench
 
     def fit(self, alongside):
-        return oscillator_fit.fit_oscillator(self.env, self.runner, TARGET_FREQUENCY, self.time_step, alongside,
-                                             self.includes(modulator=False))
+        if self.behavioural:
+            return self.behavioural_fit(alongside)
+        return oscillator_fit.fit_oscillator(self.env, self.runner, TARGET_FREQUENCY, self.time_step, alongside)
+
+    def behavioural_fit(self, alongside):
+        """The behavioural oscillator's own line, from its subcircuit parameters, since it has no tank or bank."""
+        text = (ROOT / "benches" / "behavioural" / "blocks.spice").read_text()
+        header = re.search(r"^\.subckt vco .*$", text, re.MULTILINE | re.IGNORECASE).group(0)
+        values = {name: oscillator_fit.spice_number(value) for name, value in re.findall(r"(\w+)=(\S+)", header)}
+        presets = np.array([values["v0"] - 0.1, values["v0"] + 0.1])
+        frequencies = values["f0"] + values["kvco"] * (presets - values["v0"])
+        vtune = values["v0"] + (TARGET_FREQUENCY - values["f0"]) / values["kvco"]
+        folder = self.runner.run([alongside(0, vtune)])[0]
+        return {"band": 0, "estimate": vtune, "vtune": vtune, "gain": values["kvco"], "presets": presets,
+                "preset_frequencies": frequencies, "alongside": folder}
 
     def loop_deck(self, band, vtune, ref_edges, pump_on, stop, name):
         vdd = self.vdd
@@ -214,10 +228,11 @@ def main():
     fit = loop.fit(lambda band, vtune: ("align0", loop.loop_deck(band, vtune, guess, None, 5 * REFERENCE_PERIOD,
                                                                  "align0")))
     band, vtune = fit["band"], fit["estimate"]
-    oscillator_fit.write_parameters(
-        environment["dir"] / "model_parameters.txt",
-        {"corner": environment["corner"], "vdd": vdd, **oscillator_fit.oscillator_parameters(fit)},
-        f"oscillator fit of bench loop at {environment['corner']}, written by benches/loop.py")
+    if not arguments.behavioural:
+        oscillator_fit.write_parameters(
+            environment["dir"] / "model_parameters.txt",
+            {"corner": environment["corner"], "vdd": vdd, **oscillator_fit.oscillator_parameters(fit)},
+            f"oscillator fit of bench loop at {environment['corner']}, written by benches/loop.py")
     print(f"fit_band = {band}")
     print(f"fit_vtune_v = {fit['vtune']:.4f}")
     print(f"kvco_mhz_per_v = {fit['gain'] / 1e6:.2f}")

@@ -294,7 +294,7 @@ def start_lines(prefix, vdd):
             f"* The bank's plates have no DC path, so the operating point needs a guess.\n.nodeset {plates}\n")
 
 
-def loaded_deck(env, band, vtune, time_step, includes=None):
+def loaded_deck(env, band, vtune, time_step):
     """The loop deck's analog top level with the pump disabled, the ratio held at 24 and vtune preset."""
     vdd = env["vdd"]
     sources = "".join(level_source(f"b{4 - i}", f"b{4 - i}", bit, vdd) for i, bit in enumerate(bits(band, 5)))
@@ -302,9 +302,8 @@ def loaded_deck(env, band, vtune, time_step, includes=None):
     sources += "".join(level_source(f"r{4 - i}", f"r{4 - i}", bit, vdd) for i, bit in enumerate(bits(RATIO, 5)))
     for name, value in (("en_bias", 1), ("en_vco", 1), ("en_cp", 0), ("offset_en", 1), ("preset", 0)):
         sources += level_source(name, name, value, vdd)
-    if includes is None:
-        includes = f".include {env['header']}\n.include {env['netlist']}\n" + "".join(
-            f".include {ROOT / 'spice' / name}\n" for name in ("coil.spice", "vco.spice", "divider.spice", "pll.spice"))
+    includes = f".include {env['header']}\n.include {env['netlist']}\n" + "".join(
+        f".include {ROOT / 'spice' / name}\n" for name in ("coil.spice", "vco.spice", "divider.spice", "pll.spice"))
     return f"""* loaded oscillator fit
 {includes}vana vdd 0 {vdd}
 vlogic vlogic 0 {vdd}
@@ -368,11 +367,11 @@ def loaded_measure(path, vdd, settle=SETTLE_TIME):
     }
 
 
-def fit_oscillator(env, runner, target, time_step, alongside=None, includes=None):
+def fit_oscillator(env, runner, target, time_step, alongside=None):
     """Band and tuning table for the target, from the oscillator loaded as in the loop deck.
 
     alongside(band, vtune) may give one more (name, deck) to run beside the last table points, at the lock point
-    that the first four points predict.
+    estimated before them.
     """
     vdd = env["vdd"]
     low, high = WINDOW[0] * vdd, WINDOW[1] * vdd
@@ -380,7 +379,7 @@ def fit_oscillator(env, runner, target, time_step, alongside=None, includes=None
     inductance = coil_inductance((ROOT / "spice" / "coil.spice").read_text())
 
     def measure(settings, extra=()):
-        decks = [(f"fit_b{band:02d}_{round(v * 1000):04d}mv", loaded_deck(env, band, v, time_step, includes))
+        decks = [(f"fit_b{band:02d}_{round(v * 1000):04d}mv", loaded_deck(env, band, v, time_step))
                  for band, v in settings]
         # Start the extra run first, since it is the longest
         folders = runner.run(list(extra) + decks)
