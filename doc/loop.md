@@ -43,6 +43,9 @@ capacitance at band 0. Frequency alone cannot split that constant between the fi
 mean voltage. `vco_tune_c` is then each point's tank capacitance less `vco_c_fixed` and the bank's share, so the
 tank equation gives back every fitted frequency in the lock band.
 
+With `--behavioural` (`make loop-behavioural`) the bench runs on the behavioural blocks, whose oscillator has no
+tank or bank, so it skips the fit and takes the line given by that oscillator's own parameters.
+
 ## Alignment and start from the preset state
 
 The loop deck starts from preset codes and voltages: the chosen band, pump code 3'b100, the offset current on, the
