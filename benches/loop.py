@@ -14,7 +14,7 @@ import count  # noqa: E402
 import loop_measure  # noqa: E402
 import oscillator_fit  # noqa: E402
 import spice  # noqa: E402
-from oscillator_fit import PUMP_CODE, bits, level_source, start_lines  # noqa: E402
+from oscillator_fit import PUMP_CODE, bits, level_source, pll_instance, start_lines  # noqa: E402
 from spice import ROOT, SimulationError  # noqa: E402
 
 REFERENCE_PERIOD = 10e-9
@@ -119,9 +119,7 @@ vlogic vlogic 0 {vdd}
 {sources}
 vrst rst_n_drive 0 pwl(0 0 0.5n 0 0.6n {vdd})
 rrst rst_n_drive rst_n 1k
-xpll vdd 0 ref_in clk_out b4 b3 b2 b1 b0 code2 code1 code0 en_bias en_vco en_cp offset_en preset r4 r3 r2 r1 r0
-+ div_clk pll
-xmodulator vlogic 0 div_clk rst_n r4 r3 r2 r1 r0 modulator
+{pll_instance()}xmodulator vlogic 0 div_clk rst_n r4 r3 r2 r1 r0 modulator
 xload clk_out 0 0 vlogic vlogic clk_load {KIT_LOAD}
 c_load clk_out 0 100f
 {start_lines("xpll.xvco.", vdd)}.ic v(xpll.vtune)={vtune} v(xpll.cp)={vtune} v(xpll.xfilter.zero)={vtune}

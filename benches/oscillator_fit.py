@@ -294,6 +294,14 @@ def start_lines(prefix, vdd):
             f"* The bank's plates have no DC path, so the operating point needs a guess.\n.nodeset {plates}\n")
 
 
+def pll_instance():
+    """The analog top level, each port on the node of its own name and vss on ground."""
+    names = ["vdd", "ref_in", "clk_out", "en_bias", "en_vco", "en_cp", "offset_en", "preset", "div_clk", "in_window"]
+    names += [f"b{bit}" for bit in range(5)] + [f"r{bit}" for bit in range(5)] + [f"code{bit}" for bit in range(3)]
+    nets = {name: name for name in names} | {"vss": "0"}
+    return spice.instance("xpll", "pll", (ROOT / "spice" / "pll.spice").read_text(), nets)
+
+
 def loaded_deck(env, band, vtune, time_step):
     """The loop deck's analog top level with the pump disabled, the ratio held at 24 and vtune preset."""
     vdd = env["vdd"]
@@ -309,9 +317,7 @@ def loaded_deck(env, band, vtune, time_step):
 vlogic vlogic 0 {vdd}
 {sources}vref ref_in_drive 0 0
 rref ref_in_drive ref_in 50
-xpll vdd 0 ref_in clk_out b4 b3 b2 b1 b0 code2 code1 code0 en_bias en_vco en_cp offset_en preset r4 r3 r2 r1 r0
-+ div_clk pll
-* Modulator clock pin and wire
+{pll_instance()}* Modulator clock pin and wire
 x_clk div_clk 0 0 vlogic vlogic clk_in sky130_fd_sc_hd__clkbuf_1
 c_wire_div_clk div_clk 0 20f
 xload clk_out 0 0 vlogic vlogic clk_load {KIT_LOAD}

@@ -50,6 +50,31 @@ def environment():
     }
 
 
+def subckt_ports(text, cell):
+    """Port names of subcircuit `cell` in a netlist, in order, continuation lines joined."""
+    match = re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s+(.*(?:\n\+.*)*)", text, re.MULTILINE | re.IGNORECASE)
+    if match is None:
+        raise SimulationError(f"the netlist holds no subckt {cell}")
+    ports = []
+    for word in match.group(1).replace("\n+", " ").split():
+        if word.lower() == "params:" or "=" in word:
+            break
+        ports.append(word.lower())
+    return ports
+
+
+def instance(label, cell, text, nets, spare=None):
+    """Instance line that connects each port by name, so that a port added to a cell is caught.
+
+    At most one port that `nets` lacks goes to `spare`; any other raises.
+    """
+    ports = subckt_ports(text, cell)
+    unknown = [port for port in ports if port not in nets]
+    if len(unknown) > 1 or (unknown and spare is None):
+        raise SimulationError(f"{cell} has ports {', '.join(unknown)} that this deck does not connect")
+    return f"{label} " + " ".join(nets.get(port, spare) for port in ports) + f" {cell}\n"
+
+
 def run(deck, workdir, name="run", allow=()):
     """Run one deck in batch mode; return its log, or raise on any error line."""
     workdir = Path(workdir)
