@@ -10,19 +10,34 @@ import spice  # noqa: E402
 import vco_measure  # noqa: E402
 
 BANDS = 32
-WINDOW = (0.25, 0.5, 0.75)
+WINDOW = (0.25, 0.75)
 CENTRE_BAND = 16
-CENTRE_POINTS = (0.375, 0.625)
+CENTRE_POINTS = (0.375, 0.5, 0.625)
 STEP = 7e-12
 STOP = 8e-9
 SETTLED = 4e-9
 DIVIDE_RATIOS = (16, 31)
-DIVIDE_SKIP = 3
-DIVIDE_PERIODS = 8
+DIVIDE_SKIP = 2
+DIVIDE_PERIODS = 4
 CORE_TAIL = "@m.xvco.xcore.xmpt.msky130_fd_pr__pfet_01v8[id]"
 TARGET = (2.34e9, 2.46e9)
-BANK_PLATES = " ".join(f"v(xvco.xbank.bot_{side}{bit})=0" for bit in range(5) for side in "pn")
 KICK = 0.05
+GAIN_TARGET = 2.446e9
+GAIN_OFFSETS = (-0.25, 0.0, 0.25)
+GAIN_DELTA = 0.05
+GAIN_STOP = 9e-9
+GAIN_SETTLED = 4e-9
+GAIN_RATIO = 24
+KIT_LOAD = "sky130_fd_sc_hd__clkbuf_4"
+COUNTER_BITS = 12
+COUNTER_PRESET = 4096 - 8
+REFERENCE_PERIOD = 10e-9
+WINDOW_START = 6e-9
+WINDOW_CYCLES = 3
+PRESCALER_LOAD = "30f"
+HOLD_CYCLES = 4
+CLEAR_CYCLES = 2
+LOGIC_DELAY = 0.3e-9
 
 
 def includes(env):
@@ -54,8 +69,12 @@ print coil_r coil_x
 """
 
 
-def oscillator_lines(env, vtune, code, divider_load=True, start=None):
-    """Oscillator with bench supplies, bias sink, loads and a small differential start about start."""
+def oscillator_lines(env, vtune, code, loads="caps", start=None):
+    """Oscillator with bench supplies, bias sink, loads and a small differential start about start.
+
+    loads is "caps" for the next stages as capacitance, "divider" to leave ck_div for a divider below, or
+    "loop" for the divider and the output buffer with its kit load, as in the loop deck.
+    """
     levels = " ".join(f"bit{4 - index}={bit}" for index, bit in enumerate(bits(code)))
     sources = "\n".join(f"vb{bit} b{bit} 0 {{vdd*bit{bit}}}" for bit in range(4, -1, -1))
     return f"""{includes(env)}
@@ -67,16 +86,38 @@ vtune vtune 0 {{vdd*fraction}}
 ibias ib 0 20u
 xvco vdd 0 vtune b4 b3 b2 b1 b0 ib en ck_div ck_out vco
 
-* next stages as capacitance
-{"c_load_div ck_div 0 25f" if divider_load else "* divider connected below"}
-c_load_out ck_out 0 15f
+{load_lines(env, loads)}
 
 {kick(start)}
 
-* Start the bank's plates at ground, since they have no DC path. Tighten reltol, because at the default
-* the solver can step the varactor model out of range (band 7 at ff_cold stops on a tiny time step).
-.nodeset {BANK_PLATES}
 .options method=trap reltol=1e-4"""
+
+
+def ratio_lines(ratio, vdd):
+    """Ratio bits through kit buffers, as the modulator drives them."""
+    return "\n".join(
+        f"vr{4 - index} r{4 - index}_src 0 pwl(0 0 100p 0 150p {vdd * bit})\n"
+        f"xr{4 - index} r{4 - index}_src 0 0 vb vb r{4 - index} sky130_fd_sc_hd__buf_2"
+        for index, bit in enumerate(bits(ratio))
+    )
+
+
+def load_lines(env, loads):
+    if loads == "caps":
+        return "* next stages as capacitance\nc_load_div ck_div 0 25f\nc_load_out ck_out 0 15f"
+    if loads == "divider":
+        return "* divider connected below\nc_load_out ck_out 0 15f"
+    if loads != "loop":
+        raise ValueError(f"unknown load {loads}")
+    return f"""* divider, detector flop and output buffer, as in the loop deck
+.include {spice.ROOT}/spice/divider.spice
+vbench vb 0 {{vdd}}
+{ratio_lines(GAIN_RATIO, env['vdd'])}
+xdivider vdd 0 ck_div r4 r3 r2 r1 r0 ps_out div_clk divider
+xpfd div_clk vb vb 0 0 vb vb up sky130_fd_sc_hd__dfrtp_1
+xout vdd 0 ck_out clk_out out_buffer
+xload clk_out 0 0 vb vb clk_load {KIT_LOAD}
+c_load clk_out 0 100f"""
 
 
 def kick(common):
@@ -109,6 +150,7 @@ print off_current
 
 
 def band_points():
+    # The tuning curve is monotonic, so the window's two ends bound each band.
     points = [(code, fraction) for code in range(BANDS) for fraction in WINDOW]
     points += [(CENTRE_BAND, fraction) for fraction in CENTRE_POINTS]
     return points
@@ -165,27 +207,179 @@ def measure_bands(workdir, vdd):
     return results
 
 
+def gain_points(vdd):
+    centre = 0.5 * vdd
+    return [centre + offset + side * GAIN_DELTA for offset in GAIN_OFFSETS for side in (-1, 1)]
+
+
+def gain_deck(env, code, common):
+    """Loaded oscillator at both sides of each gain point, in one session."""
+    vdd = env["vdd"]
+    runs = []
+    for index, vtune in enumerate(gain_points(vdd)):
+        runs.append(f"""alterparam fraction={vtune / vdd:.6f}
+reset
+tran {STEP} {GAIN_STOP} 0 {STEP}
+wrdata gain{index}.txt v(xvco.tank_p) v(xvco.tank_n)
+destroy all""")
+    body = "\n".join(runs)
+    return f"""* loaded oscillator gain, band {code}
+{oscillator_lines(env, 0.5 * vdd, code, loads="loop", start=common)}
+.control
+save v(xvco.tank_p) v(xvco.tank_n)
+{body}
+.endc
+.end
+"""
+
+
+def loaded_gain(env, workdir, code, common):
+    """Gain of the loaded oscillator at each offset from mid-window, from the points either side."""
+    spice.run(gain_deck(env, code, common), workdir, "gain")
+    points = gain_points(env["vdd"])
+    frequencies = []
+    for index, vtune in enumerate(points):
+        trace = spice.read_wrdata(workdir / f"gain{index}.txt", ("tank_p", "tank_n"))
+        try:
+            frequencies.append(vco_measure.frequency(trace["time"], trace["tank_p"] - trace["tank_n"], GAIN_SETTLED))
+        except vco_measure.MeasureError as error:
+            raise spice.SimulationError(f"loaded band {code}, vtune {vtune:.3f} V: {error}") from None
+    gains = []
+    for index in range(len(GAIN_OFFSETS)):
+        low, high = 2 * index, 2 * index + 1
+        gains.append(vco_measure.slope(points[low], frequencies[low], points[high], frequencies[high]))
+    centre = 0.5 * (frequencies[2] + frequencies[3])
+    return gains, centre
+
+
+def counter_times():
+    """Window edges, read instants and clear pulse, on the reference grid plus the logic's own delay."""
+    window_stop = WINDOW_START + WINDOW_CYCLES * REFERENCE_PERIOD
+    read = window_stop + HOLD_CYCLES * REFERENCE_PERIOD
+    clear_stop = read + CLEAR_CYCLES * REFERENCE_PERIOD
+    return {"window": (WINDOW_START + LOGIC_DELAY, window_stop + LOGIC_DELAY), "read": read,
+            "clear": (read + LOGIC_DELAY, clear_stop + LOGIC_DELAY), "cleared": clear_stop + 2 * LOGIC_DELAY}
+
+
+def logic_pulse(name, start, stop, vdd):
+    """A logic output through a kit buffer, high from start to stop."""
+    return (f"v{name} {name}_src 0 pwl(0 0 {start - 50e-12:.4e} 0 {start + 50e-12:.4e} {vdd} "
+            f"{stop - 50e-12:.4e} {vdd} {stop + 50e-12:.4e} 0)\n"
+            f"x{name} {name}_src 0 0 vb vb {name} sky130_fd_sc_hd__buf_2")
+
+
+def preset_state(value, vdd):
+    """Initial conditions that hold value in the counter with its window closed.
+
+    Each stage is set as it stands after its last toggle: the output, and the x and y nodes that hold it. A stage's
+    clock is the bit below, and bit 0's clock is low while the window is closed.
+    """
+    lines = []
+    for bit in range(COUNTER_BITS):
+        output = (value >> bit) & 1
+        clock = (value >> (bit - 1)) & 1 if bit else 0
+        x = 0 if output and clock else 1
+        y = 1 if not output and not clock else 0
+        lines.append(f"v(count{bit})={vdd * output} v(xcounter.x{bit})={vdd * x} v(xcounter.y{bit})={vdd * y}")
+    return lines
+
+
+def counter_deck(env, common):
+    """Oscillator in its highest band clocking the prescaler and the frequency counter on ps_out.
+
+    At ratio 24 the counters hold mc low, so the prescaler divides by 4. They and the retimer stand here as their
+    load on ps_out, to keep the run short. The counter starts from a preset state near the top, so every bit
+    toggles in a short window.
+    """
+    vdd = env["vdd"]
+    times = counter_times()
+    outputs = " ".join(f"count{bit}" for bit in reversed(range(COUNTER_BITS)))
+    preset = " ".join(preset_state(COUNTER_PRESET, vdd))
+    loads = "\n".join(f"xin{bit} count{bit} 0 0 vb vb in{bit} sky130_fd_sc_hd__inv_1\nc_wire_count{bit} count{bit} 0 5f"
+                      for bit in range(COUNTER_BITS))
+    stop = times["cleared"] + 1e-9
+    return f"""* frequency counter on the oscillator, prescaler dividing by 4
+{oscillator_lines(env, 0.75 * vdd, 0, loads="divider", start=common)}
+vbench vb 0 {{vdd}}
+
+* window and clear through kit buffers
+{logic_pulse("count_window", *times["window"], vdd)}
+{logic_pulse("count_clear", *times["clear"], vdd)}
+
+* prescaler with mc low, counters and retimer as their load on ps_out
+vmc mc_drive 0 0
+rmc mc_drive mc 1k
+xprescaler vdd 0 ck_div mc ps_out prescaler
+c_wire_ck ck_div 0 12f
+c_wire_ps_out ps_out 0 15f
+c_load_ps_out ps_out 0 {PRESCALER_LOAD}
+xcounter vdd 0 ps_out count_window count_clear {outputs} freq_counter
+
+* logic inputs on the count
+{loads}
+c_wire_count_window count_window 0 5f
+c_wire_count_clear count_clear 0 5f
+
+.ic {preset}
+.control
+save v(ps_out) v(count_window) {" ".join(f"v(count{bit})" for bit in reversed(range(COUNTER_BITS)))}
+tran {STEP} {stop:.4e} 0 {STEP}
+wrdata counter.txt v(ps_out) v(count_window) {" ".join(f"v(count{bit})" for bit in reversed(range(COUNTER_BITS)))}
+.endc
+.end
+"""
+
+
+def counter_check(env, workdir, common):
+    """Count of ps_out against the exact count in the same window, and bits left set by the clear."""
+    import count
+
+    vdd = env["vdd"]
+    times = counter_times()
+    spice.run(counter_deck(env, common), workdir, "counter")
+    columns = ["ps_out", "window"] + [f"count{bit}" for bit in reversed(range(COUNTER_BITS))]
+    trace = spice.read_wrdata(workdir / "counter.txt", columns)
+    time = trace["time"]
+    outputs = columns[2:]
+    try:
+        clock = count.edge_times(time, trace["ps_out"], 0.5 * vdd)
+        window_rise = count.edge_times(time, trace["window"], 0.5 * vdd)
+        window_fall = count.edge_times(time, trace["window"], 0.5 * vdd, rising=False)
+    except count.CountError as error:
+        raise spice.SimulationError(f"counter run: {error}") from None
+    if window_rise.size != 1 or window_fall.size != 1:
+        raise spice.SimulationError(f"counter run: {window_rise.size} window rises and {window_fall.size} falls, 1 each expected")
+    start, stop = float(window_rise[0]), float(window_fall[0])
+    exact = vco_measure.edges_in_window(clock, start, stop)
+    margin = min(float(np.min(np.abs(clock - start))), float(np.min(np.abs(clock - stop))))
+
+    def read(instant):
+        levels = [float(np.interp(instant, time, trace[name])) for name in outputs]
+        return vco_measure.counter_value(levels, vdd, COUNTER_BITS)
+
+    counted = (read(times["read"]) - COUNTER_PRESET) % 2 ** COUNTER_BITS
+    cleared = read(times["cleared"])
+    return {"counted": counted, "exact": exact, "margin": margin, "clear_bits": bin(cleared).count("1"),
+            "frequency": (clock.size - 1) / (clock[-1] - clock[0])}
+
+
 def divide_deck(env, ratio, data_file, common, frequency):
     """Oscillator in its highest band at the top of the window clocking the divider at a fixed ratio."""
     vdd = env["vdd"]
     stop = (DIVIDE_SKIP + DIVIDE_PERIODS + 2) * ratio / frequency + 2e-9
-    ratio_sources = "\n".join(
-        f"vr{4 - index} r{4 - index}_src 0 pwl(0 0 100p 0 150p {vdd * bit})\n"
-        f"xr{4 - index} r{4 - index}_src 0 0 vb vb r{4 - index} sky130_fd_sc_hd__buf_2"
-        for index, bit in enumerate(bits(ratio))
-    )
     return f"""* divider on the oscillator, ratio {ratio}
-{oscillator_lines(env, 0.75 * vdd, 0, divider_load=False, start=common)}
+{oscillator_lines(env, 0.75 * vdd, 0, loads="divider", start=common)}
 .include {spice.ROOT}/spice/divider.spice
 vbench vb 0 {{vdd}}
 
 * ratio bits through kit buffers
-{ratio_sources}
+{ratio_lines(ratio, vdd)}
 
 xdivider vdd 0 ck_div r4 r3 r2 r1 r0 ps_out div_clk divider
 
-* detector flop as the div_clk load
-xpfd div_clk vb vb 0 0 vb vb up sky130_fd_sc_hd__dfrtp_1
+* Load div_clk with the detector flop's clock pin as its capacitance. With the flop itself, whose latches sit
+* behind clocks that rest near mid-rail in DC, the operating point was not found at ff_cold.
+c_load_div_clk div_clk 0 2f
 .control
 save v(ck_div) v(div_clk)
 tran {STEP} {stop:.4e} 0 {STEP}
@@ -255,15 +449,16 @@ def main():
 
     # Derive the centre band's gain and the supply figures
     centre_low = results[CENTRE_BAND, CENTRE_POINTS[0]]["frequency"]
-    centre_high = results[CENTRE_BAND, CENTRE_POINTS[1]]["frequency"]
-    kvco = (centre_high - centre_low) / ((CENTRE_POINTS[1] - CENTRE_POINTS[0]) * vdd)
+    centre_high = results[CENTRE_BAND, CENTRE_POINTS[-1]]["frequency"]
+    kvco = (centre_high - centre_low) / ((CENTRE_POINTS[-1] - CENTRE_POINTS[0]) * vdd)
     window_kvco = (table[CENTRE_BAND, -1] - table[CENTRE_BAND, 0]) / ((WINDOW[-1] - WINDOW[0]) * vdd)
     centre = results[CENTRE_BAND, 0.5]
     swing_min = min(result["swing"] for result in results.values())
     in_target = [result["swing"] for result in results.values() if TARGET[0] <= result["frequency"] <= TARGET[1]]
     if not in_target:
         raise spice.SimulationError("no run falls between 2.34 and 2.46 GHz")
-    steps = np.abs(np.diff(table[:, 1]))
+    middles = table.mean(axis=1)
+    steps = np.abs(np.diff(middles))
 
     print(f"overlap_min_pct = {overlap.min():.2f}")
     print(f"overlap_min_pair = {int(np.argmin(overlap))}")
@@ -283,6 +478,27 @@ def main():
     print(f"off_current_ua = {1e6 * values['off_current']:.3f}")
     print(f"core_power_mw = {centre['core_mw']:.3f}")
     print(f"vco_power_mw = {centre['supply_mw']:.3f}", flush=True)
+
+    # Measure the loaded gain in the band nearest the lock point
+    code = vco_measure.nearest_band(middles, GAIN_TARGET)
+    print(f"  loaded gain in band {code}", flush=True)
+    gains, centre_frequency = loaded_gain(env, workdir, code, values["tank_dc"])
+    print(f"kvco_loaded_band = {code}")
+    print(f"f_loaded_centre_ghz = {centre_frequency / 1e9:.4f}")
+    for name, gain in zip(("low", "centre", "high"), gains):
+        print(f"kvco_loaded_{name}_mhz_per_v = {gain / 1e6:.2f}")
+
+    # Count the prescaler output in the top band
+    window_ns = WINDOW_CYCLES * REFERENCE_PERIOD * 1e9
+    print(f"  counter window {WINDOW_CYCLES} reference cycles ({window_ns:.0f} ns) from preset {COUNTER_PRESET}", flush=True)
+    counter = counter_check(env, workdir, values["tank_dc"])
+    print(f"counter_window_ns = {window_ns:.1f}")
+    print(f"counter_count = {counter['counted']}")
+    print(f"counter_exact = {counter['exact']}")
+    print(f"counter_errors = {abs(counter['counted'] - counter['exact'])}")
+    print(f"counter_clear_bits = {counter['clear_bits']}")
+    print(f"counter_edge_margin_ps = {counter['margin'] * 1e12:.1f}")
+    print(f"counter_clock_mhz = {counter['frequency'] / 1e6:.2f}", flush=True)
 
     # Clock the divider from the top band
     if (spice.ROOT / "spice" / "divider.spice").is_file() and (spice.ROOT / "benches" / "count.py").is_file():

@@ -98,3 +98,55 @@ def quality_factor(impedance):
     if z.imag <= 0:
         raise MeasureError(f"impedance {z} is not inductive")
     return z.imag / z.real
+
+
+def slope(low_v, low_f, high_v, high_f):
+    """Frequency change per volt between two tuning points."""
+    values = np.array([low_v, low_f, high_v, high_f], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("tuning points must be finite")
+    if high_v <= low_v:
+        raise MeasureError(f"tuning points out of order: {low_v} V then {high_v} V")
+    return (high_f - low_f) / (high_v - low_v)
+
+
+def nearest_band(frequencies, target):
+    """Code whose frequency lies nearest target."""
+    column = np.asarray(frequencies, dtype=float)
+    if column.ndim != 1 or column.size == 0:
+        raise MeasureError(f"a column of band frequencies is needed, got shape {column.shape}")
+    if not np.all(np.isfinite(column)) or np.any(column <= 0):
+        raise MeasureError("band frequencies must be finite and positive")
+    return int(np.argmin(np.abs(column - target)))
+
+
+def counter_value(levels, vdd, bits=12):
+    """Integer read from the counter's outputs, most significant first.
+
+    Raises when an output sits between 30 % and 70 % of the supply, where a logic input could read either value.
+    """
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape != (bits,):
+        raise MeasureError(f"{bits} output levels are needed, got shape {levels.shape}")
+    if not np.all(np.isfinite(levels)):
+        raise MeasureError("counter outputs are not all finite")
+    undecided = np.flatnonzero((levels > 0.3 * vdd) & (levels < 0.7 * vdd))
+    if undecided.size:
+        names = ", ".join(f"count{bits - 1 - index}" for index in undecided)
+        raise MeasureError(f"{names} between logic levels")
+    value = 0
+    for level in levels:
+        value = 2 * value + int(level >= 0.5 * vdd)
+    return value
+
+
+def edges_in_window(edges, start, stop):
+    """Clock edges at or after start and before stop."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+        raise MeasureError("edge times must be one finite row")
+    if not start < stop:
+        raise MeasureError(f"window from {start} s to {stop} s is empty")
+    if edges.size < 2 or edges[0] >= start or edges[-1] < stop:
+        raise MeasureError("the clock does not span the window")
+    return int(np.count_nonzero((edges >= start) & (edges < stop)))

@@ -32,6 +32,26 @@ Oscillator
    * - "out of range for cosh" in the varactor model at ff_cold
      - Bank plates have no DC path at the operating point
      - .nodeset of 0 V on the bank plates in every oscillator deck
+   * - The loaded loop locked at 62.8 MHz/V at 0.77 V at tt and on a flat curve at 1.31 V at ss_hot
+     - The varactor's gate sat on the tank, whose common mode put the steep region below mid-window
+     - Gates AC-coupled to the tank and biased at 0.78 of the supply, so the steepest point is at mid-window
+   * - After the varactor was AC-coupled, the 8 ns band runs read a curve shifted by 0.18 V
+     - The tank's common mode falls by 0.15 V as the swing builds, and 260 kohm held the step on the gate for 0.5 us
+     - 10 kohm gate resistors and 14 um coupling capacitors, so the gate settles in about 5 ns
+   * - Varactor gain half of what its width predicted
+     - The kit's symbol writes VM as the instance multiplier too, so capacitance grows with VM squared
+     - Sized by W at VM = 3
+   * - Band overlap 13 % at ss_hot
+     - With the curve centred, the top bands spanned 25 MHz in the window against 22 MHz steps
+     - Varactor W raised to 6 um and bank units cut to 4.9 um square
+   * - Bank plates had no DC path, so every oscillator deck needed a .nodeset
+     - Bottom plates were tied only to their switch
+     - Each bit's plates biased through 500 kohm to ground when on and to vdd when off
+   * - No operating point for the oscillator bench's divider deck at ff_cold once the bank's .nodeset was gone
+     - The buffered clocks rest near mid-rail in DC, so the divider and the kit flop on div_clk sit at high gain and
+       gmin and source stepping fail. A wider second buffer stage, or a transient operating point, fixed one deck and
+       broke another
+     - That deck loads div_clk with the flop's 2 fF clock pin instead of the flop
 
 Divider
 -------
@@ -58,6 +78,15 @@ Divider
    * - div_clk drooped 0.4 V on every clock edge
      - A TSPC output holding 1 is dynamic
      - Last retimer flop built from clocked inverters with a static output
+   * - The frequency counter started from 0 instead of its preset of 4088 in the bench
+     - Initial conditions on the outputs alone left each stage's inner nodes to the operating point, which holds
+       no state in a dynamic flop
+     - The bench sets each stage's x and y nodes as they stand after the stage's last toggle
+   * - At ss_hot the frequency counter's count decays 1 us after the window closes (bit 3 between logic levels
+       after 1.4 us)
+     - Each stage's y node holds 0 dynamically while its clock is low and leaks up through the two PMOS above it
+     - Not fixed yet. The logic must latch the count within 1 us. Higher-threshold PMOS on y's pull-up, which cost no
+       devices, are the next thing to try
 
 Pump, detector and filter
 -------------------------

@@ -3,7 +3,8 @@
 .param cc_vco_div=0.2f
 
 .subckt pll vdd vss ref_in clk_out b4 b3 b2 b1 b0 code2 code1 code0 en_bias en_vco en_cp offset_en preset
-+ r4 r3 r2 r1 r0 div_clk
++ r4 r3 r2 r1 r0 div_clk count_window count_clear count11 count10 count9 count8 count7 count6 count5 count4 count3
++ count2 count1 count0
 
 * Reference buffer
 xrefbuf ref_in vss vss vdd vdd ref sky130_fd_sc_hd__buf_2
@@ -15,6 +16,10 @@ xout vdd vss ck_out clk_out out_buffer
 
 * Divider and retimer
 xdivider vdd vss ck_div r4 r3 r2 r1 r0 ps_out div_clk divider
+
+* Frequency counter
+xcounter vdd vss ps_out count_window count_clear count11 count10 count9 count8 count7 count6 count5 count4 count3
++ count2 count1 count0 freq_counter
 
 * Oscillator to divider output coupling
 * The prescaler's extracted capacitance between its clock and output nets will replace this wire estimate.
@@ -33,4 +38,18 @@ c_wire_up up vss 5f
 c_wire_dn dn vss 5f
 c_wire_cp cp vss 20f
 c_wire_vtune vtune vss 20f
+c_wire_count_window count_window vss 5f
+c_wire_count_clear count_clear vss 5f
+c_wire_count11 count11 vss 5f
+c_wire_count10 count10 vss 5f
+c_wire_count9 count9 vss 5f
+c_wire_count8 count8 vss 5f
+c_wire_count7 count7 vss 5f
+c_wire_count6 count6 vss 5f
+c_wire_count5 count5 vss 5f
+c_wire_count4 count4 vss 5f
+c_wire_count3 count3 vss 5f
+c_wire_count2 count2 vss 5f
+c_wire_count1 count1 vss 5f
+c_wire_count0 count0 vss 5f
 .ends pll

@@ -10,11 +10,15 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from vco_measure import (  # noqa: E402
     MeasureError,
+    counter_value,
     coverage,
+    edges_in_window,
     frequency,
+    nearest_band,
     overlaps,
     peak_swing,
     quality_factor,
+    slope,
 )
 from spice import SimulationError, read_wrdata  # noqa: E402
 
@@ -146,6 +150,96 @@ def test_quality_factor_rejects_bad_impedance():
     for impedance in (complex(0, 37.7), complex(3.3, -37.7), complex(np.nan, 37.7)):
         with pytest.raises(MeasureError):
             quality_factor(impedance)
+
+
+# Loaded gain
+
+
+def test_slope_known_gain():
+    print("40 MHz/V between 0.85 and 0.95 V")
+    assert slope(0.85, 2.440e9, 0.95, 2.444e9) == pytest.approx(40e6)
+
+
+def test_slope_keeps_its_sign():
+    print("falling frequency gives a negative gain")
+    assert slope(0.85, 2.444e9, 0.95, 2.440e9) == pytest.approx(-40e6)
+
+
+def test_slope_rejects_swapped_or_bad_points():
+    print("points out of order, equal or NaN")
+    with pytest.raises(MeasureError, match="order"):
+        slope(0.95, 2.444e9, 0.85, 2.440e9)
+    with pytest.raises(MeasureError, match="order"):
+        slope(0.9, 2.44e9, 0.9, 2.45e9)
+    with pytest.raises(MeasureError, match="finite"):
+        slope(0.85, np.nan, 0.95, 2.44e9)
+
+
+def test_nearest_band_either_order():
+    print("band nearest 2.446 GHz with frequency falling or rising with code")
+    column = np.array([2.60e9, 2.52e9, 2.455e9, 2.44e9, 2.39e9])
+    assert nearest_band(column, 2.446e9) == 3
+    assert nearest_band(column[::-1], 2.446e9) == 1
+
+
+def test_nearest_band_rejects_bad_column():
+    print("empty, NaN and two-dimensional columns")
+    for column in (np.array([]), np.array([2.4e9, np.nan]), np.ones((2, 2)) * 2.4e9):
+        with pytest.raises(MeasureError):
+            nearest_band(column, 2.446e9)
+
+
+# Frequency counter read-out
+
+
+def test_counter_value_known_word():
+    print("0b1010_0000_0101 from twelve levels, most significant first")
+    levels = [1.8 * int(bit) for bit in "101000000101"]
+    assert counter_value(levels, 1.8) == 0b101000000101
+
+
+def test_counter_value_order_matters():
+    print("the same levels reversed read a different word")
+    levels = [1.8 * int(bit) for bit in "100000000000"]
+    assert counter_value(levels, 1.8) == 2048
+    assert counter_value(levels[::-1], 1.8) == 1
+
+
+def test_counter_value_thresholds():
+    print("0.4 V reads 0 and 1.4 V reads 1 at 1.8 V")
+    levels = [0.4] * 11 + [1.4]
+    assert counter_value(levels, 1.8) == 1
+
+
+def test_counter_value_rejects_undecided_or_missing():
+    print("an output at mid-rail, eleven outputs and a NaN")
+    levels = [0.0] * 12
+    levels[2] = 0.9
+    with pytest.raises(MeasureError, match="count9"):
+        counter_value(levels, 1.8)
+    with pytest.raises(MeasureError, match="12 output"):
+        counter_value([0.0] * 11, 1.8)
+    with pytest.raises(MeasureError, match="finite"):
+        counter_value([np.nan] + [0.0] * 11, 1.8)
+
+
+def test_edges_in_window():
+    print("edges every 1.5 ns, window from 3.1 to 8.9 ns holds 4.5, 6.0 and 7.5 ns")
+    edges = np.arange(1, 20) * 1.5e-9
+    assert edges_in_window(edges, 3.1e-9, 8.9e-9) == 3
+    print("an edge at the start counts, one at the stop does not")
+    assert edges_in_window(edges, edges[1], edges[5]) == 4
+
+
+def test_edges_in_window_rejects_bad_input():
+    print("empty window, a clock that stops early and NaN")
+    edges = np.arange(1, 20) * 1.5e-9
+    with pytest.raises(MeasureError, match="empty"):
+        edges_in_window(edges, 9e-9, 3e-9)
+    with pytest.raises(MeasureError, match="span"):
+        edges_in_window(edges, 3e-9, 40e-9)
+    with pytest.raises(MeasureError, match="finite"):
+        edges_in_window(np.array([1e-9, np.nan, 3e-9]), 1.5e-9, 2.5e-9)
 
 
 # Trace files

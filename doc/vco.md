@@ -2,7 +2,7 @@
 
 The oscillator is a complementary LC oscillator. An NMOS cross-coupled pair and a PMOS cross-coupled pair drive the tank nodes `tank_p` and `tank_n`, and a PMOS tail source feeds the PMOS pair from vdd. The tank holds the coil, a varactor pair tuned by `vtune`, a fixed MIM capacitor and a 5-bit bank of switched MIM capacitors. A buffer turns each tank node into a full-swing CMOS clock.
 
-`spice/vco.spice` connects the coil model and the four leaf cells and adds wire estimates on the tank, `vtune` and both clocks. The four cells contain 39 kit devices (20 transistors, 2 varactors, 14 MIM capacitors and 3 poly resistors, counting a device with a multiplier once). The coil is six SPICE elements and is never drawn.
+`spice/vco.spice` connects the coil model and the four leaf cells and adds wire estimates on the tank, `vtune` and both clocks. The four cells contain 71 kit devices (35 transistors, 2 varactors, 17 MIM capacitors and 17 poly resistors, counting a device with a multiplier once). The coil is six SPICE elements and is never drawn.
 
 ```
           vdd
@@ -25,15 +25,22 @@ The oscillator is a complementary LC oscillator. An NMOS cross-coupled pair and 
 | vtune | in | Tuning voltage, 25 % to 75 % of the supply |
 | b4..b0 | in | Band code. A 1 switches that bit's capacitors in, so a higher code gives a lower frequency |
 | ib | in | 20 uA sink from the bias cell's `ib_vco` |
-| en | in | 1 runs the core, 0 turns the tail off |
+| en | in | 1 runs the core, the buffers and the varactor bias. 0 turns them all off |
 | ck_div | out | Clock from `tank_p` for the prescaler and the retimer's last flop |
 | ck_out | out | Clock from `tank_n` for `out_buffer` |
+
+| Cell | Ports |
+|---|---|
+| vco_core | vdd vss tank_p tank_n ib en |
+| vco_varactor | tank_p tank_n vtune vdd vss en |
+| vco_bank | vdd vss tank_p tank_n b4 b3 b2 b1 b0 |
+| vco_buffer | vdd vss tank_p tank_n en ck_div ck_out |
 
 ## Core
 
 `cells/vco_core.sch` takes the bias sink in the diode MPD (two units of W = 4 um, L = 0.5 um). R1 (25 kohm) and C1 (0.8 pF) filter the mirror node, and the 280 units of MPT give a tail of 2.8 mA. MPEN pulls the tail gate to vdd while `en` is low. The diode leaves about 0.66 V across the bias sink at tt.
 
-The PMOS pair is `pfet_01v8_lvt` of W = 280 um at its 0.35 um minimum length, and the NMOS pair is the standard `nfet_01v8` of W = 32 um. Note that this split is chosen for the tank's DC level, not only for gain. The varactor's gate sits on the tank, and its capacitance changes between 0 and 0.5 V of gate-to-well voltage, so the tank must sit as high as the stack allows for the tuning curve to reach the middle of the window. Low-Vt NMOS put the tank at 0.67 V and left the upper half of the window with almost no tuning. The weak NMOS and wide PMOS hold it at 0.85 to 0.90 V.
+The PMOS pair is `pfet_01v8_lvt` of W = 280 um at its 0.35 um minimum length, and the NMOS pair is the standard `nfet_01v8` of W = 32 um. The tank sits at 0.89 V at the operating point and near 0.73 V while it oscillates at tt.
 
 The start-up figure is gm·Rp = (gm,n + gm,p)/2 · Rp, with the transconductances taken at the balanced operating point and Rp the coil's parallel resistance at 2.4 GHz. It is at least 2.5 at ss_hot, where the coil's Q falls to 8.2.
 
@@ -41,19 +48,27 @@ The start-up figure is gm·Rp = (gm,n + gm,p)/2 · Rp, with the transconductance
 
 The coil model (`spice/coil.spice`) is 2.5 nH differential in series with 3.31 ohm. The series resistor has `tc1=0.0035` from 27 C, and each end has 40 fF to a 300 ohm substrate resistance. Its differential Q is 11.0 at 2.4 GHz and 27 C.
 
-`cells/vco_varactor.sch` holds two `cap_var_lvt` of W = 3.4 um, L = 0.5 um, VM = 6. The gate is on the tank and the well on `vtune`, so the frequency rises with `vtune`. The substrate pin is tied to `vtune` because the cell has no ground port. The model gives it only 0.15 fF.
+`cells/vco_varactor.sch` holds two `cap_var_lvt` of W = 6 um, L = 0.5 um, VM = 3. Note that the kit's symbol writes VM both as the model's own multiplier and as the instance multiplier m, so the capacitance grows with the square of VM (nine units here). The well is on `vtune`, so the frequency rises with `vtune`. Each gate is coupled to its tank node by a 14 um square MIM capacitor and biased through 10 kohm from `bias`, a poly divider at 0.78 of the supply. The divider is filtered by a 30 um square MIM capacitor and switched off by MEN with `en`. The substrate pins go to `vss`.
 
-`cells/vco_bank.sch` holds CFIX (19 um square, about 0.72 pF across the tank) and one unit of 5.2 um square MIM on each tank node per LSB, switched by an NMOS of W = 20 um between the two bottom plates. Bit k uses 2^k units and 2^k switches, so the steps stay binary. The bottom plates have no DC path. With a bit at 0 they settle by rectification, and with a bit at 1 the switch holds them together near ground.
+The bias sets the gate-to-well voltage independently of the tank's common mode, which moves by about 0.15 V between the operating point and full swing and from corner to corner. Because the window is a fixed share of the supply, a ratio of the supply puts the varactor's steepest point at mid-window at every corner. The model's transition voltage moves by 0.11 V either way between ss and ff, so the steepest point lands about 0.1 V below mid-window at ss_hot and about 0.1 V above it at ff_cold.
+
+The 10 kohm gate resistors are chosen for speed, not only for loss. When the oscillation builds up, the tank's common mode falls and the coupling capacitor carries that step onto the gate. With 260 kohm and 30 um coupling capacitors the gate took 0.5 us to return, and the 8 ns band runs read a curve shifted by 0.18 V. With 10 kohm it returns in about 5 ns, and the resistors cost about 1 % of the tank's Q.
+
+`cells/vco_bank.sch` holds CFIX (19 um square, about 0.72 pF across the tank) and one unit of 4.9 um square MIM on each tank node per LSB, switched by an NMOS of W = 20 um between the two bottom plates. Bit k uses 2^k units and 2^k switches, so the steps stay binary. Each bit has a minimum inverter that drives `off` with the inverse of the bit, and two 500 kohm poly resistors from `off` to the bit's plates. A bit at 1 therefore holds its plates at ground under a conducting switch, and a bit at 0 holds them at vdd, where the switch's junctions stay reverse biased over the whole swing. No plate floats, so no deck needs a `.nodeset` on the bank. The largest bit's plates settle with a time constant of about 0.5 us after a band change, well within a search step of 2.56 us.
 
 ## Buffer
 
-`cells/vco_buffer.sch` has two identical branches. A 7 um square MIM couples the tank node to an inverter whose 30 kohm poly feedback resistor biases it at its trip point, and a second inverter (W = 6 um NMOS, 12 um PMOS) drives the clock. The branch on `tank_p` drives `ck_div` and the branch on `tank_n` drives `ck_out`, so the two tank nodes see the same load. The buffers draw about 1.2 mW at tt. Note that they have no enable, so about 0.5 mA keeps flowing through the self-biased inverters while `en` is low.
+`cells/vco_buffer.sch` has two identical branches. A 7 um square MIM couples the tank node to an inverter whose 30 kohm poly feedback resistor biases it at its trip point, and a second inverter (W = 6 um NMOS, 12 um PMOS) drives the clock. The branch on `tank_p` drives `ck_div` and the branch on `tank_n` drives `ck_out`, so the two tank nodes see the same load. With `en` low, a footer NMOS (MFA, MFB) opens the first inverter and a small PMOS (MUA, MUB) holds its output high, so both clocks rest low and the buffers draw no current. The buffers draw about 1.2 mW at tt.
 
 ## Testbench
 
-You run the bench with `signoff sim signoff/nicfracn.toml vco --corner tt` from the project root (about 2 to 5 minutes a corner). `benches/vco.py` measures the coil's impedance at 2.4 GHz by AC analysis, takes the core's operating point, and then runs every band at 0.25, 0.5 and 0.75 times the supply in one ngspice session, plus the centre band (code 16) at 0.375 and 0.625 for its gain. Each transient is 8 ns at 7 ps steps with trap integration. The tank starts 0.1 V apart about its own DC level, and the frequency comes from the zero crossings of the differential tank voltage after 4 ns. Finally the oscillator in band 0 at 0.75 times the supply clocks `spice/divider.spice` at ratios 16 and 31, and the bench counts oscillator cycles in 8 divider periods of each with the divider's own counting function.
+You run the bench with `signoff sim signoff/nicfracn.toml vco --corner tt` from the project root. `benches/vco.py` measures the coil's impedance at 2.4 GHz by AC analysis, takes the core's operating point, and then runs every band at 0.25 and 0.75 times the supply in one ngspice session, plus the centre band (code 16) at 0.375, 0.5 and 0.625 for its gain and power. The tuning curve is monotonic, so the two ends of the window bound each band. Each transient is 8 ns at 7 ps steps with trap integration. The tank starts 0.1 V apart about its own DC level, and the frequency comes from the zero crossings of the differential tank voltage after 4 ns. The decks set `reltol=1e-4` and need no `.nodeset`. Note that in DC both buffer stages sit at their trip points, so `ck_div` and `ck_out` rest near mid-rail and every CMOS stage behind them is at high gain. A deck with many latches behind the clocks can then miss its operating point, as the divider deck with a kit flop on `div_clk` did at ff_cold.
 
-The decks set `reltol=1e-4` and put a `.nodeset` on the bank's bottom plates. Without them the varactor model stepped out of range in band 7 at ff_cold and the transient stopped on a tiny time step. Any deck that contains the oscillator may need the same two settings.
+The bench then measures the loaded gain. It picks the band whose frequency, averaged over the window's two ends, lies nearest 2.446 GHz and runs it with the loop deck's loads: the divider at ratio 24 with its ratio bits through kit buffers, a `dfrtp_1` clock input on `div_clk`, and `out_buffer` with a `clkbuf_4` input and 100 fF on `clk_out`. The gain at mid-window and 0.25 V either side comes from two 9 ns runs 0.05 V either side of each point, counted after 4 ns.
+
+Next, the oscillator in band 0 at 0.75 times the supply clocks the prescaler, with `mc` held low as the counters hold it at ratio 24, and `freq_counter` on `ps_out`. The counters and the retimer stand as 30 fF on `ps_out`, from the 15 um of gate that they put on it. The counter starts from 4088 by initial conditions on each stage, so that every bit toggles when it wraps. `count_window` and `count_clear` come from kit buffers at 0.3 ns after a reference edge. The window is 3 reference cycles (30 ns). The count is read 4 reference cycles after the window closes and compared with the number of `ps_out` rising edges between the window's edges at the cell's input. A clear of 2 reference cycles follows, and the bits still set are counted.
+
+Finally the oscillator in band 0 at 0.75 times the supply clocks `spice/divider.spice` at ratios 16 and 31, and the bench counts oscillator cycles in 4 divider periods of each, after 2, with the divider's own counting function. Here the detector flop on `div_clk` stands as its 2 fF clock pin, because with the flop itself the deck found no operating point at ff_cold.
 
 | Figure | Meaning |
 |---|---|
@@ -61,42 +76,55 @@ The decks set `reltol=1e-4` and put a `.nodeset` on the bank's bottom plates. Wi
 | f_low_ghz, f_high_ghz | Lowest and highest frequency of any band within the window |
 | coil_q | Differential Q of the coil at 2.4 GHz |
 | divide_errors | Divider periods with a wrong count at ratios 16 and 31 |
-| kvco_mhz_per_v | Gain of band 16 between 0.375 and 0.625 times the supply |
+| kvco_mhz_per_v | Gain of band 16 between 0.375 and 0.625 times the supply, unloaded |
+| kvco_loaded_band | Band whose frequency, averaged over the window's ends, lies nearest 2.446 GHz |
+| kvco_loaded_low, _centre, _high_mhz_per_v | Loaded gain in that band at mid-window less 0.25 V, at mid-window and plus 0.25 V |
 | gm_rp | Start-up gain as defined above |
 | swing_target_min_v | Least peak differential swing of the runs between 2.34 and 2.46 GHz |
 | core_power_mw, vco_power_mw | Tail power and whole supply power in band 16 at mid-window |
-| off_current_ua | Supply current with `en` low |
+| off_current_ua | Supply current with `en` low, the bench's 20 uA bias sink included |
+| counter_errors | Difference between the counter's count and the exact count |
+| counter_clear_bits | Counter bits still set after the clear |
+| counter_edge_margin_ps | Least time between a window edge and a `ps_out` edge. Below about 30 ps the exact count is ambiguous by one |
 
 ## Results
 
-The figures below are from `signoff sim signoff/nicfracn.toml vco` on the schematic netlists, one run at each corner.
+The figures below are from `signoff sim signoff/nicfracn.toml vco` on the schematic netlists, one run at each corner. The runs took 5.9 min at tt, 4.6 min at ss_hot and 9.2 min at ff_cold, on a machine whose eight cores were shared with other simulations.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| overlap_min_pct | 67.4 | 48.4 | 76.3 |
-| f_low_ghz | 2.147 | 2.041 | 2.221 |
-| f_high_ghz | 2.645 | 2.535 | 2.751 |
+| overlap_min_pct | 43.8 | 27.3 | 52.1 |
+| f_low_ghz | 2.223 | 2.118 | 2.310 |
+| f_high_ghz | 2.688 | 2.605 | 2.752 |
 | coil_q | 11.01 | 8.25 | 14.29 |
 | divide_errors | 0 | 0 | 0 |
-| kvco_mhz_per_v | 45.0 | 31.2 | 64.3 |
+| kvco_mhz_per_v | 36.2 | 33.5 | 36.7 |
+| kvco_loaded_band | 14 | 8 | 20 |
+| kvco_loaded_low_mhz_per_v | 25.6 | 35.2 | 11.6 |
+| kvco_loaded_centre_mhz_per_v | 42.4 | 36.9 | 38.1 |
+| kvco_loaded_high_mhz_per_v | 29.2 | 20.9 | 41.8 |
 | gm_rp | 4.29 | 2.73 | 6.67 |
-| swing_target_min_v | 1.05 | 0.85 | 1.14 |
-| core_power_mw | 4.86 | 4.57 | 5.23 |
-| vco_power_mw | 6.05 | 5.58 | 6.39 |
-| off_current_ua | 535 | 498 | 830 |
+| swing_target_min_v | 1.16 | 0.91 | 1.31 |
+| core_power_mw | 4.84 | 4.55 | 4.99 |
+| vco_power_mw | 6.14 | 5.57 | 6.30 |
+| off_current_ua | 20.0 | 20.1 | 20.0 |
+| counter_errors | 0 (20 of 20) | 0 (20 of 20) | 0 (21 of 21) |
+| counter_clear_bits | 0 | 0 | 0 |
+| counter_edge_margin_ps | 90.9 | 257.2 | 190.7 |
 
 The band table at tt, from the same run, in GHz:
 
-| Code | 0.25 vdd | 0.5 vdd | 0.75 vdd |
-|---|---|---|---|
-| 0 | 2.5862 | 2.6344 | 2.6449 |
-| 15 | 2.3418 | 2.3791 | 2.3865 |
-| 31 | 2.1468 | 2.1764 | 2.1817 |
+| Code | 0.25 vdd | 0.75 vdd |
+|---|---|---|
+| 0 | 2.6554 | 2.6883 |
+| 15 | 2.4185 | 2.4447 |
+| 16 | 2.4041 | 2.4299 |
+| 31 | 2.2234 | 2.2446 |
 
-The step between codes is 11 MHz at the bottom of the range and 20 MHz at the top, and each band spans 35 to 59 MHz across the window.
+The step between codes grows with frequency, from 10.4 to 19.2 MHz over the three corners, and each band spans 21 to 37 MHz across the window. The off current is the bench's own 20 uA bias sink, so the oscillator itself draws nothing with `en` low.
 
 ## Limitations
 
-The tuning curve is not linear. In band 16 at tt the gain is 82 MHz/V over the lower half of the window and 16 MHz/V over the upper half, against 45 MHz/V at the centre, because the varactor approaches its depletion plateau as `vtune` rises above the tank's DC level. The gain at the centre also moves with the corner (31 MHz/V at ss_hot, 64 MHz/V at ff_cold), since the tank's DC level and swing move the varactor's operating range. You should fit the loop from the measured gain at the lock point.
+The gain falls away from its steepest point because the varactor's capacitance follows a tanh of its gate-to-well voltage. At tt it falls to about two thirds of its centre value 0.25 V either side. At ss_hot and ff_cold the steepest point lies about 0.1 V below and above mid-window, so the gain 0.25 V to the other side is 21 MHz/V at ss_hot and 12 MHz/V at ff_cold. The loop should be fitted from the measured gain at the lock point.
 
-The lowest bands at ss_hot swing less than 0.8 V peak differential (0.65 V in band 31 at 0.25 times the supply), because the coil's parallel resistance falls with frequency and the varactor is lossier in accumulation. Every run between 2.34 and 2.46 GHz swings more than 0.8 V.
+The varactor's bias divider follows the supply, so supply noise below the 0.7 MHz corner of its filter moves the frequency by about 0.78 times the gain per volt of supply.
