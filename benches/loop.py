@@ -107,6 +107,8 @@ class Loop:
         sources += level_source("en_vco", "en_vco", 1, vdd)
         sources += level_source("offset_en", "offset_en", 1, vdd)
         sources += level_source("preset", "preset", 0, vdd)
+        sources += level_source("count_window", "count_window", 0, vdd)
+        sources += level_source("count_clear", "count_clear", 0, vdd)
         if pump_on is None:
             sources += level_source("en_cp", "en_cp", 0, vdd)
         else:

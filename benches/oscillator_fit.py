@@ -288,16 +288,16 @@ def level_source(name, node, value, vdd):
 
 
 def start_lines(prefix, vdd):
-    """Tank kick and bank plates for a quick, clean oscillator start."""
-    plates = " ".join(f"v({prefix}xbank.bot_{side}{bit})=0" for side in "pn" for bit in range(5))
-    return (f".ic v({prefix}tank_p)={vdd / 2 + 0.05:.4f} v({prefix}tank_n)={vdd / 2 - 0.05:.4f}\n"
-            f"* The bank's plates have no DC path, so the operating point needs a guess.\n.nodeset {plates}\n")
+    """Tank kick for a quick, clean oscillator start."""
+    return f".ic v({prefix}tank_p)={vdd / 2 + 0.05:.4f} v({prefix}tank_n)={vdd / 2 - 0.05:.4f}\n"
 
 
 def pll_instance():
     """The analog top level, each port on the node of its own name and vss on ground."""
-    names = ["vdd", "ref_in", "clk_out", "en_bias", "en_vco", "en_cp", "offset_en", "preset", "div_clk", "in_window"]
+    names = ["vdd", "ref_in", "clk_out", "en_bias", "en_vco", "en_cp", "offset_en", "preset", "div_clk", "in_window",
+             "count_window", "count_clear"]
     names += [f"b{bit}" for bit in range(5)] + [f"r{bit}" for bit in range(5)] + [f"code{bit}" for bit in range(3)]
+    names += [f"count{bit}" for bit in range(12)]
     nets = {name: name for name in names} | {"vss": "0"}
     return spice.instance("xpll", "pll", (ROOT / "spice" / "pll.spice").read_text(), nets)
 
@@ -308,7 +308,8 @@ def loaded_deck(env, band, vtune, time_step):
     sources = "".join(level_source(f"b{4 - i}", f"b{4 - i}", bit, vdd) for i, bit in enumerate(bits(band, 5)))
     sources += "".join(level_source(f"code{2 - i}", f"code{2 - i}", bit, vdd) for i, bit in enumerate(PUMP_CODE))
     sources += "".join(level_source(f"r{4 - i}", f"r{4 - i}", bit, vdd) for i, bit in enumerate(bits(RATIO, 5)))
-    for name, value in (("en_bias", 1), ("en_vco", 1), ("en_cp", 0), ("offset_en", 1), ("preset", 0)):
+    for name, value in (("en_bias", 1), ("en_vco", 1), ("en_cp", 0), ("offset_en", 1), ("preset", 0),
+                        ("count_window", 0), ("count_clear", 0)):
         sources += level_source(name, name, value, vdd)
     includes = f".include {env['header']}\n.include {env['netlist']}\n" + "".join(
         f".include {ROOT / 'spice' / name}\n" for name in ("coil.spice", "vco.spice", "divider.spice", "pll.spice"))
@@ -339,11 +340,12 @@ def varactor_deck(env, vtune, common):
     return f"""* varactor capacitance
 .include {env['header']}
 .include {env['netlist']}
+vdd vdd 0 {env['vdd']}
 vcommon common 0 {common:.4f}
 vtune vtune 0 {vtune:.4f}
 vp tank_p common dc 0 ac 0.5
 vn tank_n common dc 0 ac 0.5 180
-xvaractor tank_p tank_n vtune vco_varactor
+xvaractor tank_p tank_n vtune vdd 0 vdd vco_varactor
 .control
 ac lin 1 {AC_FREQUENCY:.4e} {AC_FREQUENCY:.4e}
 let c_diff = abs(imag(i(vp))) / (2 * pi * {AC_FREQUENCY:.4e})

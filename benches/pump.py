@@ -256,7 +256,7 @@ def ripple_deck(env, offsets, netlist_text):
 xfilter vdd 0 cp vtune preset loop_filter
 * varactors with the tank at its common-mode level
 vtank tank 0 {vdd/2}
-xvaractor tank tank vtune vco_varactor
+xvaractor tank tank vtune vdd 0 vdd vco_varactor
 c_wire_vtune vtune 0 20f
 * Start the operating point at the preset level: gmin stepping drives the varactor model out of its range.
 .nodeset v(vtune)={vdd/2} v(cp)={vdd/2} v(xfilter.zero)={vdd/2}"""

@@ -79,6 +79,22 @@ r3 cp vtune {r3}
 c3 vtune vss {c3}
 .ends loop_filter
 
+* Frequency counter, held at zero
+.subckt freq_counter vdd vss ps_out count_window count_clear count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0
+r11 count11 vss 1k
+r10 count10 vss 1k
+r9 count9 vss 1k
+r8 count8 vss 1k
+r7 count7 vss 1k
+r6 count6 vss 1k
+r5 count5 vss 1k
+r4 count4 vss 1k
+r3 count3 vss 1k
+r2 count2 vss 1k
+r1 count1 vss 1k
+r0 count0 vss 1k
+.ends freq_counter
+
 * Output inverter
 .subckt out_buffer vdd vss in clk_out
 bout raw vss v=v(vdd)*0.5*(1-tanh(10*(v(in)-0.9)))
