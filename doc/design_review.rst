@@ -1,7 +1,8 @@
 Design review
 =============
 
-The plan was reviewed twice by reading and hand calculation before any circuit was simulated. Each finding below
+The plan was reviewed twice by reading and hand calculation before any circuit was simulated, and a third time
+after the first loop closed on transistors. Each finding below
 gives its failing case, its severity, the fix, and the bench, test or run that covers it. Where nothing covers a
 finding yet, the table says so, and the part stands in ``signoff/pending``.
 
@@ -24,50 +25,56 @@ First review
      - The frequency counter counts the prescaler output, the two last neighbours are compared, cal_fail needs half a
        step plus two counts, and the preset is closed from reset release. The loop filter's preset switches hold both
        the C1 node and the pump output.
-     - Preset switches: loop_filter schematic only, no run exercises them yet. Search and counter: not built
-       (pending ``band_search``).
+     - freq_counter cell (bench vco prints its count against the exact count), ``rtl/band_search.sv``, and bench
+       logic's cases with the target 0.5 MHz below a band at the window centre and the window phase swept. The
+       preset is exercised in every model run from reset (bench model) and in bench settle.
    * - R2
      - The modulator's own 8 MHz line at 23/50 passes a 1 MHz loop at -44.8 dBc, and worse with fast passives.
      - serious
      - Closed-loop bandwidth of 1 MHz (crossover near 0.7 MHz), C1/C2 about 80 with the third pole at 14 times the
        crossover, and a start value for the third accumulator.
-     - Seed input: ``tests/test_mash.py``. Filter values: loop_filter schematic. frac_spur needs the model
-       (pending).
+     - ``scripts/choose_seed.py`` picks seed 15 for 23/50 (-55.6 dBc against -49.0 dBc from seed 0, linear loop),
+       the SEED register resets to it and the loop's co-simulation uses it. Bench model prints each spur term.
+       frac_spur stays pending until the prescaler is drawn.
    * - R3
      - With C1/C2 = 30 the phase margin falls to 49.5 deg at 1.8 times the loop gain with slow passives.
      - serious
      - Filter of R2, bias resistor of the loop filter's poly type, pump code following the band.
-     - Bias resistor type: bias schematic. phase_margin needs the model (pending).
+     - Bias resistor type: bias schematic. Bench model prints phase_margin_deg, the least over 2.34, 2.40 and
+       2.46 GHz in the bands that the search picks, from the fitted figures at each corner.
    * - R4
      - Both pump currents flow for the whole reset path, 0.5 ns at tt and 1.0 ns at ss_hot, so 6 % mismatch gives
        60 ps of static phase error.
      - serious
      - Up and down within 2 % in every mismatch sample, budget at ss_hot, overlap printed.
-     - Bench pump: static_phase_error over 10 samples, up and down mismatch and reset overlap printed at each
-       corner. The 2 % bound holds at tt and ff_cold but not at ss_hot (-1.7 to -2.3 %) since the pump's
-       enable switches were added, and static_phase_error misses in two ss_hot samples. Both are pending.
+     - Bench pump: static_phase_error over 10 samples at three output levels, up and down mismatch at each
+       level and the reset overlap at each corner. With the sized TSPC detector every sample holds the 2 % bound
+       (largest 1.27 %) and reads 15.7 to 39.4 ps.
    * - R5
      - A stopped reference leaves DN set, vtune falls to ground and lock stays asserted.
      - serious
      - Registers on pclk, a reference-activity monitor in the divider domain.
-     - Not built (pending ``reference_monitor``).
+     - ``rtl/divider_domain.sv`` watches a 2-bit Gray count of reference cycles. Bench logic stops the reference
+       for 5 us and checks that lock, the preset and the pump drop and that the loop locks again.
    * - R6
      - An 8 % offset moves the mean phase by 800 ps, less than the modulator's swing of 855 ps, so the pump leaves
        its quadrant.
      - moderate
      - Offset current of 12 % of Icp, switched by a mode bit and off in integer mode.
      - charge_pump schematic. The loop bench runs with the offset on at 24.46, the pump bench with it off in
-       integer mode. The smallest pump pulse needs the model (pending).
+       integer mode. Bench model prints the smallest pump pulse at 24.46 and at 23.41 with M = 65535.
    * - R7
      - Writing NUM before DEN refuses a legal setting, and ratio registers cross domains unsynchronised.
      - moderate
      - Shadow registers, one commit that checks the whole set, transfer by request and acknowledge.
-     - Not built (pending ``register_commit``).
+     - ``rtl/registers.sv``. Bench logic writes NUM before DEN and DEN before NUM, and illegal sets, and checks the
+       ratio kept and cfg_error set.
    * - R8
      - A lock window of half oscillator periods cannot be built from kit flip-flops.
      - moderate
      - A window cell in the PFD samples UP and DN with a delayed edge, one in-window bit a reference cycle.
-     - Not built (pending ``lock_window``).
+     - lock_window cell. Bench pump prints the window delay, the longest reference lead read in window and its
+       margin over the lead in lock at each corner. Bench logic checks lock and loss of lock.
 
 Second review
 -------------
@@ -88,14 +95,19 @@ Second review
      - serious
      - The ratio is forced to 24 (S = 0, divide by 4 throughout) for the whole search, and the model's frequency
        counter is clocked by a modelled 4/5 prescaler.
-     - Not built (pending ``band_search``), rule recorded here and in the pending row.
+     - ``rtl/divider_domain.sv`` forces the ratio to 24 during the search, and the model's freq_counter_rn counts
+       its modelled prescaler. Bench logic checks the ratio in every count window after the modulator has run,
+       and the planted fault ``tests/faults/logic_search_ratio.patch`` must fail row logic_bench.
    * - S2
      - A divider edge that leads the reference by 5 ns is reset by the reference edge and both outputs are low when
        the delayed reference samples them, so an oscillator 0.1 % fast reads in-window most of the time.
      - serious
      - UP is sampled by the delayed reference edge and DN by an equally delayed divider edge, both low required.
        The model's window works the same way and a fast, unlocked oscillator is a logic bench case.
-     - Not built (pending ``lock_window``), rule recorded here and in the pending row.
+     - The lock window cell times the length of every UP and DN pulse from a replica of the reset path, which
+       reads the same as sampling each with a delayed edge. Bench pump checks that a 6 ns UP pulse and a 6 ns DN
+       pulse both read out of window. Bench logic runs an oscillator 0.1 % fast and checks that lock never
+       asserts.
    * - S3
      - At 24.46 the modulator moves the phase error by up to 855 ps, far more than the 75 ps that the loop corrects
        in ten cycles, so subtracting a pre-step mean lets an inverted loop read as a passing correction.
@@ -116,3 +128,52 @@ Second review
      - serious
      - The bias bench also steps the enable on a steady supply and prints the slower start as bias.start_us.
      - Bench bias at every corner (start_ramp_us, start_enable_us).
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - A model fitted at mid-window sees 45 MHz/V where the loaded oscillator locks at about 63 MHz/V, so it leaves
+       75 % of the step against the transistors' 68 % and agreement reads 27 %.
+     - serious
+     - f(vtune) fitted at five or more voltages around the lock point from the oscillator loaded and biased as in
+       the loop deck, and a linear loop with the fitted figures checked against the transistor residual.
+     - ``benches/oscillator_fit.py`` (the loop deck's own pll with the pump off, every point inside the window).
+       Bench model prints the linear and the model's ten-cycle residual. agreement itself is pending, because the
+       loop bench does not run the model yet.
+   * - T2
+     - The window cell and the counter would push the loop deck to 720 to 900 devices and 26 to 33 minutes a
+       corner.
+     - serious
+     - A 33-device window cell, a 135-device counter, a 5 ps step checked against 2.5 ps at tt, and the runs with
+       and without the step side by side.
+     - Bench loop prints its device count and each run's time. At tt the two steps gave 0 wrong counts each and
+       residuals 0.8 of a point apart (doc/loop.md).
+   * - T3
+     - At ss_hot one sample read 59.4 ps, of which current mismatch explains 13 to 18 ps.
+     - serious
+     - A detector of sized TSPC flops in place of the kit flops, balanced switch drivers, equal loads on both
+       paths, and the current averaged after the dummy switch has turned off.
+     - Bench pump prints the delay from each input edge to its switch in every sample, and static_phase_error at
+       three output levels over 10 samples a corner.
+   * - T4
+     - An UP pulse in lock can last 2.5 ns at ff_cold, past a 2.3 ns sampling edge.
+     - moderate
+     - A window delay made of a replica of the reset path and a starved ramp on a MIM capacitor, within 4 ns.
+     - Bench pump prints window_lead_ns against lock_lead_ns at each corner. Bench logic locks at 23.41 with
+       M = 65535. At the crossings ff_hot and ss_cold the window fails (pending ``window_crossings``).
+   * - T5
+     - A commit followed by a write before the transfer ends hands the modulator a set that was never checked.
+     - moderate
+     - A holding register released only by the acknowledge, transfer at the next divider cycle, STATUS.pending,
+       and pslverr on a shadow write while pending.
+     - Bench logic writes during a pending transfer and checks pslverr and an unchanged set.
