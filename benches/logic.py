@@ -15,6 +15,8 @@ CASE_TESTBENCH = ROOT / "tests" / "logic" / "logic_tb.sv"
 MODEL_FOLDER = ROOT / "model"
 PARAMETERS = ROOT / "tests" / "cases" / "model_params_tt.txt"
 CASE_TIMEOUT_S = 600
+DESIGN_ASSERTION = re.compile(r"(loop_filter_rn: vtune .* outside the rails|divider_rn: ratio .* outside 16 to 31|"
+                              r"nicfracn_model: sequencer state .* outside its states)")
 
 # Prescaler period at the window-phase target, swept in eighths
 PRESCALER_PERIOD = 4 / 2.44e9
@@ -88,8 +90,16 @@ def build(workdir):
 
 
 def judge(name, returncode, output):
-    """A case passes only when it ran to its end and reported no failed check."""
+    """A case passes only when it ran to its end and reported no failed check.
+
+    A case that the model's own assertions stopped (vtune at a rail, a ratio outside the divider's range, the
+    sequencer outside its states) is a failed case, because the logic drove the loop there. Any other stop is a
+    run that did not finish.
+    """
     failures = re.findall(rf"^case {re.escape(name)} failures = (\d+)\s*$", output, flags=re.MULTILINE)
+    stops = [line for line in output.splitlines() if DESIGN_ASSERTION.search(line)]
+    if returncode != 0 and stops:
+        return False, "stopped by the model's assertion: " + stops[0].strip()
     if returncode != 0 or len(failures) != 1:
         return False, f"did not finish (exit {returncode})"
     failed = [line for line in output.splitlines() if line.startswith("FAIL ")]

@@ -52,3 +52,13 @@ def test_cases_cover_the_window_phase():
     shifts = [shift for name, shift in logic.CASES if name == "window_phase"]
     assert len(shifts) == logic.WINDOW_PHASES
     assert max(shifts) < logic.PRESCALER_PERIOD and len(set(shifts)) == len(shifts)
+
+
+def test_judge_fails_a_case_that_the_model_stopped_without_calling_it_unfinished():
+    output = "pass lock: a\n[1200] %Fatal: loop_filter_rn.sv:131: loop_filter_rn: vtune -0.0001 V outside the rails at 1200\n"
+    passed, reason = logic.judge("lock", 1, output)
+    assert passed is False
+    assert reason.startswith("stopped by the model's assertion")
+    assert "did not finish" not in reason
+    other = "%Fatal: model parameters: cannot open nofile\n"
+    assert logic.judge("lock", 1, other) == (False, "did not finish (exit 1)")
