@@ -46,9 +46,9 @@ BIAS_STARTED = 10e-6
 
 # Oscillator start run
 VCO_ENABLE = 0.1e-9
-VCO_KICK = 0.01
-VCO_STOP = 100e-9
-VCO_TAIL = 10e-9
+VCO_SEED = 10e-6
+VCO_STOP = 1.2e-6
+VCO_TAIL = 100e-9
 VCO_FULL = 0.9
 TAIL_SPREAD = 0.05
 
@@ -160,6 +160,21 @@ def bank_guess(netlist_text, prefix):
     return f".nodeset {plates}\n"
 
 
+def bias_instance(netlist_text, enable, real_loads):
+    """Bias cell with each output by name. Outputs in real_loads feed the blocks of the deck, and every other output
+    sinks from a consumer's diode through a sense source and 60 fF of wire."""
+    ports = subckt_ports(netlist_text, "bias")
+    outputs = [port for port in ports if port.startswith("ib_")]
+    nets = {"vdd": "vdd", "vss": "0", "en": enable}
+    nets.update({port: port for port in outputs})
+    lines = [instance("xbias", "bias", netlist_text, nets)]
+    for name in outputs:
+        if name not in real_loads:
+            lines.append(f"xload_{name} diode_{name} diode_{name} vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 mult=1 m=1\n"
+                         f"vsense_{name} diode_{name} {name} 0\nc_wire_{name} {name} 0 60f\n")
+    return "".join(lines)
+
+
 # Pump
 
 def pump_deck(env, netlist_text, vtune):
@@ -174,12 +189,18 @@ def pump_deck(env, netlist_text, vtune):
         idle = "* This detector has no reset input, so its flops start low by initial condition.\n"
         idle += ".ic v(xpfd.qup)=0 v(xpfd.qdn)=0\n"
     codes = "".join(level(f"code{2 - i}", bit, vdd) for i, bit in enumerate(PUMP_CODE))
+    window = ""
+    pump_loads = ("ib_cp", "ib_amp")
+    if re.search(r"^\s*\.subckt\s+lock_window\b", netlist_text, re.MULTILINE | re.IGNORECASE):
+        window = "* Lock window on the detector, as in pll\n" + instance(
+            "xwindow", "lock_window", netlist_text,
+            {"vdd": "vdd", "vss": "0", "upb": "upb", "dnb": "dnb", "ib": "ib_win", "ib_win": "ib_win", "in_window": "in_window",
+             "up": "up", "dn": "dn", "ref": "ref", "div": "div"})
+        pump_loads += ("ib_win",)
     return header(env, "pump fit") + f"""vdd vdd 0 {vdd}
 
-* Bias cell as in pll, with the oscillator tail's diode on its own output
-{level('en_bias', 1, vdd)}xbias vdd 0 en_bias ib_vco ib_cp ib_amp bias
-xtail_diode ib_vco ib_vco vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 mult=2 m=2
-
+* Bias cell as in pll, with a consumer diode on each output that feeds no block here
+{level('en_bias', 1, vdd)}{bias_instance(netlist_text, 'en_bias', pump_loads)}
 * Edges through 50 ohm and a kit buffer, as the reference buffer and the retimer drive the detector
 {edge_source('ref', 'ref_pad', [UP_EDGE, DN_EDGE + PULSE, BOTH_EDGE], vdd)}xref_buffer ref_pad 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
 {edge_source('div', 'div_pad', [UP_EDGE + PULSE, DN_EDGE, BOTH_EDGE], vdd)}xdiv_buffer div_pad 0 0 vdd vdd div sky130_fd_sc_hd__buf_2
@@ -191,13 +212,13 @@ xpump vdd 0 up upb dn dnb cp dummy ib_cp code2 code1 code0 offset_en en_cp charg
 xamp vdd 0 cp dummy ib_amp cp_amp
 vsense cp cp_filter 0
 xfilter vdd 0 cp_filter vtune preset loop_filter
-{WIRES}
+{window}{WIRES}
 {idle}.ic v(cp)={vtune:.4f} v(cp_filter)={vtune:.4f} v(xfilter.zero)={vtune:.4f} v(vtune)={vtune:.4f} v(dummy)={vtune:.4f}
 .options method=trap
 .tran 5p {PUMP_STOP:.4e} 0 10p
 .control
 run
-wrdata pump.dat i(vsense) v(up) v(dn) v(cp)
+wrdata pump.dat i(vsense) v(upb) v(dn) v(cp)
 .endc
 .end
 """
@@ -234,7 +255,10 @@ def overlap(time, up, dn, threshold, start, stop):
 
 
 def pump_figures(data, vdd):
-    """Up, down and offset currents into the filter, and the reset overlap, from the pump run."""
+    """Up, down and offset currents into the filter, and the reset overlap, from the pump run.
+
+    up and dn are the commands of the switches that steer each source into the filter, active high, so the
+    overlap is the time both sources reach the filter. The UP switch is a PMOS on upb, so up is taken as vdd - upb."""
     time, current = data["time"], data["current"]
     quiet = window_mean(time, current, *QUIET)
     up = window_mean(time, current, UP_EDGE + SETTLE_AFTER_SWITCH, UP_EDGE + PULSE - 0.2e-9) - quiet
@@ -253,7 +277,8 @@ def fit_pump(env, workdir, vtune=None):
     vtune = vdd / 2 if vtune is None else vtune
     netlist_text = env["netlist"].read_text()
     spice.run(pump_deck(env, netlist_text, vtune), workdir / "pump", "pump")
-    data = spice.read_wrdata(workdir / "pump" / "pump.dat", ["current", "up", "dn", "cp"])
+    data = spice.read_wrdata(workdir / "pump" / "pump.dat", ["current", "upb", "dn", "cp"])
+    data["up"] = vdd - data["upb"]
     return pump_figures(data, vdd)
 
 
@@ -414,17 +439,12 @@ def fit_divider(env, workdir):
 
 # Bias
 
-def bias_deck(env):
+def bias_deck(env, netlist_text):
     vdd = env["vdd"]
-    loads = "".join(f"xload_{name} diode_{name} diode_{name} vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 mult=1 m=1\n"
-                    f"vsense_{name} diode_{name} {name} 0\nc_wire_{name} {name} 0 60f\n"
-                    for name in ("ib_vco", "ib_cp", "ib_amp"))
     return header(env, "bias start fit") + f"""vdd vdd 0 {vdd}
 ven en_drive 0 pwl(0 0 {BIAS_ENABLE:.4e} 0 {BIAS_ENABLE + EDGE:.4e} {vdd})
 ren en_drive en 1k
-xbias vdd 0 en ib_vco ib_cp ib_amp bias
-* Each output sinks from a consumer's diode
-{loads}
+{bias_instance(netlist_text, 'en', ())}
 * Gear, because trap rings step to step on the sensed currents once the steps grow long
 .options method=gear
 .tran 1n {BIAS_STOP:.4e} 0 5n
@@ -437,7 +457,8 @@ wrdata bias.dat i(vsense_ib_vco) i(vsense_ib_cp) i(vsense_ib_amp)
 
 
 def fit_bias(env, workdir):
-    spice.run(bias_deck(env), workdir / "bias", "bias")
+    netlist_text = env["netlist"].read_text()
+    spice.run(bias_deck(env, netlist_text), workdir / "bias", "bias")
     names = ("ib_vco", "ib_cp", "ib_amp")
     data = spice.read_wrdata(workdir / "bias" / "bias.dat", list(names))
     currents = {name: data[name] for name in names}
@@ -460,19 +481,18 @@ def vco_deck(env, netlist_text, band):
 .include {ROOT / 'spice' / 'vco.spice'}
 vdd vdd 0 {vdd}
 vtune vtune 0 {vdd / 2:.4f}
-{level('en_bias', 1, vdd)}xbias vdd 0 en_bias ib_vco ib_cp ib_amp bias
-xdiode_cp ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 mult=1 m=1
-xdiode_amp ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 mult=1 m=1
-{bands}ven en_drive 0 pwl(0 0 {VCO_ENABLE:.4e} 0 {VCO_ENABLE + EDGE:.4e} {vdd})
+{level('en_bias', 1, vdd)}{bias_instance(netlist_text, 'en_bias', ('ib_vco',))}{bands}ven en_drive 0 pwl(0 0 {VCO_ENABLE:.4e} 0 {VCO_ENABLE + EDGE:.4e} {vdd})
 ren en_drive en 1k
 xvco vdd 0 vtune b4 b3 b2 b1 b0 ib_vco en ck_div ck_out vco
 c_load_div ck_div 0 25f
 c_load_out ck_out 0 15f
 
-* A 10 mV differential kick stands in for the noise that starts a real tank.
-.ic v(xvco.tank_p)={common + VCO_KICK / 2:.4f} v(xvco.tank_n)={common - VCO_KICK / 2:.4f}
+* A 10 uA differential tone near the tank's frequency stands in for the noise that starts a real tank. The
+* simulator loses a smaller seed below its tolerances, and an initial kick rings down before the tail is on.
+iseed xvco.tank_p xvco.tank_n sin(0 {VCO_SEED:.3e} {TARGET_FREQUENCY:.6e})
+.ic v(xvco.tank_p)={common:.4f} v(xvco.tank_n)={common:.4f}
 {bank_guess(netlist_text, 'xvco.')}.options method=trap
-.tran 5p {VCO_STOP:.4e} 0 5p
+.tran 10p {VCO_STOP:.4e} 0 10p
 .control
 run
 wrdata vco.dat v(xvco.tank_p) v(xvco.tank_n)
@@ -525,7 +545,17 @@ def fit_window(env, workdir):
     """The lock window's delay, or None while the netlist holds no lock window cell."""
     if not re.search(r"^\s*\.subckt\s+lock_window\b", env["netlist"].read_text(), re.MULTILINE | re.IGNORECASE):
         return None
-    raise FitError("the netlist holds a lock_window cell, but this fit has no measurement of it yet")
+    try:
+        import window
+    except ImportError:
+        raise FitError("the netlist holds a lock_window cell, but benches/window.py, which measures it, is missing") from None
+    folder = Path(workdir) / "window"
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        figures = window.measure(env, folder)
+    except window.MeasureError as error:
+        raise FitError(f"window: {error}") from None
+    return {"window_delay": figures["window_delay"]}
 
 
 def fit_all(env, workdir, vtune=None, band=16):

@@ -175,6 +175,13 @@ rps_out ps_out vss 10k
 """
 
 
+def pll_instance(path=ROOT / "spice" / "pll.spice"):
+    """Instance of pll with each port on the net of its own name, and the counter's window and clear held low."""
+    ports = subckt_ports(Path(path).read_text(), "pll")
+    held_low = ("vss", "count_window", "count_clear")
+    return "xpll " + " ".join("0" if port in held_low else port for port in ports) + " pll\n"
+
+
 def settle_deck(env, band, voltages, frequencies, ratios, state_file, pfd_has_reset):
     vdd = env["vdd"]
     stop = FIRST_REFERENCE + START_ERROR + MODULATOR_PERIODS * len(ratios) * REFERENCE_PERIOD + STOP_MARGIN
@@ -201,16 +208,14 @@ def settle_deck(env, band, voltages, frequencies, ratios, state_file, pfd_has_re
 vana vdd 0 {vdd}
 vlogic vlogic 0 {vdd}
 {sources}
-xpll vdd 0 ref_in clk_out b4 b3 b2 b1 b0 code2 code1 code0 en_bias en_vco en_cp offset_en preset r4 r3 r2 r1 r0
-+ div_clk pll
-
+{pll_instance()}
 * Loads: the modulator's clock input on div_clk, and the output's load
 xclock div_clk 0 0 vlogic vlogic clock_in sky130_fd_sc_hd__clkbuf_1
 xload clk_out 0 0 vlogic vlogic clk_load {KIT_LOAD}
 c_load clk_out 0 100f
-{idle}* XSPICE cuts trtol to 1 wherever A devices sit, which nearly doubles the steps of the transistor blocks. The
-* divider's edges are breakpoints, so the default of 7 is restored.
-.options method=trap xtrtol=7
+{idle}* XSPICE cuts trtol to 1 wherever A devices sit. Restoring 7 (xtrtol) saves a third of the run but leaves the
+* period frequencies scattered by about 3 ppm, so the run keeps 1.
+.options method=trap
 .tran {TIME_STEP:.3e} {stop:.4e} 0 {LARGEST_STEP:.3e}
 .control
 save v(xpll.vtune) v(xpll.ref) v(div_clk)

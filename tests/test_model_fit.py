@@ -1,6 +1,7 @@
 """Block fit tests"""
 import math
 import sys
+import types
 from pathlib import Path
 
 import numpy as np
@@ -215,20 +216,20 @@ def envelope_record(rise=30e-9, start=0.1e-9, stop=100e-9, frequency=2.4e9, swin
 def test_oscillator_start_known(rise):
     print(f"oscillator swing reaching 90 % at {0.9 * rise * 1e9:.0f} ns")
     time, differential = envelope_record(rise)
-    assert model_fit.start_time(time, differential, 0.1e-9) == pytest.approx(0.9 * rise, abs=0.3e-9)
+    assert model_fit.start_time(time, differential, 0.1e-9, tail=10e-9) == pytest.approx(0.9 * rise, abs=0.3e-9)
 
 
 def test_oscillator_start_unsettled_fails():
     print("a swing still growing in the tail is refused")
     time, differential = envelope_record(120e-9)
     with pytest.raises(FitError, match="tail"):
-        model_fit.start_time(time, differential, 0.1e-9)
+        model_fit.start_time(time, differential, 0.1e-9, tail=10e-9)
 
 
 def test_oscillator_that_never_runs_fails():
     time = np.arange(0, 100e-9, 5e-12)
     with pytest.raises(Exception):
-        model_fit.start_time(time, 1e-3 * np.ones_like(time), 0.1e-9)
+        model_fit.start_time(time, 1e-3 * np.ones_like(time), 0.1e-9, tail=10e-9)
 
 
 def test_window_absent_says_so(tmp_path):
@@ -236,6 +237,37 @@ def test_window_absent_says_so(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(NETLIST)
     assert model_fit.fit_window({"netlist": netlist}, tmp_path) is None
-    netlist.write_text(NETLIST + ".subckt lock_window vdd vss up dn ref div in_window\n.ends\n")
-    with pytest.raises(FitError, match="lock_window"):
+
+
+class FakeWindow(types.ModuleType):
+    class MeasureError(ValueError):
+        pass
+
+    def __init__(self, delay=None):
+        super().__init__("window")
+        self.delay = delay
+
+    def measure(self, env, workdir):
+        if self.delay is None:
+            raise self.MeasureError("a 3.5 ns UP pulse reads in window")
+        return {"window_delay": self.delay, "window_lead": 1.9e-9}
+
+
+def test_window_measured_when_the_cell_is_there(tmp_path, monkeypatch):
+    print("with a lock window cell the window bench's delay becomes window_delay")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST + ".subckt lock_window vdd vss upb dnb ib in_window\n.ends\n")
+    monkeypatch.setitem(sys.modules, "window", FakeWindow(2.9e-9))
+    assert model_fit.fit_window({"netlist": netlist}, tmp_path) == {"window_delay": 2.9e-9}
+    monkeypatch.setitem(sys.modules, "window", FakeWindow(None))
+    with pytest.raises(FitError, match="reads in window"):
         model_fit.fit_window({"netlist": netlist}, tmp_path)
+
+
+def test_bias_instance_loads_spare_outputs():
+    print("bias outputs that feed no block of the deck sink from a diode, a new output included")
+    netlist = ".subckt bias vdd vss en ib_vco ib_cp ib_amp ib_win\n.ends\n"
+    text = model_fit.bias_instance(netlist, "en_bias", ("ib_cp", "ib_amp"))
+    assert text.startswith("xbias vdd 0 en_bias ib_vco ib_cp ib_amp ib_win bias\n")
+    assert "xload_ib_vco" in text and "xload_ib_win" in text
+    assert "xload_ib_cp" not in text and "xload_ib_amp" not in text

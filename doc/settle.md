@@ -10,7 +10,7 @@ of the loop bench serve in its place.
 
 ## Deck
 
-The deck instantiates `pll` from `spice/pll.spice` unchanged, so the detector, pump, amplifier, filter, bias cell,
+The deck instantiates `pll` from `spice/pll.spice` unchanged, each port on the net of its own name, so the detector, pump, amplifier, filter, bias cell,
 reference buffer and output buffer are the leaf netlists with the top level's wiring and wire estimates. Two
 subcircuits defined in the deck take the place of `vco` and `divider`.
 
@@ -67,12 +67,12 @@ div_counters, retimer and out_buffer.
 
 | Keys | Run |
 |---|---|
-| pump_up, pump_down, pump_offset, pump_code_fit, pump_overlap | One 38 ns run of the detector, pump, amplifier and filter on the bias cell. An UP pulse and a DN pulse of 2.5 ns give the currents into the filter (sensed in series, less the quiet current), aligned edges give the overlap (UP and DN both above half the supply), and offset_en then gives the offset current |
+| pump_up, pump_down, pump_offset, pump_code_fit, pump_overlap | One 38 ns run of the detector, pump, amplifier and filter on the bias cell. An UP pulse and a DN pulse of 2.5 ns give the currents into the filter (sensed in series, less the quiet current), aligned edges give the overlap, and offset_en then gives the offset current. The overlap is the time that both switches into the filter are on, taken at half the supply on upb (the PMOS switch) and dn |
 | filter_r1, filter_c1, filter_c2, filter_r3, filter_c3 | AC run of the filter cell loaded with the varactor cell, the tank at half the supply. C1 node and vtune transfers give R1 C1 and R3 C3, and the input admittance the three capacitances |
 | divider_delay | The divider driven through the oscillator buffer by a 2.446 GHz tank swing, loaded as in pll. Delay from the tank edge that clocks the retimer's last flop to div_clk |
 | bias_start | Enable edge on a steady supply, outputs into consumer diodes, 10 % band |
-| vco_start | Oscillator on the bias cell, en rising with a 10 mV tank kick, until every half cycle swings at least 90 % of the final swing |
-| window_delay | Not measured while the netlist holds no lock window cell. The key is then absent and the fit says so |
+| vco_start | Oscillator on the bias cell in band 16 at half the supply, from en rising until every half cycle swings at least 90 % of the final swing. A 10 uA differential tone at 2.446 GHz stands in for the noise that starts a real tank, because the simulator loses a smaller seed below its tolerances. The run lasts 1.2 us |
+| window_delay | The window bench's measure() where the netlist holds the lock window cell. Without the cell the key is absent and the fit says so |
 
 ## Linear loop
 
