@@ -22,6 +22,7 @@ LIMIT_PPM = 1.0
 HELD_PERIODS = 2
 MODULATOR_PERIODS = 16
 STOP_MARGIN = 60e-9
+# div_clk is high for one prescaler cycle of four oscillator cycles, as the retimer gives it
 DUTY = 4 / 24.46
 RELEASE = 3e-9
 FIRST_REFERENCE = 5e-9

@@ -134,3 +134,20 @@ Modulator and loop bench
    * - Fitted frequency 400 ppm from the loop's
      - The tail filter settles over tens of ns, after the fit had counted
      - The loaded fit runs 30 ns and counts over the last 12 ns
+
+Settling run
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Divider edges in the settling deck moved by up to 40 ps from where the oscillator phase put them
+     - A comparator on an integrated phase node has no breakpoint, and ngspice stepped over its edges with 100 ps
+       steps
+     - The behavioural divider is an event-driven oscillator at the divider's rate, whose edges are breakpoints
+   * - Settling at ss_hot missed 1 ppm, with the frequency still 54 ppm high after 16 modulator periods
+     - The band chosen at the window centre locks at about 1.25 V, where the varactor curve gives about 2 MHz/V, so
+       the loop gain is a small fraction of its design value
+     - Not fixed yet. The band must be chosen from the loaded oscillator with the lock point inside the window, and
+       the varactor's swing centred on the window

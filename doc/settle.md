@@ -88,3 +88,62 @@ python3 benches/loop_linear.py --parameters FILE --kvco 62.8e6 --code 4
 ```
 
 ## Results
+
+### Settling
+
+The figures below are from `signoff sim signoff/nicfracn.toml settle --corner CORNER` on the schematic netlists,
+one run a corner, with the bench's own oscillator fit.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| freq_error_ppm (at most 1) | 0.401 | 56.19 | no value yet |
+| settle_time_us | 12.0 | not held | |
+| start_phase_error_ns | 3.261 | 3.259 | |
+| lock_phase_error_ns | 1.764 | 3.139 | |
+| settle_band | 10 | 5 | 17 |
+| vtune_final_v | 0.774 | 1.305 | |
+| bench_minutes | 18.6 | 16.0 | |
+
+At ss_hot the band chosen at the window centre (band 5) reaches 2.446 GHz only at about 1.25 V, above the tuning
+window, where its curve gives about 2 MHz/V. The linear loop with the ss_hot fits and that gain has a crossover of
+57 kHz and a margin of 43 deg, and the run ends with the frequency still 54 to 58 ppm high. The ff_cold run was
+stopped from outside after 12 minutes, in the settling transient, and gave no value.
+
+The frequency error falls steadily once the loop has slewed, by a factor of about 1.7 each period at tt, because
+the pump charge on C1 settles with the filter's zero. The run takes about 65 s of CPU a microsecond at tt, so the
+bench needs about 18 minutes a corner on one thread, against the 10 minutes it should take. Restoring the usual
+trtol for the A devices cut a third of that, but scattered the period errors by about 3 ppm, and was dropped.
+### Block fits
+
+The figures below are from `benches/model_fit.py` run at each corner on the schematic netlists, with the header
+and cell netlist that signoff wrote for bench settle. Each corner's fits took under 2 minutes on one thread (107,
+113 and 99 s). window_delay was not measured, because the lock window cell was not in the netlist.
+
+| Key | Unit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| pump_up | uA | 256.7 | 258.0 | 260.3 |
+| pump_down | uA | 259.8 | 277.3 | 260.6 |
+| pump_offset | uA | 32.4 | 33.4 | 33.0 |
+| pump_overlap | ns | 0.755 | 1.035 | 0.577 |
+| filter_r1 | kohm | 9.00 | 10.68 | 7.59 |
+| filter_c1 | pF | 230.9 | 259.1 | 204.2 |
+| filter_c2 | pF | 2.935 | 3.286 | 2.601 |
+| filter_r3 | kohm | 22.00 | 26.15 | 18.53 |
+| filter_c3 | pF | 0.826 | 0.854 | 0.863 |
+| divider_delay | ps | 287 | 354 | 228 |
+| bias_start | ns | 41.9 | 45.0 | 34.4 |
+| vco_start | us | 0.420 | 0.466 | 0.325 |
+
+Note that the pump delivers about 257 uA at tt on the bias cell, against the 300 uA that the pump bench reads on
+ideal 20 uA sinks. The currents are means over each 2.5 ns pulse, while the UP pulse raises the pump output by
+about 0.25 V from half the supply and the DN pulse brings it back, so both span the same range. Over that range UP
+is 7 % below DN at ss_hot. The overlap is longer than the pump bench's reset overlap (0.56 ns at tt), because the
+switches turn on fast and off slowly.
+
+### Linear loop
+
+With the filter of doc/pump.md (C3 with 0.2 pF of varactor), 300 uA and 62.8 MHz/V, the loop gives a crossover of
+1054 kHz, a phase margin of 65.7 deg, a bandwidth of 1.72 MHz and 61.9 % of the step left after ten cycles. With
+the tt fits above (258 uA) and the same gain it gives 913 kHz, 66.9 deg, 1.45 MHz and 67.8 %, within 0.5 points
+of the 68.2 % that the transistor loop leaves at tt (bench loop at tt, schematic). The pump current on the bias
+cell accounts for most of the gap that the first figure shows.
