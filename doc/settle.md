@@ -2,17 +2,16 @@
 
 The settling bench (`benches/settle.py`, bench `settle`) closes the loop from the preset state with the phase
 detector, charge pump, pump amplifier, loop filter and bias cell as transistors, and the oscillator and divider
-behavioural and fitted at the corner. It runs until the output frequency, averaged over one modulator period, has
-held within 1 ppm for two periods, and prints the error over those two periods as `settle.freq_error_ppm`. The row
-allows 1 ppm. A whole
-transistor loop would take far more than 30 minutes a corner to settle, so this run and the ten transistor cycles
-of the loop bench serve in its place.
+behavioural and fitted at the corner. It runs for 16 modulator periods, which at tt is long enough for the output
+frequency, averaged over one modulator period, to hold within 1 ppm for two periods, and prints the error over the
+last two periods as `settle.freq_error_ppm`. The row allows 1 ppm. A whole transistor loop would take far more
+than 30 minutes a corner to settle, so this run and the ten transistor cycles of the loop bench serve in its place.
 
 ## Deck
 
-The deck instantiates `pll` from `spice/pll.spice` unchanged, each port on the net of its own name, so the detector, pump, amplifier, filter, bias cell,
-reference buffer and output buffer are the leaf netlists with the top level's wiring and wire estimates. Two
-subcircuits defined in the deck take the place of `vco` and `divider`.
+The deck instantiates `pll` from `spice/pll.spice` unchanged, each port on the net of its own name, so the
+detector, pump, amplifier, filter, bias cell, reference buffer and output buffer are the leaf netlists with the top
+level's wiring and wire estimates. Two subcircuits defined in the deck take the place of `vco` and `divider`.
 
 | Block | Behavioural view |
 |---|---|
@@ -40,9 +39,9 @@ run with the divider, output buffer and kit load at the window centre. The scale
 
 The start is the preset state. The preset holds the C1 node and the pump output at half the supply through the
 operating point, with the pump disabled. At 3 ns the preset opens and en_cp rises. The reference's first edge
-follows at 5 ns and the divider's about 3.3 ns after it, so the detector starts with an error of more than 2 ns,
-over 2 ns from the 1.2 ns lead that the offset current sets in lock. The band and pump code (3'b100) stay fixed
-and the offset current is on.
+follows at 5 ns and the divider's about 3.3 ns after it, so the detector starts with 3.26 ns of phase error. That
+is 1.5 ns from the mean error of 1.76 ns that the loop settles to at tt (the offset current's lead and the
+modulator's mean phase). The band and pump code (3'b100) stay fixed and the offset current is on.
 
 The run lasts 16 modulator periods (about 16 us). Every whole period's frequency comes from the divider edges
 that bound it (edges 0, 100, 200 and so on, each period 2446 oscillator cycles), and the figure is the larger error
