@@ -11,6 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import count  # noqa: E402
 import loop  # noqa: E402
 import mash_reference  # noqa: E402
+import model_fit  # noqa: E402
 import spice  # noqa: E402
 from spice import ROOT, SimulationError  # noqa: E402
 
@@ -30,7 +31,7 @@ START_ERROR = 3.3e-9
 TIME_STEP = 10e-12
 LARGEST_STEP = 100e-12
 TUNE_SHARES = (0.25, 0.35, 0.45, 0.55, 0.65, 0.75)
-KIT_LOAD = loop.KIT_LOAD
+KIT_LOAD = "sky130_fd_sc_hd__clkbuf_4"
 
 
 class MeasureError(ValueError):
@@ -65,7 +66,7 @@ def ratio_states(ratios):
         raise MeasureError("ratio states: every ratio must lie in 16 to 31")
     lines = []
     for state, ratio in enumerate(ratios):
-        outputs = " ".join(f"{bit}s" for bit in loop.bits(ratio, 5))
+        outputs = " ".join(f"{bit}s" for bit in model_fit.bits(ratio, 5))
         lines.append(f"{state} {outputs} 0 -> {(state + 1) % len(ratios)}")
     return "\n".join(lines) + "\n"
 
@@ -186,11 +187,11 @@ def pll_instance(path=ROOT / "spice" / "pll.spice"):
 def settle_deck(env, band, voltages, frequencies, ratios, state_file, pfd_has_reset):
     vdd = env["vdd"]
     stop = FIRST_REFERENCE + START_ERROR + MODULATOR_PERIODS * len(ratios) * REFERENCE_PERIOD + STOP_MARGIN
-    sources = "".join(loop.level_source(f"b{4 - i}", f"b{4 - i}", bit, vdd) for i, bit in enumerate(loop.bits(band, 5)))
-    sources += "".join(loop.level_source(f"code{2 - i}", f"code{2 - i}", bit, vdd) for i, bit in enumerate(PUMP_CODE))
-    sources += "".join(loop.level_source(f"r{4 - i}", f"r{4 - i}", bit, vdd) for i, bit in enumerate(loop.bits(NINT, 5)))
+    sources = "".join(model_fit.level(f"b{4 - i}", bit, vdd) for i, bit in enumerate(model_fit.bits(band, 5)))
+    sources += "".join(model_fit.level(f"code{2 - i}", bit, vdd) for i, bit in enumerate(PUMP_CODE))
+    sources += "".join(model_fit.level(f"r{4 - i}", bit, vdd) for i, bit in enumerate(model_fit.bits(NINT, 5)))
     for name in ("en_bias", "en_vco", "offset_en"):
-        sources += loop.level_source(name, name, 1, vdd)
+        sources += model_fit.level(name, 1, vdd)
     sources += f"vpreset preset_drive 0 pwl(0 {vdd} {RELEASE:.4e} {vdd} {RELEASE + 100e-12:.4e} 0)\nrpreset preset_drive preset 1k\n"
     sources += f"ven_cp en_cp_drive 0 pwl(0 0 {RELEASE:.4e} 0 {RELEASE + 100e-12:.4e} {vdd})\nren_cp en_cp_drive en_cp 1k\n"
     sources += (f"vref ref_in_drive 0 pulse(0 {vdd} {FIRST_REFERENCE:.4e} 100p 100p {REFERENCE_PERIOD / 2 - 100e-12:.4e} "
