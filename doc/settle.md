@@ -62,7 +62,7 @@ because ngspice's measure on the paused run read edge spacings that the waveform
 `benches/model_fit.py` measures at the corner every key of the model parameters file except the oscillator's,
 through the header and netlist that signoff gives the bench that calls it (`fit_all`). The decks need the cells
 bias, pfd, charge_pump, cp_amp, loop_filter, vco_varactor, vco_core, vco_bank, vco_buffer, prescaler,
-div_counters, retimer and out_buffer.
+div_counters, retimer and out_buffer, and lock_window where the window is measured.
 
 | Keys | Run |
 |---|---|
@@ -95,18 +95,19 @@ one run a corner, with the bench's own oscillator fit.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| freq_error_ppm (at most 1) | 0.401 | 56.19 | no value yet |
-| settle_time_us | 12.0 | not held | |
-| start_phase_error_ns | 3.261 | 3.259 | |
-| lock_phase_error_ns | 1.764 | 3.139 | |
+| freq_error_ppm (at most 1) | 0.401 | 56.19 | 0.978 |
+| settle_time_us | 12.0 | not held | 9.0 |
+| start_phase_error_ns | 3.261 | 3.259 | 3.263 |
+| lock_phase_error_ns | 1.764 | 3.139 | 1.674 |
 | settle_band | 10 | 5 | 17 |
-| vtune_final_v | 0.774 | 1.305 | |
-| bench_minutes | 18.6 | 16.0 | |
+| vtune_final_v | 0.774 | 1.305 | 0.828 |
+| bench_minutes | 18.6 | 16.0 | 18.8 |
 
 At ss_hot the band chosen at the window centre (band 5) reaches 2.446 GHz only at about 1.25 V, above the tuning
 window, where its curve gives about 2 MHz/V. The linear loop with the ss_hot fits and that gain has a crossover of
-57 kHz and a margin of 43 deg, and the run ends with the frequency still 54 to 58 ppm high. The ff_cold run was
-stopped from outside after 12 minutes, in the settling transient, and gave no value.
+57 kHz and a margin of 43 deg, and the run ends with the frequency still 54 to 58 ppm high. At ff_cold the last
+six periods scatter between -0.55 and +0.98 ppm once settled, so that corner meets the row by a small margin. These
+runs were made before the lock window cell was merged, and the bench has not been run since it joined pll.
 
 The frequency error falls steadily once the loop has slewed, by a factor of about 1.7 each period at tt, because
 the pump charge on C1 settles with the filter's zero. The run takes about 65 s of CPU a microsecond at tt, so the
