@@ -117,7 +117,9 @@ trtol for the A devices cut a third of that, but scattered the period errors by 
 
 The figures below are from `benches/model_fit.py` run at each corner on the schematic netlists, with the header
 and cell netlist that signoff wrote for bench settle. Each corner's fits took under 2 minutes on one thread (107,
-113 and 99 s). window_delay was not measured, because the lock window cell was not in the netlist.
+113 and 99 s). window_delay was not measured in those runs, because the lock window cell was not in the netlist.
+After the window was merged, `fit_window` alone at tt (through the window bench's measure, on the schematic netlists
+of that merge) gave 3.90 ns in 168 s, which would take the tt fits to about 4.6 minutes.
 
 | Key | Unit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
