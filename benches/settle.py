@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import count  # noqa: E402
-import loop  # noqa: E402
+import oscillator_fit  # noqa: E402
 import mash_reference  # noqa: E402
 import model_fit  # noqa: E402
 import spice  # noqa: E402
@@ -30,7 +30,7 @@ FIRST_REFERENCE = 5e-9
 START_ERROR = 3.3e-9
 TIME_STEP = 10e-12
 LARGEST_STEP = 100e-12
-TUNE_SHARES = (0.25, 0.35, 0.45, 0.55, 0.65, 0.75)
+FIT_TIME_STEP = 5e-12
 KIT_LOAD = "sky130_fd_sc_hd__clkbuf_4"
 
 
@@ -107,22 +107,6 @@ def subckt_ports(netlist_text, name):
         raise SimulationError(f"the netlist holds no subckt {name}")
     words = match.group(1).replace("\n+", " ").split()
     return [word.lower() for word in words if "=" not in word]
-
-
-def oscillator_table(oscillator, vdd):
-    """Band and f(vtune) of the oscillator at the corner, the band chosen as the loop bench chooses it.
-
-    The curve comes from short runs with estimated loads, scaled by one run with the divider and output loads at
-    the window centre, since those loads move the frequency a little and the short runs cost a second each.
-    """
-    centre = vdd / 2
-    oscillator.falling_code = oscillator.oscillator_frequency(31, centre) < oscillator.oscillator_frequency(0, centre)
-    band = oscillator.choose_band()
-    voltages = [share * vdd for share in TUNE_SHARES]
-    frequencies = np.array([oscillator.oscillator_frequency(band, voltage) for voltage in voltages])
-    loaded = oscillator.oscillator_frequency(band, centre, loaded=True)
-    scale = loaded / np.interp(centre, voltages, frequencies)
-    return band, voltages, list(frequencies * scale), scale
 
 
 def oscillator_phase(first_edge, frequency, duty):
@@ -237,11 +221,10 @@ def main():
 
     # Fit the oscillator at the corner
     print("fit oscillator", flush=True)
-    oscillator = loop.Loop(env)
-    band, voltages, frequencies, scale = oscillator_table(oscillator, vdd)
+    fit = oscillator_fit.fit_oscillator(env, oscillator_fit.Runner(workdir / "fit"), TARGET_FREQUENCY, FIT_TIME_STEP)
+    band, voltages, frequencies = fit["band"], fit["voltages"], fit["frequencies"]
     for voltage, frequency in zip(voltages, frequencies):
         print(f"  band {band}, {voltage:.3f} V: {frequency / 1e9:.5f} GHz", flush=True)
-    print(f"  loaded over estimated loads at the centre: {scale:.6f}", flush=True)
 
     # Settle from the preset state
     seed = cosim_seed()

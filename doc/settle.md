@@ -30,10 +30,9 @@ cycles, which hold 2446 oscillator cycles. `div_clk` carries the modulator's clo
 
 ## Oscillator fit
 
-Until the shared oscillator fit is merged, the bench fits f(vtune) itself with `spice/vco.spice`. The band is the
-one the loop bench chooses, nearest 2.446 GHz at half the supply by a binary search. The frequency is measured at
-25, 35, 45, 55, 65 and 75 % of the supply with estimated clock loads, and the curve is scaled by the ratio of one
-run with the divider, output buffer and kit load at the window centre. The scale is about 1.0006 at tt.
+The bench fits the oscillator as the loop bench does (`benches/oscillator_fit.py`), with the oscillator loaded and
+biased as in the loop deck: the band whose lock point lies nearest the window centre, and f(vtune) at five or more
+voltages around that point. The behavioural oscillator follows that table.
 
 ## Start and stop
 
