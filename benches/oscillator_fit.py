@@ -288,8 +288,11 @@ def level_source(name, node, value, vdd):
 
 
 def start_lines(prefix, vdd):
-    """Tank kick for a quick, clean oscillator start."""
-    return f".ic v({prefix}tank_p)={vdd / 2 + 0.05:.4f} v({prefix}tank_n)={vdd / 2 - 0.05:.4f}\n"
+    """Tank kick for a quick, clean oscillator start, and a shunt that lets the operating point converge."""
+    return (f".ic v({prefix}tank_p)={vdd / 2 + 0.05:.4f} v({prefix}tank_n)={vdd / 2 - 0.05:.4f}\n"
+            "* The varactors' inner nodes leave the operating point singular at ff_cold, where source stepping then\n"
+            "* stalls for tens of minutes. A 1 Tohm shunt on every node lets it reach the transient operating point.\n"
+            ".options rshunt=1e12\n")
 
 
 def pll_instance():
