@@ -9,51 +9,58 @@ coupling onto the divider output, from the capacitance extracted from the drawn 
 drawn, that coupling is the wire estimate `c_couple_vco_div` in `spice/pll.spice`.
 
 ```
- ref_in -> refbuf ---------------------> pfd -----------> charge_pump -> loop_filter -> vtune
-                                          ^                cp_amp, offset    preset        |
-                                          |                                                v
- modulator <-- div_clk <-------------- retimer <-- div_counters <-- prescaler <-- vco_buffer <-- vco
-   | ratio[4:0] (kit buffers) ---------------------^                              (core, varactor,
-                                                                                    bank, coil)
- bias (beta multiplier) -> oscillator tail, pump, cp_amp            out_buffer -> clk_out
+ ref_in -> refbuf ---------------------> pfd + lock_window -> charge_pump -> loop_filter -> vtune
+                                          ^   (reset = en_cp,  cp_amp, offset     preset      |
+                                          |    in_window bit)                                 v
+ logic <-- div_clk <------------------- retimer <-- div_counters <-- prescaler <-- vco_buffer <-- vco
+   | ratio[4:0] (kit buffers) ----------------------^                    |          (core, varactor,
+   | band, pump code, enables, preset ------------------------------------------------> bank, coil)
+   | count[11:0] <-- freq_counter <--------------------------------------+          out_buffer -> clk_out
+   +-- APB registers (pclk), lock, lock_lost
+ bias (beta multiplier) -> oscillator tail, pump, cp_amp, lock window ramp
 ```
 
-The first loop is closed on transistors at the typical corner. The logic beyond the modulator, the model, the
-prescaler layout and the spur prediction follow. Everything not built or not met yet is listed in
+The analog blocks are transistor schematics. The logic (`rtl/`) is synthesisable SystemVerilog: the start-up
+sequencer, the band search, lock and loss-of-lock detection, the APB registers and the divider-domain part with the
+modulator, which the transistor loop co-simulates. The real-number model (`model/`) contains that logic unchanged
+and is fitted to block simulations at each corner. Everything not built or not met yet is listed in
 `signoff/pending`, which CI prints.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/nicfracn.toml` (the run that `make test` makes) on the
-schematic netlists of the leaf cells, since no layout exists yet. The bench column names the bench, and each value
-column its corner. No figure here comes from the model, which is not built yet.
+The figures below come from one whole `signoff run signoff/nicfracn.toml` (`make test` in a fresh clone of the
+commit "Benches follow the new varactor, counter and window ports") on the schematic netlists of the leaf cells,
+since no layout exists yet. The bench column names the bench, and each value column its corner. Figures marked
+model come from the real-number model, every other figure from the schematic.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|
-| Least band overlap (band_overlap) | at least 20 % | 67.4 % | 48.4 % | 76.3 % | vco | met |
-| Lowest frequency in the window (band_low) | at most 2.34 GHz | 2.147 GHz | 2.041 GHz | 2.221 GHz | vco | met |
-| Highest frequency in the window (band_high) | at least 2.46 GHz | 2.645 GHz | 2.535 GHz | 2.751 GHz | vco | met |
-| Coil Q at 2.4 GHz (coil_q) | 10.5 to 11.5 at tt | 11.01 | 8.25 | 14.29 | vco | met |
+| Least band overlap (band_overlap) | at least 20 % | 43.8 % | 27.3 % | 52.1 % | vco | met |
+| Lowest frequency in the window (band_low) | at most 2.34 GHz | 2.223 GHz | 2.118 GHz | 2.310 GHz | vco | met |
+| Highest frequency in the window (band_high) | at least 2.46 GHz | 2.688 GHz | 2.605 GHz | 2.752 GHz | vco | met |
+| Coil Q at 2.4 GHz (coil_q) | 10.5 to 11.5 at tt | 11.01 | | | vco | met |
 | Wrong divider periods at ratios 16 and 31, top band (divider_top) | 0 | 0 | 0 | 0 | vco | met |
+| freq_counter count against the exact count (counter_errors, own row) | 0 | 0 | 0 | 0 | vco | met |
 | Bias start, slower of ramp and enable (bias_start) | at most 2 us | 0.81 us | 0.80 us | 0.81 us | bias | met |
-| Reference spur (ref_spur) | at most -45 dBc | -64.6 dBc | -71.3 dBc | -59.6 dBc | pump | met |
-| Static phase error, 10 mismatch samples (static_phase_error) | at most 50 ps | 29.1 ps | 59.4 ps, and one sample with no value | 18.2 ps | pump | missed at ss_hot, pending |
-| Wrong counts in the transistor loop (lock_tt, lock) | 0 | 0 | no value | 0 | loop | lock_tt met, lock pending |
-| Phase step left after ten cycles (correction_tt, correction) | 0 to 95 % | 68.2 % | no value | 58.2 % | loop | correction_tt met, correction pending |
-| Power of the analog blocks in the loop (power) | at most 90 mW at tt | 9.07 mW | | | loop | met |
+| Reference spur (ref_spur), worst at ff_cold | at most -45 dBc | | | -63.5 dBc | pump | met |
+| Static phase error, 10 mismatch samples (static_phase_error) | at most 50 ps | 15.7 to 39.4 ps over all 30 samples, worst at ff_cold | | | pump | met |
+| Wrong counts in the transistor loop (lock_tt, lock) | 0 | 0 | 0 | no value | loop | lock_tt met, lock pending |
+| Phase step left after ten cycles (correction_tt, correction) | 0 to 95 % | 84.7 % | 82.6 % | no value | loop | correction_tt met, correction pending |
+| Power of the analog blocks in the loop (power) | at most 90 mW at tt | 9.19 mW | | | loop | met |
+| Failed cases of the logic bench around the model (logic_bench) | 0 | 0 of 20 | | | logic | met |
+| Unknown outputs after reset in Icarus (logic_reset) | 0 | 0 | | | logic | met |
 
-Not built yet, so pending: lock_time, phase_margin, loop_bandwidth, frac_spur (bench model), jitter (bench noise),
-agreement, settle, and the logic's bench, reset test and flow. The static phase error column gives the worst
-sample at each corner. At ss_hot one sample's search found no zero of the pump charge inside its range, and the
-loop gave no value because the bench's oscillator fit left the tuning window (see `signoff/pending`). Other
-figures that the benches print, such as the oscillator gain (45.0, 31.2 and 64.3 MHz/V at mid-window in band 16),
-the reset overlap (0.56, 0.78 and 0.42 ns) and the up and down mismatch, are in each bench's log under
-`build/signoff/nicfracn/spec/`.
+At ff_cold the loop bench ran past its 30-minute time-out in that run, because the centred varactor's inner nodes
+left the operating point singular and source stepping stalled. The oscillator decks now carry a 1 Tohm shunt and
+the bench a 60-minute limit. The model rows (lock_time, phase_margin, loop_bandwidth, frac_spur), agreement and
+settle gave no value in that run and are pending. Their figures from the block benches' own runs, before the
+varactor was centred, are in `signoff/pending`, `doc/model.md` and `doc/settle.md`. jitter and the flow's rows are
+not built yet.
 
-The transistor loop deck holds 465 devices (422 in the analog top level `pll`, the rest in the
-modulator's bridges and kit buffers and the output load). At tt the bench took 17 minutes on one thread in
-`make sim`, its oscillator fits included, and 21 minutes inside the whole signoff run, where seven other runs shared
-the machine.
+In the whole run the loop bench took 26 minutes at tt and ss_hot on eight shared cores (12 ngspice runs, about 47
+minutes of ngspice), the vco bench 8 to 10 minutes a corner, the pump's main run 8.5 minutes and each of its samples
+1 to 3 minutes, the logic bench 1 minute and the bias bench seconds. The spec group took 30 minutes of wall time,
+set by the loop bench's time-out at ff_cold. The loop deck holds 738 devices (695 in the analog top level `pll`).
 
 ## Sign-off
 
@@ -69,7 +76,8 @@ clean run ends SIGNOFF OPEN.
 | `make test` | Everything CI runs: netlists, modulator libraries, unit tests, then `signoff run signoff/nicfracn.toml`, and prints the pending list |
 | `make sim` | The transistor loop at typical: fits the oscillator, aligns the reference, runs three cycles in lock, a 300 ps reference step and ten more cycles |
 | `make loop-behavioural` | The same bench on behavioural blocks, for loop development |
-| `signoff sim signoff/nicfracn.toml BENCH --corner tt` | One bench (vco, bias, pump or loop) at one corner |
+| `make model` | Builds the real-number model with its testbench (Verilator) |
+| `signoff sim signoff/nicfracn.toml BENCH --corner tt` | One bench (vco, bias, pump, loop, model, settle or logic) at one corner |
 
 Both `make test` and `make sim` build what they need from source. `.ci/run` installs the packages that they use on a
 fresh machine and calls `make test`. The EDA tools (ngspice 45 with vlnggen, xschem, Verilator, Icarus Verilog) and
@@ -81,8 +89,10 @@ the kit under `$PDK_ROOT` come with the build machine.
 |---|---|
 | `cells/` | Leaf cells as xschem schematics, with the reason for each size beside the device |
 | `spice/` | Hand-written levels above the cells (`vco`, `divider`, `pll`), the coil's pi model and the modulator's co-simulation wrapper |
-| `rtl/` | The MASH 1-1-1 modulator and its d_cosim wrapper |
-| `benches/` | Command benches (`vco`, `bias`, `pump`, `loop`), their measurements, and the behavioural loop blocks |
+| `rtl/` | The logic: sequencer, band search, lock detector, registers, divider domain with the MASH 1-1-1 modulator, and the d_cosim wrapper |
+| `model/` | The real-number model, one module a block, and its testbench |
+| `benches/` | Command benches (`vco`, `bias`, `pump`, `loop`, `model`, `settle`, `logic`), the shared oscillator and block fits, their measurements, and the behavioural loop blocks |
+| `scripts/` | Modulator library build, the seed search, and the generator of `cells/freq_counter.sch` |
 | `tests/` | Unit tests of the measurements and the modulator, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | Configuration, locked limits and the pending list |
 | `doc/` | Block notes, design failures and the design review table |
@@ -96,6 +106,10 @@ the kit under `$PDK_ROOT` come with the build machine.
 | `doc/pump.md` | Phase detector, charge pump, amplifier and loop filter |
 | `doc/bias.md` | Bias reference and output buffer |
 | `doc/modulator.md` | Modulator and its co-simulation |
+| `doc/window.md` | Lock window cell |
+| `doc/logic.md` | Logic: ports, registers, sequence and crossings |
+| `doc/model.md` | Real-number model, its parameters file and bench model |
 | `doc/loop.md` | Transistor loop bench: fits, preset start, step response and figures |
-| `doc/design_failures.rst` | Each failure met while the first loop was brought up, with its cause and fix |
+| `doc/settle.md` | Settling run with a behavioural oscillator and divider |
+| `doc/design_failures.rst` | Each design failure met, with its cause and fix |
 | `doc/design_review.rst` | Review findings, their fixes and the test or run that covers each |
