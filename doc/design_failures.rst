@@ -197,6 +197,12 @@ Modulator and loop bench
        left DN high and the detector paired each divider edge with the next reference edge
      - A lone reference edge 4 ns after the first divider edge clears the detector from any state before the
        matched pair and the pump's enable
+   * - The loop bench at ff_cold ran past its 30-minute time-out in a whole run, after the varactor was centred
+     - The AC-coupled varactor's inner nodes leave the operating point singular at ff_cold. Gmin stepping fails and
+       source stepping then stalls for tens of minutes in each fit run
+     - The oscillator decks carry a 1 Tohm shunt on every node, so the operating point falls through to the
+       transient operating point in about a minute. The bench's limit is 60 minutes. The cell itself is listed
+       as pending until it converges on its own
 
 Model
 -----
@@ -263,6 +269,11 @@ Logic
      - The modulator libraries were rebuilt while the bench ran, and the build script removed the library's folder
        before building
      - The build script keeps the old library until the new one replaces it by a rename
+   * - The planted search fault gave row logic_bench no value in a whole run, so the fault check failed
+     - Eleven of the faulted cases ended on the model's vtune-rail assertion, and the bench took every case that
+       stopped early as a run that did not finish and exited 1
+     - A case that the model's own assertions stop (vtune at a rail, a ratio outside 16 to 31, the sequencer outside
+       its states) counts as a failed case. Any other early stop still fails the bench
 
 Lock window
 -----------
