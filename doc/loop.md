@@ -100,9 +100,26 @@ that r4..r0 carry at that edge. The modulator holds its reset ratio (24) for the
 
 ## Results
 
-The figures below come from `signoff sim signoff/nicfracn.toml loop` on the schematic netlists, one run at each
-corner with the 5 ps step. Three to eight other simulations shared the eight cores during these runs, so the wall
-times are those of a loaded machine.
+The centred varactor, the TSPC detector, the lock window and freq_counter changed the loop deck after the first
+table below was taken. The second table is the whole `signoff run` of the README's results, with all of them in
+the deck (738 devices, schematic netlists, 5 ps step, eight shared cores).
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| count_errors | 0 | 0 | no value, time-out |
+| residual_pct | 84.73 % | 82.61 % | no value |
+| power_mw | 9.192 | 8.767 | no value |
+| fit_band | 14 | 8 | |
+| fit_vtune_v | 0.902 V | 0.861 V | |
+| kvco_mhz_per_v | 40.96 | 35.77 | |
+| Bench wall time | 25.5 min | 25.1 min | past 30 min |
+
+The residual rose from about 68 % to 85 % because the gain at the lock point fell from 72 to 41 MHz/V at tt, as the
+centred varactor intends.
+
+The first table comes from `signoff sim signoff/nicfracn.toml loop` on the schematic netlists before those changes,
+one run at each corner with the 5 ps step. Three to eight other simulations shared the eight cores during these
+runs, so the wall times are those of a loaded machine.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
