@@ -287,7 +287,8 @@ def fit_pump(env, workdir, vtune=None):
 def filter_deck(env, netlist_text, vtune):
     vdd = env["vdd"]
     varactor = instance("xvaractor", "vco_varactor", netlist_text,
-                        {"tank_p": "tank", "tank_n": "tank", "vtune": "vtune", "vss": "0", "vdd": "vdd"})
+                        {"tank_p": "tank", "tank_n": "tank", "vtune": "vtune", "vss": "0", "vdd": "vdd",
+                         "en": "vdd"})
     return header(env, "loop filter fit") + f"""vdd vdd 0 {vdd}
 vcp cp 0 dc {vtune:.4f} ac 1
 vpreset preset 0 0
