@@ -200,9 +200,9 @@ Modulator and loop bench
    * - The loop bench at ff_cold ran past its 30-minute time-out in a whole run, after the varactor was centred
      - The AC-coupled varactor's inner nodes leave the operating point singular at ff_cold. Gmin stepping fails and
        source stepping then stalls for tens of minutes in each fit run
-     - The oscillator decks carry a 1 Tohm shunt on every node, so the operating point falls through to the
-       transient operating point in about a minute. The bench's limit is 60 minutes. The cell itself is listed
-       as pending until it converges on its own
+     - Not fixed. A 1 Tohm shunt on every node of the oscillator decks makes the operating point fall through to the
+       transient operating point within a minute, but that ignores the preset voltages, so the fit then reads
+       vtune at 0.23 V and stops. The cell is listed as pending until it converges on its own
 
 Model
 -----
