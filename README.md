@@ -28,10 +28,10 @@ and is fitted to block simulations at each corner. Everything not built or not m
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/nicfracn.toml` (`make test` in a fresh clone of the
-commit "Benches follow the new varactor, counter and window ports") on the schematic netlists of the leaf cells,
-since no layout exists yet. The bench column names the bench, and each value column its corner. Figures marked
-model come from the real-number model, every other figure from the schematic.
+The figures below come from the CI run (`.ci/run` in a fresh clone with an empty HOME, which ends in
+`signoff run signoff/nicfracn.toml`) of the commit "Oscillator decks carry a shunt for the operating point", on the
+schematic netlists of the leaf cells, since no layout exists yet. The bench column names the bench, and each value
+column its corner. The model figures in the second table come from one run of bench model alone, noted there.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -42,25 +42,37 @@ model come from the real-number model, every other figure from the schematic.
 | Wrong divider periods at ratios 16 and 31, top band (divider_top) | 0 | 0 | 0 | 0 | vco | met |
 | freq_counter count against the exact count (counter_errors, own row) | 0 | 0 | 0 | 0 | vco | met |
 | Bias start, slower of ramp and enable (bias_start) | at most 2 us | 0.81 us | 0.80 us | 0.81 us | bias | met |
-| Reference spur (ref_spur), worst at ff_cold | at most -45 dBc | | | -63.5 dBc | pump | met |
-| Static phase error, 10 mismatch samples (static_phase_error) | at most 50 ps | 15.7 to 39.4 ps over all 30 samples, worst at ff_cold | | | pump | met |
+| Reference spur (ref_spur) | at most -45 dBc | -65.9 dBc | -68.9 dBc | -63.5 dBc | pump | met |
+| Static phase error, worst of 10 mismatch samples (static_phase_error) | at most 50 ps | 35.5 ps | 36.8 ps | 39.4 ps | pump | met |
 | Wrong counts in the transistor loop (lock_tt, lock) | 0 | 0 | 0 | no value | loop | lock_tt met, lock pending |
-| Phase step left after ten cycles (correction_tt, correction) | 0 to 95 % | 84.7 % | 82.6 % | no value | loop | correction_tt met, correction pending |
-| Power of the analog blocks in the loop (power) | at most 90 mW at tt | 9.19 mW | | | loop | met |
+| Phase step left after ten cycles (correction_tt, correction) | 0 to 95 % | 85.4 % | 83.0 % | no value | loop | correction_tt met, correction pending |
+| Power of the analog blocks in the loop (power) | at most 90 mW at tt | 9.20 mW | | | loop | met |
 | Failed cases of the logic bench around the model (logic_bench) | 0 | 0 of 20 | | | logic | met |
 | Unknown outputs after reset in Icarus (logic_reset) | 0 | 0 | | | logic | met |
 
-At ff_cold the loop bench ran past its 30-minute time-out in that run, because the centred varactor's inner nodes
-left the operating point singular and source stepping stalled. The oscillator decks now carry a 1 Tohm shunt and
-the bench a 60-minute limit. The model rows (lock_time, phase_margin, loop_bandwidth, frac_spur), agreement and
-settle gave no value in that run and are pending. Their figures from the block benches' own runs, before the
-varactor was centred, are in `signoff/pending`, `doc/model.md` and `doc/settle.md`. jitter and the flow's rows are
-not built yet.
+At ff_cold the oscillator fit of the loop, model and settle benches stops, because the centred varactor leaves the
+operating point singular there (`signoff/pending`, row vco_operating_point). In the CI run bench model stopped in
+its filter fit on the varactor's new enable port, which was mended afterwards, and bench settle ran past its
+40-minute limit at tt and ss_hot. jitter and the flow's rows are not built yet.
 
-In the whole run the loop bench took 26 minutes at tt and ss_hot on eight shared cores (12 ngspice runs, about 47
-minutes of ngspice), the vco bench 8 to 10 minutes a corner, the pump's main run 8.5 minutes and each of its samples
-1 to 3 minutes, the logic bench 1 minute and the bias bench seconds. The spec group took 30 minutes of wall time,
-set by the loop bench's time-out at ff_cold. The loop deck holds 738 devices (695 in the analog top level `pll`).
+Bench model alone at tt (`signoff sim signoff/nicfracn.toml model --corner tt`, commit "Model fits: the filter fit
+enables the varactor's bias", model):
+
+| Row | Limit | tt | Status |
+|---|---|---|---|
+| Lock from reset at 24.46, search included (lock_time) | at most 40 us | 34.0 us (search ends at 19.8 us) | pending until every corner runs |
+| Phase margin, least of 2.34, 2.40 and 2.46 GHz (phase_margin) | at least 55 deg | 69.5 deg | pending until every corner runs |
+| Closed-loop bandwidth (loop_bandwidth) | 0.8 to 1.25 MHz | 0.879 MHz | pending until seen in a whole run |
+| Largest fractional spur with the wire estimate (frac_spur) | at most -40 dBc | -57.9 dBc | pending, no extracted coupling |
+
+The model locks at 0.887 V in band 14, 13 mV from the window centre, with 40.9 MHz/V. It leaves 79.9 % of the
+300 ps step after ten cycles, the linear loop with the same fits 79.8 %, and the transistor loop 85.4 %.
+
+CI took about 50 minutes on eight cores, of which signoff's spec group took 40, set by bench settle's time-out, and
+the faults one. Inside that run the loop bench
+took 23 minutes at tt and ss_hot (12 ngspice runs, 43 minutes of ngspice, 738 devices in the deck, 695 of them in
+`pll`), the vco bench 6 to 10 minutes a corner, the pump's main runs 4 to 7 minutes and its samples 1 to 3 minutes,
+the logic bench one minute and the bias bench seconds. Bench model alone took 11 minutes at tt.
 
 ## Sign-off
 
