@@ -13,7 +13,7 @@ import oscillator_fit  # noqa: E402
 import mash_reference  # noqa: E402
 import model_fit  # noqa: E402
 import spice  # noqa: E402
-from spice import ROOT, SimulationError  # noqa: E402
+from spice import ROOT, SimulationError, subckt_ports  # noqa: E402
 
 REFERENCE_PERIOD = 10e-9
 NINT, NUM, DEN = 24, 23, 50
@@ -99,14 +99,6 @@ def held_error(errors, limit=LIMIT_PPM, held=HELD_PERIODS):
     outside = np.flatnonzero(np.abs(errors) > limit)
     first = 0 if outside.size == 0 else int(outside[-1]) + 1
     return worst, (first if errors.size - first >= held else None)
-
-
-def subckt_ports(netlist_text, name):
-    match = re.search(rf"^\s*\.subckt\s+{name}\s+(.*(?:\n\+.*)*)", netlist_text, re.MULTILINE | re.IGNORECASE)
-    if match is None:
-        raise SimulationError(f"the netlist holds no subckt {name}")
-    words = match.group(1).replace("\n+", " ").split()
-    return [word.lower() for word in words if "=" not in word]
 
 
 def oscillator_phase(first_edge, frequency, duty):
