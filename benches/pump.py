@@ -97,7 +97,7 @@ c_wire_dnb dnb 0 5f
 c_wire_cp cp 0 20f
 c_wire_dummy dummy 0 10f
 
-* lock window inputs, one gate load on each path
+* equal placeholder loads on both paths; in pll the lock window's gates load upb and dnb instead
 c_window_up up 0 {WINDOW_LOAD:g}
 c_window_dn dn 0 {WINDOW_LOAD:g}
 
