@@ -13,8 +13,6 @@ module coupling_rn (
 );
   import model_params::*;
 
-  localparam real PI = 3.14159265358979323846;
-
   initial div_shift = 0.0;
 
   // Edge shift from the oscillator's phase where the divider edge crosses its threshold

@@ -12,24 +12,6 @@ module vco_rn (
 );
   import model_params::*;
 
-  localparam real PI = 3.14159265358979323846;
-
-  // Varactor capacitance, linear in the fitted table and flat beyond it
-  function automatic real varactor(input real v);
-    int i;
-    if (v <= vco_tune_v[0]) return vco_tune_c[0];
-    if (v >= vco_tune_v[vco_tune_points - 1]) return vco_tune_c[vco_tune_points - 1];
-    i = 1;
-    while (vco_tune_v[i] < v) i++;
-    return vco_tune_c[i - 1] + (vco_tune_c[i] - vco_tune_c[i - 1]) * (v - vco_tune_v[i - 1])
-           / (vco_tune_v[i] - vco_tune_v[i - 1]);
-  endfunction
-
-  // Tank equation
-  function automatic real tank_frequency(input int code, input real v);
-    return 1.0 / (2.0 * PI * $sqrt(vco_inductance * (vco_c_fixed + code * vco_c_unit + varactor(v))));
-  endfunction
-
   real next_edge;
 
   initial begin

@@ -4,7 +4,6 @@
 module logic_tb;
   import model_params::*;
 
-  localparam real PI = 3.14159265358979323846;
   localparam real REFERENCE_HZ = 100e6;
   localparam real COUNT_HZ = 1.5625e6;
   localparam real PCLK_PERIOD = 12.5e-9;
@@ -90,21 +89,6 @@ module logic_tb;
     return value < 0.0 ? -value : value;
   endfunction
 
-  // Tank equation at half the supply, as the oscillator model evaluates it
-  function automatic real varactor(input real v);
-    int i;
-    if (v <= vco_tune_v[0]) return vco_tune_c[0];
-    if (v >= vco_tune_v[vco_tune_points - 1]) return vco_tune_c[vco_tune_points - 1];
-    i = 1;
-    while (vco_tune_v[i] < v) i++;
-    return vco_tune_c[i - 1] + (vco_tune_c[i] - vco_tune_c[i - 1]) * (v - vco_tune_v[i - 1])
-           / (vco_tune_v[i] - vco_tune_v[i - 1]);
-  endfunction
-
-  function automatic real band_frequency(input int code, input real v);
-    return 1.0 / (2.0 * PI * $sqrt(vco_inductance * (vco_c_fixed + code * vco_c_unit + varactor(v))));
-  endfunction
-
   // Tuning voltage that puts a band on a frequency, by bisection inside the varactor table
   function automatic real tuning_for(input int code, input real frequency);
     real low, high, middle;
@@ -112,7 +96,7 @@ module logic_tb;
     high = vco_tune_v[vco_tune_points - 1];
     for (int i = 0; i < 60; i++) begin
       middle = (low + high) / 2;
-      if ((band_frequency(code, middle) < frequency) == (vco_tune_c[0] > vco_tune_c[1])) low = middle;
+      if ((tank_frequency(code, middle) < frequency) == (vco_tune_c[0] > vco_tune_c[1])) low = middle;
       else high = middle;
     end
     return (low + high) / 2;
@@ -297,7 +281,7 @@ module logic_tb;
     check("cal_fail set", status[CAL_FAIL_BIT]);
     check("preset closed and pump off", dut.preset && !dut.en_cp);
     $display("info %s: band %0d at %.4f GHz against 2.7 GHz", case_name, dut.band,
-             band_frequency(int'(dut.band), vdd / 2) / 1e9);
+             tank_frequency(int'(dut.band), vdd / 2) / 1e9);
   endtask
 
   task automatic window_phase();
@@ -305,11 +289,11 @@ module logic_tb;
     int band, nint, num;
     logic [15:0] status;
     band = vco_lock_band;
-    target = band_frequency(band, vdd / 2) - 0.5e6;
+    target = tank_frequency(band, vdd / 2) - 0.5e6;
     nint = int'($floor(target / REFERENCE_HZ));
     num = int'($floor((target / REFERENCE_HZ - nint) * 65535 + 0.5));
     $display("info %s: band %0d at %.4f GHz, target %0d + %0d/65535, oscillator start moved %.3f ns",
-             case_name, band, band_frequency(band, vdd / 2) / 1e9, nint, num, oscillator_shift * 1e9);
+             case_name, band, tank_frequency(band, vdd / 2) / 1e9, nint, num, oscillator_shift * 1e9);
     reset_and_release();
     set_ratio(nint, num, 65535);
     wait_lock(LOCK_BUDGET, taken);
@@ -492,8 +476,8 @@ module logic_tb;
     // Hold the oscillator 0.1 % fast, in the next band up where its own cannot reach
     target = 24.46 * REFERENCE_HZ * 1.001;
     code = int'(dut.band);
-    while (code > 0 && band_frequency(code, vco_tune_v[vco_tune_points - 1]) < target
-                    && band_frequency(code, vco_tune_v[0]) < target) code--;
+    while (code > 0 && tank_frequency(code, vco_tune_v[vco_tune_points - 1]) < target
+                    && tank_frequency(code, vco_tune_v[0]) < target) code--;
     vtune = tuning_for(code, target);
     $display("info %s: band %0d held at %.4f V for %.5f GHz", case_name, code, vtune, target / 1e9);
     force dut.band = 5'(code);
