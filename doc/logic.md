@@ -117,10 +117,33 @@ the two bands on either side of the target, and a sixth step measures the other 
 cal_fail is set when the nearer one is more than half their difference plus two counts from the target, which only
 happens outside the bank's range. The whole search takes 16.5 us.
 
+The search measures every band with the preset holding vtune at half the supply, so the band it keeps is the one
+whose frequency at mid-window lies nearest the target. The loop then tunes away from mid-window by the rest of the
+error. On the centred oscillator the lock point stays well inside the tuning window (0.25 to 0.75 times the supply)
+at every setting that was run. The table gives the band and the mean vtune in lock from one run of bench model at
+each corner (`signoff sim signoff/nicfracn.toml model --corner tt`, and `--corner ss_hot`). They are model figures,
+with every block fitted on the schematic netlists at the corner. The 23.41 row is read from the records of that
+bench's n23p41 run.
+
+| Setting | Band (tt) | vtune (tt) | From mid-window (tt) | Band (ss_hot) | vtune (ss_hot) | From mid-window (ss_hot) |
+|---|---|---|---|---|---|---|
+| 24.46 | 14 | 0.887 V | -0.013 V | 8 | 0.849 V | -0.006 V |
+| 23 + 26869/65535 | 22 | 0.947 V | +0.047 V | 15 | 1.099 V | +0.244 V |
+| 23.4 (2.34 GHz) | 22 | 0.914 V | +0.014 V | 15 | 1.054 V | +0.199 V |
+| 24 (2.40 GHz) | 17 | 0.763 V | -0.137 V | 11 | 0.977 V | +0.122 V |
+| 24.6 (2.46 GHz) | 13 | 0.876 V | -0.024 V | 7 | 0.763 V | -0.092 V |
+
+The lock point moves furthest at ss_hot, where the varactor's steepest point lies below mid-window. A band that is
+short of the target at mid-window must then be tuned up the flatter part of the curve, which takes more voltage
+than the same error in the other direction. The furthest case that was run, 23.41 at ss_hot, locks 0.18 V inside
+the top of the window (1.28 V). Note that the model holds the varactor linear between its table points, and where
+the curve flattens this overstates the voltage that the target needs. The search has not been checked at ff_cold, because bench model does not run there yet.
+
 The PUMP code comes from a table indexed by the chosen band, the parameter PUMP_TABLE of nicfracn_logic. The
 default is 3'b100 for bands 4 to 23, 3 for bands 0 to 3 and 5 for bands 24 to 31. It follows Icp x Kvco / N, which
-rises as f squared, to the nearest code against the tt band table of doc/vco.md. That puts 2.40 GHz (band 13 or 14)
-and the whole 2.34 to 2.46 GHz range on 3'b100, and changes the code only at 2.57 and 2.26 GHz.
+rises as f squared, to the nearest code against the tt band table of doc/vco.md. On the centred oscillator the tank
+equation that bench model fits at tt puts the code changes at 2.61 and 2.32 GHz, so the whole 2.34 to 2.46 GHz
+range stays on 3'b100.
 
 ### Lock and loss of lock
 
