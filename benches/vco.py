@@ -30,7 +30,7 @@ GAIN_SETTLED = 4e-9
 GAIN_RATIO = 24
 KIT_LOAD = "sky130_fd_sc_hd__clkbuf_4"
 COUNTER_BITS = 12
-COUNTER_PRESET = 4096 - 8
+COUNTER_PRESET = 1024 - 8
 REFERENCE_PERIOD = 10e-9
 WINDOW_START = 6e-9
 WINDOW_CYCLES = 3
@@ -38,6 +38,10 @@ PRESCALER_LOAD = "30f"
 HOLD_CYCLES = 4
 CLEAR_CYCLES = 2
 LOGIC_DELAY = 0.3e-9
+HOLD_READ = 5e-6
+HOLD_CLOCK_CYCLES = 10
+# The hold run's clock corners are breakpoints and the counter is idle for most of its 5 us, so 200 ps steps serve
+HOLD_STEP = 200e-12
 
 
 def includes(env):
@@ -271,25 +275,17 @@ def logic_pulse(name, start, stop, vdd):
 def preset_state(value, vdd):
     """Initial conditions that hold value in the counter with its window closed.
 
-    Each stage is set as it stands after its last toggle: the output, and the x and y nodes that hold it. A stage's
-    clock is the bit below, and bit 0's clock is low while the window is closed.
+    Every stage holds its state on driven nodes at rest, so setting the outputs is enough.
     """
-    lines = []
-    for bit in range(COUNTER_BITS):
-        output = (value >> bit) & 1
-        clock = (value >> (bit - 1)) & 1 if bit else 0
-        x = 0 if output and clock else 1
-        y = 1 if not output and not clock else 0
-        lines.append(f"v(count{bit})={vdd * output} v(xcounter.x{bit})={vdd * x} v(xcounter.y{bit})={vdd * y}")
-    return lines
+    return [f"v(count{bit})={vdd * ((value >> bit) & 1)}" for bit in range(COUNTER_BITS)]
 
 
 def counter_deck(env, common):
     """Oscillator in its highest band clocking the prescaler and the frequency counter on ps_out.
 
     At ratio 24 the counters hold mc low, so the prescaler divides by 4. They and the retimer stand here as their
-    load on ps_out, to keep the run short. The counter starts from a preset state near the top, so every bit
-    toggles in a short window.
+    load on ps_out, to keep the run short. The counter starts 8 below 1024, so every toggle stage changes and the
+    carry into bit 10 sets its latch in a short window.
     """
     vdd = env["vdd"]
     times = counter_times()
@@ -361,6 +357,122 @@ def counter_check(env, workdir, common):
     cleared = read(times["cleared"])
     return {"counted": counted, "exact": exact, "margin": margin, "clear_bits": bin(cleared).count("1"),
             "frequency": (clock.size - 1) / (clock[-1] - clock[0])}
+
+
+def hold_times():
+    """Window and clear as in the oscillator run, with a second read 5 us after the window closes."""
+    times = counter_times()
+    window_stop = WINDOW_START + WINDOW_CYCLES * REFERENCE_PERIOD
+    late = window_stop + HOLD_READ
+    clear_stop = late + CLEAR_CYCLES * REFERENCE_PERIOD
+    return times | {"late": late, "clock_stop": window_stop + HOLD_CLOCK_CYCLES * REFERENCE_PERIOD,
+                    "clear": (late + LOGIC_DELAY, clear_stop + LOGIC_DELAY), "cleared": clear_stop + 2 * LOGIC_DELAY}
+
+
+def clock_start(period, instants, earliest, steps=100):
+    """First rising edge at or after earliest that puts the given instants farthest from any rising edge."""
+    if not period > 0 or not instants:
+        raise ValueError("a positive period and at least one instant are needed")
+    best, best_margin = earliest, -1.0
+    for step in range(steps):
+        start = earliest + period * step / steps
+        phases = [(instant - start) % period for instant in instants]
+        margin = min(min(phase, period - phase) for phase in phases)
+        if margin > best_margin:
+            best, best_margin = start, margin
+    return best
+
+
+def stopped_clock(frequency, stop, vdd):
+    """ps_out through a kit clock buffer at the oscillator run's rate, left low from stop on.
+
+    The phase puts both window edges between ps_out edges, because the sample decides some tens of picoseconds
+    after a ps_out edge and an edge that close to the window is counted either way.
+    """
+    period = 1 / frequency
+    edge = 60e-12
+    times = hold_times()
+    points = ["0 0"]
+    start = clock_start(period, list(times["window"]), 1e-9)
+    while start + period <= stop:
+        points += [f"{start:.5e} 0", f"{start + edge:.5e} {vdd}", f"{start + period / 2:.5e} {vdd}",
+                   f"{start + period / 2 + edge:.5e} 0"]
+        start += period
+    return (f"vclock clock_src 0 pwl({' '.join(points)})\n"
+            "xclock clock_src 0 0 vb vb ps_out sky130_fd_sc_hd__clkbuf_4")
+
+
+def hold_deck(env, frequency):
+    """The counter alone on a buffered ps_out, read 5 us after the window with ps_out stopped low.
+
+    A stopped ps_out leaves the window sample on its keeper, the stricter case for the gate. The stages rest alike
+    whether ps_out runs or not.
+    """
+    vdd = env["vdd"]
+    times = hold_times()
+    outputs = " ".join(f"count{bit}" for bit in reversed(range(COUNTER_BITS)))
+    loads = "\n".join(f"xin{bit} count{bit} 0 0 vb vb in{bit} sky130_fd_sc_hd__inv_1\nc_wire_count{bit} count{bit} 0 5f"
+                      for bit in range(COUNTER_BITS))
+    stop = times["cleared"] + 1e-9
+    return f"""* frequency counter holding its count with ps_out stopped
+.include {env['header']}
+.include {env['netlist']}
+vsupply vdd 0 {{vdd}}
+vbench vb 0 {{vdd}}
+
+* ps_out, window and clear through kit buffers
+{stopped_clock(frequency, times["clock_stop"], vdd)}
+c_wire_ps_out ps_out 0 15f
+c_load_ps_out ps_out 0 {PRESCALER_LOAD}
+{logic_pulse("count_window", *times["window"], vdd)}
+{logic_pulse("count_clear", *times["clear"], vdd)}
+c_wire_count_window count_window 0 5f
+c_wire_count_clear count_clear 0 5f
+
+xcounter vdd 0 ps_out count_window count_clear {outputs} freq_counter
+
+* logic inputs on the count
+{loads}
+
+.ic {" ".join(preset_state(COUNTER_PRESET, vdd))}
+.control
+save v(ps_out) v(count_window) {" ".join(f"v(count{bit})" for bit in reversed(range(COUNTER_BITS)))}
+tran 20p {stop:.4e} 0 {HOLD_STEP}
+wrdata hold.txt v(ps_out) v(count_window) {" ".join(f"v(count{bit})" for bit in reversed(range(COUNTER_BITS)))}
+.endc
+.end
+"""
+
+
+def hold_check(env, workdir, frequency):
+    """Count of the buffered ps_out against the exact count, read at the logic's time and 5 us later."""
+    import count
+
+    vdd = env["vdd"]
+    times = hold_times()
+    spice.run(hold_deck(env, frequency), workdir, "hold")
+    columns = ["ps_out", "window"] + [f"count{bit}" for bit in reversed(range(COUNTER_BITS))]
+    trace = spice.read_wrdata(workdir / "hold.txt", columns)
+    time = trace["time"]
+    try:
+        clock = count.edge_times(time, trace["ps_out"], 0.5 * vdd)
+        window_rise = count.edge_times(time, trace["window"], 0.5 * vdd)
+        window_fall = count.edge_times(time, trace["window"], 0.5 * vdd, rising=False)
+    except count.CountError as error:
+        raise spice.SimulationError(f"hold run: {error}") from None
+    if window_rise.size != 1 or window_fall.size != 1:
+        raise spice.SimulationError(f"hold run: {window_rise.size} window rises and {window_fall.size} falls, 1 each expected")
+    start, stop = float(window_rise[0]), float(window_fall[0])
+    exact = vco_measure.edges_in_window(clock, start, stop)
+    margin = min(float(np.min(np.abs(clock - start))), float(np.min(np.abs(clock - stop))))
+
+    def read(instant):
+        levels = [float(np.interp(instant, time, trace[name])) for name in columns[2:]]
+        return vco_measure.counter_value(levels, vdd, COUNTER_BITS)
+
+    return {"counted": (read(times["read"]) - COUNTER_PRESET) % 2 ** COUNTER_BITS,
+            "late": (read(times["late"]) - COUNTER_PRESET) % 2 ** COUNTER_BITS,
+            "exact": exact, "margin": margin, "clear_bits": bin(read(times["cleared"])).count("1")}
 
 
 def divide_deck(env, ratio, data_file, common, frequency):
@@ -495,10 +607,21 @@ def main():
     print(f"counter_window_ns = {window_ns:.1f}")
     print(f"counter_count = {counter['counted']}")
     print(f"counter_exact = {counter['exact']}")
-    print(f"counter_errors = {abs(counter['counted'] - counter['exact'])}")
-    print(f"counter_clear_bits = {counter['clear_bits']}")
     print(f"counter_edge_margin_ps = {counter['margin'] * 1e12:.1f}")
     print(f"counter_clock_mhz = {counter['frequency'] / 1e6:.2f}", flush=True)
+
+    # Hold the count for 5 us on a buffered ps_out at the same rate
+    print(f"  counter hold, read {HOLD_READ * 1e6:.0f} us after the window", flush=True)
+    hold = hold_check(env, workdir, counter["frequency"])
+    print(f"counter_hold_count = {hold['counted']}")
+    print(f"counter_hold_late_count = {hold['late']}")
+    print(f"counter_hold_exact = {hold['exact']}")
+    errors = [abs(counter["counted"] - counter["exact"]), abs(hold["counted"] - hold["exact"]),
+              abs(hold["late"] - hold["exact"])]
+    print(f"counter_hold_errors = {errors[2]}")
+    print(f"counter_hold_edge_margin_ps = {hold['margin'] * 1e12:.1f}")
+    print(f"counter_errors = {max(errors)}")
+    print(f"counter_clear_bits = {max(counter['clear_bits'], hold['clear_bits'])}", flush=True)
 
     # Clock the divider from the top band
     if (spice.ROOT / "spice" / "divider.spice").is_file() and (spice.ROOT / "benches" / "count.py").is_file():

@@ -81,12 +81,31 @@ Divider
    * - The frequency counter started from 0 instead of its preset of 4088 in the bench
      - Initial conditions on the outputs alone left each stage's inner nodes to the operating point, which holds
        no state in a dynamic flop
-     - The bench sets each stage's x and y nodes as they stand after the stage's last toggle
+     - The bench set each stage's x and y nodes as they stood after the stage's last toggle. The counter that holds
+       its count is static at rest, and the bench now sets its outputs alone
    * - At ss_hot the frequency counter's count decays 1 us after the window closes (bit 3 between logic levels
        after 1.4 us)
-     - Each stage's y node holds 0 dynamically while its clock is low and leaks up through the two PMOS above it
-     - Not fixed yet. The logic must latch the count within 1 us. Higher-threshold PMOS on y's pull-up, which cost no
-       devices, are the next thing to try
+     - Each stage's y node holds 0 dynamically while its clock is low and leaks up through the two PMOS above it.
+       In a ripple chain every stage's clock is the bit below, so some stage always rests at the level where a node
+       floats
+     - Each stage is clocked by the carry of the one below, which rests at the level where the stage's first two
+       nodes are driven, and two keepers hold the third. Rising and falling stages alternate, bit 10 is a latch and
+       bit 11 is tied low, which keeps the cell at 140 transistors
+   * - First cut of the held counter: bit 1 rose only to 1.3 V and fell back at rest
+     - The keeper for 0, gated by the inverse, stays on through the evaluation that raises the bit
+     - The keeper takes its gate from the node between the first stage's series NMOS, which the rising bit pulls
+       low
+   * - The carry pulse had shrunk to a runt by bit 9, and a development run read 1549 instead of 2061
+     - A carry leaves its rest level through two series transistors and returns through one equally wide, so every
+       stage shortened the pulse by about 70 ps at tt
+     - The rest transistor is the weaker one, so the pulse keeps its width along the chain
+   * - A clear through the stages' own supply or ground left bits set (count near 1.2 V or 0.8 V)
+     - count_clear as an NMOS source lifts a node only to about vdd - Vt, and clear_b as a PMOS source lowers it only
+       to about the PMOS threshold, too little to flip a stage against its keepers
+     - One NMOS on count_clear in every stage
+   * - A clear NMOS on the bit of a rising stage left the stage set
+     - The node between the first stage's PMOS stayed high, so the keeper that raises the inverse stayed off
+     - The clear NMOS pulls that node down instead, which turns the keeper on
 
 Pump, detector and filter
 -------------------------
