@@ -4,14 +4,20 @@ import argparse
 import os
 import re
 import sys
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import count  # noqa: E402
+import loop_linear  # noqa: E402
 import loop_measure  # noqa: E402
+import model  # noqa: E402
+import model_fit  # noqa: E402
+import model_measure  # noqa: E402
 import oscillator_fit  # noqa: E402
 import spice  # noqa: E402
 from oscillator_fit import PUMP_CODE, bits, level_source, pll_instance, start_lines  # noqa: E402
@@ -24,14 +30,14 @@ TARGET_FREQUENCY = MEAN_RATIO / REFERENCE_PERIOD
 STEP = 300e-12
 CYCLES_IN_LOCK = 3
 CYCLES_AFTER_STEP = 10
-WARM_CYCLES = 3
-OFFSET_SHARE = 0.12
+WARM_CYCLES = 1
+FIRST_PAIR = 1
+ALIGN_CYCLES = 5
+SEQUENCE_CYCLES = 40
 TIME_STEP = 5e-12
-FIT_TOLERANCE = 50e-6
-FIT_ITERATIONS = 3
 RATIO_LATENCY = 1
 ENABLE_MARGIN = 1e-9
-CLEAR_DELAY = 4e-9
+PROCESSES = 3
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_LOAD = "sky130_fd_sc_hd__clkbuf_4"
 DECK_FILES = ("coil.spice", "vco.spice", "divider.spice", "pll.spice", "modulator.spice")
@@ -51,13 +57,49 @@ def pulse_train(name, node, edges, vdd, high=5e-9, edge=100e-12):
     return f"v{name} {node}_drive 0 pwl({' '.join(points)})\nr{name} {node}_drive {node} 50\n"
 
 
+class Runner(oscillator_fit.Runner):
+    """Timed ngspice runs that share a fixed number of processes with the block fits."""
+
+    def __init__(self, workdir, slots):
+        super().__init__(workdir, PROCESSES)
+        self.slots = slots
+        self.lock = threading.Lock()
+
+    def run(self, decks):
+        def one(item):
+            name, deck = item
+            with self.slots:
+                start = time.monotonic()
+                spice.run(deck, self.workdir / name, name)
+                elapsed = time.monotonic() - start
+            print(f"  run {name} took {elapsed:.1f} s", flush=True)
+            return name, elapsed
+
+        with ThreadPoolExecutor(max_workers=self.parallel) as pool:
+            done = list(pool.map(one, decks))
+        with self.lock:
+            self.times.extend(done)
+        return [self.workdir / name for name, _ in done]
+
+    def timed(self, name, step):
+        """One block fit in a process slot, timed like a run."""
+        with self.slots:
+            start = time.monotonic()
+            result = step()
+            elapsed = time.monotonic() - start
+        print(f"  fit {name} took {elapsed:.1f} s", flush=True)
+        with self.lock:
+            self.times.append((name, elapsed))
+        return result
+
+
 class Loop:
     def __init__(self, environment, time_step, behavioural=False):
         self.env = environment
         self.vdd = environment["vdd"]
         self.time_step = time_step
         self.behavioural = behavioural
-        self.runner = oscillator_fit.Runner(environment["dir"])
+        self.runner = Runner(environment["dir"], threading.BoundedSemaphore(PROCESSES))
 
     def includes(self):
         lines = [f".include {self.env['header']}"]
@@ -89,9 +131,7 @@ class Loop:
 
     def behavioural_fit(self, alongside):
         """The behavioural oscillator's own line, from its subcircuit parameters, since it has no tank or bank."""
-        text = (ROOT / "benches" / "behavioural" / "blocks.spice").read_text()
-        header = re.search(r"^\.subckt vco .*$", text, re.MULTILINE | re.IGNORECASE).group(0)
-        values = {name: oscillator_fit.spice_number(value) for name, value in re.findall(r"(\w+)=(\S+)", header)}
+        values = subckt_parameters("vco")
         presets = np.array([values["v0"] - 0.1, values["v0"] + 0.1])
         frequencies = values["f0"] + values["kvco"] * (presets - values["v0"])
         vtune = values["v0"] + (TARGET_FREQUENCY - values["f0"]) / values["kvco"]
@@ -125,21 +165,53 @@ rrst rst_n_drive rst_n 1k
 xload clk_out 0 0 vlogic vlogic clk_load {KIT_LOAD}
 c_load clk_out 0 100f
 {start_lines("xpll.xvco.", vdd)}.ic v(xpll.vtune)={vtune} v(xpll.cp)={vtune} v(xpll.xfilter.zero)={vtune}
-* Start the detector idle, because a flop that settles high at the operating point pairs each divider edge
-* with the next reference edge and slips the loop.
 .ic v(xpll.xpfd.qup)=0 v(xpll.xpfd.qdn)=0
 .options method=trap
 .tran {self.time_step:.3e} {stop:.4e} 0 {self.time_step:.3e}
 .control
 run
-wrdata {name}.dat v(xpll.ref) v(div_clk) v(xpll.ck_div) v(r4) v(r3) v(r2) v(r1) v(r0) i(vana)
+wrdata {name}.dat v(xpll.ref) v(div_clk) v(xpll.ck_div) v(r4) v(r3) v(r2) v(r1) v(r0) i(vana) v(xpll.vtune)
 .endc
 .end
 """
 
     def read_loop(self, folder):
-        columns = ["ref", "div", "ck", "r4", "r3", "r2", "r1", "r0", "supply"]
+        columns = ["ref", "div", "ck", "r4", "r3", "r2", "r1", "r0", "supply", "vtune"]
         return spice.read_wrdata(Path(folder) / f"{Path(folder).name}.dat", columns)
+
+    def sequence_deck(self, cycles):
+        """The modulator alone from the loop deck's reset, clocked once a reference period."""
+        vdd = self.vdd
+        return f"""* modulator sequence
+.include {self.env['header']}
+.include {ROOT / 'spice' / 'modulator.spice'}
+.param modulator_lib="{MODULATOR_LIBRARY}"
+vlogic vlogic 0 {vdd}
+vclk clk_drive 0 pulse(0 {vdd} {REFERENCE_PERIOD / 3:.4e} 100p 100p {REFERENCE_PERIOD / 2:.4e} {REFERENCE_PERIOD:.4e})
+rclk clk_drive div_clk 50
+vrst rst_n_drive 0 pwl(0 0 0.5n 0 0.6n {vdd})
+rrst rst_n_drive rst_n 1k
+xmodulator vlogic 0 div_clk rst_n r4 r3 r2 r1 r0 modulator
+.tran 50p {(cycles + 1) * REFERENCE_PERIOD:.4e} 0 50p
+.control
+run
+wrdata sequence.dat v(div_clk) v(r4) v(r3) v(r2) v(r1) v(r0)
+.endc
+.end
+"""
+
+    def sequence(self, cycles=SEQUENCE_CYCLES):
+        """Ratio word ahead of each divider edge from reset, the same in every run of the loop deck."""
+        folder = self.runner.run([("sequence", self.sequence_deck(cycles))])[0]
+        data = spice.read_wrdata(folder / "sequence.dat", ["div", "r4", "r3", "r2", "r1", "r0"])
+        return ratios_at(edges(data, "div", self.vdd), data, self.vdd)
+
+
+def subckt_parameters(cell):
+    """Default parameters of a behavioural subcircuit."""
+    text = (ROOT / "benches" / "behavioural" / "blocks.spice").read_text()
+    header = re.search(rf"^\.subckt {cell} .*$", text, re.MULTILINE | re.IGNORECASE).group(0)
+    return {name: oscillator_fit.spice_number(value) for name, value in re.findall(r"(\w+)=(\S+)", header)}
 
 
 def edges(data, column, vdd):
@@ -187,14 +259,17 @@ def cycle_measure(data, vdd, measure_from, latency):
     if inside.size < 2 or inside[0] < latency:
         raise SimulationError("too few divider edges before the measured cycles")
     div, counts, ratios, count_errors = period_counts(data, vdd, inside[:-1], latency)
+    measured = (data["time"] >= ref[0]) & (data["time"] <= ref[-1])
     return {
         "errors": loop_measure.phase_errors(ref, div, REFERENCE_PERIOD),
         "modulator": loop_measure.modulator_phase(ratios, MEAN_RATIO, REFERENCE_PERIOD),
         "counts": counts,
         "ratios": ratios,
+        "first_period": int(inside[0]),
         "count_errors": count_errors,
         "time": data["time"],
         "supply": data["supply"],
+        "vtune": float(np.mean(data["vtune"][measured])),
     }
 
 
@@ -207,7 +282,36 @@ def align_measure(data, vdd, latency):
     div, counts, ratios, count_errors = period_counts(data, vdd, index, latency)
     if count_errors:
         raise SimulationError(f"{count_errors} divider periods miscount with the pump off")
-    return divider, div, counts, counts.sum() / (div[-1] - div[0])
+    return divider, counts.sum() / (div[-1] - div[0])
+
+
+def block_fits(loop, names):
+    """Model keys of the named blocks, which do not depend on the lock point."""
+    env, workdir = loop.env, loop.env["dir"]
+    steps = {"divider": lambda: model_fit.fit_divider(env, workdir),
+             "bias": lambda: model_fit.fit_bias(env, workdir),
+             "window": lambda: model_fit.fit_window(env, workdir),
+             "oscillator start": lambda: model_fit.fit_vco_start(env, workdir)}
+    parameters = {}
+    for name in names:
+        step = steps[name]
+        values = loop.runner.timed(name, step)
+        if values is None:
+            raise model_fit.FitError(f"{name}: the netlist holds no cell to fit")
+        parameters.update(values)
+    return parameters
+
+
+def model_comparison(loop, fit, parameters, model_binary, transistors):
+    """The model's response to the same step from the same fits, and the agreement with the transistors."""
+    env = loop.env
+    path = env["dir"] / "model_parameters.txt"
+    values = {"corner": env["corner"], "vdd": env["vdd"], **oscillator_fit.oscillator_parameters(fit), **parameters}
+    notes = [f"Block fits of bench loop at {env['corner']}, {env['vdd']} V, {env['temp']} C, written by benches/loop.py"]
+    model_measure.write_parameters(path, values, notes)
+    print("model, the same step from the same fits", flush=True)
+    response = model.step_response(path, env["dir"], model_binary)
+    return response, model_measure.agreement_pct(response, transistors, STEP, CYCLES_IN_LOCK)
 
 
 def main():
@@ -221,101 +325,116 @@ def main():
     loop = Loop(environment, arguments.time_step_ps * 1e-12, arguments.behavioural)
     latency = RATIO_LATENCY
     vdd = environment["vdd"]
+    workdir = environment["dir"]
+    compare = not arguments.behavioural
     print(f"loop bench at {environment['corner']}, time step {arguments.time_step_ps:.2f} ps", flush=True)
-    guess = [REFERENCE_PERIOD + k * REFERENCE_PERIOD for k in range(4)]
 
-    # Fit the loaded oscillator, with the first alignment run beside its last points
-    fit = loop.fit(lambda band, vtune: ("align0", loop.loop_deck(band, vtune, guess, None, 5 * REFERENCE_PERIOD,
-                                                                 "align0")))
-    band, vtune = fit["band"], fit["estimate"]
-    if not arguments.behavioural:
-        oscillator_fit.write_parameters(
-            environment["dir"] / "model_parameters.txt",
-            {"corner": environment["corner"], "vdd": vdd, **oscillator_fit.oscillator_parameters(fit)},
-            f"oscillator fit of bench loop at {environment['corner']}, written by benches/loop.py")
-    print(f"fit_band = {band}")
-    print(f"fit_vtune_v = {fit['vtune']:.4f}")
-    print(f"kvco_mhz_per_v = {fit['gain'] / 1e6:.2f}")
+    # Start the modulator's sequence, the model build and the shorter block fits in the third process
+    # The oscillator start fit waits for the closed loop, because the fit's last round needs all three processes.
+    side = ThreadPoolExecutor(max_workers=1)
+    sequence_job = side.submit(loop.sequence)
+    if compare:
+        build_job = side.submit(model.build, workdir)
+        fits_job = side.submit(block_fits, loop, ("divider", "bias", "window"))
+    try:
+        # Fit the loaded oscillator, with the alignment run beside its last points
+        fit = loop.fit(lambda band, vtune: ("align", loop.loop_deck(band, vtune, [REFERENCE_PERIOD], None,
+                                                                    ALIGN_CYCLES * REFERENCE_PERIOD, "align")))
+        band, preset = fit["band"], fit["estimate"]
+        print(f"fit_band = {band}")
+        print(f"fit_vtune_v = {fit['vtune']:.4f}")
+        print(f"kvco_mhz_per_v = {fit['gain'] / 1e6:.2f}")
 
-    # Find the divider edges with the pump off, stepping vtune along the secant while the frequency is off
-    print("align reference to divider", flush=True)
-    folder = fit["alongside"]
-    tried = []
-    for iteration in range(FIT_ITERATIONS):
-        if iteration:
-            name = f"align{iteration}"
-            folder = loop.runner.run([(name, loop.loop_deck(band, vtune, guess, None, 5 * REFERENCE_PERIOD, name))])[0]
-        data = loop.read_loop(folder)
-        all_div, div, counts, frequency = align_measure(data, vdd, latency)
-        error = frequency / TARGET_FREQUENCY - 1
-        print(f"  vtune {vtune:.4f} V: {frequency / 1e9:.6f} GHz, error {error * 1e6:.1f} ppm", flush=True)
-        if abs(error) < FIT_TOLERANCE:
-            break
-        tried.append((vtune, frequency))
-        if len(tried) > 1:
-            (v0, f0), (v1, f1) = tried[-2:]
-            vtune -= (frequency - TARGET_FREQUENCY) * (v1 - v0) / (f1 - f0)
+        # Fit the pump and the filter at the lock point
+        if compare:
+            pump = loop.runner.timed("pump", lambda: model_fit.fit_pump(environment, workdir, fit["vtune"]))
+            parameters = dict(pump)
+            parameters.update(loop.runner.timed("filter", lambda: model_fit.fit_filter(environment, workdir,
+                                                                                       fit["vtune"])))
         else:
-            # Shift the fitted curve by the offset seen here, since the loop deck's events alter the integration
-            offset = frequency - np.interp(vtune, fit["presets"], fit["preset_frequencies"])
-            vtune = oscillator_fit.lock_voltage(fit["presets"], fit["preset_frequencies"], TARGET_FREQUENCY - offset)
+            values = subckt_parameters("charge_pump")
+            pump = {"pump_up": values["icp"], "pump_down": values["icp"], "pump_overlap": REFERENCE_PERIOD / 100,
+                    "pump_offset": values["icp"] * values["offset"]}
+        print(f"  pump {pump['pump_up'] * 1e6:.1f} uA up, {pump['pump_down'] * 1e6:.1f} uA down, offset "
+              f"{pump['pump_offset'] * 1e6:.2f} uA, overlap {pump['pump_overlap'] * 1e12:.0f} ps", flush=True)
+
+        # Move vtune by the offset between the alignment run and the fitted curve
+        # The loop deck reads a few hundred ppm faster than the fit runs at the same preset, because its co-simulation
+        # events shorten the time steps, and that offset holds across the lock band.
+        data = loop.read_loop(fit["alongside"])
+        divider, frequency = align_measure(data, vdd, latency)
+        offset = frequency - np.interp(preset, fit["presets"], fit["preset_frequencies"])
+        vtune = oscillator_fit.lock_voltage(fit["presets"], fit["preset_frequencies"], TARGET_FREQUENCY - offset)
         if not oscillator_fit.WINDOW[0] * vdd <= vtune <= oscillator_fit.WINDOW[1] * vdd:
-            raise SimulationError(f"the secant left the tuning window at {vtune:.3f} V")
-    else:
-        raise SimulationError(f"oscillator not within {FIT_TOLERANCE * 1e6:.0f} ppm after {FIT_ITERATIONS} runs")
+            raise SimulationError(f"the corrected preset {vtune:.3f} V lies outside the tuning window")
+        divider = divider[0] + (divider - divider[0]) * frequency / TARGET_FREQUENCY
+        print(f"align: {frequency / 1e9:.6f} GHz at {preset:.4f} V, "
+              f"{(frequency / TARGET_FREQUENCY - 1) * 1e6:.1f} ppm, preset moved to {vtune:.4f} V", flush=True)
 
-    # Phase the reference from the pre-run, the reference leading by the offset current's share of a period
-    ref_source = np.array(guess)
-    ref_pfd = edges(data, "ref", vdd)
-    buffer_delay = np.median(ref_pfd[: ref_source.size] - ref_source)
-    lead = OFFSET_SHARE * REFERENCE_PERIOD + buffer_delay
-    modulator = loop_measure.modulator_phase(counts, MEAN_RATIO, REFERENCE_PERIOD)
-    cycle = np.arange(div.size) * REFERENCE_PERIOD
-    phase = np.mean(div - cycle) - np.mean(modulator) - lead
+        # Phase the reference so that the pump's charge over the run balances at the preset
+        words = sequence_job.result()
+        cycles = WARM_CYCLES + CYCLES_IN_LOCK + CYCLES_AFTER_STEP + 1
+        if FIRST_PAIR + cycles > words.size or FIRST_PAIR >= divider.size:
+            raise SimulationError("the modulator sequence or the alignment run is too short for the closed loop")
+        expected = words[FIRST_PAIR:FIRST_PAIR + cycles - 1]
+        phases = loop_measure.modulator_phase(expected, MEAN_RATIO, REFERENCE_PERIOD)
+        lead = loop_measure.balance_error(phases, pump["pump_up"], pump["pump_down"], pump["pump_overlap"],
+                                          pump["pump_offset"], REFERENCE_PERIOD)
+        ref_pfd = edges(data, "ref", vdd)
+        buffer_delay = ref_pfd[0] - REFERENCE_PERIOD
+        first = divider[FIRST_PAIR] - lead - buffer_delay
+        periodic = first + np.arange(cycles) * REFERENCE_PERIOD
+        periodic[WARM_CYCLES + CYCLES_IN_LOCK:] += STEP
+        pump_on = loop_measure.enable_moment(divider[FIRST_PAIR - 1], first + buffer_delay, ENABLE_MARGIN)
+        measure_from = periodic[WARM_CYCLES] - REFERENCE_PERIOD / 2
+        stop = periodic[-1] + 4e-9
+        print(f"  reference buffer delay {buffer_delay * 1e12:.1f} ps, first phase error {lead * 1e12:.0f} ps, "
+              f"pump on at {pump_on * 1e9:.2f} ns, first reference edge {first * 1e9:.3f} ns", flush=True)
 
-    # Clear the detector with a lone reference edge after the first divider edge
-    # A kit flop can leave its .ic state and come up set, and only this edge clears it from either state.
-    usable = all_div[all_div > lead + 0.2e-9]
-    if usable.size < 2:
-        raise SimulationError("too few divider edges to start the detector on")
-    clear = usable[0] + CLEAR_DELAY - buffer_delay
-
-    # Match the next divider edge, and any before the periodic reference, edge by edge
-    first = phase + np.ceil((usable[1] + REFERENCE_PERIOD / 2 - lead - phase) / REFERENCE_PERIOD) * REFERENCE_PERIOD
-    early = np.concatenate(([clear], usable[1:][usable[1:] < first + lead - REFERENCE_PERIOD / 2] - lead))
-    periodic = first + np.arange(WARM_CYCLES + CYCLES_IN_LOCK + CYCLES_AFTER_STEP + 1) * REFERENCE_PERIOD
-    periodic[WARM_CYCLES + CYCLES_IN_LOCK:] += STEP
-    ref_edges = np.concatenate((early, periodic))
-
-    # Enable the pump between a matched pair and the next reference edge, with no edge in the detector
-    # The detector leaves reset with en_cp, so the first edges after it must again be a matched pair.
-    pump_on = loop_measure.quiet_enable(ref_edges + buffer_delay, all_div, REFERENCE_PERIOD, ENABLE_MARGIN)
-    measure_from = periodic[WARM_CYCLES] - REFERENCE_PERIOD / 2
-    stop = periodic[-1] + 4e-9
-    print(f"  reference buffer delay {buffer_delay * 1e12:.1f} ps, {early.size} start-up edges (one clearing), "
-          f"pump on at {pump_on * 1e9:.2f} ns, first periodic edge {first * 1e9:.3f} ns", flush=True)
-
-    # Close the loop with and without the reference step, side by side
-    # The modulator's phase and the loop's answer to it are the same in both runs, so their difference is the
-    # step response alone.
-    reference_edges = ref_edges.copy()
-    reference_edges[early.size + WARM_CYCLES + CYCLES_IN_LOCK:] -= STEP
-    print("closed loop, with and without the step", flush=True)
-    names = ("loop", "loop_unstepped")
-    decks = [(name, loop.loop_deck(band, vtune, list(edges_), pump_on, stop, name))
-             for name, edges_ in zip(names, (ref_edges, reference_edges))]
-    folders = loop.runner.run(decks)
-    stepped, unstepped = (cycle_measure(loop.read_loop(folder), vdd, measure_from, latency) for folder in folders)
-    response = stepped["errors"] - unstepped["errors"]
-    residual = loop_measure.residual_pct(response, CYCLES_IN_LOCK, STEP, CYCLES_IN_LOCK, CYCLES_AFTER_STEP)
-    residual_single = loop_measure.residual_pct(
-        stepped["errors"] - stepped["modulator"], CYCLES_IN_LOCK, STEP, CYCLES_IN_LOCK, CYCLES_AFTER_STEP)
-    power = loop_measure.mean_power(stepped["time"], -stepped["supply"], vdd, measure_from, stop)
-    for k in range(response.size):
-        print(f"  cycle {k:2d}: phase error {stepped['errors'][k] * 1e12:8.1f} ps, "
-              f"less modulator {(stepped['errors'][k] - stepped['modulator'][k]) * 1e12:8.1f} ps, "
-              f"unstepped {unstepped['errors'][k] * 1e12:8.1f} ps, step response {response[k] * 1e12:8.1f} ps",
+        # Close the loop with and without the reference step, side by side
+        # The modulator's phase and the loop's answer to it are the same in both runs, so their difference is the
+        # step response alone.
+        unstepped_edges = periodic.copy()
+        unstepped_edges[WARM_CYCLES + CYCLES_IN_LOCK:] -= STEP
+        print("closed loop, with and without the step", flush=True)
+        if compare:
+            start_job = side.submit(block_fits, loop, ("oscillator start",))
+        names = ("loop", "loop_unstepped")
+        decks = [(name, loop.loop_deck(band, vtune, list(ref_edges), pump_on, stop, name))
+                 for name, ref_edges in zip(names, (periodic, unstepped_edges))]
+        folders = loop.runner.run(decks)
+        stepped, unstepped = (cycle_measure(loop.read_loop(folder), vdd, measure_from, latency) for folder in folders)
+        response = stepped["errors"] - unstepped["errors"]
+        response -= np.mean(response[:CYCLES_IN_LOCK])
+        residual = loop_measure.residual_pct(response, CYCLES_IN_LOCK, STEP, CYCLES_IN_LOCK, CYCLES_AFTER_STEP)
+        residual_single = loop_measure.residual_pct(
+            stepped["errors"] - stepped["modulator"], CYCLES_IN_LOCK, STEP, CYCLES_IN_LOCK, CYCLES_AFTER_STEP)
+        power = loop_measure.mean_power(stepped["time"], -stepped["supply"], vdd, measure_from, stop)
+        first_period = stepped["first_period"]
+        if compare and not np.array_equal(stepped["ratios"], words[first_period:first_period + stepped["ratios"].size]):
+            raise SimulationError("the closed loop's ratios differ from the modulator's own sequence")
+        held = unstepped["errors"] - unstepped["modulator"] + phases[first_period - FIRST_PAIR]
+        print(f"  vtune {unstepped['vtune']:.4f} V over the measured cycles (preset {vtune:.4f} V), phase error "
+              f"less modulator {np.mean(held[:CYCLES_IN_LOCK]) * 1e12:.0f} ps before the step (aim {lead * 1e12:.0f} ps)",
               flush=True)
+
+        # Run the model on the same step from the same fits
+        if compare:
+            model_binary = build_job.result()
+            parameters = fits_job.result() | start_job.result() | parameters
+            model_response, agreement = model_comparison(loop, fit, parameters, model_binary, response)
+    finally:
+        side.shutdown(cancel_futures=True)
+
+    # Print the phase errors of every cycle, and the step responses side by side
+    print("  cycle   stepped  unstepped  transistors  model  difference (ps; step responses less the mean of "
+          "cycles -3 to -1)")
+    for k in range(response.size):
+        line = (f"  {k - CYCLES_IN_LOCK:5d} {stepped['errors'][k] * 1e12:9.1f} {unstepped['errors'][k] * 1e12:10.1f} "
+                f"{response[k] * 1e12:12.1f}")
+        if compare:
+            line += f" {model_response[k] * 1e12:7.1f} {(response[k] - model_response[k]) * 1e12:10.1f}"
+        print(line, flush=True)
     print(f"  counts {' '.join(map(str, stepped['counts']))}")
     print(f"  ratios {' '.join(map(str, stepped['ratios']))}")
     count_errors = stepped["count_errors"] + unstepped["count_errors"]
@@ -323,19 +442,29 @@ def main():
     print(f"residual_pct = {residual:.2f}")
     print(f"residual_less_modulator_pct = {residual_single:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
-    print(f"ngspice_runs = {loop.runner.count}")
-    if not arguments.behavioural:
+    print(f"lock_vtune_v = {unstepped['vtune']:.4f}")
+    if compare:
+        gain = model_measure.tank_gain(model_measure.read_parameters(workdir / "model_parameters.txt"), band,
+                                       unstepped["vtune"])
+        linear = loop_linear.from_parameters(parameters, gain)
+        print(f"lock_gain_mhz_per_v = {gain / 1e6:.2f}")
+        print(f"linear_residual_pct = {linear.residual_pct():.2f}")
+        print(f"model_residual_pct = {-100 * model_response[-1] / STEP:.2f}")
+        print(f"agreement_pct = {agreement:.2f}")
         analog, deck = loop.device_counts()
         print(f"devices_analog = {analog}")
         print(f"devices_deck = {deck}")
+    runs = len(list(workdir.rglob("*.sp")))
+    print(f"ngspice_runs = {runs}")
     run_time = sum(elapsed for _, elapsed in loop.runner.times)
-    print(f"  {loop.runner.count} ngspice runs, {run_time / 60:.1f} minutes of ngspice, "
+    print(f"  {runs} ngspice runs, {run_time / 60:.1f} minutes of ngspice, "
           f"{(time.monotonic() - started) / 60:.1f} minutes wall", flush=True)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (SimulationError, loop_measure.MeasurementError, oscillator_fit.FitError) as error:
+    except (SimulationError, loop_measure.MeasurementError, oscillator_fit.FitError, model_fit.FitError,
+            model.ModelError, model_measure.MeasurementError, loop_linear.LoopError, count.CountError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

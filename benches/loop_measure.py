@@ -33,35 +33,51 @@ def phase_errors(ref_edges, div_edges, period):
     return np.array(errors)
 
 
-def quiet_enable(ref_edges, div_edges, period, margin):
-    """Moment to enable the pump and release the detector, midway from a matched pair to the next reference edge.
+def enable_moment(previous_divider, first_reference, margin):
+    """Moment to enable the pump and release the detector, midway from a divider edge to the first reference edge.
 
-    A matched pair is a reference edge followed within half a period by a divider edge, with no edge between. The
-    first edges after the moment must again be a matched pair, and the moment must lie `margin` or more from
-    either neighbouring edge.
+    The detector is held in reset until then, so the first edges it sees are that reference edge and the divider
+    edge that follows it.
     """
-    ref = _edges("reference", ref_edges)
-    div = _edges("divider", div_edges)
+    if not (np.isfinite(previous_divider) and np.isfinite(first_reference)):
+        raise MeasurementError("enable: edge times are not finite")
+    moment = (previous_divider + first_reference) / 2
+    if moment - previous_divider < margin:
+        raise MeasurementError(f"enable: {(first_reference - previous_divider) * 1e9:.2f} ns from the divider edge to "
+                               f"the reference edge, less than twice the {margin * 1e9:.2f} ns margin")
+    return float(moment)
 
-    def partner(edge):
-        following = div[div > edge]
-        if following.size == 0 or following[0] - edge >= period / 2 or np.any((ref > edge) & (ref < following[0])):
-            return None
-        return following[0]
 
-    for edge in ref:
-        paired = partner(edge)
-        if paired is None:
-            continue
-        following = ref[ref > paired]
-        if following.size == 0:
-            break
-        moment = (paired + following[0]) / 2
-        if np.any((div > paired) & (div < following[0])) or partner(following[0]) is None:
-            continue
-        if min(moment - paired, following[0] - moment) >= margin:
-            return float(moment)
-    raise MeasurementError("no quiet moment between matched pairs to enable the pump")
+def pump_charge(errors, up, down, overlap, offset, period):
+    """Net charge of each cycle under the model's pump law, for phase errors (divider less reference)."""
+    errors = np.asarray(errors, dtype=float)
+    return up * (np.maximum(errors, 0) + overlap) - down * (np.maximum(-errors, 0) + overlap) - offset * period
+
+
+def balance_error(phases, up, down, overlap, offset, period, span=None):
+    """Phase error at the first cycle for which the pump's net charge over cycles with the given modulator
+    phases is zero, so that the filter holds its preset on average."""
+    phases = np.asarray(phases, dtype=float)
+    values = (up, down, overlap, offset, period)
+    if phases.ndim != 1 or phases.size == 0 or not np.all(np.isfinite(phases)):
+        raise MeasurementError("balance: modulator phases missing or not finite")
+    if not all(np.isfinite(value) and value > 0 for value in values):
+        raise MeasurementError("balance: pump currents, overlap, offset and period must be positive")
+    span = period if span is None else span
+
+    def total(error):
+        return float(np.sum(pump_charge(error + phases, up, down, overlap, offset, period)))
+
+    low, high = -span - np.max(phases), span - np.min(phases)
+    if total(low) >= 0 or total(high) <= 0:
+        raise MeasurementError("balance: the pump's charge does not change sign within a period")
+    for _ in range(100):
+        middle = (low + high) / 2
+        if total(middle) > 0:
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
 
 
 def modulator_phase(ratios, mean_ratio, period):

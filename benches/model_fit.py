@@ -19,16 +19,16 @@ PUMP_CODE_FIT = 4
 DIVIDER_RATIO = 24
 EDGE = 100e-12
 
-# Pump run: UP alone, DN alone, both together, then the offset
-UP_EDGE = 5e-9
-DN_EDGE = 15e-9
-BOTH_EDGE = 25e-9
-PULSE = 2.5e-9
-SETTLE_AFTER_SWITCH = 1.0e-9
-QUIET = (29e-9, 31.5e-9)
-OFFSET_ON = 32e-9
-OFFSET_WINDOW = (35e-9, 38e-9)
-PUMP_STOP = 38.5e-9
+# Pump run: one reference cycle at each input offset, then the offset current alone
+# The offsets alternate in sign so that the filter stays near its preset, as in lock.
+REFERENCE_PERIOD = 10e-9
+PUMP_START = 5e-9
+PUMP_OFFSETS = (0.0, 0.3e-9, -0.3e-9, 0.6e-9, -0.6e-9, 0.9e-9, -0.9e-9, 1.2e-9, -1.2e-9)
+CHARGE_WINDOW = (-3e-9, 7e-9)
+OVERLAP_WINDOW = (-1e-9, 4e-9)
+QUIET = (0.5e-9, 3e-9)
+OFFSET_DELAY = 3.5e-9
+OFFSET_WINDOW = (3e-9, 6e-9)
 
 # Filter measurement frequencies
 FILTER_FREQUENCIES = "dec 2 1k 100meg"
@@ -120,19 +120,17 @@ def read_parameters(path):
 # Deck helpers
 
 def subckt_ports(netlist_text, cell):
-    match = re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\s+(.*(?:\n\+.*)*)", netlist_text, re.MULTILINE | re.IGNORECASE)
-    if match is None:
-        raise FitError(f"the netlist holds no subckt {cell}")
-    return [word.lower() for word in match.group(1).replace("\n+", " ").split() if "=" not in word]
+    try:
+        return spice.subckt_ports(netlist_text, cell)
+    except SimulationError as error:
+        raise FitError(str(error)) from None
 
 
 def instance(name, cell, netlist_text, nets, spare=None):
-    """Instance line that connects each port by its name, and at most one port that nets lacks to `spare`."""
-    ports = subckt_ports(netlist_text, cell)
-    unknown = [port for port in ports if port not in nets]
-    if len(unknown) > 1 or (unknown and spare is None):
-        raise FitError(f"{cell} has ports {', '.join(unknown)} that this fit does not know how to connect")
-    return f"{name} " + " ".join(nets.get(port, spare) for port in ports) + f" {cell}\n"
+    try:
+        return spice.instance(name, cell, netlist_text, nets, spare)
+    except SimulationError as error:
+        raise FitError(str(error)) from None
 
 
 def level(name, value, vdd):
@@ -177,7 +175,9 @@ def bias_instance(netlist_text, enable, real_loads):
 
 # Pump
 
-def pump_deck(env, netlist_text, vtune):
+def pump_deck(env, netlist_text, vtune, ref_edges, div_edges, offset_on, stop, title="pump fit"):
+    """Detector, pump, amplifier and filter on the bias cell, the edges through kit buffers, the filter current
+    through a sense source. The offset current is enabled at `offset_on`, or from the start when it is zero."""
     vdd = env["vdd"]
     pfd_nets = {"vdd": "vdd", "vss": "0", "ref": "ref", "div": "div", "up": "up", "upb": "upb", "dn": "dn",
                 "dnb": "dnb"}
@@ -189,6 +189,11 @@ def pump_deck(env, netlist_text, vtune):
         idle = "* This detector has no reset input, so its flops start low by initial condition.\n"
         idle += ".ic v(xpfd.qup)=0 v(xpfd.qdn)=0\n"
     codes = "".join(level(f"code{2 - i}", bit, vdd) for i, bit in enumerate(PUMP_CODE))
+    if offset_on > 0:
+        offset = (f"voffset_en offset_en_drive 0 pwl(0 0 {offset_on:.4e} 0 {offset_on + EDGE:.4e} {vdd})\n"
+                  "roffset_en offset_en_drive offset_en 1k\n")
+    else:
+        offset = level("offset_en", 1, vdd)
     window = ""
     pump_loads = ("ib_cp", "ib_amp")
     if re.search(r"^\s*\.subckt\s+lock_window\b", netlist_text, re.MULTILINE | re.IGNORECASE):
@@ -197,25 +202,23 @@ def pump_deck(env, netlist_text, vtune):
             {"vdd": "vdd", "vss": "0", "upb": "upb", "dnb": "dnb", "ib": "ib_win", "ib_win": "ib_win", "in_window": "in_window",
              "up": "up", "dn": "dn", "ref": "ref", "div": "div"})
         pump_loads += ("ib_win",)
-    return header(env, "pump fit") + f"""vdd vdd 0 {vdd}
+    return header(env, title) + f"""vdd vdd 0 {vdd}
 
 * Bias cell as in pll, with a consumer diode on each output that feeds no block here
 {level('en_bias', 1, vdd)}{bias_instance(netlist_text, 'en_bias', pump_loads)}
 * Edges through 50 ohm and a kit buffer, as the reference buffer and the retimer drive the detector
-{edge_source('ref', 'ref_pad', [UP_EDGE, DN_EDGE + PULSE, BOTH_EDGE], vdd)}xref_buffer ref_pad 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
-{edge_source('div', 'div_pad', [UP_EDGE + PULSE, DN_EDGE, BOTH_EDGE], vdd)}xdiv_buffer div_pad 0 0 vdd vdd div sky130_fd_sc_hd__buf_2
+{edge_source('ref', 'ref_pad', ref_edges, vdd)}xref_buffer ref_pad 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
+{edge_source('div', 'div_pad', div_edges, vdd)}xdiv_buffer div_pad 0 0 vdd vdd div sky130_fd_sc_hd__buf_2
 
 * Detector, pump, amplifier and filter, the filter through a sense source
-{pfd}{codes}{level('en_cp', 1, vdd)}{level('preset', 0, vdd)}voffset_en offset_en_drive 0 pwl(0 0 {OFFSET_ON:.4e} 0 {OFFSET_ON + EDGE:.4e} {vdd})
-roffset_en offset_en_drive offset_en 1k
-xpump vdd 0 up upb dn dnb cp dummy ib_cp code2 code1 code0 offset_en en_cp charge_pump
+{pfd}{codes}{level('en_cp', 1, vdd)}{level('preset', 0, vdd)}{offset}xpump vdd 0 up upb dn dnb cp dummy ib_cp code2 code1 code0 offset_en en_cp charge_pump
 xamp vdd 0 cp dummy ib_amp cp_amp
 vsense cp cp_filter 0
 xfilter vdd 0 cp_filter vtune preset loop_filter
 {window}{WIRES}
 {idle}.ic v(cp)={vtune:.4f} v(cp_filter)={vtune:.4f} v(xfilter.zero)={vtune:.4f} v(vtune)={vtune:.4f} v(dummy)={vtune:.4f}
 .options method=trap
-.tran 5p {PUMP_STOP:.4e} 0 10p
+.tran 5p {stop:.4e} 0 10p
 .control
 run
 wrdata pump.dat i(vsense) v(upb) v(dn) v(cp)
@@ -254,32 +257,69 @@ def overlap(time, up, dn, threshold, start, stop):
     return width
 
 
-def pump_figures(data, vdd):
-    """Up, down and offset currents into the filter, and the reset overlap, from the pump run.
+def pump_schedule(offsets=PUMP_OFFSETS, period=REFERENCE_PERIOD, start=PUMP_START):
+    """Edge times and windows of the pump run."""
+    reference = start + period * np.arange(len(offsets))
+    divider = reference + np.asarray(offsets, dtype=float)
+    cycles_end = reference[-1] + CHARGE_WINDOW[1]
+    offset_on = cycles_end + OFFSET_DELAY
+    return {"reference": reference, "divider": divider, "offsets": np.asarray(offsets, dtype=float),
+            "quiet": (cycles_end + QUIET[0], cycles_end + QUIET[1]), "offset_on": offset_on,
+            "offset_window": (offset_on + OFFSET_WINDOW[0], offset_on + OFFSET_WINDOW[1]),
+            "stop": offset_on + OFFSET_WINDOW[1] + 0.5e-9}
 
-    up and dn are the commands of the switches that steer each source into the filter, active high, so the
-    overlap is the time both sources reach the filter. The UP switch is a PMOS on upb, so up is taken as vdd - upb."""
+
+def cycle_charges(time, current, reference):
+    """Charge into the filter in each reference cycle's window."""
+    charges = []
+    for edge in reference:
+        inside = (time >= edge + CHARGE_WINDOW[0]) & (time <= edge + CHARGE_WINDOW[1])
+        if np.count_nonzero(inside) < 10:
+            raise FitError(f"pump: too few samples in the cycle at {edge * 1e9:.1f} ns")
+        charges.append(np.trapezoid(current[inside], time[inside]))
+    return np.array(charges)
+
+
+def pump_figures(data, vdd, schedule, period=REFERENCE_PERIOD):
+    """Up, down and offset currents and the reset overlap, as the model's pump law takes them.
+
+    Each cycle's net charge is fitted as Q0 + Iup max(t, 0) + Idn min(t, 0) against the input offset t (divider
+    less reference), so the currents are the slopes that the loop sees near lock. The offset current is the
+    static step when offset_en rises, less the part of Q0 that the overlap of unequal currents does not explain,
+    so that the model's equilibrium pulse matches the circuit's."""
     time, current = data["time"], data["current"]
-    quiet = window_mean(time, current, *QUIET)
-    up = window_mean(time, current, UP_EDGE + SETTLE_AFTER_SWITCH, UP_EDGE + PULSE - 0.2e-9) - quiet
-    down = quiet - window_mean(time, current, DN_EDGE + SETTLE_AFTER_SWITCH, DN_EDGE + PULSE - 0.2e-9)
-    offset = quiet - window_mean(time, current, *OFFSET_WINDOW)
-    both = overlap(time, data["up"], data["dn"], vdd / 2, BOTH_EDGE - 1e-9, BOTH_EDGE + 4e-9)
+    offsets = schedule["offsets"]
+    if np.count_nonzero(offsets > 0) < 2 or np.count_nonzero(offsets < 0) < 2:
+        raise FitError("pump: need two offsets or more on each side of zero")
+    charges = cycle_charges(time, current, schedule["reference"])
+    basis = np.column_stack([np.ones_like(offsets), np.maximum(offsets, 0), np.minimum(offsets, 0)])
+    (charge_zero, up, down), *_ = np.linalg.lstsq(basis, charges, rcond=None)
+    misfit = np.max(np.abs(basis @ [charge_zero, up, down] - charges))
+    if misfit > 0.05 * max(up, down) * np.max(np.abs(offsets)):
+        raise FitError(f"pump: net charge departs {misfit * 1e15:.1f} fC from two straight lines")
+    quiet = window_mean(time, current, *schedule["quiet"])
+    static_offset = quiet - window_mean(time, current, *schedule["offset_window"])
+    first = schedule["reference"][np.argmin(np.abs(offsets))]
+    both = overlap(time, data["up"], data["dn"], vdd / 2, first + OVERLAP_WINDOW[0], first + OVERLAP_WINDOW[1])
+    offset = static_offset - (charge_zero - (up - down) * both) / period
     for name, value in (("up", up), ("down", down), ("offset", offset)):
         if value <= 0:
             raise FitError(f"pump {name} current reads {value * 1e6:.2f} uA, which has the wrong sign")
-    return {"pump_up": up, "pump_down": down, "pump_offset": offset, "pump_code_fit": PUMP_CODE_FIT,
-            "pump_overlap": both}
+    return {"pump_up": float(up), "pump_down": float(down), "pump_offset": float(offset),
+            "pump_code_fit": PUMP_CODE_FIT, "pump_overlap": both}
 
 
 def fit_pump(env, workdir, vtune=None):
     vdd = env["vdd"]
     vtune = vdd / 2 if vtune is None else vtune
     netlist_text = env["netlist"].read_text()
-    spice.run(pump_deck(env, netlist_text, vtune), workdir / "pump", "pump")
+    schedule = pump_schedule()
+    deck = pump_deck(env, netlist_text, vtune, schedule["reference"], schedule["divider"], schedule["offset_on"],
+                     schedule["stop"])
+    spice.run(deck, workdir / "pump", "pump")
     data = spice.read_wrdata(workdir / "pump" / "pump.dat", ["current", "upb", "dn", "cp"])
     data["up"] = vdd - data["upb"]
-    return pump_figures(data, vdd)
+    return pump_figures(data, vdd, schedule)
 
 
 # Loop filter

@@ -203,6 +203,20 @@ Modulator and loop bench
      - Not fixed. A 1 Tohm shunt on every node of the oscillator decks makes the operating point fall through to the
        transient operating point within a minute, but that ignores the preset voltages, so the fit then reads
        vtune at 0.23 V and stops. The cell is listed as pending until it converges on its own
+   * - At tt the transistor loop left 85.4 % of the 300 ps step after ten cycles, against 79.9 % in the model and
+       79.8 % in the linear loop from the same fits
+     - The reference was phased from the few modulator cycles of the alignment run, so the UP pulses averaged
+       0.64 ns against the 1.27 ns that balances the offset current. The mean current pulled vtune 0.1 V below its
+       preset within the first cycles, where the varactor gives 29 MHz/V instead of 40.7 MHz/V
+     - The bench takes the modulator's whole sequence from a run of the modulator alone and phases the reference so
+       that the pump's charge over the run balances under the fitted pump law. The transistor loop then leaves
+       83.05 %, the model 80.07 % (agreement 15.0 %)
+   * - With the balanced start the transistor loop still corrects 2.8 points less than the linear loop at tt
+     - The varactor's gates are biased through 10 kohm from a node with 1.8 pF that sees about 100 kohm, so they
+       follow vtune by about 17 % for a few hundred nanoseconds. The oscillator's gain on the loop's time scale is
+       33.5 MHz/V against the static 39.7 MHz/V
+     - Not fixed. The gates' bias node needs a source impedance low enough to settle within a few nanoseconds, or
+       the model parameters file needs a key for the gates' share and time constant
 
 Model
 -----

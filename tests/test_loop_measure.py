@@ -179,36 +179,54 @@ def test_difference_of_runs_removes_modulator_and_drift():
         assert residual_pct(stepped + drift - modulator, 3, 300e-12) != pytest.approx(100 * 0.97 ** 10, rel=0.05)
 
 
-def test_quiet_enable_midway_after_a_matched_pair():
-    from loop_measure import quiet_enable
+def test_enable_midway_before_the_first_reference_edge():
+    from loop_measure import enable_moment
 
-    div = np.array([2.0, 12.1, 22.05, 32.2]) * 1e-9
-    ref = div - 1.2e-9
-    assert quiet_enable(ref, div, PERIOD, 1e-9) == pytest.approx((2.0e-9 + 10.9e-9) / 2, abs=1e-15)
-
-
-def test_quiet_enable_skips_an_unmatched_divider_edge():
-    from loop_measure import quiet_enable
-
-    # The first divider edge has no reference edge before it, and the first reference edge's partner comes late
-    div = np.array([0.6, 11.0, 21.0, 31.0]) * 1e-9
-    ref = np.array([4.0, 19.8, 29.8]) * 1e-9
-    assert quiet_enable(ref, div, PERIOD, 1e-9) == pytest.approx((21.0e-9 + 29.8e-9) / 2, abs=1e-15)
-
-
-def test_quiet_enable_needs_a_following_pair_and_margin():
-    from loop_measure import quiet_enable
-
-    # A divider edge that leads its reference edge breaks the pair after the first
-    div = np.array([2.0, 11.5]) * 1e-9
-    ref = np.array([0.8, 11.9]) * 1e-9
-    with pytest.raises(MeasurementError, match="no quiet moment"):
-        quiet_enable(ref, div, PERIOD, 1e-9)
-
-    # Pairs closer than twice the margin leave no quiet moment
-    div = np.array([2.0, 3.5, 5.0]) * 1e-9
-    ref = np.array([1.8, 3.3, 4.8]) * 1e-9
-    with pytest.raises(MeasurementError, match="no quiet moment"):
-        quiet_enable(ref, div, 2e-9, 1e-9)
+    print("pump enabled midway from the last divider edge to the first reference edge")
+    assert enable_moment(3.4e-9, 11.9e-9, 1e-9) == pytest.approx(7.65e-9, abs=1e-15)
+    with pytest.raises(MeasurementError, match="margin"):
+        enable_moment(10.5e-9, 11.9e-9, 1e-9)
     with pytest.raises(MeasurementError):
-        quiet_enable([], div, PERIOD, 1e-9)
+        enable_moment(float("nan"), 11.9e-9, 1e-9)
+
+
+def test_pump_charge_of_known_pulses():
+    from loop_measure import pump_charge
+
+    print("net charge under the pump law, up and down pulses")
+    charges = pump_charge([1e-9, 0.0, -0.5e-9], 250e-6, 260e-6, 0.5e-9, 30e-6, PERIOD)
+    expected = [250e-6 * 1.5e-9 - 260e-6 * 0.5e-9 - 300e-15, 250e-6 * 0.5e-9 - 260e-6 * 0.5e-9 - 300e-15,
+                250e-6 * 0.5e-9 - 260e-6 * 1.0e-9 - 300e-15]
+    assert charges == pytest.approx(expected, rel=1e-12)
+
+
+def test_balance_error_of_equal_currents():
+    from loop_measure import balance_error, pump_charge
+
+    print("balance with equal currents is the offset's share of a period, whatever the modulator's mean")
+    phases = np.array([0.0, 0.4, -0.3, 0.8]) * 1e-9
+    error = balance_error(phases, 250e-6, 250e-6, 0.5e-9, 30e-6, PERIOD)
+    assert error + np.mean(phases) == pytest.approx(1.2e-9, abs=1e-15)
+    assert np.sum(pump_charge(error + phases, 250e-6, 250e-6, 0.5e-9, 30e-6, PERIOD)) == pytest.approx(0, abs=1e-20)
+
+
+def test_balance_error_follows_unequal_currents_both_orders():
+    from loop_measure import balance_error
+
+    print("a weaker up current needs a longer pulse, a stronger one a shorter pulse")
+    phases = np.zeros(3)
+    weak = balance_error(phases, 200e-6, 300e-6, 0.5e-9, 30e-6, PERIOD)
+    strong = balance_error(phases, 300e-6, 200e-6, 0.5e-9, 30e-6, PERIOD)
+    assert weak == pytest.approx((300e-15 + 100e-6 * 0.5e-9) / 200e-6, rel=1e-9)
+    assert strong == pytest.approx((300e-15 - 100e-6 * 0.5e-9) / 300e-6, rel=1e-9)
+
+
+def test_balance_error_refuses_bad_input():
+    from loop_measure import balance_error
+
+    with pytest.raises(MeasurementError):
+        balance_error([], 250e-6, 250e-6, 0.5e-9, 30e-6, PERIOD)
+    with pytest.raises(MeasurementError):
+        balance_error([0.0, float("nan")], 250e-6, 250e-6, 0.5e-9, 30e-6, PERIOD)
+    with pytest.raises(MeasurementError):
+        balance_error([0.0], -250e-6, 250e-6, 0.5e-9, 30e-6, PERIOD)

@@ -152,57 +152,87 @@ def test_divider_delay_too_few_edges_fails():
         model_fit.divider_delay(clock_record(300e-12, periods=2), VDD)
 
 
-def pump_record(up=300e-6, down=310e-6, offset=36e-6, overlap=0.5e-9):
-    """Filter current and switch commands of the pump run, with known currents and overlap."""
-    time = np.arange(0, model_fit.PUMP_STOP, 5e-12)
+def pump_record(up=250e-6, down=265e-6, offset=32e-6, overlap=0.5e-9, injection=0.0, dead_zone=0.0):
+    """Filter current and switch commands of the pump run, with known currents, overlap and charge per cycle."""
+    schedule = model_fit.pump_schedule()
+    time = np.arange(0, schedule["stop"], 2e-12)
     current = np.zeros_like(time)
     up_wave = np.zeros_like(time)
     dn_wave = np.zeros_like(time)
-    pulse = model_fit.PULSE
-    spans = ((model_fit.UP_EDGE, pulse + overlap, 0), (model_fit.DN_EDGE, overlap, pulse + overlap),
-             (model_fit.BOTH_EDGE, overlap, overlap))
-    for start, up_width, dn_width in spans:
-        up_on = (time >= start) & (time < start + up_width)
-        dn_on = (time >= start) & (time < start + dn_width)
+    for reference, divider in zip(schedule["reference"], schedule["divider"]):
+        end = max(reference, divider) + overlap
+        up_on = (time >= reference) & (time < end)
+        dn_on = (time >= divider) & (time < end)
         up_wave[up_on] = VDD
         dn_wave[dn_on] = VDD
-        current += up * up_on - down * dn_on
-    current -= offset * (time >= model_fit.OFFSET_ON)
+        if abs(divider - reference) >= dead_zone:
+            current += up * up_on - down * dn_on
+        current += injection / 1e-9 * ((time >= reference + 3e-9) & (time < reference + 4e-9))
+    current -= offset * (time >= schedule["offset_on"])
     current += 1e-7
-    return {"time": time, "current": current, "up": up_wave, "dn": dn_wave}
+    return {"time": time, "current": current, "up": up_wave, "dn": dn_wave}, schedule
+
+
+def with_vdd(record):
+    data, schedule = record
+    return data, VDD, schedule
 
 
 def test_pump_figures_known():
-    print("pump currents and overlap from a record with known values")
-    figures = model_fit.pump_figures(pump_record(), VDD)
-    assert figures["pump_up"] == pytest.approx(300e-6, rel=1e-6)
-    assert figures["pump_down"] == pytest.approx(310e-6, rel=1e-6)
-    assert figures["pump_offset"] == pytest.approx(36e-6, rel=1e-6)
+    print("pump slopes, offset and overlap from a record with known values, 0.1 uA of leakage against the offset")
+    record, schedule = pump_record()
+    figures = model_fit.pump_figures(record, VDD, schedule)
+    assert figures["pump_up"] == pytest.approx(250e-6, rel=1e-3)
+    assert figures["pump_down"] == pytest.approx(265e-6, rel=1e-3)
+    assert figures["pump_offset"] == pytest.approx(31.9e-6, rel=1e-3)
     assert figures["pump_overlap"] == pytest.approx(0.5e-9, abs=10e-12)
     assert figures["pump_code_fit"] == 4
 
 
+def test_pump_charge_per_cycle_goes_into_the_offset():
+    print("a fixed charge each cycle reads as offset current, -5 fC a cycle as 0.5 uA more offset")
+    record, schedule = pump_record(injection=-5e-15)
+    figures = model_fit.pump_figures(record, VDD, schedule)
+    assert figures["pump_offset"] == pytest.approx(32.4e-6, rel=1e-3)
+    assert figures["pump_up"] == pytest.approx(250e-6, rel=1e-3)
+
+
 def test_pump_figures_unequal_both_orders():
     print("up above down and down above up")
-    figures = model_fit.pump_figures(pump_record(up=320e-6, down=280e-6), VDD)
+    figures = model_fit.pump_figures(*with_vdd(pump_record(up=320e-6, down=280e-6)))
     assert figures["pump_up"] > figures["pump_down"]
-    figures = model_fit.pump_figures(pump_record(up=280e-6, down=320e-6), VDD)
+    figures = model_fit.pump_figures(*with_vdd(pump_record(up=280e-6, down=320e-6)))
     assert figures["pump_up"] < figures["pump_down"]
 
 
 def test_pump_swapped_sign_fails():
     print("a pump whose up current sinks is refused")
     with pytest.raises(FitError, match="wrong sign"):
-        model_fit.pump_figures(pump_record(up=-300e-6), VDD)
+        model_fit.pump_figures(*with_vdd(pump_record(up=-300e-6)))
+
+
+def test_pump_dead_zone_fails():
+    print("a pump that ignores offsets below 0.5 ns is not two straight lines")
+    with pytest.raises(FitError, match="straight lines"):
+        model_fit.pump_figures(*with_vdd(pump_record(dead_zone=0.5e-9)))
 
 
 def test_pump_without_overlap_fails():
     print("a detector whose outputs never overlap is refused")
-    record = pump_record()
-    both = record["time"] >= model_fit.BOTH_EDGE - 1e-9
-    record["dn"][both] = 0
+    record, schedule = pump_record()
+    first = schedule["reference"][0]
+    record["dn"][(record["time"] > first - 1e-9) & (record["time"] < first + 4e-9)] = 0
     with pytest.raises(FitError, match="overlap"):
-        model_fit.pump_figures(record, VDD)
+        model_fit.pump_figures(record, VDD, schedule)
+
+
+def test_pump_schedule_alternates_about_zero():
+    schedule = model_fit.pump_schedule()
+    assert np.all(np.diff(schedule["reference"]) == pytest.approx(model_fit.REFERENCE_PERIOD))
+    assert schedule["offsets"][0] == 0
+    assert np.all(np.sign(schedule["offsets"][1::2]) == 1) and np.all(np.sign(schedule["offsets"][2::2]) == -1)
+    assert schedule["quiet"][0] > schedule["reference"][-1] + 2e-9
+    assert schedule["offset_window"][0] > schedule["offset_on"]
 
 
 def envelope_record(rise=30e-9, start=0.1e-9, stop=100e-9, frequency=2.4e9, swing=1.0):

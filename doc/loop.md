@@ -4,7 +4,8 @@ The loop bench (`benches/loop.py`, bench `loop`) runs the whole PLL on transisto
 acting. Every analog block is its leaf schematic, the levels above are `spice/vco.spice`, `spice/divider.spice` and
 `spice/pll.spice`, and the modulator is the RTL itself, compiled by Verilator and co-simulated through d_cosim. Its
 ratio reaches the divider through kit buffers. The same command runs at every corner, from the header and cell
-netlist that signoff gives it.
+netlist that signoff gives it. From the same block fits the bench then runs the real-number model on the same
+reference step and compares the two step responses (row agreement).
 
 ## Oscillator fit
 
@@ -17,7 +18,8 @@ capacitors. Each run lasts 27 ns. Its frequency is counted over whole divider pe
 the pulling that the divider's own edges cause within a period, and the mean vtune over the same periods is
 taken as the run's tuning voltage.
 
-The fit works in three rounds, with at most two ngspice processes at a time.
+The fit works in three rounds. The bench runs at most three ngspice processes at a time, shared between the fit
+and the block fits below.
 
 1. Bands 4 and 20 at half the supply give the band line, the tank capacitance C = 1 / (L (2 pi f)^2) against the
    band code. The band nearest 2.446 GHz on that line is tried first.
@@ -26,7 +28,7 @@ The fit works in three rounds, with at most two ngspice processes at a time.
    neighbour repeats this round in the new band (at most twice). A small-signal run of the varactor cell at half
    the supply runs beside the first of these rounds.
 3. Three runs 0.03 times the supply apart are placed about the lock point, estimated from the two points and the
-   band line's frequency at mid-window. The first alignment run of the loop deck (below) runs beside them.
+   band line's frequency at mid-window. The alignment run of the loop deck (below) runs beside them.
 
 Every preset lies inside the tuning window (25 % to 75 % of the supply, less 1 % of the supply at each end), and a
 run whose vtune settles outside the window stops the bench. The lock point is interpolated in the five points and
@@ -36,45 +38,67 @@ Note that the band kept is not always the one whose frequency at mid-window is n
 2.5 ps step the band line picks band 11, whose lock point lies at 1.22 V where the varactor's curve has flattened to
 about 5 MHz/V, and the fit moves to band 10 (0.77 V, 74 MHz/V). Both are from bench loop at tt on the schematic.
 
-The fit writes the oscillator keys of the model parameters file to `model_parameters.txt` in the bench's run
-folder. `vco_inductance` is the coil model's inductance. The band line gives `vco_c_unit` and the tank
+The fit gives the oscillator keys of the model parameters file. `vco_inductance` is the coil model's inductance. The band line gives `vco_c_unit` and the tank
 capacitance at band 0. Frequency alone cannot split that constant between the fixed tank and the varactor, so
 `vco_c_fixed` is it less the varactor pair's small-signal differential capacitance at half the supply, at the tank's
 mean voltage. `vco_tune_c` is then each point's tank capacitance less `vco_c_fixed` and the bank's share, so the
 tank equation gives back every fitted frequency in the lock band.
 
 With `--behavioural` (`make loop-behavioural`) the bench runs on the behavioural blocks, whose oscillator has no
-tank or bank, so it skips the fit and takes the line given by that oscillator's own parameters.
+tank or bank, so it skips the fit and takes the line given by that oscillator's own parameters. It then skips the
+block fits and the model as well, and phases the reference from the behavioural pump's own current and offset.
 
-## Alignment and start from the preset state
+
+## Block fits for the model
+
+The bench fits every other key of the model parameters file with the functions of `benches/model_fit.py`, which
+bench model uses too, and writes the whole file to `model_parameters.txt` in its run folder. The fits that do not
+depend on the lock point (divider delay, bias start and lock window) run in the third process from the start,
+after a short run of the modulator alone and the model's build. The pump and the filter are fitted at the lock
+point as soon as the oscillator fit ends, because the reference's phase needs the pump's currents. The oscillator
+start fit (a 1.2 us run) waits for the closed loop, since the fit's last round needs all three processes.
+
+## Start at the balance point
 
 The loop deck starts from preset codes and voltages: the chosen band, pump code 3'b100, the offset current on, the
-C1 node, the pump output and vtune at the fitted preset, both detector flops low, and the tank given a 0.1 V kick.
-The reference is a PWL source with 100 ps edges through 50 ohm into the kit reference buffer.
+C1 node, the pump output and vtune at the preset, and the tank given a 0.1 V kick. The reference is a PWL source
+with 100 ps edges through 50 ohm into the kit reference buffer. The detector's reset is `en_cp`, so the detector
+ignores every edge until the pump is enabled.
 
-An alignment run of the whole deck for 50 ns with the pump disabled gives the divider's edges and the true
-frequency. The first one runs at the lock point estimated in the fit's last round. If its frequency is more than 50
-ppm from the target, the next preset comes from the fitted curve shifted by the offset that the run showed, and any
-third run follows the secant of the last two (three runs at most). Note that the loop deck can read up to a few
-hundred ppm faster than the fit runs at the same preset, because its co-simulation events shorten the time steps
-and the trapezoidal integration's phase error falls with the step.
+The alignment run is the whole deck for 50 ns with the pump disabled, at the lock point that the fit estimated
+before its last round. It gives the divider's edges and the loop deck's true frequency. The bench moves the preset
+along the fitted curve by the offset between the two and scales the divider edges to the target frequency, so no
+second alignment run is needed. Note that the loop deck reads a few hundred ppm faster than the fit runs at the
+same preset (368 ppm at tt), because its co-simulation events shorten the time steps and the trapezoidal
+integration's phase error falls with the step. The offset correction leaves about 10 ppm.
 
-A kit flip-flop in the detector does not always keep its .ic state, and its DN flop can come up set within the
-first nanosecond. The reference therefore starts with a lone edge 4 ns after the first divider edge, which leaves
-the detector idle whichever state it came up in. The next divider edge gets a reference edge 1.2 ns plus the
-buffer delay ahead of it, so the detector sees a clean pair. The pump is enabled midway between that pair's
-divider edge and the next reference edge, at least 1 ns from both, and the bench checks that the next two edges
-form a matched pair again. The start therefore works with today's detector and with one that is held in reset
-until `en_cp` rises, which ignores the edges before it. The periodic reference follows, phased from the alignment
-run so that the reference leads the divider by the offset current's 12 % of a period. Three warm cycles let the
-pump's cascodes settle after its enable. Three cycles in lock follow, then the reference steps 300 ps late and ten
-more cycles run.
+The modulator's ratio word ahead of every divider edge from reset is the same in every run of the loop deck,
+because the modulator counts divider edges. A 40-cycle run of the modulator alone, clocked once a reference period
+from the same reset, gives that sequence (5 s), and the bench fails if the closed loop's ratios differ from it.
+From the sequence the bench knows the modulator's phase at every cycle of the run, and it phases the reference so
+that the pump's net charge summed over the run is zero under the fitted pump law (`pump_up`, `pump_down`,
+`pump_overlap`, `pump_offset`). vtune then holds its preset on average, and the loop is measured at the lock point
+that the fit describes. At tt the first cycle's phase error is 1.77 ns, and the mean over the modulator's
+phases is the 1.27 ns at which the UP pulses balance the offset current.
+
+The pump is enabled midway between the first divider edge and the first reference edge, which leads the second
+divider edge by that phase error. One warm cycle, three cycles in lock, the reference step (300 ps late) and ten
+more cycles follow, so each closed-loop run lasts about 156 ns.
 
 The run with the step and the run without it are independent decks, so they run side by side as two single-thread
 ngspice processes.
 
-Note that this start is not the loop's exact equilibrium. The phase is set from a few pre-run cycles of the
-modulator's sequence, so the pulse width differs from the equilibrium by a few hundred picoseconds.
+## Model on the same step
+
+`step_response()` of `benches/model.py` runs the model twice from reset on the bench's parameters file, with and
+without a 300 ps reference step at cycle 8000, and gives the difference of the phase errors less its mean over the
+three cycles before the step. The transistor response is taken the same way. `agreement_pct()` of
+`benches/model_measure.py` gives the largest difference of the two over the ten cycles after the step, as a share
+of the model's correction at the tenth. The log lists, for every cycle, the phase errors of both transistor runs
+and the two step responses side by side.
+
+The bench also prints the ten-cycle residual of the linear loop of `benches/loop_linear.py` with the fitted pump and
+filter and the gain of the fitted tank equation at the mean vtune of the unstepped transistor run.
 
 ## Figures
 
@@ -83,13 +107,17 @@ modulator's sequence, so the pulse width differs from the equilibrium by a few h
 | count_errors | Divider periods, in both runs, whose oscillator count differs from the ratio that the modulator presented at the period's first edge |
 | residual_pct | Phase error left after ten cycles as a share of the 300 ps step, from the difference between the run with the step and the same run without it |
 | residual_less_modulator_pct | The same from the stepped run alone, with the modulator's accumulated phase subtracted, printed for comparison only |
+| agreement_pct | Largest difference between the model's and the transistors' step responses over the ten cycles, as a share of the model's correction at the tenth |
+| model_residual_pct, linear_residual_pct | The residual of the model and of the linear loop from the same fits |
+| lock_vtune_v, lock_gain_mhz_per_v | Mean vtune over the measured cycles of the unstepped run, and the fitted tank equation's gain there |
 | power_mw | Supply power of the analog top level over the measured cycles (the modulator's buffers and the output load are on another supply) |
 | devices_analog, devices_deck | Devices in `pll`, and in the whole deck |
 | fit_band, fit_vtune_v, kvco_mhz_per_v | The band, the lock point's mean vtune and the gain there, from the loaded fit |
-| ngspice_runs | ngspice runs that the bench made |
+| ngspice_runs | ngspice runs that the bench made, block fits included |
 
 The counts come from `benches/count.py`, which also fails a run whose oscillator edges show a gap or a glitch.
-The log gives each run's wall time and the bench's total.
+The log gives each run's and each block fit's wall time (the lock window's fit is twelve runs in one entry) and
+the bench's total.
 
 The step response is taken as a difference of two runs because the modulator moves the phase error by up to a
 nanosecond each cycle, and the loop's answer to that movement does not cancel in a single run. Both runs are the
@@ -100,42 +128,75 @@ that r4..r0 carry at that edge. The modulator holds its reset ratio (24) for the
 
 ## Results
 
-The centred varactor, the TSPC detector, the lock window and freq_counter changed the loop deck after the first
-table below was taken. The second table is the whole `signoff run` of the README's results, with all of them in
-the deck (738 devices, schematic netlists, 5 ps step, eight shared cores).
+Bench loop on the schematic netlists, 738 devices in the deck, 5 ps step, run alone with `signoff sim` while other
+simulations loaded the machine (load average 7 to 16 on eight cores).
+
+| Figure | tt |
+|---|---|
+| count_errors | 0 |
+| residual_pct | 83.05 % |
+| model_residual_pct | 80.07 % |
+| linear_residual_pct | 80.24 % |
+| agreement_pct | 14.98 % |
+| lock_vtune_v (preset) | 0.862 V (0.874 V) |
+| lock_gain_mhz_per_v | 39.68 |
+| power_mw | 9.211 |
+| fit_band, fit_vtune_v, kvco_mhz_per_v | 14, 0.889 V, 40.70 |
+| Pump fit (up, down, offset, overlap) | 255.7 uA, 261.8 uA, 32.07 uA, 529 ps |
+| Bench wall time | 17.4 min (29 runs) |
+
+The step responses in ps, cycle 0 being the step's own edge:
+
+| Cycle | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Transistors | -299.2 | -297.4 | -293.6 | -289.3 | -283.7 | -277.9 | -270.6 | -264.0 | -256.8 | -249.2 |
+| Model | -299.2 | -296.8 | -293.4 | -287.7 | -282.0 | -274.0 | -266.8 | -257.8 | -248.8 | -240.2 |
+
+The whole `signoff run` of the README's results, with the earlier start, gave the figures below (tt and ss_hot,
+738 devices, eight shared cores).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | count_errors | 0 | 0 | no value, time-out |
-| residual_pct | 84.73 % | 82.61 % | no value |
-| power_mw | 9.192 | 8.767 | no value |
+| residual_pct | 85.44 % | 82.61 % | no value |
+| power_mw | 9.195 | 8.767 | no value |
 | fit_band | 14 | 8 | |
-| fit_vtune_v | 0.902 V | 0.861 V | |
-| kvco_mhz_per_v | 40.96 | 35.77 | |
-| Bench wall time | 25.5 min | 25.1 min | past 30 min |
+| fit_vtune_v | 0.889 V | 0.861 V | |
+| kvco_mhz_per_v | 40.70 | 35.77 | |
+| Bench wall time | 23.0 min | 25.1 min | past 30 min |
 
-The residual rose from about 68 % to 85 % because the gain at the lock point fell from 72 to 41 MHz/V at tt, as the
-centred varactor intends.
+## Why the earlier start corrected less than the model
 
-The first table comes from `signoff sim signoff/nicfracn.toml loop` on the schematic netlists before those changes,
-one run at each corner with the 5 ps step. Three to eight other simulations shared the eight cores during these
-runs, so the wall times are those of a loaded machine.
+In that whole run the model and the linear loop from the fits left 79.9 % and 79.8 % of the step at tt, against
+85.4 % on transistors. To find why, both closed-loop decks of that run were rerun with the filter nodes, the
+varactor's gate and bias nodes and the tank recorded, and the difference of the two runs was split into the pump's
+charge per cycle and the oscillator's frequency per volt of vtune. The pump fit was rerun as the net charge per
+cycle against the input offset. All figures are schematic, tt.
 
-| Figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| count_errors | 0 | 0 | 0 |
-| residual_pct | 67.54 % | 76.2 % | 64.77 % |
-| residual_less_modulator_pct | -43.80 % | 8.54 % | -25.9 % |
-| power_mw | 9.060 | 8.661 | 9.86 |
-| fit_band | 10 | 4 | 16 |
-| fit_vtune_v | 0.782 V | 0.740 V | 0.733 V |
-| kvco_mhz_per_v | 71.7 | 52.3 | 107.1 |
-| ngspice_runs | 12 | 12 | 15 |
-| Bench wall time | 9.7 min | 8.7 min | 11.5 min |
-| Closed-loop runs, side by side | 4.7 min | 4.5 min | 4.3 min |
+| Quantity | From the fits | In the transistor loop |
+|---|---|---|
+| Pump gain | 257.6 uA static, 255.7 uA up and 261.8 uA down from the charge fit | 246 to 263 uA (charge difference over phase error difference, cycles 0 to 8) |
+| Oscillator gain | 40.7 MHz/V at 0.889 V | 28.3 to 29.7 MHz/V, with vtune at 0.76 to 0.80 V |
+| vtune | preset 0.874 V | 0.854 V at 40 ns, 0.796 V at 80 ns, 0.769 V at 120 ns |
 
-At ff_cold the fit moved from band 17 to band 16, and the alignment took three runs, which adds three runs to the
-usual twelve.
+The earlier start phased the reference from the few modulator cycles of the alignment run and aimed at 12 % of a
+period, so the UP pulses averaged 0.64 ns instead of the 1.27 ns that balances the offset current. The mean current
+of about -16 uA then held the pump output about 0.14 V below the C1 node through R1, and vtune settled 0.1 V below
+its preset, where the varactor's curve flattens to about 29 MHz/V. The linear loop gives 79.8 % with the fitted
+figures, 79.8 % with the pump's charge fit, and 85.5 % with the gain of 29 MHz/V, against 85.4 % on transistors.
+The filter and the divider delay were not measured separately in the loop, but with the measured pump and oscillator
+gains the linear loop already reproduces the transistors within 0.1 point, so they leave no gap of their own.
+
+With the balanced start the transistor loop holds vtune within 0.04 V of the preset and leaves 83.05 %, 2.8 points
+above the linear loop (80.24 %). The remaining gap comes from the varactor's gate bias. The gates are biased through
+10 kohm from a divider node that carries 1.8 pF and sees about 100 kohm, so a change of vtune on the wells pulls the
+gates along for a few hundred nanoseconds. In the earlier runs the gate followed vtune by 17 % and the bias node by
+11 % over the ten cycles, and in the balanced runs the oscillator's frequency difference per volt of vtune difference
+is 31.7 MHz/V in the first cycle after the step and 33.2 to 33.9 MHz/V after that, against the fitted 39.7 MHz/V.
+The linear loop with 33.5 MHz/V leaves 83.22 %. The static fit cannot see this, and the model parameters file has no
+key for it, so the model and the linear loop use the static curve. A vtune step on the oscillator alone (band 14,
+vtune driven through 100 ohm from 0.874 to 0.894 V, compared with the same run without the step) shows the same
+lag: 31 MHz/V 1 ns after the step, 37.5 MHz/V after 40 ns and still rising.
 
 ## Time step and run time
 
@@ -148,15 +209,26 @@ Count errors agree and the residual differs by 0.8 of a point.
 | 2.5 ps | 0 | 68.36 % | 0.770 V | 6.8 min | 15.1 min (14 runs) |
 | 5 ps | 0 | 67.54 % | 0.782 V | 4.7 min | 9.7 min (12 runs) |
 
-Both are bench loop at tt on the schematic. The 2.5 ps run was made outside signoff with `--time-step-ps 2.5` and
-the header and netlist of a signoff run, with four to five other simulations on the machine, and it spent one more
-round of fits on a band move. The 5 ps run is the one in the results above. A 10 ps step was tried before the
-detector's start was fixed. Its fit runs read 0.1 to 0.2 % slower than the loop deck at the same preset, and it
-was not run again.
+Both are bench loop at tt on the schematic, before the varactor was centred, with a deck of fewer devices. The
+2.5 ps run was made outside signoff with `--time-step-ps 2.5` and the header and netlist of a signoff run. A 10 ps
+step was tried before the detector's start was fixed. Its fit runs read 0.1 to 0.2 % slower than the loop deck at
+the same preset, and it was not run again.
 
-Without a band move or a third alignment run the bench makes 12 ngspice runs: seven fit runs, the varactor's
-small-signal run, two alignment runs and the two closed-loop runs. A band move adds two fit runs. At most two run at
-once, each on one thread. The closed-loop pair is about half of the bench's time, the fits about a quarter.
+The bench's critical path is the oscillator fit's three rounds, the pump fit and the closed-loop pair. Everything
+else runs in the third process beside them. Against the earlier bench, the start no longer needs a second alignment
+run, a clearing reference edge or three warm cycles, so each closed-loop run is 156 ns instead of 186 ns, and the
+fit's last round runs its three points and the alignment run on three processes.
+
+| Run (bench loop, tt, schematic) | Earlier bench, whole run | Balanced start, alone on a loaded machine |
+|---|---|---|
+| Band line round (two runs) | 210 s | 190 s |
+| Bracket round (two runs) | 192 s | 157 s |
+| Last fit round with alignment | 279 s | 265 s |
+| Second alignment run | 108 s | none |
+| Pump and filter fits | none | 20 s |
+| Closed-loop pair | 588 s | 406 s |
+| Model runs and agreement | none | 2 s |
+| Bench wall time | 23.0 min (12 runs) | 17.4 min (29 runs) |
 
 You can compare time steps yourself by running the bench outside signoff with `--time-step-ps`, with the
 SIGNOFF_ variables set as signoff sets them.

@@ -110,6 +110,17 @@ the lock point from the loop deck's own top level with the pump off (about seven
 the bias start and the oscillator start. A key that the fits cannot give stops the bench, and the keys that they
 did give are left in `model_parameters.txt` for you to read.
 
+The pump fit runs the detector, pump, amplifier and filter on the bias cell at the lock point, with the edges
+through kit buffers. It gives one reference cycle at each of nine input offsets (0, then plus and minus 0.3, 0.6,
+0.9 and 1.2 ns, alternating so that the filter stays near its preset) and integrates the filter current over each
+cycle. The net charge is fitted as two straight lines that meet at zero offset, and their slopes are `pump_up` and
+`pump_down`, which are the gains that the loop sees rather than the static currents. The offset current is then
+switched on alone, and `pump_offset` is its static step less the charge per cycle that the overlap of unequal
+currents does not explain (switching charge and leakage), so that the model's pump balances at the same pulse
+width as the circuit. `pump_overlap` is read from UP and DN in the zero-offset cycle. At tt on the schematic the
+slopes are 255.5 uA up and 261.8 uA down against static currents of 257.6 and 257.7 uA, and the offset is
+32.1 uA.
+
 | Run | Setting | Gives |
 |---|---|---|
 | n24p46 | N = 24.46, coupling | lock time, lock point, smallest pump pulse, frac_spur_dbc |
