@@ -352,6 +352,7 @@ def main():
             parameters.update(loop.runner.timed("filter", lambda: model_fit.fit_filter(environment, workdir,
                                                                                        fit["vtune"])))
         else:
+            # The behavioural pump's currents are equal, so its overlap cancels in the balance and any value serves
             values = subckt_parameters("charge_pump")
             pump = {"pump_up": values["icp"], "pump_down": values["icp"], "pump_overlap": REFERENCE_PERIOD / 100,
                     "pump_offset": values["icp"] * values["offset"]}

@@ -175,9 +175,9 @@ def bias_instance(netlist_text, enable, real_loads):
 
 # Pump
 
-def pump_deck(env, netlist_text, vtune, ref_edges, div_edges, offset_on, stop, title="pump fit"):
+def pump_deck(env, netlist_text, vtune, ref_edges, div_edges, offset_on, stop):
     """Detector, pump, amplifier and filter on the bias cell, the edges through kit buffers, the filter current
-    through a sense source. The offset current is enabled at `offset_on`, or from the start when it is zero."""
+    through a sense source, and the offset current enabled at `offset_on`."""
     vdd = env["vdd"]
     pfd_nets = {"vdd": "vdd", "vss": "0", "ref": "ref", "div": "div", "up": "up", "upb": "upb", "dn": "dn",
                 "dnb": "dnb"}
@@ -189,11 +189,8 @@ def pump_deck(env, netlist_text, vtune, ref_edges, div_edges, offset_on, stop, t
         idle = "* This detector has no reset input, so its flops start low by initial condition.\n"
         idle += ".ic v(xpfd.qup)=0 v(xpfd.qdn)=0\n"
     codes = "".join(level(f"code{2 - i}", bit, vdd) for i, bit in enumerate(PUMP_CODE))
-    if offset_on > 0:
-        offset = (f"voffset_en offset_en_drive 0 pwl(0 0 {offset_on:.4e} 0 {offset_on + EDGE:.4e} {vdd})\n"
-                  "roffset_en offset_en_drive offset_en 1k\n")
-    else:
-        offset = level("offset_en", 1, vdd)
+    offset = (f"voffset_en offset_en_drive 0 pwl(0 0 {offset_on:.4e} 0 {offset_on + EDGE:.4e} {vdd})\n"
+              "roffset_en offset_en_drive offset_en 1k\n")
     window = ""
     pump_loads = ("ib_cp", "ib_amp")
     if re.search(r"^\s*\.subckt\s+lock_window\b", netlist_text, re.MULTILINE | re.IGNORECASE):
@@ -202,7 +199,7 @@ def pump_deck(env, netlist_text, vtune, ref_edges, div_edges, offset_on, stop, t
             {"vdd": "vdd", "vss": "0", "upb": "upb", "dnb": "dnb", "ib": "ib_win", "ib_win": "ib_win", "in_window": "in_window",
              "up": "up", "dn": "dn", "ref": "ref", "div": "div"})
         pump_loads += ("ib_win",)
-    return header(env, title) + f"""vdd vdd 0 {vdd}
+    return header(env, "pump fit") + f"""vdd vdd 0 {vdd}
 
 * Bias cell as in pll, with a consumer diode on each output that feeds no block here
 {level('en_bias', 1, vdd)}{bias_instance(netlist_text, 'en_bias', pump_loads)}
@@ -318,6 +315,8 @@ def fit_pump(env, workdir, vtune=None):
                      schedule["stop"])
     spice.run(deck, workdir / "pump", "pump")
     data = spice.read_wrdata(workdir / "pump" / "pump.dat", ["current", "upb", "dn", "cp"])
+
+    # Take UP as vdd less upb, because the UP switch into the filter is a PMOS
     data["up"] = vdd - data["upb"]
     return pump_figures(data, vdd, schedule)
 
