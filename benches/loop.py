@@ -33,6 +33,8 @@ CYCLES_AFTER_STEP = 10
 WARM_CYCLES = 1
 FIRST_PAIR = 1
 ALIGN_CYCLES = 5
+START_STOP = 6e-9
+START_TOLERANCE = 5e-12
 SEQUENCE_CYCLES = 40
 TIME_STEP = 5e-12
 RATIO_LATENCY = 1
@@ -274,7 +276,7 @@ def cycle_measure(data, vdd, measure_from, latency):
 
 
 def align_measure(data, vdd, latency):
-    """Divider edges and oscillator frequency of a run with the pump off, from 1.5 reference periods on."""
+    """Oscillator frequency of a run with the pump off, from 1.5 reference periods on."""
     divider = edges(data, "div", vdd)
     index = np.nonzero(divider > 1.5 * REFERENCE_PERIOD)[0][:-1]
     if index.size < 2:
@@ -282,7 +284,7 @@ def align_measure(data, vdd, latency):
     div, counts, ratios, count_errors = period_counts(data, vdd, index, latency)
     if count_errors:
         raise SimulationError(f"{count_errors} divider periods miscount with the pump off")
-    return divider, counts.sum() / (div[-1] - div[0])
+    return counts.sum() / (div[-1] - div[0])
 
 
 def block_fits(loop, names):
@@ -345,38 +347,47 @@ def main():
         print(f"fit_vtune_v = {fit['vtune']:.4f}")
         print(f"kvco_mhz_per_v = {fit['gain'] / 1e6:.2f}")
 
-        # Fit the pump and the filter at the lock point
-        if compare:
-            pump = loop.runner.timed("pump", lambda: model_fit.fit_pump(environment, workdir, fit["vtune"]))
-            parameters = dict(pump)
-            parameters.update(loop.runner.timed("filter", lambda: model_fit.fit_filter(environment, workdir,
-                                                                                       fit["vtune"])))
-        else:
-            # The behavioural pump's currents are equal, so its overlap cancels in the balance and any value serves
-            values = subckt_parameters("charge_pump")
-            pump = {"pump_up": values["icp"], "pump_down": values["icp"], "pump_overlap": REFERENCE_PERIOD / 100,
-                    "pump_offset": values["icp"] * values["offset"]}
-        print(f"  pump {pump['pump_up'] * 1e6:.1f} uA up, {pump['pump_down'] * 1e6:.1f} uA down, offset "
-              f"{pump['pump_offset'] * 1e6:.2f} uA, overlap {pump['pump_overlap'] * 1e12:.0f} ps", flush=True)
-
         # Move vtune by the offset between the alignment run and the fitted curve
         # The loop deck reads a few hundred ppm faster than the fit runs at the same preset, because its co-simulation
         # events shorten the time steps, and that offset holds across the lock band.
         data = loop.read_loop(fit["alongside"])
-        divider, frequency = align_measure(data, vdd, latency)
+        frequency = align_measure(data, vdd, latency)
         offset = frequency - np.interp(preset, fit["presets"], fit["preset_frequencies"])
         vtune = oscillator_fit.lock_voltage(fit["presets"], fit["preset_frequencies"], TARGET_FREQUENCY - offset)
         if not oscillator_fit.WINDOW[0] * vdd <= vtune <= oscillator_fit.WINDOW[1] * vdd:
             raise SimulationError(f"the corrected preset {vtune:.3f} V lies outside the tuning window")
-        divider = divider[0] + (divider - divider[0]) * frequency / TARGET_FREQUENCY
         print(f"align: {frequency / 1e9:.6f} GHz at {preset:.4f} V, "
               f"{(frequency / TARGET_FREQUENCY - 1) * 1e6:.1f} ppm, preset moved to {vtune:.4f} V", flush=True)
 
-        # Phase the reference so that the pump's charge over the run balances at the preset
+        # Fit the pump and the filter at the lock point, and run the closed-loop deck to its first divider edge
+        # The first divider period is a partial one that can differ by an oscillator cycle between presets, so the
+        # edge comes from the closed-loop deck itself, which is identical to this run until the pump is enabled.
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            start_job = pool.submit(loop.runner.run, [("start", loop.loop_deck(band, vtune, [REFERENCE_PERIOD], None,
+                                                                               START_STOP, "start"))])
+            if compare:
+                pump = loop.runner.timed("pump", lambda: model_fit.fit_pump(environment, workdir, fit["vtune"]))
+                parameters = dict(pump)
+                parameters.update(loop.runner.timed("filter", lambda: model_fit.fit_filter(environment, workdir,
+                                                                                           fit["vtune"])))
+            else:
+                # The behavioural pump's currents are equal, so its overlap cancels in the balance and any value serves
+                values = subckt_parameters("charge_pump")
+                pump = {"pump_up": values["icp"], "pump_down": values["icp"], "pump_overlap": REFERENCE_PERIOD / 100,
+                        "pump_offset": values["icp"] * values["offset"]}
+            start_data = loop.read_loop(start_job.result()[0])
+        print(f"  pump {pump['pump_up'] * 1e6:.1f} uA up, {pump['pump_down'] * 1e6:.1f} uA down, offset "
+              f"{pump['pump_offset'] * 1e6:.2f} uA, overlap {pump['pump_overlap'] * 1e12:.0f} ps", flush=True)
+
+        # Place the divider edges up to the first pair from that edge and the modulator's sequence
         words = sequence_job.result()
         cycles = WARM_CYCLES + CYCLES_IN_LOCK + CYCLES_AFTER_STEP + 1
-        if FIRST_PAIR + cycles > words.size or FIRST_PAIR >= divider.size:
-            raise SimulationError("the modulator sequence or the alignment run is too short for the closed loop")
+        if FIRST_PAIR + cycles > words.size:
+            raise SimulationError("the modulator sequence is too short for the closed loop")
+        divider = edges(start_data, "div", vdd)[0] + np.concatenate(([0.0], np.cumsum(words[:FIRST_PAIR]))) * (
+            REFERENCE_PERIOD / MEAN_RATIO)
+
+        # Phase the reference so that the pump's charge over the run balances at the preset
         expected = words[FIRST_PAIR:FIRST_PAIR + cycles - 1]
         phases = loop_measure.modulator_phase(expected, MEAN_RATIO, REFERENCE_PERIOD)
         lead = loop_measure.balance_error(phases, pump["pump_up"], pump["pump_down"], pump["pump_overlap"],
@@ -403,8 +414,12 @@ def main():
         names = ("loop", "loop_unstepped")
         decks = [(name, loop.loop_deck(band, vtune, list(ref_edges), pump_on, stop, name))
                  for name, ref_edges in zip(names, (periodic, unstepped_edges))]
-        folders = loop.runner.run(decks)
-        stepped, unstepped = (cycle_measure(loop.read_loop(folder), vdd, measure_from, latency) for folder in folders)
+        runs = [loop.read_loop(folder) for folder in loop.runner.run(decks)]
+        for name, run in zip(names, runs):
+            shift = edges(run, "div", vdd)[0] - divider[0]
+            if abs(shift) > START_TOLERANCE:
+                raise SimulationError(f"{name}: first divider edge {shift * 1e12:.1f} ps from the start run's")
+        stepped, unstepped = (cycle_measure(run, vdd, measure_from, latency) for run in runs)
         response = stepped["errors"] - unstepped["errors"]
         response -= np.mean(response[:CYCLES_IN_LOCK])
         residual = loop_measure.residual_pct(response, CYCLES_IN_LOCK, STEP, CYCLES_IN_LOCK, CYCLES_AFTER_STEP)
@@ -455,10 +470,10 @@ def main():
         analog, deck = loop.device_counts()
         print(f"devices_analog = {analog}")
         print(f"devices_deck = {deck}")
-    runs = len(list(workdir.rglob("*.sp")))
-    print(f"ngspice_runs = {runs}")
+    run_count = len(list(workdir.rglob("*.sp")))
+    print(f"ngspice_runs = {run_count}")
     run_time = sum(elapsed for _, elapsed in loop.runner.times)
-    print(f"  {runs} ngspice runs, {run_time / 60:.1f} minutes of ngspice, "
+    print(f"  {run_count} ngspice runs, {run_time / 60:.1f} minutes of ngspice, "
           f"{(time.monotonic() - started) / 60:.1f} minutes wall", flush=True)
 
 

@@ -38,8 +38,8 @@ Note that the band kept is not always the one whose frequency at mid-window is n
 2.5 ps step the band line picks band 11, whose lock point lies at 1.22 V where the varactor's curve has flattened to
 about 5 MHz/V, and the fit moves to band 10 (0.77 V, 74 MHz/V). Both are from bench loop at tt on the schematic.
 
-The fit gives the oscillator keys of the model parameters file. `vco_inductance` is the coil model's inductance. The band line gives `vco_c_unit` and the tank
-capacitance at band 0. Frequency alone cannot split that constant between the fixed tank and the varactor, so
+The fit gives the oscillator keys of the model parameters file. `vco_inductance` is the coil model's inductance.
+The band line gives `vco_c_unit` and the tank capacitance at band 0. Frequency alone cannot split that constant between the fixed tank and the varactor, so
 `vco_c_fixed` is it less the varactor pair's small-signal differential capacitance at half the supply, at the tank's
 mean voltage. `vco_tune_c` is then each point's tank capacitance less `vco_c_fixed` and the bank's share, so the
 tank equation gives back every fitted frequency in the lock band.
@@ -47,7 +47,6 @@ tank equation gives back every fitted frequency in the lock band.
 With `--behavioural` (`make loop-behavioural`) the bench runs on the behavioural blocks, whose oscillator has no
 tank or bank, so it skips the fit and takes the line given by that oscillator's own parameters. It then skips the
 block fits and the model as well, and phases the reference from the behavioural pump's own current and offset.
-
 
 ## Block fits for the model
 
@@ -70,15 +69,16 @@ before its last round. It gives the divider's edges and the loop deck's true fre
 along the fitted curve by the offset between the two and scales the divider edges to the target frequency, so no
 second alignment run is needed. Note that the loop deck reads a few hundred ppm faster than the fit runs at the
 same preset (368 ppm at tt), because its co-simulation events shorten the time steps and the trapezoidal
-integration's phase error falls with the step. The offset correction leaves about 10 ppm.
+integration's phase error falls with the step. In the earlier bench a second alignment run at the moved preset
+read 9.1 ppm at tt.
 
 The modulator's ratio word ahead of every divider edge from reset is the same in every run of the loop deck,
 because the modulator counts divider edges. A 40-cycle run of the modulator alone, clocked once a reference period
 from the same reset, gives that sequence (5 s), and the bench fails if the closed loop's ratios differ from it.
 From the sequence the bench knows the modulator's phase at every cycle of the run, and it phases the reference so
 that the pump's net charge summed over the run is zero under the fitted pump law (`pump_up`, `pump_down`,
-`pump_overlap`, `pump_offset`). vtune then holds its preset on average, and the loop is measured at the lock point
-that the fit describes. At tt the first cycle's phase error is 1.77 ns, and the mean over the modulator's
+`pump_overlap`, `pump_offset`). vtune then stays near its preset (within 0.04 V over the run at tt), and the loop
+is measured at the lock point that the fit describes. At tt the first cycle's phase error is 1.77 ns, and the mean over the modulator's
 phases is the 1.27 ns at which the UP pulses balance the offset current.
 
 The pump is enabled midway between the first divider edge and the first reference edge, which leads the second
