@@ -429,7 +429,7 @@ def main():
         first_period = stepped["first_period"]
         if compare and not np.array_equal(stepped["ratios"], words[first_period:first_period + stepped["ratios"].size]):
             raise SimulationError("the closed loop's ratios differ from the modulator's own sequence")
-        held = unstepped["errors"] - unstepped["modulator"] + phases[first_period - FIRST_PAIR]
+        held = unstepped["errors"] - unstepped["modulator"] - phases[first_period - FIRST_PAIR]
         print(f"  vtune {unstepped['vtune']:.4f} V over the measured cycles (preset {vtune:.4f} V), phase error "
               f"less modulator {np.mean(held[:CYCLES_IN_LOCK]) * 1e12:.0f} ps before the step (aim {lead * 1e12:.0f} ps)",
               flush=True)

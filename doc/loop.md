@@ -65,17 +65,22 @@ with 100 ps edges through 50 ohm into the kit reference buffer. The detector's r
 ignores every edge until the pump is enabled.
 
 The alignment run is the whole deck for 50 ns with the pump disabled, at the lock point that the fit estimated
-before its last round. It gives the divider's edges and the loop deck's true frequency. The bench moves the preset
-along the fitted curve by the offset between the two and scales the divider edges to the target frequency, so no
-second alignment run is needed. Note that the loop deck reads a few hundred ppm faster than the fit runs at the
+before its last round. It gives the loop deck's true frequency, and the bench moves the preset along the fitted
+curve by the offset between the two, so no second alignment run is needed. Note that the loop deck reads a few hundred ppm faster than the fit runs at the
 same preset (368 ppm at tt), because its co-simulation events shorten the time steps and the trapezoidal
 integration's phase error falls with the step. In the earlier bench a second alignment run at the moved preset
 read 9.1 ppm at tt.
 
+The first divider period is a partial one, and its count can differ by an oscillator cycle between presets. At
+ss_hot the alignment run's first divider edge came one cycle (409 ps) later than the closed loop's. A 6 ns run of
+the closed-loop deck itself, which is identical to it until the pump is enabled, therefore gives the first
+divider edge, and it runs beside the pump fit. Both closed-loop runs must reproduce that edge within 5 ps.
+
 The modulator's ratio word ahead of every divider edge from reset is the same in every run of the loop deck,
 because the modulator counts divider edges. A 40-cycle run of the modulator alone, clocked once a reference period
 from the same reset, gives that sequence (5 s), and the bench fails if the closed loop's ratios differ from it.
-From the sequence the bench knows the modulator's phase at every cycle of the run, and it phases the reference so
+From the first edge and the sequence the bench knows every divider edge of the run at the target frequency and
+the modulator's phase at every cycle, and it phases the reference so
 that the pump's net charge summed over the run is zero under the fitted pump law (`pump_up`, `pump_down`,
 `pump_overlap`, `pump_offset`). vtune then stays near its preset (within 0.04 V over the run at tt), and the loop
 is measured at the lock point that the fit describes. At tt the first cycle's phase error is 1.77 ns, and the mean over the modulator's

@@ -105,7 +105,8 @@ sees Nint = 0 at its first clock. With ones, the pulsed `rst_n` reaches every as
 builds the model and runs it from reset ten times, about a second each.
 
 The fits come first. `fit_oscillator()` of `benches/oscillator_fit.py` finds the band and the tuning table around
-the lock point from the loop deck's own top level with the pump off (about seven runs of 30 to 50 s, two at a time).
+the lock point from the loop deck's own top level with the pump off (about seven runs of one to two minutes, two at
+a time).
 `fit_all()` of `benches/model_fit.py` then measures the pump and the filter at that lock point, the divider's delay,
 the bias start and the oscillator start. A key that the fits cannot give stops the bench, and the keys that they
 did give are left in `model_parameters.txt` for you to read.
