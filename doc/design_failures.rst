@@ -210,7 +210,7 @@ Modulator and loop bench
        preset within the first cycles, where the varactor gives 29 MHz/V instead of 40.7 MHz/V
      - The bench takes the modulator's whole sequence from a run of the modulator alone and phases the reference so
        that the pump's charge over the run balances under the fitted pump law. The transistor loop then leaves
-       83.05 %, the model 80.07 % (agreement 15.0 %)
+       83.06 %, the model 80.07 % (agreement 15.0 %)
    * - With the balanced start the transistor loop still corrects 2.8 points less than the linear loop at tt
      - The varactor's gates are biased through 10 kohm from a node with 1.8 pF that sees about 100 kohm, so they
        follow vtune by about 17 % for a few hundred nanoseconds. The oscillator's gain on the loop's time scale is

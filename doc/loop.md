@@ -38,11 +38,11 @@ Note that the band kept is not always the one whose frequency at mid-window is n
 2.5 ps step the band line picks band 11, whose lock point lies at 1.22 V where the varactor's curve has flattened to
 about 5 MHz/V, and the fit moves to band 10 (0.77 V, 74 MHz/V). Both are from bench loop at tt on the schematic.
 
-The fit gives the oscillator keys of the model parameters file. `vco_inductance` is the coil model's inductance.
-The band line gives `vco_c_unit` and the tank capacitance at band 0. Frequency alone cannot split that constant between the fixed tank and the varactor, so
-`vco_c_fixed` is it less the varactor pair's small-signal differential capacitance at half the supply, at the tank's
-mean voltage. `vco_tune_c` is then each point's tank capacitance less `vco_c_fixed` and the bank's share, so the
-tank equation gives back every fitted frequency in the lock band.
+The fit gives the oscillator keys of the model parameters file. `vco_inductance` is the coil model's inductance. The
+band line gives `vco_c_unit` and the tank capacitance at band 0. Frequency alone cannot split that constant between
+the fixed tank and the varactor, so `vco_c_fixed` is it less the varactor pair's small-signal differential
+capacitance at half the supply, at the tank's mean voltage. `vco_tune_c` is then each point's tank capacitance less
+`vco_c_fixed` and the bank's share, so the tank equation gives back every fitted frequency in the lock band.
 
 With `--behavioural` (`make loop-behavioural`) the bench runs on the behavioural blocks, whose oscillator has no
 tank or bank, so it skips the fit and takes the line given by that oscillator's own parameters. It then skips the
@@ -66,25 +66,25 @@ ignores every edge until the pump is enabled.
 
 The alignment run is the whole deck for 50 ns with the pump disabled, at the lock point that the fit estimated
 before its last round. It gives the loop deck's true frequency, and the bench moves the preset along the fitted
-curve by the offset between the two, so no second alignment run is needed. Note that the loop deck reads a few hundred ppm faster than the fit runs at the
-same preset (368 ppm at tt), because its co-simulation events shorten the time steps and the trapezoidal
-integration's phase error falls with the step. In the earlier bench a second alignment run at the moved preset
-read 9.1 ppm at tt.
+curve by the offset between the two, so no second alignment run is needed. Note that the loop deck reads a few
+hundred ppm faster than the fit runs at the same preset (368 ppm at tt), because its co-simulation events shorten
+the time steps and the trapezoidal integration's phase error falls with the step. In the earlier bench a second
+alignment run at the moved preset read 9.1 ppm at tt.
 
 The first divider period is a partial one, and its count can differ by an oscillator cycle between presets. At
 ss_hot the alignment run's first divider edge came one cycle (409 ps) later than the closed loop's. A 6 ns run of
 the closed-loop deck itself, which is identical to it until the pump is enabled, therefore gives the first
 divider edge, and it runs beside the pump fit. Both closed-loop runs must reproduce that edge within 5 ps.
 
-The modulator's ratio word ahead of every divider edge from reset is the same in every run of the loop deck,
-because the modulator counts divider edges. A 40-cycle run of the modulator alone, clocked once a reference period
-from the same reset, gives that sequence (5 s), and the bench fails if the closed loop's ratios differ from it.
-From the first edge and the sequence the bench knows every divider edge of the run at the target frequency and
-the modulator's phase at every cycle, and it phases the reference so
-that the pump's net charge summed over the run is zero under the fitted pump law (`pump_up`, `pump_down`,
-`pump_overlap`, `pump_offset`). vtune then stays near its preset (within 0.04 V over the run at tt), and the loop
-is measured at the lock point that the fit describes. At tt the first cycle's phase error is 1.77 ns, and the mean over the modulator's
-phases is the 1.27 ns at which the UP pulses balance the offset current.
+The modulator's ratio word ahead of every divider edge from reset is the same in every run of the loop deck, because
+the modulator counts divider edges. A 40-cycle run of the modulator alone, clocked once a reference period from the
+same reset, gives that sequence (5 s), and the bench fails if the closed loop's ratios differ from it. From the
+first edge and the sequence the bench knows every divider edge of the run at the target frequency and the
+modulator's phase at every cycle, and it phases the reference so that the pump's net charge summed over the run is
+zero under the fitted pump law (`pump_up`, `pump_down`, `pump_overlap`, `pump_offset`). vtune then stays near its
+preset (within 0.04 V over the run at tt), and the loop is measured at the lock point that the fit describes. At tt
+the first cycle's phase error is 1.77 ns, and the mean over the modulator's phases is the 1.27 ns at which the UP
+pulses balance the offset current.
 
 The pump is enabled midway between the first divider edge and the first reference edge, which leads the second
 divider edge by that phase error. One warm cycle, three cycles in lock, the reference step (300 ps late) and ten
@@ -134,28 +134,33 @@ that r4..r0 carry at that edge. The modulator holds its reset ratio (24) for the
 ## Results
 
 Bench loop on the schematic netlists, 738 devices in the deck, 5 ps step, run alone with `signoff sim` while other
-simulations loaded the machine (load average 7 to 16 on eight cores).
+simulations loaded the machine (load average 7 to 9 on eight cores).
 
-| Figure | tt |
-|---|---|
-| count_errors | 0 |
-| residual_pct | 83.05 % |
-| model_residual_pct | 80.07 % |
-| linear_residual_pct | 80.24 % |
-| agreement_pct | 14.98 % |
-| lock_vtune_v (preset) | 0.862 V (0.874 V) |
-| lock_gain_mhz_per_v | 39.68 |
-| power_mw | 9.211 |
-| fit_band, fit_vtune_v, kvco_mhz_per_v | 14, 0.889 V, 40.70 |
-| Pump fit (up, down, offset, overlap) | 255.7 uA, 261.8 uA, 32.07 uA, 529 ps |
-| Bench wall time | 17.4 min (29 runs) |
+| Figure | tt | ss_hot |
+|---|---|---|
+| count_errors | 0 | 0 |
+| residual_pct | 83.06 % | 82.64 % |
+| model_residual_pct | 80.07 % | 81.01 % |
+| linear_residual_pct | 80.24 % | 80.79 % |
+| agreement_pct | 15.00 % | 8.55 % |
+| lock_vtune_v (preset) | 0.862 V (0.874 V) | 0.829 V (0.840 V) |
+| lock_gain_mhz_per_v | 39.68 | 36.97 |
+| power_mw | 9.211 | 8.773 |
+| fit_band, fit_vtune_v, kvco_mhz_per_v | 14, 0.889 V, 40.70 | 8, 0.851 V, 35.68 |
+| Pump fit (up, down, offset, overlap) | 255.7 uA, 261.8 uA, 32.07 uA, 529 ps | 263.9 uA, 270.9 uA, 32.54 uA, 722 ps |
+| Bench wall time | 15.5 min (30 runs) | 16.2 min (30 runs) |
+
+At ff_cold the bench waits for the oscillator's operating point (the lock and correction rows in the pending
+list).
 
 The step responses in ps, cycle 0 being the step's own edge:
 
 | Cycle | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Transistors | -299.2 | -297.4 | -293.6 | -289.3 | -283.7 | -277.9 | -270.6 | -264.0 | -256.8 | -249.2 |
-| Model | -299.2 | -296.8 | -293.4 | -287.7 | -282.0 | -274.0 | -266.8 | -257.8 | -248.8 | -240.2 |
+| Transistors, tt | -299.2 | -297.3 | -293.6 | -289.3 | -283.7 | -277.9 | -270.6 | -264.0 | -256.8 | -249.2 |
+| Model, tt | -299.2 | -296.8 | -293.4 | -287.7 | -282.0 | -274.0 | -266.8 | -257.8 | -248.8 | -240.2 |
+| Transistors, ss_hot | -299.4 | -297.8 | -294.5 | -290.5 | -285.1 | -279.3 | -271.6 | -264.4 | -256.5 | -247.9 |
+| Model, ss_hot | -299.5 | -297.6 | -294.4 | -290.0 | -284.4 | -277.2 | -269.9 | -261.0 | -252.6 | -243.0 |
 
 The whole `signoff run` of the README's results, with the earlier start, gave the figures below (tt and ss_hot,
 738 devices, eight shared cores).
@@ -192,16 +197,17 @@ figures, 79.8 % with the pump's charge fit, and 85.5 % with the gain of 29 MHz/V
 The filter and the divider delay were not measured separately in the loop, but with the measured pump and oscillator
 gains the linear loop already reproduces the transistors within 0.1 point, so they leave no gap of their own.
 
-With the balanced start the transistor loop holds vtune within 0.04 V of the preset and leaves 83.05 %, 2.8 points
-above the linear loop (80.24 %). The remaining gap comes from the varactor's gate bias. The gates are biased through
-10 kohm from a divider node that carries 1.8 pF and sees about 100 kohm, so a change of vtune on the wells pulls the
-gates along for a few hundred nanoseconds. In the earlier runs the gate followed vtune by 17 % and the bias node by
-11 % over the ten cycles, and in the balanced runs the oscillator's frequency difference per volt of vtune difference
-is 31.7 MHz/V in the first cycle after the step and 33.2 to 33.9 MHz/V after that, against the fitted 39.7 MHz/V.
-The linear loop with 33.5 MHz/V leaves 83.22 %. The static fit cannot see this, and the model parameters file has no
-key for it, so the model and the linear loop use the static curve. A vtune step on the oscillator alone (band 14,
-vtune driven through 100 ohm from 0.874 to 0.894 V, compared with the same run without the step) shows the same
-lag: 31 MHz/V 1 ns after the step, 37.5 MHz/V after 40 ns and still rising.
+With the balanced start the transistor loop holds vtune within 0.04 V of the preset and leaves 83.06 %, 2.8 points
+above the linear loop (80.24 %). At ss_hot the gap is 1.9 points (82.64 % against 80.79 %). The remaining gap comes
+from the varactor's gate bias. The gates are biased through 10 kohm from a divider node that carries 1.8 pF and sees
+about 100 kohm, so a change of vtune on the wells pulls the gates along for a few hundred nanoseconds. In the
+earlier runs the gate followed vtune by 17 % and the bias node by 11 % over the ten cycles, and in the balanced runs
+the oscillator's frequency difference per volt of vtune difference is 31.7 MHz/V in the first cycle after the step
+and 33.2 to 33.9 MHz/V after that, against the fitted 39.7 MHz/V. The linear loop with 33.5 MHz/V leaves 83.22 %.
+The static fit cannot see this, and the model parameters file has no key for it, so the model and the linear loop
+use the static curve. A vtune step on the oscillator alone (band 14, vtune driven through 100 ohm from 0.874 to
+0.894 V, compared with the same run without the step) shows the same lag: 31 MHz/V 1 ns after the step, 37.5 MHz/V
+after 40 ns and still rising.
 
 ## Time step and run time
 
@@ -226,14 +232,18 @@ fit's last round runs its three points and the alignment run on three processes.
 
 | Run (bench loop, tt, schematic) | Earlier bench, whole run | Balanced start, alone on a loaded machine |
 |---|---|---|
-| Band line round (two runs) | 210 s | 190 s |
-| Bracket round (two runs) | 192 s | 157 s |
-| Last fit round with alignment | 279 s | 265 s |
+| Band line round (two runs) | 210 s | 88 s |
+| Bracket round (two runs) | 192 s | 97 s |
+| Last fit round with alignment | 279 s | 215 s |
 | Second alignment run | 108 s | none |
-| Pump and filter fits | none | 20 s |
-| Closed-loop pair | 588 s | 406 s |
+| Start run beside the pump and filter fits | none | 48 s |
+| Closed-loop pair | 588 s | 481 s |
 | Model runs and agreement | none | 2 s |
-| Bench wall time | 23.0 min (12 runs) | 17.4 min (29 runs) |
+| Bench wall time | 23.0 min (12 runs) | 15.5 min (30 runs) |
+
+The bench does not yet keep within 8 minutes alone, which the 15 minutes inside a whole run need. The closed-loop
+pair takes half of its time and the oscillator fit's three rounds about 40 %, and both are already at the 5 ps step
+that the comparison above allows. The fit's rounds belong to `benches/oscillator_fit.py`, which bench model shares.
 
 You can compare time steps yourself by running the bench outside signoff with `--time-step-ps`, with the
 SIGNOFF_ variables set as signoff sets them.
