@@ -169,41 +169,43 @@ For development you can run the bench on a given parameters file with
 
 ## Results
 
-No whole `signoff sim signoff/nicfracn.toml model` run has given figures yet. At tt the bench's fits ran on the
-schematic netlists, but the oscillator start fit of `benches/model_fit.py` found no oscillation in its 100 ns (the
-tank's swing decayed from the kick), and the netlist holds no lock window cell, so window_delay has no fit either.
-The columns below come from the model, run by `python3 benches/model.py --params FILE` on the other keys as those
-fits gave them at each corner (schematic netlists, one thread, about 5 minutes a corner), with vco_start = 30 ns as in
-`tests/cases/model_params_tt.txt` and window_delay from the lock window cell's own bench at the corner (3.898,
-3.640 and 3.738 ns). The model's runs take about 24 s a corner, the build included.
+Bench model on the schematic netlists, each corner run alone with `signoff sim signoff/nicfracn.toml model --corner
+CORNER` while other simulations shared the machine. Both runs use the pump fit from net charge per cycle.
 
-| Figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| lock_time_us | 29.52 | 37.09 | 29.73 |
-| lock_band (fit_lock_band) | 10 (10) | 4 (4) | 17 (16) |
-| lock_vtune_v | 0.779 | 0.738 | 0.961 |
-| lock_gain_mhz_per_v | 76.4 | 54.9 | 46.3 |
-| phase_margin_deg | 63.1 (2.46 GHz) | 62.5 at 24.46 only | 57.5 (2.34 GHz, band 24, 87.9 MHz/V) |
-| bandwidth_mhz | 1.84 | 1.64 | 0.86 |
-| step_residual_pct | 61.7 | | 79.8 |
-| linear_residual_pct | 62.5 | 70.9 | 79.9 |
-| pump_pulse_min_ns | 0.513 | 0.557 | 0.517 |
-| pump_pulse_min_n23p41_ns | 0.428 | no lock | 0.479 |
-| frac_spur_modulator_dbc | -52.2 | -54.0 | -58.2 |
-| frac_spur_pump_dbc | -52.1 | -54.2 | -58.1 |
-| frac_spur_dbc | -52.1 | -54.2 | -58.0 |
+| Figure | tt | ss_hot |
+|---|---|---|
+| lock_time_us | 34.03 | 35.95 |
+| search_end_us | 19.82 | 19.82 |
+| lock_band (fit_lock_band) | 14 (14) | 8 (8) |
+| lock_vtune_v | 0.887 | 0.849 |
+| lock_gain_mhz_per_v | 40.87 | 34.87 |
+| phase_margin_deg | 69.47 (2.46 GHz) | 68.01 (2.46 GHz) |
+| crossover_mhz | 0.605 | 0.625 |
+| bandwidth_mhz | 0.884 | 0.960 |
+| step_residual_pct | 80.07 | 81.01 |
+| linear_residual_pct | 79.66 | 81.84 |
+| pump_pulse_min_ns | 0.531 | 0.517 |
+| pump_pulse_min_n23p41_ns | 0.446 | 0.431 |
+| frac_spur_modulator_dbc | -57.82 | -58.75 |
+| frac_spur_pump_dbc | -57.95 | -58.89 |
+| frac_spur_dbc | -57.95 | -58.89 |
+| Bench wall time | 12.4 min | 11.0 min |
 
-At ss_hot the model does not lock at 23.41 or at 2.34 GHz. The search keeps band 11 for 2.341 GHz, 7.7 MHz below
-the target at mid-window, and the fitted curve of that corner rises only 5.4 MHz from mid-window to its last point
-at 1.19 V, so the pump drives vtune into the rail and the assertion stops the run. The ss_hot figures at 24.46 come
-from the same runs with the 23.41 setting replaced, read from the records. Note that the model holds the varactor
-flat beyond the fitted table, so it cannot tell whether the transistor oscillator would still reach the target above
-1.19 V.
+The margin runs pick these lock points:
 
-The bandwidth at tt and ss_hot is above the 1.25 MHz that the specification allows, because the oscillator's gain
-at the lock point is 55 to 76 MHz/V against the 40 MHz/V that the filter was designed for. The model's ten-cycle
-residual agrees with the linear loop within a point. The coupling's edge shift of 0.86 ps leaves every spur term
-within 0.2 dB of the pump term, below the modulator's own line.
+| Setting | tt | ss_hot |
+|---|---|---|
+| 2.34 GHz | band 22, 0.914 V, 35.7 MHz/V, 70.0 deg | band 15, 1.054 V, 22.4 MHz/V, 70.9 deg |
+| 2.40 GHz | band 17, 0.763 V, 25.7 MHz/V, 70.3 deg | band 11, 0.977 V, 24.2 MHz/V, 70.7 deg |
+| 2.46 GHz | band 13, 0.876 V, 41.6 MHz/V, 69.5 deg | band 7, 0.763 V, 35.4 MHz/V, 68.0 deg |
+
+At ff_cold the oscillator fit stops on the oscillator's operating point, so the bench gives no figures there yet.
+The spur at 4 MHz is the modulator's own line, and the coupling's edge shift of 0.86 ps moves every term by less
+than 0.2 dB.
+
+Note that the oscillator's gain in these figures is the static slope of the fitted curve. On the transistor loop's
+time scale the varactor's gate bias lowers it to about 0.85 of that (doc/loop.md), which the parameters file cannot
+carry.
 
 ## Tests
 
