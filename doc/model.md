@@ -118,9 +118,9 @@ cycle. The net charge is fitted as two straight lines that meet at zero offset, 
 `pump_down`, which are the gains that the loop sees rather than the static currents. The offset current is then
 switched on alone, and `pump_offset` is its static step less the charge per cycle that the overlap of unequal
 currents does not explain (switching charge and leakage), so that the model's pump balances at the same pulse
-width as the circuit. `pump_overlap` is read from UP and DN in the zero-offset cycle. At tt on the schematic the
-slopes are 255.5 uA up and 261.8 uA down against static currents of 257.6 and 257.7 uA, and the offset is
-32.1 uA.
+width as the circuit. `pump_overlap` is read from UP and DN in the zero-offset cycle. In bench model at tt on the
+schematic the slopes are 255.7 uA up and 261.8 uA down, where the earlier static fit read 257.6 and 257.7 uA, and the
+offset is 32.07 uA. The run takes about 20 s.
 
 | Run | Setting | Gives |
 |---|---|---|
