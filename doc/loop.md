@@ -47,6 +47,8 @@ capacitance at half the supply, at the tank's mean voltage. `vco_tune_c` is then
 With `--behavioural` (`make loop-behavioural`) the bench runs on the behavioural blocks, whose oscillator has no
 tank or bank, so it skips the fit and takes the line given by that oscillator's own parameters. It then skips the
 block fits and the model as well, and phases the reference from the behavioural pump's own current and offset.
+The behavioural divider carries its own copy of the modulator, whose sequence the bench does not check, so that
+start is only near the balance point.
 
 ## Block fits for the model
 
