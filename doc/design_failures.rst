@@ -320,5 +320,19 @@ Settling run
    * - Settling at ss_hot missed 1 ppm, with the frequency still 54 ppm high after 16 modulator periods
      - The band chosen at the window centre locks at about 1.25 V, where the varactor curve gives about 2 MHz/V, so
        the loop gain is a small fraction of its design value
-     - Not fixed yet. The band must be chosen from the loaded oscillator with the lock point inside the window, and
-       the varactor's swing centred on the window
+     - The varactor's swing was centred on the window and the band is chosen from the loaded oscillator. Band 8 now
+       locks at 0.852 V with 35.4 MHz/V at ss_hot, and the run holds within 0.90 ppm
+   * - Bench settle ran past its 40-minute time-out at tt and ss_hot in the whole run
+     - Seven fit runs on the loop deck's top level took 80 s each at tt alone, half of it in the 135 static devices of
+       freq_counter, and the settling run cost about 170 s a microsecond at trtol 1 with the counter and the lock
+       window in pll
+     - The counter is replaced by the load of its first stage in the fit and settling decks, the fit takes five
+       runs, and the run stops once two periods hold, at trtol 7 until a period lies within 5 ppm
+   * - Period errors of the settling run moved by up to 1.5 ppm from one period to the next at a 1 ns largest step
+     - d_osc reads its control at an event time between analog steps and takes the last accepted step, which in the
+       long low half lay up to 0.9 ns early while vtune fell by about 2.5 mV/ns
+     - The divider view tracks vtune while its output is high and holds it over the low half
+   * - With the hold in place, the settled periods at trtol 7 still scattered by about 1.5 ppm and never held
+     - The looser tolerance in the detector, pump and filter. One ppm over a modulator period is 1 ps of phase at the
+       detector
+     - trtol 1 from the period after the first one within 5 ppm, and only periods run wholly at trtol 1 are held

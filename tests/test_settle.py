@@ -113,3 +113,108 @@ def test_period_errors_bad_edges_fail():
         settle.period_errors_ppm(garbled, ratios, TARGET, 2)
     with pytest.raises(MeasureError):
         settle.held_error([0.5])
+
+
+def test_counter_view_goes_ahead_of_the_netlist():
+    print("the counter's load view is placed before the cell netlist, which then loses its freq_counter")
+    deck = "* deck\n.include /a/header.spice\n.include /a/cells.spice\n.include /a/pll.spice\n"
+    lines = settle.with_counter_view(deck, "/a/cells.spice").splitlines()
+    assert lines.index(".ends freq_counter") < lines.index(".include /a/cells.spice")
+    assert lines.index(".include /a/header.spice") < lines.index(".ends freq_counter")
+    ports = lines[lines.index(".include /a/header.spice") + 1].split()
+    assert ports[:7] == [".subckt", "freq_counter", "vdd", "vss", "ps_out", "count_window", "count_clear"]
+    assert ports[7] == "count11" and ports[-1] == "count0" and len(ports) == 19
+
+
+def test_counter_view_needs_one_netlist_include():
+    with pytest.raises(settle.SimulationError, match="exactly once"):
+        settle.with_counter_view("* deck\n.include /a/header.spice\n", "/a/cells.spice")
+    with pytest.raises(settle.SimulationError, match="exactly once"):
+        settle.with_counter_view(".include /a/cells.spice\n.include /a/cells.spice\n", "/a/cells.spice")
+
+
+LISTING = """
+**** Results Data ****
+
+Time or Step
+xpll.xdivider.clock
+
+
+0.0000000000e+00    1s
+1.6000000000e-09    0s
+8.3026012740e-09    1s
+9.9061546951e-09    0s
+1.8106274260e-08    1s
+1.9841764082e-08    0s
+
+
+
+**** Messages ****
+
+**** Statistics ****
+
+Transient analysis load calls:              35468
+"""
+
+
+def test_event_edges_known_listing():
+    print("rising edges only, and a node that starts high has no edge at time 0")
+    edges = settle.event_edges(LISTING)
+    assert edges == pytest.approx([8.3026012740e-09, 1.8106274260e-08], abs=1e-21)
+
+
+def test_event_edges_garbled_or_empty_fails():
+    with pytest.raises(MeasureError, match="unreadable"):
+        settle.event_edges(LISTING.replace("1.8106274260e-08    1s", "1.8106274260e-08    high"))
+    with pytest.raises(MeasureError, match="no events"):
+        settle.event_edges("**** Results Data ****\n\nTime or Step\n")
+
+
+def test_paused_log_passes_the_pause_report_only():
+    print("the doAnalyses line after a met stop condition is a pause, anywhere else an error")
+    paused = "Initial Transient Solution\n2 : condition met: stop  when time > 2e-07\n" \
+             "doAnalyses: Too many iterations without convergence\n\nsimulation interrupted\n"
+    settle.check_paused_log(paused, "paused")
+    with pytest.raises(settle.SimulationError, match="Too many"):
+        settle.check_paused_log("doAnalyses: Too many iterations without convergence\n", "failed")
+    with pytest.raises(settle.SimulationError, match="too small"):
+        settle.check_paused_log(paused + "Error: timestep too small\n", "failed")
+
+
+OSCILLATOR_DECK = """* pause check
+.subckt divider control
+aoscillator control clock oscillator
+.model oscillator d_osc(cntl_array=[0 1] freq_array=[0 200e6] duty_cycle=0.5 init_phase=0)
+.ends divider
+.subckt pll control
+xdivider control divider
+.ends pll
+vcontrol control 0 0.5
+rcontrol control 0 1k
+xpll control pll
+.tran 1n 2u 0 5n
+.end
+"""
+
+
+def test_settling_run_pauses_and_lists_edges(tmp_path):
+    print("a 100 MHz event oscillator paused just before 0.5 and 1.0 us shows 50 and then 100 edges")
+    run = settle.SettlingRun(OSCILLATOR_DECK, tmp_path)
+    try:
+        first = run.edges_until(0.498e-6)
+        second = run.edges_until(0.998e-6)
+    finally:
+        run.stop()
+    assert first.size == 50 and second.size == 100
+    assert np.diff(second) == pytest.approx(10e-9, rel=1e-9)
+    assert second[:50] == pytest.approx(first, abs=1e-18)
+
+
+def test_settling_run_that_stops_fails(tmp_path):
+    run = settle.SettlingRun(OSCILLATOR_DECK.replace("aoscillator control clock oscillator", "anothing"),
+                             tmp_path)
+    try:
+        with pytest.raises(settle.SimulationError):
+            run.edges_until(0.5e-6)
+    finally:
+        run.stop()

@@ -1,27 +1,40 @@
 # Settling run, block fits and the linear loop
 
 The settling bench (`benches/settle.py`, bench `settle`) closes the loop from the preset state with the phase
-detector, charge pump, pump amplifier, loop filter and bias cell as transistors, and the oscillator and divider
-behavioural and fitted at the corner. It runs for 16 modulator periods, which at tt is long enough for the output
-frequency, averaged over one modulator period, to hold within 1 ppm for two periods, and prints the error over the
-last two periods as `settle.freq_error_ppm`. The row allows 1 ppm. A whole transistor loop would take far more
-than 30 minutes a corner to settle, so this run and the ten transistor cycles of the loop bench serve in its place.
+detector, charge pump, pump amplifier, loop filter, bias cell and lock window as transistors, and the oscillator and
+divider behavioural and fitted at the corner. It runs until the output frequency, averaged over one modulator
+period, holds within 1 ppm for two periods, or for 16 periods at most, and prints the error over the last two
+periods as `settle.freq_error_ppm`. The row allows 1 ppm. A whole transistor loop would take far more than 30
+minutes a corner to settle, so this run and the ten transistor cycles of the loop bench serve in its place.
 
 ## Deck
 
 The deck instantiates `pll` from `spice/pll.spice` unchanged, each port on the net of its own name, so the
-detector, pump, amplifier, filter, bias cell, reference buffer and output buffer are the leaf netlists with the top
-level's wiring and wire estimates. Two subcircuits defined in the deck take the place of `vco` and `divider`.
+detector, pump, amplifier, filter, bias cell, lock window, reference buffer and output buffer are the leaf netlists
+with the top level's wiring and wire estimates. Three subcircuits defined in the deck take the place of `vco`,
+`divider` and `freq_counter`.
 
-| Block | Behavioural view |
+| Block | View in this deck |
 |---|---|
 | vco | Passes vtune on to `ck_div`, and loads `ib` with a copy of the tail mirror's diode |
 | divider | An event-driven oscillator (XSPICE `d_osc`) runs at f(vtune) divided by the ratio of the period under way, so it rises once each divider period. A counter (`d_state`) steps through one period of the modulator's ratios and gives the oscillator the next ratio at each edge. The edge leaves through a 30 ps bridge, 100 ohm and a kit `buf_2` |
+| freq_counter | The gates of the counter's first stage on `ps_out` (4.18 um PMOS and 2.52 um NMOS), with the count outputs held low |
 
 f(vtune) is a table over the tuning window, extended to both rails along its end segments. The divider's edges
-therefore fall at the times the integrated oscillator phase gives, and not on the analog time grid. A phase node
-that drives a comparator was tried first, but ngspice stepped over its edges with 100 ps steps, and edges moved by
-up to 40 ps from where the phase put them.
+therefore fall at the times that the oscillator's computed periods give, and not on the analog time grid. A phase
+node that drives a comparator was tried first, but ngspice stepped over its edges with 100 ps steps, and edges
+moved by up to 40 ps from where the phase put them.
+
+`d_osc` reads its control three quarters of the way into each half period. That read is an event between analog
+time points, and it takes the value of the last accepted point. In the long low half of the divider period the last
+point can lie up to a whole largest step before the read, while vtune still falls by about 2.5 mV/ns at tt. With a
+1 ns largest step, this moved the mean frequency of a modulator period by 16 to 19 ppm, and by up to 1.5 ppm from
+one period to the next. The divider view therefore tracks vtune while its output is high and holds it over the low
+half, so the long half is timed from vtune at the falling edge, which is a time point of the run.
+
+`freq_counter` only counts `ps_out`, which the behavioural divider does not drive. Its 135 static devices doubled the
+cost of every time step, so the deck defines the load view ahead of the cell netlist, and ngspice then ignores the
+netlist's own definition with a warning.
 
 The modulator is the sequence of `benches/mash_reference.py` at N = 24.46 (24, 23/50), with the start value of the
 third accumulator that `scripts/build_cosim.sh` gives the loop's modulator library. It repeats every 100 reference
@@ -30,31 +43,75 @@ cycles, which hold 2446 oscillator cycles. `div_clk` carries the modulator's clo
 
 ## Oscillator fit
 
-The bench fits the oscillator as the loop bench does (`benches/oscillator_fit.py`), with the oscillator loaded and
-biased as in the loop deck: the band whose lock point lies nearest the window centre, and f(vtune) at five or more
-voltages around that point. The behavioural oscillator follows that table.
+The bench fits the oscillator in the loop deck's top level with the pump off (`loaded_deck` of
+`benches/oscillator_fit.py`, 27 ns at a 5 ps step), with the counter's load view in place of `freq_counter`. At tt
+that view cuts a fit run from 80 s to 35 s, and moves its frequency by less than 7 ppm. The fit takes five runs:
+
+1. Bands 4 and 20 at mid-window give the band line, and the band nearest 2.446 GHz on it is chosen.
+2. That band is run at mid-window and 6 % of the supply either side, and the three points form the table.
+3. Where the tank equation puts a neighbour band's lock point nearer mid-window, the neighbour is run the same way.
+
+The table spans the tuning voltages that the run passes through, from the preset at mid-window to the lock point.
 
 ## Start and stop
 
 The start is the preset state. The preset holds the C1 node and the pump output at half the supply through the
 operating point, with the pump disabled. At 3 ns the preset opens and en_cp rises. The reference's first edge
-follows at 5 ns and the divider's about 3.3 ns after it, so the detector starts with 3.26 ns of phase error. That
-is 1.5 ns from the mean error of 1.76 ns that the loop settles to at tt (the offset current's lead and the
+follows at 5 ns and the divider's about 3.3 ns after it, so the detector starts with 3.26 ns of phase error, about
+1.8 ns more than the mean error of 1.44 ns that the loop settles to at tt (the offset current's lead and the
 modulator's mean phase). The band and pump code (3'b100) stay fixed and the offset current is on.
 
-The run lasts 16 modulator periods (about 16 us). Every whole period's frequency comes from the divider edges
-that bound it (edges 0, 100, 200 and so on, each period 2446 oscillator cycles), and the figure is the larger error
-of the last two. A pause after each period, with the held check in the control script, was tried and dropped,
-because ngspice's measure on the paused run read edge spacings that the waveform does not show.
+ngspice runs in pipe mode (`ngspice -p`). The script stops the run 60 ns after the end of each modulator period,
+lists the events of the divider's oscillator with `eprint` into a file of that pause, and then has ngspice write a
+marker file. Every whole period's frequency comes from the oscillator's divider edges that bound it (edges 0, 100,
+200 and so on, each period 2446 oscillator cycles). These are the exact event times, so no waveform is interpolated.
+Once the last two periods both lie within 1 ppm the run stops, and the figure is the larger error of those two.
+Note that a `meas` inside the run can return the value of an earlier pause when it fails, which is why the check
+reads a new listing each time. ngspice reports each pause with a doAnalyses line, and the first one repeats the
+last message of the operating point, so the log check passes over the doAnalyses line that follows a met stop
+condition.
 
 | Figure | Meaning |
 |---|---|
 | freq_error_ppm | Larger frequency error of the last two whole modulator periods |
 | settle_time_us | Time from the first divider edge to the start of the final run of periods within 1 ppm |
-| start_phase_error_ns | Divider edge less reference edge for the first pair at the detector |
+| start_phase_error_ns | div_clk edge less reference edge at the detector, first pair |
 | lock_phase_error_ns | The same, averaged over the last modulator period |
 | settle_band, vtune_final_v | Band of the run and the tuning voltage at its end |
-| bench_minutes | Wall time of the whole bench |
+| fit_minutes, settle_minutes, bench_minutes | Wall time of the fit, of the settling run and of the whole bench |
+| ngspice_cpu_minutes | CPU time of all ngspice runs of the bench |
+
+The log also gives the wall time of each fit run and the time at each pause.
+
+## Time step
+
+The run starts at trtol 7 (set by `xtrtol`, where XSPICE would cut it to 1) with a 1 ns largest step. Once a
+modulator period's error lies within 5 ppm, the script sets `xtrtol` to 1 before the run goes on, and only periods
+run wholly at trtol 1 count towards the two held periods. The settings were chosen by running the same deck at tt
+with the fit table of one bench run (band 14, schematic) at several settings.
+
+| Divider view | Largest step | trtol | Period 7 | 8 | 9 | 10 | 11 | freq_error_ppm |
+|---|---|---|---|---|---|---|---|---|
+| Without the hold | 1 ns | 7 | -4.75 | -2.92 | -0.97 | +2.27 | -0.43 | 0.426 (periods 11 and 12) |
+| Without the hold | 200 ps | 7 | -2.36 | -2.03 | -0.07 | -1.33 | -0.46 | 0.460 (periods 11 and 12) |
+| With the hold | 1 ns | 7 | -3.04 | -2.15 | -1.95 | +2.06 | -1.36 | 1.039, not held in 16 periods |
+| With the hold | 100 ps | 1 | -4.07 | -2.38 | -1.04 | -0.92 | -0.33 | 0.923 (periods 10 and 11) |
+| With the hold | 1 ns | 7, then 1 from period 8 | -3.04 | -20.75 | -1.61 | +0.30 | +0.04 | 0.303 (periods 10 and 11) |
+
+At trtol 1 the error falls by about 1.7 each period, while at trtol 7 the settled periods scatter by about 1.5 ppm
+whatever the step and the divider view. One ppm over a modulator period is 1 ps of phase at the detector, so the
+timing of the detector and pump must be that accurate. The earlier periods, where the error is tens of ppm, need
+no such accuracy, and trtol 7 costs about half as much a period. The switch itself moves the divider edges by about
+21 ps against the reference over the next period, so the mean phase at trtol 7 sits about 21 ps from the one at
+trtol 1, and that period reads about -21 ppm at tt. The run then settles and holds at trtol 1 in the same periods as
+the run at trtol 1 throughout. The two figures differ (0.30 and 0.92 ppm), so a figure below 1 ppm says that the
+loop holds, and its value carries the switch's step. Note also that a run which stops at the first two held periods
+gives a figure between about 0.6 and 1 ppm where the tail falls steadily, since the error falls by about 1.7 a
+period.
+
+The first and last rows are bench runs (`signoff sim`, schematic), the first one before the hold was added. The
+other rows ran the bench's own deck and run (`settle_deck` and `settle`) on the table of the first run, with the
+largest step and trtol given.
 
 ## Block fits for the model
 
@@ -90,28 +147,34 @@ python3 benches/loop_linear.py --parameters FILE --kvco 62.8e6 --code 4
 ### Settling
 
 The figures below are from `signoff sim signoff/nicfracn.toml settle --corner CORNER` on the schematic netlists,
-one run a corner, with the bench's own oscillator fit.
+one run a corner, each with its own fit. Eight or more other simulations shared the eight cores during these runs,
+so the wall times are longer than the bench takes alone (see below).
 
-| Figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| freq_error_ppm (at most 1) | 0.401 | 56.19 | 0.978 |
-| settle_time_us | 12.0 | not held | 9.0 |
-| start_phase_error_ns | 3.261 | 3.259 | 3.263 |
-| lock_phase_error_ns | 1.764 | 3.139 | 1.674 |
-| settle_band | 10 | 5 | 17 |
-| vtune_final_v | 0.774 | 1.305 | 0.828 |
-| bench_minutes | 18.6 | 16.0 | 18.8 |
+| Figure | tt | ss_hot |
+|---|---|---|
+| freq_error_ppm (at most 1) | 0.303 | 0.900 |
+| Held periods | 10 and 11 | 11 and 12 |
+| settle_time_us | 10.0 | 11.0 |
+| Switch to trtol 1, from period | 8 | 9 |
+| start_phase_error_ns | 3.261 | 3.264 |
+| lock_phase_error_ns | 1.444 | 1.406 |
+| settle_band | 14 | 8 |
+| Lock point of the fit, gain | 0.889 V, 39.5 MHz/V | 0.852 V, 35.4 MHz/V |
+| vtune_final_v | 0.893 | 0.855 |
+| fit_minutes (five runs) | 4.40 | 4.05 |
+| settle_minutes | 12.24 | 12.12 |
+| bench_minutes | 16.63 | 16.17 |
+| ngspice_cpu_minutes | 16.45 | 16.00 |
 
-At ss_hot the band chosen at the window centre (band 5) reaches 2.446 GHz only at about 1.25 V, above the tuning
-window, where its curve gives about 2 MHz/V. The linear loop with the ss_hot fits and that gain has a crossover of
-57 kHz and a margin of 43 deg, and the run ends with the frequency still 54 to 58 ppm high. At ff_cold the last
-six periods scatter between -0.55 and +0.98 ppm once settled, so that corner meets the row by a small margin. These
-runs were made before the lock window cell was merged, and the bench has not been run since it joined pll.
+Both corners settle in about the same time, from a preset 11 mV (tt) and 3.5 mV (ss_hot) above the lock point, and
+ss_hot meets the row now that the band is chosen from the loaded oscillator with the lock point near mid-window.
+vtune_final_v is the value at the last time point, inside a reference cycle's ripple of about 9 mV.
 
-The frequency error falls steadily once the loop has slewed, by a factor of about 1.7 each period at tt, because
-the pump charge on C1 settles with the filter's zero. The run takes about 65 s of CPU a microsecond at tt, so the
-bench needs about 18 minutes a corner on one thread, against the 10 minutes it should take. Restoring the usual
-trtol for the A devices cut a third of that, but scattered the period errors by about 3 ppm, and was dropped.
+Short runs at tt on the same machine, with fewer simulations beside them, gave about 35 s for a fit run, 28 s for a
+modulator period at trtol 7 and 62 s at trtol 1. That puts the bench alone at about 11 minutes a corner (2.9 minutes
+of fit, 3.7 minutes for eight periods at trtol 7 and 4.1 minutes for four at trtol 1). Before these changes a fit
+run took 80 s and a microsecond of the settling run about 170 s, on an idle machine.
+
 ### Block fits
 
 The figures below are from `benches/model_fit.py` run at each corner on the schematic netlists, with the header
