@@ -218,3 +218,35 @@ def test_settling_run_that_stops_fails(tmp_path):
             run.edges_until(0.5e-6)
     finally:
         run.stop()
+
+
+HELD_DECK = """* held check
+.subckt divider control
+aoscillator control clock oscillator
+.model oscillator d_osc(cntl_array=[0 1] freq_array=[0 200e6] duty_cycle=0.5 init_phase=0)
+.ends divider
+.subckt pll control
+xdivider control divider
+rvtune vtune 0 1k
+rref ref 0 1k
+.ends pll
+vcontrol control 0 0.5
+rcontrol control 0 1k
+xpll control pll
+vdiv div_clk 0 pulse(0 1 5n 1n 1n 3n 10n)
+.options xtrtol=7
+.tran 1n 6u 0 5n
+.end
+"""
+
+
+def test_settle_switches_trtol_and_holds_on_fine_periods(tmp_path):
+    print("an exact 100 MHz divider holds at once, but only after two periods at the fine trtol")
+    ratios = settle.modulator_period(0)
+    edges, errors, bounds, fine_from, data = settle.settle(HELD_DECK, tmp_path, ratios, periods=5, switch_ppm=5.0)
+    assert fine_from == 1 and errors.size == 3
+    assert errors == pytest.approx([0.0, 0.0, 0.0], abs=1e-3)
+    assert "Override trtol to 1" in (tmp_path / "settle.log").read_text()
+    assert data["time"][-1] > bounds[-1]
+    edges, errors, bounds, fine_from, data = settle.settle(HELD_DECK, tmp_path / "plain", ratios, periods=5)
+    assert fine_from == 0 and errors.size == 2

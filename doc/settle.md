@@ -161,10 +161,10 @@ so the wall times are longer than the bench takes alone (see below).
 | settle_band | 14 | 8 |
 | Lock point of the fit, gain | 0.889 V, 39.5 MHz/V | 0.852 V, 35.4 MHz/V |
 | vtune_final_v | 0.893 | 0.855 |
-| fit_minutes (five runs) | 4.40 | 4.05 |
-| settle_minutes | 12.24 | 12.12 |
-| bench_minutes | 16.63 | 16.17 |
-| ngspice_cpu_minutes | 16.45 | 16.00 |
+| fit_minutes (five runs) | 3.58 | 4.05 |
+| settle_minutes | 11.83 | 12.12 |
+| bench_minutes | 15.41 | 16.17 |
+| ngspice_cpu_minutes | 15.27 | 16.00 |
 
 Both corners settle in about the same time, from a preset 11 mV (tt) and 3.5 mV (ss_hot) above the lock point, and
 ss_hot meets the row now that the band is chosen from the loaded oscillator with the lock point near mid-window.
