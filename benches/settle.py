@@ -469,13 +469,13 @@ def main():
     run_minutes = (time.monotonic() - run_started) / 60
     print(f"settling run: {errors.size} periods in {run_minutes:.2f} minutes", flush=True)
 
-    # Tuning voltage at the end of each period
+    # Report the tuning voltage at the end of each period
     for index, error in enumerate(errors):
         vtune = np.interp(bounds[index + 1], data["time"], data["vtune"])
         print(f"  period {index:2d}: {error:12.4f} ppm, vtune {vtune:.4f} V", flush=True)
     worst, first = held_error(errors)
 
-    # Phase error at the detector, first pair and last period
+    # Measure the phase error at the detector, first pair and last period
     div = count.edge_times(data["time"], data["div"], vdd / 2)
     ref = count.edge_times(data["time"], data["ref"], vdd / 2)
     if np.count_nonzero(div > bounds[-2]) < len(ratios):
