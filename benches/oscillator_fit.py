@@ -288,11 +288,8 @@ def level_source(name, node, value, vdd):
 
 
 def start_lines(prefix, vdd):
-    """Tank kick for a quick, clean oscillator start, and a shunt that lets the operating point converge."""
-    return (f".ic v({prefix}tank_p)={vdd / 2 + 0.05:.4f} v({prefix}tank_n)={vdd / 2 - 0.05:.4f}\n"
-            "* The varactors' inner nodes leave the operating point singular at ff_cold, where source stepping then\n"
-            "* stalls for tens of minutes. A 1 Tohm shunt on every node lets it reach the transient operating point.\n"
-            ".options rshunt=1e12\n")
+    """Tank kick for a quick, clean oscillator start."""
+    return f".ic v({prefix}tank_p)={vdd / 2 + 0.05:.4f} v({prefix}tank_n)={vdd / 2 - 0.05:.4f}\n"
 
 
 def pll_instance():
@@ -306,7 +303,7 @@ def pll_instance():
 
 
 def loaded_deck(env, band, vtune, time_step):
-    """The loop deck's analog top level with the pump disabled, the ratio held at 24 and vtune preset."""
+    """The loop deck's analog top level with the pump disabled, the ratio held at 24 and vtune held at a preset."""
     vdd = env["vdd"]
     sources = "".join(level_source(f"b{4 - i}", f"b{4 - i}", bit, vdd) for i, bit in enumerate(bits(band, 5)))
     sources += "".join(level_source(f"code{2 - i}", f"code{2 - i}", bit, vdd) for i, bit in enumerate(PUMP_CODE))
@@ -326,8 +323,11 @@ x_clk div_clk 0 0 vlogic vlogic clk_in sky130_fd_sc_hd__clkbuf_1
 c_wire_div_clk div_clk 0 20f
 xload clk_out 0 0 vlogic vlogic clk_load {KIT_LOAD}
 c_load clk_out 0 100f
-{start_lines("xpll.xvco.", vdd)}.ic v(xpll.vtune)={vtune:.5f} v(xpll.cp)={vtune:.5f} v(xpll.xfilter.zero)={vtune:.5f}
-.ic v(xpll.xpfd.qup)=0 v(xpll.xpfd.qdn)=0
+* Hold vtune through 1 kohm, because the fit reads the frequency at a fixed tuning voltage and the filter has no DC
+* path with the pump off. An .ic alone is lost when the operating point falls back to its transient search.
+vhold vtune_hold 0 {vtune:.5f}
+rhold vtune_hold xpll.vtune 1k
+{start_lines("xpll.xvco.", vdd)}.ic v(xpll.xpfd.qup)=0 v(xpll.xpfd.qdn)=0
 .options method=trap
 .tran {time_step:.3e} {RUN_TIME:.3e} 0 {time_step:.3e}
 .control

@@ -28,7 +28,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 400 300 0 0 {name=CN4 model=cap_mim_m3_1 W=4.9
 C {devices/lab_pin.sym} 400 270 0 1 {name=l5 sig_type=std_logic lab=tank_n}
 C {devices/lab_pin.sym} 400 330 0 1 {name=l6 sig_type=std_logic lab=bot_n4}
 T {matches CP4} 440 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MS4 L=0.15 W=20 nf=4 mult=16 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MS4 L=0.25 W=20 nf=4 mult=16 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 270 0 1 {name=l7 sig_type=std_logic lab=bot_p4}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l8 sig_type=std_logic lab=b4}
 C {devices/lab_pin.sym} 820 330 0 1 {name=l9 sig_type=std_logic lab=bot_n4}
@@ -64,7 +64,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 400 600 0 0 {name=CN3 model=cap_mim_m3_1 W=4.9
 C {devices/lab_pin.sym} 400 570 0 1 {name=l27 sig_type=std_logic lab=tank_n}
 C {devices/lab_pin.sym} 400 630 0 1 {name=l28 sig_type=std_logic lab=bot_n3}
 T {matches CP3} 440 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MS3 L=0.15 W=20 nf=4 mult=8 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MS3 L=0.25 W=20 nf=4 mult=8 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 570 0 1 {name=l29 sig_type=std_logic lab=bot_p3}
 C {devices/lab_pin.sym} 780 600 0 0 {name=l30 sig_type=std_logic lab=b3}
 C {devices/lab_pin.sym} 820 630 0 1 {name=l31 sig_type=std_logic lab=bot_n3}
@@ -100,7 +100,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 400 900 0 0 {name=CN2 model=cap_mim_m3_1 W=4.9
 C {devices/lab_pin.sym} 400 870 0 1 {name=l49 sig_type=std_logic lab=tank_n}
 C {devices/lab_pin.sym} 400 930 0 1 {name=l50 sig_type=std_logic lab=bot_n2}
 T {matches CP2} 440 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=MS2 L=0.15 W=20 nf=4 mult=4 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=MS2 L=0.25 W=20 nf=4 mult=4 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 870 0 1 {name=l51 sig_type=std_logic lab=bot_p2}
 C {devices/lab_pin.sym} 780 900 0 0 {name=l52 sig_type=std_logic lab=b2}
 C {devices/lab_pin.sym} 820 930 0 1 {name=l53 sig_type=std_logic lab=bot_n2}
@@ -136,7 +136,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1200 0 0 {name=CN1 model=cap_mim_m3_1 W=4.
 C {devices/lab_pin.sym} 400 1170 0 1 {name=l71 sig_type=std_logic lab=tank_n}
 C {devices/lab_pin.sym} 400 1230 0 1 {name=l72 sig_type=std_logic lab=bot_n1}
 T {matches CP1} 440 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MS1 L=0.15 W=20 nf=4 mult=2 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MS1 L=0.25 W=20 nf=4 mult=2 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1170 0 1 {name=l73 sig_type=std_logic lab=bot_p1}
 C {devices/lab_pin.sym} 780 1200 0 0 {name=l74 sig_type=std_logic lab=b1}
 C {devices/lab_pin.sym} 820 1230 0 1 {name=l75 sig_type=std_logic lab=bot_n1}
@@ -172,12 +172,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1500 0 0 {name=CN0 model=cap_mim_m3_1 W=4.
 C {devices/lab_pin.sym} 400 1470 0 1 {name=l93 sig_type=std_logic lab=tank_n}
 C {devices/lab_pin.sym} 400 1530 0 1 {name=l94 sig_type=std_logic lab=bot_n0}
 T {matches CP0} 440 1430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1500 0 0 {name=MS0 L=0.15 W=20 nf=4 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1500 0 0 {name=MS0 L=0.25 W=20 nf=4 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 1470 0 1 {name=l95 sig_type=std_logic lab=bot_p0}
 C {devices/lab_pin.sym} 780 1500 0 0 {name=l96 sig_type=std_logic lab=b0}
 C {devices/lab_pin.sym} 820 1530 0 1 {name=l97 sig_type=std_logic lab=bot_n0}
 C {devices/lab_pin.sym} 820 1500 0 1 {name=l98 sig_type=std_logic lab=vss}
-T {W: unit Q above 60 when on} 840 1430 0 0 0.2 0.2 {}
+T {W: unit Q about 45 when on. L: 0.25 um, because at 0.15 um the on switch, with no drain current, stalls the operating point at ff_cold} 840 1430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 1500 0 0 {name=RP0 L=70 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 1470 0 1 {name=l99 sig_type=std_logic lab=bot_p0}
 C {devices/lab_pin.sym} 1200 1530 0 1 {name=l100 sig_type=std_logic lab=off0}

@@ -78,19 +78,19 @@ C {devices/lab_pin.sym} 1180 600 0 0 {name=l40 sig_type=std_logic lab=mid_b}
 C {devices/lab_pin.sym} 1220 570 0 1 {name=l41 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1220 600 0 1 {name=l42 sig_type=std_logic lab=vdd}
 T {matches MN2B} 1240 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MFA L=0.15 W=6 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MFA L=0.25 W=10 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 870 0 1 {name=l43 sig_type=std_logic lab=foot_a}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l44 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l45 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 900 0 1 {name=l46 sig_type=std_logic lab=vss}
-T {W: twice MN1A, en = 0 stops the self-bias current} 40 830 0 0 0.2 0.2 {}
+T {W, L: the on resistance of a 6 um minimum-length switch. At 0.15 um it stalls the operating point at ff_cold. en = 0 stops the self-bias current} 40 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 900 0 0 {name=MUA L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 930 0 1 {name=l47 sig_type=std_logic lab=mid_a}
 C {devices/lab_pin.sym} 380 900 0 0 {name=l48 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 420 870 0 1 {name=l49 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 420 900 0 1 {name=l50 sig_type=std_logic lab=vdd}
 T {minimum, holds mid_a high and ck_div low while off} 440 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=MFB L=0.15 W=6 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=MFB L=0.25 W=10 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 870 0 1 {name=l51 sig_type=std_logic lab=foot_b}
 C {devices/lab_pin.sym} 780 900 0 0 {name=l52 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 820 930 0 1 {name=l53 sig_type=std_logic lab=vss}

@@ -50,12 +50,12 @@ C {devices/lab_pin.sym} 1200 270 0 1 {name=l20 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 1200 330 0 1 {name=l21 sig_type=std_logic lab=foot}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l22 sig_type=std_logic lab=vss}
 T {L: bias at 0.78 of the supply puts the steepest point at mid-window} 1240 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MEN L=0.15 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MEN L=0.5 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l23 sig_type=std_logic lab=foot}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l24 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {en = 0 stops the divider current, a few kOhm on} 40 530 0 0 0.2 0.2 {}
+T {en = 0 stops the divider current. L: 0.5 um, because at 0.15 um this switch, at a few mV, stalls the operating point at ff_cold} 40 530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 600 0 0 {name=CB model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 570 0 1 {name=l27 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 400 630 0 1 {name=l28 sig_type=std_logic lab=vss}

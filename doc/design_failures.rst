@@ -198,11 +198,13 @@ Modulator and loop bench
      - A lone reference edge 4 ns after the first divider edge clears the detector from any state before the
        matched pair and the pump's enable
    * - The loop bench at ff_cold ran past its 30-minute time-out in a whole run, after the varactor was centred
-     - The AC-coupled varactor's inner nodes leave the operating point singular at ff_cold. Gmin stepping fails and
-       source stepping then stalls for tens of minutes in each fit run
-     - Not fixed. A 1 Tohm shunt on every node of the oscillator decks makes the operating point fall through to the
-       transient operating point within a minute, but that ignores the preset voltages, so the fit then reads
-       vtune at 0.23 V and stops. The cell is listed as pending until it converges on its own
+     - In the ff and cold models a nfet_01v8 of 0.15 um that is fully on with little or no drain current stops
+       Newton's iteration. The bank switches of every bit at 1 sit in that state, and with several bits set gmin
+       and source stepping failed. The transient operating point then stalled, or with a 1 Tohm shunt it ignored the
+       preset and the fit read vtune at 0.23 V. The varactor's "out of range for cosh" came from those iterations
+     - Bank switches at L = 0.25 um, buffer footers at 10 um by 0.25 um and the varactor divider's switch at 0.5 um.
+       The loaded deck reaches its operating point by gmin stepping at every corner without the shunt, and the fit
+       holds vtune through 1 kohm
 
 Model
 -----

@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from oscillator_fit import (  # noqa: E402
     FitError, band_line, coil_inductance, fill_points, gain_at, lock_voltage, model_frequency, nearest_band,
-    curve_estimate, neighbour_estimates,
+    curve_estimate, loaded_deck, neighbour_estimates, start_lines,
     oscillator_parameters, read_parameters, spice_number, tank_capacitance, tank_frequency, varactor_table,
     write_parameters,
 )
@@ -221,3 +221,23 @@ def test_parameters_round_trip_and_merge(tmp_path):
 def test_garbled_parameters_fail():
     with pytest.raises(FitError, match="not a name = value"):
         read_parameters(CASES / "parameters_garbled.txt")
+
+
+# Loaded deck
+
+def test_loaded_deck_holds_vtune_at_its_preset():
+    env = {"vdd": 1.8, "header": Path("header.spice"), "netlist": Path("cells.spice")}
+    deck = loaded_deck(env, 20, 0.612, 5e-12)
+    lines = deck.splitlines()
+    assert "vhold vtune_hold 0 0.61200" in lines
+    assert "rhold vtune_hold xpll.vtune 1k" in lines
+    assert not any(line.startswith(".ic") and "xpll.vtune" in line for line in lines)
+    assert "rshunt" not in deck and ".nodeset" not in deck
+
+    # Band 20 is 10100, most significant bit first
+    assert "vb4 b4_drive 0 1.8" in lines and "vb3 b3_drive 0 0" in lines and "vb2 b2_drive 0 1.8" in lines
+
+
+def test_start_lines_kick_the_tank_about_mid_supply():
+    line = start_lines("xvco.", 1.8)
+    assert line == ".ic v(xvco.tank_p)=0.9500 v(xvco.tank_n)=0.8500\n"

@@ -48,17 +48,31 @@ The start-up figure is gm·Rp = (gm,n + gm,p)/2 · Rp, with the transconductance
 
 The coil model (`spice/coil.spice`) is 2.5 nH differential in series with 3.31 ohm. The series resistor has `tc1=0.0035` from 27 C, and each end has 40 fF to a 300 ohm substrate resistance. Its differential Q is 11.0 at 2.4 GHz and 27 C.
 
-`cells/vco_varactor.sch` holds two `cap_var_lvt` of W = 6 um, L = 0.5 um, VM = 3. Note that the kit's symbol writes VM both as the model's own multiplier and as the instance multiplier m, so the capacitance grows with the square of VM (nine units here). The well is on `vtune`, so the frequency rises with `vtune`. Each gate is coupled to its tank node by a 14 um square MIM capacitor and biased through 10 kohm from `bias`, a poly divider at 0.78 of the supply. The divider is filtered by a 30 um square MIM capacitor and switched off by MEN with `en`. The substrate pins go to `vss`.
+`cells/vco_varactor.sch` holds two `cap_var_lvt` of W = 6 um, L = 0.5 um, VM = 3. Note that the kit's symbol writes VM both as the model's own multiplier and as the instance multiplier m, so the capacitance grows with the square of VM (nine units here). The well is on `vtune`, so the frequency rises with `vtune`. Each gate is coupled to its tank node by a 14 um square MIM capacitor and biased through 10 kohm from `bias`, a poly divider at 0.78 of the supply. The divider is filtered by a 30 um square MIM capacitor and switched off by MEN (W = 1 um, L = 0.5 um) with `en`. The substrate pins go to `vss`.
 
 The bias sets the gate-to-well voltage independently of the tank's common mode, which moves by about 0.15 V between the operating point and full swing and from corner to corner. Because the window is a fixed share of the supply, a ratio of the supply puts the varactor's steepest point at mid-window at every corner. The model's transition voltage moves by 0.11 V either way between ss and ff, so the steepest point lands about 0.1 V below mid-window at ss_hot and about 0.1 V above it at ff_cold.
 
 The 10 kohm gate resistors are chosen for speed, not only for loss. When the oscillation builds up, the tank's common mode falls and the coupling capacitor carries that step onto the gate. With 260 kohm and 30 um coupling capacitors the gate took 0.5 us to return, and the 8 ns band runs read a curve shifted by 0.18 V. With 10 kohm it returns in about 5 ns, and the resistors cost about 1 % of the tank's Q.
 
-`cells/vco_bank.sch` holds CFIX (19 um square, about 0.72 pF across the tank) and one unit of 4.9 um square MIM on each tank node per LSB, switched by an NMOS of W = 20 um between the two bottom plates. Bit k uses 2^k units and 2^k switches, so the steps stay binary. Each bit has a minimum inverter that drives `off` with the inverse of the bit, and two 500 kohm poly resistors from `off` to the bit's plates. A bit at 1 therefore holds its plates at ground under a conducting switch, and a bit at 0 holds them at vdd, where the switch's junctions stay reverse biased over the whole swing. No plate floats, so no deck needs a `.nodeset` on the bank. The largest bit's plates settle with a time constant of about 0.5 us after a band change, well within a search step of 2.56 us.
+`cells/vco_bank.sch` holds CFIX (19 um square, about 0.72 pF across the tank) and one unit of 4.9 um square MIM on each tank node per LSB, switched by an NMOS of W = 20 um, L = 0.25 um between the two bottom plates. Bit k uses 2^k units and 2^k switches, so the steps stay binary. Each bit has a minimum inverter that drives `off` with the inverse of the bit, and two 500 kohm poly resistors from `off` to the bit's plates. A bit at 1 therefore holds its plates at ground under a conducting switch, and a bit at 0 holds them at vdd, where the switch's junctions stay reverse biased over the whole swing. No plate floats, so no deck needs a `.nodeset` on the bank. The largest bit's plates settle with a time constant of about 0.5 us after a band change, well within a search step of 2.56 us.
 
 ## Buffer
 
-`cells/vco_buffer.sch` has two identical branches. A 7 um square MIM couples the tank node to an inverter whose 30 kohm poly feedback resistor biases it at its trip point, and a second inverter (W = 6 um NMOS, 12 um PMOS) drives the clock. The branch on `tank_p` drives `ck_div` and the branch on `tank_n` drives `ck_out`, so the two tank nodes see the same load. With `en` low, a footer NMOS (MFA, MFB) opens the first inverter and a small PMOS (MUA, MUB) holds its output high, so both clocks rest low and the buffers draw no current. The buffers draw about 1.2 mW at tt.
+`cells/vco_buffer.sch` has two identical branches. A 7 um square MIM couples the tank node to an inverter whose 30 kohm poly feedback resistor biases it at its trip point, and a second inverter (W = 6 um NMOS, 12 um PMOS) drives the clock. The branch on `tank_p` drives `ck_div` and the branch on `tank_n` drives `ck_out`, so the two tank nodes see the same load. With `en` low, a footer NMOS (MFA, MFB, W = 10 um, L = 0.25 um) opens the first inverter and a small PMOS (MUA, MUB) holds its output high, so both clocks rest low and the buffers draw no current. The buffers draw about 1.2 mW at tt.
+
+## Operating point
+
+Three switches in the oscillator are longer than the kit's minimum: the bank switches, the buffer footers and the varactor divider's MEN. In the ff and cold models, a `nfet_01v8` of 0.15 um that is fully on with little or no drain current stops ngspice's Newton iteration. A single such switch on a 600 kohm load fails the plain iteration at ff_cold, while the same switch at 0.5 um converges. A bank bit at 1 leaves its switch exactly in that state, with both plates at ground. With several bits set, the loop deck then failed gmin and source stepping at ff_cold and fell back to the transient operating point, which ignores every `.ic`. At 0.25 um the bank switches give a unit an on-state Q of about 45 at tt against 62 at 0.15 um, from a small-signal run of one unit at 2.4 GHz, and leave its capacitance unchanged. The footers are 10 um wide at 0.25 um, so they keep the on resistance of the former 6 um switch.
+
+With these lengths, hand decks of the loop deck's top level with the pump off reached their operating point by gmin stepping in every case below, each at 0.3, 0.5 and 0.7 times the supply. No oscillator deck needs a `.nodeset` or a shunt option.
+
+| Corner | vtune held through 1 kohm | vtune set by `.ic` alone |
+|---|---|---|
+| ff_cold | bands 0, 4, 20 and 31 | bands 4 and 20 |
+| tt | bands 4 and 20 | not run |
+| ss_hot | band 4 | band 20 |
+
+Note that the varactor model reports "out of range for cosh" whenever an iterate puts about 90 V across its charge expression. That message is a symptom of a failing iteration elsewhere and not a fault of the varactor.
 
 ## Testbench
 
