@@ -288,8 +288,11 @@ def level_source(name, node, value, vdd):
 
 
 def start_lines(prefix, vdd):
-    """Tank kick for a quick, clean oscillator start."""
-    return f".ic v({prefix}tank_p)={vdd / 2 + 0.05:.4f} v({prefix}tank_n)={vdd / 2 - 0.05:.4f}\n"
+    """Tank kick for a quick, clean oscillator start, and the operating point's first method."""
+    return (f".ic v({prefix}tank_p)={vdd / 2 + 0.05:.4f} v({prefix}tank_n)={vdd / 2 - 0.05:.4f}\n"
+            "* Start the operating point with gmin stepping. The plain Newton attempt from zero can put 90 V across a\n"
+            "* varactor, whose charge expression then overflows (out of range for cosh) and voids the run.\n"
+            ".options noopiter\n")
 
 
 def pll_instance():

@@ -239,5 +239,6 @@ def test_loaded_deck_holds_vtune_at_its_preset():
 
 
 def test_start_lines_kick_the_tank_about_mid_supply():
-    line = start_lines("xvco.", 1.8)
-    assert line == ".ic v(xvco.tank_p)=0.9500 v(xvco.tank_n)=0.8500\n"
+    lines = start_lines("xvco.", 1.8).splitlines()
+    assert lines[0] == ".ic v(xvco.tank_p)=0.9500 v(xvco.tank_n)=0.8500"
+    assert lines[-1] == ".options noopiter"
