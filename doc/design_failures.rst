@@ -203,8 +203,8 @@ Modulator and loop bench
        and source stepping failed. The transient operating point then stalled, or with a 1 Tohm shunt it ignored the
        preset and the fit read vtune at 0.23 V. The varactor's "out of range for cosh" came from those iterations
      - Bank switches at L = 0.25 um, buffer footers at 10 um by 0.25 um and the varactor divider's switch at 0.5 um.
-       The loaded deck reaches its operating point by gmin stepping at every corner without the shunt, and the fit
-       holds vtune through 1 kohm
+       The loaded deck reaches its operating point by gmin stepping at every corner without the shunt, the decks
+       skip the plain Newton attempt (noopiter), and the fit holds vtune through 1 kohm
 
 Model
 -----

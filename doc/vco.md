@@ -72,7 +72,7 @@ With these lengths, hand decks of the loop deck's top level with the pump off re
 | tt | bands 4 and 20 | not run |
 | ss_hot | band 4 | band 20 |
 
-Note that the varactor model reports "out of range for cosh" whenever an iterate puts about 90 V across its charge expression. That message is a symptom of a failing iteration elsewhere and not a fault of the varactor.
+Note that the varactor model reports "out of range for cosh" whenever an iterate puts about 90 V across its charge expression, and the benches treat that error as a failed run. The plain Newton attempt from an all-zero start did this in one fit run at ff_cold, so the fit and loop decks set `.options noopiter` and begin with gmin stepping.
 
 ## Testbench
 
@@ -103,39 +103,39 @@ Finally the oscillator in band 0 at 0.75 times the supply clocks `spice/divider.
 
 ## Results
 
-The figures below are from `signoff sim signoff/nicfracn.toml vco` on the schematic netlists, one run at each corner. The runs took 5.9 min at tt, 4.6 min at ss_hot and 9.2 min at ff_cold, on a machine whose eight cores were shared with other simulations.
+The figures below are from `signoff sim signoff/nicfracn.toml vco` on the schematic netlists, one run at each corner. The runs took 7.7 min at tt, 5.2 min at ss_hot and 8.0 min at ff_cold, on a machine whose eight cores were shared with other simulations.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| overlap_min_pct | 43.8 | 27.3 | 52.1 |
-| f_low_ghz | 2.223 | 2.118 | 2.310 |
+| overlap_min_pct | 44.3 | 28.7 | 52.3 |
+| f_low_ghz | 2.226 | 2.120 | 2.312 |
 | f_high_ghz | 2.688 | 2.605 | 2.752 |
 | coil_q | 11.01 | 8.25 | 14.29 |
 | divide_errors | 0 | 0 | 0 |
-| kvco_mhz_per_v | 36.2 | 33.5 | 36.7 |
+| kvco_mhz_per_v | 36.2 | 34.5 | 36.6 |
 | kvco_loaded_band | 14 | 8 | 20 |
-| kvco_loaded_low_mhz_per_v | 25.6 | 35.2 | 11.6 |
-| kvco_loaded_centre_mhz_per_v | 42.4 | 36.9 | 38.1 |
-| kvco_loaded_high_mhz_per_v | 29.2 | 20.9 | 41.8 |
+| kvco_loaded_low_mhz_per_v | 25.2 | 35.4 | 11.5 |
+| kvco_loaded_centre_mhz_per_v | 42.4 | 37.7 | 37.9 |
+| kvco_loaded_high_mhz_per_v | 29.4 | 21.5 | 42.1 |
 | gm_rp | 4.29 | 2.73 | 6.67 |
-| swing_target_min_v | 1.16 | 0.91 | 1.31 |
-| core_power_mw | 4.84 | 4.55 | 4.99 |
-| vco_power_mw | 6.14 | 5.57 | 6.30 |
+| swing_target_min_v | 1.14 | 0.89 | 1.31 |
+| core_power_mw | 4.84 | 4.56 | 5.00 |
+| vco_power_mw | 6.15 | 5.57 | 6.31 |
 | off_current_ua | 20.0 | 20.1 | 20.0 |
 | counter_errors | 0 (20 of 20) | 0 (20 of 20) | 0 (21 of 21) |
 | counter_clear_bits | 0 | 0 | 0 |
-| counter_edge_margin_ps | 90.9 | 257.2 | 190.7 |
+| counter_edge_margin_ps | 89.6 | 258.2 | 190.4 |
 
 The band table at tt, from the same run, in GHz:
 
 | Code | 0.25 vdd | 0.75 vdd |
 |---|---|---|
 | 0 | 2.6554 | 2.6883 |
-| 15 | 2.4185 | 2.4447 |
-| 16 | 2.4041 | 2.4299 |
-| 31 | 2.2234 | 2.2446 |
+| 15 | 2.4204 | 2.4467 |
+| 16 | 2.4061 | 2.4320 |
+| 31 | 2.2258 | 2.2472 |
 
-The step between codes grows with frequency, from 10.4 to 19.2 MHz over the three corners, and each band spans 21 to 37 MHz across the window. The off current is the bench's own 20 uA bias sink, so the oscillator itself draws nothing with `en` low.
+The step between codes grows with frequency, from 10.4 to 18.8 MHz over the three corners, and each band spans 21 to 37 MHz across the window. The off current is the bench's own 20 uA bias sink, so the oscillator itself draws nothing with `en` low.
 
 ## Limitations
 
