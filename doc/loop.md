@@ -13,8 +13,7 @@ Before the loop is closed, the bench fits the oscillator at the corner with `ben
 model bench calls as well. Every fit run is the loop deck's analog top level `pll` with the pump disabled, the
 ratio held at 24 through 1 kohm, the reference input held low, the output buffer driving 100 fF and a kit
 clkbuf_4, and the modulator's clock pin on `div_clk`. The bias cell biases the oscillator as in the loop. vtune is
-preset on the loop filter's nodes exactly as in the loop deck, and the run then holds it on the filter
-capacitors. Each run lasts 27 ns. Its frequency is counted over whole divider periods after 5 ns, which cancels
+held through 1 kohm from a bench source, because the filter has no DC path with the pump off and the preset open. Each run lasts 27 ns. Its frequency is counted over whole divider periods after 5 ns, which cancels
 the pulling that the divider's own edges cause within a period, and the mean vtune over the same periods is
 taken as the run's tuning voltage.
 

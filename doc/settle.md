@@ -122,7 +122,7 @@ div_counters, retimer and out_buffer, and lock_window where the window is measur
 
 | Keys | Run |
 |---|---|
-| pump_up, pump_down, pump_offset, pump_code_fit, pump_overlap | One 38 ns run of the detector, pump, amplifier and filter on the bias cell. An UP pulse and a DN pulse of 2.5 ns give the currents into the filter (sensed in series, less the quiet current), aligned edges give the overlap, and offset_en then gives the offset current. The overlap is the time that both switches into the filter are on, taken at half the supply on upb (the PMOS switch) and dn |
+| pump_up, pump_down, pump_offset, pump_code_fit, pump_overlap | One run of the detector, pump, amplifier and filter on the bias cell at the lock point, one reference cycle at each of nine input offsets. The slopes of net charge per cycle against offset give the currents (the gains that the loop sees), the offset current's step less the charge that the overlap does not explain gives the offset, and the zero-offset cycle gives the overlap (doc/model.md) |
 | filter_r1, filter_c1, filter_c2, filter_r3, filter_c3 | AC run of the filter cell loaded with the varactor cell, the tank at half the supply. C1 node and vtune transfers give R1 C1 and R3 C3, and the input admittance the three capacitances |
 | divider_delay | The divider driven through the oscillator buffer by a 2.446 GHz tank swing, loaded as in pll. Delay from the tank edge that clocks the retimer's last flop to div_clk |
 | bias_start | Enable edge on a steady supply, outputs into consumer diodes, 10 % band |
