@@ -8,7 +8,7 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists cosim model unit test sim loop-behavioural clean
+.PHONY: all netlists cosim model unit test sim crossings loop-behavioural clean
 
 all: netlists cosim
 
@@ -45,6 +45,10 @@ test: netlists cosim unit
 # Transistor loop at typical
 sim: netlists cosim
 	signoff sim signoff/nicfracn.toml loop --corner tt
+
+# Crossings of the corners, outside CI
+crossings: netlists cosim
+	$(PYTHON) scripts/crossings.py
 
 # Netlist leaf schematics
 netlists: $(NETLISTS)

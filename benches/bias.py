@@ -15,6 +15,9 @@ ENABLE_AT_US = 2.0
 WINDOW_US = 8.0
 TAIL_US = 1.0
 STARTED_UA = 10.0
+PUMP_SWAP_US = 3.0
+PUMP_STOP_US = 6.0
+PUMP_AVERAGE_US = 0.5
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 BENCH = """\
@@ -43,6 +46,55 @@ ENABLE = """\
 vsupply vdd 0 {{vdd}}
 venable enable_source 0 pwl(0 0 {at}u 0 {rise}u {{vdd}})
 ren enable_source en 1k
+"""
+
+PUMP = """pump current from the bias cell
+.include {header}
+.include {netlist}
+
+* Gear for the same reason as the start-up runs
+.options method=gear
+
+vsupply vdd 0 {vdd}
+venable enable_source 0 pwl(0 0 0.1u 0 0.1001u {vdd})
+ren enable_source en 1k
+
+* Bias cell as wired in pll, ib_cp into the pump's reference diode
+xbias vdd 0 en ib_vco ib_cp ib_amp ib_win bias
+{loads}
+vsense_ib_cp ib_cp ib_pump 0
+c_wire_ib_pump ib_pump 0 60f
+
+* Pump at code 3'b100, UP on until the swap and DN on after it
+vcode2 code2 0 {vdd}
+vcode1 code1 0 0
+vcode0 code0 0 0
+vpump_enable pump_enable 0 {vdd}
+voffset offset_en 0 0
+vup up_source 0 pwl(0 {vdd} {swap}u {vdd} {swap_end}u 0)
+vupb upb_source 0 pwl(0 0 {swap}u 0 {swap_end}u {vdd})
+vdn dn_source 0 pwl(0 0 {swap}u 0 {swap_end}u {vdd})
+vdnb dnb_source 0 pwl(0 {vdd} {swap}u {vdd} {swap_end}u 0)
+rup up_source up 1k
+rupb upb_source upb 1k
+rdn dn_source dn 1k
+rdnb dnb_source dnb 1k
+xpump vdd 0 up upb dn dnb cp dummy ib_pump code2 code1 code0 offset_en pump_enable charge_pump
+
+* Output and dummy node held at the window centre, as the pump bench holds them
+vcp cp 0 {centre}
+vdummy dummy 0 {centre}
+
+* R1's twin, for the product with the pump current
+xr1 r1_top r1_bottom 0 sky130_fd_pr__res_high_po_0p69 l=5.8 mult=1 m=1
+vr1 r1_top 0 0.1
+vr1_return r1_bottom 0 0
+
+.control
+tran 5n {stop}u 0 10n
+wrdata pump.txt i(vcp) i(vsense_ib_cp) i(vr1)
+.endc
+.end
 """
 
 BUFFER_GHZ = 2.46
@@ -122,6 +174,26 @@ def measure(env, name, stimulus, start_us):
     return seconds * 1e6, finals, data
 
 
+def pump_current(env):
+    """Pump currents at code 3'b100 from the bias cell, its reference current, and R1 at the corner."""
+    loads = "\n".join((SOURCE_LOAD if output in SOURCES else LOAD).format(name=output)
+                      for output in OUTPUTS if output != "ib_cp")
+    deck = PUMP.format(header=env["header"], netlist=env["netlist"], vdd=env["vdd"], loads=loads,
+                       swap=PUMP_SWAP_US, swap_end=PUMP_SWAP_US + 1e-4, stop=PUMP_STOP_US, centre=env["vdd"] / 2)
+    spice.run(deck, env["dir"], "pump")
+    data = spice.read_wrdata(env["dir"] / "pump.txt", ("output", "reference", "r1"))
+    time = data["time"]
+    up_window = ((PUMP_SWAP_US - PUMP_AVERAGE_US) * 1e-6, PUMP_SWAP_US * 1e-6)
+    down_window = ((PUMP_STOP_US - PUMP_AVERAGE_US) * 1e-6, PUMP_STOP_US * 1e-6)
+
+    # UP sources into cp, so the held output's source sinks it
+    up = bias_measure.mean_between(time, data["output"], *up_window)
+    down = -bias_measure.mean_between(time, data["output"], *down_window)
+    reference = -bias_measure.mean_between(time, data["reference"], *up_window)
+    r1 = 0.1 / -bias_measure.mean_between(time, data["r1"], *up_window)
+    return up, down, reference, r1
+
+
 def main():
     env = spice.environment()
     vdd = env["vdd"]
@@ -155,6 +227,15 @@ def main():
     print(f"power_mw = {power_mw:.4f}")
     print(f"power_off_nw = {power_off_nw:.3f}")
     print(f"output_off_na = {leakage_na:.3f}")
+
+    # Pump current from the bias cell
+    print("run pump: bias cell into the pump at code 3'b100", flush=True)
+    up, down, reference, r1 = pump_current(env)
+    print(f"pump_up_ua = {up * 1e6:.2f}")
+    print(f"pump_down_ua = {down * 1e6:.2f}")
+    print(f"pump_reference_ua = {reference * 1e6:.3f}")
+    print(f"r1_kohm = {r1 * 1e-3:.4f}")
+    print(f"icp_r1_v = {(up + down) / 2 * r1:.4f}")
 
     # Output buffer at the top of the band
     print(f"run buffer: out_buffer at {BUFFER_GHZ} GHz", flush=True)

@@ -33,6 +33,18 @@ def final_value(time, values, tail):
     return float(np.mean(values[window]))
 
 
+def mean_between(time, values, start, stop):
+    """Time-weighted mean of `values` from `start` to `stop`."""
+    time, values = _checked(time, values)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"span {start} to {stop} s does not lie inside the record")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("fewer than two samples in the span")
+    span_time = time[inside]
+    return float(np.trapezoid(values[inside], span_time) / (span_time[-1] - span_time[0]))
+
+
 def settle_time(time, values, start, final, band=0.10, hold=0.0):
     """Time from `start` until `values` enters final +- band*|final| for good.
 

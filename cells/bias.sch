@@ -40,12 +40,12 @@ C {devices/lab_pin.sym} 1480 0 0 0 {name=l21 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1520 30 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1520 0 0 1 {name=l23 sig_type=std_logic lab=vss}
 T {copy of MN1} 1540 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=MN4 L=1 W=10 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=MN4 L=1 W=1.1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l24 sig_type=std_logic lab=ib_cp}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l25 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 20 280 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l27 sig_type=std_logic lab=vss}
-T {copy of MN1} 40 190 0 0 0.2 0.2 {}
+T {PTAT part of ib_cp, about 2.2 uA} 40 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 250 0 0 {name=MN5 L=1 W=10 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 220 0 1 {name=l28 sig_type=std_logic lab=ib_amp}
 C {devices/lab_pin.sym} 280 250 0 0 {name=l29 sig_type=std_logic lab=nbias}
@@ -110,10 +110,119 @@ C {devices/ipin.sym} -160 -300 0 0 {name=p3 lab=en}
 C {devices/opin.sym} -80 -300 0 0 {name=p4 lab=ib_vco}
 C {devices/opin.sym} 0 -300 0 0 {name=p5 lab=ib_cp}
 C {devices/opin.sym} 80 -300 0 0 {name=p6 lab=ib_amp}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 500 0 0 {name=MP3 L=2 W=20 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 500 0 0 {name=MP3 L=2 W=2.2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 470 0 1 {name=l80 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1480 500 0 0 {name=l81 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1520 530 0 1 {name=l82 sig_type=std_logic lab=ib_win}
 C {devices/lab_pin.sym} 1520 500 0 1 {name=l83 sig_type=std_logic lab=vdd}
-T {copy of MP2: sources 20 uA into the lock window's NMOS diode} 1540 440 0 0 0.2 0.2 {}
+T {PTAT part of ib_win, about 2.2 uA, sourced into the window's NMOS diode} 1540 440 0 0 0.2 0.2 {}
 C {devices/opin.sym} 160 -300 0 0 {name=p7 lab=ib_win}
+T {Pump reference: Vgs of MV1 over nine units of R1, plus the PTAT part from MN4} -400 700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=MF L=2 W=20 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 770 0 1 {name=l85 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l86 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 20 830 0 1 {name=l87 sig_type=std_logic lab=ctat_drive}
+C {devices/lab_pin.sym} 20 800 0 1 {name=l88 sig_type=std_logic lab=vdd}
+T {copy of MP2, feeds MV1 the PTAT current} 40 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 800 0 0 {name=MV1 L=1 W=10 nf=1 mult=4 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 770 0 1 {name=l89 sig_type=std_logic lab=ctat_drive}
+C {devices/lab_pin.sym} 280 800 0 0 {name=l90 sig_type=std_logic lab=ctat}
+C {devices/lab_pin.sym} 320 830 0 1 {name=l91 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 320 800 0 1 {name=l92 sig_type=std_logic lab=vss}
+T {W/L 40, weak inversion: Vgs falls with temperature as R1 rises} 340 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 800 0 0 {name=MV2 L=1 W=20 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 770 0 1 {name=l93 sig_type=std_logic lab=ctat_mirror}
+C {devices/lab_pin.sym} 580 800 0 0 {name=l94 sig_type=std_logic lab=ctat_drive}
+C {devices/lab_pin.sym} 620 830 0 1 {name=l95 sig_type=std_logic lab=ctat}
+C {devices/lab_pin.sym} 620 800 0 1 {name=l96 sig_type=std_logic lab=vss}
+T {follower, holds Vgs of MV1 across R2} 640 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 800 0 0 {name=MCX L=12 W=20 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 770 0 1 {name=l97 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 880 800 0 0 {name=l98 sig_type=std_logic lab=ctat_drive}
+C {devices/lab_pin.sym} 920 830 0 1 {name=l99 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 920 800 0 1 {name=l100 sig_type=std_logic lab=vss}
+T {about 2 pF: dominant pole, the follower loop rings without it} 940 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 800 0 0 {name=MV3 L=1 W=10 nf=1 mult=2 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 770 0 1 {name=l101 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1180 800 0 0 {name=l102 sig_type=std_logic lab=ctat_mirror}
+C {devices/lab_pin.sym} 1220 830 0 1 {name=l103 sig_type=std_logic lab=ctat_mirror}
+C {devices/lab_pin.sym} 1220 800 0 1 {name=l104 sig_type=std_logic lab=vdd}
+T {lvt, so MV2 stays saturated at 1.71 V and -40 C} 1240 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 800 0 0 {name=MV4 L=1 W=10 nf=1 mult=2 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1520 770 0 1 {name=l105 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1480 800 0 0 {name=l106 sig_type=std_logic lab=ctat_mirror}
+C {devices/lab_pin.sym} 1520 830 0 1 {name=l107 sig_type=std_logic lab=ctat_sum}
+C {devices/lab_pin.sym} 1520 800 0 1 {name=l108 sig_type=std_logic lab=vdd}
+T {matches MV3} 1540 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 800 0 0 {name=MV5 L=2 W=10 nf=1 mult=2 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1820 770 0 1 {name=l109 sig_type=std_logic lab=ctat_sum}
+C {devices/lab_pin.sym} 1780 800 0 0 {name=l110 sig_type=std_logic lab=ctat_sum}
+C {devices/lab_pin.sym} 1820 830 0 1 {name=l111 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1820 800 0 1 {name=l112 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 800 0 0 {name=MN6 L=2 W=10 nf=1 mult=2 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2120 770 0 1 {name=l113 sig_type=std_logic lab=ib_cp}
+C {devices/lab_pin.sym} 2080 800 0 0 {name=l114 sig_type=std_logic lab=ctat_sum}
+C {devices/lab_pin.sym} 2120 830 0 1 {name=l115 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2120 800 0 1 {name=l116 sig_type=std_logic lab=vss}
+T {copy of MV5: CTAT part of ib_cp, about 17.9 uA} 2140 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1050 0 0 {name=MD3 L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1020 0 1 {name=l117 sig_type=std_logic lab=ctat_drive}
+C {devices/lab_pin.sym} -20 1050 0 0 {name=l118 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 20 1080 0 1 {name=l119 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 1050 0 1 {name=l120 sig_type=std_logic lab=vss}
+T {holds MV2 off when off} 40 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1050 0 0 {name=MD4 L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1020 0 1 {name=l121 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 280 1050 0 0 {name=l122 sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 320 1080 0 1 {name=l123 sig_type=std_logic lab=ctat_mirror}
+C {devices/lab_pin.sym} 320 1050 0 1 {name=l124 sig_type=std_logic lab=vdd}
+T {holds MV3 and MV4 off when off} 340 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1050 0 0 {name=MD5 L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 1020 0 1 {name=l125 sig_type=std_logic lab=ctat_sum}
+C {devices/lab_pin.sym} 580 1050 0 0 {name=l126 sig_type=std_logic lab=en_b}
+C {devices/lab_pin.sym} 620 1080 0 1 {name=l127 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 1050 0 1 {name=l128 sig_type=std_logic lab=vss}
+T {keeps MN6 off when off} 640 990 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 1300 0 0 {name=R2a L=5.8 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 1270 0 1 {name=l129 sig_type=std_logic lab=ctat}
+C {devices/lab_pin.sym} 0 1330 0 1 {name=l130 sig_type=std_logic lab=r2_1}
+C {devices/lab_pin.sym} -20 1300 0 0 {name=l131 sig_type=std_logic lab=vss}
+T {R2: nine units of R1 in series, so R2/R1 holds at every corner} 40 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 300 1300 0 0 {name=R2b L=5.8 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 300 1270 0 1 {name=l132 sig_type=std_logic lab=r2_1}
+C {devices/lab_pin.sym} 300 1330 0 1 {name=l133 sig_type=std_logic lab=r2_2}
+C {devices/lab_pin.sym} 280 1300 0 0 {name=l134 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 600 1300 0 0 {name=R2c L=5.8 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 1270 0 1 {name=l135 sig_type=std_logic lab=r2_2}
+C {devices/lab_pin.sym} 600 1330 0 1 {name=l136 sig_type=std_logic lab=r2_3}
+C {devices/lab_pin.sym} 580 1300 0 0 {name=l137 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 900 1300 0 0 {name=R2d L=5.8 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 900 1270 0 1 {name=l138 sig_type=std_logic lab=r2_3}
+C {devices/lab_pin.sym} 900 1330 0 1 {name=l139 sig_type=std_logic lab=r2_4}
+C {devices/lab_pin.sym} 880 1300 0 0 {name=l140 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1200 1300 0 0 {name=R2e L=5.8 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 1270 0 1 {name=l141 sig_type=std_logic lab=r2_4}
+C {devices/lab_pin.sym} 1200 1330 0 1 {name=l142 sig_type=std_logic lab=r2_5}
+C {devices/lab_pin.sym} 1180 1300 0 0 {name=l143 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1500 1300 0 0 {name=R2f L=5.8 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1500 1270 0 1 {name=l144 sig_type=std_logic lab=r2_5}
+C {devices/lab_pin.sym} 1500 1330 0 1 {name=l145 sig_type=std_logic lab=r2_6}
+C {devices/lab_pin.sym} 1480 1300 0 0 {name=l146 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1800 1300 0 0 {name=R2g L=5.8 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1800 1270 0 1 {name=l147 sig_type=std_logic lab=r2_6}
+C {devices/lab_pin.sym} 1800 1330 0 1 {name=l148 sig_type=std_logic lab=r2_7}
+C {devices/lab_pin.sym} 1780 1300 0 0 {name=l149 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2100 1300 0 0 {name=R2h L=5.8 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2100 1270 0 1 {name=l150 sig_type=std_logic lab=r2_7}
+C {devices/lab_pin.sym} 2100 1330 0 1 {name=l151 sig_type=std_logic lab=r2_8}
+C {devices/lab_pin.sym} 2080 1300 0 0 {name=l152 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2400 1300 0 0 {name=R2i L=5.8 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2400 1270 0 1 {name=l153 sig_type=std_logic lab=r2_8}
+C {devices/lab_pin.sym} 2400 1330 0 1 {name=l154 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2380 1300 0 0 {name=l155 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1050 0 0 {name=MPW L=1 W=10 nf=1 mult=2 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 920 1020 0 1 {name=l300 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 880 1050 0 0 {name=l301 sig_type=std_logic lab=ctat_mirror}
+C {devices/lab_pin.sym} 920 1080 0 1 {name=l302 sig_type=std_logic lab=ib_win}
+C {devices/lab_pin.sym} 920 1050 0 1 {name=l303 sig_type=std_logic lab=vdd}
+T {copy of MV3: flat part of ib_win, about 17.9 uA, so the ramp follows R1 and not temperature} 940 990 0 0 0.2 0.2 {}

@@ -41,20 +41,22 @@ C {devices/lab_pin.sym} 820 300 0 1 {name=l17 sig_type=std_logic lab=vss}
 T {stops the ramp as the pulse ends} 840 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MN_late L=0.15 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 270 0 1 {name=l18 sig_type=std_logic lab=ramp}
-C {devices/lab_pin.sym} 1180 300 0 0 {name=l19 sig_type=std_logic lab=late}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=l19 sig_type=std_logic lab=late_delayed}
 C {devices/lab_pin.sym} 1220 330 0 1 {name=l20 sig_type=std_logic lab=stack}
 C {devices/lab_pin.sym} 1220 300 0 1 {name=l21 sig_type=std_logic lab=vss}
-T {starts the ramp after the replica} 1240 240 0 0 0.2 0.2 {}
+T {starts the ramp after the replica and the lag pair} 1240 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 300 0 0 {name=MP_reset L=0.5 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 270 0 1 {name=l22 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l23 sig_type=std_logic lab=either}
 C {devices/lab_pin.sym} 1620 330 0 1 {name=l24 sig_type=std_logic lab=ramp}
 C {devices/lab_pin.sym} 1620 300 0 1 {name=l25 sig_type=std_logic lab=vdd}
 T {L: recharges slower than seen latches} 1640 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 300 0 0 {name=C_ramp model=cap_mim_m3_1 W=6.75 L=6.75 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2000 270 0 1 {name=l26 sig_type=std_logic lab=ramp}
-C {devices/lab_pin.sym} 2000 330 0 1 {name=l27 sig_type=std_logic lab=vss}
-T {W/L: sets the ramp time with the 20 uA} 2040 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=M_ramp L=3 W=3 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 270 0 1 {name=l26 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1980 300 0 0 {name=l27 sig_type=std_logic lab=ramp}
+C {devices/lab_pin.sym} 2020 330 0 1 {name=l200 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2020 300 0 1 {name=l201 sig_type=std_logic lab=vss}
+T {gate oxide, not MIM: the ramp must not follow the passive corner. W/L sets the ramp time} 2040 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 300 0 0 {name=MP_sense L=0.15 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 270 0 1 {name=l28 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2380 300 0 0 {name=l29 sig_type=std_logic lab=ramp}
@@ -147,3 +149,26 @@ C {devices/lab_pin.sym} 1580 1000 0 0 {name=l85 sig_type=std_logic lab=long}
 C {devices/lab_pin.sym} 1620 1030 0 1 {name=l86 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 1000 0 1 {name=l87 sig_type=std_logic lab=vss}
 T {clears as the ramp trips} 1640 940 0 0 0.2 0.2 {}
+T {Lag pair: adds gate delay to the replica, so the window gains lead where the gates are slow} -60 1120 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MP_lag_a L=1 W=0.84 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1170 0 1 {name=l88 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l89 sig_type=std_logic lab=late}
+C {devices/lab_pin.sym} 20 1230 0 1 {name=l90 sig_type=std_logic lab=late_b}
+C {devices/lab_pin.sym} 20 1200 0 1 {name=l91 sig_type=std_logic lab=vdd}
+T {L: slow stages, so the lag follows the gate speed} 40 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=MN_lag_a L=1 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 1170 0 1 {name=l92 sig_type=std_logic lab=late_b}
+C {devices/lab_pin.sym} 380 1200 0 0 {name=l93 sig_type=std_logic lab=late}
+C {devices/lab_pin.sym} 420 1230 0 1 {name=l94 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 420 1200 0 1 {name=l95 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1200 0 0 {name=MP_lag_b L=1 W=0.84 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1170 0 1 {name=l96 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 780 1200 0 0 {name=l97 sig_type=std_logic lab=late_b}
+C {devices/lab_pin.sym} 820 1230 0 1 {name=l98 sig_type=std_logic lab=late_delayed}
+C {devices/lab_pin.sym} 820 1200 0 1 {name=l99 sig_type=std_logic lab=vdd}
+T {as MP_lag_a} 840 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MN_lag_b L=1 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1170 0 1 {name=l100 sig_type=std_logic lab=late_delayed}
+C {devices/lab_pin.sym} 1180 1200 0 0 {name=l101 sig_type=std_logic lab=late_b}
+C {devices/lab_pin.sym} 1220 1230 0 1 {name=l102 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1220 1200 0 1 {name=l103 sig_type=std_logic lab=vss}

@@ -129,6 +129,10 @@ Pump, detector and filter
        the NMOS switch at the top. Switch drivers 1.6 times stronger changed the spread by less than 3 ps, so the
        command edges are not the cause
      - Not removed. The DN polarity inverter is unbalanced so that the two ends sit either side of zero
+   * - At ss, 1.71 V and -40 C the pump gave 167 uA from a 13.8 uA reference, a ratio of 12.1 against 15
+     - The 1 um code switch, with its source 0.73 V above its body, could not pass 20 uA on 0.98 V of gate drive,
+       which pushed the segment PMOS into triode
+     - Code switches 4 um wide, and the reference PMOS units 6 um wide so that the bias sink keeps 0.4 V
 
 Bias
 ----
@@ -149,6 +153,18 @@ Bias
    * - Enable start read 2.2 us at ff_cold
      - Trapezoidal ringing of the sensed currents, with node voltages flat
      - The start-up runs use Gear integration
+   * - Icp times R1 ran from 0.77 to 1.34 times its tt value over -40 to 125 C
+     - The pump took a copy of the beta multiplier's current, which is proportional to absolute temperature over R1
+     - The pump's reference is the gate-source voltage of a weak-inversion lvt device over nine units of R1, with a
+       small copy of the beta multiplier's current added
+   * - The first gate-source reference relaxed with a period of about 3 us and left ib_cp near 0.8 uA
+     - Its own mirror fed the sensing device, which closed a second, positive loop, and the large copy gates on the
+       follower's output put a second pole close to the first
+     - The sensing device is fed from the beta multiplier, the output leaves through a separate mirror, and 2 pF on
+       the high-impedance node sets the dominant pole
+   * - With one 59 um resistor for R2, Icp times R1 was 4.5 % lower with high resistors than with low ones
+     - The contact resistance is 16 % of R1 but 2 % of the long resistor, so R2/R1 moved with the resistor corner
+     - R2 is nine units of R1's geometry in series
 
 Modulator and loop bench
 ------------------------
@@ -297,11 +313,17 @@ Lock window
      - Trap with a 4 ps step cap, as in the pump bench
      - The window bench caps the step at 3 ps
    * - At ff_hot (1.71 V, 125 C, low passives) the window took only 1.45 ns of lead, and at ss_cold a 6 ns UP
-       pulse read in window
+       pulse read in window. The first run of every crossing also found 1.48 ns at ss_low and a 5 ns lead in
+       window at ff_high
      - The ramp current comes from the bias cell, which is proportional to absolute temperature over the poly
-       resistor, so it runs from 14 to 28 uA over the crossings
-     - Not fixed. The ramp needs a current that does not follow temperature, or a delay referred to the reference
-       period
+       resistor, so it runs from 14 to 30 uA over the crossings
+     - The ramp takes the pump's flat reference, so its time follows R1 and not temperature
+   * - With the flat current on the MIM capacitor, the lead at ss_hot and at ss_low could not both be met
+     - The two corners differ only in their passives, and R times C changes by 1.62 times between them, against
+       the 1.45 times that the 4 ns bound at ss_hot and the 2.09 ns need at ss_low allow
+     - Gate-oxide ramp capacitor, which follows the transistors rather than the passives (1.29 times), and a lag
+       pair of two L = 1 um inverters after the replica, whose gate delay is largest at ss. The leads at ss_hot
+       and ss_low are now 1.23 times apart
 
 Settling run
 ------------

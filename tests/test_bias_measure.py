@@ -146,3 +146,31 @@ def test_bad_arguments_raise():
         bias_measure.settle_time(time, current, 0.0, 0.0)
     with pytest.raises(bias_measure.MeasureError):
         bias_measure.start_time(time, {}, 0.0, 0.5e-6, 10e-6)
+
+
+def test_mean_between_a_known_step():
+    print("current of 300 uA until 3 us, then -300 uA, each averaged over 0.5 us")
+    time = np.linspace(0, 6e-6, 6001)
+    current = np.where(time < 3e-6, 300e-6, -300e-6)
+    assert bias_measure.mean_between(time, current, 2.5e-6, 3e-6) == pytest.approx(300e-6, rel=5e-3)
+    assert bias_measure.mean_between(time, current, 5.5e-6, 6e-6) == pytest.approx(-300e-6, rel=1e-9)
+    assert bias_measure.mean_between(time, current, 2.5e-6, 3.5e-6) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_mean_between_weights_by_time():
+    print("uneven time steps: 0 over the first microsecond, 1 over the second")
+    time = np.concatenate([np.linspace(0, 1e-6, 3), np.linspace(1.001e-6, 2e-6, 500)])
+    values = np.where(time <= 1e-6, 0.0, 1.0)
+    assert bias_measure.mean_between(time, values, 0.0, 2e-6) == pytest.approx(0.5, abs=0.01)
+
+
+def test_mean_between_refuses_a_span_outside_the_record():
+    print("span past the end of the record, and a reversed span")
+    time = np.linspace(0, 1e-6, 101)
+    values = np.ones(101)
+    with pytest.raises(bias_measure.MeasureError):
+        bias_measure.mean_between(time, values, 0.5e-6, 2e-6)
+    with pytest.raises(bias_measure.MeasureError):
+        bias_measure.mean_between(time, values, 0.8e-6, 0.2e-6)
+    with pytest.raises(bias_measure.MeasureError):
+        bias_measure.mean_between(time, np.ones(100), 0.0, 1e-6)

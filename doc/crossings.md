@@ -1,0 +1,93 @@
+# Corner crossings
+
+The three signoff corners pair slow transistors with a hot die, a low supply and high passives, and fast
+transistors with a cold die, a high supply and low passives. The specification's ranges also allow the other
+pairings, and each block's shortest bench is run once at four of them before the corners count as closed.
+
+| Crossing | Transistors | Resistors and capacitors | Supply | Temperature |
+|---|---|---|---|---|
+| ss_cold | ss | high | 1.71 V | -40 C |
+| ff_hot | ff | low | 1.71 V | 125 C |
+| ss_low | ss | low | 1.71 V | 125 C |
+| ff_high | ff | high | 1.89 V | -40 C |
+
+## Running
+
+You run every crossing with
+
+```
+make crossings
+```
+
+which builds the netlists and the modulator libraries, then calls `scripts/crossings.py`. For each crossing the
+script writes a model header in `build/crossings/CROSSING/BENCH/` in the form that signoff writes for its own
+corners: the kit's continuous parameter and model files for the transistor and passive corners, the transistor
+corner's own files, the passive corner's resistor and capacitor files, the temperature, `vdd` and the includes of
+`[spice]` in `signoff/nicfracn.toml`. It gathers the bench's cells from `build/cells/` into one netlist, as signoff
+does, and runs the bench's command with the same `SIGNOFF_*` variables. Benches bias, pump, vco and model run in
+that order, one at a time. Bench model runs two ngspice processes of its own, so the run never uses more than two.
+Each bench keeps the time-out of its `minutes` in the configuration.
+
+Arguments narrow the run to some crossings or benches, for example `python3 scripts/crossings.py pump ss_low`.
+The figures, status and wall time of every run go to `build/crossings/results.json`, where a narrower run replaces
+only its own entries, and each bench's output to `command.log` in its folder. The script exits non-zero if any
+bench failed. The crossings are not part of CI.
+
+## Results
+
+Every figure below comes from the schematics, one run of each bench at each crossing by `make crossings` (or the
+script with arguments, for the reruns named below), with wall times on the shared eight-core machine. The row
+columns hold each figure to the limit of its row at the signoff corners. The crossings are not signoff corners, so
+these are checks and not rows.
+
+### Bench bias
+
+| Figure | ss_cold | ff_hot | ss_low | ff_high | Limit |
+|---|---|---|---|---|---|
+| start_us | 0.892 | 0.826 | 0.844 | 0.812 | bias_start, at most 2 us |
+| pump_up_ua, pump_down_ua | 269.5, 272.1 | 325.3, 326.9 | 344.4, 346.1 | 272.6, 274.8 | |
+| icp_r1_v | 0.963 | 0.972 | 0.998 | 1.004 | 0.988 V at tt |
+| ib_win_ua | 19.67 | 22.05 | 23.89 | 18.85 | |
+| power_off_nw, output_off_na | 0.06, 0.004 | 362, 98.6 | 17.8, 3.59 | 0.09, 0.008 | |
+| Wall time | 3.7 s | 4.1 s | 3.9 s | 4.5 s | |
+
+Each run met bias_start. Icp times R1 stays within 2.6 % of its tt value (doc/bias.md, Pump current). When the
+cell is disabled at ff_hot, its lvt mirror leaks 99 nA into the window's diode, which is harmless while the pump is
+off. The figures are from the rerun after the window's ramp current moved to the pump's reference. The first run,
+with the earlier window current, gave the same start times and pump currents.
+
+### Bench pump
+
+| Figure | ss_cold | ff_hot | ss_low | ff_high | Limit |
+|---|---|---|---|---|---|
+| ref_spur_dbc | -69.88 | -65.11 | -61.43 | -69.95 | ref_spur, at most -45 dBc |
+| static_error_ps (nominal devices) | 14.58 | 23.86 | 23.58 | 26.91 | static_phase_error, at most 50 ps |
+| up_current_ua, down_current_ua | 294.6, 297.1 | 298.6, 299.4 | 298.2, 298.7 | 297.9, 299.5 | |
+| reset_overlap_ns | 0.740 | 0.573 | 0.777 | 0.434 | |
+| window_lead_ns | 3.164 | 2.500 | 2.422 | 3.418 | at least lock_lead |
+| lock_lead_ns | 2.088 | 2.104 | 2.088 | 2.104 | |
+| window_delay_ns | 4.101 | 3.231 | 3.401 | 3.965 | 4 ns at ss_hot only |
+| Wall time | 6.2 min | 5.6 min | 6.4 min | 5.7 min | |
+
+Every run met ref_spur and the static error of its nominal devices. The mismatch samples of static_phase_error
+were not run at the crossings. The pump bench feeds the pump from an ideal 20 uA sink, so its currents do not show
+the bias cell. The window figures belong to the window of doc/window.md. The first run, with the beta multiplier's
+current on a MIM ramp capacitor, failed at ss_cold and ff_high, where pulses of 6 ns and 5 ns read in window, and
+read only 1.70 ns of lead at ff_hot and 1.48 ns at ss_low. That window is the reason for the present one.
+
+### Bench vco
+
+| Figure | ss_cold | ff_hot | ss_low | ff_high | Limit |
+|---|---|---|---|---|---|
+| overlap_min_pct | 28.3 | 51.8 | 52.0 | 37.4 | band_overlap, at least 20 % |
+| f_low_ghz | 2.125 | 2.290 | 2.337 | 2.103 | band_low, at most 2.34 GHz |
+| f_high_ghz | 2.615 | 2.717 | 2.776 | 2.587 | band_high, at least 2.46 GHz |
+| divide_errors | 0 | 0 | 0 | no value | divider_top, 0 |
+| counter_errors, counter_clear_bits | 0, 0 | 0, 0 | 0, 0 | no value | 0 |
+| gm_rp | 5.18 | 2.78 | 2.73 | 6.67 | |
+| Wall time | 6.8 min | 5.5 min | 6.2 min | 20 min, time-out | |
+
+At ss_cold, ff_hot and ss_low every row was met. At ss_low the lowest band reaches 2.337 GHz, only 3 MHz inside
+the limit. At ff_high the bench printed its band figures, which meet their rows, and then its loaded-gain deck
+(`gain.sp`) ran until the bench's 20-minute time-out, so the divider and counter figures are missing there. The cause
+was not looked into here.
