@@ -52,6 +52,10 @@ Oscillator
        gmin and source stepping fail. A wider second buffer stage, or a transient operating point, fixed one deck and
        broke another
      - That deck loads div_clk with the flop's 2 fF clock pin instead of the flop
+   * - Bench vco ran past its 20-minute time-out at ff, high passives, 1.89 V and -40 C (crossing ff_high), in its
+       loaded-gain deck after the band figures
+     - Not found. The deck was still running when the time-out stopped it
+     - None yet, listed for the crossings
 
 Divider
 -------
@@ -258,6 +262,10 @@ Model
        above mid-window against a 16 MHz band step, so a target just above that band is out of reach
      - None yet. The search must keep the band whose mid-window frequency lies above the target, or the varactor
        must be centred on the window, which is listed as pending
+   * - At ss, high passives, 1.71 V and -40 C (crossing ss_cold) the oscillator fit saw one divider edge in 27 ns
+     - Gmin and source stepping failed, and the transient operating point ignored the preset, so vtune sat near
+       0.25 V, as at ff_cold
+     - None yet. The oscillator cell must reach its operating point on its own
 
 Logic
 -----

@@ -4,6 +4,7 @@ import fcntl
 import json
 import os
 import re
+import signal
 import subprocess
 import sys
 import time
@@ -99,16 +100,17 @@ def run_bench(crossing, bench, settings, includes, pattern):
                        SIGNOFF_TEMP=str(temp))
     environment.pop("SIGNOFF_SEED", None)
     minutes = settings.get("minutes", DEFAULT_MINUTES)
+    # Start the bench in its own process group, because a time-out must also stop the ngspice runs it started
     started = time.monotonic()
+    process = subprocess.Popen(settings["command"], shell=True, cwd=ROOT, env=environment, stdout=subprocess.PIPE,
+                               stderr=subprocess.PIPE, text=True, start_new_session=True)
     try:
-        result = subprocess.run(settings["command"], shell=True, cwd=ROOT, env=environment, capture_output=True,
-                                text=True, timeout=minutes * 60)
-        status = "ok" if result.returncode == 0 else f"exit {result.returncode}"
-        stdout, stderr = result.stdout, result.stderr
-    except subprocess.TimeoutExpired as error:
+        stdout, stderr = process.communicate(timeout=minutes * 60)
+        status = "ok" if process.returncode == 0 else f"exit {process.returncode}"
+    except subprocess.TimeoutExpired:
+        os.killpg(process.pid, signal.SIGKILL)
+        stdout, stderr = process.communicate()
         status = f"time-out after {minutes} minutes"
-        stdout = error.stdout.decode() if isinstance(error.stdout, bytes) else (error.stdout or "")
-        stderr = error.stderr.decode() if isinstance(error.stderr, bytes) else (error.stderr or "")
     seconds = time.monotonic() - started
     (workdir / "command.log").write_text(stdout + "\n--- stderr\n" + stderr)
     last_error = [line for line in stderr.strip().splitlines() if line.strip()][-1:] if status != "ok" else []

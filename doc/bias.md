@@ -6,7 +6,7 @@ The bias cell (`cells/bias.sch`) is a beta multiplier with a second reference fo
 
 The loop gain follows Icp times R1, so the pump needs a current whose product with R1 does not move with temperature or corner. Its reference `ib_cp` is the sum of two parts, and the lock window's ramp current `ib_win` is built the same way:
 
-- The gate-source voltage of MV1 over R2. MF, a copy of MP2, feeds MV1 the beta multiplier's current, and the follower MV2 holds MV1's gate voltage across R2. MV1 is an lvt device of W/L = 40 in weak inversion, so its gate voltage (about 0.5 V) falls with temperature at about the rate at which R1 rises. The current through R2 leaves MV2's drain through the lvt mirror MV3 and MV4 into the diode MV5, and MN6 copies it to the output (about 17.9 uA at tt).
+- The gate-source voltage of MV1 over R2. MF, a copy of MP2, feeds MV1 the beta multiplier's current, and the follower MV2 holds MV1's gate voltage across R2. MV1 is an lvt device of W/L = 40 in weak inversion, so its gate voltage (about 0.5 V) falls with temperature at about the rate at which R1 rises. The current through R2 leaves MV2's drain through the lvt mirror MV3 and MV4 into the diode MV5, and MN6 copies it to the output (about 18 uA at tt).
 - A small copy of MN1 (MN4, about 2.2 uA at tt), proportional to absolute temperature over R1, which cancels what is left of the temperature slope.
 
 R2 is nine units of R1's own geometry in series. With one long resistor of the same value, the contact resistance (16 % of R1 but 2 % of the long resistor) made Icp times R1 about 4.5 % lower with high resistors than with low ones. MCX (about 2 pF) on MV1's drain sets the dominant pole of the follower loop, which rings without it.
@@ -34,7 +34,7 @@ Note that MS3 pulls pbias to vss. With its source on nbias, MS3 would short the 
 
 ### Consumers
 
-The bench loads each sink with a pfet_01v8 diode of W = 10 um, L = 1 um, which leaves 0.56 V on the output drain at tt, and `ib_win` with an nfet_01v8 diode of the same size, as the window has. A 2/1 diode leaves only 0.29 V at tt (0.25 V at ss_hot), and the current drops by 3 % (operating point runs of the schematic with the kit's tt and ss models). You should size the consumer's diode to keep at least 0.3 V across the sink. The pump's reference diode is four PMOS units of 6/2, which leaves `ib_cp` 0.4 V at ss, 1.71 V and -40 C.
+The bench loads each sink with a pfet_01v8 diode of W = 10 um, L = 1 um, which leaves 0.56 V on the output drain at tt, and `ib_win` with an nfet_01v8 diode of the same size, as the window has. A 2/1 diode leaves only 0.29 V at tt (0.25 V at ss_hot), and the current drops by 3 % (operating point runs of the schematic with the kit's tt and ss models). You should size the consumer's diode to keep at least 0.3 V across the sink. The pump's reference diode is four PMOS units of 6/2, which leaves `ib_cp` about 0.4 V at ss, 1.71 V and -40 C.
 
 ### Pump current
 
@@ -52,7 +52,7 @@ Bench bias runs the cell into the charge pump as `spice/pll.spice` wires it, at 
 
 The pump gives 302 uA at tt, within 1 % of 75 uA times the code. At the other corners the current follows 1/R1 by design, and Icp times R1 stays within 2.6 % of its tt value over every corner and crossing. With the beta multiplier's current it ran from 0.77 to 1.34 times its tt value over -40 to 125 C.
 
-Note that bench model's pump fit reads about 260 uA at tt, against the 302 uA here. That fit averages each current over a 2.5 ns pulse into the loop filter, while the pump output moves by about 0.25 V, and it reads 262 uA when an ideal 20 uA source replaces the bias cell (pump_deck of benches/model_fit.py, run by hand at tt). The difference from the settled current therefore comes from the pump's switching and the charge that its output node takes, not from the bias cell. The same fit gives UP 2.4 % below DN at ss_hot, with the bias cell and with the ideal source alike.
+Note that bench model's pump fit reads 266 uA at tt, against the 302 uA here. That fit averages each current over a 2.5 ns pulse into the loop filter, while the pump output moves by about 0.25 V, and it reads 262 uA when an ideal 20 uA source replaces the bias cell (`pump_deck` of `benches/model_fit.py`, run on its own at tt on the present schematics). The difference from the settled current therefore comes from the pump's switching and the charge that its output node takes, not from the bias cell. The same fit gives UP 1.4 % below DN at ss_hot (222 and 225 uA).
 
 ### Outputs over corners
 

@@ -26,7 +26,8 @@ corner's own files, the passive corner's resistor and capacitor files, the tempe
 `[spice]` in `signoff/nicfracn.toml`. It gathers the bench's cells from `build/cells/` into one netlist, as signoff
 does, and runs the bench's command with the same `SIGNOFF_*` variables. Benches bias, pump, vco and model run in
 that order, one at a time. Bench model runs two ngspice processes of its own, so the run never uses more than two.
-Each bench keeps the time-out of its `minutes` in the configuration.
+Each bench keeps the time-out of its `minutes` in the configuration, and a bench that passes it is stopped
+together with every process that it started.
 
 Arguments narrow the run to some crossings or benches, for example `python3 scripts/crossings.py pump ss_low`.
 The figures, status and wall time of every run go to `build/crossings/results.json`, where a narrower run replaces
@@ -91,3 +92,39 @@ At ss_cold, ff_hot and ss_low every row was met. At ss_low the lowest band reach
 the limit. At ff_high the bench printed its band figures, which meet their rows, and then its loaded-gain deck
 (`gain.sp`) ran until the bench's 20-minute time-out, so the divider and counter figures are missing there. The cause
 was not looked into here.
+
+### Bench model
+
+| Figure | ss_cold | ff_hot | ss_low | ff_high | Limit |
+|---|---|---|---|---|---|
+| lock_time_us | no value | 32.76 | 31.51 | no value | lock_time, at most 40 us |
+| phase_margin_deg | no value | 66.78 | 70.15 | no value | phase_margin, at least 55 deg |
+| bandwidth_mhz | no value | 1.005 | 0.855 | no value | 0.8 to 1.25 MHz at tt |
+| frac_spur_dbc (wire estimate of the coupling) | no value | -55.74 | -55.48 | no value | frac_spur, at most -40 dBc |
+| lock_band, lock_vtune_v | | 14, 0.950 | 18, 0.787 |  | |
+| step_residual_pct, linear_residual_pct | | 76.3, 74.7 | 76.8, 76.7 |  | |
+| pump_pulse_min_ns | | 0.646 | 0.554 |  | |
+| Wall time | 10.8 min | 13.1 min | 13.1 min | stopped at 21 min | |
+
+These figures come from the model, fitted to block runs of the schematics at each crossing. The spur uses the wire
+estimate of the oscillator-to-divider coupling, since the prescaler is not drawn.
+
+At ss_cold the model waits on the oscillator. Its fit deck in band 4 at 0.855 V saw one divider edge in 27 ns, and
+bench model stopped. Gmin and source stepping failed there, and the transient operating point ignored the preset
+voltages, so vtune sat at about 0.25 V instead of 0.855 V. This is the same fault as the one that stops the
+oscillator fit at ff_cold (pending row vco_operating_point), now seen at ss_cold too.
+
+At ff_high the first pair of oscillator fit decks (bands 4 and 20 at 0.945 V) was still running after 21 minutes,
+against 8 to 11 minutes for the same pair at ss_cold, and the run was ended there, before the bench's own
+40-minute time-out. It gave no figures, and whether it would have met the same fault is not known. At ff_hot and ss_low every
+model row was met.
+
+## Open items
+
+| Crossing | Bench | Result | Owner block |
+|---|---|---|---|
+| ff_high | vco | loaded-gain deck past the 20-minute time-out | oscillator |
+| ss_cold | model | oscillator fit stops on the operating point | oscillator (vco_operating_point) |
+| ff_high | model | stopped in the oscillator fit after 21 minutes | oscillator and model |
+
+The mismatch samples of static_phase_error, and the loop and settle benches, were not run at the crossings.

@@ -12,7 +12,7 @@ reset overlap over the corners. Two inverters of L = 1 um (the lag pair) delay `
 
 The ramp node carries a gate-oxide capacitor (`M_ramp`, an nfet_01v8 of 3 x 3 um, about 75 fF). A weak PMOS holds
 it at vdd while `either` is low. From `late_delayed` rising until `either` falls, two NMOS switches in series connect
-it to a 20 uA sink, which mirrors the current that the bias cell sources into `ib`. An inverter turns the ramp into
+it to a sink of about 21 uA at tt, which mirrors the current that the bias cell sources into `ib`. An inverter turns the ramp into
 `long` when it falls through the inverter's threshold. A pulse therefore reads out of window when it outlasts the
 replica delay, the lag pair and the ramp time. Because the ramp starts on the delayed pulse and stops on the
 undelayed one, the delays add to the window rather than cancelling out.
@@ -48,7 +48,7 @@ pair reads it at the end of a long pulse. Do not make it stronger.
 | vdd, vss | supply | 1.8 V supply, ground |
 | upb | in | detector's UP output, inverted (one nand2_1 input, 2.3 fF) |
 | dnb | in | detector's DN output, inverted (one nand2_1 input, 2.3 fF) |
-| ib | in | 20 uA at tt from the bias cell's `ib_win` into an NMOS diode, proportional to 1/R1 |
+| ib | in | 21 uA at tt from the bias cell's `ib_win` into an NMOS diode, proportional to 1/R1 |
 | in_window | out | 1 when the last UP or DN pulse was within the window |
 
 The loads on `upb` and `dnb` are the A and B inputs of the same `nand2_1`, 2.315 and 2.324 fF in the kit's typical
