@@ -100,6 +100,7 @@ def run_bench(crossing, bench, settings, includes, pattern):
                        SIGNOFF_TEMP=str(temp))
     environment.pop("SIGNOFF_SEED", None)
     minutes = settings.get("minutes", DEFAULT_MINUTES)
+
     # Start the bench in its own process group, because a time-out must also stop the ngspice runs it started
     started = time.monotonic()
     process = subprocess.Popen(settings["command"], shell=True, cwd=ROOT, env=environment, stdout=subprocess.PIPE,
