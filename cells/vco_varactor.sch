@@ -40,23 +40,23 @@ C {devices/lab_pin.sym} 400 270 0 1 {name=l14 sig_type=std_logic lab=gate_n}
 C {devices/lab_pin.sym} 400 330 0 1 {name=l15 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {matches RG1} 440 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 300 0 0 {name=RT L=22 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 800 300 0 0 {name=RT L=4.5 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 270 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 800 330 0 1 {name=l18 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 780 300 0 0 {name=l19 sig_type=std_logic lab=vss}
-T {L: 22 % of the divider, 2.4 uA in all} 840 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1200 300 0 0 {name=RB L=78 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+T {L: 22 % of the divider, 0.3 mA in all. The divider's 1.2 kOhm lets the gates' charge after a vtune step drain in a few ns} 840 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 1200 300 0 0 {name=RB L=18.9 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 270 0 1 {name=l20 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 1200 330 0 1 {name=l21 sig_type=std_logic lab=foot}
 C {devices/lab_pin.sym} 1180 300 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {L: bias at 0.78 of the supply puts the steepest point at mid-window} 1240 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MEN L=0.5 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {L: bias at 0.78 of the supply with MEN puts the steepest point at mid-window} 1240 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MEN L=0.5 W=40 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 1 {name=l23 sig_type=std_logic lab=foot}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l24 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 600 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {en = 0 stops the divider current. L: 0.5 um, because at 0.15 um this switch, at a few mV, stalls the operating point at ff_cold} 40 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 600 0 0 {name=CB model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+T {en = 0 stops the divider current. W: 16 mV drop at 0.3 mA. L: 0.5 um, because at 0.15 um a switch at a few mV stalls the operating point at ff_cold} 40 530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 600 0 0 {name=CB model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 570 0 1 {name=l27 sig_type=std_logic lab=bias}
 C {devices/lab_pin.sym} 400 630 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {W, L: with the divider's 120 kOhm, filters its noise above 0.7 MHz} 440 530 0 0 0.2 0.2 {}
+T {W, L: about 4.4 pF, near four times the two gates' 1.2 pF, so a vtune step moves bias by under 3 %. With the divider, filters its noise and supply ripple above about 25 MHz} 440 530 0 0 0.2 0.2 {}

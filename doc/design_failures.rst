@@ -236,8 +236,9 @@ Modulator and loop bench
      - The varactor's gates are biased through 10 kohm from a node with 1.8 pF that sees about 100 kohm, so they
        follow vtune by about 17 % for a few hundred nanoseconds. The oscillator's gain on the loop's time scale is
        33.5 MHz/V against the static 39.7 MHz/V
-     - Not fixed. The gates' bias node needs a source impedance low enough to settle within a few nanoseconds, or
-       the model parameters file needs a key for the gates' share and time constant
+     - The divider is remade in res_high_po_1p41 at 0.3 mA (about 1.2 kohm of source resistance) with 4.4 pF, and
+       MEN widened to 40 um. A 50 mV vtune step now moves bias by 2.7 % of the step, and the gate's excess falls
+       from 15.5 to 9.5 % at 10 ns and from 13.2 to 1.0 % at 30 ns (scripts/varactor_step.spice, schematic, tt)
 
 Model
 -----

@@ -48,11 +48,26 @@ The start-up figure is gm·Rp = (gm,n + gm,p)/2 · Rp, with the transconductance
 
 The coil model (`spice/coil.spice`) is 2.5 nH differential in series with 3.31 ohm. The series resistor has `tc1=0.0035` from 27 C, and each end has 40 fF to a 300 ohm substrate resistance. Its differential Q is 11.0 at 2.4 GHz and 27 C.
 
-`cells/vco_varactor.sch` holds two `cap_var_lvt` of W = 6 um, L = 0.5 um, VM = 3. Note that the kit's symbol writes VM both as the model's own multiplier and as the instance multiplier m, so the capacitance grows with the square of VM (nine units here). The well is on `vtune`, so the frequency rises with `vtune`. Each gate is coupled to its tank node by a 14 um square MIM capacitor and biased through 10 kohm from `bias`, a poly divider at 0.78 of the supply. The divider is filtered by a 30 um square MIM capacitor and switched off by MEN (W = 1 um, L = 0.5 um) with `en`. The substrate pins go to `vss`.
+`cells/vco_varactor.sch` holds two `cap_var_lvt` of W = 6 um, L = 0.5 um, VM = 3. Note that the kit's symbol writes VM both as the model's own multiplier and as the instance multiplier m, so the capacitance grows with the square of VM (nine units here). The well is on `vtune`, so the frequency rises with `vtune`. Each gate is coupled to its tank node by a 14 um square MIM capacitor and biased through 10 kohm from `bias`, a `res_high_po_1p41` divider at 0.78 of the supply. The divider draws 0.3 mA and has a source resistance of about 1.2 kohm. It is filtered by a 45 um square MIM capacitor (about 4.4 pF) and switched off by MEN (W = 40 um, L = 0.5 um) with `en`. The substrate pins go to `vss`.
 
 The bias sets the gate-to-well voltage independently of the tank's common mode, which moves by about 0.15 V between the operating point and full swing and from corner to corner. Because the window is a fixed share of the supply, a ratio of the supply puts the varactor's steepest point at mid-window at every corner. The model's transition voltage moves by 0.11 V either way between ss and ff, so the steepest point lands about 0.1 V below mid-window at ss_hot and about 0.1 V above it at ff_cold.
 
 The 10 kohm gate resistors are chosen for speed, not only for loss. When the oscillation builds up, the tank's common mode falls and the coupling capacitor carries that step onto the gate. With 260 kohm and 30 um coupling capacitors the gate took 0.5 us to return, and the 8 ns band runs read a curve shifted by 0.18 V. With 10 kohm it returns in about 5 ns, and the resistors cost about 1 % of the tank's Q.
+
+The bias node must also be stiff, because the gates follow `vtune`. A step on `vtune` couples onto each gate through the varactor, in the ratio of the varactor's capacitance (about 0.17 pF) to the gate's total (about 0.6 pF). The gate's excess then drains through its 10 kohm into `bias`. With the former divider (xhigh_po, about 130 kohm of source resistance, 1.8 pF) that charge held `bias` up for a few hundred nanoseconds, so the oscillator's gain on the loop's time scale was 33.5 MHz/V against a static 39.7 MHz/V at tt. The loop bench then left 2.8 points more of a step than the linear loop built from the static curve. With 1.2 kohm and 4.4 pF the charge moves `bias` by less than 3 % of the step and leaves it within a few nanoseconds, so the gate returns with its own 10 kohm time constant of about 6 ns. The divider's thermal noise at the gates (about 4.4 nV/√Hz) stays well below that of the 10 kohm gate resistors (12.9 nV/√Hz), and the tank's Q is unchanged, because `bias` is a virtual ground for the differential swing.
+
+You can see the settling with `ngspice -b scripts/varactor_step.spice` from the project root after `make netlists`. The deck steps `vtune` by 50 mV at mid-window with a 1 ns edge through 1 kohm. The varactor cell is loaded by the coil model, the bank at band 16 and the tank's wire estimates, and a 0.9 V source through 20 ohm on each tank node stands in for the core, which holds the tank's common mode. The gate's excess is its move from its DC level as a share of the step. The table gives the schematic's figures at tt, before and after the divider change. At ss_hot and ff_cold (hand copies of the deck with the corner's supply and temperature) the new cell's excess is 7.0 and 11.3 % at 10 ns and 0.7 and 1.4 % at 30 ns.
+
+| Time after the step | Gate excess before | Gate excess after | `bias` excess after |
+|---|---|---|---|
+| peak (near 1.6 ns) | 29.2 % | 29.1 % | 2.7 % at its peak |
+| 5 ns | 19.6 % | 17.1 % | |
+| 10 ns | 15.5 % | 9.5 % | |
+| 30 ns | 13.2 % | 1.0 % | |
+| 100 ns | 11.0 % | 0.0 % | |
+| 300 ns | 6.6 % | 0.0 % | |
+
+Before the change `bias` itself rose by 13.3 % of the step and decayed over several hundred nanoseconds.
 
 `cells/vco_bank.sch` holds CFIX (19 um square, about 0.72 pF across the tank) and one unit of 4.9 um square MIM on each tank node per LSB, switched by an NMOS of W = 20 um, L = 0.25 um between the two bottom plates. Bit k uses 2^k units and 2^k switches, so the steps stay binary. Each bit has a minimum inverter that drives `off` with the inverse of the bit, and two 500 kohm poly resistors from `off` to the bit's plates. A bit at 1 therefore holds its plates at ground under a conducting switch, and a bit at 0 holds them at vdd, where the switch's junctions stay reverse biased over the whole swing. No plate floats, so no deck needs a `.nodeset` on the bank. The largest bit's plates settle with a time constant of about 0.5 us after a band change, well within a search step of 2.56 us.
 
@@ -103,37 +118,37 @@ Finally the oscillator in band 0 at 0.75 times the supply clocks `spice/divider.
 
 ## Results
 
-The figures below are from `signoff sim signoff/nicfracn.toml vco` on the schematic netlists, one run at each corner. The runs took 7.7 min at tt, 5.2 min at ss_hot and 8.0 min at ff_cold, on a machine whose eight cores were shared with other simulations.
+The figures below are from `signoff sim signoff/nicfracn.toml vco` on the schematic netlists, one run at each corner. The tt and ff_cold runs are of the current varactor cell and took about 9 min each, run side by side on a machine whose eight cores were shared with other simulations. The ss_hot column is from a run of 5.2 min before the varactor's divider was remade, and it has not been rerun since. The divider's 0.3 mA is the only change that shows, in vco_power_mw (about 0.55 mW at tt).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| overlap_min_pct | 44.3 | 28.7 | 52.3 |
+| overlap_min_pct | 43.95 | 28.7 | 51.4 |
 | f_low_ghz | 2.226 | 2.120 | 2.312 |
-| f_high_ghz | 2.688 | 2.605 | 2.752 |
+| f_high_ghz | 2.688 | 2.605 | 2.751 |
 | coil_q | 11.01 | 8.25 | 14.29 |
 | divide_errors | 0 | 0 | 0 |
-| kvco_mhz_per_v | 36.2 | 34.5 | 36.6 |
+| kvco_mhz_per_v | 35.7 | 34.5 | 35.4 |
 | kvco_loaded_band | 14 | 8 | 20 |
-| kvco_loaded_low_mhz_per_v | 25.2 | 35.4 | 11.5 |
-| kvco_loaded_centre_mhz_per_v | 42.4 | 37.7 | 37.9 |
-| kvco_loaded_high_mhz_per_v | 29.4 | 21.5 | 42.1 |
+| kvco_loaded_low_mhz_per_v | 24.3 | 35.4 | 11.0 |
+| kvco_loaded_centre_mhz_per_v | 41.5 | 37.7 | 35.8 |
+| kvco_loaded_high_mhz_per_v | 29.6 | 21.5 | 41.8 |
 | gm_rp | 4.29 | 2.73 | 6.67 |
 | swing_target_min_v | 1.14 | 0.89 | 1.31 |
 | core_power_mw | 4.84 | 4.56 | 5.00 |
-| vco_power_mw | 6.15 | 5.57 | 6.31 |
+| vco_power_mw | 6.69 | 5.57 | 7.02 |
 | off_current_ua | 20.0 | 20.1 | 20.0 |
 | counter_errors | 0 (20 of 20) | 0 (20 of 20) | 0 (21 of 21) |
 | counter_clear_bits | 0 | 0 | 0 |
-| counter_edge_margin_ps | 89.6 | 258.2 | 190.4 |
+| counter_edge_margin_ps | 99.9 | 258.2 | 191.0 |
 
 The band table at tt, from the same run, in GHz:
 
 | Code | 0.25 vdd | 0.75 vdd |
 |---|---|---|
-| 0 | 2.6554 | 2.6883 |
-| 15 | 2.4204 | 2.4467 |
-| 16 | 2.4061 | 2.4320 |
-| 31 | 2.2258 | 2.2472 |
+| 0 | 2.6552 | 2.6879 |
+| 15 | 2.4203 | 2.4463 |
+| 16 | 2.4060 | 2.4316 |
+| 31 | 2.2258 | 2.2469 |
 
 The step between codes grows with frequency, from 10.4 to 18.8 MHz over the three corners, and each band spans 21 to 37 MHz across the window. The off current is the bench's own 20 uA bias sink, so the oscillator itself draws nothing with `en` low.
 
@@ -141,4 +156,4 @@ The step between codes grows with frequency, from 10.4 to 18.8 MHz over the thre
 
 The gain falls away from its steepest point because the varactor's capacitance follows a tanh of its gate-to-well voltage. At tt it falls to about two thirds of its centre value 0.25 V either side. At ss_hot and ff_cold the steepest point lies about 0.1 V below and above mid-window, so the gain 0.25 V to the other side is 21 MHz/V at ss_hot and 12 MHz/V at ff_cold. The loop should be fitted from the measured gain at the lock point.
 
-The varactor's bias divider follows the supply, so supply noise below the 0.7 MHz corner of its filter moves the frequency by about 0.78 times the gain per volt of supply.
+The varactor's bias divider follows the supply, so supply noise below the 25 MHz corner of its filter moves the frequency by about 0.78 times the gain per volt of supply.
