@@ -238,7 +238,9 @@ Modulator and loop bench
        33.5 MHz/V against the static 39.7 MHz/V
      - The divider is remade in res_high_po_1p41 at 0.3 mA (about 1.2 kohm of source resistance) with 4.4 pF, and
        MEN widened to 40 um. A 50 mV vtune step now moves bias by 2.7 % of the step, and the gate's excess falls
-       from 15.5 to 9.5 % at 10 ns and from 13.2 to 1.0 % at 30 ns (scripts/varactor_step.spice, schematic, tt)
+       from 15.5 to 9.5 % at 10 ns and from 13.2 to 1.0 % at 30 ns (scripts/varactor_step.spice, schematic, tt).
+       The loop bench at tt then leaves 82.56 % against 80.86 % in the linear loop and 80.50 % in the model
+       (agreement 10.5 %, schematic)
 
 Model
 -----

@@ -54,7 +54,7 @@ The bias sets the gate-to-well voltage independently of the tank's common mode, 
 
 The 10 kohm gate resistors are chosen for speed, not only for loss. When the oscillation builds up, the tank's common mode falls and the coupling capacitor carries that step onto the gate. With 260 kohm and 30 um coupling capacitors the gate took 0.5 us to return, and the 8 ns band runs read a curve shifted by 0.18 V. With 10 kohm it returns in about 5 ns, and the resistors cost about 1 % of the tank's Q.
 
-The bias node must also be stiff, because the gates follow `vtune`. A step on `vtune` couples onto each gate through the varactor, in the ratio of the varactor's capacitance (about 0.17 pF) to the gate's total (about 0.6 pF). The gate's excess then drains through its 10 kohm into `bias`. With the former divider (xhigh_po, about 130 kohm of source resistance, 1.8 pF) that charge held `bias` up for a few hundred nanoseconds, so the oscillator's gain on the loop's time scale was 33.5 MHz/V against a static 39.7 MHz/V at tt. The loop bench then left 2.8 points more of a step than the linear loop built from the static curve. With 1.2 kohm and 4.4 pF the charge moves `bias` by less than 3 % of the step and leaves it within a few nanoseconds, so the gate returns with its own 10 kohm time constant of about 6 ns. The divider's thermal noise at the gates (about 4.4 nV/√Hz) stays well below that of the 10 kohm gate resistors (12.9 nV/√Hz), and the tank's Q is unchanged, because `bias` is a virtual ground for the differential swing.
+The bias node must also be stiff, because the gates follow `vtune`. A step on `vtune` couples onto each gate through the varactor, in the ratio of the varactor's capacitance (about 0.17 pF) to the gate's total (about 0.6 pF). The gate's excess then drains through its 10 kohm into `bias`. With the former divider (xhigh_po, about 130 kohm of source resistance, 1.8 pF) that charge held `bias` up for a few hundred nanoseconds, so the oscillator's gain on the loop's time scale was 33.5 MHz/V against a static 39.7 MHz/V at tt. The loop bench then left 2.8 points more of a step than the linear loop built from the static curve. With 1.2 kohm and 4.4 pF the charge moves `bias` by less than 3 % of the step and leaves it within a few nanoseconds, so the gate returns with its own 10 kohm time constant of about 6 ns. The loop bench at tt (schematic) now leaves 82.56 % of its step against 80.86 % in the linear loop, 1.7 points apart, and the model agrees within 10.5 %. The divider's thermal noise at the gates (about 4.4 nV/√Hz) stays well below that of the 10 kohm gate resistors (12.9 nV/√Hz), and the tank's Q is unchanged, because `bias` is a virtual ground for the differential swing.
 
 You can see the settling with `ngspice -b scripts/varactor_step.spice` from the project root after `make netlists`. The deck steps `vtune` by 50 mV at mid-window with a 1 ns edge through 1 kohm. The varactor cell is loaded by the coil model, the bank at band 16 and the tank's wire estimates, and a 0.9 V source through 20 ohm on each tank node stands in for the core, which holds the tank's common mode. The gate's excess is its move from its DC level as a share of the step. The table gives the schematic's figures at tt, before and after the divider change. At ss_hot and ff_cold (hand copies of the deck with the corner's supply and temperature) the new cell's excess is 7.0 and 11.3 % at 10 ns and 0.7 and 1.4 % at 30 ns.
 
