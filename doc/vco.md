@@ -118,28 +118,28 @@ Finally the oscillator in band 0 at 0.75 times the supply clocks `spice/divider.
 
 ## Results
 
-The figures below are from `signoff sim signoff/nicfracn.toml vco` on the schematic netlists, one run at each corner. The tt and ff_cold runs are of the current varactor cell and took about 9 min each, run side by side on a machine whose eight cores were shared with other simulations. The ss_hot column is from a run of 5.2 min before the varactor's divider was remade, and it has not been rerun since. The divider's 0.3 mA is the only change that shows, in vco_power_mw (about 0.55 mW at tt).
+The figures below are from `signoff sim signoff/nicfracn.toml vco` on the schematic netlists, one run at each corner. Each run took about 9 min on a machine whose eight cores were shared with other simulations. The varactor divider's 0.3 mA adds about 0.55 mW to vco_power_mw.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| overlap_min_pct | 43.95 | 28.7 | 51.4 |
+| overlap_min_pct | 43.95 | 28.8 | 51.4 |
 | f_low_ghz | 2.226 | 2.120 | 2.312 |
 | f_high_ghz | 2.688 | 2.605 | 2.751 |
 | coil_q | 11.01 | 8.25 | 14.29 |
 | divide_errors | 0 | 0 | 0 |
-| kvco_mhz_per_v | 35.7 | 34.5 | 35.4 |
+| kvco_mhz_per_v | 35.7 | 34.4 | 35.4 |
 | kvco_loaded_band | 14 | 8 | 20 |
-| kvco_loaded_low_mhz_per_v | 24.3 | 35.4 | 11.0 |
-| kvco_loaded_centre_mhz_per_v | 41.5 | 37.7 | 35.8 |
-| kvco_loaded_high_mhz_per_v | 29.6 | 21.5 | 41.8 |
+| kvco_loaded_low_mhz_per_v | 24.3 | 34.6 | 11.0 |
+| kvco_loaded_centre_mhz_per_v | 41.5 | 37.8 | 35.8 |
+| kvco_loaded_high_mhz_per_v | 29.6 | 22.2 | 41.8 |
 | gm_rp | 4.29 | 2.73 | 6.67 |
 | swing_target_min_v | 1.14 | 0.89 | 1.31 |
 | core_power_mw | 4.84 | 4.56 | 5.00 |
-| vco_power_mw | 6.69 | 5.57 | 7.02 |
+| vco_power_mw | 6.69 | 5.98 | 7.02 |
 | off_current_ua | 20.0 | 20.1 | 20.0 |
 | counter_errors | 0 (20 of 20) | 0 (20 of 20) | 0 (21 of 21) |
 | counter_clear_bits | 0 | 0 | 0 |
-| counter_edge_margin_ps | 99.9 | 258.2 | 191.0 |
+| counter_edge_margin_ps | 99.9 | 252.0 | 191.0 |
 
 The band table at tt, from the same run, in GHz:
 
