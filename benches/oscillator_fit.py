@@ -202,6 +202,100 @@ def coil_inductance(text, subcircuit="coil"):
     return total
 
 
+# Counter view
+
+def spice_lines(text):
+    """Netlist lines with continuations joined and comments dropped."""
+    lines = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise FitError("netlist starts with a continuation line")
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def subcircuit_body(text, name):
+    """Ports and device lines of one subcircuit."""
+    ports, body, inside = None, [], False
+    for line in spice_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            if ports is not None:
+                raise FitError(f"subcircuit {name} is defined twice")
+            ports, inside = [word.lower() for word in words[2:]], True
+        elif inside and keyword.startswith(".ends"):
+            inside = False
+        elif inside:
+            body.append(words)
+    if ports is None:
+        raise FitError(f"no subcircuit {name} in the netlist")
+    if inside:
+        raise FitError(f"subcircuit {name} has no .ends")
+    return ports, body
+
+
+def counter_view(text, name="freq_counter", clock="ps_out", held=("count_window", "count_clear")):
+    """freq_counter as the load on its clock: every transistor whose gate is the clock, the outputs held low.
+
+    The counter only counts in the fit, and its 140 static devices would double the cost of every time step.
+    A kept device keeps a net that a kept PMOS and a kept NMOS share, since that net switches with the clock as an
+    inverter output. Any other net goes to the rail that a held input's conducting device ties it to, or else to the
+    device's own body.
+    """
+    ports, body = subcircuit_body(text, name)
+    for port in ("vdd", "vss", clock):
+        if port not in ports:
+            raise FitError(f"subcircuit {name} has no port {port}")
+    rails = {"vdd", "vss"}
+
+    # Sort the transistors by type
+    transistors = []
+    for words in body:
+        if not words[0].lower().startswith("x") or len(words) < 6:
+            continue
+        model = words[5].lower()
+        if re.fullmatch(r"sky130_fd_pr__[pn]fet_\w+", model):
+            nodes = [word.lower() for word in words[1:5]]
+            transistors.append((words[0], nodes, model[14], words[5:]))
+    kept = [device for device in transistors if device[1][1] == clock]
+    if not kept:
+        raise FitError(f"no transistor of {name} has its gate on {clock}")
+
+    # Find nets that a held input's conducting device ties to a rail
+    tied = {}
+    for _, (drain, gate, source, _), kind, _ in transistors:
+        if gate in held and kind == "p":
+            for net, other in ((drain, source), (source, drain)):
+                if other == "vdd" and net not in rails:
+                    tied[net] = "vdd"
+
+    # Keep the switching nets
+    kinds = {}
+    for _, (drain, _, source, _), kind, _ in kept:
+        for net in (drain, source):
+            kinds.setdefault(net, set()).add(kind)
+    switching = {net for net, found in kinds.items() if found == {"p", "n"} and net not in rails}
+
+    def place(net, kind):
+        if net in rails or net in switching:
+            return net
+        return tied.get(net, "vdd" if kind == "p" else "vss")
+
+    outputs = [port for port in ports if port not in ("vdd", "vss", clock) and port not in held]
+    lines = [f".subckt {name} {' '.join(ports)}"]
+    for label, (drain, gate, source, bulk), kind, rest in kept:
+        lines.append(f"{label} {place(drain, kind)} {gate} {place(source, kind)} {bulk} {' '.join(rest)}")
+    lines += [f"r{port} {port} vss 10k" for port in outputs]
+    return "\n".join(lines + [f".ends {name}"]) + "\n"
+
+
 # Model parameters file
 
 def format_value(value):
@@ -305,8 +399,11 @@ def pll_instance():
     return spice.instance("xpll", "pll", (ROOT / "spice" / "pll.spice").read_text(), nets)
 
 
-def loaded_deck(env, band, vtune, time_step):
-    """The loop deck's analog top level with the pump disabled, the ratio held at 24 and vtune held at a preset."""
+def loaded_deck(env, band, vtune, time_step, full_counter=False):
+    """The loop deck's analog top level with the pump disabled, the ratio held at 24 and vtune held at a preset.
+
+    The counter is its load view unless full_counter is set.
+    """
     vdd = env["vdd"]
     sources = "".join(level_source(f"b{4 - i}", f"b{4 - i}", bit, vdd) for i, bit in enumerate(bits(band, 5)))
     sources += "".join(level_source(f"code{2 - i}", f"code{2 - i}", bit, vdd) for i, bit in enumerate(PUMP_CODE))
@@ -314,7 +411,8 @@ def loaded_deck(env, band, vtune, time_step):
     for name, value in (("en_bias", 1), ("en_vco", 1), ("en_cp", 0), ("offset_en", 1), ("preset", 0),
                         ("count_window", 0), ("count_clear", 0)):
         sources += level_source(name, name, value, vdd)
-    includes = f".include {env['header']}\n.include {env['netlist']}\n" + "".join(
+    view = "" if full_counter else counter_view(Path(env["netlist"]).read_text())
+    includes = f".include {env['header']}\n{view}.include {env['netlist']}\n" + "".join(
         f".include {ROOT / 'spice' / name}\n" for name in ("coil.spice", "vco.spice", "divider.spice", "pll.spice"))
     return f"""* loaded oscillator fit
 {includes}vana vdd 0 {vdd}

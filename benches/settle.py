@@ -46,30 +46,6 @@ class MeasureError(ValueError):
     pass
 
 
-def counter_view():
-    """freq_counter as the load that its first stage puts on ps_out, with its outputs held low.
-
-    The counter only counts, and 135 static devices would double the cost of every time step.
-    """
-    outputs = [f"count{bit}" for bit in reversed(range(12))]
-    lines = [f".subckt freq_counter vdd vss ps_out count_window count_clear {' '.join(outputs)}",
-             "* first stage gates, 4.18 um PMOS and 2.52 um NMOS",
-             "xgate_p sense ps_out vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4.18 ad=1.2122 as=1.2122 pd=8.94 ps=8.94 "
-             "mult=1 m=1",
-             "xgate_n sense ps_out vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2.52 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 "
-             "mult=1 m=1"]
-    lines += [f"r{name} {name} vss 10k" for name in outputs]
-    return "\n".join(lines + [".ends freq_counter"]) + "\n"
-
-
-def with_counter_view(deck, netlist):
-    """The deck with counter_view() ahead of the cell netlist, whose own freq_counter ngspice then ignores."""
-    line = f".include {netlist}\n"
-    if deck.count(line) != 1:
-        raise SimulationError(f"the deck does not include {netlist} exactly once")
-    return deck.replace(line, counter_view() + line)
-
-
 def cosim_seed(script=ROOT / "scripts" / "build_cosim.sh"):
     """Third accumulator's start value of the loop's modulator library, as the build script sets it."""
     text = Path(script).read_text()
@@ -247,7 +223,7 @@ def settle_deck(env, band, voltages, frequencies, ratios, state_file, largest_st
     blocks = behavioural_blocks(voltages, frequencies, state_file, len(ratios), vdd, start_phase)
     return f"""* nicfracn settling run
 .include {env['header']}
-{counter_view()}.include {env['netlist']}
+{oscillator_fit.counter_view(Path(env['netlist']).read_text())}.include {env['netlist']}
 .include {ROOT / 'spice' / 'pll.spice'}
 {blocks}
 vana vdd 0 {vdd}
@@ -284,7 +260,7 @@ def fit_tuning(env, workdir, target):
         if (band, setting) in measured:
             return measured[band, setting]
         name = f"fit_b{band:02d}_{round(setting * 1000):04d}mv"
-        deck = with_counter_view(oscillator_fit.loaded_deck(env, band, setting, FIT_TIME_STEP), env["netlist"])
+        deck = oscillator_fit.loaded_deck(env, band, setting, FIT_TIME_STEP)
         started = time.monotonic()
         spice.run(deck, workdir / name, name)
         times.append(time.monotonic() - started)

@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from oscillator_fit import (  # noqa: E402
     FitError, band_line, coil_inductance, fill_points, gain_at, lock_voltage, model_frequency, nearest_band,
-    curve_estimate, loaded_deck, neighbour_estimates, start_lines,
+    counter_view, curve_estimate, loaded_deck, neighbour_estimates, start_lines,
     oscillator_parameters, read_parameters, spice_number, tank_capacitance, tank_frequency, varactor_table,
     write_parameters,
 )
@@ -226,7 +226,7 @@ def test_garbled_parameters_fail():
 # Loaded deck
 
 def test_loaded_deck_holds_vtune_at_its_preset():
-    env = {"vdd": 1.8, "header": Path("header.spice"), "netlist": Path("cells.spice")}
+    env = {"vdd": 1.8, "header": Path("header.spice"), "netlist": CASES / "counter_small.spice"}
     deck = loaded_deck(env, 20, 0.612, 5e-12)
     lines = deck.splitlines()
     assert "vhold vtune_hold 0 0.61200" in lines
@@ -242,3 +242,45 @@ def test_start_lines_kick_the_tank_about_mid_supply():
     lines = start_lines("xvco.", 1.8).splitlines()
     assert lines[0] == ".ic v(xvco.tank_p)=0.9500 v(xvco.tank_n)=0.8500"
     assert lines[-1] == ".options noopiter"
+
+
+# Counter view
+
+SMALL_VIEW = """.subckt freq_counter vdd vss ps_out count_window count_clear count1 count0
+XMP2 vdd ps_out vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 nf=1 mult=1 m=1
+XMP3 clk ps_out vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.5 nf=1 mult=1 m=1
+XMN1 clk ps_out vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 mult=1 m=1
+XMN4 vdd ps_out vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 mult=1 m=1
+rcount1 count1 vss 10k
+rcount0 count0 vss 10k
+.ends freq_counter
+"""
+
+
+def test_counter_view_keeps_the_clock_gates():
+    print("counter view of a small counter: four clock gates, the inverter output kept, held nets on their rails")
+    assert counter_view((CASES / "counter_small.spice").read_text()) == SMALL_VIEW
+
+
+def test_loaded_deck_places_the_counter_view_ahead_of_the_netlist():
+    print("the loaded deck carries the counter view before the cell netlist, and the full deck none")
+    env = {"vdd": 1.8, "header": Path("header.spice"), "netlist": CASES / "counter_small.spice"}
+    lines = loaded_deck(env, 14, 0.9, 5e-12).splitlines()
+    include = f".include {CASES / 'counter_small.spice'}"
+    assert lines.index(".ends freq_counter") < lines.index(include)
+    assert lines.index(".include header.spice") < lines.index(".subckt freq_counter vdd vss ps_out count_window "
+                                                                "count_clear count1 count0")
+    full = loaded_deck(env, 14, 0.9, 5e-12, full_counter=True)
+    assert ".subckt freq_counter" not in full and include in full.splitlines()
+
+
+def test_counter_view_fails_without_a_counter_or_clock_gates():
+    print("counter view: a netlist without freq_counter, or whose ps_out drives no gate, fails")
+    with pytest.raises(FitError, match="no subcircuit freq_counter"):
+        counter_view((CASES / "coil_split.spice").read_text())
+    with pytest.raises(FitError, match="gate on ps_out"):
+        counter_view((CASES / "counter_no_clock.spice").read_text())
+    with pytest.raises(FitError, match="no .ends"):
+        counter_view(".subckt freq_counter vdd vss ps_out\nXM1 a ps_out vss vss sky130_fd_pr__nfet_01v8 W=1\n")
+    with pytest.raises(FitError, match="no port ps_out"):
+        counter_view(".subckt freq_counter vdd vss clk\nXM1 a clk vss vss sky130_fd_pr__nfet_01v8 W=1\n.ends\n")

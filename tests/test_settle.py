@@ -115,24 +115,6 @@ def test_period_errors_bad_edges_fail():
         settle.held_error([0.5])
 
 
-def test_counter_view_goes_ahead_of_the_netlist():
-    print("the counter's load view is placed before the cell netlist, which then loses its freq_counter")
-    deck = "* deck\n.include /a/header.spice\n.include /a/cells.spice\n.include /a/pll.spice\n"
-    lines = settle.with_counter_view(deck, "/a/cells.spice").splitlines()
-    assert lines.index(".ends freq_counter") < lines.index(".include /a/cells.spice")
-    assert lines.index(".include /a/header.spice") < lines.index(".ends freq_counter")
-    ports = lines[lines.index(".include /a/header.spice") + 1].split()
-    assert ports[:7] == [".subckt", "freq_counter", "vdd", "vss", "ps_out", "count_window", "count_clear"]
-    assert ports[7] == "count11" and ports[-1] == "count0" and len(ports) == 19
-
-
-def test_counter_view_needs_one_netlist_include():
-    with pytest.raises(settle.SimulationError, match="exactly once"):
-        settle.with_counter_view("* deck\n.include /a/header.spice\n", "/a/cells.spice")
-    with pytest.raises(settle.SimulationError, match="exactly once"):
-        settle.with_counter_view(".include /a/cells.spice\n.include /a/cells.spice\n", "/a/cells.spice")
-
-
 LISTING = """
 **** Results Data ****
 
