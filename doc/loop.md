@@ -18,6 +18,16 @@ capacitors. Each run lasts 27 ns. Its frequency is counted over whole divider pe
 the pulling that the divider's own edges cause within a period, and the mean vtune over the same periods is
 taken as the run's tuning voltage.
 
+The fit runs do not carry the whole frequency counter, which only counts and would nearly double the cost of every
+time step. `counter_view()` in `benches/oscillator_fit.py` builds its load on `ps_out` from the cell netlist of the
+run, and the deck places that view ahead of the netlist, so ngspice ignores the counter's own definition. The view
+contains every transistor of `freq_counter` whose gate is `ps_out`, at its own size. A net that a PMOS and an NMOS of
+that set share is kept, because it switches with `ps_out` as an inverter output does. Every other drain or source is
+tied to the rail that a conducting device of the held inputs (`count_window` and `count_clear`, both low) gives it,
+or else to the device's own body. The count outputs are held low through 10 kohm. For the present counter the view
+keeps 6 of its 140 transistors. The closed-loop runs and the alignment run keep the whole counter, because there the
+real counter must load `ps_out`.
+
 The fit works in three rounds. The bench runs at most three ngspice processes at a time, shared between the fit
 and the block fits below.
 
@@ -37,6 +47,33 @@ the gain is the slope at the lock point of the parabola through the three neares
 Note that the band kept is not always the one whose frequency at mid-window is nearest the target. At tt with a
 2.5 ps step the band line picks band 11, whose lock point lies at 1.22 V where the varactor's curve has flattened to
 about 5 MHz/V, and the fit moves to band 10 (0.77 V, 74 MHz/V). Both are from bench loop at tt on the schematic.
+
+### Counter view against the whole counter
+
+The fit with the counter view gives the same band, lock point and gain as the same fit with the whole counter. The
+view column comes from bench loop at tt, the other from `fit_oscillator()` run outside signoff on that bench's own
+header and cell netlist, with `loaded_deck(..., full_counter=True)`. Both are on the schematic at a 5 ps step. The
+two fits chose the same presets, so each row compares two runs at one setting.
+
+| Fit run (band, preset) | Whole counter | Counter view | Difference |
+|---|---|---|---|
+| 4, 0.900 V | 2.602927990 GHz | 2.602926448 GHz | -0.59 ppm |
+| 20, 0.900 V | 2.366293912 GHz | 2.366293842 GHz | -0.03 ppm |
+| 14, 0.540 V | 2.436712080 GHz | 2.436711046 GHz | -0.42 ppm |
+| 14, 0.776 V | 2.442774504 GHz | 2.442790013 GHz | +6.35 ppm |
+| 14, 0.830 V | 2.444870895 GHz | 2.444871145 GHz | +0.10 ppm |
+| 14, 0.884 V | 2.447113154 GHz | 2.447112391 GHz | -0.31 ppm |
+| 14, 1.260 V | 2.459994285 GHz | 2.459993620 GHz | -0.27 ppm |
+| Band, lock point | 14, 0.85695 V | 14, 0.85697 V | |
+| Gain at the lock point | 41.536 MHz/V | 41.518 MHz/V | -0.04 % |
+
+A fit run took 81.5 s with the whole counter and 53.5 s with the view (band 14 at 0.89 V, three runs at once, other
+simulations sharing the cores). The operating point and the deck's set-up take 5.5 s of a view run (the same deck
+with a 10 ps transient, run alone), so the operating point was left as it is.
+
+The run length stays at 27 ns. A 17 ns run ends before the third divider edge (22.6 ns at band 14 and 0.89 V), so
+only the first divider period, from 3.0 to 12.8 ns, could be counted. That period runs 366 ppm faster than the next
+one while the oscillator's amplitude settles (2.448277 GHz against 2.447381 GHz, whole counter, tt, schematic).
 
 The fit gives the oscillator keys of the model parameters file. `vco_inductance` is the coil model's inductance. The
 band line gives `vco_c_unit` and the tank capacitance at band 0. Frequency alone cannot split that constant between

@@ -18,7 +18,7 @@ with the top level's wiring and wire estimates. Three subcircuits defined in the
 |---|---|
 | vco | Passes vtune on to `ck_div`, and loads `ib` with a copy of the tail mirror's diode |
 | divider | An event-driven oscillator (XSPICE `d_osc`) runs at f(vtune) divided by the ratio of the period under way, so it rises once each divider period. A counter (`d_state`) steps through one period of the modulator's ratios and gives the oscillator the next ratio at each edge. The edge leaves through a 30 ps bridge, 100 ohm and a kit `buf_2` |
-| freq_counter | The gates of the counter's first stage on `ps_out` (4.18 um PMOS and 2.52 um NMOS), with the count outputs held low |
+| freq_counter | Every transistor of the cell's netlist whose gate is `ps_out`, with the count outputs held low (`counter_view()` of `benches/oscillator_fit.py`, see `doc/loop.md`) |
 
 f(vtune) is a table over the tuning window, extended to both rails along its end segments. The divider's edges
 therefore fall at the times that the oscillator's computed periods give, and not on the analog time grid. A phase
@@ -32,7 +32,7 @@ point can lie up to a whole largest step before the read, while vtune still fall
 one period to the next. The divider view therefore tracks vtune while its output is high and holds it over the low
 half, so the long half is timed from vtune at the falling edge, which is a time point of the run.
 
-`freq_counter` only counts `ps_out`, which the behavioural divider does not drive. Its 135 static devices doubled the
+`freq_counter` only counts `ps_out`, which the behavioural divider does not drive. Its 140 static devices doubled the
 cost of every time step, so the deck defines the load view ahead of the cell netlist, and ngspice then ignores the
 netlist's own definition with a warning.
 
@@ -44,8 +44,8 @@ cycles, which hold 2446 oscillator cycles. `div_clk` carries the modulator's clo
 ## Oscillator fit
 
 The bench fits the oscillator in the loop deck's top level with the pump off (`loaded_deck` of
-`benches/oscillator_fit.py`, 27 ns at a 5 ps step), with the counter's load view in place of `freq_counter`. At tt
-that view cuts a fit run from 80 s to 35 s, and moves its frequency by less than 7 ppm. The fit takes five runs:
+`benches/oscillator_fit.py`, 27 ns at a 5 ps step), which carries the counter's load view in place of
+`freq_counter` as every loaded fit run does. The fit takes five runs:
 
 1. Bands 4 and 20 at mid-window give the band line, and the band nearest 2.446 GHz on it is chosen.
 2. That band is run at mid-window and 6 % of the supply either side, and the three points form the table.
