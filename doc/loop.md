@@ -75,6 +75,21 @@ The run length stays at 27 ns. A 17 ns run ends before the third divider edge (2
 only the first divider period, from 3.0 to 12.8 ns, could be counted. That period runs 366 ppm faster than the next
 one while the oscillator's amplitude settles (2.448277 GHz against 2.447381 GHz, whole counter, tt, schematic).
 
+The two benches that fit the oscillator at the corner gave the figures below at tt on the schematic, with other
+simulations sharing the cores. The earlier runs had the whole counter in the fit and an earlier tree. Their lock
+point (0.889 V) differs from the present one because of that tree, since the whole counter on the present tree
+gives 0.857 V as well.
+
+| Bench at tt | Wall time | Figures |
+|---|---|---|
+| loop, earlier run | 15.5 min | residual_pct 83.06 %, agreement_pct 15.00 %, fit 14, 0.889 V, 40.70 MHz/V |
+| loop, counter view | 13.0 min (30 runs) | residual_pct 83.7 %, agreement_pct 18.01 %, fit 14, 0.857 V, 41.52 MHz/V |
+| model, earlier run | 12.4 min | lock_time 34.03 us, phase_margin 69.47 deg, bandwidth 0.884 MHz |
+| model, counter view | 8.7 min | lock_time 36.12 us, phase_margin 69.34 deg, bandwidth 0.8996 MHz |
+
+In bench loop everything before the closed loop (the fit, the alignment run and the start run) now takes about
+5 min, and the two closed-loop runs, which keep the whole counter, take 7.8 min.
+
 The fit gives the oscillator keys of the model parameters file. `vco_inductance` is the coil model's inductance. The
 band line gives `vco_c_unit` and the tank capacitance at band 0. Frequency alone cannot split that constant between
 the fixed tank and the varactor, so `vco_c_fixed` is it less the varactor pair's small-signal differential
