@@ -244,7 +244,7 @@ def subcircuit_body(text, name):
 def counter_view(text, name="freq_counter", clock="ps_out", held=("count_window", "count_clear")):
     """freq_counter as the load on its clock: every transistor whose gate is the clock, the outputs held low.
 
-    The counter only counts in the fit, and its 140 static devices would double the cost of every time step.
+    The counter only counts in the fit, and its whole netlist would nearly double the cost of every time step.
     A kept device keeps a net that a kept PMOS and a kept NMOS share, since that net switches with the clock as an
     inverter output. Any other net goes to the rail that a held input's conducting device ties it to, or else to the
     device's own body.

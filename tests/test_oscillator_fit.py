@@ -282,5 +282,8 @@ def test_counter_view_fails_without_a_counter_or_clock_gates():
         counter_view((CASES / "counter_no_clock.spice").read_text())
     with pytest.raises(FitError, match="no .ends"):
         counter_view(".subckt freq_counter vdd vss ps_out\nXM1 a ps_out vss vss sky130_fd_pr__nfet_01v8 W=1\n")
+    twice = (CASES / "counter_small.spice").read_text() * 2
+    with pytest.raises(FitError, match="defined twice"):
+        counter_view(twice)
     with pytest.raises(FitError, match="no port ps_out"):
         counter_view(".subckt freq_counter vdd vss clk\nXM1 a clk vss vss sky130_fd_pr__nfet_01v8 W=1\n.ends\n")
