@@ -170,6 +170,10 @@ Both corners settle in about the same time, from a preset 11 mV (tt) and 3.5 mV 
 ss_hot meets the row now that the band is chosen from the loaded oscillator with the lock point near mid-window.
 vtune_final_v is the value at the last time point, inside a reference cycle's ripple of about 9 mV.
 
+A rerun at tt with the counter view built from the netlist (freq_counter then in the bench's cell list) gave
+freq_error_ppm 0.279, settle_time_us 9.998, band 14 with the lock point at 0.856 V and 40.7 MHz/V, fit_minutes 4.70
+and bench_minutes 17.59, on a shared machine.
+
 Short runs at tt on the same machine, with fewer simulations beside them, gave about 35 s for a fit run, 28 s for a
 modulator period at trtol 7 and 62 s at trtol 1. That puts the bench alone at about 11 minutes a corner (2.9 minutes
 of fit, 3.7 minutes for eight periods at trtol 7 and 4.1 minutes for four at trtol 1). Before these changes a fit
