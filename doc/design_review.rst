@@ -148,16 +148,19 @@ Third review
      - f(vtune) fitted at five or more voltages around the lock point from the oscillator loaded and biased as in
        the loop deck, and a linear loop with the fitted figures checked against the transistor residual.
      - ``benches/oscillator_fit.py`` (the loop deck's own pll with the pump off, every point inside the window).
-       Bench model prints the linear and the model's ten-cycle residual. agreement itself is pending, because the
-       loop bench does not run the model yet.
+       Bench loop runs the model on the same step from the same fits and prints the transistor, model and linear
+       residuals and agreement_pct. The pump is fitted from net charge per cycle, the bench starts at the balance
+       point of the offset current, and the varactor gates' bias settles within a few ns, so the linear loop came
+       within 1.7 points of the transistors at tt (doc/loop.md, doc/vco.md).
    * - T2
      - The window cell and the counter would push the loop deck to 720 to 900 devices and 26 to 33 minutes a
        corner.
      - serious
-     - A 33-device window cell, a 135-device counter, a 5 ps step checked against 2.5 ps at tt, and the runs with
-       and without the step side by side.
+     - A 37-device window cell, a 140-device counter, a 5 ps step checked against 2.5 ps at tt, the runs with
+       and without the step side by side, and the oscillator fits on the counter's input load alone.
      - Bench loop prints its device count and each run's time. At tt the two steps gave 0 wrong counts each and
-       residuals 0.8 of a point apart (doc/loop.md).
+       residuals 0.8 of a point apart (doc/loop.md). The bench still takes about 13 minutes alone at tt, against
+       the 15 inside a whole run (pending ``loop_runtime``).
    * - T3
      - At ss_hot one sample read 59.4 ps, of which current mismatch explains 13 to 18 ps.
      - serious
@@ -168,9 +171,10 @@ Third review
    * - T4
      - An UP pulse in lock can last 2.5 ns at ff_cold, past a 2.3 ns sampling edge.
      - moderate
-     - A window delay made of a replica of the reset path and a starved ramp on a MIM capacitor, within 4 ns.
-     - Bench pump prints window_lead_ns against lock_lead_ns at each corner. Bench logic locks at 23.41 with
-       M = 65535. At the crossings ff_hot and ss_cold the window fails (pending ``window_crossings``).
+     - A window delay made of a replica of the reset path and a starved ramp on a gate-oxide capacitor, fed by
+       the pump's temperature-flat reference current, within 4 ns.
+     - Bench pump prints window_lead_ns against lock_lead_ns at each corner, and ``make crossings`` at the four
+       crossings (doc/crossings.md). Bench logic locks at 23.41 with M = 65535.
    * - T5
      - A commit followed by a write before the transfer ends hands the modulator a set that was never checked.
      - moderate

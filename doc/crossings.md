@@ -111,8 +111,9 @@ estimate of the oscillator-to-divider coupling, since the prescaler is not drawn
 
 At ss_cold the model waits on the oscillator. Its fit deck in band 4 at 0.855 V saw one divider edge in 27 ns, and
 bench model stopped. Gmin and source stepping failed there, and the transient operating point ignored the preset
-voltages, so vtune sat at about 0.25 V instead of 0.855 V. This is the same fault as the one that stops the
-oscillator fit at ff_cold (pending row vco_operating_point), now seen at ss_cold too.
+voltages, so vtune sat at about 0.25 V instead of 0.855 V. This is the fault that stopped the
+oscillator fit at ff_cold, whose cause was later found in the bank's minimum-length switches (doc/vco.md, Operating
+point). These crossing runs were made before the switches were lengthened and have not been repeated since.
 
 At ff_high the first pair of oscillator fit decks (bands 4 and 20 at 0.945 V) was still running after 21 minutes,
 against 8 to 11 minutes for the same pair at ss_cold, and the run was ended there, before the bench's own
@@ -124,7 +125,7 @@ model row was met.
 | Crossing | Bench | Result | Owner block |
 |---|---|---|---|
 | ff_high | vco | loaded-gain deck past the 20-minute time-out | oscillator |
-| ss_cold | model | oscillator fit stops on the operating point | oscillator (vco_operating_point) |
+| ss_cold | model | oscillator fit stopped on the operating point, before the bank switches were lengthened | oscillator |
 | ff_high | model | stopped in the oscillator fit after 21 minutes | oscillator and model |
 
 The mismatch samples of static_phase_error, and the loop and settle benches, were not run at the crossings.
