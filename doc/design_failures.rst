@@ -298,12 +298,23 @@ Model
    * - At ss_hot the model railed vtune at 23.41 and at 2.34 GHz
      - The search keeps the band nearest the target at mid-window, and the fitted tuning curve rises only 5.4 MHz
        above mid-window against a 16 MHz band step, so a target just above that band is out of reach
-     - None yet. The search must keep the band whose mid-window frequency lies above the target, or the varactor
-       must be centred on the window, which is listed as pending
+     - The varactor was centred on the window. On the centred oscillator every lock point of bench model at tt and
+       ss_hot lies inside the window (doc/logic.md)
    * - At ss, high passives, 1.71 V and -40 C (crossing ss_cold) the oscillator fit saw one divider edge in 27 ns
      - Gmin and source stepping failed, and the transient operating point ignored the preset, so vtune sat near
        0.25 V, as at ff_cold
-     - None yet. The oscillator cell must reach its operating point on its own
+     - Seen before the bank switches were lengthened for the operating point at ff_cold (Modulator and loop bench
+       above), and not repeated since
+   * - At ff_cold the model's rail assertion stopped bench model and the loop bench's model run, 0.3 us after the
+       search ended (whole CI run after the pump's reference was made flat)
+     - The search kept band 19, whose whole tuning range is 2.441 to 2.462 GHz, with the lock point at 0.92 V. The
+       model's records show each divider edge 3.5 ns after a reference edge and DN pulses of 6.5 to 7 ns, so the
+       detector paired each divider edge with the next reference edge. At 326 uA these drove vtune from 0.945 V to
+       ground, and the assertion that holds vtune inside the rails fired. How the pairing arose at the pump's enable
+       was not traced further
+     - None yet. The first pair after the pump's enable must be a reference edge followed by its own divider edge
+       (the enable placed just after a reference edge, or the divider restarted on one), and the model and the
+       transistor loop must then start the same way
 
 Logic
 -----

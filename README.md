@@ -17,7 +17,7 @@ drawn, that coupling is the wire estimate `c_couple_vco_div` in `spice/pll.spice
    | band, pump code, enables, preset ------------------------------------------------> bank, coil)
    | count[11:0] <-- freq_counter <--------------------------------------+          out_buffer -> clk_out
    +-- APB registers (pclk), lock, lock_lost
- bias (beta multiplier) -> oscillator tail, pump, cp_amp, lock window ramp
+ bias (beta multiplier, flat pump reference) -> oscillator tail, cp_amp, pump, lock window ramp
 ```
 
 The analog blocks are transistor schematics. The logic (`rtl/`) is synthesisable SystemVerilog: the start-up
@@ -89,6 +89,7 @@ clean run ends SIGNOFF OPEN.
 | `make sim` | The transistor loop at typical: fits the oscillator, aligns the reference, runs three cycles in lock, a 300 ps reference step and ten more cycles |
 | `make loop-behavioural` | The same bench on behavioural blocks, for loop development |
 | `make model` | Builds the real-number model with its testbench (Verilator) |
+| `make crossings` | The vco, bias, pump and model benches at the four corner crossings, outside CI (doc/crossings.md) |
 | `signoff sim signoff/nicfracn.toml BENCH --corner tt` | One bench (vco, bias, pump, loop, model, settle or logic) at one corner |
 
 Both `make test` and `make sim` build what they need from source. `.ci/run` installs the packages that they use on a
@@ -104,7 +105,7 @@ the kit under `$PDK_ROOT` come with the build machine.
 | `rtl/` | The logic: sequencer, band search, lock detector, registers, divider domain with the MASH 1-1-1 modulator, and the d_cosim wrapper |
 | `model/` | The real-number model, one module a block, and its testbench |
 | `benches/` | Command benches (`vco`, `bias`, `pump`, `loop`, `model`, `settle`, `logic`), the shared oscillator and block fits, their measurements, and the behavioural loop blocks |
-| `scripts/` | Modulator library build, the seed search, and the generator of `cells/freq_counter.sch` |
+| `scripts/` | Modulator library build, the seed search, the generator of `cells/freq_counter.sch`, the crossings run and the varactor's step deck |
 | `tests/` | Unit tests of the measurements and the modulator, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | Configuration, locked limits and the pending list |
 | `doc/` | Block notes, design failures and the design review table |
@@ -123,5 +124,6 @@ the kit under `$PDK_ROOT` come with the build machine.
 | `doc/model.md` | Real-number model, its parameters file and bench model |
 | `doc/loop.md` | Transistor loop bench: fits, preset start, step response and figures |
 | `doc/settle.md` | Settling run with a behavioural oscillator and divider |
+| `doc/crossings.md` | Benches at the corner crossings |
 | `doc/design_failures.rst` | Each design failure met, with its cause and fix |
 | `doc/design_review.rst` | Review findings, their fixes and the test or run that covers each |
