@@ -29,50 +29,46 @@ and is fitted to block simulations at each corner. Everything not built or not m
 ## Results
 
 The figures below come from the CI run (`.ci/run` in a fresh clone with an empty HOME, which ends in
-`signoff run signoff/nicfracn.toml`) of the commit "Oscillator decks carry a shunt for the operating point", on the
-schematic netlists of the leaf cells, since no layout exists yet. The bench column names the bench, and each value
-column its corner. The model figures in the second table come from one run of bench model alone, noted there.
+`signoff run signoff/nicfracn.toml`) of the commit "Pending: varactor bias settles, agreement figures", which ended SIGNOFF FAIL (see below). The analog
+figures come from the schematic netlists of the leaf cells, since no layout exists yet, and the rows of bench model
+from the real-number model fitted to those schematics at each corner. The bench column names the bench, and each
+value column its corner.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|
-| Least band overlap (band_overlap) | at least 20 % | 43.8 % | 27.3 % | 52.1 % | vco | met |
-| Lowest frequency in the window (band_low) | at most 2.34 GHz | 2.223 GHz | 2.118 GHz | 2.310 GHz | vco | met |
-| Highest frequency in the window (band_high) | at least 2.46 GHz | 2.688 GHz | 2.605 GHz | 2.752 GHz | vco | met |
+| Least band overlap (band_overlap) | at least 20 % | 43.95 % | 28.78 % | 51.4 % | vco | met |
+| Lowest frequency in the window (band_low) | at most 2.34 GHz | 2.226 GHz | 2.120 GHz | 2.312 GHz | vco | met |
+| Highest frequency in the window (band_high) | at least 2.46 GHz | 2.688 GHz | 2.605 GHz | 2.751 GHz | vco | met |
 | Coil Q at 2.4 GHz (coil_q) | 10.5 to 11.5 at tt | 11.01 | | | vco | met |
 | Wrong divider periods at ratios 16 and 31, top band (divider_top) | 0 | 0 | 0 | 0 | vco | met |
-| freq_counter count against the exact count (counter_errors, own row) | 0 | 0 | 0 | 0 | vco | met |
+| freq_counter count against the exact count, also 5 us after the window (counter_errors, own row) | 0 | 0 | 0 | 0 | vco | met |
 | Bias start, slower of ramp and enable (bias_start) | at most 2 us | 0.81 us | 0.80 us | 0.81 us | bias | met |
-| Reference spur (ref_spur) | at most -45 dBc | -65.9 dBc | -68.9 dBc | -63.5 dBc | pump | met |
-| Static phase error, worst of 10 mismatch samples (static_phase_error) | at most 50 ps | 35.5 ps | 36.8 ps | 39.4 ps | pump | met |
+| Reference spur (ref_spur) | at most -45 dBc | -66.1 dBc | -68.7 dBc | -63.9 dBc | pump | met |
+| Static phase error, worst of 10 mismatch samples (static_phase_error) | at most 50 ps | 35.4 ps | 36.5 ps | 39.3 ps | pump | met |
 | Wrong counts in the transistor loop (lock_tt, lock) | 0 | 0 | 0 | no value | loop | lock_tt met, lock pending |
-| Phase step left after ten cycles (correction_tt, correction) | 0 to 95 % | 85.4 % | 83.0 % | no value | loop | correction_tt met, correction pending |
-| Power of the analog blocks in the loop (power) | at most 90 mW at tt | 9.20 mW | | | loop | met |
+| Phase step left after ten cycles (correction_tt, correction) | 0 to 95 % | 82.08 % | 84.01 % | no value | loop | correction_tt met, correction pending |
+| Model against transistors on the same step (agreement) | at most 20 % | 10.85 % | 3.12 % | no value | loop | pending |
+| Power of the analog blocks in the loop (power) | at most 90 mW at tt | 9.88 mW | | | loop | met |
+| Frequency error of the settling run (settle) | at most 1 ppm | 0.200 ppm | 0.798 ppm | 0.628 ppm | settle | met |
+| Lock from reset at 24.46, search included (lock_time) | at most 40 us | 36.59 us | 35.95 us | no value | model | pending |
+| Phase margin, least of 2.34, 2.40 and 2.46 GHz (phase_margin) | at least 55 deg | 69.20 deg | 69.57 deg | no value | model | pending |
+| Closed-loop bandwidth (loop_bandwidth) | 0.8 to 1.25 MHz at tt | 0.902 MHz | | | model | met |
+| Largest fractional spur with the wire estimate (frac_spur) | at most -40 dBc | -57.9 dBc | -60.1 dBc | no value | model | pending, no extracted coupling |
 | Failed cases of the logic bench around the model (logic_bench) | 0 | 0 of 20 | | | logic | met |
 | Unknown outputs after reset in Icarus (logic_reset) | 0 | 0 | | | logic | met |
 
-At ff_cold the oscillator fit of the loop, model and settle benches stops, because the centred varactor leaves the
-operating point singular there (`signoff/pending`, row vco_operating_point). In the CI run bench model stopped in
-its filter fit on the varactor's new enable port, which was mended afterwards, and bench settle ran past its
-40-minute limit at tt and ss_hot. jitter and the flow's rows are not built yet.
+At ff_cold the loop bench's transistor runs finished, but bench model and the loop bench's model run of the same
+step stopped on the model's assertion that holds vtune inside the rails: after the band search ended in band 19,
+the detector paired each divider edge with the next reference edge and drove vtune to ground
+(doc/design_failures.rst, Model). The loop, model and settle benches lock in band 14 at tt and band 8 at ss_hot,
+within 30 mV of the window centre, at 38 to 40 MHz/V. The linear loop from the fitted figures leaves 80.25 % of the
+step at tt and 83.55 % at ss_hot, 1.83 and 0.46 points from the transistors. jitter and the flow's rows are not
+built yet.
 
-Bench model alone at tt (`signoff sim signoff/nicfracn.toml model --corner tt`, commit "Model fits: the filter fit
-enables the varactor's bias", model):
-
-| Row | Limit | tt | Status |
-|---|---|---|---|
-| Lock from reset at 24.46, search included (lock_time) | at most 40 us | 34.0 us (search ends at 19.8 us) | pending until every corner runs |
-| Phase margin, least of 2.34, 2.40 and 2.46 GHz (phase_margin) | at least 55 deg | 69.5 deg | pending until every corner runs |
-| Closed-loop bandwidth (loop_bandwidth) | 0.8 to 1.25 MHz | 0.879 MHz | pending until seen in a whole run |
-| Largest fractional spur with the wire estimate (frac_spur) | at most -40 dBc | -57.9 dBc | pending, no extracted coupling |
-
-The model locks at 0.887 V in band 14, 13 mV from the window centre, with 40.9 MHz/V. It leaves 79.9 % of the
-300 ps step after ten cycles, the linear loop with the same fits 79.8 %, and the transistor loop 85.4 %.
-
-CI took about 50 minutes on eight cores, of which signoff's spec group took 40, set by bench settle's time-out, and
-the faults one. Inside that run the loop bench
-took 23 minutes at tt and ss_hot (12 ngspice runs, 43 minutes of ngspice, 738 devices in the deck, 695 of them in
-`pll`), the vco bench 6 to 10 minutes a corner, the pump's main runs 4 to 7 minutes and its samples 1 to 3 minutes,
-the logic bench one minute and the bias bench seconds. Bench model alone took 11 minutes at tt.
+CI took 67 minutes on eight cores, over its 60-minute bound, and ended SIGNOFF FAIL: the planted C2 slip could not be shown caught at ff_cold, where phase_margin gives no value without it either. That fault is now on the pending list, as signoff asks, but no whole CI run has been made since. signoff's spec group took 45 minutes and its faults group 20. Inside that run the loop bench took
+24 to 28 minutes a corner (30 ngspice runs, 873 devices in the deck), bench settle 31 to 34, bench model about 21,
+the vco bench 6 to 10, the pump's main runs 6 to 7 and its samples about one, the logic bench one minute and the bias
+bench seconds. Alone at tt the loop bench takes about 13 minutes, bench model about 9 and bench settle about 11.
 
 ## Sign-off
 
