@@ -43,6 +43,12 @@ HOLD_CLOCK_CYCLES = 10
 # The hold run's clock corners are breakpoints and the counter is idle for most of its 5 us, so 200 ps steps serve
 HOLD_STEP = 200e-12
 
+# Counter outputs, most significant first, with the inverter and wire that load each
+COUNT_OUTPUTS = [f"count{bit}" for bit in reversed(range(COUNTER_BITS))]
+COUNT_PROBES = " ".join(f"v({name})" for name in COUNT_OUTPUTS)
+COUNT_LOADS = "\n".join(f"xin{bit} count{bit} 0 0 vb vb in{bit} sky130_fd_sc_hd__inv_1\nc_wire_count{bit} count{bit} 0 5f"
+                        for bit in range(COUNTER_BITS))
+
 
 def includes(env):
     return f""".include {env['header']}
@@ -289,10 +295,9 @@ def counter_deck(env, common):
     """
     vdd = env["vdd"]
     times = counter_times()
-    outputs = " ".join(f"count{bit}" for bit in reversed(range(COUNTER_BITS)))
+    outputs = " ".join(COUNT_OUTPUTS)
     preset = " ".join(preset_state(COUNTER_PRESET, vdd))
-    loads = "\n".join(f"xin{bit} count{bit} 0 0 vb vb in{bit} sky130_fd_sc_hd__inv_1\nc_wire_count{bit} count{bit} 0 5f"
-                      for bit in range(COUNTER_BITS))
+    loads = COUNT_LOADS
     stop = times["cleared"] + 1e-9
     return f"""* frequency counter on the oscillator, prescaler dividing by 4
 {oscillator_lines(env, 0.75 * vdd, 0, loads="divider", start=common)}
@@ -318,9 +323,9 @@ c_wire_count_clear count_clear 0 5f
 
 .ic {preset}
 .control
-save v(ps_out) v(count_window) {" ".join(f"v(count{bit})" for bit in reversed(range(COUNTER_BITS)))}
+save v(ps_out) v(count_window) {COUNT_PROBES}
 tran {STEP} {stop:.4e} 0 {STEP}
-wrdata counter.txt v(ps_out) v(count_window) {" ".join(f"v(count{bit})" for bit in reversed(range(COUNTER_BITS)))}
+wrdata counter.txt v(ps_out) v(count_window) {COUNT_PROBES}
 .endc
 .end
 """
@@ -333,7 +338,7 @@ def counter_check(env, workdir, common):
     vdd = env["vdd"]
     times = counter_times()
     spice.run(counter_deck(env, common), workdir, "counter")
-    columns = ["ps_out", "window"] + [f"count{bit}" for bit in reversed(range(COUNTER_BITS))]
+    columns = ["ps_out", "window", *COUNT_OUTPUTS]
     trace = spice.read_wrdata(workdir / "counter.txt", columns)
     time = trace["time"]
     outputs = columns[2:]
@@ -410,9 +415,8 @@ def hold_deck(env, frequency):
     """
     vdd = env["vdd"]
     times = hold_times()
-    outputs = " ".join(f"count{bit}" for bit in reversed(range(COUNTER_BITS)))
-    loads = "\n".join(f"xin{bit} count{bit} 0 0 vb vb in{bit} sky130_fd_sc_hd__inv_1\nc_wire_count{bit} count{bit} 0 5f"
-                      for bit in range(COUNTER_BITS))
+    outputs = " ".join(COUNT_OUTPUTS)
+    loads = COUNT_LOADS
     stop = times["cleared"] + 1e-9
     return f"""* frequency counter holding its count with ps_out stopped
 .include {env['header']}
@@ -436,9 +440,9 @@ xcounter vdd 0 ps_out count_window count_clear {outputs} freq_counter
 
 .ic {" ".join(preset_state(COUNTER_PRESET, vdd))}
 .control
-save v(ps_out) v(count_window) {" ".join(f"v(count{bit})" for bit in reversed(range(COUNTER_BITS)))}
+save v(ps_out) v(count_window) {COUNT_PROBES}
 tran 20p {stop:.4e} 0 {HOLD_STEP}
-wrdata hold.txt v(ps_out) v(count_window) {" ".join(f"v(count{bit})" for bit in reversed(range(COUNTER_BITS)))}
+wrdata hold.txt v(ps_out) v(count_window) {COUNT_PROBES}
 .endc
 .end
 """
@@ -451,7 +455,7 @@ def hold_check(env, workdir, frequency):
     vdd = env["vdd"]
     times = hold_times()
     spice.run(hold_deck(env, frequency), workdir, "hold")
-    columns = ["ps_out", "window"] + [f"count{bit}" for bit in reversed(range(COUNTER_BITS))]
+    columns = ["ps_out", "window", *COUNT_OUTPUTS]
     trace = spice.read_wrdata(workdir / "hold.txt", columns)
     time = trace["time"]
     try:
