@@ -5,7 +5,9 @@ import math
 import re
 import subprocess
 import sys
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -146,18 +148,31 @@ def step_response(parameters, workdir, model=None, setting=MAIN_SETTING, step_cy
 
 
 def fit_parameters(environment, path):
-    """Fit every key of the parameters file at the corner: the loaded oscillator first, then the other blocks at
-    its lock point."""
+    """Fit every key of the parameters file at the corner.
+
+    The loaded oscillator and the blocks that do not depend on its lock point share FIT_PARALLEL processes, and the
+    pump and the filter follow at the lock point.
+    """
     import count
     import model_fit
     import spice
     workdir = environment["dir"]
+    slots = threading.BoundedSemaphore(FIT_PARALLEL)
+    runner = oscillator_fit.Runner(workdir, FIT_PARALLEL, slots)
+    side = ThreadPoolExecutor(max_workers=1)
     try:
-        runner = oscillator_fit.Runner(workdir, FIT_PARALLEL)
+        blocks = side.submit(model_fit.fit_blocks, environment, workdir, slots)
         fit = oscillator_fit.fit_oscillator(environment, runner, TARGET_FREQUENCY, FIT_TIME_STEP)
-        values, notes = model_fit.fit_all(environment, workdir, fit["vtune"])
+        values = {"corner": environment["corner"], "vdd": environment["vdd"]}
+        values.update(model_fit.fit_at_lock(environment, workdir, fit["vtune"], slots))
+        found, notes = blocks.result()
+        values.update(found)
     except (oscillator_fit.FitError, model_fit.FitError, spice.SimulationError, count.CountError) as error:
         raise ModelError(f"block fits failed: {error}") from None
+    finally:
+        side.shutdown(cancel_futures=True)
+    notes.insert(0, f"Block fits at {environment['corner']}, {environment['vdd']} V, {environment['temp']} C, from "
+                    "benches/model_fit.py and benches/oscillator_fit.py")
     values.update(oscillator_fit.oscillator_parameters(fit))
     for note in notes:
         print(f"  {note}", flush=True)

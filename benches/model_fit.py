@@ -3,6 +3,8 @@
 import math
 import re
 import sys
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -34,15 +36,25 @@ OFFSET_WINDOW = (3e-9, 6e-9)
 FILTER_FREQUENCIES = "dec 2 1k 100meg"
 FILTER_MISFIT = 0.02
 
-# Divider run
+# Divider run: three div_clk edges, the third near 23 ns at every corner
 TANK_SWING = 0.5
-DIVIDER_STOP = 36e-9
+DIVIDER_STOP = 28e-9
+DIVIDER_STEPS = 50
 
 # Bias run
 BIAS_ENABLE = 0.1e-6
 BIAS_STOP = 1.1e-6
 BIAS_TAIL = 0.3e-6
 BIAS_STARTED = 10e-6
+
+# Lock window runs: estimates on a long UP pulse, then ascending leads about the estimate
+# Each run ends 0.5 ns after the reference edge that reads its last pulse.
+WINDOW_LONG_LEAD = 6e-9
+WINDOW_HISTORY = 0.2e-9
+WINDOW_SPACING = 20e-12
+WINDOW_PULSES = 12
+WINDOW_MOVES = 2
+WINDOW_READ = 0.5e-9
 
 # Oscillator start run
 VCO_ENABLE = 0.1e-9
@@ -427,7 +439,7 @@ xdetector_load div_clk vdd vdd 0 0 vdd vdd detector_q sky130_fd_sc_hd__dfrtp_1
 xmodulator_load div_clk 0 0 vdd vdd modulator_clock sky130_fd_sc_hd__clkbuf_1
 xcounter_load ps_out 0 0 vdd vdd counter_clock sky130_fd_sc_hd__clkbuf_1
 .options method=trap
-.tran 2p {DIVIDER_STOP:.4e} 0 {period / 100:.3e}
+.tran 2p {DIVIDER_STOP:.4e} 0 {period / DIVIDER_STEPS:.3e}
 .control
 run
 wrdata divider.dat v(tank_p) v(tank_n) v(ck_div) v(div_clk)
@@ -581,40 +593,213 @@ def fit_vco_start(env, workdir, band=16):
 
 # Lock window
 
-def fit_window(env, workdir):
-    """The lock window's delay, or None while the netlist holds no lock window cell."""
-    if not re.search(r"^\s*\.subckt\s+lock_window\b", env["netlist"].read_text(), re.MULTILINE | re.IGNORECASE):
+def pulse_ends(data, vdd, pulses):
+    """End of each UP pulse after its reference edge, and whether the reference edge after it reads in window.
+
+    Pulse k starts on reference edge k and is read on edge k + 1, as the logic reads in_window.
+    """
+    try:
+        reference = count.edge_times(data["time"], data["ref"], vdd / 2)
+        up_rises = count.edge_times(data["time"], data["up"], vdd / 2)
+        up_falls = count.edge_times(data["time"], data["up"], vdd / 2, rising=False)
+    except count.CountError as error:
+        raise FitError(f"window: {error}") from None
+    if reference.size < pulses + 1:
+        raise FitError(f"window: {reference.size} reference edges for {pulses} pulses, {pulses + 1} needed")
+    ends, readings = [], []
+    for edge, following in zip(reference[:pulses], reference[1:pulses + 1]):
+        rise = up_rises[(up_rises >= edge) & (up_rises < following)]
+        if rise.size != 1:
+            raise FitError(f"window: {rise.size} UP pulses start in the cycle at {edge * 1e9:.2f} ns, not one")
+        fall = up_falls[(up_falls > rise[0]) & (up_falls < following)]
+        if fall.size == 0:
+            raise FitError(f"window: the UP pulse at {edge * 1e9:.2f} ns does not end within its cycle")
+        ends.append(fall[0] - edge)
+        readings.append(bool(np.interp(following, data["time"], data["in_window"]) > vdd / 2))
+    return np.array(ends), np.array(readings)
+
+
+def window_bracket(ends, readings):
+    """Latest pulse end read in window and earliest read out, None where every pulse reads the other way.
+
+    Longer pulses must never read in window after a shorter one has read out.
+    """
+    ends = np.asarray(ends, dtype=float)
+    readings = np.asarray(readings, dtype=bool)
+    if ends.ndim != 1 or ends.shape != readings.shape or ends.size < 2:
+        raise FitError("window: needs two pulses or more, each with one reading")
+    if not np.all(np.isfinite(ends)) or np.any(ends <= 0):
+        raise FitError("window: pulse ends are not all positive and finite")
+    order = np.argsort(ends)
+    ends, readings = ends[order], readings[order]
+    if np.any(readings[1:] & ~readings[:-1]):
+        raise FitError("window: a pulse reads in window after a shorter one read out")
+    inside = ends[readings]
+    outside = ends[~readings]
+    return (float(inside[-1]) if inside.size else None), (float(outside[0]) if outside.size else None)
+
+
+def window_estimate(data, vdd):
+    """Latest UP end that should read in window, from the last two pulses of a run, the last a long UP pulse.
+
+    The ramp trips `long` on the long pulse at the moment that decides a shorter pulse, less the delay from UP's
+    end to `either`'s, which is taken on the pulse before. Also returns the time from the long pulse's reference
+    edge to the end of its UP pulse.
+    """
+    time = data["time"]
+    try:
+        reference = count.edge_times(time, data["ref"], vdd / 2)
+        up_falls = count.edge_times(time, data["up"], vdd / 2, rising=False)
+        either_falls = count.edge_times(time, data["either"], vdd / 2, rising=False)
+        long_rises = count.edge_times(time, data["long"], vdd / 2)
+    except count.CountError as error:
+        raise FitError(f"window estimate: {error}") from None
+    if reference.size < 3:
+        raise FitError(f"window estimate: {reference.size} reference edges, 3 needed")
+    before, edge, after = reference[-3:]
+
+    def single(times, start, stop, what):
+        found = times[(times > start) & (times < stop)]
+        if found.size != 1:
+            raise FitError(f"window estimate: {found.size} {what}, not one")
+        return found[0]
+
+    gate_delay = single(either_falls, before, edge, "ends of either") - single(up_falls, before, edge, "ends of UP")
+    tripped = long_rises[(long_rises > edge) & (long_rises < after)]
+    if tripped.size == 0:
+        raise FitError("window estimate: the long pulse never trips the window")
+    long_end = single(up_falls, edge, after, "ends of the long UP pulse")
+    return float(tripped[0] - edge - gate_delay), float(long_end - edge)
+
+
+def lead_sequence(centre, spacing, pulses):
+    """`pulses` ascending leads about centre at the spacing."""
+    if spacing <= 0 or pulses < 2:
+        raise FitError("window: needs two leads or more at a positive spacing")
+    return centre + spacing * (np.arange(pulses) - (pulses - 1) / 2)
+
+
+def window_deck(window, env, netlist_text, leads, name, probes=(), settle=True):
+    """A pulse at each lead in turn, read on the reference edge after it.
+
+    With settle set, one more pulse at the first lead comes first and sets the window's state.
+    """
+    leads = [leads[0], *leads] if settle else list(leads)
+    div_edges = [window.FIRST_EDGE + index * window.PERIOD + lead for index, lead in enumerate(leads)]
+    stop = window.FIRST_EDGE + len(leads) * window.PERIOD + WINDOW_READ
+    return window.deck(env, netlist_text, div_edges, name, stop, probes), f"Timestep too small; time = {stop:g},"
+
+
+def fit_window(env, workdir, runner=None):
+    """The lock window's delay, or None while the netlist holds no lock window cell.
+
+    window_delay is the end of UP after its reference edge where pulses start to read out of window, midway between
+    the latest end read in and the earliest read out of a sequence of leads in ascending order, WINDOW_SPACING apart.
+    """
+    netlist_text = Path(env["netlist"]).read_text()
+    if not re.search(r"^\s*\.subckt\s+lock_window\b", netlist_text, re.MULTILINE | re.IGNORECASE):
         return None
     try:
         import window
     except ImportError:
         raise FitError("the netlist holds a lock_window cell, but benches/window.py, which measures it, is missing") from None
-    folder = Path(workdir) / "window"
-    folder.mkdir(parents=True, exist_ok=True)
-    try:
-        figures = window.measure(env, folder)
-    except window.MeasureError as error:
-        raise FitError(f"window: {error}") from None
-    return {"window_delay": figures["window_delay"]}
+    import oscillator_fit
+    runner = runner or oscillator_fit.Runner(Path(workdir) / "window", 1)
+    vdd = env["vdd"]
+    columns = ["ref", "div", "up", "in_window", "supply"]
+
+    def estimate(name, leads):
+        deck, allow = window_deck(window, env, netlist_text, [*leads, WINDOW_LONG_LEAD], name,
+                                  ("xwindow.either", "xwindow.long"), settle=False)
+        folder = runner.run([(name, deck, allow)])[0]
+        return window_estimate(spice.read_wrdata(folder / f"{name}.txt", columns + ["either", "long"]), vdd)
+
+    # Estimate the edge on a long pulse after a short one, then after two pulses near that edge
+    # The ramp starts lower after a pulse that discharged it nearly to the trip level, so the second estimate is
+    # the one that holds for a train of pulses near the edge.
+    print("window: estimates on a long UP pulse", flush=True)
+    end, long_end = estimate("window_estimate_0", [0.0])
+    offset = long_end - WINDOW_LONG_LEAD
+    print(f"  after a short pulse: edge at {end * 1e9:.4f} ns, UP ends {offset * 1e9:.4f} ns after the lead",
+          flush=True)
+    near = max(end - offset - WINDOW_HISTORY, 0.0)
+    end, _ = estimate("window_estimate_1", [near, near])
+    print(f"  after pulses near the edge: edge at {end * 1e9:.4f} ns", flush=True)
+
+    # Bracket the edge with ascending sequences about the estimate, moved until one pulse reads in and one out
+    centre = end - offset
+    span = WINDOW_SPACING * WINDOW_PULSES
+    ends, readings = [], []
+    for attempt in range(WINDOW_MOVES + 1):
+        leads = lead_sequence(centre, WINDOW_SPACING, WINDOW_PULSES)
+        name = f"window_{attempt}"
+        deck, allow = window_deck(window, env, netlist_text, list(leads), name)
+        folder = runner.run([(name, deck, allow)])[0]
+        found, read = pulse_ends(spice.read_wrdata(folder / f"{name}.txt", columns), vdd, leads.size + 1)
+        for lead, pulse_end, reading in zip(leads, found[1:], read[1:]):
+            print(f"  lead {lead * 1e9:.4f} ns: UP ends {pulse_end * 1e9:.4f} ns after ref, "
+                  f"{'in' if reading else 'out of'} window", flush=True)
+        ends += list(found[1:])
+        readings += list(read[1:])
+        inside, outside = window_bracket(ends, readings)
+        if inside is not None and outside is not None:
+            return {"window_delay": (inside + outside) / 2}
+        centre += span if outside is None else -span
+    raise FitError(f"window: no edge within {WINDOW_MOVES} moves of {span * 1e9:.2f} ns about the estimate")
+
+
+def fit_blocks(env, workdir, slots=None, band=16):
+    """Keys that do not depend on the lock point, with notes on what was left out.
+
+    Each run holds one of the shared slots, so that these fits can run beside the oscillator fit.
+    """
+    import oscillator_fit
+    slots = slots or threading.BoundedSemaphore(1)
+    values, notes = {}, []
+
+    def held(function, *arguments):
+        with slots:
+            return function(*arguments)
+
+    window_runner = oscillator_fit.Runner(Path(workdir) / "window", 1, slots)
+    steps = (("divider", lambda: held(fit_divider, env, workdir)),
+             ("bias", lambda: held(fit_bias, env, workdir)),
+             ("oscillator start", lambda: held(fit_vco_start, env, workdir, band)),
+             ("window", lambda: fit_window(env, workdir, window_runner)))
+    for name, step in steps:
+        print(f"fit {name}", flush=True)
+        start = time.monotonic()
+        found = step()
+        print(f"  fit {name} took {time.monotonic() - start:.1f} s", flush=True)
+        if found is None:
+            print("  window_delay not measured: the netlist holds no lock_window cell", flush=True)
+            notes.append("window_delay is absent: the netlist holds no lock_window cell")
+        else:
+            values.update(found)
+    return values, notes
+
+
+def fit_at_lock(env, workdir, vtune=None, slots=None):
+    """Pump and filter keys at the lock point."""
+    slots = slots or threading.BoundedSemaphore(1)
+    values = {}
+    for name, step in (("pump", fit_pump), ("filter", fit_filter)):
+        print(f"fit {name}", flush=True)
+        start = time.monotonic()
+        with slots:
+            values.update(step(env, workdir, vtune))
+        print(f"  fit {name} took {time.monotonic() - start:.1f} s", flush=True)
+    return values
 
 
 def fit_all(env, workdir, vtune=None, band=16):
-    """Every key but the oscillator's, measured at the corner, with notes on what was left out."""
+    """Every key but the oscillator's, measured at the corner one run at a time, with notes on what was left out."""
     values = {"corner": env["corner"], "vdd": env["vdd"]}
     notes = [f"Block fits at {env['corner']}, {env['vdd']} V, {env['temp']} C, from benches/model_fit.py"]
-    steps = (("pump", lambda: fit_pump(env, workdir, vtune)), ("filter", lambda: fit_filter(env, workdir, vtune)),
-             ("divider", lambda: fit_divider(env, workdir)), ("bias", lambda: fit_bias(env, workdir)),
-             ("oscillator start", lambda: fit_vco_start(env, workdir, band)))
-    for name, step in steps:
-        print(f"fit {name}", flush=True)
-        values.update(step())
-    window = fit_window(env, workdir)
-    if window is None:
-        print("  window_delay not measured: the netlist holds no lock_window cell", flush=True)
-        notes.append("window_delay is absent: the netlist holds no lock_window cell")
-    else:
-        values.update(window)
-    return values, notes
+    values.update(fit_at_lock(env, workdir, vtune))
+    blocks, block_notes = fit_blocks(env, workdir, band=band)
+    values.update(blocks)
+    return values, notes + block_notes
 
 
 def main():

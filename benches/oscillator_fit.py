@@ -1,6 +1,7 @@
 """Loaded oscillator fit"""
 import re
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -347,25 +348,32 @@ def oscillator_parameters(fit):
 # Runs
 
 class Runner:
-    """ngspice runs, at most `parallel` at once, each timed."""
+    """ngspice runs, at most `parallel` at once and at most one for each of the shared slots, each timed.
 
-    def __init__(self, workdir, parallel=PARALLEL):
+    A deck may come with log lines to allow, as (name, deck, allow).
+    """
+
+    def __init__(self, workdir, parallel=PARALLEL, slots=None):
         self.workdir = Path(workdir)
         self.parallel = parallel
+        self.slots = slots or threading.BoundedSemaphore(parallel)
+        self.lock = threading.Lock()
         self.times = []
 
     def run(self, decks):
         def one(item):
-            name, deck = item
-            start = time.monotonic()
-            spice.run(deck, self.workdir / name, name)
-            elapsed = time.monotonic() - start
+            name, deck, *allow = item
+            with self.slots:
+                start = time.monotonic()
+                spice.run(deck, self.workdir / name, name, allow=tuple(allow))
+                elapsed = time.monotonic() - start
             print(f"  run {name} took {elapsed:.1f} s", flush=True)
             return name, elapsed
 
         with ThreadPoolExecutor(max_workers=self.parallel) as pool:
             done = list(pool.map(one, decks))
-        self.times.extend(done)
+        with self.lock:
+            self.times.extend(done)
         return [self.workdir / name for name, _ in done]
 
     @property

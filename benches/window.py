@@ -68,7 +68,7 @@ def div_source(edges, vdd):
     return "vdiv_source div_source 0 pwl(" + " ".join(points) + ")"
 
 
-def deck(env, netlist_text, div_edges, name):
+def deck(env, netlist_text, div_edges, name, stop=STOP, probes=()):
     vdd = env["vdd"]
     pump_nets = {"vdd": "vdd", "vss": "0", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "cp": "cp",
                  "dummy": "dummy", "ib": "ib_cp", "code2": "vdd", "code1": "0", "code0": "0", "offset_en": "0",
@@ -121,8 +121,8 @@ xlogic ref in_window 0 0 vdd vdd logic_q sky130_fd_sc_hd__dfxtp_1
 .options method=trap
 .control
 set noaskquit
-tran {TIME_STEP} {STOP} 0 {MAX_STEP}
-wrdata {name}.txt v(ref) v(div) v(up) v(in_window) i(vwindow)
+tran {TIME_STEP} {stop} 0 {MAX_STEP}
+wrdata {name}.txt v(ref) v(div) v(up) v(in_window) i(vwindow){"".join(f" v({probe})" for probe in probes)}
 .endc
 .end
 """

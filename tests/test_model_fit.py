@@ -269,29 +269,133 @@ def test_window_absent_says_so(tmp_path):
     assert model_fit.fit_window({"netlist": netlist}, tmp_path) is None
 
 
-class FakeWindow(types.ModuleType):
-    class MeasureError(ValueError):
-        pass
-
-    def __init__(self, delay=None):
-        super().__init__("window")
-        self.delay = delay
-
-    def measure(self, env, workdir):
-        if self.delay is None:
-            raise self.MeasureError("a 3.5 ns UP pulse reads in window")
-        return {"window_delay": self.delay, "window_lead": 1.9e-9}
+def ramp_pulses(time, starts, ends, edge=50e-12):
+    """0 to VDD pulses with linear edges of `edge` centred on each start and end."""
+    values = np.zeros_like(time)
+    for start, end in zip(starts, ends):
+        rise = np.clip((time - start + edge / 2) / edge, 0, 1)
+        fall = np.clip((time - end + edge / 2) / edge, 0, 1)
+        values = np.maximum(values, VDD * (rise - fall))
+    return values
 
 
-def test_window_measured_when_the_cell_is_there(tmp_path, monkeypatch):
-    print("with a lock window cell the window bench's delay becomes window_delay")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(NETLIST + ".subckt lock_window vdd vss upb dnb ib in_window\n.ends\n")
-    monkeypatch.setitem(sys.modules, "window", FakeWindow(2.9e-9))
-    assert model_fit.fit_window({"netlist": netlist}, tmp_path) == {"window_delay": 2.9e-9}
-    monkeypatch.setitem(sys.modules, "window", FakeWindow(None))
-    with pytest.raises(FitError, match="reads in window"):
-        model_fit.fit_window({"netlist": netlist}, tmp_path)
+def sequence_record(ends, limit, period=10e-9, first=5e-9):
+    """Reference edges every period, UP from 0.1 ns after each edge to each end, and in_window low for a pulse
+    whose end is past `limit`, from 0.4 ns after that end until the next pulse ends in window."""
+    time = np.arange(0, first + (len(ends) + 0.5) * period, 2e-12)
+    starts = first + period * np.arange(len(ends) + 1)
+    ref = ramp_pulses(time, starts, starts + 5e-9)
+    up = ramp_pulses(time, starts[:-1] + 0.1e-9, starts[:-1] + np.asarray(ends))
+    in_window = np.full_like(time, VDD)
+    for start, end in zip(starts, ends):
+        if end > limit:
+            in_window[time >= start + end + 0.4e-9] = 0.0
+        else:
+            in_window[time >= start + end + 0.2e-9] = VDD
+    return {"time": time, "ref": ref, "up": up, "in_window": in_window}
+
+
+def test_pulse_ends_and_readings_known():
+    print("pulses ending 3.50 to 3.70 ns after ref, window edge at 3.61 ns")
+    ends = [3.50e-9, 3.58e-9, 3.62e-9, 3.70e-9]
+    found, readings = model_fit.pulse_ends(sequence_record(ends, 3.61e-9), VDD, 4)
+    assert found == pytest.approx(ends, abs=2e-12)
+    assert list(readings) == [True, True, False, False]
+
+
+def test_pulse_ends_read_each_pulse_on_the_next_edge():
+    print("a pulse out of window between two in window reads out on its own edge only")
+    ends = [3.0e-9, 4.0e-9, 3.0e-9]
+    _, readings = model_fit.pulse_ends(sequence_record(ends, 3.5e-9), VDD, 3)
+    assert list(readings) == [True, False, True]
+
+
+def test_pulse_ends_garbled_records_fail():
+    print("a cycle with two UP pulses, an UP that never ends, and too few edges")
+    data = sequence_record([3.0e-9, 3.2e-9], 3.5e-9)
+    doubled = dict(data, up=np.maximum(data["up"], ramp_pulses(data["time"], [19e-9], [19.5e-9])))
+    with pytest.raises(FitError, match="not one"):
+        model_fit.pulse_ends(doubled, VDD, 2)
+    stuck = dict(data, up=np.where(data["time"] > 15.05e-9, VDD, data["up"]))
+    with pytest.raises(FitError):
+        model_fit.pulse_ends(stuck, VDD, 2)
+    with pytest.raises(FitError, match="reference edges"):
+        model_fit.pulse_ends(data, VDD, 3)
+    with pytest.raises(FitError):
+        model_fit.pulse_ends(dict(data, up=np.full_like(data["time"], np.nan)), VDD, 2)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_window_bracket_known_in_both_orders(order):
+    print(f"bracket of 3.60 and 3.62 ns, pulses given {'ascending' if order > 0 else 'descending'}")
+    ends = np.array([3.56e-9, 3.58e-9, 3.60e-9, 3.62e-9, 3.64e-9])[::order]
+    readings = np.array([True, True, True, False, False])[::order]
+    assert model_fit.window_bracket(ends, readings) == pytest.approx((3.60e-9, 3.62e-9))
+
+
+def test_window_bracket_one_sided():
+    print("every pulse in, then every pulse out")
+    assert model_fit.window_bracket([3.5e-9, 3.6e-9], [True, True]) == (3.6e-9, None)
+    assert model_fit.window_bracket([3.5e-9, 3.6e-9], [False, False]) == (None, 3.5e-9)
+
+
+@pytest.mark.parametrize("ends, readings", [
+    ([3.5e-9, 3.6e-9, 3.7e-9], [True, False, True]),
+    ([3.5e-9, 3.6e-9], [True]),
+    ([3.5e-9], [True]),
+    ([3.5e-9, np.nan], [True, False]),
+    ([3.5e-9, -3.6e-9], [True, False]),
+])
+def test_window_bracket_garbled_fails(ends, readings):
+    print(f"refused: ends {ends}, readings {readings}")
+    with pytest.raises(FitError):
+        model_fit.window_bracket(ends, readings)
+
+
+def estimate_record(trip=3.55e-9, gate_delay=100e-12, lead=6e-9, offset=0.72e-9):
+    """A pulse in window, then a long UP pulse on which `long` rises `trip` after its reference edge."""
+    time = np.arange(0, 26e-9, 2e-12)
+    ref = ramp_pulses(time, [5e-9, 15e-9, 25e-9], [10e-9, 20e-9, 30e-9])
+    ends = [7.8e-9, 15e-9 + lead + offset]
+    up = ramp_pulses(time, [5.1e-9, 15.1e-9], ends)
+    either = ramp_pulses(time, [5.15e-9, 15.15e-9], [end + gate_delay for end in ends])
+    long = ramp_pulses(time, [15e-9 + trip], [24e-9])
+    return {"time": time, "ref": ref, "up": up, "either": either, "long": long}
+
+
+@pytest.mark.parametrize("trip, gate_delay", [(3.55e-9, 100e-12), (3.9e-9, 60e-12)])
+def test_window_estimate_known(trip, gate_delay):
+    print(f"long rises {trip * 1e9:.2f} ns after ref, either ends {gate_delay * 1e12:.0f} ps after UP")
+    end, long_end = model_fit.window_estimate(estimate_record(trip, gate_delay), VDD)
+    assert end == pytest.approx(trip - gate_delay, abs=2e-12)
+    assert long_end == pytest.approx(6.72e-9, abs=2e-12)
+
+
+def test_window_estimate_untripped_fails():
+    print("a long pulse on which long never rises")
+    data = estimate_record()
+    data["long"] = np.where(data["time"] > 14e-9, 0.0, data["long"])
+    data["long"][0] = VDD
+    with pytest.raises(FitError, match="never trips"):
+        model_fit.window_estimate(data, VDD)
+
+
+def test_window_estimate_garbled_fails():
+    print("either flat, and UP that never ends before the long pulse")
+    data = estimate_record()
+    with pytest.raises(FitError):
+        model_fit.window_estimate(dict(data, either=np.zeros_like(data["time"])), VDD)
+    with pytest.raises(FitError, match="not one"):
+        model_fit.window_estimate(dict(data, up=np.where(data["time"] > 5.2e-9, VDD, data["up"])), VDD)
+
+
+def test_lead_sequence_about_the_centre():
+    print("8 leads 20 ps apart about 2.9 ns")
+    leads = model_fit.lead_sequence(2.9e-9, 20e-12, 8)
+    assert leads[0] == pytest.approx(2.83e-9) and leads[-1] == pytest.approx(2.97e-9)
+    assert np.diff(leads) == pytest.approx(np.full(7, 20e-12))
+    with pytest.raises(FitError):
+        model_fit.lead_sequence(2.9e-9, -20e-12, 8)
 
 
 def test_bias_instance_loads_spare_outputs():

@@ -1,5 +1,7 @@
 """Loaded oscillator fit arithmetic"""
 import sys
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -8,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
+import oscillator_fit  # noqa: E402
 from oscillator_fit import (  # noqa: E402
     FitError, band_line, coil_inductance, fill_points, gain_at, lock_voltage, model_frequency, nearest_band,
     counter_view, curve_estimate, loaded_deck, neighbour_estimates, start_lines,
@@ -287,3 +290,33 @@ def test_counter_view_fails_without_a_counter_or_clock_gates():
         counter_view(twice)
     with pytest.raises(FitError, match="no port ps_out"):
         counter_view(".subckt freq_counter vdd vss clk\nXM1 a clk vss vss sky130_fd_pr__nfet_01v8 W=1\n.ends\n")
+
+
+# Runs
+
+def test_runners_sharing_slots_stay_within_them(tmp_path, monkeypatch):
+    print("two runners of two processes each on two shared slots: at most two runs at once, allowed lines passed on")
+    state = {"now": 0, "most": 0, "allow": []}
+    lock = threading.Lock()
+
+    def fake_run(deck, workdir, name, allow=()):
+        with lock:
+            state["now"] += 1
+            state["most"] = max(state["most"], state["now"])
+            state["allow"].append(allow)
+        time.sleep(0.05)
+        with lock:
+            state["now"] -= 1
+
+    monkeypatch.setattr(oscillator_fit.spice, "run", fake_run)
+    slots = threading.BoundedSemaphore(2)
+    first = oscillator_fit.Runner(tmp_path, 2, slots)
+    second = oscillator_fit.Runner(tmp_path, 2, slots)
+    other = threading.Thread(target=second.run, args=([("c", "deck"), ("d", "deck", "line")],))
+    other.start()
+    folders = first.run([("a", "deck"), ("b", "deck")])
+    other.join()
+    assert state["most"] == 2
+    assert folders == [tmp_path / "a", tmp_path / "b"]
+    assert sorted(state["allow"]) == [(), (), (), ("line",)]
+    assert first.count == 2 and second.count == 2

@@ -106,9 +106,9 @@ builds the model and runs it from reset ten times, about a second each.
 
 The fits come first. `fit_oscillator()` of `benches/oscillator_fit.py` finds the band and the tuning table around
 the lock point from the loop deck's own top level with the pump off (about seven runs of one to two minutes, two at
-a time).
-`fit_all()` of `benches/model_fit.py` then measures the pump and the filter at that lock point, the divider's delay,
-the bias start and the oscillator start. A key that the fits cannot give stops the bench, and the keys that they
+a time). Beside it, `fit_blocks()` of `benches/model_fit.py` measures the divider's delay, the bias start, the
+oscillator start and the lock window's delay, which do not depend on the lock point. `fit_at_lock()` then measures
+the pump and the filter at the lock point. A key that the fits cannot give stops the bench, and the keys that they
 did give are left in `model_parameters.txt` for you to read.
 
 The pump fit runs the detector, pump, amplifier and filter on the bias cell at the lock point, with the edges
@@ -163,6 +163,61 @@ the divider output back into the tank, is not modelled.
 step at cycle 8000, and gives the difference of the phase errors less its mean over the three cycles before the
 step, from three cycles before to ten after. `agreement_pct()` in `benches/model_measure.py` compares it with the
 transistor loop's response in the same form.
+
+### Fit runs
+
+Every fit run holds one of two slots that the oscillator fit and `fit_blocks()` share, so the bench never runs more
+than two simulations at once. `python3 benches/model_fit.py` (with the SIGNOFF_ variables set) runs `fit_all()`,
+which gives the same keys one run at a time.
+
+The lock window's `window_delay` takes three runs of the window bench's deck (`deck()` of `benches/window.py`)
+instead of the twelve of that bench's bisection. The first run has a pulse at zero lead and then a 6 ns UP pulse.
+The moment that the ramp trips `long` on the long pulse, less the delay from the end of UP to the end of `either` on
+the pulse before it, estimates the edge. The ramp starts lower after a pulse that nearly tripped it, so the second
+run repeats the estimate on a long pulse that follows two pulses 0.2 ns inside the first estimate. The third run is
+a train of twelve leads 20 ps apart in ascending order about the second estimate, after one more pulse at the first
+lead that sets the window's state. Each pulse is read on the reference edge after it, as the logic reads it.
+`window_delay` is the end of UP midway between the latest pulse read in window and the earliest read out. Where every
+pulse reads the same way, the train moves by its own span (at most twice) and the readings of all trains are
+bracketed together. The fit stops if a longer pulse reads in window after a shorter one has read out.
+
+Each pulse of the train follows one only 20 ps shorter, so its ramp starts where it does in a train of pulses near
+the edge. The bisection reads the second of two equal pulses after a full ramp instead, and at ss_hot that puts the
+edge 23 ps later. The bisection figures below are bench model's `window_delay` (latest end read in window, 20 ps
+resolution) from its runs in the last whole CI run. The train's are from `fit_window()` alone with the header and
+cell netlist that signoff wrote for bench model, all on the schematic netlists.
+
+| Corner | Bisection (12 runs) | Train (3 runs) | Difference |
+|---|---|---|---|
+| tt | 3.6166 ns | 3.6167 ns | +0.1 ps |
+| ff_cold | 3.2045 ns | 3.2070 ns | +2.5 ps |
+| ss_hot | 3.9449 ns | 3.9220 ns | -22.9 ps |
+
+At tt the three runs took 105 s on one process, where the bisection took 176 s in a bench model run on the
+same machine. At ff_cold
+the estimate fell 74 ps above the edge and the train had to move once, so that fit took four runs.
+
+The divider fit stops at 28 ns instead of 36 ns, since the third `div_clk` edge comes at 22.7 to 22.9 ns at tt,
+ss_hot and ff_cold, and its largest step is a fiftieth of the oscillator period (8.2 ps) instead of a hundredth.
+`divider_delay` moves from 295.61 to 295.96 ps at tt and from 364.98 to 365.41 ps at ss_hot (divider deck alone, two
+at a time), and the run takes 12 s instead of 26 s at tt. The shorter run alone leaves the delay within 0.02 ps.
+
+The loaded oscillator runs were tried shorter and coarser, and none of these changes was kept, because none keeps the
+frequency within 10 ppm of the present runs (27 ns at a 5 ps step):
+
+| Trial | Result |
+|---|---|
+| 8 ps step | 686 to 810 ppm below the 5 ps runs at eight points (bands 4, 14 and 20 at tt, 19 at ff_cold, 8 at ss_hot). After the trapezoidal rule's phase error is taken out of both (a tone at f reads f' with tan(pi f' h) = pi f h), they still differ by 3 to 78 ppm |
+| 10 ps step | 52 ppm apart after the same correction (band 14 at 0.878 V, tt) |
+| Shorter run | The frequency that the tank's zero crossings give between 5 and 15 ns differs from the one between 15 and 27 ns by 5 to 94 ppm in the runs of the last whole CI run, and the measured divider period ends between 22.6 and 24.5 ns, so the value depends on where the run stops |
+| Operating point | 5.8 s of a run of 45 to 60 s, left as it is |
+
+Note that the same phase error puts the 5 ps runs themselves about 490 ppm below the frequency that a vanishing
+step would give. The model takes the fitted table as it stands, and at 40 MHz/V that is about 30 mV of vtune.
+
+A 20 ps step in the oscillator start run gave 409.7 ns at tt (401.7 ns at 10 ps) and 485.0 ns at ss_hot (479.2 ns)
+in 104 s and 88 s, against about 176 s. It was not kept, because that 8 ns alone moved the model's lock_time at tt
+from 36.59 to 34.77 us.
 
 For development you can run the bench on a given parameters file with
 `python3 benches/model.py --params tests/cases/model_params_tt.txt --workdir /tmp/model`.

@@ -127,7 +127,7 @@ div_counters, retimer and out_buffer, and lock_window where the window is measur
 | divider_delay | The divider driven through the oscillator buffer by a 2.446 GHz tank swing, loaded as in pll. Delay from the tank edge that clocks the retimer's last flop to div_clk |
 | bias_start | Enable edge on a steady supply, outputs into consumer diodes, 10 % band |
 | vco_start | Oscillator on the bias cell in band 16 at half the supply, from en rising until every half cycle swings at least 90 % of the final swing. A 10 uA differential tone at 2.446 GHz stands in for the noise that starts a real tank, because the simulator loses a smaller seed below its tolerances. The run lasts 1.2 us |
-| window_delay | The window bench's measure() where the netlist holds the lock window cell. Without the cell the key is absent and the fit says so |
+| window_delay | Two estimates on a long UP pulse, then a train of leads 20 ps apart about them, on the window bench's deck (doc/model.md), where the netlist holds the lock window cell. Without the cell the key is absent and the fit says so |
 
 ## Linear loop
 

@@ -80,7 +80,8 @@ about 2.5.
 The smallest margin over lock_lead is 0.55 ns at ff_cold. At ss_hot the delay is 3.945 ns against 4 ns, which is
 the tighter of the two bounds.
 
-window_delay is where the window samples UP in effect, and it is the value for the model's `window_delay`. The bit
+window_delay is where the window samples UP in effect. Bench model fits its own `window_delay` on a train of pulses
+(doc/model.md), which puts the edge within 3 ps of this bench at tt and ff_cold and 23 ps earlier at ss_hot. The bit
 itself falls 0.7 to 1.6 ns later (window_decision), once the ramp has passed the sense inverter's threshold, and
 well before the next reference edge.
 
