@@ -192,7 +192,7 @@ def main():
     arguments = parser.parse_args()
     start = time.monotonic()
 
-    # Parameters: fitted at the corner, or given
+    # Parameters: fitted at the corner while the model builds, or given
     if arguments.params is None:
         sys.path.insert(0, str(ROOT / "benches"))
         import spice
@@ -200,15 +200,21 @@ def main():
         workdir = environment["dir"]
         parameters_path = workdir / "model_parameters.txt"
         print(f"model bench at {environment['corner']}: fitting the blocks", flush=True)
-        fit_parameters(environment, parameters_path)
+        builder = ThreadPoolExecutor(max_workers=1)
+        build_job = builder.submit(build, workdir)
+        try:
+            fit_parameters(environment, parameters_path)
+        finally:
+            builder.shutdown()
+        model = build_job.result()
     else:
         workdir = arguments.workdir or Path.cwd()
         parameters_path = arguments.params.resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
+        workdir.mkdir(parents=True, exist_ok=True)
+        model = build(workdir)
     parameters = model_measure.read_parameters(parameters_path)
     print(f"parameters {parameters_path} at {parameters['corner']}", flush=True)
 
-    model = build(workdir)
     nint, num, den = MAIN_SETTING
     ratio = nint + num / den
     amplitude, cc = coupling_amplitude(ratio / REFERENCE_PERIOD)
