@@ -5,6 +5,7 @@ module divider_rn (
   input  logic       ck,
   input  logic [4:0] ratio,
   input  logic       running,
+  input  logic       hold,
   input  real        div_shift,
   output logic       ps_out,
   output logic       div_clk
@@ -32,18 +33,21 @@ module divider_rn (
     if (cycle == 0) begin
 
       // Load P and S at the edge that starts a divider period, so N = 4P + S
-      // The counters load the top bit of P as 1, since r4 is 1 for every legal ratio.
-      if (prescaler_cycle == 0) begin
+      // The counters load the top bit of P as 1, since r4 is 1 for every legal ratio. While held, they load at
+      // every prescaler edge and the retimer holds div_clk high, so the first rising edge after the release
+      // comes a whole period after the last of those loads.
+      if (hold || prescaler_cycle == 0) begin
         // A 5-bit ratio cannot pass 31, so only the lower bound needs a check
-        if (running && periods >= 1)
+        if (running && periods >= 1 && !hold)
           assert (ratio >= 5'd16)
           else $fatal(1, "divider_rn: ratio %0d outside 16 to 31 at %0t", ratio, $realtime);
         if (periods < 1) periods++;
+        prescaler_cycle = 0;
         program_count = {1'b1, ratio[3:2]};
         swallow_count = ratio[1:0];
         div_clk <= #(ns(divider_delay + div_shift)) 1'b1;
       end
-      if (prescaler_cycle == program_count / 2) div_clk <= #(ns(divider_delay)) 1'b0;
+      if (!hold && prescaler_cycle == program_count / 2) div_clk <= #(ns(divider_delay)) 1'b0;
 
       // Divide by 5 for the first S prescaler cycles, by 4 for the rest
       modulus = (prescaler_cycle < swallow_count) ? 5 : 4;

@@ -24,7 +24,7 @@ module nicfracn_model #(
 
   logic in_window, count_window, count_clear;
   logic [11:0] count;
-  logic en_bias, en_vco, en_cp, offset_en, preset;
+  logic en_bias, en_vco, en_cp, offset_en, preset, div_hold;
   logic [4:0] band, ratio;
   logic [2:0] pump_code;
   logic bias_ok, vco_on, ck, ps_out, div_clk, up, dn, current_event;
@@ -34,7 +34,7 @@ module nicfracn_model #(
 
   nicfracn_logic logic_top (
     .rst_n, .ref_clk, .in_window, .count, .count_window, .count_clear,
-    .en_bias, .en_vco, .en_cp, .offset_en, .preset, .band, .pump_code,
+    .en_bias, .en_vco, .en_cp, .offset_en, .preset, .div_hold, .band, .pump_code,
     .div_clk, .ratio,
     .pclk, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
     .lock, .lock_lost
@@ -47,7 +47,7 @@ module nicfracn_model #(
   coupling_rn coupling (.ck, .ref_clk, .phase, .edge_time, .frequency, .amplitude(couple_amplitude),
                         .fixed_instant(couple_fixed_instant), .div_shift);
 
-  divider_rn divider (.ck, .ratio, .running(vco_on), .div_shift, .ps_out, .div_clk);
+  divider_rn divider (.ck, .ratio, .running(vco_on), .hold(div_hold), .div_shift, .ps_out, .div_clk);
 
   freq_counter_rn freq_counter (.ps_out, .count_window, .count_clear, .count);
 

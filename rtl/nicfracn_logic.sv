@@ -22,6 +22,7 @@ module nicfracn_logic #(
   output logic        en_cp,
   output logic        offset_en,
   output logic        preset,
+  output logic        div_hold,
   output logic [4:0]  band,
   output logic [2:0]  pump_code,
 
@@ -152,6 +153,7 @@ module nicfracn_logic #(
     .en_cp          (sequencer_en_cp),
     .offset_en      (offset_en),
     .preset         (sequencer_preset),
+    .div_hold       (div_hold),
     .band           (band),
     .pump_code      (pump_code),
     .period_gray    (period_gray),

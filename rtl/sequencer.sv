@@ -12,7 +12,8 @@ module sequencer #(
   parameter logic [95:0] PUMP_TABLE       = {{8{3'd5}}, {20{3'd4}}, {4{3'd3}}},
   parameter int          BIAS_WAIT        = 200,
   parameter int          VCO_WAIT         = 100,
-  parameter int          PREPARE_WAIT     = 16
+  parameter int          PREPARE_WAIT     = 16,
+  parameter int          HOLD_WAIT        = 4
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -44,6 +45,7 @@ module sequencer #(
   output logic        en_cp,
   output logic        offset_en,
   output logic        preset,
+  output logic        div_hold,
   output logic [4:0]  band,
   output logic [2:0]  pump_code,
 
@@ -252,12 +254,16 @@ module sequencer #(
   );
 
   // Register the outputs of each state
+  // div_hold keeps the divider's counters loaded until the edge that enables the pump. The detector's first
+  // pair is then the next reference edge and a divider edge one period after the release, instead of an
+  // arbitrary phase.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       en_bias      <= 1'b0;
       en_vco       <= 1'b0;
       en_cp        <= 1'b0;
       preset       <= 1'b1;
+      div_hold     <= 1'b0;
       force_search <= 1'b0;
       band         <= RESET_BAND;
       pump_code    <= RESET_PUMP;
@@ -270,6 +276,7 @@ module sequencer #(
       en_vco       <= oscillator_on;
       en_cp        <= state == ACQUIRE || state == LOCKED;
       preset       <= !(state == ACQUIRE || state == LOCKED);
+      div_hold     <= state == PREPARE && timer >= 8'(PREPARE_WAIT - HOLD_WAIT);
       force_search <= state == SEARCH;
       band         <= state == SEARCH ? search_band : chosen_band;
       pump_code    <= chosen_pump;

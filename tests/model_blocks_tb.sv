@@ -17,8 +17,8 @@ module model_blocks_tb;
 
   // Divider on that oscillator
   logic [4:0] ratio = 5'd27;
-  logic ps_out, div_clk;
-  divider_rn divider (.ck, .ratio, .running(vco_en), .div_shift(0.0), .ps_out, .div_clk);
+  logic ps_out, div_clk, hold = 1'b0;
+  divider_rn divider (.ck, .ratio, .running(vco_en), .hold, .div_shift(0.0), .ps_out, .div_clk);
 
   // Detector, pump and lock window on bench edges
   logic ref_edge = 1'b0, div_edge = 1'b0, en_cp = 1'b0, offset_en = 1'b0, up, dn, current_event, in_window;
@@ -35,9 +35,10 @@ module model_blocks_tb;
 
   // Count oscillator edges in each divider period
   int edges_in_period = 0;
+  string divider_tag = "divider";
   always @(posedge ck) edges_in_period++;
   always @(posedge div_clk) begin
-    $display("divider %0d %0d %.15e %.15e", ratio, edges_in_period, now(), vco_edge_time);
+    $display("%s %0d %0d %.15e %.15e", divider_tag, ratio, edges_in_period, now(), vco_edge_time);
     edges_in_period = 0;
   end
 
@@ -72,6 +73,14 @@ module model_blocks_tb;
     #200;
     ratio = 5'd31;
     #200;
+
+    // Hold the counters, then release them between oscillator edges
+    divider_tag = "held";
+    hold = 1'b1;
+    #100.1;
+    hold = 1'b0;
+    $display("release %.15e %.15e", now(), 1.0 / vco_frequency);
+    #100;
     vco_en = 1'b0;
 
     // Detector: reference first, divider first, pump off

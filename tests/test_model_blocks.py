@@ -119,3 +119,19 @@ def test_filter_matches_the_matrix_exponential(lines):
         assert vtune == pytest.approx(state[2], abs=1e-9)
         assert cp == pytest.approx(state[1], abs=1e-9)
     assert samples[-1][1] < 0.6
+
+
+def test_divider_hold_and_release(lines):
+    print("divider hold and release")
+    values = measure.read_parameters(PARAMETERS)
+    (release, period), = [[float(word) for word in row] for row in rows(lines, "release")]
+    held = [[float(word) for word in row] for row in rows(lines, "held")]
+
+    # At most one rising edge as the hold starts, then none until a period after the last load
+    entry = [row for row in held if row[2] < release]
+    first, second, *rest = [row for row in held if row[2] >= release]
+    assert len(entry) <= 1 and all(row[2] < release - 90e-9 for row in entry)
+    assert 31 - 5 < (first[2] - release) / period < 31 + 0.5
+    assert first[2] - first[3] == pytest.approx(values["divider_delay"], abs=2e-15)
+    assert int(second[1]) == 31
+    assert [int(row[1]) for row in rest] == [31] * len(rest) and len(rest) >= 1

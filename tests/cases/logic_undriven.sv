@@ -12,6 +12,7 @@ module nicfracn_logic (
   output logic        en_cp,
   output logic        offset_en,
   output logic        preset,
+  output logic        div_hold,
   output logic [4:0]  band,
   output logic [2:0]  pump_code,
   input  logic        div_clk,
@@ -34,7 +35,7 @@ module nicfracn_logic (
   // Register one output without a reset, leave another open
   always_ff @(posedge ref_clk) started <= started;
 
-  assign {count_window, count_clear, en_bias, en_vco, en_cp, offset_en, preset} = '0;
+  assign {count_window, count_clear, en_bias, en_vco, en_cp, offset_en, preset, div_hold} = '0;
   assign band = '0;
   assign pump_code = {2'b10, started};
   assign ratio = 5'd24;

@@ -141,6 +141,19 @@ module logic_tb;
     if (window_run > longest_run) longest_run = window_run;
   end
 
+  // Longest detector pulse over the first 20 reference cycles after the pump is enabled
+  real start_pulse = 0.0, pulse_rise = 0.0;
+  int start_cycles = 0;
+  always @(posedge dut.en_cp) begin
+    start_pulse = 0.0;
+    start_cycles = 20;
+  end
+  always @(posedge ref_clk) if (start_cycles > 0) start_cycles--;
+  always @(posedge dut.up) if (!dut.dn) pulse_rise = now();
+  always @(posedge dut.dn) if (!dut.up) pulse_rise = now();
+  always @(negedge dut.up or negedge dut.dn)
+    if (start_cycles > 0 && !dut.up && !dut.dn && now() - pulse_rise > start_pulse) start_pulse = now() - pulse_rise;
+
   task automatic forget_windows();
     for (int i = 0; i < 32; i++) window_seen[i] = 1'b0;
     window_ratio_ok = 1'b1;
@@ -220,6 +233,8 @@ module logic_tb;
     wait_lock(LOCK_BUDGET, taken);
     $display("info %s: lock after %.2f us", case_name, taken * 1e6);
     check("lock within 40 us of reset", taken > 0.0);
+    $display("info %s: longest detector pulse %.2f ns in the first 20 cycles", case_name, start_pulse * 1e9);
+    check("detector pulses under 4 ns as the pump starts", start_pulse < 4e-9);
     check_search(24.46 * REFERENCE_HZ);
     cycles_over(1000, cycles);
     $display("info %s: %.6f oscillator cycles a reference cycle", case_name, cycles / 1000);

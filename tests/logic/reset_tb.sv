@@ -7,7 +7,7 @@ module reset_tb #(
   parameter int WATCH_NS = 5000
 );
 
-  localparam int OUTPUT_BITS = 40;
+  localparam int OUTPUT_BITS = 41;
 
   logic rst_n = 1'b0;
   logic ref_clk = 1'b0, div_clk = 1'b0, pclk = 1'b0;
@@ -17,7 +17,7 @@ module reset_tb #(
   logic [3:0] paddr = '0;
   logic [15:0] pwdata = '0;
 
-  logic count_window, count_clear, en_bias, en_vco, en_cp, offset_en, preset;
+  logic count_window, count_clear, en_bias, en_vco, en_cp, offset_en, preset, div_hold;
   logic [4:0] band, ratio;
   logic [2:0] pump_code;
   logic [15:0] prdata;
@@ -31,7 +31,7 @@ module reset_tb #(
   always #5.13 div_clk = ~div_clk;
   always #7.7 pclk = ~pclk;
 
-  assign outputs = {count_window, count_clear, en_bias, en_vco, en_cp, offset_en, preset, band, pump_code,
+  assign outputs = {count_window, count_clear, en_bias, en_vco, en_cp, offset_en, preset, div_hold, band, pump_code,
                     ratio, prdata, pready, pslverr, lock, lock_lost};
 
   initial begin
