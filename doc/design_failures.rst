@@ -310,11 +310,12 @@ Model
      - The search kept band 19, whose whole tuning range is 2.441 to 2.462 GHz, with the lock point at 0.92 V. The
        model's records show each divider edge 3.5 ns after a reference edge and DN pulses of 6.5 to 7 ns, so the
        detector paired each divider edge with the next reference edge. At 326 uA these drove vtune from 0.945 V to
-       ground, and the assertion that holds vtune inside the rails fired. How the pairing arose at the pump's enable
-       was not traced further
-     - None yet. The first pair after the pump's enable must be a reference edge followed by its own divider edge
-       (the enable placed just after a reference edge, or the divider restarted on one), and the model and the
-       transistor loop must then start the same way
+       ground, and the assertion that holds vtune inside the rails fired. The pump was enabled at whatever divider
+       phase the search had left
+     - The sequencer's div_hold holds the counters loaded for the last 4 cycles of PREPARE and releases them at the
+       edge that enables the pump, so the first divider edge comes one period after the last load and pairs with
+       the next reference edge. Bench model at ff_cold then locked in 26.20 us with a 68.90 deg margin, and the
+       logic bench checks the longest detector pulse as the pump starts (doc/logic.md)
 
 Logic
 -----

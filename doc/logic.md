@@ -32,6 +32,7 @@ as the chip with its settings fixed at build time (doc/modulator.md).
 | count_window | out | reference | High for exactly 256 reference cycles in each search step |
 | count_clear | out | reference | Clears freq_counter, high for 4 cycles and low 1 cycle before the window |
 | en_bias, en_vco, en_cp, offset_en, preset | out | reference | Analog controls, active high. en_cp also releases the detector's reset |
+| div_hold | out | reference | Holds the divider's counters loaded, high for the last 4 cycles of PREPARE |
 | band[4:0] | out | reference | Capacitor bank code, a higher code gives a lower frequency |
 | pump_code[2:0] | out | reference | Pump current code, Icp = 75 uA x code |
 | div_clk | in | divider | Retimed divider output |
@@ -96,11 +97,18 @@ The sequencer goes from OFF to BIAS one cycle after reset is released, with the 
 | 1 | BIAS | en_bias | After 2 us |
 | 2 | OSCILLATOR | en_bias, en_vco | After 1 us |
 | 3 | SEARCH | Ratio forced to 24, trial bands | When the search ends, to PREPARE or CAL_FAIL |
-| 4 | PREPARE | Chosen band and PUMP code, ratio released, preset still closed | After 16 cycles |
+| 4 | PREPARE | Chosen band and PUMP code, ratio released, preset still closed, div_hold in the last 4 cycles | After 16 cycles |
 | 5 | ACQUIRE | Preset open, en_cp | When lock is detected |
 | 6 | LOCKED | As ACQUIRE, lock | On loss of lock, to SEARCH with auto_relock, else ACQUIRE |
 | 7 | CAL_FAIL | Preset closed, pump off, cal_fail | On a commit |
 | 8 | REF_WAIT | Preset closed, pump off | When the reference is back, to SEARCH |
+
+div_hold falls at the reference edge at which en_cp rises. The counters then run on from their last load, so the
+first divider edge comes one period after that load and the detector pairs it with the next reference edge. Without
+the hold the pump started at whatever phase the search left, and at ff_cold the model's first DN pulses of 6.5 ns
+drove vtune to ground (doc/design_failures.rst). The logic bench's lock_24p46 case checks the longest detector pulse
+over the first 20 cycles after the pump starts against 4 ns: 2.74 ns with the hold and 4.48 ns without it (logic
+bench, model at tt).
 
 A commit in any state from SEARCH on starts a new search. With band_force, SEARCH passes straight to PREPARE
 with the forced band and pump code.

@@ -30,7 +30,9 @@ precision never accumulates. The oscillator's phase in cycles is kept for the re
 The divider loads P = {1, r3, r2} and S = r1 r0 at the oscillator edge that starts a period, divides by 5 for the
 first S prescaler cycles and by 4 for the rest, and raises `div_clk` `divider_delay` later. As in the counters, the
 top bit of P is always 1. The period that starts at a `div_clk` edge therefore holds the ratio that the logic
-presented after the edge before, which is the latency of the transistor divider.
+presented after the edge before, which is the latency of the transistor divider. While `div_hold` is high the
+counters load at every prescaler edge and the retimer holds `div_clk` high, so the first rising edge after the
+release comes a whole period after the last of those loads.
 
 The pump current is `pump_up` while UP is high, less `pump_down` while DN is high, less `pump_offset` with
 `offset_en`, all scaled by `pump_code / pump_code_fit`, and zero while `en_cp` or the bias is off. Both flip-flops
