@@ -398,6 +398,20 @@ def test_lead_sequence_about_the_centre():
         model_fit.lead_sequence(2.9e-9, -20e-12, 8)
 
 
+def test_window_deck_places_a_settling_pulse_and_the_leads():
+    print("leads 2.90 and 2.92 ns after a settling pulse, and the long pulse estimate without one")
+    calls = []
+    fake = types.SimpleNamespace(FIRST_EDGE=5e-9, PERIOD=10e-9,
+                                 deck=lambda *arguments: calls.append(arguments) or "deck")
+    deck, allow = model_fit.window_deck(fake, {}, "", [2.90e-9, 2.92e-9], "train")
+    edges, stop = calls[0][2], calls[0][4]
+    assert edges == pytest.approx([7.90e-9, 17.90e-9, 27.92e-9])
+    assert stop == pytest.approx(35.5e-9)
+    assert allow == "Timestep too small; time = 3.55e-08,"
+    model_fit.window_deck(fake, {}, "", [0.0, 6e-9], "estimate", ("xwindow.long",), settle=False)
+    assert calls[1][2] == pytest.approx([5e-9, 21e-9]) and calls[1][5] == ("xwindow.long",)
+
+
 def test_bias_instance_loads_spare_outputs():
     print("bias outputs that feed no block of the deck sink from a diode, a new output included")
     netlist = ".subckt bias vdd vss en ib_vco ib_cp ib_amp ib_win\n.ends\n"

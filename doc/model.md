@@ -195,9 +195,9 @@ cell netlist that signoff wrote for bench model, all on the schematic netlists.
 | ff_cold | 3.2045 ns | 3.2070 ns | +2.5 ps |
 | ss_hot | 3.9449 ns | 3.9220 ns | -22.9 ps |
 
-At tt the three runs took 105 s on one process, where the bisection took 176 s in a bench model run on the
-same machine. At ff_cold
-the estimate fell 74 ps above the edge and the train had to move once, so that fit took four runs.
+At tt the three runs took 105 s on one process, where the bisection took 176 s in a bench model run on the same
+machine. The train covers 220 ps. At ff_cold the second estimate fell 74 ps above the edge, which a train of eight
+leads missed, so the train has twelve.
 
 The divider fit stops at 28 ns instead of 36 ns, since the third `div_clk` edge comes at 22.7 to 22.9 ns at tt,
 ss_hot and ff_cold, and its largest step is a fiftieth of the oscillator period (8.2 ps) instead of a hundredth.
@@ -211,7 +211,7 @@ frequency within 10 ppm of the present runs (27 ns at a 5 ps step):
 |---|---|
 | 8 ps step | 686 to 810 ppm below the 5 ps runs at eight points (bands 4, 14 and 20 at tt, 19 at ff_cold, 8 at ss_hot). After the trapezoidal rule's phase error is taken out of both (a tone at f reads f' with tan(pi f' h) = pi f h), they still differ by 3 to 78 ppm |
 | 10 ps step | 52 ppm apart after the same correction (band 14 at 0.878 V, tt) |
-| Shorter run | The frequency that the tank's zero crossings give between 5 and 15 ns differs from the one between 15 and 27 ns by 5 to 94 ppm in the runs of the last whole CI run, and the measured divider period ends between 22.6 and 24.5 ns, so the value depends on where the run stops |
+| Shorter run | In the 21 fit runs of bench model in the last whole CI run, the tank's zero crossings from 15 to 27 ns give a frequency up to 94 ppm from the measured divider period's, and those from 5 to 15 ns up to 212 ppm. The oscillator is still settling, and the measured period ends between 22.6 and 24.5 ns, so the value depends on where the run stops |
 | Operating point | 5.8 s of a run of 45 to 60 s, left as it is |
 
 Note that the same phase error puts the 5 ps runs themselves about 490 ppm below the frequency that a vanishing
@@ -220,6 +220,23 @@ step would give. The model takes the fitted table as it stands, and at 40 MHz/V 
 A 20 ps step in the oscillator start run gave 409.7 ns at tt (401.7 ns at 10 ps) and 485.0 ns at ss_hot (479.2 ns)
 in 104 s and 88 s, against about 176 s. It was not kept, because that 8 ns alone moved the model's lock_time at tt
 from 36.59 to 34.77 us.
+
+With these changes bench model gives the same figures in less time. The new runs below are `signoff sim` on the
+schematic netlists, one corner at a time, while other simulations shared the machine. The earlier figures are the
+last whole CI run's, and 8.7 minutes is the earlier bench alone at tt.
+
+| Figure | tt, earlier | tt, now | ss_hot, earlier | ss_hot, now |
+|---|---|---|---|---|
+| lock_time_us | 36.59 | 36.59 | 35.95 | 35.95 |
+| phase_margin_deg | 69.20 | 69.20 | 69.57 | 69.57 |
+| bandwidth_mhz | 0.9021 | 0.9021 | 0.8677 | 0.8677 |
+| frac_spur_dbc | -57.90 | -57.90 | -60.05 | -60.06 |
+| Bench wall time | 8.7 min alone, 21.4 min in CI | 6.0 min | 21.1 min in CI | 6.4 min |
+
+Every other figure of both corners is unchanged too. In the tt run the oscillator fit's seven runs took 4.1 minutes
+with the divider, bias and oscillator start fits beside them, and the window fit ended 1.1 minutes after the filter
+fit. The model is now built while the blocks are fitted, and with the divider hold in the logic and the model the
+bench took 5.7 minutes at tt (lock_time 28.36 us).
 
 For development you can run the bench on a given parameters file with
 `python3 benches/model.py --params tests/cases/model_params_tt.txt --workdir /tmp/model`.
