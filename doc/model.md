@@ -273,7 +273,10 @@ The margin runs pick these lock points:
 | 2.40 GHz | band 17, 0.763 V, 25.7 MHz/V, 70.3 deg | band 11, 0.977 V, 24.2 MHz/V, 70.7 deg |
 | 2.46 GHz | band 13, 0.876 V, 41.6 MHz/V, 69.5 deg | band 7, 0.763 V, 35.4 MHz/V, 68.0 deg |
 
-At ff_cold the oscillator fit stops on the oscillator's operating point, so the bench gives no figures there yet.
+With the divider hold in the logic and the model, bench model also runs through at ff_cold (6.0 minutes, schematic
+netlists). It gives lock_time 28.15 us, phase_margin 60.24 deg at 2.34 GHz (band 28 at 0.665 V, 9.3 MHz/V) and
+frac_spur -58.81 dBc, but bandwidth_mhz 0.6126, below the 0.8 MHz that the loop_bandwidth row needs. The lock point at
+24.46 lies in band 19 at 0.913 V with 27.7 MHz/V, where tt has 40.2 MHz/V, and R1 is 7.59 kohm against 9.00.
 The spur at 4 MHz is the modulator's own line, and the coupling's edge shift of 0.86 ps moves every term by less
 than 0.2 dB.
 
