@@ -97,35 +97,32 @@ was not looked into here.
 
 | Figure | ss_cold | ff_hot | ss_low | ff_high | Limit |
 |---|---|---|---|---|---|
-| lock_time_us | no value | 32.76 | 31.51 | no value | lock_time, at most 40 us |
-| phase_margin_deg | no value | 66.78 | 70.15 | no value | phase_margin, at least 55 deg |
-| bandwidth_mhz | no value | 1.005 | 0.855 | no value | 0.8 to 1.25 MHz at tt |
-| frac_spur_dbc (wire estimate of the coupling) | no value | -55.74 | -55.48 | no value | frac_spur, at most -40 dBc |
-| lock_band, lock_vtune_v | | 14, 0.950 | 18, 0.787 |  | |
-| step_residual_pct, linear_residual_pct | | 76.3, 74.7 | 76.8, 76.7 |  | |
-| pump_pulse_min_ns | | 0.646 | 0.554 |  | |
-| Wall time | 10.8 min | 13.1 min | 13.1 min | stopped at 21 min | |
+| lock_time_us | 34.18 | 32.76 | 31.51 | 32.52 | lock_time, at most 40 us |
+| phase_margin_deg | 71.43 | 66.78 | 70.15 | 67.75 | phase_margin, at least 55 deg |
+| bandwidth_mhz | 0.530 | 1.005 | 0.855 | 1.047 | 0.8 to 1.25 MHz at tt |
+| frac_spur_dbc (wire estimate of the coupling) | -62.63 | -55.74 | -55.48 | -58.49 | frac_spur, at most -40 dBc |
+| lock_band, lock_vtune_v | 13, 1.073 | 14, 0.950 | 18, 0.787 | 10, 0.931 | |
+| lock_centre_distance_v | 0.218 | | | 0.014 | |
+| step_residual_pct, linear_residual_pct | 87.0, 87.2 | 76.3, 74.7 | 76.8, 76.7 | 81.6, 80.9 | |
+| pump_pulse_min_ns | 0.499 | 0.646 | 0.554 | 0.543 | |
+| Wall time | 9.8 min | 13.1 min | 13.1 min | 9.8 min | |
 
 These figures come from the model, fitted to block runs of the schematics at each crossing. The spur uses the wire
 estimate of the oscillator-to-divider coupling, since the prescaler is not drawn.
 
-At ss_cold the model waits on the oscillator. Its fit deck in band 4 at 0.855 V saw one divider edge in 27 ns, and
-bench model stopped. Gmin and source stepping failed there, and the transient operating point ignored the preset
-voltages, so vtune sat at about 0.25 V instead of 0.855 V. This is the fault that stopped the
-oscillator fit at ff_cold, whose cause was later found in the bank's minimum-length switches (doc/vco.md, Operating
-point). These crossing runs were made before the switches were lengthened and have not been repeated since.
-
-At ff_high the first pair of oscillator fit decks (bands 4 and 20 at 0.945 V) was still running after 21 minutes,
-against 8 to 11 minutes for the same pair at ss_cold, and the run was ended there, before the bench's own
-40-minute time-out. It gave no figures, and whether it would have met the same fault is not known. At ff_hot and ss_low every
-model row was met.
+The ss_cold and ff_high columns are from a rerun (`python3 scripts/crossings.py model ss_cold ff_high`) after the
+bank switches were lengthened and the divider hold was added at the pump's start, and every model row was met
+there. The ff_hot and ss_low columns are from the first run, before both changes. The first run stopped at
+ss_cold in the oscillator fit, whose deck in band 4 at 0.855 V saw one divider edge in 27 ns because the operating
+point left vtune near 0.25 V, the fault later traced to the bank's minimum-length switches (doc/vco.md, Operating
+point). At ff_high the first run was ended after 21 minutes in its first pair of oscillator fits. The bandwidth at
+ss_cold (0.530 MHz) is below the 0.8 MHz that loop_bandwidth asks at tt, since slow devices and high passives
+lower the oscillator's gain, and loop_bandwidth is a typical row.
 
 ## Open items
 
 | Crossing | Bench | Result | Owner block |
 |---|---|---|---|
 | ff_high | vco | loaded-gain deck past the 20-minute time-out | oscillator |
-| ss_cold | model | oscillator fit stopped on the operating point, before the bank switches were lengthened | oscillator |
-| ff_high | model | stopped in the oscillator fit after 21 minutes | oscillator and model |
 
 The mismatch samples of static_phase_error, and the loop and settle benches, were not run at the crossings.
