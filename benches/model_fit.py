@@ -420,7 +420,7 @@ rtank_n tank_n_drive tank_n 200
 c_wire_ck_out ck_out 0 5f
 xout vdd 0 ck_out clk_out out_buffer
 c_load clk_out 0 100f
-{ratio}xdivider vdd 0 ck_div r4 r3 r2 r1 r0 ps_out div_clk divider
+{ratio}xdivider vdd 0 ck_div r4 r3 r2 r1 r0 ps_out div_clk 0 divider
 c_couple_vco_div ck_div ps_out 0.2f
 c_wire_div_clk div_clk 0 10f
 xdetector_load div_clk vdd vdd 0 0 vdd vdd detector_q sky130_fd_sc_hd__dfrtp_1

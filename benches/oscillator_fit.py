@@ -395,7 +395,7 @@ def pll_instance():
              "count_window", "count_clear"]
     names += [f"b{bit}" for bit in range(5)] + [f"r{bit}" for bit in range(5)] + [f"code{bit}" for bit in range(3)]
     names += [f"count{bit}" for bit in range(12)]
-    nets = {name: name for name in names} | {"vss": "0"}
+    nets = {name: name for name in names} | {"vss": "0", "div_hold": "0"}
     return spice.instance("xpll", "pll", (ROOT / "spice" / "pll.spice").read_text(), nets)
 
 

@@ -169,7 +169,7 @@ xdiode ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 mult=2 m=2
 * The oscillator's phase is followed at the divider's rate: an event-driven oscillator runs at f(vtune) over the
 * ratio of the period under way, so each divider edge lands at its computed time and not on the analog time grid.
 * A counter steps through the modulator's ratios once an edge, and the edge leaves through a kit buffer.
-.subckt divider vdd vss ck r4 r3 r2 r1 r0 ps_out div_clk
+.subckt divider vdd vss ck r4 r3 r2 r1 r0 ps_out div_clk hold
 * d_osc reads its control 3/4 into each half period, at an event time between analog steps, so it takes vtune from
 * the last accepted step. In the long low half that step can lie a whole largest step early while vtune still
 * moves by a few mV/ns, so vtune is tracked while the output is high and held over the low half.
@@ -200,7 +200,7 @@ rps_out ps_out vss 10k
 def pll_instance(path=ROOT / "spice" / "pll.spice"):
     """Instance of pll with each port on the net of its own name, and the counter's window and clear held low."""
     ports = subckt_ports(Path(path).read_text(), "pll")
-    held_low = ("vss", "count_window", "count_clear")
+    held_low = ("vss", "count_window", "count_clear", "div_hold")
     return "xpll " + " ".join("0" if port in held_low else port for port in ports) + " pll\n"
 
 

@@ -123,7 +123,7 @@ def load_lines(env, loads):
 .include {spice.ROOT}/spice/divider.spice
 vbench vb 0 {{vdd}}
 {ratio_lines(GAIN_RATIO, env['vdd'])}
-xdivider vdd 0 ck_div r4 r3 r2 r1 r0 ps_out div_clk divider
+xdivider vdd 0 ck_div r4 r3 r2 r1 r0 ps_out div_clk 0 divider
 xpfd div_clk vb vb 0 0 vb vb up sky130_fd_sc_hd__dfrtp_1
 xout vdd 0 ck_out clk_out out_buffer
 xload clk_out 0 0 vb vb clk_load {KIT_LOAD}
@@ -491,7 +491,7 @@ vbench vb 0 {{vdd}}
 * ratio bits through kit buffers
 {ratio_lines(ratio, vdd)}
 
-xdivider vdd 0 ck_div r4 r3 r2 r1 r0 ps_out div_clk divider
+xdivider vdd 0 ck_div r4 r3 r2 r1 r0 ps_out div_clk 0 divider
 
 * Load div_clk with the detector flop's clock pin as its capacitance. With the flop itself, whose latches sit
 * behind clocks that rest near mid-rail in DC, the operating point was not found at ff_cold.

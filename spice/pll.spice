@@ -4,7 +4,7 @@
 
 .subckt pll vdd vss ref_in clk_out b4 b3 b2 b1 b0 code2 code1 code0 en_bias en_vco en_cp offset_en preset
 + r4 r3 r2 r1 r0 div_clk in_window count_window count_clear count11 count10 count9 count8 count7 count6 count5
-+ count4 count3 count2 count1 count0
++ count4 count3 count2 count1 count0 div_hold
 
 * Reference buffer
 xrefbuf ref_in vss vss vdd vdd ref sky130_fd_sc_hd__buf_2
@@ -15,7 +15,7 @@ xvco vdd vss vtune b4 b3 b2 b1 b0 ib_vco en_vco ck_div ck_out vco
 xout vdd vss ck_out clk_out out_buffer
 
 * Divider and retimer
-xdivider vdd vss ck_div r4 r3 r2 r1 r0 ps_out div_clk divider
+xdivider vdd vss ck_div r4 r3 r2 r1 r0 ps_out div_clk div_hold divider
 
 * Frequency counter
 xcounter vdd vss ps_out count_window count_clear count11 count10 count9 count8 count7 count6 count5 count4 count3
@@ -46,6 +46,7 @@ c_wire_cp cp vss 20f
 c_wire_vtune vtune vss 20f
 c_wire_count_window count_window vss 5f
 c_wire_count_clear count_clear vss 5f
+c_wire_div_hold div_hold vss 5f
 c_wire_count11 count11 vss 5f
 c_wire_count10 count10 vss 5f
 c_wire_count9 count9 vss 5f

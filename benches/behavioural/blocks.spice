@@ -17,7 +17,7 @@ cout ck_out vss 20f
 * Divider and modulator in one co-simulation
 * ngspice crashed with two co-simulated libraries in one run, so the behavioural divider holds the modulator and
 * drives the ratio nodes itself, and the behavioural modulator below is empty.
-.subckt divider vdd vss ck r4 r3 r2 r1 r0 ps_out div_clk
+.subckt divider vdd vss ck r4 r3 r2 r1 r0 ps_out div_clk hold
 aadc [ck vdd] [dck drst] adc
 acount [dck drst] [ddiv d4 d3 d2 d1 d0] count
 adac [ddiv d4 d3 d2 d1 d0] [div_raw r4 r3 r2 r1 r0] dac
