@@ -7,9 +7,13 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 
-from count import count_cycles, edge_times  # noqa: E402
+import crossings  # noqa: E402
+import vco  # noqa: E402
+from count import CountError, _edge_array, count_cycles, edge_times  # noqa: E402
 from spice import ROOT, SimulationError, read_wrdata, run  # noqa: E402
+from spice import figures as log_figures  # noqa: E402
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 CORNERS = {"tt": (1.8, 27), "ss": (1.71, 125), "ff": (1.89, -40)}
@@ -23,6 +27,19 @@ CELLS = ("prescaler", "div_counters", "retimer")
 SKIP = 1
 START_CLOCKS = 3
 MARGIN = (0.25, 0.75)
+
+# Hold runs on the transistor oscillator, with the passives of signoff's corners
+HOLD_CORNERS = {"tt": ("tt", "typical", "tt"), "ss": ("ss", "high", "ss_hot"), "ff": ("ff", "low", "ff_cold")}
+HOLD_RATIO = 23
+HOLD_RISE = 24e-9
+HOLD_FALL = 48e-9
+HOLD_EDGE = 100e-12
+HOLD_LATER = 3
+# Lowest oscillator frequency that the stop time allows for
+HOLD_SLOWEST = 2.4e9
+# ld's fall placed this long before a ps_out edge (after it where negative), so that the edge finds ld settled,
+# between levels or not yet moving
+HOLD_NEAR = (100e-12, 0.0, -100e-12)
 
 
 def state_file(ratios):
@@ -139,7 +156,7 @@ xb1 a1 0 0 vb vb r1 sky130_fd_sc_hd__buf_2
 xb0 a0 0 0 vb vb r0 sky130_fd_sc_hd__buf_2
 
 * divider
-xdivider vdd 0 ck r4 r3 r2 r1 r0 ps_out div_clk divider
+xdivider vdd 0 ck r4 r3 r2 r1 r0 ps_out div_clk 0 divider
 
 * detector flop and modulator clock as the div_clk load
 xpfd div_clk vb vb 0 0 vb vb up sky130_fd_sc_hd__dfrtp_1
@@ -213,6 +230,203 @@ def check(corner, case, frequency, periods, workdir, ratio_delay):
     }
 
 
+def release_figures(clock, prescaler, divider, hold_rise, hold_fall, ratio, later=HOLD_LATER):
+    """Divider edges around one hold pulse, in oscillator cycles.
+
+    clock, prescaler and divider are rising-edge times of ck, ps_out and div_clk, and hold_rise and hold_fall the
+    crossings of the hold input. hold's rise may cause one edge before the third ps_out edge after it, because
+    div_out can fall just after the first of those edges and the retimer then takes it at the second.
+    The first period after the release is counted from the last ps_out edge before it, less the retimer's latency
+    in cycles, which is taken from the next period.
+    """
+    clock = _edge_array(clock, "oscillator edges")
+    prescaler = _edge_array(prescaler, "prescaler edges")
+    divider = _edge_array(divider, "divider edges")
+    if not (np.isfinite(hold_rise) and np.isfinite(hold_fall) and hold_rise < hold_fall):
+        raise CountError(f"hold must rise before it falls, got {hold_rise} and {hold_fall}")
+    if int(ratio) != ratio or ratio <= 0 or later < 1:
+        raise CountError(f"ratio {ratio} and later periods {later} must be positive integers")
+
+    # Split the divider edges at the entry and the release
+    following = prescaler[prescaler > hold_rise]
+    if following.size < 4 or following[2] >= hold_fall:
+        raise CountError("hold is too short: fewer than three ps_out edges while it is high")
+    settled = following[2]
+    entry = divider[(divider > hold_rise) & (divider <= settled)]
+    held = divider[(divider > settled) & (divider <= hold_fall)]
+    after = divider[divider > hold_fall]
+    if after.size < later + 2:
+        raise CountError(f"{after.size} divider edges after the release, {later + 2} needed")
+    if clock[0] > hold_rise or clock[-1] < after[later + 1]:
+        raise CountError("oscillator edges do not span the hold pulse and the periods after it")
+
+    # Place the release in the prescaler cycle
+    steady = prescaler[(prescaler >= settled) & (prescaler <= hold_fall)]
+    last = steady[-1]
+    prescaler_period = float(np.median(np.diff(steady))) if steady.size > 1 else float("nan")
+
+    # Count cycles from the last ps_out edge before the release, and the retimer's latency after the next load
+    def cycles(start, stop):
+        return int(np.searchsorted(clock, stop, side="right") - np.searchsorted(clock, start, side="right"))
+
+    load = prescaler[prescaler < after[1]][-1]
+    latency = cycles(load, after[1])
+    result = count_cycles(clock, after[:later + 1], [ratio] * later)
+    return {
+        "entry_edges": int(entry.size),
+        "entry_delay": float(entry[0] - hold_rise) if entry.size else float("nan"),
+        "held_edges": int(held.size),
+        "release_phase": float((hold_fall - last) / prescaler_period),
+        "prescaler_period": prescaler_period,
+        "release_delay": float(after[0] - hold_fall),
+        "latency": latency,
+        "first_cycles": cycles(last, after[0]) - latency,
+        "later_counts": [int(count) for count in result.counts],
+        "later_errors": result.errors,
+    }
+
+
+def hold_environment(corner, workdir):
+    """Header and cells of the oscillator bench at a signoff corner, written as signoff writes them."""
+    process, passives, name = HOLD_CORNERS[corner]
+    vdd, temp = CORNERS[corner]
+    includes, benches, pattern = crossings.configuration()
+    directory = Path(workdir) / f"{name}_hold"
+    directory.mkdir(parents=True, exist_ok=True)
+    header = directory / "header.spice"
+    netlist = directory / "cells.spice"
+    header.write_text(crossings.header(name, process, passives, vdd, temp, includes))
+    netlist.write_text(crossings.netlist("vco", benches["vco"]["cell"], pattern))
+    return {"header": header, "netlist": netlist, "dir": directory, "corner": name, "vdd": vdd, "temp": temp}
+
+
+def hold_deck(env, common, ratio, fall, stop, data_file):
+    """The oscillator's top band clocking the divider, with hold raised and released through a kit buffer."""
+    vdd = env["vdd"]
+    rise = HOLD_RISE
+    return f"""* divider hold and release on the oscillator, ratio {ratio}
+{vco.oscillator_lines(env, 0.75 * vdd, 0, loads="divider", start=common)}
+.include {ROOT}/spice/divider.spice
+vbench vb 0 {{vdd}}
+
+* ratio bits and hold through kit buffers
+{vco.ratio_lines(ratio, vdd)}
+vhold hold_src 0 pwl(0 0 {rise:.5e} 0 {rise + HOLD_EDGE:.5e} {vdd} {fall:.5e} {vdd} {fall + HOLD_EDGE:.5e} 0)
+xhold hold_src 0 0 vb vb hold sky130_fd_sc_hd__buf_2
+* wire estimate
+c_wire_hold hold 0 5f
+
+xdivider vdd 0 ck_div r4 r3 r2 r1 r0 ps_out div_clk hold divider
+
+* detector flop's clock pin and modulator clock as the div_clk load, frequency counter clock on ps_out
+c_load_div_clk div_clk 0 2f
+xtree div_clk 0 0 vb vb tree sky130_fd_sc_hd__clkbuf_1
+c_wire_div_clk div_clk 0 10f
+xcounter ps_out 0 0 vb vb count_clock sky130_fd_sc_hd__clkbuf_1
+.control
+save v(ck_div) v(ps_out) v(div_clk) v(hold) v(xdivider.xcounters.ld) v(xdivider.div_out)
+tran {vco.STEP} {stop:.4e} 0 {vco.STEP}
+wrdata {data_file} v(ck_div) v(ps_out) v(div_clk) v(hold) v(xdivider.xcounters.ld) v(xdivider.div_out)
+.endc
+.end
+"""
+
+
+def hold_edges(path, vdd):
+    """Edges of a hold run's data file.
+
+    Returns the rising edges of ck, ps_out and div_clk, hold's one rise and fall, and the delays from hold's fall
+    to the next fall of ld and rise of div_out inside the divider.
+    """
+    waves = read_wrdata(path, ["ck", "ps_out", "div_clk", "hold", "ld", "div_out"])
+    time = waves["time"]
+    edges = {name: edge_times(time, waves[name], vdd / 2) for name in ("ck", "ps_out", "div_clk")}
+    rises = edge_times(time, waves["hold"], vdd / 2)
+    falls = edge_times(time, waves["hold"], vdd / 2, rising=False)
+    if rises.size != 1 or falls.size != 1:
+        raise CountError(f"hold has {rises.size} rises and {falls.size} falls, 1 each expected")
+    rise, fall = float(rises[0]), float(falls[0])
+    delays = {}
+    for name, rising in (("ld", False), ("div_out", True)):
+        crossings_after = edge_times(time, waves[name], vdd / 2, rising=rising)
+        crossings_after = crossings_after[crossings_after > fall]
+        if crossings_after.size == 0:
+            raise CountError(f"{name} never {'rises' if rising else 'falls'} after hold falls")
+        delays[name] = float(crossings_after[0] - fall)
+    return edges, rise, fall, delays
+
+
+def hold_release(env, common, fall, name, ratio=HOLD_RATIO):
+    """One hold run, released at fall; returns its figures, its edges and the oscillator period."""
+    stop = fall + (HOLD_LATER + 2.5) * ratio / HOLD_SLOWEST
+    run(hold_deck(env, common, ratio, fall, stop, f"{name}.txt"), env["dir"], name)
+    try:
+        edges, rise, fall, delays = hold_edges(env["dir"] / f"{name}.txt", env["vdd"])
+        figures = release_figures(edges["ck"], edges["ps_out"], edges["div_clk"], rise, fall, ratio)
+    except CountError as error:
+        raise SimulationError(f"{name}: {error}") from None
+    figures |= {"ld_delay": delays["ld"], "div_out_delay": delays["div_out"], "hold_fall": fall}
+    return figures, edges, float(np.median(np.diff(edges["ck"])))
+
+
+def print_release(prefix, figures, period):
+    print(f"{prefix}_clock_ghz = {1e-9 / period:.4f}")
+    print(f"{prefix}_entry_edges = {figures['entry_edges']}")
+    print(f"{prefix}_entry_delay_ns = {figures['entry_delay'] * 1e9:.3f}")
+    print(f"{prefix}_held_edges = {figures['held_edges']}")
+    print(f"{prefix}_release_phase = {figures['release_phase']:.3f}")
+    print(f"{prefix}_ld_delay_ps = {figures['ld_delay'] * 1e12:.1f}")
+    print(f"{prefix}_div_out_delay_ps = {figures['div_out_delay'] * 1e12:.1f}")
+    print(f"{prefix}_release_delay_ns = {figures['release_delay'] * 1e9:.3f}")
+    print(f"{prefix}_latency_cycles = {figures['latency']}")
+    print(f"{prefix}_first_cycles = {figures['first_cycles']}")
+    print(f"  later counts {figures['later_counts']}")
+    print(f"{prefix}_later_errors = {figures['later_errors']}", flush=True)
+
+
+def hold_check(corner, workdir):
+    """Hold released at two phases half a ps_out period apart, and where ld falls at a ps_out edge or just before.
+
+    The oscillator bench's own divider runs at ratios 16 and 31 follow, with hold low.
+    """
+    env = hold_environment(corner, workdir)
+    name = env["corner"]
+    values = log_figures(run(vco.bias_deck(env), env["dir"], "bias"))
+    if "tank_dc" not in values:
+        raise SimulationError(f"{name}: no tank_dc in the operating point")
+    common = values["tank_dc"]
+
+    # Release at a fixed time
+    failures = 0
+    print(f"{name} hold release 1 at {HOLD_FALL * 1e9:.1f} ns, ratio {HOLD_RATIO}", flush=True)
+    figures, edges, period = hold_release(env, common, HOLD_FALL, "hold1")
+    print_release(f"  {name}_hold1", figures, period)
+    failures += (figures["held_edges"] > 0) + (figures["first_cycles"] != HOLD_RATIO) + figures["later_errors"]
+
+    # Release half a ps_out period later, then with ld falling at the ps_out edge before the first release
+    offset = figures["hold_fall"] - HOLD_FALL
+    last = edges["ps_out"][edges["ps_out"] <= figures["hold_fall"]][-1]
+    releases = [("half a ps_out period later", HOLD_FALL + 2 * period)]
+    for near in HOLD_NEAR:
+        place = f"{abs(near) * 1e12:.0f} ps {'before' if near > 0 else 'after'}" if near else "at"
+        releases.append((f"ld falling {place} a ps_out edge", last - figures["ld_delay"] - near - offset))
+    for index, (label, fall) in enumerate(releases, start=2):
+        print(f"{name} hold release {index}, {label}", flush=True)
+        figures, _, _ = hold_release(env, common, fall, f"hold{index}")
+        print_release(f"  {name}_hold{index}", figures, period)
+        failures += (figures["held_edges"] > 0) + figures["later_errors"]
+
+        # A release that ld does not reach before the edge counts from that edge, four cycles on
+        allowed = (HOLD_RATIO,) if index == 2 else (HOLD_RATIO, HOLD_RATIO + 4)
+        failures += figures["first_cycles"] not in allowed
+
+    # Run the oscillator bench's own divider decks with hold low
+    print(f"{name} divider at the top band, hold low", flush=True)
+    errors = vco.divide_errors(env, env["dir"], common, 1 / period)
+    print(f"  {name}_divide_errors = {errors}", flush=True)
+    return failures + errors
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
@@ -222,6 +436,7 @@ def main():
     parser.add_argument("--ratio-delay", type=float, default=1.35e-9,
                         help="d_state delay from div_clk to the new ratio, before the kit buffers")
     parser.add_argument("--start", action="store_true", help="prescaler start from all eight states instead")
+    parser.add_argument("--hold", action="store_true", help="hold and release on the transistor oscillator instead")
     parser.add_argument("--workdir", default=str(ROOT / "build" / "divider_check"))
     arguments = parser.parse_args()
 
@@ -229,6 +444,11 @@ def main():
     for cell in CELLS:
         if not (ROOT / "build" / "cells" / f"{cell}.spice").is_file():
             sys.exit(f"missing build/cells/{cell}.spice, run make netlists first")
+
+    if arguments.hold:
+        failures = sum(hold_check(corner, arguments.workdir) for corner in arguments.corners)
+        print(f"hold_failures = {failures}")
+        return 1 if failures else 0
 
     if arguments.start:
         late = 0
