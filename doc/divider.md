@@ -2,7 +2,7 @@
 
 The divider turns the buffered oscillator clock `ck` into `div_clk`, which has one rising edge every N oscillator cycles, with N = 16 to 31 taken from the ratio `r4..r0`. It is a pulse-swallow chain of three leaf cells. The TSPC prescaler divides `ck` by 4 or 5, and the counters count its output and set its modulus so that each output period holds N = 4P + S oscillator cycles, with P = r[4:2] (4 to 7) and S = r[1:0] (0 to 3). The retimer moves the counters' output back onto an edge of `ck` before it leaves the block.
 
-`spice/divider.spice` connects the three cells and adds wire estimates on `ck` (12 fF), `ps_out` (15 fF), `mc` and `div_out` (4 fF each). The whole divider contains 173 transistors.
+`spice/divider.spice` connects the three cells and adds wire estimates on `ck` (12 fF), `ps_out` (15 fF), `mc` and `div_out` (4 fF each). The whole divider contains 175 transistors.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -11,11 +11,12 @@ The divider turns the buffered oscillator clock `ck` into `div_clk`, which has o
 | r4..r0 | in | Ratio N, 16 to 31, from the modulator |
 | ps_out | out | Prescaler output, ck / 4 or ck / 5, for `freq_counter` |
 | div_clk | out | Retimed divider output for the phase detector and the modulator |
+| hold | in | Active high, from the sequencer (`div_hold` of `pll`). Holds the counters in their load state (see Hold) |
 
 | Cell | Ports | Transistors |
 |---|---|---|
 | prescaler | vdd vss ck mc ps_out | 37 |
-| div_counters | vdd vss ps_out r4 r3 r2 r1 r0 mc div_out | 113 |
+| div_counters | vdd vss ps_out r4 r3 r2 r1 r0 mc div_out hold | 115 |
 | retimer | vdd vss ck ps_out div_out div_clk | 23 |
 
 Inside the divider, `mc` is high to make the prescaler divide by 5, and `div_out` is low for one prescaler cycle in each output period.
@@ -37,11 +38,13 @@ Note that in every TSPC flop of the divider the clock PMOS of the first stage si
 
 ## Counters
 
-The counters (`cells/div_counters.sch`, 113 transistors) run on the rising edge of `ps_out`. The program counter holds c2, g1 and g0. The low bits g1 g0 are a Johnson counter that steps 00, 01, 11, 10, and c2 clears when they leave 10. State 011 is the terminal state. It asserts the load, which at the next `ps_out` edge sets c2 = 1, g1 = not r3 and g0 = r3 xor r2. The counter then passes through exactly P states, for example 110, 000, 001, 011 for P = 4.
+The counters (`cells/div_counters.sch`, 115 transistors) run on the rising edge of `ps_out`. The program counter holds c2, g1 and g0. The low bits g1 g0 are a Johnson counter that steps 00, 01, 11, 10, and c2 clears when they leave 10. State 011 is the terminal state. It asserts the load, which at the next `ps_out` edge sets c2 = 1, g1 = not r3 and g0 = r3 xor r2. The counter then passes through exactly P states, for example 110, 000, 001, 011 for P = 4.
 
 The swallow counter s1 s0 loads r1 r0 on the same edge and counts down to 00, where it stays. `mc` is high while s1 s0 is not zero, so the S prescaler cycles after the first one in each output period divide by 5. The load forces `mc` low in the terminal state. In normal operation the swallow counter is already at zero there, but after start-up this keeps a stale swallow count out of the first period.
 
 `div_out` is low for the one prescaler cycle of the terminal state. Because the load happens only in state 011, the ratio is taken exactly once per output period. r4 is 1 for every legal ratio and is not used, so the top bit of P is always loaded as 1.
+
+The load is decoded by an AOI gate, ldb = not ((c2b and g1 and g0) or hold), followed by an inverter. A PMOS on `hold` (1.68 um) is placed in series with the three 0.84 um pull-ups of the decode, and an NMOS on `hold` (0.42 um) in parallel with its series stack. With `hold` low the gate is the plain terminal-state decode. The series PMOS is twice as wide as the pull-ups. It delays the fall of `ld` after the load edge by 60 ps at ff and 91 ps at ss (0.18 to 0.24 ns and 0.33 to 0.43 ns, development runs of this bench's pulse-source deck at 2.8 GHz and ratio 31, against the cell without `hold`), so the fall still comes no later than the rise of `ld` after the terminal edge (0.32 ns at ff, 0.55 ns at ss), which the change leaves as it was. The counters' slowest path is therefore unchanged, and both come well inside a prescaler cycle of 1.4 ns.
 
 ## Retimer
 
@@ -115,6 +118,23 @@ The modulator presents a new ratio after each rising edge of `div_clk`, valid fr
 
 The divider has no reset. From any state that the operating point gives, the program counter reaches its terminal state within seven prescaler cycles, and the first `div_clk` edge follows that first load. In every run below the count was right from the first output period. The first period from t = 0 up to that first edge is a partial one and is not counted. You can therefore count every period after the first `div_clk` edge.
 
+## Hold
+
+The sequencer restarts the divider in step with the reference before it enables the pump. It raises `hold` for the last four reference cycles before the pump is enabled and for the first cycle after, so that `hold` falls a few gate delays after a reference edge. Without the restart the pump started at whatever phase the divider had after the band search, and at ff_cold the model's detector paired each divider edge with the next reference edge and drove vtune to ground (doc/design_failures.rst, Model).
+
+While `hold` is high, `ld` is high, so every `ps_out` edge loads the ratio into both counters again, `mc` stays low, the prescaler divides by 4 and `div_out` stays low. When `hold` falls, `ld` falls and the counters go on from the state that the last `ps_out` edge loaded, as they do after a terminal state. Because the retimer turns a low `div_out` into a high `div_clk`, `div_clk` is high for the whole hold and has no edge at the release.
+
+| Event | div_clk |
+|---|---|
+| hold rises | One rising edge, one `ck` cycle after the first or second `ps_out` edge that follows, unless the counters were in their terminal state. The period under way is cut short |
+| hold high | High, no edges |
+| hold falls | Falls one `ck` cycle after the first `ps_out` edge that follows |
+| First rise after the release | N cycles after the last `ps_out` edge before the release, plus the retimer's latency of one cycle and its delay, as at the end of any period |
+
+The first period after the release therefore holds exactly N cycles, counted from the last `ps_out` edge before the release, and every later period holds its ratio. `ld` falls 0.23 ns (ff_cold) to 0.36 ns (ss_hot) after `hold` crosses mid-supply. A release so close to the next `ps_out` edge that `ld` is still high there counts from that edge instead, and its first period ends N cycles after it. In the bench runs an edge that came as `ld` crossed mid-supply still let the counters go on, and one that came 100 ps before that crossing loaded them once more at ff_cold but not at tt or ss_hot.
+
+The model's divider ends the first period at the same point, N cycles after the last `ps_out` edge before the release. Note that it differs at the release itself. It gives an edge within about one oscillator cycle plus the divider's delay after `hold` falls, while the transistors give none there and their first edge comes at the end of the first full period, 7.5 to 8.9 ns after the release at ratio 23 (bench runs below). If `hold` falls one reference cycle after the pump is enabled, the transistor detector sets UP at the reference edge that `hold` follows and has no divider edge to end it until the first period ends, close to the next reference edge. The pump then starts with an UP pulse of about one reference period, which the model does not show. If the detector is released at the same reference edge as `hold`, the first edges that it sees are the next reference edge and the end of the first period, which lie within about one prescaler cycle of each other once the search has set the band.
+
 ## Verification
 
 `benches/divider_check.py` is the development bench. It clocks the divider at 2.8 GHz through 100 ohm and two inverters (about 30 ps edges), and drives `r4..r0` from an XSPICE `d_state` table stepped by `div_clk` with a 1.35 ns clock delay, through `sky130_fd_sc_hd__buf_2` cells. The divider has its own supply for the power figure. The counts come from `benches/count.py`.
@@ -124,6 +144,7 @@ make netlists
 python3 benches/divider_check.py                      # tt ss ff, ratios 16, 31 and a sequence
 python3 benches/divider_check.py --start              # prescaler from all eight states
 python3 benches/divider_check.py --cases fixed16 --frequency 2.46e9
+python3 benches/divider_check.py --hold              # hold and release on the oscillator, see below
 ```
 
 The sequence case steps through 20, 28, 23, 31, 16, 24, 17, 30, 21, 27, 19, 25, 18. The settling margin is the time from each change of `pulse` to the next rising edge of `ck`, as a share of the `ck` period, and must lie between 0.25 and 0.75. The bench exits non-zero on any wrong period after the first or any margin outside that range. The rows below are from the schematic with the kit's corner models (tt 1.8 V 27 C, ss 1.71 V 125 C, ff 1.89 V -40 C), 2.8 GHz, run with `--periods 10`. Wrong periods counts from the second output period, and wrong from start is the number of wrong periods at the start of the run.
@@ -140,6 +161,8 @@ The sequence case steps through 20, 28, 23, 31, 16, 24, 17, 30, 21, 27, 19, 25, 
 | ff | 31 | 12 | 0 | 0 | 0.56 | 0.46 mW |
 | ff | sequence | 13 | 0 | 0 | 0.55 to 0.57 | 0.48 mW |
 
+These rows were made before the counters had their `hold` input. A rerun of ratio 31 at tt with it (`--corners tt --cases fixed31 --periods 4`) counted all 6 periods right, with a settling margin of 0.43 to 0.44 and 0.43 mW.
+
 Note that at 2.8 GHz the ss margin is down to 0.25, because the retimer's delay is a fixed time and 2.8 GHz lies above the output range. Over the output range itself the margin stays between 0.36 and 0.64 (ratio 16, `--periods 3`).
 
 | Corner | Settling margin at 2.34 GHz | Settling margin at 2.46 GHz |
@@ -151,6 +174,30 @@ Note that at 2.8 GHz the ss margin is down to 0.25, because the retimer's delay 
 The whole divider draws 0.40 to 0.49 mW at 2.8 GHz, well under the 4 mW budget of its three cells, because the TSPC flops carry no static current and the counters run at a quarter of the oscillator's rate.
 
 With `--start`, eight prescalers on one clock are each set by `.ic` to one of the eight states, and the state is decoded before every clock edge. Every state had joined the cycle after at most one clock edge at tt and ff and two at ss, for either value of `mc`, and each `ps_out` train was regular from its second edge. At ss the first edge of the bench's clock, which starts from the operating point, is too weak to clock the flops, and it is one of the two.
+
+### Hold runs
+
+With `--hold` the bench runs the divider on the transistor oscillator instead of the pulse source, because the release must be placed against real `ps_out` and `ck` edges. The deck is the oscillator bench's divider deck (the highest band at 0.75 of the supply), with the models and passives of signoff's corners (tt, ss_hot, ff_cold) in a header written by `scripts/crossings.py`. The ratio is 23 (P = 5, S = 3), so `mc` is high in three prescaler cycles of every period. `hold` comes through a `sky130_fd_sc_hd__buf_2` and 5 fF of wire and rises at 24 ns, in the middle of a period. Five runs release it:
+
+1. at 48 ns, an arbitrary point of the prescaler cycle,
+2. two oscillator cycles later, which is half a `ps_out` period,
+3. to 5. where `ld` falls 100 ps before, at, and 100 ps after the `ps_out` edge that preceded the first release.
+
+The oscillator bench's own divider runs at ratios 16 and 31 follow with `hold` low, so the speed of the counters at the top band is checked at the same corner. For each release the bench prints the delay from `hold`'s rise to the edge it causes, the `div_clk` edges while `hold` is high after that one, the release's place in the `ps_out` cycle, the delays from `hold`'s fall to the fall of `ld` and the rise of `div_out`, the delay to the first `div_clk` rise, the first period in oscillator cycles from the last `ps_out` edge before the release (less the retimer's latency, taken from the next period), and the counts of three later periods. It exits non-zero if a `div_clk` edge comes while `hold` is high after the first, if the first period is not N (N or N + 4 for the last three releases, which may fall within `ld`'s delay of an edge), or if any later period or any period of the ratio 16 and 31 runs is wrong. The measurement is `release_figures` in `benches/divider_check.py`, with its tests in `tests/test_divider_hold.py`.
+
+```
+python3 benches/divider_check.py --hold --corners ss ff     # 6 to 11 minutes a corner
+```
+
+The results below come from one such run at each corner, on the schematic netlists. It took 8.6 min at tt, 8.0 min at ss_hot and 11.0 min at ff_cold on a machine shared with other runs. Phases are the release's place in the `ps_out` cycle as a share of it, and first periods are counted from the last `ps_out` edge before the release.
+
+| Corner | ck | Entry edge after hold rises | ld after hold falls | Releases 1 and 2: phase, first rise after it | First periods 1 and 2 | First periods 3 to 5 | Later periods wrong | Ratio 16 and 31 periods wrong |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.687 GHz | 0.87 ns | 0.29 ns | 0.60, 8.09 ns and 0.10, 8.83 ns | 23, 23 | 23, 23, 23 | 0 of 15 | 0 of 8 |
+| ss_hot | 2.606 GHz | 1.70 ns | 0.36 ns | 0.84, 7.99 ns and 0.34, 8.76 ns | 23, 23 | 23, 23, 23 | 0 of 15 | 0 of 8 |
+| ff_cold | 2.749 GHz | 2.46 ns | 0.23 ns | 0.11, 8.60 ns and 0.61, 7.88 ns | 23, 23 | 23, 23, 27 | 0 of 15 | 0 of 8 |
+
+Every run had no `div_clk` edge while `hold` was high, apart from the one edge that follows its rise. At ff_cold that edge came after the second `ps_out` edge, because `div_out` fell 27 ps after the first. A release with `ld` still high at a `ps_out` edge counted from that edge (27 cycles from the edge before), and none left the counters in a state that miscounted. In the normal periods of these runs `ld` fell 0.31 ns (ff_cold), 0.40 ns (tt) and 0.52 ns (ss_hot) after the load edge, against a prescaler cycle of 1.46 to 1.54 ns.
 
 ## Counting measurement
 
