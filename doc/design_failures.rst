@@ -110,13 +110,13 @@ Divider
    * - A clear NMOS on the bit of a rising stage left the stage set
      - The node between the first stage's PMOS stayed high, so the keeper that raises the inverse stayed off
      - The clear NMOS pulls that node down instead, which turns the keeper on
-   * - The counters' hold gave no div_clk edge at its release, where the model's divider gives one within about an
-       oscillator cycle, and one div_clk edge just after hold rose
+   * - The counters' hold gave no div_clk edge at its release, where the first version of the model's divider gave
+       one within about an oscillator cycle, and one div_clk edge just after hold rose
      - hold keeps div_out low, and the retimer turns a low div_out into a high div_clk, so div_clk rises once after
        hold rises, stays high through the hold and falls at the release. Its first rise comes at the end of the
        first full period, N cycles after the last ps_out edge before the release
-     - None in the divider. The model's divider and the release of the detector must follow the transistors
-       (doc/divider.md, Hold)
+     - None in the divider. The model's divider now holds div_clk high and gives its first edge N cycles after the
+       last load, and the sequencer releases hold at the edge that enables the pump (doc/divider.md, Hold)
 
 Pump, detector and filter
 -------------------------

@@ -120,7 +120,7 @@ The divider has no reset. From any state that the operating point gives, the pro
 
 ## Hold
 
-The sequencer restarts the divider in step with the reference before it enables the pump. It raises `hold` for the last four reference cycles before the pump is enabled and for the first cycle after, so that `hold` falls a few gate delays after a reference edge. Without the restart the pump started at whatever phase the divider had after the band search, and at ff_cold the model's detector paired each divider edge with the next reference edge and drove vtune to ground (doc/design_failures.rst, Model).
+The sequencer restarts the divider in step with the reference before it enables the pump. It raises `hold` (the logic's `div_hold`) for the last four reference cycles before the pump is enabled, and `hold` falls at the reference edge at which `en_cp` rises. Without the restart the pump started at whatever phase the divider had after the band search, and at ff_cold the model's detector paired each divider edge with the next reference edge and drove vtune to ground (doc/design_failures.rst, Model).
 
 While `hold` is high, `ld` is high, so every `ps_out` edge loads the ratio into both counters again, `mc` stays low, the prescaler divides by 4 and `div_out` stays low. When `hold` falls, `ld` falls and the counters go on from the state that the last `ps_out` edge loaded, as they do after a terminal state. Because the retimer turns a low `div_out` into a high `div_clk`, `div_clk` is high for the whole hold and has no edge at the release.
 
@@ -133,7 +133,7 @@ While `hold` is high, `ld` is high, so every `ps_out` edge loads the ratio into 
 
 The first period after the release therefore holds exactly N cycles, counted from the last `ps_out` edge before the release, and every later period holds its ratio. `ld` falls 0.23 ns (ff_cold) to 0.36 ns (ss_hot) after `hold` crosses mid-supply. A release so close to the next `ps_out` edge that `ld` is still high there counts from that edge instead, and its first period ends N cycles after it. In the bench runs an edge that came as `ld` crossed mid-supply still let the counters go on, and one that came 100 ps before that crossing loaded them once more at ff_cold but not at tt or ss_hot.
 
-The model's divider ends the first period at the same point, N cycles after the last `ps_out` edge before the release. Note that it differs at the release itself. It gives an edge within about one oscillator cycle plus the divider's delay after `hold` falls, while the transistors give none there and their first edge comes at the end of the first full period, 7.5 to 8.9 ns after the release at ratio 23 (bench runs below). If `hold` falls one reference cycle after the pump is enabled, the transistor detector sets UP at the reference edge that `hold` follows and has no divider edge to end it until the first period ends, close to the next reference edge. The pump then starts with an UP pulse of about one reference period, which the model does not show. If the detector is released at the same reference edge as `hold`, the first edges that it sees are the next reference edge and the end of the first period, which lie within about one prescaler cycle of each other once the search has set the band.
+The model's divider follows the same law: it loads at every prescaler edge while held, keeps `div_clk` high, and gives its first rising edge N cycles after the last load. Because `hold` falls at the edge that releases the detector's reset, the detector first sees the next reference edge and the end of the first period, which lie within about one prescaler cycle of each other once the search has set the band. An earlier version of the model's divider gave an edge at the release itself. With `hold` falling one reference cycle after the pump was enabled, that version would have hidden an UP pulse of about one reference period that the transistors give.
 
 ## Verification
 
