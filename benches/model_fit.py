@@ -36,7 +36,7 @@ OFFSET_WINDOW = (3e-9, 6e-9)
 FILTER_FREQUENCIES = "dec 2 1k 100meg"
 FILTER_MISFIT = 0.02
 
-# Divider run: three div_clk edges, the third near 23 ns at every corner
+# Divider run: three div_clk edges, the third before 23 ns at every corner
 TANK_SWING = 0.5
 DIVIDER_STOP = 28e-9
 DIVIDER_STEPS = 50

@@ -199,7 +199,7 @@ At tt the three runs took 105 s on one process, where the bisection took 176 s i
 machine. The train covers 220 ps. At ff_cold the second estimate fell 74 ps above the edge, which a train of eight
 leads missed, so the train has twelve.
 
-The divider fit stops at 28 ns instead of 36 ns, since the third `div_clk` edge comes at 22.7 to 22.9 ns at tt,
+The divider fit stops at 28 ns instead of 36 ns, since the third `div_clk` edge comes at 22.4 to 22.9 ns at tt,
 ss_hot and ff_cold, and its largest step is a fiftieth of the oscillator period (8.2 ps) instead of a hundredth.
 `divider_delay` moves from 295.61 to 295.96 ps at tt and from 364.98 to 365.41 ps at ss_hot (divider deck alone, two
 at a time), and the run takes 12 s instead of 26 s at tt. The shorter run alone leaves the delay within 0.02 ps.
@@ -235,8 +235,8 @@ last whole CI run's, and 8.7 minutes is the earlier bench alone at tt.
 
 Every other figure of both corners is unchanged too. In the tt run the oscillator fit's seven runs took 4.1 minutes
 with the divider, bias and oscillator start fits beside them, and the window fit ended 1.1 minutes after the filter
-fit. The model is now built while the blocks are fitted, and with the divider hold in the logic and the model the
-bench took 5.7 minutes at tt (lock_time 28.36 us).
+fit. The model is now built while the blocks are fitted. With the divider hold in the logic, the model and the
+counters, the bench took 6.8 minutes at tt on a busier machine (lock_time 28.35 us).
 
 For development you can run the bench on a given parameters file with
 `python3 benches/model.py --params tests/cases/model_params_tt.txt --workdir /tmp/model`.
