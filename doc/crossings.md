@@ -81,17 +81,18 @@ read only 1.70 ns of lead at ff_hot and 1.48 ns at ss_low. That window is the re
 | Figure | ss_cold | ff_hot | ss_low | ff_high | Limit |
 |---|---|---|---|---|---|
 | overlap_min_pct | 28.3 | 51.8 | 52.0 | 37.4 | band_overlap, at least 20 % |
-| f_low_ghz | 2.125 | 2.290 | 2.337 | 2.103 | band_low, at most 2.34 GHz |
+| f_low_ghz | 2.125 | 2.290 | 2.337 | 2.105 | band_low, at most 2.34 GHz |
 | f_high_ghz | 2.615 | 2.717 | 2.776 | 2.587 | band_high, at least 2.46 GHz |
-| divide_errors | 0 | 0 | 0 | no value | divider_top, 0 |
-| counter_errors, counter_clear_bits | 0, 0 | 0, 0 | 0, 0 | no value | 0 |
+| divide_errors | 0 | 0 | 0 | 0 | divider_top, 0 |
+| counter_errors, counter_clear_bits | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0 |
+| kvco_loaded_low, centre, high (MHz/V) | | | | 21.1, 45.0, 36.0 | |
 | gm_rp | 5.18 | 2.78 | 2.73 | 6.67 | |
-| Wall time | 6.8 min | 5.5 min | 6.2 min | 20 min, time-out | |
+| Wall time | 6.8 min | 5.5 min | 6.2 min | 7.6 min | |
 
-At ss_cold, ff_hot and ss_low every row was met. At ss_low the lowest band reaches 2.337 GHz, only 3 MHz inside
-the limit. At ff_high the bench printed its band figures, which meet their rows, and then its loaded-gain deck
-(`gain.sp`) ran until the bench's 20-minute time-out, so the divider and counter figures are missing there. The cause
-was not looked into here.
+Every row was met at every crossing. At ss_low the lowest band reaches 2.337 GHz, only 3 MHz inside the limit.
+The ff_high column is from a rerun (`python3 scripts/crossings.py vco ff_high`) after the bank switches were
+lengthened. In the first run, before that change, the loaded-gain deck (`gain.sp`) ran past the bench's
+20-minute time-out there and the divider and counter figures were missing.
 
 ### Bench model
 
@@ -121,8 +122,5 @@ lower the oscillator's gain, and loop_bandwidth is a typical row.
 
 ## Open items
 
-| Crossing | Bench | Result | Owner block |
-|---|---|---|---|
-| ff_high | vco | loaded-gain deck past the 20-minute time-out | oscillator |
-
-The mismatch samples of static_phase_error, and the loop and settle benches, were not run at the crossings.
+No bench misses a row at any crossing. The mismatch samples of static_phase_error, and the loop and settle benches,
+were not run at the crossings.
