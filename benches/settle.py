@@ -3,6 +3,7 @@
 import argparse
 import re
 import resource
+import signal
 import subprocess
 import sys
 import time
@@ -39,6 +40,7 @@ FINE_TRTOL = 1
 SWITCH_PPM = 5.0
 FIT_TIME_STEP = 5e-12
 FIT_SPAN = 0.06
+FIT_PARALLEL = 2
 KIT_LOAD = "sky130_fd_sc_hd__clkbuf_4"
 
 
@@ -244,66 +246,71 @@ c_load clk_out 0 100f
 
 # Oscillator fit
 
-def fit_tuning(env, workdir, target):
-    """Band and f(vtune) table about mid-window, from the oscillator loaded as in the loop deck.
+def choose_band(measure, vdd, target, inductance):
+    """Band and f(vtune) table about mid-window, from measure([(band, setting), ...]) -> points.
 
-    The band line at mid-window picks the band, and three runs in it, at mid-window and FIT_SPAN of the supply
-    either side, give the table. The band moves to a neighbour whose lock point lies nearer mid-window.
+    measure runs each list of settings as one parallel round. The band line at mid-window picks the band, and
+    runs at FIT_SPAN of the supply either side of mid-window give the neighbour estimates. The band moves to a
+    neighbour whose lock point lies nearer mid-window, and only the final band gets its mid-window point.
     """
-    vdd = env["vdd"]
-    low, high = oscillator_fit.WINDOW[0] * vdd, oscillator_fit.WINDOW[1] * vdd
-    inductance = oscillator_fit.coil_inductance((ROOT / "spice" / "coil.spice").read_text())
-    measured = {}
-    times = []
-
-    def measure(band, setting):
-        if (band, setting) in measured:
-            return measured[band, setting]
-        name = f"fit_b{band:02d}_{round(setting * 1000):04d}mv"
-        deck = oscillator_fit.loaded_deck(env, band, setting, FIT_TIME_STEP)
-        started = time.monotonic()
-        spice.run(deck, workdir / name, name)
-        times.append(time.monotonic() - started)
-        point = oscillator_fit.loaded_measure(workdir / name / "fit.dat", vdd)
-        if not low <= point["vtune"] <= high:
-            raise oscillator_fit.FitError(f"band {band}: vtune settled at {point['vtune']:.3f} V, outside the window")
-        point["setting"] = setting
-        print(f"  band {band}: {point['frequency'] / 1e9:.5f} GHz at {point['vtune']:.4f} V, run took "
-              f"{times[-1]:.1f} s", flush=True)
-        measured[band, setting] = point
-        return point
-
-    # Choose the band on the band line at mid-window
     print("fit oscillator: band line at mid-window", flush=True)
-    line = [measure(band, vdd / 2) for band in oscillator_fit.LINE_BANDS]
+    line = measure([(band, vdd / 2) for band in oscillator_fit.LINE_BANDS])
     c_zero, c_unit = oscillator_fit.band_line(oscillator_fit.LINE_BANDS, [point["frequency"] for point in line],
                                               inductance)
     band = oscillator_fit.nearest_band(c_zero, c_unit, target, inductance)
     print(f"  tank {c_zero * 1e15:.1f} fF at band 0 and {c_unit * 1e15:+.2f} fF a band: band {band}", flush=True)
 
-    # Measure the table, and move to a neighbour band whose lock point lies nearer mid-window
-    settings = [vdd / 2 - FIT_SPAN * vdd, vdd / 2, vdd / 2 + FIT_SPAN * vdd]
-    tried = []
+    # Bracket mid-window, and move to a neighbour band whose lock point lies nearer mid-window
+    ends = [vdd / 2 - FIT_SPAN * vdd, vdd / 2 + FIT_SPAN * vdd]
+    tried = {}
     for _ in range(oscillator_fit.BAND_SHIFTS + 1):
-        print(f"fit oscillator: table in band {band}", flush=True)
-        table = [measure(band, setting) for setting in settings]
-        tried.append(band)
-        estimates = oscillator_fit.neighbour_estimates([table[0], table[-1]], band, c_unit, target, inductance)
+        print(f"fit oscillator: bracket in band {band}", flush=True)
+        tried[band] = measure([(band, setting) for setting in ends])
+        estimates = oscillator_fit.neighbour_estimates(tried[band], band, c_unit, target, inductance)
         best = min(estimates, key=lambda candidate: abs(estimates[candidate] - vdd / 2))
         print("  lock point estimates: " + ", ".join(f"band {b} {v:.3f} V" for b, v in sorted(estimates.items())),
               flush=True)
         if best == band or best in tried:
             break
         band = best
-    if best != band:
+    if best not in tried:
         raise oscillator_fit.FitError(f"band {best} still looks nearer mid-window after {len(tried)} bands")
+    band = best
 
+    # Add mid-window in the chosen band
+    print(f"fit oscillator: mid-window in band {band}", flush=True)
+    low, high = tried[band]
+    table = [low] + measure([(band, vdd / 2)]) + [high]
     voltages = np.array([point["vtune"] for point in table])
     frequencies = np.array([point["frequency"] for point in table])
     vtune = oscillator_fit.lock_voltage(voltages, frequencies, target)
     gain = oscillator_fit.gain_at(voltages, frequencies, vtune)
     print(f"  lock point {vtune:.4f} V in band {band}, gain {gain / 1e6:.1f} MHz/V", flush=True)
-    return band, voltages, frequencies, times
+    return band, voltages, frequencies
+
+
+def fit_tuning(env, runner, target):
+    """Band and f(vtune) table from the oscillator loaded as in the loop deck, each round's runs in parallel."""
+    vdd = env["vdd"]
+    low, high = oscillator_fit.WINDOW[0] * vdd, oscillator_fit.WINDOW[1] * vdd
+    inductance = oscillator_fit.coil_inductance((ROOT / "spice" / "coil.spice").read_text())
+
+    def measure(settings):
+        names = [f"fit_b{band:02d}_{round(setting * 1000):04d}mv" for band, setting in settings]
+        decks = [oscillator_fit.loaded_deck(env, band, setting, FIT_TIME_STEP) for band, setting in settings]
+        folders = runner.run(list(zip(names, decks)))
+        points = []
+        for (band, setting), folder in zip(settings, folders):
+            point = oscillator_fit.loaded_measure(folder / "fit.dat", vdd)
+            if not low <= point["vtune"] <= high:
+                raise oscillator_fit.FitError(f"band {band}: vtune settled at {point['vtune']:.3f} V, "
+                                              "outside the window")
+            point["setting"] = setting
+            print(f"  band {band}: {point['frequency'] / 1e9:.5f} GHz at {point['vtune']:.4f} V", flush=True)
+            points.append(point)
+        return points
+
+    return choose_band(measure, vdd, target, inductance)
 
 
 # Settling run
@@ -423,11 +430,12 @@ def main():
           + (f", {arguments.fine_trtol:g} within {switch:g} ppm" if switch else ""), flush=True)
 
     # Fit the oscillator at the corner
-    band, voltages, frequencies, fit_times = fit_tuning(env, workdir / "fit", TARGET_FREQUENCY)
+    runner = oscillator_fit.Runner(workdir / "fit", FIT_PARALLEL)
+    band, voltages, frequencies = fit_tuning(env, runner, TARGET_FREQUENCY)
     for voltage, frequency in zip(voltages, frequencies):
         print(f"  band {band}, {voltage:.3f} V: {frequency / 1e9:.5f} GHz", flush=True)
     fit_minutes = (time.monotonic() - started) / 60
-    print(f"fit: {len(fit_times)} runs in {fit_minutes:.2f} minutes", flush=True)
+    print(f"fit: {runner.count} runs in {fit_minutes:.2f} minutes", flush=True)
 
     # Settle from the preset state
     seed = cosim_seed()
@@ -474,7 +482,13 @@ def main():
     print(f"ngspice_cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.2f}")
 
 
+def terminate(signum, frame):
+    raise SystemExit(f"settle bench stopped by signal {signum}")
+
+
 if __name__ == "__main__":
+    # Turn a time-out's SIGTERM into an exception, so that the settling run's ngspice is stopped with the bench
+    signal.signal(signal.SIGTERM, terminate)
     try:
         main()
     except (SimulationError, MeasureError, count.CountError, oscillator_fit.FitError) as error:

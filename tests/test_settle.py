@@ -10,6 +10,8 @@ import settle  # noqa: E402
 from settle import MeasureError  # noqa: E402
 
 TARGET = 2.446e9
+INDUCTANCE = 2.5e-9
+VDD = 1.8
 
 
 def test_modulator_period_at_24_46():
@@ -232,3 +234,60 @@ def test_settle_switches_trtol_and_holds_on_fine_periods(tmp_path):
     assert data["time"][-1] > bounds[-1]
     edges, errors, bounds, fine_from, data = settle.settle(HELD_DECK, tmp_path / "plain", ratios, periods=5)
     assert fine_from == 0 and errors.size == 2
+
+
+class Tank:
+    """Loaded oscillator of known tank: the bank adds c_unit a band, the varactor falls linearly with vtune."""
+
+    def __init__(self, c_fixed=1.30e-12, c_unit=19.65e-15, c_var=0.12e-12, slope=-0.09e-12, bank_error=0.0):
+        self.c_fixed, self.c_unit, self.c_var, self.slope, self.bank_error = c_fixed, c_unit, c_var, slope, bank_error
+        self.rounds = []
+
+    def frequency(self, band, vtune):
+        # The bank error bends the band line, so that the line's choice can miss by a band
+        capacitance = self.c_fixed + band * self.c_unit + self.bank_error * (band - 12) ** 2
+        capacitance += self.c_var + self.slope * (vtune - VDD / 2)
+        return 1 / (2 * np.pi * np.sqrt(INDUCTANCE * capacitance))
+
+    def measure(self, settings):
+        self.rounds.append(list(settings))
+        return [{"vtune": v, "frequency": self.frequency(b, v), "setting": v} for b, v in settings]
+
+    def lock_voltage(self, band):
+        total = 1 / (INDUCTANCE * (2 * np.pi * TARGET) ** 2)
+        return VDD / 2 + (total - self.c_fixed - band * self.c_unit - self.bank_error * (band - 12) ** 2
+                          - self.c_var) / self.slope
+
+
+def test_choose_band_runs_the_line_then_the_bracket_then_mid_window():
+    print("two runs a round: band line, bracket in the chosen band, then its mid-window point alone")
+    tank = Tank()
+    band, voltages, frequencies = settle.choose_band(tank.measure, VDD, TARGET, INDUCTANCE)
+    nearest = min(range(32), key=lambda b: abs(tank.lock_voltage(b) - VDD / 2))
+    assert band == nearest
+    low, high = VDD / 2 - settle.FIT_SPAN * VDD, VDD / 2 + settle.FIT_SPAN * VDD
+    assert tank.rounds == [[(4, VDD / 2), (20, VDD / 2)], [(band, low), (band, high)], [(band, VDD / 2)]]
+    assert voltages == pytest.approx([low, VDD / 2, high])
+    assert frequencies == pytest.approx([tank.frequency(band, v) for v in voltages], rel=1e-12)
+
+
+@pytest.mark.parametrize("bank_error", [0.4e-15, -0.4e-15])
+def test_choose_band_moves_to_the_neighbour_either_way(bank_error):
+    print("a bent band line picks a band off by one, the bracket moves it, and only that band gets mid-window")
+    straight = settle.choose_band(Tank().measure, VDD, TARGET, INDUCTANCE)[0]
+    tank = Tank(bank_error=bank_error)
+    band = settle.choose_band(tank.measure, VDD, TARGET, INDUCTANCE)[0]
+    chosen = tank.rounds[1][0][0]
+    nearest = min(range(32), key=lambda b: abs(tank.lock_voltage(b) - VDD / 2))
+    assert band == nearest and band != chosen
+    assert abs(band - chosen) == 1
+    assert [settings[0][0] for settings in tank.rounds[1:]] == [chosen, band, band]
+    assert len(tank.rounds[-1]) == 1
+    assert straight != chosen
+
+
+def test_choose_band_flat_tuning_fails():
+    print("a tuning voltage that does not move the frequency cannot place the lock point")
+    tank = Tank(slope=0.0)
+    with pytest.raises(settle.oscillator_fit.FitError):
+        settle.choose_band(tank.measure, VDD, TARGET, INDUCTANCE)

@@ -45,13 +45,23 @@ cycles, which hold 2446 oscillator cycles. `div_clk` carries the modulator's clo
 
 The bench fits the oscillator in the loop deck's top level with the pump off (`loaded_deck` of
 `benches/oscillator_fit.py`, 27 ns at a 5 ps step), which carries the counter's load view in place of
-`freq_counter` as every loaded fit run does. The fit takes five runs:
+`freq_counter` as every loaded fit run does. The runs go in rounds of two in parallel, and the fit normally takes
+five runs in three rounds:
 
 1. Bands 4 and 20 at mid-window give the band line, and the band nearest 2.446 GHz on it is chosen.
-2. That band is run at mid-window and 6 % of the supply either side, and the three points form the table.
-3. Where the tank equation puts a neighbour band's lock point nearer mid-window, the neighbour is run the same way.
+2. That band is run at 6 % of the supply either side of mid-window. The tank equation carries the two points to the
+   neighbour bands, and where it puts a neighbour's lock point nearer mid-window, the neighbour is run the same way.
+3. The final band alone is run at mid-window, and the three points of that band form the table.
 
-The table spans the tuning voltages that the run passes through, from the preset at mid-window to the lock point.
+A band that is left gets no mid-window run, because only its two outer points take part in the choice. The table
+spans the tuning voltages that the run passes through, from the preset at mid-window to the lock point.
+
+`fit_oscillator()` of `benches/oscillator_fit.py`, which the model and loop benches use, starts from the same two
+band-line runs and chose the same band as this bench at every corner of the last whole run (14 at tt, 8 at ss_hot,
+19 at ff_cold). Its table differs, though: two points at 0.3 and 0.7 of the supply and three more 3 % of the
+supply apart around the lock point, seven oscillator runs and a varactor run in four rounds. The settling run needs
+the curve from mid-window to the lock point only, so the bench keeps its own three-point table. The lock points of
+the two fits in that run lie within 5 mV of each other and the gains within 5 %.
 
 ## Start and stop
 
