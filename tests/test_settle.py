@@ -230,7 +230,7 @@ def test_settle_switches_trtol_and_holds_on_fine_periods(tmp_path):
     edges, errors, bounds, fine_from, data = settle.settle(HELD_DECK, tmp_path, ratios, periods=5, switch_ppm=5.0)
     assert fine_from == 1 and errors.size == 3
     assert errors == pytest.approx([0.0, 0.0, 0.0], abs=1e-3)
-    assert "Override trtol to 1" in (tmp_path / "settle.log").read_text()
+    assert f"Override trtol to {settle.FINE_TRTOL:g} " in (tmp_path / "settle.log").read_text()
     assert data["time"][-1] > bounds[-1]
     edges, errors, bounds, fine_from, data = settle.settle(HELD_DECK, tmp_path / "plain", ratios, periods=5)
     assert fine_from == 0 and errors.size == 2

@@ -95,10 +95,21 @@ The log also gives the wall time of each fit run and the time at each pause.
 
 ## Time step
 
-The run starts at trtol 7 (set by `xtrtol`, where XSPICE would cut it to 1) with a 1 ns largest step. Once a
-modulator period's error lies within 5 ppm, the script sets `xtrtol` to 1 before the run goes on, and only periods
-run wholly at trtol 1 count towards the two held periods. The settings were chosen by running the same deck at tt
-with the fit table of one bench run (band 14, schematic) at several settings.
+The run starts at trtol 7 (set by `xtrtol`, where XSPICE would cut it to 1) with a 1 ns largest step and a 10 ps
+time step. Once a modulator period's error lies within 5 ppm, the script sets `xtrtol` to 2 before the run goes on,
+and only periods run wholly at trtol 2 count towards the two held periods.
+
+One ppm over a modulator period is 1 ps of phase at the detector, so the timing of the detector and pump must be
+that accurate in the held periods. At trtol 7 the settled periods scatter by about 1.5 ppm whatever the step and the
+divider view, while the earlier periods, where the error is tens of ppm, need no such accuracy and cost half as much
+a period. The mean phase at trtol 7 also sits about 20 ps from the one at the finer trtol, so the first period after
+the switch reads about -18 ppm at tt. That step decays within two periods, and the figure is set mostly by what is
+left of it, so a figure below 1 ppm says that the loop holds.
+
+The settings were first chosen from the runs below, all at tt with the fit table of one bench run (band 14,
+schematic). The first and last rows are bench runs (`signoff sim`), the first one before the divider view held
+vtune over the low half. The other rows ran the bench's own deck and run (`settle_deck` and `settle`) on the table
+of the first run.
 
 | Divider view | Largest step | trtol | Period 7 | 8 | 9 | 10 | 11 | freq_error_ppm |
 |---|---|---|---|---|---|---|---|---|
@@ -108,20 +119,26 @@ with the fit table of one bench run (band 14, schematic) at several settings.
 | With the hold | 100 ps | 1 | -4.07 | -2.38 | -1.04 | -0.92 | -0.33 | 0.923 (periods 10 and 11) |
 | With the hold | 1 ns | 7, then 1 from period 8 | -3.04 | -20.75 | -1.61 | +0.30 | +0.04 | 0.303 (periods 10 and 11) |
 
-At trtol 1 the error falls by about 1.7 each period, while at trtol 7 the settled periods scatter by about 1.5 ppm
-whatever the step and the divider view. One ppm over a modulator period is 1 ps of phase at the detector, so the
-timing of the detector and pump must be that accurate. The earlier periods, where the error is tens of ppm, need
-no such accuracy, and trtol 7 costs about half as much a period. The switch itself moves the divider edges by about
-21 ps against the reference over the next period, so the mean phase at trtol 7 sits about 21 ps from the one at
-trtol 1, and that period reads about -21 ppm at tt. The run then settles and holds at trtol 1 in the same periods as
-the run at trtol 1 throughout. The two figures differ (0.30 and 0.92 ppm), so a figure below 1 ppm says that the
-loop holds, and its value carries the switch's step. Note also that a run which stops at the first two held periods
-gives a figure between about 0.6 and 1 ppm where the tail falls steadily, since the error falls by about 1.7 a
-period.
+The fine trtol, the largest step and the time step were then varied to cut the run time. Each row below ran the
+bench's own deck and run on the fit table of the whole CI run's settle bench at tt (band 14, schematic, the same
+table that the bench fits today), two runs at a time on the shared machine. A change was kept only where
+freq_error_ppm stays within 0.1 ppm of the 0.200 ppm of that CI run.
 
-The first and last rows are bench runs (`signoff sim`, schematic), the first one before the hold was added. The
-other rows ran the bench's own deck and run (`settle_deck` and `settle`) on the table of the first run, with the
-largest step and trtol given.
+| Setting (from trtol 7, 1 ns, 10 ps) | Period 8 | 9 | 10 | 11 | freq_error_ppm | Run minutes | Kept |
+|---|---|---|---|---|---|---|---|
+| trtol 1 from period 8 (bench run, before) | -18.44 | -1.44 | +0.200 | +0.053 | 0.200 | 14.18 | |
+| trtol 2 from period 8 | -17.18 | -1.34 | +0.117 | +0.049 | 0.117 | 11.47 | yes |
+| trtol 3 from period 8 | -17.22 | -1.11 | +0.039 | -0.025 | 0.039 | 10.91 | no, 0.161 ppm off |
+| trtol 10 before the switch, 1 after it from period 7 | -1.65 | -1.41 | -0.519 | -0.390 | 0.519 | 12.80 | no |
+| Largest step 4 ns, stopped after period 3 | | | | | | no faster | no |
+| Time step 100 ps, stopped after period 2 | | | | | | no faster | no |
+| Device bypass (`bypass=1`), stopped after period 11 | -1.83 | +11.75 | -5.97 | +8.82 | | | no |
+
+A period at trtol 2 costs about 1.6 times one at trtol 7, against about 2.1 times at trtol 1. A larger step or
+time step saves nothing, because the steps are set by the reference, divider and pump edges in the first 7 ns of
+each reference cycle, and the last 3 ns already take 1 ns steps. The largest step and the time step also moved the
+coarse periods by 1 to 3 ppm (period 1 read 37.37 and 35.05 ppm against 34.21 ppm). Device bypass scatters the
+settled periods by about 10 ppm.
 
 ## Block fits for the model
 
