@@ -149,7 +149,23 @@ def oscillator_phase(first_edge, frequency, duty):
     return (360.0 * (1 - duty) - 360.0 * first_edge * frequency) % 360.0
 
 
-def behavioural_blocks(voltages, frequencies, state_file, states, vdd, start_phase):
+DIVIDER_PORTS = ("vdd", "vss", "ck", "r4", "r3", "r2", "r1", "r0", "ps_out", "div_clk")
+TIED_LOW = ("hold",)
+
+
+def divider_ports(text):
+    """Ports of the transistor divider, which the behavioural one must repeat in order.
+
+    A port beyond DIVIDER_PORTS must be one that this deck ties low, since the behavioural divider leaves it open.
+    """
+    ports = subckt_ports(text, "divider")
+    extra = ports[len(DIVIDER_PORTS):]
+    if tuple(ports[:len(DIVIDER_PORTS)]) != DIVIDER_PORTS or any(port not in TIED_LOW for port in extra):
+        raise SimulationError("divider ports " + " ".join(ports) + " do not match the behavioural divider's")
+    return ports
+
+
+def behavioural_blocks(voltages, frequencies, state_file, states, vdd, start_phase, ports=DIVIDER_PORTS):
     """Oscillator and divider subcircuits that take the place of the transistor ones in pll."""
     # Extend the fitted curve to both rails along its end segments
     low_slope = (frequencies[1] - frequencies[0]) / (voltages[1] - voltages[0])
@@ -170,8 +186,9 @@ xdiode ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 mult=2 m=2
 * Behavioural divider
 * The oscillator's phase is followed at the divider's rate: an event-driven oscillator runs at f(vtune) over the
 * ratio of the period under way, so each divider edge lands at its computed time and not on the analog time grid.
-* A counter steps through the modulator's ratios once an edge, and the edge leaves through a kit buffer.
-.subckt divider vdd vss ck r4 r3 r2 r1 r0 ps_out div_clk
+* A counter steps through the modulator's ratios once an edge, and the edge leaves through a kit buffer. A hold
+* port, where the divider has one, is left open, because pll's div_hold is tied low in this deck.
+.subckt divider {' '.join(ports)}
 * d_osc reads its control 3/4 into each half period, at an event time between analog steps, so it takes vtune from
 * the last accepted step. In the long low half that step can lie a whole largest step early while vtune still
 * moves by a few mV/ns, so vtune is tracked while the output is high and held over the low half.
@@ -200,12 +217,10 @@ rps_out ps_out vss 10k
 
 
 def pll_instance(path=ROOT / "spice" / "pll.spice"):
-    """Instance of pll with each port on the net of its own name, and the counter's window and clear held low."""
+    """Instance of pll with each port on the net of its own name, and count_window, count_clear and div_hold low."""
     ports = subckt_ports(Path(path).read_text(), "pll")
-    held_low = ("vss", "count_window", "count_clear")
+    held_low = ("vss", "count_window", "count_clear", "div_hold")
     return "xpll " + " ".join("0" if port in held_low else port for port in ports) + " pll\n"
-
-
 
 
 def settle_deck(env, band, voltages, frequencies, ratios, state_file, largest_step, trtol):
@@ -222,7 +237,8 @@ def settle_deck(env, band, voltages, frequencies, ratios, state_file, largest_st
                 f"{REFERENCE_PERIOD:.4e})\nrref ref_in_drive ref_in 50\n")
     preset_frequency = np.interp(vdd / 2, voltages, frequencies) / ratios[-1]
     start_phase = oscillator_phase(FIRST_REFERENCE + START_ERROR, preset_frequency, DUTY)
-    blocks = behavioural_blocks(voltages, frequencies, state_file, len(ratios), vdd, start_phase)
+    ports = divider_ports((ROOT / "spice" / "divider.spice").read_text())
+    blocks = behavioural_blocks(voltages, frequencies, state_file, len(ratios), vdd, start_phase, ports)
     return f"""* nicfracn settling run
 .include {env['header']}
 {oscillator_fit.counter_view(Path(env['netlist']).read_text())}.include {env['netlist']}

@@ -291,3 +291,30 @@ def test_choose_band_flat_tuning_fails():
     tank = Tank(slope=0.0)
     with pytest.raises(settle.oscillator_fit.FitError):
         settle.choose_band(tank.measure, VDD, TARGET, INDUCTANCE)
+
+
+def test_divider_ports_follow_the_netlist():
+    print("the behavioural divider repeats the divider's ports, a hold port included")
+    plain = ".subckt divider vdd vss ck r4 r3 r2 r1 r0 ps_out div_clk\n.ends divider\n"
+    held = ".subckt divider vdd vss ck r4 r3 r2 r1 r0 ps_out div_clk hold\n.ends divider\n"
+    assert settle.divider_ports(plain) == list(settle.DIVIDER_PORTS)
+    assert settle.divider_ports(held)[-1] == "hold"
+    blocks = settle.behavioural_blocks([0.8, 0.9, 1.0], [2.44e9, 2.446e9, 2.45e9], "states.txt", 100, 1.8, 0.0,
+                                       settle.divider_ports(held))
+    assert ".subckt divider vdd vss ck r4 r3 r2 r1 r0 ps_out div_clk hold\n" in blocks
+
+
+def test_divider_ports_swapped_or_unknown_fail():
+    with pytest.raises(settle.SimulationError, match="do not match"):
+        settle.divider_ports(".subckt divider vdd vss ck r4 r3 r2 r1 r0 div_clk ps_out\n.ends\n")
+    with pytest.raises(settle.SimulationError, match="do not match"):
+        settle.divider_ports(".subckt divider vdd vss ck r4 r3 r2 r1 r0 ps_out div_clk reset\n.ends\n")
+    with pytest.raises(settle.SimulationError, match="no subckt"):
+        settle.divider_ports(".subckt prescaler vdd vss ck mc ps_out\n.ends\n")
+
+
+def test_pll_instance_ties_the_counter_controls_and_hold_low(tmp_path):
+    print("ports on nets of their own names, vss, count_window, count_clear and div_hold on ground")
+    netlist = tmp_path / "pll.spice"
+    netlist.write_text(".subckt pll vdd vss ref_in div_clk count_window count_clear count0\n+ div_hold\n.ends pll\n")
+    assert settle.pll_instance(netlist) == "xpll vdd 0 ref_in div_clk 0 0 count0 0 pll\n"
