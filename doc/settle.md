@@ -173,38 +173,38 @@ python3 benches/loop_linear.py --parameters FILE --kvco 62.8e6 --code 4
 
 ### Settling
 
-The figures below are from `signoff sim signoff/nicfracn.toml settle --corner CORNER` on the schematic netlists,
-one run a corner, each with its own fit. Eight or more other simulations shared the eight cores during these runs,
-so the wall times are longer than the bench takes alone (see below).
+The figures below are from bench settle on the schematic netlists, each corner with its own fit. The first three
+columns come from the last whole CI run, with the fit's runs one after another and the held periods at trtol 1. The
+last two are `signoff sim signoff/nicfracn.toml settle --corner CORNER` with the bench as it is now, while six to
+nine simulations of other benches shared the eight cores.
 
-| Figure | tt | ss_hot |
-|---|---|---|
-| freq_error_ppm (at most 1) | 0.303 | 0.900 |
-| Held periods | 10 and 11 | 11 and 12 |
-| settle_time_us | 10.0 | 11.0 |
-| Switch to trtol 1, from period | 8 | 9 |
-| start_phase_error_ns | 3.261 | 3.264 |
-| lock_phase_error_ns | 1.444 | 1.406 |
-| settle_band | 14 | 8 |
-| Lock point of the fit, gain | 0.889 V, 39.5 MHz/V | 0.852 V, 35.4 MHz/V |
-| vtune_final_v | 0.893 | 0.855 |
-| fit_minutes (five runs) | 3.58 | 4.05 |
-| settle_minutes | 11.83 | 12.12 |
-| bench_minutes | 15.41 | 16.17 |
-| ngspice_cpu_minutes | 15.27 | 16.00 |
+| Figure | tt, CI | ss_hot, CI | ff_cold, CI | tt | ss_hot |
+|---|---|---|---|---|---|
+| freq_error_ppm (at most 1) | 0.200 | 0.798 | 0.628 | 0.117 | 0.748 |
+| Held periods | 10 and 11 | 12 and 13 | 9 and 10 | 10 and 11 | 12 and 13 |
+| settle_time_us | 9.998 | 11.998 | 8.998 | 9.998 | 11.998 |
+| Fine trtol, from period | 1, 8 | 1, 10 | 1, 7 | 2, 8 | 2, 10 |
+| start_phase_error_ns | 3.261 | 3.264 | 3.263 | 3.261 | 3.264 |
+| lock_phase_error_ns | 1.448 | 1.390 | 1.492 | 1.448 | 1.391 |
+| settle_band | 14 | 8 | 19 | 14 | 8 |
+| Lock point of the fit, gain | 0.892 V, 38.1 MHz/V | 0.828 V, 37.2 MHz/V | 0.913 V, 29.4 MHz/V | 0.892 V, 38.1 MHz/V | 0.828 V, 37.2 MHz/V |
+| vtune_final_v | 0.896 | 0.831 | 0.919 | 0.896 | 0.831 |
+| fit_minutes | 11.51 | 11.45 | 12.63 | 2.65 | 1.94 |
+| settle_minutes | 19.66 | 20.37 | 21.34 | 10.92 | 12.50 |
+| bench_minutes | 31.17 | 31.83 | 33.98 | 13.56 | 14.45 |
+| ngspice_cpu_minutes | 21.02 | 21.46 | 22.96 | 15.18 | 15.44 |
 
-Both corners settle in about the same time, from a preset 11 mV (tt) and 3.5 mV (ss_hot) above the lock point, and
-ss_hot meets the row now that the band is chosen from the loaded oscillator with the lock point near mid-window.
+Every corner settles from the preset at mid-window, which lies 8 mV (tt), 27 mV (ss_hot) and 32 mV (ff_cold) above
+the fit's lock point. The new runs fit exactly what the CI run fitted, because their decks are the same.
 vtune_final_v is the value at the last time point, inside a reference cycle's ripple of about 9 mV.
 
-A rerun at tt with the counter view built from the netlist (freq_counter then in the bench's cell list) gave
-freq_error_ppm 0.279, settle_time_us 9.998, band 14 with the lock point at 0.856 V and 40.7 MHz/V, fit_minutes 4.70
-and bench_minutes 17.59, on a shared machine.
-
-Short runs at tt on the same machine, with fewer simulations beside them, gave about 35 s for a fit run, 28 s for a
-modulator period at trtol 7 and 62 s at trtol 1. That puts the bench alone at about 11 minutes a corner (2.9 minutes
-of fit, 3.7 minutes for eight periods at trtol 7 and 4.1 minutes for four at trtol 1). Before these changes a fit
-run took 80 s and a microsecond of the settling run about 170 s, on an idle machine.
+On this machine, with other simulations beside it, a fit run took 34 to 72 s, a modulator period 38 to 51 s at
+trtol 7 and 71 to 85 s at trtol 2. The same bench with the held periods at trtol 1 took 17.32 minutes at tt under
+the same kind of load (3.14 minutes of fit, 14.18 minutes of settling run). Scaled from the 11 minutes that the old
+bench took alone, the bench alone is about 8 to 9 minutes a corner, of which about 2 minutes are the fit. Inside a
+whole CI run the three fit rounds take about the time of three runs, against five before, and the settling run
+about 0.77 of its earlier time, so the bench should take about 23 minutes at tt and 25 at ff_cold. Its `minutes` is
+55.
 
 ### Block fits
 
