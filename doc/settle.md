@@ -138,7 +138,12 @@ A period at trtol 2 costs about 1.6 times one at trtol 7, against about 2.1 time
 time step saves nothing, because the steps are set by the reference, divider and pump edges in the first 7 ns of
 each reference cycle, and the last 3 ns already take 1 ns steps. The largest step and the time step also moved the
 coarse periods by 1 to 3 ppm (period 1 read 37.37 and 35.05 ppm against 34.21 ppm). Device bypass scatters the
-settled periods by about 10 ppm.
+settled periods by about 10 ppm. At ss_hot, on the CI run's table for that corner, trtol 2 gave 0.748 ppm against
+the CI run's 0.798 ppm at trtol 1, with the same held periods (12 and 13).
+
+The run's length was left as it is, since the run already stops at the end of the first modulator period that
+makes two held periods at the fine trtol. The runs above that moved the switch (trtol 10 before it) or shrank the
+step after it (trtol 3) still held in periods 10 and 11, and moved the figure by more than 0.1 ppm.
 
 ## Block fits for the model
 
