@@ -96,8 +96,8 @@ The log also gives the wall time of each fit run and the time at each pause.
 ## Time step
 
 The run starts at trtol 7 (set by `xtrtol`, where XSPICE would cut it to 1) with a 1 ns largest step and a 10 ps
-time step. Once a modulator period's error lies within 5 ppm, the script sets `xtrtol` to 2 before the run goes on,
-and only periods run wholly at trtol 2 count towards the two held periods.
+time step. Once a modulator period's error lies within 5 ppm, the script sets `xtrtol` to 1 before the run goes on,
+and only periods run wholly at trtol 1 count towards the two held periods.
 
 One ppm over a modulator period is 1 ps of phase at the detector, so the timing of the detector and pump must be
 that accurate in the held periods. At trtol 7 the settled periods scatter by about 1.5 ppm whatever the step and the
@@ -120,21 +120,26 @@ of the first run.
 | With the hold | 1 ns | 7, then 1 from period 8 | -3.04 | -20.75 | -1.61 | +0.30 | +0.04 | 0.303 (periods 10 and 11) |
 
 The fine trtol, the largest step and the time step were then varied to cut the run time. Each row below ran the
-bench's own deck and run on the fit table of the whole CI run's settle bench at tt (band 14, schematic, the same
-table that the bench fits today), two runs at a time on the shared machine. A change was kept only where
-freq_error_ppm stays within 0.1 ppm of the 0.200 ppm of that CI run.
+bench's own deck and run at tt, two runs at a time on the shared machine. The upper rows used the fit table of the
+whole CI run's settle bench (band 14, schematic), and the lower two the table that the bench fitted after the
+divider's hold port was merged, whose outer points moved by -61 and +86 ppm. A change was to be kept only where
+freq_error_ppm stays within 0.1 ppm of the figure at trtol 1 with the same table.
 
 | Setting (from trtol 7, 1 ns, 10 ps) | Period 8 | 9 | 10 | 11 | freq_error_ppm | Run minutes | Kept |
 |---|---|---|---|---|---|---|---|
 | trtol 1 from period 8 (bench run, before) | -18.44 | -1.44 | +0.200 | +0.053 | 0.200 | 14.18 | |
-| trtol 2 from period 8 | -17.18 | -1.34 | +0.117 | +0.049 | 0.117 | 11.47 | yes |
+| trtol 2 from period 8 | -17.18 | -1.34 | +0.117 | +0.049 | 0.117 | 11.47 | 0.083 ppm off |
 | trtol 3 from period 8 | -17.22 | -1.11 | +0.039 | -0.025 | 0.039 | 10.91 | no, 0.161 ppm off |
 | trtol 10 before the switch, 1 after it from period 7 | -1.65 | -1.41 | -0.519 | -0.390 | 0.519 | 12.80 | no |
 | Largest step 4 ns, stopped after period 3 | | | | | | no faster | no |
 | Time step 100 ps, stopped after period 2 | | | | | | no faster | no |
 | Device bypass (`bypass=1`), stopped after period 11 | -1.83 | +11.75 | -5.97 | +8.82 | | | no |
+| After the hold merge, trtol 1 from period 8 | -18.43 | -1.39 | +0.268 | +0.027 | 0.268 | 13.05 | |
+| After the hold merge, trtol 2 from period 8 (bench run) | -17.22 | -1.18 | +0.066 | +0.088 | 0.088 | 10.98 | no, 0.180 ppm off |
 
-A period at trtol 2 costs about 1.6 times one at trtol 7, against about 2.1 times at trtol 1. A larger step or
+A period at trtol 2 costs about 1.6 times one at trtol 7, against about 2.1 times at trtol 1, so trtol 2 would cut
+the settling run by about a fifth. It met the 0.1 ppm bound on the first table but not on the second, and the held
+periods therefore stay at trtol 1. A larger step or
 time step saves nothing, because the steps are set by the reference, divider and pump edges in the first 7 ns of
 each reference cycle, and the last 3 ns already take 1 ns steps. The largest step and the time step also moved the
 coarse periods by 1 to 3 ppm (period 1 read 37.37 and 35.05 ppm against 34.21 ppm). Device bypass scatters the
@@ -179,37 +184,40 @@ python3 benches/loop_linear.py --parameters FILE --kvco 62.8e6 --code 4
 ### Settling
 
 The figures below are from bench settle on the schematic netlists, each corner with its own fit. The first three
-columns come from the last whole CI run, with the fit's runs one after another and the held periods at trtol 1. The
-last two are `signoff sim signoff/nicfracn.toml settle --corner CORNER` with the bench as it is now, while six to
-nine simulations of other benches shared the eight cores.
+columns come from the last whole CI run, with the fit's runs one after another. The last two are
+`signoff sim signoff/nicfracn.toml settle --corner tt` with the fit in parallel rounds, before and after the
+divider's hold port was merged, while six to nine simulations of other benches shared the eight cores. All hold
+their periods at trtol 1.
 
-| Figure | tt, CI | ss_hot, CI | ff_cold, CI | tt | ss_hot |
+| Figure | tt, CI | ss_hot, CI | ff_cold, CI | tt | tt, hold merged |
 |---|---|---|---|---|---|
-| freq_error_ppm (at most 1) | 0.200 | 0.798 | 0.628 | 0.117 | 0.748 |
-| Held periods | 10 and 11 | 12 and 13 | 9 and 10 | 10 and 11 | 12 and 13 |
-| settle_time_us | 9.998 | 11.998 | 8.998 | 9.998 | 11.998 |
-| Fine trtol, from period | 1, 8 | 1, 10 | 1, 7 | 2, 8 | 2, 10 |
-| start_phase_error_ns | 3.261 | 3.264 | 3.263 | 3.261 | 3.264 |
-| lock_phase_error_ns | 1.448 | 1.390 | 1.492 | 1.448 | 1.391 |
-| settle_band | 14 | 8 | 19 | 14 | 8 |
-| Lock point of the fit, gain | 0.892 V, 38.1 MHz/V | 0.828 V, 37.2 MHz/V | 0.913 V, 29.4 MHz/V | 0.892 V, 38.1 MHz/V | 0.828 V, 37.2 MHz/V |
-| vtune_final_v | 0.896 | 0.831 | 0.919 | 0.896 | 0.831 |
-| fit_minutes | 11.51 | 11.45 | 12.63 | 2.65 | 1.94 |
-| settle_minutes | 19.66 | 20.37 | 21.34 | 10.92 | 12.50 |
-| bench_minutes | 31.17 | 31.83 | 33.98 | 13.56 | 14.45 |
-| ngspice_cpu_minutes | 21.02 | 21.46 | 22.96 | 15.18 | 15.44 |
+| freq_error_ppm (at most 1) | 0.200 | 0.798 | 0.628 | 0.200 | 0.268 |
+| Held periods | 10 and 11 | 12 and 13 | 9 and 10 | 10 and 11 | 10 and 11 |
+| settle_time_us | 9.998 | 11.998 | 8.998 | 9.998 | 9.998 |
+| Switch to trtol 1, from period | 8 | 10 | 7 | 8 | 8 |
+| start_phase_error_ns | 3.261 | 3.264 | 3.263 | 3.261 | 3.261 |
+| lock_phase_error_ns | 1.448 | 1.390 | 1.492 | 1.448 | 1.448 |
+| settle_band | 14 | 8 | 19 | 14 | 14 |
+| Lock point of the fit, gain | 0.892 V, 38.1 MHz/V | 0.828 V, 37.2 MHz/V | 0.913 V, 29.4 MHz/V | 0.892 V, 38.1 MHz/V | 0.892 V, 39.6 MHz/V |
+| vtune_final_v | 0.896 | 0.831 | 0.919 | 0.896 | 0.896 |
+| fit_minutes | 11.51 | 11.45 | 12.63 | 3.14 | 3.01 |
+| settle_minutes | 19.66 | 20.37 | 21.34 | 14.18 | 15.74 |
+| bench_minutes | 31.17 | 31.83 | 33.98 | 17.32 | 18.75 |
+| ngspice_cpu_minutes | 21.02 | 21.46 | 22.96 | 19.11 | 20.43 |
 
 Every corner settles from the preset at mid-window, which lies 8 mV (tt), 27 mV (ss_hot) and 32 mV (ff_cold) above
-the fit's lock point. The new runs fit exactly what the CI run fitted, because their decks are the same.
-vtune_final_v is the value at the last time point, inside a reference cycle's ripple of about 9 mV.
+the fit's lock point. Before the hold merge the parallel fit gave exactly what the CI run fitted, because its decks
+are the same. After the merge the fit's outer points moved, and with the same run settings the figure went from
+0.200 to 0.268 ppm. vtune_final_v is the value at the last time point, inside a reference cycle's ripple of about
+9 mV.
+With the held periods at trtol 2 the bench gave 0.117 ppm at tt in 13.56 minutes and 0.748 ppm at ss_hot in 14.45
+minutes, before the hold merge (see Time step).
 
-On this machine, with other simulations beside it, a fit run took 34 to 72 s, a modulator period 38 to 51 s at
-trtol 7 and 71 to 85 s at trtol 2. The same bench with the held periods at trtol 1 took 17.32 minutes at tt under
-the same kind of load (3.14 minutes of fit, 14.18 minutes of settling run). Scaled from the 11 minutes that the old
-bench took alone, the bench alone is about 8 to 9 minutes a corner, of which about 2 minutes are the fit. Inside a
-whole CI run the three fit rounds take about the time of three runs, against five before, and the settling run
-about 0.77 of its earlier time, so the bench should take about 23 minutes at tt and 25 at ff_cold. Its `minutes` is
-55.
+On this machine, with other simulations beside it, a fit run took 34 to 72 s and a modulator period 38 to 61 s at
+trtol 7 and 100 to 121 s at trtol 1. The fit now costs three run times instead of five, about 2 minutes alone
+instead of 2.9, so the bench alone takes about 10 minutes a corner (estimated from those times, not run on an idle
+machine). Inside a whole CI run the fit should take about 8 minutes instead of 11.5 to 12.6, so the bench about 28
+minutes at tt and 30 at ff_cold. Its `minutes` is 60.
 
 ### Block fits
 
