@@ -128,7 +128,7 @@ freq_error_ppm stays within 0.1 ppm of the figure at trtol 1 with the same table
 | Setting (from trtol 7, 1 ns, 10 ps) | Period 8 | 9 | 10 | 11 | freq_error_ppm | Run minutes | Kept |
 |---|---|---|---|---|---|---|---|
 | trtol 1 from period 8 (bench run, before) | -18.44 | -1.44 | +0.200 | +0.053 | 0.200 | 14.18 | |
-| trtol 2 from period 8 | -17.18 | -1.34 | +0.117 | +0.049 | 0.117 | 11.47 | 0.083 ppm off |
+| trtol 2 from period 8 | -17.18 | -1.34 | +0.117 | +0.049 | 0.117 | 11.47 | within, 0.083 ppm off |
 | trtol 3 from period 8 | -17.22 | -1.11 | +0.039 | -0.025 | 0.039 | 10.91 | no, 0.161 ppm off |
 | trtol 10 before the switch, 1 after it from period 7 | -1.65 | -1.41 | -0.519 | -0.390 | 0.519 | 12.80 | no |
 | Largest step 4 ns, stopped after period 3 | | | | | | no faster | no |
@@ -139,9 +139,9 @@ freq_error_ppm stays within 0.1 ppm of the figure at trtol 1 with the same table
 
 A period at trtol 2 costs about 1.6 times one at trtol 7, against about 2.1 times at trtol 1, so trtol 2 would cut
 the settling run by about a fifth. It met the 0.1 ppm bound on the first table but not on the second, and the held
-periods therefore stay at trtol 1. A larger step or
-time step saves nothing, because the steps are set by the reference, divider and pump edges in the first 7 ns of
-each reference cycle, and the last 3 ns already take 1 ns steps. The largest step and the time step also moved the
+periods therefore stay at trtol 1. A larger step or time step saves nothing, because the steps are set by the
+reference, divider and pump edges in the first 7 ns of each reference cycle, and the last 3 ns already take 1 ns
+steps. The largest step and the time step also moved the
 coarse periods by 1 to 3 ppm (period 1 read 37.37 and 35.05 ppm against 34.21 ppm). Device bypass scatters the
 settled periods by about 10 ppm. At ss_hot, on the CI run's table for that corner, trtol 2 gave 0.748 ppm against
 the CI run's 0.798 ppm at trtol 1, with the same held periods (12 and 13).
