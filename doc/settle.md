@@ -211,7 +211,8 @@ are the same. After the merge the fit's outer points moved, and with the same ru
 0.200 to 0.268 ppm. vtune_final_v is the value at the last time point, inside a reference cycle's ripple of about
 9 mV.
 With the held periods at trtol 2 the bench gave 0.117 ppm at tt in 13.56 minutes and 0.748 ppm at ss_hot in 14.45
-minutes, before the hold merge (see Time step).
+minutes, before the hold merge (see Time step). At ss_hot after the hold merge, with the held periods at trtol 1,
+the bench gave 0.794 ppm (periods 12 and 13, settle_time_us 11.998) in 18.46 minutes, of which the fit took 3.28.
 
 On this machine, with other simulations beside it, a fit run took 34 to 72 s and a modulator period 38 to 61 s at
 trtol 7 and 100 to 121 s at trtol 1. The fit now costs three run times instead of five, about 2 minutes alone
