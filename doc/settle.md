@@ -45,13 +45,23 @@ cycles, which hold 2446 oscillator cycles. `div_clk` carries the modulator's clo
 
 The bench fits the oscillator in the loop deck's top level with the pump off (`loaded_deck` of
 `benches/oscillator_fit.py`, 27 ns at a 5 ps step), which carries the counter's load view in place of
-`freq_counter` as every loaded fit run does. The fit takes five runs:
+`freq_counter` as every loaded fit run does. The runs go in rounds of two in parallel, and the fit normally takes
+five runs in three rounds:
 
 1. Bands 4 and 20 at mid-window give the band line, and the band nearest 2.446 GHz on it is chosen.
-2. That band is run at mid-window and 6 % of the supply either side, and the three points form the table.
-3. Where the tank equation puts a neighbour band's lock point nearer mid-window, the neighbour is run the same way.
+2. That band is run at 6 % of the supply either side of mid-window. The tank equation carries the two points to the
+   neighbour bands, and where it puts a neighbour's lock point nearer mid-window, the neighbour is run the same way.
+3. The final band alone is run at mid-window, and the three points of that band form the table.
 
-The table spans the tuning voltages that the run passes through, from the preset at mid-window to the lock point.
+A band that is left gets no mid-window run, because only its two outer points take part in the choice. The table
+spans the tuning voltages that the run passes through, from the preset at mid-window to the lock point.
+
+`fit_oscillator()` of `benches/oscillator_fit.py`, which the model and loop benches use, starts from the same two
+band-line runs and chose the same band as this bench at every corner of the last whole run (14 at tt, 8 at ss_hot,
+19 at ff_cold). Its table differs, though: two points at 0.3 and 0.7 of the supply and three more 3 % of the
+supply apart around the lock point, seven oscillator runs and a varactor run in four rounds. The settling run needs
+the curve from mid-window to the lock point only, so the bench keeps its own three-point table. The lock points of
+the two fits in that run lie within 5 mV of each other and the gains within 5 %.
 
 ## Start and stop
 
@@ -85,10 +95,21 @@ The log also gives the wall time of each fit run and the time at each pause.
 
 ## Time step
 
-The run starts at trtol 7 (set by `xtrtol`, where XSPICE would cut it to 1) with a 1 ns largest step. Once a
-modulator period's error lies within 5 ppm, the script sets `xtrtol` to 1 before the run goes on, and only periods
-run wholly at trtol 1 count towards the two held periods. The settings were chosen by running the same deck at tt
-with the fit table of one bench run (band 14, schematic) at several settings.
+The run starts at trtol 7 (set by `xtrtol`, where XSPICE would cut it to 1) with a 1 ns largest step and a 10 ps
+time step. Once a modulator period's error lies within 5 ppm, the script sets `xtrtol` to 1 before the run goes on,
+and only periods run wholly at trtol 1 count towards the two held periods.
+
+One ppm over a modulator period is 1 ps of phase at the detector, so the timing of the detector and pump must be
+that accurate in the held periods. At trtol 7 the settled periods scatter by about 1.5 ppm whatever the step and the
+divider view, while the earlier periods, where the error is tens of ppm, need no such accuracy and cost half as much
+a period. The mean phase at trtol 7 also sits about 20 ps from the one at the finer trtol, so the first period after
+the switch reads about -18 ppm at tt. That step decays within two periods, and the figure is set mostly by what is
+left of it, so a figure below 1 ppm says that the loop holds.
+
+The settings were first chosen from the runs below, all at tt with the fit table of one bench run (band 14,
+schematic). The first and last rows are bench runs (`signoff sim`), the first one before the divider view held
+vtune over the low half. The other rows ran the bench's own deck and run (`settle_deck` and `settle`) on the table
+of the first run.
 
 | Divider view | Largest step | trtol | Period 7 | 8 | 9 | 10 | 11 | freq_error_ppm |
 |---|---|---|---|---|---|---|---|---|
@@ -98,20 +119,36 @@ with the fit table of one bench run (band 14, schematic) at several settings.
 | With the hold | 100 ps | 1 | -4.07 | -2.38 | -1.04 | -0.92 | -0.33 | 0.923 (periods 10 and 11) |
 | With the hold | 1 ns | 7, then 1 from period 8 | -3.04 | -20.75 | -1.61 | +0.30 | +0.04 | 0.303 (periods 10 and 11) |
 
-At trtol 1 the error falls by about 1.7 each period, while at trtol 7 the settled periods scatter by about 1.5 ppm
-whatever the step and the divider view. One ppm over a modulator period is 1 ps of phase at the detector, so the
-timing of the detector and pump must be that accurate. The earlier periods, where the error is tens of ppm, need
-no such accuracy, and trtol 7 costs about half as much a period. The switch itself moves the divider edges by about
-21 ps against the reference over the next period, so the mean phase at trtol 7 sits about 21 ps from the one at
-trtol 1, and that period reads about -21 ppm at tt. The run then settles and holds at trtol 1 in the same periods as
-the run at trtol 1 throughout. The two figures differ (0.30 and 0.92 ppm), so a figure below 1 ppm says that the
-loop holds, and its value carries the switch's step. Note also that a run which stops at the first two held periods
-gives a figure between about 0.6 and 1 ppm where the tail falls steadily, since the error falls by about 1.7 a
-period.
+The fine trtol, the largest step and the time step were then varied to cut the run time. Each row below ran the
+bench's own deck and run at tt, two runs at a time on the shared machine. The upper rows used the fit table of the
+whole CI run's settle bench (band 14, schematic), and the lower two the table that the bench fitted after the
+divider's hold port was merged, whose outer points moved by -61 and +86 ppm. A change was to be kept only where
+freq_error_ppm stays within 0.1 ppm of the figure at trtol 1 with the same table.
 
-The first and last rows are bench runs (`signoff sim`, schematic), the first one before the hold was added. The
-other rows ran the bench's own deck and run (`settle_deck` and `settle`) on the table of the first run, with the
-largest step and trtol given.
+| Setting (from trtol 7, 1 ns, 10 ps) | Period 8 | 9 | 10 | 11 | freq_error_ppm | Run minutes | Kept |
+|---|---|---|---|---|---|---|---|
+| trtol 1 from period 8 (bench run, before) | -18.44 | -1.44 | +0.200 | +0.053 | 0.200 | 14.18 | |
+| trtol 2 from period 8 | -17.18 | -1.34 | +0.117 | +0.049 | 0.117 | 11.47 | within, 0.083 ppm off |
+| trtol 3 from period 8 | -17.22 | -1.11 | +0.039 | -0.025 | 0.039 | 10.91 | no, 0.161 ppm off |
+| trtol 10 before the switch, 1 after it from period 7 | -1.65 | -1.41 | -0.519 | -0.390 | 0.519 | 12.80 | no |
+| Largest step 4 ns, stopped after period 3 | | | | | | no faster | no |
+| Time step 100 ps, stopped after period 2 | | | | | | no faster | no |
+| Device bypass (`bypass=1`), stopped after period 11 | -1.83 | +11.75 | -5.97 | +8.82 | | | no |
+| After the hold merge, trtol 1 from period 8 | -18.43 | -1.39 | +0.268 | +0.027 | 0.268 | 13.05 | |
+| After the hold merge, trtol 2 from period 8 (bench run) | -17.22 | -1.18 | +0.066 | +0.088 | 0.088 | 10.98 | no, 0.180 ppm off |
+
+A period at trtol 2 costs about 1.6 times one at trtol 7, against about 2.1 times at trtol 1, so trtol 2 would cut
+the settling run by about a fifth. It met the 0.1 ppm bound on the first table but not on the second, and the held
+periods therefore stay at trtol 1. A larger step or time step saves nothing, because the steps are set by the
+reference, divider and pump edges in the first 7 ns of each reference cycle, and the last 3 ns already take 1 ns
+steps. The largest step and the time step also moved the
+coarse periods by 1 to 3 ppm (period 1 read 37.37 and 35.05 ppm against 34.21 ppm). Device bypass scatters the
+settled periods by about 10 ppm. At ss_hot, on the CI run's table for that corner, trtol 2 gave 0.748 ppm against
+the CI run's 0.798 ppm at trtol 1, with the same held periods (12 and 13).
+
+The run's length was left as it is, since the run already stops at the end of the first modulator period that
+makes two held periods at the fine trtol. The runs above that moved the switch (trtol 10 before it) or shrank the
+step after it (trtol 3) still held in periods 10 and 11, and moved the figure by more than 0.1 ppm.
 
 ## Block fits for the model
 
@@ -146,38 +183,42 @@ python3 benches/loop_linear.py --parameters FILE --kvco 62.8e6 --code 4
 
 ### Settling
 
-The figures below are from `signoff sim signoff/nicfracn.toml settle --corner CORNER` on the schematic netlists,
-one run a corner, each with its own fit. Eight or more other simulations shared the eight cores during these runs,
-so the wall times are longer than the bench takes alone (see below).
+The figures below are from bench settle on the schematic netlists, each corner with its own fit. The first three
+columns come from the last whole CI run, with the fit's runs one after another. The last two are
+`signoff sim signoff/nicfracn.toml settle --corner tt` with the fit in parallel rounds, before and after the
+divider's hold port was merged, while six to nine simulations of other benches shared the eight cores. All hold
+their periods at trtol 1.
 
-| Figure | tt | ss_hot |
-|---|---|---|
-| freq_error_ppm (at most 1) | 0.303 | 0.900 |
-| Held periods | 10 and 11 | 11 and 12 |
-| settle_time_us | 10.0 | 11.0 |
-| Switch to trtol 1, from period | 8 | 9 |
-| start_phase_error_ns | 3.261 | 3.264 |
-| lock_phase_error_ns | 1.444 | 1.406 |
-| settle_band | 14 | 8 |
-| Lock point of the fit, gain | 0.889 V, 39.5 MHz/V | 0.852 V, 35.4 MHz/V |
-| vtune_final_v | 0.893 | 0.855 |
-| fit_minutes (five runs) | 3.58 | 4.05 |
-| settle_minutes | 11.83 | 12.12 |
-| bench_minutes | 15.41 | 16.17 |
-| ngspice_cpu_minutes | 15.27 | 16.00 |
+| Figure | tt, CI | ss_hot, CI | ff_cold, CI | tt | tt, hold merged |
+|---|---|---|---|---|---|
+| freq_error_ppm (at most 1) | 0.200 | 0.798 | 0.628 | 0.200 | 0.268 |
+| Held periods | 10 and 11 | 12 and 13 | 9 and 10 | 10 and 11 | 10 and 11 |
+| settle_time_us | 9.998 | 11.998 | 8.998 | 9.998 | 9.998 |
+| Switch to trtol 1, from period | 8 | 10 | 7 | 8 | 8 |
+| start_phase_error_ns | 3.261 | 3.264 | 3.263 | 3.261 | 3.261 |
+| lock_phase_error_ns | 1.448 | 1.390 | 1.492 | 1.448 | 1.448 |
+| settle_band | 14 | 8 | 19 | 14 | 14 |
+| Lock point of the fit, gain | 0.892 V, 38.1 MHz/V | 0.828 V, 37.2 MHz/V | 0.913 V, 29.4 MHz/V | 0.892 V, 38.1 MHz/V | 0.892 V, 39.6 MHz/V |
+| vtune_final_v | 0.896 | 0.831 | 0.919 | 0.896 | 0.896 |
+| fit_minutes | 11.51 | 11.45 | 12.63 | 3.14 | 3.01 |
+| settle_minutes | 19.66 | 20.37 | 21.34 | 14.18 | 15.74 |
+| bench_minutes | 31.17 | 31.83 | 33.98 | 17.32 | 18.75 |
+| ngspice_cpu_minutes | 21.02 | 21.46 | 22.96 | 19.11 | 20.43 |
 
-Both corners settle in about the same time, from a preset 11 mV (tt) and 3.5 mV (ss_hot) above the lock point, and
-ss_hot meets the row now that the band is chosen from the loaded oscillator with the lock point near mid-window.
-vtune_final_v is the value at the last time point, inside a reference cycle's ripple of about 9 mV.
+Every corner settles from the preset at mid-window, which lies 8 mV (tt), 27 mV (ss_hot) and 32 mV (ff_cold) above
+the fit's lock point. Before the hold merge the parallel fit gave exactly what the CI run fitted, because its decks
+are the same. After the merge the fit's outer points moved, and with the same run settings the figure went from
+0.200 to 0.268 ppm. vtune_final_v is the value at the last time point, inside a reference cycle's ripple of about
+9 mV.
+With the held periods at trtol 2 the bench gave 0.117 ppm at tt in 13.56 minutes and 0.748 ppm at ss_hot in 14.45
+minutes, before the hold merge (see Time step). At ss_hot after the hold merge, with the held periods at trtol 1,
+the bench gave 0.794 ppm (periods 12 and 13, settle_time_us 11.998) in 18.46 minutes, of which the fit took 3.28.
 
-A rerun at tt with the counter view built from the netlist (freq_counter then in the bench's cell list) gave
-freq_error_ppm 0.279, settle_time_us 9.998, band 14 with the lock point at 0.856 V and 40.7 MHz/V, fit_minutes 4.70
-and bench_minutes 17.59, on a shared machine.
-
-Short runs at tt on the same machine, with fewer simulations beside them, gave about 35 s for a fit run, 28 s for a
-modulator period at trtol 7 and 62 s at trtol 1. That puts the bench alone at about 11 minutes a corner (2.9 minutes
-of fit, 3.7 minutes for eight periods at trtol 7 and 4.1 minutes for four at trtol 1). Before these changes a fit
-run took 80 s and a microsecond of the settling run about 170 s, on an idle machine.
+On this machine, with other simulations beside it, a fit run took 34 to 72 s and a modulator period 38 to 61 s at
+trtol 7 and 100 to 121 s at trtol 1. The fit now costs three run times instead of five, about 2 minutes alone
+instead of 2.9, so the bench alone takes about 10 minutes a corner (estimated from those times, not run on an idle
+machine). Inside a whole CI run the fit should take about 8 minutes instead of 11.5 to 12.6, so the bench about 28
+minutes at tt and 30 at ff_cold. Its `minutes` is 60.
 
 ### Block fits
 
