@@ -304,16 +304,31 @@ def block_fits(loop, names):
     return parameters
 
 
-def model_comparison(loop, fit, parameters, model_binary, transistors):
-    """The model's response to the same step from the same fits, and the agreement with the transistors."""
+def model_comparison(loop, fit, parameters, model_binary, transistors, band, vtune):
+    """The model's response to the same step from the same fits, and the agreement with the transistors.
+
+    The model runs at the transistors' lock point: the fitted tank's fixed capacitance is moved so that the tank
+    gives N f_ref at the closed loop's mean vtune. The fitted curve reads a few hundred ppm low against the closed
+    loop, and at ff_cold the gain changes by a third within 50 mV, so the two loops would otherwise be compared at
+    different gains. The response from the fits as they stand is returned beside it.
+    """
     env = loop.env
-    path = env["dir"] / "model_parameters.txt"
     values = {"corner": env["corner"], "vdd": env["vdd"], **oscillator_fit.oscillator_parameters(fit), **parameters}
     notes = [f"Block fits of bench loop at {env['corner']}, {env['vdd']} V, {env['temp']} C, written by benches/loop.py"]
-    model_measure.write_parameters(path, values, notes)
-    print("model, the same step from the same fits", flush=True)
+    fitted_path = env["dir"] / "model_parameters_fitted.txt"
+    model_measure.write_parameters(fitted_path, values, notes)
+    moved = model_measure.tank_moved_to(values, band, vtune, TARGET_FREQUENCY)
+    offset = model_measure.tank_frequency(values, band, vtune) / TARGET_FREQUENCY - 1
+    path = env["dir"] / "model_parameters.txt"
+    model_measure.write_parameters(path, moved, notes + [f"vco_c_fixed moved by {(moved['vco_c_fixed'] - values['vco_c_fixed']) * 1e15:.3f} fF so that band {band} gives N f_ref at the closed loop's {vtune:.4f} V"])
+    print(f"model, the same step from the same fits, at the transistors' lock point (fitted tank {offset * 1e6:.0f} "
+          f"ppm off there)", flush=True)
     response = model.step_response(path, env["dir"], model_binary)
-    return response, model_measure.agreement_pct(response, transistors, STEP, CYCLES_IN_LOCK)
+    fitted_folder = env["dir"] / "model_fitted"
+    fitted_folder.mkdir(exist_ok=True)
+    fitted = model.step_response(fitted_path, fitted_folder, model_binary)
+    return (response, model_measure.agreement_pct(response, transistors, STEP, CYCLES_IN_LOCK),
+            model_measure.agreement_pct(fitted, transistors, STEP, CYCLES_IN_LOCK), offset)
 
 
 def main():
@@ -438,7 +453,8 @@ def main():
         if compare:
             model_binary = build_job.result()
             parameters = fits_job.result() | start_job.result() | parameters
-            model_response, agreement = model_comparison(loop, fit, parameters, model_binary, response)
+            model_response, agreement, agreement_fitted, tank_offset = model_comparison(
+                loop, fit, parameters, model_binary, response, band, unstepped["vtune"])
     finally:
         side.shutdown(cancel_futures=True)
 
@@ -467,6 +483,8 @@ def main():
         print(f"linear_residual_pct = {linear.residual_pct():.2f}")
         print(f"model_residual_pct = {-100 * model_response[-1] / STEP:.2f}")
         print(f"agreement_pct = {agreement:.2f}")
+        print(f"tank_offset_ppm = {tank_offset * 1e6:.0f}")
+        print(f"agreement_fitted_point_pct = {agreement_fitted:.2f}")
         analog, deck = loop.device_counts()
         print(f"devices_analog = {analog}")
         print(f"devices_deck = {deck}")

@@ -163,6 +163,19 @@ def tank_frequency(parameters, band, vtune):
     return 1.0 / (2 * math.pi * np.sqrt(parameters["vco_inductance"] * capacitance))
 
 
+def tank_moved_to(parameters, band, vtune, frequency):
+    """Parameters whose fixed tank capacitance is moved so that the tank gives `frequency` at band and vtune."""
+    voltages = parameters["vco_tune_v"]
+    if not voltages[0] <= vtune <= voltages[-1]:
+        raise MeasurementError(f"vtune {vtune:.3f} V outside the fitted table")
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise MeasurementError(f"frequency {frequency} is not a positive number")
+    present = tank_frequency(parameters, band, vtune)
+    inductance = parameters["vco_inductance"]
+    shift = 1 / (inductance * (2 * math.pi * frequency) ** 2) - 1 / (inductance * (2 * math.pi * present) ** 2)
+    return {**parameters, "vco_c_fixed": parameters["vco_c_fixed"] + shift}
+
+
 def tank_gain(parameters, band, vtune):
     """Slope of the tank equation at vtune, over the varactor table's segment that holds it."""
     voltages = parameters["vco_tune_v"]

@@ -143,6 +143,24 @@ def test_tank_frequency_and_gain():
         measure.tank_gain(values, 11, 1.6)
 
 
+def test_tank_moved_to_a_lock_point():
+    print("tank moved to a lock point")
+    values = parameters()
+    present = measure.tank_frequency(values, 11, 0.8)
+    for target in (present * (1 - 500e-6), present * (1 + 300e-6)):
+        moved = measure.tank_moved_to(values, 11, 0.8, target)
+        assert measure.tank_frequency(moved, 11, 0.8) == pytest.approx(target, rel=1e-12)
+        assert (moved["vco_c_fixed"] > values["vco_c_fixed"]) == (target < present)
+        assert moved["vco_tune_c"] is values["vco_tune_c"] and values["vco_c_fixed"] == parameters()["vco_c_fixed"]
+
+    # A lower tank frequency leaves a slightly lower gain, by the cube of the frequency ratio
+    lower = measure.tank_moved_to(values, 11, 0.8, present * 0.999)
+    assert measure.tank_gain(lower, 11, 0.8) / measure.tank_gain(values, 11, 0.8) == pytest.approx(0.999 ** 3, rel=1e-4)
+    for vtune, target in ((1.6, present), (0.8, 0.0), (0.8, float("nan"))):
+        with pytest.raises(MeasurementError):
+            measure.tank_moved_to(values, 11, vtune, target)
+
+
 def _tones(amplitudes, cycles=2000, drift=0.0):
     """Oscillator phase in cycles with phase tones of the given peak radians at fractions of the reference."""
     k = np.arange(cycles)

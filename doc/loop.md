@@ -155,6 +155,23 @@ three cycles before the step. The transistor response is taken the same way. `ag
 of the model's correction at the tenth. The log lists, for every cycle, the phase errors of both transistor runs
 and the two step responses side by side.
 
+The model runs at the transistors' lock point. The fitted tank reads 260 to 590 ppm low at the closed loop's mean
+vtune, so the model on the fits as they stand locks 20 to 50 mV higher than the transistors. At ff_cold the
+oscillator's gain changes by about a third within 50 mV there, so the two loops were compared at different gains.
+The bench therefore moves the fitted tank's fixed capacitance (one number, `vco_c_fixed`) so that the tank gives
+N f_ref at the unstepped run's mean vtune in the fitted band, and prints the offset as `tank_offset_ppm`. The model
+is also run on the fits as they stand, and that agreement is printed as `agreement_fitted_point_pct`. The table
+below was computed with the same model build from the transistor step responses and parameters files that four
+bench runs left: the whole CI run at tt and ss_hot (before the divider hold), and two `signoff sim` runs at ff_cold
+after it.
+
+| Run | Tank offset at the transistors' vtune | Agreement, fitted point | Agreement, transistors' point | Residual: transistors, model at their point |
+|---|---|---|---|---|
+| tt, whole CI run, vtune 0.866 V | -421 ppm | 9.30 % | 5.24 % | 82.07 %, 81.07 % |
+| ss_hot, whole CI run, vtune 0.811 V | -262 ppm | 2.52 % | 1.34 % | 84.00 %, 83.82 % |
+| ff_cold, `signoff sim`, vtune 0.865 V | -585 ppm | 36.38 % | 14.80 % | 89.77 %, 87.99 % |
+| ff_cold, `signoff sim` of the two-process bench below, vtune 0.894 V | -265 ppm | 26.64 % | 19.28 % | 88.20 %, 85.38 % |
+
 The bench also prints the ten-cycle residual of the linear loop of `benches/loop_linear.py` with the fitted pump and
 filter and the gain of the fitted tank equation at the mean vtune of the unstepped transistor run.
 
@@ -165,7 +182,8 @@ filter and the gain of the fitted tank equation at the mean vtune of the unstepp
 | count_errors | Divider periods, in both runs, whose oscillator count differs from the ratio that the modulator presented at the period's first edge |
 | residual_pct | Phase error left after ten cycles as a share of the 300 ps step, from the difference between the run with the step and the same run without it |
 | residual_less_modulator_pct | The same from the stepped run alone, with the modulator's accumulated phase subtracted, printed for comparison only |
-| agreement_pct | Largest difference between the model's and the transistors' step responses over the ten cycles, as a share of the model's correction at the tenth |
+| agreement_pct | Largest difference between the model's and the transistors' step responses over the ten cycles, as a share of the model's correction at the tenth, with the model at the transistors' lock point |
+| tank_offset_ppm, agreement_fitted_point_pct | The fitted tank's frequency error at the transistors' lock point, and the agreement with the model on the fits as they stand |
 | model_residual_pct, linear_residual_pct | The residual of the model and of the linear loop from the same fits |
 | lock_vtune_v, lock_gain_mhz_per_v | Mean vtune over the measured cycles of the unstepped run, and the fitted tank equation's gain there |
 | power_mw | Supply power of the analog top level over the measured cycles (the modulator's buffers and the output load are on another supply) |
@@ -300,3 +318,15 @@ that the comparison above allows. The fit's rounds belong to `benches/oscillator
 
 You can compare time steps yourself by running the bench outside signoff with `--time-step-ps`, with the
 SIGNOFF_ variables set as signoff sets them.
+
+Three ways to shorten the bench further were tried at tt and ff_cold, on a branch whose bench ran two ngspice
+processes instead of three. None was kept.
+
+| Attempt | Result |
+|---|---|
+| Closed-loop pair at 8 ps instead of 5 ps (tt) | Counts the same and residual within 0.74 point, but agreement moved by 3.0 points (6.13 % against 9.15 %), because the 8 ps oscillator runs about 500 ppm slower and moves the lock point 31 mV |
+| KLU instead of Sparse | Closed-loop pair 273 and 290 s against 504 and 508 s, bench 11.4 min alone at tt, but at ff_cold a closed-loop run stopped at 83 ns with the varactor's expression overflowing |
+| Alignment run of 27 ns instead of 50 ns, block fits after the closed loop, two processes | Alignment 56 to 75 s against 338 s in the whole CI run, but the bench took 17.4 min alone at tt on Sparse, since two processes cannot run the fits beside the pair |
+
+The loop_runtime row of the pending list stays open with these records.
+
