@@ -13,7 +13,7 @@ drawn, that coupling is the wire estimate `c_couple_vco_div` in `spice/pll.spice
                                           ^   (reset = en_cp,  cp_amp, offset     preset      |
                                           |    in_window bit)                                 v
  logic <-- div_clk <------------------- retimer <-- div_counters <-- prescaler <-- vco_buffer <-- vco
-   | ratio[4:0] (kit buffers) ----------------------^                    |          (core, varactor,
+   | ratio[4:0], div_hold (kit buffers) ------------^                    |          (core, varactor,
    | band, pump code, enables, preset ------------------------------------------------> bank, coil)
    | count[11:0] <-- freq_counter <--------------------------------------+          out_buffer -> clk_out
    +-- APB registers (pclk), lock, lock_lost
@@ -22,7 +22,9 @@ drawn, that coupling is the wire estimate `c_couple_vco_div` in `spice/pll.spice
 
 The analog blocks are transistor schematics. The logic (`rtl/`) is synthesisable SystemVerilog: the start-up
 sequencer, the band search, lock and loss-of-lock detection, the APB registers and the divider-domain part with the
-modulator, which the transistor loop co-simulates. The real-number model (`model/`) contains that logic unchanged
+modulator, which the transistor loop co-simulates. The sequencer holds the divider's counters loaded (div_hold) until
+the reference edge that enables the pump, so the detector starts from a divider edge one period after the release
+instead of whatever phase the band search left (doc/divider.md, Hold). The real-number model (`model/`) contains that logic unchanged
 and is fitted to block simulations at each corner. Everything not built or not met yet is listed in
 `signoff/pending`, which CI prints.
 
