@@ -159,8 +159,8 @@ Third review
      - A 37-device window cell, a 140-device counter, a 5 ps step checked against 2.5 ps at tt, the runs with
        and without the step side by side, and the oscillator fits on the counter's input load alone.
      - Bench loop prints its device count and each run's time. At tt the two steps gave 0 wrong counts each and
-       residuals 0.8 of a point apart (doc/loop.md). The bench still takes about 13 minutes alone at tt, against
-       the 15 inside a whole run (pending ``loop_runtime``).
+       residuals 0.8 of a point apart (doc/loop.md). The bench still takes about 12 minutes alone and 21 to 23
+       inside a whole run, against 15 there (pending ``loop_runtime``).
    * - T3
      - At ss_hot one sample read 59.4 ps, of which current mismatch explains 13 to 18 ps.
      - serious

@@ -204,7 +204,25 @@ that r4..r0 carry at that edge. The modulator holds its reset ratio (24) for the
 
 ## Results
 
-Bench loop on the schematic netlists, 738 devices in the deck, 5 ps step, run alone with `signoff sim` while other
+The whole CI run of the commit "Loop bench: the model runs at the transistors' lock point" gave the figures below
+in its spec group (schematic netlists, 876 devices in the deck, eight shared cores).
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| count_errors | 0 | 0 | 0 |
+| residual_pct | 82.08 % | 84.01 % | 89.75 % |
+| model_residual_pct, linear_residual_pct | 81.10 %, 80.26 % | 83.82 %, 83.54 % | 87.98 %, 87.42 % |
+| agreement_pct | 5.21 % | 1.31 % | 14.72 % |
+| tank_offset_ppm, agreement_fitted_point_pct | -420, 9.29 % | -262, 2.48 % | -585, 36.30 % |
+| lock_vtune_v, lock_gain_mhz_per_v | 0.866 V, 38.73 | 0.811 V, 38.21 | 0.865 V, 20.75 |
+| fit_band, fit_vtune_v, kvco_mhz_per_v | 14, 0.892 V, 39.83 | 8, 0.828 V, 37.50 | 19, 0.918 V, 30.19 |
+| power_mw | 9.880 | 9.138 | 10.980 |
+| Bench wall time | 21.8 min (21 runs) | 21.4 min (21 runs) | 23.2 min (21 runs) |
+
+At ff_cold the closed loop settles 53 mV below the fit's lock point, where the fitted gain is a third lower, and
+corrects the least of the three corners.
+
+The earlier figures below are kept for comparison. Bench loop on the schematic netlists, 738 devices in the deck, 5 ps step, run alone with `signoff sim` while other
 simulations loaded the machine (load average 7 to 9 on eight cores).
 
 | Figure | tt | ss_hot |
@@ -221,8 +239,7 @@ simulations loaded the machine (load average 7 to 9 on eight cores).
 | Pump fit (up, down, offset, overlap) | 255.7 uA, 261.8 uA, 32.07 uA, 529 ps | 263.9 uA, 270.9 uA, 32.54 uA, 722 ps |
 | Bench wall time | 15.5 min (30 runs) | 16.2 min (30 runs) |
 
-At ff_cold the bench waits for the oscillator's operating point (the lock and correction rows in the pending
-list).
+At ff_cold the bench then waited for the oscillator's operating point.
 
 The step responses in ps, cycle 0 being the step's own edge:
 
