@@ -23,8 +23,12 @@ REFERENCE_PERIOD = 10e-9
 MAIN_SETTING = (24, 23, 50)
 MODULATOR_PERIOD = 100
 WIDE_SETTING = (23, 26869, 65535)
-MARGIN_SETTINGS = {"2.34": (23, 2, 5), "2.40": (24, 0, 2), "2.46": (24, 3, 5)}
-MARGIN_SEED = 0
+RANGE = (23.40, 24.60)
+RANGE_STEP = 0.05
+RANGE_MODULUS = 20
+COUPLING_FACTORS = (1, 10, 100)
+COUPLING_SAMPLES = 256
+MODEL_PARALLEL = 2
 RUN_CYCLES = 9000
 SPUR_CYCLES = 2000
 STEP = 300e-12
@@ -36,19 +40,17 @@ TARGET_FREQUENCY = 2.446e9
 FIT_PARALLEL = 2
 FIT_TIME_STEP = 5e-12
 ACQUIRE_STATE = 5
+RANGE_SEED = 0
 
 
 class ModelError(RuntimeError):
     pass
 
 
-def coupling_amplitude(frequency, pll=None, divider=None):
-    """Divider edge shift, peak, from the coupling capacitance of spice/pll.spice onto ps_out.
+def coupling_capacitances(pll=None, divider=None):
+    """Coupling capacitance cc_vco_div of spice/pll.spice and the wire estimate on ps_out of spice/divider.spice.
 
-    The oscillator clock's fundamental (half the supply, peak) reaches ps_out through Cc over the node's
-    capacitance, and ps_out is taken to slew like that clock at full swing (pi f vdd), so the shift is
-    Cc / (Cc + Cnode) / (2 pi f). Cnode is the wire estimate of spice/divider.spice alone, without the gate
-    loads, which overstates the shift.
+    The node's gate loads are left out, which overstates the coupled share.
     """
     pll = (ROOT / "spice" / "pll.spice").read_text() if pll is None else pll
     divider = (ROOT / "spice" / "divider.spice").read_text() if divider is None else divider
@@ -57,10 +59,34 @@ def coupling_amplitude(frequency, pll=None, divider=None):
     if not coupling or not node:
         raise ModelError("coupling: cc_vco_div or c_wire_ps_out not found in spice/")
     try:
-        cc, cnode = oscillator_fit.spice_number(coupling.group(1)), oscillator_fit.spice_number(node.group(1))
+        return oscillator_fit.spice_number(coupling.group(1)), oscillator_fit.spice_number(node.group(1))
     except oscillator_fit.FitError as error:
         raise ModelError(f"coupling: {error}") from None
-    return cc / (cc + cnode) / (2 * math.pi * frequency), cc
+
+
+def coupling_files(divider_data, workdir, frequency, vdd):
+    """One shift table for each coupling factor, from the buffered clock of the divider fit's run."""
+    import spice
+    try:
+        data = spice.read_wrdata(divider_data, ["tank_p", "tank_n", "ck_div", "div_clk"])
+    except spice.SimulationError as error:
+        raise ModelError(f"coupling: {error}") from None
+    wave = model_measure.coupling_waveform(data["time"], data["tank_p"] - data["tank_n"], data["ck_div"],
+                                           COUPLING_SAMPLES)
+    cc, cnode = coupling_capacitances()
+    files = {}
+    for factor in COUPLING_FACTORS:
+        table = model_measure.coupling_table(wave, factor * cc, cnode, frequency, vdd)
+        path = Path(workdir) / f"coupling_x{factor}.txt"
+        path.write_text(f"# divider edge shift in s, {factor} x {cc * 1e15:.3f} fF onto {cnode * 1e15:.1f} fF, "
+                        f"from {divider_data}\n" + "".join(f"{value:.6e}\n" for value in table))
+        files[factor] = path
+        print(f"  coupling {factor} x {cc * 1e15:.2f} fF: edge shift {table.min() * 1e12:+.3f} to "
+              f"{table.max() * 1e12:+.3f} ps over a cycle", flush=True)
+    harmonics = np.abs(np.fft.rfft(wave)) * 2 / wave.size
+    print("  clock harmonics 1 to 15: " + " ".join(f"{value * 1e3:.0f}" for value in harmonics[1:16]) + " mV",
+          flush=True)
+    return files
 
 
 def build(workdir):
@@ -162,7 +188,7 @@ def fit_parameters(environment, path):
     side = ThreadPoolExecutor(max_workers=1)
     try:
         blocks = side.submit(model_fit.fit_blocks, environment, workdir, slots)
-        fit = oscillator_fit.fit_oscillator(environment, runner, TARGET_FREQUENCY, FIT_TIME_STEP)
+        fit = oscillator_fit.fit_oscillator(environment, runner, TARGET_FREQUENCY, FIT_TIME_STEP, rails=True)
         values = {"corner": environment["corner"], "vdd": environment["vdd"]}
         values.update(model_fit.fit_at_lock(environment, workdir, fit["vtune"], slots))
         found, notes = blocks.result()
@@ -184,10 +210,57 @@ def fit_parameters(environment, path):
     model_measure.write_parameters(path, values, notes)
 
 
+def range_settings():
+    """Settings of the range runs, each ratio a whole number of 1/RANGE_MODULUS."""
+    count = round((RANGE[1] - RANGE[0]) / RANGE_STEP) + 1
+    ratios = [round(RANGE[0] + index * RANGE_STEP, 6) for index in range(count)]
+    return {f"{ratio:.2f}": model_measure.ratio_setting(ratio, RANGE_MODULUS) for ratio in ratios}
+
+
+def modulator_period(setting, seed=RANGE_SEED):
+    """Period of the modulator's ratio sequence in reference cycles, 1 in integer mode."""
+    import mash_reference
+    nint, num, den = setting
+    if num == 0:
+        return 1
+    sequence = mash_reference.mash111(num, den, 8 * den, seed)[2 * den:]
+    period = mash_reference.period(sequence)
+    if period is None:
+        raise ModelError(f"no modulator period found for {num}/{den}")
+    return period
+
+
+def run_many(model, parameters, workdir, jobs):
+    """Model runs MODEL_PARALLEL at a time, as {name: records}; jobs are (name, setting, extra)."""
+    with ThreadPoolExecutor(max_workers=MODEL_PARALLEL) as pool:
+        futures = {name: pool.submit(run, model, parameters, workdir, name, setting, RUN_CYCLES, extra)
+                   for name, setting, extra in jobs}
+        return {name: future.result()[0] for name, future in futures.items()}
+
+
+def at_ratio(records, setting, period, parameters, name):
+    """Lock time, lock point, margin and lock entry of one run from reset."""
+    nint, num, den = setting
+    ratio = nint + num / den
+    figures = {"ratio": ratio, "setting": setting, "period": period}
+    figures["lock_time"] = model_measure.lock_time(records["t_ref"], records["phase_cycles"], records["lock"], ratio,
+                                                   period)
+    figures["entry_error"], entry = model_measure.lock_entry_error(records["phase_cycles"], records["lock"], ratio,
+                                                                    period)
+    figures["entry_vtune"] = float(records["vtune"][entry])
+    band, code, vtune = lock_point(records, name)
+    margin, crossover, bandwidth, gain = margin_at(parameters, band, code, vtune, ratio)
+    figures.update(band=band, code=code, vtune=vtune, gain=gain, margin=margin, crossover=crossover,
+                   bandwidth=bandwidth)
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--params", type=Path,
                         help="run on this parameters file instead of fitting the blocks (development only)")
+    parser.add_argument("--divider-data", type=Path,
+                        help="divider fit data (divider.dat) for the coupled waveform, with --params")
     parser.add_argument("--workdir", type=Path, help="folder for the runs when not run by signoff")
     arguments = parser.parse_args()
     start = time.monotonic()
@@ -199,6 +272,7 @@ def main():
         environment = spice.environment()
         workdir = environment["dir"]
         parameters_path = workdir / "model_parameters.txt"
+        divider_data = workdir / "divider" / "divider.dat"
         print(f"model bench at {environment['corner']}: fitting the blocks", flush=True)
         builder = ThreadPoolExecutor(max_workers=1)
         build_job = builder.submit(build, workdir)
@@ -208,22 +282,42 @@ def main():
             builder.shutdown()
         model = build_job.result()
     else:
-        workdir = arguments.workdir or Path.cwd()
+        if arguments.divider_data is None:
+            parser.error("--params needs --divider-data for the coupled waveform")
+        workdir = (arguments.workdir or Path.cwd()).resolve()
         parameters_path = arguments.params.resolve()
+        divider_data = arguments.divider_data.resolve()
         workdir.mkdir(parents=True, exist_ok=True)
         model = build(workdir)
     parameters = model_measure.read_parameters(parameters_path)
     print(f"parameters {parameters_path} at {parameters['corner']}", flush=True)
+    fits_done = time.monotonic()
 
+    # Coupled waveform at 1, 10 and 100 times the coupling
     nint, num, den = MAIN_SETTING
     ratio = nint + num / den
-    amplitude, cc = coupling_amplitude(ratio / REFERENCE_PERIOD)
-    print(f"coupling {cc * 1e15:.2f} fF, divider edge shift {amplitude * 1e12:.3f} ps peak", flush=True)
+    print("coupling tables", flush=True)
+    waves = coupling_files(divider_data, workdir, ratio / REFERENCE_PERIOD, parameters["vdd"])
 
-    # Lock from reset at 24.46, the whole model
-    print("model from reset at N = 24.46", flush=True)
-    coupled = (f"+couple={amplitude:.6e}",)
-    full, lock_run_time = run(model, parameters_path, workdir, "n24p46", MAIN_SETTING, extra=coupled)
+    def coupled(factor=1, fixed=False):
+        return (f"+couple=1", f"+couple_wave={waves[factor]}") + (("+fixed_instant",) if fixed else ())
+
+    # Every run from reset, two at a time
+    settings = range_settings()
+    jobs = [("n24p46", MAIN_SETTING, coupled())]
+    jobs += [(f"n{label.replace('.', 'p')}", setting, coupled() + (f"+seed={RANGE_SEED}",))
+             for label, setting in settings.items()]
+    jobs += [("n24p46_modulator", MAIN_SETTING, ("+linear",)), ("n24p46_pump", MAIN_SETTING, ())]
+    jobs += [(f"n24p46_x{factor}", MAIN_SETTING, coupled(factor)) for factor in COUPLING_FACTORS[1:]]
+    jobs += [(f"n24p46_fixed_instant_x{factor}", MAIN_SETTING, coupled(factor, True)) for factor in COUPLING_FACTORS]
+    jobs += [("n23p41", WIDE_SETTING, coupled())]
+    print(f"model runs: {len(jobs)} from reset, {MODEL_PARALLEL} at a time", flush=True)
+    runs_start = time.monotonic()
+    records = run_many(model, parameters_path, workdir, jobs)
+    runs_time = time.monotonic() - runs_start
+
+    # Lock at 24.46
+    full = records["n24p46"]
     lock_time = model_measure.lock_time(full["t_ref"], full["phase_cycles"], full["lock"], ratio, MODULATOR_PERIOD)
     always = np.ones_like(full["lock"])
     settle_time = model_measure.lock_time(full["t_ref"], full["phase_cycles"], always, ratio, MODULATOR_PERIOD)
@@ -233,38 +327,36 @@ def main():
     search_end = full["t_ref"][acquiring[0]]
     band, code, vtune = lock_point(full, "n24p46")
     pulse = smallest_pulse(full, "n24p46")
+    wide_pulse = smallest_pulse(records["n23p41"], "n23p41")
 
-    # Spur terms, each from its own run
-    print("spur terms", flush=True)
-    tail = locked_tail(full, SPUR_CYCLES, "n24p46")
-    spur, offset = model_measure.spur_dbc(tail["phase_cycles"], ratio, MODULATOR_PERIOD)
-    terms = {}
-    for name, extra in (("modulator", ("+linear",)), ("pump", ()),
-                        ("fixed_instant", (f"+couple={amplitude:.6e}", "+fixed_instant"))):
-        records, _ = run(model, parameters_path, workdir, f"n24p46_{name}", MAIN_SETTING, extra=extra)
-        terms[name] = model_measure.spur_dbc(locked_tail(records, SPUR_CYCLES, name)["phase_cycles"], ratio,
-                                             MODULATOR_PERIOD)
-
-    # Widest modulator swing
-    print("model at N = 23.41, M = 65535", flush=True)
-    wide, _ = run(model, parameters_path, workdir, "n23p41", WIDE_SETTING, extra=coupled)
-    wide_pulse = smallest_pulse(wide, "n23p41")
-
-    # Phase margin in the bands that the search picks
-    print("phase margin", flush=True)
-    margins = {}
-    for label, setting in MARGIN_SETTINGS.items():
-        # The SEED register's reset value is chosen for 23/50 and may not lie below these moduli
-        records, _ = run(model, parameters_path, workdir, f"margin_{label.replace('.', 'p')}", setting,
-                         extra=coupled + (f"+seed={MARGIN_SEED}",))
-        point = lock_point(records, label)
-        margin, crossover, _, gain = margin_at(parameters, *point, setting[0] + setting[1] / setting[2])
-        margins[label] = margin
-        print(f"  {label} GHz: band {point[0]}, pump code {point[1]}, vtune {point[2]:.3f} V, "
-              f"gain {gain / 1e6:.1f} MHz/V, crossover {crossover / 1e3:.0f} kHz, margin {margin:.1f} deg", flush=True)
-    worst, margin = model_measure.least(margins)
+    # Lock time and margin over the range, each at the lock point that the search and the loop pick
+    print("range of N, M = 20 (24.46 as 23/50)", flush=True)
+    print("  N      K/M    period  lock us  entry ppm  entry V  band  code  vtune V  MHz/V   margin deg", flush=True)
+    results = {"24.46": at_ratio(full, MAIN_SETTING, MODULATOR_PERIOD, parameters, "n24p46")}
+    for label, setting in settings.items():
+        results[label] = at_ratio(records[f"n{label.replace('.', 'p')}"], setting, modulator_period(setting),
+                                  parameters, label)
+    for label, figures in sorted(results.items()):
+        _, k, m = figures["setting"]
+        print(f"  {label}  {k:>2}/{m:<3}  {figures['period']:>6}  {figures['lock_time'] * 1e6:7.2f}  "
+              f"{figures['entry_error'] * 1e6:+9.1f}  {figures['entry_vtune']:7.3f}  {figures['band']:>4}  "
+              f"{figures['code']:>4}  {figures['vtune']:7.3f}  {figures['gain'] / 1e6:6.1f}  "
+              f"{figures['margin']:8.2f}", flush=True)
+    slowest, worst_lock = model_measure.most({label: figures["lock_time"] for label, figures in results.items()})
+    weakest, margin = model_measure.least({label: figures["margin"] for label, figures in results.items()})
+    farthest, entry_error = model_measure.most({label: abs(figures["entry_error"]) for label, figures in results.items()})
     _, crossover, bandwidth, gain = margin_at(parameters, band, code, vtune, ratio)
     linear_residual = loop_linear.from_parameters(parameters, gain, ratio, code).residual_pct()
+
+    # Spur terms, each from its own run, and the coupling alone as the difference from the uncoupled run
+    spurs, coupling = {}, {}
+    uncoupled = locked_tail(records["n24p46_pump"], SPUR_CYCLES, "n24p46_pump")["phase_cycles"]
+    for name in ("n24p46", "n24p46_modulator", "n24p46_pump", *(f"n24p46_x{factor}" for factor in COUPLING_FACTORS[1:]),
+                 *(f"n24p46_fixed_instant_x{factor}" for factor in COUPLING_FACTORS)):
+        tail = locked_tail(records[name], SPUR_CYCLES, name)
+        spurs[name] = model_measure.spur_dbc(tail["phase_cycles"], ratio, MODULATOR_PERIOD)
+        if name not in ("n24p46_modulator", "n24p46_pump"):
+            coupling[name] = model_measure.spur_dbc(tail["phase_cycles"] - uncoupled, 0.0, MODULATOR_PERIOD)
 
     # Ten-cycle step response, as the agreement row takes it
     print("step response", flush=True)
@@ -276,23 +368,42 @@ def main():
     print(f"lock_vtune_v = {vtune:.4f}")
     print(f"lock_centre_distance_v = {abs(vtune - parameters['vdd'] / 2):.4f}")
     print(f"lock_gain_mhz_per_v = {gain / 1e6:.2f}")
-    print(f"lock_time_us = {lock_time * 1e6:.2f}")
+    print(f"lock_time_us = {worst_lock * 1e6:.2f}")
+    print(f"lock_time_at_n = {slowest}")
+    print(f"lock_time_n24p46_us = {lock_time * 1e6:.2f}")
     print(f"search_end_us = {search_end * 1e6:.2f}")
     print(f"frequency_settled_us = {settle_time * 1e6:.2f}")
+    print(f"lock_entry_error_ppm = {entry_error * 1e6:.2f}")
+    print(f"lock_entry_error_at_n = {farthest}")
     print(f"phase_margin_deg = {margin:.2f}")
-    print(f"phase_margin_at_ghz = {worst}")
+    print(f"phase_margin_at_n = {weakest}")
+    print(f"phase_margin_n24p46_deg = {results['24.46']['margin']:.2f}")
     print(f"crossover_mhz = {crossover / 1e6:.4f}")
     print(f"bandwidth_mhz = {bandwidth / 1e6:.4f}")
     print(f"step_residual_pct = {step_residual:.2f}")
     print(f"linear_residual_pct = {linear_residual:.2f}")
     print(f"pump_pulse_min_ns = {pulse * 1e9:.4f}")
     print(f"pump_pulse_min_n23p41_ns = {wide_pulse * 1e9:.4f}")
-    print(f"frac_spur_modulator_dbc = {terms['modulator'][0]:.2f}")
-    print(f"frac_spur_pump_dbc = {terms['pump'][0]:.2f}")
-    print(f"frac_spur_dbc = {spur:.2f}")
-    print(f"frac_spur_offset_mhz = {offset / REFERENCE_PERIOD / 1e6:.2f}")
-    print(f"frac_spur_fixed_instant_dbc = {terms['fixed_instant'][0]:.2f}")
-    print(f"model_lock_run_s = {lock_run_time:.2f}")
+    print(f"frac_spur_modulator_dbc = {spurs['n24p46_modulator'][0]:.2f}")
+    print(f"frac_spur_pump_dbc = {spurs['n24p46_pump'][0]:.2f}")
+    print(f"frac_spur_dbc = {spurs['n24p46'][0]:.2f}")
+    print(f"frac_spur_offset_mhz = {spurs['n24p46'][1] / REFERENCE_PERIOD / 1e6:.2f}")
+    for factor in COUPLING_FACTORS[1:]:
+        print(f"frac_spur_x{factor}_dbc = {spurs[f'n24p46_x{factor}'][0]:.2f}")
+    for factor in COUPLING_FACTORS:
+        name = "n24p46" if factor == 1 else f"n24p46_x{factor}"
+        print(f"frac_spur_coupling_x{factor}_dbc = {coupling[name][0]:.2f}")
+    for factor in COUPLING_FACTORS:
+        name = f"n24p46_fixed_instant_x{factor}"
+        suffix = "" if factor == 1 else f"_x{factor}"
+        print(f"frac_spur_fixed_instant{suffix}_dbc = {spurs[name][0]:.2f}")
+    for factor in COUPLING_FACTORS:
+        name = f"n24p46_fixed_instant_x{factor}"
+        print(f"frac_spur_fixed_instant_coupling_x{factor}_dbc = {coupling[name][0]:.2f}")
+        print(f"frac_spur_fixed_instant_coupling_x{factor}_offset_mhz = "
+              f"{coupling[name][1] / REFERENCE_PERIOD / 1e6:.2f}")
+    print(f"model_runs_s = {runs_time:.2f}")
+    print(f"model_minutes = {(time.monotonic() - fits_done) / 60:.2f}")
     print(f"bench_minutes = {(time.monotonic() - start) / 60:.2f}")
 
 

@@ -147,13 +147,101 @@ def lock_time(times, phase_cycles, lock, ratio, window, tolerance=1e-6, hold=Non
 
 def least(figures):
     """The least of named figures, with its name; an empty or non-finite set fails."""
+    _check_figures(figures)
+    name = min(figures, key=figures.get)
+    return name, figures[name]
+
+
+def most(figures):
+    """The largest of named figures, with its name; an empty or non-finite set fails."""
+    _check_figures(figures)
+    name = max(figures, key=figures.get)
+    return name, figures[name]
+
+
+def _check_figures(figures):
     if not figures:
         raise MeasurementError("no figure to choose from")
     for name, value in figures.items():
         if not np.isfinite(value):
             raise MeasurementError(f"figure at {name} is not finite")
-    name = min(figures, key=figures.get)
-    return name, figures[name]
+
+
+def lock_entry_error(phase_cycles, lock, ratio, window):
+    """Frequency error, averaged over the `window` reference cycles up to the cycle where lock first asserts,
+    and that cycle's index."""
+    lock = np.asarray(lock) > 0.5
+    asserted = np.flatnonzero(lock)
+    if asserted.size == 0:
+        raise MeasurementError("lock never asserts")
+    first = int(asserted[0])
+    if first < window:
+        raise MeasurementError(f"lock asserts at cycle {first}, before one window of {window} cycles")
+    error = frequency_error(np.asarray(phase_cycles, dtype=float)[first - window:first + 1], ratio, window)
+    return float(error[0]), first
+
+
+def ratio_setting(ratio, modulus):
+    """Nint, K and M for a ratio that is a whole number of 1/modulus, K = 0 for an integer ratio."""
+    if not (isinstance(modulus, int) and 2 <= modulus <= 0xFFFF):
+        raise MeasurementError(f"modulus {modulus!r} outside 2 to 65535")
+    if not (isinstance(ratio, (int, float)) and math.isfinite(ratio) and ratio > 0):
+        raise MeasurementError(f"ratio {ratio!r} is not a positive number")
+    steps = round(ratio * modulus)
+    if abs(steps - ratio * modulus) > 1e-6:
+        raise MeasurementError(f"ratio {ratio} is not a whole number of 1/{modulus}")
+    nint, num = divmod(steps, modulus)
+    return int(nint), int(num), modulus
+
+
+def coupling_waveform(time, tank, clock, samples=256, settle=0.5):
+    """The clock's AC waveform over one cycle, at `samples` phases from the tank's rising zero crossing.
+
+    Each cycle after the first `settle` share of the run is resampled on its own phase grid and the cycles are
+    averaged, so the harmonics are kept. Returns the waveform less its mean, in volts.
+    """
+    time = np.asarray(time, dtype=float)
+    tank = np.asarray(tank, dtype=float)
+    clock = np.asarray(clock, dtype=float)
+    if time.ndim != 1 or time.shape != tank.shape or time.shape != clock.shape or time.size < 4:
+        raise MeasurementError("coupling waveform: time, tank and clock must be equal, one-dimensional and long")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(tank)) and np.all(np.isfinite(clock))):
+        raise MeasurementError("coupling waveform: values are not all finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("coupling waveform: time does not increase")
+    if samples < 8:
+        raise MeasurementError("coupling waveform: needs 8 samples or more")
+    below = tank[:-1] <= 0
+    index = np.flatnonzero(below & (tank[1:] > 0))
+    crossings = time[index] - tank[index] * (time[index + 1] - time[index]) / (tank[index + 1] - tank[index])
+    crossings = crossings[crossings >= time[0] + settle * (time[-1] - time[0])]
+    if crossings.size < 3:
+        raise MeasurementError(f"coupling waveform: {crossings.size} settled tank cycles, at least 3 needed")
+    periods = np.diff(crossings)
+    if np.ptp(periods) > 0.05 * np.mean(periods):
+        raise MeasurementError("coupling waveform: the tank's period is not steady")
+    grid = np.arange(samples) / samples
+    cycles = [np.interp(start + grid * length, time, clock) for start, length in zip(crossings[:-1], periods)]
+    wave = np.mean(cycles, axis=0)
+    if np.ptp(wave) <= 0:
+        raise MeasurementError("coupling waveform: the clock does not switch")
+    return wave - np.mean(wave)
+
+
+def coupling_table(wave, cc, cnode, frequency, vdd):
+    """Divider edge shift in seconds for each point of the coupled clock waveform.
+
+    The clock reaches the divider output through cc over the node's cc + cnode, and the output is taken to slew
+    like a full-swing sine at the oscillator frequency (pi f vdd), so a sine of half the supply gives
+    cc / (cc + cnode) / (2 pi f) at its peak.
+    """
+    wave = np.asarray(wave, dtype=float)
+    for name, value in (("cc", cc), ("cnode", cnode), ("frequency", frequency), ("vdd", vdd)):
+        if not (math.isfinite(value) and value > 0):
+            raise MeasurementError(f"coupling table: {name} must be positive, not {value!r}")
+    if wave.ndim != 1 or wave.size < 8 or not np.all(np.isfinite(wave)):
+        raise MeasurementError("coupling table: the waveform needs 8 or more finite samples")
+    return cc / (cc + cnode) * wave / (math.pi * frequency * vdd)
 
 
 def tank_frequency(parameters, band, vtune):

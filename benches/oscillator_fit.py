@@ -18,6 +18,10 @@ WINDOW = (0.25, 0.75)
 LINE_BANDS = (4, 20)
 BRACKET = (0.3, 0.7)
 SPACING = 0.03
+RAIL_POINTS = (0.0, 1.0)
+RAIL_STEP = 0.05
+RAIL_TRIES = 3
+REFINE_POINTS = 2
 EDGE_MARGIN = 0.01
 BAND_SHIFTS = 2
 RATIO = 24
@@ -128,6 +132,34 @@ def fill_points(centre, low, high, spacing, existing, count):
         if len(chosen) == count:
             return np.array(chosen)
     raise FitError(f"only {len(chosen)} new tuning points fit inside the window")
+
+
+def refine_points(voltages, frequencies, spacing, count):
+    """Midpoints of the `count` table intervals where a straight line strays furthest from the curve.
+
+    Each interval's error is taken as |f''| h^2 / 8, with f'' from the parabolas through the interval and its
+    neighbours on either side. An interval narrower than twice `spacing` is passed over.
+    """
+    voltages = np.asarray(voltages, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if voltages.ndim != 1 or voltages.shape != frequencies.shape or voltages.size < 3:
+        raise FitError("refine: needs three points or more, each with one frequency")
+    if not (np.all(np.isfinite(voltages)) and np.all(np.isfinite(frequencies))):
+        raise FitError("refine: values are not all finite")
+    order = np.argsort(voltages)
+    voltages, frequencies = voltages[order], frequencies[order]
+    if np.any(np.diff(voltages) <= 0):
+        raise FitError("refine: two points share a voltage")
+    curvature = np.zeros(voltages.size)
+    for index in range(1, voltages.size - 1):
+        a, _, _ = np.polyfit(voltages[index - 1:index + 2], frequencies[index - 1:index + 2], 2)
+        curvature[index] = abs(2 * a)
+    curvature[0], curvature[-1] = curvature[1], curvature[-2]
+    widths = np.diff(voltages)
+    errors = np.maximum(curvature[:-1], curvature[1:]) * widths ** 2 / 8
+    errors[widths < 2 * spacing] = -1
+    chosen = [index for index in np.argsort(errors)[::-1][:count] if errors[index] >= 0]
+    return np.array(sorted((voltages[index] + voltages[index + 1]) / 2 for index in chosen))
 
 
 def neighbour_estimates(bracket, band, c_unit, target, inductance, bits=BAND_BITS):
@@ -487,28 +519,40 @@ def loaded_measure(path, vdd, settle=SETTLE_TIME):
     }
 
 
-def fit_oscillator(env, runner, target, time_step, alongside=None):
+def fit_oscillator(env, runner, target, time_step, alongside=None, rails=False):
     """Band and tuning table for the target, from the oscillator loaded as in the loop deck.
 
     alongside(band, vtune) may give one more (name, deck) to run beside the last table points, at the lock point
-    estimated before them.
+    estimated before them. With rails set the table reaches from rail to rail, or as near as the loaded oscillator
+    runs, with more points where the curve bends.
     """
     vdd = env["vdd"]
     low, high = WINDOW[0] * vdd, WINDOW[1] * vdd
     inner_low, inner_high = low + EDGE_MARGIN * vdd, high - EDGE_MARGIN * vdd
     inductance = coil_inductance((ROOT / "spice" / "coil.spice").read_text())
 
-    def measure(settings, extra=()):
+    def measure(settings, extra=(), outside=0):
+        """Points at (band, preset); the last `outside` may lie outside the window and give None if they fail."""
         decks = [(f"fit_b{band:02d}_{round(v * 1000):04d}mv", loaded_deck(env, band, v, time_step))
                  for band, v in settings]
         # Start the extra run first, since it is the longest
         folders = runner.run(list(extra) + decks)
         extra_folders, folders = folders[:len(extra)], folders[len(extra):]
         found = []
-        for (band, v), folder in zip(settings, folders):
-            point = loaded_measure(folder / "fit.dat", vdd)
-            if not low <= point["vtune"] <= high:
+        for index, ((band, v), folder) in enumerate(zip(settings, folders)):
+            free = index >= len(settings) - outside
+            try:
+                point = loaded_measure(folder / "fit.dat", vdd)
+            except FitError as error:
+                if not free:
+                    raise
+                print(f"  band {band}: no frequency at preset {v:.4f} V ({error})", flush=True)
+                found.append(None)
+                continue
+            if not free and not low <= point["vtune"] <= high:
                 raise FitError(f"band {band}: vtune settled at {point['vtune']:.3f} V, outside the window")
+            if free and abs(point["vtune"] - v) > RAIL_STEP * vdd:
+                raise FitError(f"band {band}: vtune settled at {point['vtune']:.3f} V, far from its preset {v:.3f} V")
             point["setting"] = v
             print(f"  band {band}: {point['frequency'] / 1e9:.5f} GHz at {point['vtune']:.4f} V "
                   f"(preset {v:.4f} V)", flush=True)
@@ -556,17 +600,32 @@ def fit_oscillator(env, runner, target, time_step, alongside=None):
     print(f"fit oscillator: table around {estimate:.3f} V", flush=True)
     points = fill_points(estimate, inner_low, inner_high, SPACING * vdd, [share * vdd for share in BRACKET], 3)
     extra = [alongside(band, estimate)] if alongside else []
-    found, extra_folders = measure([(band, v) for v in points], extra)
-    table = bracket + found
+    rail_shares = list(RAIL_POINTS) if rails else []
+    found, extra_folders = measure([(band, v) for v in points] + [(band, share * vdd) for share in rail_shares], extra,
+                                   outside=len(rail_shares))
+    near = bracket + found[:len(points)]
+    table = list(near)
+    if rails:
+        table += rail_table(measure, band, vdd, rail_shares, found[len(points):])
+        added = refine_points([point["vtune"] for point in table], [point["frequency"] for point in table],
+                              SPACING * vdd, REFINE_POINTS)
+        print("fit oscillator: more points where the curve bends, at " + ", ".join(f"{v:.3f} V" for v in added),
+              flush=True)
+        table += measure([(band, v) for v in added], outside=len(added))[0]
+        if any(point is None for point in table):
+            raise FitError(f"band {band}: a point between the rails gave no frequency")
     voltages = np.array([point["vtune"] for point in table])
     frequencies = np.array([point["frequency"] for point in table])
     order = np.argsort(voltages)
     voltages, frequencies = voltages[order], frequencies[order]
-    vtune = lock_voltage(voltages, frequencies, target)
-    gain = gain_at(voltages, frequencies, vtune)
+
+    # Find the lock point among the window's points, since the curve may turn near a rail
+    near_voltages, near_frequencies = _table([point["vtune"] for point in near], [point["frequency"] for point in near])
+    vtune = lock_voltage(near_voltages, near_frequencies, target)
+    gain = gain_at(near_voltages, near_frequencies, vtune)
 
     # Preset for the loop deck, from the table of preset voltages, since vtune moves a little from its preset
-    presets, preset_frequencies = _table([point["setting"] for point in table], [point["frequency"] for point in table])
+    presets, preset_frequencies = _table([point["setting"] for point in near], [point["frequency"] for point in near])
     preset = lock_voltage(presets, preset_frequencies, target)
     print(f"  lock point {vtune:.4f} V in band {band} (preset {preset:.4f} V), gain {gain / 1e6:.1f} MHz/V",
           flush=True)
@@ -590,6 +649,25 @@ def fit_oscillator(env, runner, target, time_step, alongside=None):
         "preset_frequencies": preset_frequencies,
         "alongside": extra_folders[0] if extra_folders else None,
     }
+
+
+def rail_table(measure, band, vdd, shares, found):
+    """Points towards the rails; a share whose run gives no frequency moves RAIL_STEP inwards and runs again."""
+    points = []
+    for attempt in range(RAIL_TRIES):
+        retry = []
+        for share, point in zip(shares, found):
+            if point is not None:
+                points.append(point)
+            elif attempt == RAIL_TRIES - 1:
+                raise FitError(f"band {band}: no frequency within {RAIL_TRIES} steps of {share:.2f} of the supply")
+            else:
+                retry.append(share + (RAIL_STEP if share < 0.5 else -RAIL_STEP))
+        if not retry:
+            break
+        shares = retry
+        found = measure([(band, share * vdd) for share in shares], outside=len(shares))[0]
+    return points
 
 
 def varactor_capacitance(folder):

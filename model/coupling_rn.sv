@@ -15,13 +15,16 @@ module coupling_rn (
 
   initial div_shift = 0.0;
 
-  // Edge shift from the oscillator's phase where the divider edge crosses its threshold
-  // The retimed edge follows an oscillator edge by divider_delay, so its own phase is taken there.
+  // Shift at the retimed edge's own instant
+  // The retimed edge follows a rising ck, which is the tank's rising zero crossing, by divider_delay, so it sees
+  // the same point of the coupled waveform in every period.
   always @(posedge ck)
-    if (!fixed_instant) div_shift = amplitude * $sin(2.0 * PI * frequency * divider_delay);
+    if (!fixed_instant && amplitude != 0.0) div_shift = amplitude * coupling_shift(frequency * divider_delay);
 
-  // Fixed-instant form: the phase at the ideal reference instant, as a bound
+  // Fixed-instant form: the waveform at the ideal reference instant, as a bound
+  // The model's ck rises at half-integer phase, hence the half cycle taken off.
   always @(posedge ref_clk)
-    if (fixed_instant) div_shift = amplitude * $sin(2.0 * PI * (phase + frequency * (now() - edge_time)));
+    if (fixed_instant && amplitude != 0.0)
+      div_shift = amplitude * coupling_shift(phase + frequency * (now() - edge_time) - 0.5);
 
 endmodule

@@ -4,6 +4,7 @@
 package model_params;
 
   localparam int TABLE_SIZE = 32;
+  localparam int WAVE_SIZE = 1024;
 
   string corner;
   real vdd;
@@ -20,9 +21,15 @@ package model_params;
   real bias_start;
   bit  loaded = 0;
 
+  // Divider edge shift over one oscillator cycle from the tank's rising zero crossing, in seconds
+  real couple_wave[WAVE_SIZE];
+  int  couple_points = 0;
+
   localparam real PI = 3.14159265358979323846;
 
   // Varactor capacitance, linear in the fitted table and flat beyond it
+  // The table reaches from rail to rail where the fit asks for it, so the hold only covers a rail at which the
+  // loaded oscillator would not run.
   function automatic real varactor(input real v);
     int i;
     if (v <= vco_tune_v[0]) return vco_tune_c[0];
@@ -36,6 +43,17 @@ package model_params;
   // Tank equation
   function automatic real tank_frequency(input int code, input real v);
     return 1.0 / (2.0 * PI * $sqrt(vco_inductance * (vco_c_fixed + code * vco_c_unit + varactor(v))));
+  endfunction
+
+  // Coupling's edge shift at a phase in cycles after the tank's rising zero crossing, periodic and linear
+  function automatic real coupling_shift(input real cycles);
+    real position, fraction;
+    int i;
+    position = (cycles - $floor(cycles)) * couple_points;
+    i = int'($floor(position));
+    fraction = position - i;
+    if (i >= couple_points) i = couple_points - 1;
+    return couple_wave[i] + (couple_wave[(i + 1) % couple_points] - couple_wave[i]) * fraction;
   endfunction
 
   // Simulation time in seconds
@@ -176,6 +194,26 @@ package model_params;
         || window_delay <= 0 || divider_delay <= 0 || bias_start < 0 || vco_start < 0 || pump_code_fit <= 0)
       $fatal(1, "model parameters: a value in %s is out of range", path);
     loaded = 1;
+  endtask
+
+  // Read the coupling's shift table, one value a line, evenly spaced over one cycle
+  task automatic load_coupling(input string path);
+    int file;
+    string line;
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "model coupling: cannot open %s", path);
+    couple_points = 0;
+    while ($fgets(line, file) > 0) begin
+      line = trim(line);
+      if (line.len() == 0 || line[0] == "#") continue;
+      if (couple_points == WAVE_SIZE) $fatal(1, "model coupling: more than %0d values in %s", WAVE_SIZE, path);
+      couple_wave[couple_points] = number("coupling", line);
+      if (couple_wave[couple_points] > 1e-9 || couple_wave[couple_points] < -1e-9)
+        $fatal(1, "model coupling: shift %g s in %s is not plausible", couple_wave[couple_points], path);
+      couple_points++;
+    end
+    $fclose(file);
+    if (couple_points < 8) $fatal(1, "model coupling: %s holds %0d values, needs 8 or more", path, couple_points);
   endtask
 
 endpackage

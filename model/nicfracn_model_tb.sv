@@ -18,7 +18,7 @@ module nicfracn_model_tb;
 
   nicfracn_model dut (.*);
 
-  string parameters_path, records_path;
+  string parameters_path, records_path, coupling_path;
   int records, cycles, step_cycle, nint, num, den, seed, offset;
   real step, release_time;
   bit configured = 0;
@@ -38,11 +38,14 @@ module nicfracn_model_tb;
     if (!$value$plusargs("couple=%f", couple_amplitude)) couple_amplitude = 0.0;
     couple_fixed_instant = $test$plusargs("fixed_instant");
     linear_pump = $test$plusargs("linear");
+    if ($value$plusargs("couple_wave=%s", coupling_path)) load_coupling(coupling_path);
+    else if (couple_amplitude != 0.0) $fatal(1, "model testbench: +couple needs +couple_wave=FILE");
     load(parameters_path);
     records = $fopen(records_path, "w");
     if (records == 0) $fatal(1, "model testbench: cannot write %s", records_path);
     $fwrite(records, "# corner %s nint %0d num %0d den %0d seed %0d linear %0d couple %.6e fixed_instant %0d",
             corner, nint, num, den, seed, linear_pump, couple_amplitude, couple_fixed_instant);
+    $fwrite(records, " couple_points %0d", couple_points);
     $fwrite(records, " step_cycle %0d step %.6e\n", step_cycle, step);
     $fwrite(records, "# cycle t_ref div_edges t_div phase_cycles vtune up_width dn_width lock status band pump_code");
     $fwrite(records, " in_window\n");

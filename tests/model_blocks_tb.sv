@@ -4,7 +4,8 @@
 module model_blocks_tb;
   import model_params::*;
 
-  string parameters_path;
+  string parameters_path, coupling_path;
+  real probes[6] = '{0.0, 0.25, 0.5625, 0.999, -0.25, 1.25};
 
   // Oscillator at a fixed band and vtune
   logic vco_en = 1'b0;
@@ -120,6 +121,12 @@ module model_blocks_tb;
       sample = ~sample;
       #0.001;
       $display("filter %.15e %.15e %.15e", sample_time - 3100e-9, vtune, cp);
+    end
+
+    // Coupling table, linear between points and periodic
+    if ($value$plusargs("couple_wave=%s", coupling_path)) begin
+      load_coupling(coupling_path);
+      foreach (probes[i]) $display("coupling %.6f %.15e", probes[i], coupling_shift(probes[i]));
     end
     $finish;
   end

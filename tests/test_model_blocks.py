@@ -13,12 +13,13 @@ sys.path.insert(0, str(ROOT / "benches"))
 import model_measure as measure  # noqa: E402
 
 PARAMETERS = ROOT / "tests" / "cases" / "model_params_tt.txt"
+COUPLING = ROOT / "tests" / "cases" / "coupling_wave.txt"
 BLOCKS = ["model_params", "vco_rn", "divider_rn", "pfd_cp_rn", "lock_window_rn", "loop_filter_rn"]
 
 
 @pytest.fixture(scope="module")
-def lines(tmp_path_factory):
-    """Output of the block testbench, built and run once."""
+def testbench(tmp_path_factory):
+    """The block testbench, built once."""
     if shutil.which("verilator") is None:
         pytest.fail("verilator not found")
     folder = tmp_path_factory.mktemp("model_blocks")
@@ -28,9 +29,15 @@ def lines(tmp_path_factory):
                "--timescale", "1ns/1fs", "--top-module", "model_blocks_tb", "-Mdir", str(folder), *sources]
     build = subprocess.run(command, capture_output=True, text=True)
     assert build.returncode == 0, build.stdout[-3000:] + build.stderr[-3000:]
+    return folder / "Vmodel_blocks_tb"
+
+
+@pytest.fixture(scope="module")
+def lines(testbench):
+    """Output of the block testbench, run once."""
     print("running the block testbench")
-    result = subprocess.run([str(folder / "Vmodel_blocks_tb"), f"+params={PARAMETERS}"], capture_output=True, text=True,
-                            timeout=60)
+    result = subprocess.run([str(testbench), f"+params={PARAMETERS}", f"+couple_wave={COUPLING}"], capture_output=True,
+                            text=True, timeout=60)
     assert result.returncode == 0, result.stdout[-3000:] + result.stderr[-3000:]
     return [line.split() for line in result.stdout.splitlines() if line and not line.startswith("-")]
 
@@ -135,3 +142,21 @@ def test_divider_hold_and_release(lines):
     assert first[2] - first[3] == pytest.approx(values["divider_delay"], abs=2e-15)
     assert int(second[1]) == 31
     assert [int(row[1]) for row in rest] == [31] * len(rest) and len(rest) >= 1
+
+
+def test_coupling_table_is_linear_and_periodic(lines):
+    print("coupling table lookup")
+    found = {float(row[0]): float(row[1]) for row in rows(lines, "coupling")}
+    expected = {0.0: 0.0, 0.25: 2e-13, 0.5625: 3.5e-13, 0.999: 0.008e-13, -0.25: 2e-13, 1.25: 2e-13}
+    assert found.keys() == expected.keys()
+    for phase, shift in expected.items():
+        assert found[phase] == pytest.approx(shift, abs=1e-18)
+
+
+def test_garbled_or_missing_coupling_table_fails(testbench, tmp_path):
+    print("garbled coupling table")
+    for path in (ROOT / "tests" / "cases" / "coupling_wave_garbled.txt", tmp_path / "none.txt"):
+        result = subprocess.run([str(testbench), f"+params={PARAMETERS}", f"+couple_wave={path}"], capture_output=True,
+                                text=True, timeout=60)
+        assert result.returncode != 0
+        assert "coupling" in result.stdout + result.stderr and "%Error" in result.stdout + result.stderr

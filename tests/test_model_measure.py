@@ -128,6 +128,105 @@ def test_least_picks_the_worst_in_both_orders():
         measure.least({"2.34": float("nan"), "2.40": 58.5})
 
 
+def test_most_picks_the_worst_in_both_orders():
+    print("most of three")
+    assert measure.most({"23.40": 31.2, "24.05": 38.7, "24.60": 29.9}) == ("24.05", 38.7)
+    assert measure.most({"24.60": 29.9, "24.05": 38.7, "23.40": 31.2}) == ("24.05", 38.7)
+    with pytest.raises(MeasurementError):
+        measure.most({})
+    with pytest.raises(MeasurementError):
+        measure.most({"23.40": float("inf"), "24.05": 38.7})
+
+
+def test_lock_entry_error_at_the_first_assertion():
+    print("frequency error where lock first asserts")
+    _, phase, lock = _settling(error_until=300, lock_from=250, error=80e-6)
+    error, first = measure.lock_entry_error(phase, lock, RATIO, 100)
+    assert first == 250
+    assert error == pytest.approx(80e-6, rel=1e-6)
+    _, phase, lock = _settling(error_until=300, lock_from=350, error=80e-6)
+    error, first = measure.lock_entry_error(phase, lock, RATIO, 100)
+    assert first == 350
+    assert error == pytest.approx(80e-6 * 50 / 100, rel=1e-6)
+    _, phase, lock = _settling(error_until=300, lock_from=250, error=-80e-6)
+    assert measure.lock_entry_error(phase, lock, RATIO, 100)[0] == pytest.approx(-80e-6, rel=1e-6)
+    with pytest.raises(MeasurementError, match="never"):
+        measure.lock_entry_error(phase, np.zeros_like(lock), RATIO, 100)
+    with pytest.raises(MeasurementError, match="before one window"):
+        measure.lock_entry_error(phase, np.ones_like(lock), RATIO, 100)
+
+
+def test_ratio_settings_on_a_modulus():
+    print("ratio to Nint, K and M")
+    assert measure.ratio_setting(23.40, 20) == (23, 8, 20)
+    assert measure.ratio_setting(24.00, 20) == (24, 0, 20)
+    assert measure.ratio_setting(24.60, 20) == (24, 12, 20)
+    assert measure.ratio_setting(23.95, 20) == (23, 19, 20)
+    assert measure.ratio_setting(24.46, 50) == (24, 23, 50)
+    with pytest.raises(MeasurementError, match="whole number"):
+        measure.ratio_setting(24.46, 20)
+    with pytest.raises(MeasurementError, match="modulus"):
+        measure.ratio_setting(24.5, 1)
+    with pytest.raises(MeasurementError, match="positive"):
+        measure.ratio_setting(float("nan"), 20)
+
+
+def _clock_run(lag=0.1, third=0.2, cycles=40, frequency=2.446e9, points=200):
+    """Tank and buffered clock: a fundamental lagging the tank by `lag` of a cycle, with a third harmonic."""
+    time = np.arange(cycles * points) / (points * frequency)
+    tank = np.sin(2 * math.pi * frequency * time)
+    phase = 2 * math.pi * (frequency * time - lag)
+    clock = 0.9 + 0.8 * np.sin(phase) + third * np.sin(3 * phase)
+    return time, tank, clock
+
+
+def test_coupling_waveform_keeps_harmonics_and_phase():
+    print("coupled waveform over one tank cycle")
+    time, tank, clock = _clock_run()
+    wave = measure.coupling_waveform(time, tank, clock, samples=100)
+    harmonics = np.fft.rfft(wave) * 2 / wave.size
+    assert abs(harmonics[1]) == pytest.approx(0.8, rel=1e-3)
+    assert abs(harmonics[3]) == pytest.approx(0.2, rel=1e-2)
+    assert abs(harmonics[2]) < 1e-3
+    assert np.mean(wave) == pytest.approx(0.0, abs=1e-12)
+    grid = np.arange(100) / 100
+    expected = 0.8 * np.sin(2 * math.pi * (grid - 0.1)) + 0.2 * np.sin(6 * math.pi * (grid - 0.1))
+    assert wave == pytest.approx(expected, abs=2e-3)
+
+    # A later clock moves the waveform the other way
+    _, _, early = _clock_run(lag=-0.1)
+    assert measure.coupling_waveform(time, tank, early, samples=100)[25] == pytest.approx(
+        0.8 * math.sin(2 * math.pi * 0.35) + 0.2 * math.sin(6 * math.pi * 0.35), abs=2e-3)
+
+
+def test_garbled_coupling_waveform_fails():
+    print("garbled coupled waveform")
+    time, tank, clock = _clock_run()
+    with pytest.raises(MeasurementError, match="settled tank cycles"):
+        measure.coupling_waveform(time, np.full_like(tank, 0.3), clock)
+    with pytest.raises(MeasurementError, match="finite"):
+        measure.coupling_waveform(time, tank, np.where(time > time[100], np.nan, clock))
+    with pytest.raises(MeasurementError, match="does not switch"):
+        measure.coupling_waveform(time, tank, np.full_like(clock, 0.9))
+    with pytest.raises(MeasurementError, match="equal"):
+        measure.coupling_waveform(time, tank, clock[:-1])
+
+
+def test_coupling_table_of_a_sine():
+    print("edge shift of a half-supply sine")
+    grid = np.arange(64) / 64
+    wave = 0.9 * np.sin(2 * math.pi * grid)
+    table = measure.coupling_table(wave, 0.2e-15, 15e-15, 2.446e9, 1.8)
+    assert np.max(table) == pytest.approx(0.2 / 15.2 / (2 * math.pi * 2.446e9), rel=1e-9)
+    assert table[16] > 0 and table[48] < 0
+    tenfold = measure.coupling_table(wave, 2e-15, 15e-15, 2.446e9, 1.8)
+    assert np.max(tenfold) / np.max(table) == pytest.approx(10 * 15.2 / 17, rel=1e-9)
+    with pytest.raises(MeasurementError, match="cnode"):
+        measure.coupling_table(wave, 0.2e-15, 0.0, 2.446e9, 1.8)
+    with pytest.raises(MeasurementError, match="finite"):
+        measure.coupling_table(np.append(wave, np.nan), 0.2e-15, 15e-15, 2.446e9, 1.8)
+
+
 def test_tank_frequency_and_gain():
     print("tank equation")
     values = parameters()
@@ -229,15 +328,25 @@ def test_agreement_of_known_responses_in_both_orders():
         measure.agreement_pct(model, transistors[:-1], 300e-12)
 
 
-def test_coupling_shift_from_the_spice_estimates():
-    print("coupling edge shift")
+def test_coupling_capacitances_from_the_spice_estimates():
+    print("coupling capacitances")
     import model
-    shift, cc = model.coupling_amplitude(2.446e9, ".param cc_vco_div=0.2f\n", "c_wire_ps_out ps_out vss 15f\n")
+    cc, cnode = model.coupling_capacitances(".param cc_vco_div=0.2f\n", "c_wire_ps_out ps_out vss 15f\n")
     assert cc == pytest.approx(0.2e-15)
-    assert shift == pytest.approx(0.2 / 15.2 / (2 * math.pi * 2.446e9), rel=1e-9)
-    double, _ = model.coupling_amplitude(2.446e9, ".param cc_vco_div=0.4f\n", "c_wire_ps_out ps_out vss 15f\n")
-    assert double == pytest.approx(shift * 2 * 15.2 / 15.4, rel=1e-9)
+    assert cnode == pytest.approx(15e-15)
     with pytest.raises(model.ModelError, match="not found"):
-        model.coupling_amplitude(2.446e9, "* no coupling\n", "c_wire_ps_out ps_out vss 15f\n")
+        model.coupling_capacitances("* no coupling\n", "c_wire_ps_out ps_out vss 15f\n")
     with pytest.raises(model.ModelError):
-        model.coupling_amplitude(2.446e9, ".param cc_vco_div=f0.2\n", "c_wire_ps_out ps_out vss 15f\n")
+        model.coupling_capacitances(".param cc_vco_div=f0.2\n", "c_wire_ps_out ps_out vss 15f\n")
+
+
+def test_range_settings_and_modulator_periods():
+    print("ratios of the range runs")
+    import model
+    settings = model.range_settings()
+    assert len(settings) == 25
+    assert settings["23.40"] == (23, 8, 20) and settings["24.00"] == (24, 0, 20) and settings["24.60"] == (24, 12, 20)
+    assert all(den == 20 for _, _, den in settings.values())
+    assert model.modulator_period((24, 23, 50)) == 100
+    assert model.modulator_period((24, 0, 20)) == 1
+    assert model.modulator_period((24, 10, 20)) == 4

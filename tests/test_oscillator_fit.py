@@ -320,3 +320,46 @@ def test_runners_sharing_slots_stay_within_them(tmp_path, monkeypatch):
     assert folders == [tmp_path / "a", tmp_path / "b"]
     assert sorted(state["allow"]) == [(), (), (), ("line",)]
     assert first.count == 2 and second.count == 2
+
+
+# Points from rail to rail
+
+def test_refine_points_go_where_the_curve_bends():
+    print("refinement where the tuning curve bends")
+    voltages = np.array([0.0, 0.27, 0.54, 0.8, 0.9, 1.0, 1.26, 1.53, 1.8])
+    bend = np.clip(voltages - 1.3, 0, None)
+    frequencies = 2.4e9 + 40e6 * (voltages - bend ** 2)
+    added = oscillator_fit.refine_points(voltages, frequencies, 0.054, 2)
+    assert added.tolist() == pytest.approx([1.395, 1.665])
+    order = np.argsort(-voltages)
+    assert oscillator_fit.refine_points(voltages[order], frequencies[order], 0.054, 2).tolist() == pytest.approx(
+        [1.395, 1.665])
+
+    # Intervals narrower than twice the spacing are passed over
+    assert oscillator_fit.refine_points(voltages, frequencies, 0.2, 2).size == 0
+    with pytest.raises(FitError):
+        oscillator_fit.refine_points(voltages[:2], frequencies[:2], 0.054, 2)
+    with pytest.raises(FitError, match="finite"):
+        oscillator_fit.refine_points(voltages, np.where(voltages > 1, np.nan, frequencies), 0.054, 2)
+    with pytest.raises(FitError, match="share"):
+        oscillator_fit.refine_points(np.append(voltages, 0.9), np.append(frequencies, 2.4e9), 0.054, 2)
+
+
+def test_rail_points_move_inwards_where_the_oscillator_stops():
+    print("rail points that give no frequency")
+    asked = []
+
+    def measure(settings, extra=(), outside=0):
+        asked.append([v for _, v in settings])
+        return [None if v < 0.15 else {"vtune": v, "frequency": 2.4e9 + 1e7 * v} for _, v in settings], []
+
+    first = [None, {"vtune": 1.8, "frequency": 2.418e9}]
+    points = oscillator_fit.rail_table(measure, 14, 1.8, [0.0, 1.0], first)
+    assert [round(point["vtune"], 3) for point in points] == [1.8, 0.18]
+    assert asked == [[pytest.approx(0.09)], [pytest.approx(0.18)]]
+
+    def never(settings, extra=(), outside=0):
+        return [None for _ in settings], []
+
+    with pytest.raises(FitError, match="no frequency"):
+        oscillator_fit.rail_table(never, 14, 1.8, [0.0], [None])
