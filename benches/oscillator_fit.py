@@ -22,6 +22,7 @@ RAIL_POINTS = (0.0, 1.0)
 RAIL_STEP = 0.05
 RAIL_TRIES = 3
 REFINE_POINTS = 2
+REFINE_ROUNDS = 2
 EDGE_MARGIN = 0.01
 BAND_SHIFTS = 2
 RATIO = 24
@@ -607,13 +608,18 @@ def fit_oscillator(env, runner, target, time_step, alongside=None, rails=False):
     table = list(near)
     if rails:
         table += rail_table(measure, band, vdd, rail_shares, found[len(points):])
-        added = refine_points([point["vtune"] for point in table], [point["frequency"] for point in table],
-                              SPACING * vdd, REFINE_POINTS)
-        print("fit oscillator: more points where the curve bends, at " + ", ".join(f"{v:.3f} V" for v in added),
-              flush=True)
-        table += measure([(band, v) for v in added], outside=len(added))[0]
-        if any(point is None for point in table):
-            raise FitError(f"band {band}: a point between the rails gave no frequency")
+
+        # Refine in rounds, each on the curve that the rounds before have given
+        for _ in range(REFINE_ROUNDS):
+            added = refine_points([point["vtune"] for point in table], [point["frequency"] for point in table],
+                                  SPACING * vdd, REFINE_POINTS)
+            if added.size == 0:
+                break
+            print("fit oscillator: more points where the curve bends, at " + ", ".join(f"{v:.3f} V" for v in added),
+                  flush=True)
+            table += measure([(band, v) for v in added], outside=len(added))[0]
+            if any(point is None for point in table):
+                raise FitError(f"band {band}: a point between the rails gave no frequency")
     voltages = np.array([point["vtune"] for point in table])
     frequencies = np.array([point["frequency"] for point in table])
     order = np.argsort(voltages)
