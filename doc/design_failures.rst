@@ -323,6 +323,32 @@ Model
        edge that enables the pump, so the first divider edge comes one period after the last load and pairs with
        the next reference edge. Bench model at ff_cold then locked in 26.20 us with a 68.90 deg margin, and the
        logic bench checks the longest detector pulse as the pump starts (doc/logic.md)
+   * - A model run from reset at ff_cold, at a ratio that bench model did not run, took vtune from 0.945 V to 0 V
+       within 2.5 us of the preset opening and held it there with the output 414 ppm slow
+     - The oscillator fit measured the tuning curve only from 0.3 to 0.7 of the supply, and the model held the
+       varactor flat beyond that, so the model had no gain where acquisition took vtune. lock_time and
+       phase_margin were judged at 24.46 alone
+     - Bench model fits the table from rail to rail with two more points where the curve bends, and runs from
+       reset at 24.46 and at 23.40 to 24.60 in steps of 0.05, with the worst lock time and the least margin of the
+       26 runs (doc/model.md)
+   * - frac_spur read the same with no coupling, with the wire estimate and with 50 ps of edge shift
+     - The retimer clocks div_clk from the oscillator, so every retimed edge reads the coupled waveform at the
+       same phase and moves by a constant. The fixed-instant bound read a sine, whose only line falls at 46 MHz
+     - The coupled waveform is the buffered clock of the divider fit with its harmonics. Bench model prints
+       frac_spur and the fixed-instant bound at 1, 10 and 100 times the coupling, each with the coupling's own
+       line, so that a term that cannot move is seen
+   * - phase_margin 54.72 deg at ff_cold, at N = 23.50 (band 27, vtune 0.602 V), once the rail-to-rail table
+       resolved the curve's low end
+     - The oscillator's gain there is 6.8 MHz/V, a sixth of its gain at the window centre, and the tuning from
+       0.6 to 0.93 V covers only about 5 MHz against a band step of about 12 MHz, so the search leaves six of the
+       26 lock points 0.15 to 0.35 V below the centre
+     - None in the model. The oscillator's varactor must hold its gain within two times from 0.3 to 0.7 of the
+       supply, and the row is open until it does (doc/model.md, phase_margin at ff_cold)
+   * - Lock asserted with the output 304 ppm off at ff_cold (N = 23.95) and 164 ppm off at 23.40
+     - The lock detector counts in-window cycles and slips, and a slow frequency drift during acquisition stays
+       inside the window for the whole lock count
+     - None yet. The logic must hold lock off while the output is more than 100 ppm off or vtune is outside the
+       window. Bench model prints the largest error at the first assertion (lock_entry_error_ppm)
 
 Logic
 -----

@@ -16,14 +16,15 @@ use it for everything that takes too long on transistors: lock time, phase margi
 | `pfd_cp_rn` | pfd, charge_pump | tristate detector with reset overlap, held in reset while `en_cp` is low, and the pump current |
 | `lock_window_rn` | lock window | UP and DN sampled `window_delay` after the reference and divider edges |
 | `loop_filter_rn` | loop_filter | the third-order filter solved exactly between events, and the preset |
-| `coupling_rn` | prescaler parasitic | shift of each `div_clk` edge by the oscillator's coupling onto `ps_out` |
+| `coupling_rn` | prescaler parasitic | shift of each rising `div_clk` edge by the oscillator clock's coupling onto `ps_out`, from a table over one cycle |
 | `nicfracn_model` | top | the blocks and `nicfracn_logic` |
 
 The oscillator follows the tank equation
 
     f(band, vtune) = 1 / (2 pi sqrt(L (C_fixed + band C_unit + Cvar(vtune))))
 
-with Cvar interpolated linearly in the fitted table and held flat beyond it. Each half period uses the frequency
+with Cvar interpolated linearly in the fitted table and held flat beyond it. Bench model fits the table from rail
+to rail, so the model keeps the oscillator's real gain wherever acquisition takes vtune. Each half period uses the frequency
 at its start, and each edge is scheduled from the exact time of the one before, so rounding to the 1 fs time
 precision never accumulates. The oscillator's phase in cycles is kept for the records.
 
@@ -80,8 +81,9 @@ edge it writes one record.
 | `+seed=` | SEED written over APB, the register's reset value unless given. The logic refuses a seed that is not below M, so give one for any other modulus |
 | `+offset=0` | offset current off in fractional mode |
 | `+linear` | up and down currents both at their mean |
-| `+couple=S` | peak `div_clk` shift of the coupling, in seconds |
-| `+fixed_instant` | coupling phase taken at the reference edges |
+| `+couple_wave=FILE` | the coupling's `div_clk` shift in seconds over one oscillator cycle, one value a line at even steps from the tank's rising zero crossing |
+| `+couple=K` | factor on that table, 0 (no coupling) unless given. It needs `+couple_wave` |
+| `+fixed_instant` | coupling read at the reference edges instead of the retimed edge |
 | `+step_cycle=K`, `+step=S` | reference delayed by S from cycle K on |
 
 | Column | Meaning |
@@ -104,11 +106,24 @@ sees Nint = 0 at its first clock. With ones, the pulsed `rst_n` reaches every as
 ## Bench model
 
 `benches/model.py` (bench `model`) fits the blocks at the corner, writes the parameters file in `$SIGNOFF_DIR`,
-builds the model and runs it from reset ten times, about a second each.
+builds the model and runs it from reset 34 times, two at a time and about a second each.
 
-The fits come first. `fit_oscillator()` of `benches/oscillator_fit.py` finds the band and the tuning table around
-the lock point from the loop deck's own top level with the pump off (about seven runs of one to two minutes, two at
-a time). Beside it, `fit_blocks()` of `benches/model_fit.py` measures the divider's delay, the bias start, the
+The fits come first. `fit_oscillator()` of `benches/oscillator_fit.py` finds the band and the tuning table from
+the loop deck's own top level with the pump off, run two at a time for about a minute each. Bench model asks for
+the table from rail to rail (`rails=True`), while the loop bench fits it only near its lock point:
+
+1. The band line at half the supply, in bands 4 and 20.
+2. The bracket at 0.3 and 0.7 of the supply in the band nearest the target, which moves to a neighbour band if the
+   tank equation puts the lock point nearer the centre there.
+3. Three points 0.03 of the supply apart about the estimated lock point, and the two rails. A rail at which the
+   loaded oscillator gives no frequency moves 0.05 of the supply inwards, at most twice.
+4. Two rounds of two more points, each at the middle of an interval where a straight line strays furthest from
+   the curve (`refine_points()`, |f''| h^2 / 8 with f'' from the neighbouring parabolas). The second round works on
+   the curve that the first has given.
+
+That is 13 oscillator runs and the varactor's small-signal run, where the window's table alone takes 7. The lock point
+and its gain are taken from the window's points only, since the curve may turn near a rail. Beside the oscillator
+fit, `fit_blocks()` of `benches/model_fit.py` measures the divider's delay, the bias start, the
 oscillator start and the lock window's delay, which do not depend on the lock point. `fit_at_lock()` then measures
 the pump and the filter at the lock point. A key that the fits cannot give stops the bench, and the keys that they
 did give are left in `model_parameters.txt` for you to read.
@@ -124,42 +139,81 @@ width as the circuit. `pump_overlap` is read from UP and DN in the zero-offset c
 schematic the slopes are 255.7 uA up and 261.8 uA down, where the earlier static fit read 257.6 and 257.7 uA, and the
 offset is 32.07 uA. The run takes about 20 s.
 
+Every run starts from reset and lasts 9,000 reference cycles. They run two at a time.
+
 | Run | Setting | Gives |
 |---|---|---|
-| n24p46 | N = 24.46, coupling | lock time, lock point, smallest pump pulse, frac_spur_dbc |
+| n24p46 | N = 24.46 (23/50), coupling | lock time, lock point, margin, smallest pump pulse, frac_spur_dbc |
+| n23p40 to n24p60 | N = 23.40 to 24.60 in steps of 0.05, M = 20, SEED 0, coupling | lock time and the margin at the band, pump code and vtune that the search and the loop pick |
 | n24p46_modulator | 24.46, linear pump, no coupling | the modulator's own line |
 | n24p46_pump | 24.46, no coupling | the line with the pump's currents and overlap |
-| n24p46_fixed_instant | 24.46, fixed-instant coupling | the bound of the coupling's fixed-instant form |
+| n24p46_x10, n24p46_x100 | 24.46, 10 and 100 times the coupling | frac_spur at those couplings |
+| n24p46_fixed_instant_x1, _x10, _x100 | 24.46, fixed-instant coupling at 1, 10 and 100 times | the bound of the coupling's fixed-instant form |
 | n23p41 | 23 + 26869/65535, coupling | smallest pump pulse at the widest modulator swing |
-| margin_2p34, margin_2p40, margin_2p46 | 23.4, 24 and 24.6 | band, pump code and vtune that the search and the loop pick |
 | step, step_reference | 24.46 with and without a 300 ps reference step at cycle 8000 | the step response |
+
+The range runs use M = 20, since every step of 0.05 is then a whole K (23.40 is 23 + 8/20, 24.60 is 24 + 12/20),
+and the modulator's period stays short: 4 to 40 reference cycles, which is the window of each run's lock time.
+24.00 runs in integer mode, as the logic does with K = 0. 24.46 stays 23/50 with the SEED register's reset value.
+The bench prints one line for each ratio in its log, with the lock time, the frequency error and vtune where lock
+first asserts, the lock band, pump code, vtune and gain, and the margin.
 
 | Figure | Meaning |
 |---|---|
-| lock_time_us | reset release to the time from which lock stays asserted and the frequency, averaged over one modulator period (100 cycles), stays within 1 ppm |
-| search_end_us, frequency_settled_us | reset release to the sequencer's ACQUIRE state, and to the frequency alone held within 1 ppm |
-| phase_margin_deg | least margin of the three margin runs, with the detector's half-period delay |
+| lock_time_us, lock_time_at_n | longest lock time of the 26 runs and its ratio. A run's lock time is from reset release to the time from which lock stays asserted and the frequency, averaged over one modulator period, stays within 1 ppm |
+| lock_time_n24p46_us | the same at 24.46 alone |
+| search_end_us, frequency_settled_us | reset release to the sequencer's ACQUIRE state, and to the frequency alone held within 1 ppm, at 24.46 |
+| lock_entry_error_ppm, lock_entry_error_at_n | largest frequency error, averaged over the modulator period up to the cycle where lock first asserts, of the 26 runs, and its ratio |
+| phase_margin_deg, phase_margin_at_n | least margin of the 26 runs, with the detector's half-period delay, and its ratio |
+| phase_margin_n24p46_deg | the margin at 24.46 alone |
 | bandwidth_mhz | closed-loop -3 dB bandwidth of the jitter transfer at 24.46 |
 | lock_centre_distance_v | distance of the lock point's vtune from half the supply |
 | lock_band, fit_lock_band | band that the logic's search chose at 24.46, and the band that the oscillator fit locks in |
 | step_residual_pct, linear_residual_pct | share of a 300 ps reference step left ten cycles after it, in the model and in the linear loop of `benches/loop_linear.py` at the same lock point |
 | pump_pulse_min_ns, pump_pulse_min_n23p41_ns | shortest UP pulse less the DN pulse over the last 2,000 cycles |
-| frac_spur_dbc | largest line of the output phase off the reference harmonics, whole model |
-| frac_spur_modulator_dbc, frac_spur_pump_dbc, frac_spur_fixed_instant_dbc | the same for each term |
+| frac_spur_dbc, frac_spur_x10_dbc, frac_spur_x100_dbc | largest line of the output phase off the reference harmonics, whole model, at 1, 10 and 100 times the coupling |
+| frac_spur_modulator_dbc, frac_spur_pump_dbc | the same for the modulator alone and with the pump |
+| frac_spur_coupling_x1_dbc to _x100_dbc | the coupling's own line: the largest line of the phase difference from the uncoupled run n24p46_pump |
+| frac_spur_fixed_instant_dbc, _x10_dbc, _x100_dbc | largest line with the coupling's fixed-instant form, a bound |
+| frac_spur_fixed_instant_coupling_x1_dbc to _x100_dbc, with _offset_mhz | the fixed-instant form's own line and its offset |
 
 Margin and bandwidth come from the linear loop of `benches/loop_linear.py` (open loop I Z(s) Kvco / (N s) with the
 detector's half-period delay), with I the mean of the fitted pump currents at the code that the logic chose and
-Kvco the slope of the tank equation at the lock point that the model reached. The spur is taken from the oscillator phase at 2,000 consecutive reference edges in lock
+Kvco the slope of the tank equation at the lock point that the model reached, in each run of the range. The spur
+is taken from the oscillator phase at 2,000 consecutive reference edges in lock
 (20 modulator periods), less a straight line, through an FFT. A line of peak phase deviation b radians reads
 20 log10(b / 2) dBc.
 
-The coupling is the wire estimate `cc_vco_div` of `spice/pll.spice` onto `ps_out`, whose own capacitance is the
-15 fF wire estimate of `spice/divider.spice`. The oscillator clock's fundamental reaches `ps_out` through that
-divider, and `ps_out` is taken to slew like a full-swing sine at the oscillator frequency, so a divider edge moves
-by Cc / (Cc + C_ps_out) / (2 pi f) times the sine of the oscillator phase, 0.86 ps at most. Because the retimer
-clocks `div_clk` from the oscillator, every retimed edge sees the same phase and the shift is constant. The
-fixed-instant form takes the phase at the reference edges instead and is printed as a bound. The reverse path, from
-the divider output back into the tank, is not modelled.
+### Coupling
+
+The coupling is the wire estimate `cc_vco_div` of `spice/pll.spice` (0.2 fF) from the oscillator clock `ck_div` onto
+`ps_out`, whose own capacitance is the 15 fF wire estimate of `spice/divider.spice`. The gate loads on `ps_out` are
+left out, which overstates the coupled share. `coupling_waveform()` in `benches/model_measure.py` takes the shape of
+`ck_div` from the divider fit's run (the kit's buffer driven by a tank swing at 2.446 GHz): the last half of the run
+is resampled on 256 phases of each tank cycle from its rising zero crossing, and the cycles are averaged, so every
+harmonic that the buffer makes is kept. `coupling_table()` turns the clock's AC part into a `div_clk` shift by
+Cc / (Cc + C_ps_out), and by the slew of `ps_out`, taken as that of a full-swing sine at the oscillator frequency
+(pi f vdd). A half-supply sine would then move an edge by Cc / (Cc + C_ps_out) / (2 pi f) at its peak. The bench
+writes one table for each factor on Cc (1, 10 and 100), since the coupled share is not linear in Cc.
+
+At tt the buffered clock has 1072 mV at the fundamental, 53 mV at the second harmonic, 200 mV at the third and
+under 10 mV beyond the seventh. The shift over a cycle spans -0.85 to +0.92 ps at 1 times the coupling, -7.6 to
++8.2 ps at 10 times and -36.9 to +39.9 ps at 100 times.
+
+The retimer clocks `div_clk` from the oscillator, so every retimed edge follows a rising `ck` by the same delay and
+reads the same point of the table. The model applies that constant shift, and frac_spur cannot move with the
+coupling. The bench prints it at 1, 10 and 100 times the coupling so that this is seen, together with the coupling's
+own line (the run less the uncoupled run), which stays more than 100 dB below the carrier.
+
+The fixed-instant form is the intermodulation model of Intermodulation spurs in fractional-N frequency synthesisers
+(section 2, equation 8). The divider edge is moved by the coupled waveform at the ideal reference instant, where the
+oscillator's phase steps by the fraction every cycle. The model reads the whole table there, so each harmonic h
+makes a line at h times the fraction, folded into the reference band. At 23/50 the second harmonic gives 8 MHz and the 13th gives 2 MHz. This form does not hold for a
+retimed divider and is printed only as a bound.
+
+The reverse path, each divider transition kicking the tank through the impulse sensitivity function, is not
+modelled. Cc is a wire estimate until the prescaler is extracted, and frac_spur is not judged final until the
+extracted capacitance is read.
 
 `step_response()` in `benches/model.py` runs the model twice to the same lock state, once with a 300 ps reference
 step at cycle 8000, and gives the difference of the phase errors less its mean over the three cycles before the
@@ -243,42 +297,113 @@ For development you can run the bench on a given parameters file with
 
 ## Results
 
-Bench model on the schematic netlists, each corner run alone with `signoff sim signoff/nicfracn.toml model --corner
-CORNER` while other simulations shared the machine. Both runs use the pump fit from net charge per cycle.
+Bench model on the schematic netlists at commit 67bfc93, with `signoff sim signoff/nicfracn.toml model --corner
+CORNER -j 2`, one corner at a time while other simulations shared the machine (load average about 7 on 8 cores).
+Every figure below comes from the model, with its parameters fitted to the schematic blocks at the corner.
 
-| Figure | tt | ss_hot |
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| lock_time_us (at N) | 32.70 (23.65) | 35.52 (24.05) | 38.77 (23.50) |
+| lock_time_n24p46_us | 28.29 | 30.90 | 28.14 |
+| phase_margin_deg (at N) | 69.19 (24.60) | 68.72 (24.45) | 54.72 (23.50), below 55 |
+| phase_margin_n24p46_deg | 69.26 | 68.72 | 68.88 |
+| lock_entry_error_ppm (at N) | 35.8 (23.65) | 66.7 (24.05) | 304.3 (23.95) |
+| search_end_us | 19.82 | 19.82 | 19.82 |
+| lock_band (fit_lock_band) | 14 (14) | 8 (8) | 19 (19) |
+| lock_vtune_v | 0.890 | 0.826 | 0.913 |
+| lock_gain_mhz_per_v | 40.21 | 38.18 | 27.68 |
+| crossover_mhz | 0.614 | 0.575 | 0.441 |
+| bandwidth_mhz | 0.903 | 0.868 | 0.613 |
+| step_residual_pct | 80.25 | 83.62 | 83.91 |
+| linear_residual_pct | 79.54 | 83.55 | 83.37 |
+| pump_pulse_min_ns | 0.529 | 0.520 | 0.533 |
+| pump_pulse_min_n23p41_ns | 0.444 | 0.434 | 0.447 |
+| frac_spur_modulator_dbc | -57.77 | -59.95 | -58.67 |
+| frac_spur_pump_dbc | -57.90 | -60.06 | -58.80 |
+| Model runs (34, two at a time) | 15.9 s | 13.1 s | 13.6 s |
+| Bench wall time, alone | 7.46 min | 7.54 min | 9.56 min |
+
+The 13 oscillator runs take most of the bench's time, and the 34 model runs add 0.3 minutes. The same bench at tt
+took 5.87 minutes with the window's table and the 24.46 runs alone (commit 7f79b5a, on the same machine the same
+day), so the rail-to-rail table costs about 1.6 minutes there.
+
+### Spurs and coupling
+
+frac_spur at 24.46 with the wire estimate of the coupling (0.2 fF) and with 10 and 100 times it. The retimed form
+is the model's own and gives the row, and the fixed-instant form is a bound. Each line marked alone is the
+coupling's own line, from the run less the uncoupled run.
+
+| Figure | Coupling | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| frac_spur_dbc | 1 x | -57.90 | -60.06 | -58.80 |
+| frac_spur_x10_dbc | 10 x | -57.88 | -60.05 | -58.80 |
+| frac_spur_x100_dbc | 100 x | -57.90 | -60.05 | -58.80 |
+| frac_spur_coupling_x1_dbc, alone | 1 x | -134.16 | -126.55 | -134.28 |
+| frac_spur_coupling_x10_dbc, alone | 10 x | -112.48 | -110.80 | -107.64 |
+| frac_spur_coupling_x100_dbc, alone | 100 x | -103.80 | -110.52 | -101.16 |
+| frac_spur_fixed_instant_dbc | 1 x | -57.90 | -60.07 | -58.80 |
+| frac_spur_fixed_instant_x10_dbc | 10 x | -57.92 | -60.13 | -58.80 |
+| frac_spur_fixed_instant_x100_dbc | 100 x | -58.04 | -60.39 | -58.80 |
+| frac_spur_fixed_instant_coupling_x1_dbc, alone | 1 x | -99.38 | -101.02 | -99.14 |
+| frac_spur_fixed_instant_coupling_x10_dbc, alone | 10 x | -80.10 | -82.00 | -80.12 |
+| frac_spur_fixed_instant_coupling_x100_dbc, alone | 100 x | -66.63 | -68.30 | -66.33 |
+
+The largest line is the modulator's own at 4 MHz (tt, ss_hot) or 21 MHz (ff_cold), and it does not move with the
+coupling in either form. The retimed coupling's own line stays below -100 dBc, which is numerical residue of a
+constant shift. The fixed-instant line falls at 8 MHz at every corner, from the clock's second harmonic, and grows
+by 19 dB from 1 to 10 times and by 14 dB from 10 to 100 times, as Cc / (Cc + C_ps_out) does. Even at 100 times the
+bound stays 7.5 to 8.7 dB below the modulator's line.
+
+### Tuning table
+
+The rail-to-rail tables in the lock band at 24.46, as the slope of each segment:
+
+| Corner (band) | 0 V to the first point | Steepest segment | Last point to the supply |
+|---|---|---|---|
+| tt (14) | 2.7 MHz/V to 0.27 V | 40.3 MHz/V, 0.88 to 0.93 V | 9.6 MHz/V from 1.53 V |
+| ss_hot (8) | 5.8 MHz/V to 0.26 V | 38.2 MHz/V, 0.78 to 0.83 V | 3.7 MHz/V from 1.45 V |
+| ff_cold (19) | 1.1 MHz/V to 0.29 V | 40.2 MHz/V, 0.93 to 1.13 V | 16.4 MHz/V from 1.61 V |
+
+At ff_cold the table gives 7.6 MHz/V from 0.57 to 0.69 V and 13.7 MHz/V from 0.69 to 0.81 V, where the search
+leaves the lock points of six ratios (0.60 to 0.80 V, 6.8 to 13.9 MHz/V in their own bands).
+
+### Range of N
+
+The bench prints one line a ratio. At ff_cold:
+
+| N | Lock time (us) | Error at lock (ppm) | Band, code | vtune (V) | Gain (MHz/V) | Margin (deg) |
+|---|---|---|---|---|---|---|
+| 23.40 | 32.41 | +163.9 | 28, 5 | 0.697 | 12.0 | 63.89 |
+| 23.50 | 38.77 | +49.2 | 27, 5 | 0.602 | 6.8 | 54.72 |
+| 23.85 | 30.10 | -0.1 | 24, 5 | 0.798 | 12.7 | 64.35 |
+| 23.95 | 33.89 | +304.3 | 23, 4 | 0.695 | 12.9 | 61.43 |
+| 24.30 | 32.50 | +75.2 | 20, 4 | 0.699 | 13.5 | 61.86 |
+| 24.55 | 28.37 | +16.8 | 18, 4 | 0.760 | 13.9 | 62.14 |
+| the other 20 | 27.41 to 30.90 | +2.7 to +46.3 | | 0.827 to 1.078 | 19.0 to 40.9 | 66.75 to 69.39 |
+
+At tt the lock times are 26.20 to 32.70 us and the margins 69.19 to 70.33 deg, and at ss_hot 26.20 to 35.52 us and
+68.72 to 71.13 deg.
+
+Note that lock asserts before the output is within 100 ppm at 23.40 and 23.95 at ff_cold (163.9 and 304.3 ppm,
+averaged over the modulator period up to the assertion), because the lock detector checks the window and the slip
+count but not the frequency. lock_time is not affected, since it also waits for 1 ppm.
+
+### phase_margin at ff_cold
+
+The row misses at ff_cold by 0.28 deg, at 23.50 in band 27 with vtune at 0.602 V. There the oscillator's gain is
+6.8 MHz/V, a sixth of the 40 MHz/V at the window centre, and the crossover falls towards the filter's zero. The
+lock point lies 0.34 V below the centre because the tuning from 0.6 to 0.93 V covers only about 5 MHz at ff_cold,
+against a band step of about 12 MHz. The fix belongs to the oscillator, whose varactor gain must vary at most two times from 0.3
+to 0.7 of the supply.
+
+| Run | Table | phase_margin at ff_cold |
 |---|---|---|
-| lock_time_us | 34.03 | 35.95 |
-| search_end_us | 19.82 | 19.82 |
-| lock_band (fit_lock_band) | 14 (14) | 8 (8) |
-| lock_vtune_v | 0.887 | 0.849 |
-| lock_gain_mhz_per_v | 40.87 | 34.87 |
-| phase_margin_deg | 69.47 (2.46 GHz) | 68.01 (2.46 GHz) |
-| crossover_mhz | 0.605 | 0.625 |
-| bandwidth_mhz | 0.884 | 0.960 |
-| step_residual_pct | 80.07 | 81.01 |
-| linear_residual_pct | 79.66 | 81.84 |
-| pump_pulse_min_ns | 0.531 | 0.517 |
-| pump_pulse_min_n23p41_ns | 0.446 | 0.431 |
-| frac_spur_modulator_dbc | -57.82 | -58.75 |
-| frac_spur_pump_dbc | -57.95 | -58.89 |
-| frac_spur_dbc | -57.95 | -58.89 |
-| Bench wall time | 12.4 min | 11.0 min |
+| 24.46 and three margin runs (2.34, 2.40 and 2.46 GHz), the README's whole CI run of commit 4868374 | 5 points from 0.3 to 0.7 of the supply | 60.24 deg at 2.34 GHz, 9.3 MHz/V |
+| 26 runs, table from rail to rail with one round of two points, commit c320d5b | 9 points, 0.57 to 0.81 V as one segment | 57.35 deg at 23.95, 10.0 MHz/V |
+| 26 runs, two rounds of two points, commit 67bfc93 | 11 points, a point at 0.69 V | 54.72 deg at 23.50, 6.8 MHz/V |
 
-The margin runs pick these lock points:
-
-| Setting | tt | ss_hot |
-|---|---|---|
-| 2.34 GHz | band 22, 0.914 V, 35.7 MHz/V, 70.0 deg | band 15, 1.054 V, 22.4 MHz/V, 70.9 deg |
-| 2.40 GHz | band 17, 0.763 V, 25.7 MHz/V, 70.3 deg | band 11, 0.977 V, 24.2 MHz/V, 70.7 deg |
-| 2.46 GHz | band 13, 0.876 V, 41.6 MHz/V, 69.5 deg | band 7, 0.763 V, 35.4 MHz/V, 68.0 deg |
-
-With the divider hold in the logic and the model, bench model also runs through at ff_cold (6.0 minutes, schematic
-netlists). It gives lock_time 28.15 us, phase_margin 60.24 deg at 2.34 GHz (band 28 at 0.665 V, 9.3 MHz/V) and
-frac_spur -58.81 dBc, but bandwidth_mhz 0.6126, below the 0.8 MHz that the loop_bandwidth row needs. The lock point at
-24.46 lies in band 19 at 0.913 V with 27.7 MHz/V, where tt has 40.2 MHz/V, and R1 is 7.59 kohm against 9.00.
-The spur at 4 MHz is the modulator's own line, and the coupling's edge shift of 0.86 ps moves every term by less
-than 0.2 dB.
+Each step resolved more of the curve's low end, where the coarser tables had drawn a chord across the bend, so the
+miss is the oscillator's and not the table's.
 
 Note that the oscillator's gain in these figures is the static slope of the fitted curve. On the transistor loop's
 time scale the varactor's gate bias lowers it to about 0.85 of that (doc/loop.md), which the parameters file cannot
