@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Real-number model bench"""
 import argparse
-import math
 import re
 import subprocess
 import sys
@@ -300,7 +299,7 @@ def main():
     waves = coupling_files(divider_data, workdir, ratio / REFERENCE_PERIOD, parameters["vdd"])
 
     def coupled(factor=1, fixed=False):
-        return (f"+couple=1", f"+couple_wave={waves[factor]}") + (("+fixed_instant",) if fixed else ())
+        return ("+couple=1", f"+couple_wave={waves[factor]}") + (("+fixed_instant",) if fixed else ())
 
     # Every run from reset, two at a time
     settings = range_settings()
@@ -342,9 +341,12 @@ def main():
               f"{figures['entry_error'] * 1e6:+9.1f}  {figures['entry_vtune']:7.3f}  {figures['band']:>4}  "
               f"{figures['code']:>4}  {figures['vtune']:7.3f}  {figures['gain'] / 1e6:6.1f}  "
               f"{figures['margin']:8.2f}", flush=True)
-    slowest, worst_lock = model_measure.most({label: figures["lock_time"] for label, figures in results.items()})
-    weakest, margin = model_measure.least({label: figures["margin"] for label, figures in results.items()})
-    farthest, entry_error = model_measure.most({label: abs(figures["entry_error"]) for label, figures in results.items()})
+    def across(key, magnitude=False):
+        return {label: abs(figures[key]) if magnitude else figures[key] for label, figures in results.items()}
+
+    slowest, worst_lock = model_measure.most(across("lock_time"))
+    weakest, margin = model_measure.least(across("margin"))
+    farthest, entry_error = model_measure.most(across("entry_error", magnitude=True))
     _, crossover, bandwidth, gain = margin_at(parameters, band, code, vtune, ratio)
     linear_residual = loop_linear.from_parameters(parameters, gain, ratio, code).residual_pct()
 
