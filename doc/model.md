@@ -414,5 +414,9 @@ carry.
 `tests/test_model_blocks.py` builds the blocks with `tests/model_blocks_tb.sv` and checks each against its equation:
 the oscillator's frequency and phase, the divider's counts at ratios 27, 16 and 31 and its delay, the pump charge
 with the reference first and with the divider first, a window that rejects a pulse longer than its delay, and the
-filter against a matrix exponential computed in the test. `tests/test_model_measure.py` checks the measurements
-on signals with known answers, and garbled or missing inputs.
+filter against a matrix exponential computed in the test, and the coupling table's lookup between points and across
+the cycle's end. A garbled or missing coupling table must stop the testbench. `tests/test_model_measure.py` checks
+the measurements on signals with known answers, and garbled or missing inputs: the worst lock time and the least
+margin picked in both orders, the frequency error where lock first asserts, the ratio settings on M = 20, and the
+coupled waveform of a clock with a known fundamental, third harmonic and lag. `tests/test_oscillator_fit.py` checks
+that the refinement goes where a known curve bends and that a rail point without a frequency moves inwards.
