@@ -63,11 +63,12 @@ def coupling_capacitances(pll=None, divider=None):
         raise ModelError(f"coupling: {error}") from None
 
 
-def coupling_files(divider_data, workdir, frequency, vdd):
+def coupling_files(fit_folder, workdir, frequency, vdd):
     """One shift table for each coupling factor, from the buffered clock of the divider fit's run."""
+    import model_fit
     import spice
     try:
-        data = spice.read_wrdata(divider_data, ["tank_p", "tank_n", "ck_div", "div_clk"])
+        data = spice.read_wrdata(Path(fit_folder) / "divider" / "divider.dat", model_fit.DIVIDER_COLUMNS)
     except spice.SimulationError as error:
         raise ModelError(f"coupling: {error}") from None
     wave = model_measure.coupling_waveform(data["time"], data["tank_p"] - data["tank_n"], data["ck_div"],
@@ -78,7 +79,7 @@ def coupling_files(divider_data, workdir, frequency, vdd):
         table = model_measure.coupling_table(wave, factor * cc, cnode, frequency, vdd)
         path = Path(workdir) / f"coupling_x{factor}.txt"
         path.write_text(f"# divider edge shift in s, {factor} x {cc * 1e15:.3f} fF onto {cnode * 1e15:.1f} fF, "
-                        f"from {divider_data}\n" + "".join(f"{value:.6e}\n" for value in table))
+                        f"from the divider fit in {fit_folder}\n" + "".join(f"{value:.6e}\n" for value in table))
         files[factor] = path
         print(f"  coupling {factor} x {cc * 1e15:.2f} fF: edge shift {table.min() * 1e12:+.3f} to "
               f"{table.max() * 1e12:+.3f} ps over a cycle", flush=True)
@@ -86,6 +87,32 @@ def coupling_files(divider_data, workdir, frequency, vdd):
     print("  clock harmonics 1 to 15: " + " ".join(f"{value * 1e3:.0f}" for value in harmonics[1:16]) + " mV",
           flush=True)
     return files
+
+
+def reverse_kicks(fit_folder, parameters, frequency):
+    """Tank phase kick in cycles of a rising and a falling ps_out transition at 1 x the coupling.
+
+    The transitions' phases come from the divider fit's run and the tank's swing from the oscillator start run.
+    The charge goes straight into a tank node, which overstates the path through the oscillator's buffer.
+    """
+    import model_fit
+    import spice
+    try:
+        divider = spice.read_wrdata(Path(fit_folder) / "divider" / "divider.dat", model_fit.DIVIDER_COLUMNS)
+        start = spice.read_wrdata(Path(fit_folder) / "vco_start" / "vco.dat", ["tank_p", "tank_n"])
+    except spice.SimulationError as error:
+        raise ModelError(f"reverse coupling: {error}") from None
+    vdd = parameters["vdd"]
+    tank = divider["tank_p"] - divider["tank_n"]
+    phases = model_measure.transition_phases(divider["time"], tank, divider["ps_out"], vdd / 2)
+    amplitude = model_measure.tank_amplitude(start["time"], start["tank_p"] - start["tank_n"], model_fit.VCO_TAIL)
+    capacitance = 1 / (parameters["vco_inductance"] * (2 * np.pi * frequency) ** 2)
+    cc, _ = coupling_capacitances()
+    kicks = model_measure.reverse_kicks(cc, vdd, capacitance, amplitude, phases)
+    print(f"  ps_out rises {phases[0]:.3f} and falls {phases[1]:.3f} of a cycle after the tank, swing "
+          f"{amplitude:.3f} V, tank {capacitance * 1e12:.3f} pF: kicks {kicks[0] * 2e6 * np.pi:+.2f} and "
+          f"{kicks[1] * 2e6 * np.pi:+.2f} urad", flush=True)
+    return kicks
 
 
 def build(workdir):
@@ -258,8 +285,9 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--params", type=Path,
                         help="run on this parameters file instead of fitting the blocks (development only)")
-    parser.add_argument("--divider-data", type=Path,
-                        help="divider fit data (divider.dat) for the coupled waveform, with --params")
+    parser.add_argument("--fit-folder", type=Path,
+                        help="folder of a bench model run, whose divider and oscillator start runs give the coupling, "
+                             "with --params")
     parser.add_argument("--workdir", type=Path, help="folder for the runs when not run by signoff")
     arguments = parser.parse_args()
     start = time.monotonic()
@@ -271,7 +299,7 @@ def main():
         environment = spice.environment()
         workdir = environment["dir"]
         parameters_path = workdir / "model_parameters.txt"
-        divider_data = workdir / "divider" / "divider.dat"
+        fit_folder = workdir
         print(f"model bench at {environment['corner']}: fitting the blocks", flush=True)
         builder = ThreadPoolExecutor(max_workers=1)
         build_job = builder.submit(build, workdir)
@@ -281,25 +309,27 @@ def main():
             builder.shutdown()
         model = build_job.result()
     else:
-        if arguments.divider_data is None:
-            parser.error("--params needs --divider-data for the coupled waveform")
+        if arguments.fit_folder is None:
+            parser.error("--params needs --fit-folder for the coupling")
         workdir = (arguments.workdir or Path.cwd()).resolve()
         parameters_path = arguments.params.resolve()
-        divider_data = arguments.divider_data.resolve()
+        fit_folder = arguments.fit_folder.resolve()
         workdir.mkdir(parents=True, exist_ok=True)
         model = build(workdir)
     parameters = model_measure.read_parameters(parameters_path)
     print(f"parameters {parameters_path} at {parameters['corner']}", flush=True)
     fits_done = time.monotonic()
 
-    # Coupled waveform at 1, 10 and 100 times the coupling
+    # Coupling both ways at 1, 10 and 100 times the capacitance
     nint, num, den = MAIN_SETTING
     ratio = nint + num / den
     print("coupling tables", flush=True)
-    waves = coupling_files(divider_data, workdir, ratio / REFERENCE_PERIOD, parameters["vdd"])
+    waves = coupling_files(fit_folder, workdir, ratio / REFERENCE_PERIOD, parameters["vdd"])
+    rise, fall = reverse_kicks(fit_folder, parameters, ratio / REFERENCE_PERIOD)
 
     def coupled(factor=1, fixed=False):
-        return ("+couple=1", f"+couple_wave={waves[factor]}") + (("+fixed_instant",) if fixed else ())
+        return ("+couple=1", f"+couple_wave={waves[factor]}", f"+reverse_rise={factor * rise:.6e}",
+                f"+reverse_fall={factor * fall:.6e}") + (("+fixed_instant",) if fixed else ())
 
     # Every run from reset, two at a time
     settings = range_settings()

@@ -40,6 +40,7 @@ FILTER_MISFIT = 0.02
 TANK_SWING = 0.5
 DIVIDER_STOP = 28e-9
 DIVIDER_STEPS = 50
+DIVIDER_COLUMNS = ["tank_p", "tank_n", "ck_div", "div_clk", "ps_out"]
 
 # Bias run
 BIAS_ENABLE = 0.1e-6
@@ -442,7 +443,7 @@ xcounter_load ps_out 0 0 vdd vdd counter_clock sky130_fd_sc_hd__clkbuf_1
 .tran 2p {DIVIDER_STOP:.4e} 0 {period / DIVIDER_STEPS:.3e}
 .control
 run
-wrdata divider.dat v(tank_p) v(tank_n) v(ck_div) v(div_clk)
+wrdata divider.dat v(tank_p) v(tank_n) v(ck_div) v(div_clk) v(ps_out)
 .endc
 .end
 """
@@ -485,7 +486,7 @@ def divider_delay(data, vdd, ratio=DIVIDER_RATIO, hold=30e-12):
 def fit_divider(env, workdir):
     netlist_text = env["netlist"].read_text()
     spice.run(divider_deck(env, netlist_text), workdir / "divider", "divider")
-    data = spice.read_wrdata(workdir / "divider" / "divider.dat", ["tank_p", "tank_n", "ck_div", "div_clk"])
+    data = spice.read_wrdata(workdir / "divider" / "divider.dat", DIVIDER_COLUMNS)
     return {"divider_delay": divider_delay(data, env["vdd"])}
 
 

@@ -334,3 +334,78 @@ def agreement_pct(model, transistors, step, before=3):
     if correction <= 0:
         raise MeasurementError("agreement: the model does not correct the step")
     return 100 * np.max(np.abs(model[before:] - transistors[before:])) / correction
+
+
+def transition_phases(time, tank, wave, threshold, settle=0.5):
+    """Mean delay of the wave's rising and falling crossings after the tank's last rising zero crossing, each as a
+    share of the tank's cycle, over the last (1 - settle) of the run."""
+    time = np.asarray(time, dtype=float)
+    tank = np.asarray(tank, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.ndim != 1 or time.shape != tank.shape or time.shape != wave.shape or time.size < 4:
+        raise MeasurementError("transition phases: time, tank and wave must be equal, one-dimensional and long")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(tank)) and np.all(np.isfinite(wave))):
+        raise MeasurementError("transition phases: values are not all finite")
+    if not wave.min() < threshold < wave.max():
+        raise MeasurementError("transition phases: the wave does not cross its threshold")
+    start = time[0] + settle * (time[-1] - time[0])
+
+    def crossings(values, level, rising):
+        above = values > level
+        index = np.flatnonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))
+        found = time[index] + (level - values[index]) * (time[index + 1] - time[index]) / (
+            values[index + 1] - values[index])
+        return found[found >= start]
+
+    cycles = crossings(tank, 0.0, True)
+    if cycles.size < 3:
+        raise MeasurementError(f"transition phases: {cycles.size} settled tank cycles, at least 3 needed")
+    period = float(np.mean(np.diff(cycles)))
+    shares = []
+    for rising in (True, False):
+        edges = crossings(wave, threshold, rising)
+        edges = edges[edges > cycles[0]]
+        if edges.size == 0:
+            raise MeasurementError("transition phases: no settled wave edge")
+        before = cycles[np.searchsorted(cycles, edges) - 1]
+        delays = (edges - before) / period
+        if np.ptp(delays) > 0.05:
+            raise MeasurementError("transition phases: the edges do not keep one phase of the tank")
+        shares.append(float(np.mean(delays)))
+    return tuple(shares)
+
+
+def tank_amplitude(time, differential, tail):
+    """Mean peak of the tank's differential swing over the last `tail` seconds, which must be steady."""
+    time = np.asarray(time, dtype=float)
+    differential = np.asarray(differential, dtype=float)
+    if time.ndim != 1 or time.shape != differential.shape or time.size < 10:
+        raise MeasurementError("tank amplitude: time and swing differ in shape or are too short")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(differential))):
+        raise MeasurementError("tank amplitude: values are not all finite")
+    inside = time >= time[-1] - tail
+    signs = np.sign(differential[inside])
+    changes = np.flatnonzero(np.diff(signs) != 0)
+    if changes.size < 5:
+        raise MeasurementError("tank amplitude: fewer than two cycles in the tail")
+    peaks = np.array([np.max(np.abs(differential[inside][low + 1:high + 1]))
+                      for low, high in zip(changes[:-1], changes[1:])])
+    if np.ptp(peaks) > 0.05 * np.mean(peaks):
+        raise MeasurementError("tank amplitude: the swing still moves in the tail")
+    return float(np.mean(peaks))
+
+
+def reverse_kicks(cc, vdd, capacitance, amplitude, phases):
+    """Oscillator phase advance in cycles for a rising and a falling divider transition.
+
+    Each transition injects cc times the swing into one tank node, which moves the differential voltage by
+    q / (2 C). An ideal LC tank's impulse sensitivity turns that into a phase step of (dv / A) cos(2 pi x) radians
+    at a share x of the cycle after the rising zero crossing of the differential voltage A cos(theta).
+    """
+    for name, value in (("cc", cc), ("vdd", vdd), ("capacitance", capacitance), ("amplitude", amplitude)):
+        if not (math.isfinite(value) and value > 0):
+            raise MeasurementError(f"reverse kicks: {name} must be positive, not {value!r}")
+    step = cc * vdd / (2 * capacitance) / amplitude
+    rise, fall = phases
+    return (step * math.cos(2 * math.pi * rise) / (2 * math.pi),
+            -step * math.cos(2 * math.pi * fall) / (2 * math.pi))

@@ -25,6 +25,9 @@ package model_params;
   real couple_wave[WAVE_SIZE];
   int  couple_points = 0;
 
+  // Oscillator phase advance in cycles at each rising and falling divider transition
+  real reverse_rise = 0.0, reverse_fall = 0.0;
+
   localparam real PI = 3.14159265358979323846;
 
   // Varactor capacitance, linear in the fitted table and flat beyond it

@@ -42,7 +42,7 @@ module nicfracn_model #(
 
   bias_rn bias (.en_bias, .bias_ok);
 
-  vco_rn vco (.en(vco_on), .band, .vtune, .ck, .phase, .edge_time, .frequency);
+  vco_rn vco (.en(vco_on), .band, .vtune, .ps_out, .ck, .phase, .edge_time, .frequency);
 
   coupling_rn coupling (.ck, .ref_clk, .phase, .edge_time, .frequency, .amplitude(couple_amplitude),
                         .fixed_instant(couple_fixed_instant), .div_shift);

@@ -38,6 +38,8 @@ module nicfracn_model_tb;
     if (!$value$plusargs("couple=%f", couple_amplitude)) couple_amplitude = 0.0;
     couple_fixed_instant = $test$plusargs("fixed_instant");
     linear_pump = $test$plusargs("linear");
+    if (!$value$plusargs("reverse_rise=%f", reverse_rise)) reverse_rise = 0.0;
+    if (!$value$plusargs("reverse_fall=%f", reverse_fall)) reverse_fall = 0.0;
     if ($value$plusargs("couple_wave=%s", coupling_path)) load_coupling(coupling_path);
     else if (couple_amplitude != 0.0) $fatal(1, "model testbench: +couple needs +couple_wave=FILE");
     load(parameters_path);
@@ -45,7 +47,8 @@ module nicfracn_model_tb;
     if (records == 0) $fatal(1, "model testbench: cannot write %s", records_path);
     $fwrite(records, "# corner %s nint %0d num %0d den %0d seed %0d linear %0d couple %.6e fixed_instant %0d",
             corner, nint, num, den, seed, linear_pump, couple_amplitude, couple_fixed_instant);
-    $fwrite(records, " couple_points %0d", couple_points);
+    $fwrite(records, " couple_points %0d reverse_rise %.6e reverse_fall %.6e", couple_points, reverse_rise,
+            reverse_fall);
     $fwrite(records, " step_cycle %0d step %.6e\n", step_cycle, step);
     $fwrite(records, "# cycle t_ref div_edges t_div phase_cycles vtune up_width dn_width lock status band pump_code");
     $fwrite(records, " in_window\n");

@@ -13,8 +13,16 @@ module model_blocks_tb;
   real vco_vtune = 0.8;
   logic ck;
   real vco_phase, vco_edge_time, vco_frequency;
-  vco_rn vco (.en(vco_en), .band(vco_band), .vtune(vco_vtune), .ck, .phase(vco_phase), .edge_time(vco_edge_time),
-              .frequency(vco_frequency));
+  vco_rn vco (.en(vco_en), .band(vco_band), .vtune(vco_vtune), .ps_out(1'b0), .ck, .phase(vco_phase),
+              .edge_time(vco_edge_time), .frequency(vco_frequency));
+
+  // Two more oscillators, the second kicked by bench transitions
+  logic still_ck, kicked_ck, kicks = 1'b0;
+  real still_phase, still_edge, still_frequency, kicked_phase, kicked_edge, kicked_frequency;
+  vco_rn still (.en(vco_en), .band(vco_band), .vtune(vco_vtune), .ps_out(1'b0), .ck(still_ck), .phase(still_phase),
+                .edge_time(still_edge), .frequency(still_frequency));
+  vco_rn kicked (.en(vco_en), .band(vco_band), .vtune(vco_vtune), .ps_out(kicks), .ck(kicked_ck),
+                 .phase(kicked_phase), .edge_time(kicked_edge), .frequency(kicked_frequency));
 
   // Divider on that oscillator
   logic [4:0] ratio = 5'd27;
@@ -66,10 +74,17 @@ module model_blocks_tb;
     if (!$value$plusargs("params=%s", parameters_path)) $fatal(1, "model_blocks_tb: +params=FILE missing");
     load(parameters_path);
 
-    // Oscillator and divider
+    // Oscillator and divider, with three rising and three falling transitions kicking a copy
+    if (!$value$plusargs("reverse_rise=%f", reverse_rise)) reverse_rise = 0.0;
+    if (!$value$plusargs("reverse_fall=%f", reverse_fall)) reverse_fall = 0.0;
     vco_en = 1'b1;
+    fork
+      repeat (3) begin #100.05; kicks = 1'b1; #50; kicks = 1'b0; end
+    join_none
     #1000;
     $display("vco %0d %.6f %.15e %.12f %.15e", vco_band, vco_vtune, vco_frequency, vco_phase, now());
+    $display("kick %.12f %.12f %.15e %.15e %.15e", still_phase, kicked_phase, still_edge, kicked_edge,
+             kicked_frequency);
     ratio = 5'd16;
     #200;
     ratio = 5'd31;

@@ -14,6 +14,8 @@ import model_measure as measure  # noqa: E402
 
 PARAMETERS = ROOT / "tests" / "cases" / "model_params_tt.txt"
 COUPLING = ROOT / "tests" / "cases" / "coupling_wave.txt"
+RISE_KICK = 0.01
+FALL_KICK = -0.003
 BLOCKS = ["model_params", "vco_rn", "divider_rn", "pfd_cp_rn", "lock_window_rn", "loop_filter_rn"]
 
 
@@ -36,7 +38,8 @@ def testbench(tmp_path_factory):
 def lines(testbench):
     """Output of the block testbench, run once."""
     print("running the block testbench")
-    result = subprocess.run([str(testbench), f"+params={PARAMETERS}", f"+couple_wave={COUPLING}"], capture_output=True,
+    result = subprocess.run([str(testbench), f"+params={PARAMETERS}", f"+couple_wave={COUPLING}",
+                             f"+reverse_rise={RISE_KICK}", f"+reverse_fall={FALL_KICK}"], capture_output=True,
                             text=True, timeout=60)
     assert result.returncode == 0, result.stdout[-3000:] + result.stderr[-3000:]
     return [line.split() for line in result.stdout.splitlines() if line and not line.startswith("-")]
@@ -53,6 +56,14 @@ def test_oscillator_follows_the_tank_equation(lines):
     expected = measure.tank_frequency(values, int(band), vtune)
     assert frequency == pytest.approx(expected, rel=1e-12)
     assert phase == math.floor(2 * (time - values["vco_start"]) * expected) / 2
+
+
+def test_divider_transitions_kick_the_oscillator(lines):
+    print("phase kicks of divider transitions")
+    (still_phase, kicked_phase, still_edge, kicked_edge, frequency), = [[float(word) for word in row]
+                                                                        for row in rows(lines, "kick")]
+    lead = (kicked_phase - frequency * kicked_edge) - (still_phase - frequency * still_edge)
+    assert lead == pytest.approx(3 * (RISE_KICK + FALL_KICK), abs=1e-9)
 
 
 def test_divider_counts_the_ratio_and_adds_its_delay(lines):

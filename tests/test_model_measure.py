@@ -227,6 +227,46 @@ def test_coupling_table_of_a_sine():
         measure.coupling_table(np.append(wave, np.nan), 0.2e-15, 15e-15, 2.446e9, 1.8)
 
 
+def test_transition_phases_of_a_known_wave():
+    print("divider transitions against the tank")
+    time, tank, _ = _clock_run()
+    frequency = 2.446e9
+    cycle = frequency * time
+    wave = np.where((cycle - 0.2) % 4 < 2.15, 1.8, 0.0)
+    rise, fall = measure.transition_phases(time, tank, wave, 0.9)
+    assert rise == pytest.approx(0.2, abs=0.01)
+    assert fall == pytest.approx(0.35, abs=0.01)
+    late = np.where((cycle - 0.6) % 4 < 2.15, 1.8, 0.0)
+    assert measure.transition_phases(time, tank, late, 0.9)[0] == pytest.approx(0.6, abs=0.01)
+    with pytest.raises(MeasurementError, match="cross"):
+        measure.transition_phases(time, tank, np.zeros_like(wave), 0.9)
+    with pytest.raises(MeasurementError, match="settled tank"):
+        measure.transition_phases(time, np.full_like(tank, 0.5), wave, 0.9)
+
+
+def test_tank_amplitude_of_a_steady_and_a_growing_swing():
+    print("tank swing")
+    time, tank, _ = _clock_run(cycles=60)
+    assert measure.tank_amplitude(time, 1.3 * tank, 10e-9) == pytest.approx(1.3, rel=1e-3)
+    with pytest.raises(MeasurementError, match="still moves"):
+        measure.tank_amplitude(time, tank * (1 + time / time[-1]), 10e-9)
+    with pytest.raises(MeasurementError, match="two cycles"):
+        measure.tank_amplitude(time, tank, 0.2e-9)
+
+
+def test_reverse_kicks_of_known_transitions():
+    print("tank phase kick of a divider transition")
+    step = 0.2e-15 * 1.8 / (2 * 1.7e-12) / 1.2
+    rise, fall = measure.reverse_kicks(0.2e-15, 1.8, 1.7e-12, 1.2, (0.0, 0.25))
+    assert rise == pytest.approx(step / (2 * math.pi), rel=1e-9)
+    assert fall == pytest.approx(0.0, abs=1e-15)
+    rise, fall = measure.reverse_kicks(2e-15, 1.8, 1.7e-12, 1.2, (0.5, 0.0))
+    assert rise == pytest.approx(-10 * step / (2 * math.pi), rel=1e-9)
+    assert fall == pytest.approx(-10 * step / (2 * math.pi), rel=1e-9)
+    with pytest.raises(MeasurementError, match="amplitude"):
+        measure.reverse_kicks(0.2e-15, 1.8, 1.7e-12, 0.0, (0.0, 0.5))
+
+
 def test_tank_frequency_and_gain():
     print("tank equation")
     values = parameters()

@@ -10,7 +10,7 @@ use it for everything that takes too long on transistors: lock time, phase margi
 | Module | Block | What it computes |
 |---|---|---|
 | `bias_rn` | bias | `bias_ok` rises `bias_start` after `en_bias` and falls with it |
-| `vco_rn` | oscillator | edges at half periods of f(band, vtune), `vco_start` after its enable |
+| `vco_rn` | oscillator | edges at half periods of f(band, vtune), `vco_start` after its enable, moved by the phase kicks of `ps_out` |
 | `divider_rn` | prescaler, counters, retimer | N = 4P + S oscillator cycles a period, `div_clk` `divider_delay` after the edge that ends it, and `ps_out` |
 | `freq_counter_rn` | freq_counter | rising `ps_out` edges while the resynchronised `count_window` is high |
 | `pfd_cp_rn` | pfd, charge_pump | tristate detector with reset overlap, held in reset while `en_cp` is low, and the pump current |
@@ -83,6 +83,7 @@ edge it writes one record.
 | `+linear` | up and down currents both at their mean |
 | `+couple_wave=FILE` | the coupling's `div_clk` shift in seconds over one oscillator cycle, one value a line at even steps from the tank's rising zero crossing |
 | `+couple=K` | factor on that table, 0 (no coupling) unless given. It needs `+couple_wave` |
+| `+reverse_rise=X`, `+reverse_fall=X` | oscillator phase advance in cycles at each rising and falling `ps_out` transition, 0 unless given |
 | `+fixed_instant` | coupling read at the reference edges instead of the retimed edge |
 | `+step_cycle=K`, `+step=S` | reference delayed by S from cycle K on |
 
@@ -143,7 +144,7 @@ Every run starts from reset and lasts 9,000 reference cycles. They run two at a 
 
 | Run | Setting | Gives |
 |---|---|---|
-| n24p46 | N = 24.46 (23/50), coupling | lock time, lock point, margin, smallest pump pulse, frac_spur_dbc |
+| n24p46 | N = 24.46 (23/50), coupling both ways | lock time, lock point, margin, smallest pump pulse, frac_spur_dbc |
 | n23p40 to n24p60 | N = 23.40 to 24.60 in steps of 0.05, M = 20, SEED 0, coupling | lock time and the margin at the band, pump code and vtune that the search and the loop pick |
 | n24p46_modulator | 24.46, linear pump, no coupling | the modulator's own line |
 | n24p46_pump | 24.46, no coupling | the line with the pump's currents and overlap |
@@ -211,9 +212,20 @@ oscillator's phase steps by the fraction every cycle. The model reads the whole 
 makes a line at h times the fraction, folded into the reference band. At 23/50 the second harmonic gives 8 MHz and the 13th gives 2 MHz. This form does not hold for a
 retimed divider and is printed only as a bound.
 
-The reverse path, each divider transition kicking the tank through the impulse sensitivity function, is not
-modelled. Cc is a wire estimate until the prescaler is extracted, and frac_spur is not judged final until the
-extracted capacitance is read.
+The reverse path is modelled as a bound. Each transition of `ps_out` pushes Cc times the supply into one tank
+node, which moves the tank's differential voltage by Cc vdd / (2 C) with C = 1 / (L (2 pi f)^2). An ideal LC tank's
+impulse sensitivity turns that into a phase step of (dv / A) cos(2 pi x) radians, where A is the differential swing
+and x the share of the cycle from the tank's rising zero crossing to the transition. `transition_phases()` takes x
+for the rising and the falling edge of `ps_out` from the divider fit's run, and `tank_amplitude()` takes A from the
+last 100 ns of the oscillator start run (band 16 at half the supply). The bench passes both steps to the model
+(`+reverse_rise`, `+reverse_fall`, in cycles), and `vco_rn` moves its next edge by the steps that arrived since the
+last one. The rising and falling steps nearly cancel when both edges come at the same phase, so the term follows
+the number of prescaler cycles in each divider period, which the modulator changes from cycle to cycle. The charge
+really reaches `ck_div`, whose buffer passes only part of it back to the tank, so the figure is an upper bound, and
+the transistor check of the spur prediction decides it.
+
+Cc is a wire estimate until the prescaler is extracted, and frac_spur is not judged final until the extracted
+capacitance is read.
 
 `step_response()` in `benches/model.py` runs the model twice to the same lock state, once with a 300 ps reference
 step at cycle 8000, and gives the difference of the phase errors less its mean over the three cycles before the
@@ -293,7 +305,9 @@ fit. The model is now built while the blocks are fitted. With the divider hold i
 counters, the bench took 6.8 minutes at tt on a busier machine (lock_time 28.35 us).
 
 For development you can run the bench on a given parameters file with
-`python3 benches/model.py --params tests/cases/model_params_tt.txt --workdir /tmp/model`.
+`python3 benches/model.py --params tests/cases/model_params_tt.txt --fit-folder RUN --workdir /tmp/model`, where RUN
+is the folder of an earlier bench model run (for example `build/signoff/nicfracn.sim.model/spec/model/tt`), whose
+divider and oscillator start runs give the coupling.
 
 ## Results
 
