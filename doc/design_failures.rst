@@ -334,11 +334,13 @@ Model
    * - frac_spur read the same with no coupling, with the wire estimate and with 50 ps of edge shift
      - The retimer clocks div_clk from the oscillator, so every retimed edge reads the coupled waveform at the
        same phase and moves by a constant. The fixed-instant bound read a sine, whose only line falls at 46 MHz
-     - The coupled waveform is the buffered clock of the divider fit with its harmonics. Bench model prints
-       frac_spur and the fixed-instant bound at 1, 10 and 100 times the coupling, each with the coupling's own
-       line, so that a term that cannot move is seen
+     - The coupled waveform is the buffered clock of the divider fit with its harmonics, and the reverse path
+       (each ps_out transition kicking the tank) is added as a bound. Bench model prints frac_spur and the
+       fixed-instant bound at 1, 10 and 100 times the coupling, each with the coupling's own line, so that a term
+       that cannot move is seen. The reverse path's line grows by 20 dB for each tenfold coupling
    * - phase_margin 54.72 deg at ff_cold, at N = 23.50 (band 27, vtune 0.602 V), once the rail-to-rail table
-       resolved the curve's low end
+       resolved the curve's low end. With the reverse path the search chose band 28 there and the least margin was
+       61.43 deg
      - The oscillator's gain there is 6.8 MHz/V, a sixth of its gain at the window centre, and the tuning from
        0.6 to 0.93 V covers only about 5 MHz against a band step of about 12 MHz, so the search leaves six of the
        26 lock points 0.15 to 0.35 V below the centre

@@ -202,9 +202,9 @@ under 10 mV beyond the seventh. The shift over a cycle spans -0.85 to +0.92 ps a
 +8.2 ps at 10 times and -36.9 to +39.9 ps at 100 times.
 
 The retimer clocks `div_clk` from the oscillator, so every retimed edge follows a rising `ck` by the same delay and
-reads the same point of the table. The model applies that constant shift, and frac_spur cannot move with the
-coupling. The bench prints it at 1, 10 and 100 times the coupling so that this is seen, together with the coupling's
-own line (the run less the uncoupled run), which stays more than 100 dB below the carrier.
+reads the same point of the table. The model applies that constant shift, and the forward path alone cannot move
+frac_spur. The bench prints frac_spur at 1, 10 and 100 times the coupling so that this is seen, together with the
+coupling's own line (the run less the uncoupled run), which then carries the reverse path below.
 
 The fixed-instant form is the intermodulation model of Intermodulation spurs in fractional-N frequency synthesisers
 (section 2, equation 8). The divider edge is moved by the coupled waveform at the ideal reference instant, where the
@@ -311,17 +311,17 @@ divider and oscillator start runs give the coupling.
 
 ## Results
 
-Bench model on the schematic netlists at commit 67bfc93, with `signoff sim signoff/nicfracn.toml model --corner
+Bench model on the schematic netlists at commit 82b3efc, with `signoff sim signoff/nicfracn.toml model --corner
 CORNER -j 2`, one corner at a time while other simulations shared the machine (load average about 7 on 8 cores).
 Every figure below comes from the model, with its parameters fitted to the schematic blocks at the corner.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| lock_time_us (at N) | 32.70 (23.65) | 35.52 (24.05) | 38.77 (23.50) |
-| lock_time_n24p46_us | 28.29 | 30.90 | 28.14 |
-| phase_margin_deg (at N) | 69.19 (24.60) | 68.72 (24.45) | 54.72 (23.50), below 55 |
+| lock_time_us (at N) | 32.68 (23.65) | 35.50 (24.05) | 33.89 (23.95) |
+| lock_time_n24p46_us | 28.36 | 31.02 | 28.14 |
+| phase_margin_deg (at N) | 69.19 (24.60) | 68.72 (24.45) | 61.43 (23.95) |
 | phase_margin_n24p46_deg | 69.26 | 68.72 | 68.88 |
-| lock_entry_error_ppm (at N) | 35.8 (23.65) | 66.7 (24.05) | 304.3 (23.95) |
+| lock_entry_error_ppm (at N) | 37.3 (23.65) | 66.1 (24.05) | 303.5 (23.95) |
 | search_end_us | 19.82 | 19.82 | 19.82 |
 | lock_band (fit_lock_band) | 14 (14) | 8 (8) | 19 (19) |
 | lock_vtune_v | 0.890 | 0.826 | 0.913 |
@@ -332,41 +332,53 @@ Every figure below comes from the model, with its parameters fitted to the schem
 | linear_residual_pct | 79.54 | 83.55 | 83.37 |
 | pump_pulse_min_ns | 0.529 | 0.520 | 0.533 |
 | pump_pulse_min_n23p41_ns | 0.444 | 0.434 | 0.447 |
-| frac_spur_modulator_dbc | -57.77 | -59.95 | -58.67 |
-| frac_spur_pump_dbc | -57.90 | -60.06 | -58.80 |
-| Model runs (34, two at a time) | 15.9 s | 13.1 s | 13.6 s |
-| Bench wall time, alone | 7.46 min | 7.54 min | 9.56 min |
+| Model runs (34, two at a time) | 16.6 s | 13.6 s | 14.9 s |
+| Bench wall time, alone | 10.70 min | 8.05 min | 8.85 min |
+
+Over the range the lock times are 26.20 to 32.68 us at tt, 26.20 to 35.50 us at ss_hot and 27.41 to 33.89 us at
+ff_cold, and the margins 69.19 to 70.33, 68.72 to 71.13 and 61.43 to 69.39 deg.
 
 The 13 oscillator runs take most of the bench's time, and the 34 model runs add 0.3 minutes. The same bench at tt
-took 5.87 minutes with the window's table and the 24.46 runs alone (commit 7f79b5a, on the same machine the same
-day), so the rail-to-rail table costs about 1.6 minutes there.
+took 5.87 minutes with the window's table and the 24.46 runs alone (commit 7f79b5a), and 7.46 minutes with the
+present fit at a quieter hour (commit 67bfc93), so the rail-to-rail table costs about 1.6 minutes and the rest of
+the spread is the machine's load.
 
 ### Spurs and coupling
 
-frac_spur at 24.46 with the wire estimate of the coupling (0.2 fF) and with 10 and 100 times it. The retimed form
-is the model's own and gives the row, and the fixed-instant form is a bound. Each line marked alone is the
-coupling's own line, from the run less the uncoupled run.
+frac_spur at 24.46 with the wire estimate of the coupling (0.2 fF) and with 10 and 100 times it, the reverse path
+included in every coupled run. The retimed form is the model's own and gives the row, and the fixed-instant form is
+a bound. Each line marked alone is the coupling's own line, from the run less the uncoupled run. The offset of each
+line is in brackets.
 
 | Figure | Coupling | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| frac_spur_dbc | 1 x | -57.90 | -60.06 | -58.80 |
-| frac_spur_x10_dbc | 10 x | -57.88 | -60.05 | -58.80 |
-| frac_spur_x100_dbc | 100 x | -57.90 | -60.05 | -58.80 |
-| frac_spur_coupling_x1_dbc, alone | 1 x | -134.16 | -126.55 | -134.28 |
-| frac_spur_coupling_x10_dbc, alone | 10 x | -112.48 | -110.80 | -107.64 |
-| frac_spur_coupling_x100_dbc, alone | 100 x | -103.80 | -110.52 | -101.16 |
-| frac_spur_fixed_instant_dbc | 1 x | -57.90 | -60.07 | -58.80 |
-| frac_spur_fixed_instant_x10_dbc | 10 x | -57.92 | -60.13 | -58.80 |
-| frac_spur_fixed_instant_x100_dbc | 100 x | -58.04 | -60.39 | -58.80 |
-| frac_spur_fixed_instant_coupling_x1_dbc, alone | 1 x | -99.38 | -101.02 | -99.14 |
-| frac_spur_fixed_instant_coupling_x10_dbc, alone | 10 x | -80.10 | -82.00 | -80.12 |
-| frac_spur_fixed_instant_coupling_x100_dbc, alone | 100 x | -66.63 | -68.30 | -66.33 |
+| frac_spur_dbc | 1 x | -57.92 (4 MHz) | -60.07 (4 MHz) | -58.81 (21 MHz) |
+| frac_spur_x10_dbc | 10 x | -58.09 (4 MHz) | -60.09 (4 MHz) | -58.84 (21 MHz) |
+| frac_spur_x100_dbc | 100 x | -50.33 (1 MHz) | -43.74 (1 MHz) | -57.45 (9 MHz) |
+| frac_spur_coupling_x1_dbc, alone | 1 x | -88.68 (1 MHz) | -82.67 (1 MHz) | -100.79 (44 MHz) |
+| frac_spur_coupling_x10_dbc, alone | 10 x | -68.61 | -62.54 | -80.64 |
+| frac_spur_coupling_x100_dbc, alone | 100 x | -48.61 | -44.56 | -61.67 |
+| frac_spur_fixed_instant_dbc | 1 x | -57.92 | -60.07 | -58.81 |
+| frac_spur_fixed_instant_x10_dbc | 10 x | -58.13 | -60.15 | -58.87 |
+| frac_spur_fixed_instant_x100_dbc | 100 x | -50.73 | -43.92 | -58.09 |
+| frac_spur_fixed_instant_coupling_x1_dbc, alone | 1 x | -88.37 (1 MHz) | -82.68 (1 MHz) | -98.63 (8 MHz) |
+| frac_spur_fixed_instant_coupling_x10_dbc, alone | 10 x | -68.42 (1 MHz) | -62.54 (1 MHz) | -79.53 (8 MHz) |
+| frac_spur_fixed_instant_coupling_x100_dbc, alone | 100 x | -48.95 (1 MHz) | -44.74 (1 MHz) | -60.79 (8 MHz) |
 
-The largest line is the modulator's own at 4 MHz (tt, ss_hot) or 21 MHz (ff_cold), and it does not move with the
-coupling in either form. The retimed coupling's own line stays below -100 dBc, which is numerical residue of a
-constant shift. The fixed-instant line falls at 8 MHz at every corner, from the clock's second harmonic, and grows
-by 19 dB from 1 to 10 times and by 14 dB from 10 to 100 times, as Cc / (Cc + C_ps_out) does. Even at 100 times the
-bound stays 7.5 to 8.7 dB below the modulator's line.
+The reverse path sets the coupling's own line, which grows by 20 dB for each tenfold coupling. Its kicks at 1 times
+the coupling are:
+
+| Corner | ps_out rises, falls (share of the cycle) | Tank swing | Kick on the rise, on the fall |
+|---|---|---|---|
+| tt | 0.592, 0.700 | 1.141 V | -77.8, +29.0 urad |
+| ss_hot | 0.717, 0.868 | 0.881 V | -23.3, -77.1 urad |
+| ff_cold | 0.474, 0.558 | 1.335 V | -82.5, +78.1 urad |
+
+At ff_cold the two kicks nearly cancel, and at ss_hot they add, which is why ss_hot reaches -43.74 dBc at 100 times
+the coupling. With the wire estimate the modulator's own line stays the largest at every corner. The fixed-instant
+form adds little beyond the reverse path. Without the reverse path (commit 67bfc93) it gave -99.38 dBc at tt at 1
+times the coupling, at 8 MHz from the clock's second harmonic, and -66.63 dBc at 100 times, while the forward path's
+own line in the retimed form stayed below -100 dBc at every factor.
 
 ### Tuning table
 
@@ -379,45 +391,42 @@ The rail-to-rail tables in the lock band at 24.46, as the slope of each segment:
 | ff_cold (19) | 1.1 MHz/V to 0.29 V | 40.2 MHz/V, 0.93 to 1.13 V | 16.4 MHz/V from 1.61 V |
 
 At ff_cold the table gives 7.6 MHz/V from 0.57 to 0.69 V and 13.7 MHz/V from 0.69 to 0.81 V, where the search
-leaves the lock points of six ratios (0.60 to 0.80 V, 6.8 to 13.9 MHz/V in their own bands).
+leaves the lock points of five ratios (0.70 to 0.80 V, 12.0 to 13.9 MHz/V in their own bands).
 
-### Range of N
-
-The bench prints one line a ratio. At ff_cold:
+### Range of N at ff_cold
 
 | N | Lock time (us) | Error at lock (ppm) | Band, code | vtune (V) | Gain (MHz/V) | Margin (deg) |
 |---|---|---|---|---|---|---|
-| 23.40 | 32.41 | +163.9 | 28, 5 | 0.697 | 12.0 | 63.89 |
-| 23.50 | 38.77 | +49.2 | 27, 5 | 0.602 | 6.8 | 54.72 |
+| 23.40 | 32.41 | +163.1 | 28, 5 | 0.697 | 12.0 | 63.89 |
 | 23.85 | 30.10 | -0.1 | 24, 5 | 0.798 | 12.7 | 64.35 |
-| 23.95 | 33.89 | +304.3 | 23, 4 | 0.695 | 12.9 | 61.43 |
-| 24.30 | 32.50 | +75.2 | 20, 4 | 0.699 | 13.5 | 61.86 |
-| 24.55 | 28.37 | +16.8 | 18, 4 | 0.760 | 13.9 | 62.14 |
-| the other 20 | 27.41 to 30.90 | +2.7 to +46.3 | | 0.827 to 1.078 | 19.0 to 40.9 | 66.75 to 69.39 |
+| 23.95 | 33.89 | +303.5 | 23, 4 | 0.695 | 12.9 | 61.43 |
+| 24.30 | 32.50 | +74.8 | 20, 4 | 0.699 | 13.5 | 61.86 |
+| 24.55 | 28.38 | +16.7 | 18, 4 | 0.760 | 13.9 | 62.14 |
+| the other 21 | 27.41 to 31.60 | -0.9 to +28.5 | | 0.827 to 1.097 | 19.0 to 40.9 | 66.75 to 69.39 |
 
-At tt the lock times are 26.20 to 32.70 us and the margins 69.19 to 70.33 deg, and at ss_hot 26.20 to 35.52 us and
-68.72 to 71.13 deg.
-
-Note that lock asserts before the output is within 100 ppm at 23.40 and 23.95 at ff_cold (163.9 and 304.3 ppm,
+Note that lock asserts before the output is within 100 ppm at 23.40 and 23.95 at ff_cold (163.1 and 303.5 ppm,
 averaged over the modulator period up to the assertion), because the lock detector checks the window and the slip
 count but not the frequency. lock_time is not affected, since it also waits for 1 ppm.
 
 ### phase_margin at ff_cold
 
-The row misses at ff_cold by 0.28 deg, at 23.50 in band 27 with vtune at 0.602 V. There the oscillator's gain is
-6.8 MHz/V, a sixth of the 40 MHz/V at the window centre, and the crossover falls towards the filter's zero. The
-lock point lies 0.34 V below the centre because the tuning from 0.6 to 0.93 V covers only about 5 MHz at ff_cold,
-against a band step of about 12 MHz. The fix belongs to the oscillator, whose varactor gain must vary at most two times from 0.3
-to 0.7 of the supply.
+The row is met in the run above, but only just. At 23.50 the search can end in band 27 or band 28, and a change of
+the model as small as the reverse path's kicks moved it from one to the other. In band 27 the lock point is 0.602 V
+with 6.8 MHz/V, a sixth of the gain at the window centre, and the margin is 54.72 deg. The lock point lies 0.34 V
+below the centre because the tuning from 0.6 to 0.93 V covers only about 5 MHz at ff_cold, against a band step of
+about 12 MHz. The fix belongs to the oscillator, whose varactor gain must vary at most two times from 0.3 to 0.7 of
+the supply.
 
 | Run | Table | phase_margin at ff_cold |
 |---|---|---|
 | 24.46 and three margin runs (2.34, 2.40 and 2.46 GHz), the README's whole CI run of commit 4868374 | 5 points from 0.3 to 0.7 of the supply | 60.24 deg at 2.34 GHz, 9.3 MHz/V |
 | 26 runs, table from rail to rail with one round of two points, commit c320d5b | 9 points, 0.57 to 0.81 V as one segment | 57.35 deg at 23.95, 10.0 MHz/V |
-| 26 runs, two rounds of two points, commit 67bfc93 | 11 points, a point at 0.69 V | 54.72 deg at 23.50, 6.8 MHz/V |
+| 26 runs, two rounds of two points, commit 67bfc93 | 11 points, a point at 0.69 V | 54.72 deg at 23.50 (band 27, 0.602 V, 6.8 MHz/V), below 55 |
+| the same with the reverse path, commit 82b3efc | 11 points, the same fit | 61.43 deg at 23.95, with 23.50 in band 28 at 1.097 V (68.87 deg) |
 
-Each step resolved more of the curve's low end, where the coarser tables had drawn a chord across the bend, so the
-miss is the oscillator's and not the table's.
+Each table resolved more of the curve's low end, where the coarser tables had drawn a chord across the bend. The
+last two runs differ only in the search's choice at 23.50, so the row stays at risk at ff_cold until the
+oscillator's gain is flatter.
 
 Note that the oscillator's gain in these figures is the static slope of the fitted curve. On the transistor loop's
 time scale the varactor's gate bias lowers it to about 0.85 of that (doc/loop.md), which the parameters file cannot
