@@ -24,9 +24,9 @@ The oscillator follows the tank equation
     f(band, vtune) = 1 / (2 pi sqrt(L (C_fixed + band C_unit + Cvar(vtune))))
 
 with Cvar interpolated linearly in the fitted table and held flat beyond it. Bench model fits the table from rail
-to rail, so the model keeps the oscillator's real gain wherever acquisition takes vtune. Each half period uses the frequency
-at its start, and each edge is scheduled from the exact time of the one before, so rounding to the 1 fs time
-precision never accumulates. The oscillator's phase in cycles is kept for the records.
+to rail, so the model keeps the oscillator's real gain wherever acquisition takes vtune. Each half period uses the
+frequency at its start, and each edge is scheduled from the exact time of the one before, so rounding to the 1 fs
+time precision never accumulates. The oscillator's phase in cycles is kept for the records.
 
 The divider loads P = {1, r3, r2} and S = r1 r0 at the oscillator edge that starts a period, divides by 5 for the
 first S prescaler cycles and by 4 for the rest, and raises `div_clk` `divider_delay` later. As in the counters, the
@@ -209,8 +209,8 @@ coupling's own line (the run less the uncoupled run), which then carries the rev
 The fixed-instant form is the intermodulation model of Intermodulation spurs in fractional-N frequency synthesisers
 (section 2, equation 8). The divider edge is moved by the coupled waveform at the ideal reference instant, where the
 oscillator's phase steps by the fraction every cycle. The model reads the whole table there, so each harmonic h
-makes a line at h times the fraction, folded into the reference band. At 23/50 the second harmonic gives 8 MHz and the 13th gives 2 MHz. This form does not hold for a
-retimed divider and is printed only as a bound.
+makes a line at h times the fraction, folded into the reference band. At 23/50 the second harmonic gives 8 MHz and
+the 13th gives 2 MHz. This form does not hold for a retimed divider and is printed only as a bound.
 
 The reverse path is modelled as a bound. Each transition of `ps_out` pushes Cc times the supply into one tank
 node, which moves the tank's differential voltage by Cc vdd / (2 C) with C = 1 / (L (2 pi f)^2). An ideal LC tank's
@@ -219,10 +219,11 @@ and x the share of the cycle from the tank's rising zero crossing to the transit
 for the rising and the falling edge of `ps_out` from the divider fit's run, and `tank_amplitude()` takes A from the
 last 100 ns of the oscillator start run (band 16 at half the supply). The bench passes both steps to the model
 (`+reverse_rise`, `+reverse_fall`, in cycles), and `vco_rn` moves its next edge by the steps that arrived since the
-last one. The rising and falling steps nearly cancel when both edges come at the same phase, so the term follows
-the number of prescaler cycles in each divider period, which the modulator changes from cycle to cycle. The charge
-really reaches `ck_div`, whose buffer passes only part of it back to the tank, so the figure is an upper bound, and
-the transistor check of the spur prediction decides it.
+last one. Each prescaler cycle adds the sum of the two steps, which is small where both edges come at nearly the
+same phase. The number of prescaler cycles in a divider period (N / 4, rounded down) follows the modulator's ratio
+without its noise shaping, so the term gives lines on the modulator's grid (1 MHz at 23/50). The charge really
+reaches `ck_div`, whose buffer passes only part of it back to the tank, so the figure is an upper bound, and the
+transistor check of the spur prediction decides it.
 
 Cc is a wire estimate until the prescaler is extracted, and frac_spur is not judged final until the extracted
 capacitance is read.
