@@ -487,11 +487,12 @@ def loaded_measure(path, vdd, settle=SETTLE_TIME):
     }
 
 
-def fit_oscillator(env, runner, target, time_step, alongside=None):
+def fit_oscillator(env, runner, target, time_step, alongside=None, varactor_run=True):
     """Band and tuning table for the target, from the oscillator loaded as in the loop deck.
 
     alongside(band, vtune) may give one more (name, deck) to run beside the last table points, at the lock point
-    estimated before them.
+    estimated before them. Without varactor_run the varactor is not run, and c_fixed, c_var_centre and tune_c are
+    None.
     """
     vdd = env["vdd"]
     low, high = WINDOW[0] * vdd, WINDOW[1] * vdd
@@ -524,7 +525,8 @@ def fit_oscillator(env, runner, target, time_step, alongside=None):
     print(f"  tank {c_zero * 1e15:.1f} fF at band 0 and {c_unit * 1e15:+.2f} fF a band: band {band}", flush=True)
 
     # Bracket the lock point, and move to a neighbour band whose lock point the tank equation puts nearer mid-window
-    varactor = [("fit_varactor", varactor_deck(env, vdd / 2, common))]
+    varactor = [("fit_varactor", varactor_deck(env, vdd / 2, common))] if varactor_run else []
+    c_var = None
     brackets = {}
     for attempt in range(BAND_SHIFTS + 1):
         print(f"fit oscillator: bracket in band {band}", flush=True)
@@ -572,7 +574,7 @@ def fit_oscillator(env, runner, target, time_step, alongside=None):
           flush=True)
 
     # Split the constant part between the fixed tank and the varactor at mid-window
-    c_fixed = c_zero - c_var
+    c_fixed = None if c_var is None else c_zero - c_var
     return {
         "band": band,
         "vtune": vtune,
@@ -583,7 +585,7 @@ def fit_oscillator(env, runner, target, time_step, alongside=None):
         "c_fixed": c_fixed,
         "c_unit": c_unit,
         "c_var_centre": c_var,
-        "tune_c": varactor_table(frequencies, band, inductance, c_fixed, c_unit),
+        "tune_c": None if c_var is None else varactor_table(frequencies, band, inductance, c_fixed, c_unit),
         "estimate": estimate,
         "preset": preset,
         "presets": presets,

@@ -15,6 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import count  # noqa: E402
 import oscillator_fit  # noqa: E402
 import mash_reference  # noqa: E402
+import model  # noqa: E402
 import model_fit  # noqa: E402
 import spice  # noqa: E402
 from spice import ROOT, SimulationError, subckt_ports  # noqa: E402
@@ -38,10 +39,9 @@ LARGEST_STEP = 1e-9
 EVENT_TRTOL = 7
 FINE_TRTOL = 1
 SWITCH_PPM = 5.0
-FIT_TIME_STEP = 5e-12
-FIT_SPAN = 0.06
-FIT_PARALLEL = 2
-KIT_LOAD = "sky130_fd_sc_hd__clkbuf_4"
+IDLE_CELLS = ("freq_counter", "out_buffer")
+SAVED = ("v(xpll.vtune)", "v(xpll.ref)", "v(div_clk)", "v(xpll.cp)", "v(xpll.dummy)")
+COLUMNS = ("vtune", "ref", "div", "cp", "dummy")
 
 
 class MeasureError(ValueError):
@@ -139,6 +139,27 @@ def held_error(errors, limit=LIMIT_PPM, held=HELD_PERIODS):
     return worst, (first if errors.size - first >= held else None)
 
 
+def dummy_offset(time, dummy, cp, start, stop):
+    """Time mean and peak of dummy less cp from start to stop, in volts. The peak is the value of largest size."""
+    time, dummy, cp = (np.asarray(values, dtype=float) for values in (time, dummy, cp))
+    if time.ndim != 1 or time.size < 2 or dummy.shape != time.shape or cp.shape != time.shape:
+        raise MeasureError("dummy offset: time, dummy and cp must be lists of one length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(dummy)) and np.all(np.isfinite(cp))):
+        raise MeasureError("dummy offset: values are not all finite")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("dummy offset: time goes backwards")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"dummy offset: {start:.4e} to {stop:.4e} s lies outside the run's "
+                           f"{time[0]:.4e} to {time[-1]:.4e} s")
+    difference = dummy - cp
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.concatenate(([np.interp(start, time, difference)], difference[inside],
+                             [np.interp(stop, time, difference)]))
+    mean = np.trapezoid(values, points) / (stop - start)
+    return float(mean), float(values[np.argmax(np.abs(values))])
+
+
 def oscillator_phase(first_edge, frequency, duty):
     """Start phase in degrees of a d_osc whose first rising edge, at the given frequency, falls at first_edge.
 
@@ -216,6 +237,56 @@ rps_out ps_out vss 10k
 """
 
 
+def idle_view(text, name):
+    """A cell whose inputs stay still in this deck, as 10 kohm from each port but the rails to vss."""
+    ports, _ = oscillator_fit.subcircuit_body(text, name)
+    lines = [f".subckt {name} {' '.join(ports)}"]
+    lines += [f"r{port} {port} vss 10k" for port in ports if port not in ("vdd", "vss")]
+    return "\n".join(lines + [f".ends {name}"]) + "\n"
+
+
+def window_view(text, name="lock_window", inputs=("upb", "dnb"), bias="ib"):
+    """The lock window as the load on its inputs and its bias: in_window is not used in this deck.
+
+    The kit cells on the inputs are kept, and so are the kit cells and transistor gates on the nets that those cells
+    drive, and every transistor whose gate is the bias. A kept transistor keeps a terminal on a rail, on such a net
+    or on the bias, and any other terminal goes to its body's rail.
+    """
+    ports, body = oscillator_fit.subcircuit_body(text, name)
+    missing = [port for port in ("vdd", "vss", bias, *inputs) if port not in ports]
+    if missing:
+        raise oscillator_fit.FitError(f"subcircuit {name} has no port {', '.join(missing)}")
+    rails = {"vdd", "vss"}
+
+    # Sort the devices into transistors and kit cells
+    transistors, cells = [], []
+    for words in body:
+        if not words[0].lower().startswith("x") or len(words) < 3:
+            continue
+        nodes = [word.lower() for word in words[1:] if "=" not in word]
+        model = nodes.pop()
+        if re.fullmatch(r"sky130_fd_pr__[pn]fet_\w+", model):
+            transistors.append((words, nodes, model[14]))
+        elif model.startswith("sky130_fd_sc_"):
+            cells.append((words, set(nodes)))
+
+    # Keep the cells on the inputs, then whatever the nets that they drive reach
+    first = [words for words, nodes in cells if nodes & set(inputs)]
+    if not first:
+        raise oscillator_fit.FitError(f"no kit cell of {name} has an input on {' or '.join(inputs)}")
+    driven = {node for words, nodes in cells if words in first for node in nodes} - rails - set(inputs)
+    kept = [" ".join(words) for words, nodes in cells if words in first or nodes & driven]
+    keep = rails | driven | {bias}
+    for words, (drain, gate, source, bulk), kind in transistors:
+        if gate in driven or gate == bias:
+            placed = [net if net in keep else ("vdd" if kind == "p" else "vss") for net in (drain, source)]
+            kept.append(" ".join([words[0], placed[0], gate, placed[1], bulk] + words[5:]))
+
+    outputs = [port for port in ports if port not in keep and port not in inputs]
+    lines = [f".subckt {name} {' '.join(ports)}"] + kept + [f"r{port} {port} vss 10k" for port in outputs]
+    return "\n".join(lines + [f".ends {name}"]) + "\n"
+
+
 def pll_instance(path=ROOT / "spice" / "pll.spice"):
     """Instance of pll with each port on the net of its own name, and count_window, count_clear and div_hold low."""
     ports = subckt_ports(Path(path).read_text(), "pll")
@@ -239,94 +310,40 @@ def settle_deck(env, band, voltages, frequencies, ratios, state_file, largest_st
     start_phase = oscillator_phase(FIRST_REFERENCE + START_ERROR, preset_frequency, DUTY)
     ports = divider_ports((ROOT / "spice" / "divider.spice").read_text())
     blocks = behavioural_blocks(voltages, frequencies, state_file, len(ratios), vdd, start_phase, ports)
+    netlist = Path(env["netlist"]).read_text()
+    views = "".join(idle_view(netlist, name) for name in IDLE_CELLS) + window_view(netlist)
     return f"""* nicfracn settling run
 .include {env['header']}
-{oscillator_fit.counter_view(Path(env['netlist']).read_text())}.include {env['netlist']}
+* Views, defined ahead of the netlist so that ngspice keeps them
+* The behavioural blocks hold ps_out and ck_out still, so the counter and the output buffer carry nothing that this
+* run uses. Nothing reads in_window either, so the lock window is only the load on upb, dnb and ib.
+{views}.include {env['netlist']}
 .include {ROOT / 'spice' / 'pll.spice'}
 {blocks}
 vana vdd 0 {vdd}
 vlogic vlogic 0 {vdd}
 {sources}
 {pll_instance()}
-* Loads: the modulator's clock input on div_clk, and the output's load
+* Load the modulator's clock input on div_clk
 xclock div_clk 0 0 vlogic vlogic clock_in sky130_fd_sc_hd__clkbuf_1
-xload clk_out 0 0 vlogic vlogic clk_load {KIT_LOAD}
-c_load clk_out 0 100f
 * XSPICE cuts trtol to 1 wherever A devices sit, and xtrtol sets it back.
-.options method=trap xtrtol={trtol}
+.options method=trap klu xtrtol={trtol}
 .tran {TIME_STEP:.3e} {stop:.4e} 0 {largest_step:.3e}
-.save v(xpll.vtune) v(xpll.ref) v(div_clk)
+.save {' '.join(SAVED)}
 .end
 """
 
 
 # Oscillator fit
 
-def choose_band(measure, vdd, target, inductance):
-    """Band and f(vtune) table about mid-window, from measure([(band, setting), ...]) -> points.
+def fit_tuning(env, runner):
+    """Band and f(vtune) table, fitted as bench model fits them but without the varactor run.
 
-    measure runs each list of settings as one parallel round. The band line at mid-window picks the band, and
-    runs at FIT_SPAN of the supply either side of mid-window give the neighbour estimates. The band moves to a
-    neighbour whose lock point lies nearer mid-window, and only the final band gets its mid-window point.
+    The varactor run only splits the tank's constant part between the fixed tank and the varactor, which the
+    behavioural oscillator does not need.
     """
-    print("fit oscillator: band line at mid-window", flush=True)
-    line = measure([(band, vdd / 2) for band in oscillator_fit.LINE_BANDS])
-    c_zero, c_unit = oscillator_fit.band_line(oscillator_fit.LINE_BANDS, [point["frequency"] for point in line],
-                                              inductance)
-    band = oscillator_fit.nearest_band(c_zero, c_unit, target, inductance)
-    print(f"  tank {c_zero * 1e15:.1f} fF at band 0 and {c_unit * 1e15:+.2f} fF a band: band {band}", flush=True)
-
-    # Bracket mid-window, and move to a neighbour band whose lock point lies nearer mid-window
-    ends = [vdd / 2 - FIT_SPAN * vdd, vdd / 2 + FIT_SPAN * vdd]
-    tried = {}
-    for _ in range(oscillator_fit.BAND_SHIFTS + 1):
-        print(f"fit oscillator: bracket in band {band}", flush=True)
-        tried[band] = measure([(band, setting) for setting in ends])
-        estimates = oscillator_fit.neighbour_estimates(tried[band], band, c_unit, target, inductance)
-        best = min(estimates, key=lambda candidate: abs(estimates[candidate] - vdd / 2))
-        print("  lock point estimates: " + ", ".join(f"band {b} {v:.3f} V" for b, v in sorted(estimates.items())),
-              flush=True)
-        if best == band or best in tried:
-            break
-        band = best
-    if best not in tried:
-        raise oscillator_fit.FitError(f"band {best} still looks nearer mid-window after {len(tried)} bands")
-    band = best
-
-    # Add mid-window in the chosen band
-    print(f"fit oscillator: mid-window in band {band}", flush=True)
-    low, high = tried[band]
-    table = [low] + measure([(band, vdd / 2)]) + [high]
-    voltages = np.array([point["vtune"] for point in table])
-    frequencies = np.array([point["frequency"] for point in table])
-    vtune = oscillator_fit.lock_voltage(voltages, frequencies, target)
-    gain = oscillator_fit.gain_at(voltages, frequencies, vtune)
-    print(f"  lock point {vtune:.4f} V in band {band}, gain {gain / 1e6:.1f} MHz/V", flush=True)
-    return band, voltages, frequencies
-
-
-def fit_tuning(env, runner, target):
-    """Band and f(vtune) table from the oscillator loaded as in the loop deck, each round's runs in parallel."""
-    vdd = env["vdd"]
-    low, high = oscillator_fit.WINDOW[0] * vdd, oscillator_fit.WINDOW[1] * vdd
-    inductance = oscillator_fit.coil_inductance((ROOT / "spice" / "coil.spice").read_text())
-
-    def measure(settings):
-        names = [f"fit_b{band:02d}_{round(setting * 1000):04d}mv" for band, setting in settings]
-        decks = [oscillator_fit.loaded_deck(env, band, setting, FIT_TIME_STEP) for band, setting in settings]
-        folders = runner.run(list(zip(names, decks)))
-        points = []
-        for (band, setting), folder in zip(settings, folders):
-            point = oscillator_fit.loaded_measure(folder / "fit.dat", vdd)
-            if not low <= point["vtune"] <= high:
-                raise oscillator_fit.FitError(f"band {band}: vtune settled at {point['vtune']:.3f} V, "
-                                              "outside the window")
-            point["setting"] = setting
-            print(f"  band {band}: {point['frequency'] / 1e9:.5f} GHz at {point['vtune']:.4f} V", flush=True)
-            points.append(point)
-        return points
-
-    return choose_band(measure, vdd, target, inductance)
+    fit = oscillator_fit.fit_oscillator(env, runner, model.TARGET_FREQUENCY, model.FIT_TIME_STEP, varactor_run=False)
+    return fit["band"], fit["voltages"], fit["frequencies"]
 
 
 # Settling run
@@ -376,9 +393,9 @@ class SettlingRun:
         return event_edges(listing.read_text())
 
     def finish(self):
-        """Write the detector inputs and vtune, quit, and return them."""
+        """Write the saved vectors, quit, and return them."""
         marker = self.folder / "written.txt"
-        self.send("wrdata settle.dat v(xpll.vtune) v(xpll.ref) v(div_clk)", f"echo done > {marker.name}", "quit")
+        self.send("wrdata settle.dat " + " ".join(SAVED), f"echo done > {marker.name}", "quit")
         self.wait_for(marker)
         self.process.stdin.close()
         code = self.process.wait()
@@ -386,7 +403,7 @@ class SettlingRun:
         if code != 0:
             raise SimulationError(f"ngspice exited {code}, see {self.log_path}")
         check_paused_log(self.log_path.read_text(), self.log_path)
-        return spice.read_wrdata(self.folder / "settle.dat", ["vtune", "ref", "div"])
+        return spice.read_wrdata(self.folder / "settle.dat", list(COLUMNS))
 
     def stop(self):
         if self.process.poll() is None:
@@ -446,12 +463,19 @@ def main():
           + (f", {arguments.fine_trtol:g} within {switch:g} ppm" if switch else ""), flush=True)
 
     # Fit the oscillator at the corner
-    runner = oscillator_fit.Runner(workdir / "fit", FIT_PARALLEL)
-    band, voltages, frequencies = fit_tuning(env, runner, TARGET_FREQUENCY)
+    runner = oscillator_fit.Runner(workdir / "fit", model.FIT_PARALLEL)
+    band, voltages, frequencies = fit_tuning(env, runner)
     for voltage, frequency in zip(voltages, frequencies):
         print(f"  band {band}, {voltage:.3f} V: {frequency / 1e9:.5f} GHz", flush=True)
     fit_minutes = (time.monotonic() - started) / 60
     print(f"fit: {runner.count} runs in {fit_minutes:.2f} minutes", flush=True)
+
+    # Report what is set rather than fitted
+    # The bias and the oscillator start before the preset opens, so the operating point starts them.
+    print(f"set: band {band} from the fit, pump code {''.join(map(str, PUMP_CODE))}, offset current on, "
+          f"vtune preset {vdd / 2:.3f} V, preset open at {RELEASE * 1e9:g} ns, first reference edge at "
+          f"{FIRST_REFERENCE * 1e9:g} ns and the divider's {START_ERROR * 1e9:g} ns after it, "
+          "bias and oscillator started by the operating point", flush=True)
 
     # Settle from the preset state
     seed = cosim_seed()
@@ -483,6 +507,9 @@ def main():
     start_error = div[0] - ref[ref < div[0]][-1]
     last = div[div > bounds[-2]][:len(ratios)]
     lock_error = np.mean(last - ref[[np.abs(ref - edge).argmin() for edge in last]])
+
+    # Measure the dummy node less cp over the held periods
+    dummy_mean, dummy_peak = dummy_offset(data["time"], data["dummy"], data["cp"], bounds[-3], bounds[-1])
     print(f"start_phase_error_ns = {start_error * 1e9:.4f}")
     print(f"lock_phase_error_ns = {lock_error * 1e9:.4f}")
     print(f"settle_band = {band}")
@@ -494,8 +521,11 @@ def main():
     print(f"fit_minutes = {fit_minutes:.2f}")
     print(f"settle_minutes = {run_minutes:.2f}")
     print(f"freq_error_ppm = {worst:.4f}")
+    print(f"dummy_offset_mean_mv = {dummy_mean * 1e3:.3f}")
+    print(f"dummy_offset_peak_mv = {dummy_peak * 1e3:.3f}")
     print(f"bench_minutes = {(time.monotonic() - started) / 60:.2f}")
-    print(f"ngspice_cpu_minutes = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60:.2f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice_cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.2f}")
 
 
 def terminate(signum, frame):

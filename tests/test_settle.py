@@ -1,4 +1,5 @@
 """Settling bench tests"""
+import re
 import sys
 from pathlib import Path
 
@@ -181,27 +182,34 @@ xpll control pll
 """
 
 
-def test_settling_run_pauses_and_lists_edges(tmp_path):
-    print("a 100 MHz event oscillator paused just before 0.5 and 1.0 us shows 50 and then 100 edges")
-    run = settle.SettlingRun(OSCILLATOR_DECK, tmp_path)
-    try:
-        first = run.edges_until(0.498e-6)
-        second = run.edges_until(0.998e-6)
-    finally:
+@pytest.fixture
+def paused_run(tmp_path):
+    """Start a SettlingRun on a deck, and stop it after the test."""
+    runs = []
+
+    def start(deck):
+        runs.append(settle.SettlingRun(deck, tmp_path))
+        return runs[-1]
+
+    yield start
+    for run in runs:
         run.stop()
+
+
+def test_settling_run_pauses_and_lists_edges(paused_run):
+    print("a 100 MHz event oscillator paused just before 0.5 and 1.0 us shows 50 and then 100 edges")
+    run = paused_run(OSCILLATOR_DECK)
+    first = run.edges_until(0.498e-6)
+    second = run.edges_until(0.998e-6)
     assert first.size == 50 and second.size == 100
     assert np.diff(second) == pytest.approx(10e-9, rel=1e-9)
     assert second[:50] == pytest.approx(first, abs=1e-18)
 
 
-def test_settling_run_that_stops_fails(tmp_path):
-    run = settle.SettlingRun(OSCILLATOR_DECK.replace("aoscillator control clock oscillator", "anothing"),
-                             tmp_path)
-    try:
-        with pytest.raises(settle.SimulationError):
-            run.edges_until(0.5e-6)
-    finally:
-        run.stop()
+def test_settling_run_that_stops_fails(paused_run):
+    run = paused_run(OSCILLATOR_DECK.replace("aoscillator control clock oscillator", "anothing"))
+    with pytest.raises(settle.SimulationError):
+        run.edges_until(0.5e-6)
 
 
 HELD_DECK = """* held check
@@ -213,6 +221,8 @@ aoscillator control clock oscillator
 xdivider control divider
 rvtune vtune 0 1k
 rref ref 0 1k
+rcp cp 0 1k
+rdummy dummy 0 1k
 .ends pll
 vcontrol control 0 0.5
 rcontrol control 0 1k
@@ -259,38 +269,95 @@ class Tank:
                           - self.c_var) / self.slope
 
 
-def test_choose_band_runs_the_line_then_the_bracket_then_mid_window():
-    print("two runs a round: band line, bracket in the chosen band, then its mid-window point alone")
+class FakeRunner:
+    """Runs each deck of the oscillator fit on a Tank, one list of decks a round."""
+
+    def __init__(self, tank):
+        self.tank, self.decks, self.rounds = tank, {}, []
+
+    def run(self, decks):
+        self.rounds.append([name for name, _ in decks])
+        self.decks.update(dict(decks))
+        return [Path(name) for name, _ in decks]
+
+
+def fake_fit(monkeypatch, tank):
+    runner = FakeRunner(tank)
+
+    def measure(path, vdd):
+        band, vtune = runner.decks[path.parent.name]
+        return {"vtune": vtune, "frequency": tank.frequency(band, vtune), "common": vdd / 2}
+
+    monkeypatch.setattr(settle.oscillator_fit, "loaded_deck", lambda env, band, vtune, step: (band, vtune))
+    monkeypatch.setattr(settle.oscillator_fit, "loaded_measure", measure)
+    monkeypatch.setattr(settle.oscillator_fit, "varactor_deck", lambda env, vtune, common: "varactor")
+    monkeypatch.setattr(settle.oscillator_fit, "varactor_capacitance", lambda folder: tank.c_var)
+    monkeypatch.setattr(settle.oscillator_fit, "coil_inductance", lambda text: INDUCTANCE)
+    return runner
+
+
+def nearest(tank):
+    return min(range(32), key=lambda b: abs(tank.lock_voltage(b) - VDD / 2))
+
+
+def test_fit_tuning_is_the_shared_fit_without_the_varactor(monkeypatch):
+    print("the bench's table is the model's: band line, bracket at 0.3 and 0.7, three points at the lock point")
     tank = Tank()
-    band, voltages, frequencies = settle.choose_band(tank.measure, VDD, TARGET, INDUCTANCE)
-    nearest = min(range(32), key=lambda b: abs(tank.lock_voltage(b) - VDD / 2))
-    assert band == nearest
-    low, high = VDD / 2 - settle.FIT_SPAN * VDD, VDD / 2 + settle.FIT_SPAN * VDD
-    assert tank.rounds == [[(4, VDD / 2), (20, VDD / 2)], [(band, low), (band, high)], [(band, VDD / 2)]]
-    assert voltages == pytest.approx([low, VDD / 2, high])
+    runner = fake_fit(monkeypatch, tank)
+    band, voltages, frequencies = settle.fit_tuning({"vdd": VDD}, runner)
+    assert band == nearest(tank)
+    assert [len(names) for names in runner.rounds] == [2, 2, 3]
+    assert "fit_varactor" not in runner.decks
+    assert voltages[0] == pytest.approx(0.3 * VDD) and voltages[-1] == pytest.approx(0.7 * VDD)
+    assert voltages.size == 5 and np.all(np.diff(voltages) > 0)
     assert frequencies == pytest.approx([tank.frequency(band, v) for v in voltages], rel=1e-12)
+    lock = tank.lock_voltage(band)
+    assert np.min(np.abs(voltages - lock)) < settle.oscillator_fit.SPACING * VDD
+
+
+def test_fit_tuning_takes_the_model_settings(monkeypatch):
+    print("target, time step and parallel runs are bench model's")
+    seen = {}
+
+    def fit(env, runner, target, time_step, alongside=None, varactor_run=True):
+        seen.update(target=target, time_step=time_step, varactor_run=varactor_run)
+        return {"band": 14, "voltages": np.array([0.5, 0.9]), "frequencies": np.array([2.44e9, 2.45e9])}
+
+    monkeypatch.setattr(settle.oscillator_fit, "fit_oscillator", fit)
+    settle.fit_tuning({"vdd": VDD}, None)
+    assert seen == {"target": settle.model.TARGET_FREQUENCY, "time_step": settle.model.FIT_TIME_STEP,
+                    "varactor_run": False}
+    assert settle.model.TARGET_FREQUENCY == pytest.approx(settle.TARGET_FREQUENCY, rel=1e-12)
+
+
+def test_shared_fit_still_runs_the_varactor_by_default(monkeypatch):
+    print("bench model's call keeps its varactor run and the tank split")
+    tank = Tank()
+    runner = fake_fit(monkeypatch, tank)
+    fit = settle.oscillator_fit.fit_oscillator({"vdd": VDD}, runner, TARGET, 5e-12)
+    assert "fit_varactor" in runner.rounds[1]
+    assert fit["c_fixed"] == pytest.approx(tank.c_fixed, rel=1e-6) and fit["tune_c"].size == 5
+    bare = settle.oscillator_fit.fit_oscillator({"vdd": VDD}, fake_fit(monkeypatch, tank), TARGET, 5e-12,
+                                                varactor_run=False)
+    assert bare["c_fixed"] is None and bare["tune_c"] is None and bare["c_var_centre"] is None
+    assert bare["voltages"] == pytest.approx(fit["voltages"]) and bare["band"] == fit["band"]
 
 
 @pytest.mark.parametrize("bank_error", [0.4e-15, -0.4e-15])
-def test_choose_band_moves_to_the_neighbour_either_way(bank_error):
-    print("a bent band line picks a band off by one, the bracket moves it, and only that band gets mid-window")
-    straight = settle.choose_band(Tank().measure, VDD, TARGET, INDUCTANCE)[0]
+def test_fit_tuning_moves_to_the_neighbour_either_way(monkeypatch, bank_error):
+    print("a bent band line picks a band off by one, and the bracket moves it")
     tank = Tank(bank_error=bank_error)
-    band = settle.choose_band(tank.measure, VDD, TARGET, INDUCTANCE)[0]
-    chosen = tank.rounds[1][0][0]
-    nearest = min(range(32), key=lambda b: abs(tank.lock_voltage(b) - VDD / 2))
-    assert band == nearest and band != chosen
-    assert abs(band - chosen) == 1
-    assert [settings[0][0] for settings in tank.rounds[1:]] == [chosen, band, band]
-    assert len(tank.rounds[-1]) == 1
-    assert straight != chosen
+    runner = fake_fit(monkeypatch, tank)
+    band = settle.fit_tuning({"vdd": VDD}, runner)[0]
+    chosen = runner.decks[runner.rounds[1][0]][0]
+    assert band == nearest(tank) and abs(band - chosen) == 1
 
 
-def test_choose_band_flat_tuning_fails():
+def test_fit_tuning_flat_tuning_fails(monkeypatch):
     print("a tuning voltage that does not move the frequency cannot place the lock point")
-    tank = Tank(slope=0.0)
+    runner = fake_fit(monkeypatch, Tank(slope=0.0))
     with pytest.raises(settle.oscillator_fit.FitError):
-        settle.choose_band(tank.measure, VDD, TARGET, INDUCTANCE)
+        settle.fit_tuning({"vdd": VDD}, runner)
 
 
 def test_divider_ports_follow_the_netlist():
@@ -318,3 +385,116 @@ def test_pll_instance_ties_the_counter_controls_and_hold_low(tmp_path):
     netlist = tmp_path / "pll.spice"
     netlist.write_text(".subckt pll vdd vss ref_in div_clk count_window count_clear count0\n+ div_hold\n.ends pll\n")
     assert settle.pll_instance(netlist) == "xpll vdd 0 ref_in div_clk 0 0 count0 0 pll\n"
+
+
+def test_dummy_offset_known_mean_and_peak():
+    print("dummy 0.2 V below cp with a 50 mV swing: mean -200 mV, peak -250 mV")
+    time = np.linspace(0, 2e-6, 20001)
+    cp = 0.9 + 0.01 * np.sin(2 * np.pi * time / 10e-9)
+    dummy = cp - 0.2 + 0.05 * np.cos(4 * np.pi * time / 1e-6)
+    mean, peak = settle.dummy_offset(time, dummy, cp, 0.0, 2e-6)
+    assert mean == pytest.approx(-0.2, abs=1e-6)
+    assert peak == pytest.approx(-0.25, abs=1e-6)
+
+
+def test_dummy_offset_sign_follows_dummy_less_cp():
+    print("swapping dummy and cp turns the sign of mean and peak")
+    time = np.linspace(0, 1e-6, 1001)
+    cp = np.full(time.size, 0.9)
+    dummy = 0.7 + 0.1 * time / 1e-6
+    assert settle.dummy_offset(time, dummy, cp, 0.0, 1e-6) == pytest.approx((-0.15, -0.2))
+    assert settle.dummy_offset(time, cp, dummy, 0.0, 1e-6) == pytest.approx((0.15, 0.2))
+
+
+def test_dummy_offset_weights_by_time_inside_the_window():
+    print("a dense stretch does not outweigh a sparse one, and values outside the window do not count")
+    # -0.1 V for 0.5 us, a 50 ns ramp to the first sparse point, then -0.3 V for 0.45 us
+    dense = np.linspace(1e-6, 1.5e-6, 5001)
+    sparse = np.linspace(1.5e-6, 2e-6, 11)[1:]
+    time = np.concatenate(([0.0, 0.5e-6], dense, sparse, [2.5e-6]))
+    difference = np.where(time <= 1.5e-6, -0.1, -0.3)
+    difference[[0, 1, -1]] = -1.0
+    mean, peak = settle.dummy_offset(time, difference, np.zeros(time.size), 1e-6, 2e-6)
+    assert mean == pytest.approx(-0.195, abs=1e-9)
+    assert peak == pytest.approx(-0.3)
+
+
+def test_dummy_offset_garbled_input_fails():
+    time = np.linspace(0, 1e-6, 101)
+    level = np.full(time.size, 0.9)
+    with pytest.raises(MeasureError, match="finite"):
+        settle.dummy_offset(time, np.where(time > 0.5e-6, np.nan, 0.7), level, 0.0, 1e-6)
+    with pytest.raises(MeasureError, match="backwards"):
+        settle.dummy_offset(time[::-1], level, level, 0.0, 1e-6)
+    with pytest.raises(MeasureError, match="outside"):
+        settle.dummy_offset(time, level, level, 0.5e-6, 1.5e-6)
+    with pytest.raises(MeasureError, match="one length"):
+        settle.dummy_offset(time, level[:-1], level, 0.0, 1e-6)
+
+
+CELLS = """.subckt freq_counter vdd vss ps_out count_window count_clear count1 count0
+XMN1 gclk ps_out vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.42
+.ends freq_counter
+.subckt out_buffer vdd vss in
++ clk_out
+XMP1 clk_out in vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.3
+.ends out_buffer
+.subckt lock_window vdd vss upb dnb ib in_window
+x_either upb dnb vss vss vdd vdd either sky130_fd_sc_hd__nand2_1
+x_delay either vss vss vdd vdd late sky130_fd_sc_hd__clkdlybuf4s50_1
+x_lag late vss vss vdd vdd late_b sky130_fd_sc_hd__inv_1
+XMN_bias ib ib vss vss sky130_fd_pr__nfet_01v8 l=1 w=10
+XMN_starve tail ib vss vss sky130_fd_pr__nfet_01v8 l=1 w=10
+XMN_either stack either tail vss sky130_fd_pr__nfet_01v8 l=0.15 w=1
+XMP_reset ramp either vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=0.42
+XMP_sense long ramp vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1
+XMN_window in_window long vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.65
+.ends lock_window
+"""
+
+
+def test_window_view_keeps_the_load_on_its_inputs_and_bias():
+    print("the input gate, what its output drives and the bias devices stay, other nets go to the body's rail")
+    view = settle.window_view(CELLS).splitlines()
+    assert view[0] == ".subckt lock_window vdd vss upb dnb ib in_window"
+    assert view[1:] == ["x_either upb dnb vss vss vdd vdd either sky130_fd_sc_hd__nand2_1",
+                        "x_delay either vss vss vdd vdd late sky130_fd_sc_hd__clkdlybuf4s50_1",
+                        "XMN_bias ib ib vss vss sky130_fd_pr__nfet_01v8 l=1 w=10",
+                        "XMN_starve vss ib vss vss sky130_fd_pr__nfet_01v8 l=1 w=10",
+                        "XMN_either vss either vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1",
+                        "XMP_reset vdd either vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=0.42",
+                        "rin_window in_window vss 10k", ".ends lock_window"]
+
+
+def test_window_view_without_its_inputs_fails():
+    with pytest.raises(settle.oscillator_fit.FitError, match="no port"):
+        settle.window_view(CELLS.replace("upb dnb ib in_window", "up dn ib in_window", 1))
+    with pytest.raises(settle.oscillator_fit.FitError, match="no kit cell"):
+        settle.window_view(CELLS.replace("x_either upb dnb", "x_either up dn"))
+    with pytest.raises(settle.oscillator_fit.FitError, match="no subcircuit"):
+        settle.window_view(CELLS, "window")
+
+
+def test_idle_view_keeps_the_ports_and_drops_the_devices():
+    print("every port but the rails gets 10 kohm to vss, and no device is left")
+    view = settle.idle_view(CELLS, "out_buffer")
+    assert view.splitlines() == [".subckt out_buffer vdd vss in clk_out", "rin in vss 10k",
+                                 "rclk_out clk_out vss 10k", ".ends out_buffer"]
+    assert "sky130_fd_pr" not in settle.idle_view(CELLS, "freq_counter")
+    with pytest.raises(settle.oscillator_fit.FitError, match="no subcircuit"):
+        settle.idle_view(CELLS, "window")
+
+
+def test_settle_deck_puts_the_views_ahead_of_the_netlist(tmp_path):
+    print("the views come before the netlist, the run saves cp and the dummy node, and KLU solves")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS)
+    env = {"vdd": VDD, "header": tmp_path / "header.spice", "netlist": netlist}
+    deck = settle.settle_deck(env, 14, np.array([0.8, 0.9, 1.0]), np.array([2.44e9, 2.446e9, 2.45e9]),
+                              [24, 25] * 50, tmp_path / "states.txt", 1e-9, 7)
+    include = deck.index(f".include {netlist}")
+    for cell in ("freq_counter", "out_buffer", "lock_window"):
+        assert deck.index(f".subckt {cell} ") < include
+    assert "XMN1" not in deck and "XMP_sense" not in deck and "clk_load" not in deck
+    assert "v(xpll.cp) v(xpll.dummy)" in deck
+    assert re.search(r"^\.options method=trap klu xtrtol=7$", deck, re.MULTILINE)
