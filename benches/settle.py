@@ -246,7 +246,7 @@ def idle_view(text, name):
 
 
 def window_view(text, name="lock_window", inputs=("upb", "dnb"), bias="ib"):
-    """The lock window as the load on its inputs and its bias: in_window is not used in this deck.
+    """The lock window as the load on its inputs and its bias, since nothing in this deck reads in_window.
 
     The kit cells on the inputs are kept, and so are the kit cells and transistor gates on the nets that those cells
     drive, and every transistor whose gate is the bias. A kept transistor keeps a terminal on a rail, on such a net

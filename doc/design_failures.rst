@@ -423,3 +423,14 @@ Settling run
      - The looser tolerance in the detector, pump and filter. One ppm over a modulator period is 1 ps of phase at the
        detector
      - trtol 1 from the period after the first one within 5 ppm, and only periods run wholly at trtol 1 are held
+   * - Bench settle took 31 to 33 minutes a corner inside a whole run, against a third of its 60-minute time-out
+     - Every time step evaluated the counter and output buffer, which never switch in this deck, and the lock
+       window's ramp and latch, whose output nothing reads, on the Sparse solver
+     - KLU, the idle cells as their ports only and the lock window as its load on upb, dnb and ib, which cut the
+       CPU time by a quarter at tt. The oscillator fit is now bench model's without the varactor run, seven runs in
+       four rounds. ss_hot and ff_cold are still estimated above 20 minutes inside a whole run (doc/settle.md)
+   * - The pump's dummy node sat 183 to 347 mV below cp over the held periods (ss_hot to ff_cold), against the
+       5 mV of row dummy_offset
+     - In lock in fractional mode UP outlasts DN by the offset each cycle, and the DN dummy leg then sinks the pump
+       current from the dummy node, which the amplifier's 30 uA output cannot source on average
+     - Open: a matched copy of the offset current into the dummy node while offset_en is set

@@ -1,24 +1,29 @@
 # Settling run, block fits and the linear loop
 
 The settling bench (`benches/settle.py`, bench `settle`) closes the loop from the preset state with the phase
-detector, charge pump, pump amplifier, loop filter, bias cell and lock window as transistors, and the oscillator and
-divider behavioural and fitted at the corner. It runs until the output frequency, averaged over one modulator
-period, holds within 1 ppm for two periods, or for 16 periods at most, and prints the error over the last two
-periods as `settle.freq_error_ppm`. The row allows 1 ppm. A whole transistor loop would take far more than 30
-minutes a corner to settle, so this run and the ten transistor cycles of the loop bench serve in its place.
+detector, charge pump, pump amplifier, loop filter and bias cell as transistors, and the oscillator and divider
+behavioural and fitted at the corner. It runs until the output frequency, averaged over one modulator period, holds
+within 1 ppm for two periods, or for 16 periods at most, and prints the error over the last two periods as
+`settle.freq_error_ppm`. The row allows 1 ppm. A whole transistor loop would take far more than 30 minutes a corner
+to settle, so this run and the ten transistor cycles of the loop bench serve in its place.
+
+This is also the only bench that runs the transistor pump for microseconds in fractional mode, so it prints the
+pump's dummy node less cp over the two held periods (`settle.dummy_offset_mean_mv` and
+`settle.dummy_offset_peak_mv`). The project's row dummy_offset allows a mean of at most 5 mV either way.
 
 ## Deck
 
 The deck instantiates `pll` from `spice/pll.spice` unchanged, each port on the net of its own name, so the
-detector, pump, amplifier, filter, bias cell, lock window, reference buffer and output buffer are the leaf netlists
-with the top level's wiring and wire estimates. Three subcircuits defined in the deck take the place of `vco`,
-`divider` and `freq_counter`.
+detector, pump, amplifier, filter, bias cell and reference buffer are the leaf netlists with the top level's wiring
+and wire estimates. Subcircuits defined in the deck take the place of `vco`, `divider`, `freq_counter`, `out_buffer`
+and `lock_window`.
 
 | Block | View in this deck |
 |---|---|
 | vco | Passes vtune on to `ck_div`, and loads `ib` with a copy of the tail mirror's diode |
 | divider | An event-driven oscillator (XSPICE `d_osc`) runs at f(vtune) divided by the ratio of the period under way, so it rises once each divider period. A counter (`d_state`) steps through one period of the modulator's ratios and gives the oscillator the next ratio at each edge. The edge leaves through a 30 ps bridge, 100 ohm and a kit `buf_2` |
-| freq_counter | Every transistor of the cell's netlist whose gate is `ps_out`, with the count outputs held low (`counter_view()` of `benches/oscillator_fit.py`, see `doc/loop.md`) |
+| freq_counter, out_buffer | Their ports only, each through 10 kohm to vss (`idle_view()`) |
+| lock_window | The load on upb, dnb and ib (`window_view()`): the kit NAND on upb and dnb, the delay cell and the transistor gates on the NAND's output, and the bias diode and mirror gate on ib. Every other terminal of a kept transistor goes to its body's rail, and in_window ends in 10 kohm |
 
 f(vtune) is a table over the tuning window, extended to both rails along its end segments. The divider's edges
 therefore fall at the times that the oscillator's computed periods give, and not on the analog time grid. A phase
@@ -32,36 +37,43 @@ point can lie up to a whole largest step before the read, while vtune still fall
 one period to the next. The divider view therefore tracks vtune while its output is high and holds it over the low
 half, so the long half is timed from vtune at the falling edge, which is a time point of the run.
 
-`freq_counter` only counts `ps_out`, which the behavioural divider does not drive. Its 140 static devices doubled the
-cost of every time step, so the deck defines the load view ahead of the cell netlist, and ngspice then ignores the
-netlist's own definition with a warning.
+The behavioural divider holds `ps_out` through 10 kohm and the behavioural oscillator holds `ck_out` through
+1 kohm, so the counter and the output buffer never switch in this deck, and nothing reads `in_window`. Their devices
+would only add an evaluation to every time step, and the window's ramp and latch would also add time steps of their
+own. The deck therefore defines the three views ahead of the cell netlist, and ngspice ignores the netlist's own
+definitions with a warning. The window view keeps the gates that the window presents to the detector outputs and
+to its bias output. It leaves out the ramp, whose current source swings its drain in each cycle and so couples into
+ib through its gate. Time step gives the comparison.
 
 The modulator is the sequence of `benches/mash_reference.py` at N = 24.46 (24, 23/50), with the start value of the
 third accumulator that `scripts/build_cosim.sh` gives the loop's modulator library. It repeats every 100 reference
-cycles, which hold 2446 oscillator cycles. `div_clk` carries the modulator's clock load (a kit `clkbuf_1`) and
-`clk_out` its 100 fF and `clkbuf_4`.
+cycles, which hold 2446 oscillator cycles. `div_clk` carries the modulator's clock load (a kit `clkbuf_1`).
 
 ## Oscillator fit
 
-The bench fits the oscillator in the loop deck's top level with the pump off (`loaded_deck` of
-`benches/oscillator_fit.py`, 27 ns at a 5 ps step), which carries the counter's load view in place of
-`freq_counter` as every loaded fit run does. The runs go in rounds of two in parallel, and the fit normally takes
-five runs in three rounds:
+The bench fits the oscillator with `fit_oscillator()` of `benches/oscillator_fit.py`, with bench model's target,
+time step and parallel runs (`TARGET_FREQUENCY`, `FIT_TIME_STEP` and `FIT_PARALLEL` of `benches/model.py`, that is
+2.446 GHz, 5 ps and two runs at a time). The band and the table are therefore the ones that bench model fits at the
+corner. Each run is `loaded_deck`, the loop deck's top level for 27 ns with the pump off and the counter's load view.
+The fit normally takes seven runs in four rounds:
 
 1. Bands 4 and 20 at mid-window give the band line, and the band nearest 2.446 GHz on it is chosen.
-2. That band is run at 6 % of the supply either side of mid-window. The tank equation carries the two points to the
-   neighbour bands, and where it puts a neighbour's lock point nearer mid-window, the neighbour is run the same way.
-3. The final band alone is run at mid-window, and the three points of that band form the table.
+2. That band is run at 0.3 and 0.7 of the supply. Where the tank equation puts a neighbour's lock point nearer
+   mid-window, the neighbour is run the same way.
+3. Three points 3 % of the supply apart about the estimated lock point complete the table, two runs and then one.
 
-A band that is left gets no mid-window run, because only its two outer points take part in the choice. The table
-spans the tuning voltages that the run passes through, from the preset at mid-window to the lock point.
+The bench passes `varactor_run=False`, which leaves out the varactor's AC run. That run only splits the tank's
+constant part between the fixed tank and the varactor for the model's parameters file, while the behavioural
+oscillator reads f(vtune) from the table directly. The table has five points, and f(vtune) is linear between them.
 
-`fit_oscillator()` of `benches/oscillator_fit.py`, which the model and loop benches use, starts from the same two
-band-line runs and chose the same band as this bench at every corner of the last whole run (14 at tt, 8 at ss_hot,
-19 at ff_cold). Its table differs, though: two points at 0.3 and 0.7 of the supply and three more 3 % of the
-supply apart around the lock point, seven oscillator runs and a varactor run in four rounds. The settling run needs
-the curve from mid-window to the lock point only, so the bench keeps its own three-point table. The lock points of
-the two fits in that run lie within 5 mV of each other and the gains within 5 %.
+What acts only before the preset opens is set rather than fitted, and the log prints it as set: the band from the
+fit, pump code 3'b100, the offset current on, vtune preset to half the supply, the preset opening at 3 ns and the
+first reference and divider edges. The operating point starts the bias cell and the oscillator, so bias_start and
+vco_start are not fitted.
+
+Before commit c4c7f3c the bench chose the band with its own variant of this loop and kept a three-point table at
+mid-window and 6 % of the supply either side. It chose the same band as `fit_oscillator()` at every corner of the
+last whole run.
 
 ## Start and stop
 
@@ -88,10 +100,16 @@ condition.
 | start_phase_error_ns | div_clk edge less reference edge at the detector, first pair |
 | lock_phase_error_ns | The same, averaged over the last modulator period |
 | settle_band, vtune_final_v | Band of the run and the tuning voltage at its end |
+| dummy_offset_mean_mv | Dummy node less cp, averaged over the time of the two held periods |
+| dummy_offset_peak_mv | The same difference at its largest size over those periods, with its sign |
 | fit_minutes, settle_minutes, bench_minutes | Wall time of the fit, of the settling run and of the whole bench |
-| ngspice_cpu_minutes | CPU time of all ngspice runs of the bench |
+| ngspice_cpu_minutes | CPU time, user and system, of all ngspice runs of the bench |
 
 The log also gives the wall time of each fit run and the time at each pause.
+
+The run saves cp and the dummy node with vtune and the detector inputs. The dummy offset is the trapezoidal
+integral of their difference from the first to the last divider edge of the held periods, divided by that time,
+so a stretch of short time steps weighs no more than a stretch of long ones.
 
 ## Time step
 
@@ -150,6 +168,41 @@ The run's length was left as it is, since the run already stops at the end of th
 makes two held periods at the fine trtol. The runs above that moved the switch (trtol 10 before it) or shrank the
 step after it (trtol 3) still held in periods 10 and 11, and moved the figure by more than 0.1 ppm.
 
+Note that the phase step at the switch takes the place of part of the slow tail. With trtol 1 throughout (the
+100 ps row of the first table) periods 10 and 11 read -0.92 and -0.33 ppm, against +0.30 and +0.04 ppm with the
+switch. A run at trtol 1 throughout would therefore give a figure a few tenths of a ppm higher.
+
+### Solver and views
+
+The accuracy settings above are kept. The run time was cut instead in what every time step costs. A coarse period
+takes about 14,500 time points and 63,000 Newton iterations at tt, and a fine one about 35,000 and 130,000, so the
+cost of one iteration over all devices sets the run time. The reference's rising and falling edges, the divider
+edge and the detector's pulses and reset take most of the time points, and the divider view's bridges about a
+tenth of them.
+
+Each run below ran the bench's own deck and run outside signoff, one ngspice process beside other simulations
+(load average 7 to 9), with the header and netlist that signoff wrote for bench settle at tt. Periods 0 and 1 ran
+at trtol 7 and period 2 at trtol 1. Runs A to C used the three-point table of the bench run at commit 7f79b5a, and
+D and E the five-point table of the bench run before commit c4c7f3c. The times are CPU seconds of the ngspice
+process in each period, except for run A, which has wall seconds only.
+
+| Run | Deck | Period 0 (ppm) | 1 | 2 | Seconds, periods 0, 1, 2 |
+|---|---|---|---|---|---|
+| A | Commit 7f79b5a, Sparse | 1949.04 | 21.52 | -76.60 | 60.3, 51.3, 94.0 (wall) |
+| B | A with KLU | 1949.55 | 19.82 | -75.34 | 45.5, 41.2, 82.6 |
+| C | B with the idle views and the window cut to its NAND and bias diode | 1949.31 | 29.91 | -84.92 | 34.9, 26.5, 63.5 |
+| D | Before commit c4c7f3c: KLU, idle views, whole window | 1935.49 | 59.58 | -87.28 | 44.6, 31.5, 73.0 |
+| E | Commit c4c7f3c: D with the window view | 1934.32 | 62.84 | -89.40 | 24.3, 21.4, 54.3 |
+
+The solver alone moved period 1 by 1.7 ppm, which is the numerical scatter of these large transient periods at
+trtol 7. Run C moved it by 10 ppm, and left the NAND's output without its load, so the window view keeps every
+gate on that output. The window view moved period 1 by 3.3 ppm against D. A constant load or coupling at the
+detector only shifts the phase that the loop settles to, while the held periods measure a frequency, and the view
+was kept. Against B, the views cut a coarse period by about half and a fine one by a third.
+
+The oscillator fit keeps Sparse, since it must run as bench model runs it, and the loop bench's KLU trial stopped at
+ff_cold on the varactor's expression, which the settling deck does not hold.
+
 ## Block fits for the model
 
 `benches/model_fit.py` measures at the corner every key of the model parameters file except the oscillator's,
@@ -183,11 +236,59 @@ python3 benches/loop_linear.py --parameters FILE --kvco 62.8e6 --code 4
 
 ### Settling
 
-The figures below are from bench settle on the schematic netlists, each corner with its own fit. The first three
-columns come from the last whole CI run, with the fit's runs one after another. The last two are
-`signoff sim signoff/nicfracn.toml settle --corner tt` with the fit in parallel rounds, before and after the
-divider's hold port was merged, while six to nine simulations of other benches shared the eight cores. All hold
-their periods at trtol 1.
+The figures below are from `signoff sim signoff/nicfracn.toml settle --corner C -j 2` at commit c4c7f3c, one corner
+at a time. They come from the schematic detector, pump, amplifier, filter and bias cell, with the oscillator and
+divider behavioural and fitted at each corner. Other simulations shared the eight cores in every run (load average
+7 to 9), so the times are those of a shared machine.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| freq_error_ppm (at most 1) | 0.499 | 0.669 | 0.620 |
+| Held periods | 10 and 11 | 13 and 14 | 9 and 10 |
+| settle_time_us | 9.998 | 12.998 | 8.998 |
+| Switch to trtol 1, from period | 9 | 11 | 7 |
+| start_phase_error_ns | 3.261 | 3.264 | 3.264 |
+| lock_phase_error_ns | 1.448 | 1.391 | 1.493 |
+| settle_band | 14 | 8 | 19 |
+| Lock point of the fit, gain | 0.892 V, 39.8 MHz/V | 0.828 V, 37.5 MHz/V | 0.918 V, 30.2 MHz/V |
+| vtune_final_v | 0.897 | 0.830 | 0.924 |
+| dummy_offset_mean_mv (within 5 either way) | -275.85 | -183.29 | -346.84 |
+| dummy_offset_peak_mv | -411.08 | -281.17 | -538.87 |
+| fit_minutes | 2.66 | 3.25 | 4.94 |
+| settle_minutes | 7.70 | 9.87 | 10.10 |
+| bench_minutes | 10.36 | 13.12 | 15.03 |
+| ngspice_cpu_minutes | 12.11 | 15.19 | 17.84 |
+
+Every corner settles from the preset at mid-window, which lies 8 mV (tt), 27 mV (ss_hot) and 27 mV (ff_cold)
+above the fit's lock point. vtune_final_v is the value at the last time point, inside a reference cycle's ripple of
+12, 7 and 21 mV peak to peak. The row dummy_offset is missed at every corner. Over the held periods the dummy node sits 183 to
+347 mV below cp on average, because the amplifier cannot source the offset current (doc/design_failures.rst).
+
+The three tt runs below show where the time went. Each is the same command at tt on the same shared machine.
+
+| Bench | freq_error_ppm | Held periods | fit_minutes | settle_minutes | bench_minutes | ngspice_cpu_minutes |
+|---|---|---|---|---|---|---|
+| Commit 7f79b5a: own three-point fit, Sparse, whole cells | 0.268 | 10 and 11 | 2.65 | 11.93 | 14.58 | 16.15 |
+| Before commit c4c7f3c: bench model's fit, KLU, idle views, whole window | 0.154 | 10 and 11 | 4.20 | 9.22 | 13.42 | 15.87 |
+| Commit c4c7f3c: as above with the window view | 0.499 | 10 and 11 | 2.66 | 7.70 | 10.36 | 12.11 |
+
+The fit's seven runs took 50 to 70 s each beside other simulations, and the fit takes four run times, against the
+earlier fit's three. A coarse period took 22 to 47 s and a fine one 57 to 90 s. At tt, on a machine of the same
+load, the bench took 10.4 minutes at c4c7f3c against 14.6 at 7f79b5a, a cut of 29 %, and its CPU time fell by 25 %.
+Scaled by the 11 minutes that the bench at 7f79b5a took alone, it now takes about 8 minutes alone at tt and 10 to
+11 at ss_hot and ff_cold, which run longer or ran on a busier machine (estimated, not run on an idle machine). The
+aim was 7 minutes. In the CI run before the fit ran in parallel, the bench's wall time was about 1.45 times its
+CPU time. With that ratio the CPU times above give about 18, 22 and 26 minutes inside a whole run, so only tt would
+keep within a third of the 60-minute `minutes`.
+
+### Earlier runs
+
+The figures below are from bench settle at earlier commits, on the schematic netlists, each corner with its own
+fit and the three-point table. The first three columns come from the whole CI run before the fit ran in parallel
+rounds. The last two are `signoff sim signoff/nicfracn.toml settle --corner tt` with the fit in parallel rounds,
+before and after the divider's hold port was merged, while six to nine simulations of other benches shared the
+eight cores. All hold their periods at trtol 1. The last whole CI run gave 0.268, 0.794 and 0.586 ppm at tt,
+ss_hot and ff_cold, in 31 to 33 minutes a corner.
 
 | Figure | tt, CI | ss_hot, CI | ff_cold, CI | tt | tt, hold merged |
 |---|---|---|---|---|---|
@@ -205,20 +306,9 @@ their periods at trtol 1.
 | bench_minutes | 31.17 | 31.83 | 33.98 | 17.32 | 18.75 |
 | ngspice_cpu_minutes | 21.02 | 21.46 | 22.96 | 19.11 | 20.43 |
 
-Every corner settles from the preset at mid-window, which lies 8 mV (tt), 27 mV (ss_hot) and 32 mV (ff_cold) above
-the fit's lock point. Before the hold merge the parallel fit gave exactly what the CI run fitted, because its decks
-are the same. After the merge the fit's outer points moved, and with the same run settings the figure went from
-0.200 to 0.268 ppm. vtune_final_v is the value at the last time point, inside a reference cycle's ripple of about
-9 mV.
 With the held periods at trtol 2 the bench gave 0.117 ppm at tt in 13.56 minutes and 0.748 ppm at ss_hot in 14.45
 minutes, before the hold merge (see Time step). At ss_hot after the hold merge, with the held periods at trtol 1,
 the bench gave 0.794 ppm (periods 12 and 13, settle_time_us 11.998) in 18.46 minutes, of which the fit took 3.28.
-
-On this machine, with other simulations beside it, a fit run took 34 to 72 s and a modulator period 38 to 61 s at
-trtol 7 and 100 to 121 s at trtol 1. The fit now costs three run times instead of five, about 2 minutes alone
-instead of 2.9, so the bench alone takes about 10 minutes a corner (estimated from those times, not run on an idle
-machine). Inside a whole CI run the fit should take about 8 minutes instead of 11.5 to 12.6, so the bench about 28
-minutes at tt and 30 at ff_cold. Its `minutes` is 60.
 
 ### Block fits
 
