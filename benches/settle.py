@@ -358,6 +358,10 @@ class SettlingRun:
     def __init__(self, deck, folder):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
+
+        # Clear an earlier run's listings and markers, since an old marker would end a wait at once
+        for stale in [*self.folder.glob("paused_*.txt"), *self.folder.glob("edges_*.txt"), self.folder / "written.txt"]:
+            stale.unlink(missing_ok=True)
         (self.folder / ".spiceinit").write_text(spice.SPICEINIT)
         (self.folder / "settle.sp").write_text(deck)
         self.log_path = self.folder / "settle.log"

@@ -429,6 +429,9 @@ Settling run
      - KLU, the idle cells as their ports only and the lock window as its load on upb, dnb and ib, which cut the
        CPU time by a quarter at tt. The oscillator fit is now bench model's without the varactor run, seven runs in
        four rounds. ss_hot and ff_cold are still estimated above 20 minutes inside a whole run (doc/settle.md)
+   * - A settling run started again in the same folder reported its periods at once, from the earlier run's files
+     - Each pause waits for its marker file, and the earlier run's markers and listings were still there
+     - The run clears the markers and listings of an earlier run before ngspice starts
    * - The pump's dummy node sat 183 to 347 mV below cp over the held periods (ss_hot to ff_cold), against the
        5 mV of row dummy_offset
      - In lock in fractional mode UP outlasts DN by the offset each cycle, and the DN dummy leg then sinks the pump

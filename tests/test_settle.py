@@ -206,6 +206,14 @@ def test_settling_run_pauses_and_lists_edges(paused_run):
     assert second[:50] == pytest.approx(first, abs=1e-18)
 
 
+def test_settling_run_ignores_an_earlier_runs_markers(paused_run, tmp_path):
+    print("a marker and a listing left in the folder do not stand in for this run's pause")
+    (tmp_path / "paused_00.txt").write_text("4.98e-07\n")
+    (tmp_path / "edges_00.txt").write_text(LISTING)
+    run = paused_run(OSCILLATOR_DECK)
+    assert run.edges_until(0.498e-6).size == 50
+
+
 def test_settling_run_that_stops_fails(paused_run):
     run = paused_run(OSCILLATOR_DECK.replace("aoscillator control clock oscillator", "anothing"))
     with pytest.raises(settle.SimulationError):

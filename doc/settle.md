@@ -182,23 +182,31 @@ tenth of them.
 
 Each run below ran the bench's own deck and run outside signoff, one ngspice process beside other simulations
 (load average 7 to 9), with the header and netlist that signoff wrote for bench settle at tt. Periods 0 and 1 ran
-at trtol 7 and period 2 at trtol 1. Runs A to C used the three-point table of the bench run at commit 7f79b5a, and
-D and E the five-point table of the bench run before commit c4c7f3c. The times are CPU seconds of the ngspice
-process in each period, except for run A, which has wall seconds only.
+at trtol 7 and period 2, where run, at trtol 1. Runs A to C used the three-point table of the bench run at commit
+7f79b5a, and the others the five-point table of the bench run before commit c4c7f3c. The seconds are CPU seconds of
+the ngspice process in each period, except for run A, which has wall seconds only.
 
-| Run | Deck | Period 0 (ppm) | 1 | 2 | Seconds, periods 0, 1, 2 |
-|---|---|---|---|---|---|
-| A | Commit 7f79b5a, Sparse | 1949.04 | 21.52 | -76.60 | 60.3, 51.3, 94.0 (wall) |
-| B | A with KLU | 1949.55 | 19.82 | -75.34 | 45.5, 41.2, 82.6 |
-| C | B with the idle views and the window cut to its NAND and bias diode | 1949.31 | 29.91 | -84.92 | 34.9, 26.5, 63.5 |
-| D | Before commit c4c7f3c: KLU, idle views, whole window | 1935.49 | 59.58 | -87.28 | 44.6, 31.5, 73.0 |
-| E | Commit c4c7f3c: D with the window view | 1934.32 | 62.84 | -89.40 | 24.3, 21.4, 54.3 |
+| Run | Deck | Period 0 (ppm) | 1 | 2 | Iterations in period 1 | Seconds, periods 0, 1, 2 |
+|---|---|---|---|---|---|---|
+| A | Commit 7f79b5a, Sparse | 1949.04 | 21.52 | -76.60 | 63,589 | 60.3, 51.3, 94.0 (wall) |
+| B | A with KLU | 1949.55 | 19.82 | -75.34 | 63,637 | 45.5, 41.2, 82.6 |
+| C | B with the idle views and the window cut to its NAND and bias diode | 1949.31 | 29.91 | -84.92 | 56,749 | 34.9, 26.5, 63.5 |
+| D | Before commit c4c7f3c: KLU, idle views, whole window | 1935.49 | 59.58 | -87.28 | 63,463 | 44.6, 31.5, 73.0 |
+| E | Commit c4c7f3c: D with the window view | 1934.32 | 62.84 | -89.40 | 60,551 | 24.3, 21.4, 54.3 |
+| F | E with the hold switch as an XSPICE `aswitch` | 1923.93 | 46.33 | | 60,718 | 32.9, 26.3 |
+| G | E with the three bridges at one 30 ps edge | 1944.64 | 47.90 | | 63,134 | 30.4, 28.1 |
 
-The solver alone moved period 1 by 1.7 ppm, which is the numerical scatter of these large transient periods at
-trtol 7. Run C moved it by 10 ppm, and left the NAND's output without its load, so the window view keeps every
-gate on that output. The window view moved period 1 by 3.3 ppm against D. A constant load or coupling at the
-detector only shifts the phase that the loop settles to, while the held periods measure a frequency, and the view
-was kept. Against B, the views cut a coarse period by about half and a fine one by a third.
+Run E was repeated three times with the same period errors and iteration counts, and period 1 took 27.1 to 30.0
+CPU seconds against 21.4 s in run E. A period's CPU time therefore moves by up to 40 % with the machine's load. The
+decks of commits 7f79b5a and c4c7f3c were also run in turns on the table of runs D to G, each for the operating
+point and periods 0 and 1. They took 97.0 and 100.8 s against 68.9 and 54.9 s of wall time, a cut of about 37 %.
+
+The solver alone moved period 1 by 1.7 ppm, and runs F and G, which change only the divider view's switch and
+bridges, moved it by 15 to 17 ppm. The large transient periods at trtol 7 move that much with such details. Run C
+moved period 1 by 10 ppm, and left the NAND's output without its load, so the window view keeps every gate on that
+output. The window view moved period 1 by 3.3 ppm against D. A constant load or coupling at the detector only
+shifts the phase that the loop settles to, while the held periods measure a frequency, and the view was kept.
+Neither F nor G cut the iterations, and neither was kept.
 
 The oscillator fit keeps Sparse, since it must run as bench model runs it, and the loop bench's KLU trial stopped at
 ff_cold on the varactor's expression, which the settling deck does not hold.
