@@ -120,8 +120,8 @@ and only periods run wholly at trtol 1 count towards the two held periods.
 One ppm over a modulator period is 1 ps of phase at the detector, so the timing of the detector and pump must be
 that accurate in the held periods. At trtol 7 the settled periods scatter by about 1.5 ppm whatever the step and the
 divider view, while the earlier periods, where the error is tens of ppm, need no such accuracy and cost half as much
-a period. The mean phase at trtol 7 also sits about 20 ps from the one at the finer trtol, so the first period after
-the switch reads about -18 ppm at tt. That step decays within two periods, and the figure is set mostly by what is
+a period. The mean phase at trtol 7 also sits 8 to 20 ps from the one at the finer trtol, so the first period after
+the switch reads -8 to -18 ppm. That step decays within one or two periods, and the figure is set mostly by what is
 left of it, so a figure below 1 ppm says that the loop holds.
 
 The settings were first chosen from the runs below, all at tt with the fit table of one bench run (band 14,
@@ -207,6 +207,11 @@ moved period 1 by 10 ppm, and left the NAND's output without its load, so the wi
 output. The window view moved period 1 by 3.3 ppm against D. A constant load or coupling at the detector only
 shifts the phase that the loop settles to, while the held periods measure a frequency, and the view was kept.
 Neither F nor G cut the iterations, and neither was kept.
+
+The held figure depends on the period in which the switch falls and on the path before it, so every change to the
+deck moves it by tenths of a ppm, and the 0.1 ppm bound of the earlier comparisons was not applied to these
+changes. At tt it went from 0.268 ppm (commit 7f79b5a) to 0.154 ppm with bench model's table, KLU and the idle
+views, and to 0.499 ppm with the window view, which moved the switch from period 8 to period 9 (Results).
 
 The oscillator fit keeps Sparse, since it must run as bench model runs it, and the loop bench's KLU trial stopped at
 ff_cold on the varactor's expression, which the settling deck does not hold.
