@@ -520,12 +520,13 @@ def loaded_measure(path, vdd, settle=SETTLE_TIME):
     }
 
 
-def fit_oscillator(env, runner, target, time_step, alongside=None, rails=False):
+def fit_oscillator(env, runner, target, time_step, alongside=None, rails=False, varactor_run=True):
     """Band and tuning table for the target, from the oscillator loaded as in the loop deck.
 
     alongside(band, vtune) may give one more (name, deck) to run beside the last table points, at the lock point
     estimated before them. With rails set the table reaches from rail to rail, or as near as the loaded oscillator
-    runs, with more points where the curve bends.
+    runs, with more points where the curve bends. Without varactor_run the varactor is not run, and c_fixed,
+    c_var_centre and tune_c are None.
     """
     vdd = env["vdd"]
     low, high = WINDOW[0] * vdd, WINDOW[1] * vdd
@@ -569,7 +570,8 @@ def fit_oscillator(env, runner, target, time_step, alongside=None, rails=False):
     print(f"  tank {c_zero * 1e15:.1f} fF at band 0 and {c_unit * 1e15:+.2f} fF a band: band {band}", flush=True)
 
     # Bracket the lock point, and move to a neighbour band whose lock point the tank equation puts nearer mid-window
-    varactor = [("fit_varactor", varactor_deck(env, vdd / 2, common))]
+    varactor = [("fit_varactor", varactor_deck(env, vdd / 2, common))] if varactor_run else []
+    c_var = None
     brackets = {}
     for attempt in range(BAND_SHIFTS + 1):
         print(f"fit oscillator: bracket in band {band}", flush=True)
@@ -637,7 +639,7 @@ def fit_oscillator(env, runner, target, time_step, alongside=None, rails=False):
           flush=True)
 
     # Split the constant part between the fixed tank and the varactor at mid-window
-    c_fixed = c_zero - c_var
+    c_fixed = None if c_var is None else c_zero - c_var
     return {
         "band": band,
         "vtune": vtune,
@@ -648,7 +650,7 @@ def fit_oscillator(env, runner, target, time_step, alongside=None, rails=False):
         "c_fixed": c_fixed,
         "c_unit": c_unit,
         "c_var_centre": c_var,
-        "tune_c": varactor_table(frequencies, band, inductance, c_fixed, c_unit),
+        "tune_c": None if c_var is None else varactor_table(frequencies, band, inductance, c_fixed, c_unit),
         "estimate": estimate,
         "preset": preset,
         "presets": presets,
