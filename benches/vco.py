@@ -24,6 +24,7 @@ TARGET = (2.34e9, 2.46e9)
 KICK = 0.05
 GAIN_TARGET = 2.446e9
 GAIN_OFFSETS = (-0.25, 0.0, 0.25)
+GAIN_FRACTIONS = (0.3, 0.4, 0.5, 0.6, 0.7)
 GAIN_DELTA = 0.05
 GAIN_STOP = 9e-9
 GAIN_SETTLED = 4e-9
@@ -217,9 +218,17 @@ def measure_bands(workdir, vdd):
     return results
 
 
+def gain_centres(vdd):
+    """Offsets from mid-window, then the shares of the supply that the gain ratio spans, each voltage once."""
+    centres = [0.5 * vdd + offset for offset in GAIN_OFFSETS]
+    for fraction in GAIN_FRACTIONS:
+        if all(abs(fraction * vdd - centre) > 1e-6 for centre in centres):
+            centres.append(fraction * vdd)
+    return centres
+
+
 def gain_points(vdd):
-    centre = 0.5 * vdd
-    return [centre + offset + side * GAIN_DELTA for offset in GAIN_OFFSETS for side in (-1, 1)]
+    return [centre + side * GAIN_DELTA for centre in gain_centres(vdd) for side in (-1, 1)]
 
 
 def gain_deck(env, code, common):
@@ -254,10 +263,10 @@ def loaded_gain(env, workdir, code, common):
             frequencies.append(vco_measure.frequency(trace["time"], trace["tank_p"] - trace["tank_n"], GAIN_SETTLED))
         except vco_measure.MeasureError as error:
             raise spice.SimulationError(f"loaded band {code}, vtune {vtune:.3f} V: {error}") from None
-    gains = []
-    for index in range(len(GAIN_OFFSETS)):
+    gains = {}
+    for index, centre in enumerate(gain_centres(env["vdd"])):
         low, high = 2 * index, 2 * index + 1
-        gains.append(vco_measure.slope(points[low], frequencies[low], points[high], frequencies[high]))
+        gains[round(centre, 6)] = vco_measure.slope(points[low], frequencies[low], points[high], frequencies[high])
     centre = 0.5 * (frequencies[2] + frequencies[3])
     return gains, centre
 
@@ -601,8 +610,16 @@ def main():
     gains, centre_frequency = loaded_gain(env, workdir, code, values["tank_dc"])
     print(f"kvco_loaded_band = {code}")
     print(f"f_loaded_centre_ghz = {centre_frequency / 1e9:.4f}")
-    for name, gain in zip(("low", "centre", "high"), gains):
-        print(f"kvco_loaded_{name}_mhz_per_v = {gain / 1e6:.2f}")
+    for name, offset in zip(("low", "centre", "high"), GAIN_OFFSETS):
+        print(f"kvco_loaded_{name}_mhz_per_v = {gains[round(0.5 * vdd + offset, 6)] / 1e6:.2f}")
+
+    # Compare the loaded gain across the window
+    spread = [gains[round(fraction * vdd, 6)] for fraction in GAIN_FRACTIONS]
+    for fraction, gain in zip(GAIN_FRACTIONS, spread):
+        print(f"kvco_loaded_{round(100 * fraction):03d}_mhz_per_v = {gain / 1e6:.2f}")
+    ratio, largest, least = vco_measure.gain_ratio(spread)
+    print(f"  largest gain at {GAIN_FRACTIONS[largest]:.2f} of the supply, least at {GAIN_FRACTIONS[least]:.2f}")
+    print(f"kvco_loaded_ratio = {ratio:.3f}", flush=True)
 
     # Count the prescaler output in the top band
     window_ns = WINDOW_CYCLES * REFERENCE_PERIOD * 1e9

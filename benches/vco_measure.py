@@ -110,6 +110,23 @@ def slope(low_v, low_f, high_v, high_f):
     return (high_f - low_f) / (high_v - low_v)
 
 
+def gain_ratio(gains):
+    """Largest tuning gain over the least, with the positions of both.
+
+    Every gain must be finite and of one sign, because a gain through zero leaves the loop without control.
+    """
+    values = np.asarray(gains, dtype=float)
+    if values.ndim != 1 or values.size < 2:
+        raise MeasureError(f"a row of two gains or more is needed, got shape {values.shape}")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("gains are not all finite")
+    magnitude = np.abs(values)
+    if np.any(magnitude == 0) or not (np.all(values > 0) or np.all(values < 0)):
+        raise MeasureError("gains change sign or reach zero")
+    largest, least = int(np.argmax(magnitude)), int(np.argmin(magnitude))
+    return float(magnitude[largest] / magnitude[least]), largest, least
+
+
 def nearest_band(frequencies, target):
     """Code whose frequency lies nearest target."""
     column = np.asarray(frequencies, dtype=float)

@@ -20,6 +20,7 @@ from vco_measure import (  # noqa: E402
     quality_factor,
     slope,
 )
+from vco_measure import gain_ratio  # noqa: E402
 from spice import SimulationError, read_wrdata  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -173,6 +174,39 @@ def test_slope_rejects_swapped_or_bad_points():
         slope(0.9, 2.44e9, 0.9, 2.45e9)
     with pytest.raises(MeasureError, match="finite"):
         slope(0.85, np.nan, 0.95, 2.44e9)
+
+
+def test_gain_ratio_from_a_curved_tuning_law():
+    print("f = 2.44 GHz + 40 MHz/V (v - 0.9) + 20 MHz/V^2 (v - 0.9)^2, slopes 50 mV either side of five points")
+    def tuning(volts):
+        return 2.44e9 + 40e6 * (volts - 0.9) + 20e6 * (volts - 0.9) ** 2
+    centres = [0.54, 0.72, 0.9, 1.08, 1.26]
+    gains = [slope(v - 0.05, tuning(v - 0.05), v + 0.05, tuning(v + 0.05)) for v in centres]
+    assert gains[0] == pytest.approx(25.6e6) and gains[-1] == pytest.approx(54.4e6)
+    ratio, largest, least = gain_ratio(gains)
+    assert ratio == pytest.approx(54.4 / 25.6)
+    assert (largest, least) == (4, 0)
+
+
+def test_gain_ratio_worst_in_either_order():
+    print("largest and least picked from unequal gains, rising and falling")
+    gains = [31e6, 44e6, 22e6, 40e6, 35e6]
+    assert gain_ratio(gains) == (pytest.approx(2.0), 1, 2)
+    assert gain_ratio(gains[::-1]) == (pytest.approx(2.0), 3, 2)
+
+
+def test_gain_ratio_falling_curve():
+    print("a tuning curve that falls with vtune gives the same ratio")
+    assert gain_ratio([-20e6, -30e6, -35e6])[0] == pytest.approx(1.75)
+
+
+def test_gain_ratio_rejects_bad_rows():
+    print("one gain, a gap, a sign change, a zero and text fail")
+    for gains in ([40e6], [], [40e6, np.nan, 30e6], [40e6, -5e6, 30e6], [40e6, 0.0], [[40e6, 30e6]]):
+        with pytest.raises(MeasureError):
+            gain_ratio(gains)
+    with pytest.raises(ValueError):
+        gain_ratio(["40", "thirty"])
 
 
 def test_nearest_band_either_order():
