@@ -31,12 +31,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=CC2 model=cap_mim_m3_1 W=13 L
 C {devices/lab_pin.sym} 1200 -30 0 1 {name=l9 sig_type=std_logic lab=tank_n}
 C {devices/lab_pin.sym} 1200 30 0 1 {name=l10 sig_type=std_logic lab=gate1_n}
 T {matches CC1} 1240 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1600 0 0 0 {name=RG1 L=11 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 0 0 0 {name=RG1 L=9.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 -30 0 1 {name=l11 sig_type=std_logic lab=gate1_p}
 C {devices/lab_pin.sym} 1600 30 0 1 {name=l12 sig_type=std_logic lab=bias1}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l13 sig_type=std_logic lab=vss}
-T {L: 12 kOhm, scaled from 10 kOhm with the section's size, so the gate settles in about 6 ns and the loss stays near 1 % of the tank Q} 1640 -70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2000 0 0 0 {name=RG2 L=11 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {L: 10.4 kOhm. With the coupling capacitor and varactor the gate settles in about 6 ns after the tank common mode or vtune moves} 1640 -70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 0 0 0 {name=RG2 L=9.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 -30 0 1 {name=l14 sig_type=std_logic lab=gate1_n}
 C {devices/lab_pin.sym} 2000 30 0 1 {name=l15 sig_type=std_logic lab=bias1}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l16 sig_type=std_logic lab=vss}
@@ -60,12 +60,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 300 0 0 {name=CC4 model=cap_mim_m3_1 W=9.
 C {devices/lab_pin.sym} 1200 270 0 1 {name=l25 sig_type=std_logic lab=tank_n}
 C {devices/lab_pin.sym} 1200 330 0 1 {name=l26 sig_type=std_logic lab=gate2_n}
 T {matches CC3} 1240 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1600 300 0 0 {name=RG3 L=22 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 300 0 0 {name=RG3 L=19 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 270 0 1 {name=l27 sig_type=std_logic lab=gate2_p}
 C {devices/lab_pin.sym} 1600 330 0 1 {name=l28 sig_type=std_logic lab=bias2}
 C {devices/lab_pin.sym} 1580 300 0 0 {name=l29 sig_type=std_logic lab=vss}
-T {L: 23 kOhm, the same gate time constant as section 1} 1640 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2000 300 0 0 {name=RG4 L=22 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {L: 20 kOhm, twice section 1 for half its capacitance, the same gate time constant} 1640 230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 300 0 0 {name=RG4 L=19 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 270 0 1 {name=l30 sig_type=std_logic lab=gate2_n}
 C {devices/lab_pin.sym} 2000 330 0 1 {name=l31 sig_type=std_logic lab=bias2}
 C {devices/lab_pin.sym} 1980 300 0 0 {name=l32 sig_type=std_logic lab=vss}
@@ -89,12 +89,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 600 0 0 {name=CC6 model=cap_mim_m3_1 W=12
 C {devices/lab_pin.sym} 1200 570 0 1 {name=l41 sig_type=std_logic lab=tank_n}
 C {devices/lab_pin.sym} 1200 630 0 1 {name=l42 sig_type=std_logic lab=gate3_n}
 T {matches CC5} 1240 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1600 600 0 0 {name=RG5 L=12.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1600 600 0 0 {name=RG5 L=9.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 570 0 1 {name=l43 sig_type=std_logic lab=gate3_p}
 C {devices/lab_pin.sym} 1600 630 0 1 {name=l44 sig_type=std_logic lab=bias3}
 C {devices/lab_pin.sym} 1580 600 0 0 {name=l45 sig_type=std_logic lab=vss}
-T {L: 13.6 kOhm, the same gate time constant as section 1} 1640 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2000 600 0 0 {name=RG6 L=12.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {L: 10.4 kOhm, as RG1, so this section settles as fast as the single section did at ss_hot} 1640 530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 600 0 0 {name=RG6 L=9.5 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 570 0 1 {name=l46 sig_type=std_logic lab=gate3_n}
 C {devices/lab_pin.sym} 2000 630 0 1 {name=l47 sig_type=std_logic lab=bias3}
 C {devices/lab_pin.sym} 1980 600 0 0 {name=l48 sig_type=std_logic lab=vss}

@@ -32,15 +32,41 @@ xvaractor tank_p tank_n vtune vdd 0 en vco_varactor
 .control
 set num_threads=1
 run
-let excess = 100 * (v(xvaractor.gate_p) - v(xvaractor.gate_p)[0]) / 0.05
-let bias_excess = 100 * (v(xvaractor.bias) - v(xvaractor.bias)[0]) / 0.05
-meas tran excess_peak max excess from=20n to=520n
-meas tran excess_5ns find excess at=26n
-meas tran excess_10ns find excess at=31n
-meas tran excess_30ns find excess at=51n
-meas tran excess_100ns find excess at=121n
-meas tran excess_300ns find excess at=321n
-meas tran bias_peak max bias_excess from=20n to=520n
-meas tran gate_bias find v(xvaractor.gate_p) at=19n
+
+* Section 1
+let excess1 = 100 * (v(xvaractor.gate1_p) - v(xvaractor.gate1_p)[0]) / 0.05
+let bias_excess1 = 100 * (v(xvaractor.bias1) - v(xvaractor.bias1)[0]) / 0.05
+meas tran gate1_bias find v(xvaractor.gate1_p) at=19n
+meas tran excess1_peak max excess1 from=20n to=520n
+meas tran excess1_5ns find excess1 at=26n
+meas tran excess1_10ns find excess1 at=31n
+meas tran excess1_30ns find excess1 at=51n
+meas tran excess1_100ns find excess1 at=121n
+meas tran excess1_300ns find excess1 at=321n
+meas tran bias1_peak max bias_excess1 from=20n to=520n
+
+* Section 2
+let excess2 = 100 * (v(xvaractor.gate2_p) - v(xvaractor.gate2_p)[0]) / 0.05
+let bias_excess2 = 100 * (v(xvaractor.bias2) - v(xvaractor.bias2)[0]) / 0.05
+meas tran gate2_bias find v(xvaractor.gate2_p) at=19n
+meas tran excess2_peak max excess2 from=20n to=520n
+meas tran excess2_5ns find excess2 at=26n
+meas tran excess2_10ns find excess2 at=31n
+meas tran excess2_30ns find excess2 at=51n
+meas tran excess2_100ns find excess2 at=121n
+meas tran excess2_300ns find excess2 at=321n
+meas tran bias2_peak max bias_excess2 from=20n to=520n
+
+* Section 3
+let excess3 = 100 * (v(xvaractor.gate3_p) - v(xvaractor.gate3_p)[0]) / 0.05
+let bias_excess3 = 100 * (v(xvaractor.bias3) - v(xvaractor.bias3)[0]) / 0.05
+meas tran gate3_bias find v(xvaractor.gate3_p) at=19n
+meas tran excess3_peak max excess3 from=20n to=520n
+meas tran excess3_5ns find excess3 at=26n
+meas tran excess3_10ns find excess3 at=31n
+meas tran excess3_30ns find excess3 at=51n
+meas tran excess3_100ns find excess3 at=121n
+meas tran excess3_300ns find excess3 at=321n
+meas tran bias3_peak max bias_excess3 from=20n to=520n
 .endc
 .end
