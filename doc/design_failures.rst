@@ -56,6 +56,16 @@ Oscillator
        loaded-gain deck after the band figures
      - Not found. The deck was still running when the time-out stopped it
      - None yet, listed for the crossings
+   * - Loaded gain 11.0 MHz/V 0.25 V below mid-window and 41.8 MHz/V 0.25 V above at ff_cold
+     - One varactor section at a fixed 0.78 of the supply. Its steepest point moves about 0.1 V with process, and the
+       curve is sharper in the cold
+     - Three sections biased at 0.40, 0.68 and 0.96 of the supply, whose slopes overlap across the window. Gain ratio
+       from 0.3 to 0.7 of the supply 1.07 at tt, 1.22 at ss_hot and 1.19 at ff_cold
+   * - counter_errors 1 at ss_hot (20 counted against 19) after the varactor change
+     - Band 0 at 0.75 of the supply moved to 2.584 GHz, and the counter run's window closed 43 ps before a ps_out
+       edge, inside the 70 ps in which the window sample may take that edge
+     - None in the oscillator. The counter run needs a window phase that keeps both edges clear of ps_out edges, as
+       the hold run already has
 
 Divider
 -------

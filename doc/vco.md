@@ -1,8 +1,8 @@
 # Oscillator
 
-The oscillator is a complementary LC oscillator. An NMOS cross-coupled pair and a PMOS cross-coupled pair drive the tank nodes `tank_p` and `tank_n`, and a PMOS tail source feeds the PMOS pair from vdd. The tank holds the coil, a varactor pair tuned by `vtune`, a fixed MIM capacitor and a 5-bit bank of switched MIM capacitors. A buffer turns each tank node into a full-swing CMOS clock.
+The oscillator is a complementary LC oscillator. An NMOS cross-coupled pair and a PMOS cross-coupled pair drive the tank nodes `tank_p` and `tank_n`, and a PMOS tail source feeds the PMOS pair from vdd. The tank holds the coil, a varactor of three sections tuned by `vtune`, a fixed MIM capacitor and a 5-bit bank of switched MIM capacitors. A buffer turns each tank node into a full-swing CMOS clock.
 
-`spice/vco.spice` connects the coil model and the four leaf cells and adds wire estimates on the tank, `vtune` and both clocks. The four cells contain 71 kit devices (35 transistors, 2 varactors, 17 MIM capacitors and 17 poly resistors, counting a device with a multiplier once). The coil is six SPICE elements and is never drawn.
+`spice/vco.spice` connects the coil model and the four leaf cells and adds wire estimates on the tank, `vtune` and both clocks. The four cells contain 87 kit devices (35 transistors, 6 varactors, 23 MIM capacitors and 23 poly resistors, counting a device with a multiplier once). The coil is six SPICE elements and is never drawn.
 
 ```
           vdd
@@ -48,26 +48,42 @@ The start-up figure is gm·Rp = (gm,n + gm,p)/2 · Rp, with the transconductance
 
 The coil model (`spice/coil.spice`) is 2.5 nH differential in series with 3.31 ohm. The series resistor has `tc1=0.0035` from 27 C, and each end has 40 fF to a 300 ohm substrate resistance. Its differential Q is 11.0 at 2.4 GHz and 27 C.
 
-`cells/vco_varactor.sch` holds two `cap_var_lvt` of W = 6 um, L = 0.5 um, VM = 3. Note that the kit's symbol writes VM both as the model's own multiplier and as the instance multiplier m, so the capacitance grows with the square of VM (nine units here). The well is on `vtune`, so the frequency rises with `vtune`. Each gate is coupled to its tank node by a 14 um square MIM capacitor and biased through 10 kohm from `bias`, a `res_high_po_1p41` divider at 0.78 of the supply. The divider draws 0.3 mA and has a source resistance of about 1.2 kohm. It is filtered by a 45 um square MIM capacitor (about 4.4 pF) and switched off by MEN (W = 40 um, L = 0.5 um) with `en`. The substrate pins go to `vss`.
+`cells/vco_varactor.sch` holds three sections. Each section is a pair of `cap_var_lvt` of L = 0.5 um, one for each tank node, with the well on `vtune`, so the frequency rises with `vtune`. Each gate is coupled to its tank node by a MIM capacitor of about twice the section's largest capacitance and biased through a `res_high_po_0p35` resistor from its own tap of a bias ladder. The substrate pins go to `vss`. Note that the kit's symbol writes VM both as the model's own multiplier and as the instance multiplier m, so the capacitance grows with the square of VM. The table counts units of W = 6 um at VM = 1.
 
-The bias sets the gate-to-well voltage independently of the tank's common mode, which moves by about 0.15 V between the operating point and full swing and from corner to corner. Because the window is a fixed share of the supply, a ratio of the supply puts the varactor's steepest point at mid-window at every corner. The model's transition voltage moves by 0.11 V either way between ss and ff, so the steepest point lands about 0.1 V below mid-window at ss_hot and about 0.1 V above it at ff_cold.
+| Section | Devices | Gate bias | Varactor | Units | Coupling capacitor | Gate resistor |
+|---|---|---|---|---|---|---|
+| 1 | C1, C2, CC1, CC2, RG1, RG2 | `bias1`, 0.40 vdd | W = 5.4 um, VM = 3 | 8.1 | 13 um square | 10.4 kohm |
+| 2 | C3, C4, CC3, CC4, RG3, RG4 | `bias2`, 0.68 vdd | W = 6 um, VM = 2 | 4 | 9.5 um square | 20 kohm |
+| 3 | C5, C6, CC5, CC6, RG5, RG6 | `bias3`, 0.96 vdd | W = 4.8 um, VM = 3 | 7.2 | 12.5 um square | 10.4 kohm |
 
-The 10 kohm gate resistors are chosen for speed, not only for loss. When the oscillation builds up, the tank's common mode falls and the coupling capacitor carries that step onto the gate. With 260 kohm and 30 um coupling capacitors the gate took 0.5 us to return, and the 8 ns band runs read a curve shifted by 0.18 V. With 10 kohm it returns in about 5 ns, and the resistors cost about 1 % of the tank's Q.
+The ladder runs from vdd through RL1 (240 ohm, `res_high_po_5p73`), RL2 and RL3 (1.68 kohm each) and RL4 (2.35 kohm, all three `res_high_po_1p41`) to MEN (W = 40 um, L = 0.5 um), which `en` turns off. It draws 0.3 mA, and every tap sees a source resistance of at most 1.5 kohm. CB1, CB2 and CB3 (40, 30 and 25 um square MIM, about 3.5, 2.0 and 1.4 pF) filter the taps in proportion to the gates that they hold. `bias3` sits 240 ohm below vdd and needs the least.
 
-The bias node must also be stiff, because the gates follow `vtune`. A step on `vtune` couples onto each gate through the varactor, in the ratio of the varactor's capacitance (about 0.17 pF) to the gate's total (about 0.6 pF). The gate's excess then drains through its 10 kohm into `bias`. With the former divider (xhigh_po, about 130 kohm of source resistance, 1.8 pF) that charge held `bias` up for a few hundred nanoseconds, so the oscillator's gain on the loop's time scale was 33.5 MHz/V against a static 39.7 MHz/V at tt. The loop bench then left 2.8 points more of a step than the linear loop built from the static curve. With 1.2 kohm and 4.4 pF the charge moves `bias` by less than 3 % of the step and leaves it within a few nanoseconds, so the gate returns with its own 10 kohm time constant of about 6 ns. The loop bench at tt (schematic) now leaves 82.56 % of its step against 80.86 % in the linear loop, 1.7 points apart, and the model agrees within 10.5 %. The divider's thermal noise at the gates (about 4.4 nV/√Hz) stays well below that of the 10 kohm gate resistors (12.9 nV/√Hz), and the tank's Q is unchanged, because `bias` is a virtual ground for the differential swing.
+A single section's capacitance follows a tanh of its gate-to-well voltage, and under the tank's swing its large-signal curve is steepest with the gate about 0.28 of the supply above the well. One section at a fixed 0.78 of the supply gave 11.0 MHz/V 0.25 V below mid-window and 41.8 MHz/V 0.25 V above at ff_cold, because the model's transition voltage moves by about 0.1 V with process and the curve is sharper in the cold. The three biases place the sections' steepest points near 0.12, 0.40 and 0.68 of the supply, so the outer sections' slopes overlap across the window and the small middle section fills the dip between them. The biases are shares of the supply, like the window, so the curve moves with the window from corner to corner. The sizes were chosen from the single section's curve, measured on the oscillator at each corner in transients outside the bench (`vtune` from 0 to 1.4 times the supply), shifted by each bias and added, and then checked on the vco bench.
 
-You can see the settling with `ngspice -b scripts/varactor_step.spice` from the project root after `make netlists`. The deck steps `vtune` by 50 mV at mid-window with a 1 ns edge through 1 kohm. The varactor cell is loaded by the coil model, the bank at band 16 and the tank's wire estimates, and a 0.9 V source through 20 ohm on each tank node stands in for the core, which holds the tank's common mode. The gate's excess is its move from its DC level as a share of the step. The table gives the schematic's figures at tt, before and after the divider change. At ss_hot and ff_cold (hand copies of the deck with the corner's supply and temperature) the new cell's excess is 7.0 and 11.3 % at 10 ns and 0.7 and 1.4 % at 30 ns.
+The bias sets the gate-to-well voltage independently of the tank's common mode, which moves by about 0.15 V between the operating point and full swing and from corner to corner. The gate resistors are chosen for speed, not only for loss. When the oscillation builds up, the tank's common mode falls and the coupling capacitor carries that step onto the gate. With 260 kohm and 30 um coupling capacitors an earlier single section took 0.5 us to return, and the 8 ns band runs read a curve shifted by 0.18 V. Each section's resistor is sized with its capacitance, so every gate returns with a time constant of about 6 ns.
 
-| Time after the step | Gate excess before | Gate excess after | `bias` excess after |
+The taps must also be stiff, because the gates follow `vtune`. A step on `vtune` couples onto each gate through its varactor, and the gate's excess then drains through its resistor into the tap. With the earlier divider (xhigh_po, about 130 kohm of source resistance, 1.8 pF) that charge held the bias up for a few hundred nanoseconds, so the oscillator's gain on the loop's time scale was 33.5 MHz/V against a static 39.7 MHz/V at tt. The ladder's taps move by at most 2.9 % of the step and recover within a few nanoseconds, so each gate settles with its own time constant and the loop, whose bandwidth is about 1 MHz, sees the static gain. The ladder's thermal noise at the taps (about 5 nV/√Hz) stays below that of the gate resistors (13 to 18 nV/√Hz), and the tank's Q does not depend on it, because each tap is a virtual ground for the differential swing.
+
+You can see the settling with `ngspice -b scripts/varactor_step.spice` from the project root after `make netlists`. The deck steps `vtune` by 50 mV at mid-window with a 1 ns edge through 1 kohm. The varactor cell is loaded by the coil model, the bank at band 16 and the tank's wire estimates, and a source at half the supply through 20 ohm on each tank node stands in for the core, which holds the tank's common mode. A gate's excess is its move from its DC level as a share of the step. The table gives the slowest of the three gates at each time, from the deck at tt and from copies of it at ss_hot and ff_cold that include the corner's header and set its supply, all on the schematic of commit 719aae9. The single section's figures are those that this document gave for the deck before the change.
+
+| Time after the step | tt | ss_hot | ff_cold | Single section, tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| peak (near 1.6 ns) | 28.6 % | 25.9 % | 30.9 % | 29.1 % | | |
+| 5 ns | 14.9 % | 14.8 % | 14.3 % | 17.1 % | | |
+| 10 ns | 6.4 % | 7.2 % | 6.0 % | 9.5 % | 7.0 % | 11.3 % |
+| 30 ns | 0.38 % | 0.43 % | 0.27 % | 1.0 % | 0.7 % | 1.4 % |
+| 100 ns | 0.00 % | 0.00 % | 0.00 % | 0.0 % | | |
+| largest tap move | 2.2 % | 1.4 % | 2.9 % | 2.7 % | | |
+
+The gate-to-well voltage is largest in section 3 with `vtune` low. `python3 scripts/varactor_voltage.py HEADER NETLIST --vdd V` runs bands 0 and 31 at 0, 0.25, 0.75 and 1 times the supply and prints each section's range over the settled cycles. You give it the header and the cell netlist that a vco bench run leaves in `build/signoff/nicfracn.sim.vco/spec/vco/CORNER/`. Inside the tuning window every section stays within the kit's 2.0 V, but with `vtune` at ground section 3 reaches more than that (see Limitations).
+
+| Corner | Inside the window (0.25 to 0.75 vdd) | `vtune` at ground | `vtune` at vdd |
 |---|---|---|---|
-| peak (near 1.6 ns) | 29.2 % | 29.1 % | 2.7 % at its peak |
-| 5 ns | 19.6 % | 17.1 % | |
-| 10 ns | 15.5 % | 9.5 % | |
-| 30 ns | 13.2 % | 1.0 % | |
-| 100 ns | 11.0 % | 0.0 % | |
-| 300 ns | 6.6 % | 0.0 % | |
+| tt | -1.31 to +1.62 V | +2.07 V (section 3, band 0) | -1.77 V (section 1, band 0) |
+| ss_hot | -1.19 to +1.52 V | +1.94 V (section 3, band 0) | -1.62 V (section 1, band 0) |
+| ff_cold | -1.37 to +1.70 V | +2.18 V (section 3, band 0) | -1.85 V (section 1, band 0) |
 
-Before the change `bias` itself rose by 13.3 % of the step and decayed over several hundred nanoseconds.
+The figures are from `scripts/varactor_voltage.py` on the header and netlist of each corner's vco bench run of commit 719aae9 (schematic). The single section at 0.78 of the supply would see about 1.9 V with `vtune` at ground at ff_cold, an estimate from its 1.47 V bias and the same swing on its gate.
 
 `cells/vco_bank.sch` holds CFIX (19 um square, about 0.72 pF across the tank) and one unit of 4.9 um square MIM on each tank node per LSB, switched by an NMOS of W = 20 um, L = 0.25 um between the two bottom plates. Bit k uses 2^k units and 2^k switches, so the steps stay binary. Each bit has a minimum inverter that drives `off` with the inverse of the bit, and two 500 kohm poly resistors from `off` to the bit's plates. A bit at 1 therefore holds its plates at ground under a conducting switch, and a bit at 0 holds them at vdd, where the switch's junctions stay reverse biased over the whole swing. No plate floats, so no deck needs a `.nodeset` on the bank. The largest bit's plates settle with a time constant of about 0.5 us after a band change, well within a search step of 2.56 us.
 
@@ -77,7 +93,7 @@ Before the change `bias` itself rose by 13.3 % of the step and decayed over seve
 
 ## Operating point
 
-Three switches in the oscillator are longer than the kit's minimum: the bank switches, the buffer footers and the varactor divider's MEN. In the ff and cold models, a `nfet_01v8` of 0.15 um that is fully on with little or no drain current stops ngspice's Newton iteration. A single such switch on a 600 kohm load fails the plain iteration at ff_cold, while the same switch at 0.5 um converges. A bank bit at 1 leaves its switch exactly in that state, with both plates at ground. With several bits set, the loop deck then failed gmin and source stepping at ff_cold and fell back to the transient operating point, which ignores every `.ic`. At 0.25 um the bank switches give a unit an on-state Q of about 45 at tt against 62 at 0.15 um, from a small-signal run of one unit at 2.4 GHz, and leave its capacitance unchanged. The footers are 10 um wide at 0.25 um, so they keep the on resistance of the former 6 um switch.
+Three switches in the oscillator are longer than the kit's minimum: the bank switches, the buffer footers and the varactor ladder's MEN. In the ff and cold models, a `nfet_01v8` of 0.15 um that is fully on with little or no drain current stops ngspice's Newton iteration. A single such switch on a 600 kohm load fails the plain iteration at ff_cold, while the same switch at 0.5 um converges. A bank bit at 1 leaves its switch exactly in that state, with both plates at ground. With several bits set, the loop deck then failed gmin and source stepping at ff_cold and fell back to the transient operating point, which ignores every `.ic`. At 0.25 um the bank switches give a unit an on-state Q of about 45 at tt against 62 at 0.15 um, from a small-signal run of one unit at 2.4 GHz, and leave its capacitance unchanged. The footers are 10 um wide at 0.25 um, so they keep the on resistance of the former 6 um switch.
 
 With these lengths, hand decks of the loop deck's top level with the pump off reached their operating point by gmin stepping in every case below, each at 0.3, 0.5 and 0.7 times the supply. No oscillator deck needs a `.nodeset` or a shunt option.
 
@@ -93,7 +109,7 @@ Note that the varactor model reports "out of range for cosh" whenever an iterate
 
 You run the bench with `signoff sim signoff/nicfracn.toml vco --corner tt` from the project root. `benches/vco.py` measures the coil's impedance at 2.4 GHz by AC analysis, takes the core's operating point, and then runs every band at 0.25 and 0.75 times the supply in one ngspice session, plus the centre band (code 16) at 0.375, 0.5 and 0.625 for its gain and power. The tuning curve is monotonic, so the two ends of the window bound each band. Each transient is 8 ns at 7 ps steps with trap integration. The tank starts 0.1 V apart about its own DC level, and the frequency comes from the zero crossings of the differential tank voltage after 4 ns. The decks set `reltol=1e-4` and need no `.nodeset`. Note that in DC both buffer stages sit at their trip points, so `ck_div` and `ck_out` rest near mid-rail and every CMOS stage behind them is at high gain. A deck with many latches behind the clocks can then miss its operating point, as the divider deck with a kit flop on `div_clk` did at ff_cold.
 
-The bench then measures the loaded gain. It picks the band whose frequency, averaged over the window's two ends, lies nearest 2.446 GHz and runs it with the loop deck's loads: the divider at ratio 24 with its ratio bits through kit buffers, a `dfrtp_1` clock input on `div_clk`, and `out_buffer` with a `clkbuf_4` input and 100 fF on `clk_out`. The gain at mid-window and 0.25 V either side comes from two 9 ns runs 0.05 V either side of each point, counted after 4 ns.
+The bench then measures the loaded gain. It picks the band whose frequency, averaged over the window's two ends, lies nearest 2.446 GHz and runs it with the loop deck's loads: the divider at ratio 24 with its ratio bits through kit buffers, a `dfrtp_1` clock input on `div_clk`, and `out_buffer` with a `clkbuf_4` input and 100 fF on `clk_out`. The gain at mid-window, 0.25 V either side of it and at 0.3, 0.4, 0.6 and 0.7 of the supply comes from two 9 ns runs 0.05 V either side of each point, counted after 4 ns, all in one ngspice session. The gain ratio is the largest of the five gains from 0.3 to 0.7 of the supply over the least, and the project's row kvco_ratio holds it to at most 2 at every corner. A gain that reaches zero or changes sign fails the bench.
 
 Next, the oscillator in band 0 at 0.75 times the supply clocks the prescaler, with `mc` held low as the counters hold it at ratio 24, and `freq_counter` on `ps_out`. The counters and the retimer stand as 30 fF on `ps_out`, from the 15 um of gate that they put on it. The counter starts from 4088 by initial conditions on each stage, so that every bit toggles when it wraps. `count_window` and `count_clear` come from kit buffers at 0.3 ns after a reference edge. The window is 3 reference cycles (30 ns). The count is read 4 reference cycles after the window closes and compared with the number of `ps_out` rising edges between the window's edges at the cell's input. A clear of 2 reference cycles follows, and the bits still set are counted.
 
@@ -108,6 +124,8 @@ Finally the oscillator in band 0 at 0.75 times the supply clocks `spice/divider.
 | kvco_mhz_per_v | Gain of band 16 between 0.375 and 0.625 times the supply, unloaded |
 | kvco_loaded_band | Band whose frequency, averaged over the window's ends, lies nearest 2.446 GHz |
 | kvco_loaded_low, _centre, _high_mhz_per_v | Loaded gain in that band at mid-window less 0.25 V, at mid-window and plus 0.25 V |
+| kvco_loaded_030 to _070_mhz_per_v | Loaded gain in that band at 0.3, 0.4, 0.5, 0.6 and 0.7 of the supply |
+| kvco_loaded_ratio | Largest over least of those five gains |
 | gm_rp | Start-up gain as defined above |
 | swing_target_min_v | Least peak differential swing of the runs between 2.34 and 2.46 GHz |
 | core_power_mw, vco_power_mw | Tail power and whole supply power in band 16 at mid-window |
@@ -118,42 +136,61 @@ Finally the oscillator in band 0 at 0.75 times the supply clocks `spice/divider.
 
 ## Results
 
-The figures below are from `signoff sim signoff/nicfracn.toml vco` on the schematic netlists, one run at each corner. Each run took about 9 min on a machine whose eight cores were shared with other simulations. The varactor divider's 0.3 mA adds about 0.55 mW to vco_power_mw.
+The figures below are from `signoff sim signoff/nicfracn.toml vco --corner CORNER -j 1` on the schematic netlists of commit 719aae9, one run at each corner. The runs took about 9.5 min at tt, 10 min at ss_hot and 12 min at ff_cold on a machine whose eight cores were shared with other simulations. The ladder's 0.3 mA adds about 0.55 mW to vco_power_mw.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| overlap_min_pct | 43.95 | 28.8 | 51.4 |
-| f_low_ghz | 2.226 | 2.120 | 2.312 |
-| f_high_ghz | 2.688 | 2.605 | 2.751 |
+| overlap_min_pct | 60.78 | 49.86 | 68.29 |
+| f_low_ghz | 2.2003 | 2.0991 | 2.2790 |
+| f_high_ghz | 2.6615 | 2.5844 | 2.7169 |
 | coil_q | 11.01 | 8.25 | 14.29 |
 | divide_errors | 0 | 0 | 0 |
-| kvco_mhz_per_v | 35.7 | 34.4 | 35.4 |
-| kvco_loaded_band | 14 | 8 | 20 |
-| kvco_loaded_low_mhz_per_v | 24.3 | 34.6 | 11.0 |
-| kvco_loaded_centre_mhz_per_v | 41.5 | 37.8 | 35.8 |
-| kvco_loaded_high_mhz_per_v | 29.6 | 22.2 | 41.8 |
+| kvco_mhz_per_v | 38.4 | 35.6 | 42.1 |
+| kvco_loaded_band | 12 | 7 | 17 |
+| kvco_loaded_low_mhz_per_v | 41.9 | 41.8 | 42.9 |
+| kvco_loaded_centre_mhz_per_v | 40.4 | 40.8 | 43.5 |
+| kvco_loaded_high_mhz_per_v | 43.0 | 39.4 | 39.4 |
+| kvco_loaded_030_mhz_per_v | 42.1 | 42.6 | 40.3 |
+| kvco_loaded_040_mhz_per_v | 42.4 | 41.3 | 42.8 |
+| kvco_loaded_050_mhz_per_v | 40.4 | 40.8 | 43.5 |
+| kvco_loaded_060_mhz_per_v | 41.5 | 41.2 | 38.4 |
+| kvco_loaded_070_mhz_per_v | 43.1 | 35.0 | 45.6 |
+| kvco_loaded_ratio | 1.067 | 1.216 | 1.187 |
 | gm_rp | 4.29 | 2.73 | 6.67 |
-| swing_target_min_v | 1.14 | 0.89 | 1.31 |
-| core_power_mw | 4.84 | 4.56 | 5.00 |
-| vco_power_mw | 6.69 | 5.98 | 7.02 |
+| swing_target_min_v | 1.123 | 0.876 | 1.285 |
+| core_power_mw | 4.96 | 4.57 | 5.18 |
+| vco_power_mw | 6.70 | 5.99 | 6.92 |
 | off_current_ua | 20.0 | 20.1 | 20.0 |
-| counter_errors | 0 (20 of 20) | 0 (20 of 20) | 0 (21 of 21) |
+| counter_errors | 0 (20 of 20) | 1 (20 against 19) | 0 (21 of 21) |
 | counter_clear_bits | 0 | 0 | 0 |
-| counter_edge_margin_ps | 99.9 | 252.0 | 191.0 |
+| counter_edge_margin_ps | 428.2 | 43.2 | 272.9 |
+
+The counter's miss at ss_hot is an edge case of the check, not of the oscillator. Band 0 at 0.75 of the supply now runs at 2.584 GHz, and the window closes 43 ps before a `ps_out` rising edge, inside the 70 ps in which the counter's window sample may take that edge (doc/divider.md, Checks in the oscillator bench). With the single section the margin was 252 ps.
 
 The band table at tt, from the same run, in GHz:
 
 | Code | 0.25 vdd | 0.75 vdd |
 |---|---|---|
-| 0 | 2.6552 | 2.6879 |
-| 15 | 2.4203 | 2.4463 |
-| 16 | 2.4060 | 2.4316 |
-| 31 | 2.2258 | 2.2469 |
+| 0 | 2.6160 | 2.6615 |
+| 12 | 2.4295 | 2.4670 |
+| 15 | 2.3890 | 2.4249 |
+| 16 | 2.3751 | 2.4104 |
+| 31 | 2.2003 | 2.2291 |
 
-The step between codes grows with frequency, from 10.4 to 18.8 MHz over the three corners, and each band spans 21 to 37 MHz across the window. The off current is the bench's own 20 uA bias sink, so the oscillator itself draws nothing with `en` low.
+The step between codes grows with frequency, from 10.0 to 18.4 MHz over the three corners, and each band spans 26 to 52 MHz across the window. The off current is the bench's own 20 uA bias sink, so the oscillator itself draws nothing with `en` low.
+
+Before the gate resistors were shortened (commit c25c970, the same sections and biases with 12, 23 and 13.4 kohm), the same runs gave gain ratios of 1.072, 1.222 and 1.196 and the same band, swing and power figures within 0.5 %.
 
 ## Limitations
 
-The gain falls away from its steepest point because the varactor's capacitance follows a tanh of its gate-to-well voltage. At tt it falls to about two thirds of its centre value 0.25 V either side. At ss_hot and ff_cold the steepest point lies about 0.1 V below and above mid-window, so the gain 0.25 V to the other side is 21 MHz/V at ss_hot and 12 MHz/V at ff_cold. The loop should be fitted from the measured gain at the lock point.
+The gain is flat only over the tuning window. Outside it one end section runs out of slope, as the table shows for the bench's oscillator deck with its next stages as capacitance, in the band of the loaded-gain run, stepped by 0.1 of the supply from 0 to the supply. These transients were run outside the bench on the schematic of commit 719aae9, and each gain is the slope between neighbouring points in MHz/V. At ss_hot the gain at 0.7 of the supply is already 15 % under the rest of the window.
 
-The varactor's bias divider follows the supply, so supply noise below the 25 MHz corner of its filter moves the frequency by about 0.78 times the gain per volt of supply.
+| Between (vdd) | 0 and 0.1 | 0.1 and 0.2 | 0.2 to 0.8 | 0.8 and 0.9 | 0.9 and 1 |
+|---|---|---|---|---|---|
+| tt, band 12 | 32.0 | 42.6 | 38.4 to 43.1 | 26.3 | 17.6 |
+| ss_hot, band 7 | 41.1 | 45.1 | 28.8 to 43.5 | 18.2 | 11.3 |
+| ff_cold, band 17 | 17.8 | 36.6 | 40.2 to 47.2 | 37.8 | 26.0 |
+
+With `vtune` near ground, section 3's gate-to-well voltage exceeds the kit's 2.0 V (2.07 V at tt and 2.18 V at ff_cold at 0 V, over 2.0 V below about 0.09 of the supply at ff_cold). Its bias must stay near the supply for the section's slope to reach the top of the window, so only a bias that follows `vtune` down would remove this. In lock `vtune` stays inside the window, so the excess can occur only while acquisition drives `vtune` toward ground.
+
+The ladder follows the supply, so supply noise below the corners of the tap filters (about 30 MHz for `bias1`, 60 MHz for `bias2` and several hundred MHz for `bias3`) moves the frequency by the gain times each tap's share of the supply, about 0.7 times the gain per volt of supply at mid-window.
