@@ -21,7 +21,7 @@ c_wire_tank_p tank_p 0 15f
 c_wire_tank_n tank_n 0 15f
 
 * Step vtune by 50 mV at mid-window with a 1 ns edge through 1 kohm
-vstep step 0 pwl(0 0.9 20n 0.9 21n 0.95)
+vstep step 0 dc 0.9 ac 1 pwl(0 0.9 20n 0.9 21n 0.95)
 rsource step vtune 1k
 c_wire_vtune vtune 0 5f
 
@@ -68,5 +68,9 @@ meas tran excess3_30ns find excess3 at=51n
 meas tran excess3_100ns find excess3 at=121n
 meas tran excess3_300ns find excess3 at=321n
 meas tran bias3_peak max bias_excess3 from=20n to=520n
+* Capacitance that the cell and its wire put on vtune at 1 MHz, as the loop filter sees it
+ac lin 1 1meg 1meg
+let vtune_load = imag((v(step) - v(vtune)) / 1k / v(vtune)) / (2 * pi * 1e6)
+print vtune_load
 .endc
 .end
