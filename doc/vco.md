@@ -75,7 +75,7 @@ You can see the settling with `ngspice -b scripts/varactor_step.spice` from the 
 | 100 ns | 0.00 % | 0.00 % | 0.00 % | 0.0 % | | |
 | largest tap move | 2.2 % | 1.4 % | 2.9 % | 2.7 % | | |
 
-The deck also prints `vtune_load`, the capacitance that the cell and its wire estimate put on `vtune` at 1 MHz with the tank held at half the supply. The loop filter's C3 includes it. At mid-window it is 0.61 pF at tt, 0.50 pF at ss_hot and 0.72 pF at ff_cold, against 0.44, 0.34 and 0.51 pF for the single section (the same AC analysis run outside the bench on the former cell). At 0.3 and 0.7 of the supply the three sections give 0.75 and 0.46 pF at tt, where the single section gave 0.47 and 0.15 pF.
+The deck also prints `vtune_load`, the capacitance that the cell and its wire estimate put on `vtune` at 1 MHz with the tank held at half the supply. The loop filter's C3 includes it. At mid-window it is 0.61 pF at tt, 0.50 pF at ss_hot and 0.72 pF at ff_cold, against 0.44, 0.34 and 0.51 pF for the single section (the same AC analysis run outside the bench on the former cell). At 0.3 and 0.7 of the supply the three sections give 0.76 and 0.47 pF at tt, where the single section gave 0.48 and 0.16 pF.
 
 The gate-to-well voltage is largest in section 3 with `vtune` low. `python3 scripts/varactor_voltage.py HEADER NETLIST --vdd V` runs bands 0 and 31 at 0, 0.25, 0.75 and 1 times the supply and prints each section's range over the settled cycles. You give it the header and the cell netlist that a vco bench run leaves in `build/signoff/nicfracn.sim.vco/spec/vco/CORNER/`. Inside the tuning window every section stays within the kit's 2.0 V, but with `vtune` at ground section 3 reaches more than that (see Limitations).
 
