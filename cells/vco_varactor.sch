@@ -104,7 +104,7 @@ C {sky130_fd_pr/res_high_po_5p73.sym} 0 900 0 0 {name=RL1 L=3 model=res_high_po_
 C {devices/lab_pin.sym} 0 870 0 1 {name=l49 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 0 930 0 1 {name=l50 sig_type=std_logic lab=bias3}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l51 sig_type=std_logic lab=vss}
-T {L: 240 Ohm, 4 % of the ladder. The wide body keeps the short resistor clear of its end resistance} 40 830 0 0 0.2 0.2 {}
+T {L: 240 Ohm, 4 % of the ladder. Wide poly, because the 1.41 um body has 277 Ohm in its contacts alone} 40 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 400 900 0 0 {name=RL2 L=6.1 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 870 0 1 {name=l52 sig_type=std_logic lab=bias3}
 C {devices/lab_pin.sym} 400 930 0 1 {name=l53 sig_type=std_logic lab=bias2}
