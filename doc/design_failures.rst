@@ -59,13 +59,18 @@ Oscillator
    * - Loaded gain 11.0 MHz/V 0.25 V below mid-window and 41.8 MHz/V 0.25 V above at ff_cold
      - One varactor section at a fixed 0.78 of the supply. Its steepest point moves about 0.1 V with process, and the
        curve is sharper in the cold
-     - Three sections biased at 0.40, 0.68 and 0.96 of the supply, whose slopes overlap across the window. Gain ratio
-       from 0.3 to 0.7 of the supply 1.07 at tt, 1.22 at ss_hot and 1.19 at ff_cold
-   * - counter_errors 1 at ss_hot (20 counted against 19) after the varactor change
+     - Three sections biased at 0.40, 0.72 and 0.90 of the supply, whose slopes overlap across the window. The gain
+       ratio from 0.3 to 0.7 of the supply is 1.10 at tt, 1.21 at ss_hot and 1.22 at ff_cold
+   * - The first stepped varactor put 2.07 V at tt and 2.18 V at ff_cold across section 3 with vtune at ground
+     - Its gate sat at 0.96 of the supply and carried about 0.41 V of the tank's swing through a coupling capacitor of
+       twice its capacitance
+     - Section 3 at 0.90 of the supply with a coupling capacitor of 0.8 of its capacitance, which passes about 0.45 of
+       the swing and moves its steepest point closer to its bias. The largest is now 1.92 V, at ff_cold
+   * - counter_errors 1 at ss_hot (20 counted against 19) with the first stepped varactor, in both of its versions
      - Band 0 at 0.75 of the supply moved to 2.584 GHz, and the counter run's window closed 43 ps before a ps_out
-       edge, inside the 70 ps in which the window sample may take that edge
-     - None in the oscillator. The counter run needs a window phase that keeps both edges clear of ps_out edges, as
-       the hold run already has
+       edge (49 ps in the other version), inside the 70 ps in which the window sample may take that edge
+     - None in the oscillator. The final varactor happens to leave 92.5 ps, and the count is exact. The counter run
+       still has no window phase of its own that keeps both edges clear of ps_out edges, as the hold run has
 
 Divider
 -------

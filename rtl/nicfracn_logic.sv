@@ -7,7 +7,7 @@ module nicfracn_logic #(
   parameter logic [15:0] RESET_SEED       = 16'd15,
   parameter logic [9:0]  RESET_LOCK_COUNT = 10'd640,
   parameter logic [5:0]  RESET_DROP_COUNT = 6'd4,
-  parameter logic [95:0] PUMP_TABLE       = {{3{3'd5}}, {29{3'd4}}}
+  parameter logic [95:0] PUMP_TABLE       = {{2{3'd5}}, {30{3'd4}}}
 ) (
   input  logic        rst_n,
 

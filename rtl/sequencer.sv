@@ -9,7 +9,7 @@ module sequencer #(
   parameter logic [5:0]  RESET_DROP_COUNT = 6'd4,
   parameter logic [4:0]  RESET_BAND       = 5'd16,
   parameter logic [2:0]  RESET_PUMP       = 3'b100,
-  parameter logic [95:0] PUMP_TABLE       = {{3{3'd5}}, {29{3'd4}}},
+  parameter logic [95:0] PUMP_TABLE       = {{2{3'd5}}, {30{3'd4}}},
   parameter int          BIAS_WAIT        = 200,
   parameter int          VCO_WAIT         = 100,
   parameter int          PREPARE_WAIT     = 16,

@@ -148,13 +148,13 @@ the top of the window (1.28 V). Note that the model holds the varactor linear be
 the curve flattens this overstates the voltage that the target needs. The search has not been checked at ff_cold, because bench model does not run there yet.
 
 The PUMP code comes from a table indexed by the chosen band, the parameter PUMP_TABLE of nicfracn_logic. The
-default is 3'b100 for bands 0 to 28 and 5 for bands 29 to 31. It follows Icp x Kvco / N against the reference band
+default is 3'b100 for bands 0 to 29 and 5 for bands 30 and 31. It follows Icp x Kvco / N against the reference band
 nearest 2.446 GHz, which holds code 4. Each band's gain is its average over the tuning window in the band tables of
 the vco bench at tt, ss_hot and ff_cold (doc/vco.md, Results), and the table takes the nearest code to the mean of
-the three corners' ratios. From band 0 to band 31, Kvco / N falls by 1.33 times at tt and ff_cold and by 1.17 times
-at ss_hot, less than the square of the frequency (1.37 to 1.48 times), because the tank's swing and with it the
+the three corners' ratios. From band 0 to band 31, Kvco / N falls by 1.30 times at tt and ff_cold and by 1.15 times
+at ss_hot, less than the square of the frequency (1.37 to 1.47 times), because the tank's swing and with it the
 varactor's large-signal curve change from band to band. The bands nearest 2.46 and 2.34 GHz (11 and 20 at tt, 6 and
-14 at ss_hot, 16 and 27 at ff_cold) need 3.95 to 4.37 by that rule, so the whole range
+13 at ss_hot, 16 and 27 at ff_cold) need 3.96 to 4.34 by that rule, so the whole range
 stays on 3'b100.
 
 ### Lock and loss of lock

@@ -48,44 +48,48 @@ The start-up figure is gm·Rp = (gm,n + gm,p)/2 · Rp, with the transconductance
 
 The coil model (`spice/coil.spice`) is 2.5 nH differential in series with 3.31 ohm. The series resistor has `tc1=0.0035` from 27 C, and each end has 40 fF to a 300 ohm substrate resistance. Its differential Q is 11.0 at 2.4 GHz and 27 C.
 
-`cells/vco_varactor.sch` holds three sections. Each section is a pair of `cap_var_lvt` of L = 0.5 um, one for each tank node, with the well on `vtune`, so the frequency rises with `vtune`. Each gate is coupled to its tank node by a MIM capacitor of about twice the section's largest capacitance and biased through a `res_high_po_0p35` resistor from its own tap of a bias ladder. The substrate pins go to `vss`. Note that the kit's symbol writes VM both as the model's own multiplier and as the instance multiplier m, so the capacitance grows with the square of VM. The table counts units of W = 6 um at VM = 1.
+`cells/vco_varactor.sch` holds three sections. Each section is a pair of `cap_var_lvt` of L = 0.5 um, one for each tank node, with the well on `vtune`, so the frequency rises with `vtune`. Each gate is coupled to its tank node by a MIM capacitor and biased through a `res_high_po_0p35` resistor from its own tap of a bias ladder. The substrate pins go to `vss`. Note that the kit's symbol writes VM both as the model's own multiplier and as the instance multiplier m, so the capacitance grows with the square of VM. The table counts units of W = 6 um at VM = 1.
 
 | Section | Devices | Gate bias | Varactor | Units | Coupling capacitor | Gate resistor |
 |---|---|---|---|---|---|---|
-| 1 | C1, C2, CC1, CC2, RG1, RG2 | `bias1`, 0.40 vdd | W = 5.4 um, VM = 3 | 8.1 | 13 um square | 10.4 kohm |
-| 2 | C3, C4, CC3, CC4, RG3, RG4 | `bias2`, 0.68 vdd | W = 6 um, VM = 2 | 4 | 9.5 um square | 20 kohm |
-| 3 | C5, C6, CC5, CC6, RG5, RG6 | `bias3`, 0.96 vdd | W = 4.8 um, VM = 3 | 7.2 | 12.5 um square | 10.4 kohm |
+| 1 | C1, C2, CC1, CC2, RG1, RG2 | `bias1`, 0.40 vdd | W = 6.7 um, VM = 3 | 10 | 14.8 um square | 8.4 kohm |
+| 2 | C3, C4, CC3, CC4, RG3, RG4 | `bias2`, 0.72 vdd | W = 5.1 um, VM = 2 | 3.4 | 8.6 um square | 19 kohm |
+| 3 | C5, C6, CC5, CC6, RG5, RG6 | `bias3`, 0.90 vdd | W = 7.5 um, VM = 3 | 11.3 | 9.8 um square | 6.9 kohm |
 
-The ladder runs from vdd through RL1 (240 ohm, `res_high_po_5p73`), RL2 and RL3 (1.68 kohm each) and RL4 (2.35 kohm, all three `res_high_po_1p41`) to MEN (W = 40 um, L = 0.5 um), which `en` turns off. It draws 0.3 mA, and every tap sees a source resistance of at most 1.5 kohm. CB1, CB2 and CB3 (40, 30 and 25 um square MIM, about 3.5, 2.0 and 1.4 pF) filter the taps in proportion to the gates that they hold. `bias3` sits 240 ohm below vdd and needs the least.
+The coupling capacitors of sections 1 and 2 are about twice the section's largest capacitance. Section 3's is about 0.8 of it, so that its gate carries only about 0.45 of the tank's swing. This keeps the section's gate-to-well voltage within the kit's 2.0 V with `vtune` at ground, and it moves the section's steepest point closer to its bias, so `bias3` can sit lower. The section is the largest, because less of its capacitance reaches the tank.
 
-A single section's capacitance follows a tanh of its gate-to-well voltage, and under the tank's swing its large-signal curve is steepest with the gate about 0.28 of the supply above the well. One section at a fixed 0.78 of the supply gave 11.0 MHz/V 0.25 V below mid-window and 41.8 MHz/V 0.25 V above at ff_cold, because the model's transition voltage moves by about 0.1 V with process and the curve is sharper in the cold. The three biases place the sections' steepest points near 0.12, 0.40 and 0.68 of the supply, so the outer sections' slopes overlap across the window and the small middle section fills the dip between them. The biases are shares of the supply, like the window, so the curve moves with the window from corner to corner. The sizes were chosen from the single section's curve, measured on the oscillator at each corner in transients outside the bench (`vtune` from 0 to 1.4 times the supply), shifted by each bias and added, and then checked on the vco bench.
+The ladder runs from vdd through RL1 (600 ohm), RL2 (1.08 kohm), RL3 (1.92 kohm) and RL4 (2.35 kohm), all `res_high_po_1p41`, to MEN (W = 40 um, L = 0.5 um), which `en` turns off. It draws 0.3 mA, and every tap sees a source resistance of at most 1.5 kohm. CB1, CB2 and CB3 (44, 32 and 40 um square MIM, about 4.2, 2.2 and 3.5 pF) filter the taps.
 
-The bias sets the gate-to-well voltage independently of the tank's common mode, which moves by about 0.15 V between the operating point and full swing and from corner to corner. The gate resistors are chosen for speed, not only for loss. When the oscillation builds up, the tank's common mode falls and the coupling capacitor carries that step onto the gate. With 260 kohm and 30 um coupling capacitors an earlier single section took 0.5 us to return, and the 8 ns band runs read a curve shifted by 0.18 V. Each section's resistor is sized with its capacitance, so every gate returns with a time constant of about 6 ns.
+A single section's capacitance follows a tanh of its gate-to-well voltage. Under the tank's swing its large-signal curve is steepest with the gate about 0.28 of the supply above the well for a coupling capacitor of twice its capacitance, and about 0.2 for section 3's. One section at a fixed 0.78 of the supply gave 11.0 MHz/V 0.25 V below mid-window and 41.8 MHz/V 0.25 V above at ff_cold, because the model's transition voltage moves by about 0.1 V with process and the curve is sharper in the cold. The three biases place the sections' steepest points near 0.12, 0.44 and 0.70 of the supply, so the outer sections' slopes overlap across the window and the small middle section fills the dip between them. The biases are shares of the supply, like the window, so the curve moves with the window from corner to corner. The sizes were chosen from single sections' curves, measured on the oscillator at each corner in transients outside the bench (`vtune` from 0 to 1.4 times the supply), shifted by each bias and added, and then checked on the vco bench.
 
-The taps must also be stiff, because the gates follow `vtune`. A step on `vtune` couples onto each gate through its varactor, and the gate's excess then drains through its resistor into the tap. With the earlier divider (xhigh_po, about 130 kohm of source resistance, 1.8 pF) that charge held the bias up for a few hundred nanoseconds, so the oscillator's gain on the loop's time scale was 33.5 MHz/V against a static 39.7 MHz/V at tt. The ladder's taps move by at most 2.9 % of the step and recover within a few nanoseconds, so each gate settles with its own time constant and the loop, whose bandwidth is about 1 MHz, sees the static gain. The ladder's thermal noise at the taps (about 5 nV/√Hz) stays below that of the gate resistors (13 to 18 nV/√Hz), and the tank's Q does not depend on it, because each tap is a virtual ground for the differential swing.
+The bias sets the gate-to-well voltage independently of the tank's common mode, which moves by about 0.15 V between the operating point and full swing and from corner to corner. The gate resistors are chosen for speed, not only for loss. When the oscillation builds up, the tank's common mode falls and the coupling capacitor carries that step onto the gate. With 260 kohm and 30 um coupling capacitors an earlier single section took 0.5 us to return, and the 8 ns band runs read a curve shifted by 0.18 V. Each section's resistor is sized with its capacitance, and every gate is back within 1 % of a step in 30 ns.
 
-You can see the settling with `ngspice -b scripts/varactor_step.spice` from the project root after `make netlists`. The deck steps `vtune` by 50 mV at mid-window with a 1 ns edge through 1 kohm. The varactor cell is loaded by the coil model, the bank at band 16 and the tank's wire estimates, and a source at half the supply through 20 ohm on each tank node stands in for the core, which holds the tank's common mode. A gate's excess is its move from its DC level as a share of the step. The table gives the slowest of the three gates at each time, from the deck at tt and from copies of it at ss_hot and ff_cold that include the corner's header and set its supply, all on the schematic of commit 719aae9. The single section's figures are those that this document gave for the deck before the change.
+The taps must also be stiff, because the gates follow `vtune`. A step on `vtune` couples onto each gate through its varactor, and the gate's excess then drains through its resistor into the tap. With the earlier divider (xhigh_po, about 130 kohm of source resistance, 1.8 pF) that charge held the bias up for a few hundred nanoseconds, so the oscillator's gain on the loop's time scale was 33.5 MHz/V against a static 39.7 MHz/V at tt. The ladder's taps move by at most 4.2 % of the step and recover within a few nanoseconds, so each gate settles with its own time constant and the loop, whose bandwidth is about 1 MHz, sees the static gain. Section 3's gate takes about 40 % of a step through its small coupling capacitor, so its resistor is the shortest. The ladder's thermal noise at the taps (at most 5 nV/√Hz) stays below that of the gate resistors (11 to 18 nV/√Hz), and the tank's Q does not depend on it, because each tap is a virtual ground for the differential swing.
+
+You can see the settling with `ngspice -b scripts/varactor_step.spice` from the project root after `make netlists`. The deck steps `vtune` by 50 mV at mid-window with a 1 ns edge through 1 kohm. The varactor cell is loaded by the coil model, the bank at band 16 and the tank's wire estimates, and a source at half the supply through 20 ohm on each tank node stands in for the core, which holds the tank's common mode. A gate's excess is its move from its DC level as a share of the step. The table gives the slowest of the three gates at each time, from the deck at tt and from copies of it at ss_hot and ff_cold that include the corner's header and set its supply, all on the schematic of commit 33510d9. The single section's figures are those that this document gave for the deck before the change.
 
 | Time after the step | tt | ss_hot | ff_cold | Single section, tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| peak (near 1.6 ns) | 28.6 % | 25.9 % | 30.9 % | 29.1 % | | |
-| 5 ns | 14.9 % | 14.8 % | 14.3 % | 17.1 % | | |
-| 10 ns | 6.4 % | 7.2 % | 6.0 % | 9.5 % | 7.0 % | 11.3 % |
-| 30 ns | 0.38 % | 0.43 % | 0.27 % | 1.0 % | 0.7 % | 1.4 % |
+| peak (near 1.6 ns) | 39.8 % | 37.7 % | 41.0 % | 29.1 % | | |
+| 5 ns | 16.4 % | 16.4 % | 15.6 % | 17.1 % | | |
+| 10 ns | 5.9 % | 6.3 % | 5.9 % | 9.5 % | 7.0 % | 11.3 % |
+| 30 ns | 0.53 % | 0.71 % | 0.31 % | 1.0 % | 0.7 % | 1.4 % |
 | 100 ns | 0.00 % | 0.00 % | 0.00 % | 0.0 % | | |
-| largest tap move | 2.2 % | 1.4 % | 2.9 % | 2.7 % | | |
+| largest tap move | 3.8 % | 3.2 % | 4.2 % | 2.7 % | | |
 
-The deck also prints `vtune_load`, the capacitance that the cell and its wire estimate put on `vtune` at 1 MHz with the tank held at half the supply. The loop filter's C3 includes it. At mid-window it is 0.61 pF at tt, 0.50 pF at ss_hot and 0.72 pF at ff_cold, against 0.44, 0.34 and 0.51 pF for the single section (the same AC analysis run outside the bench on the former cell). At 0.3 and 0.7 of the supply the three sections give 0.76 and 0.47 pF at tt, where the single section gave 0.48 and 0.16 pF.
+The peak comes from section 3 and is larger than the single section's, because of its small coupling capacitor. From 10 ns on, the slowest gate is as close to its final value as the single section's was, or closer.
 
-The gate-to-well voltage is largest in section 3 with `vtune` low. `python3 scripts/varactor_voltage.py HEADER NETLIST --vdd V` runs bands 0 and 31 at 0, 0.25, 0.75 and 1 times the supply and prints each section's range over the settled cycles. You give it the header and the cell netlist that a vco bench run leaves in `build/signoff/nicfracn.sim.vco/spec/vco/CORNER/`. Inside the tuning window every section stays within the kit's 2.0 V, but with `vtune` at ground section 3 reaches more than that (see Limitations).
+The deck also prints `vtune_load`, the capacitance that the cell and its wire estimate put on `vtune` at 1 MHz with the tank held at half the supply. The loop filter's C3 includes it. At mid-window it is 0.83 pF at tt, 0.69 pF at ss_hot and 0.94 pF at ff_cold, against 0.44, 0.34 and 0.51 pF for the single section (the same AC analysis run outside the bench on the former cell). At 0.3 and 0.7 of the supply the three sections give 0.97 and 0.59 pF at tt, where the single section gave 0.48 and 0.16 pF.
+
+The gate-to-well voltage is largest in section 3 with `vtune` low. `python3 scripts/varactor_voltage.py HEADER NETLIST --vdd V` runs bands 0 and 31 at 0, 0.25, 0.75 and 1 times the supply and prints each section's range over the settled cycles. You give it the header and the cell netlist that a vco bench run leaves in `build/signoff/nicfracn.sim.vco/spec/vco/CORNER/`. Every section stays within the kit's 2.0 V at every corner, from `vtune` at ground to `vtune` at the supply.
 
 | Corner | Inside the window (0.25 to 0.75 vdd) | `vtune` at ground | `vtune` at vdd |
 |---|---|---|---|
-| tt | -1.31 to +1.62 V | +2.07 V (section 3, band 0) | -1.77 V (section 1, band 0) |
-| ss_hot | -1.19 to +1.52 V | +1.94 V (section 3, band 0) | -1.62 V (section 1, band 0) |
-| ff_cold | -1.37 to +1.70 V | +2.18 V (section 3, band 0) | -1.85 V (section 1, band 0) |
+| tt | -1.32 to +1.40 V | +1.85 V (section 3, band 0) | -1.77 V (section 1, band 0) |
+| ss_hot | -1.19 to +1.33 V | +1.75 V (section 3, band 0) | -1.62 V (section 1, band 0) |
+| ff_cold | -1.37 to +1.44 V | +1.92 V (section 3, band 0) | -1.85 V (section 1, band 0) |
 
-The figures are from `scripts/varactor_voltage.py` on the header and netlist of each corner's vco bench run of commit 719aae9 (schematic). The single section at 0.78 of the supply would see about 1.9 V with `vtune` at ground at ff_cold, an estimate from its 1.47 V bias and the same swing on its gate.
+The figures are from `scripts/varactor_voltage.py` on the header and netlist of each corner's vco bench run of commit 33510d9 (schematic). With section 3 at 0.96 of the supply and a coupling capacitor of twice its capacitance, the same script gave 2.07 V at tt and 2.18 V at ff_cold with `vtune` at ground (commit 719aae9).
 
 `cells/vco_bank.sch` holds CFIX (19 um square, about 0.72 pF across the tank) and one unit of 4.9 um square MIM on each tank node per LSB, switched by an NMOS of W = 20 um, L = 0.25 um between the two bottom plates. Bit k uses 2^k units and 2^k switches, so the steps stay binary. Each bit has a minimum inverter that drives `off` with the inverse of the bit, and two 500 kohm poly resistors from `off` to the bit's plates. A bit at 1 therefore holds its plates at ground under a conducting switch, and a bit at 0 holds them at vdd, where the switch's junctions stay reverse biased over the whole swing. No plate floats, so no deck needs a `.nodeset` on the bank. The largest bit's plates settle with a time constant of about 0.5 us after a band change, well within a search step of 2.56 us.
 
@@ -138,61 +142,59 @@ Finally the oscillator in band 0 at 0.75 times the supply clocks `spice/divider.
 
 ## Results
 
-The figures below are from `signoff sim signoff/nicfracn.toml vco --corner CORNER -j 1` on the schematic netlists of commit 719aae9, one run at each corner. The runs took about 9.5 min at tt, 10 min at ss_hot and 12 min at ff_cold on a machine whose eight cores were shared with other simulations. The ladder's 0.3 mA adds about 0.55 mW to vco_power_mw.
+The figures below are from `signoff sim signoff/nicfracn.toml vco --corner CORNER -j 1` on the schematic netlists of commit 33510d9, one run at each corner. The runs took about 10 min at tt and ss_hot and 12.5 min at ff_cold on a machine whose eight cores were shared with other simulations. The ladder's 0.3 mA adds about 0.55 mW to vco_power_mw.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| overlap_min_pct | 60.78 | 49.86 | 68.29 |
-| f_low_ghz | 2.2003 | 2.0991 | 2.2790 |
-| f_high_ghz | 2.6615 | 2.5844 | 2.7169 |
+| overlap_min_pct | 60.54 | 51.29 | 67.99 |
+| f_low_ghz | 2.1986 | 2.0966 | 2.2780 |
+| f_high_ghz | 2.6580 | 2.5805 | 2.7148 |
 | coil_q | 11.01 | 8.25 | 14.29 |
 | divide_errors | 0 | 0 | 0 |
-| kvco_mhz_per_v | 38.4 | 35.6 | 42.1 |
+| kvco_mhz_per_v | 37.4 | 36.6 | 40.9 |
 | kvco_loaded_band | 12 | 7 | 17 |
-| kvco_loaded_low_mhz_per_v | 41.9 | 41.8 | 42.9 |
-| kvco_loaded_centre_mhz_per_v | 40.4 | 40.8 | 43.5 |
-| kvco_loaded_high_mhz_per_v | 43.0 | 39.4 | 39.4 |
-| kvco_loaded_030_mhz_per_v | 42.1 | 42.6 | 40.3 |
-| kvco_loaded_040_mhz_per_v | 42.4 | 41.3 | 42.8 |
-| kvco_loaded_050_mhz_per_v | 40.4 | 40.8 | 43.5 |
-| kvco_loaded_060_mhz_per_v | 41.5 | 41.2 | 38.4 |
-| kvco_loaded_070_mhz_per_v | 43.1 | 35.0 | 45.6 |
-| kvco_loaded_ratio | 1.067 | 1.216 | 1.187 |
+| kvco_loaded_low_mhz_per_v | 40.4 | 40.9 | 42.9 |
+| kvco_loaded_centre_mhz_per_v | 40.3 | 41.7 | 42.8 |
+| kvco_loaded_high_mhz_per_v | 44.1 | 42.5 | 36.3 |
+| kvco_loaded_030_mhz_per_v | 41.5 | 42.0 | 44.5 |
+| kvco_loaded_040_mhz_per_v | 40.6 | 41.0 | 41.5 |
+| kvco_loaded_050_mhz_per_v | 40.3 | 41.7 | 42.8 |
+| kvco_loaded_060_mhz_per_v | 41.0 | 44.5 | 36.5 |
+| kvco_loaded_070_mhz_per_v | 44.4 | 36.9 | 43.4 |
+| kvco_loaded_ratio | 1.102 | 1.206 | 1.217 |
 | gm_rp | 4.29 | 2.73 | 6.67 |
-| swing_target_min_v | 1.123 | 0.876 | 1.285 |
-| core_power_mw | 4.96 | 4.57 | 5.18 |
-| vco_power_mw | 6.70 | 5.99 | 6.92 |
+| swing_target_min_v | 1.122 | 0.875 | 1.286 |
+| core_power_mw | 4.93 | 4.58 | 5.19 |
+| vco_power_mw | 6.70 | 5.99 | 6.91 |
 | off_current_ua | 20.0 | 20.1 | 20.0 |
-| counter_errors | 0 (20 of 20) | 1 (20 against 19) | 0 (21 of 21) |
+| counter_errors | 0 (20 of 20) | 0 (19 of 19) | 0 (21 of 21) |
 | counter_clear_bits | 0 | 0 | 0 |
-| counter_edge_margin_ps | 428.2 | 43.2 | 272.9 |
-
-The counter's miss at ss_hot is an edge case of the check, not of the oscillator. Band 0 at 0.75 of the supply now runs at 2.584 GHz, and the window closes 43 ps before a `ps_out` rising edge, inside the 70 ps in which the counter's window sample may take that edge (doc/divider.md, Checks in the oscillator bench). With the single section the margin was 252 ps.
+| counter_edge_margin_ps | 437.1 | 92.5 | 273.9 |
 
 The band table at tt, from the same run, in GHz:
 
 | Code | 0.25 vdd | 0.75 vdd |
 |---|---|---|
-| 0 | 2.6160 | 2.6615 |
-| 12 | 2.4295 | 2.4670 |
-| 15 | 2.3890 | 2.4249 |
-| 16 | 2.3751 | 2.4104 |
-| 31 | 2.2003 | 2.2291 |
+| 0 | 2.6131 | 2.6580 |
+| 12 | 2.4272 | 2.4644 |
+| 15 | 2.3868 | 2.4224 |
+| 16 | 2.3730 | 2.4081 |
+| 31 | 2.1986 | 2.2275 |
 
-The step between codes grows with frequency, from 10.0 to 18.4 MHz over the three corners, and each band spans 26 to 52 MHz across the window. The off current is the bench's own 20 uA bias sink, so the oscillator itself draws nothing with `en` low.
+The step between codes grows with frequency, from 10.0 to 18.3 MHz over the three corners, and each band spans 27 to 51 MHz across the window. The off current is the bench's own 20 uA bias sink, so the oscillator itself draws nothing with `en` low.
 
-Before the gate resistors were shortened (commit c25c970, the same sections and biases with 12, 23 and 13.4 kohm), the same runs gave gain ratios of 1.072, 1.222 and 1.196 and the same band, swing and power figures within 0.5 %.
+Two earlier versions of the cell ran the same three benches. The first (commit c25c970) had the same section 3 coupling as sections 1 and 2, biases of 0.40, 0.68 and 0.96 of the supply and 8.1, 4 and 7.2 units, and gave gain ratios of 1.072, 1.222 and 1.196. With shorter gate resistors (commit 719aae9) it gave 1.067, 1.216 and 1.187. Both put more than 2.0 V across section 3 with `vtune` at ground, and both left counter_errors at 1 at ss_hot, where the counter run's window closed 49 and 43 ps before a `ps_out` edge. That is inside the 70 ps in which the counter's window sample may take the edge (doc/divider.md, Checks in the oscillator bench), so the count there is ambiguous and says nothing of the oscillator.
 
 ## Limitations
 
-The gain is flat only over the tuning window. Outside it one end section runs out of slope, as the table shows for the bench's oscillator deck with its next stages as capacitance, in the band of the loaded-gain run, stepped by 0.1 of the supply from 0 to the supply. These transients were run outside the bench on the schematic of commit 719aae9, and each gain is the slope between neighbouring points in MHz/V. At ss_hot the gain at 0.7 of the supply is already 15 % under the rest of the window.
+The gain is flat only over the tuning window. Outside it one end section runs out of slope, as the table shows for the bench's oscillator deck with its next stages as capacitance, in the band of the loaded-gain run, stepped by 0.1 of the supply from 0 to the supply. These transients were run outside the bench on the schematic of commit 33510d9, and each gain is the slope between neighbouring points in MHz/V. At ss_hot the gain between 0.7 and 0.8 of the supply is already 30 % under the rest of the window.
 
 | Between (vdd) | 0 and 0.1 | 0.1 and 0.2 | 0.2 to 0.8 | 0.8 and 0.9 | 0.9 and 1 |
 |---|---|---|---|---|---|
-| tt, band 12 | 32.0 | 42.6 | 38.4 to 43.1 | 26.3 | 17.6 |
-| ss_hot, band 7 | 41.1 | 45.1 | 28.8 to 43.5 | 18.2 | 11.3 |
-| ff_cold, band 17 | 17.8 | 36.6 | 40.2 to 47.2 | 37.8 | 26.0 |
+| tt, band 12 | 38.2 | 48.1 | 39.2 to 44.2 | 27.1 | 16.9 |
+| ss_hot, band 7 | 46.5 | 48.1 | 30.2 to 43.6 | 18.4 | 9.0 |
+| ff_cold, band 17 | 22.4 | 45.2 | 38.1 to 48.4 | 37.6 | 24.7 |
 
-With `vtune` near ground, section 3's gate-to-well voltage exceeds the kit's 2.0 V (2.07 V at tt and 2.18 V at ff_cold at 0 V, over 2.0 V below about 0.09 of the supply at ff_cold). Its bias must stay near the supply for the section's slope to reach the top of the window, so only a bias that follows `vtune` down would remove this. In lock `vtune` stays inside the window, so the excess can occur only while acquisition drives `vtune` toward ground.
+The ladder follows the supply, so supply noise below the corners of the tap filters (about 26 MHz for `bias1`, 60 MHz for `bias2` and 84 MHz for `bias3`) moves the frequency by the gain times each tap's share of the supply, about 0.7 times the gain per volt of supply at mid-window.
 
-The ladder follows the supply, so supply noise below the corners of the tap filters (about 30 MHz for `bias1`, 60 MHz for `bias2` and several hundred MHz for `bias3`) moves the frequency by the gain times each tap's share of the supply, about 0.7 times the gain per volt of supply at mid-window.
+The cell loads `vtune` with about twice the single section's capacitance (see above), which the loop filter's C3 must allow for.
