@@ -203,3 +203,62 @@ def gain(frequency_low, frequency_high, vtune_low, vtune_high):
     if frequency_low <= 0 or frequency_high <= 0:
         raise MeasureError("gain: frequencies must be positive")
     return (frequency_high - frequency_low) / (vtune_high - vtune_low)
+
+
+def _band_frequencies(frequencies):
+    if not frequencies:
+        raise MeasureError("bands: no frequencies")
+    for band, hertz in frequencies.items():
+        if int(band) != band or not 0 <= band < 32:
+            raise MeasureError(f"bands: {band} is not a band code")
+        if not (math.isfinite(hertz) and hertz > 0):
+            raise MeasureError(f"bands: band {band} has frequency {hertz}")
+
+
+def band_guess(frequencies, target):
+    """Band whose frequency comes nearest target, from a line through 1/f squared against the code.
+
+    1/f squared follows the tank's capacitance, which grows by one unit a code.
+    """
+    _band_frequencies(frequencies)
+    if len(frequencies) < 2:
+        raise MeasureError("bands: at least two bands are needed for a guess")
+    codes = np.array(sorted(frequencies), dtype=float)
+    inverse = np.array([frequencies[band] ** -2 for band in sorted(frequencies)])
+    slope, intercept = np.polyfit(codes, inverse, 1)
+    if slope <= 0:
+        raise MeasureError("bands: the frequency does not fall as the code rises")
+    code = (target ** -2 - intercept) / slope
+    return int(min(31, max(0, round(code))))
+
+
+def nearest_band(frequencies, target):
+    """Measured band whose frequency lies nearest target."""
+    _band_frequencies(frequencies)
+    return min(sorted(frequencies), key=lambda band: abs(frequencies[band] - target))
+
+
+def tuning_gain(points):
+    """Larger magnitude of the two secant gains through three (vtune, frequency) points, in Hz/V."""
+    if len(points) != 3:
+        raise MeasureError(f"tuning: three points are needed, got {len(points)}")
+    (v0, f0), (v1, f1), (v2, f2) = points
+    below = gain(f0, f1, v0, v1)
+    above = gain(f1, f2, v1, v2)
+    if below <= 0 or above <= 0:
+        raise MeasureError("tuning: the frequency does not rise with vtune")
+    return max(below, above)
+
+
+def dummy_offset(time, dummy, cp, start):
+    """Time-weighted mean and the extreme of dummy less cp from start to the end of a record, in volts."""
+    time, dummy = _waveform(time, dummy, "dummy")
+    _, cp = _waveform(time, cp, "cp")
+    keep = time >= start
+    if np.count_nonzero(keep) < 4 or time[-1] - start <= 0:
+        raise MeasureError(f"dummy: the record ends at {time[-1]:.3e} s, before {start:.3e} s")
+    span = time[keep]
+    difference = dummy[keep] - cp[keep]
+    mean = np.sum(np.diff(span) * (difference[1:] + difference[:-1]) / 2) / (span[-1] - span[0])
+    peak = difference[np.argmax(np.abs(difference))]
+    return float(mean), float(peak)

@@ -136,14 +136,14 @@ C {devices/lab_pin.sym} 1580 600 0 0 {name=l78 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 1620 630 0 0 {name=l79 sig_type=std_logic lab=xdn}
 C {devices/lab_pin.sym} 1620 600 0 0 {name=l80 sig_type=std_logic lab=vss}
 T {cascode, 20 uA a unit} 1660 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 600 0 0 {name=MN_dn_cp L=0.15 W=32 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2020 570 0 0 {name=l81 sig_type=std_logic lab=dn_out}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 600 0 0 {name=MN_dn_cp L=0.15 W=16 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2020 570 0 0 {name=l81 sig_type=std_logic lab=cp}
 C {devices/lab_pin.sym} 1980 600 0 0 {name=l82 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 2020 630 0 0 {name=l83 sig_type=std_logic lab=ndn}
 C {devices/lab_pin.sym} 2020 600 0 0 {name=l84 sig_type=std_logic lab=vss}
-T {lvt, W: 40 mV drop at 300 uA} 2060 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 600 0 0 {name=MN_dn_dummy L=0.15 W=32 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 2420 570 0 0 {name=l85 sig_type=std_logic lab=dn_dummy_out}
+T {lvt, W: channel charge small enough that the static error moves little with cp} 2060 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 600 0 0 {name=MN_dn_dummy L=0.15 W=16 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2420 570 0 0 {name=l85 sig_type=std_logic lab=dummy}
 C {devices/lab_pin.sym} 2380 600 0 0 {name=l86 sig_type=std_logic lab=dnb}
 C {devices/lab_pin.sym} 2420 630 0 0 {name=l87 sig_type=std_logic lab=ndn}
 C {devices/lab_pin.sym} 2420 600 0 0 {name=l88 sig_type=std_logic lab=vss}
@@ -159,16 +159,16 @@ C {devices/lab_pin.sym} -20 900 0 0 {name=l94 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 20 930 0 0 {name=l95 sig_type=std_logic lab=nup}
 C {devices/lab_pin.sym} 20 900 0 0 {name=l96 sig_type=std_logic lab=vdd}
 T {cascode, 20 uA a unit} 60 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 900 0 0 {name=MP_up_cp L=0.35 W=24 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 900 0 0 {name=MP_up_cp L=0.35 W=16 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 870 0 0 {name=l97 sig_type=std_logic lab=nup}
 C {devices/lab_pin.sym} 380 900 0 0 {name=l98 sig_type=std_logic lab=upb}
-C {devices/lab_pin.sym} 420 930 0 0 {name=l99 sig_type=std_logic lab=up_out}
+C {devices/lab_pin.sym} 420 930 0 0 {name=l99 sig_type=std_logic lab=cp}
 C {devices/lab_pin.sym} 420 900 0 0 {name=l100 sig_type=std_logic lab=vdd}
-T {lvt: on with cp at the window top} 460 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 900 0 0 {name=MP_up_dummy L=0.35 W=24 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt, W: passes 300 uA at ss_hot with cp at three quarters, little channel charge} 460 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 900 0 0 {name=MP_up_dummy L=0.35 W=16 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 870 0 0 {name=l101 sig_type=std_logic lab=nup}
 C {devices/lab_pin.sym} 780 900 0 0 {name=l102 sig_type=std_logic lab=up}
-C {devices/lab_pin.sym} 820 930 0 0 {name=l103 sig_type=std_logic lab=up_dummy_out}
+C {devices/lab_pin.sym} 820 930 0 0 {name=l103 sig_type=std_logic lab=dummy}
 C {devices/lab_pin.sym} 820 900 0 0 {name=l104 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 900 0 0 {name=MN_off L=4 W=4 nf=1 mult=9 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 870 0 0 {name=l105 sig_type=std_logic lab=xoff}
@@ -182,64 +182,68 @@ C {devices/lab_pin.sym} 1580 900 0 0 {name=l110 sig_type=std_logic lab=vbnc}
 C {devices/lab_pin.sym} 1620 930 0 0 {name=l111 sig_type=std_logic lab=xoff}
 C {devices/lab_pin.sym} 1620 900 0 0 {name=l112 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 900 0 0 {name=MN_off_cp L=0.15 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2020 870 0 0 {name=l113 sig_type=std_logic lab=off_out}
-C {devices/lab_pin.sym} 1980 900 0 0 {name=l114 sig_type=std_logic lab=offset_en}
+C {devices/lab_pin.sym} 2020 870 0 0 {name=l113 sig_type=std_logic lab=cp}
+C {devices/lab_pin.sym} 1980 900 0 0 {name=l114 sig_type=std_logic lab=off_on}
 C {devices/lab_pin.sym} 2020 930 0 0 {name=l115 sig_type=std_logic lab=noff}
 C {devices/lab_pin.sym} 2020 900 0 0 {name=l116 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 900 0 0 {name=MN_off_vdd L=0.15 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2420 870 0 0 {name=l117 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 2380 900 0 0 {name=l118 sig_type=std_logic lab=offset_enb}
+C {devices/lab_pin.sym} 2380 900 0 0 {name=l118 sig_type=std_logic lab=off_onb}
 C {devices/lab_pin.sym} 2420 930 0 0 {name=l119 sig_type=std_logic lab=noff}
 C {devices/lab_pin.sym} 2420 900 0 0 {name=l120 sig_type=std_logic lab=vss}
 T {keeps the offset source running in integer mode, away from the dummy node} 2460 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 900 0 0 {name=MP_offset_enb L=0.15 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 900 0 0 {name=MP_off_nand_a L=0.15 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 870 0 0 {name=l121 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2780 900 0 0 {name=l122 sig_type=std_logic lab=offset_en}
-C {devices/lab_pin.sym} 2820 930 0 0 {name=l123 sig_type=std_logic lab=offset_enb}
+C {devices/lab_pin.sym} 2820 930 0 0 {name=l123 sig_type=std_logic lab=off_onb}
 C {devices/lab_pin.sym} 2820 900 0 0 {name=l124 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MN_offset_enb L=0.15 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 1170 0 0 {name=l125 sig_type=std_logic lab=offset_enb}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MN_off_nand_a L=0.15 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1170 0 0 {name=l125 sig_type=std_logic lab=off_onb}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l126 sig_type=std_logic lab=offset_en}
-C {devices/lab_pin.sym} 20 1230 0 0 {name=l127 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 1230 0 0 {name=l127 sig_type=std_logic lab=off_nand}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l128 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=MP_enb L=0.15 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=MP_off_nand_b L=0.15 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 1170 0 0 {name=l129 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l130 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 420 1230 0 0 {name=l131 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 420 1230 0 0 {name=l131 sig_type=std_logic lab=off_onb}
 C {devices/lab_pin.sym} 420 1200 0 0 {name=l132 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MN_enb L=0.15 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 820 1170 0 0 {name=l133 sig_type=std_logic lab=enb}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1200 0 0 {name=MN_off_nand_b L=0.15 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 1170 0 0 {name=l133 sig_type=std_logic lab=off_nand}
 C {devices/lab_pin.sym} 780 1200 0 0 {name=l134 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 820 1230 0 0 {name=l135 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 1200 0 0 {name=l136 sig_type=std_logic lab=vss}
-T {Enable switches in series with the outputs, so the mirrors stay biased and the pump works from the first cycle after en rises} 0 1380 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1500 0 0 {name=MN_en_dn L=0.15 W=32 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 1470 0 1 {name=l301 sig_type=std_logic lab=cp}
-C {devices/lab_pin.sym} -20 1500 0 0 {name=l302 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 20 1530 0 1 {name=l303 sig_type=std_logic lab=dn_out}
-C {devices/lab_pin.sym} 20 1500 0 1 {name=l304 sig_type=std_logic lab=vss}
-T {matches the DN switch, so it adds little drop} 40 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1500 0 0 {name=MN_en_dn_dummy L=0.15 W=32 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 420 1470 0 1 {name=l305 sig_type=std_logic lab=dummy}
-C {devices/lab_pin.sym} 380 1500 0 0 {name=l306 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 420 1530 0 1 {name=l307 sig_type=std_logic lab=dn_dummy_out}
-C {devices/lab_pin.sym} 420 1500 0 1 {name=l308 sig_type=std_logic lab=vss}
-T {always on, balances MN_en_dn} 440 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1500 0 0 {name=MP_en_up L=0.35 W=24 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 820 1470 0 1 {name=l309 sig_type=std_logic lab=cp}
-C {devices/lab_pin.sym} 780 1500 0 0 {name=l310 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 820 1530 0 1 {name=l311 sig_type=std_logic lab=up_out}
-C {devices/lab_pin.sym} 820 1500 0 1 {name=l312 sig_type=std_logic lab=vdd}
-T {matches the UP switch} 840 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1500 0 0 {name=MP_en_up_dummy L=0.35 W=24 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 1470 0 1 {name=l313 sig_type=std_logic lab=dummy}
-C {devices/lab_pin.sym} 1180 1500 0 0 {name=l314 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1220 1530 0 1 {name=l315 sig_type=std_logic lab=up_dummy_out}
-C {devices/lab_pin.sym} 1220 1500 0 1 {name=l316 sig_type=std_logic lab=vdd}
-T {always on, balances MP_en_up} 1240 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1500 0 0 {name=MN_en_off L=0.15 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 1470 0 1 {name=l317 sig_type=std_logic lab=cp}
-C {devices/lab_pin.sym} 1580 1500 0 0 {name=l318 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 1620 1530 0 1 {name=l319 sig_type=std_logic lab=off_out}
-C {devices/lab_pin.sym} 1620 1500 0 1 {name=l320 sig_type=std_logic lab=vss}
-T {W: as the offset switch} 1640 1540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 1200 0 0 {name=MP_off_on L=0.15 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 1170 0 0 {name=l201 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1180 1200 0 0 {name=l202 sig_type=std_logic lab=off_onb}
+C {devices/lab_pin.sym} 1220 1230 0 0 {name=l203 sig_type=std_logic lab=off_on}
+C {devices/lab_pin.sym} 1220 1200 0 0 {name=l204 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 1200 0 0 {name=MN_off_on L=0.15 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 1170 0 0 {name=l205 sig_type=std_logic lab=off_on}
+C {devices/lab_pin.sym} 1580 1200 0 0 {name=l206 sig_type=std_logic lab=off_onb}
+C {devices/lab_pin.sym} 1620 1230 0 0 {name=l207 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1620 1200 0 0 {name=l208 sig_type=std_logic lab=vss}
+T {offset on only while offset_en and en are both set} 1660 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 1200 0 0 {name=MP_copy L=4 W=12 nf=1 mult=9 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 1170 0 0 {name=l209 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1980 1200 0 0 {name=l210 sig_type=std_logic lab=pref}
+C {devices/lab_pin.sym} 2020 1230 0 0 {name=l211 sig_type=std_logic lab=ycopy}
+C {devices/lab_pin.sym} 2020 1200 0 0 {name=l212 sig_type=std_logic lab=vdd}
+T {9 units of MP_up: sources the offset current into the dummy node} 2060 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 1200 0 0 {name=MP_copyc L=0.5 W=10 nf=1 mult=2 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 1170 0 0 {name=l213 sig_type=std_logic lab=ycopy}
+C {devices/lab_pin.sym} 2380 1200 0 0 {name=l214 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 2420 1230 0 0 {name=l215 sig_type=std_logic lab=ncopy}
+C {devices/lab_pin.sym} 2420 1200 0 0 {name=l216 sig_type=std_logic lab=vdd}
+T {cascode, as MN_offc} 2460 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 1200 0 0 {name=MP_copy_dummy L=0.15 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2820 1170 0 0 {name=l217 sig_type=std_logic lab=ncopy}
+C {devices/lab_pin.sym} 2780 1200 0 0 {name=l218 sig_type=std_logic lab=off_onb}
+C {devices/lab_pin.sym} 2820 1230 0 0 {name=l219 sig_type=std_logic lab=dummy}
+C {devices/lab_pin.sym} 2820 1200 0 0 {name=l220 sig_type=std_logic lab=vdd}
+T {replaces the charge that the DN dummy leg sinks while UP carries the offset} 2860 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1500 0 0 {name=MP_copy_vss L=0.15 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1470 0 0 {name=l221 sig_type=std_logic lab=ncopy}
+C {devices/lab_pin.sym} -20 1500 0 0 {name=l222 sig_type=std_logic lab=off_on}
+C {devices/lab_pin.sym} 20 1530 0 0 {name=l223 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 1500 0 0 {name=l224 sig_type=std_logic lab=vdd}
+T {keeps the copy running while the offset is off} 60 1540 0 0 0.2 0.2 {}

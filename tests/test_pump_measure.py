@@ -188,3 +188,95 @@ def test_measured_lines():
         pm.measured(log, "power_pump_int")
     with pytest.raises(pm.MeasureError):
         pm.measured("power_pump_int = failed\n", "power_pump_int")
+
+
+def tank(band, unit=0.02e-12):
+    # 1/f squared rises by one unit capacitance a code
+    return 1 / (2 * math.pi * math.sqrt(1e-9 * (3e-12 + band * unit)))
+
+
+def test_band_guess_on_a_tank_line():
+    print("band guess from bands 8 and 24 for a target at code 14.3")
+    target = tank(14.3)
+    assert pm.band_guess({8: tank(8), 24: tank(24)}, target) == 14
+    assert pm.band_guess({24: tank(24), 8: tank(8)}, target) == 14
+    assert pm.band_guess({8: tank(8, 0.04e-12), 24: tank(24, 0.04e-12)}, tank(14.3, 0.04e-12)) == 14
+    # twice the unit moves the same frequency to half the code
+    assert pm.band_guess({8: tank(8, 0.04e-12), 24: tank(24, 0.04e-12)}, target) == 7
+    assert pm.band_guess({8: tank(8), 24: tank(24)}, tank(40)) == 31
+    assert pm.band_guess({8: tank(8), 24: tank(24)}, tank(-5)) == 0
+
+
+def test_band_guess_refuses_bad_input():
+    with pytest.raises(pm.MeasureError):
+        pm.band_guess({8: tank(8)}, tank(14))
+    with pytest.raises(pm.MeasureError):
+        pm.band_guess({8: tank(24), 24: tank(8)}, tank(14))
+    with pytest.raises(pm.MeasureError):
+        pm.band_guess({8: tank(8), 24: float("nan")}, tank(14))
+    with pytest.raises(pm.MeasureError):
+        pm.band_guess({8: tank(8), 40: tank(24)}, tank(14))
+
+
+def test_nearest_band_either_order():
+    print("nearest of bands 13 to 15 to 2.446 GHz")
+    frequencies = {13: 2.4637e9, 14: 2.4493e9, 15: 2.4353e9}
+    assert pm.nearest_band(frequencies, 2.446e9) == 14
+    assert pm.nearest_band(dict(reversed(list(frequencies.items()))), 2.446e9) == 14
+    assert pm.nearest_band(frequencies, 2.437e9) == 15
+    assert pm.nearest_band(frequencies, 2.470e9) == 13
+    with pytest.raises(pm.MeasureError):
+        pm.nearest_band({}, 2.446e9)
+    with pytest.raises(pm.MeasureError):
+        pm.nearest_band({14: -2.4e9}, 2.446e9)
+
+
+def test_tuning_gain_takes_the_larger_side():
+    print("gains of 37 and 40.5 MHz/V either side, in both orders")
+    below = [(0.8, 2.4456e9), (0.9, 2.4493e9), (1.0, 2.45335e9)]
+    assert pm.tuning_gain(below) == pytest.approx(40.5e6, rel=1e-6)
+    above = [(0.8, 2.44525e9), (0.9, 2.4493e9), (1.0, 2.4530e9)]
+    assert pm.tuning_gain(above) == pytest.approx(40.5e6, rel=1e-6)
+    doubled = [(0.8, 2.4419e9), (0.9, 2.4493e9), (1.0, 2.4574e9)]
+    assert pm.tuning_gain(doubled) == pytest.approx(81e6, rel=1e-6)
+
+
+def test_tuning_gain_refuses_bad_points():
+    with pytest.raises(pm.MeasureError):
+        pm.tuning_gain([(0.8, 2.45e9), (0.9, 2.44e9), (1.0, 2.43e9)])
+    with pytest.raises(pm.MeasureError):
+        pm.tuning_gain([(0.8, 2.44e9), (1.0, 2.45e9)])
+    with pytest.raises(pm.MeasureError):
+        pm.tuning_gain([(0.9, 2.44e9), (0.8, 2.445e9), (1.0, 2.45e9)])
+
+
+def test_dummy_offset_known_sawtooth():
+    print("dummy 5 mV below cp with a 60 mV sawtooth, on uneven steps")
+    time = np.unique(np.concatenate([np.linspace(0, 2e-6, 40001), np.linspace(1e-6, 1.001e-6, 777)]))
+    cp = 0.9 + 0.05 * np.sin(2 * np.pi * 1e6 * time)
+    phase = (time * 100e6) % 1
+    dummy = cp - 5e-3 + 0.06 * (phase - 0.5)
+    dummy[time < 0.2e-6] -= 0.2
+    mean, peak = pm.dummy_offset(time, dummy, cp, 0.2e-6)
+    assert mean == pytest.approx(-5e-3, abs=0.05e-3)
+    assert peak == pytest.approx(-35e-3, abs=0.1e-3)
+    mean, peak = pm.dummy_offset(time, cp, dummy, 0.2e-6)
+    assert mean == pytest.approx(5e-3, abs=0.05e-3)
+    assert peak == pytest.approx(35e-3, abs=0.1e-3)
+    mean, _ = pm.dummy_offset(time, dummy, cp, 0.0)
+    assert mean < -0.015
+
+
+def test_dummy_offset_refuses_bad_records():
+    time = np.linspace(0, 2e-6, 1001)
+    cp = np.full_like(time, 0.9)
+    with pytest.raises(pm.MeasureError):
+        pm.dummy_offset(time, cp, cp, 2.5e-6)
+    garbled = cp.copy()
+    garbled[500] = np.nan
+    with pytest.raises(pm.MeasureError):
+        pm.dummy_offset(time, garbled, cp, 0.2e-6)
+    with pytest.raises(pm.MeasureError):
+        pm.dummy_offset(time, cp[:-1], cp, 0.2e-6)
+    with pytest.raises(pm.MeasureError):
+        pm.dummy_offset(time[::-1], cp, cp, 0.2e-6)
