@@ -46,6 +46,9 @@ DUMMY_STOP = 2e-6
 DUMMY_START = 0.2e-6
 DUMMY_MAX_STEP = 50e-12
 
+# amplifier load either way for its output resistance
+AMP_LOAD = 20e-6
+
 # oscillator band and gain, at the band the search picks for the target
 TARGET_FREQUENCY = 2.446e9
 FIRST_BANDS = (8, 24)
@@ -145,9 +148,11 @@ xpump vdd_pump 0 up upb dn dnb cp dummy ib_cp code2 code1 code0 offset_en en cha
 xamp vdd_amp 0 cp dummy ib_amp cp_amp
 {spice.instance("xwindow", "lock_window", netlist_text, window_nets)}{load}
 
-* Start both flops low and the dummy node at the output level. A flop that powers up high steers a full source
-* into the dummy node, which the amplifier then needs far longer than the run to pull back.
-.ic v(xpfd.qup)=0 v(xpfd.qdn)=0 v(dummy)={{{dummy_start}}}
+* Start both flops low, so that the operating point steers both sources into the dummy node and the amplifier
+* holds it at the output level. Forcing the dummy node as well would leave the output stage unbalanced at the
+* start, and the dummy node then drifts for tens of nanoseconds.
+.ic v(xpfd.qup)=0 v(xpfd.qdn)=0
+.nodeset v(dummy)={{{dummy_start}}}
 """
 
 
@@ -392,6 +397,41 @@ save v(xvco.tank_p) v(xvco.tank_n)
 """
 
 
+def amplifier_deck(env, netlist_text, levels):
+    """Amplifier on the bias cell at each level unloaded, then at the centre with a load either way."""
+    points = [(label, level, 0.0) for label, level in levels.items()]
+    points += [(f"load_{index}", levels[CENTRE], load) for index, load in enumerate((-AMP_LOAD, AMP_LOAD))]
+    runs = []
+    for label, level, load in points:
+        runs.append(f"""alter vinput = {level:.6f}
+alter iload = {load:g}
+op
+let amp_{label} = v(out) - v(input)
+print amp_{label}""")
+    return f"""* pump amplifier at its operating point
+.include {env['header']}
+.include {env['netlist']}
+vdd vdd 0 {{vdd}}
+vinput input 0 {levels[CENTRE]:.6f}
+iload out 0 0
+{bias_lines(netlist_text, ("ib_amp",))}xamp vdd 0 input out ib_amp cp_amp
+.control
+set noaskquit
+""" + "\n".join(runs) + """
+.endc
+.end
+"""
+
+
+def amplifier_figures(env, netlist_text, levels):
+    """Offset at each level and output resistance at the centre, in volts and ohms."""
+    print("amplifier offset and output resistance", flush=True)
+    log = spice.run(amplifier_deck(env, netlist_text, levels), env["dir"], "amplifier")
+    offsets = {label: pm.measured(log, f"amp_{label}") for label in levels}
+    resistance = (pm.measured(log, "amp_load_0") - pm.measured(log, "amp_load_1")) / (2 * AMP_LOAD)
+    return offsets, resistance
+
+
 class Oscillator:
     """Frequencies of the oscillator on the bias cell, run in batches of points."""
 
@@ -518,6 +558,7 @@ def measure(env, netlist_text, levels, pool):
         rippled = pool.submit(ripple, env, netlist_text, modes)
         dummied = pool.submit(dummy_trace, env, netlist_text, toff_frac)
         reset = pool.submit(reset_figures, env, netlist_text)
+        amplified = pool.submit(amplifier_figures, env, netlist_text, levels)
         tuned = pool.submit(tuning, env, netlist_text)
 
     # figures of every run
@@ -546,6 +587,7 @@ def measure(env, netlist_text, levels, pool):
     log = rippled.result()
     trace = dummied.result()
     held, released = reset.result()
+    amplifier_offsets, amplifier_resistance = amplified.result()
     band, points = tuned.result()
     window_figures = windowed.result()
     amplitudes = {}
@@ -569,6 +611,9 @@ def measure(env, netlist_text, levels, pool):
     print(f"frac_offset_ns = {toff_frac * 1e9:.4f}")
     print(f"dummy_less_cp_mean_mv = {dummy_mean * 1e3:.3f}")
     print(f"dummy_less_cp_peak_mv = {dummy_peak * 1e3:.3f}")
+    for label, offset in amplifier_offsets.items():
+        print(f"amp_offset_{label}_mv = {offset * 1e3:.3f}")
+    print(f"amp_output_ohm = {amplifier_resistance:.1f}")
     print(f"lock_band = {band}")
     print(f"vco_preset_ghz = {f_mid / 1e9:.4f}")
     print(f"kvco_below_mhz_per_v = {pm.gain(f_low, f_mid, v_low, v_mid) / 1e6:.3f}")
