@@ -1,4 +1,5 @@
 """Pump bench"""
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -517,11 +518,14 @@ def main():
     run_kind = f"mismatch sample {env['seed']}" if sampled else "nominal devices"
     print(f"pump bench at {env['corner']}, {run_kind}", flush=True)
 
-    # A sample run needs the search alone. The main run keeps two decks running at once.
+    # A sample run needs the search alone. The main run keeps PUMP_WORKERS decks (two unless set) running at once.
     if sampled:
         measure(env, netlist_text, levels, None)
         return
-    pool = ThreadPoolExecutor(max_workers=2)
+    workers = os.environ.get("PUMP_WORKERS", "2")
+    if not workers.isdigit() or int(workers) < 1:
+        raise spice.SimulationError(f"PUMP_WORKERS is '{workers}', not a count of one or more")
+    pool = ThreadPoolExecutor(max_workers=int(workers))
     try:
         measure(env, netlist_text, levels, pool)
     finally:
