@@ -158,11 +158,38 @@ Pump, detector and filter
      - The switches' charge and timing follow the output level, with the PMOS switch weakest at the bottom and
        the NMOS switch at the top. Switch drivers 1.6 times stronger changed the spread by less than 3 ps, so the
        command edges are not the cause
-     - Not removed. The DN polarity inverter is unbalanced so that the two ends sit either side of zero
+     - The DN polarity inverter is unbalanced so that the two ends sit either side of zero. The narrower switches
+       below later took most of the spread out
    * - At ss, 1.71 V and -40 C the pump gave 167 uA from a 13.8 uA reference, a ratio of 12.1 against 15
      - The 1 um code switch, with its source 0.73 V above its body, could not pass 20 uA on 0.98 V of gate drive,
        which pushed the segment PMOS into triode
      - Code switches 4 um wide, and the reference PMOS units 6 um wide so that the bias sink keeps 0.4 V
+   * - The enable switches in series with the UP and DN outputs had about 0.43 V of gate drive at their weak end
+       of the tuning window at 1.71 V, and UP fell to 281 uA against 299 uA DN at ss_hot with cp at three quarters
+       of the supply
+     - An enable device on each output, in series with the steering switch, took the headroom that the source
+       stack needs at the window's edges
+     - The enable devices are removed. en gates only the offset current and its copy, and the detector's reset,
+       which follows en_cp, keeps both switches off while the pump is disabled
+   * - Static error of 44 ps with cp at a quarter of the supply and -21 ps at three quarters, at tt and nominal
+       devices
+     - The channel charge of the 32 um DN and 24 um UP switches follows the output level, and the part of it that
+       ends up on cp moved with cp
+     - Switches of 16 um. Narrower UP switches (12 um) left too little headroom at ss_hot, where UP fell 1.7 %
+       below DN with cp at three quarters
+   * - The dummy node sat about 200 mV below cp from 0.2 us on in fractional mode
+     - For the 1.2 ns a cycle that UP outlasts DN, the DN dummy leg sinks the whole DN current from the dummy node,
+       36 uA on average at tt, and the amplifier's 30 uA tails could not source it
+     - A copy of the offset current, 9 units of the UP mirror, sources into the dummy node while the offset is on
+   * - With the offset copy, the dummy node still sat 6 to 7 mV below cp in fractional mode at tt
+     - The follower's closed-loop output resistance was about 4.7 kohm, and the up and down currents leave the dummy
+       node about 1 uA to carry
+     - A common-source output stage with Miller compensation, which brings the output resistance to a few ohms
+   * - With the two-stage amplifier, the static error at a quarter of the supply read 53 ps at tt against 14 ps
+     - The decks forced the dummy node to the output level by .ic. The output stage then started out of balance,
+       and the dummy node drifted by 35 mV during the search
+     - The decks force only the flops and give the dummy node a nodeset, so the operating point balances the
+       amplifier
 
 Bias
 ----

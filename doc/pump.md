@@ -25,13 +25,27 @@ The lock window cell will load up and dn with about 5 fF each. Gate loads of the
 
 ## Charge pump
 
-The pump takes a 20 uA reference current that the bias cell sinks from ib into a PMOS diode. Three PMOS segments of 5, 10 and 20 uA, enabled by code0, code1 and code2, feed the NMOS reference branch. Both output sources mirror that branch by 15, so the pump current follows
+The pump takes its reference current from the bias cell, which sinks ib_cp (20.3 uA at tt, 16.9 uA at ss_hot and 24.6 uA at ff_cold) from a PMOS diode of four units. Three PMOS segments of a quarter, a half and the whole reference, enabled by code0, code1 and code2, feed the NMOS reference branch. Both output sources mirror that branch by 15, so the pump current follows
 
-Icp = 75 uA x code, where code = 4 code2 + 2 code1 + code0
+Icp = 3.75 x ib_cp x code, where code = 4 code2 + 2 code1 + code0
 
-which gives 300 uA at the nominal code 3'b100. The up source is mirrored once more through a PMOS reference branch that carries 60 uA, because the area of that branch sets most of the up/down matching. Every mirror device is 4 um long and cascoded, with low-voltage cascode bias that keeps about 0.25 V across each source. The cascode gates have 1 pF of MIM each to hold them through the switching kicks. The switches are lvt devices so that they stay on with the output at either end of the tuning window.
+which gives 300 uA at the nominal code 3'b100 from a 20 uA reference. The up source is mirrored once more through a PMOS reference branch that carries 60 uA, because the area of that branch sets most of the up/down matching. Every mirror device is 4 um long and cascoded, with low-voltage cascode bias that keeps about 0.25 V across each source. The cascode gates have 1 pF of MIM each to hold them through the switching kicks.
 
-The offset current is 36 uA at code 3'b100 (9 units against 75, so 12 % of Icp at every code). It always sinks from cp when offset_en = 1. In fractional mode the loop therefore settles with the reference leading the divider by about 1.27 ns, and every cycle carries an up pulse. The down pulse is only the reset overlap, so the pump never changes quadrant over the modulator's swing. With offset_en = 0 the offset source keeps running into vdd, so switching the mode moves no charge onto cp. With en = 0, switches in series with the UP, DN and offset outputs open while the mirrors stay biased, so the pump delivers its full current within about three reference cycles of en rising. Matching always-on switches sit in the dummy legs. Turning the bias cell off is what removes the pump's current.
+Each cascode drain (nup, ndn) is steered between cp and the dummy node by a pair of lvt switches, and nothing else sits in series with a source. The switches are 16 um wide, at 0.15 um (DN) and 0.35 um (UP, the shortest lvt PMOS). Their channel charge follows the gate drive, which for the DN switch is the supply less cp and for the UP switch is cp itself, and the part of it that ends up on cp makes the static error move with the output level. With the 32 um DN and 24 um UP switches of the first pump, the error moved by 65 ps from a quarter to three quarters of the supply at tt. The attempts under Results give the other sizes tried. With 12 um UP switches the error moved less, but the UP switch then took enough headroom at ss_hot with cp at three quarters that UP fell 1.7 % below DN.
+
+The offset current is 36 uA at code 3'b100 (9 units against 75, so 12 % of Icp at every code). It sinks from cp while offset_en and en are both 1. In fractional mode the loop therefore settles with the reference leading the divider by about 1.2 ns, and every cycle carries an UP pulse. The DN pulse is only the reset overlap, so the pump never changes quadrant over the modulator's swing. For the 1.2 ns that UP outlasts DN, the DN dummy leg sinks the whole DN current from the dummy node, 36 uA on average. A copy of the offset current, 9 units of the UP mirror, therefore sources into the dummy node whenever the offset is on, and the amplifier is left with the difference of the up and down currents. With the offset off, the offset sink runs into vdd and its copy into vss, so switching the mode moves no charge onto cp or the dummy node.
+
+en gates only the offset current and its copy. In `spice/pll.spice` the detector's reset is en_cp itself, so UP and DN stay off while the pump is disabled, both sources run into the dummy node, and cp sees only the switches' leakage. Because no switch opens in series with a source, the pump delivers its full current from the first detector pulse after en rises. Turning the bias cell off is what removes the pump's current.
+
+The stack margins below are the least Vds less Vdsat (BSIM4) of each source and cascode while its pulse drives cp, at ss_hot (1.71 V) with cp at a quarter and at three quarters of the supply, from the main run at ss_hot in the results. A small negative margin on the DN source is its normal bias, where the cascode holds its drain about 10 to 30 mV inside the model's Vdsat. The UP cascode is the only device that leaves saturation, at the top of the window, and the UP current there still matches DN within 0.4 % at nominal devices.
+
+| Device | Quarter | Three quarters |
+|---|---|---|
+| DN source | -30.6 mV | -25.0 mV |
+| DN cascode | 69.7 mV | 567.9 mV |
+| UP source | 59.2 mV | 9.3 mV |
+| UP cascode | 365.6 mV | -127.0 mV |
+| UP less DN current | 0.62 % | -0.34 % |
 
 | Port | Dir | Description |
 |---|---|---|
@@ -39,16 +53,36 @@ The offset current is 36 uA at code 3'b100 (9 units against 75, so 12 % of Icp a
 | up, upb, dn, dnb | in | switch commands from the pfd |
 | cp | inout | pump output, loop filter input |
 | dummy | inout | dummy branch node, driven by cp_amp |
-| ib | in | bias input, the bias cell sinks 20 uA from it |
+| ib | in | bias input, the bias cell sinks ib_cp from it |
 | code2, code1, code0 | in | pump current code |
-| offset_en | in | 1 turns on the 12 % offset sink (fractional mode) |
-| en | in | 1 enables the pump |
+| offset_en | in | 1 turns on the 12 % offset sink and its copy into the dummy node (fractional mode) |
+| en | in | 1 allows the offset sink and its copy. The switches are held off by the detector's reset |
+
+| Device | Size | Role |
+|---|---|---|
+| MN_dn, MP_up | 75 units of 4/4 (NMOS), 12/4 (PMOS) | output sources, 4 uA a unit at code 3'b100 |
+| MN_dnc, MP_upc | 15 units of 5/0.5, 10/0.5 | cascodes |
+| MN_dn_cp, MN_dn_dummy | nfet_01v8_lvt 16/0.15 | DN switches to cp and to the dummy node |
+| MP_up_cp, MP_up_dummy | pfet_01v8_lvt 16/0.35 | UP switches to cp and to the dummy node |
+| MN_off, MN_offc | 9 units of 4/4, 2 of 5/0.5 | offset sink and its cascode |
+| MP_copy, MP_copyc | 9 units of 12/4, 2 of 10/0.5 | offset copy into the dummy node and its cascode |
+| MN_off_cp, MN_off_vdd, MP_copy_dummy, MP_copy_vss | 1/0.15, 2/0.15 | offset and copy steering |
+| MP_off_nand_a/b, MN_off_nand_a/b, MP_off_on, MN_off_on | minimum logic | offset_en and en into off_on and off_onb |
 
 ## Pump amplifier
 
-The amplifier is a unity-gain follower (out = dummy follows inp = cp). Its input stage is a complementary pair so that it works over the whole tuning window at every corner: the NMOS pair covers the upper half and the PMOS pair the lower half. Both pairs fold into one cascoded branch with a self-biased NMOS mirror, and 9 pF of MIM on the output sets the dominant pole and supplies the charge of a pump pulse. It takes its 20 uA reference on ib like the pump and draws about 0.32 mW at tt.
+The amplifier is a unity-gain buffer that holds the dummy node at cp. Its first stage is a folded cascode with complementary input pairs on 30 uA tails, so that it works over the whole tuning window at every corner: the NMOS pair covers the upper half and the PMOS pair the lower half. Both pairs fold into one cascoded branch with a self-biased NMOS mirror. The second stage is a PMOS common-source device (MP_out, 80/0.5 in weak inversion) with a 60 uA NMOS sink, which drives the dummy node. 6 pF of MIM in series with 1.9 kohm of res_high_po_0p69 from the first stage's output (first) to the dummy node compensates the loop, and 9 pF of MIM on the output holds the dummy node through a pump pulse. It takes its reference on ib like the pump and draws about 0.43 mW at tt.
 
-Note that the follower can source or sink only about 30 uA, and its closed-loop output resistance is about 1/gm. Near the window edges the sources start to lose headroom, the dummy node carries their difference, and the tracking error grows to tens of millivolts in a DC sweep. In lock both sources are steered together, so the dummy node carries only their small difference.
+The single-stage follower that the amplifier replaces had a closed-loop output resistance of about 4.7 kohm (operating point of the cell alone at tt on a 20 uA reference source, with 10 uA drawn from its output and fed into it, work tree before commit 50ffe80), so the dummy node moved 4.7 mV for every microampere the pump left it to carry. At nominal devices the up and down currents differ by about 1 uA, which held the dummy node 5 mV below cp in fractional mode at tt even with the offset copy (attempts under Results). The second stage brings the output resistance to a few ohms, and the amplifier's offset and output resistance are measured in every main run (table of results).
+
+Note that the output can source far more than it can sink (60 uA). A pump event that pushes the dummy node up recovers at about 7 mV/ns, so the dummy node follows cp's own ripple with a lag, and its peak difference from cp in fractional mode is 60 to 110 mV.
+
+| Port | Dir | Description |
+|---|---|---|
+| vdd, vss | supply | 1.8 V supply, ground |
+| inp | in | input, the pump output cp |
+| out | out | output, the dummy node |
+| ib | inout | bias input, the bias cell sinks ib_amp from it |
 
 ## Loop filter
 
@@ -68,21 +102,33 @@ preset = 1 closes transmission gates from the C1 node and from cp to the midpoin
 
 ## Testbench pump
 
-benches/pump.py runs once for each corner and mismatch sample. Reference and divider edges come from 100 ps pulse sources through 50 ohm and a kit buf_2. Each block has its own supply source, so its power is measured separately, and the pump and amplifier take their 20 uA from bench current sinks. A 5 fF capacitor on up and another on dn stand for the lock window cell's inputs, and the detector's reset is tied to the pump enable as in the loop.
+benches/pump.py runs once for each corner and mismatch sample. Every deck takes its currents from the bias cell, enabled, with each output on its consumer: ib_cp on the pump, ib_amp on the amplifier, ib_win on the lock window cell, whose gates load upb and dnb as in `spice/pll.spice`, and ib_vco on the oscillator or on a PMOS diode of 10/1 where the oscillator is not in the deck. The corner's pump current and the bias cell's mismatch therefore reach every figure. Reference and divider edges come from 100 ps pulse sources through 50 ohm and a kit buf_2. The detector, pump and amplifier have their own supply sources, so the power of each is measured separately, and the detector's reset is tied to the pump enable as in the loop. The decks start both flops low and let the operating point settle the dummy node on the amplifier, with a nodeset at the output level to help it converge.
 
-The search deck holds cp at three levels, the window centre (half the supply) and 0.25 V either side, in one ngspice session. Each level takes two runs. In the first, after one settling cycle, the divider edge comes 100 ps before the reference in one cycle and 100 ps after it in the next, and the secant through the two net charges estimates the offset of zero charge. The second run puts the divider edge at that estimate, and the zero is interpolated between the points of opposite charge. Without a sign change the zero may be extrapolated by at most 30 ps, and the run fails otherwise, as it does when the charge is not monotonic in the offset. The same run then holds a 4 ns DN pulse and a 4 ns UP pulse and averages each current from 2.3 ns into the pulse, after the dummy switch has fully turned off. Because the sample's mismatch stays the same throughout the session, the static error and the currents belong to one circuit.
+The search deck holds cp at five levels, a quarter, three eighths, a half, five eighths and three quarters of the supply, in one ngspice session. Each level takes two runs. In the first, after one settling cycle, the divider edge comes 100 ps before the reference in one cycle and 100 ps after it in the next, and the secant through the two net charges estimates the offset of zero charge. The second run puts the divider edge at that estimate, and the zero is interpolated between the points of opposite charge. Without a sign change the zero may be extrapolated by at most 30 ps, and the run fails otherwise, as it does when the charge is not monotonic in the offset. The same run then holds a 4 ns DN pulse and a 4 ns UP pulse, averages each current from 2.3 ns into the pulse, after the dummy switch has fully turned off, and takes the least Vds less Vdsat of each source and cascode over the same time. Because the sample's mismatch stays the same throughout the session, the static error, the currents and the margins belong to one circuit. static_error_ps is the largest magnitude over the five levels.
 
-At the centre level the deck also records the delays through each path, all taken between crossings of half the supply. The switch delays run from the input edge (ref, div) to the cp switch command (upb falling, dn rising) and from the common reset (rstb falling) to the command's opposite edge. The flop delays end at qup and qdn.
+At the half-supply level the deck also records the delays through each path, all taken between crossings of half the supply. The switch delays run from the input edge (ref, div) to the cp switch command (upb falling, dn rising) and from the common reset (rstb falling) to the command's opposite edge. The flop delays end at qup and qdn.
 
-A mismatch sample is judged on its static error alone, so a run with SIGNOFF_SEED set stops after the search deck. The main run goes on to find the fractional-mode offset at the centre by the same secant with the offset current on. The second deck releases the preset into the loop filter, loaded with the oscillator's varactor cell, and runs 16 reference cycles at each of the two offsets. The 100 MHz component of vtune over the last 10 cycles is fitted together with a drift and the harmonics. A third deck holds rst_n low over two edge pairs and then releases it. The last deck runs the oscillator in band 16 with vtune at half the supply plus and minus 0.1 V and takes Kvco from the two frequencies. The spur is 20 log10(Kvco A / (2 fref)), with A the fitted amplitude, and ref_spur_dbc is the worse of the two modes.
+A mismatch sample is judged on its static error alone, so a run with SIGNOFF_SEED set stops after the search deck and runs one ngspice process. The main run goes on to find the fractional-mode offset at half the supply by the same secant with the offset current on, and then keeps two decks running at once (PUMP_WORKERS sets another count):
+
+- Ripple. The preset releases into the loop filter, loaded with the oscillator's varactor cell, and the deck runs 16 reference cycles in integer mode and in fractional mode at the offsets found. The 100 MHz component of vtune over the last 10 cycles is fitted together with a drift and the harmonics.
+- Dummy node. The same circuit runs 2 us in fractional mode with a 50 ps largest step, and the deck gives the time-weighted mean and the peak of dummy less cp from 0.2 us to the end.
+- Reset. rst_n is held low over two edge pairs and then released.
+- Amplifier. The amplifier alone on the bias cell, at its operating point with the input at each level, and at half the supply with 20 uA drawn from its output and then fed into it.
+- Oscillator. The oscillator runs on the bias cell's ib_vco with vtune at half the supply, the level at which the preset holds it during the band search. Bands 8 and 24 give a line through 1/f squared against the band code, the line gives a first guess of the band nearest 2.446 GHz, and the guess and its neighbours are run until the nearest measured band has both neighbours measured. That band is the lock band. It then runs at half the supply plus and minus 0.1 V, and the larger of the two gains either side of the preset level is the gain for the spur.
+- Lock window. benches/window.py measures the window beside the detector.
+
+The spur is 20 log10(Kvco A / (2 fref)), with A the fitted amplitude, and ref_spur_dbc is the worse of the two modes.
 
 | Figure | Unit | Meaning |
 |---|---|---|
-| static_error_ps | ps | magnitude of the integer-mode offset for zero net charge, largest over the three levels |
-| static_offset_low_ps, static_offset_centre_ps, static_offset_high_ps | ps | signed offset at each level (positive when the divider edge must come later) |
-| up_down_mismatch_pct | % | up less down over their mean, largest magnitude over the three levels |
+| static_error_ps | ps | magnitude of the integer-mode offset for zero net charge, largest over the five levels |
+| static_error_level_v | V | level of that largest offset |
+| static_offset_LEVEL_ps | ps | signed offset at each level (positive when the divider edge must come later), LEVEL being quarter, three_eighths, half, five_eighths or three_quarters |
+| up_down_mismatch_pct | % | up less down over their mean, largest magnitude over the five levels |
 | up_current_LEVEL_ua, down_current_LEVEL_ua, up_down_mismatch_LEVEL_pct | uA, % | currents and mismatch at each level |
-| up_current_ua, down_current_ua | uA | pump currents at the centre |
+| up_current_ua, down_current_ua | uA | pump currents at half the supply |
+| margin_DEVICE_LEVEL_mv | mV | least Vds less Vdsat of dn_source, dn_cascode, up_source and up_cascode while its pulse drives cp |
+| stack_margin_mv | mV | least of those margins |
 | up_on_delay_ps, dn_on_delay_ps | ps | input edge to the cp switch command turning the switch on |
 | up_off_delay_ps, dn_off_delay_ps | ps | common reset to the command turning the switch off |
 | up_flop_delay_ps, dn_flop_delay_ps, up_reset_delay_ps, dn_reset_delay_ps | ps | input edge to qup or qdn rising, and reset to qup or qdn falling |
@@ -91,68 +137,101 @@ A mismatch sample is judged on its static error alone, so a run with SIGNOFF_SEE
 | ref_spur_int_dbc, ref_spur_frac_dbc | dBc | each mode on its own (main run) |
 | ripple_int_uv, ripple_frac_uv | uV | 100 MHz amplitude of vtune (main run) |
 | frac_offset_ns | ns | reference lead in fractional mode (main run) |
+| dummy_less_cp_mean_mv, dummy_less_cp_peak_mv | mV | mean and peak of dummy less cp over 0.2 to 2 us in fractional mode (main run) |
+| amp_offset_LEVEL_mv, amp_output_ohm | mV, ohm | amplifier output less input at each level, and its output resistance at half the supply (main run) |
+| lock_band | | band nearest 2.446 GHz at half the supply (main run) |
+| vco_preset_ghz | GHz | oscillator frequency in the lock band at half the supply (main run) |
+| kvco_below_mhz_per_v, kvco_above_mhz_per_v, kvco_mhz_per_v | MHz/V | gain 0.1 V below and above half the supply, and the larger of the two (main run) |
 | reset_held_mv, reset_released_v | mV, V | highest flop output while rst_n is low, and the lower of the two flops' highest output after release (main run) |
-| kvco_mhz_per_v | MHz/V | oscillator gain measured in the run (main run) |
-| vco_mid_ghz | GHz | oscillator frequency at the two points' mean (main run) |
 | power_pfd_mw, power_pump_mw, power_amp_mw | mW | supply power of each block in integer mode (main run) |
+| window_*, lock_lead_ns, window_margin_ns | | lock window figures (doc/window.md) (main run) |
 
-You run it with `signoff sim signoff/nicfracn.toml pump --corner tt` from the project root, and add `--samples 10` for the mismatch samples.
+You run it with `signoff sim signoff/nicfracn.toml pump --corner tt -j 2` from the project root, and add `--samples 10` for the mismatch samples. Because a main run keeps two decks going, set PUMP_WORKERS=1 when signoff runs samples beside it and the machine allows only two simulations at once.
 
 ## Results
 
-The figures below are from the schematics. `signoff sim signoff/nicfracn.toml pump --corner CORNER --samples 10` wrote the header and netlist of each run, and benches/pump.py was then run directly on them, two runs at a time: once with nominal devices (the main run) and once for each of the seeds 1 to 10. The oscillator gain is measured in the same run on the oscillator cells of that time, so the spur follows them.
+The figures below are from the schematics, with the cells and benches of commit 6c386a1 (the main runs at tt and ss_hot with those of commit 66a52c0, which differs only in PUMP_WORKERS). Each main run was started as `signoff sim signoff/nicfracn.toml pump --corner CORNER --samples 0`, and each set of samples as `PUMP_WORKERS=1 signoff sim signoff/nicfracn.toml pump --corner CORNER -j 2 --samples 10`, which also makes the ff_cold main run. The oscillator gain is measured in the same run on the oscillator cells of that time, so the spur follows them.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| ref_spur_dbc | -64.6 | -71.0 | -59.6 |
-| ref_spur_int_dbc | -102.6 | -108.0 | -98.2 |
-| ripple_frac_uv | 2761 | 2024 | 3342 |
-| ripple_int_uv | 34.8 | 28.8 | 39.3 |
-| static_error_ps | 22.0 | 25.0 | 27.3 |
-| static_offset_low_ps | 21.0 | 4.5 | 27.3 |
-| static_offset_centre_ps | -3.4 | -17.7 | 2.8 |
-| static_offset_high_ps | -22.0 | -25.0 | -24.7 |
-| up_down_mismatch_pct | -0.49 | 0.56 | -0.85 |
-| up_current_ua | 297.5 | 295.5 | 297.8 |
-| down_current_ua | 298.6 | 296.2 | 299.2 |
-| up_on_delay_ps | 119.0 | 152.9 | 87.7 |
-| dn_on_delay_ps | 181.7 | 231.9 | 140.8 |
-| up_off_delay_ps | 201.0 | 254.6 | 156.8 |
-| dn_off_delay_ps | 233.5 | 297.3 | 178.8 |
-| reset_overlap_ns | 0.572 | 0.777 | 0.434 |
-| frac_offset_ns | 1.244 | 1.225 | 1.256 |
-| reset_released_v | 1.896 | 1.799 | 1.988 |
-| kvco_mhz_per_v | 42.5 | 27.8 | 62.4 |
-| vco_mid_ghz | 2.361 | 2.268 | 2.445 |
-| power_pfd_mw | 0.155 | 0.145 | 0.167 |
-| power_pump_mw | 0.798 | 0.753 | 0.838 |
-| power_amp_mw | 0.317 | 0.307 | 0.330 |
+| ref_spur_dbc | -64.2 | -68.9 | -60.1 |
+| ref_spur_int_dbc | -102.7 | -103.8 | -102.7 |
+| ripple_frac_uv | 3036 | 1868 | 5107 |
+| ripple_int_uv | 36.3 | 33.7 | 37.8 |
+| static_error_ps | 18.4 | 25.8 | 24.0 |
+| static_error_level_v | 1.350 | 1.069 | 1.417 |
+| static_offset_quarter_ps | 13.6 | 1.3 | 12.4 |
+| static_offset_three_eighths_ps | 1.4 | -7.4 | 0.2 |
+| static_offset_half_ps | -7.7 | -17.3 | -7.9 |
+| static_offset_five_eighths_ps | -17.5 | -25.8 | -18.2 |
+| static_offset_three_quarters_ps | -18.4 | -16.2 | -24.0 |
+| up_down_mismatch_pct | -0.58 | 0.62 | -0.66 |
+| up_current_ua | 302.2 | 251.8 | 366.2 |
+| down_current_ua | 303.3 | 252.5 | 367.4 |
+| stack_margin_mv | -56.2 | -127.0 | -5.7 |
+| up_on_delay_ps | 121.3 | 156.3 | 88.3 |
+| dn_on_delay_ps | 178.0 | 228.7 | 135.9 |
+| up_off_delay_ps | 193.1 | 244.2 | 150.8 |
+| dn_off_delay_ps | 224.1 | 285.0 | 171.7 |
+| reset_overlap_ns | 0.571 | 0.777 | 0.430 |
+| frac_offset_ns | 1.207 | 1.197 | 1.208 |
+| dummy_less_cp_mean_mv | -0.20 | 0.22 | -0.80 |
+| dummy_less_cp_peak_mv | -81.1 | -59.5 | -112.2 |
+| amp_offset_quarter_mv | -2.05 | -0.88 | -2.40 |
+| amp_offset_half_mv | -0.04 | 0.30 | -0.14 |
+| amp_offset_three_quarters_mv | -0.04 | 0.28 | -0.13 |
+| amp_output_ohm | 5.7 | 7.4 | 4.7 |
+| lock_band | 14 | 8 | 19 |
+| vco_preset_ghz | 2.4493 | 2.4487 | 2.4514 |
+| kvco_below_mhz_per_v | 37.3 | 38.5 | 26.6 |
+| kvco_above_mhz_per_v | 40.5 | 36.5 | 38.8 |
+| reset_released_v | 1.896 | 1.799 | 1.989 |
+| power_pfd_mw | 0.133 | 0.125 | 0.144 |
+| power_pump_mw | 0.876 | 0.693 | 1.114 |
+| power_amp_mw | 0.429 | 0.429 | 0.459 |
 
 While rst_n was low, neither flop output rose above 0.5 mV at any corner.
 
-| Corner | Samples | static_error_ps | Worst sample | up_down_mismatch_pct |
-|---|---|---|---|---|
-| tt | 10 | 21.6 to 35.5 | seed 5, 0.25 V below the centre | -0.84 to 0.44 |
-| ss_hot | 10 | 15.7 to 36.8 | seed 10, 0.25 V above the centre | -0.51 to 1.24 |
-| ff_cold | 10 | 26.3 to 39.4 | seed 5, 0.25 V below the centre | -1.27 to 0.53 |
+SAMPLE_TABLE
 
-Every sample holds 50 ps and 2 %. The DN switch command turns on 52 to 80 ps and off 21 to 46 ps later than the UP command, by design of the dnx stage, and the difference of the two paths' on-times changes by at most 7 ps between the samples of a corner. Most of the spread of the static error therefore comes from the pump, through its switches, the current mismatch times the overlap (at most 10 ps) and the amplifier's offset, not from the detector's timing. The fractional mode sets the reference spur, because its ripple is the offset current's sawtooth. In integer mode the ripple comes from switching transients and stays near 35 uV.
+SAMPLE_PROSE
 
-A main run takes 134 to 140 s and a sample run 33 to 54 s, on one thread each while other jobs shared the machine. The bisection that the bench used before took about 8 minutes a run.
-
-The decks start both flops low and the dummy node at the held output level. A flop that powers up high steers a whole source into the dummy node, and the amplifier needs far longer than a run to recover from that.
+A main run took 4.7 to 5.0 minutes with two decks at once and a sample run about 3 minutes, on one thread each while other jobs shared the machine.
 
 | Cell | MOS | Kit cells | Resistors | Capacitors |
 |---|---|---|---|---|
 | pfd | 34 | 2 (16 transistors) | 0 | 0 |
-| charge_pump | 35 | 0 | 0 | 2 |
-| cp_amp | 21 | 0 | 0 | 1 |
+| charge_pump | 39 | 0 | 0 | 2 |
+| cp_amp | 23 | 0 | 1 | 2 |
 | loop_filter | 8 | 0 | 4 | 3 |
+
+### Attempts
+
+The switch sizes were chosen on the search deck of benches/pump.py at a quarter, half and three quarters of the supply, run by a scratch script directly on header files made from the kit's corner files, on the work tree before commit 50ffe80 with the enable devices already removed and the single-stage amplifier. The table gives the offset at each of the three levels and UP less DN at three quarters.
+
+| DN switch | UP switch | tt | ss_hot | ff_cold | UP less DN, ss_hot, three quarters |
+|---|---|---|---|---|---|
+| 32 um | 24 um | 44.3, 6.5, -21.4 ps (main run, below) | | | |
+| 16 um | 12 um | 8.3, -7.0, -1.3 ps | -6.2, -16.9, 19.0 ps | 9.1, -6.8, -11.5 ps | -1.73 % |
+| 8 um | 6 um | | -27.2, -21.6, 161.3 ps | | -20.97 % |
+| 16 um | 24 um | 12.2, -5.2, -25.0 ps | -1.5, -14.8, -16.1 ps | 11.2, -5.6, -34.5 ps | 0.35 % |
+| 8 um | 24 um | | -19.6, -20.3, -18.7 ps | -2.3, -11.0, -36.8 ps | 0.44 % |
+| 16 um | 16 um (kept) | 9.6 ps at a quarter | -4.6, -16.1, 1.8 ps | 9.9, -6.5, -18.4 ps | 0.02 % |
+
+Steering at the sources, below separate cascodes for cp and the dummy node, removed the dependence on the level (-69.6, -74.9 and -65.9 ps at tt) but left a constant offset of about 70 ps and UP 4.4 to 5.5 % below DN, from the charge of each cascode's source node, which cp refills while its switch is off. Widening the UP cascode (30 units) or raising its bias put UP 2.4 % above or 5.4 % below DN at ss_hot with cp at three quarters.
+
+| Attempt | Figure | Run |
+|---|---|---|
+| Enable devices removed, switches of 32 and 24 um, single-stage amplifier with the offset copy | static_error_ps 44.33 at tt (a quarter of the supply), dummy_less_cp_mean_mv -5.0 at tt | `signoff sim signoff/nicfracn.toml pump --corner tt -j 2 --samples 0`, work tree before commit 50ffe80 (dummy run with a 20 ps step) |
+| Switches of 16 um and the two-stage amplifier, dummy node forced by .ic | static_error_ps 53.21 at tt (a quarter of the supply) | the same command at commit 50ffe80 |
+| The same with the dummy node by nodeset | static_error_ps 18.40 at tt | the same command at commit 66a52c0 |
 
 ## Limits and open points
 
-The lock window cell that samples UP and DN is a separate cell. The bench loads up and dn with 5 fF in its place and does not measure the window.
+The static error still moves with the output level between a quarter and three quarters of the supply, by 32 ps at tt, 27 ps at ss_hot and 36 ps at ff_cold at nominal devices. Narrower switches trade this against the UP headroom at ss_hot (attempts above), and steering below the cascodes trades it for a constant offset.
 
-The static error moves by 30 to 50 ps between 0.25 V below and 0.25 V above the window centre, at nominal devices and in every sample. Stronger switch drivers did not reduce this, so it comes from the switches themselves, whose charge and timing follow the output level. The dnx sizing only centres it. A lock point farther than 0.25 V from the centre has not been measured.
+The UP cascode leaves saturation with cp at three quarters of the supply, by 56 mV at tt and 127 mV at ss_hot, and sits at its edge at ff_cold. The UP current there holds within 0.4 % of DN at nominal devices, because the source beneath it stays in saturation, but a larger code or a lower supply would lose UP current first at the top of the window.
 
-The bench takes the pump's 20 uA references from ideal sinks, so the bias cell's mismatch is not part of the samples.
+The amplifier can sink only 60 uA, so the dummy node lags cp's own ripple, and in fractional mode it peaks 60 to 110 mV away from cp for a few nanoseconds each cycle. Its mean over microseconds stays within 1 mV.
+
+A deck that forces the dummy node by .ic starts the amplifier's output stage out of balance, and the dummy node then drifts for tens of nanoseconds. Force the detector's flops instead and give the dummy node a nodeset.
