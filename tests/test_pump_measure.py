@@ -280,3 +280,15 @@ def test_dummy_offset_refuses_bad_records():
         pm.dummy_offset(time, cp[:-1], cp, 0.2e-6)
     with pytest.raises(pm.MeasureError):
         pm.dummy_offset(time[::-1], cp, cp, 0.2e-6)
+
+
+def test_measured_margin_and_print_lines():
+    print("a min measure printed without a space before '=', and a print of a let vector")
+    log = ("margin_up_cascode_three_quarters=  -1.270e-01 at=  3.8798e-08\n"
+           "margin_up_cascode_quarter=  3.656e-01 at=  3.7306e-08\n"
+           "amp_half = -3.6e-05\n")
+    assert pm.measured(log, "margin_up_cascode_three_quarters") == pytest.approx(-0.127)
+    assert pm.measured(log, "margin_up_cascode_quarter") == pytest.approx(0.3656)
+    assert pm.measured(log, "amp_half") == pytest.approx(-36e-6)
+    with pytest.raises(pm.MeasureError):
+        pm.measured(log, "margin_dn_cascode_quarter")
