@@ -64,8 +64,8 @@ VCO_SETTLE = 6e-9
 MODULATOR_EXCURSION = 2 / 2.34e9
 
 # consumer diodes for bias outputs that feed no block of a deck
-PMOS_DIODE = ("sky130_fd_pr__pfet_01v8 l=1 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 "
-              "sa=0 sb=0 sd=0 mult=1 m=1")
+DIODE = "l=1 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1"
+SOURCED_OUTPUTS = ("ib_win",)
 
 
 def at_stop(stop):
@@ -92,14 +92,21 @@ def stepped_source(name, cycles):
 
 
 def bias_lines(netlist_text, loaded):
-    """Bias cell, with a PMOS consumer diode on every sink output that no block of the deck loads."""
+    """Bias cell, with a consumer diode on every output that no block of the deck loads.
+
+    The sink outputs take a PMOS diode to vdd and the window's ramp current, which the cell sources, an NMOS diode.
+    """
     ports = spice.subckt_ports(netlist_text, "bias")
     nets = {"vdd": "vdd", "vss": "0", "en": "vdd"}
     nets.update({port: port for port in ports if port.startswith("ib_")})
     lines = spice.instance("xbias", "bias", netlist_text, nets)
     for port in ports:
-        if port.startswith("ib_") and port not in loaded:
-            lines += f"xload_{port} {port} {port} vdd vdd {PMOS_DIODE}\n"
+        if not port.startswith("ib_") or port in loaded:
+            continue
+        if port in SOURCED_OUTPUTS:
+            lines += f"xload_{port} {port} {port} 0 0 sky130_fd_pr__nfet_01v8 {DIODE}\n"
+        else:
+            lines += f"xload_{port} {port} {port} vdd vdd sky130_fd_pr__pfet_01v8 {DIODE}\n"
     return lines
 
 
@@ -357,7 +364,7 @@ wrdata dummy.txt v(cp) v(dummy)
 """
 
 
-def vco_deck(env, netlist_text, points):
+def vco_deck(env, netlist_text, points, name):
     """Oscillator on the bias cell at (band, vtune) points, one transient each, in one session."""
     root = spice.ROOT
     runs = []
@@ -366,7 +373,7 @@ def vco_deck(env, netlist_text, points):
         runs.append(f"""{bits}
 alter vtune = {vtune:.6f}
 tran {VCO_STEP_TIME} {VCO_STOP} 0 {VCO_STEP_TIME}
-wrdata vco_{index}.txt v(xvco.tank_p) v(xvco.tank_n)
+wrdata {name}_{index}.txt v(xvco.tank_p) v(xvco.tank_n)
 destroy all""")
     sources = "\n".join(f"vb{bit} b{bit} 0 0" for bit in range(4, -1, -1))
     return f"""* oscillator frequency
@@ -445,8 +452,7 @@ class Oscillator:
     def frequencies(self, points):
         name = f"vco_{self.runs}"
         self.runs += 1
-        deck = vco_deck(self.env, self.netlist_text, points)
-        spice.run(deck.replace("wrdata vco_", f"wrdata {name}_"), self.workdir, name)
+        spice.run(vco_deck(self.env, self.netlist_text, points, name), self.workdir, name)
         results = []
         for index, (band, vtune) in enumerate(points):
             data = spice.read_wrdata(self.workdir / f"{name}_{index}.txt", ["tank_p", "tank_n"])

@@ -150,7 +150,7 @@ You run it with `signoff sim signoff/nicfracn.toml pump --corner tt -j 2` from t
 
 ## Results
 
-The figures below are from the schematics, with the cells and benches of commit 6c386a1 (the main runs at tt and ss_hot with those of commit 66a52c0, which differs only in PUMP_WORKERS). Each main run was started as `signoff sim signoff/nicfracn.toml pump --corner CORNER --samples 0`, and each set of samples as `PUMP_WORKERS=1 signoff sim signoff/nicfracn.toml pump --corner CORNER -j 2 --samples 10`, which also makes the ff_cold main run. The oscillator gain is measured in the same run on the oscillator cells of that time, so the spur follows them.
+The figures below are from the schematics, with the cells and benches of commit 6c386a1 (the main runs at tt and ss_hot with those of commit 66a52c0, which differs only in PUMP_WORKERS). The main runs at tt and ss_hot were started as `signoff sim signoff/nicfracn.toml pump --corner CORNER --samples 0`, and each set of samples as `PUMP_WORKERS=1 signoff sim signoff/nicfracn.toml pump --corner CORNER -j 2 --samples 10`, which also makes the ff_cold main run. The oscillator gain is measured in the same run on the oscillator cells of that time, so the spur follows them.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -192,11 +192,15 @@ The figures below are from the schematics, with the cells and benches of commit 
 
 While rst_n was low, neither flop output rose above 0.5 mV at any corner.
 
-SAMPLE_TABLE
+| Corner | Samples | static_error_ps | Worst sample | up_down_mismatch_pct | stack_margin_mv |
+|---|---|---|---|---|---|
+| tt | 10 | 17.5 to 34.3 | seed 2, three quarters | -0.94 to 0.67 | -65.1 to -42.2 |
+| ss_hot | 10 | 18.4 to 40.8 | seed 4, five eighths | -0.73 to 1.09 | -135.0 to -113.9 |
+| ff_cold | 10 | 21.5 to 34.4 | seed 2, three quarters | -1.04 to 0.60 | -14.0 to -0.6 |
 
-SAMPLE_PROSE
+Every sample holds 50 ps, and up and down stay within 2 % at all five levels. At ss_hot (1.71 V), UP less DN ran from 0.24 to 1.09 % with cp at a quarter of the supply and from -0.73 to 0.36 % at three quarters, the DN cascode kept 65 to 79 mV of margin at a quarter, and the UP cascode was 114 to 135 mV out of saturation at three quarters in every sample. The largest errors sit in the upper half of the window, where the UP switch carries the most channel charge. The last two columns give the range over the samples of each sample's worst level.
 
-A main run took 4.7 to 5.0 minutes with two decks at once and a sample run about 3 minutes, on one thread each while other jobs shared the machine.
+A main run took 4.7 to 4.8 minutes with two decks at once (11.5 minutes with PUMP_WORKERS=1), and a sample run 2.1 to 2.6 minutes, one thread a deck, while other jobs shared the machine.
 
 | Cell | MOS | Kit cells | Resistors | Capacitors |
 |---|---|---|---|---|
@@ -211,14 +215,14 @@ The switch sizes were chosen on the search deck of benches/pump.py at a quarter,
 
 | DN switch | UP switch | tt | ss_hot | ff_cold | UP less DN, ss_hot, three quarters |
 |---|---|---|---|---|---|
-| 32 um | 24 um | 44.3, 6.5, -21.4 ps (main run, below) | | | |
+| 32 um | 24 um | 44.3, 6.5, -21.4 ps (first attempt in the table below) | | | |
 | 16 um | 12 um | 8.3, -7.0, -1.3 ps | -6.2, -16.9, 19.0 ps | 9.1, -6.8, -11.5 ps | -1.73 % |
 | 8 um | 6 um | | -27.2, -21.6, 161.3 ps | | -20.97 % |
 | 16 um | 24 um | 12.2, -5.2, -25.0 ps | -1.5, -14.8, -16.1 ps | 11.2, -5.6, -34.5 ps | 0.35 % |
 | 8 um | 24 um | | -19.6, -20.3, -18.7 ps | -2.3, -11.0, -36.8 ps | 0.44 % |
 | 16 um | 16 um (kept) | 9.6 ps at a quarter | -4.6, -16.1, 1.8 ps | 9.9, -6.5, -18.4 ps | 0.02 % |
 
-Steering at the sources, below separate cascodes for cp and the dummy node, removed the dependence on the level (-69.6, -74.9 and -65.9 ps at tt) but left a constant offset of about 70 ps and UP 4.4 to 5.5 % below DN, from the charge of each cascode's source node, which cp refills while its switch is off. Widening the UP cascode (30 units) or raising its bias put UP 2.4 % above or 5.4 % below DN at ss_hot with cp at three quarters.
+With the 32 and 24 um switches, steering at the sources, below separate cascodes for cp and the dummy node, removed the dependence on the level (-69.6, -74.9 and -65.9 ps at tt) but left a constant offset of about 70 ps and UP 4.4 to 5.5 % below DN, from the charge of each cascode's source node, which cp refills while its switch is off. Widening the UP cascode (30 units) or raising its bias put UP 2.4 % above or 5.4 % below DN at ss_hot with cp at three quarters.
 
 | Attempt | Figure | Run |
 |---|---|---|
@@ -235,3 +239,5 @@ The UP cascode leaves saturation with cp at three quarters of the supply, by 56 
 The amplifier can sink only 60 uA, so the dummy node lags cp's own ripple, and in fractional mode it peaks 60 to 110 mV away from cp for a few nanoseconds each cycle. Its mean over microseconds stays within 1 mV.
 
 A deck that forces the dummy node by .ic starts the amplifier's output stage out of balance, and the dummy node then drifts for tens of nanoseconds. Force the detector's flops instead and give the dummy node a nodeset.
+
+The stack margins read each device's Vdsat by its schematic name (@m.xpump.xmn_dn...), which an extracted pump renumbers. Once the pump has a layout, the bench must run its schematic for them (signoff's --schematic) or read the margins from node voltages alone.
