@@ -571,6 +571,14 @@ def measure(env, netlist_text, levels, pool):
         amplified = pool.submit(amplifier_figures, env, netlist_text, levels)
         tuned = pool.submit(tuning, env, netlist_text)
 
+        # Wait for the other decks first: their progress lines, printed from the pool, would break into the figures.
+        ripple_log = rippled.result()
+        trace = dummied.result()
+        held, released = reset.result()
+        amplifier_offsets, amplifier_resistance = amplified.result()
+        band, points = tuned.result()
+        window_figures = windowed.result()
+
     # figures of every run
     worst_level = pm.worst(offsets)
     print(f"static_error_ps = {abs(offsets[worst_level]) * 1e12:.2f}")
@@ -593,18 +601,11 @@ def measure(env, netlist_text, levels, pool):
     if sampled:
         return
 
-    # results of the other decks
-    log = rippled.result()
-    trace = dummied.result()
-    held, released = reset.result()
-    amplifier_offsets, amplifier_resistance = amplified.result()
-    band, points = tuned.result()
-    window_figures = windowed.result()
     amplitudes = {}
     for mode in modes:
         data = spice.read_wrdata(workdir / f"ripple_{mode}.txt", ["vtune"])
         amplitudes[mode] = pm.tone_amplitude(data["time"], data["vtune"], FREF, RIPPLE_PERIODS)
-    power = {block: -pm.measured(log, f"power_{block}_int") * vdd * 1e3 for block in ("pfd", "pump", "amp")}
+    power = {block: -pm.measured(ripple_log, f"power_{block}_int") * vdd * 1e3 for block in ("pfd", "pump", "amp")}
     dummy_mean, dummy_peak = pm.dummy_offset(trace["time"], trace["dummy"], trace["cp"], DUMMY_START)
 
     # spur with the larger gain either side of the preset level in the lock band
