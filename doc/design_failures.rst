@@ -190,6 +190,10 @@ Pump, detector and filter
        and the dummy node drifted by 35 mV during the search
      - The decks force only the flops and give the dummy node a nodeset, so the operating point balances the
        amplifier
+   * - A main run of the pump bench printed "static_error_ps = 18.40ripple in integer and fractional mode"
+     - The figures were printed while the ripple deck started on the second worker, and its progress line broke into
+       them
+     - The main run prints its figures only once every deck of the pool has finished
 
 Bias
 ----

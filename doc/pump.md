@@ -150,7 +150,7 @@ You run it with `signoff sim signoff/nicfracn.toml pump --corner tt -j 2` from t
 
 ## Results
 
-The figures below are from the schematics, with the cells and benches of commit 6c386a1 (the main runs at tt and ss_hot with those of commit 66a52c0, which differs only in PUMP_WORKERS). The main runs at tt and ss_hot were started as `signoff sim signoff/nicfracn.toml pump --corner CORNER --samples 0`, and each set of samples as `PUMP_WORKERS=1 signoff sim signoff/nicfracn.toml pump --corner CORNER -j 2 --samples 10`, which also makes the ff_cold main run. The oscillator gain is measured in the same run on the oscillator cells of that time, so the spur follows them.
+The figures below are from the schematics. The main runs were made with the cells and benches of commit 8ec0041 by `signoff sim signoff/nicfracn.toml pump --corner CORNER -j 1 --samples 0`, which leaves the static_phase_error row out but runs the whole bench with two decks at once. The samples were made with those of commit 6c386a1, whose search deck is the same, by `PUMP_WORKERS=1 signoff sim signoff/nicfracn.toml pump --corner CORNER -j 2 --samples 10`. The oscillator gain is measured in the same run on the oscillator cells of that time, so the spur follows them.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -200,7 +200,7 @@ While rst_n was low, neither flop output rose above 0.5 mV at any corner.
 
 Every sample holds 50 ps, and up and down stay within 2 % at all five levels. At ss_hot (1.71 V), UP less DN ran from 0.24 to 1.09 % with cp at a quarter of the supply and from -0.73 to 0.36 % at three quarters, the DN cascode kept 65 to 79 mV of margin at a quarter, and the UP cascode was 114 to 135 mV out of saturation at three quarters in every sample. The largest errors sit in the upper half of the window, where the UP switch carries the most channel charge. The last two columns give the range over the samples of each sample's worst level.
 
-A main run took 4.7 to 4.8 minutes with two decks at once (11.5 minutes with PUMP_WORKERS=1), and a sample run 2.1 to 2.6 minutes, one thread a deck, while other jobs shared the machine.
+A main run took 4.7 to 5.6 minutes with two decks at once (11.5 minutes with PUMP_WORKERS=1), and a sample run 2.1 to 2.6 minutes, one thread a deck, while other jobs shared the machine.
 
 | Cell | MOS | Kit cells | Resistors | Capacitors |
 |---|---|---|---|---|
