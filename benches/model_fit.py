@@ -226,7 +226,8 @@ xamp vdd 0 cp dummy ib_amp cp_amp
 vsense cp cp_filter 0
 xfilter vdd 0 cp_filter vtune preset loop_filter
 {window}{WIRES}
-{idle}.ic v(cp)={vtune:.4f} v(cp_filter)={vtune:.4f} v(xfilter.zero)={vtune:.4f} v(vtune)={vtune:.4f} v(dummy)={vtune:.4f}
+{idle}.ic v(cp)={vtune:.4f} v(cp_filter)={vtune:.4f} v(xfilter.zero)={vtune:.4f} v(vtune)={vtune:.4f}
+.nodeset v(dummy)={vtune:.4f}
 .options method=trap
 .tran 5p {stop:.4e} 0 10p
 .control
