@@ -43,6 +43,21 @@ HOLD_CLOCK_CYCLES = 10
 # The hold run's clock corners are breakpoints and the counter is idle for most of its 5 us, so 200 ps steps serve
 HOLD_STEP = 200e-12
 
+# Stress runs in the end bands, and band changes timed as the search times them
+STRESS_BANDS = (0, 31)
+STRESS_STOP = 16e-9
+STRESS_CYCLES = 8
+STRESS_BLOCKS = ("vco_core", "vco_bank", "vco_varactor")
+CHANGES = ((0, 16), (15, 16))
+CHANGE_AT = 30e-9
+SEARCH_WAIT = 6 * REFERENCE_PERIOD
+SEARCH_WINDOW = 256 * REFERENCE_PERIOD
+SIMULATED_WINDOW = 300e-9
+FREQUENCY_TAIL = 100e-9
+PRESCALER_RATIO = 4
+PLATE_TOLERANCE = 0.01
+BIT_EDGE = 100e-12
+
 # Counter outputs, most significant first, with the inverter and wire that load each
 COUNT_OUTPUTS = [f"count{bit}" for bit in reversed(range(COUNTER_BITS))]
 COUNT_PROBES = " ".join(f"v({name})" for name in COUNT_OUTPUTS)
@@ -529,6 +544,184 @@ def divide_errors(env, workdir, common, frequency):
     return total
 
 
+def oscillator_devices(env, deck):
+    """Kit devices of the oscillator instance in deck, read from the netlists that it includes."""
+    text = "\n".join(Path(path).read_text() for path in (env["netlist"], spice.ROOT / "spice" / "vco.spice",
+                                                          spice.ROOT / "spice" / "coil.spice"))
+    try:
+        cells = vco_measure.subcircuits(text)
+        line = next((line.split() for line in deck.lower().splitlines() if line.startswith("xvco ")), None)
+        if line is None or "vco" not in cells:
+            raise vco_measure.MeasureError("no xvco instance or no vco subcircuit")
+        ports = cells["vco"][0]
+        if len(line) != len(ports) + 2:
+            raise vco_measure.MeasureError(f"xvco connects {len(line) - 2} nodes to the {len(ports)} ports of vco")
+        devices = vco_measure.kit_devices(cells, "vco", dict(zip(ports, line[1:-1])), "xvco")
+        missing = {*STRESS_BLOCKS, "vco_buffer"} - {device.block for device in devices}
+        if missing:
+            raise vco_measure.MeasureError("no devices in " + ", ".join(sorted(missing)))
+        mos, varactors = vco_measure.stressed_devices([device for device in devices if device.block in STRESS_BLOCKS])
+        buffer_mos, _ = vco_measure.stressed_devices([device for device in devices if device.block == "vco_buffer"],
+                                                     varactors_needed=False)
+    except vco_measure.MeasureError as error:
+        raise spice.SimulationError(f"oscillator devices: {error}") from None
+    return mos, varactors, buffer_mos
+
+
+def stress_nodes(mos, varactors):
+    nodes = {node for device in mos for node in device[2:]} | {node for device in varactors for node in device[1:]}
+    return sorted(nodes - {"0"})
+
+
+def stress_runs():
+    return [(code, fraction) for code in STRESS_BANDS for fraction in WINDOW]
+
+
+def stress_deck(env, common, nodes):
+    """The end bands at both ends of the window, every device node saved."""
+    probes = " ".join(f"v({node})" for node in nodes)
+    runs = []
+    for code, fraction in stress_runs():
+        levels = "\n".join(f"alterparam bit{4 - index}={bit}" for index, bit in enumerate(bits(code)))
+        runs.append(f"""{levels}
+alterparam fraction={fraction}
+reset
+tran {STEP} {STRESS_STOP} 0 {STEP}
+wrdata stress{code:02d}_{round(fraction * 1000):03d}.txt v(xvco.tank_p) v(xvco.tank_n) {probes}
+destroy all""")
+    body = "\n".join(runs)
+    return f"""* oscillator device voltages in the end bands
+{oscillator_lines(env, 0.5 * env['vdd'], 0, start=common)}
+.control
+save v(xvco.tank_p) v(xvco.tank_n) {probes}
+{body}
+.endc
+.end
+"""
+
+
+def device_stress(env, workdir, common):
+    """Worst terminal voltages over the last whole cycles of each end-band run, with the run that gave each.
+
+    Returns the worst of the core, bank and varactor, and the worst of the buffer's MOS devices apart.
+    """
+    mos, varactors, buffer_mos = oscillator_devices(env, stress_deck(env, common, []))
+    nodes = stress_nodes(mos + buffer_mos, varactors)
+    print(f"  {len(mos)} MOS devices and {len(varactors)} varactors in {', '.join(STRESS_BLOCKS)}, "
+          f"{len(buffer_mos)} MOS devices in vco_buffer, {len(nodes)} nodes", flush=True)
+    spice.run(stress_deck(env, common, nodes), workdir, "stress")
+    worst, buffer_worst = {}, {}
+    for code, fraction in stress_runs():
+        trace = spice.read_wrdata(workdir / f"stress{code:02d}_{round(fraction * 1000):03d}.txt",
+                                  ("tank_p", "tank_n", *nodes))
+        start, stop = vco_measure.last_cycles(trace["time"], trace["tank_p"] - trace["tank_n"], STRESS_CYCLES)
+        run = f"band {code} at {fraction:.2f} vdd"
+        try:
+            found = vco_measure.terminal_stress(trace, mos, varactors, start, stop)
+            found_buffer = vco_measure.terminal_stress(trace, buffer_mos, [], start, stop)
+        except vco_measure.MeasureError as error:
+            raise spice.SimulationError(f"stress run {run}: {error}") from None
+        for table, figures in ((worst, found), (buffer_worst, found_buffer)):
+            for figure, (value, device) in figures.items():
+                lowest = figure == "junction_reverse"
+                if figure not in table or (value < table[figure][0] if lowest else value > table[figure][0]):
+                    table[figure] = (value, device, run)
+    return worst, buffer_worst
+
+
+def bit_sources(start_code, end_code, vdd):
+    """Band bits through kit buffers, switching from start_code to end_code at CHANGE_AT."""
+    lines = []
+    for index, (before, after) in enumerate(zip(bits(start_code), bits(end_code))):
+        bit = 4 - index
+        lines.append(f"vb{bit} b{bit}_src 0 pwl(0 {vdd * before} {CHANGE_AT:.4e} {vdd * before} "
+                     f"{CHANGE_AT + BIT_EDGE:.4e} {vdd * after})\n"
+                     f"xb{bit} b{bit}_src 0 0 vb vb b{bit} sky130_fd_sc_hd__buf_2\n"
+                     f"c_wire_b{bit} b{bit} 0 5f")
+    return "\n".join(lines)
+
+
+def change_deck(env, common, start_code, end_code, data_file):
+    """Oscillator at mid-window whose band changes at CHANGE_AT, run into the search's count window."""
+    vdd = env["vdd"]
+    stop = CHANGE_AT + SEARCH_WAIT + SIMULATED_WINDOW + 2e-9
+    plates = " ".join(f"v(xvco.xbank.bot_{side}{bit})" for bit in range(5) for side in "pn")
+    return f"""* band change from {start_code} to {end_code}
+{includes(env)}
+vsupply vdd 0 {{vdd}}
+vbench vb 0 {{vdd}}
+ven en 0 {{vdd}}
+vtune vtune 0 {{0.5*vdd}}
+ibias ib 0 20u
+{bit_sources(start_code, end_code, vdd)}
+xvco vdd 0 vtune b4 b3 b2 b1 b0 ib en ck_div ck_out vco
+
+{load_lines(env, "caps")}
+
+{kick(common)}
+
+.options method=trap reltol=1e-4
+.control
+save v(xvco.tank_p) v(xvco.tank_n) {plates}
+tran {STEP} {stop:.4e} 0 {STEP}
+wrdata {data_file} v(xvco.tank_p) v(xvco.tank_n) {plates}
+.endc
+.end
+"""
+
+
+def change_trace(env, workdir, start_code, end_code, common):
+    name = f"change{start_code:02d}_{end_code:02d}"
+    spice.run(change_deck(env, common, start_code, end_code, f"{name}.txt"), workdir, name)
+    columns = ["tank_p", "tank_n"] + [f"{side}{bit}" for bit in range(5) for side in "pn"]
+    trace = spice.read_wrdata(workdir / f"{name}.txt", columns)
+    try:
+        trace["crossings"] = vco_measure.rising_crossings(trace["time"], trace["tank_p"] - trace["tank_n"])
+    except vco_measure.MeasureError as error:
+        raise spice.SimulationError(f"band change {start_code} to {end_code}: {error}") from None
+    return trace
+
+
+def plate_settling(trace, end_code):
+    """Worst settling time of the plates after the band bits change at CHANGE_AT, as (seconds, plate).
+
+    An off plate is measured against its own tank node and an on plate against ground.
+    """
+    results = []
+    for bit in range(5):
+        on = end_code >> bit & 1
+        for side in "pn":
+            wave = trace[f"{side}{bit}"] - (0 if on else trace[f"tank_{side}"])
+            seconds = vco_measure.settle_time(trace["time"], wave, trace["crossings"], CHANGE_AT, PLATE_TOLERANCE,
+                                              FREQUENCY_TAIL)
+            results.append((seconds, f"bot_{side}{bit}"))
+    return vco_measure.worst(results)
+
+
+def band_changes(env, workdir, common):
+    """Count of each band change less the settled band's count over the same window, and plate settling."""
+    target = CHANGES[0][1]
+    settled = change_trace(env, workdir, target, target, common)
+    start = CHANGE_AT + SEARCH_WAIT
+    results = []
+    for start_code, end_code in CHANGES:
+        if end_code != target:
+            raise ValueError("every change must end in the band of the settled run")
+        trace = change_trace(env, workdir, start_code, end_code, common)
+        try:
+            simulated, computed = vco_measure.count_difference(
+                trace["crossings"], settled["crossings"], start, start + SIMULATED_WINDOW, start + SEARCH_WINDOW,
+                FREQUENCY_TAIL, PRESCALER_RATIO)
+            settle, plate = plate_settling(trace, end_code)
+        except vco_measure.MeasureError as error:
+            raise spice.SimulationError(f"band change {start_code} to {end_code}: {error}") from None
+        results.append({"from": start_code, "to": end_code, "simulated": simulated, "computed": computed,
+                        "settle": settle, "plate": plate})
+    stop = start + SIMULATED_WINDOW
+    hertz = vco_measure.cycles_between(settled["crossings"], stop - FREQUENCY_TAIL, stop) / FREQUENCY_TAIL
+    return results, hertz
+
+
 def main():
     env = spice.environment()
     workdir = env["dir"] / "vco"
@@ -633,6 +826,37 @@ def main():
         print(f"divide_errors = {errors}")
     else:
         print("  divider not in the tree, divide_errors not measured", flush=True)
+
+    # Check device voltages in the end bands
+    print(f"  device voltages in bands {' and '.join(str(code) for code in STRESS_BANDS)}, last {STRESS_CYCLES} cycles",
+          flush=True)
+    stress, buffer_stress = device_stress(env, workdir, values["tank_dc"])
+    for figure in ("vgs", "vgd", "vds", "junction_forward", "junction_reverse", "varactor"):
+        value, device, run = stress[figure]
+        print(f"  {figure}: {value:.3f} V on {device}, {run}")
+        print(f"stress_{figure}_v = {value:.3f}", flush=True)
+    for figure in ("vgs", "vgd", "vds", "junction_forward", "junction_reverse"):
+        value, device, run = buffer_stress[figure]
+        print(f"  buffer {figure}: {value:.3f} V on {device}, {run}")
+        print(f"stress_buffer_{figure}_v = {value:.3f}", flush=True)
+
+    # Switch bands with the search's timing
+    window_us = SEARCH_WINDOW * 1e6
+    print(f"  band changes {', '.join(f'{a} to {b}' for a, b in CHANGES)}, window {SEARCH_WAIT * 1e9:.0f} ns after, "
+          f"{SIMULATED_WINDOW * 1e9:.0f} ns of its {window_us:.2f} us simulated", flush=True)
+    changes, settled_hertz = band_changes(env, workdir, values["tank_dc"])
+    print(f"band_settled_mhz = {settled_hertz / 1e6:.3f}")
+    print(f"band_settled_count = {settled_hertz * SEARCH_WINDOW / PRESCALER_RATIO:.2f}")
+    for result in changes:
+        label = f"band_change_{result['from']}_{result['to']}"
+        print(f"  {result['from']} to {result['to']}: {result['simulated']:+.3f} counts simulated, "
+              f"{result['computed']:+.3f} computed, plates settled {result['settle'] * 1e9:.2f} ns after the change "
+              f"(slowest {result['plate']})")
+        print(f"{label}_counts = {result['simulated'] + result['computed']:.3f}")
+        print(f"{label}_computed_counts = {result['computed']:.3f}")
+        print(f"{label}_settle_ns = {result['settle'] * 1e9:.2f}")
+    print(f"band_change_counts = {max(abs(r['simulated'] + r['computed']) for r in changes):.3f}")
+    print(f"bank_settle_ns = {max(r['settle'] for r in changes) * 1e9:.2f}", flush=True)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,8 @@
 """Oscillator measurements"""
 
+import re
+from dataclasses import dataclass
+
 import numpy as np
 
 
@@ -150,3 +153,260 @@ def edges_in_window(edges, start, stop):
     if edges.size < 2 or edges[0] >= start or edges[-1] < stop:
         raise MeasureError("the clock does not span the window")
     return int(np.count_nonzero((edges >= start) & (edges < stop)))
+
+
+# Kit devices of the oscillator, from its netlists
+
+MOS_MODEL = re.compile(r"sky130_fd_pr__([np])fet_01v8(?:_lvt|_hvt)?$")
+VARACTOR_MODEL = re.compile(r"sky130_fd_pr__cap_var(?:_lvt|_hvt)?$")
+KIT_PREFIX = "sky130_fd_pr__"
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    nodes: tuple
+    block: str
+
+
+def spice_lines(text):
+    """Lines of a netlist with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise MeasureError("netlist starts with a continuation line")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def subcircuits(text):
+    """{name: (ports, instances)} of every .subckt, each instance as (name, nodes, subcircuit or model)."""
+    found = {}
+    current = None
+    for line in spice_lines(text):
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            if current is not None:
+                raise MeasureError(f"subckt {words[1] if len(words) > 1 else '?'} opens inside {current}")
+            if len(words) < 2:
+                raise MeasureError("a .subckt line names no subcircuit")
+            ports = []
+            for word in words[2:]:
+                if word == "params:" or "=" in word:
+                    break
+                ports.append(word)
+            current = words[1]
+            found[current] = (ports, [])
+        elif words[0] == ".ends":
+            if current is None:
+                raise MeasureError(".ends outside a subcircuit")
+            current = None
+        elif current is not None and words[0].startswith("x"):
+            names = []
+            for word in words[1:]:
+                if "=" in word:
+                    break
+                names.append(word)
+            if len(names) < 2:
+                raise MeasureError(f"instance {words[0]} in {current} has no nodes or no subcircuit")
+            found[current][1].append((words[0], names[:-1], names[-1]))
+    if current is not None:
+        raise MeasureError(f"subckt {current} has no .ends")
+    return found
+
+
+def kit_devices(cells, top, nets, path, block=None):
+    """Kit devices under subcircuit `top`, with their nodes as the deck names them.
+
+    nets maps each port of `top` to the deck's node, and path is the instance path of `top` (xvco). Each device's
+    block is the cell instantiated directly under `top` that holds it, or `top` for its own devices.
+    """
+    if top not in cells:
+        raise MeasureError(f"no subcircuit {top} in the netlists")
+    ports, instances = cells[top]
+    if sorted(nets) != sorted(ports):
+        raise MeasureError(f"{top} has ports {' '.join(ports)}, but {' '.join(sorted(nets))} are connected")
+    devices = []
+    for name, nodes, target in instances:
+
+        def deck_node(node):
+            if node in nets:
+                return nets[node]
+            return "0" if node in ("0", "gnd") else f"{path}.{node}"
+
+        mapped = [deck_node(node) for node in nodes]
+        if target.startswith(KIT_PREFIX):
+            devices.append(Device(f"{path}.{name}", target, tuple(mapped), block or top))
+        elif target in cells:
+            inner_ports = cells[target][0]
+            if len(inner_ports) != len(mapped):
+                raise MeasureError(f"{name} in {top} connects {len(mapped)} nodes to the {len(inner_ports)} ports of {target}")
+            devices += kit_devices(cells, target, dict(zip(inner_ports, mapped)), f"{path}.{name}", block or target)
+        else:
+            raise MeasureError(f"{name} in {top} names {target}, which is neither a subcircuit nor a kit device")
+    return devices
+
+
+def stressed_devices(devices, varactors_needed=True):
+    """1.8 V MOS devices as (name, polarity, drain, gate, source, bulk) and varactors as (name, gate, well)."""
+    mos, varactors = [], []
+    for device in devices:
+        kind = MOS_MODEL.match(device.model)
+        if kind:
+            if len(device.nodes) != 4:
+                raise MeasureError(f"{device.name} has {len(device.nodes)} nodes, 4 expected")
+            mos.append((device.name, 1 if kind.group(1) == "n" else -1, *device.nodes))
+        elif VARACTOR_MODEL.match(device.model):
+            if len(device.nodes) != 3:
+                raise MeasureError(f"{device.name} has {len(device.nodes)} nodes, 3 expected")
+            varactors.append((device.name, device.nodes[0], device.nodes[1]))
+    if not mos or (varactors_needed and not varactors):
+        raise MeasureError(f"{len(mos)} 1.8 V MOS devices and {len(varactors)} varactors found")
+    return mos, varactors
+
+
+# Terminal voltages over a settled stretch
+
+def worst(entries, lowest=False):
+    """(value, name) of the largest value, or the smallest with lowest."""
+    entries = list(entries)
+    if not entries:
+        raise MeasureError("no values to pick a worst from")
+    for value, name in entries:
+        if not np.isfinite(value):
+            raise MeasureError(f"{name}: value {value} is not finite")
+    pick = min if lowest else max
+    return pick(entries, key=lambda entry: entry[0])
+
+
+def node_wave(traces, node, selected):
+    if node == "0":
+        return np.zeros(np.count_nonzero(selected))
+    if node not in traces:
+        raise MeasureError(f"no trace of node {node}")
+    wave = np.asarray(traces[node], dtype=float)
+    if wave.shape != selected.shape:
+        raise MeasureError(f"trace of node {node} has {wave.size} samples, {selected.size} expected")
+    if not np.all(np.isfinite(wave[selected])):
+        raise MeasureError(f"trace of node {node} is not all finite")
+    return wave[selected]
+
+
+def terminal_stress(traces, mos, varactors, start, stop):
+    """Largest |Vgs|, |Vgd|, |Vds| and junction extremes of each MOS device, and the largest voltage across each
+    varactor, from `start` to `stop`. With no varactors the varactor figure is left out.
+
+    Junction bias is taken at both diffusions in the NMOS sense (bulk less diffusion, negated for PMOS), so that a
+    positive value is forward bias. Returns {figure: (value, device)} for the worst device of each.
+    """
+    time = np.asarray(traces.get("time", []), dtype=float)
+    if time.ndim != 1 or time.size < 2:
+        raise MeasureError("traces hold no time axis")
+    if not start < stop:
+        raise MeasureError(f"empty stretch from {start} s to {stop} s")
+    selected = (time >= start) & (time <= stop)
+    if np.count_nonzero(selected) < 2:
+        raise MeasureError(f"fewer than two samples from {start} s to {stop} s")
+    figures = {"vgs": [], "vgd": [], "vds": [], "junction_forward": [], "junction_reverse": [], "varactor": []}
+    for name, polarity, drain, gate, source, bulk in mos:
+        d, g, s, b = (node_wave(traces, node, selected) for node in (drain, gate, source, bulk))
+        figures["vgs"].append((float(np.max(np.abs(g - s))), name))
+        figures["vgd"].append((float(np.max(np.abs(g - d))), name))
+        figures["vds"].append((float(np.max(np.abs(d - s))), name))
+        junction = polarity * np.concatenate([b - s, b - d])
+        figures["junction_forward"].append((float(np.max(junction)), name))
+        figures["junction_reverse"].append((float(np.min(junction)), name))
+    for name, gate, well in varactors:
+        across = node_wave(traces, gate, selected) - node_wave(traces, well, selected)
+        figures["varactor"].append((float(np.max(np.abs(across))), name))
+    if not varactors:
+        del figures["varactor"]
+    return {figure: worst(entries, lowest=figure == "junction_reverse") for figure, entries in figures.items()}
+
+
+def last_cycles(time, wave, cycles):
+    """Start and end of the last `cycles` whole cycles of a differential wave."""
+    crossings = rising_crossings(time, wave)
+    if crossings.size < cycles + 1:
+        raise MeasureError(f"{crossings.size} rising crossings, {cycles + 1} needed")
+    return float(crossings[-cycles - 1]), float(crossings[-1])
+
+
+# Band change against the settled band
+
+def cycles_between(crossings, start, stop):
+    """Oscillator cycles from start to stop, counting the fraction of a cycle at each end."""
+    crossings = np.asarray(crossings, dtype=float)
+    if crossings.ndim != 1 or crossings.size < 2 or np.any(np.diff(crossings) <= 0):
+        raise MeasureError("crossings must be one increasing row of two or more")
+    if not start < stop:
+        raise MeasureError(f"window from {start} s to {stop} s is empty")
+    if start < crossings[0] or stop > crossings[-1]:
+        raise MeasureError(f"crossings from {crossings[0]} s to {crossings[-1]} s do not span {start} s to {stop} s")
+    index = np.arange(crossings.size, dtype=float)
+    return float(np.interp(stop, crossings, index) - np.interp(start, crossings, index))
+
+
+def count_difference(changed, settled, start, simulated_stop, window_stop, tail, divide=4):
+    """Count of the changed run less that of the settled run over one window, in prescaler counts.
+
+    The window runs from start to window_stop. Up to simulated_stop both runs are counted cycle by cycle. The rest
+    is the difference of their frequencies over the last `tail` before simulated_stop times the time left.
+    Returns (simulated part, computed part).
+    """
+    if not start < simulated_stop <= window_stop:
+        raise MeasureError(f"window times out of order: {start}, {simulated_stop}, {window_stop}")
+    if not 0 < tail < simulated_stop - start:
+        raise MeasureError(f"tail of {tail} s does not fit the simulated part")
+    simulated = (cycles_between(changed, start, simulated_stop) - cycles_between(settled, start, simulated_stop)) / divide
+    changed_hertz = cycles_between(changed, simulated_stop - tail, simulated_stop) / tail
+    settled_hertz = cycles_between(settled, simulated_stop - tail, simulated_stop) / tail
+    computed = (changed_hertz - settled_hertz) * (window_stop - simulated_stop) / divide
+    return simulated, computed
+
+
+def cycle_means(time, wave, crossings):
+    """Midpoint and mean of wave over each cycle between successive crossings."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    crossings = np.asarray(crossings, dtype=float)
+    if time.ndim != 1 or time.shape != wave.shape or time.size < 2:
+        raise MeasureError("time and wave must be one row each, of equal length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
+        raise MeasureError("waveform is not all finite")
+    if crossings.ndim != 1 or crossings.size < 2 or np.any(np.diff(crossings) <= 0):
+        raise MeasureError("crossings must be one increasing row of two or more")
+    if crossings[0] < time[0] or crossings[-1] > time[-1]:
+        raise MeasureError("crossings lie outside the waveform")
+    area = np.concatenate([[0.0], np.cumsum(0.5 * (wave[1:] + wave[:-1]) * np.diff(time))])
+    at = np.interp(crossings, time, area)
+    return 0.5 * (crossings[1:] + crossings[:-1]), np.diff(at) / np.diff(crossings)
+
+
+def settle_time(time, wave, crossings, change, tolerance, tail):
+    """Time from `change` until every later cycle mean of wave stays within tolerance of its final value.
+
+    The final value is the mean of the cycles that end within the last `tail` of the crossings.
+    """
+    if not tolerance > 0:
+        raise MeasureError(f"tolerance {tolerance} must be positive")
+    middles, means = cycle_means(time, wave, crossings)
+    ends = np.asarray(crossings, dtype=float)[1:]
+    final_cycles = ends >= ends[-1] - tail
+    after = middles > change
+    if np.count_nonzero(after & ~final_cycles) < 1:
+        raise MeasureError(f"no cycle between the change at {change} s and the final {tail} s")
+    final = float(np.mean(means[final_cycles]))
+    outside = np.flatnonzero(after & (np.abs(means - final) > tolerance))
+    if outside.size == 0:
+        return 0.0
+    if final_cycles[outside[-1]]:
+        raise MeasureError(f"still {abs(means[outside[-1]] - final):.3g} from its final value in the last {tail} s")
+    return float(ends[outside[-1]] - change)
