@@ -56,6 +56,22 @@ Oscillator
        loaded-gain deck after the band figures
      - Not found. The deck was still running when the time-out stopped it
      - None yet, listed for the crossings
+   * - Off bank switches saw 2.16 V at tt and 2.30 V at ff_cold from plate to gate, past the kit's 1.95 V
+     - Off plates were held at vdd through 500 kohm and followed most of the tank's swing above the supply
+     - Each off plate is tied to its own tank node by an NMOS per unit, so it rides on the tank's common mode
+   * - The bank took about 0.5 us to settle after a band change, while the search opens its window 60 ns after it
+     - 500 kohm plate resistors on up to 1 pF of plate
+     - Pull-downs to ground for an on bit and ties to the tank for an off bit, scaled with the bit
+   * - With the ties in, ``off4`` rode 0.1 V above the supply at tt
+     - The ties' channels couple the tank's even harmonic onto their gate line, which one minimum inverter could not
+       hold
+     - The inverter scaled with its bit
+   * - Bit 4 took 11.2 ns to settle at ss_hot, against 12 ns allowed (hand run of the bench's band-change deck)
+     - Its 0.7 pF of switch gate was driven straight from the kit buffer on ``b4``
+     - A local inverter pair per bit drives the switches, 6.3 ns
+   * - Off plates took 10.7 ns to reach their tank node at ss_hot (same deck)
+     - Ties of L = 0.5 um have little overdrive with their source near 0.75 V
+     - Ties of L = 0.25 um, 6.3 ns
 
 Divider
 -------

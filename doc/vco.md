@@ -2,7 +2,7 @@
 
 The oscillator is a complementary LC oscillator. An NMOS cross-coupled pair and a PMOS cross-coupled pair drive the tank nodes `tank_p` and `tank_n`, and a PMOS tail source feeds the PMOS pair from vdd. The tank holds the coil, a varactor pair tuned by `vtune`, a fixed MIM capacitor and a 5-bit bank of switched MIM capacitors. A buffer turns each tank node into a full-swing CMOS clock.
 
-`spice/vco.spice` connects the coil model and the four leaf cells and adds wire estimates on the tank, `vtune` and both clocks. The four cells contain 71 kit devices (35 transistors, 2 varactors, 17 MIM capacitors and 17 poly resistors, counting a device with a multiplier once). The coil is six SPICE elements and is never drawn.
+`spice/vco.spice` connects the coil model and the four leaf cells and adds wire estimates on the tank, `vtune` and both clocks. The four cells contain 91 kit devices (65 transistors, 2 varactors, 17 MIM capacitors and 7 poly resistors, counting a device with a multiplier once). The coil is six SPICE elements and is never drawn.
 
 ```
           vdd
@@ -69,7 +69,36 @@ You can see the settling with `ngspice -b scripts/varactor_step.spice` from the 
 
 Before the change `bias` itself rose by 13.3 % of the step and decayed over several hundred nanoseconds.
 
-`cells/vco_bank.sch` holds CFIX (19 um square, about 0.72 pF across the tank) and one unit of 4.9 um square MIM on each tank node per LSB, switched by an NMOS of W = 20 um, L = 0.25 um between the two bottom plates. Bit k uses 2^k units and 2^k switches, so the steps stay binary. Each bit has a minimum inverter that drives `off` with the inverse of the bit, and two 500 kohm poly resistors from `off` to the bit's plates. A bit at 1 therefore holds its plates at ground under a conducting switch, and a bit at 0 holds them at vdd, where the switch's junctions stay reverse biased over the whole swing. No plate floats, so no deck needs a `.nodeset` on the bank. The largest bit's plates settle with a time constant of about 0.5 us after a band change, well within a search step of 2.56 us.
+## Bank
+
+`cells/vco_bank.sch` holds CFIX (19 um square, about 0.72 pF across the tank) and a binary bank of five bits. Bit k has 2^k units, and every device of the bit carries the multiplier 2^k, so the steps stay binary and every bit settles at the same rate. A unit is a 4.9 um square MIM from each tank node to its bottom plate (`bot_p`, `bot_n`) and the devices below.
+
+| Device | Type | W/L per unit (um) | Gate | Function |
+|---|---|---|---|---|
+| CP, CN | cap_mim_m3_1 | 4.9 x 4.9 | | Unit capacitor, about 19 fF differential with the switch on |
+| MS | nfet_01v8 | 20/0.25, nf = 4 | `on` | Switch between the two plates |
+| MDP, MDN | nfet_01v8 | 0.42/0.5 | `on` | Pull each plate to ground while the bit is on |
+| MTP, MTN | nfet_01v8 | 0.42/0.25 | `off` | Tie each plate to its own tank node while the bit is off |
+| MNI, MPI | nfet_01v8, pfet_01v8 | 0.42/0.15, 0.84/0.15 | `b` | `off`, the inverse of the bit |
+| MNG, MPG | nfet_01v8, pfet_01v8 | 0.42/0.15, 0.84/0.15 | `off` | `on`, which drives the switch and the pull-downs |
+
+A bit at 1 turns MS and both pull-downs on, so its plates sit at ground under a conducting switch and move only by the switch's own drop (about 40 mV either way). A bit at 0 turns the ties on. Each plate then sits at the DC level of its own tank node, which is about 0.89 V at the operating point and 0.65 to 0.75 V while the oscillator runs, and follows about four fifths of the tank's swing through the MIM. An off plate therefore stays between about 0.1 and 1.15 V at tt, its junctions stay reverse biased over the whole swing, and the off switch sees at most the plate's peak from drain to gate. No plate floats, so no deck needs a `.nodeset` on the bank.
+
+Only the voltage across the MIM, about a fifth of the tank's swing, drops on a tie. A tie therefore loads the tank about 25 times less than a resistor of the same value to a fixed bias, and it can be strong enough to settle the plate in a few nanoseconds. The ties and pull-downs are longer than the minimum for the same reason as MS (see Operating point).
+
+The local inverters keep the band bits light. `b4` sees about 25 fF instead of the 0.7 pF of its switch gates, and the second inverter turns the switches on in a fraction of a nanosecond. The first inverter is scaled with its bit because the ties' channels couple the tank's even harmonic onto `off`. With one minimum inverter per bit, `off4` rode 0.1 V above the supply at tt.
+
+The search opens its count window 6 reference cycles (60 ns) after the band bits change, because the sequencer registers the search's band one cycle before it reaches the bank and the window opens after the eighth cycle of the step. The plates must settle within a fifth of that, 12 ns. The figures are in Results (bank_settle_ns).
+
+The bank alone, with its tank nodes held at 0.75 V and driven 1 V differentially at 2.4 GHz, gives the table below at tt (`ngspice -b scripts/bank_admittance.spice` from the project root after `make netlists`, schematic). The figures before are from the same deck on the cell with 500 kohm plate resistors to vdd (commit 7f79b5a). With the coil's 423 ohm of parallel resistance, the bank now costs about 2.5 % of the tank's Q in band 0, against 0.25 % before, and about 0.9 % more than before in band 16. The cost falls with the code, because it comes from the off bits' ties.
+
+| Band | Capacitance before | Capacitance now | Parallel resistance before | Parallel resistance now | Q now |
+|---|---|---|---|---|---|
+| 0 | 857 fF | 895 fF | 168 kohm | 17.2 kohm | 232 |
+| 16 | 1202 fF | 1222 fF | 7.1 kohm | 6.2 kohm | 113 |
+| 31 | 1524 fF | 1528 fF | 3.8 kohm | 3.8 kohm | 88 |
+
+An off unit holds more capacitance than before, because its plates sit at about 0.7 V instead of the supply and its junctions are less reverse biased, and because the ties add their gates. Code 0 moved from 2.688 to 2.654 GHz at tt (vco bench, both runs at 0.75 times the supply), while code 31 stayed within 2 MHz. The bank has 56 devices, against 36 with the plate resistors (15 transistors, 10 poly resistors and 11 MIM capacitors).
 
 ## Buffer
 
@@ -77,9 +106,9 @@ Before the change `bias` itself rose by 13.3 % of the step and decayed over seve
 
 ## Operating point
 
-Three switches in the oscillator are longer than the kit's minimum: the bank switches, the buffer footers and the varactor divider's MEN. In the ff and cold models, a `nfet_01v8` of 0.15 um that is fully on with little or no drain current stops ngspice's Newton iteration. A single such switch on a 600 kohm load fails the plain iteration at ff_cold, while the same switch at 0.5 um converges. A bank bit at 1 leaves its switch exactly in that state, with both plates at ground. With several bits set, the loop deck then failed gmin and source stepping at ff_cold and fell back to the transient operating point, which ignores every `.ic`. At 0.25 um the bank switches give a unit an on-state Q of about 45 at tt against 62 at 0.15 um, from a small-signal run of one unit at 2.4 GHz, and leave its capacitance unchanged. The footers are 10 um wide at 0.25 um, so they keep the on resistance of the former 6 um switch.
+Several switches in the oscillator are longer than the kit's minimum: the bank switches (0.25 um), ties (0.25 um) and pull-downs (0.5 um), the buffer footers and the varactor divider's MEN. In the ff and cold models, a `nfet_01v8` of 0.15 um that is fully on with little or no drain current stops ngspice's Newton iteration. A single such switch on a 600 kohm load fails the plain iteration at ff_cold, while the same switch at 0.5 um converges. A bank bit at 1 leaves its switch exactly in that state, with both plates at ground. With several bits set, the loop deck then failed gmin and source stepping at ff_cold and fell back to the transient operating point, which ignores every `.ic`. At 0.25 um the bank switches give a unit an on-state Q of about 45 at tt against 62 at 0.15 um, from a small-signal run of one unit at 2.4 GHz, and leave its capacitance unchanged. The footers are 10 um wide at 0.25 um, so they keep the on resistance of the former 6 um switch.
 
-With these lengths, hand decks of the loop deck's top level with the pump off reached their operating point by gmin stepping in every case below, each at 0.3, 0.5 and 0.7 times the supply. No oscillator deck needs a `.nodeset` or a shunt option.
+With these lengths, hand decks of the loop deck's top level with the pump off reached their operating point by gmin stepping in every case below, each at 0.3, 0.5 and 0.7 times the supply. These decks predate the ties and pull-downs of the bank and were not rerun with them. No oscillator deck needs a `.nodeset` or a shunt option.
 
 | Corner | vtune held through 1 kohm | vtune set by `.ic` alone |
 |---|---|---|
@@ -97,7 +126,11 @@ The bench then measures the loaded gain. It picks the band whose frequency, aver
 
 Next, the oscillator in band 0 at 0.75 times the supply clocks the prescaler, with `mc` held low as the counters hold it at ratio 24, and `freq_counter` on `ps_out`. The counters and the retimer stand as 30 fF on `ps_out`, from the 15 um of gate that they put on it. The counter starts from 4088 by initial conditions on each stage, so that every bit toggles when it wraps. `count_window` and `count_clear` come from kit buffers at 0.3 ns after a reference edge. The window is 3 reference cycles (30 ns). The count is read 4 reference cycles after the window closes and compared with the number of `ps_out` rising edges between the window's edges at the cell's input. A clear of 2 reference cycles follows, and the bits still set are counted.
 
-Finally the oscillator in band 0 at 0.75 times the supply clocks `spice/divider.spice` at ratios 16 and 31, and the bench counts oscillator cycles in 4 divider periods of each, after 2, with the divider's own counting function. Here the detector flop on `div_clk` stands as its 2 fF clock pin, because with the flop itself the deck found no operating point at ff_cold.
+Then the oscillator in band 0 at 0.75 times the supply clocks `spice/divider.spice` at ratios 16 and 31, and the bench counts oscillator cycles in 4 divider periods of each, after 2, with the divider's own counting function. Here the detector flop on `div_clk` stands as its 2 fF clock pin, because with the flop itself the deck found no operating point at ff_cold.
+
+The bench then checks the voltage on every device. It reads the kit devices of the oscillator from the netlists that the decks include (the bench's cell netlist, `spice/vco.spice` and `spice/coil.spice`), so the check follows the cells when they change. It runs bands 0 and 31 at both ends of the window for 16 ns and takes the last 8 whole cycles of each run. For every 1.8 V MOS device of `vco_core`, `vco_bank` and `vco_varactor` it takes the largest |Vgs|, |Vgd| and |Vds| with the netlist's own drain and source, and the junction bias at both diffusions, taken as bulk less diffusion and negated for a PMOS, so that a positive value is forward bias. For each varactor it takes the largest voltage from gate to well. The log names the worst device of each figure and the run that gave it. The buffer's devices are printed apart and have no row. The limits are the kit documentation's operating voltages where the SPICE models are valid (Device Details): 1.95 V for Vgs and Vds of the 1.8 V devices, +0.3 to -1.95 V for Vbs, and 2.0 V across a cap_var varactor.
+
+Last, the bench changes bands as the search does. The oscillator runs at half the supply, where the preset holds `vtune` during the search, with its clocks loaded as capacitance. The band bits come from kit buffers (`buf_2`) whose inputs switch at 30 ns, from 0 to 16 in one run and from 15 to 16 in another, and a third run holds band 16 from the start. The count window opens 60 ns after the bits switch and lasts 256 reference cycles (2.56 us), as in the search. The count is formed from the rising zero crossings of the differential tank voltage, divided by the prescaler's 4, with the fraction of a cycle at each end of the window interpolated, so the difference between two runs is not rounded to whole counts. The first 300 ns of the window are simulated. The remaining 2.26 us are computed as the difference of the two runs' frequencies over their last 100 ns times the time left, and that part is printed apart (band_change_*_computed_counts). A whole simulated window would take about 8 minutes a run at 7 ps steps, against a budget of 5 minutes for the three runs. Each plate's settling is measured on its cycle means, taken against its own tank node for an off bit and against ground for an on bit. A plate has settled when every later cycle mean stays within 10 mV of the mean of its last 100 ns.
 
 | Figure | Meaning |
 |---|---|
@@ -115,6 +148,14 @@ Finally the oscillator in band 0 at 0.75 times the supply clocks `spice/divider.
 | counter_errors | Difference between the counter's count and the exact count |
 | counter_clear_bits | Counter bits still set after the clear |
 | counter_edge_margin_ps | Least time between a window edge and a `ps_out` edge. Below about 30 ps the exact count is ambiguous by one |
+| stress_vgs_v, _vgd_v, _vds_v | Largest terminal voltage of any 1.8 V MOS device of the core, bank and varactor cells |
+| stress_junction_forward_v, _reverse_v | Extremes of the junction bias of those devices, positive for forward bias |
+| stress_varactor_v | Largest voltage across a varactor |
+| stress_buffer_* | The same figures for the buffer's devices |
+| band_settled_count | Count of band 16, settled, in one window |
+| band_change_0_16_counts, _15_16_counts | Count after the band change less the settled count, simulated and computed parts together |
+| band_change_counts | Larger magnitude of the two |
+| bank_settle_ns | Longest plate settling time after a band change |
 
 ## Results
 
