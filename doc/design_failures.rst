@@ -72,6 +72,9 @@ Oscillator
    * - Off plates took 10.7 ns to reach their tank node at ss_hot (same deck)
      - Ties of L = 0.5 um have little overdrive with their source near 0.75 V
      - Ties of L = 0.25 um, 6.3 ns
+   * - The buffer's output NMOS MN2B sees 1.954 V from drain to source at ff_cold in band 0, past the kit's 1.95 V
+     - ``ck_out`` overshoots the supply by about 64 mV into the bench's 15 fF load
+     - None yet. The vco bench prints it as stress_buffer_vds_v, with no row
 
 Divider
 -------

@@ -159,42 +159,59 @@ Last, the bench changes bands as the search does. The oscillator runs at half th
 
 ## Results
 
-The figures below are from `signoff sim signoff/nicfracn.toml vco` on the schematic netlists, one run at each corner. Each run took about 9 min on a machine whose eight cores were shared with other simulations. The varactor divider's 0.3 mA adds about 0.55 mW to vco_power_mw.
+The figures below are from `signoff sim signoff/nicfracn.toml vco --corner C -j 1` on the schematic netlists, one run at each corner. The tt and ss_hot runs were made at commit 50bfc63 and the ff_cold run at commit a426311, which has the same cells and bench. The runs took 11.0 min at tt, 7.8 min at ss_hot and 11.1 min at ff_cold on a machine whose eight cores were shared with other simulations, and the three band-change runs took 4.4, 2.3 and 4.4 min of that. The varactor divider's 0.3 mA adds about 0.55 mW to vco_power_mw.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| overlap_min_pct | 43.95 | 28.8 | 51.4 |
-| f_low_ghz | 2.226 | 2.120 | 2.312 |
-| f_high_ghz | 2.688 | 2.605 | 2.751 |
+| overlap_min_pct | 47.79 | 32.54 | 55.38 |
+| f_low_ghz | 2.2242 | 2.1176 | 2.3101 |
+| f_high_ghz | 2.6542 | 2.5728 | 2.7179 |
 | coil_q | 11.01 | 8.25 | 14.29 |
 | divide_errors | 0 | 0 | 0 |
-| kvco_mhz_per_v | 35.7 | 34.4 | 35.4 |
-| kvco_loaded_band | 14 | 8 | 20 |
-| kvco_loaded_low_mhz_per_v | 24.3 | 34.6 | 11.0 |
-| kvco_loaded_centre_mhz_per_v | 41.5 | 37.8 | 35.8 |
-| kvco_loaded_high_mhz_per_v | 29.6 | 22.2 | 41.8 |
+| kvco_mhz_per_v | 35.62 | 34.31 | 34.60 |
+| kvco_loaded_band | 13 | 7 | 19 |
+| kvco_loaded_low_mhz_per_v | 24.17 | 34.26 | 11.15 |
+| kvco_loaded_centre_mhz_per_v | 41.55 | 37.46 | 35.84 |
+| kvco_loaded_high_mhz_per_v | 29.83 | 21.67 | 42.15 |
 | gm_rp | 4.29 | 2.73 | 6.67 |
-| swing_target_min_v | 1.14 | 0.89 | 1.31 |
-| core_power_mw | 4.84 | 4.56 | 5.00 |
-| vco_power_mw | 6.69 | 5.98 | 7.02 |
-| off_current_ua | 20.0 | 20.1 | 20.0 |
-| counter_errors | 0 (20 of 20) | 0 (20 of 20) | 0 (21 of 21) |
+| swing_target_min_v | 1.142 | 0.891 | 1.300 |
+| core_power_mw | 4.93 | 4.54 | 4.97 |
+| vco_power_mw | 6.68 | 5.98 | 7.01 |
+| off_current_ua | 20.0 | 20.2 | 20.0 |
+| counter_errors | 0 (20 of 20) | 0 (19 of 19) | 0 (21 of 21) |
 | counter_clear_bits | 0 | 0 | 0 |
-| counter_edge_margin_ps | 99.9 | 252.0 | 191.0 |
+| counter_edge_margin_ps | 443.8 | 200.1 | 270.1 |
+| stress_vgs_v | 1.831 (MDP4) | 1.727 (MNG4) | 1.923 (MDP4) |
+| stress_vgd_v | 1.830 (MNG4) | 1.727 (MNI4) | 1.922 (MNG4) |
+| stress_vds_v | 1.831 (MNG4) | 1.727 (MNI4) | 1.923 (MNG4) |
+| stress_junction_forward_v | 0.031 (MPG4) | 0.025 (MS4) | 0.035 (MS4) |
+| stress_junction_reverse_v | -1.831 (MNG4) | -1.727 (MNI4) | -1.923 (MNG4) |
+| stress_varactor_v | 1.325 (C1) | 1.236 (C1) | 1.377 (C1) |
+| stress_buffer_vds_v | 1.865 (MN2B) | 1.759 (MN2B) | 1.954 (MN2B) |
+| band_settled_count | 1541.33 | 1481.33 | 1588.18 |
+| band_change_0_16_counts | -0.012 | 0.001 | -0.011 |
+| band_change_15_16_counts | 0.003 | 0.000 | 0.004 |
+| bank_settle_ns | 3.81 | 6.32 | 2.71 |
+
+The bank devices named in the stress rows are those of bit 4. At tt and ff_cold the largest MOS voltages come from band 31 at 0.75 times the supply, where `on4` rides about 33 mV above the supply, coupled from its switches, and the on plates swing up to 35 mV either side of ground. At ss_hot they come from band 0 at 0.75 times the supply. The varactor's largest voltage is always in band 0 at 0.25 times the supply. The computed part of the band-change counts is at most 0.009 counts, and the slowest plate is `bot_p4` in both changes at every corner.
 
 The band table at tt, from the same run, in GHz:
 
 | Code | 0.25 vdd | 0.75 vdd |
 |---|---|---|
-| 0 | 2.6552 | 2.6879 |
-| 15 | 2.4203 | 2.4463 |
-| 16 | 2.4060 | 2.4316 |
-| 31 | 2.2258 | 2.2469 |
+| 0 | 2.6227 | 2.6542 |
+| 15 | 2.4062 | 2.4320 |
+| 16 | 2.3936 | 2.4190 |
+| 31 | 2.2242 | 2.2455 |
 
-The step between codes grows with frequency, from 10.4 to 18.8 MHz over the three corners, and each band spans 21 to 37 MHz across the window. The off current is the bench's own 20 uA bias sink, so the oscillator itself draws nothing with `en` low.
+The step between codes grows with frequency, from 9.9 to 17.5 MHz over the three corners, and each band spans 21 to 35 MHz across the window. The off current is the bench's own 20 uA bias sink, so the oscillator itself draws nothing with `en` low.
 
 ## Limitations
 
 The gain falls away from its steepest point because the varactor's capacitance follows a tanh of its gate-to-well voltage. At tt it falls to about two thirds of its centre value 0.25 V either side. At ss_hot and ff_cold the steepest point lies about 0.1 V below and above mid-window, so the gain 0.25 V to the other side is 21 MHz/V at ss_hot and 12 MHz/V at ff_cold. The loop should be fitted from the measured gain at the lock point.
 
 The varactor's bias divider follows the supply, so supply noise below the 25 MHz corner of its filter moves the frequency by about 0.78 times the gain per volt of supply.
+
+The bank's largest device voltage at ff_cold is 1.923 V, 27 mV inside the kit's 1.95 V. The switch and pull-down gates sit at the supply of 1.89 V, and `on4` and the on plates move a few tens of millivolts around their levels, so any switch gate driven from the supply keeps about that margin.
+
+The buffer's output NMOS (MN2B) sees 1.954 V from drain to source at ff_cold in band 0, because `ck_out` overshoots the supply by about 64 mV into the bench's 15 fF load. That figure (stress_buffer_vds_v) is printed without a row, and the buffer was not changed.
