@@ -74,7 +74,7 @@ C {devices/lab_pin.sym} 3620 270 0 1 {name=l35 sig_type=std_logic lab=on4}
 C {devices/lab_pin.sym} 3580 300 0 0 {name=l36 sig_type=std_logic lab=off4}
 C {devices/lab_pin.sym} 3620 330 0 1 {name=l37 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3620 300 0 1 {name=l38 sig_type=std_logic lab=vss}
-T {drives the switch gates in about 0.2 ns, so b4 loads the logic with 25 fF, not 0.7 pF. From a kit buf_2, bit 4 took 10 ns to turn on} 3640 230 0 0 0.2 0.2 {}
+T {drives the switch gates, so b4 loads the logic with about 25 fF, not 0.7 pF. With the switches on b4 and a kit buf_2, bit 4 took 11 ns to settle at ss_hot} 3640 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 300 0 0 {name=MPG4 L=0.15 W=0.84 nf=1 mult=16 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4020 330 0 1 {name=l39 sig_type=std_logic lab=on4}
 C {devices/lab_pin.sym} 3980 300 0 0 {name=l40 sig_type=std_logic lab=off4}

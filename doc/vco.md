@@ -86,9 +86,9 @@ A bit at 1 turns MS and both pull-downs on, so its plates sit at ground under a 
 
 Only the voltage across the MIM, about a fifth of the tank's swing, drops on a tie. A tie therefore loads the tank about 25 times less than a resistor of the same value to a fixed bias, and it can be strong enough to settle the plate in a few nanoseconds. The ties and pull-downs are longer than the minimum for the same reason as MS (see Operating point).
 
-The local inverters keep the band bits light. `b4` sees about 25 fF instead of the 0.7 pF of its switch gates, and the second inverter turns the switches on in a fraction of a nanosecond. The first inverter is scaled with its bit because the ties' channels couple the tank's even harmonic onto `off`. With one minimum inverter per bit, `off4` rode 0.1 V above the supply at tt.
+The local inverters keep the band bits light. `b4` sees about 25 fF of inverter gate instead of the 0.7 pF of its switch gates, which the second inverter drives. With the switch gates on `b4` and a kit `buf_2` driving it, bit 4 took 11.2 ns to settle at ss_hot. The first inverter is scaled with its bit because the ties' channels couple the tank's even harmonic onto `off`. With one minimum inverter per bit, `off4` rode 0.1 V above the supply at tt.
 
-The search opens its count window 6 reference cycles (60 ns) after the band bits change, because the sequencer registers the search's band one cycle before it reaches the bank and the window opens after the eighth cycle of the step. The plates must settle within a fifth of that, 12 ns. The figures are in Results (bank_settle_ns).
+The search's band reaches the bank through one more register than its count window, so the window opens 6 reference cycles (60 ns) after the band bits change, not 8. The plates must settle within a fifth of that, 12 ns. The figures are in Results (bank_settle_ns).
 
 The bank alone, with its tank nodes held at 0.75 V and driven 1 V differentially at 2.4 GHz, gives the table below at tt (`ngspice -b scripts/bank_admittance.spice` from the project root after `make netlists`, schematic). The figures before are from the same deck on the cell with 500 kohm plate resistors to vdd (commit 7f79b5a). With the coil's 423 ohm of parallel resistance, the bank now costs about 2.5 % of the tank's Q in band 0, against 0.25 % before, and about 0.9 % more than before in band 16. The cost falls with the code, because it comes from the off bits' ties.
 
@@ -130,7 +130,9 @@ Then the oscillator in band 0 at 0.75 times the supply clocks `spice/divider.spi
 
 The bench then checks the voltage on every device. It reads the kit devices of the oscillator from the netlists that the decks include (the bench's cell netlist, `spice/vco.spice` and `spice/coil.spice`), so the check follows the cells when they change. It runs bands 0 and 31 at both ends of the window for 16 ns and takes the last 8 whole cycles of each run. For every 1.8 V MOS device of `vco_core`, `vco_bank` and `vco_varactor` it takes the largest |Vgs|, |Vgd| and |Vds| with the netlist's own drain and source, and the junction bias at both diffusions, taken as bulk less diffusion and negated for a PMOS, so that a positive value is forward bias. For each varactor it takes the largest voltage from gate to well. The log names the worst device of each figure and the run that gave it. The buffer's devices are printed apart and have no row. The limits are the kit documentation's operating voltages where the SPICE models are valid (Device Details): 1.95 V for Vgs and Vds of the 1.8 V devices, +0.3 to -1.95 V for Vbs, and 2.0 V across a cap_var varactor.
 
-Last, the bench changes bands as the search does. The oscillator runs at half the supply, where the preset holds `vtune` during the search, with its clocks loaded as capacitance. The band bits come from kit buffers (`buf_2`) whose inputs switch at 30 ns, from 0 to 16 in one run and from 15 to 16 in another, and a third run holds band 16 from the start. The count window opens 60 ns after the bits switch and lasts 256 reference cycles (2.56 us), as in the search. The count is formed from the rising zero crossings of the differential tank voltage, divided by the prescaler's 4, with the fraction of a cycle at each end of the window interpolated, so the difference between two runs is not rounded to whole counts. The first 300 ns of the window are simulated. The remaining 2.26 us are computed as the difference of the two runs' frequencies over their last 100 ns times the time left, and that part is printed apart (band_change_*_computed_counts). A whole simulated window would take about 8 minutes a run at 7 ps steps, against a budget of 5 minutes for the three runs. Each plate's settling is measured on its cycle means, taken against its own tank node for an off bit and against ground for an on bit. A plate has settled when every later cycle mean stays within 10 mV of the mean of its last 100 ns.
+Last, the bench changes bands as the search does. The oscillator runs at half the supply, where the preset holds `vtune` during the search, with its clocks loaded as capacitance. The band bits come from kit buffers (`buf_2`) whose inputs switch at 30 ns, from 0 to 16 in one run and from 15 to 16 in another, and a third run holds band 16 from the start. The count window opens 60 ns after the bits switch and lasts 256 reference cycles (2.56 us), as in the search. The count is formed from the rising zero crossings of the differential tank voltage, divided by the prescaler's 4, with the fraction of a cycle at each end of the window interpolated, so the difference between two runs is not rounded to whole counts. The first 300 ns of the window are simulated. The remaining 2.26 us are computed as the difference of the two runs' frequencies over their last 100 ns times the time left, and that part is printed apart (band_change_*_computed_counts). A whole simulated window would take 5 to 10 minutes a run at 7 ps steps on this machine, against a budget of 5 minutes for the three runs.
+
+Each plate's settling is measured on its cycle means, taken against its own tank node for an off bit and against ground for an on bit. A plate has settled when every later cycle mean stays within 10 mV of the mean of its last 100 ns. A plate that is still more than 10 mV from that mean within the last 100 ns stops the bench with an error, because the extension of the count assumes a settled band. The same runs on the former bank (500 kohm plate resistors to vdd, the cell of commit 7f79b5a) at tt, started by hand from the bench's functions in the work tree of commit 66c0b01, gave 20.4 counts over the simulated 300 ns of the change from 0 to 16 alone, and stopped there because `bot_p4` was still 20 mV from its final level.
 
 | Figure | Meaning |
 |---|---|
