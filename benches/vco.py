@@ -48,6 +48,7 @@ STRESS_BANDS = (0, 31)
 STRESS_STOP = 16e-9
 STRESS_CYCLES = 8
 STRESS_BLOCKS = ("vco_core", "vco_bank", "vco_varactor")
+BUFFER_BLOCK = "vco_buffer"
 CHANGES = ((0, 16), (15, 16))
 CHANGE_AT = 30e-9
 SEARCH_WAIT = 6 * REFERENCE_PERIOD
@@ -545,7 +546,11 @@ def divide_errors(env, workdir, common, frequency):
 
 
 def oscillator_devices(env, deck):
-    """Kit devices of the oscillator instance in deck, read from the netlists that it includes."""
+    """MOS devices and varactors of the oscillator instance in deck, read from the netlists that it includes.
+
+    Every cell but the buffer goes into the first two lists, so a cell added to the oscillator is checked too. The
+    buffer's MOS devices come apart.
+    """
     text = "\n".join(Path(path).read_text() for path in (env["netlist"], spice.ROOT / "spice" / "vco.spice",
                                                           spice.ROOT / "spice" / "coil.spice"))
     try:
@@ -557,11 +562,11 @@ def oscillator_devices(env, deck):
         if len(line) != len(ports) + 2:
             raise vco_measure.MeasureError(f"xvco connects {len(line) - 2} nodes to the {len(ports)} ports of vco")
         devices = vco_measure.kit_devices(cells, "vco", dict(zip(ports, line[1:-1])), "xvco")
-        missing = {*STRESS_BLOCKS, "vco_buffer"} - {device.block for device in devices}
+        missing = {*STRESS_BLOCKS, BUFFER_BLOCK} - {device.block for device in devices}
         if missing:
             raise vco_measure.MeasureError("no devices in " + ", ".join(sorted(missing)))
-        mos, varactors = vco_measure.stressed_devices([device for device in devices if device.block in STRESS_BLOCKS])
-        buffer_mos, _ = vco_measure.stressed_devices([device for device in devices if device.block == "vco_buffer"],
+        mos, varactors = vco_measure.stressed_devices([device for device in devices if device.block != BUFFER_BLOCK])
+        buffer_mos, _ = vco_measure.stressed_devices([device for device in devices if device.block == BUFFER_BLOCK],
                                                      varactors_needed=False)
     except vco_measure.MeasureError as error:
         raise spice.SimulationError(f"oscillator devices: {error}") from None
@@ -603,12 +608,13 @@ save v(xvco.tank_p) v(xvco.tank_n) {probes}
 def device_stress(env, workdir, common):
     """Worst terminal voltages over the last whole cycles of each end-band run, with the run that gave each.
 
-    Returns the worst of the core, bank and varactor, and the worst of the buffer's MOS devices apart.
+    Returns the worst of every cell but the buffer, and the worst of the buffer's MOS devices apart.
     """
     mos, varactors, buffer_mos = oscillator_devices(env, stress_deck(env, common, []))
     nodes = stress_nodes(mos + buffer_mos, varactors)
-    print(f"  {len(mos)} MOS devices and {len(varactors)} varactors in {', '.join(STRESS_BLOCKS)}, "
-          f"{len(buffer_mos)} MOS devices in vco_buffer, {len(nodes)} nodes", flush=True)
+    blocks = sorted({name.split(".")[1] for name, *_ in mos} | {name.split(".")[1] for name, *_ in varactors})
+    print(f"  {len(mos)} MOS devices and {len(varactors)} varactors in instances {', '.join(blocks)}, "
+          f"{len(buffer_mos)} MOS devices in {BUFFER_BLOCK}, {len(nodes)} nodes", flush=True)
     spice.run(stress_deck(env, common, nodes), workdir, "stress")
     worst, buffer_worst = {}, {}
     for code, fraction in stress_runs():
