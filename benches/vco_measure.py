@@ -187,9 +187,13 @@ def spice_lines(text):
 
 
 def subcircuits(text):
-    """{name: (ports, instances)} of every .subckt, each instance as (name, nodes, subcircuit or model)."""
+    """{name: (ports, instances)} of every .subckt, each instance as (name, nodes, subcircuit or model).
+
+    A subcircuit defined twice keeps its first definition, as ngspice does.
+    """
     found = {}
     current = None
+    instances = []
     for line in spice_lines(text):
         words = line.lower().split()
         if words[0] == ".subckt":
@@ -203,7 +207,8 @@ def subcircuits(text):
                     break
                 ports.append(word)
             current = words[1]
-            found[current] = (ports, [])
+            instances = []
+            found.setdefault(current, (ports, instances))
         elif words[0] == ".ends":
             if current is None:
                 raise MeasureError(".ends outside a subcircuit")
@@ -216,7 +221,7 @@ def subcircuits(text):
                 names.append(word)
             if len(names) < 2:
                 raise MeasureError(f"instance {words[0]} in {current} has no nodes or no subcircuit")
-            found[current][1].append((words[0], names[:-1], names[-1]))
+            instances.append((words[0], names[:-1], names[-1]))
     if current is not None:
         raise MeasureError(f"subckt {current} has no .ends")
     return found
@@ -233,14 +238,14 @@ def kit_devices(cells, top, nets, path, block=None):
     ports, instances = cells[top]
     if sorted(nets) != sorted(ports):
         raise MeasureError(f"{top} has ports {' '.join(ports)}, but {' '.join(sorted(nets))} are connected")
+
+    def deck_node(node):
+        if node in nets:
+            return nets[node]
+        return "0" if node in ("0", "gnd") else f"{path}.{node}"
+
     devices = []
     for name, nodes, target in instances:
-
-        def deck_node(node):
-            if node in nets:
-                return nets[node]
-            return "0" if node in ("0", "gnd") else f"{path}.{node}"
-
         mapped = [deck_node(node) for node in nodes]
         if target.startswith(KIT_PREFIX):
             devices.append(Device(f"{path}.{name}", target, tuple(mapped), block or top))

@@ -56,7 +56,8 @@ Oscillator
        loaded-gain deck after the band figures
      - Not found. The deck was still running when the time-out stopped it
      - None yet, listed for the crossings
-   * - Off bank switches saw 2.16 V at tt and 2.30 V at ff_cold from plate to gate, past the kit's 1.95 V
+   * - Off bank plates peaked at 2.15 V in band 0 and 2.28 V in band 16 at tt, so the off switches saw that from
+       plate to gate, past the kit's 1.95 V (hand runs of the vco bench's oscillator deck at 0.75 times the supply)
      - Off plates were held at vdd through 500 kohm and followed most of the tank's swing above the supply
      - Each off plate is tied to its own tank node by an NMOS per unit, so it rides on the tank's common mode
    * - The bank took about 0.5 us to settle after a band change, while the search opens its window 60 ns after it

@@ -53,6 +53,14 @@ def test_stressed_devices_sorted_by_kind():
     assert varactors == [("xtop.xb.xv1", "xtop.xb.gate", "vt")]
 
 
+def test_first_definition_kept():
+    print("a cell defined twice keeps its first definition, as ngspice does")
+    text = (CASES / "vco_devices.spice").read_text()
+    cells = subcircuits(text + "\n.subckt leaf_b p n well vss\n.ends\n")
+    devices = kit_devices(cells, "top", TOP_NETS, "xtop")
+    assert "xtop.xb.xv1" in [device.name for device in devices]
+
+
 def test_missing_cell_fails():
     print("an instance of a cell that is not in the netlists")
     cells = subcircuits((CASES / "vco_devices_garbled.spice").read_text())

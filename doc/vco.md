@@ -161,7 +161,7 @@ Each plate's settling is measured on its cycle means, taken against its own tank
 
 ## Results
 
-The figures below are from `signoff sim signoff/nicfracn.toml vco --corner C -j 1` on the schematic netlists, one run at each corner. The tt and ss_hot runs were made at commit 50bfc63 and the ff_cold run at commit a426311, which has the same cells and bench. The runs took 11.0 min at tt, 7.8 min at ss_hot and 11.1 min at ff_cold on a machine whose eight cores were shared with other simulations, and the three band-change runs took 4.4, 2.3 and 4.4 min of that. The varactor divider's 0.3 mA adds about 0.55 mW to vco_power_mw.
+The figures below are from `signoff sim signoff/nicfracn.toml vco --corner C -j 1` on the schematic netlists, one run at each corner. The tt and ss_hot runs were made at commit 50bfc63 and the ff_cold run at commit a426311, which has the same cells and bench. A second tt run at commit 04b6e15, whose device check takes every cell but the buffer, gave the same figures. The runs took 11.0 min at tt, 7.8 min at ss_hot and 11.1 min at ff_cold on a machine whose eight cores were shared with other simulations, and the three band-change runs took 4.4, 2.3 and 4.4 min of that. The varactor divider's 0.3 mA adds about 0.55 mW to vco_power_mw.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
