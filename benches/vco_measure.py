@@ -252,7 +252,8 @@ def kit_devices(cells, top, nets, path, block=None):
         elif target in cells:
             inner_ports = cells[target][0]
             if len(inner_ports) != len(mapped):
-                raise MeasureError(f"{name} in {top} connects {len(mapped)} nodes to the {len(inner_ports)} ports of {target}")
+                raise MeasureError(f"{name} in {top} connects {len(mapped)} nodes to the {len(inner_ports)} ports "
+                                   f"of {target}")
             devices += kit_devices(cells, target, dict(zip(inner_ports, mapped)), f"{path}.{name}", block or target)
         else:
             raise MeasureError(f"{name} in {top} names {target}, which is neither a subcircuit nor a kit device")
@@ -370,7 +371,8 @@ def count_difference(changed, settled, start, simulated_stop, window_stop, tail,
         raise MeasureError(f"window times out of order: {start}, {simulated_stop}, {window_stop}")
     if not 0 < tail < simulated_stop - start:
         raise MeasureError(f"tail of {tail} s does not fit the simulated part")
-    simulated = (cycles_between(changed, start, simulated_stop) - cycles_between(settled, start, simulated_stop)) / divide
+    simulated = cycles_between(changed, start, simulated_stop) - cycles_between(settled, start, simulated_stop)
+    simulated /= divide
     changed_hertz = cycles_between(changed, simulated_stop - tail, simulated_stop) / tail
     settled_hertz = cycles_between(settled, simulated_stop - tail, simulated_stop) / tail
     computed = (changed_hertz - settled_hertz) * (window_stop - simulated_stop) / divide

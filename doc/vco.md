@@ -108,7 +108,7 @@ An off unit holds more capacitance than before, because its plates sit at about 
 
 Several switches in the oscillator are longer than the kit's minimum: the bank switches (0.25 um), ties (0.25 um) and pull-downs (0.5 um), the buffer footers and the varactor divider's MEN. In the ff and cold models, a `nfet_01v8` of 0.15 um that is fully on with little or no drain current stops ngspice's Newton iteration. A single such switch on a 600 kohm load fails the plain iteration at ff_cold, while the same switch at 0.5 um converges. A bank bit at 1 leaves its switch exactly in that state, with both plates at ground. With several bits set, the loop deck then failed gmin and source stepping at ff_cold and fell back to the transient operating point, which ignores every `.ic`. At 0.25 um the bank switches give a unit an on-state Q of about 45 at tt against 62 at 0.15 um, from a small-signal run of one unit at 2.4 GHz, and leave its capacitance unchanged. The footers are 10 um wide at 0.25 um, so they keep the on resistance of the former 6 um switch.
 
-With these lengths, hand decks of the loop deck's top level with the pump off reached their operating point by gmin stepping in every case below, each at 0.3, 0.5 and 0.7 times the supply. These decks predate the ties and pull-downs of the bank and were not rerun with them. No oscillator deck needs a `.nodeset` or a shunt option.
+With these lengths, hand decks of the loop deck's top level with the pump off reached their operating point by gmin stepping in every case below, each at 0.3, 0.5 and 0.7 times the supply. These decks predate the ties and pull-downs of the bank and were not rerun with them. The model fit's oscillator start deck, which still sets a `.nodeset` of 0 V on every plate, found its operating point at ff_cold in band 16 with the present bank, and its start time moved from 353 to 356 ns against the former bank (`fit_vco_start` of `benches/model_fit.py` run by hand, cells of commit a426311). No oscillator deck needs a `.nodeset` or a shunt option.
 
 | Corner | vtune held through 1 kohm | vtune set by `.ic` alone |
 |---|---|---|
