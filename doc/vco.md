@@ -130,9 +130,9 @@ Then the oscillator in band 0 at 0.75 times the supply clocks `spice/divider.spi
 
 The bench then checks the voltage on every device. It reads the kit devices of the oscillator from the netlists that the decks include (the bench's cell netlist, `spice/vco.spice` and `spice/coil.spice`), so the check follows the cells when they change. It runs bands 0 and 31 at both ends of the window for 16 ns and takes the last 8 whole cycles of each run. For every 1.8 V MOS device of every cell but the buffer (today `vco_core`, `vco_bank` and `vco_varactor`) it takes the largest |Vgs|, |Vgd| and |Vds| with the netlist's own drain and source, and the junction bias at both diffusions, taken as bulk less diffusion and negated for a PMOS, so that a positive value is forward bias. For each varactor it takes the largest voltage from gate to well. The log names the worst device of each figure and the run that gave it. The buffer's devices are printed apart and have no row. The limits are the kit documentation's operating voltages where the SPICE models are valid (Device Details): 1.95 V for Vgs and Vds of the 1.8 V devices, +0.3 to -1.95 V for Vbs, and 2.0 V across a cap_var varactor.
 
-Last, the bench changes bands as the search does. The oscillator runs at half the supply, where the preset holds `vtune` during the search, with its clocks loaded as capacitance. The band bits come from kit buffers (`buf_2`) whose inputs switch at 30 ns, from 0 to 16 in one run and from 15 to 16 in another, and a third run holds band 16 from the start. The count window opens 60 ns after the bits switch and lasts 256 reference cycles (2.56 us), as in the search. The count is formed from the rising zero crossings of the differential tank voltage, divided by the prescaler's 4, with the fraction of a cycle at each end of the window interpolated, so the difference between two runs is not rounded to whole counts. The first 300 ns of the window are simulated. The remaining 2.26 us are computed as the difference of the two runs' frequencies over their last 100 ns times the time left, and that part is printed apart (band_change_*_computed_counts). A whole simulated window would take 5 to 10 minutes a run at 7 ps steps on this machine, against a budget of 5 minutes for the three runs.
+Last, the bench changes bands as the search does. The oscillator runs at half the supply, where the preset holds `vtune` during the search, with its clocks loaded as capacitance. The band bits come from kit buffers (`buf_2`) whose inputs switch at 30 ns, from 0 to 16 in one run and from 15 to 16 in another, and a third run holds band 16 from the start. The count window opens 60 ns after the bits switch and lasts 256 reference cycles (2.56 us), as in the search. The count is formed from the rising zero crossings of the differential tank voltage, divided by the prescaler's 4, with the fraction of a cycle at each end of the window interpolated, so the difference between two runs is not rounded to whole counts. The first 200 ns of the window are simulated. The remaining 2.36 us are computed as the difference of the two runs' frequencies over their last 100 ns times the time left, and that part is printed apart (band_change_*_computed_counts). A whole simulated window would take 5 to 10 minutes a run at 7 ps steps on this machine, against a budget of 5 minutes for the three runs.
 
-Each plate's settling is measured on its cycle means, taken against its own tank node for an off bit and against ground for an on bit. A plate has settled when every later cycle mean stays within 10 mV of the mean of its last 100 ns. A plate that is still more than 10 mV from that mean within the last 100 ns stops the bench with an error, because the extension of the count assumes a settled band. The same runs on the former bank (500 kohm plate resistors to vdd, the cell of commit 7f79b5a) at tt, started by hand from the bench's functions in the work tree of commit 66c0b01, gave 20.4 counts over the simulated 300 ns of the change from 0 to 16 alone, and stopped there because `bot_p4` was still 20 mV from its final level.
+Each plate's settling is measured on its cycle means, taken against its own tank node for an off bit and against ground for an on bit. A plate has settled when every later cycle mean stays within 10 mV of the mean of its last 100 ns. A plate that is still more than 10 mV from that mean within the last 100 ns stops the bench with an error, because the extension of the count assumes a settled band. The same runs on the former bank (500 kohm plate resistors to vdd, the cell of commit 7f79b5a) at tt, started by hand from the bench's functions in the work tree of commit 66c0b01, with 300 ns of the window simulated, gave 20.4 counts over those 300 ns of the change from 0 to 16 alone, and stopped there because `bot_p4` was still 20 mV from its final level.
 
 | Figure | Meaning |
 |---|---|
