@@ -161,7 +161,7 @@ Each plate's settling is measured on its cycle means, taken against its own tank
 
 ## Results
 
-The figures below are from `signoff sim signoff/nicfracn.toml vco --corner C -j 1` on the schematic netlists, one run at each corner. The tt and ss_hot runs were made at commit 50bfc63 and the ff_cold run at commit a426311, which has the same cells and bench. A second tt run at commit 04b6e15, whose device check takes every cell but the buffer, gave the same figures. The runs took 11.0 min at tt, 7.8 min at ss_hot and 11.1 min at ff_cold on a machine whose eight cores were shared with other simulations, and the three band-change runs took 4.4, 2.3 and 4.4 min of that. The varactor divider's 0.3 mA adds about 0.55 mW to vco_power_mw.
+The figures below are from `signoff sim signoff/nicfracn.toml vco --corner C -j 1` on the schematic netlists at commit 26bd100, one run at each corner. The runs took 8.9 min at tt, 6.7 min at ss_hot and 10.6 min at ff_cold on a machine whose eight cores were shared with other simulations, and the three band-change runs took 2.4, 2.2 and 3.3 min of that. The varactor divider's 0.3 mA adds about 0.55 mW to vco_power_mw.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -190,12 +190,12 @@ The figures below are from `signoff sim signoff/nicfracn.toml vco --corner C -j 
 | stress_junction_reverse_v | -1.831 (MNG4) | -1.727 (MNI4) | -1.923 (MNG4) |
 | stress_varactor_v | 1.325 (C1) | 1.236 (C1) | 1.377 (C1) |
 | stress_buffer_vds_v | 1.865 (MN2B) | 1.759 (MN2B) | 1.954 (MN2B) |
-| band_settled_count | 1541.33 | 1481.33 | 1588.18 |
-| band_change_0_16_counts | -0.012 | 0.001 | -0.011 |
-| band_change_15_16_counts | 0.003 | 0.000 | 0.004 |
+| band_settled_count | 1541.02 | 1481.11 | 1587.94 |
+| band_change_0_16_counts | -0.023 | 0.002 | -0.023 |
+| band_change_15_16_counts | 0.006 | 0.000 | 0.009 |
 | bank_settle_ns | 3.81 | 6.32 | 2.71 |
 
-The bank devices named in the stress rows are those of bit 4. At tt and ff_cold the largest MOS voltages come from band 31 at 0.75 times the supply, where `on4` rides about 33 mV above the supply, coupled from its switches, and the on plates swing up to 35 mV either side of ground. At ss_hot they come from band 0 at 0.75 times the supply. The varactor's largest voltage is always in band 0 at 0.25 times the supply. The computed part of the band-change counts is at most 0.009 counts, and the slowest plate is `bot_p4` in both changes at every corner.
+The bank devices named in the stress rows are those of bit 4. At tt and ff_cold the largest MOS voltages come from band 31 at 0.75 times the supply, where `on4` rides about 33 mV above the supply, coupled from its switches, and the on plates swing up to 35 mV either side of ground. At ss_hot they come from band 0 at 0.75 times the supply. The varactor's largest voltage is always in band 0 at 0.25 times the supply. The computed part of the band-change counts is at most 0.020 counts, and the slowest plate is `bot_p4` in both changes at every corner.
 
 The band table at tt, from the same run, in GHz:
 
