@@ -12,6 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import bias_measure  # noqa: E402
 import count  # noqa: E402
+import oscillator_fit  # noqa: E402
 import spice  # noqa: E402
 from spice import ROOT, SimulationError  # noqa: E402
 
@@ -545,7 +546,7 @@ c_load_out ck_out 0 15f
 * simulator loses a smaller seed below its tolerances, and an initial kick rings down before the tail is on.
 iseed xvco.tank_p xvco.tank_n sin(0 {VCO_SEED:.3e} {TARGET_FREQUENCY:.6e})
 .ic v(xvco.tank_p)={common:.4f} v(xvco.tank_n)={common:.4f}
-{bank_guess(netlist_text, 'xvco.')}.options method=trap
+{bank_guess(netlist_text, 'xvco.')}{oscillator_fit.varactor_guess('xvco.', vdd)}.options method=trap
 .tran 10p {VCO_STOP:.4e} 0 10p
 .control
 run
@@ -705,7 +706,6 @@ def fit_window(env, workdir, runner=None):
         import window
     except ImportError:
         raise FitError("the netlist holds a lock_window cell, but benches/window.py, which measures it, is missing") from None
-    import oscillator_fit
     runner = runner or oscillator_fit.Runner(Path(workdir) / "window", 1)
     vdd = env["vdd"]
     columns = ["ref", "div", "up", "in_window", "supply"]

@@ -32,6 +32,8 @@ SETTLE_TIME = 5e-9
 PARALLEL = 2
 AC_FREQUENCY = 2.4e9
 KIT_LOAD = "sky130_fd_sc_hd__clkbuf_4"
+# Ladder taps of vco_varactor as shares of the supply, used only as an operating-point guess
+VARACTOR_TAPS = (0.40, 0.72, 0.90)
 OSCILLATOR_KEYS = ("vco_inductance", "vco_c_fixed", "vco_c_unit", "vco_tune_v", "vco_tune_c", "vco_lock_band")
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
@@ -422,12 +424,22 @@ def level_source(name, node, value, vdd):
     return f"v{name} {node}_drive 0 {vdd if value else 0}\nr{name} {node}_drive {node} 1k\n"
 
 
+def varactor_guess(prefix, vdd):
+    """Operating-point guess for the varactor's ladder taps and the gates that hang from them."""
+    nodes = []
+    for section, share in enumerate(VARACTOR_TAPS, start=1):
+        for node in (f"bias{section}", f"gate{section}_p", f"gate{section}_n"):
+            nodes.append(f"v({prefix}xvaractor.{node})={share * vdd:.4f}")
+    return ".nodeset " + " ".join(nodes) + "\n"
+
+
 def start_lines(prefix, vdd):
     """Tank kick for a quick, clean oscillator start, and the operating point's first method."""
     return (f".ic v({prefix}tank_p)={vdd / 2 + 0.05:.4f} v({prefix}tank_n)={vdd / 2 - 0.05:.4f}\n"
             "* Start the operating point with gmin stepping. The plain Newton attempt from zero can put 90 V across a\n"
-            "* varactor, whose charge expression then overflows (out of range for cosh) and voids the run.\n"
-            ".options noopiter\n")
+            "* varactor, whose charge expression then overflows (out of range for cosh) and voids the run. Gmin\n"
+            "* stepping alone did the same at ss_hot in band 5 unless the varactor's gates start near their taps.\n"
+            ".options noopiter\n" + varactor_guess(prefix, vdd))
 
 
 def pll_instance():

@@ -235,7 +235,8 @@ def test_loaded_deck_holds_vtune_at_its_preset():
     assert "vhold vtune_hold 0 0.61200" in lines
     assert "rhold vtune_hold xpll.vtune 1k" in lines
     assert not any(line.startswith(".ic") and "xpll.vtune" in line for line in lines)
-    assert "rshunt" not in deck and ".nodeset" not in deck
+    assert "rshunt" not in deck
+    assert not any(line.startswith(".nodeset") and "vtune" in line for line in lines)
 
     # Band 20 is 10100, most significant bit first
     assert "vb4 b4_drive 0 1.8" in lines and "vb3 b3_drive 0 0" in lines and "vb2 b2_drive 0 1.8" in lines
@@ -244,7 +245,12 @@ def test_loaded_deck_holds_vtune_at_its_preset():
 def test_start_lines_kick_the_tank_about_mid_supply():
     lines = start_lines("xvco.", 1.8).splitlines()
     assert lines[0] == ".ic v(xvco.tank_p)=0.9500 v(xvco.tank_n)=0.8500"
-    assert lines[-1] == ".options noopiter"
+    assert ".options noopiter" in lines
+
+    # Start the varactor's gates at their taps, 0.40, 0.72 and 0.90 of the supply
+    guess = lines[-1].split()
+    assert guess[0] == ".nodeset" and len(guess) == 10
+    assert "v(xvco.xvaractor.bias1)=0.7200" in guess and "v(xvco.xvaractor.gate3_n)=1.6200" in guess
 
 
 # Counter view
