@@ -3,6 +3,8 @@
 import argparse
 import os
 import re
+import shutil
+import subprocess
 import sys
 import threading
 import time
@@ -39,7 +41,9 @@ SEQUENCE_CYCLES = 40
 TIME_STEP = 5e-12
 RATIO_LATENCY = 1
 ENABLE_MARGIN = 1e-9
-PROCESSES = 3
+PROCESSES = 2
+# Model keys that act only before lock, at values near the cells' own at tt
+BEFORE_LOCK = {"bias_start": 50e-9, "vco_start": 0.4e-6, "window_delay": 3.6e-9}
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_LOAD = "sky130_fd_sc_hd__clkbuf_4"
 DECK_FILES = ("coil.spice", "vco.spice", "divider.spice", "pll.spice", "modulator.spice")
@@ -59,12 +63,62 @@ def pulse_train(name, node, edges, vdd, high=5e-9, edge=100e-12):
     return f"v{name} {node}_drive 0 pwl({' '.join(points)})\nr{name} {node}_drive {node} 50\n"
 
 
+class Ngspice:
+    """ngspice runs with their CPU time, taken from the kernel's accounting of each process as it exits."""
+
+    def __init__(self, limit):
+        self.limit = limit
+        self.lock = threading.Lock()
+        self.cpu_seconds = 0.0
+        self.runs = 0
+        self.running = 0
+        self.most = 0
+
+    def run(self, deck, workdir, name="run", allow=()):
+        workdir = Path(workdir)
+        workdir.mkdir(parents=True, exist_ok=True)
+        (workdir / ".spiceinit").write_text(spice.SPICEINIT)
+        deck_path = workdir / f"{name}.sp"
+        deck_path.write_text(deck)
+        log_path = workdir / f"{name}.log"
+        if shutil.which("ngspice") is None:
+            raise SimulationError("ngspice is not on PATH")
+        print(f"  ngspice {deck_path}", flush=True)
+
+        # Count the process before it starts, so that a bench that starts too many fails at once
+        with self.lock:
+            self.running += 1
+            self.most = max(self.most, self.running)
+            if self.running > self.limit:
+                self.running -= 1
+                raise SimulationError(f"{name}: more than {self.limit} ngspice processes at once")
+        try:
+            with open(log_path, "w") as log:
+                process = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=workdir, stdout=log,
+                                           stderr=subprocess.STDOUT)
+                # Reap the process here rather than through Popen, because only wait4 returns its CPU time
+                _, status, usage = os.wait4(process.pid, 0)
+                process.returncode = os.waitstatus_to_exitcode(status)
+        finally:
+            with self.lock:
+                self.running -= 1
+        with self.lock:
+            self.cpu_seconds += usage.ru_utime + usage.ru_stime
+            self.runs += 1
+        text = log_path.read_text(errors="replace")
+        if process.returncode != 0:
+            raise SimulationError(f"ngspice exited {process.returncode} on {deck_path}, see {name}.log")
+        spice.check_log(text, deck_path, allow)
+        return text
+
+
 class Runner(oscillator_fit.Runner):
     """Timed ngspice runs that share a fixed number of processes with the block fits."""
 
-    def __init__(self, workdir, slots):
+    def __init__(self, workdir, slots, ngspice):
         super().__init__(workdir, PROCESSES)
         self.slots = slots
+        self.ngspice = ngspice
         self.lock = threading.Lock()
 
     def run(self, decks):
@@ -72,7 +126,7 @@ class Runner(oscillator_fit.Runner):
             name, deck = item
             with self.slots:
                 start = time.monotonic()
-                spice.run(deck, self.workdir / name, name)
+                self.ngspice.run(deck, self.workdir / name, name)
                 elapsed = time.monotonic() - start
             print(f"  run {name} took {elapsed:.1f} s", flush=True)
             return name, elapsed
@@ -101,7 +155,8 @@ class Loop:
         self.vdd = environment["vdd"]
         self.time_step = time_step
         self.behavioural = behavioural
-        self.runner = Runner(environment["dir"], threading.BoundedSemaphore(PROCESSES))
+        self.ngspice = Ngspice(PROCESSES)
+        self.runner = Runner(environment["dir"], threading.BoundedSemaphore(PROCESSES), self.ngspice)
 
     def includes(self):
         lines = [f".include {self.env['header']}"]
@@ -272,6 +327,7 @@ def cycle_measure(data, vdd, measure_from, latency):
         "time": data["time"],
         "supply": data["supply"],
         "vtune": float(np.mean(data["vtune"][measured])),
+        "trapezoidal": oscillator_fit.trapezoidal_correction(data["time"], ref[0], ref[-1], TARGET_FREQUENCY)[1],
     }
 
 
@@ -284,51 +340,45 @@ def align_measure(data, vdd, latency):
     div, counts, ratios, count_errors = period_counts(data, vdd, index, latency)
     if count_errors:
         raise SimulationError(f"{count_errors} divider periods miscount with the pump off")
-    return counts.sum() / (div[-1] - div[0])
+    return counts.sum() / (div[-1] - div[0]), div[0], div[-1]
 
 
-def block_fits(loop, names):
-    """Model keys of the named blocks, which do not depend on the lock point."""
-    env, workdir = loop.env, loop.env["dir"]
-    steps = {"divider": lambda: model_fit.fit_divider(env, workdir),
-             "bias": lambda: model_fit.fit_bias(env, workdir),
-             "window": lambda: model_fit.fit_window(env, workdir),
-             "oscillator start": lambda: model_fit.fit_vco_start(env, workdir)}
-    parameters = {}
-    for name in names:
-        step = steps[name]
-        values = loop.runner.timed(name, step)
-        if values is None:
-            raise model_fit.FitError(f"{name}: the netlist holds no cell to fit")
-        parameters.update(values)
-    return parameters
+def set_parameters():
+    """Model keys that act only before lock, set rather than fitted, since the step response in lock cannot see them."""
+    return dict(BEFORE_LOCK)
 
 
 def model_comparison(loop, fit, parameters, model_binary, transistors, band, vtune):
-    """The model's response to the same step from the same fits, and the agreement with the transistors.
+    """The model's response to the same step from the block fits as they stand, and its agreement.
 
-    The model runs at the transistors' lock point: the fitted tank's fixed capacitance is moved so that the tank
-    gives N f_ref at the closed loop's mean vtune. The fitted curve reads a few hundred ppm low against the closed
-    loop, and at ff_cold the gain changes by a third within 50 mV, so the two loops would otherwise be compared at
-    different gains. The response from the fits as they stand is returned beside it.
+    A second model, whose fixed tank capacitance is moved so that the tank gives N f_ref at the transistors' mean
+    vtune, is run as a diagnostic. It takes a value from the transistor loop and never sets the row.
     """
     env = loop.env
     values = {"corner": env["corner"], "vdd": env["vdd"], **oscillator_fit.oscillator_parameters(fit), **parameters}
-    notes = [f"Block fits of bench loop at {env['corner']}, {env['vdd']} V, {env['temp']} C, written by benches/loop.py"]
-    fitted_path = env["dir"] / "model_parameters_fitted.txt"
-    model_measure.write_parameters(fitted_path, values, notes)
+    notes = [f"Block fits of bench loop at {env['corner']}, {env['vdd']} V, {env['temp']} C, written by benches/loop.py",
+             "bias_start, vco_start and window_delay are set, not fitted, because they act only before lock"]
+    path = env["dir"] / "model_parameters.txt"
+    model_measure.write_parameters(path, values, notes)
+    print("model, the same step from the block fits as they stand", flush=True)
+    response = model.step_response(path, env["dir"], model_binary)
+
+    # Run the aligned diagnostic in its own folder
     moved = model_measure.tank_moved_to(values, band, vtune, TARGET_FREQUENCY)
     offset = model_measure.tank_frequency(values, band, vtune) / TARGET_FREQUENCY - 1
-    path = env["dir"] / "model_parameters.txt"
-    model_measure.write_parameters(path, moved, notes + [f"vco_c_fixed moved by {(moved['vco_c_fixed'] - values['vco_c_fixed']) * 1e15:.3f} fF so that band {band} gives N f_ref at the closed loop's {vtune:.4f} V"])
-    print(f"model, the same step from the same fits, at the transistors' lock point (fitted tank {offset * 1e6:.0f} "
-          f"ppm off there)", flush=True)
-    response = model.step_response(path, env["dir"], model_binary)
-    fitted_folder = env["dir"] / "model_fitted"
-    fitted_folder.mkdir(exist_ok=True)
-    fitted = model.step_response(fitted_path, fitted_folder, model_binary)
-    return (response, model_measure.agreement_pct(response, transistors, STEP, CYCLES_IN_LOCK),
-            model_measure.agreement_pct(fitted, transistors, STEP, CYCLES_IN_LOCK), offset)
+    aligned_folder = env["dir"] / "model_aligned"
+    aligned_folder.mkdir(exist_ok=True)
+    aligned_path = aligned_folder / "model_parameters.txt"
+    shift = (moved["vco_c_fixed"] - values["vco_c_fixed"]) * 1e15
+    model_measure.write_parameters(aligned_path, moved, notes + [
+        f"Diagnostic only: vco_c_fixed moved by {shift:.3f} fF so that band {band} gives N f_ref at the transistor "
+        f"loop's {vtune:.4f} V"])
+    print(f"model aligned to the transistors' {vtune:.4f} V, diagnostic only (fitted tank {offset * 1e6:.0f} ppm "
+          f"off there)", flush=True)
+    aligned = model.step_response(aligned_path, aligned_folder, model_binary)
+    return {"response": response, "aligned": aligned, "tank_offset": offset, "values": values,
+            "agreement": model_measure.agreement_pct(response, transistors, STEP, CYCLES_IN_LOCK),
+            "agreement_aligned": model_measure.agreement_pct(aligned, transistors, STEP, CYCLES_IN_LOCK)}
 
 
 def main():
@@ -346,13 +396,13 @@ def main():
     compare = not arguments.behavioural
     print(f"loop bench at {environment['corner']}, time step {arguments.time_step_ps:.2f} ps", flush=True)
 
-    # Start the modulator's sequence, the model build and the shorter block fits in the third process
-    # The oscillator start fit waits for the closed loop, because the fit's last round needs all three processes.
+    # Start the modulator's sequence, the model build and the divider fit beside the oscillator fit
     side = ThreadPoolExecutor(max_workers=1)
     sequence_job = side.submit(loop.sequence)
     if compare:
         build_job = side.submit(model.build, workdir)
-        fits_job = side.submit(block_fits, loop, ("divider", "bias", "window"))
+        divider_job = side.submit(loop.runner.timed, "divider",
+                                  lambda: model_fit.fit_divider(environment, workdir, run=loop.ngspice.run))
     try:
         # Fit the loaded oscillator, with the alignment run beside its last points
         fit = loop.fit(lambda band, vtune: ("align", loop.loop_deck(band, vtune, [REFERENCE_PERIOD], None,
@@ -362,17 +412,21 @@ def main():
         print(f"fit_vtune_v = {fit['vtune']:.4f}")
         print(f"kvco_mhz_per_v = {fit['gain'] / 1e6:.2f}")
 
-        # Move vtune by the offset between the alignment run and the fitted curve
-        # The loop deck reads a few hundred ppm faster than the fit runs at the same preset, because its co-simulation
-        # events shorten the time steps, and that offset holds across the lock band.
+        # Move the transistor loop's preset by the offset between the alignment run and the fitted curve
+        # The fit gives the oscillator's true frequency, while the loop deck runs slow by the trapezoidal rule's error
+        # at its own time steps, so the transistor loop balances at a slightly higher vtune than the model.
         data = loop.read_loop(fit["alongside"])
-        frequency = align_measure(data, vdd, latency)
-        offset = frequency - np.interp(preset, fit["presets"], fit["preset_frequencies"])
+        frequency, start, stop = align_measure(data, vdd, latency)
+        fitted = np.interp(preset, fit["presets"], fit["preset_frequencies"])
+        offset = frequency - fitted
         vtune = oscillator_fit.lock_voltage(fit["presets"], fit["preset_frequencies"], TARGET_FREQUENCY - offset)
         if not oscillator_fit.WINDOW[0] * vdd <= vtune <= oscillator_fit.WINDOW[1] * vdd:
             raise SimulationError(f"the corrected preset {vtune:.3f} V lies outside the tuning window")
-        print(f"align: {frequency / 1e9:.6f} GHz at {preset:.4f} V, "
-              f"{(frequency / TARGET_FREQUENCY - 1) * 1e6:.1f} ppm, preset moved to {vtune:.4f} V", flush=True)
+        true, trapezoidal = oscillator_fit.trapezoidal_correction(data["time"], start, stop, frequency)
+        print(f"align: {frequency / 1e9:.6f} GHz at {preset:.4f} V, {(frequency / fitted - 1) * 1e6:.1f} ppm from "
+              f"the fitted curve, preset moved to {vtune:.4f} V", flush=True)
+        print(f"align_trapezoidal_ppm = {trapezoidal * 1e6:.0f}")
+        print(f"align_true_offset_ppm = {(true / fitted - 1) * 1e6:.0f}", flush=True)
 
         # Fit the pump and the filter at the lock point, and run the closed-loop deck to its first divider edge
         # The first divider period is a partial one that can differ by an oscillator cycle between presets, so the
@@ -381,10 +435,11 @@ def main():
             start_job = pool.submit(loop.runner.run, [("start", loop.loop_deck(band, vtune, [REFERENCE_PERIOD], None,
                                                                                START_STOP, "start"))])
             if compare:
-                pump = loop.runner.timed("pump", lambda: model_fit.fit_pump(environment, workdir, fit["vtune"]))
+                pump = loop.runner.timed("pump", lambda: model_fit.fit_pump(environment, workdir, fit["vtune"],
+                                                                            run=loop.ngspice.run))
                 parameters = dict(pump)
-                parameters.update(loop.runner.timed("filter", lambda: model_fit.fit_filter(environment, workdir,
-                                                                                           fit["vtune"])))
+                parameters.update(loop.runner.timed("filter", lambda: model_fit.fit_filter(
+                    environment, workdir, fit["vtune"], run=loop.ngspice.run)))
             else:
                 # The behavioural pump's currents are equal, so its overlap cancels in the balance and any value serves
                 values = subckt_parameters("charge_pump")
@@ -424,8 +479,6 @@ def main():
         unstepped_edges = periodic.copy()
         unstepped_edges[WARM_CYCLES + CYCLES_IN_LOCK:] -= STEP
         print("closed loop, with and without the step", flush=True)
-        if compare:
-            start_job = side.submit(block_fits, loop, ("oscillator start",))
         names = ("loop", "loop_unstepped")
         decks = [(name, loop.loop_deck(band, vtune, list(ref_edges), pump_on, stop, name))
                  for name, ref_edges in zip(names, (periodic, unstepped_edges))]
@@ -452,20 +505,23 @@ def main():
         # Run the model on the same step from the same fits
         if compare:
             model_binary = build_job.result()
-            parameters = fits_job.result() | start_job.result() | parameters
-            model_response, agreement, agreement_fitted, tank_offset = model_comparison(
-                loop, fit, parameters, model_binary, response, band, unstepped["vtune"])
+            parameters = set_parameters() | divider_job.result() | parameters
+            for name, value in set_parameters().items():
+                print(f"  {name} = {value:.3e} (set, not fitted: acts only before lock)", flush=True)
+            comparison = model_comparison(loop, fit, parameters, model_binary, response, band, unstepped["vtune"])
+            model_response = comparison["response"]
     finally:
         side.shutdown(cancel_futures=True)
 
     # Print the phase errors of every cycle, and the step responses side by side
-    print("  cycle   stepped  unstepped  transistors  model  difference (ps; step responses less the mean of "
-          "cycles -3 to -1)")
+    print("  cycle   stepped  unstepped  transistors  model  difference  aligned model (ps; step responses less "
+          "the mean of cycles -3 to -1)")
     for k in range(response.size):
         line = (f"  {k - CYCLES_IN_LOCK:5d} {stepped['errors'][k] * 1e12:9.1f} {unstepped['errors'][k] * 1e12:10.1f} "
                 f"{response[k] * 1e12:12.1f}")
         if compare:
-            line += f" {model_response[k] * 1e12:7.1f} {(response[k] - model_response[k]) * 1e12:10.1f}"
+            line += (f" {model_response[k] * 1e12:7.1f} {(response[k] - model_response[k]) * 1e12:10.1f}"
+                     f" {comparison['aligned'][k] * 1e12:13.1f}")
         print(line, flush=True)
     print(f"  counts {' '.join(map(str, stepped['counts']))}")
     print(f"  ratios {' '.join(map(str, stepped['ratios']))}")
@@ -475,25 +531,26 @@ def main():
     print(f"residual_less_modulator_pct = {residual_single:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"lock_vtune_v = {unstepped['vtune']:.4f}")
+    print(f"loop_trapezoidal_ppm = {unstepped['trapezoidal'] * 1e6:.0f}")
     if compare:
-        gain = model_measure.tank_gain(model_measure.read_parameters(workdir / "model_parameters.txt"), band,
-                                       unstepped["vtune"])
-        linear = loop_linear.from_parameters(parameters, gain)
+        values = comparison["values"]
+        gain = model_measure.tank_gain(values, band, unstepped["vtune"])
+        fitted_gain = model_measure.tank_gain(values, band, fit["vtune"])
+        linear = loop_linear.from_parameters(parameters, fitted_gain)
         print(f"lock_gain_mhz_per_v = {gain / 1e6:.2f}")
         print(f"linear_residual_pct = {linear.residual_pct():.2f}")
         print(f"model_residual_pct = {-100 * model_response[-1] / STEP:.2f}")
-        print(f"agreement_pct = {agreement:.2f}")
-        print(f"tank_offset_ppm = {tank_offset * 1e6:.0f}")
-        print(f"agreement_fitted_point_pct = {agreement_fitted:.2f}")
+        print(f"agreement_pct = {comparison['agreement']:.2f}")
+        print(f"tank_offset_ppm = {comparison['tank_offset'] * 1e6:.0f}")
+        print(f"model_aligned_residual_pct = {-100 * comparison['aligned'][-1] / STEP:.2f}")
+        print(f"agreement_aligned_pct = {comparison['agreement_aligned']:.2f}")
         analog, deck = loop.device_counts()
         print(f"devices_analog = {analog}")
         print(f"devices_deck = {deck}")
-    run_count = len(list(workdir.rglob("*.sp")))
-    print(f"ngspice_runs = {run_count}")
-    run_time = sum(elapsed for _, elapsed in loop.runner.times)
-    print(f"  {run_count} ngspice runs, {run_time / 60:.1f} minutes of ngspice, "
-          f"{(time.monotonic() - started) / 60:.1f} minutes wall", flush=True)
-
+    print(f"ngspice_runs = {loop.ngspice.runs}")
+    print(f"ngspice_most_at_once = {loop.ngspice.most}")
+    print(f"ngspice_cpu_minutes = {loop.ngspice.cpu_seconds / 60:.2f}")
+    print(f"bench_wall_minutes = {(time.monotonic() - started) / 60:.2f}")
 
 if __name__ == "__main__":
     try:

@@ -318,14 +318,14 @@ def pump_figures(data, vdd, schedule, period=REFERENCE_PERIOD):
             "pump_code_fit": PUMP_CODE_FIT, "pump_overlap": both}
 
 
-def fit_pump(env, workdir, vtune=None):
+def fit_pump(env, workdir, vtune=None, run=spice.run):
     vdd = env["vdd"]
     vtune = vdd / 2 if vtune is None else vtune
     netlist_text = env["netlist"].read_text()
     schedule = pump_schedule()
     deck = pump_deck(env, netlist_text, vtune, schedule["reference"], schedule["divider"], schedule["offset_on"],
                      schedule["stop"])
-    spice.run(deck, workdir / "pump", "pump")
+    run(deck, workdir / "pump", "pump")
     data = spice.read_wrdata(workdir / "pump" / "pump.dat", ["current", "upb", "dn", "cp"])
 
     # Take UP as vdd less upb, because the UP switch into the filter is a PMOS
@@ -394,11 +394,11 @@ def filter_values(frequency, zero, tune, admittance):
     return values
 
 
-def fit_filter(env, workdir, vtune=None):
+def fit_filter(env, workdir, vtune=None, run=spice.run):
     vdd = env["vdd"]
     vtune = vdd / 2 if vtune is None else vtune
     netlist_text = env["netlist"].read_text()
-    spice.run(filter_deck(env, netlist_text, vtune), workdir / "filter", "filter")
+    run(filter_deck(env, netlist_text, vtune), workdir / "filter", "filter")
     data = spice.read_wrdata(workdir / "filter" / "filter.dat", ["zero_re", "zero_im", "tune_re", "tune_im",
                                                                  "current_re", "current_im"])
     zero = data["zero_re"] + 1j * data["zero_im"]
@@ -482,9 +482,9 @@ def divider_delay(data, vdd, ratio=DIVIDER_RATIO, hold=30e-12):
     return float(np.mean(delays))
 
 
-def fit_divider(env, workdir):
+def fit_divider(env, workdir, run=spice.run):
     netlist_text = env["netlist"].read_text()
-    spice.run(divider_deck(env, netlist_text), workdir / "divider", "divider")
+    run(divider_deck(env, netlist_text), workdir / "divider", "divider")
     data = spice.read_wrdata(workdir / "divider" / "divider.dat", ["tank_p", "tank_n", "ck_div", "div_clk"])
     return {"divider_delay": divider_delay(data, env["vdd"])}
 

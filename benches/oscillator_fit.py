@@ -468,7 +468,10 @@ print c_diff
 
 
 def loaded_measure(path, vdd, settle=SETTLE_TIME):
-    """Frequency over whole divider periods after settle, with the mean tuning and tank voltages there."""
+    """Frequency over whole divider periods after settle, with the mean tuning and tank voltages there.
+
+    The frequency is the oscillator's own, with the trapezoidal rule's error at the run's time steps removed.
+    """
     data = spice.read_wrdata(path, ["ck", "div", "vtune", "tank_p", "tank_n"])
     try:
         clock = count.edge_times(data["time"], data["ck"], vdd / 2)
@@ -480,11 +483,44 @@ def loaded_measure(path, vdd, settle=SETTLE_TIME):
     if result.errors:
         raise FitError(f"{path}: {result.errors} divider periods miscount at ratio {RATIO}")
     inside = (data["time"] >= divider[0]) & (data["time"] <= divider[-1])
+    read = result.counts.sum() / (divider[-1] - divider[0])
+    frequency, error = trapezoidal_correction(data["time"], divider[0], divider[-1], read)
     return {
-        "frequency": result.counts.sum() / (divider[-1] - divider[0]),
+        "frequency": frequency,
+        "read": read,
+        "trapezoidal": error,
         "vtune": float(np.mean(data["vtune"][inside])),
         "common": float(np.mean(data["tank_p"][inside] + data["tank_n"][inside]) / 2),
     }
+
+
+def trapezoidal_share(steps, frequency):
+    """Frequency that the trapezoidal rule gives a sine over the given steps, as a share of the true frequency.
+
+    A step of length h turns the sine through 2 atan(w h / 2) instead of w h.
+    """
+    steps = np.asarray(steps, dtype=float)
+    if steps.ndim != 1 or steps.size == 0 or not np.all(np.isfinite(steps)) or np.any(steps <= 0):
+        raise FitError("trapezoidal error: needs one or more positive, finite time steps")
+    if not (np.isfinite(frequency) and frequency > 0):
+        raise FitError(f"trapezoidal error: frequency {frequency} is not positive")
+    omega = 2 * np.pi * frequency
+    return float(np.sum(2 * np.arctan(omega * steps / 2)) / (omega * np.sum(steps)))
+
+
+def trapezoidal_correction(time, start, stop, frequency):
+    """True frequency of a run that read `frequency` from start to stop, and the run's error as a share.
+
+    The error is taken from the run's own time points, which ngspice writes once a step.
+    """
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or not np.all(np.isfinite(time)) or np.any(np.diff(time) <= 0):
+        raise FitError("trapezoidal error: time points do not increase")
+    steps = np.diff(time[(time >= start) & (time <= stop)])
+    true = frequency
+    for _ in range(3):
+        true = frequency / trapezoidal_share(steps, true)
+    return true, frequency / true - 1
 
 
 def fit_oscillator(env, runner, target, time_step, alongside=None):
@@ -510,8 +546,9 @@ def fit_oscillator(env, runner, target, time_step, alongside=None):
             if not low <= point["vtune"] <= high:
                 raise FitError(f"band {band}: vtune settled at {point['vtune']:.3f} V, outside the window")
             point["setting"] = v
-            print(f"  band {band}: {point['frequency'] / 1e9:.5f} GHz at {point['vtune']:.4f} V "
-                  f"(preset {v:.4f} V)", flush=True)
+            print(f"  band {band}: {point['frequency'] / 1e9:.6f} GHz at {point['vtune']:.4f} V "
+                  f"(preset {v:.4f} V, read {point['trapezoidal'] * 1e6:.0f} ppm off by the trapezoidal rule)",
+                  flush=True)
             found.append(point)
         return found, extra_folders
 

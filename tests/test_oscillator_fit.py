@@ -320,3 +320,118 @@ def test_runners_sharing_slots_stay_within_them(tmp_path, monkeypatch):
     assert folders == [tmp_path / "a", tmp_path / "b"]
     assert sorted(state["allow"]) == [(), (), (), ("line",)]
     assert first.count == 2 and second.count == 2
+
+
+# Trapezoidal rule's frequency error
+
+def trapezoidal_oscillator(frequency, steps):
+    """Zero crossings of x'' = -w^2 x integrated by the trapezoidal rule over the given steps."""
+    omega = 2 * np.pi * frequency
+    state = np.array([0.0, 1.0])
+    times, values = [0.0], [0.0]
+    for step in steps:
+        half = 0.5 * step * np.array([[0.0, omega], [-omega, 0.0]])
+        state = np.linalg.solve(np.eye(2) - half, (np.eye(2) + half) @ state)
+        times.append(times[-1] + step)
+        values.append(state[0])
+    times, values = np.array(times), np.array(values)
+    rising = np.flatnonzero((values[:-1] <= 0) & (values[1:] > 0))
+    edges = times[rising] - values[rising] * (times[rising + 1] - times[rising]) / (values[rising + 1] - values[rising])
+    return times, edges
+
+
+def test_trapezoidal_share_at_a_fixed_step():
+    # 2.446 GHz at 5 ps runs 490 ppm slow, and the error grows with the square of the step
+    assert 1 - oscillator_fit.trapezoidal_share([5e-12], TARGET) == pytest.approx(490.6e-6, rel=0.01)
+    assert 1 - oscillator_fit.trapezoidal_share([2.5e-12], TARGET) == pytest.approx(122.8e-6, rel=0.01)
+
+
+def test_trapezoidal_correction_recovers_the_true_frequency():
+    # Steps of 2 to 5 ps in a fixed pseudo-random order, as an adaptive step gives them
+    steps = np.random.default_rng(7).uniform(2e-12, 5e-12, 8000)
+    times, edges = trapezoidal_oscillator(TARGET, steps)
+    read = (edges.size - 1) / (edges[-1] - edges[0])
+    true, error = oscillator_fit.trapezoidal_correction(times, edges[0], edges[-1], read)
+    assert read / TARGET - 1 < -200e-6
+    assert true == pytest.approx(TARGET, abs=TARGET * 2e-6)
+    assert error == pytest.approx(read / TARGET - 1, abs=2e-6)
+
+
+def test_trapezoidal_correction_weighs_the_steps_in_its_window():
+    # Fine steps first and coarse ones after: only the window's own steps count, in either order
+    fine, coarse = np.full(2000, 1e-12), np.full(2000, 4e-12)
+    for steps in (np.concatenate((fine, coarse)), np.concatenate((coarse, fine))):
+        times = np.concatenate(([0.0], np.cumsum(steps)))
+        coarse_window = (times[2000], times[-1]) if steps[0] == 1e-12 else (0.0, times[2000])
+        _, error = oscillator_fit.trapezoidal_correction(times, *coarse_window, TARGET)
+        assert -error == pytest.approx(1 - oscillator_fit.trapezoidal_share([4e-12], TARGET), rel=1e-3)
+
+
+def test_trapezoidal_correction_refuses_bad_time_points():
+    for times in ([0.0, 2e-12, 1e-12, 3e-12], [0.0, np.nan, 2e-12], [[0.0, 1e-12]]):
+        with pytest.raises(FitError):
+            oscillator_fit.trapezoidal_correction(np.array(times), 0.0, 1.0, TARGET)
+    with pytest.raises(FitError):
+        oscillator_fit.trapezoidal_correction(np.arange(10) * 1e-12, 1.0, 2.0, TARGET)
+    with pytest.raises(FitError):
+        oscillator_fit.trapezoidal_share([5e-12], -TARGET)
+
+
+# Point measurement of a fit run
+
+def write_fit_run(path, frequency, step, stop=27e-9, vdd=1.8, early=None):
+    """A fit run's data file: oscillator clock, divider at 24 and held voltages, one row a time point.
+
+    With `early` = (time, frequency) the clock runs at that other frequency until that time.
+    """
+    time = np.arange(0.0, stop, step)
+    if early is None:
+        phase = frequency * time
+    else:
+        until, fast = early
+        phase = np.where(time < until, fast * time, fast * until + frequency * (time - until))
+    clock = vdd / 2 + vdd / 2 * np.sin(2 * np.pi * phase)
+    divider_phase = (phase - 0.25) / 24
+    within = (divider_phase - np.floor(divider_phase)) * 24 / frequency
+    divider = vdd * np.clip(np.minimum(within, 12 / frequency - within) / 20e-12, 0, 1)
+    columns = [clock, divider, np.full_like(time, 0.9), vdd / 2 + 0.3 * clock / vdd, vdd / 2 - 0.3 * clock / vdd]
+    np.savetxt(path, np.column_stack([item for column in columns for item in (time, column)]))
+    return path
+
+
+def test_loaded_measure_removes_the_trapezoidal_error(tmp_path):
+    # A clock that reads 490.6 ppm slow at a 5 ps step is the 2.446 GHz oscillator under the trapezoidal rule
+    share = oscillator_fit.trapezoidal_share([5e-12], TARGET)
+    point = oscillator_fit.loaded_measure(write_fit_run(tmp_path / "fit.dat", TARGET * share, 5e-12), 1.8)
+    assert point["read"] == pytest.approx(TARGET * share, rel=2e-6)
+    assert point["frequency"] == pytest.approx(TARGET, rel=2e-6)
+    assert point["trapezoidal"] == pytest.approx(share - 1, rel=0.01)
+    assert point["vtune"] == pytest.approx(0.9)
+
+    # At half the step the correction is a quarter
+    share = oscillator_fit.trapezoidal_share([2.5e-12], TARGET)
+    point = oscillator_fit.loaded_measure(write_fit_run(tmp_path / "half.dat", TARGET * share, 2.5e-12), 1.8)
+    assert point["trapezoidal"] * 1e6 == pytest.approx(-122.8, rel=0.02)
+    assert point["frequency"] == pytest.approx(TARGET, rel=2e-6)
+
+
+def test_loaded_measure_skips_the_settling_time(tmp_path):
+    # The first 5 ns run 1000 ppm fast, which only the settled periods leave out
+    path = write_fit_run(tmp_path / "fit.dat", 2.4e9, 1e-12, early=(5e-9, 2.4024e9))
+    settled = oscillator_fit.loaded_measure(path, 1.8, settle=6e-9)
+    whole = oscillator_fit.loaded_measure(path, 1.8, settle=0.0)
+    assert settled["read"] == pytest.approx(2.4e9, rel=2e-6)
+    assert whole["read"] > 2.4e9 * (1 + 50e-6)
+
+
+def test_loaded_measure_fails_on_garbled_or_missing_data(tmp_path):
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("0 0.1 0 0.2\n1e-12 0.3 1e-12 nonsense\n")
+    for path in (garbled, tmp_path / "missing.dat"):
+        with pytest.raises((FitError, oscillator_fit.spice.SimulationError)):
+            oscillator_fit.loaded_measure(path, 1.8)
+
+    # A run too short for two settled divider edges fails
+    short = write_fit_run(tmp_path / "short.dat", TARGET, 5e-12, stop=12e-9)
+    with pytest.raises(FitError):
+        oscillator_fit.loaded_measure(short, 1.8, settle=5e-9)
