@@ -379,7 +379,7 @@ def test_trapezoidal_correction_refuses_bad_time_points():
 
 # Point measurement of a fit run
 
-def write_fit_run(path, frequency, step, stop=27e-9, vdd=1.8, early=None):
+def write_fit_run(path, frequency, step, stop=oscillator_fit.RUN_TIME, vdd=1.8, early=None):
     """A fit run's data file: oscillator clock, divider at 24 and held voltages, one row a time point.
 
     With `early` = (time, frequency) the clock runs at that other frequency until that time.
