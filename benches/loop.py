@@ -39,6 +39,9 @@ START_STOP = 6e-9
 START_TOLERANCE = 5e-12
 SEQUENCE_CYCLES = 40
 TIME_STEP = 5e-12
+# The closed loop runs at half the fit's step, because the trapezoidal rule runs the oscillator 490 ppm slow at 5 ps
+# and 122 ppm slow at 2.5 ps, while the fit and the model hold its true frequency.
+CLOSED_LOOP_STEP = 2.5e-12
 RATIO_LATENCY = 1
 ENABLE_MARGIN = 1e-9
 PROCESSES = 2
@@ -150,10 +153,11 @@ class Runner(oscillator_fit.Runner):
 
 
 class Loop:
-    def __init__(self, environment, time_step, behavioural=False):
+    def __init__(self, environment, time_step, closed_loop_step, behavioural=False):
         self.env = environment
         self.vdd = environment["vdd"]
         self.time_step = time_step
+        self.closed_loop_step = closed_loop_step
         self.behavioural = behavioural
         self.ngspice = Ngspice(PROCESSES)
         self.runner = Runner(environment["dir"], threading.BoundedSemaphore(PROCESSES), self.ngspice)
@@ -196,8 +200,9 @@ class Loop:
         return {"band": 0, "estimate": vtune, "vtune": vtune, "gain": values["kvco"], "presets": presets,
                 "preset_frequencies": frequencies, "alongside": folder}
 
-    def loop_deck(self, band, vtune, ref_edges, pump_on, stop, name):
+    def loop_deck(self, band, vtune, ref_edges, pump_on, stop, name, time_step=None):
         vdd = self.vdd
+        step = time_step or self.time_step
         sources = "".join(level_source(f"b{4 - i}", f"b{4 - i}", bit, vdd) for i, bit in enumerate(bits(band, 5)))
         sources += "".join(level_source(f"code{2 - i}", f"code{2 - i}", bit, vdd) for i, bit in enumerate(PUMP_CODE))
         sources += level_source("en_bias", "en_bias", 1, vdd)
@@ -224,7 +229,7 @@ c_load clk_out 0 100f
 {start_lines("xpll.xvco.", vdd)}.ic v(xpll.vtune)={vtune} v(xpll.cp)={vtune} v(xpll.xfilter.zero)={vtune}
 .ic v(xpll.xpfd.qup)=0 v(xpll.xpfd.qdn)=0
 .options method=trap
-.tran {self.time_step:.3e} {stop:.4e} 0 {self.time_step:.3e}
+.tran {step:.3e} {stop:.4e} 0 {step:.3e}
 .control
 run
 wrdata {name}.dat v(xpll.ref) v(div_clk) v(xpll.ck_div) v(r4) v(r3) v(r2) v(r1) v(r0) i(vana) v(xpll.vtune)
@@ -385,16 +390,20 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--behavioural", action="store_true", help="behavioural blocks, for loop development")
     parser.add_argument("--time-step-ps", type=float, default=TIME_STEP * 1e12,
-                        help="largest time step of every run, for comparing steps")
+                        help="largest time step of the fit and alignment runs, for comparing steps")
+    parser.add_argument("--closed-loop-step-ps", type=float, default=CLOSED_LOOP_STEP * 1e12,
+                        help="largest time step of the start run and the closed-loop pair, for comparing steps")
     arguments = parser.parse_args()
     started = time.monotonic()
     environment = spice.environment()
-    loop = Loop(environment, arguments.time_step_ps * 1e-12, arguments.behavioural)
+    loop = Loop(environment, arguments.time_step_ps * 1e-12, arguments.closed_loop_step_ps * 1e-12,
+                arguments.behavioural)
     latency = RATIO_LATENCY
     vdd = environment["vdd"]
     workdir = environment["dir"]
     compare = not arguments.behavioural
-    print(f"loop bench at {environment['corner']}, time step {arguments.time_step_ps:.2f} ps", flush=True)
+    print(f"loop bench at {environment['corner']}, time step {arguments.time_step_ps:.2f} ps, closed loop "
+          f"{arguments.closed_loop_step_ps:.2f} ps", flush=True)
 
     # Start the modulator's sequence, the model build and the divider fit beside the oscillator fit
     side = ThreadPoolExecutor(max_workers=1)
@@ -412,17 +421,18 @@ def main():
         print(f"fit_vtune_v = {fit['vtune']:.4f}")
         print(f"kvco_mhz_per_v = {fit['gain'] / 1e6:.2f}")
 
-        # Move the transistor loop's preset by the offset between the alignment run and the fitted curve
-        # The fit gives the oscillator's true frequency, while the loop deck runs slow by the trapezoidal rule's error
-        # at its own time steps, so the transistor loop balances at a slightly higher vtune than the model.
+        # Place the transistor loop's preset where the loop deck gives N f_ref at the closed loop's own step
+        # The alignment run's true frequency less the fitted curve's is the deck's own offset, and the closed loop
+        # then runs slow by the trapezoidal rule's share at its step.
         data = loop.read_loop(fit["alongside"])
         frequency, start, stop = align_measure(data, vdd, latency)
         fitted = np.interp(preset, fit["presets"], fit["preset_frequencies"])
-        offset = frequency - fitted
-        vtune = oscillator_fit.lock_voltage(fit["presets"], fit["preset_frequencies"], TARGET_FREQUENCY - offset)
+        true, trapezoidal = oscillator_fit.trapezoidal_correction(data["time"], start, stop, frequency)
+        share = oscillator_fit.trapezoidal_share([loop.closed_loop_step], TARGET_FREQUENCY)
+        aim = TARGET_FREQUENCY / share - (true - fitted)
+        vtune = oscillator_fit.lock_voltage(fit["presets"], fit["preset_frequencies"], aim)
         if not oscillator_fit.WINDOW[0] * vdd <= vtune <= oscillator_fit.WINDOW[1] * vdd:
             raise SimulationError(f"the corrected preset {vtune:.3f} V lies outside the tuning window")
-        true, trapezoidal = oscillator_fit.trapezoidal_correction(data["time"], start, stop, frequency)
         print(f"align: {frequency / 1e9:.6f} GHz at {preset:.4f} V, {(frequency / fitted - 1) * 1e6:.1f} ppm from "
               f"the fitted curve, preset moved to {vtune:.4f} V", flush=True)
         print(f"align_trapezoidal_ppm = {trapezoidal * 1e6:.0f}")
@@ -432,8 +442,9 @@ def main():
         # The first divider period is a partial one that can differ by an oscillator cycle between presets, so the
         # edge comes from the closed-loop deck itself, which is identical to this run until the pump is enabled.
         with ThreadPoolExecutor(max_workers=2) as pool:
-            start_job = pool.submit(loop.runner.run, [("start", loop.loop_deck(band, vtune, [REFERENCE_PERIOD], None,
-                                                                               START_STOP, "start"))])
+            start_deck = loop.loop_deck(band, vtune, [REFERENCE_PERIOD], None, START_STOP, "start",
+                                        loop.closed_loop_step)
+            start_job = pool.submit(loop.runner.run, [("start", start_deck)])
             if compare:
                 pump = loop.runner.timed("pump", lambda: model_fit.fit_pump(environment, workdir, fit["vtune"],
                                                                             run=loop.ngspice.run))
@@ -480,7 +491,7 @@ def main():
         unstepped_edges[WARM_CYCLES + CYCLES_IN_LOCK:] -= STEP
         print("closed loop, with and without the step", flush=True)
         names = ("loop", "loop_unstepped")
-        decks = [(name, loop.loop_deck(band, vtune, list(ref_edges), pump_on, stop, name))
+        decks = [(name, loop.loop_deck(band, vtune, list(ref_edges), pump_on, stop, name, loop.closed_loop_step))
                  for name, ref_edges in zip(names, (periodic, unstepped_edges))]
         runs = [loop.read_loop(folder) for folder in loop.runner.run(decks)]
         for name, run in zip(names, runs):

@@ -13,9 +13,27 @@ Before the loop is closed, the bench fits the oscillator at the corner with `ben
 model bench calls as well. Every fit run is the loop deck's analog top level `pll` with the pump disabled, the
 ratio held at 24 through 1 kohm, the reference input held low, the output buffer driving 100 fF and a kit
 clkbuf_4, and the modulator's clock pin on `div_clk`. The bias cell biases the oscillator as in the loop. vtune is
-held through 1 kohm from a bench source, because the filter has no DC path with the pump off and the preset open. Each run lasts 27 ns. Its frequency is counted over whole divider periods after 5 ns, which cancels
-the pulling that the divider's own edges cause within a period, and the mean vtune over the same periods is
-taken as the run's tuning voltage.
+held through 1 kohm from a bench source, because the filter has no DC path with the pump off and the preset open.
+Each run lasts 52 ns. Its frequency is counted over whole divider periods after 30 ns, which cancels the pulling
+that the divider's own edges cause within a period, and the mean vtune over the same periods is taken as the run's
+tuning voltage. The first 30 ns are left out because the varactor's gate bias moves for about three of its 10 ns
+time constants after the tank starts. In a fit run at ff_cold (band 19 held at 0.918 V) the bias node rose from
+1.4643 V over the first 5 ns to 1.4724 V at 25 to 30 ns, and stayed within 0.2 mV of 1.4731 V from 35 ns on.
+
+Every count is then corrected for the trapezoidal rule's phase error. The rule turns a sine through
+2 atan(wh/2) in a step h instead of wh, so a 2.446 GHz oscillator at a 5 ps step reads 491 ppm slow. ngspice
+writes one data row for each accepted time point, so `loaded_measure()` takes the steps of the counted periods
+from the run's own data and divides the counted frequency by their mean share (`trapezoidal_correction()`). The
+fit, its tuning table and the model therefore hold the oscillator's own frequency rather than the simulator's.
+The same fit deck at 5 ps and at 2.5 ps (ff_cold, band 19, 0.918 V, schematic, run outside signoff on the header
+and netlist of a `signoff sim` run) read 492 and 123 ppm slow, and the corrected frequencies agreed within 11 to
+15 ppm in every 5 ns window from 5 to 40 ns.
+
+Note that the oscillator has not settled when it is read. With vtune held, the same run's frequency rose by about
+22 ppm a nanosecond from 15 to 55 ns, while the tail gate of the core (25 kohm with C1 and the gate of MPT) moved
+by 1 mV and the swing fell by 0.5 %. Shorting the tail filter's resistor for the first 8 ns in a copy of the deck
+raised the frequency by 2.2 MHz and left the drift at about 16 ppm a nanosecond, so it was not kept. The closed
+loop is measured from about 20 to 150 ns after its own start, when the oscillator has drifted further.
 
 The fit runs do not carry the whole frequency counter, which only counts and would nearly double the cost of every
 time step. `counter_view()` in `benches/oscillator_fit.py` builds its load on `ps_out` from the cell netlist of the
@@ -27,7 +45,7 @@ or else to the device's own body. The count outputs are held low through 10 kohm
 keeps 6 of its 140 transistors. The closed-loop runs and the alignment run keep the whole counter, because there the
 real counter must load `ps_out`.
 
-The fit works in three rounds. The bench runs at most three ngspice processes at a time, shared between the fit
+The fit works in three rounds. The bench runs at most two ngspice processes at a time, shared between the fit
 and the block fits below.
 
 1. Bands 4 and 20 at half the supply give the band line, the tank capacitance C = 1 / (L (2 pi f)^2) against the
@@ -70,7 +88,7 @@ A fit run took 81.5 s with the whole counter and 53.5 s with the view (band 14 a
 simulations sharing the cores). The operating point and the deck's set-up take 5.5 s of a view run (the same deck
 with a 10 ps transient, run alone), so the operating point was left as it is.
 
-The run length stays at 27 ns. A 17 ns run ends before the third divider edge (22.6 ns at band 14 and 0.89 V), so
+The runs of the counter view comparison were 27 ns long and counted after 5 ns. A 17 ns run ends before the third divider edge (22.6 ns at band 14 and 0.89 V), so
 only the first divider period, from 3.0 to 12.8 ns, could be counted. That period runs 366 ppm faster than the next
 one while the oscillator's amplitude settles (2.448277 GHz against 2.447381 GHz, whole counter, tt, schematic).
 
@@ -86,9 +104,6 @@ gives 0.857 V as well.
 | model, earlier run | 12.4 min | lock_time 34.03 us, phase_margin 69.47 deg, bandwidth 0.884 MHz |
 | model, counter view | 8.7 min | lock_time 36.12 us, phase_margin 69.34 deg, bandwidth 0.8996 MHz |
 
-In bench loop everything before the closed loop (the fit, the alignment run and the start run) now takes about
-5 min, and the two closed-loop runs, which keep the whole counter, take 7.8 min.
-
 The fit gives the oscillator keys of the model parameters file. `vco_inductance` is the coil model's inductance. The
 band line gives `vco_c_unit` and the tank capacitance at band 0. Frequency alone cannot split that constant between
 the fixed tank and the varactor, so `vco_c_fixed` is it less the varactor pair's small-signal differential
@@ -103,12 +118,23 @@ start is only near the balance point.
 
 ## Block fits for the model
 
-The bench fits every other key of the model parameters file with the functions of `benches/model_fit.py`, which
-bench model uses too, and writes the whole file to `model_parameters.txt` in its run folder. The fits that do not
-depend on the lock point (divider delay, bias start and lock window) run in the third process from the start,
-after a short run of the modulator alone and the model's build. The pump and the filter are fitted at the lock
-point as soon as the oscillator fit ends, because the reference's phase needs the pump's currents. The oscillator
-start fit (a 1.2 us run) waits for the closed loop, since the fit's last round needs all three processes.
+The bench fits the divider, the pump and the filter with the functions of `benches/model_fit.py` that bench model
+uses, on the same decks and at the same lock point, and writes the whole parameters file to
+`model_parameters.txt` in its run folder. The divider fit runs beside the oscillator fit. The pump and the filter
+are fitted at the fit's lock point as soon as the oscillator fit ends, because the reference's phase needs the
+pump's currents.
+
+The keys below act only before lock, so the model's step response in lock cannot see them. The bench sets them
+instead of fitting them, prints each with the note that it is set, and says so in the parameters file. The model
+must still lock before its step at cycle 8000, or the bench fails.
+
+| Key | Set value | What it delays |
+|---|---|---|
+| bias_start | 50 ns | bias_ok after en_bias |
+| vco_start | 0.4 us | the oscillator's first edges after its enable |
+| window_delay | 3.6 ns | the lock window's sampling, which only decides when lock asserts |
+
+The tuning table is the oscillator fit's, five points from 0.3 to 0.7 of the supply, and no point beyond it is run.
 
 ## Start at the balance point
 
@@ -155,25 +181,28 @@ three cycles before the step. The transistor response is taken the same way. `ag
 of the model's correction at the tenth. The log lists, for every cycle, the phase errors of both transistor runs
 and the two step responses side by side.
 
-The model runs at the transistors' lock point. The fitted tank reads 260 to 590 ppm low at the closed loop's mean
-vtune, so the model on the fits as they stand locks 20 to 50 mV higher than the transistors. At ff_cold the
-oscillator's gain changes by about a third within 50 mV there, so the two loops were compared at different gains.
-The bench therefore moves the fitted tank's fixed capacitance (one number, `vco_c_fixed`) so that the tank gives
-N f_ref at the unstepped run's mean vtune in the fitted band, and prints the offset as `tank_offset_ppm`. The model
-is also run on the fits as they stand, and that agreement is printed as `agreement_fitted_point_pct`. The table
-below was computed with the same model build from the transistor step responses and parameters files that four
-bench runs left: the whole CI run at tt and ss_hot (before the divider hold), and two `signoff sim` runs at ff_cold
-after it.
+The model runs on the parameters file exactly as the block fits give it, with no value taken from the transistor
+loop, and that agreement is agreement_pct. Beside it the bench runs a second model as a diagnostic only, whose fixed
+tank capacitance (`vco_c_fixed`) is moved so that the tank gives N f_ref at the unstepped transistor run's mean
+vtune in the fitted band. Its agreement is agreement_aligned_pct, its residual model_aligned_residual_pct, and the
+fitted tank's error at that vtune is tank_offset_ppm. Its parameters file is `model_aligned/model_parameters.txt`.
+The aligned model takes the transistors' lock point, so it never sets the row.
+
+Until this bench the row was judged on the aligned model, with the fit runs read before the varactor bias had
+settled and without the trapezoidal correction. The table below was computed with the same model build from the
+transistor step responses and parameters files that four runs of that bench left: the whole CI run at tt and
+ss_hot (before the divider hold), and two `signoff sim` runs at ff_cold after it.
 
 | Run | Tank offset at the transistors' vtune | Agreement, fitted point | Agreement, transistors' point | Residual: transistors, model at their point |
 |---|---|---|---|---|
 | tt, whole CI run, vtune 0.866 V | -421 ppm | 9.30 % | 5.24 % | 82.07 %, 81.07 % |
 | ss_hot, whole CI run, vtune 0.811 V | -262 ppm | 2.52 % | 1.34 % | 84.00 %, 83.82 % |
 | ff_cold, `signoff sim`, vtune 0.865 V | -585 ppm | 36.38 % | 14.80 % | 89.77 %, 87.99 % |
-| ff_cold, `signoff sim` of the two-process bench below, vtune 0.894 V | -265 ppm | 26.64 % | 19.28 % | 88.20 %, 85.38 % |
+| ff_cold, `signoff sim` of a two-process bench, vtune 0.894 V | -265 ppm | 26.64 % | 19.28 % | 88.20 %, 85.38 % |
 
 The bench also prints the ten-cycle residual of the linear loop of `benches/loop_linear.py` with the fitted pump and
-filter and the gain of the fitted tank equation at the mean vtune of the unstepped transistor run.
+filter and the gain of the fitted tank equation at the fit's lock point, and that gain at the unstepped transistor
+run's mean vtune (lock_gain_mhz_per_v).
 
 ## Figures
 
@@ -182,14 +211,18 @@ filter and the gain of the fitted tank equation at the mean vtune of the unstepp
 | count_errors | Divider periods, in both runs, whose oscillator count differs from the ratio that the modulator presented at the period's first edge |
 | residual_pct | Phase error left after ten cycles as a share of the 300 ps step, from the difference between the run with the step and the same run without it |
 | residual_less_modulator_pct | The same from the stepped run alone, with the modulator's accumulated phase subtracted, printed for comparison only |
-| agreement_pct | Largest difference between the model's and the transistors' step responses over the ten cycles, as a share of the model's correction at the tenth, with the model at the transistors' lock point |
-| tank_offset_ppm, agreement_fitted_point_pct | The fitted tank's frequency error at the transistors' lock point, and the agreement with the model on the fits as they stand |
+| agreement_pct | Largest difference between the model's and the transistors' step responses over the ten cycles, as a share of the model's correction at the tenth, with the model as its block fits give it |
+| tank_offset_ppm, agreement_aligned_pct, model_aligned_residual_pct | Diagnostic only: the fitted tank's frequency error at the transistors' lock point, and the agreement and residual of the model moved there |
 | model_residual_pct, linear_residual_pct | The residual of the model and of the linear loop from the same fits |
 | lock_vtune_v, lock_gain_mhz_per_v | Mean vtune over the measured cycles of the unstepped run, and the fitted tank equation's gain there |
+| loop_trapezoidal_ppm | The trapezoidal rule's frequency error at the unstepped closed-loop run's own time steps over the measured cycles |
+| align_trapezoidal_ppm, align_true_offset_ppm | The alignment run's trapezoidal error, and its frequency with that error removed against the fitted curve at the same preset |
 | power_mw | Supply power of the analog top level over the measured cycles (the modulator's buffers and the output load are on another supply) |
 | devices_analog, devices_deck | Devices in `pll`, and in the whole deck |
 | fit_band, fit_vtune_v, kvco_mhz_per_v | The band, the lock point's mean vtune and the gain there, from the loaded fit |
-| ngspice_runs | ngspice runs that the bench made, block fits included |
+| ngspice_runs, ngspice_most_at_once | ngspice runs that the bench made, block fits included, and the most that ran at one time |
+| ngspice_cpu_minutes | CPU time of every ngspice process of the bench, user and system, from the kernel's accounting of each process as it exits (`os.wait4`) |
+| bench_wall_minutes | The bench's wall time |
 
 The counts come from `benches/count.py`, which also fails a run whose oscillator edges show a gap or a glitch.
 The log gives each run's and each block fit's wall time (the lock window's fit is twelve runs in one entry) and
