@@ -268,6 +268,15 @@ Modulator and loop bench
        from 15.5 to 9.5 % at 10 ns and from 13.2 to 1.0 % at 30 ns (scripts/varactor_step.spice, schematic, tt).
        The loop bench at tt then leaves 82.56 % against 80.86 % in the linear loop and 80.50 % in the model
        (agreement 10.5 %, schematic)
+   * - The model from the fits as they stood agreed to 36.30 % at ff_cold, and the row was met only with the
+       model's tank moved to the transistors' lock point (fourth review U8)
+     - The fit counted the oscillator from 5 ns, while the varactor bias still rose for about 30 ns, and the
+       alignment run that placed the transistors counted from 15 to 50 ns. Both decks step at 5 ps, where the
+       trapezoidal rule runs a 2.446 GHz oscillator 491 ppm slow, so the loop deck's offset was not a matter of
+       shorter steps
+     - The fit counts from 30 to 52 ns and divides each point's frequency by the trapezoidal rule's share at the
+       run's own steps, so the model holds the oscillator's true frequency. The closed loop runs at 2.5 ps (122 ppm
+       slow), and the row judges the model as its fits give it, with the moved model printed as a diagnostic
 
 Model
 -----

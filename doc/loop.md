@@ -143,12 +143,19 @@ C1 node, the pump output and vtune at the preset, and the tank given a 0.1 V kic
 with 100 ps edges through 50 ohm into the kit reference buffer. The detector's reset is `en_cp`, so the detector
 ignores every edge until the pump is enabled.
 
-The alignment run is the whole deck for 50 ns with the pump disabled, at the lock point that the fit estimated
-before its last round. It gives the loop deck's true frequency, and the bench moves the preset along the fitted
-curve by the offset between the two, so no second alignment run is needed. Note that the loop deck reads a few
-hundred ppm faster than the fit runs at the same preset (368 ppm at tt), because its co-simulation events shorten
-the time steps and the trapezoidal integration's phase error falls with the step. In the earlier bench a second
-alignment run at the moved preset read 9.1 ppm at tt.
+The alignment run is the whole deck for 50 ns with the pump disabled, at the 5 ps step of the fit and at the lock
+point that the fit estimated before its last round. The start run and the closed-loop pair run at 2.5 ps, where
+the trapezoidal rule runs the oscillator 122 ppm slow instead of 491 ppm, so that the transistor loop's own
+numerical error stays near a quarter of what the fit removes. The bench removes the alignment run's trapezoidal
+error, takes the rest of its offset from the fitted curve as the loop deck's own, and places the preset where the
+fitted curve plus that offset, run at 2.5 ps, gives N f_ref. The transistor loop then starts near its own balance
+point, and no second alignment run is needed.
+
+Note that the alignment run steps at 5 ps as the fit runs do. At tt it read 488 ppm slow from the trapezoidal rule
+and, with that removed, 39 ppm above the fitted curve (`signoff sim`, tt, schematic, work tree before the commit
+"Loop bench: the start run and the closed-loop pair at 2.5 ps"). Both decks step at 5 ps, so the earlier bench's
+offset of 368 ppm at tt did not come from shorter time steps in the loop deck, as was thought. The fit then counted
+from 5 to 27 ns, while the oscillator was still settling.
 
 The first divider period is a partial one, and its count can differ by an oscillator cycle between presets. At
 ss_hot the alignment run's first divider edge came one cycle (409 ps) later than the closed loop's. A 6 ns run of
