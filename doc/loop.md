@@ -88,9 +88,10 @@ A fit run took 81.5 s with the whole counter and 53.5 s with the view (band 14 a
 simulations sharing the cores). The operating point and the deck's set-up take 5.5 s of a view run (the same deck
 with a 10 ps transient, run alone), so the operating point was left as it is.
 
-The runs of the counter view comparison were 27 ns long and counted after 5 ns. A 17 ns run ends before the third divider edge (22.6 ns at band 14 and 0.89 V), so
-only the first divider period, from 3.0 to 12.8 ns, could be counted. That period runs 366 ppm faster than the next
-one while the oscillator's amplitude settles (2.448277 GHz against 2.447381 GHz, whole counter, tt, schematic).
+The runs of the counter view comparison were 27 ns long and counted after 5 ns. A 17 ns run ends before the third
+divider edge (22.6 ns at band 14 and 0.89 V), so only the first divider period, from 3.0 to 12.8 ns, could be
+counted. That period runs 366 ppm faster than the next one while the oscillator's amplitude settles (2.448277 GHz
+against 2.447381 GHz, whole counter, tt, schematic).
 
 The two benches that fit the oscillator at the corner gave the figures below at tt on the schematic, with other
 simulations sharing the cores. The earlier runs had the whole counter in the fit and an earlier tree. Their lock
@@ -152,8 +153,8 @@ fitted curve plus that offset, run at 2.5 ps, gives N f_ref. The transistor loop
 point, and no second alignment run is needed.
 
 Note that the alignment run steps at 5 ps as the fit runs do. At tt it read 488 ppm slow from the trapezoidal rule
-and, with that removed, 39 ppm above the fitted curve (`signoff sim`, tt, schematic, work tree before the commit
-"Loop bench: the start run and the closed-loop pair at 2.5 ps"). Both decks step at 5 ps, so the earlier bench's
+and, with that removed, 39 ppm above the fitted curve (bench loop with `signoff sim` at tt, schematic, commit
+6d09f2a). Both decks step at 5 ps, so the earlier bench's
 offset of 368 ppm at tt did not come from shorter time steps in the loop deck, as was thought. The fit then counted
 from 5 to 27 ns, while the oscillator was still settling.
 
@@ -244,8 +245,25 @@ that r4..r0 carry at that edge. The modulator holds its reset ratio (24) for the
 
 ## Results
 
-The whole CI run of the commit "Loop bench: the model runs at the transistors' lock point" gave the figures below
-in its spec group (schematic netlists, 876 devices in the deck, eight shared cores).
+The present bench gave the figures below, one corner at a time with
+`signoff sim signoff/nicfracn.toml loop --corner C -j 2` on the schematic netlists (876 devices in the deck), while
+other simulations loaded the eight cores to a load average of about 8. The run at tt was made on commit 6d09f2a, and
+the runs at ff_cold and ss_hot on commit 9085c94, whose code is the same. Every figure of the transistor loop comes
+from the schematic, and every model figure from the model on the block fits of the same run.
+
+RESULTS_TABLE
+
+The step responses at tt in ps, cycle 0 being the step's own edge:
+
+| Cycle | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Transistors, tt | -299.2 | -297.4 | -293.7 | -289.3 | -283.6 | -277.7 | -270.3 | -263.6 | -256.3 | -248.6 |
+| Model, tt | -299.2 | -297.2 | -293.8 | -288.9 | -283.0 | -276.5 | -269.3 | -261.1 | -253.7 | -244.4 |
+
+The earlier bench judged agreement on the aligned model. The whole CI run of its commit "Loop bench: the model runs
+at the transistors' lock point" gave the figures below in its spec group (schematic netlists, 876 devices in the
+deck, eight shared cores). There, agreement_pct is the aligned model's and agreement_fitted_point_pct the model's as
+fitted.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -339,44 +357,46 @@ after 40 ns and still rising.
 
 ## Time step and run time
 
-Every run of the bench, fits included, uses a largest time step of 5 ps (about 80 steps an oscillator cycle). It
-was adopted after the whole bench ran at tt with 2.5 ps and with 5 ps, the same start sequence and the same band.
-Count errors agree and the residual differs by 0.8 of a point.
+The fit runs, the divider, pump and filter fits and the alignment run use a largest time step of 5 ps (about 80
+steps an oscillator cycle), and the start run and the closed-loop pair use 2.5 ps. The fit removes the trapezoidal
+rule's error from every point, so its step only sets its cost. The closed loop's error cannot be removed that way,
+so its step is chosen to keep that error small: 122 ppm at 2.5 ps, which at 37 MHz/V lowers the model's lock point
+by about 8 mV against the transistors'. The bench prints the closed loop's own error over the measured cycles as
+loop_trapezoidal_ppm. You can change either step by running the bench outside signoff with `--time-step-ps` or
+`--closed-loop-step-ps`, with the SIGNOFF_ variables set as signoff sets them.
+
+The bench runs at most two ngspice processes at a time. Every ngspice run, the block fits included, goes through
+one runner that counts the processes, refuses a third and takes each process's user and system time from the
+kernel as it reaps the process. The bench prints the sum as ngspice_cpu_minutes, and the most processes that ran at
+once. The model's build and runs are not ngspice and are not counted. The runs of bench loop at tt (`signoff sim`,
+schematic, commit 6d09f2a, other simulations loading the eight cores to a load average of about 8) took the times
+below.
+
+| Run | Wall time |
+|---|---|
+| Modulator sequence, divider fit, varactor capacitance | 2.6 s, 8.8 s, 0.2 s, beside the fit |
+| Band line round (two runs) | 69 s |
+| Bracket round (two runs) | 73 s |
+| Last fit round (three runs) and the alignment run, on two processes | 98, 109 and 81 s, and 161 s |
+| Pump and filter fits beside the start run | 21 s and 0.4 s, 43 s |
+| Closed-loop pair at 2.5 ps | 714 and 734 s |
+| Model runs and agreement | 2 s |
+| Bench | 19.5 min wall, 34.07 ngspice CPU minutes (16 runs) |
+
+The closed-loop pair takes 63 % of the wall time and 70 % of the CPU time. At 5 ps each of its runs took about
+8 minutes, but its oscillator then runs 490 ppm slow against the model's, which moves the transistors' lock point
+about 30 mV above the model's at tt.
+
+Before this bench, every run used 5 ps. That step was adopted after the whole bench ran at tt with 2.5 ps and with
+5 ps, the same start sequence and the same band, before the varactor was centred and with a deck of fewer devices.
+Count errors agreed and the residual differed by 0.8 of a point.
 
 | Step | count_errors | residual_pct | fit_vtune_v | Closed-loop runs, side by side | Bench wall time |
 |---|---|---|---|---|---|
 | 2.5 ps | 0 | 68.36 % | 0.770 V | 6.8 min | 15.1 min (14 runs) |
 | 5 ps | 0 | 67.54 % | 0.782 V | 4.7 min | 9.7 min (12 runs) |
 
-Both are bench loop at tt on the schematic, before the varactor was centred, with a deck of fewer devices. The
-2.5 ps run was made outside signoff with `--time-step-ps 2.5` and the header and netlist of a signoff run. A 10 ps
-step was tried before the detector's start was fixed. Its fit runs read 0.1 to 0.2 % slower than the loop deck at
-the same preset, and it was not run again.
-
-The bench's critical path is the oscillator fit's three rounds, the pump fit and the closed-loop pair. Everything
-else runs in the third process beside them. Against the earlier bench, the start no longer needs a second alignment
-run, a clearing reference edge or three warm cycles, so each closed-loop run is 156 ns instead of 186 ns, and the
-fit's last round runs its three points and the alignment run on three processes.
-
-| Run (bench loop, tt, schematic) | Earlier bench, whole run | Balanced start, alone on a loaded machine |
-|---|---|---|
-| Band line round (two runs) | 210 s | 88 s |
-| Bracket round (two runs) | 192 s | 97 s |
-| Last fit round with alignment | 279 s | 215 s |
-| Second alignment run | 108 s | none |
-| Start run beside the pump and filter fits | none | 48 s |
-| Closed-loop pair | 588 s | 481 s |
-| Model runs and agreement | none | 2 s |
-| Bench wall time | 23.0 min (12 runs) | 15.5 min (30 runs) |
-
-The bench does not yet keep within 8 minutes alone, which the 15 minutes inside a whole run need. The closed-loop
-pair takes half of its time and the oscillator fit's three rounds about 40 %, and both are already at the 5 ps step
-that the comparison above allows. The fit's rounds belong to `benches/oscillator_fit.py`, which bench model shares.
-
-You can compare time steps yourself by running the bench outside signoff with `--time-step-ps`, with the
-SIGNOFF_ variables set as signoff sets them.
-
-Three ways to shorten the bench further were tried at tt and ff_cold, on a branch whose bench ran two ngspice
+Three ways to shorten the earlier bench were tried at tt and ff_cold, on a branch whose bench ran two ngspice
 processes instead of three. None was kept.
 
 | Attempt | Result |
@@ -385,5 +405,5 @@ processes instead of three. None was kept.
 | KLU instead of Sparse | Closed-loop pair 273 and 290 s against 504 and 508 s, bench 11.4 min alone at tt, but at ff_cold a closed-loop run stopped at 83 ns with the varactor's expression overflowing |
 | Alignment run of 27 ns instead of 50 ns, block fits after the closed loop, two processes | Alignment 56 to 75 s against 338 s in the whole CI run, but the bench took 17.4 min alone at tt on Sparse, since two processes cannot run the fits beside the pair |
 
-The loop_runtime row of the pending list stays open with these records.
-
+The present bench no longer fits the bias start, the oscillator start (a 1.2 us run, the longest block fit) or the
+lock window (twelve short runs), since they act only before lock.
