@@ -368,6 +368,11 @@ def model_comparison(loop, fit, parameters, model_binary, transistors, band, vtu
     print("model, the same step from the block fits as they stand", flush=True)
     response = model.step_response(path, env["dir"], model_binary)
 
+    # Read where the model's own search and acquisition locked, from its unstepped run
+    records = model_measure.read_records(env["dir"] / "step_reference.txt")
+    lock_band, _, lock_vtune = model.lock_point(records, "model step_reference")
+    lock = (lock_band, lock_vtune, model_measure.tank_gain(values, lock_band, lock_vtune))
+
     # Run the aligned diagnostic in its own folder
     moved = model_measure.tank_moved_to(values, band, vtune, TARGET_FREQUENCY)
     offset = model_measure.tank_frequency(values, band, vtune) / TARGET_FREQUENCY - 1
@@ -381,7 +386,7 @@ def model_comparison(loop, fit, parameters, model_binary, transistors, band, vtu
     print(f"model aligned to the transistors' {vtune:.4f} V, diagnostic only (fitted tank {offset * 1e6:.0f} ppm "
           f"off there)", flush=True)
     aligned = model.step_response(aligned_path, aligned_folder, model_binary)
-    return {"response": response, "aligned": aligned, "tank_offset": offset, "values": values,
+    return {"response": response, "aligned": aligned, "tank_offset": offset, "values": values, "lock": lock,
             "agreement": model_measure.agreement_pct(response, transistors, STEP, CYCLES_IN_LOCK),
             "agreement_aligned": model_measure.agreement_pct(aligned, transistors, STEP, CYCLES_IN_LOCK)}
 
@@ -551,6 +556,9 @@ def main():
         print(f"lock_gain_mhz_per_v = {gain / 1e6:.2f}")
         print(f"linear_residual_pct = {linear.residual_pct():.2f}")
         print(f"model_residual_pct = {-100 * model_response[-1] / STEP:.2f}")
+        print(f"model_lock_band = {comparison['lock'][0]}")
+        print(f"model_lock_vtune_v = {comparison['lock'][1]:.4f}")
+        print(f"model_lock_gain_mhz_per_v = {comparison['lock'][2] / 1e6:.2f}")
         print(f"agreement_pct = {comparison['agreement']:.2f}")
         print(f"tank_offset_ppm = {comparison['tank_offset'] * 1e6:.0f}")
         print(f"model_aligned_residual_pct = {-100 * comparison['aligned'][-1] / STEP:.2f}")
