@@ -476,7 +476,8 @@ def loaded_measure(path, vdd, settle=SETTLE_TIME):
     try:
         clock = count.edge_times(data["time"], data["ck"], vdd / 2)
         divider = count.edge_times(data["time"], data["div"], vdd / 2)
-        divider = divider[divider > settle]
+        # Drop a divider edge that the run ends on, since its period's closing clock edge may be missing
+        divider = divider[(divider > settle) & (divider < clock[-1])]
         result = count.count_cycles(clock, divider, np.full(divider.size - 1, RATIO))
     except count.CountError as error:
         raise FitError(f"{path}: {error}") from None

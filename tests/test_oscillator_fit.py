@@ -435,3 +435,12 @@ def test_loaded_measure_fails_on_garbled_or_missing_data(tmp_path):
     short = write_fit_run(tmp_path / "short.dat", TARGET, 5e-12, stop=12e-9)
     with pytest.raises(FitError):
         oscillator_fit.loaded_measure(short, 1.8, settle=5e-9)
+
+
+def test_loaded_measure_drops_a_divider_edge_at_the_end_of_the_run(tmp_path):
+    # The run stops 30 ps after a divider edge, before the next clock edge
+    frequency = 2.4e9
+    last = (24 * 2 + 0.25) / frequency + 20e-12 + 24 / frequency
+    path = write_fit_run(tmp_path / "fit.dat", frequency, 1e-12, stop=last + 30e-12)
+    point = oscillator_fit.loaded_measure(path, 1.8, settle=1e-9)
+    assert point["read"] == pytest.approx(frequency, rel=2e-6)
