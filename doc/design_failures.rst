@@ -277,6 +277,10 @@ Modulator and loop bench
      - The fit counts from 30 to 52 ns and divides each point's frequency by the trapezoidal rule's share at the
        run's own steps, so the model holds the oscillator's true frequency. The closed loop runs at 2.5 ps (122 ppm
        slow), and the row judges the model as its fits give it, with the moved model printed as a diagnostic
+   * - The loop bench stopped at ss_hot on a 52 ns fit run (band 8 at 1.197 V): the oscillator edges did not span
+       the divider edges
+     - The run ended just after a divider edge and before the clock edge that closes that period
+     - The fit's point measurement drops a divider edge that no clock edge follows
 
 Model
 -----

@@ -16,21 +16,21 @@ clkbuf_4, and the modulator's clock pin on `div_clk`. The bias cell biases the o
 held through 1 kohm from a bench source, because the filter has no DC path with the pump off and the preset open.
 Each run lasts 52 ns. Its frequency is counted over whole divider periods after 30 ns, which cancels the pulling
 that the divider's own edges cause within a period, and the mean vtune over the same periods is taken as the run's
-tuning voltage. The first 30 ns are left out because the varactor's gate bias moves for about three of its 10 ns
-time constants after the tank starts. In a fit run at ff_cold (band 19 held at 0.918 V) the bias node rose from
-1.4643 V over the first 5 ns to 1.4724 V at 25 to 30 ns, and stayed within 0.2 mV of 1.4731 V from 35 ns on.
+tuning voltage. The first 30 ns, about three time constants of the varactor's gate bias, are left out because that
+bias still moves after the tank starts. In an 80 ns fit run at ff_cold (band 19 held at 0.918 V) the bias node rose
+from 1.4643 V over the first 5 ns to 1.4724 V at 25 to 30 ns, and stayed within 0.2 mV of 1.4731 V from 35 ns on.
 
 Every count is then corrected for the trapezoidal rule's phase error. The rule turns a sine through
 2 atan(wh/2) in a step h instead of wh, so a 2.446 GHz oscillator at a 5 ps step reads 491 ppm slow. ngspice
 writes one data row for each accepted time point, so `loaded_measure()` takes the steps of the counted periods
 from the run's own data and divides the counted frequency by their mean share (`trapezoidal_correction()`). The
 fit, its tuning table and the model therefore hold the oscillator's own frequency rather than the simulator's.
-The same fit deck at 5 ps and at 2.5 ps (ff_cold, band 19, 0.918 V, schematic, run outside signoff on the header
-and netlist of a `signoff sim` run) read 492 and 123 ppm slow, and the corrected frequencies agreed within 11 to
+The same fit deck at 5 ps and at 2.5 ps (ff_cold, band 19, 0.918 V, schematic, run outside signoff from the work
+tree before commit 964b4ff on the header and netlist of a `signoff sim` run) read 492 and 123 ppm slow, and the corrected frequencies agreed within 11 to
 15 ppm in every 5 ns window from 5 to 40 ns.
 
-Note that the oscillator has not settled when it is read. With vtune held, the same run's frequency rose by about
-22 ppm a nanosecond from 15 to 55 ns, while the tail gate of the core (25 kohm with C1 and the gate of MPT) moved
+Note that the oscillator has not settled when it is read. With vtune held, the frequency of a 60 ns run of the same
+deck rose by about 22 ppm a nanosecond from 15 to 55 ns, while the tail gate of the core (25 kohm with C1 and the gate of MPT) moved
 by 1 mV and the swing fell by 0.5 %. Shorting the tail filter's resistor for the first 8 ns in a copy of the deck
 raised the frequency by 2.2 MHz and left the drift at about 16 ppm a nanosecond, so it was not kept. The closed
 loop is measured from about 20 to 150 ns after its own start, when the oscillator has drifted further.
@@ -247,11 +247,49 @@ that r4..r0 carry at that edge. The modulator holds its reset ratio (24) for the
 
 The present bench gave the figures below, one corner at a time with
 `signoff sim signoff/nicfracn.toml loop --corner C -j 2` on the schematic netlists (876 devices in the deck), while
-other simulations loaded the eight cores to a load average of about 8. The run at tt was made on commit 6d09f2a, and
-the runs at ff_cold and ss_hot on commit 9085c94, whose code is the same. Every figure of the transistor loop comes
+other simulations loaded the eight cores to a load average of about 8. The run at tt was made on commit 6d09f2a, the run at
+ff_cold on commit 9085c94, whose code is the same, and the run at ss_hot on commit fa1039d, whose fit drops a divider
+edge that a run ends on (a case that stops the bench and did not arise at tt or ff_cold). Every figure of the transistor loop comes
 from the schematic, and every model figure from the model on the block fits of the same run.
 
-RESULTS_TABLE
+| Figure | tt | ff_cold | ss_hot |
+|---|---|---|---|
+| count_errors | 0 | 0 | SS_COUNT |
+| residual_pct | 82.85 % | 75.24 % | SS_RES |
+| model_residual_pct, linear_residual_pct | 81.48 %, 81.17 % | 86.50 %, 74.66 % | SS_MODEL |
+| agreement_pct (row agreement, at most 20 %) | 7.40 % | 83.42 %, missed | SS_AGREE |
+| agreement_aligned_pct, model_aligned_residual_pct, tank_offset_ppm (diagnostic) | 6.80 %, 81.60 %, -68 | 83.91 %, 86.54 %, -310 | SS_ALIGNED |
+| lock_vtune_v (preset), lock_gain_mhz_per_v | 0.846 V (0.856 V), 37.05 | 1.152 V (1.169 V), 41.78 | SS_LOCK |
+| fit_band, fit_vtune_v, kvco_mhz_per_v | 14, 0.851 V, 37.49 | 20, 1.170 V, 41.84 | SS_FIT |
+| align_trapezoidal_ppm, align_true_offset_ppm, loop_trapezoidal_ppm | -488, 39, -123 | -463, 141, -123 | SS_TRAP |
+| power_mw | 9.880 | 10.963 | SS_POWER |
+| ngspice_cpu_minutes, bench_wall_minutes | 34.07, 19.50 (16 runs) | 42.94, 24.63 (18 runs) | SS_COST |
+| ngspice_most_at_once | 2 | 2 | SS_MOST |
+
+### Agreement at ff_cold
+
+At ff_cold the row is missed. The transistor loop and the linear loop from the fits agree (75.24 % against
+74.66 %), but the model leaves 86.50 %, and moving its tank to the transistors' vtune changes that by 0.04 point, so
+the miss does not come from the model's frequency at the transistors' lock point. With the trapezoidal correction and
+the later count, the fitted frequencies at ff_cold rose by about 500 ppm against the earlier fit. The lock point in
+band 19 fell from 0.918 V to about 0.66 V, where the varactor's gain is low (U3), and the fit moved to band 20
+(1.170 V, 41.8 MHz/V). The model's own search, however, keeps band 19. A model run outside
+signoff on a parameters file rebuilt from the run's log (the oscillator table and the pump as printed, the filter
+and the divider from `tests/cases/model_params_tt.txt`, the set keys as in the bench) locked in band 19 at 0.687 V
+and left 85.07 %. The fitted table has no point there, only its segment from 0.567 to 1.089 V (21.8 MHz/V). The
+rebuilt file's tank is 310 ppm low at the transistors' vtune, as in the bench. The transistor loop is placed in the
+fit's band, so the two loops were compared in different bands and at gains two times apart. The bench now prints
+where the model locked (model_lock_band, model_lock_vtune_v, model_lock_gain_mhz_per_v). The row can hold at
+ff_cold once the fit's band and points follow the band that the search keeps, or once the varactor's gain is
+flatter (U3) and the table runs from rail to rail (U11).
+
+The attempts at ff_cold with the model as its fits give it are listed below.
+
+| Attempt | Run | agreement_pct |
+|---|---|---|
+| Fit counted from 5 to 27 ns without correction, closed loop at 5 ps, fit in band 19 | whole CI run of the commit "Loop bench: the model runs at the transistors' lock point" | 36.30 % |
+| The same on two processes with a 27 ns alignment run | `signoff sim` at ff_cold of that branch | 26.64 % |
+| Fit counted from 30 to 52 ns with the trapezoidal correction, closed loop at 2.5 ps, fit in band 20 | `signoff sim` at ff_cold, commit 9085c94 | 83.42 % |
 
 The step responses at tt in ps, cycle 0 being the step's own edge:
 
