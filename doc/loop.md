@@ -194,9 +194,10 @@ loop, and that agreement is agreement_pct. Beside it the bench runs a second mod
 tank capacitance (`vco_c_fixed`) is moved so that the tank gives N f_ref at the unstepped transistor run's mean
 vtune in the fitted band. Its agreement is agreement_aligned_pct, its residual model_aligned_residual_pct, and the
 fitted tank's error at that vtune is tank_offset_ppm. Its parameters file is `model_aligned/model_parameters.txt`.
-The aligned model takes the transistors' lock point, so it never sets the row.
+The aligned model takes the transistors' lock point, so it never sets the row. The bench also reads where the
+model's own search and acquisition locked, from the last modulator period of its unstepped run.
 
-Until this bench the row was judged on the aligned model, with the fit runs read before the varactor bias had
+Before the present bench, the row was judged on the aligned model, with the fit runs read before the varactor bias had
 settled and without the trapezoidal correction. The table below was computed with the same model build from the
 transistor step responses and parameters files that four runs of that bench left: the whole CI run at tt and
 ss_hot (before the divider hold), and two `signoff sim` runs at ff_cold after it.
@@ -222,6 +223,7 @@ run's mean vtune (lock_gain_mhz_per_v).
 | agreement_pct | Largest difference between the model's and the transistors' step responses over the ten cycles, as a share of the model's correction at the tenth, with the model as its block fits give it |
 | tank_offset_ppm, agreement_aligned_pct, model_aligned_residual_pct | Diagnostic only: the fitted tank's frequency error at the transistors' lock point, and the agreement and residual of the model moved there |
 | model_residual_pct, linear_residual_pct | The residual of the model and of the linear loop from the same fits |
+| model_lock_band, model_lock_vtune_v, model_lock_gain_mhz_per_v | Band and mean vtune at which the model locked, and the fitted tank equation's gain there |
 | lock_vtune_v, lock_gain_mhz_per_v | Mean vtune over the measured cycles of the unstepped run, and the fitted tank equation's gain there |
 | loop_trapezoidal_ppm | The trapezoidal rule's frequency error at the unstepped closed-loop run's own time steps over the measured cycles |
 | align_trapezoidal_ppm, align_true_offset_ppm | The alignment run's trapezoidal error, and its frequency with that error removed against the fitted curve at the same preset |
@@ -274,7 +276,7 @@ the miss does not come from the model's frequency at the transistors' lock point
 the later count, the fitted frequencies at ff_cold rose by about 500 ppm against the earlier fit. The lock point in
 band 19 fell from 0.918 V to about 0.66 V, where the varactor's gain is low (U3), and the fit moved to band 20
 (1.170 V, 41.8 MHz/V). The model's own search, however, keeps band 19. A model run outside
-signoff on a parameters file rebuilt from the run's log (the oscillator table and the pump as printed, the filter
+signoff (`model_comparison()` of commit 68600d3) on a parameters file rebuilt from the run's log (the oscillator table and the pump as printed, the filter
 and the divider from `tests/cases/model_params_tt.txt`, the set keys as in the bench) locked in band 19 at 0.687 V
 and left 85.07 %. The fitted table has no point there, only its segment from 0.567 to 1.089 V (21.8 MHz/V). The
 rebuilt file's tank is 310 ppm low at the transistors' vtune, as in the bench. The transistor loop is placed in the
