@@ -249,24 +249,26 @@ that r4..r0 carry at that edge. The modulator holds its reset ratio (24) for the
 
 The present bench gave the figures below, one corner at a time with
 `signoff sim signoff/nicfracn.toml loop --corner C -j 2` on the schematic netlists (876 devices in the deck), while
-other simulations loaded the eight cores to a load average of about 8. The run at tt was made on commit 6d09f2a, the run at
-ff_cold on commit 9085c94, whose code is the same, and the run at ss_hot on commit fa1039d, whose fit drops a divider
-edge that a run ends on (a case that stops the bench and did not arise at tt or ff_cold). Every figure of the transistor loop comes
-from the schematic, and every model figure from the model on the block fits of the same run.
+other simulations loaded the eight cores to a load average of about 8. The run at tt was made on commit 6d09f2a and
+the run at ff_cold on commit 9085c94, whose code is the same. The run at ss_hot was made on commit fa1039d, which
+adds the model's lock point to the log and drops a divider edge that a fit run ends on (a case that stopped the
+first run at ss_hot and did not arise at tt or ff_cold). Every figure of the transistor loop comes from the
+schematic, and every model figure from the model on the block fits of the same run.
 
 | Figure | tt | ff_cold | ss_hot |
 |---|---|---|---|
-| count_errors | 0 | 0 | SS_COUNT |
-| residual_pct | 82.85 % | 75.24 % | SS_RES |
-| model_residual_pct, linear_residual_pct | 81.48 %, 81.17 % | 86.50 %, 74.66 % | SS_MODEL |
-| agreement_pct (row agreement, at most 20 %) | 7.40 % | 83.42 %, missed | SS_AGREE |
-| agreement_aligned_pct, model_aligned_residual_pct, tank_offset_ppm (diagnostic) | 6.80 %, 81.60 %, -68 | 83.91 %, 86.54 %, -310 | SS_ALIGNED |
-| lock_vtune_v (preset), lock_gain_mhz_per_v | 0.846 V (0.856 V), 37.05 | 1.152 V (1.169 V), 41.78 | SS_LOCK |
-| fit_band, fit_vtune_v, kvco_mhz_per_v | 14, 0.851 V, 37.49 | 20, 1.170 V, 41.84 | SS_FIT |
-| align_trapezoidal_ppm, align_true_offset_ppm, loop_trapezoidal_ppm | -488, 39, -123 | -463, 141, -123 | SS_TRAP |
-| power_mw | 9.880 | 10.963 | SS_POWER |
-| ngspice_cpu_minutes, bench_wall_minutes | 34.07, 19.50 (16 runs) | 42.94, 24.63 (18 runs) | SS_COST |
-| ngspice_most_at_once | 2 | 2 | SS_MOST |
+| count_errors | 0 | 0 | 0 |
+| residual_pct | 82.85 % | 75.24 % | 84.15 % |
+| model_residual_pct, linear_residual_pct | 81.48 %, 81.17 % | 86.50 %, 74.66 % | 83.67 %, 83.78 % |
+| agreement_pct (row agreement, at most 20 %) | 7.40 % | 83.42 %, missed | 2.93 % |
+| agreement_aligned_pct, model_aligned_residual_pct, tank_offset_ppm (diagnostic) | 6.80 %, 81.60 %, -68 | 83.91 %, 86.54 %, -310 | 2.87 %, 83.68 %, -119 |
+| lock_vtune_v (preset), lock_gain_mhz_per_v | 0.846 V (0.856 V), 37.05 | 1.152 V (1.169 V), 41.78 | 0.788 V (0.797 V), 38.08 |
+| fit_band, fit_vtune_v, kvco_mhz_per_v | 14, 0.851 V, 37.49 | 20, 1.170 V, 41.84 | 8, 0.796 V, 37.97 |
+| align_trapezoidal_ppm, align_true_offset_ppm, loop_trapezoidal_ppm | -488, 39, -123 | -463, 141, -123 | -492, 106, -123 |
+| power_mw | 9.880 | 10.963 | 9.139 |
+| ngspice_cpu_minutes, bench_wall_minutes | 34.07, 19.50 (16 runs) | 42.94, 24.63 (18 runs) | 35.91, 18.64 (16 runs) |
+| ngspice_most_at_once | 2 | 2 | 2 |
+| model_lock_band, model_lock_vtune_v, model_lock_gain_mhz_per_v | not printed | FF_MODEL_LOCK | 8, 0.794 V, 37.92 |
 
 ### Agreement at ff_cold
 
@@ -293,12 +295,16 @@ The attempts at ff_cold with the model as its fits give it are listed below.
 | The same on two processes with a 27 ns alignment run | `signoff sim` at ff_cold of that branch | 26.64 % |
 | Fit counted from 30 to 52 ns with the trapezoidal correction, closed loop at 2.5 ps, fit in band 20 | `signoff sim` at ff_cold, commit 9085c94 | 83.42 % |
 
-The step responses at tt in ps, cycle 0 being the step's own edge:
+The step responses in ps, cycle 0 being the step's own edge:
 
 | Cycle | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
 | Transistors, tt | -299.2 | -297.4 | -293.7 | -289.3 | -283.6 | -277.7 | -270.3 | -263.6 | -256.3 | -248.6 |
 | Model, tt | -299.2 | -297.2 | -293.8 | -288.9 | -283.0 | -276.5 | -269.3 | -261.1 | -253.7 | -244.4 |
+| Transistors, ss_hot | -299.4 | -298.1 | -295.2 | -291.6 | -286.7 | -281.4 | -274.4 | -267.8 | -260.4 | -252.5 |
+| Model, ss_hot | -299.5 | -298.0 | -295.3 | -291.6 | -286.4 | -281.0 | -274.3 | -267.2 | -259.3 | -251.0 |
+| Transistors, ff_cold | -298.6 | -295.4 | -289.3 | -282.4 | -273.9 | -265.2 | -254.7 | -245.4 | -235.7 | -225.7 |
+| Model, ff_cold | -299.3 | -297.6 | -294.5 | -291.2 | -286.3 | -281.7 | -276.4 | -271.2 | -264.9 | -259.5 |
 
 The earlier bench judged agreement on the aligned model. The whole CI run of its commit "Loop bench: the model runs
 at the transistors' lock point" gave the figures below in its spec group (schematic netlists, 876 devices in the
