@@ -253,7 +253,9 @@ other simulations loaded the eight cores to a load average of about 8. The run a
 the run at ff_cold on commit 9085c94, whose code is the same. The run at ss_hot was made on commit fa1039d, which
 adds the model's lock point to the log and drops a divider edge that a fit run ends on (a case that stopped the
 first run at ss_hot and did not arise at tt or ff_cold). Every figure of the transistor loop comes from the
-schematic, and every model figure from the model on the block fits of the same run.
+schematic, and every model figure from the model on the block fits of the same run. A second run at ff_cold on
+commit f243be7 (the code of fa1039d) gave every figure the same to the last digit and printed the model's lock
+point. At ff_cold the fit moves from band 19 to band 20, which adds two runs.
 
 | Figure | tt | ff_cold | ss_hot |
 |---|---|---|---|
@@ -266,9 +268,9 @@ schematic, and every model figure from the model on the block fits of the same r
 | fit_band, fit_vtune_v, kvco_mhz_per_v | 14, 0.851 V, 37.49 | 20, 1.170 V, 41.84 | 8, 0.796 V, 37.97 |
 | align_trapezoidal_ppm, align_true_offset_ppm, loop_trapezoidal_ppm | -488, 39, -123 | -463, 141, -123 | -492, 106, -123 |
 | power_mw | 9.880 | 10.963 | 9.139 |
-| ngspice_cpu_minutes, bench_wall_minutes | 34.07, 19.50 (16 runs) | 42.94, 24.63 (18 runs) | 35.91, 18.64 (16 runs) |
+| ngspice_cpu_minutes, bench_wall_minutes | 34.07, 19.50 (16 runs) | 42.94, 24.63 (18 runs), second run 36.06, 19.08 | 35.91, 18.64 (16 runs) |
 | ngspice_most_at_once | 2 | 2 | 2 |
-| model_lock_band, model_lock_vtune_v, model_lock_gain_mhz_per_v | not printed | FF_MODEL_LOCK | 8, 0.794 V, 37.92 |
+| model_lock_band, model_lock_vtune_v, model_lock_gain_mhz_per_v | not printed | 19, 0.686 V, 21.82 (second run) | 8, 0.794 V, 37.92 |
 
 ### Agreement at ff_cold
 
@@ -282,8 +284,9 @@ signoff (`model_comparison()` of commit 68600d3) on a parameters file rebuilt fr
 and the divider from `tests/cases/model_params_tt.txt`, the set keys as in the bench) locked in band 19 at 0.687 V
 and left 85.07 %. The fitted table has no point there, only its segment from 0.567 to 1.089 V (21.8 MHz/V). The
 rebuilt file's tank is 310 ppm low at the transistors' vtune, as in the bench. The transistor loop is placed in the
-fit's band, so the two loops were compared in different bands and at gains two times apart. The bench now prints
-where the model locked (model_lock_band, model_lock_vtune_v, model_lock_gain_mhz_per_v). The row can hold at
+fit's band, so the two loops were compared in different bands and at gains two times apart. The second run at ff_cold
+printed the same from the bench itself: model_lock_band 19, model_lock_vtune_v 0.6863 V and
+model_lock_gain_mhz_per_v 21.82. The row can hold at
 ff_cold once the fit's band and points follow the band that the search keeps, or once the varactor's gain is
 flatter (U3) and the table runs from rail to rail (U11).
 
