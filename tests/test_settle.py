@@ -294,7 +294,7 @@ def fake_fit(monkeypatch, tank):
 
     def measure(path, vdd):
         band, vtune = runner.decks[path.parent.name]
-        return {"vtune": vtune, "frequency": tank.frequency(band, vtune), "common": vdd / 2}
+        return {"vtune": vtune, "frequency": tank.frequency(band, vtune), "common": vdd / 2, "trapezoidal": 0.0}
 
     monkeypatch.setattr(settle.oscillator_fit, "loaded_deck", lambda env, band, vtune, step: (band, vtune))
     monkeypatch.setattr(settle.oscillator_fit, "loaded_measure", measure)

@@ -13,9 +13,27 @@ Before the loop is closed, the bench fits the oscillator at the corner with `ben
 model bench calls as well. Every fit run is the loop deck's analog top level `pll` with the pump disabled, the
 ratio held at 24 through 1 kohm, the reference input held low, the output buffer driving 100 fF and a kit
 clkbuf_4, and the modulator's clock pin on `div_clk`. The bias cell biases the oscillator as in the loop. vtune is
-held through 1 kohm from a bench source, because the filter has no DC path with the pump off and the preset open. Each run lasts 27 ns. Its frequency is counted over whole divider periods after 5 ns, which cancels
-the pulling that the divider's own edges cause within a period, and the mean vtune over the same periods is
-taken as the run's tuning voltage.
+held through 1 kohm from a bench source, because the filter has no DC path with the pump off and the preset open.
+Each run lasts 52 ns. Its frequency is counted over whole divider periods after 30 ns, which cancels the pulling
+that the divider's own edges cause within a period, and the mean vtune over the same periods is taken as the run's
+tuning voltage. The first 30 ns, about three time constants of the varactor's gate bias, are left out because that
+bias still moves after the tank starts. In an 80 ns fit run at ff_cold (band 19 held at 0.918 V) the bias node rose
+from 1.4643 V over the first 5 ns to 1.4724 V at 25 to 30 ns, and stayed within 0.2 mV of 1.4731 V from 35 ns on.
+
+Every count is then corrected for the trapezoidal rule's phase error. The rule turns a sine through
+2 atan(wh/2) in a step h instead of wh, so a 2.446 GHz oscillator at a 5 ps step reads 491 ppm slow. ngspice
+writes one data row for each accepted time point, so `loaded_measure()` takes the steps of the counted periods
+from the run's own data and divides the counted frequency by their mean share (`trapezoidal_correction()`). The
+fit, its tuning table and the model therefore hold the oscillator's own frequency rather than the simulator's.
+The same fit deck at 5 ps and at 2.5 ps (ff_cold, band 19, 0.918 V, schematic, run outside signoff from the work
+tree before commit 964b4ff on the header and netlist of a `signoff sim` run) read 492 and 123 ppm slow, and the corrected frequencies agreed within 11 to
+15 ppm in every 5 ns window from 5 to 40 ns.
+
+Note that the oscillator has not settled when it is read. With vtune held, the frequency of a 60 ns run of the same
+deck rose by about 22 ppm a nanosecond from 15 to 55 ns, while the tail gate of the core (25 kohm with C1 and the gate of MPT) moved
+by 1 mV and the swing fell by 0.5 %. Shorting the tail filter's resistor for the first 8 ns in a copy of the deck
+raised the frequency by 2.2 MHz and left the drift at about 16 ppm a nanosecond, so it was not kept. The closed
+loop is measured from about 20 to 150 ns after its own start, when the oscillator has drifted further.
 
 The fit runs do not carry the whole frequency counter, which only counts and would nearly double the cost of every
 time step. `counter_view()` in `benches/oscillator_fit.py` builds its load on `ps_out` from the cell netlist of the
@@ -27,7 +45,7 @@ or else to the device's own body. The count outputs are held low through 10 kohm
 keeps 6 of its 140 transistors. The closed-loop runs and the alignment run keep the whole counter, because there the
 real counter must load `ps_out`.
 
-The fit works in three rounds. The bench runs at most three ngspice processes at a time, shared between the fit
+The fit works in three rounds. The bench runs at most two ngspice processes at a time, shared between the fit
 and the block fits below.
 
 1. Bands 4 and 20 at half the supply give the band line, the tank capacitance C = 1 / (L (2 pi f)^2) against the
@@ -70,9 +88,10 @@ A fit run took 81.5 s with the whole counter and 53.5 s with the view (band 14 a
 simulations sharing the cores). The operating point and the deck's set-up take 5.5 s of a view run (the same deck
 with a 10 ps transient, run alone), so the operating point was left as it is.
 
-The run length stays at 27 ns. A 17 ns run ends before the third divider edge (22.6 ns at band 14 and 0.89 V), so
-only the first divider period, from 3.0 to 12.8 ns, could be counted. That period runs 366 ppm faster than the next
-one while the oscillator's amplitude settles (2.448277 GHz against 2.447381 GHz, whole counter, tt, schematic).
+The runs of the counter view comparison were 27 ns long and counted after 5 ns. A 17 ns run ends before the third
+divider edge (22.6 ns at band 14 and 0.89 V), so only the first divider period, from 3.0 to 12.8 ns, could be
+counted. That period runs 366 ppm faster than the next one while the oscillator's amplitude settles (2.448277 GHz
+against 2.447381 GHz, whole counter, tt, schematic).
 
 The two benches that fit the oscillator at the corner gave the figures below at tt on the schematic, with other
 simulations sharing the cores. The earlier runs had the whole counter in the fit and an earlier tree. Their lock
@@ -85,9 +104,6 @@ gives 0.857 V as well.
 | loop, counter view | 13.0 min (30 runs) | residual_pct 83.7 %, agreement_pct 18.01 %, fit 14, 0.857 V, 41.52 MHz/V |
 | model, earlier run | 12.4 min | lock_time 34.03 us, phase_margin 69.47 deg, bandwidth 0.884 MHz |
 | model, counter view | 8.7 min | lock_time 36.12 us, phase_margin 69.34 deg, bandwidth 0.8996 MHz |
-
-In bench loop everything before the closed loop (the fit, the alignment run and the start run) now takes about
-5 min, and the two closed-loop runs, which keep the whole counter, take 7.8 min.
 
 The fit gives the oscillator keys of the model parameters file. `vco_inductance` is the coil model's inductance. The
 band line gives `vco_c_unit` and the tank capacitance at band 0. Frequency alone cannot split that constant between
@@ -103,12 +119,23 @@ start is only near the balance point.
 
 ## Block fits for the model
 
-The bench fits every other key of the model parameters file with the functions of `benches/model_fit.py`, which
-bench model uses too, and writes the whole file to `model_parameters.txt` in its run folder. The fits that do not
-depend on the lock point (divider delay, bias start and lock window) run in the third process from the start,
-after a short run of the modulator alone and the model's build. The pump and the filter are fitted at the lock
-point as soon as the oscillator fit ends, because the reference's phase needs the pump's currents. The oscillator
-start fit (a 1.2 us run) waits for the closed loop, since the fit's last round needs all three processes.
+The bench fits the divider, the pump and the filter with the functions of `benches/model_fit.py` that bench model
+uses, on the same decks and at the same lock point, and writes the whole parameters file to
+`model_parameters.txt` in its run folder. The divider fit runs beside the oscillator fit. The pump and the filter
+are fitted at the fit's lock point as soon as the oscillator fit ends, because the reference's phase needs the
+pump's currents.
+
+The keys below act only before lock, so the model's step response in lock cannot see them. The bench sets them
+instead of fitting them, prints each with the note that it is set, and says so in the parameters file. The model
+must still lock before its step at cycle 8000, or the bench fails.
+
+| Key | Set value | What it delays |
+|---|---|---|
+| bias_start | 50 ns | bias_ok after en_bias |
+| vco_start | 0.4 us | the oscillator's first edges after its enable |
+| window_delay | 3.6 ns | the lock window's sampling, which only decides when lock asserts |
+
+The tuning table is the oscillator fit's, five points from 0.3 to 0.7 of the supply, and no point beyond it is run.
 
 ## Start at the balance point
 
@@ -117,12 +144,19 @@ C1 node, the pump output and vtune at the preset, and the tank given a 0.1 V kic
 with 100 ps edges through 50 ohm into the kit reference buffer. The detector's reset is `en_cp`, so the detector
 ignores every edge until the pump is enabled.
 
-The alignment run is the whole deck for 50 ns with the pump disabled, at the lock point that the fit estimated
-before its last round. It gives the loop deck's true frequency, and the bench moves the preset along the fitted
-curve by the offset between the two, so no second alignment run is needed. Note that the loop deck reads a few
-hundred ppm faster than the fit runs at the same preset (368 ppm at tt), because its co-simulation events shorten
-the time steps and the trapezoidal integration's phase error falls with the step. In the earlier bench a second
-alignment run at the moved preset read 9.1 ppm at tt.
+The alignment run is the whole deck for 50 ns with the pump disabled, at the 5 ps step of the fit and at the lock
+point that the fit estimated before its last round. The start run and the closed-loop pair run at 2.5 ps, where
+the trapezoidal rule runs the oscillator 122 ppm slow instead of 491 ppm, so that the transistor loop's own
+numerical error stays near a quarter of what the fit removes. The bench removes the alignment run's trapezoidal
+error, takes the rest of its offset from the fitted curve as the loop deck's own, and places the preset where the
+fitted curve plus that offset, run at 2.5 ps, gives N f_ref. The transistor loop then starts near its own balance
+point, and no second alignment run is needed.
+
+Note that the alignment run steps at 5 ps as the fit runs do. At tt it read 488 ppm slow from the trapezoidal rule
+and, with that removed, 39 ppm above the fitted curve (bench loop with `signoff sim` at tt, schematic, commit
+6d09f2a). Both decks step at 5 ps, so the earlier bench's
+offset of 368 ppm at tt did not come from shorter time steps in the loop deck, as was thought. The fit then counted
+from 5 to 27 ns, while the oscillator was still settling.
 
 The first divider period is a partial one, and its count can differ by an oscillator cycle between presets. At
 ss_hot the alignment run's first divider edge came one cycle (409 ps) later than the closed loop's. A 6 ns run of
@@ -155,25 +189,29 @@ three cycles before the step. The transistor response is taken the same way. `ag
 of the model's correction at the tenth. The log lists, for every cycle, the phase errors of both transistor runs
 and the two step responses side by side.
 
-The model runs at the transistors' lock point. The fitted tank reads 260 to 590 ppm low at the closed loop's mean
-vtune, so the model on the fits as they stand locks 20 to 50 mV higher than the transistors. At ff_cold the
-oscillator's gain changes by about a third within 50 mV there, so the two loops were compared at different gains.
-The bench therefore moves the fitted tank's fixed capacitance (one number, `vco_c_fixed`) so that the tank gives
-N f_ref at the unstepped run's mean vtune in the fitted band, and prints the offset as `tank_offset_ppm`. The model
-is also run on the fits as they stand, and that agreement is printed as `agreement_fitted_point_pct`. The table
-below was computed with the same model build from the transistor step responses and parameters files that four
-bench runs left: the whole CI run at tt and ss_hot (before the divider hold), and two `signoff sim` runs at ff_cold
-after it.
+The model runs on the parameters file exactly as the block fits give it, with no value taken from the transistor
+loop, and that agreement is agreement_pct. Beside it the bench runs a second model as a diagnostic only, whose fixed
+tank capacitance (`vco_c_fixed`) is moved so that the tank gives N f_ref at the unstepped transistor run's mean
+vtune in the fitted band. Its agreement is agreement_aligned_pct, its residual model_aligned_residual_pct, and the
+fitted tank's error at that vtune is tank_offset_ppm. Its parameters file is `model_aligned/model_parameters.txt`.
+The aligned model takes the transistors' lock point, so it never sets the row. The bench also reads where the
+model's own search and acquisition locked, from the last modulator period of its unstepped run.
+
+Before the present bench, the row was judged on the aligned model, with the fit runs read before the varactor bias had
+settled and without the trapezoidal correction. The table below was computed with the same model build from the
+transistor step responses and parameters files that four runs of that bench left: the whole CI run at tt and
+ss_hot (before the divider hold), and two `signoff sim` runs at ff_cold after it.
 
 | Run | Tank offset at the transistors' vtune | Agreement, fitted point | Agreement, transistors' point | Residual: transistors, model at their point |
 |---|---|---|---|---|
 | tt, whole CI run, vtune 0.866 V | -421 ppm | 9.30 % | 5.24 % | 82.07 %, 81.07 % |
 | ss_hot, whole CI run, vtune 0.811 V | -262 ppm | 2.52 % | 1.34 % | 84.00 %, 83.82 % |
 | ff_cold, `signoff sim`, vtune 0.865 V | -585 ppm | 36.38 % | 14.80 % | 89.77 %, 87.99 % |
-| ff_cold, `signoff sim` of the two-process bench below, vtune 0.894 V | -265 ppm | 26.64 % | 19.28 % | 88.20 %, 85.38 % |
+| ff_cold, `signoff sim` of a two-process bench, vtune 0.894 V | -265 ppm | 26.64 % | 19.28 % | 88.20 %, 85.38 % |
 
 The bench also prints the ten-cycle residual of the linear loop of `benches/loop_linear.py` with the fitted pump and
-filter and the gain of the fitted tank equation at the mean vtune of the unstepped transistor run.
+filter and the gain of the fitted tank equation at the fit's lock point, and that gain at the unstepped transistor
+run's mean vtune (lock_gain_mhz_per_v).
 
 ## Figures
 
@@ -182,14 +220,19 @@ filter and the gain of the fitted tank equation at the mean vtune of the unstepp
 | count_errors | Divider periods, in both runs, whose oscillator count differs from the ratio that the modulator presented at the period's first edge |
 | residual_pct | Phase error left after ten cycles as a share of the 300 ps step, from the difference between the run with the step and the same run without it |
 | residual_less_modulator_pct | The same from the stepped run alone, with the modulator's accumulated phase subtracted, printed for comparison only |
-| agreement_pct | Largest difference between the model's and the transistors' step responses over the ten cycles, as a share of the model's correction at the tenth, with the model at the transistors' lock point |
-| tank_offset_ppm, agreement_fitted_point_pct | The fitted tank's frequency error at the transistors' lock point, and the agreement with the model on the fits as they stand |
+| agreement_pct | Largest difference between the model's and the transistors' step responses over the ten cycles, as a share of the model's correction at the tenth, with the model as its block fits give it |
+| tank_offset_ppm, agreement_aligned_pct, model_aligned_residual_pct | Diagnostic only: the fitted tank's frequency error at the transistors' lock point, and the agreement and residual of the model moved there |
 | model_residual_pct, linear_residual_pct | The residual of the model and of the linear loop from the same fits |
+| model_lock_band, model_lock_vtune_v, model_lock_gain_mhz_per_v | Band and mean vtune at which the model locked, and the fitted tank equation's gain there |
 | lock_vtune_v, lock_gain_mhz_per_v | Mean vtune over the measured cycles of the unstepped run, and the fitted tank equation's gain there |
+| loop_trapezoidal_ppm | The trapezoidal rule's frequency error at the unstepped closed-loop run's own time steps over the measured cycles |
+| align_trapezoidal_ppm, align_true_offset_ppm | The alignment run's trapezoidal error, and its frequency with that error removed against the fitted curve at the same preset |
 | power_mw | Supply power of the analog top level over the measured cycles (the modulator's buffers and the output load are on another supply) |
 | devices_analog, devices_deck | Devices in `pll`, and in the whole deck |
 | fit_band, fit_vtune_v, kvco_mhz_per_v | The band, the lock point's mean vtune and the gain there, from the loaded fit |
-| ngspice_runs | ngspice runs that the bench made, block fits included |
+| ngspice_runs, ngspice_most_at_once | ngspice runs that the bench made, block fits included, and the most that ran at one time |
+| ngspice_cpu_minutes | CPU time of every ngspice process of the bench, user and system, from the kernel's accounting of each process as it exits (`os.wait4`) |
+| bench_wall_minutes | The bench's wall time |
 
 The counts come from `benches/count.py`, which also fails a run whose oscillator edges show a gap or a glitch.
 The log gives each run's and each block fit's wall time (the lock window's fit is twelve runs in one entry) and
@@ -204,8 +247,72 @@ that r4..r0 carry at that edge. The modulator holds its reset ratio (24) for the
 
 ## Results
 
-The whole CI run of the commit "Loop bench: the model runs at the transistors' lock point" gave the figures below
-in its spec group (schematic netlists, 876 devices in the deck, eight shared cores).
+The present bench gave the figures below, one corner at a time with
+`signoff sim signoff/nicfracn.toml loop --corner C -j 2` on the schematic netlists (876 devices in the deck), while
+other simulations loaded the eight cores to a load average of about 8. The run at tt was made on commit 6d09f2a and
+the run at ff_cold on commit 9085c94, whose code is the same. The run at ss_hot was made on commit fa1039d, which
+adds the model's lock point to the log and drops a divider edge that a fit run ends on (a case that stopped the
+first run at ss_hot and did not arise at tt or ff_cold). Every figure of the transistor loop comes from the
+schematic, and every model figure from the model on the block fits of the same run. A second run at ff_cold on
+commit f243be7 (the code of fa1039d) gave every figure the same to the last digit and printed the model's lock
+point. At ff_cold the fit moves from band 19 to band 20, which adds two runs.
+
+| Figure | tt | ff_cold | ss_hot |
+|---|---|---|---|
+| count_errors | 0 | 0 | 0 |
+| residual_pct | 82.85 % | 75.24 % | 84.15 % |
+| model_residual_pct, linear_residual_pct | 81.48 %, 81.17 % | 86.50 %, 74.66 % | 83.67 %, 83.78 % |
+| agreement_pct (row agreement, at most 20 %) | 7.40 % | 83.42 %, missed | 2.93 % |
+| agreement_aligned_pct, model_aligned_residual_pct, tank_offset_ppm (diagnostic) | 6.80 %, 81.60 %, -68 | 83.91 %, 86.54 %, -310 | 2.87 %, 83.68 %, -119 |
+| lock_vtune_v (preset), lock_gain_mhz_per_v | 0.846 V (0.856 V), 37.05 | 1.152 V (1.169 V), 41.78 | 0.788 V (0.797 V), 38.08 |
+| fit_band, fit_vtune_v, kvco_mhz_per_v | 14, 0.851 V, 37.49 | 20, 1.170 V, 41.84 | 8, 0.796 V, 37.97 |
+| align_trapezoidal_ppm, align_true_offset_ppm, loop_trapezoidal_ppm | -488, 39, -123 | -463, 141, -123 | -492, 106, -123 |
+| power_mw | 9.880 | 10.963 | 9.139 |
+| ngspice_cpu_minutes, bench_wall_minutes | 34.07, 19.50 (16 runs) | 42.94, 24.63 (18 runs), second run 36.06, 19.08 | 35.91, 18.64 (16 runs) |
+| ngspice_most_at_once | 2 | 2 | 2 |
+| model_lock_band, model_lock_vtune_v, model_lock_gain_mhz_per_v | not printed | 19, 0.686 V, 21.82 (second run) | 8, 0.794 V, 37.92 |
+
+### Agreement at ff_cold
+
+At ff_cold the row is missed. The transistor loop and the linear loop from the fits agree (75.24 % against
+74.66 %), but the model leaves 86.50 %, and moving its tank to the transistors' vtune changes that by 0.04 point, so
+the miss does not come from the model's frequency at the transistors' lock point. With the trapezoidal correction and
+the later count, the fitted frequencies at ff_cold rose by about 500 ppm against the earlier fit. The lock point in
+band 19 fell from 0.918 V to about 0.66 V, where the varactor's gain is low (U3), and the fit moved to band 20
+(1.170 V, 41.8 MHz/V). The model's own search, however, keeps band 19. A model run outside
+signoff (`model_comparison()` of commit 68600d3) on a parameters file rebuilt from the run's log (the oscillator table and the pump as printed, the filter
+and the divider from `tests/cases/model_params_tt.txt`, the set keys as in the bench) locked in band 19 at 0.687 V
+and left 85.07 %. The fitted table has no point there, only its segment from 0.567 to 1.089 V (21.8 MHz/V). The
+rebuilt file's tank is 310 ppm low at the transistors' vtune, as in the bench. The transistor loop is placed in the
+fit's band, so the two loops were compared in different bands and at gains two times apart. The second run at ff_cold
+printed the same from the bench itself: model_lock_band 19, model_lock_vtune_v 0.6863 V and
+model_lock_gain_mhz_per_v 21.82. The row can hold at
+ff_cold once the fit's band and points follow the band that the search keeps, or once the varactor's gain is
+flatter (U3) and the table runs from rail to rail (U11).
+
+The attempts at ff_cold with the model as its fits give it are listed below.
+
+| Attempt | Run | agreement_pct |
+|---|---|---|
+| Fit counted from 5 to 27 ns without correction, closed loop at 5 ps, fit in band 19 | whole CI run of the commit "Loop bench: the model runs at the transistors' lock point" | 36.30 % |
+| The same on two processes with a 27 ns alignment run | `signoff sim` at ff_cold of that branch | 26.64 % |
+| Fit counted from 30 to 52 ns with the trapezoidal correction, closed loop at 2.5 ps, fit in band 20 | `signoff sim` at ff_cold, commit 9085c94 | 83.42 % |
+
+The step responses in ps, cycle 0 being the step's own edge:
+
+| Cycle | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Transistors, tt | -299.2 | -297.4 | -293.7 | -289.3 | -283.6 | -277.7 | -270.3 | -263.6 | -256.3 | -248.6 |
+| Model, tt | -299.2 | -297.2 | -293.8 | -288.9 | -283.0 | -276.5 | -269.3 | -261.1 | -253.7 | -244.4 |
+| Transistors, ss_hot | -299.4 | -298.1 | -295.2 | -291.6 | -286.7 | -281.4 | -274.4 | -267.8 | -260.4 | -252.5 |
+| Model, ss_hot | -299.5 | -298.0 | -295.3 | -291.6 | -286.4 | -281.0 | -274.3 | -267.2 | -259.3 | -251.0 |
+| Transistors, ff_cold | -298.6 | -295.4 | -289.3 | -282.4 | -273.9 | -265.2 | -254.7 | -245.4 | -235.7 | -225.7 |
+| Model, ff_cold | -299.3 | -297.6 | -294.5 | -291.2 | -286.3 | -281.7 | -276.4 | -271.2 | -264.9 | -259.5 |
+
+The earlier bench judged agreement on the aligned model. The whole CI run of its commit "Loop bench: the model runs
+at the transistors' lock point" gave the figures below in its spec group (schematic netlists, 876 devices in the
+deck, eight shared cores). There, agreement_pct is the aligned model's and agreement_fitted_point_pct the model's as
+fitted.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -299,44 +406,46 @@ after 40 ns and still rising.
 
 ## Time step and run time
 
-Every run of the bench, fits included, uses a largest time step of 5 ps (about 80 steps an oscillator cycle). It
-was adopted after the whole bench ran at tt with 2.5 ps and with 5 ps, the same start sequence and the same band.
-Count errors agree and the residual differs by 0.8 of a point.
+The fit runs, the divider, pump and filter fits and the alignment run use a largest time step of 5 ps (about 80
+steps an oscillator cycle), and the start run and the closed-loop pair use 2.5 ps. The fit removes the trapezoidal
+rule's error from every point, so its step only sets its cost. The closed loop's error cannot be removed that way,
+so its step is chosen to keep that error small: 122 ppm at 2.5 ps, which at 37 MHz/V lowers the model's lock point
+by about 8 mV against the transistors'. The bench prints the closed loop's own error over the measured cycles as
+loop_trapezoidal_ppm. You can change either step by running the bench outside signoff with `--time-step-ps` or
+`--closed-loop-step-ps`, with the SIGNOFF_ variables set as signoff sets them.
+
+The bench runs at most two ngspice processes at a time. Every ngspice run, the block fits included, goes through
+one runner that counts the processes, refuses a third and takes each process's user and system time from the
+kernel as it reaps the process. The bench prints the sum as ngspice_cpu_minutes, and the most processes that ran at
+once. The model's build and runs are not ngspice and are not counted. The runs of bench loop at tt (`signoff sim`,
+schematic, commit 6d09f2a, other simulations loading the eight cores to a load average of about 8) took the times
+below.
+
+| Run | Wall time |
+|---|---|
+| Modulator sequence, divider fit, varactor capacitance | 2.6 s, 8.8 s, 0.2 s, beside the fit |
+| Band line round (two runs) | 69 s |
+| Bracket round (two runs) | 73 s |
+| Last fit round (three runs) and the alignment run, on two processes | 98, 109 and 81 s, and 161 s |
+| Pump and filter fits beside the start run | 21 s and 0.4 s, 43 s |
+| Closed-loop pair at 2.5 ps | 714 and 734 s |
+| Model runs and agreement | 2 s |
+| Bench | 19.5 min wall, 34.07 ngspice CPU minutes (16 runs) |
+
+The closed-loop pair takes 63 % of the wall time and 70 % of the CPU time. At 5 ps each of its runs took about
+8 minutes, but its oscillator then runs 490 ppm slow against the model's, which moves the transistors' lock point
+about 30 mV above the model's at tt.
+
+Before this bench, every run used 5 ps. That step was adopted after the whole bench ran at tt with 2.5 ps and with
+5 ps, the same start sequence and the same band, before the varactor was centred and with a deck of fewer devices.
+Count errors agreed and the residual differed by 0.8 of a point.
 
 | Step | count_errors | residual_pct | fit_vtune_v | Closed-loop runs, side by side | Bench wall time |
 |---|---|---|---|---|---|
 | 2.5 ps | 0 | 68.36 % | 0.770 V | 6.8 min | 15.1 min (14 runs) |
 | 5 ps | 0 | 67.54 % | 0.782 V | 4.7 min | 9.7 min (12 runs) |
 
-Both are bench loop at tt on the schematic, before the varactor was centred, with a deck of fewer devices. The
-2.5 ps run was made outside signoff with `--time-step-ps 2.5` and the header and netlist of a signoff run. A 10 ps
-step was tried before the detector's start was fixed. Its fit runs read 0.1 to 0.2 % slower than the loop deck at
-the same preset, and it was not run again.
-
-The bench's critical path is the oscillator fit's three rounds, the pump fit and the closed-loop pair. Everything
-else runs in the third process beside them. Against the earlier bench, the start no longer needs a second alignment
-run, a clearing reference edge or three warm cycles, so each closed-loop run is 156 ns instead of 186 ns, and the
-fit's last round runs its three points and the alignment run on three processes.
-
-| Run (bench loop, tt, schematic) | Earlier bench, whole run | Balanced start, alone on a loaded machine |
-|---|---|---|
-| Band line round (two runs) | 210 s | 88 s |
-| Bracket round (two runs) | 192 s | 97 s |
-| Last fit round with alignment | 279 s | 215 s |
-| Second alignment run | 108 s | none |
-| Start run beside the pump and filter fits | none | 48 s |
-| Closed-loop pair | 588 s | 481 s |
-| Model runs and agreement | none | 2 s |
-| Bench wall time | 23.0 min (12 runs) | 15.5 min (30 runs) |
-
-The bench does not yet keep within 8 minutes alone, which the 15 minutes inside a whole run need. The closed-loop
-pair takes half of its time and the oscillator fit's three rounds about 40 %, and both are already at the 5 ps step
-that the comparison above allows. The fit's rounds belong to `benches/oscillator_fit.py`, which bench model shares.
-
-You can compare time steps yourself by running the bench outside signoff with `--time-step-ps`, with the
-SIGNOFF_ variables set as signoff sets them.
-
-Three ways to shorten the bench further were tried at tt and ff_cold, on a branch whose bench ran two ngspice
+Three ways to shorten the earlier bench were tried at tt and ff_cold, on a branch whose bench ran two ngspice
 processes instead of three. None was kept.
 
 | Attempt | Result |
@@ -345,5 +454,5 @@ processes instead of three. None was kept.
 | KLU instead of Sparse | Closed-loop pair 273 and 290 s against 504 and 508 s, bench 11.4 min alone at tt, but at ff_cold a closed-loop run stopped at 83 ns with the varactor's expression overflowing |
 | Alignment run of 27 ns instead of 50 ns, block fits after the closed loop, two processes | Alignment 56 to 75 s against 338 s in the whole CI run, but the bench took 17.4 min alone at tt on Sparse, since two processes cannot run the fits beside the pair |
 
-The loop_runtime row of the pending list stays open with these records.
-
+The present bench no longer fits the bias start, the oscillator start (a 1.2 us run, the longest block fit) or the
+lock window (twelve short runs), since they act only before lock.
