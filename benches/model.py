@@ -418,7 +418,12 @@ def main():
     print(f"pump_pulse_min_n23p41_ns = {wide_pulse * 1e9:.4f}")
     print(f"frac_spur_modulator_dbc = {spurs['n24p46_modulator'][0]:.2f}")
     print(f"frac_spur_pump_dbc = {spurs['n24p46_pump'][0]:.2f}")
-    print(f"frac_spur_dbc = {spurs['n24p46'][0]:.2f}")
+    # Print the spur under its own name while the coupling is the wire estimate
+    # frac_spur is defined on the capacitance extracted from the drawn prescaler, which does not exist yet, so the
+    # row's figure is left unprinted and the row stays open.
+    print(f"frac_spur_wire_estimate_dbc = {spurs['n24p46'][0]:.2f}")
+    print("fractional spur row not given: the coupling is the wire estimate c_couple_vco_div, not an extracted "
+          "capacitance")
     print(f"frac_spur_offset_mhz = {spurs['n24p46'][1] / REFERENCE_PERIOD / 1e6:.2f}")
     for factor in COUPLING_FACTORS[1:]:
         print(f"frac_spur_x{factor}_dbc = {spurs[f'n24p46_x{factor}'][0]:.2f}")
