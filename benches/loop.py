@@ -188,7 +188,9 @@ class Loop:
     def fit(self, alongside):
         if self.behavioural:
             return self.behavioural_fit(alongside)
-        return oscillator_fit.fit_oscillator(self.env, self.runner, TARGET_FREQUENCY, self.time_step, alongside)
+        # Fit the table from rail to rail as bench model does, since the model's own search may lock away from the fit
+        return oscillator_fit.fit_oscillator(self.env, self.runner, TARGET_FREQUENCY, self.time_step, alongside,
+                                             rails=True)
 
     def behavioural_fit(self, alongside):
         """The behavioural oscillator's own line, from its subcircuit parameters, since it has no tank or bank."""

@@ -15,7 +15,7 @@ DIV_HIGH = 1.6e-9
 STOP = 25.6e-9
 SAMPLED_EDGE = 3
 TIME_STEP = 4e-12
-# Cap the step at 3 ps: with 4 ps, trap stops with "timestep too small" on the pump's enable node at some edges.
+# Cap the step at 3 ps: with 4 ps, trap stopped with "timestep too small" at some edges, on a pump enable node since removed.
 MAX_STEP = 3e-12
 
 # search for the longest reference lead read as in window
