@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed twice by reading and hand calculation before any circuit was simulated, and a third time
-after the first loop closed on transistors. Each finding below
+The plan was reviewed twice by reading and hand calculation before any circuit was simulated, a third time
+after the first loop closed on transistors, and a fourth time once the loop calibrated itself and locked at every
+corner. Each finding below
 gives its failing case, its severity, the fix, and the bench, test or run that covers it. Where nothing covers a
 finding yet, the table says so, and the part stands in ``signoff/pending``.
 
@@ -181,3 +182,97 @@ Third review
      - A holding register released only by the acknowledge, transfer at the next divider cycle, STATUS.pending,
        and pslverr on a shadow write while pending.
      - Bench logic writes during a pending transfer and checks pslverr and an unchanged set.
+
+Fourth review
+-------------
+
+The fourth review read the calibrated loop as built, with a few of the benches' own decks rerun with more nodes
+saved. U6, U10 and the lock part of U11 concern the logic and are not repaired yet (``lock_frequency_check`` in
+``signoff/pending`` holds the false lock).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - An off bank bit held its plates at vdd through 500 kohm, and the plates followed the tank's swing, so the off
+       switch saw 2.16 V at tt and 2.30 V at ff_cold from plate to gate, past the kit's 1.95 V.
+     - serious
+     - Each off plate is tied to its own tank node by an NMOS a unit, so it rides on the tank's common mode (about
+       0.65 to 0.75 V), and an on plate is pulled to ground. Local inverters a bit drive the switches and ties.
+     - Bench vco prints the largest |Vgs|, |Vgd| and |Vds| of every 1.8 V device of the core, bank and varactor, the
+       junction voltages and the largest voltage across a varactor, over the last 8 cycles in bands 0 and 31 at both
+       window ends, as rows vco_mos_vgs, vco_mos_vgd, vco_mos_vds (at most 1.95 V) and vco_varactor_voltage (at most
+       2.0 V) at every corner. The buffer's output NMOS, outside these rows, reads 1.954 V at ff_cold
+       (``vco_buffer_stress`` in ``signoff/pending``).
+   * - U2
+     - In fractional mode the amplifier had to source the mean offset current (36 to 44 uA) from 30 uA tails, so the
+       dummy node sat about 200 mV below cp after 0.2 us.
+     - serious
+     - A matched copy of the offset current (9 units of the UP mirror) feeds the dummy node while the offset is on,
+       and cp_amp has a second stage (PMOS common source with Miller compensation) whose output resistance is 5 to
+       7 ohm.
+     - Bench pump's 2 us fractional deck prints the mean and peak of dummy less cp. Bench settle prints both over its
+       held periods, the mean as row dummy_offset (at most 5 mV) at every corner.
+   * - U3
+     - One varactor section at a fixed 0.78 of the supply gave 11.0 to 41.8 MHz/V within 0.25 V of the window
+       centre at ff_cold.
+     - serious
+     - Three cap_var_lvt sections (10, 3.4 and 11.3 units) with gates at 0.40, 0.72 and 0.90 of the supply from one
+       ladder, each tap filtered by MIM, section 3 on a smaller coupling capacitor to keep its voltage under 2.0 V.
+       PUMP_TABLE follows the measured gains.
+     - Bench vco prints the loaded gain at 0.3 to 0.7 of the supply and row kvco_ratio (at most 2) at every corner.
+       ``scripts/varactor_step.spice`` shows each section's settling after a vtune step.
+   * - U4
+     - The bank's largest bit settled in about 0.5 us, while the search counts from 60 ns after a band change.
+     - serious
+     - The 500 kohm plate resistors gave way to pull-downs and ties scaled with the bit and driven by local
+       inverters, so every plate settles within a few nanoseconds.
+     - Bench vco runs band changes 0 to 16 and 15 to 16 with the search's timing and prints row band_change (at
+       most one count, the window's first 200 ns simulated and the rest extended from the runs' frequencies) and
+       row bank_settle (at most 12 ns, a fifth of the 60 ns) at every corner.
+   * - U5
+     - Series enable devices in the pump's source stacks left about 0.43 V of gate drive at a window edge at 1.71 V,
+       and the zero-charge offset moved 30 to 50 ps between the centre and 0.25 V either side.
+     - serious
+     - The series enables are removed, en gates only the offset current and its copy, the detector's reset keeps the
+       switches off while the pump is disabled, and all four switches are 16 um.
+     - Bench pump judges static_phase_error at five levels from a quarter to three quarters of the supply over 10
+       samples a corner, and prints each level's offset, the up/down mismatch and each source's stack margin.
+   * - U7
+     - frac_spur read -59.388 dBc with no coupling, with the wire estimate and with 50 ps, because the forward
+       coupling moves every retimed edge alike, and the row had left the pending list on the wire estimate.
+     - serious
+     - Bench model prints the spur at 1, 10 and 100 times the coupling, the coupling's own line, and the fixed-instant
+       form on the coupled waveform with its harmonics. The reverse path is added as an upper bound. The row's
+       figure is not printed until the capacitance is extracted.
+     - Bench model (frac_spur_wire_estimate_dbc, frac_spur_x10_dbc, frac_spur_x100_dbc, frac_spur_coupling_*,
+       frac_spur_fixed_instant_*). frac_spur and ``model_reverse_coupling`` stand in ``signoff/pending``.
+   * - U8
+     - Agreement was judged on a model whose tank was moved until it locked where the transistors did. The model as
+       fitted agreed to 36.30 % at ff_cold.
+     - serious
+     - Row agreement judges the model as its block fits give it. The fit reads each point after the varactor bias has
+       settled, removes the trapezoidal rule's known frequency error at the run's steps, and fits the table from
+       rail to rail as bench model does. The moved model is printed beside it as a diagnostic.
+     - Bench loop (agreement_pct, agreement_aligned_pct, model_lock_band, loop_trapezoidal_ppm) at every corner.
+   * - U9
+     - The pump bench and the oscillator gain deck sank ideal 20 uA references, and ref_spur took band 16's gain.
+     - moderate
+     - Every pump deck runs on the bias cell with each output on its real consumer, and ref_spur takes the gain at
+       the band nearest 2.446 GHz at each corner.
+     - Bench pump (lock_band and the gains either side of half the supply) at every corner and in every sample.
+   * - U11
+     - lock_time and phase_margin were judged at N = 24.46 only, and the model's tuning table was flat beyond 0.3
+       and 0.7 of the supply, where acquisition can take vtune.
+     - serious
+     - Bench model runs from reset at 24.46 and at 23.40 to 24.60 in steps of 0.05 (M = 20), and the table is fitted
+       from rail to rail with more points where the curve bends.
+     - Bench model prints the worst lock time and least margin with their ratios and a table by ratio at every
+       corner. The false lock that the range shows is ``lock_frequency_check`` in ``signoff/pending``.
+
