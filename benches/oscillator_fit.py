@@ -81,17 +81,23 @@ def nearest_band(c_zero, c_unit, target, inductance, bits=BAND_BITS):
     return int(bands[np.argmin(np.abs(tank_frequency(capacitance, inductance) - target))])
 
 
-def _table(voltages, frequencies):
+def _sorted_points(voltages, frequencies, minimum, what, needs):
+    """Points sorted by voltage, checked for shape, finite values and distinct voltages."""
     voltages = np.asarray(voltages, dtype=float)
     frequencies = np.asarray(frequencies, dtype=float)
-    if voltages.ndim != 1 or voltages.shape != frequencies.shape or voltages.size < 2:
-        raise FitError("tuning table: needs two or more voltages, each with one frequency")
+    if voltages.ndim != 1 or voltages.shape != frequencies.shape or voltages.size < minimum:
+        raise FitError(f"{what}: needs {needs}, each with one frequency")
     if not (np.all(np.isfinite(voltages)) and np.all(np.isfinite(frequencies))):
-        raise FitError("tuning table: values are not all finite")
+        raise FitError(f"{what}: values are not all finite")
     order = np.argsort(voltages)
     voltages, frequencies = voltages[order], frequencies[order]
     if np.any(np.diff(voltages) <= 0):
-        raise FitError("tuning table: two points share a voltage")
+        raise FitError(f"{what}: two points share a voltage")
+    return voltages, frequencies
+
+
+def _table(voltages, frequencies):
+    voltages, frequencies = _sorted_points(voltages, frequencies, 2, "tuning table", "two or more voltages")
     steps = np.diff(frequencies)
     if not (np.all(steps > 0) or np.all(steps < 0)):
         raise FitError("tuning table: frequency is not monotonic in the tuning voltage")
@@ -143,16 +149,7 @@ def refine_points(voltages, frequencies, spacing, count):
     Each interval's error is taken as |f''| h^2 / 8, with f'' from the parabolas through the interval and its
     neighbours on either side. An interval narrower than twice `spacing` is passed over.
     """
-    voltages = np.asarray(voltages, dtype=float)
-    frequencies = np.asarray(frequencies, dtype=float)
-    if voltages.ndim != 1 or voltages.shape != frequencies.shape or voltages.size < 3:
-        raise FitError("refine: needs three points or more, each with one frequency")
-    if not (np.all(np.isfinite(voltages)) and np.all(np.isfinite(frequencies))):
-        raise FitError("refine: values are not all finite")
-    order = np.argsort(voltages)
-    voltages, frequencies = voltages[order], frequencies[order]
-    if np.any(np.diff(voltages) <= 0):
-        raise FitError("refine: two points share a voltage")
+    voltages, frequencies = _sorted_points(voltages, frequencies, 3, "refine", "three points or more")
     curvature = np.zeros(voltages.size)
     for index in range(1, voltages.size - 1):
         a, _, _ = np.polyfit(voltages[index - 1:index + 2], frequencies[index - 1:index + 2], 2)

@@ -183,22 +183,25 @@ def band_points():
     return points
 
 
+def band_run(code, fraction, stop, data_name, probes):
+    """One transient of the control block at a band code and a share of the supply, with the tank and probes saved."""
+    levels = "\n".join(f"alterparam bit{4 - index}={bit}" for index, bit in enumerate(bits(code)))
+    return f"""{levels}
+alterparam fraction={fraction}
+reset
+tran {STEP} {stop} 0 {STEP}
+wrdata {data_name} v(xvco.tank_p) v(xvco.tank_n) {probes}
+destroy all"""
+
+
 def band_deck(env, common):
     """One session that steps the bits and vtune between transients, so the models load once.
 
     reset after alterparam makes the new values take effect and gives each transient a fresh operating point.
     """
     vdd = env["vdd"]
-    runs = []
-    for code, fraction in band_points():
-        levels = "\n".join(f"alterparam bit{4 - index}={bit}" for index, bit in enumerate(bits(code)))
-        runs.append(f"""{levels}
-alterparam fraction={fraction}
-reset
-tran {STEP} {STOP} 0 {STEP}
-wrdata {trace_name(code, fraction)} v(xvco.tank_p) v(xvco.tank_n) i(vsupply) {CORE_TAIL}
-destroy all""")
-    body = "\n".join(runs)
+    body = "\n".join(band_run(code, fraction, STOP, trace_name(code, fraction), f"i(vsupply) {CORE_TAIL}")
+                     for code, fraction in band_points())
     return f"""* oscillator bands
 {oscillator_lines(env, 0.5 * vdd, 0, start=common)}
 .control
@@ -594,16 +597,8 @@ def stress_runs():
 def stress_deck(env, common, nodes):
     """The end bands at both ends of the window, every device node saved."""
     probes = " ".join(f"v({node})" for node in nodes)
-    runs = []
-    for code, fraction in stress_runs():
-        levels = "\n".join(f"alterparam bit{4 - index}={bit}" for index, bit in enumerate(bits(code)))
-        runs.append(f"""{levels}
-alterparam fraction={fraction}
-reset
-tran {STEP} {STRESS_STOP} 0 {STEP}
-wrdata stress{code:02d}_{round(fraction * 1000):03d}.txt v(xvco.tank_p) v(xvco.tank_n) {probes}
-destroy all""")
-    body = "\n".join(runs)
+    body = "\n".join(band_run(code, fraction, STRESS_STOP, f"stress{code:02d}_{round(fraction * 1000):03d}.txt", probes)
+                     for code, fraction in stress_runs())
     return f"""* oscillator device voltages in the end bands
 {oscillator_lines(env, 0.5 * env['vdd'], 0, start=common)}
 .control
