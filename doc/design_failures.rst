@@ -91,6 +91,12 @@ Oscillator
    * - The buffer's output NMOS MN2B sees 1.954 V from drain to source at ff_cold in band 0, past the kit's 1.95 V
      - ``ck_out`` overshoots the supply by about 64 mV into the bench's 15 fF load
      - None yet. The vco bench prints it as stress_buffer_vds_v, with no row
+   * - Bench model stopped at ss_hot with the three-section varactor and the tied bank: "out of range for cosh" in
+       a fit run of band 5 at 0.7 of the supply
+     - Gmin stepping took a section 3 gate far from its tap, and the varactor's charge expression overflowed. ngspice
+       went on to a valid operating point, but every bench treats that error as a failed run
+     - The oscillator decks give the varactor's taps and gates a ``.nodeset`` at their ladder shares (0.40, 0.72 and
+       0.90 of the supply). The same deck then ran without the error, and the whole CI run met every row at ss_hot
 
 Divider
 -------

@@ -30,51 +30,83 @@ and is fitted to block simulations at each corner. Everything not built or not m
 
 ## Results
 
-The figures below come from the CI run (`.ci/run` in a fresh clone with an empty HOME, which ends in
-`signoff run signoff/nicfracn.toml`) of the commit "Pending: agreement and frac_spur leave the list", which ended
-SIGNOFF OPEN with exit 0: every failing item is on the pending list. Its spec group gave the same figures, to the last digit, as the spec group of the run before it (commit "Loop bench: the model runs at
-the transistors' lock point"), which was stopped after that group. The analog figures come from the schematic
-netlists of the leaf cells, since no layout exists yet, and the rows of bench model from the real-number model
-fitted to those schematics at each corner. The bench column names the bench, and each value column its corner.
+The figures below come from one CI run (`.ci/run` in a fresh clone with an empty HOME, which ends in
+`signoff run signoff/nicfracn.toml`) of the commit "Bench minutes with room for a slower machine, the loop's fit from
+rail to rail as bench model's, pending list for the repaired tank and pump" (a89b7df). The commits after it change
+docs, the pending list's text and two shared pieces of bench code whose decks and messages were checked to be
+unchanged. The analog figures come from the schematic netlists of the leaf cells, since no layout exists yet, and
+the rows of bench model from the real-number model fitted to those schematics at each corner. Rows marked "own"
+are the project's own rows in `signoff/nicfracn.toml`. The bench column names the bench, and each value column its
+corner.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|
-| Least band overlap (band_overlap) | at least 20 % | 43.95 % | 28.78 % | 51.4 % | vco | met |
-| Lowest frequency in the window (band_low) | at most 2.34 GHz | 2.226 GHz | 2.120 GHz | 2.312 GHz | vco | met |
-| Highest frequency in the window (band_high) | at least 2.46 GHz | 2.688 GHz | 2.605 GHz | 2.751 GHz | vco | met |
+| Least band overlap (band_overlap) | at least 20 % | 63.56 % | 53.97 % | 70.51 % | vco | met |
+| Lowest frequency in the window (band_low) | at most 2.34 GHz | 2.197 GHz | 2.095 GHz | 2.276 GHz | vco | met |
+| Highest frequency in the window (band_high) | at least 2.46 GHz | 2.625 GHz | 2.549 GHz | 2.683 GHz | vco | met |
 | Coil Q at 2.4 GHz (coil_q) | 10.5 to 11.5 at tt | 11.01 | | | vco | met |
 | Wrong divider periods at ratios 16 and 31, top band (divider_top) | 0 | 0 | 0 | 0 | vco | met |
-| freq_counter count against the exact count, also 5 us after the window (counter_errors, own row) | 0 | 0 | 0 | 0 | vco | met |
+| freq_counter count against the exact count (counter_errors, own) | 0 | 0 | 0 | 0 | vco | met |
+| Loaded gain, largest over least from 0.3 to 0.7 of the supply (kvco_ratio, own) | at most 2 | 1.106 | 1.206 | 1.226 | vco | met |
+| Largest \|Vgs\|, \|Vgd\|, \|Vds\| of a 1.8 V device of core, bank and varactor (vco_mos_*, own) | at most 1.95 V | 1.827 V | 1.726 V | 1.917 V | vco | met |
+| Largest voltage across a varactor (vco_varactor_voltage, own) | at most 2.0 V | 1.402 V | 1.335 V | 1.448 V | vco | met |
+| Search window's count after a band change less the settled count (band_change, own) | at most 1 | 0.018 | 0.005 | 0.022 | vco | met |
+| Bank plate settling after a band change (bank_settle, own) | at most 12 ns | 3.88 ns | 6.28 ns | 2.71 ns | vco | met |
 | Bias start, slower of ramp and enable (bias_start) | at most 2 us | 0.81 us | 0.80 us | 0.81 us | bias | met |
-| Reference spur (ref_spur) | at most -45 dBc | -66.1 dBc | -68.7 dBc | -63.9 dBc | pump | met |
-| Static phase error, worst of 10 mismatch samples (static_phase_error) | at most 50 ps | 35.4 ps | 36.5 ps | 39.3 ps | pump | met |
+| Reference spur (ref_spur) | at most -45 dBc | -65.9 dBc | -69.3 dBc | -61.5 dBc | pump | met |
+| Static phase error, worst of five levels and 10 mismatch samples (static_phase_error) | at most 50 ps | 34.3 ps | 40.8 ps | 34.4 ps | pump | met |
 | Wrong counts in the transistor loop (lock_tt, lock) | 0 | 0 | 0 | 0 | loop | met |
-| Phase step left after ten cycles (correction_tt, correction) | 0 to 95 % | 82.08 % | 84.01 % | 89.75 % | loop | met |
-| Model against transistors on the same step (agreement) | at most 20 % | 5.21 % | 1.31 % | 14.72 % | loop | met |
-| Power of the analog blocks in the loop (power) | at most 90 mW at tt | 9.88 mW | | | loop | met |
-| Frequency error of the settling run (settle) | at most 1 ppm | 0.268 ppm | 0.794 ppm | 0.586 ppm | settle | met |
-| Lock from reset at 24.46, search included (lock_time) | at most 40 us | 28.35 us | 30.91 us | 28.15 us | model | met |
-| Phase margin, least of 2.34, 2.40 and 2.46 GHz (phase_margin) | at least 55 deg | 69.19 deg | 69.57 deg | 60.24 deg | model | met |
-| Closed-loop bandwidth (loop_bandwidth) | 0.8 to 1.25 MHz at tt | 0.903 MHz | | | model | met |
-| Largest fractional spur (frac_spur) | at most -40 dBc | -57.9 dBc | -60.1 dBc | -58.8 dBc | model | met on the wire estimate of the coupling, not yet the extracted one |
+| Phase step left after ten cycles (correction_tt, correction) | 0 to 95 % | 81.34 % | 83.75 % | 76.83 % | loop | met |
+| Model as fitted against transistors on the same step (agreement) | at most 20 % | 4.61 % | 5.48 % | 3.62 % | loop | met |
+| Power of the analog blocks in the loop (power) | at most 90 mW at tt | 9.99 mW | | | loop | met |
+| Frequency error of the settling run (settle) | at most 1 ppm | 0.514 ppm | 0.800 ppm | 0.625 ppm | settle | met |
+| Dummy node less cp over the held periods, mean (dummy_offset, own) | within 5 mV | -0.43 mV | 0.08 mV | -1.67 mV | settle | met |
+| Lock from reset, worst of N = 24.46 and 23.40 to 24.60 (lock_time) | at most 40 us | 31.27 us (23.60) | 35.40 us (24.05) | 28.92 us (24.05) | model | met |
+| Phase margin, least over the same ratios (phase_margin) | at least 55 deg | 65.86 deg (24.55) | 63.69 deg (24.50) | 66.17 deg (24.55) | model | met |
+| Closed-loop bandwidth (loop_bandwidth) | 0.8 to 1.25 MHz at tt | 1.004 MHz | | | model | met |
+| Largest fractional spur with the extracted coupling (frac_spur) | at most -40 dBc | | | | model | pending: no layout; -58.49 / -59.44 / -56.64 dBc on the wire estimate |
 | Failed cases of the logic bench around the model (logic_bench) | 0 | 0 of 20 | | | logic | met |
 | Unknown outputs after reset in Icarus (logic_reset) | 0 | 0 | | | logic | met |
 
-The loop bench runs the model at the transistors' lock point: the fitted tank reads 260 to 590 ppm low there, and
-at ff_cold the oscillator's gain changes by a third within 50 mV, so the bench moves the tank's fixed capacitance
-until the model locks where the transistors do (doc/loop.md, Model on the same step). It also prints the agreement
-with the model at the fitted lock point, which was 36.30 % at ff_cold in a single-bench run. The loop, model and
-settle benches lock in band 14 at tt, band 8 at ss_hot and band 19 at ff_cold. At ff_cold the oscillator's gain at
-the search's lock points ranges from 9.3 MHz/V at 2.34 GHz to 40.6 MHz/V at 2.46 GHz, so the phase margin there
-(60.24 deg, least at 2.34 GHz) has the least room. jitter and the flow's rows are not built yet.
+The ratio in brackets is the one at which the worst lock time or the least margin falls. Bench model runs the
+model from reset at 26 ratios (M = 20 for the steps of 0.05, 23/50 for 24.46). The largest output frequency error
+when lock first asserts over those runs is 17.0, 36.9 and 8.8 ppm at tt, ss_hot and ff_cold.
 
-CI took 54 minutes on eight cores, within its 60-minute bound: signoff's spec group 40.5 minutes and its faults
-group 12.5, which caught all three planted faults (bias_startup_gate, logic_search_ratio and loop_filter_c2_units).
-The run before took 35 minutes for its spec group. Inside the spec group the loop bench took 25 to 28 minutes a corner
-(21 to 23 in the run before; 21 ngspice runs, 876 devices in the deck) and bench settle 31 to 33 (26 to 28), against
-budgets of 15 and 20 (loop_runtime and settle_runtime in the pending list). Bench model took 10 to 15 minutes, and
-the pump's samples, the vco, logic and bias benches ran beside them. Alone at ff_cold the loop bench takes about 12
-minutes and bench model about 6.
+The tank and the pump were rebuilt after the fourth design review. Off bank plates are tied to their tank node,
+so no 1.8 V device of the tank sees more than 1.95 V, and the bank settles within a few nanoseconds of a band
+change. The varactor has three sections at 0.40, 0.72 and 0.90 of the supply, so the loaded gain stays within a
+ratio of 1.23 across the window at every corner. The pump has no enable device in its source stacks, a copy of the
+offset current feeds the dummy node, and cp_amp has a second stage. Every bench of the loop now locks in band 11
+at tt, band 5 at ss_hot and band 16 at ff_cold.
+
+Agreement is judged on the model exactly as its block fits give it. The fits read the oscillator after its varactor
+bias has settled and remove the trapezoidal rule's frequency error at the run's steps (about 490 ppm at 5 ps). The
+model moved until it locks where the transistors do is printed beside it as a diagnostic (4.06, 5.77 and 3.31 %),
+and the model's own search kept the fit's band at every corner. frac_spur is defined on the extracted coupling, so
+bench model prints its figure on the wire estimate under another name (frac_spur_wire_estimate_dbc), with the spur at
+10 and 100 times the coupling and the fixed-instant form beside it (doc/model.md). At tt it reads -58.49, -58.74
+and -49.59 dBc at 1, 10 and 100 times, so the term moves with its cause, mostly through the reverse path that is
+modelled as an upper bound. jitter and the flow's rows are not
+built yet.
+
+## Run time
+
+CI took 94 minutes on eight cores, over the 45 minutes aimed at (ci_runtime in the pending list), and within the
+120 minutes that a landing allows. signoff's spec group took 59.1 minutes against 30, and its faults group 33.8,
+which caught all three planted faults: bias_startup_gate (bias_start 8 us), logic_search_ratio (16 of 20 logic cases
+failed) and loop_filter_c2_units (phase margin 36.61, 31.79 and 39.75 deg at tt, ss_hot and ff_cold). signoff runs
+eight benches at once, so a bench inside the run takes two to two and a half times as long as alone. The wall
+minutes below are taken from the times of each run's first and last files, and the loop and settle benches print
+their own ngspice CPU time.
+
+| Bench | Runs | Wall minutes a run inside CI | ngspice CPU minutes a run | `minutes` |
+|---|---|---|---|---|
+| loop | 3 corners | 35.0 to 39.5 | 38.3 to 44.1 | 135 |
+| settle | 3 corners | 25.1 to 26.6 | 19.3 to 20.8 | 60 |
+| model | 3 corners | 19.4 to 21.9 | not printed | 90 |
+| vco | 3 corners | 9.0 to 15.8 | not printed | 45 |
+| pump | 3 main runs and 30 samples | 9.4 to 11.0 a main run, 1.6 to 4.8 a sample | not printed | 40 |
+| bias, logic | 3 corners, 1 run | under 5 | not printed | 30, 10 |
 
 ## Sign-off
 
