@@ -297,6 +297,7 @@ The attempts at ff_cold with the model as its fits give it are listed below.
 | Fit counted from 5 to 27 ns without correction, closed loop at 5 ps, fit in band 19 | whole CI run of the commit "Loop bench: the model runs at the transistors' lock point" | 36.30 % |
 | The same on two processes with a 27 ns alignment run | `signoff sim` at ff_cold of that branch | 26.64 % |
 | Fit counted from 30 to 52 ns with the trapezoidal correction, closed loop at 2.5 ps, fit in band 20 | `signoff sim` at ff_cold, commit 9085c94 | 83.42 % |
+| The same with the three-section varactor, the tied bank and the fit from rail to rail, fit and model search both in band 16 | whole CI run of commit a89b7df | 3.62 % (4.61 % at tt, 5.48 % at ss_hot) |
 
 The step responses in ps, cycle 0 being the step's own edge:
 
