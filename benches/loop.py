@@ -47,6 +47,9 @@ ENABLE_MARGIN = 1e-9
 PROCESSES = 2
 # Model keys that act only before lock, at values near the cells' own at tt
 BEFORE_LOCK = {"bias_start": 50e-9, "vco_start": 0.4e-6, "window_delay": 3.6e-9}
+# Tuning monitor at the window's edges, as shares of the supply, since vtune stays near the lock point in the step runs
+MONITOR_EDGES = (0.25, 0.75)
+MONITOR_DELAY = 50e-9
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_LOAD = "sky130_fd_sc_hd__clkbuf_4"
 DECK_FILES = ("coil.spice", "vco.spice", "divider.spice", "pll.spice", "modulator.spice")
@@ -350,9 +353,12 @@ def align_measure(data, vdd, latency):
     return counts.sum() / (div[-1] - div[0]), div[0], div[-1]
 
 
-def set_parameters():
-    """Model keys that act only before lock, set rather than fitted, since the step response in lock cannot see them."""
-    return dict(BEFORE_LOCK)
+def set_parameters(vdd):
+    """Model keys set rather than fitted, since the step response in lock cannot see them."""
+    values = dict(BEFORE_LOCK)
+    values.update(monitor_low_v=MONITOR_EDGES[0] * vdd, monitor_high_v=MONITOR_EDGES[1] * vdd,
+                  monitor_delay=MONITOR_DELAY)
+    return values
 
 
 def model_comparison(loop, fit, parameters, model_binary, transistors, band, vtune):
@@ -364,7 +370,9 @@ def model_comparison(loop, fit, parameters, model_binary, transistors, band, vtu
     env = loop.env
     values = {"corner": env["corner"], "vdd": env["vdd"], **oscillator_fit.oscillator_parameters(fit), **parameters}
     notes = [f"Block fits of bench loop at {env['corner']}, {env['vdd']} V, {env['temp']} C, written by benches/loop.py",
-             "bias_start, vco_start and window_delay are set, not fitted, because they act only before lock"]
+             "bias_start, vco_start and window_delay are set, not fitted, because they act only before lock",
+             "the tuning monitor's thresholds are set at the window's edges, not fitted, because vtune stays near "
+             "the lock point in the step runs"]
     path = env["dir"] / "model_parameters.txt"
     model_measure.write_parameters(path, values, notes)
     print("model, the same step from the block fits as they stand", flush=True)
@@ -523,9 +531,10 @@ def main():
         # Run the model on the same step from the same fits
         if compare:
             model_binary = build_job.result()
-            parameters = set_parameters() | divider_job.result() | parameters
-            for name, value in set_parameters().items():
-                print(f"  {name} = {value:.3e} (set, not fitted: acts only before lock)", flush=True)
+            fixed = set_parameters(loop.env["vdd"])
+            parameters = fixed | divider_job.result() | parameters
+            for name, value in fixed.items():
+                print(f"  {name} = {value:.3e} (set, not fitted)", flush=True)
             comparison = model_comparison(loop, fit, parameters, model_binary, response, band, unstepped["vtune"])
             model_response = comparison["response"]
     finally:

@@ -9,7 +9,7 @@ COLUMNS = ("cycle", "t_ref", "div_edges", "t_div", "phase_cycles", "vtune", "up_
 PARAMETER_KEYS = ("corner", "vdd", "vco_inductance", "vco_c_fixed", "vco_c_unit", "vco_tune_v", "vco_tune_c",
                   "vco_lock_band", "vco_start", "divider_delay", "pump_up", "pump_down", "pump_offset",
                   "pump_code_fit", "pump_overlap", "window_delay", "filter_r1", "filter_c1", "filter_c2",
-                  "filter_r3", "filter_c3", "bias_start")
+                  "filter_r3", "filter_c3", "bias_start", "monitor_low_v", "monitor_high_v", "monitor_delay")
 LIST_KEYS = ("vco_tune_v", "vco_tune_c")
 INTEGER_KEYS = ("vco_lock_band", "pump_code_fit")
 STATE_SHIFT = 8

@@ -19,6 +19,7 @@ package model_params;
   real window_delay;
   real filter_r1, filter_c1, filter_c2, filter_r3, filter_c3;
   real bias_start;
+  real monitor_low_v, monitor_high_v, monitor_delay;
   bit  loaded = 0;
 
   // Divider edge shift over one oscillator cycle from the tank's rising zero crossing, in seconds
@@ -122,7 +123,8 @@ package model_params;
     string required[$] = '{"corner", "vdd", "vco_inductance", "vco_c_fixed", "vco_c_unit", "vco_tune_v", "vco_tune_c",
                            "vco_lock_band", "vco_start", "divider_delay", "pump_up", "pump_down", "pump_offset",
                            "pump_code_fit", "pump_overlap", "window_delay", "filter_r1", "filter_c1", "filter_c2",
-                           "filter_r3", "filter_c3", "bias_start"};
+                           "filter_r3", "filter_c3", "bias_start", "monitor_low_v",
+                           "monitor_high_v", "monitor_delay"};
     int tune_c_points;
 
     file = $fopen(path, "r");
@@ -177,6 +179,9 @@ package model_params;
           "filter_r3":      filter_r3 = number(key, words[0]);
           "filter_c3":      filter_c3 = number(key, words[0]);
           "bias_start":     bias_start = number(key, words[0]);
+          "monitor_low_v":  monitor_low_v = number(key, words[0]);
+          "monitor_high_v": monitor_high_v = number(key, words[0]);
+          "monitor_delay":  monitor_delay = number(key, words[0]);
           default:          $fatal(1, "model parameters: unknown key %s", key);
         endcase
       end
@@ -194,7 +199,8 @@ package model_params;
       if (vco_tune_v[i] <= vco_tune_v[i - 1]) $fatal(1, "model parameters: vco_tune_v is not ascending");
     if (vdd <= 0 || vco_inductance <= 0 || filter_r1 <= 0 || filter_c1 <= 0 || filter_c2 <= 0 || filter_r3 <= 0
         || filter_c3 <= 0 || pump_up <= 0 || pump_down <= 0 || pump_offset < 0 || pump_overlap <= 0
-        || window_delay <= 0 || divider_delay <= 0 || bias_start < 0 || vco_start < 0 || pump_code_fit <= 0)
+        || window_delay <= 0 || divider_delay <= 0 || bias_start < 0 || vco_start < 0 || pump_code_fit <= 0
+        || monitor_low_v <= 0 || monitor_high_v <= monitor_low_v || monitor_high_v >= vdd || monitor_delay <= 0)
       $fatal(1, "model parameters: a value in %s is out of range", path);
     loaded = 1;
   endtask

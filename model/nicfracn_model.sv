@@ -19,7 +19,8 @@ module nicfracn_model #(
   output logic        lock_lost,
   input  logic        linear_pump,
   input  real         couple_amplitude,
-  input  logic        couple_fixed_instant
+  input  logic        couple_fixed_instant,
+  input  real         vco_drift
 );
 
   logic in_window, count_window, count_clear;
@@ -27,13 +28,13 @@ module nicfracn_model #(
   logic en_bias, en_vco, en_cp, offset_en, preset, div_hold;
   logic [4:0] band, ratio;
   logic [2:0] pump_code;
-  logic bias_ok, vco_on, ck, ps_out, div_clk, up, dn, current_event;
+  logic bias_ok, vco_on, ck, ps_out, div_clk, up, dn, current_event, tune_low, tune_high;
   real vtune, cp, current, phase, edge_time, frequency, div_shift;
 
   assign vco_on = en_vco && bias_ok;
 
   nicfracn_logic logic_top (
-    .rst_n, .ref_clk, .in_window, .count, .count_window, .count_clear,
+    .rst_n, .ref_clk, .in_window, .tune_low, .tune_high, .count, .count_window, .count_clear,
     .en_bias, .en_vco, .en_cp, .offset_en, .preset, .div_hold, .band, .pump_code,
     .div_clk, .ratio,
     .pclk, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
@@ -42,7 +43,7 @@ module nicfracn_model #(
 
   bias_rn bias (.en_bias, .bias_ok);
 
-  vco_rn vco (.en(vco_on), .band, .vtune, .ps_out, .ck, .phase, .edge_time, .frequency);
+  vco_rn vco (.en(vco_on), .band, .vtune, .drift(vco_drift), .ps_out, .ck, .phase, .edge_time, .frequency);
 
   coupling_rn coupling (.ck, .ref_clk, .phase, .edge_time, .frequency, .amplitude(couple_amplitude),
                         .fixed_instant(couple_fixed_instant), .div_shift);
@@ -55,6 +56,8 @@ module nicfracn_model #(
                     .up, .dn, .current, .current_event);
 
   lock_window_rn lock_window (.ref_clk, .div_clk, .up, .dn, .in_window);
+
+  vtune_monitor_rn monitor (.en(bias_ok), .vtune, .tune_low, .tune_high);
 
   loop_filter_rn loop_filter (.current, .current_event, .preset, .sample(ck), .vtune, .cp);
 

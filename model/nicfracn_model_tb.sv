@@ -14,7 +14,7 @@ module nicfracn_model_tb;
   logic [15:0] prdata, status = '0;
   logic pready, pslverr, lock, lock_lost;
   logic linear_pump = 1'b0, couple_fixed_instant = 1'b0;
-  real couple_amplitude = 0.0;
+  real couple_amplitude = 0.0, vco_drift = 0.0;
 
   nicfracn_model dut (.*);
 

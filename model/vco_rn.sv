@@ -5,6 +5,7 @@ module vco_rn (
   input  logic       en,
   input  logic [4:0] band,
   input  real        vtune,
+  input  real        drift,
   input  logic       ps_out,
   output logic       ck,
   output real        phase,
@@ -37,7 +38,7 @@ module vco_rn (
     edge_time = now();
     kick = 0.0;
     while (en) begin
-      frequency = tank_frequency(band, vtune);
+      frequency = tank_frequency(band, vtune) * (1.0 + drift);
       next_edge = edge_time + (0.5 - kick) / frequency;
       kick = 0.0;
       #(ns(next_edge - now()));

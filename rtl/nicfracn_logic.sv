@@ -14,6 +14,8 @@ module nicfracn_logic #(
   // Reference domain
   input  logic        ref_clk,
   input  logic        in_window,
+  input  logic        tune_low,
+  input  logic        tune_high,
   input  logic [11:0] count,
   output logic        count_window,
   output logic        count_clear,

@@ -13,15 +13,15 @@ module model_blocks_tb;
   real vco_vtune = 0.8;
   logic ck;
   real vco_phase, vco_edge_time, vco_frequency;
-  vco_rn vco (.en(vco_en), .band(vco_band), .vtune(vco_vtune), .ps_out(1'b0), .ck, .phase(vco_phase),
+  vco_rn vco (.en(vco_en), .band(vco_band), .vtune(vco_vtune), .drift(0.0), .ps_out(1'b0), .ck, .phase(vco_phase),
               .edge_time(vco_edge_time), .frequency(vco_frequency));
 
   // Two more oscillators, the second kicked by bench transitions
   logic still_ck, kicked_ck, kicks = 1'b0;
   real still_phase, still_edge, still_frequency, kicked_phase, kicked_edge, kicked_frequency;
-  vco_rn still (.en(vco_en), .band(vco_band), .vtune(vco_vtune), .ps_out(1'b0), .ck(still_ck), .phase(still_phase),
+  vco_rn still (.en(vco_en), .band(vco_band), .vtune(vco_vtune), .drift(0.0), .ps_out(1'b0), .ck(still_ck), .phase(still_phase),
                 .edge_time(still_edge), .frequency(still_frequency));
-  vco_rn kicked (.en(vco_en), .band(vco_band), .vtune(vco_vtune), .ps_out(kicks), .ck(kicked_ck),
+  vco_rn kicked (.en(vco_en), .band(vco_band), .vtune(vco_vtune), .drift(0.0), .ps_out(kicks), .ck(kicked_ck),
                  .phase(kicked_phase), .edge_time(kicked_edge), .frequency(kicked_frequency));
 
   // Divider on that oscillator

@@ -25,13 +25,15 @@ module logic_tb;
 
   nicfracn_model dut (
     .rst_n, .ref_clk, .pclk, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
-    .lock, .lock_lost, .linear_pump(1'b0), .couple_amplitude(0.0), .couple_fixed_instant(1'b0)
+    .lock, .lock_lost, .linear_pump(1'b0), .couple_amplitude(0.0), .couple_fixed_instant(1'b0),
+    .vco_drift(vco_drift)
   );
 
   string case_name, parameters_path;
   int failures = 0;
   real release_time = 0.0;
   real oscillator_shift = 0.0;
+  real vco_drift = 0.0;
 
   // Report one check
   task automatic check(input string what, input bit ok);

@@ -11,7 +11,7 @@ module reset_tb #(
 
   logic rst_n = 1'b0;
   logic ref_clk = 1'b0, div_clk = 1'b0, pclk = 1'b0;
-  logic in_window = 1'b0;
+  logic in_window = 1'b0, tune_low = 1'b0, tune_high = 1'b0;
   logic [11:0] count = '0;
   logic psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
   logic [3:0] paddr = '0;
