@@ -16,7 +16,8 @@ module loop_filter_rn (
   real a[3][3], b[3];
   real p0[3][3], p1[3][3], p2[3][3];
   real lambda1, lambda2;
-  real held_current, last_time;
+  real held_current, held_request, last_time;
+  localparam real MAX_STEP = 0.25e-9;
   logic held_preset;
 
   function automatic void product(input real left[3][3], input real right[3][3], output real result[3][3]);
@@ -61,11 +62,24 @@ module loop_filter_rn (
   endtask
 
   // Advance the state to the present time with the current held since the last event
+  // A long interval with the pump on is solved in short pieces, with the headroom checked after each piece as at an
+  // oscillator edge. Such an interval only comes while the oscillator is stopped, when no edge arrives to check it.
   task automatic advance();
-    real dt, e1, e2, y0[3], y1[3], y2[3];
+    real dt;
     dt = now() - last_time;
     last_time = now();
     if (dt <= 0.0) return;
+    while (held_request != 0.0 && !held_preset && dt > MAX_STEP) begin
+      step_interval(MAX_STEP);
+      dt -= MAX_STEP;
+      held_current = deliverable(held_request);
+    end
+    step_interval(dt);
+  endtask
+
+  // Solve one interval exactly
+  task automatic step_interval(input real dt);
+    real e1, e2, y0[3], y1[3], y2[3];
     if (held_preset) begin
       x[0] = vdd / 2.0;
       x[1] = vdd / 2.0;
@@ -85,12 +99,17 @@ module loop_filter_rn (
     end
 
     // Pump out of headroom
-    // The pump stops at a rail, which only a start-up pulse reaches. It is checked at every oscillator edge,
-    // so the pump output can overshoot a rail by at most half an oscillator period of current.
+    // The pump stops at a rail, which only a start-up pulse reaches. It is checked at every oscillator edge and
+    // after every piece of a long interval, so the pump output can overshoot a rail by at most MAX_STEP of current.
     if (x[1] < 0.0 || x[1] > vdd) begin
       x[1] = (x[1] < 0.0) ? 0.0 : vdd;
       held_current = 0.0;
     end
+
+    // Hold C1 and vtune inside the rails too
+    // They are fed only from the pump output through R1 and R3, so an overshoot of it must not carry over to them.
+    for (int i = 0; i < 3; i += 2)
+      if (x[i] < 0.0 || x[i] > vdd) x[i] = (x[i] < 0.0) ? 0.0 : vdd;
   endtask
 
   // Pump current that the output's headroom allows
@@ -104,6 +123,7 @@ module loop_filter_rn (
     setup();
     x = '{vdd / 2.0, vdd / 2.0, vdd / 2.0};
     held_current = 0.0;
+    held_request = 0.0;
     held_preset = 1'b1;
     last_time = now();
     vtune = x[2];
@@ -114,6 +134,7 @@ module loop_filter_rn (
   always @(current_event or preset or sample) begin
     if (loaded) begin
       advance();
+      held_request = current;
       held_current = deliverable(current);
       held_preset = preset;
       if (preset) begin

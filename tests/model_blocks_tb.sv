@@ -138,6 +138,15 @@ module model_blocks_tb;
       $display("filter %.15e %.15e %.15e", sample_time - 3100e-9, vtune, cp);
     end
 
+    // Filter: UP held for 3 us with no oscillator edge, as while the oscillator is stopped
+    filter_current = 300e-6;
+    filter_event = ~filter_event;
+    #3000;
+    filter_current = 0.0;
+    filter_event = ~filter_event;
+    #0.001;
+    $display("filter_rail %.15e %.15e", vtune, cp);
+
     // Coupling table, linear between points and periodic
     if ($value$plusargs("couple_wave=%s", coupling_path)) begin
       load_coupling(coupling_path);

@@ -139,6 +139,14 @@ def test_filter_matches_the_matrix_exponential(lines):
     assert samples[-1][1] < 0.6
 
 
+def test_filter_stops_at_the_rail_without_oscillator_edges(lines):
+    print("loop filter held at the rail over a long pump pulse")
+    vdd = measure.read_parameters(PARAMETERS)["vdd"]
+    (vtune, cp), = [[float(word) for word in row] for row in rows(lines, "filter_rail")]
+    assert vdd - 0.03 < cp <= vdd
+    assert vdd - 0.1 < vtune <= vdd
+
+
 def test_divider_hold_and_release(lines):
     print("divider hold and release")
     values = measure.read_parameters(PARAMETERS)
