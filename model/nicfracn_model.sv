@@ -70,4 +70,13 @@ module nicfracn_model #(
       assert (logic_top.state_code <= LAST_STATE)
       else $fatal(1, "nicfracn_model: sequencer state %0d outside its states at %0t", logic_top.state_code, $realtime);
 
+  // Sequencer out of LOCKED by the edge after one at which its detector was unlocked
+  logic detector_unlocked = 1'b0;
+  always @(posedge ref_clk) begin
+    if (rst_n && reset_seen && detector_unlocked)
+      assert (logic_top.control.state != 4'd6)
+      else $fatal(1, "nicfracn_model: sequencer LOCKED with its detector unlocked at %0t", $realtime);
+    detector_unlocked = !logic_top.control.detector_locked;
+  end
+
 endmodule

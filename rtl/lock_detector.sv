@@ -5,11 +5,12 @@ module lock_detector (
   input  logic       rst_n,
   input  logic       run,
   input  logic       in_window,
+  input  logic       tune_low,
+  input  logic       tune_high,
   input  logic [7:0] period_gray,
   input  logic [9:0] lock_count,
   input  logic [5:0] drop_count,
-  output logic       locked,
-  output logic       lost
+  output logic       locked
 );
 
   localparam logic [7:0] SLIP_CYCLES = 8'd100;
@@ -17,7 +18,7 @@ module lock_detector (
   logic [7:0] gray_meta, gray_sync;
   logic [7:0] periods, periods_start;
   logic [6:0] cycle;
-  logic slip_valid, slip_fail, window_end;
+  logic slip_valid, slip_fail, window_end, good;
   logic [9:0] streak;
   logic [5:0] misses;
 
@@ -58,31 +59,29 @@ module lock_detector (
       end
     end
 
-  // Count in-window cycles to lock, out-of-window cycles to drop it
+  // Take a cycle as good with the phase and vtune both inside their windows
+  assign good = in_window && !tune_low && !tune_high;
+
+  // Count good cycles to lock, misses to drop it
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       streak <= '0;
       misses <= '0;
       locked <= 1'b0;
-      lost   <= 1'b0;
+    end else if (!run) begin
+      streak <= '0;
+      misses <= '0;
+      locked <= 1'b0;
+    end else if (!locked) begin
+      if (!good || slip_fail)     streak <= '0;
+      else if (streak != 10'h3FF) streak <= streak + 10'd1;
+      if (good && !slip_fail && {1'b0, streak} + 11'd1 >= {1'b0, lock_count}) locked <= 1'b1;
     end else begin
-      lost <= 1'b0;
-      if (!run) begin
+      misses <= good ? '0 : (misses == 6'h3F ? misses : misses + 6'd1);
+      if (slip_fail || (!good && misses >= drop_count)) begin
+        locked <= 1'b0;
         streak <= '0;
         misses <= '0;
-        locked <= 1'b0;
-      end else if (!locked) begin
-        if (!in_window || slip_fail) streak <= '0;
-        else if (streak != 10'h3FF)  streak <= streak + 10'd1;
-        if (in_window && !slip_fail && {1'b0, streak} + 11'd1 >= {1'b0, lock_count}) locked <= 1'b1;
-      end else begin
-        misses <= in_window ? '0 : (misses == 6'h3F ? misses : misses + 6'd1);
-        if (slip_fail || (!in_window && misses >= drop_count)) begin
-          locked <= 1'b0;
-          lost   <= 1'b1;
-          streak <= '0;
-          misses <= '0;
-        end
       end
     end
 

@@ -63,9 +63,9 @@ module nicfracn_logic #(
   logic [1:0] ref_beat;
   logic [7:0] period_gray;
   logic [3:0] state_code;
-  logic sequencer_locked, cal_fail, loss_toggle;
+  logic sequencer_locked, cal_fail, loss_toggle, timeout_toggle;
   logic [3:0] status_state;
-  logic status_locked, status_cal_fail, status_loss;
+  logic status_locked, status_cal_fail, status_loss, status_timeout;
   logic [4:0] status_band;
   logic [2:0] status_pump;
 
@@ -113,6 +113,7 @@ module nicfracn_logic #(
     .sequencer_locked  (status_locked),
     .cal_fail          (status_cal_fail),
     .loss_toggle       (status_loss),
+    .timeout_toggle    (status_timeout),
     .chosen_band       (status_band),
     .chosen_pump       (status_pump),
     .ref_lost          (ref_lost),
@@ -148,6 +149,8 @@ module nicfracn_logic #(
     .set_ack        (set_ack_reference),
     .count          (count),
     .in_window      (in_window),
+    .tune_low       (tune_low),
+    .tune_high      (tune_high),
     .count_window   (count_window),
     .count_clear    (count_clear),
     .en_bias        (en_bias),
@@ -166,7 +169,8 @@ module nicfracn_logic #(
     .state_code     (state_code),
     .locked         (sequencer_locked),
     .cal_fail       (cal_fail),
-    .loss_toggle    (loss_toggle)
+    .loss_toggle    (loss_toggle),
+    .timeout_toggle (timeout_toggle)
   );
 
   // Modulator, ratio and reference monitor on the divider clock
@@ -199,13 +203,14 @@ module nicfracn_logic #(
   assign en_cp  = sequencer_en_cp && !ref_lost;
 
   // Status to pclk
-  bus_sync #(.WIDTH(15), .RESET({4'd0, 1'b0, 1'b0, 1'b0, RESET_BAND, RESET_PUMP})) status_transfer (
+  bus_sync #(.WIDTH(16), .RESET({4'd0, 1'b0, 1'b0, 1'b0, 1'b0, RESET_BAND, RESET_PUMP})) status_transfer (
     .src_clk   (ref_clk),
     .src_rst_n (rst_ref_n),
-    .src_data  ({state_code, sequencer_locked, cal_fail, loss_toggle, band, pump_code}),
+    .src_data  ({state_code, sequencer_locked, cal_fail, loss_toggle, timeout_toggle, band, pump_code}),
     .dst_clk   (pclk),
     .dst_rst_n (rst_pclk_n),
-    .dst_data  ({status_state, status_locked, status_cal_fail, status_loss, status_band, status_pump})
+    .dst_data  ({status_state, status_locked, status_cal_fail, status_loss, status_timeout, status_band,
+                 status_pump})
   );
 
 endmodule

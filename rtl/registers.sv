@@ -50,6 +50,7 @@ module registers #(
   input  logic        sequencer_locked,
   input  logic        cal_fail,
   input  logic        loss_toggle,
+  input  logic        timeout_toggle,
   input  logic [4:0]  chosen_band,
   input  logic [2:0]  chosen_pump,
   input  logic        ref_lost,
@@ -66,8 +67,8 @@ module registers #(
   logic [2:0] pump;
   logic [9:0] lock_count;
   logic [5:0] drop_count;
-  logic commit, cfg_error, pending;
-  logic ack_reference_sync, ack_divider_sync, ref_lost_sync, ref_lost_last, loss_last, stale;
+  logic commit, cfg_error, pending, lock_timeout;
+  logic ack_reference_sync, ack_divider_sync, ref_lost_sync, ref_lost_last, loss_last, timeout_last, stale;
   logic access, write, known, shadow, refused, legal;
 
   assign pready = 1'b1;
@@ -88,8 +89,10 @@ module registers #(
   assign pending = set_req != ack_reference_sync || set_req != ack_divider_sync;
 
   // Check the whole set
+  // A set with enable clear is refused because the divider domain acknowledges only while the oscillator
+  // runs, and a CTRL write cannot set enable again while the transfer is pending.
   assign legal = (frac_en ? nint >= 5'd19 && nint <= 5'd27 : nint >= 5'd16)
-                 && den >= 16'd2 && num < den && seed < den;
+                 && den >= 16'd2 && num < den && seed < den && lock_count >= 10'd100 && enable;
 
   // Shadow registers and commit
   always_ff @(posedge pclk or negedge rst_n)
@@ -110,19 +113,16 @@ module registers #(
       commit      <= 1'b0;
     end else begin
       commit <= 1'b0;
-      if (write && paddr == CTRL) begin
-        // Enable and auto_relock act even while a transfer is pending, so that a transfer that
-        // waits for the oscillator can always finish.
-        enable      <= pwdata[0];
-        auto_relock <= pwdata[3];
-        if (!pending) begin
-          frac_en    <= pwdata[1];
-          offset_en  <= pwdata[2];
-          band_force <= pwdata[4];
-          commit     <= pwdata[5];
-        end
-      end else if (write && !refused) begin
+      if (write && !refused) begin
         case (paddr)
+          CTRL: begin
+            enable      <= pwdata[0];
+            frac_en     <= pwdata[1];
+            offset_en   <= pwdata[2];
+            auto_relock <= pwdata[3];
+            band_force  <= pwdata[4];
+            commit      <= pwdata[5];
+          end
           NINT:    nint <= pwdata[4:0];
           NUM:     num  <= pwdata;
           DEN:     den  <= pwdata;
@@ -143,7 +143,7 @@ module registers #(
       set_num        <= RESET_FRAC_EN ? RESET_NUM : 16'd0;
       set_den        <= RESET_DEN;
       set_seed       <= RESET_SEED;
-      set_offset_en  <= RESET_OFFSET_EN;
+      set_offset_en  <= RESET_OFFSET_EN && RESET_FRAC_EN;
       set_band_force <= 1'b0;
       set_band       <= RESET_BAND;
       set_pump       <= RESET_PUMP;
@@ -157,7 +157,7 @@ module registers #(
         set_num        <= frac_en ? num : 16'd0;
         set_den        <= den;
         set_seed       <= seed;
-        set_offset_en  <= offset_en;
+        set_offset_en  <= offset_en && frac_en;
         set_band_force <= band_force;
         set_band       <= band;
         set_pump       <= pump;
@@ -182,6 +182,17 @@ module registers #(
       else if (write && paddr == STATUS && pwdata[1])                  lock_lost <= 1'b0;
     end
 
+  // Sticky ACQUIRE time-out, cleared by writing 1
+  always_ff @(posedge pclk or negedge rst_n)
+    if (!rst_n) begin
+      lock_timeout <= 1'b0;
+      timeout_last <= 1'b0;
+    end else begin
+      timeout_last <= timeout_toggle;
+      if (timeout_toggle != timeout_last)           lock_timeout <= 1'b1;
+      else if (write && paddr == STATUS && pwdata[6]) lock_timeout <= 1'b0;
+    end
+
   // Hold lock low after a lost reference until the sequencer reports that it has dropped lock
   // The sequencer's status crosses by its own handshake, which can still carry the lock of before the
   // stop for a few cycles after the divider domain has cleared ref_lost.
@@ -203,7 +214,8 @@ module registers #(
       BAND:    prdata = {11'd0, chosen_band};
       PUMP:    prdata = {13'd0, chosen_pump};
       LOCKCFG: prdata = {drop_count, lock_count};
-      STATUS:  prdata = {4'd0, state_code, 2'd0, pending, cfg_error, cal_fail, ref_lost_sync, lock_lost, lock};
+      STATUS:  prdata = {4'd0, state_code, 1'b0, lock_timeout, pending, cfg_error, cal_fail, ref_lost_sync, lock_lost,
+                         lock};
       default: prdata = '0;
     endcase
 

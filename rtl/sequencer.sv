@@ -13,7 +13,8 @@ module sequencer #(
   parameter int          BIAS_WAIT        = 200,
   parameter int          VCO_WAIT         = 100,
   parameter int          PREPARE_WAIT     = 16,
-  parameter int          HOLD_WAIT        = 4
+  parameter int          HOLD_WAIT        = 4,
+  parameter int          ACQUIRE_WAIT     = 4096
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -38,6 +39,8 @@ module sequencer #(
   // Analog side
   input  logic [11:0] count,
   input  logic        in_window,
+  input  logic        tune_low,
+  input  logic        tune_high,
   output logic        count_window,
   output logic        count_clear,
   output logic        en_bias,
@@ -60,7 +63,8 @@ module sequencer #(
   output logic [3:0]  state_code,
   output logic        locked,
   output logic        cal_fail,
-  output logic        loss_toggle
+  output logic        loss_toggle,
+  output logic        timeout_toggle
 );
 
   typedef enum logic [3:0] {
@@ -75,8 +79,12 @@ module sequencer #(
     REF_WAIT   = 4'd8
   } state_t;
 
+  localparam int ACQUIRE_BITS = $clog2(ACQUIRE_WAIT);
+
   state_t state;
   logic [7:0] timer;
+  logic [ACQUIRE_BITS-1:0] acquire_timer;
+  logic acquire_end;
   logic enable_sync, auto_relock_sync, set_req_sync, ref_lost_sync, take;
   logic [11:0] count_sync;
   logic [4:0] nint, forced_band, chosen_band, search_band;
@@ -86,7 +94,8 @@ module sequencer #(
   logic [9:0] lock_count;
   logic [5:0] drop_count;
   logic search_start, search_done, search_fail, search_run;
-  logic detector_locked, detector_lost;
+  logic in_window_sync, tune_low_sync, tune_high_sync;
+  logic detector_run, detector_locked;
   logic oscillator_on;
 
   // Synchronise control bits, the divider's flag and the counter
@@ -96,6 +105,13 @@ module sequencer #(
     .d({set_req, enable, auto_relock, ref_lost}),
     .q({set_req_sync, enable_sync, auto_relock_sync, ref_lost_sync}));
   synchroniser #(.WIDTH(12)) count_synchroniser (.clk(clk), .rst_n(rst_n), .d(count), .q(count_sync));
+
+  // Synchronise the lock window and the tuning monitor
+  // Each bit changes at the end of a pump pulse or when vtune crosses a comparator, at any phase of the
+  // reference once lock is being lost.
+  synchroniser #(.WIDTH(3)) window_synchroniser (.clk(clk), .rst_n(rst_n),
+    .d({in_window, tune_low, tune_high}),
+    .q({in_window_sync, tune_low_sync, tune_high_sync}));
 
   // Take a committed set when the request toggles
   assign take = set_req_sync != set_ack;
@@ -127,6 +143,7 @@ module sequencer #(
 
   // States
   assign oscillator_on = state != OFF && state != BIAS;
+  assign acquire_end = acquire_timer == ACQUIRE_BITS'(ACQUIRE_WAIT - 1);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -135,17 +152,21 @@ module sequencer #(
       search_start <= 1'b0;
       chosen_band  <= RESET_BAND;
       chosen_pump  <= RESET_PUMP;
-      cal_fail     <= 1'b0;
-      loss_toggle  <= 1'b0;
+      cal_fail       <= 1'b0;
+      loss_toggle    <= 1'b0;
+      timeout_toggle <= 1'b0;
+      acquire_timer  <= '0;
     end else begin
       search_start <= 1'b0;
       timer <= timer + 8'd1;
+      acquire_timer <= state == ACQUIRE && !acquire_end ? acquire_timer + 1'b1 : '0;
 
       if (!enable_sync) begin
         state <= OFF;
       end else if (oscillator_on && ref_lost_sync && state != REF_WAIT) begin
         // Hold the loop off until the reference is back
         state <= REF_WAIT;
+        if (state == LOCKED) loss_toggle <= ~loss_toggle;
       end else if (state != OFF && state != BIAS && state != OSCILLATOR && state != REF_WAIT && take) begin
         // Search again with the new set
         state        <= SEARCH;
@@ -194,10 +215,19 @@ module sequencer #(
             if (timer == 8'(PREPARE_WAIT - 1)) state <= ACQUIRE;
 
           ACQUIRE:
-            if (detector_locked) state <= LOCKED;
+            if (detector_locked) begin
+              state <= LOCKED;
+            end else if (acquire_end) begin
+              // Search again, or wait on with the flag set
+              timeout_toggle <= ~timeout_toggle;
+              if (auto_relock_sync) begin
+                state        <= SEARCH;
+                search_start <= 1'b1;
+              end
+            end
 
           LOCKED:
-            if (detector_lost) begin
+            if (!detector_locked) begin
               loss_toggle <= ~loss_toggle;
               if (auto_relock_sync) begin
                 state        <= SEARCH;
@@ -241,16 +271,19 @@ module sequencer #(
   );
 
   // Detect lock
+  assign detector_run = state == ACQUIRE || state == LOCKED;
+
   lock_detector detector (
     .clk         (clk),
     .rst_n       (rst_n),
-    .run         (state == ACQUIRE || state == LOCKED),
-    .in_window   (in_window),
+    .run         (detector_run),
+    .in_window   (in_window_sync),
+    .tune_low    (tune_low_sync),
+    .tune_high   (tune_high_sync),
     .period_gray (period_gray),
     .lock_count  (lock_count),
     .drop_count  (drop_count),
-    .locked      (detector_locked),
-    .lost        (detector_lost)
+    .locked      (detector_locked)
   );
 
   // Register the outputs of each state
