@@ -459,6 +459,14 @@ Logic
      - The sequencer's status crosses to pclk by its own handshake and still carried the lock of before the stop when
        the divider domain cleared ref_lost
      - The register side holds lock low after ref_lost until the status shows that the sequencer dropped lock
+   * - lock stayed high for 2000 cycles with the oscillator 16 MHz off, in a model run that split one capture of
+       in_window between the detector's flops
+     - in_window changes at the end of a pump pulse, at any phase of the reference once lock is being lost, and the
+       detector used it raw. Its locked flop took the new value and its one-cycle lost flag the old one, and the
+       sequencer left LOCKED only on that flag
+     - in_window, tune_low and tune_high pass two-flop synchronisers, and the sequencer leaves LOCKED at any edge at
+       which the detector is unlocked. The model stops on "sequencer LOCKED with its detector unlocked" one edge
+       after such a cycle
    * - The loop bench stopped with "d_cosim failed to load simulation binary" in its second run
      - The modulator libraries were rebuilt while the bench ran, and the build script removed the library's folder
        before building

@@ -147,15 +147,15 @@ module sequencer #(
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      state        <= OFF;
-      timer        <= '0;
-      search_start <= 1'b0;
-      chosen_band  <= RESET_BAND;
-      chosen_pump  <= RESET_PUMP;
+      state          <= OFF;
+      timer          <= '0;
+      acquire_timer  <= '0;
+      search_start   <= 1'b0;
+      chosen_band    <= RESET_BAND;
+      chosen_pump    <= RESET_PUMP;
       cal_fail       <= 1'b0;
       loss_toggle    <= 1'b0;
       timeout_toggle <= 1'b0;
-      acquire_timer  <= '0;
     end else begin
       search_start <= 1'b0;
       timer <= timer + 8'd1;

@@ -9,9 +9,9 @@ top is `nicfracn_logic` in rtl/nicfracn_logic.sv, synthesisable SystemVerilog wi
 |---|---|---|---|
 | nicfracn_logic | rtl/nicfracn_logic.sv | all | Top, reset synchronisers, gating of preset and en_cp by a lost reference |
 | registers | rtl/registers.sv | pclk | APB registers, commit check, holding register, status and sticky flags |
-| sequencer | rtl/sequencer.sv | reference | Start-up states, analog controls, PUMP table, relock |
+| sequencer | rtl/sequencer.sv | reference | Start-up states, analog controls, PUMP table, relock, ACQUIRE time-out |
 | band_search | rtl/band_search.sv | reference | Target 64 N, five binary steps and the neighbour step, cal_fail |
-| lock_detector | rtl/lock_detector.sv | reference | In-window count, slip check, loss of lock |
+| lock_detector | rtl/lock_detector.sv | reference | Count of good cycles, slip check, misses in lock |
 | divider_domain | rtl/divider_domain.sv | divider | Ratio set, modulator restart, forced ratio 24, period count, reference monitor |
 | mash111 | rtl/mash111.sv | divider | MASH 1-1-1 modulator (doc/modulator.md) |
 | bus_sync | rtl/bus_sync.sv | two | Bus crossing by request and acknowledge |
@@ -27,7 +27,8 @@ as the chip with its settings fixed at build time (doc/modulator.md).
 |---|---|---|---|
 | rst_n | in | async | Reset, active low, released synchronously in each domain |
 | ref_clk | in | reference | Reference after the kit buffer |
-| in_window | in | reference | Lock window bit, sampled on the rising edge of ref_clk |
+| in_window | in | async | Lock window bit, through a two-flop synchroniser on ref_clk |
+| tune_low, tune_high | in | async | Tuning monitor, vtune below or above the tuning window, through a two-flop synchroniser on ref_clk |
 | count[11:0] | in | prescaler | freq_counter value, read through a synchroniser 10 cycles after count_window falls |
 | count_window | out | reference | High for exactly 256 reference cycles in each search step |
 | count_clear | out | reference | Clears freq_counter, high for 4 cycles and low 1 cycle before the window |
@@ -52,7 +53,7 @@ Every register is 16 bits wide. A write to an address above 8 answers pslverr, a
 |---|---|---|---|---|
 | 0 | CTRL | 0 enable | 1 | Runs the sequencer. 0 turns every analog block off and closes the preset |
 | | | 1 frac_en | 1 | Fractional mode. With 0, K is taken as 0 |
-| | | 2 offset_en | 1 | Pump offset current, for fractional mode |
+| | | 2 offset_en | 1 | Pump offset current. It reaches the pump only with frac_en |
 | | | 3 auto_relock | 1 | A new search after a loss of lock |
 | | | 4 band_force | 0 | Skip the search and use BAND and PUMP |
 | | | 5 commit | 0 | Write 1 to check and apply the set. Reads 0 |
@@ -62,27 +63,34 @@ Every register is 16 bits wide. A write to an address above 8 answers pslverr, a
 | 4 | SEED | 15:0 | 15 | Start value of the third accumulator, below M |
 | 5 | BAND | 4:0 | 16 | Write: forced band. Read: the band on the output, the trial band during a search |
 | 6 | PUMP | 2:0 | 4 | Write: forced pump code. Read: the code on the output |
-| 7 | LOCKCFG | 9:0 | 640 | In-window reference cycles in a row to assert lock |
-| | | 15:10 | 4 | Out-of-window cycles in a row allowed before lock drops |
+| 7 | LOCKCFG | 9:0 | 640 | Good reference cycles in a row to assert lock, at least 100 |
+| | | 15:10 | 4 | Misses in a row allowed in lock. One more drops it |
 | 8 | STATUS | 0 locked | 0 | Same as the lock output |
 | | | 1 lock_lost | 0 | Sticky loss of lock or of the reference. Write 1 to clear |
 | | | 2 ref_lost | 0 | No reference edge in 8 divider periods, live |
 | | | 3 cal_fail | 0 | The last search ended more than half a band step plus two counts from the target |
 | | | 4 cfg_error | 0 | The last commit was refused. A legal commit clears it |
 | | | 5 pending | 0 | A committed set is on its way to the reference and divider domains |
+| | | 6 lock_timeout | 0 | Sticky, ACQUIRE ran 4096 reference cycles without lock. Write 1 to clear |
 | | | 11:8 state | 0 | Sequencer state (table below) |
 
 The registers at addresses 0 to 7 are shadows. Nothing that you write to them acts until you commit, except CTRL's
-enable and auto_relock, which act at once. A commit checks the whole set (Nint for the mode, K below M, M at least 2,
-seed below M). A legal set is copied into a holding register, which passes by request and acknowledge to the
-divider domain at its next edge and to the sequencer at its next reference edge. The modulator then restarts from
-its start state and a new search starts. The holding register is released only when both domains have
-acknowledged, and STATUS.pending shows the transfer. An illegal set is refused whole, cfg_error is set, and the
-running ratio is kept.
+enable and auto_relock, which act at once. A commit checks the whole set: Nint for the mode, K below M, M at least 2,
+seed below M, a lock count of at least 100, and enable set. A lock count below 100 would assert lock on fewer cycles
+than one slip check spans. A set with enable clear is refused because the divider domain takes a set only while the
+oscillator runs, so its transfer could not finish. A legal set is copied into a holding register, which passes by
+request and acknowledge to the divider domain at its next edge and to the sequencer at its next reference edge. The
+modulator then restarts from its start state and a new search starts. The holding register is released only when both
+domains have acknowledged, and STATUS.pending shows the transfer. An illegal set is refused whole, cfg_error is set,
+and the running ratio is kept.
 
-While a transfer is pending, a write to a shadow register answers pslverr and changes nothing. A CTRL write also
-answers pslverr then, but its enable and auto_relock bits still act. This is what lets you finish a transfer that
-waits for the oscillator, because the divider domain only takes a set while the oscillator runs.
+While a transfer is pending, a write to a shadow register answers pslverr and changes nothing, and CTRL is no
+exception (enable and auto_relock included). A transfer takes a few reference and divider cycles, so poll
+STATUS.pending before the next write.
+
+The committed offset_en is CTRL's offset_en and frac_en, so the pump's offset current is off in integer mode whatever
+you write. In integer mode the modulator does not move the divider edges, and the offset would only add static phase
+error.
 
 To move from one fraction to another, write NUM and DEN in either order and then commit. For example, 24.46 to 24.6
 is NUM = 60, DEN = 100 and CTRL = 0x002F.
@@ -98,8 +106,8 @@ The sequencer goes from OFF to BIAS one cycle after reset is released, with the 
 | 2 | OSCILLATOR | en_bias, en_vco | After 1 us |
 | 3 | SEARCH | Ratio forced to 24, trial bands | When the search ends, to PREPARE or CAL_FAIL |
 | 4 | PREPARE | Chosen band and PUMP code, ratio released, preset still closed, div_hold in the last 4 cycles | After 16 cycles |
-| 5 | ACQUIRE | Preset open, en_cp | When lock is detected |
-| 6 | LOCKED | As ACQUIRE, lock | On loss of lock, to SEARCH with auto_relock, else ACQUIRE |
+| 5 | ACQUIRE | Preset open, en_cp | When lock is detected. After 4096 cycles without it, to SEARCH with auto_relock |
+| 6 | LOCKED | As ACQUIRE, lock | When the detector is unlocked, to SEARCH with auto_relock, else ACQUIRE |
 | 7 | CAL_FAIL | Preset closed, pump off, cal_fail | On a commit |
 | 8 | REF_WAIT | Preset closed, pump off | When the reference is back, to SEARCH |
 
@@ -159,9 +167,28 @@ stays on 3'b100.
 
 ### Lock and loss of lock
 
-The lock detector runs in ACQUIRE and LOCKED. Lock is asserted after LOCKCFG[9:0] in-window cycles in a row, while
-a slip check finds exactly 100 divider periods in each 100 reference cycles. Once locked, an out-of-window run
-longer than LOCKCFG[15:10] or one failed slip check drops lock and sets lock_lost.
+The lock detector runs in ACQUIRE and LOCKED on three synchronised inputs: in_window from the lock window and
+tune_low and tune_high from the tuning monitor, which compares vtune with 0.25 and 0.75 of the supply. A cycle is
+good when in_window is set and neither monitor bit is. Lock is asserted after LOCKCFG[9:0] good cycles in a row,
+while a slip check finds exactly 100 divider periods in each 100 reference cycles. Once locked, every cycle that is
+not good is a miss, and LOCKCFG[15:10] + 1 misses in a row or one failed slip check unlock the detector.
+
+The monitor is there because the phase window alone can stay set for the whole lock count while acquisition holds
+vtune at a rail and the output is several hundred ppm off (doc/design_failures.rst, Model). In lock, it also drops
+lock when temperature drift takes vtune out of the window, so that with auto_relock a new search can find a
+better band.
+
+The sequencer leaves LOCKED at the first reference edge at which the detector is unlocked, whatever unlocked it, so
+that the lock output and the detector never disagree for more than one cycle. Leaving LOCKED toggles loss_toggle,
+which sets STATUS.lock_lost on the pclk side. With auto_relock the sequencer then searches again, and without it goes
+back to ACQUIRE, where the detector counts from zero. A lost reference also sets lock_lost when it takes the
+sequencer from LOCKED to REF_WAIT. A commit or a cleared enable leaves LOCKED without setting lock_lost, because you
+asked for it.
+
+ACQUIRE has a time-out of 4096 reference cycles (40.96 us, the sequencer's parameter ACQUIRE_WAIT). When it expires
+without lock, STATUS.lock_timeout is set, and with auto_relock the sequencer searches again. Without auto_relock the
+sequencer stays in ACQUIRE with the pump on and the time-out starts again. lock_timeout stays set until you write 1
+to bit 6 of STATUS.
 
 The reset count of 640 cycles is set by an oscillator that is 0.1 % off. Its phase drifts by 10 ps a reference
 cycle, and in the model at tt it stays in the window for at most 300 cycles in a row (bench logic, case
@@ -182,8 +209,9 @@ lock was dropped.
 |---|---|---|---|
 | async | each domain | rst_n | Reset synchroniser, asynchronous assertion |
 | pclk | reference | enable, auto_relock | Two-flop synchroniser |
+| async | reference | in_window, tune_low, tune_high | Two-flop synchroniser |
 | pclk | reference, divider | Committed set | Request toggle and holding register, one acknowledge from each domain |
-| reference | pclk | State, lock, cal_fail, loss toggle, band, pump code | Request and acknowledge (bus_sync) |
+| reference | pclk | State, lock, cal_fail, loss toggle, time-out toggle, band, pump code | Request and acknowledge (bus_sync) |
 | reference | divider | Search flag, lost-reference acknowledge | Two-flop synchroniser |
 | reference | divider | Reference count, 2 bits | Gray code, two-flop synchroniser |
 | divider | reference | Divider period count, 8 bits | Gray code, two-flop synchroniser whose first flop takes the falling ref_clk edge |
@@ -234,4 +262,4 @@ from the model, not from the schematic or a layout.
 tests/faults/logic_search_ratio.patch removes the forced ratio 24. With it, 16 of the 20 cases fail, 11 of them on the model's check that vtune stays inside the rails, after the search picked band 3.
 
 A generic Yosys synthesis (`yosys -p "read_slang rtl/*.sv without modulator_cosim.sv; synth -top nicfracn_logic"`)
-gives 637 flip-flops and 3080 cells with no latch.
+gives 660 flip-flops and 3174 cells with no latch (commit 6936640).
