@@ -16,7 +16,8 @@ MODEL_FOLDER = ROOT / "model"
 PARAMETERS = ROOT / "tests" / "cases" / "model_params_tt.txt"
 CASE_TIMEOUT_S = 600
 DESIGN_ASSERTION = re.compile(r"(loop_filter_rn: vtune .* outside the rails|divider_rn: ratio .* outside 16 to 31|"
-                              r"nicfracn_model: sequencer state .* outside its states)")
+                              r"nicfracn_model: sequencer state .* outside its states|"
+                              r"nicfracn_model: sequencer LOCKED with its detector unlocked)")
 
 # Prescaler period at the window-phase target, swept in eighths
 PRESCALER_PERIOD = 4 / 2.44e9
@@ -26,7 +27,10 @@ CASES = ([("lock_24p46", 0.0), ("integer_24", 0.0), ("fraction_23p41", 0.0), ("u
          + [("window_phase", step * PRESCALER_PERIOD / WINDOW_PHASES) for step in range(WINDOW_PHASES)]
          + [("search_after_modulator", 0.0), ("reference_stop", 0.0), ("num_then_den", 0.0),
             ("den_then_num", 0.0), ("illegal_sets", 0.0), ("pending_write", 0.0), ("stuck_fast", 0.0),
-            ("band_forced", 0.0)])
+            ("band_forced", 0.0)]
+         + [(name, 0.0) for name in ("lock_loss_search", "lock_loss_acquire", "slip_drop", "acquire_timeout_search",
+                                     "acquire_timeout_wait", "window_random", "false_lock", "drift_after_lock",
+                                     "offset_integer", "lockcfg_floor", "commit_disabled")])
 
 
 class BenchError(RuntimeError):
@@ -93,7 +97,7 @@ def judge(name, returncode, output):
     """A case passes only when it ran to its end and reported no failed check.
 
     A case that the model's own assertions stopped (vtune at a rail, a ratio outside the divider's range, the
-    sequencer outside its states) is a failed case, because the logic drove the loop there. Any other stop is a
+    sequencer outside its states or in LOCKED with its detector unlocked) is a failed case, because the logic drove the loop there. Any other stop is a
     run that did not finish.
     """
     failures = re.findall(rf"^case {re.escape(name)} failures = (\d+)\s*$", output, flags=re.MULTILINE)

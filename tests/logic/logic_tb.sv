@@ -14,7 +14,12 @@ module logic_tb;
   localparam logic [15:0] ENABLE = 16'h0001, FRAC_EN = 16'h0002, OFFSET_EN = 16'h0004,
                           AUTO_RELOCK = 16'h0008, COMMIT = 16'h0020;
   localparam int LOCKED_BIT = 0, LOCK_LOST_BIT = 1, REF_LOST_BIT = 2, CAL_FAIL_BIT = 3, CFG_ERROR_BIT = 4,
-                 PENDING_BIT = 5;
+                 PENDING_BIT = 5, LOCK_TIMEOUT_BIT = 6;
+  localparam logic [3:0] OFF_STATE = 4'd0, BIAS_STATE = 4'd1, SEARCH_STATE = 4'd3, ACQUIRE_STATE = 4'd5,
+                         LOCKED_STATE = 4'd6, CAL_FAIL_STATE = 4'd7;
+  localparam int ACQUIRE_WAIT = 4096;
+  localparam int RESET_LOCK_COUNT = 640;
+  localparam int RANDOM_SEED = 20261;
 
   logic rst_n = 1'b1, ref_clk = 1'b0, pclk = 1'b0;
   logic psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
@@ -155,6 +160,122 @@ module logic_tb;
   always @(posedge dut.dn) if (!dut.up) pulse_rise = now();
   always @(negedge dut.up or negedge dut.dn)
     if (start_cycles > 0 && !dut.up && !dut.dn && now() - pulse_rise > start_pulse) start_pulse = now() - pulse_rise;
+
+  // State that the sequencer went to on leaving LOCKED, and when
+  logic [3:0] last_state = '0, state_after_lock = '0;
+  real left_locked = -1.0;
+  bit locked_seen = 1'b0;
+  always @(dut.logic_top.state_code) begin
+    if (last_state == LOCKED_STATE && dut.logic_top.state_code != LOCKED_STATE) begin
+      state_after_lock = dut.logic_top.state_code;
+      left_locked = now();
+    end
+    if (dut.logic_top.state_code == LOCKED_STATE) locked_seen = 1'b1;
+    last_state = dut.logic_top.state_code;
+  end
+
+  // Time of the last fall and any rise of the lock output
+  real lock_fall = -1.0;
+  bit lock_rose = 1'b0;
+  always @(negedge lock) lock_fall = now();
+  always @(posedge lock) lock_rose = 1'b1;
+
+  // Offset current seen on the pump while it runs
+  bit offset_seen = 1'b0;
+  always @(posedge ref_clk) if (dut.en_cp && dut.offset_en) offset_seen = 1'b1;
+
+  function automatic string state_name(input logic [3:0] code);
+    case (code)
+      4'd0: return "OFF";
+      4'd1: return "BIAS";
+      4'd2: return "OSCILLATOR";
+      4'd3: return "SEARCH";
+      4'd4: return "PREPARE";
+      4'd5: return "ACQUIRE";
+      4'd6: return "LOCKED";
+      4'd7: return "CAL_FAIL";
+      4'd8: return "REF_WAIT";
+      default: return "unknown";
+    endcase
+  endfunction
+
+  // Wait for the sequencer to reach a state, up to a limit, returning the time taken or -1
+  task automatic wait_state(input logic [3:0] code, input real limit, output real taken);
+    real start;
+    start = now();
+    taken = -1.0;
+    while (now() - start < limit) begin
+      @(posedge ref_clk);
+      if (dut.logic_top.state_code == code) begin
+        taken = now() - start;
+        break;
+      end
+    end
+  endtask
+
+  // Wait for the sequencer to leave LOCKED, up to a limit
+  task automatic wait_leave_locked(input real limit, output real taken);
+    real start;
+    start = now();
+    taken = -1.0;
+    while (now() - start < limit) begin
+      @(posedge ref_clk);
+      if (dut.logic_top.state_code != LOCKED_STATE) begin
+        taken = now() - start;
+        break;
+      end
+    end
+    #1;
+  endtask
+
+  // Wait for the lock output to fall, up to a limit, sampled every 10 ns
+  task automatic wait_unlock(input real limit, output real taken);
+    real start;
+    start = now();
+    taken = -1.0;
+    while (now() - start < limit) begin
+      if (!lock) begin
+        taken = now() - start;
+        break;
+      end
+      #10;
+    end
+  endtask
+
+  // Poll STATUS until a bit is set, up to a limit
+  task automatic wait_status(input int bit_index, input real limit, output real taken);
+    real start;
+    logic [15:0] status;
+    start = now();
+    taken = -1.0;
+    while (now() - start < limit) begin
+      apb_read(STATUS, status);
+      if (status[bit_index]) begin
+        taken = now() - start;
+        break;
+      end
+      #50;
+    end
+  endtask
+
+  // Band next to the present one, for a move of one bank step
+  function automatic int next_band(input int code);
+    return code == 31 ? 30 : code + 1;
+  endfunction
+
+  // Fractional setting nearest a frequency, with M = 65535
+  task automatic nearest_setting(input real frequency, output int nint, output int num);
+    nint = int'($floor(frequency / REFERENCE_HZ));
+    num = int'($floor((frequency / REFERENCE_HZ - nint) * 65535 + 0.5));
+    if (num == 65535) begin
+      nint++;
+      num = 0;
+    end
+  endtask
+
+  function automatic bit inside_window(input real voltage);
+    return voltage >= monitor_low_v && voltage <= monitor_high_v;
+  endfunction
 
   task automatic forget_windows();
     for (int i = 0; i < 32; i++) window_seen[i] = 1'b0;
@@ -439,19 +560,19 @@ module logic_tb;
   endtask
 
   task automatic pending_write();
-    real taken;
+    real taken, committed;
     bit error;
-    logic [15:0] status, value;
+    logic [15:0] status, value, control;
     reset_and_release();
 
-    // Turn the sequencer off, then commit, so that the transfer waits for the oscillator
-    write_ok(CTRL, 16'h0000);
+    // Commit at once, so that the transfer waits in BIAS for the oscillator
     write_ok(NINT, 16'd24);
     write_ok(NUM, 16'd0);
-    #3000;
-    write_ok(CTRL, COMMIT);
+    write_ok(CTRL, ENABLE | AUTO_RELOCK | COMMIT);
+    committed = now();
     apb_read(STATUS, status);
-    check("transfer pending while the oscillator is off", status[PENDING_BIT] && !dut.en_vco);
+    check($sformatf("transfer pending in %s with the oscillator off", state_name(status[11:8])),
+          status[PENDING_BIT] && !dut.en_vco);
     apb_write(NUM, 16'd7, error);
     check("shadow write while pending answers pslverr", error);
     apb_read(NUM, value);
@@ -459,11 +580,22 @@ module logic_tb;
     apb_write(4'd9, 16'd1, error);
     check("unknown address answers pslverr", error);
 
-    // Enable acts even while pending, and the transfer then finishes
-    apb_write(CTRL, mode(0), error);
+    // A CTRL write while pending changes nothing, enable and auto_relock included
+    apb_write(CTRL, 16'h0000, error);
     check("CTRL write while pending answers pslverr", error);
+    apb_read(CTRL, control);
+    check($sformatf("CTRL unchanged by the refused write (%h)", control), control == (ENABLE | AUTO_RELOCK));
+    #500;
+    apb_read(STATUS, status);
+    check($sformatf("sequencer still running (%s), bias on", state_name(status[11:8])),
+          status[11:8] != OFF_STATE && dut.en_bias);
+
+    // The transfer then finishes with the oscillator, and lock follows
+    do apb_read(STATUS, status); while (status[PENDING_BIT] && now() - committed < 10e-6);
+    $display("info %s: transfer pending for %.2f us after the commit, in %s", case_name, (now() - committed) * 1e6,
+             state_name(status[11:8]));
     wait_lock(LOCK_BUDGET, taken);
-    check("lock within 40 us of the enable", taken > 0.0);
+    check("lock within 40 us of the commit", taken > 0.0);
     apb_read(STATUS, status);
     check("pending clear after the transfer", !status[PENDING_BIT]);
     check("integer mode taken", !dut.offset_en);
@@ -511,6 +643,417 @@ module logic_tb;
     release dut.band;
   endtask
 
+  task automatic lock_loss(input bit search_again);
+    real taken, drop, old_frequency, new_frequency, vtune, cycles, moved_at;
+    int code, moved;
+    bit held;
+    logic [15:0] status;
+    reset_and_release();
+    if (!search_again) write_ok(CTRL, ENABLE | FRAC_EN | OFFSET_EN);
+    wait_lock(LOCK_BUDGET, taken);
+    check("first lock within 40 us", taken > 0.0);
+    hold_lock(2e-6, held);
+    apb_read(STATUS, status);
+    check("lock held, lock_lost clear", held && !status[LOCK_LOST_BIT]);
+
+    // Move the oscillator one band with vtune held
+    code = int'(dut.band);
+    moved = next_band(code);
+    vtune = dut.vtune;
+    old_frequency = tank_frequency(code, vtune);
+    new_frequency = tank_frequency(moved, vtune);
+    $display("info %s: band %0d to %0d at %.4f V, %.4f to %.4f GHz, %.0f ppm, %.1f ps a reference cycle", case_name,
+             code, moved, vtune, old_frequency / 1e9, new_frequency / 1e9, (new_frequency / old_frequency - 1) * 1e6,
+             magnitude(1 / new_frequency - 1 / old_frequency) * 24.46 * 1e12);
+    forget_windows();
+    moved_at = now();
+    force dut.band = 5'(moved);
+    force dut.vtune = vtune;
+    wait_leave_locked(2e-6, drop);
+
+    // Let the loop go once the sequencer has left LOCKED
+    release dut.band;
+    release dut.vtune;
+    forget_windows();
+    $display("info %s: sequencer left LOCKED after %.0f ns (%.0f reference cycles), for %s", case_name, drop * 1e9,
+             drop * REFERENCE_HZ, state_name(state_after_lock));
+    check("sequencer left LOCKED", drop > 0.0);
+    wait_unlock(1e-6, taken);
+    check($sformatf("lock low within 1 us of the move (%.0f ns)", (lock_fall - moved_at) * 1e9),
+          !lock && lock_fall > moved_at && lock_fall - moved_at <= 1e-6);
+    apb_read(STATUS, status);
+    check("lock_lost set, ref_lost clear", lock_lost && status[LOCK_LOST_BIT] && !status[REF_LOST_BIT]);
+    if (search_again)
+      check($sformatf("SEARCH with auto_relock (%s)", state_name(state_after_lock)), state_after_lock == SEARCH_STATE);
+    else
+      check($sformatf("ACQUIRE without auto_relock (%s)", state_name(state_after_lock)),
+            state_after_lock == ACQUIRE_STATE);
+
+    // Relock
+    wait_lock(LOCK_BUDGET, taken);
+    $display("info %s: relock after %.2f us, band %0d, vtune %.4f V", case_name, taken * 1e6, dut.band, dut.vtune);
+    check("relock within 40 us of the drop", taken > 0.0);
+    if (search_again) check_search(24.46 * REFERENCE_HZ);
+    else check($sformatf("no search without auto_relock (%0d count windows), band %0d kept", windows, dut.band),
+               windows == 0 && int'(dut.band) == code);
+    hold_lock(5e-6, held);
+    check("lock held for 5 us after the relock", held);
+    cycles_over(1000, cycles);
+    $display("info %s: %.6f oscillator cycles a reference cycle", case_name, cycles / 1000);
+    check("mean ratio 24.46 after the relock", magnitude(cycles / 1000 - 24.46) < 24.46 * 1e-5);
+  endtask
+
+  task automatic slip_drop();
+    real taken, drop, old_frequency, new_frequency, vtune, offset_fraction, limit;
+    int code, moved;
+    bit held;
+    logic [15:0] status;
+    reset_and_release();
+    wait_lock(LOCK_BUDGET, taken);
+    check("first lock within 40 us", taken > 0.0);
+    hold_lock(2e-6, held);
+
+    // Hold in_window set so that only the slip check can drop lock
+    force dut.in_window = 1'b1;
+    #200;
+    code = int'(dut.band);
+    moved = next_band(code);
+    vtune = dut.vtune;
+    old_frequency = tank_frequency(code, vtune);
+    new_frequency = tank_frequency(moved, vtune);
+    offset_fraction = magnitude(new_frequency / old_frequency - 1);
+    limit = ($ceil(1 / (100 * offset_fraction)) + 2) * 100 / REFERENCE_HZ;
+    $display("info %s: band %0d to %0d at %.4f V (window %.3f to %.3f V), %.0f ppm, %.2f divider periods a slip window",
+             case_name, code, moved, vtune, monitor_low_v, monitor_high_v, (new_frequency / old_frequency - 1) * 1e6,
+             100 * offset_fraction);
+    check("vtune held inside the window", inside_window(vtune));
+    force dut.band = 5'(moved);
+    force dut.vtune = vtune;
+    wait_leave_locked(limit, drop);
+    release dut.band;
+    release dut.vtune;
+    release dut.in_window;
+    $display("info %s: sequencer left LOCKED after %.2f us against %.2f us, for %s", case_name, drop * 1e6,
+             limit * 1e6, state_name(state_after_lock));
+    check("drop by the slip check alone", drop > 0.0);
+    wait_unlock(1e-6, taken);
+    apb_read(STATUS, status);
+    check("lock low, lock_lost set", !lock && lock_lost && status[LOCK_LOST_BIT] && !status[REF_LOST_BIT]);
+    check($sformatf("SEARCH with auto_relock (%s)", state_name(state_after_lock)), state_after_lock == SEARCH_STATE);
+    wait_lock(LOCK_BUDGET, taken);
+    $display("info %s: relock after %.2f us, vtune %.4f V", case_name, taken * 1e6, dut.vtune);
+    check("relock within 40 us of the drop", taken > 0.0);
+  endtask
+
+  task automatic acquire_timeout(input bit search_again);
+    real taken, entered, first, second;
+    logic [15:0] status;
+    reset_and_release();
+    if (!search_again) write_ok(CTRL, ENABLE | FRAC_EN | OFFSET_EN);
+
+    // Keep the detector from ever counting a cycle
+    force dut.in_window = 1'b0;
+    wait_state(ACQUIRE_STATE, LOCK_BUDGET, taken);
+    check("ACQUIRE reached", taken > 0.0);
+    entered = now();
+    forget_windows();
+
+    if (search_again) begin
+      wait_state(SEARCH_STATE, 2 * ACQUIRE_WAIT / REFERENCE_HZ, taken);
+      $display("info %s: SEARCH %.0f reference cycles after ACQUIRE began, vtune %.4f V", case_name,
+               taken * REFERENCE_HZ, dut.vtune);
+      check($sformatf("time-out after %0d reference cycles", ACQUIRE_WAIT),
+            taken > 0.0 && magnitude(taken * REFERENCE_HZ - ACQUIRE_WAIT) <= 4);
+      apb_read(STATUS, status);
+      check("lock_timeout set, lock never asserted, lock_lost clear",
+            status[LOCK_TIMEOUT_BIT] && !lock_rose && !status[LOCK_LOST_BIT]);
+
+      // Let the window act again: the new search locks, and the flag stays until written
+      release dut.in_window;
+      wait_lock(LOCK_BUDGET, taken);
+      $display("info %s: lock %.2f us after the time-out, band %0d, vtune %.4f V", case_name, taken * 1e6, dut.band,
+               dut.vtune);
+      check("lock within 40 us of the time-out", taken > 0.0);
+      check_search(24.46 * REFERENCE_HZ);
+      apb_read(STATUS, status);
+      check("lock_timeout still set after the lock", status[LOCK_TIMEOUT_BIT]);
+    end else begin
+      wait_status(LOCK_TIMEOUT_BIT, 2 * ACQUIRE_WAIT / REFERENCE_HZ, taken);
+      first = now();
+      $display("info %s: lock_timeout %.0f reference cycles after ACQUIRE began, vtune %.4f V", case_name,
+               (first - entered) * REFERENCE_HZ, dut.vtune);
+      check($sformatf("time-out after %0d reference cycles", ACQUIRE_WAIT),
+            taken > 0.0 && magnitude((first - entered) * REFERENCE_HZ - ACQUIRE_WAIT) <= 30);
+      #2000;
+      check($sformatf("still in ACQUIRE without auto_relock (%s), no count window",
+                      state_name(dut.logic_top.state_code)),
+            dut.logic_top.state_code == ACQUIRE_STATE && windows == 0);
+
+      // Clear the flag; the time-out count has started again
+      write_ok(STATUS, 16'h0040);
+      apb_read(STATUS, status);
+      check("lock_timeout cleared by writing 1", !status[LOCK_TIMEOUT_BIT]);
+      wait_status(LOCK_TIMEOUT_BIT, 2 * ACQUIRE_WAIT / REFERENCE_HZ, taken);
+      second = now();
+      $display("info %s: lock_timeout again %.0f reference cycles after the first", case_name,
+               (second - first) * REFERENCE_HZ);
+      check("second time-out one ACQUIRE_WAIT after the first",
+            taken > 0.0 && magnitude((second - first) * REFERENCE_HZ - ACQUIRE_WAIT) <= 20);
+      check($sformatf("ACQUIRE kept (%s), lock never asserted", state_name(dut.logic_top.state_code)),
+            dut.logic_top.state_code == ACQUIRE_STATE && windows == 0 && !lock_rose);
+
+      // Lock from ACQUIRE once the window acts
+      release dut.in_window;
+      wait_lock(LOCK_BUDGET, taken);
+      $display("info %s: lock %.2f us after the window came back, vtune %.4f V", case_name, taken * 1e6, dut.vtune);
+      check("lock within 40 us without a search", taken > 0.0 && windows == 0);
+    end
+    write_ok(STATUS, 16'h0040);
+    apb_read(STATUS, status);
+    check("lock_timeout cleared by writing 1, lock kept", !status[LOCK_TIMEOUT_BIT] && status[LOCKED_BIT]);
+  endtask
+
+  task automatic window_random();
+    real taken, start, gap, edge_distance;
+    int toggles, near_edge;
+    bit value, held, cleared_lock;
+    logic [15:0] status;
+    reset_and_release();
+    wait_lock(LOCK_BUDGET, taken);
+    check("first lock within 40 us", taken > 0.0);
+    hold_lock(2e-6, held);
+
+    // Stop the oscillator and move in_window at random phases against the reference
+    // The pump current is held at zero too, because the model's filter only steps at oscillator edges and would
+    // integrate the detector's last pulse without bound.
+    void'($urandom(RANDOM_SEED));
+    $display("info %s: oscillator stopped at vtune %.4f V, in_window moved at random phases, seed %0d", case_name,
+             dut.vtune, RANDOM_SEED);
+    force dut.current = 0.0;
+    force dut.vco_on = 1'b0;
+    start = now();
+    value = 1'b1;
+    toggles = 0;
+    near_edge = 0;
+    while (now() - start < 10e-6) begin
+      gap = 1.0 + ($urandom % 40000) * 1e-3;
+      #(gap);
+      value = ~value;
+      force dut.in_window = value;
+      toggles++;
+      edge_distance = (now() * REFERENCE_HZ - 0.5 - $floor(now() * REFERENCE_HZ)) / REFERENCE_HZ;
+      if (magnitude(edge_distance) < 100e-12) near_edge++;
+    end
+    $display("info %s: %0d changes of in_window in 10 us, %0d of them within 100 ps of a reference edge", case_name,
+             toggles, near_edge);
+    $display("info %s: sequencer left LOCKED %.2f us after the stop, for %s", case_name,
+             (left_locked - start) * 1e6, state_name(state_after_lock));
+    apb_read(STATUS, status);
+    check($sformatf("lock low (%s)", state_name(status[11:8])), !lock && !status[LOCKED_BIT]);
+    check("lock_lost set, ref_lost clear", lock_lost && status[LOCK_LOST_BIT] && !status[REF_LOST_BIT]);
+
+    // Restart the oscillator and search again
+    release dut.in_window;
+    release dut.vco_on;
+    release dut.current;
+    #1000;
+    forget_windows();
+    write_ok(CTRL, mode(1) | COMMIT);
+    wait_lock(LOCK_BUDGET, taken);
+    $display("info %s: relock %.2f us after the commit, vtune %.4f V", case_name, taken * 1e6, dut.vtune);
+    check("relock within 40 us of the commit", taken > 0.0);
+  endtask
+
+  task automatic false_lock();
+    real taken, held_vtune, held_frequency, target, cycles, error_ppm, offset_fraction;
+    int code, nint, num;
+
+    // Target 400 ppm above the band held below the window
+    // The offset is made smaller where the window less the pump's overlap would not hold 1.2 lock counts at 400 ppm,
+    // so that the window alone always holds for the whole count.
+    code = vco_lock_band;
+    held_vtune = monitor_low_v / 2;
+    held_frequency = tank_frequency(code, held_vtune);
+    offset_fraction = (window_delay - pump_overlap) * REFERENCE_HZ / (1.2 * RESET_LOCK_COUNT);
+    if (offset_fraction > 400e-6) offset_fraction = 400e-6;
+    target = held_frequency * (1 + offset_fraction);
+    nearest_setting(target, nint, num);
+    $display("info %s: band %0d held at %.4f V (window from %.3f V), %.5f GHz, target %0d + %0d/65535", case_name,
+             code, held_vtune, monitor_low_v, held_frequency / 1e9, nint, num);
+    reset_and_release();
+    set_ratio(nint, num, 65535);
+    wait_state(ACQUIRE_STATE, LOCK_BUDGET, taken);
+    check("ACQUIRE reached", taken > 0.0);
+    force dut.band = 5'(code);
+    force dut.vtune = held_vtune;
+    cycles_over(1000, cycles);
+    error_ppm = (cycles / 1000 / (nint + num / 65535.0) - 1) * 1e6;
+    $display("info %s: %.6f oscillator cycles a reference cycle, %.0f ppm, %.2f ps a reference cycle", case_name,
+             cycles / 1000, error_ppm, magnitude(error_ppm) * 1e-6 * 1e12 / REFERENCE_HZ);
+    check($sformatf("oscillator runs %.0f ppm slow within 10 %%", offset_fraction * 1e6),
+          magnitude(error_ppm + offset_fraction * 1e6) < offset_fraction * 1e5);
+    longest_run = 0;
+    locked_seen = 1'b0;
+    lock_rose = 1'b0;
+    wait_lock(100e-6, taken);
+    $display("info %s: longest in-window run %0d cycles against LOCKCFG's %0d, tune_low %0b", case_name,
+             longest_run, dut.logic_top.control.lock_count, dut.tune_low);
+    check("window alone held for the whole lock count", longest_run >= int'(dut.logic_top.control.lock_count));
+    check("tune_low set", dut.tune_low && !dut.tune_high);
+    check("lock never asserted in 100 us", taken < 0.0 && !lock_rose && !locked_seen);
+    release dut.vtune;
+    release dut.band;
+  endtask
+
+  task automatic drift_after_lock();
+    real taken, drift_low, drift_high, drift_edge, edge_voltage, start, crossed, drop, vtune, low, high;
+    int code;
+    bit held;
+    logic [15:0] status;
+    reset_and_release();
+    wait_lock(LOCK_BUDGET, taken);
+    check("first lock within 40 us", taken > 0.0);
+    hold_lock(2e-6, held);
+
+    // Drift towards the nearer window edge, reaching it in 40 us
+    code = int'(dut.band);
+    drift_low = 24.46 * REFERENCE_HZ / tank_frequency(code, monitor_low_v) - 1;
+    drift_high = 24.46 * REFERENCE_HZ / tank_frequency(code, monitor_high_v) - 1;
+    drift_edge = magnitude(drift_low) < magnitude(drift_high) ? drift_low : drift_high;
+    edge_voltage = magnitude(drift_low) < magnitude(drift_high) ? monitor_low_v : monitor_high_v;
+    $display("info %s: band %0d locked at %.4f V, drift %.0f ppm to %.3f V and %.0f ppm to %.3f V", case_name, code,
+             dut.vtune, drift_low * 1e6, monitor_low_v, drift_high * 1e6, monitor_high_v);
+    start = now();
+    crossed = -1.0;
+    drop = -1.0;
+    while (now() - start < 80e-6 && drop < 0.0) begin
+      #10;
+      vco_drift = drift_edge * (now() - start) / 40e-6;
+      if (crossed < 0.0 && !inside_window(dut.vtune)) begin
+        crossed = now();
+        $display("info %s: vtune past %.3f V at drift %.0f ppm", case_name, edge_voltage, vco_drift * 1e6);
+      end
+      if (dut.logic_top.state_code != LOCKED_STATE) drop = now();
+    end
+    #1;
+    $display("info %s: sequencer left LOCKED at drift %.0f ppm, vtune %.4f V, %.0f ns after vtune left, for %s",
+             case_name, vco_drift * 1e6, dut.vtune, (drop - crossed) * 1e9, state_name(state_after_lock));
+    check("lock held until vtune left the window", crossed > 0.0 && drop >= crossed);
+    check("drop within 1 us of vtune leaving the window", crossed > 0.0 && drop > 0.0 && drop - crossed <= 1e-6);
+    wait_unlock(1e-6, taken);
+    apb_read(STATUS, status);
+    check("lock low, lock_lost set", !lock && lock_lost && status[LOCK_LOST_BIT]);
+    check($sformatf("SEARCH with auto_relock (%s)", state_name(state_after_lock)), state_after_lock == SEARCH_STATE);
+
+    // Relock with the drift held
+    forget_windows();
+    wait_lock(LOCK_BUDGET, taken);
+    check("relock within 40 us of the drop", taken > 0.0);
+    low = vdd;
+    high = 0.0;
+    repeat (200) begin
+      #10;
+      vtune = dut.vtune;
+      if (vtune < low) low = vtune;
+      if (vtune > high) high = vtune;
+    end
+    $display("info %s: relock after %.2f us in band %0d, vtune %.4f to %.4f V", case_name, taken * 1e6, dut.band,
+             low, high);
+    check($sformatf("new band (%0d), vtune back inside the window", dut.band),
+          int'(dut.band) != code && inside_window(low) && inside_window(high));
+  endtask
+
+  task automatic offset_integer();
+    real taken, cycles;
+    bit held;
+    logic [15:0] status, control;
+    reset_and_release();
+
+    // Integer mode with CTRL's offset_en set
+    write_ok(NINT, 16'd24);
+    write_ok(NUM, 16'd0);
+    write_ok(CTRL, ENABLE | AUTO_RELOCK | OFFSET_EN | COMMIT);
+    do apb_read(STATUS, status); while (status[PENDING_BIT]);
+    apb_read(CTRL, control);
+    offset_seen = 1'b0;
+    wait_lock(LOCK_BUDGET, taken);
+    $display("info %s: lock after %.2f us, vtune %.4f V, pump offset %.1f uA with offset_en on the pump", case_name,
+             taken * 1e6, dut.vtune, pump_offset * 1e6);
+    check("lock within 40 us of reset", taken > 0.0);
+    hold_lock(10e-6, held);
+    check("lock held for 10 us", held);
+    cycles_over(1000, cycles);
+    check($sformatf("mean ratio 24 (%.6f)", cycles / 1000), magnitude(cycles / 1000 - 24.0) < 24.0 * 1e-5);
+    check($sformatf("CTRL reads offset_en set, frac_en clear (%h)", control), control[2] && !control[1]);
+    check("offset current never on in integer mode", !offset_seen && !dut.offset_en);
+  endtask
+
+  task automatic lockcfg_floor();
+    real taken, cycles;
+    bit held;
+    logic [15:0] status;
+    reset_and_release();
+    wait_lock(LOCK_BUDGET, taken);
+    check("first lock within 40 us", taken > 0.0);
+
+    // A lock count of 99 is refused whole
+    forget_windows();
+    write_ok(LOCKCFG, 16'(4 << 10 | 99));
+    write_ok(CTRL, mode(1) | COMMIT);
+    apb_read(STATUS, status);
+    check("lock count 99 refused with cfg_error", status[CFG_ERROR_BIT] && !status[PENDING_BIT]);
+    hold_lock(5e-6, held);
+    cycles_over(1000, cycles);
+    $display("info %s: after the refused set %.6f oscillator cycles a reference cycle, lock count %0d", case_name,
+             cycles / 1000, dut.logic_top.control.lock_count);
+    check("lock held, no new search, lock count 640 kept",
+          held && windows == 0 && dut.logic_top.control.lock_count == 10'd640);
+
+    // A lock count of 100 is taken, and a new search locks with it
+    write_ok(LOCKCFG, 16'(4 << 10 | 100));
+    write_ok(CTRL, mode(1) | COMMIT);
+    apb_read(STATUS, status);
+    check("lock count 100 accepted", !status[CFG_ERROR_BIT]);
+    wait_lock(LOCK_BUDGET, taken);
+    $display("info %s: relock after %.2f us with lock count %0d, vtune %.4f V", case_name, taken * 1e6,
+             dut.logic_top.control.lock_count, dut.vtune);
+    check("relock within 40 us with lock count 100", taken > 0.0 && dut.logic_top.control.lock_count == 10'd100);
+    check_search(24.46 * REFERENCE_HZ);
+  endtask
+
+  task automatic commit_disabled();
+    real taken, cycles;
+    bit error;
+    logic [15:0] status;
+    reset_and_release();
+    wait_lock(LOCK_BUDGET, taken);
+    check("first lock within 40 us", taken > 0.0);
+
+    // A commit with enable clear is refused; enable itself acts
+    write_ok(NINT, 16'd24);
+    write_ok(NUM, 16'd0);
+    apb_write(CTRL, AUTO_RELOCK | COMMIT, error);
+    apb_read(STATUS, status);
+    check("commit with enable clear refused with cfg_error", !error && status[CFG_ERROR_BIT] && !status[PENDING_BIT]);
+    #1000;
+    apb_read(STATUS, status);
+    $display("info %s: %s after the write, vtune %.4f V", case_name, state_name(status[11:8]), dut.vtune);
+    check("sequencer off, lock low, preset closed, bias off",
+          status[11:8] == OFF_STATE && !lock && dut.preset && !dut.en_bias && !dut.en_cp);
+
+    // Enable again without a commit: the running set is kept
+    forget_windows();
+    write_ok(CTRL, mode(1));
+    wait_lock(LOCK_BUDGET, taken);
+    check("lock within 40 us of the enable", taken > 0.0);
+    check_search(24.46 * REFERENCE_HZ);
+    cycles_over(1000, cycles);
+    $display("info %s: %.6f oscillator cycles a reference cycle", case_name, cycles / 1000);
+    check("mean ratio 24.46 kept", magnitude(cycles / 1000 - 24.46) < 24.46 * 1e-5);
+    apb_read(STATUS, status);
+    check("cfg_error still set", status[CFG_ERROR_BIT]);
+  endtask
+
   initial begin
     if (!$value$plusargs("params=%s", parameters_path)) $fatal(1, "logic bench: +params=FILE missing");
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "logic bench: +case=NAME missing");
@@ -531,6 +1074,17 @@ module logic_tb;
       "pending_write":          pending_write();
       "stuck_fast":             stuck_fast();
       "band_forced":            band_forced();
+      "lock_loss_search":       lock_loss(1'b1);
+      "lock_loss_acquire":      lock_loss(1'b0);
+      "slip_drop":              slip_drop();
+      "acquire_timeout_search": acquire_timeout(1'b1);
+      "acquire_timeout_wait":   acquire_timeout(1'b0);
+      "window_random":          window_random();
+      "false_lock":             false_lock();
+      "drift_after_lock":       drift_after_lock();
+      "offset_integer":         offset_integer();
+      "lockcfg_floor":          lockcfg_floor();
+      "commit_disabled":        commit_disabled();
       default: $fatal(1, "logic bench: unknown case %s", case_name);
     endcase
     $display("case %s failures = %0d", case_name, failures);
