@@ -29,8 +29,8 @@ CASES = ([("lock_24p46", 0.0), ("integer_24", 0.0), ("fraction_23p41", 0.0), ("u
             ("den_then_num", 0.0), ("illegal_sets", 0.0), ("pending_write", 0.0), ("stuck_fast", 0.0),
             ("band_forced", 0.0)]
          + [(name, 0.0) for name in ("lock_loss_search", "lock_loss_acquire", "slip_drop", "acquire_timeout_search",
-                                     "acquire_timeout_wait", "window_random", "false_lock", "drift_after_lock",
-                                     "offset_integer", "lockcfg_floor", "commit_disabled")])
+                                     "acquire_timeout_wait", "window_random", "detector_split", "false_lock",
+                                     "drift_after_lock", "offset_integer", "lockcfg_floor", "commit_disabled")])
 
 
 class BenchError(RuntimeError):

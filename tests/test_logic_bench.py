@@ -62,3 +62,19 @@ def test_judge_fails_a_case_that_the_model_stopped_without_calling_it_unfinished
     assert "did not finish" not in reason
     other = "%Fatal: model parameters: cannot open nofile\n"
     assert logic.judge("lock", 1, other) == (False, "did not finish (exit 1)")
+
+
+def test_judge_fails_a_case_stopped_by_the_lock_assertion():
+    output = ("pass split: a\n[29845000000] %Fatal: nicfracn_model.sv:78: Assertion failed in logic_tb.dut: "
+              "nicfracn_model: sequencer LOCKED with its detector unlocked at 29845000000\n")
+    passed, reason = logic.judge("split", 1, output)
+    assert passed is False
+    assert "sequencer LOCKED with its detector unlocked" in reason
+    assert logic.judge("split", 0, "case split failures = 0\n") == (True, "")
+
+
+def test_cases_are_unique_and_include_the_drop_path():
+    names = [name for name, _ in logic.CASES if name != "window_phase"]
+    assert len(names) == len(set(names))
+    for name in ("lock_loss_search", "lock_loss_acquire", "slip_drop", "acquire_timeout_search", "false_lock"):
+        assert name in names

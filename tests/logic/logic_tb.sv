@@ -18,7 +18,6 @@ module logic_tb;
   localparam logic [3:0] OFF_STATE = 4'd0, BIAS_STATE = 4'd1, SEARCH_STATE = 4'd3, ACQUIRE_STATE = 4'd5,
                          LOCKED_STATE = 4'd6, CAL_FAIL_STATE = 4'd7;
   localparam int ACQUIRE_WAIT = 4096;
-  localparam int RESET_LOCK_COUNT = 640;
   localparam int RANDOM_SEED = 20261;
 
   logic rst_n = 1'b1, ref_clk = 1'b0, pclk = 1'b0;
@@ -764,6 +763,7 @@ module logic_tb;
                taken * REFERENCE_HZ, dut.vtune);
       check($sformatf("time-out after %0d reference cycles", ACQUIRE_WAIT),
             taken > 0.0 && magnitude(taken * REFERENCE_HZ - ACQUIRE_WAIT) <= 4);
+      wait_status(LOCK_TIMEOUT_BIT, 1e-6, taken);
       apb_read(STATUS, status);
       check("lock_timeout set, lock never asserted, lock_lost clear",
             status[LOCK_TIMEOUT_BIT] && !lock_rose && !status[LOCK_LOST_BIT]);
@@ -836,15 +836,16 @@ module logic_tb;
     toggles = 0;
     near_edge = 0;
     while (now() - start < 10e-6) begin
-      gap = 1.0 + ($urandom % 40000) * 1e-3;
-      #(gap);
+      // Change 1 to 4 cycles on, a quarter of the changes exactly on a rising edge, the rest at any picosecond
+      edge_distance = ($urandom % 4 == 0) ? 0.0 : ($urandom % 10000) * 1e-12;
+      gap = ($floor(now() * REFERENCE_HZ - 0.5) + 1.5 + $urandom % 4) / REFERENCE_HZ + edge_distance - now();
+      #(ns(gap));
       value = ~value;
       force dut.in_window = value;
       toggles++;
-      edge_distance = (now() * REFERENCE_HZ - 0.5 - $floor(now() * REFERENCE_HZ)) / REFERENCE_HZ;
-      if (magnitude(edge_distance) < 100e-12) near_edge++;
+      if (edge_distance < 100e-12 || edge_distance > 9.9e-9) near_edge++;
     end
-    $display("info %s: %0d changes of in_window in 10 us, %0d of them within 100 ps of a reference edge", case_name,
+    $display("info %s: %0d changes of in_window in 10 us, %0d of them within 100 ps of a rising reference edge", case_name,
              toggles, near_edge);
     $display("info %s: sequencer left LOCKED %.2f us after the stop, for %s", case_name,
              (left_locked - start) * 1e6, state_name(state_after_lock));
@@ -864,18 +865,44 @@ module logic_tb;
     check("relock within 40 us of the commit", taken > 0.0);
   endtask
 
+  task automatic detector_split();
+    real taken, moved_at;
+    bit held;
+    logic [15:0] status;
+    reset_and_release();
+    wait_lock(LOCK_BUDGET, taken);
+    check("first lock within 40 us", taken > 0.0);
+    hold_lock(2e-6, held);
+
+    // Report the detector unlocked for one cycle with no loss of lock, as a split capture of in_window did
+    $display("info %s: detector output held low for one reference cycle at vtune %.4f V", case_name, dut.vtune);
+    @(posedge ref_clk);
+    #1;
+    moved_at = now();
+    force dut.logic_top.control.detector_locked = 1'b0;
+    @(posedge ref_clk);
+    #1;
+    release dut.logic_top.control.detector_locked;
+    wait_unlock(1e-6, taken);
+    $display("info %s: sequencer went to %s, lock fell %.0f ns after the split", case_name,
+             state_name(state_after_lock), (lock_fall - moved_at) * 1e9);
+    apb_read(STATUS, status);
+    check("lock low within 1 us, lock_lost set", taken >= 0.0 && lock_lost && status[LOCK_LOST_BIT]);
+    check($sformatf("SEARCH with auto_relock (%s)", state_name(state_after_lock)), state_after_lock == SEARCH_STATE);
+    wait_lock(LOCK_BUDGET, taken);
+    $display("info %s: relock after %.2f us, vtune %.4f V", case_name, taken * 1e6, dut.vtune);
+    check("relock within 40 us", taken > 0.0);
+  endtask
+
   task automatic false_lock();
     real taken, held_vtune, held_frequency, target, cycles, error_ppm, offset_fraction;
     int code, nint, num;
 
     // Target 400 ppm above the band held below the window
-    // The offset is made smaller where the window less the pump's overlap would not hold 1.2 lock counts at 400 ppm,
-    // so that the window alone always holds for the whole count.
     code = vco_lock_band;
     held_vtune = monitor_low_v / 2;
     held_frequency = tank_frequency(code, held_vtune);
-    offset_fraction = (window_delay - pump_overlap) * REFERENCE_HZ / (1.2 * RESET_LOCK_COUNT);
-    if (offset_fraction > 400e-6) offset_fraction = 400e-6;
+    offset_fraction = 400e-6;
     target = held_frequency * (1 + offset_fraction);
     nearest_setting(target, nint, num);
     $display("info %s: band %0d held at %.4f V (window from %.3f V), %.5f GHz, target %0d + %0d/65535", case_name,
@@ -907,6 +934,7 @@ module logic_tb;
 
   task automatic drift_after_lock();
     real taken, drift_low, drift_high, drift_edge, edge_voltage, start, crossed, drop, vtune, low, high;
+    real gain_low, gain_high, outside_since, last_vtune;
     int code;
     bit held;
     logic [15:0] status;
@@ -915,31 +943,54 @@ module logic_tb;
     check("first lock within 40 us", taken > 0.0);
     hold_lock(2e-6, held);
 
-    // Drift towards the nearer window edge, reaching it in 40 us
+    // Drift towards the window edge where the oscillator's gain is larger, reaching it in 100 us
+    // The loop's bandwidth follows the gain, so at the flatter edge it can trail a ramp by more than the window
+    // and drop lock by misses before vtune gets there.
     code = int'(dut.band);
     drift_low = 24.46 * REFERENCE_HZ / tank_frequency(code, monitor_low_v) - 1;
     drift_high = 24.46 * REFERENCE_HZ / tank_frequency(code, monitor_high_v) - 1;
-    drift_edge = magnitude(drift_low) < magnitude(drift_high) ? drift_low : drift_high;
-    edge_voltage = magnitude(drift_low) < magnitude(drift_high) ? monitor_low_v : monitor_high_v;
-    $display("info %s: band %0d locked at %.4f V, drift %.0f ppm to %.3f V and %.0f ppm to %.3f V", case_name, code,
-             dut.vtune, drift_low * 1e6, monitor_low_v, drift_high * 1e6, monitor_high_v);
+    gain_low = (tank_frequency(code, monitor_low_v + 0.01) - tank_frequency(code, monitor_low_v - 0.01)) / 0.02;
+    gain_high = (tank_frequency(code, monitor_high_v + 0.01) - tank_frequency(code, monitor_high_v - 0.01)) / 0.02;
+    drift_edge = magnitude(gain_low) > magnitude(gain_high) ? drift_low : drift_high;
+    edge_voltage = magnitude(gain_low) > magnitude(gain_high) ? monitor_low_v : monitor_high_v;
+    $display("info %s: band %0d locked at %.4f V, drift %.0f ppm to %.3f V (%.1f MHz/V there), %.0f ppm to %.3f V (%.1f MHz/V)",
+             case_name, code, dut.vtune, drift_low * 1e6, monitor_low_v, magnitude(gain_low) / 1e6, drift_high * 1e6,
+             monitor_high_v, magnitude(gain_high) / 1e6);
+    // Ramp until the drop, noting where vtune first left the window and where it stayed outside
+    // vtune moves by about 20 mV within each reference cycle, so it leaves the window at its pump pulses first.
     start = now();
     crossed = -1.0;
+    outside_since = -1.0;
     drop = -1.0;
-    while (now() - start < 80e-6 && drop < 0.0) begin
-      #10;
-      vco_drift = drift_edge * (now() - start) / 40e-6;
-      if (crossed < 0.0 && !inside_window(dut.vtune)) begin
-        crossed = now();
-        $display("info %s: vtune past %.3f V at drift %.0f ppm", case_name, edge_voltage, vco_drift * 1e6);
-      end
+    low = vdd;
+    high = 0.0;
+    while (now() - start < 200e-6 && drop < 0.0) begin
+      #2;
       if (dut.logic_top.state_code != LOCKED_STATE) drop = now();
+      else begin
+        vtune = dut.vtune;
+        vco_drift = drift_edge * (now() - start) / 100e-6;
+        if (!inside_window(vtune)) begin
+          if (crossed < 0.0) begin
+            crossed = now();
+            $display("info %s: vtune first past %.3f V at drift %.0f ppm", case_name, edge_voltage, vco_drift * 1e6);
+          end
+          if (outside_since < 0.0) outside_since = now();
+        end else outside_since = -1.0;
+        if (crossed > 0.0) begin
+          if (vtune < low) low = vtune;
+          if (vtune > high) high = vtune;
+        end
+      end
     end
     #1;
-    $display("info %s: sequencer left LOCKED at drift %.0f ppm, vtune %.4f V, %.0f ns after vtune left, for %s",
-             case_name, vco_drift * 1e6, dut.vtune, (drop - crossed) * 1e9, state_name(state_after_lock));
-    check("lock held until vtune left the window", crossed > 0.0 && drop >= crossed);
-    check("drop within 1 us of vtune leaving the window", crossed > 0.0 && drop > 0.0 && drop - crossed <= 1e-6);
+    $display("info %s: sequencer left LOCKED at drift %.0f ppm, %.0f ns after vtune first left, vtune %.4f to %.4f V since, for %s",
+             case_name, vco_drift * 1e6, (drop - crossed) * 1e9, low, high, state_name(state_after_lock));
+    if (outside_since > 0.0)
+      $display("info %s: vtune outside for the last %.0f ns before the drop", case_name, (drop - outside_since) * 1e9);
+    check("lock held until vtune first left the window", crossed > 0.0 && drop >= crossed);
+    check("drop within 2 us of vtune first leaving the window", crossed > 0.0 && drop > 0.0 && drop - crossed <= 2e-6);
+    check("drop within 1 us of vtune staying outside", drop > 0.0 && (outside_since < 0.0 || drop - outside_since <= 1e-6));
     wait_unlock(1e-6, taken);
     apb_read(STATUS, status);
     check("lock low, lock_lost set", !lock && lock_lost && status[LOCK_LOST_BIT]);
@@ -1080,6 +1131,7 @@ module logic_tb;
       "acquire_timeout_search": acquire_timeout(1'b1);
       "acquire_timeout_wait":   acquire_timeout(1'b0);
       "window_random":          window_random();
+      "detector_split":         detector_split();
       "false_lock":             false_lock();
       "drift_after_lock":       drift_after_lock();
       "offset_integer":         offset_integer();
