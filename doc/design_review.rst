@@ -75,7 +75,10 @@ First review
      - moderate
      - A window cell in the PFD samples UP and DN with a delayed edge, one in-window bit a reference cycle.
      - lock_window cell. Bench pump prints the window delay, the longest reference lead read in window and its
-       margin over the lead in lock at each corner. Bench logic checks lock and loss of lock.
+       margin over the lead in lock at each corner. Bench logic checks lock in every case that locks, and loss of
+       lock with the reference running in lock_loss_search and lock_loss_acquire (misses after a move of one band),
+       slip_drop (the slip check alone) and drift_after_lock (the tuning monitor). reference_stop loses lock
+       through ref_lost only.
 
 Second review
 -------------
@@ -187,8 +190,8 @@ Fourth review
 -------------
 
 The fourth review read the calibrated loop as built, with a few of the benches' own decks rerun with more nodes
-saved. U6, U10 and the lock part of U11 concern the logic and are not repaired yet (``lock_frequency_check`` in
-``signoff/pending`` holds the false lock).
+saved. U6, U10 and the lock part of U11 concern the logic, and their rows name the cases of bench logic that cover
+them.
 
 .. list-table::
    :header-rows: 1
@@ -244,6 +247,19 @@ saved. U6, U10 and the lock part of U11 concern the logic and are not repaired y
        switches off while the pump is disabled, and all four switches are 16 um.
      - Bench pump judges static_phase_error at five levels from a quarter to three quarters of the supply over 10
        samples a corner, and prints each level's offset, the up/down mismatch and each source's stack margin.
+   * - U6
+     - in_window entered the reference domain unsynchronised, and the sequencer left LOCKED only on the detector's
+       lost pulse. A model run that split one capture (locked took the new value, lost the old) held lock for 2000
+       cycles with the oscillator 16 MHz off.
+     - serious
+     - A two-flop synchroniser on in_window and on the monitor bits (crossing table of ``doc/logic.md``). The
+       sequencer leaves LOCKED whenever its detector is not locked. The model asserts that LOCKED follows a locked
+       detector within one reference edge.
+     - Bench logic: window_random (oscillator stopped, in_window changed at random phases, a quarter of the changes
+       on the reference edge) and detector_split (the detector unlocked for one cycle with nothing else changed,
+       which the assertion stops on the logic before the fix). Every case runs under the assertion, and
+       ``benches/logic.py`` counts a case that it stops as failed (row logic_bench). A simulation cannot split a
+       capture itself, so window_random also passes on the logic before the fix.
    * - U7
      - frac_spur read -59.388 dBc with no coupling, with the wire estimate and with 50 ps, because the forward
        coupling moves every retimed edge alike, and the row had left the pending list on the wire estimate.
@@ -267,6 +283,21 @@ saved. U6, U10 and the lock part of U11 concern the logic and are not repaired y
      - Every pump deck runs on the bias cell with each output on its real consumer, and ref_spur takes the gain at
        the band nearest 2.446 GHz at each corner.
      - Bench pump (lock_band and the gains either side of half the supply) at every corner and in every sample.
+   * - U10
+     - No case of bench logic lost lock with the reference running, so the drop path (misses, the slip drop, LOCKED
+       to SEARCH or ACQUIRE, loss_toggle) never ran. ACQUIRE had no time-out, offset_en stayed on in integer mode,
+       LOCKCFG was never checked, and a CTRL write while pending answered pslverr yet changed enable.
+     - moderate
+     - ACQUIRE times out after 4096 reference cycles, sets STATUS.lock_timeout and searches again with auto_relock.
+       offset_en acts in fractional mode only. A commit refuses a lock count below 100 and a set with enable clear,
+       and a CTRL write while pending changes nothing.
+     - Bench logic (row logic_bench): lock_loss_search and lock_loss_acquire (one band moved with vtune held, lock
+       low within 1 us, lock_lost, SEARCH or ACQUIRE, relock), slip_drop, acquire_timeout_search,
+       acquire_timeout_wait, offset_integer, lockcfg_floor, commit_disabled and pending_write.
+       ``tests/faults/logic_loss_toggle.patch`` fails 6 of the new cases, each on its lock_lost check, and none of
+       the cases before them. The bench
+       still runs on the hand-written parameters of ``tests/cases/model_params_tt.txt``, until the file that
+       ``scripts/logic_params.py`` writes from a fit at tt is committed.
    * - U11
      - lock_time and phase_margin were judged at N = 24.46 only, and the model's tuning table was flat beyond 0.3
        and 0.7 of the supply, where acquisition can take vtune.
@@ -275,4 +306,15 @@ saved. U6, U10 and the lock part of U11 concern the logic and are not repaired y
        from rail to rail with more points where the curve bends.
      - Bench model prints the worst lock time and least margin with their ratios and a table by ratio at every
        corner. The false lock that the range shows is ``lock_frequency_check`` in ``signoff/pending``.
+   * - U11 (lock)
+     - The 3.6 ns window held a 4 ps-a-cycle drift for the whole lock count, so lock asserted at ff_cold with vtune
+       at 0 V and the output 414 ppm slow. The slip check only sees errors near 1 %.
+     - serious
+     - A tuning monitor compares vtune with both window edges. The detector counts a cycle towards lock only with
+       vtune inside, and in lock a cycle with vtune outside is a miss, so drift that takes vtune out starts a new
+       search.
+     - Bench logic: false_lock (band held at half the monitor's low edge, 400 ppm slow, the window alone holding
+       for longer than the lock count, no lock in 100 us) and drift_after_lock (vco_drift ramped after lock until
+       vtune leaves the window, drop, lock_lost, a new search and relock with vtune inside). The frequency error at
+       lock over the ratio sweep is bench model's row lock_frequency.
 

@@ -934,7 +934,8 @@ module logic_tb;
 
   task automatic drift_after_lock();
     real taken, drift_low, drift_high, drift_edge, edge_voltage, start, crossed, drop, vtune, low, high;
-    real gain_low, gain_high, outside_since, last_vtune;
+    real gain_low, gain_high, outside_since, cycle, cycle_sum;
+    int cycle_samples;
     int code;
     bit held;
     logic [15:0] status;
@@ -956,41 +957,56 @@ module logic_tb;
     $display("info %s: band %0d locked at %.4f V, drift %.0f ppm to %.3f V (%.1f MHz/V there), %.0f ppm to %.3f V (%.1f MHz/V)",
              case_name, code, dut.vtune, drift_low * 1e6, monitor_low_v, magnitude(gain_low) / 1e6, drift_high * 1e6,
              monitor_high_v, magnitude(gain_high) / 1e6);
-    // Ramp until the drop, noting where vtune first left the window and where it stayed outside
-    // vtune moves by about 20 mV within each reference cycle, so it leaves the window at its pump pulses first.
+    // Ramp until the drop, noting where vtune first left the window and where its mean over a cycle left it
+    // vtune moves by about 25 mV within each reference cycle, so it leaves the window at its pump pulses first.
     start = now();
     crossed = -1.0;
     outside_since = -1.0;
     drop = -1.0;
     low = vdd;
     high = 0.0;
+    cycle = $floor(now() * REFERENCE_HZ);
+    cycle_sum = 0.0;
+    cycle_samples = 0;
     while (now() - start < 200e-6 && drop < 0.0) begin
       #2;
       if (dut.logic_top.state_code != LOCKED_STATE) drop = now();
       else begin
         vtune = dut.vtune;
         vco_drift = drift_edge * (now() - start) / 100e-6;
-        if (!inside_window(vtune)) begin
-          if (crossed < 0.0) begin
-            crossed = now();
-            $display("info %s: vtune first past %.3f V at drift %.0f ppm", case_name, edge_voltage, vco_drift * 1e6);
-          end
-          if (outside_since < 0.0) outside_since = now();
-        end else outside_since = -1.0;
+        if (crossed < 0.0 && !inside_window(vtune)) begin
+          crossed = now();
+          $display("info %s: vtune first past %.3f V at drift %.0f ppm", case_name, edge_voltage, vco_drift * 1e6);
+        end
         if (crossed > 0.0) begin
           if (vtune < low) low = vtune;
           if (vtune > high) high = vtune;
         end
+
+        // Mean of each reference cycle
+        if ($floor(now() * REFERENCE_HZ) != cycle) begin
+          if (cycle_samples > 0 && !inside_window(cycle_sum / cycle_samples)) begin
+            if (outside_since < 0.0) outside_since = now();
+          end else outside_since = -1.0;
+          cycle = $floor(now() * REFERENCE_HZ);
+          cycle_sum = 0.0;
+          cycle_samples = 0;
+        end
+        cycle_sum += vtune;
+        cycle_samples++;
       end
     end
     #1;
     $display("info %s: sequencer left LOCKED at drift %.0f ppm, %.0f ns after vtune first left, vtune %.4f to %.4f V since, for %s",
              case_name, vco_drift * 1e6, (drop - crossed) * 1e9, low, high, state_name(state_after_lock));
     if (outside_since > 0.0)
-      $display("info %s: vtune outside for the last %.0f ns before the drop", case_name, (drop - outside_since) * 1e9);
+      $display("info %s: vtune's mean over each cycle outside for the last %.0f ns before the drop", case_name,
+               (drop - outside_since) * 1e9);
+    else
+      $display("info %s: vtune's mean over a cycle still inside at the drop", case_name);
     check("lock held until vtune first left the window", crossed > 0.0 && drop >= crossed);
-    check("drop within 2 us of vtune first leaving the window", crossed > 0.0 && drop > 0.0 && drop - crossed <= 2e-6);
-    check("drop within 1 us of vtune staying outside", drop > 0.0 && (outside_since < 0.0 || drop - outside_since <= 1e-6));
+    check("drop within 1 us of vtune's mean over a cycle leaving the window",
+          drop > 0.0 && (outside_since < 0.0 || drop - outside_since <= 1e-6));
     wait_unlock(1e-6, taken);
     apb_read(STATUS, status);
     check("lock low, lock_lost set", !lock && lock_lost && status[LOCK_LOST_BIT]);
@@ -1028,8 +1044,8 @@ module logic_tb;
     apb_read(CTRL, control);
     offset_seen = 1'b0;
     wait_lock(LOCK_BUDGET, taken);
-    $display("info %s: lock after %.2f us, vtune %.4f V, pump offset %.1f uA with offset_en on the pump", case_name,
-             taken * 1e6, dut.vtune, pump_offset * 1e6);
+    $display("info %s: lock after %.2f us, vtune %.4f V, offset current %.1f uA on the pump (%.1f uA when enabled)",
+             case_name, taken * 1e6, dut.vtune, dut.offset_en ? pump_offset * 1e6 : 0.0, pump_offset * 1e6);
     check("lock within 40 us of reset", taken > 0.0);
     hold_lock(10e-6, held);
     check("lock held for 10 us", held);

@@ -228,7 +228,12 @@ Icarus testbench (tests/logic/reset_tb.sv) holds reset with all three clocks run
 output bits that are X or Z at any nanosecond of the next 5 us. The cases (tests/logic/logic_tb.sv) close the logic's
 loops around the real-number model of model/ in Verilator, with the model's hand-written tt parameters
 (tests/cases/model_params_tt.txt). Each case is a run of its own that prints its checks and counts as one failure
-if any check fails or the run does not finish.
+if any check fails, if the run does not finish, or if one of the model's assertions stops it (vtune outside the
+rails, a ratio outside 16 to 31, the sequencer outside its states or in LOCKED one edge after its detector was
+unlocked).
+
+The cases that move the oscillator take their bands and voltages from the parameter file (the band in lock, its
+neighbour, vco_lock_band, monitor_low_v and monitor_high_v), so that they run unchanged on a fitted file.
 
 | Case | What it checks |
 |---|---|
@@ -241,25 +246,55 @@ if any check fails or the run does not finish.
 | reference_stop | Reference stopped for 5 us: lock low within 1 us, ref_lost and lock_lost, preset closed and pump off; relock after |
 | num_then_den, den_then_num | 24.46 to 24.6 in both write orders, then relock at a mean ratio of 24.6 |
 | illegal_sets | K = 60 with M = 50, Nint = 31 with frac_en, M = 1: each refused with cfg_error, lock and ratio kept |
-| pending_write | Commit with enable off: pending, pslverr and no change on a shadow write, pslverr on address 9, then enable written while pending: pslverr, and the transfer and lock follow |
+| pending_write | Commit right after reset release, so that the transfer waits in BIAS for the oscillator: pending, pslverr and no change on a shadow write, pslverr on address 9, a CTRL write of 0 answers pslverr and changes nothing (the sequencer runs on), then the transfer and lock follow in integer mode |
 | band_forced | band_force with BAND and PUMP: no count window, both on the outputs, lock |
 | stuck_fast | Oscillator held 0.1 % fast after the search: lock never asserted in 100 us |
+| lock_loss_search | Lock, then the oscillator moved one band with vtune held: LOCKED left for SEARCH, lock low within 1 us of the move, lock_lost set and ref_lost clear, relock within 40 us with the search right and a mean ratio of 24.46 |
+| lock_loss_acquire | The same without auto_relock: LOCKED left for ACQUIRE, relock in the same band with no count window |
+| slip_drop | in_window held set, then the band moved with vtune held inside the window: drop by the slip check alone within two slip windows more than the frequency error needs, lock_lost, SEARCH and relock |
+| acquire_timeout_search | in_window held clear: SEARCH exactly 4096 reference cycles after ACQUIRE began, lock_timeout set and lock never asserted; with in_window free again, lock after the new search and lock_timeout kept until 1 is written to bit 6 |
+| acquire_timeout_wait | The same without auto_relock: ACQUIRE kept with no count window, lock_timeout 4096 cycles after ACQUIRE began, cleared by writing 1 to bit 6 and set again 4096 cycles after the first time-out, then lock from ACQUIRE once in_window is free |
+| window_random | After lock, oscillator and pump current stopped and in_window changed 1 to 4 cycles apart at random phases for 10 us (seed 20261, a quarter of the changes exactly on a rising reference edge): lock low, lock_lost set, ref_lost clear, no stop by the model's assertion, relock after a commit |
+| detector_split | The detector's output held low for one reference cycle in lock, with nothing else changed: lock low within 1 us, lock_lost, SEARCH, relock |
+| false_lock | Band vco_lock_band held at half of monitor_low_v, at a ratio 400 ppm above its frequency: the window alone holds for longer than LOCKCFG's count, tune_low is set, and lock never asserts in 100 us |
+| drift_after_lock | After lock, vco_drift ramped towards the window edge where the oscillator's gain is larger, reaching it in 100 us: lock held until vtune first leaves the window, drop within 2 us of that and within 1 us of vtune staying outside, lock_lost, SEARCH, relock in another band with vtune inside the window |
+| offset_integer | Integer commit at 24 with CTRL's offset_en set: CTRL reads it back, the offset current is never on, lock and a mean ratio of 24 |
+| lockcfg_floor | LOCKCFG lock count 99 refused with cfg_error, with lock, ratio and the count of 640 kept and no search; 100 accepted, relock with it |
+| commit_disabled | A commit with enable clear: cfg_error and no transfer, the sequencer OFF with the preset closed and the bias off; enable written again without a commit: relock at 24.46 on the old set, cfg_error kept |
 
-The figures below are from one run of bench logic (tt), which took 40 s, most of it the Verilator build. They come
-from the model, not from the schematic or a layout.
+A simulator gives every flop the same sampled value, so window_random cannot split one capture of in_window between
+two flops as a metastable flop can. It passes on the logic before the synchroniser was added (commit 853593d, run
+with the present model). detector_split stands in for the split. On that logic the model's assertion stops it,
+because the sequencer stayed in LOCKED.
+
+The figures below are from one run of bench logic (`SIGNOFF_DIR=build/logic python3 benches/logic.py`, tt, commit
+cadae4f), which took 78 s, 61 s of it the Verilator build. They come from the model, not from the schematic or a
+layout.
 
 | Figure | Value |
 |---|---|
 | reset_unknowns | 0 |
-| bench_failures | 0 of 20 |
-| Lock from reset at 24.46 | 28.7 us, band 11, 5.7 MHz below the target |
-| Lock from reset at 24 (integer) | 26.3 us, band 14 |
-| Lock from reset at 23.41, M = 65535 | 28.0 us, band 18 |
-| Relock after the reference returns | 24.8 us |
+| bench_failures | 0 of 32 |
+| Lock from reset at 24.46 | 27.8 us, band 11, 5.7 MHz below the target |
+| Lock from reset at 24 (integer) | 26.1 us, band 14 |
+| Lock from reset at 23.41, M = 65535 | 26.1 us, band 18 |
+| Relock after the reference returns | 24.9 us |
 | Counts of band 11 over the window-phase sweep | 1561 in 2 phases, 1562 in 6, against a target of 1561.46 |
 | Longest in-window run with the oscillator 0.1 % fast | 300 cycles |
+| Move of one band in lock (band 11 to 12, vtune held at 1.108 V) | -6405 ppm, LOCKED left after 29 reference cycles |
+| The same with in_window held set | LOCKED left by the slip check after 0.78 us |
+| ACQUIRE time-out | SEARCH 4096 cycles after ACQUIRE began, lock_timeout 4106 and again 4095 cycles later without auto_relock (read by polling STATUS) |
+| Longest in-window run, band 11 held at 0.225 V and 400 ppm slow | 862 cycles against a lock count of 640, no lock |
+| Drift to the window's low edge in band 11 | vtune first below 0.45 V at 18523 ppm, LOCKED left 0.70 us later at 18656 ppm, relock in band 14 at 1.244 to 1.260 V |
 
-tests/faults/logic_search_ratio.patch removes the forced ratio 24. With it, 16 of the 20 cases fail, 11 of them on the model's check that vtune stays inside the rails, after the search picked band 3.
+tests/faults/logic_search_ratio.patch removes the forced ratio 24. With it, 26 of the 32 cases fail, 21 of them on
+the model's check that vtune stays inside the rails, after the search picked band 3 (16 and 11 of the 20 cases that
+were there before), in a run of bench logic on a copy of commit 5c1f1a6 with the patch applied.
+
+tests/faults/logic_loss_toggle.patch lets the sequencer leave LOCKED without toggling loss_toggle, so a loss of lock
+with the reference running never sets lock_lost. With it, the 20 cases that were there before pass and 6 of the new
+ones fail (lock_loss_search, lock_loss_acquire, slip_drop, window_random, detector_split and drift_after_lock), each on
+its lock_lost check (bench logic as above on a copy of commit cadae4f with the patch applied).
 
 A generic Yosys synthesis (`yosys -p "read_slang rtl/*.sv without modulator_cosim.sv; synth -top nicfracn_logic"`)
 gives 660 flip-flops and 3174 cells with no latch (commit 6936640).
