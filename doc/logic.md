@@ -268,7 +268,7 @@ with the present model). detector_split stands in for the split. On that logic t
 because the sequencer stayed in LOCKED.
 
 The figures below are from one run of bench logic (`SIGNOFF_DIR=build/logic python3 benches/logic.py`, tt, commit
-cadae4f), which took 78 s, 61 s of it the Verilator build. They come from the model, not from the schematic or a
+4b7512a), which took 71 s, 52 s of it the Verilator build. They come from the model, not from the schematic or a
 layout.
 
 | Figure | Value |
@@ -289,12 +289,12 @@ layout.
 
 tests/faults/logic_search_ratio.patch removes the forced ratio 24. With it, 26 of the 32 cases fail, 21 of them on
 the model's check that vtune stays inside the rails, after the search picked band 3 (16 and 11 of the 20 cases that
-were there before), in a run of bench logic on a copy of commit 5c1f1a6 with the patch applied.
+were there before), in a run of bench logic on a copy of commit 4b7512a with the patch applied.
 
 tests/faults/logic_loss_toggle.patch lets the sequencer leave LOCKED without toggling loss_toggle, so a loss of lock
 with the reference running never sets lock_lost. With it, the 20 cases that were there before pass and 6 of the new
 ones fail (lock_loss_search, lock_loss_acquire, slip_drop, window_random, detector_split and drift_after_lock), each on
-its lock_lost check (bench logic as above on a copy of commit cadae4f with the patch applied).
+its lock_lost check (bench logic as above on a copy of commit 4b7512a with the patch applied).
 
 A generic Yosys synthesis (`yosys -p "read_slang rtl/*.sv without modulator_cosim.sv; synth -top nicfracn_logic"`)
 gives 660 flip-flops and 3174 cells with no latch (commit 6936640).
