@@ -467,6 +467,21 @@ Logic
      - in_window, tune_low and tune_high pass two-flop synchronisers, and the sequencer leaves LOCKED at any edge at
        which the detector is unlocked. The model stops on "sequencer LOCKED with its detector unlocked" one edge
        after such a cycle
+   * - On the logic before the tuning monitor (rtl/ of commit 853593d), bench logic's false_lock case locked with
+       band 11 held at 0.225 V and the output 400 ppm slow, and drift_after_lock kept lock for 11.6 us after vtune
+       passed 1.35 V, until vtune reached 1.66 V
+     - The detector counted in-window cycles alone, and the window held this drift for 650 cycles against a lock
+       count of 640. In lock only window misses and the slip check could drop it
+     - The detector takes a cycle as good only with both monitor bits clear, and in lock a monitor bit is a miss.
+       false_lock then sees 862 in-window cycles in a row and no lock, and drift_after_lock drops lock 0.7 us after
+       vtune first leaves the window
+   * - On the same logic, ACQUIRE waited for ever with in_window clear, integer mode kept the offset current, and a
+       lock count of 99 and a commit with enable clear were taken. A CTRL write of 0 while a transfer waited in BIAS
+       answered pslverr yet turned the sequencer off, so the transfer was still pending 10 us later
+     - None of these rules was in the logic, and no case of bench logic tried them
+     - The ACQUIRE time-out with STATUS.lock_timeout, offset_en in fractional mode only, and the commit and pending
+       rules of doc/logic.md. acquire_timeout_search, acquire_timeout_wait, offset_integer, lockcfg_floor,
+       commit_disabled and pending_write check them
    * - The loop bench stopped with "d_cosim failed to load simulation binary" in its second run
      - The modulator libraries were rebuilt while the bench ran, and the build script removed the library's folder
        before building
