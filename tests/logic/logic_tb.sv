@@ -768,7 +768,7 @@ module logic_tb;
       check("lock_timeout set, lock never asserted, lock_lost clear",
             status[LOCK_TIMEOUT_BIT] && !lock_rose && !status[LOCK_LOST_BIT]);
 
-      // Let the window act again: the new search locks, and the flag stays until written
+      // Let the window act again, so that the new search locks with the flag still set
       release dut.in_window;
       wait_lock(LOCK_BUDGET, taken);
       $display("info %s: lock %.2f us after the time-out, band %0d, vtune %.4f V", case_name, taken * 1e6, dut.band,
@@ -789,7 +789,7 @@ module logic_tb;
                       state_name(dut.logic_top.state_code)),
             dut.logic_top.state_code == ACQUIRE_STATE && windows == 0);
 
-      // Clear the flag; the time-out count has started again
+      // Clear the flag, whose time-out count has started again
       write_ok(STATUS, 16'h0040);
       apb_read(STATUS, status);
       check("lock_timeout cleared by writing 1", !status[LOCK_TIMEOUT_BIT]);
@@ -1096,7 +1096,7 @@ module logic_tb;
     wait_lock(LOCK_BUDGET, taken);
     check("first lock within 40 us", taken > 0.0);
 
-    // A commit with enable clear is refused; enable itself acts
+    // Refuse a commit with enable clear, while enable itself acts
     write_ok(NINT, 16'd24);
     write_ok(NUM, 16'd0);
     apb_write(CTRL, AUTO_RELOCK | COMMIT, error);
@@ -1108,7 +1108,7 @@ module logic_tb;
     check("sequencer off, lock low, preset closed, bias off",
           status[11:8] == OFF_STATE && !lock && dut.preset && !dut.en_bias && !dut.en_cp);
 
-    // Enable again without a commit: the running set is kept
+    // Enable again without a commit, keeping the running set
     forget_windows();
     write_ok(CTRL, mode(1));
     wait_lock(LOCK_BUDGET, taken);
