@@ -233,7 +233,7 @@ rails, a ratio outside 16 to 31, the sequencer outside its states or in LOCKED o
 unlocked).
 
 The cases that move the oscillator take their bands and voltages from the parameter file (the band in lock, its
-neighbour, vco_lock_band, monitor_low_v and monitor_high_v), so that they run unchanged on a fitted file.
+neighbour, vco_lock_band, monitor_low_v and monitor_high_v), so that a fitted file needs no change to them.
 
 | Case | What it checks |
 |---|---|
