@@ -824,12 +824,9 @@ module logic_tb;
     hold_lock(2e-6, held);
 
     // Stop the oscillator and move in_window at random phases against the reference
-    // The pump current is held at zero too, because the model's filter only steps at oscillator edges and would
-    // integrate the detector's last pulse without bound.
     void'($urandom(RANDOM_SEED));
     $display("info %s: oscillator stopped at vtune %.4f V, in_window moved at random phases, seed %0d", case_name,
              dut.vtune, RANDOM_SEED);
-    force dut.current = 0.0;
     force dut.vco_on = 1'b0;
     start = now();
     value = 1'b1;
@@ -856,7 +853,6 @@ module logic_tb;
     // Restart the oscillator and search again
     release dut.in_window;
     release dut.vco_on;
-    release dut.current;
     #1000;
     forget_windows();
     write_ok(CTRL, mode(1) | COMMIT);
