@@ -208,7 +208,7 @@ them.
      - serious
      - Each off plate is tied to its own tank node by an NMOS a unit, so it rides on the tank's common mode (about
        0.65 to 0.75 V), and an on plate is pulled to ground. Local inverters a bit drive the switches and ties.
-     - Bench vco prints the largest |Vgs|, |Vgd| and |Vds| of every 1.8 V device of the core, bank and varactor, the
+     - Bench vco prints the largest \|Vgs\|, \|Vgd\| and \|Vds\| of every 1.8 V device of the core, bank and varactor, the
        junction voltages and the largest voltage across a varactor, over the last 8 cycles in bands 0 and 31 at both
        window ends, as rows vco_mos_vgs, vco_mos_vgd, vco_mos_vds (at most 1.95 V) and vco_varactor_voltage (at most
        2.0 V) at every corner. The buffer's output NMOS, outside these rows, reads 1.954 V at ff_cold
