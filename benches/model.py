@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Real-number model bench"""
 import argparse
+import datetime
 import re
 import subprocess
 import sys
@@ -113,6 +114,17 @@ def reverse_kicks(fit_folder, parameters, frequency):
           f"{amplitude:.3f} V, tank {capacitance * 1e12:.3f} pF: kicks {kicks[0] * 2e6 * np.pi:+.2f} and "
           f"{kicks[1] * 2e6 * np.pi:+.2f} urad", flush=True)
     return kicks
+
+
+def source_state():
+    """Commit that the bench runs from, and whether tracked files differ from it."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True)
+        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                                capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError):
+        return "source not a git work tree"
+    return f"source commit {commit.stdout.strip()}" + (" with uncommitted changes" if status.stdout.strip() else "")
 
 
 def build(workdir):
@@ -265,7 +277,7 @@ def run_many(model, parameters, workdir, jobs):
 
 
 def at_ratio(records, setting, period, parameters, name):
-    """Lock time, lock point, margin and lock entry of one run from reset."""
+    """Lock time, lock point, margin, lock entry and frequency error in lock of one run from reset."""
     nint, num, den = setting
     ratio = nint + num / den
     figures = {"ratio": ratio, "setting": setting, "period": period}
@@ -274,6 +286,9 @@ def at_ratio(records, setting, period, parameters, name):
     figures["entry_error"], entry = model_measure.lock_entry_error(records["phase_cycles"], records["lock"], ratio,
                                                                     period)
     figures["entry_vtune"] = float(records["vtune"][entry])
+    figures["lock_frequency_error"], worst = model_measure.lock_frequency_error(records["phase_cycles"],
+                                                                                records["lock"], ratio, period)
+    figures["lock_frequency_start"] = float(records["t_ref"][worst])
     band, code, vtune = lock_point(records, name)
     margin, crossover, bandwidth, gain = margin_at(parameters, band, code, vtune, ratio)
     figures.update(band=band, code=code, vtune=vtune, gain=gain, margin=margin, crossover=crossover,
@@ -300,7 +315,9 @@ def main():
         workdir = environment["dir"]
         parameters_path = workdir / "model_parameters.txt"
         fit_folder = workdir
-        print(f"model bench at {environment['corner']}: fitting the blocks", flush=True)
+        started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+        print(f"model bench at {environment['corner']}, {source_state()}, started {started}", flush=True)
+        print("fitting the blocks", flush=True)
         builder = ThreadPoolExecutor(max_workers=1)
         build_job = builder.submit(build, workdir)
         try:
@@ -360,7 +377,8 @@ def main():
 
     # Lock time and margin over the range, each at the lock point that the search and the loop pick
     print("range of N, M = 20 (24.46 as 23/50)", flush=True)
-    print("  N      K/M    period  lock us  entry ppm  entry V  band  code  vtune V  MHz/V   margin deg", flush=True)
+    print("  N      K/M    period  lock us  entry ppm  entry V  locked ppm  at us  band  code  vtune V  MHz/V   "
+          "margin deg", flush=True)
     results = {"24.46": at_ratio(full, MAIN_SETTING, MODULATOR_PERIOD, parameters, "n24p46")}
     for label, setting in settings.items():
         results[label] = at_ratio(records[f"n{label.replace('.', 'p')}"], setting, modulator_period(setting),
@@ -368,7 +386,9 @@ def main():
     for label, figures in sorted(results.items()):
         _, k, m = figures["setting"]
         print(f"  {label}  {k:>2}/{m:<3}  {figures['period']:>6}  {figures['lock_time'] * 1e6:7.2f}  "
-              f"{figures['entry_error'] * 1e6:+9.1f}  {figures['entry_vtune']:7.3f}  {figures['band']:>4}  "
+              f"{figures['entry_error'] * 1e6:+9.1f}  {figures['entry_vtune']:7.3f}  "
+              f"{figures['lock_frequency_error'] * 1e6:+10.2f}  {figures['lock_frequency_start'] * 1e6:5.2f}  "
+              f"{figures['band']:>4}  "
               f"{figures['code']:>4}  {figures['vtune']:7.3f}  {figures['gain'] / 1e6:6.1f}  "
               f"{figures['margin']:8.2f}", flush=True)
     def across(key, magnitude=False):
@@ -377,6 +397,7 @@ def main():
     slowest, worst_lock = model_measure.most(across("lock_time"))
     weakest, margin = model_measure.least(across("margin"))
     farthest, entry_error = model_measure.most(across("entry_error", magnitude=True))
+    unsteady, lock_frequency_error = model_measure.most(across("lock_frequency_error", magnitude=True))
     _, crossover, bandwidth, gain = margin_at(parameters, band, code, vtune, ratio)
     linear_residual = loop_linear.from_parameters(parameters, gain, ratio, code).residual_pct()
 
@@ -407,6 +428,9 @@ def main():
     print(f"frequency_settled_us = {settle_time * 1e6:.2f}")
     print(f"lock_entry_error_ppm = {entry_error * 1e6:.2f}")
     print(f"lock_entry_error_at_n = {farthest}")
+    print(f"lock_frequency_error_ppm = {lock_frequency_error * 1e6:.3f}")
+    print(f"lock_frequency_error_at_n = {unsteady}")
+    print(f"lock_frequency_error_start_us = {results[unsteady]['lock_frequency_start'] * 1e6:.2f}")
     print(f"phase_margin_deg = {margin:.2f}")
     print(f"phase_margin_at_n = {weakest}")
     print(f"phase_margin_n24p46_deg = {results['24.46']['margin']:.2f}")

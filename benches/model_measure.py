@@ -181,6 +181,30 @@ def lock_entry_error(phase_cycles, lock, ratio, window):
     return float(error[0]), first
 
 
+def lock_frequency_error(phase_cycles, lock, ratio, window):
+    """Largest frequency error over every window of `window` reference cycles that starts at or after the cycle
+    where lock first asserts, as a signed fraction, with the cycle where that window starts.
+
+    Every window to the end of the run counts, whether lock stays asserted or not.
+    """
+    lock = np.asarray(lock) > 0.5
+    phase_cycles = np.asarray(phase_cycles, dtype=float)
+    if phase_cycles.ndim != 1 or phase_cycles.shape != lock.shape:
+        raise MeasurementError("lock frequency: phase and lock differ in length")
+    if not np.all(np.isfinite(phase_cycles)):
+        raise MeasurementError("lock frequency: a phase is not finite")
+    asserted = np.flatnonzero(lock)
+    if asserted.size == 0:
+        raise MeasurementError("lock never asserts")
+    first = int(asserted[0])
+    if phase_cycles.size - 1 - first < window:
+        raise MeasurementError(f"lock asserts at cycle {first}, too late for one window of {window} cycles "
+                               "before the end of the run")
+    error = frequency_error(phase_cycles[first:], ratio, window)
+    worst = int(np.argmax(np.abs(error)))
+    return float(error[worst]), first + worst
+
+
 def ratio_setting(ratio, modulus):
     """Nint, K and M for a ratio that is a whole number of 1/modulus, K = 0 for an integer ratio."""
     if not (isinstance(modulus, int) and 2 <= modulus <= 0xFFFF):

@@ -156,6 +156,74 @@ def test_lock_entry_error_at_the_first_assertion():
         measure.lock_entry_error(phase, np.ones_like(lock), RATIO, 100)
 
 
+def _segments(errors, lock_from, cycles=2000):
+    """Phase at each reference edge with a frequency error over each (first, last, error) span of cycles."""
+    steps = np.full(cycles - 1, RATIO)
+    for first, last, error in errors:
+        steps[first:last] *= 1 + error
+    phase = np.concatenate(([0.0], np.cumsum(steps)))
+    return phase, (np.arange(cycles) >= lock_from).astype(float)
+
+
+def test_lock_frequency_error_of_known_records():
+    print("frequency error after lock asserts")
+    phase, lock = _segments([(0, 300, 80e-6)], lock_from=100)
+    error, start = measure.lock_frequency_error(phase, lock, RATIO, 100)
+    assert error == pytest.approx(80e-6, rel=1e-6) and start == 100
+
+    # Half of the first window still runs 80 ppm off
+    phase, lock = _segments([(0, 300, 80e-6)], lock_from=250)
+    error, start = measure.lock_frequency_error(phase, lock, RATIO, 100)
+    assert error == pytest.approx(40e-6, rel=1e-6) and start == 250
+
+    # An error that ends before lock asserts does not count
+    phase, lock = _segments([(0, 300, 1e-3)], lock_from=400)
+    assert abs(measure.lock_frequency_error(phase, lock, RATIO, 100)[0]) < 1e-12
+
+    # A loss of frequency long after lock counts, with its sign
+    phase, lock = _segments([(0, 300, 1e-3), (1500, 1700, -60e-6)], lock_from=400)
+    error, start = measure.lock_frequency_error(phase, lock, RATIO, 100)
+    assert error == pytest.approx(-60e-6, rel=1e-6) and start == 1500
+
+    # The last window that fits counts too
+    phase, lock = _segments([(1899, 1999, 25e-6)], lock_from=1000)
+    error, start = measure.lock_frequency_error(phase, lock, RATIO, 100)
+    assert error == pytest.approx(25e-6, rel=1e-6) and start == 1899
+
+
+def test_lock_frequency_error_picks_the_worst_in_both_orders():
+    print("largest frequency error after lock, two spans")
+    phase, lock = _segments([(500, 700, 30e-6), (1200, 1400, -50e-6)], lock_from=200)
+    assert measure.lock_frequency_error(phase, lock, RATIO, 100) == pytest.approx((-50e-6, 1200), rel=1e-6)
+    phase, lock = _segments([(500, 700, 50e-6), (1200, 1400, -30e-6)], lock_from=200)
+    assert measure.lock_frequency_error(phase, lock, RATIO, 100) == pytest.approx((50e-6, 500), rel=1e-6)
+
+    # Across runs the larger magnitude stands, whichever comes first
+    runs = {"23.40": _segments([(0, 600, 120e-6)], 300), "24.05": _segments([(0, 600, -150e-6)], 300)}
+    figures = {name: abs(measure.lock_frequency_error(*run, RATIO, 100)[0]) for name, run in runs.items()}
+    assert measure.most(figures) == ("24.05", pytest.approx(150e-6, rel=1e-6))
+    figures = {name: figures[name] for name in reversed(list(figures))}
+    assert measure.most(figures) == ("24.05", pytest.approx(150e-6, rel=1e-6))
+
+
+def test_lock_frequency_error_fails_without_a_window_in_lock():
+    print("lock that never asserts, or too late")
+    phase, lock = _segments([(0, 300, 80e-6)], lock_from=100)
+    with pytest.raises(MeasurementError, match="never"):
+        measure.lock_frequency_error(phase, np.zeros_like(lock), RATIO, 100)
+    late = (np.arange(phase.size) >= phase.size - 100).astype(float)
+    with pytest.raises(MeasurementError, match="too late"):
+        measure.lock_frequency_error(phase, late, RATIO, 100)
+    just = (np.arange(phase.size) >= phase.size - 101).astype(float)
+    assert measure.lock_frequency_error(phase, just, RATIO, 100)[1] == phase.size - 101
+    garbled = phase.copy()
+    garbled[900] = np.nan
+    with pytest.raises(MeasurementError, match="finite"):
+        measure.lock_frequency_error(garbled, lock, RATIO, 100)
+    with pytest.raises(MeasurementError, match="length"):
+        measure.lock_frequency_error(phase[:-1], lock, RATIO, 100)
+
+
 def test_ratio_settings_on_a_modulus():
     print("ratio to Nint, K and M")
     assert measure.ratio_setting(23.40, 20) == (23, 8, 20)
