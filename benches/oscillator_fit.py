@@ -32,6 +32,7 @@ SETTLE_TIME = 30e-9
 PARALLEL = 2
 AC_FREQUENCY = 2.4e9
 KIT_LOAD = "sky130_fd_sc_hd__clkbuf_4"
+SYNCHRONISER = "sky130_fd_sc_hd__dfrtp_1"
 # Ladder taps of vco_varactor as shares of the supply, used only as an operating-point guess
 VARACTOR_TAPS = (0.40, 0.72, 0.90)
 OSCILLATOR_KEYS = ("vco_inductance", "vco_c_fixed", "vco_c_unit", "vco_tune_v", "vco_tune_c", "vco_lock_band")
@@ -442,11 +443,20 @@ def start_lines(prefix, vdd):
 def pll_instance():
     """The analog top level, each port on the node of its own name and vss on ground."""
     names = ["vdd", "ref_in", "clk_out", "en_bias", "en_vco", "en_cp", "offset_en", "preset", "div_clk", "in_window",
-             "count_window", "count_clear"]
+             "count_window", "count_clear", "tune_low", "tune_high"]
     names += [f"b{bit}" for bit in range(5)] + [f"r{bit}" for bit in range(5)] + [f"code{bit}" for bit in range(3)]
     names += [f"count{bit}" for bit in range(12)]
     nets = {name: name for name in names} | {"vss": "0", "div_hold": "0"}
     return spice.instance("xpll", "pll", (ROOT / "spice" / "pll.spice").read_text(), nets)
+
+
+def monitor_loads():
+    """The tuning monitor's outputs into the first flop of each of the logic's synchronisers.
+
+    The flops' clock is held, since only their D inputs load the cell.
+    """
+    return "".join(f"xsync_{edge} 0 tune_{edge} vlogic 0 0 vlogic vlogic sync_{edge} {SYNCHRONISER}\n"
+                   for edge in ("low", "high"))
 
 
 def loaded_deck(env, band, vtune, time_step, full_counter=False):
@@ -474,7 +484,7 @@ x_clk div_clk 0 0 vlogic vlogic clk_in sky130_fd_sc_hd__clkbuf_1
 c_wire_div_clk div_clk 0 20f
 xload clk_out 0 0 vlogic vlogic clk_load {KIT_LOAD}
 c_load clk_out 0 100f
-* Hold vtune through 1 kohm, because the fit reads the frequency at a fixed tuning voltage and the filter has no DC
+{monitor_loads()}* Hold vtune through 1 kohm, because the fit reads the frequency at a fixed tuning voltage and the filter has no DC
 * path with the pump off. An .ic alone is lost when the operating point falls back to its transient search.
 vhold vtune_hold 0 {vtune:.5f}
 rhold vtune_hold xpll.vtune 1k

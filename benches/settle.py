@@ -326,7 +326,7 @@ vlogic vlogic 0 {vdd}
 {pll_instance()}
 * Load the modulator's clock input on div_clk
 xclock div_clk 0 0 vlogic vlogic clock_in sky130_fd_sc_hd__clkbuf_1
-* XSPICE cuts trtol to 1 wherever A devices sit, and xtrtol sets it back.
+{oscillator_fit.monitor_loads()}* XSPICE cuts trtol to 1 wherever A devices sit, and xtrtol sets it back.
 .options method=trap klu xtrtol={trtol}
 .tran {TIME_STEP:.3e} {stop:.4e} 0 {largest_step:.3e}
 .save {' '.join(SAVED)}

@@ -4,7 +4,7 @@
 
 .subckt pll vdd vss ref_in clk_out b4 b3 b2 b1 b0 code2 code1 code0 en_bias en_vco en_cp offset_en preset
 + r4 r3 r2 r1 r0 div_clk in_window count_window count_clear count11 count10 count9 count8 count7 count6 count5
-+ count4 count3 count2 count1 count0 div_hold
++ count4 count3 count2 count1 count0 div_hold tune_low tune_high
 
 * Reference buffer
 xrefbuf ref_in vss vss vdd vdd ref sky130_fd_sc_hd__buf_2
@@ -36,6 +36,13 @@ xwindow vdd vss upb dnb ib_win in_window lock_window
 c_wire_window_upb upb vss 2f
 c_wire_window_dnb dnb vss 2f
 c_wire_in_window in_window vss 10f
+
+* Tuning monitor on vtune, biased from the lock window's diode on ib_win
+xmonitor vdd vss vtune en_bias ib_win tune_low tune_high vtune_monitor
+c_wire_monitor_vtune vtune vss 10f
+c_wire_monitor_ib ib_win vss 10f
+c_wire_tune_low tune_low vss 30f
+c_wire_tune_high tune_high vss 30f
 
 * Wire estimates
 c_wire_ref ref vss 10f
