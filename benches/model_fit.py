@@ -750,6 +750,29 @@ def fit_window(env, workdir, runner=None):
     raise FitError(f"window: no edge within {WINDOW_MOVES} moves of {span * 1e9:.2f} ns about the estimate")
 
 
+# Tuning monitor
+
+def fit_monitor(env, workdir, measure=None):
+    """Thresholds and delay of the tuning monitor at the corner, from the monitor bench's deck and measurement.
+
+    The model has one threshold an edge, so each is the centre of the cell's rising and falling thresholds, and the
+    delay is the slowest of the bench's four steps.
+    """
+    import monitor
+    import monitor_measure
+    measure = measure or monitor.measure
+    try:
+        figures = measure(env, Path(workdir) / "monitor")
+    except (monitor_measure.MeasureError, SimulationError) as error:
+        raise FitError(f"monitor: {error}") from None
+    values = {"monitor_low_v": figures["low_centre_v"], "monitor_high_v": figures["high_centre_v"],
+              "monitor_delay": figures["delay_ns"] * 1e-9}
+    if not 0 < values["monitor_low_v"] < values["monitor_high_v"] < env["vdd"] or not values["monitor_delay"] > 0:
+        raise FitError(f"monitor: thresholds {values['monitor_low_v']:.4f} and {values['monitor_high_v']:.4f} V "
+                       f"or delay {values['monitor_delay']:.3e} s out of order")
+    return values
+
+
 def fit_blocks(env, workdir, slots=None, band=16):
     """Keys that do not depend on the lock point, with notes on what was left out.
 
@@ -767,6 +790,7 @@ def fit_blocks(env, workdir, slots=None, band=16):
     steps = (("divider", lambda: held(fit_divider, env, workdir)),
              ("bias", lambda: held(fit_bias, env, workdir)),
              ("oscillator start", lambda: held(fit_vco_start, env, workdir, band)),
+             ("monitor", lambda: held(fit_monitor, env, workdir)),
              ("window", lambda: fit_window(env, workdir, window_runner)))
     for name, step in steps:
         print(f"fit {name}", flush=True)

@@ -192,7 +192,8 @@ def measure(env, workdir):
         figures[f"{edge}_hysteresis_mv"] = 1e3 * (figures[f"{edge}_rising_v"] - figures[f"{edge}_falling_v"])
         figures[f"{edge}_centre_v"] = (figures[f"{edge}_rising_v"] + figures[f"{edge}_falling_v"]) / 2
         thresholds = {way: figures[f"{edge}_{way}_v"] for way in ("rising", "falling")}
-        _, figures[f"{edge}_share_error"] = mm.worst_share_error(thresholds, EDGES[edge], vdd)
+        _, error = mm.worst_share_error(thresholds, EDGES[edge], vdd)
+        figures[f"{edge}_edge_error_pct"] = 100 * error
 
     # Delays from vtune's crossing of the edge
     steps = (("low_clear", "low", "tune_low", -1), ("low_set", "low", "tune_low", 1),
@@ -233,7 +234,8 @@ def main():
             print(f"{edge}_{way}_share = {value / vdd:.5f}")
         print(f"{edge}_centre_v = {figures[f'{edge}_centre_v']:.5f}")
         print(f"{edge}_hysteresis_mv = {figures[f'{edge}_hysteresis_mv']:.3f}")
-        print(f"{edge}_share_error = {figures[f'{edge}_share_error']:.5f}")
+        print(f"{edge}_edge_error_pct = {figures[f'{edge}_edge_error_pct']:.3f}")
+    print(f"hysteresis_min_mv = {min(figures[f'{edge}_hysteresis_mv'] for edge in EDGES):.3f}")
     print(f"extra_edges = {figures['extra_edges']}")
     for name in ("low_clear", "low_set", "high_set", "high_clear"):
         print(f"delay_{name}_ns = {figures[f'delay_{name}_ns']:.2f}")
