@@ -287,6 +287,29 @@ def window_view(text, name="lock_window", inputs=("upb", "dnb"), bias="ib"):
     return "\n".join(lines + [f".ends {name}"]) + "\n"
 
 
+def gate_view(text, name, gates):
+    """A cell as the gate load on some of its ports: each transistor whose gate is one of them, with its other
+    terminals on its body's rail, and 10 kohm to vss on every other port but the rails."""
+    ports, body = oscillator_fit.subcircuit_body(text, name)
+    missing = [port for port in gates if port not in ports]
+    if missing:
+        raise oscillator_fit.FitError(f"subcircuit {name} has no port {', '.join(missing)}")
+    kept = []
+    for words in body:
+        nodes = [word.lower() for word in words[1:] if "=" not in word]
+        if not words[0].lower().startswith("x") or len(nodes) != 5:
+            continue
+        drain, gate, source, bulk, model = nodes
+        if re.fullmatch(r"sky130_fd_pr__[pn]fet_\w+", model) and gate in gates:
+            rail = "vdd" if model[14] == "p" else "vss"
+            kept.append(" ".join([words[0], rail, gate, rail, rail] + words[5:]))
+    if not kept:
+        raise oscillator_fit.FitError(f"no transistor of {name} has its gate on {' or '.join(gates)}")
+    others = [port for port in ports if port not in ("vdd", "vss") and port not in gates]
+    lines = [f".subckt {name} {' '.join(ports)}"] + kept + [f"r{port} {port} vss 10k" for port in others]
+    return "\n".join(lines + [f".ends {name}"]) + "\n"
+
+
 def pll_instance(path=ROOT / "spice" / "pll.spice"):
     """Instance of pll with each port on the net of its own name, and count_window, count_clear and div_hold low."""
     ports = subckt_ports(Path(path).read_text(), "pll")
@@ -312,11 +335,13 @@ def settle_deck(env, band, voltages, frequencies, ratios, state_file, largest_st
     blocks = behavioural_blocks(voltages, frequencies, state_file, len(ratios), vdd, start_phase, ports)
     netlist = Path(env["netlist"]).read_text()
     views = "".join(idle_view(netlist, name) for name in IDLE_CELLS) + window_view(netlist)
+    views += gate_view(netlist, "vtune_monitor", ("vtune", "ib"))
     return f"""* nicfracn settling run
 .include {env['header']}
 * Views, defined ahead of the netlist so that ngspice keeps them
 * The behavioural blocks hold ps_out and ck_out still, so the counter and the output buffer carry nothing that this
-* run uses. Nothing reads in_window either, so the lock window is only the load on upb, dnb and ib.
+* run uses. Nothing reads in_window either, so the lock window is only the load on upb, dnb and ib, and nothing reads
+* the tuning monitor, which is only the gate load on vtune and ib.
 {views}.include {env['netlist']}
 .include {ROOT / 'spice' / 'pll.spice'}
 {blocks}

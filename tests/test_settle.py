@@ -458,6 +458,13 @@ XMP_reset ramp either vdd vdd sky130_fd_pr__pfet_01v8 l=0.5 w=0.42
 XMP_sense long ramp vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1
 XMN_window in_window long vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.65
 .ends lock_window
+.subckt vtune_monitor vdd vss vtune en ib tune_low tune_high
+XMN_ref pref ib vss vss sky130_fd_pr__nfet_01v8 l=1 w=1
+XMP_in_low low_diode vtune tail_low tail_low sky130_fd_pr__pfet_01v8 l=1 w=4
+XMN_in_high high_diode vtune tail_high vss sky130_fd_pr__nfet_01v8 l=1 w=4
+XMN_load low_first low_diode vss vss sky130_fd_pr__nfet_01v8 l=1 w=1
+x_low_out low_b en_b vss vss vdd vdd tune_low sky130_fd_sc_hd__nor2_1
+.ends vtune_monitor
 """
 
 
@@ -483,6 +490,26 @@ def test_window_view_without_its_inputs_fails():
         settle.window_view(CELLS, "window")
 
 
+def test_gate_view_keeps_the_gates_on_vtune_and_ib():
+    print("the monitor keeps the transistors gated by vtune and ib, each other terminal on its body's rail")
+    view = settle.gate_view(CELLS, "vtune_monitor", ("vtune", "ib")).splitlines()
+    assert view == [".subckt vtune_monitor vdd vss vtune en ib tune_low tune_high",
+                    "XMN_ref vss ib vss vss sky130_fd_pr__nfet_01v8 l=1 w=1",
+                    "XMP_in_low vdd vtune vdd vdd sky130_fd_pr__pfet_01v8 l=1 w=4",
+                    "XMN_in_high vss vtune vss vss sky130_fd_pr__nfet_01v8 l=1 w=4",
+                    "ren en vss 10k", "rtune_low tune_low vss 10k", "rtune_high tune_high vss 10k",
+                    ".ends vtune_monitor"]
+
+
+def test_gate_view_without_its_ports_or_gates_fails():
+    with pytest.raises(settle.oscillator_fit.FitError, match="no port"):
+        settle.gate_view(CELLS, "vtune_monitor", ("vctrl",))
+    with pytest.raises(settle.oscillator_fit.FitError, match="no transistor"):
+        settle.gate_view(CELLS, "vtune_monitor", ("en",))
+    with pytest.raises(settle.oscillator_fit.FitError, match="no subcircuit"):
+        settle.gate_view(CELLS, "monitor", ("vtune",))
+
+
 def test_idle_view_keeps_the_ports_and_drops_the_devices():
     print("every port but the rails gets 10 kohm to vss, and no device is left")
     view = settle.idle_view(CELLS, "out_buffer")
@@ -501,7 +528,7 @@ def test_settle_deck_puts_the_views_ahead_of_the_netlist(tmp_path):
     deck = settle.settle_deck(env, 14, np.array([0.8, 0.9, 1.0]), np.array([2.44e9, 2.446e9, 2.45e9]),
                               [24, 25] * 50, tmp_path / "states.txt", 1e-9, 7)
     include = deck.index(f".include {netlist}")
-    for cell in ("freq_counter", "out_buffer", "lock_window"):
+    for cell in ("freq_counter", "out_buffer", "lock_window", "vtune_monitor"):
         assert deck.index(f".subckt {cell} ") < include
     assert "XMN1" not in deck and "XMP_sense" not in deck and "clk_load" not in deck
     assert "v(xpll.cp) v(xpll.dummy)" in deck
