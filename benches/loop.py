@@ -22,7 +22,8 @@ import model_fit  # noqa: E402
 import model_measure  # noqa: E402
 import oscillator_fit  # noqa: E402
 import spice  # noqa: E402
-from oscillator_fit import PUMP_CODE, bits, level_source, monitor_loads, pll_instance, start_lines  # noqa: E402
+from oscillator_fit import (PUMP_CODE, bits, level_source, monitor_guess, monitor_loads, pll_instance,  # noqa: E402
+                            start_lines)
 from spice import ROOT, SimulationError  # noqa: E402
 
 REFERENCE_PERIOD = 10e-9
@@ -231,7 +232,7 @@ rrst rst_n_drive rst_n 1k
 {pll_instance()}xmodulator vlogic 0 div_clk rst_n r4 r3 r2 r1 r0 modulator
 xload clk_out 0 0 vlogic vlogic clk_load {KIT_LOAD}
 c_load clk_out 0 100f
-{monitor_loads()}{start_lines("xpll.xvco.", vdd)}.ic v(xpll.vtune)={vtune} v(xpll.cp)={vtune} v(xpll.xfilter.zero)={vtune}
+{monitor_loads()}{start_lines("xpll.xvco.", vdd)}{monitor_guess("xpll.xmonitor.", vdd, vtune)}.ic v(xpll.vtune)={vtune} v(xpll.cp)={vtune} v(xpll.xfilter.zero)={vtune}
 .ic v(xpll.xpfd.qup)=0 v(xpll.xpfd.qdn)=0
 .options method=trap
 .tran {step:.3e} {stop:.4e} 0 {step:.3e}

@@ -214,7 +214,7 @@ def measure(env, workdir):
     figures["level_error_v"] = error
 
     # Supply current inside the window and while disabled
-    current = -data["current"]
+    current = data["current"]
     figures["current_ua"] = 1e6 * mm.mean(time, current, *spans["inside"], "current")
     figures["power_uw"] = vdd * figures["current_ua"]
     figures["off_current_na"] = 1e9 * mm.mean(time, current, *spans["off_above"], "current")

@@ -450,6 +450,29 @@ def pll_instance():
     return spice.instance("xpll", "pll", (ROOT / "spice" / "pll.spice").read_text(), nets)
 
 
+def monitor_guess(prefix, vdd, vtune):
+    """Operating-point guess for the tuning monitor's nodes at a held vtune.
+
+    Without it the monitor's high-gain stages swing during gmin stepping, and at tt in band 11 at 1.26 V the
+    stepping then took a varactor out of range for cosh, which voids the run.
+    """
+    below, above = vtune < 0.25 * vdd, vtune > 0.75 * vdd
+    taps = {"tap_low_down": 0.246, "tap_low_up": 0.254, "ladder_centre": 0.5, "tap_high_down": 0.746,
+            "tap_high_up": 0.754}
+    nodes = {name: share * vdd for name, share in taps.items()}
+    nodes["ref_low"] = nodes["tap_low_up" if below else "tap_low_down"]
+    nodes["ref_high"] = nodes["tap_high_down" if above else "tap_high_up"]
+    level = {True: vdd, False: 0.0}
+    nodes.update(low_second=level[below], low_second_b=level[not below], below=level[below], above=level[above],
+                 above_b=level[not above], high_second=level[not above], en_b=0.0, ladder_foot=0.0,
+                 pref=vdd - 1.1, tail_low=nodes["ref_low"] + 0.65, tail_high=nodes["ref_high"] - 0.65)
+
+    # The pair's side with the larger gate drive carries the tail
+    nodes["low_diode"], nodes["low_first"] = (0.6, 0.1) if below else (0.3, vdd - 0.3)
+    nodes["high_diode"], nodes["high_first"] = (vdd - 0.6, vdd - 0.1) if above else (vdd - 0.5, 0.3)
+    return ".nodeset " + " ".join(f"v({prefix}{name})={value:.4f}" for name, value in nodes.items()) + "\n"
+
+
 def monitor_loads():
     """The tuning monitor's outputs into the first flop of each of the logic's synchronisers.
 
@@ -488,7 +511,7 @@ c_load clk_out 0 100f
 * path with the pump off. An .ic alone is lost when the operating point falls back to its transient search.
 vhold vtune_hold 0 {vtune:.5f}
 rhold vtune_hold xpll.vtune 1k
-{start_lines("xpll.xvco.", vdd)}.ic v(xpll.xpfd.qup)=0 v(xpll.xpfd.qdn)=0
+{start_lines("xpll.xvco.", vdd)}{monitor_guess("xpll.xmonitor.", vdd, vtune)}.ic v(xpll.xpfd.qup)=0 v(xpll.xpfd.qdn)=0
 .options method=trap
 .tran {time_step:.3e} {RUN_TIME:.3e} 0 {time_step:.3e}
 .control

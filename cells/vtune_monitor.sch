@@ -73,31 +73,31 @@ C {devices/lab_pin.sym} -20 660 0 0 {name=l34 sig_type=std_logic lab=pref}
 C {devices/lab_pin.sym} 20 690 0 1 {name=l35 sig_type=std_logic lab=tail_low}
 C {devices/lab_pin.sym} 20 660 0 1 {name=l36 sig_type=std_logic lab=vdd}
 T {copy of MP_ref, 2 uA} 40 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 660 0 0 {name=MP_in_low L=1 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 660 0 0 {name=MP_in_low L=1 W=8 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l37 sig_type=std_logic lab=tail_low}
 C {devices/lab_pin.sym} 380 660 0 0 {name=l38 sig_type=std_logic lab=vtune}
 C {devices/lab_pin.sym} 420 690 0 1 {name=l39 sig_type=std_logic lab=low_diode}
 C {devices/lab_pin.sym} 420 660 0 1 {name=l40 sig_type=std_logic lab=tail_low}
-T {W/L: offset sigma near 2 mV, gate load on vtune about 40 fF. Own well, for headroom at 1.71 V} 440 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 660 0 0 {name=MP_edge_low L=1 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W: weak inversion and low offset, gate load on vtune about 70 fF. Own well, for headroom at 1.71 V} 440 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 660 0 0 {name=MP_edge_low L=1 W=8 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 630 0 1 {name=l41 sig_type=std_logic lab=tail_low}
 C {devices/lab_pin.sym} 780 660 0 0 {name=l42 sig_type=std_logic lab=ref_low}
 C {devices/lab_pin.sym} 820 690 0 1 {name=l43 sig_type=std_logic lab=low_first}
 C {devices/lab_pin.sym} 820 660 0 1 {name=l44 sig_type=std_logic lab=tail_low}
 T {matches MP_in_low} 840 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 660 0 0 {name=MN_load_low_a L=1 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 660 0 0 {name=MN_load_low_a L=2 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 630 0 1 {name=l45 sig_type=std_logic lab=low_diode}
 C {devices/lab_pin.sym} 1180 660 0 0 {name=l46 sig_type=std_logic lab=low_diode}
 C {devices/lab_pin.sym} 1220 690 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 660 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {mirror load, 1 uA} 1240 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 660 0 0 {name=MN_load_low_b L=1 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {mirror load, 1 uA. WL: its mismatch dominated the offset at 1 x 1 um} 1240 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 660 0 0 {name=MN_load_low_b L=2 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 630 0 1 {name=l49 sig_type=std_logic lab=low_first}
 C {devices/lab_pin.sym} 1580 660 0 0 {name=l50 sig_type=std_logic lab=low_diode}
 C {devices/lab_pin.sym} 1620 690 0 1 {name=l51 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 660 0 1 {name=l52 sig_type=std_logic lab=vss}
 T {matches MN_load_low_a} 1640 600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 660 0 0 {name=MN_gain_low L=1 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 660 0 0 {name=MN_gain_low L=2 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 630 0 1 {name=l53 sig_type=std_logic lab=low_second}
 C {devices/lab_pin.sym} 1980 660 0 0 {name=l54 sig_type=std_logic lab=low_first}
 C {devices/lab_pin.sym} 2020 690 0 1 {name=l55 sig_type=std_logic lab=vss}
@@ -147,31 +147,31 @@ C {devices/lab_pin.sym} -20 880 0 0 {name=l81 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 20 910 0 1 {name=l82 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 880 0 1 {name=l83 sig_type=std_logic lab=vss}
 T {copy of MN_ref, 2 uA} 40 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 880 0 0 {name=MN_in_high L=1 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 880 0 0 {name=MN_in_high L=1 W=8 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 850 0 1 {name=l84 sig_type=std_logic lab=high_diode}
 C {devices/lab_pin.sym} 380 880 0 0 {name=l85 sig_type=std_logic lab=vtune}
 C {devices/lab_pin.sym} 420 910 0 1 {name=l86 sig_type=std_logic lab=tail_high}
 C {devices/lab_pin.sym} 420 880 0 1 {name=l87 sig_type=std_logic lab=vss}
-T {W/L: offset sigma near 2 mV, gate load on vtune about 40 fF} 440 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 880 0 0 {name=MN_edge_high L=1 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W: weak inversion and low offset, gate load on vtune about 70 fF} 440 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 880 0 0 {name=MN_edge_high L=1 W=8 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 850 0 1 {name=l88 sig_type=std_logic lab=high_first}
 C {devices/lab_pin.sym} 780 880 0 0 {name=l89 sig_type=std_logic lab=ref_high}
 C {devices/lab_pin.sym} 820 910 0 1 {name=l90 sig_type=std_logic lab=tail_high}
 C {devices/lab_pin.sym} 820 880 0 1 {name=l91 sig_type=std_logic lab=vss}
 T {matches MN_in_high} 840 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 880 0 0 {name=MP_load_high_a L=1 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 880 0 0 {name=MP_load_high_a L=2 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 850 0 1 {name=l92 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1180 880 0 0 {name=l93 sig_type=std_logic lab=high_diode}
 C {devices/lab_pin.sym} 1220 910 0 1 {name=l94 sig_type=std_logic lab=high_diode}
 C {devices/lab_pin.sym} 1220 880 0 1 {name=l95 sig_type=std_logic lab=vdd}
-T {mirror load, 1 uA} 1240 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 880 0 0 {name=MP_load_high_b L=1 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {mirror load, 1 uA. lvt: a standard PMOS takes 1.1 V and puts the pair in triode. WL: its mismatch dominated the offset at 2 x 1 um} 1240 820 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 880 0 0 {name=MP_load_high_b L=2 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 850 0 1 {name=l96 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1580 880 0 0 {name=l97 sig_type=std_logic lab=high_diode}
 C {devices/lab_pin.sym} 1620 910 0 1 {name=l98 sig_type=std_logic lab=high_first}
 C {devices/lab_pin.sym} 1620 880 0 1 {name=l99 sig_type=std_logic lab=vdd}
 T {matches MP_load_high_a} 1640 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 880 0 0 {name=MP_gain_high L=1 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 880 0 0 {name=MP_gain_high L=2 W=8 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 850 0 1 {name=l100 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1980 880 0 0 {name=l101 sig_type=std_logic lab=high_first}
 C {devices/lab_pin.sym} 2020 910 0 1 {name=l102 sig_type=std_logic lab=high_second}

@@ -23,7 +23,7 @@ CROSSINGS = {
     "ss_low": ("ss", "low", 1.71, 125),
     "ff_high": ("ff", "high", 1.89, -40),
 }
-BENCHES = ("bias", "pump", "vco", "model")
+BENCHES = ("bias", "monitor", "pump", "vco", "model")
 DEFAULT_MINUTES = 30
 PASSIVE_FILES = {"typical": ("nom", "res_typical__cap_typical"), "high": ("high", "res_high__cap_high"),
                  "low": ("low", "res_low__cap_low")}
