@@ -275,6 +275,29 @@ def subcircuit_body(text, name):
     return ports, body
 
 
+def gate_view(text, name, gates):
+    """A cell as the gate load on some of its ports: each transistor whose gate is one of them, with its other
+    terminals on its body's rail, and 10 kohm to vss on every other port but the rails."""
+    ports, body = subcircuit_body(text, name)
+    missing = [port for port in gates if port not in ports]
+    if missing:
+        raise FitError(f"subcircuit {name} has no port {', '.join(missing)}")
+    kept = []
+    for words in body:
+        nodes = [word.lower() for word in words[1:] if "=" not in word]
+        if not words[0].lower().startswith("x") or len(nodes) != 5:
+            continue
+        drain, gate, source, bulk, model = nodes
+        if re.fullmatch(r"sky130_fd_pr__[pn]fet_\w+", model) and gate in gates:
+            rail = "vdd" if model[14] == "p" else "vss"
+            kept.append(" ".join([words[0], rail, gate, rail, rail] + words[5:]))
+    if not kept:
+        raise FitError(f"no transistor of {name} has its gate on {' or '.join(gates)}")
+    others = [port for port in ports if port not in ("vdd", "vss") and port not in gates]
+    lines = [f".subckt {name} {' '.join(ports)}"] + kept + [f"r{port} {port} vss 10k" for port in others]
+    return "\n".join(lines + [f".ends {name}"]) + "\n"
+
+
 def counter_view(text, name="freq_counter", clock="ps_out", held=("count_window", "count_clear")):
     """freq_counter as the load on its clock: every transistor whose gate is the clock, the outputs held low.
 
@@ -485,7 +508,8 @@ def monitor_loads():
 def loaded_deck(env, band, vtune, time_step, full_counter=False):
     """The loop deck's analog top level with the pump disabled, the ratio held at 24 and vtune held at a preset.
 
-    The counter is its load view unless full_counter is set.
+    The counter is its load view unless full_counter is set, and the tuning monitor, whose bits the fit never reads,
+    is its gate load on vtune and ib.
     """
     vdd = env["vdd"]
     sources = "".join(level_source(f"b{4 - i}", f"b{4 - i}", bit, vdd) for i, bit in enumerate(bits(band, 5)))
@@ -494,7 +518,9 @@ def loaded_deck(env, band, vtune, time_step, full_counter=False):
     for name, value in (("en_bias", 1), ("en_vco", 1), ("en_cp", 0), ("offset_en", 1), ("preset", 0),
                         ("count_window", 0), ("count_clear", 0)):
         sources += level_source(name, name, value, vdd)
-    view = "" if full_counter else counter_view(Path(env["netlist"]).read_text())
+    netlist = Path(env["netlist"]).read_text()
+    view = "" if full_counter else counter_view(netlist)
+    view += gate_view(netlist, "vtune_monitor", ("vtune", "ib"))
     includes = f".include {env['header']}\n{view}.include {env['netlist']}\n" + "".join(
         f".include {ROOT / 'spice' / name}\n" for name in ("coil.spice", "vco.spice", "divider.spice", "pll.spice"))
     return f"""* loaded oscillator fit
@@ -511,7 +537,7 @@ c_load clk_out 0 100f
 * path with the pump off. An .ic alone is lost when the operating point falls back to its transient search.
 vhold vtune_hold 0 {vtune:.5f}
 rhold vtune_hold xpll.vtune 1k
-{start_lines("xpll.xvco.", vdd)}{monitor_guess("xpll.xmonitor.", vdd, vtune)}.ic v(xpll.xpfd.qup)=0 v(xpll.xpfd.qdn)=0
+{start_lines("xpll.xvco.", vdd)}.ic v(xpll.xpfd.qup)=0 v(xpll.xpfd.qdn)=0
 .options method=trap
 .tran {time_step:.3e} {RUN_TIME:.3e} 0 {time_step:.3e}
 .control

@@ -18,6 +18,7 @@ import mash_reference  # noqa: E402
 import model  # noqa: E402
 import model_fit  # noqa: E402
 import spice  # noqa: E402
+from oscillator_fit import gate_view  # noqa: E402
 from spice import ROOT, SimulationError, subckt_ports  # noqa: E402
 
 REFERENCE_PERIOD = 10e-9
@@ -284,29 +285,6 @@ def window_view(text, name="lock_window", inputs=("upb", "dnb"), bias="ib"):
 
     outputs = [port for port in ports if port not in keep and port not in inputs]
     lines = [f".subckt {name} {' '.join(ports)}"] + kept + [f"r{port} {port} vss 10k" for port in outputs]
-    return "\n".join(lines + [f".ends {name}"]) + "\n"
-
-
-def gate_view(text, name, gates):
-    """A cell as the gate load on some of its ports: each transistor whose gate is one of them, with its other
-    terminals on its body's rail, and 10 kohm to vss on every other port but the rails."""
-    ports, body = oscillator_fit.subcircuit_body(text, name)
-    missing = [port for port in gates if port not in ports]
-    if missing:
-        raise oscillator_fit.FitError(f"subcircuit {name} has no port {', '.join(missing)}")
-    kept = []
-    for words in body:
-        nodes = [word.lower() for word in words[1:] if "=" not in word]
-        if not words[0].lower().startswith("x") or len(nodes) != 5:
-            continue
-        drain, gate, source, bulk, model = nodes
-        if re.fullmatch(r"sky130_fd_pr__[pn]fet_\w+", model) and gate in gates:
-            rail = "vdd" if model[14] == "p" else "vss"
-            kept.append(" ".join([words[0], rail, gate, rail, rail] + words[5:]))
-    if not kept:
-        raise oscillator_fit.FitError(f"no transistor of {name} has its gate on {' or '.join(gates)}")
-    others = [port for port in ports if port not in ("vdd", "vss") and port not in gates]
-    lines = [f".subckt {name} {' '.join(ports)}"] + kept + [f"r{port} {port} vss 10k" for port in others]
     return "\n".join(lines + [f".ends {name}"]) + "\n"
 
 

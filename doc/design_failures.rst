@@ -503,6 +503,33 @@ Lock window
        pair of two L = 1 um inverters after the replica, whose gate delay is largest at ss. The leads at ss_hot
        and ss_low are now 1.23 times apart
 
+Tuning monitor
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The low edge's falling threshold read 7 mV below its tap at tt, on a slow ramp
+     - The tap switches took their gates from the second stage, which rested near 0.8 V during the crossing. Neither
+       switch conducted there, so the reference input floated and followed vtune through the input pair
+     - The switches take their gates from the inverters after the second stage, which give CMOS levels
+   * - The high edge's thresholds read 8 to 12 mV low at tt once the loads were lengthened to L = 2 um
+     - A standard PMOS load takes about 1.1 V at 1 uA, which left the NMOS pair's drains 20 to 50 mV above its
+       sources, in triode
+     - lvt PMOS loads and second stage, which put the pair's drains about 0.5 V higher
+   * - Ten mismatch samples at tt gave threshold sigmas of 7.4 to 8.9 mV and a worst edge error of 1.45 % of the
+       supply, against 2 %
+     - Mirror loads of 1 x 1 um (NMOS) and 2 x 1 um (PMOS), whose threshold mismatch reaches the input undivided
+     - Input pairs of 8 x 1 um and loads of 2 x 2 um and 4 x 2 um
+   * - With the monitor in pll, the loop bench's oscillator fit in band 11 at 1.26 V failed at tt with "out of range
+       for cosh" in a varactor
+     - Gmin stepping swung the monitor's high-gain stages, and on that path a varactor's voltage overflowed
+     - An operating-point guess for the monitor's nodes at the held vtune in the loaded fit and loop decks
+
 Settling run
 ------------
 

@@ -272,15 +272,18 @@ def test_counter_view_keeps_the_clock_gates():
 
 
 def test_loaded_deck_places_the_counter_view_ahead_of_the_netlist():
-    print("the loaded deck carries the counter view before the cell netlist, and the full deck none")
+    print("the loaded deck carries the counter view before the cell netlist, and the full deck none, and both the "
+          "monitor's gate view")
     env = {"vdd": 1.8, "header": Path("header.spice"), "netlist": CASES / "counter_small.spice"}
     lines = loaded_deck(env, 14, 0.9, 5e-12).splitlines()
     include = f".include {CASES / 'counter_small.spice'}"
     assert lines.index(".ends freq_counter") < lines.index(include)
     assert lines.index(".include header.spice") < lines.index(".subckt freq_counter vdd vss ps_out count_window "
                                                                 "count_clear count1 count0")
+    assert lines.index("XMP_in_low vdd vtune vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 mult=1 m=1") < lines.index(include)
     full = loaded_deck(env, 14, 0.9, 5e-12, full_counter=True)
     assert ".subckt freq_counter" not in full and include in full.splitlines()
+    assert full.index(".subckt vtune_monitor") < full.index(include)
 
 
 def test_counter_view_fails_without_a_counter_or_clock_gates():

@@ -16,3 +16,7 @@ XMP4 pulled count_clear vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 mult=
 .subckt other vdd vss ps_out
 XMN9 vss ps_out vdd vss sky130_fd_pr__nfet_01v8 L=0.15 W=9
 .ends
+.subckt vtune_monitor vdd vss vtune en ib tune_low tune_high
+XMP_in_low low_diode vtune tail_low tail_low sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 mult=1 m=1
+XMN_tail_high tail_high ib vss vss sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 mult=1 m=1
+.ends

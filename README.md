@@ -124,7 +124,7 @@ clean run ends SIGNOFF OPEN.
 | `make loop-behavioural` | The same bench on behavioural blocks, for loop development |
 | `make model` | Builds the real-number model with its testbench (Verilator) |
 | `make crossings` | The vco, bias, pump and model benches at the four corner crossings, outside CI (doc/crossings.md) |
-| `signoff sim signoff/nicfracn.toml BENCH --corner tt` | One bench (vco, bias, pump, loop, model, settle or logic) at one corner |
+| `signoff sim signoff/nicfracn.toml BENCH --corner tt` | One bench (vco, bias, pump, monitor, loop, model, settle or logic) at one corner |
 
 Both `make test` and `make sim` build what they need from source. `.ci/run` installs the packages that they use on a
 fresh machine and calls `make test`. The EDA tools (ngspice 45 with vlnggen, xschem, Verilator, Icarus Verilog) and
@@ -138,7 +138,7 @@ the kit under `$PDK_ROOT` come with the build machine.
 | `spice/` | Hand-written levels above the cells (`vco`, `divider`, `pll`), the coil's pi model and the modulator's co-simulation wrapper |
 | `rtl/` | The logic: sequencer, band search, lock detector, registers, divider domain with the MASH 1-1-1 modulator, and the d_cosim wrapper |
 | `model/` | The real-number model, one module a block, and its testbench |
-| `benches/` | Command benches (`vco`, `bias`, `pump`, `loop`, `model`, `settle`, `logic`), the shared oscillator and block fits, their measurements, and the behavioural loop blocks |
+| `benches/` | Command benches (`vco`, `bias`, `pump`, `monitor`, `loop`, `model`, `settle`, `logic`), the shared oscillator and block fits, their measurements, and the behavioural loop blocks |
 | `scripts/` | Modulator library build, the seed search, the generator of `cells/freq_counter.sch`, the crossings run, the varactor's step deck and its gate-to-well voltage check, and the bank's admittance deck |
 | `tests/` | Unit tests of the measurements and the modulator, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | Configuration, locked limits and the pending list |
@@ -154,6 +154,7 @@ the kit under `$PDK_ROOT` come with the build machine.
 | `doc/bias.md` | Bias reference and output buffer |
 | `doc/modulator.md` | Modulator and its co-simulation |
 | `doc/window.md` | Lock window cell |
+| `doc/monitor.md` | Tuning monitor cell and bench monitor |
 | `doc/logic.md` | Logic: ports, registers, sequence and crossings |
 | `doc/model.md` | Real-number model, its parameters file and bench model |
 | `doc/loop.md` | Transistor loop bench: fits, preset start, step response and figures |

@@ -24,7 +24,7 @@ script writes a model header in `build/crossings/CROSSING/BENCH/` in the form th
 corners: the kit's continuous parameter and model files for the transistor and passive corners, the transistor
 corner's own files, the passive corner's resistor and capacitor files, the temperature, `vdd` and the includes of
 `[spice]` in `signoff/nicfracn.toml`. It gathers the bench's cells from `build/cells/` into one netlist, as signoff
-does, and runs the bench's command with the same `SIGNOFF_*` variables. Benches bias, pump, vco and model run in
+does, and runs the bench's command with the same `SIGNOFF_*` variables. Benches bias, monitor, pump, vco and model run in
 that order, one at a time. Bench model runs two ngspice processes of its own, so the run never uses more than two.
 Each bench keeps the time-out of its `minutes` in the configuration, and a bench that passes it is stopped
 together with every process that it started.

@@ -1,0 +1,74 @@
+# Tuning monitor
+
+The tuning monitor (`cells/vtune_monitor.sch`) tells the logic whether vtune lies inside the tuning window, 0.25 to
+0.75 of the supply, over which the bands are measured (doc/vco.md). `tune_low` is high while vtune is below the
+window and `tune_high` while it is above it. The logic counts a reference cycle towards lock only while both bits
+are low, and drops lock when either rises after lock, so a loop that has run vtune to a rail can never hold lock,
+and temperature drift that takes vtune out of the window starts a new search.
+
+## Design
+
+A ladder of kit poly resistors across the supply sets both edges. It has four equal unit pieces
+(`res_xhigh_po_0p35`, L = 20 um) and two short hysteresis pieces (`res_high_po_0p35`, L = 4 um) in the order unit,
+hysteresis, unit, unit, hysteresis, unit from vss. The two taps around each hysteresis piece are therefore centred
+on exactly 0.25 and 0.75 of the supply whatever the two resistor types do at the corner, and the edges follow the
+supply as the window does. The ladder takes about 5 uA, and an NMOS switch at its foot (`en`) turns it off.
+
+Each edge has a two-stage comparator without compensation. The low edge sits near 0.45 V, so its comparator has a
+PMOS input pair, each device in its own well for headroom at 1.71 V, with an NMOS mirror load. The high edge sits
+near 1.35 V and has an NMOS pair with an lvt PMOS mirror load. A standard PMOS load takes about 1.1 V at 1 uA,
+which leaves the NMOS pair's drains only a few tens of millivolts above its sources. The second stage of each
+comparator is twice the load device at twice its current, so the first stage balances with no systematic offset.
+Kit inverters restore CMOS levels and a kit `nor2_1` with the inverted enable makes each output, so both outputs
+are low while `en` is low.
+
+The hysteresis comes from the ladder. Each comparator's reference input is switched to the tap on the far side of
+its hysteresis piece once its output has changed, so vtune must come back across the whole piece (about 16 mV at
+tt) before the bit clears. Note that the tap switches take their gates from the two inverters after the second
+stage, never from the second stage itself. At a slow crossing the second stage can rest near mid-supply, where
+neither switch conducts, and the reference input then floats and follows vtune.
+
+The bias comes from the lock window's NMOS diode on `ib_win` (20 uA), so the bias cell keeps its ports. `MN_ref`,
+`MN_tail_high` and `MN_load2_high` are tenths of that diode (2 uA each). `MN_ref` feeds a PMOS diode, whose copies
+give the low comparator's tail and second-stage load. The monitor draws about 10 uA in all. The load on vtune is
+the gate of one device of each input pair, about 140 fF together.
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.8 V supply, ground |
+| vtune | in | Tuning voltage, gates only |
+| en | in | `en_bias`. 0 turns the ladder off and holds both outputs low |
+| ib | in | The lock window's diode on `ib_win` |
+| tune_low | out | 1 while vtune is below 0.25 of the supply |
+| tune_high | out | 1 while vtune is above 0.75 of the supply |
+
+In `spice/pll.spice` the cell sits on vtune with 10 fF of wire, and each output goes to a `pll` port with 30 fF of
+wire. Every deck that instantiates `pll` loads each output with the D input of a kit `sky130_fd_sc_hd__dfrtp_1`, the
+first flop of the logic's synchroniser. The settling run replaces the cell by its gate load on vtune and `ib`,
+since nothing in that deck reads the two bits.
+
+## Bench monitor
+
+`benches/monitor.py` runs the cell with the bias cell and the lock window's diode on `ib_win`, and drives vtune
+through the loop filter's R3 and C3 (22 kohm and 0.55 pF). One transient holds vtune below the window while
+`en_bias` is low, enables the bias, crosses each edge both ways on ramps of 2 mV/us over 0.04 of the supply, steps
+vtune from 50 mV inside each edge to 50 mV outside and back, and ends disabled above the window. It prints:
+
+| Figure | Meaning |
+|---|---|
+| low_rising_v, low_falling_v, high_rising_v, high_falling_v | vtune where the output crosses half the supply on the rising and falling ramp, and the same as a share of the supply (`_share`) |
+| low_hysteresis_mv, high_hysteresis_mv, hysteresis_min_mv | Rising less falling threshold |
+| low_edge_error_pct, high_edge_error_pct | Farther of the two thresholds from its window edge, in percent of the supply |
+| extra_edges | Output edges beyond the first on the four ramps |
+| delay_low_clear_ns, delay_low_set_ns, delay_high_set_ns, delay_high_clear_ns, delay_ns | From vtune crossing the edge to the output crossing half the supply, for each 50 mV step, and the slowest |
+| tune_*_v, level_error_v | Each output's worst level in each hold, and the largest distance from its rail |
+| current_ua, power_uw, off_current_na | Supply current and power with vtune at half the supply, and the current while disabled |
+
+Its rows are in `signoff/nicfracn.toml`. The edge rows run ten fixed-seed mismatch samples at each corner.
+
+## Model parameters
+
+`fit_monitor` in `benches/model_fit.py` runs the bench's own deck and measurement among the block fits at the
+corner. `monitor_low_v` and `monitor_high_v` are the centres of the rising and falling thresholds, since the model
+has one threshold an edge, and `monitor_delay` is the slowest of the four delays. A netlist with no `vtune_monitor`
+fails the fit, and bench model with it.
