@@ -275,6 +275,29 @@ def subcircuit_body(text, name):
     return ports, body
 
 
+def gate_view(text, name, gates):
+    """A cell as the gate load on some of its ports: each transistor whose gate is one of them, with its other
+    terminals on its body's rail, and 10 kohm to vss on every other port but the rails."""
+    ports, body = subcircuit_body(text, name)
+    missing = [port for port in gates if port not in ports]
+    if missing:
+        raise FitError(f"subcircuit {name} has no port {', '.join(missing)}")
+    kept = []
+    for words in body:
+        nodes = [word.lower() for word in words[1:] if "=" not in word]
+        if not words[0].lower().startswith("x") or len(nodes) != 5:
+            continue
+        drain, gate, source, bulk, model = nodes
+        if re.fullmatch(r"sky130_fd_pr__[pn]fet_\w+", model) and gate in gates:
+            rail = "vdd" if model[14] == "p" else "vss"
+            kept.append(" ".join([words[0], rail, gate, rail, rail] + words[5:]))
+    if not kept:
+        raise FitError(f"no transistor of {name} has its gate on {' or '.join(gates)}")
+    others = [port for port in ports if port not in ("vdd", "vss") and port not in gates]
+    lines = [f".subckt {name} {' '.join(ports)}"] + kept + [f"r{port} {port} vss 10k" for port in others]
+    return "\n".join(lines + [f".ends {name}"]) + "\n"
+
+
 def counter_view(text, name="freq_counter", clock="ps_out", held=("count_window", "count_clear")):
     """freq_counter as the load on its clock: every transistor whose gate is the clock, the outputs held low.
 
@@ -450,6 +473,29 @@ def pll_instance():
     return spice.instance("xpll", "pll", (ROOT / "spice" / "pll.spice").read_text(), nets)
 
 
+def monitor_guess(prefix, vdd, vtune):
+    """Operating-point guess for the tuning monitor's nodes at a held vtune.
+
+    Without it the monitor's high-gain stages swing during gmin stepping, and at tt in band 11 at 1.26 V the
+    stepping then took a varactor out of range for cosh, which voids the run.
+    """
+    below, above = vtune < 0.25 * vdd, vtune > 0.75 * vdd
+    taps = {"tap_low_down": 0.246, "tap_low_up": 0.254, "ladder_centre": 0.5, "tap_high_down": 0.746,
+            "tap_high_up": 0.754}
+    nodes = {name: share * vdd for name, share in taps.items()}
+    nodes["ref_low"] = nodes["tap_low_up" if below else "tap_low_down"]
+    nodes["ref_high"] = nodes["tap_high_down" if above else "tap_high_up"]
+    level = {True: vdd, False: 0.0}
+    nodes.update(low_second=level[below], low_second_b=level[not below], below=level[below], above=level[above],
+                 above_b=level[not above], high_second=level[not above], en_b=0.0, ladder_foot=0.0,
+                 pref=vdd - 1.1, tail_low=nodes["ref_low"] + 0.65, tail_high=nodes["ref_high"] - 0.65)
+
+    # The pair's side with the larger gate drive carries the tail
+    nodes["low_diode"], nodes["low_first"] = (0.6, 0.1) if below else (0.3, vdd - 0.3)
+    nodes["high_diode"], nodes["high_first"] = (vdd - 0.6, vdd - 0.1) if above else (vdd - 0.5, 0.3)
+    return ".nodeset " + " ".join(f"v({prefix}{name})={value:.4f}" for name, value in nodes.items()) + "\n"
+
+
 def monitor_loads():
     """The tuning monitor's outputs into the first flop of each of the logic's synchronisers.
 
@@ -462,7 +508,8 @@ def monitor_loads():
 def loaded_deck(env, band, vtune, time_step, full_counter=False):
     """The loop deck's analog top level with the pump disabled, the ratio held at 24 and vtune held at a preset.
 
-    The counter is its load view unless full_counter is set.
+    The counter is its load view unless full_counter is set, and the tuning monitor, whose bits the fit never reads,
+    is its gate load on vtune and ib.
     """
     vdd = env["vdd"]
     sources = "".join(level_source(f"b{4 - i}", f"b{4 - i}", bit, vdd) for i, bit in enumerate(bits(band, 5)))
@@ -471,7 +518,9 @@ def loaded_deck(env, band, vtune, time_step, full_counter=False):
     for name, value in (("en_bias", 1), ("en_vco", 1), ("en_cp", 0), ("offset_en", 1), ("preset", 0),
                         ("count_window", 0), ("count_clear", 0)):
         sources += level_source(name, name, value, vdd)
-    view = "" if full_counter else counter_view(Path(env["netlist"]).read_text())
+    netlist = Path(env["netlist"]).read_text()
+    view = "" if full_counter else counter_view(netlist)
+    view += gate_view(netlist, "vtune_monitor", ("vtune", "ib"))
     includes = f".include {env['header']}\n{view}.include {env['netlist']}\n" + "".join(
         f".include {ROOT / 'spice' / name}\n" for name in ("coil.spice", "vco.spice", "divider.spice", "pll.spice"))
     return f"""* loaded oscillator fit
