@@ -67,6 +67,17 @@ The fits write one file per corner with one `name = value` a line, in SI units, 
 is a file written by hand from the block documents, with the source of each value beside it, and it serves the
 tests and development runs only.
 
+### Bench logic's parameters
+
+`tests/cases/logic_params_tt.txt` is bench model's fitted parameters file at tt, written by
+`scripts/logic_params.py`. The script runs `signoff sim signoff/nicfracn.toml model --corner tt -j 2` into
+`build/signoff/logic_params`, or with `--run FOLDER` reads the corner folder of a finished run (for example
+`build/signoff/nicfracn.sim.model/spec/model/tt`). It copies `model_parameters.txt` and heads it with the command,
+the corner, the commit and the start of the run, which bench model prints on the first line of its log. The script
+refuses a run that did not reach the bench's last figure, a file that lacks a key and a run at another corner. A
+missed row does not stop it, since the fit does not depend on the rows' verdicts. Run it again after any change to
+a block that bench model fits, and commit the file with it.
+
 ## Testbench
 
 `model/nicfracn_model_tb.sv` drives the reference at 100 MHz with exact edge times, pulses `rst_n`, and writes NINT,
@@ -165,6 +176,7 @@ first asserts, the lock band, pump code, vtune and gain, and the margin.
 | lock_time_n24p46_us | the same at 24.46 alone |
 | search_end_us, frequency_settled_us | reset release to the sequencer's ACQUIRE state, and to the frequency alone held within 1 ppm, at 24.46 |
 | lock_entry_error_ppm, lock_entry_error_at_n | largest frequency error, averaged over the modulator period up to the cycle where lock first asserts, of the 26 runs, and its ratio |
+| lock_frequency_error_ppm, lock_frequency_error_at_n, lock_frequency_error_start_us | largest frequency error, averaged over one modulator period, of every window that starts at or after the cycle where lock first asserts, over the 26 runs, with its ratio and the start of that window (row lock_frequency) |
 | phase_margin_deg, phase_margin_at_n | least margin of the 26 runs, with the detector's half-period delay, and its ratio |
 | phase_margin_n24p46_deg | the margin at 24.46 alone |
 | bandwidth_mhz | closed-loop -3 dB bandwidth of the jitter transfer at 24.46 |
@@ -184,6 +196,20 @@ Kvco the slope of the tank equation at the lock point that the model reached, in
 is taken from the oscillator phase at 2,000 consecutive reference edges in lock
 (20 modulator periods), less a straight line, through an FFT. A line of peak phase deviation b radians reads
 20 log10(b / 2) dBc.
+
+### Frequency in lock
+
+Lock must mean that the output frequency holds. The row lock_frequency takes each of the 26 runs from the
+reference cycle where lock first asserts to the end of the run, averages the output frequency over every window of
+one modulator period that starts there, and keeps the largest error (`lock_frequency_error()` in
+`benches/model_measure.py`). A window of one whole period cancels the modulator's own pattern, so what it reads is
+the loop's settling, or a loss of frequency later in the run. Every window counts whether lock stays asserted or
+not. A run in which lock never asserts, or asserts less than one window before its end, stops the bench. In integer
+mode (24.00) the window is one reference cycle. lock_entry_error, the error over the period up to the first
+assertion, stays in the ratio table as a diagnostic.
+
+The bench lists the figure in its `as_printed`, because a loop in lock can hold the frequency to under 0.1 ppm,
+which the unit check would otherwise take for a value printed without its prefix.
 
 ### Coupling
 
@@ -441,6 +467,8 @@ with the reference first and with the divider first, a window that rejects a pul
 filter against a matrix exponential computed in the test, and the coupling table's lookup between points and across
 the cycle's end. A garbled or missing coupling table must stop the testbench. `tests/test_model_measure.py` checks
 the measurements on signals with known answers, and garbled or missing inputs: the worst lock time and the least
-margin picked in both orders, the frequency error where lock first asserts, the ratio settings on M = 20, and the
+margin picked in both orders, the frequency error where lock first asserts, the frequency error in lock (an error
+that ends before lock, one that halves the first window, a late loss, the last window that fits, the worse of two
+spans in both orders, and records where lock never asserts or asserts too late for a window), the ratio settings on M = 20, and the
 coupled waveform of a clock with a known fundamental, third harmonic and lag. `tests/test_oscillator_fit.py` checks
 that the refinement goes where a known curve bends and that a rail point without a frequency moves inwards.
