@@ -469,6 +469,9 @@ the cycle's end. A garbled or missing coupling table must stop the testbench. `t
 the measurements on signals with known answers, and garbled or missing inputs: the worst lock time and the least
 margin picked in both orders, the frequency error where lock first asserts, the frequency error in lock (an error
 that ends before lock, one that halves the first window, a late loss, the last window that fits, the worse of two
-spans in both orders, and records where lock never asserts or asserts too late for a window), the ratio settings on M = 20, and the
-coupled waveform of a clock with a known fundamental, third harmonic and lag. `tests/test_oscillator_fit.py` checks
-that the refinement goes where a known curve bends and that a rail point without a frequency moves inwards.
+spans in both orders, and records where lock never asserts or asserts too late for a window), the ratio settings
+on M = 20, and the coupled waveform of a clock with a known fundamental, third harmonic and lag.
+`tests/test_oscillator_fit.py` checks that the refinement goes where a known curve bends and that a rail point without
+a frequency moves inwards. `tests/test_logic_params.py` gives `scripts/logic_params.py` a finished run and checks the
+header, and gives it an unfinished run, a failed one, a log that names no run, a file that lacks a key, a missing
+file and a run at ss_hot, each of which it must refuse.
