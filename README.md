@@ -139,7 +139,7 @@ the kit under `$PDK_ROOT` come with the build machine.
 | `rtl/` | The logic: sequencer, band search, lock detector, registers, divider domain with the MASH 1-1-1 modulator, and the d_cosim wrapper |
 | `model/` | The real-number model, one module a block, and its testbench |
 | `benches/` | Command benches (`vco`, `bias`, `pump`, `monitor`, `loop`, `model`, `settle`, `logic`), the shared oscillator and block fits, their measurements, and the behavioural loop blocks |
-| `scripts/` | Modulator library build, the seed search, the generator of `cells/freq_counter.sch`, the crossings run, the varactor's step deck and its gate-to-well voltage check, and the bank's admittance deck |
+| `scripts/` | Modulator library build, the seed search, the generator of `cells/freq_counter.sch`, the crossings run, the varactor's step deck and its gate-to-well voltage check, the bank's admittance deck, and the writer of bench logic's parameters from bench model's fit at tt |
 | `tests/` | Unit tests of the measurements and the modulator, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | Configuration, locked limits and the pending list |
 | `doc/` | Block notes, design failures and the design review table |

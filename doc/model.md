@@ -459,6 +459,57 @@ Note that the oscillator's gain in these figures is the static slope of the fitt
 time scale the varactor's gate bias lowers it to about 0.85 of that (doc/loop.md), which the parameters file cannot
 carry.
 
+### Frequency in lock with the tuning monitor
+
+These runs have the tuning monitor's fit among the block fits and the logic's lock rules that count a cycle
+towards lock only while vtune is inside the window. Each is `signoff sim signoff/nicfracn.toml model --corner CORNER
+-j 2` on the schematic netlists, one corner at a time, at commit e82cea4 for tt and in the work tree before commit
+ba63b9e for ff_cold (that commit changed only this page and added `tests/cases/logic_params_tt.txt`). Every figure
+comes from the model fitted to the schematic blocks at the corner. The README's figures are those of the whole CI
+run of a89b7df, before the monitor and the new lock rules.
+
+| Figure | tt, README | tt | ff_cold, README | ff_cold |
+|---|---|---|---|---|
+| lock_time_us (at N) | 31.27 (23.60) | 31.70 (24.25) | 28.92 (24.05) | 28.91 (24.05) |
+| phase_margin_deg (at N) | 65.86 (24.55) | 65.86 (24.55) | 66.17 (24.55) | 66.18 (24.55) |
+| bandwidth_mhz | 1.004 | 1.0142 | | 1.0649 |
+| frac_spur_wire_estimate_dbc | -58.49 | -58.41 | -56.64 | -56.64 |
+| lock_frequency_error_ppm (at N) | | 20.11 (24.25) | | 4.758 (24.50) |
+| lock_entry_error_ppm (at N) | 17.0 | 21.02 (24.25) | 8.8 | 6.50 (24.05) |
+| Bench wall time | | 13.5 min | | 16.0 min |
+
+The row lock_frequency is met at both corners. At tt its worst window starts at 26.20 us, the cycle where lock
+first asserts at 24.25, while the loop still settles from 21 ppm. No ratio of the range takes vtune to a rail at
+either corner, so the false lock of the design review (414 ppm with vtune at 0 V) does not occur in these runs. The
+unit tests give the measurement such a record.
+
+To separate the new lock rules from the new fit, the same 26 runs were repeated on the same two parameters files
+with the model built from the logic and model sources of commit 853593d, before the rules, outside signoff. With the rules, lock first
+asserts later at the ratios below, where acquisition takes vtune well below the monitor's low threshold (0.450 V at
+tt, 0.472 V at ff_cold). At 24.25 at tt vtune touched 0.443 V at 19.90 us, before the lock count starts, and lock
+was not delayed.
+
+| Corner | N | vtune's least value in acquisition | Lock first asserts, before the rules | With the rules |
+|---|---|---|---|---|
+| tt | 23.40, 23.60, 23.65 | 0.338, 0.384, 0.270 V | 26.20 us | 26.65, 26.55, 26.65 us |
+| tt | 23.70, 23.75, 23.80 | 0.117, 0.099, 0.132 V | 26.20, 26.25, 26.20 us | 26.70, 26.75, 26.70 us |
+| ff_cold | 24.05, 24.55 | 0.284, 0.242 V | 26.20 us | 26.55, 26.60 us |
+
+lock_time moves only where it is set by the first assertion, which is 23.75 at tt (26.25 to 26.75 us, +0.50 us).
+Everywhere else the 1 ppm hold comes later, and the worst lock_time is the same with and without the rules at both
+corners (31.70 us at 24.25, 28.91 us at 24.05). The move of the tt figure from the README's 31.27 us comes from
+the new fit (the monitor's loads in the fit decks and the rebuilt cells) and not from the rules. Before the rules
+lock_frequency read 20.11 ppm at tt and 6.249 ppm at ff_cold (24.05), so the wait lowers the ff_cold figure.
+
+| Run | Result |
+|---|---|
+| ff_cold, commit 79ba5fb (monitor cell before its larger input pairs) | met, 4.992 ppm at 24.05, lock_time 28.91 us |
+| tt, commit 79ba5fb | no figure: the oscillator fit's run in band 11 at 1.26 V stopped with "out of range for cosh" in a varactor during gmin stepping. The fit decks now carry the monitor as its gate load, which removed it |
+| tt, commit e82cea4 | met, 20.11 ppm at 24.25 |
+| ff_cold, work tree before ba63b9e | met, 4.758 ppm at 24.50 |
+
+ss_hot was not run with the monitor.
+
 ## Tests
 
 `tests/test_model_blocks.py` builds the blocks with `tests/model_blocks_tb.sv` and checks each against its equation:
