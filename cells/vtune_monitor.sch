@@ -18,13 +18,13 @@ C {devices/lab_pin.sym} 20 190 0 1 {name=l1 sig_type=std_logic lab=pref}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l2 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 20 250 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 220 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {W/L: a tenth of the window diode, 2 uA} 40 160 0 0 0.2 0.2 {}
+T {W/L: a tenth of the window diode, about 1.7 uA} 40 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 220 0 0 {name=MP_ref L=1 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 190 0 1 {name=l5 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 380 220 0 0 {name=l6 sig_type=std_logic lab=pref}
 C {devices/lab_pin.sym} 420 250 0 1 {name=l7 sig_type=std_logic lab=pref}
 C {devices/lab_pin.sym} 420 220 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {diode for the PMOS tail and load, 2 uA} 440 160 0 0 0.2 0.2 {}
+T {W/L: same current density as the tail and load it feeds} 440 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 220 0 0 {name=MN_ladder_en L=0.15 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 190 0 1 {name=l9 sig_type=std_logic lab=ladder_foot}
 C {devices/lab_pin.sym} 780 220 0 0 {name=l10 sig_type=std_logic lab=en}
@@ -40,12 +40,12 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 0 440 0 0 {name=R_bottom L=20 model=res_x
 C {devices/lab_pin.sym} 0 410 0 0 {name=l15 sig_type=std_logic lab=tap_low_down}
 C {devices/lab_pin.sym} 0 470 0 0 {name=l16 sig_type=std_logic lab=ladder_foot}
 C {devices/lab_pin.sym} -20 440 0 0 {name=l17 sig_type=std_logic lab=vss}
-T {unit piece, about 115 kohm} 40 380 0 0 0.2 0.2 {}
+T {L: about 150 kohm, 3 uA through the ladder} 40 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 400 440 0 0 {name=R_low_hyst L=4 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 410 0 0 {name=l18 sig_type=std_logic lab=tap_low_up}
 C {devices/lab_pin.sym} 400 470 0 0 {name=l19 sig_type=std_logic lab=tap_low_down}
 C {devices/lab_pin.sym} 380 440 0 0 {name=l20 sig_type=std_logic lab=vss}
-T {L: sets the hysteresis, about 1 % of the ladder} 440 380 0 0 0.2 0.2 {}
+T {L: about 5 kohm, sets the hysteresis at about 16 mV} 440 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 800 440 0 0 {name=R_centre_a L=20 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 410 0 0 {name=l21 sig_type=std_logic lab=ladder_centre}
 C {devices/lab_pin.sym} 800 470 0 0 {name=l22 sig_type=std_logic lab=tap_low_up}
@@ -72,7 +72,7 @@ C {devices/lab_pin.sym} 20 630 0 1 {name=l33 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 660 0 0 {name=l34 sig_type=std_logic lab=pref}
 C {devices/lab_pin.sym} 20 690 0 1 {name=l35 sig_type=std_logic lab=tail_low}
 C {devices/lab_pin.sym} 20 660 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {copy of MP_ref, 2 uA} 40 600 0 0 0.2 0.2 {}
+T {copy of MP_ref} 40 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 660 0 0 {name=MP_in_low L=1 W=8 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l37 sig_type=std_logic lab=tail_low}
 C {devices/lab_pin.sym} 380 660 0 0 {name=l38 sig_type=std_logic lab=vtune}
@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 1220 630 0 1 {name=l45 sig_type=std_logic lab=low_diode}
 C {devices/lab_pin.sym} 1180 660 0 0 {name=l46 sig_type=std_logic lab=low_diode}
 C {devices/lab_pin.sym} 1220 690 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 660 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {mirror load, 1 uA. WL: its mismatch dominated the offset at 1 x 1 um} 1240 600 0 0 0.2 0.2 {}
+T {mirror load, half the tail. W and L: at 1 x 1 um its mismatch dominated the offset} 1240 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 660 0 0 {name=MN_load_low_b L=2 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 630 0 1 {name=l49 sig_type=std_logic lab=low_first}
 C {devices/lab_pin.sym} 1580 660 0 0 {name=l50 sig_type=std_logic lab=low_diode}
@@ -108,13 +108,13 @@ C {devices/lab_pin.sym} 2420 630 0 1 {name=l57 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2380 660 0 0 {name=l58 sig_type=std_logic lab=pref}
 C {devices/lab_pin.sym} 2420 690 0 1 {name=l59 sig_type=std_logic lab=low_second}
 C {devices/lab_pin.sym} 2420 660 0 1 {name=l60 sig_type=std_logic lab=vdd}
-T {copy of MP_ref, 2 uA} 2440 600 0 0 0.2 0.2 {}
+T {copy of MP_ref} 2440 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 660 0 0 {name=MN_off_low L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 630 0 1 {name=l61 sig_type=std_logic lab=low_second}
 C {devices/lab_pin.sym} 2780 660 0 0 {name=l62 sig_type=std_logic lab=en_b}
 C {devices/lab_pin.sym} 2820 690 0 1 {name=l63 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2820 660 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {holds the stage low while off} 2840 600 0 0 0.2 0.2 {}
+T {minimum: holds the stage low while off} 2840 600 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 3200 660 0 0 {name=x_low_inv VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 3160 660 0 0 {name=l65 sig_type=std_logic lab=low_second}
 C {devices/lab_pin.sym} 3240 660 0 1 {name=l66 sig_type=std_logic lab=low_second_b}
@@ -122,13 +122,13 @@ T {restores CMOS levels} 3240 600 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 3600 660 0 0 {name=x_low_buf VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 3560 660 0 0 {name=l67 sig_type=std_logic lab=low_second_b}
 C {devices/lab_pin.sym} 3640 660 0 1 {name=l68 sig_type=std_logic lab=below}
-T {full-swing gate for the tap switch} 3640 600 0 0 0.2 0.2 {}
+T {full-swing gates for the tap switches} 3640 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 660 0 0 {name=MN_hyst_low_up L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4020 630 0 1 {name=l69 sig_type=std_logic lab=tap_low_up}
 C {devices/lab_pin.sym} 3980 660 0 0 {name=l70 sig_type=std_logic lab=below}
 C {devices/lab_pin.sym} 4020 690 0 1 {name=l71 sig_type=std_logic lab=ref_low}
 C {devices/lab_pin.sym} 4020 660 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {upper tap while vtune is below the edge} 4040 600 0 0 0.2 0.2 {}
+T {minimum: carries no DC current. Upper tap while vtune is below the edge} 4040 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4400 660 0 0 {name=MN_hyst_low_down L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4420 630 0 1 {name=l73 sig_type=std_logic lab=tap_low_down}
 C {devices/lab_pin.sym} 4380 660 0 0 {name=l74 sig_type=std_logic lab=low_second_b}
@@ -146,7 +146,7 @@ C {devices/lab_pin.sym} 20 850 0 1 {name=l80 sig_type=std_logic lab=tail_high}
 C {devices/lab_pin.sym} -20 880 0 0 {name=l81 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 20 910 0 1 {name=l82 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 880 0 1 {name=l83 sig_type=std_logic lab=vss}
-T {copy of MN_ref, 2 uA} 40 820 0 0 0.2 0.2 {}
+T {copy of MN_ref} 40 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 880 0 0 {name=MN_in_high L=1 W=8 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 850 0 1 {name=l84 sig_type=std_logic lab=high_diode}
 C {devices/lab_pin.sym} 380 880 0 0 {name=l85 sig_type=std_logic lab=vtune}
@@ -164,7 +164,7 @@ C {devices/lab_pin.sym} 1220 850 0 1 {name=l92 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1180 880 0 0 {name=l93 sig_type=std_logic lab=high_diode}
 C {devices/lab_pin.sym} 1220 910 0 1 {name=l94 sig_type=std_logic lab=high_diode}
 C {devices/lab_pin.sym} 1220 880 0 1 {name=l95 sig_type=std_logic lab=vdd}
-T {mirror load, 1 uA. lvt: a standard PMOS takes 1.1 V and puts the pair in triode. WL: its mismatch dominated the offset at 2 x 1 um} 1240 820 0 0 0.2 0.2 {}
+T {mirror load, half the tail. lvt: a standard PMOS takes 1.1 V and puts the pair in triode. W and L: at 2 x 1 um its mismatch dominated the offset} 1240 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 880 0 0 {name=MP_load_high_b L=2 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 850 0 1 {name=l96 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1580 880 0 0 {name=l97 sig_type=std_logic lab=high_diode}
@@ -182,13 +182,13 @@ C {devices/lab_pin.sym} 2420 850 0 1 {name=l104 sig_type=std_logic lab=high_seco
 C {devices/lab_pin.sym} 2380 880 0 0 {name=l105 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 2420 910 0 1 {name=l106 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2420 880 0 1 {name=l107 sig_type=std_logic lab=vss}
-T {copy of MN_ref, 2 uA} 2440 820 0 0 0.2 0.2 {}
+T {copy of MN_ref} 2440 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 880 0 0 {name=MP_off_high L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 850 0 1 {name=l108 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2780 880 0 0 {name=l109 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 2820 910 0 1 {name=l110 sig_type=std_logic lab=high_second}
 C {devices/lab_pin.sym} 2820 880 0 1 {name=l111 sig_type=std_logic lab=vdd}
-T {holds the stage high while off} 2840 820 0 0 0.2 0.2 {}
+T {minimum: holds the stage high while off} 2840 820 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 3200 880 0 0 {name=x_high_inv VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 3160 880 0 0 {name=l112 sig_type=std_logic lab=high_second}
 C {devices/lab_pin.sym} 3240 880 0 1 {name=l113 sig_type=std_logic lab=above}
@@ -196,13 +196,13 @@ T {restores CMOS levels} 3240 820 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 3600 880 0 0 {name=x_high_buf VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 3560 880 0 0 {name=l114 sig_type=std_logic lab=above}
 C {devices/lab_pin.sym} 3640 880 0 1 {name=l115 sig_type=std_logic lab=above_b}
-T {full-swing gate for the tap switch} 3640 820 0 0 0.2 0.2 {}
+T {full-swing gates for the tap switches} 3640 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 880 0 0 {name=MP_hyst_high_down L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4020 850 0 1 {name=l116 sig_type=std_logic lab=tap_high_down}
 C {devices/lab_pin.sym} 3980 880 0 0 {name=l117 sig_type=std_logic lab=above_b}
 C {devices/lab_pin.sym} 4020 910 0 1 {name=l118 sig_type=std_logic lab=ref_high}
 C {devices/lab_pin.sym} 4020 880 0 1 {name=l119 sig_type=std_logic lab=vdd}
-T {lower tap while vtune is above the edge} 4040 820 0 0 0.2 0.2 {}
+T {minimum: carries no DC current. Lower tap while vtune is above the edge} 4040 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4400 880 0 0 {name=MP_hyst_high_up L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4420 850 0 1 {name=l120 sig_type=std_logic lab=tap_high_up}
 C {devices/lab_pin.sym} 4380 880 0 0 {name=l121 sig_type=std_logic lab=above}

@@ -527,8 +527,11 @@ Tuning monitor
      - Input pairs of 8 x 1 um and loads of 2 x 2 um and 4 x 2 um
    * - With the monitor in pll, the loop bench's oscillator fit in band 11 at 1.26 V failed at tt with "out of range
        for cosh" in a varactor
-     - Gmin stepping swung the monitor's high-gain stages, and on that path a varactor's voltage overflowed
-     - An operating-point guess for the monitor's nodes at the held vtune in the loaded fit and loop decks
+     - Gmin stepping swung the monitor's high-gain stages, and on that path a varactor's voltage overflowed. A
+       guess of the monitor's nodes (.nodeset) did not keep the stepping off that path once the cell was resized
+     - The fit decks take the monitor as its gate load on vtune and ib, as they take the counter's load. The loop
+       deck keeps the whole cell and starts it from that guess, and its operating point converged cleanly in band
+       11 at 0.54, 0.9 and 1.26 V at tt
 
 Settling run
 ------------

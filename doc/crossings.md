@@ -57,6 +57,25 @@ cell is disabled at ff_hot, its lvt mirror leaks 99 nA into the window's diode, 
 off. The figures are from the rerun after the window's ramp current moved to the pump's reference. The first run,
 with the earlier window current, gave the same start times and pump currents.
 
+### Bench monitor
+
+These come from `python3 scripts/crossings.py monitor`, run on the work tree after commit a098657 with changes to
+comments and documents only.
+
+| Figure | ss_cold | ff_hot | ss_low | ff_high | Limit |
+|---|---|---|---|---|---|
+| low_rising_v, low_falling_v | 0.4355, 0.4192 | 0.4366, 0.4196 | 0.4363, 0.4200 | 0.4813, 0.4618 | |
+| high_rising_v, high_falling_v | 1.2902, 1.2753 | 1.2911, 1.2747 | 1.2909, 1.2750 | 1.4263, 1.4093 | |
+| low_edge_error_pct, high_edge_error_pct | 0.486, 0.449 | 0.532, 0.500 | 0.515, 0.491 | 0.569, 0.463 | monitor_low_edge and monitor_high_edge, at most 2 % |
+| hysteresis_min_mv | 14.85 | 16.30 | 15.86 | 16.91 | monitor_hysteresis, at least 5 mV |
+| delay_ns | 145.9 | 106.2 | 99.0 | 123.3 | monitor_delay, at most 300 ns |
+| power_uw, off_current_na | 12.44, 1.21 | 23.35, 51.1 | 21.33, 3.21 | 16.98, 1.68 | monitor_power, at most 50 uW |
+| level_error_v, extra_edges | 0, 0 | 0, 0 | 0, 0 | 0, 0 | monitor_levels, monitor_edges |
+| Wall time | 0.9 min | 0.7 min | 0.7 min | 0.8 min | |
+
+Every run met the limits of the monitor's rows. The disabled cell draws 51 nA at ff_hot, where the bias cell's lvt
+mirror leaks into the window's diode and the monitor's copies of it.
+
 ### Bench pump
 
 | Figure | ss_cold | ff_hot | ss_low | ff_high | Limit |

@@ -12,7 +12,8 @@ A ladder of kit poly resistors across the supply sets both edges. It has four eq
 (`res_xhigh_po_0p35`, L = 20 um) and two short hysteresis pieces (`res_high_po_0p35`, L = 4 um) in the order unit,
 hysteresis, unit, unit, hysteresis, unit from vss. The two taps around each hysteresis piece are therefore centred
 on exactly 0.25 and 0.75 of the supply whatever the two resistor types do at the corner, and the edges follow the
-supply as the window does. The ladder takes about 5 uA, and an NMOS switch at its foot (`en`) turns it off.
+supply as the window does. The ladder takes about 3 uA (600 kohm), and an NMOS switch at its foot (`en`) turns
+it off.
 
 Each edge has a two-stage comparator without compensation. The low edge sits near 0.45 V, so its comparator has a
 PMOS input pair, each device in its own well for headroom at 1.71 V, with an NMOS mirror load. The high edge sits
@@ -29,8 +30,8 @@ stage, never from the second stage itself. At a slow crossing the second stage c
 neither switch conducts, and the reference input then floats and follows vtune.
 
 The bias comes from the lock window's NMOS diode on `ib_win` (20 uA), so the bias cell keeps its ports. `MN_ref`,
-`MN_tail_high` and `MN_load2_high` are tenths of that diode (2 uA each). `MN_ref` feeds a PMOS diode, whose copies
-give the low comparator's tail and second-stage load. The monitor draws about 10 uA in all. The load on vtune is
+`MN_tail_high` and `MN_load2_high` are tenths of that diode (1.6 to 1.9 uA each at tt). `MN_ref` feeds a PMOS
+diode, whose copies give the low comparator's tail and second-stage load. The monitor draws about 10 uA in all. The load on vtune is
 the gate of one device of each input pair, about 140 fF together.
 
 | Port | Direction | Description |
@@ -44,8 +45,9 @@ the gate of one device of each input pair, about 140 fF together.
 
 In `spice/pll.spice` the cell sits on vtune with 10 fF of wire, and each output goes to a `pll` port with 30 fF of
 wire. Every deck that instantiates `pll` loads each output with the D input of a kit `sky130_fd_sc_hd__dfrtp_1`, the
-first flop of the logic's synchroniser. The settling run replaces the cell by its gate load on vtune and `ib`,
-since nothing in that deck reads the two bits.
+first flop of the logic's synchroniser. The oscillator fit decks and the settling run replace the cell by its gate
+load on vtune and `ib`, since nothing in those decks reads the two bits, and the transistor loop keeps the whole
+cell.
 
 ## Bench monitor
 
@@ -65,6 +67,45 @@ vtune from 50 mV inside each edge to 50 mV outside and back, and ends disabled a
 | current_ua, power_uw, off_current_na | Supply current and power with vtune at half the supply, and the current while disabled |
 
 Its rows are in `signoff/nicfracn.toml`. The edge rows run ten fixed-seed mismatch samples at each corner.
+
+## Results
+
+The figures below come from bench monitor on the schematics, `signoff sim signoff/nicfracn.toml monitor --corner
+CORNER -j 1`, at tt on commit e5a169b and at ss_hot and ff_cold on commit a098657. The cell and the bench are the
+same in both commits. The nominal columns are the main run of each corner. Thresholds are given in volts and as a
+share of the supply.
+
+| Figure | tt | ss_hot | ff_cold | Row |
+|---|---|---|---|---|
+| Low edge, vtune rising | 0.4587 V (0.2549) | 0.4362 V (0.2551) | 0.4814 V (0.2547) | |
+| Low edge, vtune falling | 0.4421 V (0.2456) | 0.4189 V (0.2449) | 0.4619 V (0.2444) | |
+| High edge, vtune rising | 1.3585 V (0.7547) | 1.2908 V (0.7549) | 1.4263 V (0.7546) | |
+| High edge, vtune falling | 1.3422 V (0.7457) | 1.2749 V (0.7456) | 1.4093 V (0.7457) | |
+| Edge error, low and high | 0.485, 0.473 % | 0.506, 0.486 % | 0.563, 0.463 % | monitor_low_edge, monitor_high_edge, at most 2 % |
+| Hysteresis, low and high | 16.66, 16.29 mV | 17.30, 15.88 mV | 19.56, 16.97 mV | monitor_hysteresis, at least 5 mV |
+| Extra edges on the ramps | 0 | 0 | 0 | monitor_edges, 0 |
+| Delay, low clear and set | 58.7, 116.2 ns | 72.3, 127.7 ns | 46.0, 96.2 ns | |
+| Delay, high set and clear | 96.3, 52.3 ns | 124.0, 61.1 ns | 81.3, 43.8 ns | |
+| Slowest delay | 116.2 ns | 127.7 ns | 96.2 ns | monitor_delay, at most 300 ns |
+| Output level error | 0 V | 0 V | 0 V | monitor_levels, at most 0.1 V |
+| Supply current and power | 10.23 uA, 18.41 uW | 9.35 uA, 15.99 uW | 12.13 uA, 22.93 uW | monitor_power, at most 50 uW |
+| Current while disabled | 1.55 nA | 3.20 nA | 1.66 nA | |
+
+Ten fixed-seed mismatch samples at each corner, from the same runs, give the spread below. Every sample met every
+row that its run judged.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Worst edge error, low and high | 1.242, 1.059 % | 1.269, 1.105 % | 1.246, 1.032 % |
+| Threshold sigma | 6.0 to 7.0 mV | 5.9 to 6.4 mV | 6.2 to 7.1 mV |
+| Hysteresis, least | 15.88 mV | 15.73 mV | 16.64 mV |
+| Slowest delay | 173.9 ns | 183.9 ns | 147.9 ns |
+
+The edge rows were met with the first sizing too, by less margin. With input pairs of 4 x 1 um and mirror loads of
+1 x 1 um (NMOS) and 2 x 1 um (PMOS), the ten samples at tt gave threshold sigmas of 7.4 to 8.9 mV and worst edge
+errors of 1.33 and 1.45 % (commit 43b6c28). Most of the spread that is left is likely the ladder's, since the
+mirror loads now have four times their first area and the sigma fell by only a fifth. A wider unit resistor of the
+same value is the next step if the margin must grow.
 
 ## Model parameters
 
