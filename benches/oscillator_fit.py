@@ -474,10 +474,10 @@ def pll_instance():
 
 
 def monitor_guess(prefix, vdd, vtune):
-    """Operating-point guess for the tuning monitor's nodes at a held vtune.
+    """Operating-point guess for the tuning monitor's nodes at a held vtune, in the loop deck that keeps the cell.
 
-    Without it the monitor's high-gain stages swing during gmin stepping, and at tt in band 11 at 1.26 V the
-    stepping then took a varactor out of range for cosh, which voids the run.
+    It starts the monitor's high-gain stages near their state, since their swings during gmin stepping once took a
+    varactor of the fit deck out of range for cosh. The fit decks now take the monitor's gate load instead.
     """
     below, above = vtune < 0.25 * vdd, vtune > 0.75 * vdd
     taps = {"tap_low_down": 0.246, "tap_low_up": 0.254, "ladder_centre": 0.5, "tap_high_down": 0.746,
