@@ -78,7 +78,7 @@ C {devices/lab_pin.sym} 420 630 0 1 {name=l37 sig_type=std_logic lab=tail_low}
 C {devices/lab_pin.sym} 380 660 0 0 {name=l38 sig_type=std_logic lab=vtune}
 C {devices/lab_pin.sym} 420 690 0 1 {name=l39 sig_type=std_logic lab=low_diode}
 C {devices/lab_pin.sym} 420 660 0 1 {name=l40 sig_type=std_logic lab=tail_low}
-T {W: weak inversion and low offset, gate load on vtune about 70 fF. Own well, for headroom at 1.71 V} 440 600 0 0 0.2 0.2 {}
+T {W: weak inversion and low offset, at most about 70 fF of gate load on vtune. Own well, for headroom at 1.71 V} 440 600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 660 0 0 {name=MP_edge_low L=1 W=8 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 630 0 1 {name=l41 sig_type=std_logic lab=tail_low}
 C {devices/lab_pin.sym} 780 660 0 0 {name=l42 sig_type=std_logic lab=ref_low}
@@ -152,7 +152,7 @@ C {devices/lab_pin.sym} 420 850 0 1 {name=l84 sig_type=std_logic lab=high_diode}
 C {devices/lab_pin.sym} 380 880 0 0 {name=l85 sig_type=std_logic lab=vtune}
 C {devices/lab_pin.sym} 420 910 0 1 {name=l86 sig_type=std_logic lab=tail_high}
 C {devices/lab_pin.sym} 420 880 0 1 {name=l87 sig_type=std_logic lab=vss}
-T {W: weak inversion and low offset, gate load on vtune about 70 fF} 440 820 0 0 0.2 0.2 {}
+T {W: weak inversion and low offset, at most about 70 fF of gate load on vtune} 440 820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 880 0 0 {name=MN_edge_high L=1 W=8 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 850 0 1 {name=l88 sig_type=std_logic lab=high_first}
 C {devices/lab_pin.sym} 780 880 0 0 {name=l89 sig_type=std_logic lab=ref_high}

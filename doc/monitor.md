@@ -29,10 +29,11 @@ tt) before the bit clears. Note that the tap switches take their gates from the 
 stage, never from the second stage itself. At a slow crossing the second stage can rest near mid-supply, where
 neither switch conducts, and the reference input then floats and follows vtune.
 
-The bias comes from the lock window's NMOS diode on `ib_win` (20 uA), so the bias cell keeps its ports. `MN_ref`,
-`MN_tail_high` and `MN_load2_high` are tenths of that diode (1.6 to 1.9 uA each at tt). `MN_ref` feeds a PMOS
-diode, whose copies give the low comparator's tail and second-stage load. The monitor draws about 10 uA in all. The load on vtune is
-the gate of one device of each input pair, about 140 fF together.
+The bias comes from the lock window's NMOS diode on `ib_win` (about 21 uA at tt), so the bias cell keeps its ports.
+`MN_ref`, `MN_tail_high` and `MN_load2_high` are tenths of that diode (1.6 to 1.9 uA each at tt). `MN_ref` feeds a
+PMOS diode, whose copies give the low comparator's tail and second-stage load. The monitor draws about 10 uA in
+all. The load on vtune is the gate of one device of each input pair. An AC run of the bench's deck at tt with vtune
+at the loop's lock point (0.934 V) reads 36 fF.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -106,6 +107,25 @@ The edge rows were met with the first sizing too, by less margin. With input pai
 errors of 1.33 and 1.45 % (commit 43b6c28). Most of the spread that is left is likely the ladder's, since the
 mirror loads now have four times their first area and the sigma fell by only a fifth. A wider unit resistor of the
 same value is the next step if the margin must grow.
+
+## In the loop
+
+Bench loop at tt (`signoff sim signoff/nicfracn.toml loop --corner tt -j 3`, commit a098657, schematics, run alone)
+gave the figures below with the monitor in `pll`, beside those of the README's whole CI run of commit a89b7df, which
+had no monitor.
+
+| Figure | With the monitor | README, a89b7df | Row |
+|---|---|---|---|
+| count_errors | 0 | 0 | lock_tt, lock |
+| residual_pct | 81.62 % | 81.34 % | correction_tt, correction |
+| agreement_pct | 6.29 % | 4.61 % | agreement, at most 20 % |
+| power_mw | 10.005 mW | 9.99 mW | power, at most 90 mW |
+| fit_band, fit_vtune_v, lock_vtune_v | 11, 0.934 V, 0.949 V | band 11 | |
+| ngspice_cpu_minutes, bench_wall_minutes | 48.30, 25.45 | 38.3 to 44.1 CPU minutes a corner inside CI | |
+
+The power row gains the monitor's 18 uW. The filter fit of the model does not carry the monitor's 36 fF on vtune,
+which is about 5 % of the capacitance on that node. Whether that or the other changes since a89b7df moved
+agreement_pct by 1.7 points was not separated.
 
 ## Model parameters
 
