@@ -481,13 +481,13 @@ run of a89b7df, before the monitor and the new lock rules.
 The row lock_frequency is met at both corners. At tt its worst window starts at 26.20 us, the cycle where lock
 first asserts at 24.25, while the loop still settles from 21 ppm. No ratio of the range takes vtune to a rail at
 either corner, so the false lock of the design review (414 ppm with vtune at 0 V) does not occur in these runs. The
-unit tests give the measurement such a record.
+unit tests give the measurement records that assert lock while still 80 ppm off, which it must report.
 
 To separate the new lock rules from the new fit, the same 26 runs were repeated on the same two parameters files
-with the model built from the logic and model sources of commit 853593d, before the rules, outside signoff. With the rules, lock first
-asserts later at the ratios below, where acquisition takes vtune well below the monitor's low threshold (0.450 V at
-tt, 0.472 V at ff_cold). At 24.25 at tt vtune touched 0.443 V at 19.90 us, before the lock count starts, and lock
-was not delayed.
+with the model built from the logic and model sources of commit 853593d, before the rules, outside signoff. With
+the rules, lock first asserts later at the ratios below, where acquisition takes vtune well below the monitor's low
+threshold (0.450 V at tt, 0.472 V at ff_cold). At 24.25 at tt vtune touched 0.443 V at 19.90 us, before the lock
+count starts, and lock was not delayed.
 
 | Corner | N | vtune's least value in acquisition | Lock first asserts, before the rules | With the rules |
 |---|---|---|---|---|
@@ -498,7 +498,7 @@ was not delayed.
 lock_time moves only where it is set by the first assertion, which is 23.75 at tt (26.25 to 26.75 us, +0.50 us).
 Everywhere else the 1 ppm hold comes later, and the worst lock_time is the same with and without the rules at both
 corners (31.70 us at 24.25, 28.91 us at 24.05). The move of the tt figure from the README's 31.27 us comes from
-the new fit (the monitor's loads in the fit decks and the rebuilt cells) and not from the rules. Before the rules
+the new fit, whose decks carry the monitor's loads, and not from the rules. Before the rules
 lock_frequency read 20.11 ppm at tt and 6.249 ppm at ff_cold (24.05), so the wait lowers the ff_cold figure.
 
 | Run | Result |
