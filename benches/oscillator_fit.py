@@ -32,6 +32,7 @@ SETTLE_TIME = 30e-9
 PARALLEL = 2
 AC_FREQUENCY = 2.4e9
 KIT_LOAD = "sky130_fd_sc_hd__clkbuf_4"
+SYNCHRONISER = "sky130_fd_sc_hd__dfrtp_1"
 # Ladder taps of vco_varactor as shares of the supply, used only as an operating-point guess
 VARACTOR_TAPS = (0.40, 0.72, 0.90)
 OSCILLATOR_KEYS = ("vco_inductance", "vco_c_fixed", "vco_c_unit", "vco_tune_v", "vco_tune_c", "vco_lock_band")
@@ -274,6 +275,29 @@ def subcircuit_body(text, name):
     return ports, body
 
 
+def gate_view(text, name, gates):
+    """A cell as the gate load on some of its ports: each transistor whose gate is one of them, with its other
+    terminals on its body's rail, and 10 kohm to vss on every other port but the rails."""
+    ports, body = subcircuit_body(text, name)
+    missing = [port for port in gates if port not in ports]
+    if missing:
+        raise FitError(f"subcircuit {name} has no port {', '.join(missing)}")
+    kept = []
+    for words in body:
+        nodes = [word.lower() for word in words[1:] if "=" not in word]
+        if not words[0].lower().startswith("x") or len(nodes) != 5:
+            continue
+        drain, gate, source, bulk, model = nodes
+        if re.fullmatch(r"sky130_fd_pr__[pn]fet_\w+", model) and gate in gates:
+            rail = "vdd" if model[14] == "p" else "vss"
+            kept.append(" ".join([words[0], rail, gate, rail, rail] + words[5:]))
+    if not kept:
+        raise FitError(f"no transistor of {name} has its gate on {' or '.join(gates)}")
+    others = [port for port in ports if port not in ("vdd", "vss") and port not in gates]
+    lines = [f".subckt {name} {' '.join(ports)}"] + kept + [f"r{port} {port} vss 10k" for port in others]
+    return "\n".join(lines + [f".ends {name}"]) + "\n"
+
+
 def counter_view(text, name="freq_counter", clock="ps_out", held=("count_window", "count_clear")):
     """freq_counter as the load on its clock: every transistor whose gate is the clock, the outputs held low.
 
@@ -442,17 +466,50 @@ def start_lines(prefix, vdd):
 def pll_instance():
     """The analog top level, each port on the node of its own name and vss on ground."""
     names = ["vdd", "ref_in", "clk_out", "en_bias", "en_vco", "en_cp", "offset_en", "preset", "div_clk", "in_window",
-             "count_window", "count_clear"]
+             "count_window", "count_clear", "tune_low", "tune_high"]
     names += [f"b{bit}" for bit in range(5)] + [f"r{bit}" for bit in range(5)] + [f"code{bit}" for bit in range(3)]
     names += [f"count{bit}" for bit in range(12)]
     nets = {name: name for name in names} | {"vss": "0", "div_hold": "0"}
     return spice.instance("xpll", "pll", (ROOT / "spice" / "pll.spice").read_text(), nets)
 
 
+def monitor_guess(prefix, vdd, vtune):
+    """Operating-point guess for the tuning monitor's nodes at a held vtune, in the loop deck that keeps the cell.
+
+    It starts the monitor's high-gain stages near their state, since their swings during gmin stepping once took a
+    varactor of the fit deck out of range for cosh. The fit decks now take the monitor's gate load instead.
+    """
+    below, above = vtune < 0.25 * vdd, vtune > 0.75 * vdd
+    taps = {"tap_low_down": 0.246, "tap_low_up": 0.254, "ladder_centre": 0.5, "tap_high_down": 0.746,
+            "tap_high_up": 0.754}
+    nodes = {name: share * vdd for name, share in taps.items()}
+    nodes["ref_low"] = nodes["tap_low_up" if below else "tap_low_down"]
+    nodes["ref_high"] = nodes["tap_high_down" if above else "tap_high_up"]
+    level = {True: vdd, False: 0.0}
+    nodes.update(low_second=level[below], low_second_b=level[not below], below=level[below], above=level[above],
+                 above_b=level[not above], high_second=level[not above], en_b=0.0, ladder_foot=0.0,
+                 pref=vdd - 1.1, tail_low=nodes["ref_low"] + 0.65, tail_high=nodes["ref_high"] - 0.65)
+
+    # The pair's side with the larger gate drive carries the tail
+    nodes["low_diode"], nodes["low_first"] = (0.6, 0.1) if below else (0.3, vdd - 0.3)
+    nodes["high_diode"], nodes["high_first"] = (vdd - 0.6, vdd - 0.1) if above else (vdd - 0.5, 0.3)
+    return ".nodeset " + " ".join(f"v({prefix}{name})={value:.4f}" for name, value in nodes.items()) + "\n"
+
+
+def monitor_loads():
+    """The tuning monitor's outputs into the first flop of each of the logic's synchronisers.
+
+    The flops' clock is held, since only their D inputs load the cell.
+    """
+    return "".join(f"xsync_{edge} 0 tune_{edge} vlogic 0 0 vlogic vlogic sync_{edge} {SYNCHRONISER}\n"
+                   for edge in ("low", "high"))
+
+
 def loaded_deck(env, band, vtune, time_step, full_counter=False):
     """The loop deck's analog top level with the pump disabled, the ratio held at 24 and vtune held at a preset.
 
-    The counter is its load view unless full_counter is set.
+    The counter is its load view unless full_counter is set, and the tuning monitor, whose bits the fit never reads,
+    is its gate load on vtune and ib.
     """
     vdd = env["vdd"]
     sources = "".join(level_source(f"b{4 - i}", f"b{4 - i}", bit, vdd) for i, bit in enumerate(bits(band, 5)))
@@ -461,7 +518,9 @@ def loaded_deck(env, band, vtune, time_step, full_counter=False):
     for name, value in (("en_bias", 1), ("en_vco", 1), ("en_cp", 0), ("offset_en", 1), ("preset", 0),
                         ("count_window", 0), ("count_clear", 0)):
         sources += level_source(name, name, value, vdd)
-    view = "" if full_counter else counter_view(Path(env["netlist"]).read_text())
+    netlist = Path(env["netlist"]).read_text()
+    view = "" if full_counter else counter_view(netlist)
+    view += gate_view(netlist, "vtune_monitor", ("vtune", "ib"))
     includes = f".include {env['header']}\n{view}.include {env['netlist']}\n" + "".join(
         f".include {ROOT / 'spice' / name}\n" for name in ("coil.spice", "vco.spice", "divider.spice", "pll.spice"))
     return f"""* loaded oscillator fit
@@ -474,7 +533,7 @@ x_clk div_clk 0 0 vlogic vlogic clk_in sky130_fd_sc_hd__clkbuf_1
 c_wire_div_clk div_clk 0 20f
 xload clk_out 0 0 vlogic vlogic clk_load {KIT_LOAD}
 c_load clk_out 0 100f
-* Hold vtune through 1 kohm, because the fit reads the frequency at a fixed tuning voltage and the filter has no DC
+{monitor_loads()}* Hold vtune through 1 kohm, because the fit reads the frequency at a fixed tuning voltage and the filter has no DC
 * path with the pump off. An .ic alone is lost when the operating point falls back to its transient search.
 vhold vtune_hold 0 {vtune:.5f}
 rhold vtune_hold xpll.vtune 1k

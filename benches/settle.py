@@ -18,6 +18,7 @@ import mash_reference  # noqa: E402
 import model  # noqa: E402
 import model_fit  # noqa: E402
 import spice  # noqa: E402
+from oscillator_fit import gate_view  # noqa: E402
 from spice import ROOT, SimulationError, subckt_ports  # noqa: E402
 
 REFERENCE_PERIOD = 10e-9
@@ -312,11 +313,13 @@ def settle_deck(env, band, voltages, frequencies, ratios, state_file, largest_st
     blocks = behavioural_blocks(voltages, frequencies, state_file, len(ratios), vdd, start_phase, ports)
     netlist = Path(env["netlist"]).read_text()
     views = "".join(idle_view(netlist, name) for name in IDLE_CELLS) + window_view(netlist)
+    views += gate_view(netlist, "vtune_monitor", ("vtune", "ib"))
     return f"""* nicfracn settling run
 .include {env['header']}
 * Views, defined ahead of the netlist so that ngspice keeps them
 * The behavioural blocks hold ps_out and ck_out still, so the counter and the output buffer carry nothing that this
-* run uses. Nothing reads in_window either, so the lock window is only the load on upb, dnb and ib.
+* run uses. Nothing reads in_window either, so the lock window is only the load on upb, dnb and ib, and nothing reads
+* the tuning monitor, which is only the gate load on vtune and ib.
 {views}.include {env['netlist']}
 .include {ROOT / 'spice' / 'pll.spice'}
 {blocks}
@@ -326,7 +329,7 @@ vlogic vlogic 0 {vdd}
 {pll_instance()}
 * Load the modulator's clock input on div_clk
 xclock div_clk 0 0 vlogic vlogic clock_in sky130_fd_sc_hd__clkbuf_1
-* XSPICE cuts trtol to 1 wherever A devices sit, and xtrtol sets it back.
+{oscillator_fit.monitor_loads()}* XSPICE cuts trtol to 1 wherever A devices sit, and xtrtol sets it back.
 .options method=trap klu xtrtol={trtol}
 .tran {TIME_STEP:.3e} {stop:.4e} 0 {largest_step:.3e}
 .save {' '.join(SAVED)}

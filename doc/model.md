@@ -67,6 +67,17 @@ The fits write one file per corner with one `name = value` a line, in SI units, 
 is a file written by hand from the block documents, with the source of each value beside it, and it serves the
 tests and development runs only.
 
+### Bench logic's parameters
+
+`tests/cases/logic_params_tt.txt` is bench model's fitted parameters file at tt, written by
+`scripts/logic_params.py`. The script runs `signoff sim signoff/nicfracn.toml model --corner tt -j 2` into
+`build/signoff/logic_params`, or with `--run FOLDER` reads the corner folder of a finished run (for example
+`build/signoff/nicfracn.sim.model/spec/model/tt`). It copies `model_parameters.txt` and heads it with the command,
+the corner, the commit and the start of the run, which bench model prints on the first line of its log. The script
+refuses a run that did not reach the bench's last figure, a file that lacks a key and a run at another corner. A
+missed row does not stop it, since the fit does not depend on the rows' verdicts. Run it again after any change to
+a block that bench model fits, and commit the file with it.
+
 ## Testbench
 
 `model/nicfracn_model_tb.sv` drives the reference at 100 MHz with exact edge times, pulses `rst_n`, and writes NINT,
@@ -165,6 +176,7 @@ first asserts, the lock band, pump code, vtune and gain, and the margin.
 | lock_time_n24p46_us | the same at 24.46 alone |
 | search_end_us, frequency_settled_us | reset release to the sequencer's ACQUIRE state, and to the frequency alone held within 1 ppm, at 24.46 |
 | lock_entry_error_ppm, lock_entry_error_at_n | largest frequency error, averaged over the modulator period up to the cycle where lock first asserts, of the 26 runs, and its ratio |
+| lock_frequency_error_ppm, lock_frequency_error_at_n, lock_frequency_error_start_us | largest frequency error, averaged over one modulator period, of every window that starts at or after the cycle where lock first asserts, over the 26 runs, with its ratio and the start of that window (row lock_frequency) |
 | phase_margin_deg, phase_margin_at_n | least margin of the 26 runs, with the detector's half-period delay, and its ratio |
 | phase_margin_n24p46_deg | the margin at 24.46 alone |
 | bandwidth_mhz | closed-loop -3 dB bandwidth of the jitter transfer at 24.46 |
@@ -184,6 +196,20 @@ Kvco the slope of the tank equation at the lock point that the model reached, in
 is taken from the oscillator phase at 2,000 consecutive reference edges in lock
 (20 modulator periods), less a straight line, through an FFT. A line of peak phase deviation b radians reads
 20 log10(b / 2) dBc.
+
+### Frequency in lock
+
+Lock must mean that the output frequency holds. The row lock_frequency takes each of the 26 runs from the
+reference cycle where lock first asserts to the end of the run, averages the output frequency over every window of
+one modulator period that starts there, and keeps the largest error (`lock_frequency_error()` in
+`benches/model_measure.py`). A window of one whole period cancels the modulator's own pattern, so what it reads is
+the loop's settling, or a loss of frequency later in the run. Every window counts whether lock stays asserted or
+not. A run in which lock never asserts, or asserts less than one window before its end, stops the bench. In integer
+mode (24.00) the window is one reference cycle. lock_entry_error, the error over the period up to the first
+assertion, stays in the ratio table as a diagnostic.
+
+The bench lists the figure in its `as_printed`, because a loop in lock can hold the frequency to under 0.1 ppm,
+which the unit check would otherwise take for a value printed without its prefix.
 
 ### Coupling
 
@@ -433,6 +459,57 @@ Note that the oscillator's gain in these figures is the static slope of the fitt
 time scale the varactor's gate bias lowers it to about 0.85 of that (doc/loop.md), which the parameters file cannot
 carry.
 
+### Frequency in lock with the tuning monitor
+
+These runs have the tuning monitor's fit among the block fits and the logic's lock rules that count a cycle
+towards lock only while vtune is inside the window. Each is `signoff sim signoff/nicfracn.toml model --corner CORNER
+-j 2` on the schematic netlists, one corner at a time, at commit e82cea4 for tt and in the work tree before commit
+ba63b9e for ff_cold (that commit changed only this page and added `tests/cases/logic_params_tt.txt`). Every figure
+comes from the model fitted to the schematic blocks at the corner. The README's figures are those of the whole CI
+run of a89b7df, before the monitor and the new lock rules.
+
+| Figure | tt, README | tt | ff_cold, README | ff_cold |
+|---|---|---|---|---|
+| lock_time_us (at N) | 31.27 (23.60) | 31.70 (24.25) | 28.92 (24.05) | 28.91 (24.05) |
+| phase_margin_deg (at N) | 65.86 (24.55) | 65.86 (24.55) | 66.17 (24.55) | 66.18 (24.55) |
+| bandwidth_mhz | 1.004 | 1.0142 | | 1.0649 |
+| frac_spur_wire_estimate_dbc | -58.49 | -58.41 | -56.64 | -56.64 |
+| lock_frequency_error_ppm (at N) | | 20.11 (24.25) | | 4.758 (24.50) |
+| lock_entry_error_ppm (at N) | 17.0 | 21.02 (24.25) | 8.8 | 6.50 (24.05) |
+| Bench wall time | | 13.5 min | | 16.0 min |
+
+The row lock_frequency is met at both corners. At tt its worst window starts at 26.20 us, the cycle where lock
+first asserts at 24.25, while the loop still settles from 21 ppm. No ratio of the range takes vtune to a rail at
+either corner, so the false lock of the design review (414 ppm with vtune at 0 V) does not occur in these runs. The
+unit tests give the measurement records that assert lock while still 80 ppm off, which it must report.
+
+To separate the new lock rules from the new fit, the same 26 runs were repeated on the same two parameters files
+with the model built from the logic and model sources of commit 853593d, before the rules, outside signoff. With
+the rules, lock first asserts later at the ratios below, where acquisition takes vtune well below the monitor's low
+threshold (0.450 V at tt, 0.472 V at ff_cold). At 24.25 at tt vtune touched 0.443 V at 19.90 us, before the lock
+count starts, and lock was not delayed.
+
+| Corner | N | vtune's least value in acquisition | Lock first asserts, before the rules | With the rules |
+|---|---|---|---|---|
+| tt | 23.40, 23.60, 23.65 | 0.338, 0.384, 0.270 V | 26.20 us | 26.65, 26.55, 26.65 us |
+| tt | 23.70, 23.75, 23.80 | 0.117, 0.099, 0.132 V | 26.20, 26.25, 26.20 us | 26.70, 26.75, 26.70 us |
+| ff_cold | 24.05, 24.55 | 0.284, 0.242 V | 26.20 us | 26.55, 26.60 us |
+
+lock_time moves only where it is set by the first assertion, which is 23.75 at tt (26.25 to 26.75 us, +0.50 us).
+Everywhere else the 1 ppm hold comes later, and the worst lock_time is the same with and without the rules at both
+corners (31.70 us at 24.25, 28.91 us at 24.05). The move of the tt figure from the README's 31.27 us comes from
+the new fit, whose decks carry the monitor's loads, and not from the rules. Before the rules
+lock_frequency read 20.11 ppm at tt and 6.249 ppm at ff_cold (24.05), so the wait lowers the ff_cold figure.
+
+| Run | Result |
+|---|---|
+| ff_cold, commit 79ba5fb (monitor cell before its larger input pairs) | met, 4.992 ppm at 24.05, lock_time 28.91 us |
+| tt, commit 79ba5fb | no figure: the oscillator fit's run in band 11 at 1.26 V stopped with "out of range for cosh" in a varactor during gmin stepping. The fit decks now carry the monitor as its gate load, which removed it |
+| tt, commit e82cea4 | met, 20.11 ppm at 24.25 |
+| ff_cold, work tree before ba63b9e | met, 4.758 ppm at 24.50 |
+
+ss_hot was not run with the monitor.
+
 ## Tests
 
 `tests/test_model_blocks.py` builds the blocks with `tests/model_blocks_tb.sv` and checks each against its equation:
@@ -441,6 +518,11 @@ with the reference first and with the divider first, a window that rejects a pul
 filter against a matrix exponential computed in the test, and the coupling table's lookup between points and across
 the cycle's end. A garbled or missing coupling table must stop the testbench. `tests/test_model_measure.py` checks
 the measurements on signals with known answers, and garbled or missing inputs: the worst lock time and the least
-margin picked in both orders, the frequency error where lock first asserts, the ratio settings on M = 20, and the
-coupled waveform of a clock with a known fundamental, third harmonic and lag. `tests/test_oscillator_fit.py` checks
-that the refinement goes where a known curve bends and that a rail point without a frequency moves inwards.
+margin picked in both orders, the frequency error where lock first asserts, the frequency error in lock (an error
+that ends before lock, one that halves the first window, a late loss, the last window that fits, the worse of two
+spans in both orders, and records where lock never asserts or asserts too late for a window), the ratio settings
+on M = 20, and the coupled waveform of a clock with a known fundamental, third harmonic and lag.
+`tests/test_oscillator_fit.py` checks that the refinement goes where a known curve bends and that a rail point without
+a frequency moves inwards. `tests/test_logic_params.py` gives `scripts/logic_params.py` a finished run and checks the
+header, and gives it an unfinished run, a failed one, a log that names no run, a file that lacks a key, a missing
+file and a run at ss_hot, each of which it must refuse.
