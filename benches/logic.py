@@ -13,7 +13,7 @@ LOGIC_SOURCES = sorted(path for path in (ROOT / "rtl").glob("*.sv") if path.name
 RESET_TESTBENCH = ROOT / "tests" / "logic" / "reset_tb.sv"
 CASE_TESTBENCH = ROOT / "tests" / "logic" / "logic_tb.sv"
 MODEL_FOLDER = ROOT / "model"
-PARAMETERS = ROOT / "tests" / "cases" / "model_params_tt.txt"
+PARAMETERS = ROOT / "tests" / "cases" / "logic_params_tt.txt"
 CASE_TIMEOUT_S = 600
 DESIGN_ASSERTION = re.compile(r"(loop_filter_rn: vtune .* outside the rails|divider_rn: ratio .* outside 16 to 31|"
                               r"nicfracn_model: sequencer state .* outside its states|"
