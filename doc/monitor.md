@@ -123,6 +123,11 @@ had no monitor.
 | fit_band, fit_vtune_v, lock_vtune_v | 11, 0.934 V, 0.949 V | band 11 | |
 | ngspice_cpu_minutes, bench_wall_minutes | 48.30, 25.45 | 38.3 to 44.1 CPU minutes a corner inside CI | |
 
+Bench settle at tt (`signoff sim signoff/nicfracn.toml settle --corner tt -j 2`, commit 28a4f41, schematics, with
+the monitor as its gate load) gave freq_error_ppm 0.810 ppm (row settle, at most 1 ppm, 0.514 ppm in the README) and
+dummy_offset_mean_mv -0.436 mV (row dummy_offset, within 5 mV, -0.43 mV in the README), in 15.75 minutes alone and
+21.13 ngspice CPU minutes (19.3 to 20.8 a corner inside the README's CI run).
+
 The power row gains the monitor's 18 uW. The filter fit of the model does not carry the monitor's 36 fF on vtune,
 which is about 5 % of the capacitance on that node. Whether that or the other changes since a89b7df moved
 agreement_pct by 1.7 points was not separated.
@@ -133,3 +138,9 @@ agreement_pct by 1.7 points was not separated.
 corner. `monitor_low_v` and `monitor_high_v` are the centres of the rising and falling thresholds, since the model
 has one threshold an edge, and `monitor_delay` is the slowest of the four delays. A netlist with no `vtune_monitor`
 fails the fit, and bench model with it.
+
+Bench model at tt (`signoff sim signoff/nicfracn.toml model --corner tt -j 2`, commit 13f185d, schematics) wrote
+monitor_low_v = 0.4504 V, monitor_high_v = 1.3504 V and monitor_delay = 116.2 ns into its parameters file, and
+the monitor fit took 42 s of the bench's 15.6 minutes. Its rows read lock_time 31.7 us (at N = 24.25),
+phase_margin 65.86 deg (at 24.55) and loop_bandwidth 1.014 MHz, all met, and frac_spur printed no value, as it
+stands pending until the prescaler's layout exists. The logic in that run does not read the monitor bits yet.
