@@ -343,16 +343,24 @@ def filter_deck(env, netlist_text, vtune):
     varactor = instance("xvaractor", "vco_varactor", netlist_text,
                         {"tank_p": "tank", "tank_n": "tank", "vtune": "vtune", "vss": "0", "vdd": "vdd",
                          "en": "vdd"})
-    return header(env, "loop filter fit") + f"""vdd vdd 0 {vdd}
+    # Take the monitor as its gate load
+    # The view goes ahead of the netlist, because ngspice keeps the first definition of a subcircuit.
+    monitor = oscillator_fit.gate_view(netlist_text, "vtune_monitor", ("vtune",))
+    return f"""* loop filter fit
+.include {env['header']}
+{monitor}.include {env['netlist']}
+vdd vdd 0 {vdd}
 vcp cp 0 dc {vtune:.4f} ac 1
 vpreset preset 0 0
 xfilter vdd 0 cp vtune preset loop_filter
 
-* Varactors with the tank at its common-mode level, and wire estimates as in pll and vco
+* Varactors with the tank at its common-mode level, the tuning monitor's gates, and wire estimates as in pll and vco
 vtank tank 0 {vdd / 2:.4f}
-{varactor}c_wire_cp cp 0 20f
+{varactor}xmonitor vdd 0 vtune 0 ib tune_low tune_high vtune_monitor
+c_wire_cp cp 0 20f
 c_wire_vtune vtune 0 20f
 c_wire_vco_vtune vtune 0 5f
+c_wire_monitor_vtune vtune 0 10f
 .control
 ac {FILTER_FREQUENCIES}
 wrdata filter.dat real(v(xfilter.zero)) imag(v(xfilter.zero)) real(v(vtune)) imag(v(vtune)) real(i(vcp)) imag(i(vcp))
