@@ -434,8 +434,10 @@ Model
    * - Lock asserted with the output 304 ppm off at ff_cold (N = 23.95) and 164 ppm off at 23.40
      - The lock detector counts in-window cycles and slips, and a slow frequency drift during acquisition stays
        inside the window for the whole lock count
-     - None yet. The logic must hold lock off while the output is more than 100 ppm off or vtune is outside the
-       window. Bench model prints the largest error at the first assertion (lock_entry_error_ppm)
+     - The tuning monitor (cells/vtune_monitor.sch) tells the logic when vtune is outside the tuning window, and
+       the lock detector counts a cycle towards lock only while vtune is inside it. Bench model judges the largest
+       error over every modulator period after lock first asserts (row lock_frequency, at most 100 ppm), and bench
+       logic's false_lock case holds the oscillator 400 ppm slow below the window
 
 Logic
 -----
