@@ -226,8 +226,8 @@ nanoseconds of the rising reference edge. The count is then sampled half a refer
 The bench `logic` (benches/logic.py, `signoff sim signoff/nicfracn.toml logic --corner tt`) runs two tests. An
 Icarus testbench (tests/logic/reset_tb.sv) holds reset with all three clocks running, releases it, and counts the
 output bits that are X or Z at any nanosecond of the next 5 us. The cases (tests/logic/logic_tb.sv) close the logic's
-loops around the real-number model of model/ in Verilator, with the model's hand-written tt parameters
-(tests/cases/model_params_tt.txt). Each case is a run of its own that prints its checks and counts as one failure
+loops around the real-number model of model/ in Verilator, with the parameters of bench model's fit at tt
+(tests/cases/logic_params_tt.txt, written by scripts/logic_params.py, whose header names the run). Each case is a run of its own that prints its checks and counts as one failure
 if any check fails, if the run does not finish, or if one of the model's assertions stops it (vtune outside the
 rails, a ratio outside 16 to 31, the sequencer outside its states or in LOCKED one edge after its detector was
 unlocked).
@@ -254,7 +254,7 @@ neighbour, vco_lock_band, monitor_low_v and monitor_high_v), so that a fitted fi
 | slip_drop | in_window held set, then the band moved with vtune held inside the window: drop by the slip check alone within two slip windows more than the frequency error needs, lock_lost, SEARCH and relock |
 | acquire_timeout_search | in_window held clear: SEARCH exactly 4096 reference cycles after ACQUIRE began, lock_timeout set and lock never asserted; with in_window free again, lock after the new search and lock_timeout kept until 1 is written to bit 6 |
 | acquire_timeout_wait | The same without auto_relock: ACQUIRE kept with no count window, lock_timeout 4096 cycles after ACQUIRE began, cleared by writing 1 to bit 6 and set again 4096 cycles after the first time-out, then lock from ACQUIRE once in_window is free |
-| window_random | After lock, oscillator and pump current stopped and in_window changed 1 to 4 cycles apart at random phases for 10 us (seed 20261, a quarter of the changes exactly on a rising reference edge): lock low, lock_lost set, ref_lost clear, no stop by the model's assertion, relock after a commit |
+| window_random | After lock, oscillator stopped and in_window changed 1 to 4 cycles apart at random phases for 10 us (seed 20261, a quarter of the changes exactly on a rising reference edge): lock low, lock_lost set, ref_lost clear, no stop by the model's assertion, relock after a commit |
 | detector_split | The detector's output held low for one reference cycle in lock, with nothing else changed: lock low within 1 us, lock_lost, SEARCH, relock |
 | false_lock | Band vco_lock_band held at half of monitor_low_v, at a ratio 400 ppm above its frequency: the window alone holds for longer than LOCKCFG's count, tune_low is set, and lock never asserts in 100 us |
 | drift_after_lock | After lock, vco_drift ramped towards the window edge where the oscillator's gain is larger, reaching it in 100 us: lock held until vtune first leaves the window, drop within 2 us of that and within 1 us of vtune staying outside, lock_lost, SEARCH, relock in another band with vtune inside the window |
@@ -267,25 +267,25 @@ two flops as a metastable flop can. It passes on the logic before the synchronis
 with the present model). detector_split stands in for the split. On that logic the model's assertion stops it,
 because the sequencer stayed in LOCKED.
 
-The figures below are from one run of bench logic (`SIGNOFF_DIR=build/logic python3 benches/logic.py`, tt, commit
-4b7512a), which took 71 s, 52 s of it the Verilator build. They come from the model, not from the schematic or a
-layout.
+The figures below are from one run of bench logic (`SIGNOFF_DIR=build/logic python3 benches/logic.py`, tt, work
+tree of the commit that brought in the present parameters file). A whole run takes about 70 s, most of it the
+Verilator build. They come from the model fitted to the schematics, not from a layout.
 
 | Figure | Value |
 |---|---|
 | reset_unknowns | 0 |
 | bench_failures | 0 of 32 |
-| Lock from reset at 24.46 | 27.8 us, band 11, 5.7 MHz below the target |
+| Lock from reset at 24.46 | 26.6 us, band 11, 1.4 MHz below the target |
 | Lock from reset at 24 (integer) | 26.1 us, band 14 |
-| Lock from reset at 23.41, M = 65535 | 26.1 us, band 18 |
-| Relock after the reference returns | 24.9 us |
-| Counts of band 11 over the window-phase sweep | 1561 in 2 phases, 1562 in 6, against a target of 1561.46 |
-| Longest in-window run with the oscillator 0.1 % fast | 300 cycles |
-| Move of one band in lock (band 11 to 12, vtune held at 1.108 V) | -6405 ppm, LOCKED left after 29 reference cycles |
-| The same with in_window held set | LOCKED left by the slip check after 0.78 us |
+| Lock from reset at 23.41, M = 65535 | 26.1 us, band 19 |
+| Relock after the reference returns | 23.4 us |
+| Counts of band 11 over the window-phase sweep | 1564 in 4 phases, 1565 in 4, against a target of 1564.22 |
+| Longest in-window run with the oscillator 0.1 % fast | 386 cycles |
+| Move of one band in lock (band 11 to 12, vtune held at 0.930 V) | -5417 ppm, LOCKED left after 46 reference cycles |
+| The same with in_window held set | LOCKED left by the slip check after 0.98 us |
 | ACQUIRE time-out | SEARCH 4096 cycles after ACQUIRE began, lock_timeout 4106 and again 4095 cycles later without auto_relock (read by polling STATUS) |
-| Longest in-window run, band 11 held at 0.225 V and 400 ppm slow | 862 cycles against a lock count of 640, no lock |
-| Drift to the window's low edge in band 11 | vtune first below 0.45 V at 18523 ppm, LOCKED left 0.70 us later at 18656 ppm, relock in band 14 at 1.244 to 1.260 V |
+| Longest in-window run, band 11 held at 0.225 V and 400 ppm slow | 926 cycles against a lock count of 640, no lock |
+| Drift to the window's high edge in band 11 | vtune first above 1.350 V at -7188 ppm, LOCKED left 278 ns later at -7208 ppm, relock in band 10 at 1.035 to 1.043 V |
 
 tests/faults/logic_search_ratio.patch removes the forced ratio 24. With it, 26 of the 32 cases fail, 21 of them on
 the model's check that vtune stays inside the rails, after the search picked band 3 (16 and 11 of the 20 cases that
