@@ -1,23 +1,15 @@
 """Tuning monitor measurements"""
 import numpy as np
 
+import traces
+
 
 class MeasureError(ValueError):
     pass
 
 
 def _trace(time, values, name):
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.ndim != 1 or values.shape != time.shape:
-        raise MeasureError(f"{name}: time and values differ in shape")
-    if time.size < 2:
-        raise MeasureError(f"{name}: fewer than two samples")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
-        raise MeasureError(f"{name}: samples are not all finite")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{name}: time does not increase")
-    return time, values
+    return traces.checked(time, values, name, 2, MeasureError)
 
 
 def _span(time, start, stop, name):

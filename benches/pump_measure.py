@@ -4,6 +4,8 @@ import re
 
 import numpy as np
 
+import traces
+
 
 HARMONICS = 16
 
@@ -13,17 +15,7 @@ class MeasureError(ValueError):
 
 
 def _waveform(time, values, name="waveform"):
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time.ndim != 1 or time.shape != values.shape:
-        raise MeasureError(f"{name}: time and values differ in shape")
-    if time.size < 4:
-        raise MeasureError(f"{name}: fewer than 4 points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
-        raise MeasureError(f"{name}: not a number in the data")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{name}: time does not increase")
-    return time, values
+    return traces.checked(time, values, name, 4, MeasureError)
 
 
 def tone_amplitude(time, values, frequency, periods):

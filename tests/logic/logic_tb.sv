@@ -198,33 +198,19 @@ module logic_tb;
     endcase
   endfunction
 
-  // Wait for the sequencer to reach a state, up to a limit, returning the time taken or -1
-  task automatic wait_state(input logic [3:0] code, input real limit, output real taken);
+  // Wait for the sequencer to reach a state, or to leave it, up to a limit, returning the time taken or -1
+  task automatic wait_state(input logic [3:0] code, input bit leave, input real limit, output real taken);
     real start;
     start = now();
     taken = -1.0;
     while (now() - start < limit) begin
       @(posedge ref_clk);
-      if (dut.logic_top.state_code == code) begin
+      if ((dut.logic_top.state_code == code) != leave) begin
         taken = now() - start;
         break;
       end
     end
-  endtask
-
-  // Wait for the sequencer to leave LOCKED, up to a limit
-  task automatic wait_leave_locked(input real limit, output real taken);
-    real start;
-    start = now();
-    taken = -1.0;
-    while (now() - start < limit) begin
-      @(posedge ref_clk);
-      if (dut.logic_top.state_code != LOCKED_STATE) begin
-        taken = now() - start;
-        break;
-      end
-    end
-    #1;
+    if (leave) #1;
   endtask
 
   // Wait for the lock output to fall, up to a limit, sampled every 10 ns
@@ -668,7 +654,7 @@ module logic_tb;
     moved_at = now();
     force dut.band = 5'(moved);
     force dut.vtune = vtune;
-    wait_leave_locked(2e-6, drop);
+    wait_state(LOCKED_STATE, 1'b1, 2e-6, drop);
 
     // Let the loop go once the sequencer has left LOCKED
     release dut.band;
@@ -728,7 +714,7 @@ module logic_tb;
     check("vtune held inside the window", inside_window(vtune));
     force dut.band = 5'(moved);
     force dut.vtune = vtune;
-    wait_leave_locked(limit, drop);
+    wait_state(LOCKED_STATE, 1'b1, limit, drop);
     release dut.band;
     release dut.vtune;
     release dut.in_window;
@@ -752,13 +738,13 @@ module logic_tb;
 
     // Keep the detector from ever counting a cycle
     force dut.in_window = 1'b0;
-    wait_state(ACQUIRE_STATE, LOCK_BUDGET, taken);
+    wait_state(ACQUIRE_STATE, 1'b0, LOCK_BUDGET, taken);
     check("ACQUIRE reached", taken > 0.0);
     entered = now();
     forget_windows();
 
     if (search_again) begin
-      wait_state(SEARCH_STATE, 2 * ACQUIRE_WAIT / REFERENCE_HZ, taken);
+      wait_state(SEARCH_STATE, 1'b0, 2 * ACQUIRE_WAIT / REFERENCE_HZ, taken);
       $display("info %s: SEARCH %.0f reference cycles after ACQUIRE began, vtune %.4f V", case_name,
                taken * REFERENCE_HZ, dut.vtune);
       check($sformatf("time-out after %0d reference cycles", ACQUIRE_WAIT),
@@ -905,7 +891,7 @@ module logic_tb;
              code, held_vtune, monitor_low_v, held_frequency / 1e9, nint, num);
     reset_and_release();
     set_ratio(nint, num, 65535);
-    wait_state(ACQUIRE_STATE, LOCK_BUDGET, taken);
+    wait_state(ACQUIRE_STATE, 1'b0, LOCK_BUDGET, taken);
     check("ACQUIRE reached", taken > 0.0);
     force dut.band = 5'(code);
     force dut.vtune = held_vtune;
