@@ -301,6 +301,14 @@ module logic_tb;
     forget_windows();
   endtask
 
+  // Pulse reset and wait for the first lock
+  task automatic lock_after_reset();
+    real taken;
+    reset_and_release();
+    wait_lock(LOCK_BUDGET, taken);
+    check("first lock within 40 us", taken > 0.0);
+  endtask
+
   // Set a ratio and commit it
   task automatic set_ratio(input int nint, input int num, input int den);
     write_ok(NINT, 16'(nint));
@@ -430,9 +438,7 @@ module logic_tb;
   task automatic search_after_modulator();
     real taken;
     bit held;
-    reset_and_release();
-    wait_lock(LOCK_BUDGET, taken);
-    check("first lock within 40 us", taken > 0.0);
+    lock_after_reset();
     hold_lock(5e-6, held);
     forget_windows();
     write_ok(CTRL, mode(1) | COMMIT);
@@ -446,9 +452,7 @@ module logic_tb;
     real taken;
     bit held, preset_ok;
     logic [15:0] status;
-    reset_and_release();
-    wait_lock(LOCK_BUDGET, taken);
-    check("first lock within 40 us", taken > 0.0);
+    lock_after_reset();
     hold_lock(5e-6, held);
 
     // Stop the reference for 5 us
@@ -479,9 +483,7 @@ module logic_tb;
   task automatic write_order(input bit numerator_first);
     real taken, cycles;
     logic [15:0] status;
-    reset_and_release();
-    wait_lock(LOCK_BUDGET, taken);
-    check("first lock within 40 us", taken > 0.0);
+    lock_after_reset();
     if (numerator_first) begin
       write_ok(NUM, 16'd60);
       write_ok(DEN, 16'd100);
@@ -502,12 +504,10 @@ module logic_tb;
   endtask
 
   task automatic illegal_sets();
-    real taken, cycles;
+    real cycles;
     bit held;
     logic [15:0] status;
-    reset_and_release();
-    wait_lock(LOCK_BUDGET, taken);
-    check("first lock within 40 us", taken > 0.0);
+    lock_after_reset();
 
     // K not below M
     write_ok(NUM, 16'd60);
@@ -693,9 +693,7 @@ module logic_tb;
     int code, moved;
     bit held;
     logic [15:0] status;
-    reset_and_release();
-    wait_lock(LOCK_BUDGET, taken);
-    check("first lock within 40 us", taken > 0.0);
+    lock_after_reset();
     hold_lock(2e-6, held);
 
     // Hold in_window set so that only the slip check can drop lock
@@ -802,11 +800,9 @@ module logic_tb;
   task automatic window_random();
     real taken, start, gap, edge_distance;
     int toggles, near_edge;
-    bit value, held, cleared_lock;
+    bit value, held;
     logic [15:0] status;
-    reset_and_release();
-    wait_lock(LOCK_BUDGET, taken);
-    check("first lock within 40 us", taken > 0.0);
+    lock_after_reset();
     hold_lock(2e-6, held);
 
     // Stop the oscillator and move in_window at random phases against the reference
@@ -851,9 +847,7 @@ module logic_tb;
     real taken, moved_at;
     bit held;
     logic [15:0] status;
-    reset_and_release();
-    wait_lock(LOCK_BUDGET, taken);
-    check("first lock within 40 us", taken > 0.0);
+    lock_after_reset();
     hold_lock(2e-6, held);
 
     // Report the detector unlocked for one cycle with no loss of lock, as a split capture of in_window did
@@ -921,9 +915,7 @@ module logic_tb;
     int code;
     bit held;
     logic [15:0] status;
-    reset_and_release();
-    wait_lock(LOCK_BUDGET, taken);
-    check("first lock within 40 us", taken > 0.0);
+    lock_after_reset();
     hold_lock(2e-6, held);
 
     // Drift towards the window edge where the oscillator's gain is larger, reaching it in 100 us
@@ -1041,9 +1033,7 @@ module logic_tb;
     real taken, cycles;
     bit held;
     logic [15:0] status;
-    reset_and_release();
-    wait_lock(LOCK_BUDGET, taken);
-    check("first lock within 40 us", taken > 0.0);
+    lock_after_reset();
 
     // A lock count of 99 is refused whole
     forget_windows();
@@ -1074,9 +1064,7 @@ module logic_tb;
     real taken, cycles;
     bit error;
     logic [15:0] status;
-    reset_and_release();
-    wait_lock(LOCK_BUDGET, taken);
-    check("first lock within 40 us", taken > 0.0);
+    lock_after_reset();
 
     // Refuse a commit with enable clear, while enable itself acts
     write_ok(NINT, 16'd24);
