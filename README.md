@@ -16,28 +16,32 @@ drawn, that coupling is the wire estimate `c_couple_vco_div` in `spice/pll.spice
    | ratio[4:0], div_hold (kit buffers) ------------^                    |          (core, varactor,
    | band, pump code, enables, preset ------------------------------------------------> bank, coil)
    | count[11:0] <-- freq_counter <--------------------------------------+          out_buffer -> clk_out
+   | tune_low, tune_high <-- vtune_monitor <-- vtune (window edges at 0.25 and 0.75 of the supply)
    +-- APB registers (pclk), lock, lock_lost
- bias (beta multiplier, flat pump reference) -> oscillator tail, cp_amp, pump, lock window ramp
+ bias (beta multiplier, flat pump reference) -> oscillator tail, cp_amp, pump, lock window ramp, monitor
 ```
 
 The analog blocks are transistor schematics. The logic (`rtl/`) is synthesisable SystemVerilog: the start-up
 sequencer, the band search, lock and loss-of-lock detection, the APB registers and the divider-domain part with the
 modulator, which the transistor loop co-simulates. The sequencer holds the divider's counters loaded (div_hold) until
 the reference edge that enables the pump, so the detector starts from a divider edge one period after the release
-instead of whatever phase the band search left (doc/divider.md, Hold). The real-number model (`model/`) contains that logic unchanged
+instead of whatever phase the band search left (doc/divider.md, Hold). A tuning monitor compares vtune with the
+edges of the tuning window, and lock is counted only while vtune lies inside it, so lock never asserts with vtune
+at a rail, and drift that takes vtune out of the window after lock starts a new search (doc/monitor.md,
+doc/logic.md). The real-number model (`model/`) contains that logic unchanged
 and is fitted to block simulations at each corner. Everything not built or not met yet is listed in
 `signoff/pending`, which CI prints.
 
 ## Results
 
 The figures below come from one CI run (`.ci/run` in a fresh clone with an empty HOME, which ends in
-`signoff run signoff/nicfracn.toml`) of the commit "Bench minutes with room for a slower machine, the loop's fit from
-rail to rail as bench model's, pending list for the repaired tank and pump" (a89b7df). The commits after it change
-docs, the pending list's text and two shared pieces of bench code whose decks and messages were checked to be
-unchanged. The analog figures come from the schematic netlists of the leaf cells, since no layout exists yet, and
-the rows of bench model from the real-number model fitted to those schematics at each corner. Rows marked "own"
-are the project's own rows in `signoff/nicfracn.toml`. The bench column names the bench, and each value column its
-corner.
+`signoff run signoff/nicfracn.toml`) of the commit "Bench logic: parameters from bench model's fit at tt with the
+monitor's gates in the filter fit, and the logic notes' figures from a run on them" (5bb9d69). The commits after it
+change docs, the pending list's text, and test and measurement code whose output was checked to be unchanged
+(bench logic's cases print the same lines, and the unit tests pass). The analog figures come from the schematic
+netlists of the leaf cells, since no layout exists yet, and the rows of bench model and bench logic from the
+real-number model fitted to those schematics. Rows marked "own" are the project's own rows in
+`signoff/nicfracn.toml`. The bench column names the bench, and each value column its corner.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -55,58 +59,75 @@ corner.
 | Bias start, slower of ramp and enable (bias_start) | at most 2 us | 0.81 us | 0.80 us | 0.81 us | bias | met |
 | Reference spur (ref_spur) | at most -45 dBc | -65.9 dBc | -69.3 dBc | -61.5 dBc | pump | met |
 | Static phase error, worst of five levels and 10 mismatch samples (static_phase_error) | at most 50 ps | 34.3 ps | 40.8 ps | 34.4 ps | pump | met |
+| Tuning monitor's low threshold from a quarter of the supply, worst of 10 mismatch samples (monitor_low_edge, own) | at most 2 % of the supply | 1.24 % | 1.27 % | 1.25 % | monitor | met |
+| Tuning monitor's high threshold from three quarters of the supply, as above (monitor_high_edge, own) | at most 2 % | 1.06 % | 1.11 % | 1.03 % | monitor | met |
+| Least hysteresis of the two comparators (monitor_hysteresis, own) | at least 5 mV | 16.3 mV | 15.9 mV | 17.0 mV | monitor | met |
+| Extra output edges on slow ramps across the edges (monitor_edges, own) | 0 | 0 | 0 | 0 | monitor | met |
+| Slowest monitor bit for a 50 mV step (monitor_delay, own) | at most 300 ns | 116 ns | 128 ns | 96 ns | monitor | met |
+| Monitor output level error (monitor_levels, own) | at most 0.1 V | 0 V | 0 V | 0 V | monitor | met |
+| Monitor power (monitor_power, own) | at most 50 uW | 18.4 uW | 16.0 uW | 22.9 uW | monitor | met |
 | Wrong counts in the transistor loop (lock_tt, lock) | 0 | 0 | 0 | 0 | loop | met |
-| Phase step left after ten cycles (correction_tt, correction) | 0 to 95 % | 81.34 % | 83.75 % | 76.83 % | loop | met |
-| Model as fitted against transistors on the same step (agreement) | at most 20 % | 4.61 % | 5.48 % | 3.62 % | loop | met |
-| Power of the analog blocks in the loop (power) | at most 90 mW at tt | 9.99 mW | | | loop | met |
-| Frequency error of the settling run (settle) | at most 1 ppm | 0.514 ppm | 0.800 ppm | 0.625 ppm | settle | met |
-| Dummy node less cp over the held periods, mean (dummy_offset, own) | within 5 mV | -0.43 mV | 0.08 mV | -1.67 mV | settle | met |
-| Lock from reset, worst of N = 24.46 and 23.40 to 24.60 (lock_time) | at most 40 us | 31.27 us (23.60) | 35.40 us (24.05) | 28.92 us (24.05) | model | met |
-| Phase margin, least over the same ratios (phase_margin) | at least 55 deg | 65.86 deg (24.55) | 63.69 deg (24.50) | 66.17 deg (24.55) | model | met |
-| Closed-loop bandwidth (loop_bandwidth) | 0.8 to 1.25 MHz at tt | 1.004 MHz | | | model | met |
-| Largest fractional spur with the extracted coupling (frac_spur) | at most -40 dBc | | | | model | pending: no layout; -58.49 / -59.44 / -56.64 dBc on the wire estimate |
-| Failed cases of the logic bench around the model (logic_bench) | 0 | 0 of 20 | | | logic | met |
+| Phase step left after ten cycles (correction_tt, correction) | 0 to 95 % | 81.62 % | 83.98 % | 77.15 % | loop | met |
+| Model as fitted against transistors on the same step (agreement) | at most 20 % | 3.18 % | 3.08 % | 2.48 % | loop | met |
+| Power of the analog blocks in the loop (power) | at most 90 mW at tt | 10.01 mW | | | loop | met |
+| Frequency error of the settling run (settle) | at most 1 ppm | 0.810 ppm | 0.821 ppm | 0.352 ppm | settle | met |
+| Dummy node less cp over the held periods, mean (dummy_offset, own) | within 5 mV | -0.44 mV | 0.08 mV | -1.68 mV | settle | met |
+| Lock from reset, worst of N = 24.46 and 23.40 to 24.60 (lock_time) | at most 40 us | 31.70 us (24.25) | 35.06 us (23.90) | 28.90 us (24.05) | model | met |
+| Frequency error in lock, averaged over a modulator period, largest after lock first asserts, same ratios (lock_frequency, own) | at most 100 ppm | 20.1 ppm (24.25) | 26.8 ppm (24.05) | 4.7 ppm (24.50) | model | met |
+| Phase margin, least over the same ratios (phase_margin) | at least 55 deg | 65.17 deg (24.55) | 62.84 deg (24.50) | 65.57 deg (24.55) | model | met |
+| Closed-loop bandwidth (loop_bandwidth) | 0.8 to 1.25 MHz at tt | 1.023 MHz | | | model | met |
+| Largest fractional spur with the extracted coupling (frac_spur) | at most -40 dBc | | | | model | pending: no layout; -58.75 / -59.85 / -56.93 dBc on the wire estimate |
+| Failed cases of the logic bench around the model (logic_bench) | 0 | 0 of 32 | | | logic | met |
 | Unknown outputs after reset in Icarus (logic_reset) | 0 | 0 | | | logic | met |
 
-The ratio in brackets is the one at which the worst lock time or the least margin falls. Bench model runs the
-model from reset at 26 ratios (M = 20 for the steps of 0.05, 23/50 for 24.46). The largest output frequency error
-when lock first asserts over those runs is 17.0, 36.9 and 8.8 ppm at tt, ss_hot and ff_cold.
+The ratio in brackets is the one at which the worst lock time, the largest frequency error in lock or the least
+margin falls. Bench model runs the model from reset at 26 ratios (M = 20 for the steps of 0.05, 23/50 for 24.46).
+
+Lock is counted only while the tuning monitor sees vtune inside the tuning window, 0.25 to 0.75 of the supply, and
+in_window, tune_low and tune_high each pass a two-flop synchroniser into the reference domain. The sequencer leaves
+LOCKED whenever the detector is not locked, which sets lock_lost and searches again with auto_relock. ACQUIRE has a
+time-out of 4096 reference cycles with its own STATUS flag (lock_timeout). Bench logic has 32 cases, among them a
+loss of lock with the reference running, a drop by divider slips alone, the time-out, in_window at random phases,
+a false lock held 400 ppm slow with vtune below the window (the window alone holds for 926 cycles against the lock
+count of 640, and lock never asserts) and drift after lock (doc/logic.md). Its parameters come from bench model's
+fit at tt by `scripts/logic_params.py`.
 
 The tank and the pump were rebuilt after the fourth design review. Off bank plates are tied to their tank node,
 so no 1.8 V device of the tank sees more than 1.95 V, and the bank settles within a few nanoseconds of a band
 change. The varactor has three sections at 0.40, 0.72 and 0.90 of the supply, so the loaded gain stays within a
 ratio of 1.23 across the window at every corner. The pump has no enable device in its source stacks, a copy of the
-offset current feeds the dummy node, and cp_amp has a second stage. Every bench of the loop now locks in band 11
-at tt, band 5 at ss_hot and band 16 at ff_cold.
+offset current feeds the dummy node, and cp_amp has a second stage. Every bench of the loop locks in band 11 at
+tt, band 5 at ss_hot and band 16 at ff_cold.
 
 Agreement is judged on the model exactly as its block fits give it. The fits read the oscillator after its varactor
-bias has settled and remove the trapezoidal rule's frequency error at the run's steps (about 490 ppm at 5 ps). The
-model moved until it locks where the transistors do is printed beside it as a diagnostic (4.06, 5.77 and 3.31 %),
-and the model's own search kept the fit's band at every corner. frac_spur is defined on the extracted coupling, so
+bias has settled and remove the trapezoidal rule's frequency error at the run's steps (about 490 ppm at 5 ps), and
+the filter's fit carries the tuning monitor's gates on vtune. The model moved until it locks where the transistors
+do is printed beside it as a diagnostic (3.31, 3.40 and 2.33 %). frac_spur is defined on the extracted coupling, so
 bench model prints its figure on the wire estimate under another name (frac_spur_wire_estimate_dbc), with the spur at
-10 and 100 times the coupling and the fixed-instant form beside it (doc/model.md). At tt it reads -58.49, -58.74
-and -49.59 dBc at 1, 10 and 100 times, so the term moves with its cause, mostly through the reverse path that is
-modelled as an upper bound. jitter and the flow's rows are not
+10 and 100 times the coupling and the fixed-instant form beside it (doc/model.md). jitter and the flow's rows are not
 built yet.
 
 ## Run time
 
-CI took 94 minutes on eight cores, over the 45 minutes aimed at (ci_runtime in the pending list), and within the
-120 minutes that a landing allows. signoff's spec group took 59.1 minutes against 30, and its faults group 33.8,
-which caught all three planted faults: bias_startup_gate (bias_start 8 us), logic_search_ratio (16 of 20 logic cases
-failed) and loop_filter_c2_units (phase margin 36.61, 31.79 and 39.75 deg at tt, ss_hot and ff_cold). signoff runs
-eight benches at once, so a bench inside the run takes two to two and a half times as long as alone. The wall
-minutes below are taken from the times of each run's first and last files, and the loop and settle benches print
-their own ngspice CPU time.
+CI took 118 minutes on eight cores, over the 45 minutes aimed at (ci_runtime in the pending list). signoff's spec
+group took 84.8 minutes against 30, and its faults group 32.0, which caught all four planted faults: bias_startup_gate (bias_start 8 us), logic_search_ratio (26 of 32 logic cases failed), logic_loss_toggle (6 of the 12 new logic cases failed, and no older one) and loop_filter_c2_units (phase margin 36.18, 31.30 and 39.36 deg at tt, ss_hot and ff_cold).
+signoff runs eight benches at once, and the loop's fits and closed-loop pair each use two ngspice processes, so a
+bench inside the run takes two to three times as long as alone. The wall minutes below are taken from the times of
+each run's first and last files, and the loop and settle benches print their own ngspice CPU time.
 
 | Bench | Runs | Wall minutes a run inside CI | ngspice CPU minutes a run | `minutes` |
 |---|---|---|---|---|
-| loop | 3 corners | 35.0 to 39.5 | 38.3 to 44.1 | 135 |
-| settle | 3 corners | 25.1 to 26.6 | 19.3 to 20.8 | 60 |
-| model | 3 corners | 19.4 to 21.9 | not printed | 90 |
-| vco | 3 corners | 9.0 to 15.8 | not printed | 45 |
-| pump | 3 main runs and 30 samples | 9.4 to 11.0 a main run, 1.6 to 4.8 a sample | not printed | 40 |
-| bias, logic | 3 corners, 1 run | under 5 | not printed | 30, 10 |
+| loop | 3 corners | 64.0 to 69.0 | 72.1 to 80.9 | 135 |
+| settle | 3 corners | 36.8 to 46.4 | 28.9 to 34.3 | 60 |
+| model | 3 corners | 33.6 to 35.6 | not printed | 90 |
+| vco | 3 corners | 9 to 14 | not printed | 45 |
+| pump | 3 main runs and 30 samples | 11 to 12 a main run, 1 to 4.5 a sample | not printed | 40 |
+| monitor | 3 main runs and 30 samples | about 1 | not printed | 30 |
+| bias, logic | 3 corners, 1 run | under 3 | not printed | 30, 10 |
+
+The loop bench's CPU time rose from 38 to 44 minutes a corner in the CI run of a89b7df to 72 to 81 here. This is
+the first whole run with the tuning monitor in the closed-loop deck, and how much of the rise the monitor causes and
+how much the machine's load was not separated. At ff_cold the loop's wall time passed half its time-out.
 
 ## Sign-off
 

@@ -298,6 +298,23 @@ The attempts at ff_cold with the model as its fits give it are listed below.
 | The same on two processes with a 27 ns alignment run | `signoff sim` at ff_cold of that branch | 26.64 % |
 | Fit counted from 30 to 52 ns with the trapezoidal correction, closed loop at 2.5 ps, fit in band 20 | `signoff sim` at ff_cold, commit 9085c94 | 83.42 % |
 | The same with the three-section varactor, the tied bank and the fit from rail to rail, fit and model search both in band 16 | whole CI run of commit a89b7df | 3.62 % (4.61 % at tt, 5.48 % at ss_hot) |
+| The same with the tuning monitor in the deck and its gates in the filter's fit | whole CI run of commit 5bb9d69 | 2.48 % (3.18 % at tt, 3.08 % at ss_hot) |
+
+### With the tuning monitor
+
+The whole CI run of commit 5bb9d69 was the first with the tuning monitor in `pll` (778 devices in the deck, 22
+ngspice runs a corner). Its figures, on the schematic netlists:
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| count_errors | 0 | 0 | 0 |
+| residual_pct | 81.62 % | 83.98 % | 77.15 % |
+| model_residual_pct, linear_residual_pct | 81.02 %, 81.38 % | 83.47 %, 83.59 % | 76.94 %, 77.21 % |
+| agreement_pct, agreement_aligned_pct | 3.18 %, 3.31 % | 3.08 %, 3.40 % | 2.48 %, 2.33 % |
+| fit_band, fit_vtune_v, lock_vtune_v | 11, 0.934 V, 0.949 V | 5, 0.854 V, 0.869 V | 16, 0.957 V, 0.970 V |
+| model_lock_band, model_lock_vtune_v, lock_gain_mhz_per_v | 11, 0.933 V, 40.90 | 5, 0.853 V, 43.33 | 16, 0.954 V, 42.82 |
+| power_mw | 10.005 | 9.247 | 11.127 |
+| ngspice_cpu_minutes, bench_wall_minutes | 76.72, 66.69 | 72.05, 64.00 | 80.94, 69.01 |
 
 The step responses in ps, cycle 0 being the step's own edge:
 

@@ -128,9 +128,11 @@ the monitor as its gate load) gave freq_error_ppm 0.810 ppm (row settle, at most
 dummy_offset_mean_mv -0.436 mV (row dummy_offset, within 5 mV, -0.43 mV in the README), in 15.75 minutes alone and
 21.13 ngspice CPU minutes (19.3 to 20.8 a corner inside the README's CI run).
 
-The power row gains the monitor's 18 uW. The filter fit of the model does not carry the monitor's 36 fF on vtune,
-which is about 5 % of the capacitance on that node. Whether that or the other changes since a89b7df moved
-agreement_pct by 1.7 points was not separated.
+The power row gains the monitor's 18 uW. In that run the model's filter fit did not yet carry the monitor's 36 fF
+on vtune, which is about 5 % of the capacitance on that node. The filter fit now takes the monitor's gates on vtune
+(`filter_deck` in `benches/model_fit.py`), and the whole CI run of commit 5bb9d69 gave agreement 3.18, 3.08 and
+2.48 % at tt, ss_hot and ff_cold (4.61, 5.48 and 3.62 % in the run of a89b7df). That run's loop bench took 72 to 81
+ngspice CPU minutes a corner, against 38 to 44 in the run of a89b7df.
 
 ## Model parameters
 
