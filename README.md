@@ -144,7 +144,7 @@ clean run ends SIGNOFF OPEN.
 | `make sim` | The transistor loop at typical: fits the oscillator, aligns the reference, runs three cycles in lock, a 300 ps reference step and ten more cycles |
 | `make loop-behavioural` | The same bench on behavioural blocks, for loop development |
 | `make model` | Builds the real-number model with its testbench (Verilator) |
-| `make crossings` | The vco, bias, pump and model benches at the four corner crossings, outside CI (doc/crossings.md) |
+| `make crossings` | The vco, bias, monitor, pump and model benches at the four corner crossings, outside CI (doc/crossings.md) |
 | `signoff sim signoff/nicfracn.toml BENCH --corner tt` | One bench (vco, bias, pump, monitor, loop, model, settle or logic) at one corner |
 
 Both `make test` and `make sim` build what they need from source. `.ci/run` installs the packages that they use on a
