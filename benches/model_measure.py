@@ -167,14 +167,18 @@ def _check_figures(figures):
             raise MeasurementError(f"figure at {name} is not finite")
 
 
+def first_lock(lock):
+    """Index of the first cycle where the lock output is asserted."""
+    asserted = np.flatnonzero(np.asarray(lock) > 0.5)
+    if asserted.size == 0:
+        raise MeasurementError("lock never asserts")
+    return int(asserted[0])
+
+
 def lock_entry_error(phase_cycles, lock, ratio, window):
     """Frequency error, averaged over the `window` reference cycles up to the cycle where lock first asserts,
     and that cycle's index."""
-    lock = np.asarray(lock) > 0.5
-    asserted = np.flatnonzero(lock)
-    if asserted.size == 0:
-        raise MeasurementError("lock never asserts")
-    first = int(asserted[0])
+    first = first_lock(lock)
     if first < window:
         raise MeasurementError(f"lock asserts at cycle {first}, before one window of {window} cycles")
     error = frequency_error(np.asarray(phase_cycles, dtype=float)[first - window:first + 1], ratio, window)
@@ -187,16 +191,12 @@ def lock_frequency_error(phase_cycles, lock, ratio, window):
 
     Every window to the end of the run counts, whether lock stays asserted or not.
     """
-    lock = np.asarray(lock) > 0.5
     phase_cycles = np.asarray(phase_cycles, dtype=float)
-    if phase_cycles.ndim != 1 or phase_cycles.shape != lock.shape:
+    if phase_cycles.ndim != 1 or phase_cycles.shape != np.shape(lock):
         raise MeasurementError("lock frequency: phase and lock differ in length")
     if not np.all(np.isfinite(phase_cycles)):
         raise MeasurementError("lock frequency: a phase is not finite")
-    asserted = np.flatnonzero(lock)
-    if asserted.size == 0:
-        raise MeasurementError("lock never asserts")
-    first = int(asserted[0])
+    first = first_lock(lock)
     if phase_cycles.size - 1 - first < window:
         raise MeasurementError(f"lock asserts at cycle {first}, too late for one window of {window} cycles "
                                "before the end of the run")
