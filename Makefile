@@ -7,6 +7,7 @@ PYTHON ?= python3
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists cosim model unit test sim crossings loop-behavioural clean
 
@@ -39,8 +40,9 @@ unit: cosim
 
 # Everything that CI runs
 test: netlists cosim unit
-	signoff run signoff/nicfracn.toml
-	@echo "== pending"; cat signoff/pending
+	status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; signoff run $$config || status=1; \
+	done; echo "== pending"; cat signoff/pending; exit $$status
 
 # Transistor loop at typical
 sim: netlists cosim
