@@ -8,13 +8,22 @@ PYTHON ?= python3
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all netlists cosim model unit test sim crossings loop-behavioural clean
+.PHONY: all netlists cosim layout model unit test sim crossings loop-behavioural clean
 
 all: netlists cosim
 
 # Modulator libraries for d_cosim
 cosim:
 	scripts/build_cosim.sh
+
+# Prescaler layout by Magic, with the kit's device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: layout/prescaler.tcl
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/prescaler.tcl >build/layout.log 2>&1 </dev/null \
+	  || { tail -20 build/layout.log; exit 1; }
+	@test -s build/layout/prescaler.gds || { tail -20 build/layout.log; echo "layout: no build/layout/prescaler.gds"; exit 1; }
 
 # Real-number model around the logic, by Verilator
 MODEL_SOURCES := model/model_params.sv $(filter-out model/model_params.sv,$(wildcard model/*.sv))
@@ -38,7 +47,7 @@ unit: cosim
 	$(PYTHON) -m pytest -q tests
 
 # Everything that CI runs
-test: netlists cosim unit
+test: netlists cosim layout unit
 	signoff run signoff/nicfracn.toml
 	@echo "== pending"; cat signoff/pending
 
