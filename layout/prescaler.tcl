@@ -10,17 +10,17 @@ load prescaler -silent
 cellname delete (UNNAMED)
 
 # Floorplan (um)
-set pitch 1.7
-set first_column 1.0
-set width 35.0
+set pitch 1.3
+set first_column 0.9
+set width 26.9
 set vss_rail {0.0 0.6}
-set vdd_rail {12.3 12.9}
-set nmos_top 3.6
-set pmos_bottom 8.0
-set nwell_box {0.0 7.3 35.0 13.1}
+set vdd_rail {9.52 10.12}
+set nmos_top 2.5
+set pmos_bottom 5.22
+set nwell_box {0.0 4.62 26.9 10.32}
 
 # Routing tracks (met2 centres)
-set track_y {B2 1.1 B1 1.6 K1 4.5 K2 5.0 K3 5.5 K4 6.0 K5 6.5 K6 7.0 T1 10.6 T2 11.1}
+set track_y {B2 1.6 B1 2.1 K1 2.86 K2 3.36 K3 3.86 K4 4.36 K5 4.86 T1 5.62 T2 6.12}
 
 proc column_x {index} {
     global pitch first_column
@@ -66,6 +66,14 @@ proc via {x y} {
 
 # Columns: PMOS (name W left right), NMOS (name W left right), shared gate net
 set columns {
+    {MP34 1.5 vdd a3     MN33  1.26 vss g3     mc}
+    {MP33 1.5 vdd a3     MN32  1.26 g3 d3      q1b}
+    {MP32 1.5 vdd a3     MN31  1.26 d3 x3      q2}
+    {MP31 1.5 a3 x3      MN3YC 1.5 vss e3      ck}
+    {{}   0   {} {}      MN3Y  1.5 e3 y3       x3}
+    {MP3Y 1.0 vdd y3     MN3QC 0.84 vss f3     ck}
+    {MP3Q 1.5 vdd q3b    MN3Q  0.84 f3 q3b     y3}
+    {MP41 1.26 vdd q2b   MN41  0.84 vss q2b    q2}
     {MP13 1.5 vdd a1     MN12  1.26 vss d1     q3b}
     {MP12 1.5 vdd a1     MN11  1.26 d1 x1      q2b}
     {MP11 1.5 a1 x1      MN1YC 1.5 vss e1      ck}
@@ -77,31 +85,23 @@ set columns {
     {{}   0   {} {}      MN2Y  1.5 e2 y2       x2}
     {MP2Y 1.0 vdd y2     MN2QC 1.68 vss f2     ck}
     {MP2Q 2.0 vdd q2     MN2Q  1.68 f2 q2      y2}
-    {MP34 1.5 vdd a3     MN33  1.26 vss g3     mc}
-    {MP33 1.5 vdd a3     MN32  1.26 g3 d3      q1b}
-    {MP32 1.5 vdd a3     MN31  1.26 d3 x3      q2}
-    {MP31 1.5 a3 x3      MN3YC 1.5 vss e3      ck}
-    {{}   0   {} {}      MN3Y  1.5 e3 y3       x3}
-    {MP3Y 1.0 vdd y3     MN3QC 0.84 vss f3     ck}
-    {MP3Q 1.5 vdd q3b    MN3Q  0.84 f3 q3b     y3}
-    {MP41 1.26 vdd q2b   MN41  0.84 vss q2b    q2}
     {MP42 4.0 vdd ps_out MN42  1.5 vss ps_out  q2}
 }
 
 # Track of each net above the PMOS, in the channel and below the NMOS
 set top_track {
-    a1 T1 x1 T2 y1 T1 q1b T1 a2 T1 x2 T2 y2 T1 q2 T1 a3 T1 x3 T2 y3 T1 q3b T1 q2b T1 ps_out T1
+    a3 T1 x3 T2 y3 T1 q3b T1 q2b T1 a1 T1 x1 T2 y1 T1 q1b T1 a2 T1 x2 T2 y2 T1 q2 T1 ps_out T1
 }
 set channel_track {
-    mc K1 x3 K1 y3 K1 ck K2 q3b K3 q2b K4 x1 K5 y1 K5 q1b K5 x2 K6 y2 K6 q2 K6
+    ck K1 q2b K2 q1b K3 mc K4 x3 K4 y3 K4 q3b K4 x1 K4 y1 K4 x2 K4 y2 K4 q2 K5
 }
 set bottom_track {
-    d1 B1 x1 B2 e1 B1 y1 B2 f1 B1 q1b B2 x2 B2 e2 B1 y2 B2 f2 B1 q2 B2
-    g3 B1 d3 B2 x3 B1 e3 B2 y3 B1 f3 B2 q3b B1 q2b B1 ps_out B1
+    g3 B1 d3 B2 x3 B1 e3 B2 y3 B1 f3 B2 q3b B1 q2b B2 d1 B1 x1 B2 e1 B1 y1 B2 f1 B1 q1b B2
+    x2 B1 e2 B2 y2 B1 f2 B2 q2 B1 ps_out B2
 }
 
 # Nets that cross from the PMOS to the NMOS, and the gap they cross in
-set feedthrough {x1 3 y1 5 q1b 6 x2 8 y2 10 q2 11 x3 15 y3 17 q3b 18 q2b 19 ps_out 20}
+set feedthrough {x3 4 y3 5 q3b 7 q2b 8 x1 11 y1 12 q1b 14 x2 16 y2 17 q2 19 ps_out 20}
 
 # Collect the pins of each track as {net track} -> x list
 set pins [dict create]
@@ -183,8 +183,8 @@ dict for {net gap} $feedthrough {
 }
 
 # Bring ck and mc to the left edge
-add_pin ck K2 0.2
-add_pin mc K1 0.2
+add_pin ck K1 0.2
+add_pin mc K4 0.2
 
 # Draw each track from its first pin to its last
 dict for {key xs} $pins {
@@ -203,10 +203,10 @@ rect viali 0.45 0.215 [expr {$width - 0.45}] 0.385
 
 rect nwell {*}$nwell_box
 rect metal1 0 [lindex $vdd_rail 0] $width [lindex $vdd_rail 1]
-rect nsubdiff 0.3 12.4 [expr {$width - 0.3}] 12.8
-rect locali 0.37 12.435 [expr {$width - 0.37}] 12.765
-rect nsubdiffcont 0.45 12.515 [expr {$width - 0.45}] 12.685
-rect viali 0.45 12.515 [expr {$width - 0.45}] 12.685
+rect nsubdiff 0.3 9.62 [expr {$width - 0.3}] 10.02
+rect locali 0.37 9.655 [expr {$width - 0.37}] 9.985
+rect nsubdiffcont 0.45 9.735 [expr {$width - 0.45}] 9.905
+rect viali 0.45 9.735 [expr {$width - 0.45}] 9.905
 
 # Label ports and state nets
 proc pin_label {name layer x1 y1 x2 y2 {port ""}} {
@@ -216,15 +216,15 @@ proc pin_label {name layer x1 y1 x2 y2 {port ""}} {
         port make $port
     }
 }
-set ck_y [dict get $track_y K2]
-set mc_y [dict get $track_y K1]
+set ck_y [dict get $track_y K1]
+set mc_y [dict get $track_y K4]
 set ps_out_x [gap_x 20]
-pin_label vdd metal1 0.2 12.4 1.0 12.8 1
+pin_label vdd metal1 0.2 9.62 1.0 10.02 1
 pin_label vss metal1 0.2 0.1 1.0 0.5 2
 pin_label ck metal2 0.1 [expr {$ck_y - 0.1}] 0.5 [expr {$ck_y + 0.1}] 3
 pin_label mc metal2 0.1 [expr {$mc_y - 0.1}] 0.5 [expr {$mc_y + 0.1}] 4
-pin_label ps_out metal1 [expr {$ps_out_x - 0.1}] 4.0 [expr {$ps_out_x + 0.1}] 4.4 5
-foreach {net track gap} {q1b K5 7 q2 K6 12 q3b K3 2 q2b K4 3} {
+pin_label ps_out metal1 [expr {$ps_out_x - 0.1}] 3.0 [expr {$ps_out_x + 0.1}] 3.2 5
+foreach {net track gap} {q1b K3 10 q2 K5 12 q3b K4 8 q2b K2 9} {
     set x [gap_x $gap]
     set y [dict get $track_y $track]
     pin_label $net metal2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
