@@ -11,16 +11,16 @@ cellname delete (UNNAMED)
 
 # Floorplan (um)
 set pitch 1.3
-set first_column 0.9
-set width 26.9
+set first_column 1.1
+set width 27.1
 set vss_rail {0.0 0.6}
-set vdd_rail {9.52 10.12}
+set vdd_rail {10.02 10.62}
 set nmos_top 2.5
-set pmos_bottom 5.22
-set nwell_box {0.0 4.62 26.9 10.32}
+set pmos_bottom 5.72
+set nwell_box {0.0 5.12 27.1 10.82}
 
 # Routing tracks (met2 centres)
-set track_y {B2 1.6 B1 2.1 K1 2.86 K2 3.36 K3 3.86 K4 4.36 K5 4.86 T1 5.62 T2 6.12}
+set track_y {B2 1.6 B1 2.1 K1 2.86 K2 3.36 K3 3.86 K4 4.36 K5 4.86 K6 5.36 T1 6.12 T2 6.62}
 
 proc column_x {index} {
     global pitch first_column
@@ -66,13 +66,13 @@ proc via {x y} {
 
 # Columns: PMOS (name W left right), NMOS (name W left right), shared gate net
 set columns {
-    {MP34 1.5 vdd a3     MN33  1.26 vss g3     mc}
-    {MP33 1.5 vdd a3     MN32  1.26 g3 d3      q1b}
-    {MP32 1.5 vdd a3     MN31  1.26 d3 x3      q2}
-    {MP31 1.5 a3 x3      MN3YC 1.5 vss e3      ck}
-    {{}   0   {} {}      MN3Y  1.5 e3 y3       x3}
-    {MP3Y 1.0 vdd y3     MN3QC 0.84 vss f3     ck}
-    {MP3Q 1.5 vdd q3b    MN3Q  0.84 f3 q3b     y3}
+    {MP3Q 1.5 q3b vdd    MN3Q  0.84 q3b f3     y3}
+    {MP3Y 1.0 y3 vdd     MN3QC 0.84 f3 vss     ck}
+    {{}   0   {} {}      MN3Y  1.5 y3 e3       x3}
+    {MP31 1.5 x3 a3      MN3YC 1.5 e3 vss      ck}
+    {MP34 1.5 a3 vdd     MN33  1.26 g3 vss     mc}
+    {MP33 1.5 a3 vdd     MN32  1.26 g3 d3      q1b}
+    {MP32 1.5 a3 vdd     MN31  1.26 d3 x3      q2}
     {MP41 1.26 vdd q2b   MN41  0.84 vss q2b    q2}
     {MP13 1.5 vdd a1     MN12  1.26 vss d1     q3b}
     {MP12 1.5 vdd a1     MN11  1.26 d1 x1      q2b}
@@ -90,18 +90,18 @@ set columns {
 
 # Track of each net above the PMOS, in the channel and below the NMOS
 set top_track {
-    a3 T1 x3 T2 y3 T1 q3b T1 q2b T1 a1 T1 x1 T2 y1 T1 q1b T1 a2 T1 x2 T2 y2 T1 q2 T1 ps_out T1
+    q3b T1 y3 T1 x3 T2 a3 T1 q2b T1 a1 T1 x1 T2 y1 T1 q1b T1 a2 T1 x2 T2 y2 T1 q2 T1 ps_out T1
 }
 set channel_track {
-    ck K1 q2b K2 q1b K3 mc K4 x3 K4 y3 K4 q3b K4 x1 K4 y1 K4 x2 K4 y2 K4 q2 K5
+    ck K1 mc K2 q2b K2 q1b K3 y3 K4 x3 K4 x1 K4 y1 K4 x2 K4 y2 K4 q2 K5 q3b K6
 }
 set bottom_track {
-    g3 B1 d3 B2 x3 B1 e3 B2 y3 B1 f3 B2 q3b B1 q2b B2 d1 B1 x1 B2 e1 B1 y1 B2 f1 B1 q1b B2
+    q3b B1 f3 B2 y3 B1 e3 B2 g3 B1 d3 B2 x3 B1 q2b B2 d1 B1 x1 B2 e1 B1 y1 B2 f1 B1 q1b B2
     x2 B1 e2 B2 y2 B1 f2 B2 q2 B1 ps_out B2
 }
 
-# Nets that cross from the PMOS to the NMOS, and the gap they cross in
-set feedthrough {x3 4 y3 5 q3b 7 q2b 8 x1 11 y1 12 q1b 14 x2 16 y2 17 q2 19 ps_out 20}
+# Nets that cross from the PMOS to the NMOS, and the gap they cross in (gap 0 is left of the first column)
+set feedthrough {q3b 0 y3 1 x3 7 q2b 8 x1 11 y1 12 q1b 14 x2 16 y2 17 q2 19 ps_out 20}
 
 # Collect the pins of each track as {net track} -> x list
 set pins [dict create]
@@ -184,7 +184,7 @@ dict for {net gap} $feedthrough {
 
 # Bring ck and mc to the left edge
 add_pin ck K1 0.2
-add_pin mc K4 0.2
+add_pin mc K2 0.2
 
 # Draw each track from its first pin to its last
 dict for {key xs} $pins {
@@ -203,10 +203,10 @@ rect viali 0.45 0.215 [expr {$width - 0.45}] 0.385
 
 rect nwell {*}$nwell_box
 rect metal1 0 [lindex $vdd_rail 0] $width [lindex $vdd_rail 1]
-rect nsubdiff 0.3 9.62 [expr {$width - 0.3}] 10.02
-rect locali 0.37 9.655 [expr {$width - 0.37}] 9.985
-rect nsubdiffcont 0.45 9.735 [expr {$width - 0.45}] 9.905
-rect viali 0.45 9.735 [expr {$width - 0.45}] 9.905
+rect nsubdiff 0.3 10.12 [expr {$width - 0.3}] 10.52
+rect locali 0.37 10.155 [expr {$width - 0.37}] 10.485
+rect nsubdiffcont 0.45 10.235 [expr {$width - 0.45}] 10.405
+rect viali 0.45 10.235 [expr {$width - 0.45}] 10.405
 
 # Label ports and state nets
 proc pin_label {name layer x1 y1 x2 y2 {port ""}} {
@@ -217,14 +217,14 @@ proc pin_label {name layer x1 y1 x2 y2 {port ""}} {
     }
 }
 set ck_y [dict get $track_y K1]
-set mc_y [dict get $track_y K4]
+set mc_y [dict get $track_y K2]
 set ps_out_x [gap_x 20]
-pin_label vdd metal1 0.2 9.62 1.0 10.02 1
+pin_label vdd metal1 0.2 10.12 1.0 10.52 1
 pin_label vss metal1 0.2 0.1 1.0 0.5 2
 pin_label ck metal2 0.1 [expr {$ck_y - 0.1}] 0.5 [expr {$ck_y + 0.1}] 3
 pin_label mc metal2 0.1 [expr {$mc_y - 0.1}] 0.5 [expr {$mc_y + 0.1}] 4
 pin_label ps_out metal1 [expr {$ps_out_x - 0.1}] 3.0 [expr {$ps_out_x + 0.1}] 3.2 5
-foreach {net track gap} {q1b K3 10 q2 K5 12 q3b K4 8 q2b K2 9} {
+foreach {net track gap} {q1b K3 10 q2 K5 12 q3b K6 4 q2b K2 9} {
     set x [gap_x $gap]
     set y [dict get $track_y $track]
     pin_label $net metal2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
