@@ -23,6 +23,7 @@ layout: layout/prescaler.tcl
 	@mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/prescaler.tcl >build/layout.log 2>&1 </dev/null \
 	  || { tail -20 build/layout.log; exit 1; }
+	@grep '^layout:' build/layout.log
 	@test -s build/layout/prescaler.gds || { tail -20 build/layout.log; echo "layout: no build/layout/prescaler.gds"; exit 1; }
 
 # Real-number model around the logic, by Verilator

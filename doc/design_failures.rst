@@ -605,3 +605,24 @@ Settling run
      - In lock in fractional mode UP outlasts DN by the offset each cycle, and the DN dummy leg then sinks the pump
        current from the dummy node, which the amplifier's 30 uA output cannot source on average
      - Open: a matched copy of the offset current into the dummy node while offset_en is set
+
+Prescaler layout
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The first DRC run found MP42's diffusion too close to the n-well tap and its met1 too close to the vdd rail
+     - The kit's generator centres a device on its bounding box, so a device with one gate contact sits 0.18 um
+       (PMOS) or 0.155 um (NMOS) away from its origin
+     - The script shifts each origin by that amount
+   * - The first clean layout (2571372) divided by 5 with mc low at 2.6 GHz at ss_hot in a development run, where
+       the schematic counted right up to 4.1 GHz
+     - q3b and q2b crossed the whole 35 um cell, and 1.7 um columns with tracks outside the device rows put 3 to
+       12 fF of wiring on the flop nodes and ck
+     - 1.3 um columns, flop 3 and the q2b inverter before flop 1, tracks inside the device rows and flop 3
+       mirrored (0af2f92), which counts right at 2.75 GHz at ss_hot with either modulus (doc/layout.md)

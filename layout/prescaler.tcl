@@ -19,7 +19,7 @@ set nmos_top 2.5
 set pmos_bottom 5.72
 set nwell_box {0.0 5.12 27.1 10.82}
 
-# Routing tracks (met2 centres)
+# Routing tracks (met2 centres), ck alone on K1 below the other channel tracks
 set track_y {B2 1.6 B1 2.1 K1 2.86 K2 3.36 K3 3.86 K4 4.36 K5 4.86 K6 5.36 T1 6.12 T2 6.62}
 
 proc column_x {index} {
@@ -45,9 +45,10 @@ proc place {name type w x y gate_side} {
         set topc 0
         set botc 1
     }
+    # Generate at the box, then place by the cell origin with getcell, because gencell puts the
+    # lower-left corner at the box. Callers shift the origin by -0.155 um (NMOS) or +0.18 um (PMOS),
+    # because the generator centres a device with one gate contact on its bounding box.
     box values 0 0 0 0
-    # The generator centres the device on its bounding box, so one gate contact moves the channel
-    # off the origin (NMOS by -0.155 um, PMOS by +0.18 um); callers place the origin accordingly.
     magic::gencell sky130::$type ${name}_tmp w $w l 0.15 nf 1 guard 0 topc $topc botc $botc
     set def [instance list celldef ${name}_tmp]
     select cell ${name}_tmp
@@ -111,6 +112,7 @@ proc add_pin {net track x} {
 }
 
 # Place devices and draw their stubs
+puts "layout: placing [llength $columns] columns"
 set vss_middle [expr {([lindex $vss_rail 0] + [lindex $vss_rail 1]) / 2.0}]
 set vdd_middle [expr {([lindex $vdd_rail 0] + [lindex $vdd_rail 1]) / 2.0}]
 set index 0
@@ -119,7 +121,7 @@ foreach column $columns {
     lassign $column pname pw pleft pright nname nw nleft nright gate
     set x [column_x $index]
 
-    # NMOS, top-aligned, gate contact on top
+    # Place the NMOS top-aligned, gate contact towards the channel
     set ny [expr {$nmos_top - $nw / 2.0}]
     place $nname sky130_fd_pr__nfet_01v8_lvt $nw $x [expr {$ny + 0.155}] top
     foreach net [list $nleft $nright] offset {-0.22 0.22} {
@@ -140,7 +142,7 @@ foreach column $columns {
     via $x $channel_y
     add_pin $gate $channel $x
 
-    # PMOS, bottom-aligned, gate contact below
+    # Place the PMOS bottom-aligned, gate contact towards the channel
     if {$pname ne ""} {
         set py [expr {$pmos_bottom + $pw / 2.0}]
         place $pname sky130_fd_pr__pfet_01v8 $pw $x [expr {$py - 0.18}] bottom
@@ -161,11 +163,12 @@ foreach column $columns {
         set gate_high $channel_y
     }
 
-    # Gate line from pad to pad
+    # Join the gate contacts
     rect metal1 [expr {$x - 0.145}] [expr {$gate_low - 0.115}] [expr {$x + 0.145}] [expr {$gate_high + 0.115}]
 }
 
 # Draw the feedthroughs between the rows
+puts "layout: [dict size $feedthrough] feedthroughs and the tracks"
 dict for {net gap} $feedthrough {
     set x [gap_x $gap]
     set ys {}
@@ -194,19 +197,20 @@ dict for {key xs} $pins {
     rect metal2 [expr {[lindex $xs 0] - 0.2}] [expr {$y - 0.15}] [expr {[lindex $xs end] + 0.2}] [expr {$y + 0.15}]
 }
 
-# Supply rails with substrate and well taps
-rect metal1 0 [lindex $vss_rail 0] $width [lindex $vss_rail 1]
-rect psubdiff 0.3 0.1 [expr {$width - 0.3}] 0.5
-rect locali 0.37 0.135 [expr {$width - 0.37}] 0.465
-rect psubdiffcont 0.45 0.215 [expr {$width - 0.45}] 0.385
-rect viali 0.45 0.215 [expr {$width - 0.45}] 0.385
-
+# Draw the rails over their taps
+proc rail {range diffusion contact} {
+    global width
+    lassign $range low high
+    rect metal1 0 $low $width $high
+    rect $diffusion 0.3 [expr {$low + 0.1}] [expr {$width - 0.3}] [expr {$high - 0.1}]
+    rect locali 0.37 [expr {$low + 0.135}] [expr {$width - 0.37}] [expr {$high - 0.135}]
+    rect $contact 0.45 [expr {$low + 0.215}] [expr {$width - 0.45}] [expr {$high - 0.215}]
+    rect viali 0.45 [expr {$low + 0.215}] [expr {$width - 0.45}] [expr {$high - 0.215}]
+}
+puts "layout: rails and taps"
+rail $vss_rail psubdiff psubdiffcont
 rect nwell {*}$nwell_box
-rect metal1 0 [lindex $vdd_rail 0] $width [lindex $vdd_rail 1]
-rect nsubdiff 0.3 10.12 [expr {$width - 0.3}] 10.52
-rect locali 0.37 10.155 [expr {$width - 0.37}] 10.485
-rect nsubdiffcont 0.45 10.235 [expr {$width - 0.45}] 10.405
-rect viali 0.45 10.235 [expr {$width - 0.45}] 10.405
+rail $vdd_rail nsubdiff nsubdiffcont
 
 # Label ports and state nets
 proc pin_label {name layer x1 y1 x2 y2 {port ""}} {
@@ -219,8 +223,8 @@ proc pin_label {name layer x1 y1 x2 y2 {port ""}} {
 set ck_y [dict get $track_y K1]
 set mc_y [dict get $track_y K2]
 set ps_out_x [gap_x 20]
-pin_label vdd metal1 0.2 10.12 1.0 10.52 1
-pin_label vss metal1 0.2 0.1 1.0 0.5 2
+pin_label vdd metal1 0.2 [expr {[lindex $vdd_rail 0] + 0.1}] 1.0 [expr {[lindex $vdd_rail 1] - 0.1}] 1
+pin_label vss metal1 0.2 [expr {[lindex $vss_rail 0] + 0.1}] 1.0 [expr {[lindex $vss_rail 1] - 0.1}] 2
 pin_label ck metal2 0.1 [expr {$ck_y - 0.1}] 0.5 [expr {$ck_y + 0.1}] 3
 pin_label mc metal2 0.1 [expr {$mc_y - 0.1}] 0.5 [expr {$mc_y + 0.1}] 4
 pin_label ps_out metal1 [expr {$ps_out_x - 0.1}] 3.0 [expr {$ps_out_x + 0.1}] 3.2 5
