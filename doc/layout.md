@@ -44,7 +44,7 @@ The state nets q1b, q2, q3b and q2b are labelled on their met2 trunks in the top
 
 `ck` enters at the left edge on K1, the lowest channel track, and ends at column 18, the last clock column. `ps_out` is made by the output inverter in column 20 and leaves at the right edge on its own crossing line. The two nets share no track and never run side by side. Their nearest approach is 2.4 um, between the clock gate line of column 18 and the first `ps_out` wire in column 20, with the y2 and q2 lines of column 19 between them. On K2, next to `ck`, lie only mc, which is static, and the three-column trunk of q2b.
 
-Magic extracts no capacitance between `ck` and `ps_out`, so the coupling Cc in the extracted netlist is zero.
+Magic extracts no capacitance between `ck` and `ps_out`, so the coupling Cc in the extracted netlist is zero. Note that the extraction gives capacitance only, so coupling through the resistance of the substrate between the two nets is not in the netlist.
 
 | Figure | Value |
 |---|---|
@@ -77,7 +77,22 @@ The wiring slows the flops, because their dynamic nodes carry only a few femtofa
 | 23c5a6d | 1.3 um columns, flop 3 and the q2b inverter before flop 1, tracks inside the rows | Right at 2.75 GHz, wrong at 2.8 GHz | Right at 2.75 GHz |
 | 0af2f92 | Flop 3 mirrored | Right at 2.75 GHz, wrong at 2.8 GHz | Right at 2.75 GHz, wrong at 2.8 GHz |
 
+A work tree after 5d2ed4b, not committed, drew the columns at 1.05 um with the crossing lines in met3 over the columns (235.3 um2). It counted right at 2.75 GHz and wrong at 2.8 GHz with mc low, as 0af2f92 does, with 9.11 fF of wiring on `ck`, 7.38 fF on q2 and 5.78 fF on q1b, so the 1.3 um columns were kept. Because shorter trunks changed little, most of the remaining wiring is likely in the stubs, gate lines and device contacts of each pin.
+
+| Net | Wiring in 2571372 | Wiring in 0af2f92 |
+|---|---|---|
+| ck | 12.37 fF | 9.66 fF |
+| q2 | 7.62 fF | 7.47 fF |
+| q1b | 6.42 fF | 5.49 fF |
+| q2b | 9.58 fF | 3.25 fF |
+| q3b | 10.21 fF | 4.37 fF |
+| y2 | 4.10 fF | 3.18 fF |
+
 In a development version between the first two commits, removing the wiring capacitors of any one of `ck`, q1b, q2, q2b or y2 let the netlist count right at 2.9 GHz with mc low, while removing those of any other single net did not. A `sky130_fd_sc_hd__inv_8` driver in place of `inv_4` let the 0af2f92 netlist count right at 3.0 GHz with either modulus. At tt (1.8 V, 27 C) the 0af2f92 netlist counted right at 3.4 GHz and wrong at 3.8 GHz with either modulus.
+
+## In the PLL
+
+Bench `vco` runs the whole divider on the extracted prescaler, clocked by the oscillator in its highest band. `signoff sim signoff/nicfracn.toml vco --corner tt -j 1` and `--corner ss_hot`, on the layout of 0af2f92, gave rows divider_top, counter_errors and counter_clear at 0 at both corners, with the highest band at 2.6253 GHz (tt) and 2.5489 GHz (ss_hot). The run's listing names every listed cell but the prescaler as a schematic, and its netlist holds the extracted prescaler.
 
 ## Layout fault
 
