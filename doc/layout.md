@@ -24,7 +24,7 @@ The cell is one row of PMOS above one row of NMOS, in 20 columns at a pitch of 1
 | 15 to 19 | Flop 2 | MP22/MN21, MP21/MN2YC, MN2Y, MP2Y/MN2QC, MP2Q/MN2Q |
 | 20 | Output inverter | MP42/MN42 |
 
-The three flops feed each other in a ring, so one net of the ring must cross a whole flop. The order above keeps q2b and q3b within three columns and puts flop 3's q1b and q2 inputs next to the inverter, so q1b spans 9 columns and q2 13.
+The three flops feed each other in a ring, so one net of the ring must cross a whole flop. The order above keeps q2b within two columns and puts flop 3's q1b and q2 inputs next to the inverter, so q1b spans 9 columns and q2 13. q3b crosses flop 3 instead (8 columns), because in the speed runs below with mc low its wiring mattered less than that of q1b and q2.
 
 Wires run vertically in met1 and horizontally in met2. Each net has one met2 trunk on its own track and a met1 stub from every pin, with a via where they cross. Two tracks (B1, B2) run through the NMOS row, six (K1 to K6) through the channel and two (T1, T2) through the PMOS row. The eleven nets that join a PMOS drain to an NMOS drain cross the rows on a met1 line in the gap between two columns. Track and gap of each net are tables at the top of the script.
 
@@ -42,7 +42,7 @@ The state nets q1b, q2, q3b and q2b are labelled on their met2 trunks in the top
 
 ## Clock and output
 
-`ck` enters at the left edge on K1, the lowest channel track, and ends at column 18, the last clock column. `ps_out` is made by the output inverter in column 20 and leaves at the right edge on its own crossing line. The two nets share no track and never run side by side. Their nearest approach is 2.4 um, between the clock gate line of column 18 and the first `ps_out` wire in column 20, with the y2 and q2 lines of column 19 between them. On K2, next to `ck`, lie only mc, which is static, and the three-column trunk of q2b.
+`ck` enters at the left edge on K1, the lowest channel track, and ends at column 18, the last clock column. `ps_out` is made by the output inverter in column 20 and leaves at the right edge on its own crossing line. The two nets share no track and never run side by side. Their nearest approach is 2.4 um, between the clock gate line of column 18 and the first `ps_out` wire in column 20, with the y2 and q2 lines of column 19 between them. On K2, next to `ck`, lie only mc, which is static, and the short trunk of q2b.
 
 Magic extracts no capacitance between `ck` and `ps_out`, so the coupling Cc in the extracted netlist is zero. Note that the extraction gives capacitance only, so coupling through the resistance of the substrate between the two nets is not in the netlist.
 
@@ -88,7 +88,7 @@ A work tree after 5d2ed4b, not committed, drew the columns at 1.05 um with the c
 | q3b | 10.21 fF | 4.37 fF |
 | y2 | 4.10 fF | 3.18 fF |
 
-In a development version between the first two commits, removing the wiring capacitors of any one of `ck`, q1b, q2, q2b or y2 let the netlist count right at 2.9 GHz with mc low, while removing those of any other single net did not. A `sky130_fd_sc_hd__inv_8` driver in place of `inv_4` let the 0af2f92 netlist count right at 3.0 GHz with either modulus. At tt (1.8 V, 27 C) the 0af2f92 netlist counted right at 3.4 GHz and wrong at 3.8 GHz with either modulus.
+In a development version between the first two commits, removing the wiring capacitors of any one of `ck`, q1b, q2, q2b or y2 let the netlist count right at 2.9 GHz with mc low, while removing those of q3b or of any single x, y, a, d, e, f or g node did not. A `sky130_fd_sc_hd__inv_8` driver in place of `inv_4` let the 0af2f92 netlist count right at 3.0 GHz with either modulus. At tt (1.8 V, 27 C) the 0af2f92 netlist counted right at 3.4 GHz and wrong at 3.8 GHz with either modulus.
 
 ## In the PLL
 
