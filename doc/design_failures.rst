@@ -97,6 +97,11 @@ Oscillator
        went on to a valid operating point, but every bench treats that error as a failed run
      - The oscillator decks give the varactor's taps and gates a ``.nodeset`` at their ladder shares (0.40, 0.72 and
        0.90 of the supply). The same deck then ran without the error, and the whole CI run met every row at ss_hot
+   * - Bench noise estimates 15.65 ps of random jitter at tt, against 1.5 ps
+     - The bias cell's current noise on ``ib_vco``, mostly flicker, reaches the tail multiplied by 140 and filtered
+       by R1 and C1 only above 8 MHz, and the tail current pushes the frequency by -65 MHz/mA
+     - None yet. doc/noise.md gives the estimated effect of a tail gate corner of a few kilohertz with a start-up
+       switch across R1, and of larger bias devices
 
 Divider
 -------

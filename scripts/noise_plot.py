@@ -11,7 +11,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build" / "signoff" / "nicfracn.sim.noise" / "spec" / "noise" / "tt"
-WIDTH, HEIGHT = 760, 470
+WIDTH, HEIGHT = 820, 480
 LEFT, RIGHT, TOP, BOTTOM = 70, 190, 50, 70
 LEVELS = (-180.0, -60.0)
 COLOURS = {"oscillator": "#1f5fa8", "pump": "#c0392b", "filter": "#27864a", "divider": "#8e44ad",
@@ -47,7 +47,8 @@ def figure(log, name):
     raise SystemExit(f"the run's log prints no {name}")
 
 
-def svg(table, caption, jitter):
+def mvg(table, caption, jitter):
+    """ImageMagick draw commands for the plot."""
     def x(frequency):
         low, high = math.log10(table["frequency_hz"][0]), math.log10(table["frequency_hz"][-1])
         return LEFT + (math.log10(frequency) - low) / (high - low) * (WIDTH - LEFT - RIGHT)
@@ -56,49 +57,46 @@ def svg(table, caption, jitter):
         level = min(max(level, LEVELS[0]), LEVELS[1])
         return TOP + (LEVELS[1] - level) / (LEVELS[1] - LEVELS[0]) * (HEIGHT - TOP - BOTTOM)
 
-    parts = [f'<svg xmlns="http://www.w3.org/2000/svg" width="{WIDTH}" height="{HEIGHT}" '
-             'font-family="DejaVu Sans" font-size="12">',
-             f'<rect width="{WIDTH}" height="{HEIGHT}" fill="white"/>']
+    def text(px, py, words, anchor="start", size=12):
+        words = words.replace("'", "")
+        return [f"text-anchor {anchor}", f"font-size {size}", f"text {px:.1f},{py:.1f} '{words}'"]
+
+    lines = ["fill none", "stroke-width 1"]
 
     # Draw the grid and axes
     for decade in range(4, 8):
         for step in range(1, 10):
             frequency = step * 10 ** decade
             if table["frequency_hz"][0] <= frequency <= table["frequency_hz"][-1]:
-                shade = "#bbbbbb" if step == 1 else "#eeeeee"
-                parts.append(f'<line x1="{x(frequency):.1f}" y1="{TOP}" x2="{x(frequency):.1f}" '
-                             f'y2="{HEIGHT - BOTTOM}" stroke="{shade}"/>')
-                if step == 1:
-                    label = {4: "10 kHz", 5: "100 kHz", 6: "1 MHz", 7: "10 MHz"}[decade]
-                    parts.append(f'<text x="{x(frequency):.1f}" y="{HEIGHT - BOTTOM + 16}" '
-                                 f'text-anchor="middle">{label}</text>')
+                lines += [f"stroke '{'#bbbbbb' if step == 1 else '#eeeeee'}'",
+                          f"line {x(frequency):.1f},{TOP} {x(frequency):.1f},{HEIGHT - BOTTOM}"]
     for level in range(int(LEVELS[0]), int(LEVELS[1]) + 1, 20):
-        parts.append(f'<line x1="{LEFT}" y1="{y(level):.1f}" x2="{WIDTH - RIGHT}" y2="{y(level):.1f}" stroke="#dddddd"/>')
-        parts.append(f'<text x="{LEFT - 6}" y="{y(level) + 4:.1f}" text-anchor="end">{level}</text>')
-    parts.append(f'<rect x="{LEFT}" y="{TOP}" width="{WIDTH - LEFT - RIGHT}" height="{HEIGHT - TOP - BOTTOM}" '
-                 'fill="none" stroke="black"/>')
-    parts.append(f'<text x="{(LEFT + WIDTH - RIGHT) / 2}" y="{HEIGHT - BOTTOM + 36}" text-anchor="middle">'
-                 'offset from the carrier</text>')
-    parts.append(f'<text x="18" y="{(TOP + HEIGHT - BOTTOM) / 2}" text-anchor="middle" '
-                 f'transform="rotate(-90 18 {(TOP + HEIGHT - BOTTOM) / 2})">L(f), dBc/Hz</text>')
-    parts.append(f'<text x="{LEFT}" y="22" font-size="14">Phase noise at the output by source, N = 24.46, '
-                 f'estimate: {jitter:.3f} ps rms, 10 kHz to 50 MHz</text>')
-    parts.append(f'<text x="{LEFT}" y="{HEIGHT - 10}" font-size="10">{caption}</text>')
+        lines += ["stroke '#dddddd'", f"line {LEFT},{y(level):.1f} {WIDTH - RIGHT},{y(level):.1f}"]
+    lines += ["stroke black", f"rectangle {LEFT},{TOP} {WIDTH - RIGHT},{HEIGHT - BOTTOM}"]
+    lines += ["stroke none", "fill black"]
+    for decade, label in ((4, "10 kHz"), (5, "100 kHz"), (6, "1 MHz"), (7, "10 MHz")):
+        lines += text(x(10 ** decade), HEIGHT - BOTTOM + 16, label, "middle")
+    for level in range(int(LEVELS[0]), int(LEVELS[1]) + 1, 20):
+        lines += text(LEFT - 6, y(level) + 4, str(level), "end")
+    lines += text((LEFT + WIDTH - RIGHT) / 2, HEIGHT - BOTTOM + 36, "offset from the carrier", "middle")
+    lines += text(LEFT - 50, TOP - 10, "L(f), dBc/Hz")
+    lines += text(LEFT, 22, f"Phase noise at the output by source, N = 24.46, estimate {jitter:.3f} ps rms from 10 kHz "
+                            "to 50 MHz", size=14)
+    lines += text(LEFT - 50, HEIGHT - 22, caption[0], size=10)
+    lines += text(LEFT - 50, HEIGHT - 8, caption[1], size=10)
 
     # Draw one line a source
     names = [name for name in COLOURS if name in table]
     for row, name in enumerate(names):
         level = 10 * np.log10(np.maximum(table[name], 1e-40) / 2)
         points = " ".join(f"{x(f):.1f},{y(v):.1f}" for f, v in zip(table["frequency_hz"], level))
-        dash = ' stroke-dasharray="6,4"' if name == "oscillator_free_running" else ""
+        dash = "stroke-dasharray 6 4" if name == "oscillator_free_running" else "stroke-dasharray none"
         weight = 2.2 if name == "total" else 1.5
-        parts.append(f'<polyline points="{points}" fill="none" stroke="{COLOURS[name]}" '
-                     f'stroke-width="{weight}"{dash}/>')
         key = TOP + 14 + 20 * row
-        parts.append(f'<line x1="{WIDTH - RIGHT + 12}" y1="{key}" x2="{WIDTH - RIGHT + 36}" y2="{key}" '
-                     f'stroke="{COLOURS[name]}" stroke-width="{weight}"{dash}/>')
-        parts.append(f'<text x="{WIDTH - RIGHT + 42}" y="{key + 4}">{LABELS[name]}</text>')
-    return "\n".join(parts + ["</svg>"]) + "\n"
+        lines += ["fill none", f"stroke '{COLOURS[name]}'", f"stroke-width {weight}", dash, f"polyline {points}",
+                  f"line {WIDTH - RIGHT + 12},{key} {WIDTH - RIGHT + 36},{key}", "stroke none", "fill black"]
+        lines += text(WIDTH - RIGHT + 42, key + 4, LABELS[name])
+    return "\n".join(lines) + "\n"
 
 
 def main():
@@ -109,18 +107,21 @@ def main():
     arguments = parser.parse_args()
     tool = shutil.which("magick") or shutil.which("convert")
     if tool is None:
-        raise SystemExit("ImageMagick (magick or convert) is needed to turn the SVG into a PNG")
+        raise SystemExit("ImageMagick (magick or convert) is needed to draw the PNG")
 
     print(f"reading {arguments.run}", flush=True)
     table = read_table(arguments.run / "noise_by_source.csv")
     jitter = figure((arguments.run / "command.log").read_text(), "jitter_rms_ps")
-    caption = f"Generated by scripts/noise_plot.py from {arguments.label}. Estimate from .noise and the ISF, not a noise simulation."
-    svg_path = arguments.output.with_suffix(".svg.tmp")
-    svg_path.write_text(svg(table, caption, jitter))
+    caption = ("Generated by scripts/noise_plot.py, an estimate from .noise and the impulse sensitivity, not a noise "
+               "simulation. Curves clipped at -60 and -180 dBc/Hz.", f"Run: {arguments.label}")
+    draw = arguments.output.with_suffix(".mvg.tmp")
+    draw.write_text(mvg(table, caption, jitter))
 
     print(f"writing {arguments.output}", flush=True)
-    subprocess.run([tool, f"svg:{svg_path}", "-strip", "-colors", "64", f"png8:{arguments.output}"], check=True)
-    svg_path.unlink()
+    # Pass the commands inline, because the machine's ImageMagick policy refuses to read them from a file
+    subprocess.run([tool, "-size", f"{WIDTH}x{HEIGHT}", "xc:white", "-font", "DejaVu-Sans", "-draw", draw.read_text(),
+                    "-strip", "-colors", "64", f"png8:{arguments.output}"], check=True)
+    draw.unlink()
     print(f"  {arguments.output.stat().st_size / 1024:.1f} kB", flush=True)
 
 
