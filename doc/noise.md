@@ -26,10 +26,11 @@ carries the oscillator and the filter. The output buffer is outside the loop.
 
 ## Oscillator
 
-Two transients of the loaded oscillator deck run at the lock point, one with kicks and one without. The kicked run
+Two transients of the loaded oscillator deck run at the fit's estimate of the lock point, one with kicks and one
+without, beside the fit's last three runs. The kicked run
 puts 20 pulses of 30 fC into `tank_p` and then 10 pulses of 100 fC into the tail node, 20 ps wide and 14
 oscillator periods apart, each a little later in the cycle than the one before. The difference between the two
-runs' rising zero crossings of the differential tank voltage is flat between kicks. Each kick's phase step is that
+runs' rising zero crossings of the differential tank voltage settles between kicks. Each kick's phase step is that
 difference after the kick less the difference before it, read from 2.5 ns after the kick. The reference run
 removes the divider's own disturbances of the tank, which are periodic and larger than a kick's step. The phase
 step per unit charge at each kick's phase in the cycle is the impulse sensitivity h (rad/pC). The sensitivity of
@@ -115,6 +116,15 @@ Inside the oscillator, the tail's mirror and bias give 15.622 ps, the tail devic
 sensitivity of `tank_p` has a mean of -0.203 rad/pC and an rms of 0.323 rad/pC over the cycle, and that of the
 tail node -0.408 and 0.412 rad/pC. The oscillator's phase noise with the loop open is -82.8 dBc/Hz at 1 MHz, and
 the output's is -81.5 dBc/Hz.
+
+The same command at the other corners, on the same commit and netlists, gives the figures below. No row reads
+them, although `signoff sim` prints the row's limit beside them.
+
+| Corner | Band | Kvco | Icp | Bandwidth | Tail sensitivity, mean | Oscillator | Pump | Random jitter | Quantisation | Run time |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 11 | 40.91 MHz/V | 280.7 uA | 1.023 MHz | -0.408 rad/pC | 15.62 ps | 0.88 ps | 15.65 ps | 0.30 ps | 485 s |
+| ss_hot | 5 | 43.25 MHz/V | 234.6 uA | 1.110 MHz | -0.337 rad/pC | 11.99 ps | 1.09 ps | 12.04 ps | 0.24 ps | 478 s |
+| ff_cold | 16 | 42.81 MHz/V | 337.4 uA | 1.074 MHz | -0.440 rad/pC | 17.52 ps | 0.77 ps | 17.53 ps | 0.41 ps | 547 s |
 
 ![Phase noise by source](noise_by_source.png)
 
