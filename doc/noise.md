@@ -143,18 +143,22 @@ loop leaves much of the oscillator's noise at the output (10 kHz to 100 kHz give
 The table gives the estimated effect of changes to `vco_core` and the bias cell. Each was computed outside the bench
 from this run's `noise_parts.csv` and its tail deck: the mirror and bias part is scaled by the ratio of the new
 and present single-pole responses of the tail gate, R1's own share of it by the ratio of the resistors, and the
-bias cell's flicker share by the inverse of its gate area. Nothing was simulated with the changed cells, so these
-are proposals, not results.
+bias cell's flicker share by the inverse of its gate area. The cells were not changed, so these are proposals.
 
-| Change | Tail mirror and bias | Random jitter |
-|---|---|---|
-| None (this run) | 15.62 ps | 15.65 ps |
-| Bias cell devices on the `ib_vco` branch with 16 times the gate area | 9.22 ps | 9.27 ps |
-| R1 250 kohm, C1 32 pF (tail gate corner 20 kHz) | 2.43 ps | 2.60 ps |
-| Both of the above | 1.21 ps | 1.52 ps |
-| R1 1 Mohm, C1 32 pF (corner 5 kHz) | 0.80 ps | 1.22 ps |
-| R1 1 Mohm, C1 32 pF and the larger bias devices | 0.50 ps | 1.05 ps |
-| R1 1 Mohm, C1 64 pF (corner 2.5 kHz) and the larger bias devices | 0.25 ps | 0.95 ps |
+| Change | Tail mirror and bias | Random jitter | With `.noise` on a changed netlist copy |
+|---|---|---|---|
+| None (this run) | 15.62 ps | 15.65 ps | |
+| Bias cell devices on the `ib_vco` branch with 16 times the gate area | 9.22 ps | 9.27 ps | |
+| R1 250 kohm, C1 32 pF (tail gate corner 20 kHz) | 2.43 ps | 2.60 ps | 2.32 ps, 2.50 ps |
+| Both of the above | 1.21 ps | 1.52 ps | |
+| R1 1 Mohm, C1 32 pF (corner 5 kHz) | 0.80 ps | 1.22 ps | 0.77 ps, 1.20 ps |
+| R1 1 Mohm, C1 32 pF and the larger bias devices | 0.50 ps | 1.05 ps | |
+| R1 1 Mohm, C1 64 pF (corner 2.5 kHz) and the larger bias devices | 0.25 ps | 0.95 ps | |
+
+The last column checks two of the filter changes. A copy of the run's cell netlist, outside the repository, had
+`vco_core`'s R1 lengthened from 50 to 500 or 2000 um and C1 widened from 20 to 126.5 um square. The bench's fits
+and noise decks were run again on it, with this run's kick runs, since the tail gate's filter does not act on
+the tank within a kick's settling time.
 
 A tail gate corner of a few kilohertz has a time constant of tens of microseconds, against the 3 us that the
 lock-time budget gives the bias and the oscillator. It therefore needs a switch that shorts R1 while the oscillator
@@ -167,8 +171,10 @@ reaches the filter while UP is on.
 |---|---|---|---|
 | Kicks 8 periods apart, read 1.2 ns after each kick, each set of kicks read on its own | first version, not committed | 16.47 ps, with one tank kick at -7.7 rad/pC, because the last tank kick's window ran over the tail kicks | its simulations at tt, read again by hand with the work tree before 096c13a |
 | Kicks 14 periods apart, read 2.5 ns after each kick, all kicks read together | 096c13a | 15.65 ps | `signoff sim ... noise --corner tt -j 2` |
+| R1 1 Mohm and C1 32 pF in a netlist copy, fits and noise decks again on the kick runs above | 096c13a | 1.20 ps | by hand at tt, outside the repository |
+| R1 250 kohm and C1 32 pF in the same way | 096c13a | 2.50 ps | by hand at tt, outside the repository |
 
-The design was not changed here, so no attempt on the cells is recorded yet.
+The cells themselves were not changed, so the row stays missed on the design as drawn.
 
 ## Limitations
 
