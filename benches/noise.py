@@ -419,9 +419,8 @@ def run_fits(env, runner):
                                         varactor_run=False)
     if runner.lock_point is None:
         raise NoiseBenchError("the oscillator fit ran no kick runs")
-    band, vtune = runner.lock_point
     values = model_fit.fit_at_lock(env, env["dir"], fit["vtune"], runner.slots)
-    return fit, band, vtune, values
+    return fit, runner.lock_point[0], values
 
 
 def main():
@@ -429,13 +428,12 @@ def main():
     env = spice.environment()
     workdir = env["dir"]
     netlist_text = env["netlist"].read_text()
-    vdd = env["vdd"]
     print(f"noise bench at {env['corner']}: random jitter ESTIMATE from .noise and the oscillator's impulse "
           "sensitivity, schematic or extracted netlist as signoff gives it", flush=True)
     if env["corner"] != "tt":
         print("  the jitter rows are judged at tt only; this corner's figures are printed for information", flush=True)
     runner = KickRunner(env, workdir, PARALLEL)
-    fit, band, vtune, values = run_fits(env, runner)
+    fit, band, values = run_fits(env, runner)
 
     # Read the impulse sensitivity
     kicked = read_isf(workdir / "isf_kicked")
