@@ -99,6 +99,8 @@ The figures below come from `signoff sim signoff/nicfracn.toml noise --corner tt
 schematic netlists of every cell (the prescaler's layout is not merged on this branch). They are an estimate from
 the schematic. The run took 485 s. The oscillator locked in band 11 at 0.9356 V with 40.91 MHz/V, the pump gave
 280.7 uA at code 4, and the loop's bandwidth was 1.023 MHz with a margin of 65.7 deg.
+The same command at commit 047f674, whose bench differs only by two unused variables, gave the same figures in
+468 s.
 
 | Source | Jitter | Share of the variance |
 |---|---|---|
