@@ -27,8 +27,8 @@ SOURCE_RESISTANCE = 100
 C_WIRE_CK = "12f"
 C_WIRE_PS_OUT = "15f"
 
-# ck_div branch of cells/vco_buffer.sch, devices as drawn there. The coupling capacitor and the 30 kohm bias
-# resistor are left out, so the deck starts from a clean logic level instead of mid-rail.
+# Copied from the ck_div branch of cells/vco_buffer.sch, with en tied high. The coupling capacitor and the 30 kohm
+# bias resistor are left out, so that ck starts at a logic level and not at mid-rail.
 DRIVER = """.subckt ck_driver vdd vss in out
 XMN1A mid in foot vss sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967
 + sa=0 sb=0 sd=0 mult=1 m=1
@@ -36,6 +36,8 @@ XMP1A mid in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=
 + sa=0 sb=0 sd=0 mult=1 m=1
 XMFA foot vdd vss vss sky130_fd_pr__nfet_01v8 L=0.25 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
 + sa=0 sb=0 sd=0 mult=1 m=1
+XMUA mid vdd vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905
++ nrs=0.6905 sa=0 sb=0 sd=0 mult=1 m=1
 XMN2A out mid vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483
 + sa=0 sb=0 sd=0 mult=1 m=1
 XMP2A out mid vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0242
@@ -86,6 +88,8 @@ def cases():
 def deck(env, netlist, load, frequency):
     period = 1 / frequency
     vdd = env["vdd"]
+
+    # The sine starts at 0 V, so ck is low and every flop holds its start state until the first rising edge.
     lines = [
         f"* prescaler at {frequency / 1e9:.4f} GHz",
         f".include {env['header']}",
@@ -100,7 +104,7 @@ def deck(env, netlist, load, frequency):
         f"vsource source 0 sin({{vdd/2}} {{vdd/2}} {frequency:.6e} 0 0 -90)",
     ]
 
-    # one driver, prescaler and load for each case
+    # add a driver, prescaler and load for each case
     for index, (state, mc) in enumerate(cases()):
         q1, q2, q3 = levels(state)
         nets = {"vdd": "vdd", "vss": "0", "ck": f"ck{index}", "mc": "mc_high" if mc else "0", "ps_out": f"ps{index}"}
@@ -177,7 +181,7 @@ def main():
 
     found = measure.search(passes, START, STEP, BISECTIONS, FLOOR, CEILING)
 
-    # figures at f_max
+    # print the figures at f_max
     print(f"f_max_ghz = {found.f_max / 1e9:.4f}")
     if found.f_max > 0:
         passing, ck_swing = results[found.f_max]
@@ -187,7 +191,7 @@ def main():
     else:
         print(f"no frequency down to {FLOOR / 1e9:.2f} GHz counts right")
 
-    # worst case at the first failure
+    # name the worst case at the first failure
     if np.isnan(found.first_fail):
         print(f"every case counts right up to {CEILING / 1e9:.2f} GHz")
     else:

@@ -89,7 +89,7 @@ def judge(time, ck, out, vdd, frequency, modulus, settle, periods):
     if expected < (periods + 1) * modulus:
         raise MeasureError(f"judge: {expected} ck cycles after settle cannot hold {periods} periods of {modulus}")
 
-    # edges after the settling allowance
+    # find the edges after the settling allowance
     ck_edges = edges(time[window], ck[window], vdd, "ck")
     out_edges = edges(time[window], out[window], vdd, "ps_out")
     ck_rising, out_rising = ck_edges.rising, out_edges.rising
@@ -97,19 +97,20 @@ def judge(time, ck, out, vdd, frequency, modulus, settle, periods):
     # count ck cycles in each output period
     index = np.searchsorted(ck_rising, out_rising, side="right")
     counts = [int(count) for count in np.diff(index)]
-    # The tail stops two cycles short of the record's end, so an output edge that lags its ck edge is not missed.
+    # Count the tail only up to two cycles before the record ends, because an output edge due after the end would
+    # otherwise read as missing.
     closed = np.searchsorted(ck_rising, time[-1] - 2 / frequency, side="right")
     tail = max(0, int(closed - (index[-1] if out_rising.size else 0)))
     missing = max(0, expected - 1 - int(ck_rising.size))
     runts = ck_edges.runts + out_edges.runts
 
-    # worst distance from the modulus
+    # take the worst distance from the modulus
     error = max([abs(count - modulus) for count in counts] + [tail - modulus, 0])
     passed = (len(counts) >= periods and error == 0 and missing == 0 and runts == 0)
     if not passed:
         error = max(error, 1)
 
-    # ck to ps_out delay and the output swing
+    # measure the delay and the output swing
     delay = float("nan")
     timed = index > 0
     if np.any(timed):
