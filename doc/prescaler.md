@@ -45,16 +45,16 @@ The log also names the worst case at first_fail_ghz with its periods.
 
 ## Results
 
-Every result below comes from `signoff sim signoff/prescaler.toml prescaler --corner C`, with `--schematic` where the netlist is the schematic.
+Every result below comes from `signoff sim signoff/prescaler.toml prescaler --corner C` at commit dd6ea4f, with `--schematic` where the netlist is the schematic.
 
-| Corner | Netlist | f_max (GHz) | First failure (GHz) | Delay ck to ps_out (ps) | ps_out swing (V) | Commit |
+| Corner | Netlist | f_max (GHz) | First failure (GHz) | Count error (cycles) | Delay ck to ps_out (ps) | ps_out swing (V) |
 |---|---|---|---|---|---|---|
-| tt | extracted | 3.425 | 3.450 | 149.7 | 1.861 | 0d95a0d |
-| ss_hot | extracted | 2.675 | 2.700 | 185.4 | 1.770 | 0d95a0d |
-| ff_cold | extracted | 4.325 | 4.350 | 131.7 | 1.945 | 0d95a0d |
-| tt | schematic | 5.575 | 5.600 | 157.6 | 1.866 | 0d95a0d |
-| ss_hot | schematic | 4.375 | 4.400 | 152.0 | 1.777 | work tree before commit 8e7eb2e |
+| tt | extracted | 3.425 | 3.450 | 1 | 149.8 | 1.861 |
+| ss_hot | extracted | 2.675 | 2.700 | 1 | 185.3 | 1.771 |
+| ff_cold | extracted | 4.325 | 4.350 | 1 | 131.9 | 1.945 |
+| tt | schematic | 5.575 | 5.600 | 1 | 160.8 | 1.866 |
+| ss_hot | schematic | 4.375 | 4.400 | 2 | 152.5 | 1.777 |
 
 The row is met at every corner, with 3.6 % of margin at ss_hot. The layout's capacitance lowers f_max at ss_hot from 4.375 GHz on the schematic to 2.675 GHz.
 
-At ss_hot the first failure adds one cycle to every period (4 becomes 5, 5 becomes 6), so one state is held for two clocks. At tt and ff_cold the first failures are single periods one cycle off. The stage that holds it was found in the bench's ss_hot deck at 2.7 GHz on the extracted netlist (0d95a0d), cut to the two copies that start in 000 and run with the flop nodes written out. After the edge into 110, q2 crosses mid-rail 154 ps after `ck` and q2b 242 ps after it. Flop 1 then has to charge `x1` through its two series PMOS (MP12 and the clock switch MP11) in what is left of the low phase, and `x1` reaches only 0.76 V by the next rising edge. `y1` then falls only to 0.88 V, q1b stays low, and the prescaler stays in 110 for one more cycle.
+At ss_hot the first failure adds one cycle to every period (4 becomes 5, 5 becomes 6), so one state is held for two clocks. The stage that holds it was found in the bench's ss_hot deck at 2.7 GHz on the extracted netlist (0d95a0d), cut to the two copies that start in 000 and run with the flop nodes written out. After the edge into 110, q2 crosses mid-rail 154 ps after `ck` and q2b 242 ps after it. Flop 1 then has to charge `x1` through its two series PMOS (MP12 and the clock switch MP11) in what is left of the low phase, and `x1` reaches only 0.76 V by the next rising edge. `y1` then falls only to 0.88 V, q1b stays low, and the prescaler stays in 110 for one more cycle. At tt and ff_cold the first failures instead leave some periods one cycle short or long.
