@@ -45,16 +45,16 @@ The log also names the worst case at first_fail_ghz with its periods.
 
 ## Results
 
-Every result below comes from `signoff sim signoff/prescaler.toml prescaler --corner C` at commit dd6ea4f, with `--schematic` where the netlist is the schematic.
+Every result below comes from `signoff sim signoff/prescaler.toml prescaler --corner C`, with `--schematic` where the netlist is the schematic. The bench is the same at both commits, and the extracted rows are on the layout merged at fcd0018.
 
-| Corner | Netlist | f_max (GHz) | First failure (GHz) | Count error (cycles) | Delay ck to ps_out (ps) | ps_out swing (V) |
-|---|---|---|---|---|---|---|
-| tt | extracted | 3.425 | 3.450 | 1 | 149.8 | 1.861 |
-| ss_hot | extracted | 2.675 | 2.700 | 1 | 185.3 | 1.771 |
-| ff_cold | extracted | 4.325 | 4.350 | 1 | 131.9 | 1.945 |
-| tt | schematic | 5.575 | 5.600 | 1 | 160.8 | 1.866 |
-| ss_hot | schematic | 4.375 | 4.400 | 2 | 152.5 | 1.777 |
+| Corner | Netlist | f_max (GHz) | First failure (GHz) | Count error (cycles) | Delay ck to ps_out (ps) | ps_out swing (V) | Commit |
+|---|---|---|---|---|---|---|---|
+| tt | extracted | 3.925 | 3.950 | 1 | 168.5 | 1.861 | fcd0018 |
+| ss_hot | extracted | 3.050 | 3.075 | 1 | 185.3 | 1.771 | fcd0018 |
+| ff_cold | extracted | 4.875 | 4.900 | 1 | 146.8 | 1.946 | fcd0018 |
+| tt | schematic | 5.575 | 5.600 | 1 | 160.8 | 1.866 | dd6ea4f |
+| ss_hot | schematic | 4.375 | 4.400 | 2 | 152.5 | 1.777 | dd6ea4f |
 
-The row is met at every corner, with 3.6 % of margin at ss_hot. The layout's capacitance lowers f_max at ss_hot from 4.375 GHz on the schematic to 2.675 GHz.
+The row is met at every corner, with 18 % of margin at ss_hot. The layout's capacitance lowers f_max at ss_hot from 4.375 GHz on the schematic to 3.050 GHz. The first layout (2571372) gave 2.675 GHz there, 3.425 GHz at tt and 4.325 GHz at ff_cold with the same bench at dd6ea4f.
 
-At ss_hot the first failure adds one cycle to every period (4 becomes 5, 5 becomes 6), so one state is held for two clocks. The stage that holds it was found in the bench's ss_hot deck at 2.7 GHz on the extracted netlist (0d95a0d), cut to the two copies that start in 000 and run with the flop nodes written out. After the edge into 110, q2 crosses mid-rail 154 ps after `ck` and q2b 242 ps after it. Flop 1 then has to charge `x1` through its two series PMOS (MP12 and the clock switch MP11) in what is left of the low phase, and `x1` reaches only 0.76 V by the next rising edge. `y1` then falls only to 0.88 V, q1b stays low, and the prescaler stays in 110 for one more cycle. At tt and ff_cold the first failures instead leave some periods one cycle short or long.
+At ss_hot the first failures are with `mc` high, where some periods hold 4 cycles instead of 5. The stage that fails was found in the bench's ss_hot deck at 3.075 GHz on the extracted netlist of fcd0018, cut to two copies and run with the flop nodes written out. In state 010, flop 3 must pull `x3` low through its three series NMOS (on q2, q1b and `mc`) before the next rising edge. q1b has reached only about 1.0 V by then, so `x3` stays between 1.3 and 1.5 V, `y3` is partly discharged and the prescaler skips state 001. q1b rises late because in the cycle before (state 110) `x1` reaches only about 1.05 V. It is charged through the two series PMOS of flop 1 (MP12 and the clock switch MP11) only after q2 has risen and the q2b inverter has fallen, so `y1` and then q1b follow slowly. At tt and ff_cold the first failures leave some periods one cycle short or long.
