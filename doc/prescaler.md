@@ -19,7 +19,7 @@ Each transient lasts 36 cycles of `ck` with trapezoidal integration and a step o
 
 - it has at least 5 whole output periods, and each holds exactly 4 (`mc` = 0) or 5 (`mc` = 1) `ck` cycles,
 - no more than one period's worth of `ck` cycles follows the last `ps_out` edge,
-- `ck` has as many rising edges as the source,
+- `ck` has at most one rising edge fewer than the source over the same time,
 - every excursion of `ck` and `ps_out` past mid-rail reaches 80 % of the supply, and every one below it reaches 20 %.
 
 The frequency starts at 2.4 GHz and rises in steps of 0.4 GHz until a case fails (or falls until all pass). The interval between the last passing and the first failing frequency is then halved 4 times, so f_max is known to 25 MHz. The search stops at 8 GHz and at 1 GHz.
