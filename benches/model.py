@@ -2,6 +2,8 @@
 """Real-number model bench"""
 import argparse
 import datetime
+import math
+import os
 import re
 import subprocess
 import sys
@@ -37,7 +39,8 @@ STEP_BEFORE = 3
 STEP_AFTER = 10
 RUN_TIMEOUT = 120
 TARGET_FREQUENCY = 2.446e9
-FIT_PARALLEL = 2
+# Simulations at once in the fits, 2 unless MODEL_FIT_PARALLEL says otherwise
+FIT_PARALLEL = int(os.environ.get("MODEL_FIT_PARALLEL", "2"))
 FIT_TIME_STEP = 5e-12
 ACQUIRE_STATE = 5
 RANGE_SEED = 0
@@ -47,24 +50,51 @@ class ModelError(RuntimeError):
     pass
 
 
-def coupling_capacitances(pll=None, divider=None):
-    """Coupling capacitance cc_vco_div of spice/pll.spice and the wire estimate on ps_out of spice/divider.spice.
-
-    The node's gate loads are left out, which overstates the coupled share.
-    """
-    pll = (ROOT / "spice" / "pll.spice").read_text() if pll is None else pll
+def wire_on_output(divider=None):
+    """The inter-block wire estimate on ps_out in spice/divider.spice."""
     divider = (ROOT / "spice" / "divider.spice").read_text() if divider is None else divider
-    coupling = re.search(r"^\.param\s+cc_vco_div\s*=\s*(\S+)", pll, re.MULTILINE | re.IGNORECASE)
     node = re.search(r"^c_wire_ps_out\s+ps_out\s+vss\s+(\S+)", divider, re.MULTILINE | re.IGNORECASE)
-    if not coupling or not node:
-        raise ModelError("coupling: cc_vco_div or c_wire_ps_out not found in spice/")
+    if not node:
+        raise ModelError("coupling: c_wire_ps_out not found in spice/divider.spice")
+    return model_measure.spice_value(node.group(1))
+
+
+def output_coupling(netlist_path, fit_folder, vdd):
+    """Coupling Cc from the prescaler in the netlist, and the divider output node's whole capacitance.
+
+    The node holds every capacitor on ps_out inside the prescaler, the wire estimate of spice/divider.spice, and
+    the gate loads of the counters, retimer and freq_counter, measured by the output load run. Cc is 0 where the
+    netlist holds the schematic prescaler.
+    """
+    import model_fit
+    import spice
     try:
-        return oscillator_fit.spice_number(coupling.group(1)), oscillator_fit.spice_number(node.group(1))
-    except oscillator_fit.FitError as error:
+        netlist_text = Path(netlist_path).read_text()
+    except OSError as error:
         raise ModelError(f"coupling: {error}") from None
+    cc, in_cell, cc_count, cell_count = model_measure.prescaler_coupling(netlist_text)
+    try:
+        load = spice.read_wrdata(Path(fit_folder) / "output_load" / "load.dat", ["current"])
+        divider = spice.read_wrdata(Path(fit_folder) / "divider" / "divider.dat", model_fit.DIVIDER_COLUMNS)
+    except spice.SimulationError as error:
+        raise ModelError(f"coupling: {error}") from None
+    loads = model_measure.switched_capacitance(load["time"], load["current"], vdd, model_fit.output_load_windows())
+    wire = wire_on_output()
+    gates = float(np.mean(loads))
+    slew_rise, slew_fall = model_measure.edge_slews(divider["time"], divider["ps_out"], vdd)
+    coupling = {"cc": cc, "in_cell": in_cell, "wire": wire, "gates": gates, "total": in_cell + wire + gates,
+                "slew_rise": slew_rise, "slew_fall": slew_fall, "cc_count": cc_count, "cell_count": cell_count}
+    print(f"  prescaler in {netlist_path}: {cc_count} capacitors between ck and ps_out, Cc {cc * 1e15:.4f} fF; "
+          f"{cell_count} on ps_out, {in_cell * 1e15:.3f} fF", flush=True)
+    print(f"  ps_out: wire estimate {wire * 1e15:.1f} fF, gate loads " + ", ".join(
+          f"{value * 1e15:.2f}" for value in loads) + f" fF on the rises and falls of the load run, total "
+          f"{coupling['total'] * 1e15:.2f} fF", flush=True)
+    print(f"  ps_out slew at mid-supply in the divider fit: rising {slew_rise * 1e-9:.2f} V/ns, falling "
+          f"{slew_fall * 1e-9:.2f} V/ns", flush=True)
+    return coupling
 
 
-def coupling_files(fit_folder, workdir, frequency, vdd):
+def coupling_files(fit_folder, workdir, coupling):
     """One shift table for each coupling factor, from the buffered clock of the divider fit's run."""
     import model_fit
     import spice
@@ -74,23 +104,25 @@ def coupling_files(fit_folder, workdir, frequency, vdd):
         raise ModelError(f"coupling: {error}") from None
     wave = model_measure.coupling_waveform(data["time"], data["tank_p"] - data["tank_n"], data["ck_div"],
                                            COUPLING_SAMPLES)
-    cc, cnode = coupling_capacitances()
+    cc, total = coupling["cc"], coupling["total"]
     files = {}
     for factor in COUPLING_FACTORS:
-        table = model_measure.coupling_table(wave, factor * cc, cnode, frequency, vdd)
+        # A larger Cc adds to the node as well
+        node = total + (factor - 1) * cc
+        table = model_measure.coupling_table(wave, factor * cc, node, coupling["slew_rise"])
         path = Path(workdir) / f"coupling_x{factor}.txt"
-        path.write_text(f"# divider edge shift in s, {factor} x {cc * 1e15:.3f} fF onto {cnode * 1e15:.1f} fF, "
+        path.write_text(f"# rising edge shift in s, {factor} x {cc * 1e15:.4f} fF onto {node * 1e15:.2f} fF, "
                         f"from the divider fit in {fit_folder}\n" + "".join(f"{value:.6e}\n" for value in table))
         files[factor] = path
-        print(f"  coupling {factor} x {cc * 1e15:.2f} fF: edge shift {table.min() * 1e12:+.3f} to "
-              f"{table.max() * 1e12:+.3f} ps over a cycle", flush=True)
+        print(f"  coupling {factor} x {cc * 1e15:.4f} fF: edge shift {table.min() * 1e12:+.4f} to "
+              f"{table.max() * 1e12:+.4f} ps over a cycle", flush=True)
     harmonics = np.abs(np.fft.rfft(wave)) * 2 / wave.size
     print("  clock harmonics 1 to 15: " + " ".join(f"{value * 1e3:.0f}" for value in harmonics[1:16]) + " mV",
           flush=True)
     return files
 
 
-def reverse_kicks(fit_folder, parameters, frequency):
+def reverse_kicks(fit_folder, parameters, frequency, cc):
     """Tank phase kick in cycles of a rising and a falling ps_out transition at 1 x the coupling.
 
     The transitions' phases come from the divider fit's run and the tank's swing from the oscillator start run.
@@ -108,12 +140,47 @@ def reverse_kicks(fit_folder, parameters, frequency):
     phases = model_measure.transition_phases(divider["time"], tank, divider["ps_out"], vdd / 2)
     amplitude = model_measure.tank_amplitude(start["time"], start["tank_p"] - start["tank_n"], model_fit.VCO_TAIL)
     capacitance = 1 / (parameters["vco_inductance"] * (2 * np.pi * frequency) ** 2)
-    cc, _ = coupling_capacitances()
     kicks = model_measure.reverse_kicks(cc, vdd, capacitance, amplitude, phases)
     print(f"  ps_out rises {phases[0]:.3f} and falls {phases[1]:.3f} of a cycle after the tank, swing "
-          f"{amplitude:.3f} V, tank {capacitance * 1e12:.3f} pF: kicks {kicks[0] * 2e6 * np.pi:+.2f} and "
-          f"{kicks[1] * 2e6 * np.pi:+.2f} urad", flush=True)
+          f"{amplitude:.3f} V, tank {capacitance * 1e12:.3f} pF: kicks {kicks[0] * 2e6 * np.pi:+.3f} and "
+          f"{kicks[1] * 2e6 * np.pi:+.3f} urad", flush=True)
     return kicks
+
+
+def print_coupling(coupling, spurs, lines):
+    """Spur figures of the coupled runs at 24.46, each line with its offset from the carrier."""
+    def offset(line):
+        return f"{line[1] / REFERENCE_PERIOD / 1e6:.2f}"
+
+    print(f"coupling_cc_ff = {coupling['cc'] * 1e15:.4f}")
+    print(f"coupling_prescaler_ps_out_ff = {coupling['in_cell'] * 1e15:.3f}")
+    print(f"coupling_gate_loads_ff = {coupling['gates'] * 1e15:.3f}")
+    print(f"coupling_wire_ff = {coupling['wire'] * 1e15:.3f}")
+    print(f"coupling_node_total_ff = {coupling['total'] * 1e15:.3f}")
+    print(f"coupling_slew_v_per_ns = {coupling['slew_rise'] * 1e-9:.3f}")
+    print("The spur figures below come from the model, with Cc and the ps_out capacitance of the extracted "
+          "prescaler layout")
+    print(f"frac_spur_dbc = {spurs['n24p46'][0]:.2f}")
+    print(f"frac_spur_offset_mhz = {offset(spurs['n24p46'])}")
+    for factor in COUPLING_FACTORS[1:]:
+        print(f"frac_spur_x{factor}_dbc = {spurs[f'n24p46_x{factor}'][0]:.2f}")
+        print(f"frac_spur_x{factor}_offset_mhz = {offset(spurs[f'n24p46_x{factor}'])}")
+    for factor in COUPLING_FACTORS:
+        both = "n24p46" if factor == 1 else f"n24p46_x{factor}"
+        for label, name in (("coupling", both), ("forward", f"n24p46_forward_x{factor}"),
+                            ("reverse", f"n24p46_reverse_x{factor}"),
+                            ("fixed_instant_forward", f"n24p46_fixed_instant_forward_x{factor}"),
+                            ("fixed_instant_coupling", f"n24p46_fixed_instant_x{factor}")):
+            # An edge shift under the model's 1 fs precision leaves the run equal to the uncoupled one
+            if not math.isfinite(lines[name][0]):
+                print(f"frac_spur_{label}_x{factor}: no line, the run equals the uncoupled run")
+                continue
+            print(f"frac_spur_{label}_x{factor}_dbc = {lines[name][0]:.2f}")
+            print(f"frac_spur_{label}_x{factor}_offset_mhz = {offset(lines[name])}")
+    for factor in COUPLING_FACTORS:
+        name = f"n24p46_fixed_instant_x{factor}"
+        suffix = "" if factor == 1 else f"_x{factor}"
+        print(f"frac_spur_fixed_instant{suffix}_dbc = {spurs[name][0]:.2f}")
 
 
 def source_state():
@@ -211,6 +278,11 @@ def step_response(parameters, workdir, model=None, setting=MAIN_SETTING, step_cy
                                        index, STEP_BEFORE, STEP_AFTER)
 
 
+def held(slots, function, *arguments):
+    with slots:
+        return function(*arguments)
+
+
 def fit_parameters(environment, path):
     """Fit every key of the parameters file at the corner.
 
@@ -226,11 +298,13 @@ def fit_parameters(environment, path):
     side = ThreadPoolExecutor(max_workers=1)
     try:
         blocks = side.submit(model_fit.fit_blocks, environment, workdir, slots)
+        loads = side.submit(held, slots, model_fit.fit_output_load, environment, workdir)
         fit = oscillator_fit.fit_oscillator(environment, runner, TARGET_FREQUENCY, FIT_TIME_STEP, rails=True)
         values = {"corner": environment["corner"], "vdd": environment["vdd"]}
         values.update(model_fit.fit_at_lock(environment, workdir, fit["vtune"], slots))
         found, notes = blocks.result()
         values.update(found)
+        loads.result()
     except (oscillator_fit.FitError, model_fit.FitError, spice.SimulationError, count.CountError) as error:
         raise ModelError(f"block fits failed: {error}") from None
     finally:
@@ -301,7 +375,10 @@ def main():
     parser.add_argument("--params", type=Path,
                         help="run on this parameters file instead of fitting the blocks (development only)")
     parser.add_argument("--fit-folder", type=Path,
-                        help="folder of a bench model run, whose divider and oscillator start runs give the coupling, "
+                        help="folder of a bench model run, whose divider, output load and oscillator start runs give "
+                             "the coupling, with --params")
+    parser.add_argument("--netlist", type=Path,
+                        help="netlist whose prescaler subcircuit gives Cc, such as build/extracted/prescaler.spice, "
                              "with --params")
     parser.add_argument("--workdir", type=Path, help="folder for the runs when not run by signoff")
     arguments = parser.parse_args()
@@ -315,6 +392,7 @@ def main():
         workdir = environment["dir"]
         parameters_path = workdir / "model_parameters.txt"
         fit_folder = workdir
+        netlist = environment["netlist"]
         started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
         print(f"model bench at {environment['corner']}, {source_state()}, started {started}", flush=True)
         print("fitting the blocks", flush=True)
@@ -326,8 +404,9 @@ def main():
             builder.shutdown()
         model = build_job.result()
     else:
-        if arguments.fit_folder is None:
-            parser.error("--params needs --fit-folder for the coupling")
+        if arguments.fit_folder is None or arguments.netlist is None:
+            parser.error("--params needs --fit-folder and --netlist for the coupling")
+        netlist = arguments.netlist.resolve()
         workdir = (arguments.workdir or Path.cwd()).resolve()
         parameters_path = arguments.params.resolve()
         fit_folder = arguments.fit_folder.resolve()
@@ -337,16 +416,26 @@ def main():
     print(f"parameters {parameters_path} at {parameters['corner']}", flush=True)
     fits_done = time.monotonic()
 
-    # Coupling both ways at 1, 10 and 100 times the capacitance
+    # Coupling both ways at 1, 10 and 100 times the extracted capacitance
     nint, num, den = MAIN_SETTING
     ratio = nint + num / den
-    print("coupling tables", flush=True)
-    waves = coupling_files(fit_folder, workdir, ratio / REFERENCE_PERIOD, parameters["vdd"])
-    rise, fall = reverse_kicks(fit_folder, parameters, ratio / REFERENCE_PERIOD)
+    print("coupling", flush=True)
+    coupling = output_coupling(netlist, fit_folder, parameters["vdd"])
+    extracted = coupling["cc"] > 0
+    if extracted:
+        waves = coupling_files(fit_folder, workdir, coupling)
+        rise, fall = reverse_kicks(fit_folder, parameters, ratio / REFERENCE_PERIOD, coupling["cc"])
+    else:
+        print("  the prescaler holds no capacitor between ck and ps_out, so the netlist holds its schematic and not "
+              "the extracted layout: the runs have no coupling and frac_spur_dbc is not given", flush=True)
 
-    def coupled(factor=1, fixed=False):
-        return ("+couple=1", f"+couple_wave={waves[factor]}", f"+reverse_rise={factor * rise:.6e}",
-                f"+reverse_fall={factor * fall:.6e}") + (("+fixed_instant",) if fixed else ())
+    def coupled(factor=1, fixed=False, forward=True, reverse=True):
+        if not extracted:
+            return ()
+        options = ("+couple=1", f"+couple_wave={waves[factor]}") if forward else ()
+        if reverse:
+            options += (f"+reverse_rise={factor * rise:.6e}", f"+reverse_fall={factor * fall:.6e}")
+        return options + (("+fixed_instant",) if fixed else ())
 
     # Every run from reset, two at a time
     settings = range_settings()
@@ -354,8 +443,16 @@ def main():
     jobs += [(f"n{label.replace('.', 'p')}", setting, coupled() + (f"+seed={RANGE_SEED}",))
              for label, setting in settings.items()]
     jobs += [("n24p46_modulator", MAIN_SETTING, ("+linear",)), ("n24p46_pump", MAIN_SETTING, ())]
-    jobs += [(f"n24p46_x{factor}", MAIN_SETTING, coupled(factor)) for factor in COUPLING_FACTORS[1:]]
-    jobs += [(f"n24p46_fixed_instant_x{factor}", MAIN_SETTING, coupled(factor, True)) for factor in COUPLING_FACTORS]
+    if extracted:
+        jobs += [(f"n24p46_x{factor}", MAIN_SETTING, coupled(factor)) for factor in COUPLING_FACTORS[1:]]
+        jobs += [(f"n24p46_forward_x{factor}", MAIN_SETTING, coupled(factor, reverse=False))
+                 for factor in COUPLING_FACTORS]
+        jobs += [(f"n24p46_reverse_x{factor}", MAIN_SETTING, coupled(factor, forward=False))
+                 for factor in COUPLING_FACTORS]
+        jobs += [(f"n24p46_fixed_instant_x{factor}", MAIN_SETTING, coupled(factor, True))
+                 for factor in COUPLING_FACTORS]
+        jobs += [(f"n24p46_fixed_instant_forward_x{factor}", MAIN_SETTING, coupled(factor, True, reverse=False))
+                 for factor in COUPLING_FACTORS]
     jobs += [("n23p41", WIDE_SETTING, coupled())]
     print(f"model runs: {len(jobs)} from reset, {MODEL_PARALLEL} at a time", flush=True)
     runs_start = time.monotonic()
@@ -402,20 +499,21 @@ def main():
     linear_residual = loop_linear.from_parameters(parameters, gain, ratio, code).residual_pct()
 
     # Spur terms, each from its own run, and the coupling alone as the difference from the uncoupled run
-    spurs, coupling = {}, {}
+    spurs, coupling_lines = {}, {}
     uncoupled = locked_tail(records["n24p46_pump"], SPUR_CYCLES, "n24p46_pump")["phase_cycles"]
-    for name in ("n24p46", "n24p46_modulator", "n24p46_pump", *(f"n24p46_x{factor}" for factor in COUPLING_FACTORS[1:]),
-                 *(f"n24p46_fixed_instant_x{factor}" for factor in COUPLING_FACTORS)):
+    for name in (name for name, _, _ in jobs if name.startswith("n24p46")):
         tail = locked_tail(records[name], SPUR_CYCLES, name)
         spurs[name] = model_measure.spur_dbc(tail["phase_cycles"], ratio, MODULATOR_PERIOD)
-        if name not in ("n24p46_modulator", "n24p46_pump"):
-            coupling[name] = model_measure.spur_dbc(tail["phase_cycles"] - uncoupled, 0.0, MODULATOR_PERIOD)
+        if extracted and name not in ("n24p46_modulator", "n24p46_pump"):
+            coupling_lines[name] = model_measure.spur_dbc(tail["phase_cycles"] - uncoupled, 0.0, MODULATOR_PERIOD)
 
     # Ten-cycle step response, as the agreement row takes it
     print("step response", flush=True)
     response = step_response(parameters_path, workdir, model)
     step_residual = -100 * response[-1] / STEP
 
+    prescaler = "the extracted prescaler layout" if extracted else "the prescaler's schematic, not its layout"
+    print(f"The figures below come from the model, its blocks fitted at {parameters['corner']} with {prescaler}")
     print(f"lock_band = {band}")
     print(f"fit_lock_band = {int(parameters['vco_lock_band'])}")
     print(f"lock_vtune_v = {vtune:.4f}")
@@ -442,27 +540,10 @@ def main():
     print(f"pump_pulse_min_n23p41_ns = {wide_pulse * 1e9:.4f}")
     print(f"frac_spur_modulator_dbc = {spurs['n24p46_modulator'][0]:.2f}")
     print(f"frac_spur_pump_dbc = {spurs['n24p46_pump'][0]:.2f}")
-    # Print the spur under its own name while the coupling is the wire estimate
-    # frac_spur is defined on the capacitance extracted from the drawn prescaler, which does not exist yet, so the
-    # row's figure is left unprinted and the row stays open.
-    print(f"frac_spur_wire_estimate_dbc = {spurs['n24p46'][0]:.2f}")
-    print("fractional spur row not given: the coupling is the wire estimate c_couple_vco_div, not an extracted "
-          "capacitance")
-    print(f"frac_spur_offset_mhz = {spurs['n24p46'][1] / REFERENCE_PERIOD / 1e6:.2f}")
-    for factor in COUPLING_FACTORS[1:]:
-        print(f"frac_spur_x{factor}_dbc = {spurs[f'n24p46_x{factor}'][0]:.2f}")
-    for factor in COUPLING_FACTORS:
-        name = "n24p46" if factor == 1 else f"n24p46_x{factor}"
-        print(f"frac_spur_coupling_x{factor}_dbc = {coupling[name][0]:.2f}")
-    for factor in COUPLING_FACTORS:
-        name = f"n24p46_fixed_instant_x{factor}"
-        suffix = "" if factor == 1 else f"_x{factor}"
-        print(f"frac_spur_fixed_instant{suffix}_dbc = {spurs[name][0]:.2f}")
-    for factor in COUPLING_FACTORS:
-        name = f"n24p46_fixed_instant_x{factor}"
-        print(f"frac_spur_fixed_instant_coupling_x{factor}_dbc = {coupling[name][0]:.2f}")
-        print(f"frac_spur_fixed_instant_coupling_x{factor}_offset_mhz = "
-              f"{coupling[name][1] / REFERENCE_PERIOD / 1e6:.2f}")
+    if extracted:
+        print_coupling(coupling, spurs, coupling_lines)
+    else:
+        print("fractional spur not given: the prescaler in the netlist is the schematic, with no extracted coupling")
     print(f"model_runs_s = {runs_time:.2f}")
     print(f"model_minutes = {(time.monotonic() - fits_done) / 60:.2f}")
     print(f"bench_minutes = {(time.monotonic() - start) / 60:.2f}")

@@ -43,6 +43,11 @@ DIVIDER_STOP = 28e-9
 DIVIDER_STEPS = 50
 DIVIDER_COLUMNS = ["tank_p", "tank_n", "ck_div", "div_clk", "ps_out"]
 
+# Divider output load run: ps_out swung by a source into the cells that it drives
+OUTPUT_LOAD_EDGES = (1e-9, 5e-9)
+OUTPUT_LOAD_HIGH = 2e-9
+OUTPUT_LOAD_STOP = 9e-9
+
 # Bias run
 BIAS_ENABLE = 0.1e-6
 BIAS_STOP = 1.1e-6
@@ -444,7 +449,6 @@ c_wire_ck_out ck_out 0 5f
 xout vdd 0 ck_out clk_out out_buffer
 c_load clk_out 0 100f
 {ratio}xdivider vdd 0 ck_div r4 r3 r2 r1 r0 ps_out div_clk 0 divider
-c_couple_vco_div ck_div ps_out 0.2f
 c_wire_div_clk div_clk 0 10f
 xdetector_load div_clk vdd vdd 0 0 vdd vdd detector_q sky130_fd_sc_hd__dfrtp_1
 xmodulator_load div_clk 0 0 vdd vdd modulator_clock sky130_fd_sc_hd__clkbuf_1
@@ -498,6 +502,59 @@ def fit_divider(env, workdir, run=spice.run):
     run(divider_deck(env, netlist_text), workdir / "divider", "divider")
     data = spice.read_wrdata(workdir / "divider" / "divider.dat", DIVIDER_COLUMNS)
     return {"divider_delay": divider_delay(data, env["vdd"])}
+
+
+# Divider output load
+
+def output_load_deck(env, netlist_text):
+    """The cells on ps_out in pll, their other inputs held, with ps_out swung by a source."""
+    vdd = env["vdd"]
+    points = ["0 0"]
+    for start in OUTPUT_LOAD_EDGES:
+        points += [f"{start:.4e} 0", f"{start + EDGE:.4e} {vdd}", f"{start + OUTPUT_LOAD_HIGH:.4e} {vdd}",
+                   f"{start + OUTPUT_LOAD_HIGH + EDGE:.4e} 0"]
+    ratio = "".join(level(f"r{4 - i}", bit, vdd) for i, bit in enumerate(bits(DIVIDER_RATIO, 5)))
+    counters = instance("xcounters", "div_counters", netlist_text,
+                        {"vdd": "vdd", "vss": "0", "ps_out": "ps_out", "r4": "r4", "r3": "r3", "r2": "r2",
+                         "r1": "r1", "r0": "r0", "mc": "mc", "div_out": "div_out", "hold": "0"})
+    retimer = instance("xretimer", "retimer", netlist_text,
+                       {"vdd": "vdd", "vss": "0", "ck": "0", "ps_out": "ps_out", "div_out": "div_out",
+                        "div_clk": "div_clk"})
+    count_bits = {f"count{index}": f"count{index}" for index in range(12)}
+    counter = instance("xcounter", "freq_counter", netlist_text,
+                       {"vdd": "vdd", "vss": "0", "ps_out": "ps_out", "count_window": "0", "count_clear": "0",
+                        **count_bits})
+    return header(env, "divider output load fit") + f"""vdd vdd 0 {vdd}
+vload ps_out 0 pwl({' '.join(points)})
+{ratio}{counters}{retimer}{counter}c_wire_mc mc 0 4f
+c_wire_div_out div_out 0 4f
+c_wire_div_clk div_clk 0 10f
+.options method=trap
+.tran 1p {OUTPUT_LOAD_STOP:.4e}
+.control
+run
+wrdata load.dat i(vload)
+.endc
+.end
+"""
+
+
+def output_load_windows():
+    """Each edge of the load run from just before it starts to just before the next one."""
+    windows = []
+    for start in OUTPUT_LOAD_EDGES:
+        windows += [(start - 0.1e-9, start + OUTPUT_LOAD_HIGH - 0.1e-9),
+                    (start + OUTPUT_LOAD_HIGH - 0.1e-9, start + 2 * OUTPUT_LOAD_HIGH - 0.1e-9)]
+    return windows
+
+
+def fit_output_load(env, workdir, run=spice.run):
+    """Run the divider output's gate loads; bench model reads the capacitance from the data file."""
+    print("fit output load", flush=True)
+    start = time.monotonic()
+    netlist_text = env["netlist"].read_text()
+    run(output_load_deck(env, netlist_text), Path(workdir) / "output_load", "output_load")
+    print(f"  fit output load took {time.monotonic() - start:.1f} s", flush=True)
 
 
 # Bias

@@ -1,5 +1,6 @@
 """Model measurements: records, lock time, tank gain, spurs and step response"""
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +14,8 @@ PARAMETER_KEYS = ("corner", "vdd", "vco_inductance", "vco_c_fixed", "vco_c_unit"
 LIST_KEYS = ("vco_tune_v", "vco_tune_c")
 INTEGER_KEYS = ("vco_lock_band", "pump_code_fit")
 STATE_SHIFT = 8
+SCALES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
+          "g": 1e9}
 
 
 class MeasurementError(ValueError):
@@ -252,20 +255,149 @@ def coupling_waveform(time, tank, clock, samples=256, settle=0.5):
     return wave - np.mean(wave)
 
 
-def coupling_table(wave, cc, cnode, frequency, vdd):
-    """Divider edge shift in seconds for each point of the coupled clock waveform.
+def coupling_table(wave, cc, total, slew):
+    """Shift in seconds of a rising divider edge for each point of the coupled clock waveform.
 
-    The clock reaches the divider output through cc over the node's cc + cnode, and the output is taken to slew
-    like a full-swing sine at the oscillator frequency (pi f vdd), so a sine of half the supply gives
-    cc / (cc + cnode) / (2 pi f) at its peak.
+    The clock reaches the divider output through cc over the node's whole capacitance, with the driver's impedance
+    taken as infinite, and the added voltage moves the threshold crossing by its value over the edge's slew. A
+    positive voltage on a rising edge makes it early, so the shift is negative.
     """
     wave = np.asarray(wave, dtype=float)
-    for name, value in (("cc", cc), ("cnode", cnode), ("frequency", frequency), ("vdd", vdd)):
+    for name, value in (("cc", cc), ("total", total), ("slew", slew)):
         if not (math.isfinite(value) and value > 0):
             raise MeasurementError(f"coupling table: {name} must be positive, not {value!r}")
+    if cc > total:
+        raise MeasurementError(f"coupling table: cc {cc:.3e} F is more than the node's total {total:.3e} F")
     if wave.ndim != 1 or wave.size < 8 or not np.all(np.isfinite(wave)):
         raise MeasurementError("coupling table: the waveform needs 8 or more finite samples")
-    return cc / (cc + cnode) * wave / (math.pi * frequency * vdd)
+    return -cc / total * wave / slew
+
+
+def spice_value(text):
+    """A SPICE number with an optional scale suffix and unit, such as 0.21f or 1.5fF."""
+    match = re.fullmatch(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[afpnumkg])?[a-z]*",
+                         text.strip().lower())
+    if not match:
+        raise MeasurementError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
+
+
+def subckt_lines(netlist_text, cell):
+    """Ports and body lines of the one subcircuit `cell`, continuation lines joined and comments dropped."""
+    lines = []
+    for line in netlist_text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    found, inside, body, ports = 0, False, [], []
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == cell:
+            found += 1
+            inside = True
+            ports = [word.lower() for word in words[2:] if "=" not in word and word.lower() != "params:"]
+        elif keyword == ".subckt" and inside:
+            raise MeasurementError(f"subckt {cell}: a subcircuit inside it, where the extraction is flat")
+        elif keyword == ".ends" and inside:
+            inside = False
+        elif inside:
+            body.append(words)
+    if found == 0:
+        raise MeasurementError(f"the netlist holds no subckt {cell}")
+    if found > 1:
+        raise MeasurementError(f"the netlist holds subckt {cell} {found} times")
+    if inside:
+        raise MeasurementError(f"subckt {cell} has no .ends")
+    return ports, body
+
+
+def prescaler_coupling(netlist_text, cell="prescaler", clock="ck", output="ps_out"):
+    """Capacitance between the clock and output nets, and every capacitance on the output, inside one subcircuit.
+
+    Returns (coupling, on_output, coupling_count, output_count) in farads and capacitors. Each capacitor between
+    the two nets counts in both sums, whatever its node order.
+    """
+    ports, body = subckt_lines(netlist_text, cell)
+    for net in (clock, output):
+        if net not in ports:
+            raise MeasurementError(f"subckt {cell} has no port {net}")
+    coupling, on_output, coupling_count, output_count = 0.0, 0.0, 0, 0
+    for words in body:
+        if not words[0].lower().startswith("c"):
+            continue
+        if len(words) < 4:
+            raise MeasurementError(f"subckt {cell}: capacitor line {' '.join(words)!r} has no value")
+        value_text = words[3].split("=", 1)[1] if words[3].lower().startswith("c=") else words[3]
+        value = spice_value(value_text)
+        if not (math.isfinite(value) and value >= 0):
+            raise MeasurementError(f"subckt {cell}: capacitor {words[0]} of {value_text} is not a capacitance")
+        nodes = {words[1].lower(), words[2].lower()}
+        if output in nodes and len(nodes) == 2:
+            on_output += value
+            output_count += 1
+            if clock in nodes:
+                coupling += value
+                coupling_count += 1
+    return coupling, on_output, coupling_count, output_count
+
+
+def edge_slews(time, wave, vdd, settle=0.5, low=0.4, high=0.6):
+    """Mean slew in V/s of the rising and of the falling edges, from their crossings of low and high shares of vdd
+    in the last (1 - settle) of the run."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.ndim != 1 or time.shape != wave.shape or time.size < 4:
+        raise MeasurementError("edge slews: time and wave must be equal, one-dimensional and long")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
+        raise MeasurementError("edge slews: values are not all finite")
+    if not (wave.min() < low * vdd and wave.max() > high * vdd):
+        raise MeasurementError("edge slews: the wave does not swing across both levels")
+    start = time[0] + settle * (time[-1] - time[0])
+
+    def crossings(level, rising):
+        above = wave > level
+        index = np.flatnonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))
+        found = time[index] + (level - wave[index]) * (time[index + 1] - time[index]) / (
+            wave[index + 1] - wave[index])
+        return found[found >= start]
+
+    slews = []
+    for rising in (True, False):
+        first = crossings((low if rising else high) * vdd, rising)
+        second = crossings((high if rising else low) * vdd, rising)
+        pairs = [(begin, second[np.searchsorted(second, begin)]) for begin in first
+                 if np.searchsorted(second, begin) < second.size]
+        durations = np.array([end - begin for begin, end in pairs])
+        if durations.size == 0:
+            raise MeasurementError(f"edge slews: no settled {'rising' if rising else 'falling'} edge")
+        if np.any(durations <= 0) or np.ptp(durations) > 0.5 * np.mean(durations):
+            raise MeasurementError("edge slews: the edges differ too much to share one slew")
+        slews.append((high - low) * vdd / float(np.mean(durations)))
+    return tuple(slews)
+
+
+def switched_capacitance(time, current, vdd, windows):
+    """Capacitance that a source charges in each (start, stop) window, from the charge it delivers over a full swing
+    of vdd; the source's current is positive into the node."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or time.size < 4:
+        raise MeasurementError("switched capacitance: time and current must be equal, one-dimensional and long")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise MeasurementError("switched capacitance: values are not all finite")
+    values = []
+    for start, stop in windows:
+        inside = (time >= start) & (time <= stop)
+        if np.count_nonzero(inside) < 4:
+            raise MeasurementError(f"switched capacitance: no samples from {start:.3e} to {stop:.3e} s")
+        values.append(abs(float(np.trapezoid(current[inside], time[inside]))) / vdd)
+    if min(values) <= 0:
+        raise MeasurementError("switched capacitance: a swing moves no charge")
+    return values
 
 
 def tank_frequency(parameters, band, vtune):

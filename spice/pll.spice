@@ -1,7 +1,5 @@
 * nicfracn analog top level
 
-.param cc_vco_div=0.2f
-
 .subckt pll vdd vss ref_in clk_out b4 b3 b2 b1 b0 code2 code1 code0 en_bias en_vco en_cp offset_en preset
 + r4 r3 r2 r1 r0 div_clk in_window count_window count_clear count11 count10 count9 count8 count7 count6 count5
 + count4 count3 count2 count1 count0 div_hold tune_low tune_high
@@ -20,10 +18,6 @@ xdivider vdd vss ck_div r4 r3 r2 r1 r0 ps_out div_clk div_hold divider
 * Frequency counter
 xcounter vdd vss ps_out count_window count_clear count11 count10 count9 count8 count7 count6 count5 count4 count3
 + count2 count1 count0 freq_counter
-
-* Oscillator to divider output coupling
-* The prescaler's extracted capacitance between its clock and output nets will replace this wire estimate.
-c_couple_vco_div ck_div ps_out {cc_vco_div}
 
 * Detector, pump and filter
 xpfd vdd vss ref div_clk up upb dn dnb en_cp pfd

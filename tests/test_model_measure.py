@@ -284,15 +284,97 @@ def test_coupling_table_of_a_sine():
     print("edge shift of a half-supply sine")
     grid = np.arange(64) / 64
     wave = 0.9 * np.sin(2 * math.pi * grid)
-    table = measure.coupling_table(wave, 0.2e-15, 15e-15, 2.446e9, 1.8)
-    assert np.max(table) == pytest.approx(0.2 / 15.2 / (2 * math.pi * 2.446e9), rel=1e-9)
-    assert table[16] > 0 and table[48] < 0
-    tenfold = measure.coupling_table(wave, 2e-15, 15e-15, 2.446e9, 1.8)
-    assert np.max(tenfold) / np.max(table) == pytest.approx(10 * 15.2 / 17, rel=1e-9)
-    with pytest.raises(MeasurementError, match="cnode"):
-        measure.coupling_table(wave, 0.2e-15, 0.0, 2.446e9, 1.8)
+    table = measure.coupling_table(wave, 0.2e-15, 40e-15, 20e9)
+    assert np.min(table) == pytest.approx(-0.2 / 40 * 0.9 / 20e9, rel=1e-9)
+    assert table[16] < 0 and table[48] > 0
+    tenfold = measure.coupling_table(wave, 2e-15, 41.8e-15, 20e9)
+    assert np.min(tenfold) / np.min(table) == pytest.approx(10 * 40 / 41.8, rel=1e-9)
+    slower = measure.coupling_table(wave, 0.2e-15, 40e-15, 10e9)
+    assert slower == pytest.approx(2 * table, rel=1e-9)
+    with pytest.raises(MeasurementError, match="total"):
+        measure.coupling_table(wave, 0.2e-15, 0.0, 20e9)
+    with pytest.raises(MeasurementError, match="more than"):
+        measure.coupling_table(wave, 2e-15, 1e-15, 20e9)
     with pytest.raises(MeasurementError, match="finite"):
-        measure.coupling_table(np.append(wave, np.nan), 0.2e-15, 15e-15, 2.446e9, 1.8)
+        measure.coupling_table(np.append(wave, np.nan), 0.2e-15, 40e-15, 20e9)
+
+
+def test_prescaler_coupling_of_an_extracted_subcircuit():
+    print("Cc and ps_out capacitance of a hand-written extraction")
+    text = (CASES / "model_prescaler_extracted.spice").read_text()
+    cc, on_output, cc_count, output_count = measure.prescaler_coupling(text)
+    assert cc == pytest.approx(0.043e-15, rel=1e-9)
+    assert on_output == pytest.approx(2.463e-15, rel=1e-9)
+    assert (cc_count, output_count) == (2, 5)
+
+
+def test_prescaler_coupling_counts_either_node_order():
+    print("capacitors between ck and ps_out in both node orders")
+    head = ".subckt prescaler vdd vss ck mc ps_out\n"
+    for lines in (["c1 ps_out ck 0.3f", "c2 ck ps_out 0.05f"], ["c2 ck ps_out 0.05f", "c1 ps_out ck 0.3f"]):
+        cc, on_output, cc_count, _ = measure.prescaler_coupling(head + "\n".join(lines) + "\nc3 ps_out vss 1f\n.ends\n")
+        assert cc == pytest.approx(0.35e-15, rel=1e-9)
+        assert on_output == pytest.approx(1.35e-15, rel=1e-9)
+        assert cc_count == 2
+    cc, _, _, _ = measure.prescaler_coupling(head + "C1 PS_OUT CK 2e-16\n.ENDS\n")
+    assert cc == pytest.approx(0.2e-15, rel=1e-9)
+
+
+def test_prescaler_coupling_of_the_schematic_is_zero():
+    print("schematic prescaler, no capacitor")
+    text = (".subckt prescaler vdd vss ck mc ps_out\n"
+            "XM1 ps_out q2 vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1\n.ends\n")
+    assert measure.prescaler_coupling(text) == (0.0, 0.0, 0, 0)
+
+
+def test_missing_or_garbled_prescaler_fails():
+    print("missing or garbled prescaler subcircuit")
+    text = (CASES / "model_prescaler_extracted.spice").read_text()
+    with pytest.raises(MeasurementError, match="no subckt prescaler"):
+        measure.prescaler_coupling(text.replace(".subckt prescaler", ".subckt prescaler_old"))
+    with pytest.raises(MeasurementError, match="not a SPICE number"):
+        measure.prescaler_coupling(text.replace("C1 ck ps_out 0.012f", "C1 ck ps_out 0.0x12f"))
+    with pytest.raises(MeasurementError, match="no value"):
+        measure.prescaler_coupling(text.replace("C1 ck ps_out 0.012f", "C1 ck ps_out"))
+    with pytest.raises(MeasurementError, match="not a capacitance"):
+        measure.prescaler_coupling(text.replace("C1 ck ps_out 0.012f", "C1 ck ps_out -0.012f"))
+    with pytest.raises(MeasurementError, match="2 times"):
+        measure.prescaler_coupling(text + text)
+    with pytest.raises(MeasurementError, match="no .ends"):
+        measure.prescaler_coupling(text[:text.rindex(".ends")])
+    with pytest.raises(MeasurementError, match="no port ps_out"):
+        measure.prescaler_coupling(text.replace("ck mc ps_out\n", "ck mc out\n"))
+
+
+def test_edge_slews_of_known_edges():
+    print("ps_out slews")
+    time = np.linspace(0, 20e-9, 20001)
+    phase = time % 4e-9
+    # 50 ps rising, 100 ps falling, 1.8 V
+    wave = np.clip(np.where(phase < 2e-9, (phase - 0.5e-9) / 50e-12, (3e-9 - phase) / 100e-12 + 1), 0, 1) * 1.8
+    rise, fall = measure.edge_slews(time, wave, 1.8)
+    assert rise == pytest.approx(1.8 / 50e-12, rel=1e-3)
+    assert fall == pytest.approx(1.8 / 100e-12, rel=1e-3)
+    swapped_rise, swapped_fall = measure.edge_slews(time, 1.8 - wave, 1.8)
+    assert (swapped_rise, swapped_fall) == pytest.approx((fall, rise), rel=1e-6)
+    with pytest.raises(MeasurementError, match="swing"):
+        measure.edge_slews(time, 0.5 * wave, 1.8)
+    with pytest.raises(MeasurementError, match="finite"):
+        measure.edge_slews(time, np.where(time > 15e-9, np.nan, wave), 1.8)
+
+
+def test_switched_capacitance_of_known_charges():
+    print("gate loads from the charge of each swing")
+    time = np.linspace(0, 8e-9, 8001)
+    current = np.zeros_like(time)
+    current[(time >= 1e-9) & (time < 1.1e-9)] = -50e-15 * 1.8 / 0.1e-9
+    current[(time >= 3e-9) & (time < 3.1e-9)] = 40e-15 * 1.8 / 0.1e-9
+    values = measure.switched_capacitance(time, current, 1.8, [(0.9e-9, 2.9e-9), (2.9e-9, 4.9e-9)])
+    assert values == pytest.approx([50e-15, 40e-15], rel=2e-2)
+    with pytest.raises(MeasurementError, match="no charge"):
+        measure.switched_capacitance(time, current, 1.8, [(5e-9, 7e-9)])
+    with pytest.raises(MeasurementError, match="no samples"):
+        measure.switched_capacitance(time, current, 1.8, [(9e-9, 10e-9)])
 
 
 def test_transition_phases_of_a_known_wave():
@@ -436,16 +518,15 @@ def test_agreement_of_known_responses_in_both_orders():
         measure.agreement_pct(model, transistors[:-1], 300e-12)
 
 
-def test_coupling_capacitances_from_the_spice_estimates():
-    print("coupling capacitances")
+def test_wire_estimate_on_ps_out():
+    print("wire estimate on ps_out")
     import model
-    cc, cnode = model.coupling_capacitances(".param cc_vco_div=0.2f\n", "c_wire_ps_out ps_out vss 15f\n")
-    assert cc == pytest.approx(0.2e-15)
-    assert cnode == pytest.approx(15e-15)
+    assert model.wire_on_output("c_wire_ps_out ps_out vss 15f\n") == pytest.approx(15e-15)
+    assert model.wire_on_output() > 0
     with pytest.raises(model.ModelError, match="not found"):
-        model.coupling_capacitances("* no coupling\n", "c_wire_ps_out ps_out vss 15f\n")
-    with pytest.raises(model.ModelError):
-        model.coupling_capacitances(".param cc_vco_div=f0.2\n", "c_wire_ps_out ps_out vss 15f\n")
+        model.wire_on_output("* no wire\n")
+    with pytest.raises(MeasurementError):
+        model.wire_on_output("c_wire_ps_out ps_out vss f15\n")
 
 
 def test_range_settings_and_modulator_periods():
