@@ -62,9 +62,10 @@ def wire_on_output(divider=None):
 def output_coupling(netlist_path, fit_folder, vdd):
     """Coupling Cc from the prescaler in the netlist, and the divider output node's whole capacitance.
 
-    The node holds every capacitor on ps_out inside the prescaler, the wire estimate of spice/divider.spice, and
-    the gate loads of the counters, retimer and freq_counter, measured by the output load run. Cc is 0 where the
-    netlist holds the schematic prescaler.
+    Cc is the capacitance from ck to ps_out with the cell's own nets floating, which holds the capacitors between
+    the two nets and every path through the cell. The node holds every capacitor on ps_out inside the prescaler,
+    the wire estimate of spice/divider.spice, and the gate loads of the counters, retimer and freq_counter, measured
+    by the output load run. A prescaler with no capacitor at all is the schematic, and gives no Cc.
     """
     import model_fit
     import spice
@@ -72,7 +73,9 @@ def output_coupling(netlist_path, fit_folder, vdd):
         netlist_text = Path(netlist_path).read_text()
     except OSError as error:
         raise ModelError(f"coupling: {error}") from None
-    cc, in_cell, cc_count, cell_count = model_measure.prescaler_coupling(netlist_text)
+    direct, in_cell, cc_count, cell_count = model_measure.prescaler_coupling(netlist_text)
+    _, capacitors = model_measure.cell_capacitors(netlist_text)
+    cc = model_measure.coupling_through_cell(netlist_text)
     try:
         load = spice.read_wrdata(Path(fit_folder) / "output_load" / "load.dat", ["current"])
         divider = spice.read_wrdata(Path(fit_folder) / "divider" / "divider.dat", model_fit.DIVIDER_COLUMNS)
@@ -82,10 +85,12 @@ def output_coupling(netlist_path, fit_folder, vdd):
     wire = wire_on_output()
     gates = float(np.mean(loads))
     slew_rise, slew_fall = model_measure.edge_slews(divider["time"], divider["ps_out"], vdd)
-    coupling = {"cc": cc, "in_cell": in_cell, "wire": wire, "gates": gates, "total": in_cell + wire + gates,
+    coupling = {"cc": cc, "direct": direct, "extracted": bool(capacitors), "in_cell": in_cell, "wire": wire,
+                "gates": gates, "total": in_cell + wire + gates,
                 "slew_rise": slew_rise, "slew_fall": slew_fall, "cc_count": cc_count, "cell_count": cell_count}
-    print(f"  prescaler in {netlist_path}: {cc_count} capacitors between ck and ps_out, Cc {cc * 1e15:.4f} fF; "
-          f"{cell_count} on ps_out, {in_cell * 1e15:.3f} fF", flush=True)
+    print(f"  prescaler in {netlist_path}: {len(capacitors)} capacitors, {cc_count} of them between ck and ps_out "
+          f"({direct * 1e15:.4f} fF) and {cell_count} on ps_out ({in_cell * 1e15:.3f} fF); Cc through the cell with "
+          f"its own nets floating {cc * 1e15:.4f} fF", flush=True)
     print(f"  ps_out: wire estimate {wire * 1e15:.1f} fF, gate loads " + ", ".join(
           f"{value * 1e15:.2f}" for value in loads) + f" fF on the rises and falls of the load run, total "
           f"{coupling['total'] * 1e15:.2f} fF", flush=True)
@@ -153,6 +158,7 @@ def print_coupling(coupling, spurs, lines):
         return f"{line[1] / REFERENCE_PERIOD / 1e6:.2f}"
 
     print(f"coupling_cc_ff = {coupling['cc'] * 1e15:.4f}")
+    print(f"coupling_cc_direct_ff = {coupling['direct'] * 1e15:.4f}")
     print(f"coupling_prescaler_ps_out_ff = {coupling['in_cell'] * 1e15:.3f}")
     print(f"coupling_gate_loads_ff = {coupling['gates'] * 1e15:.3f}")
     print(f"coupling_wire_ff = {coupling['wire'] * 1e15:.3f}")
@@ -421,13 +427,16 @@ def main():
     ratio = nint + num / den
     print("coupling", flush=True)
     coupling = output_coupling(netlist, fit_folder, parameters["vdd"])
-    extracted = coupling["cc"] > 0
+    extracted = coupling["extracted"] and coupling["cc"] > 0
     if extracted:
         waves = coupling_files(fit_folder, workdir, coupling)
         rise, fall = reverse_kicks(fit_folder, parameters, ratio / REFERENCE_PERIOD, coupling["cc"])
+    elif coupling["extracted"]:
+        print("  the extracted prescaler gives no capacitance from ck to ps_out, so the coupling cannot move a figure: "
+              "the runs have no coupling and frac_spur_dbc is not given", flush=True)
     else:
-        print("  the prescaler holds no capacitor between ck and ps_out, so the netlist holds its schematic and not "
-              "the extracted layout: the runs have no coupling and frac_spur_dbc is not given", flush=True)
+        print("  the prescaler holds no capacitor, so the netlist holds its schematic and not the extracted layout: "
+              "the runs have no coupling and frac_spur_dbc is not given", flush=True)
 
     def coupled(factor=1, fixed=False, forward=True, reverse=True):
         if not extracted:
@@ -512,7 +521,8 @@ def main():
     response = step_response(parameters_path, workdir, model)
     step_residual = -100 * response[-1] / STEP
 
-    prescaler = "the extracted prescaler layout" if extracted else "the prescaler's schematic, not its layout"
+    prescaler = ("the extracted prescaler layout" if coupling["extracted"] else
+                 "the prescaler's schematic, not its layout")
     print(f"The figures below come from the model, its blocks fitted at {parameters['corner']} with {prescaler}")
     print(f"lock_band = {band}")
     print(f"fit_lock_band = {int(parameters['vco_lock_band'])}")
@@ -543,7 +553,7 @@ def main():
     if extracted:
         print_coupling(coupling, spurs, coupling_lines)
     else:
-        print("fractional spur not given: the prescaler in the netlist is the schematic, with no extracted coupling")
+        print("fractional spur not given: the netlist gives no extracted coupling from ck to ps_out")
     print(f"model_runs_s = {runs_time:.2f}")
     print(f"model_minutes = {(time.monotonic() - fits_done) / 60:.2f}")
     print(f"bench_minutes = {(time.monotonic() - start) / 60:.2f}")

@@ -315,17 +315,10 @@ def subckt_lines(netlist_text, cell):
     return ports, body
 
 
-def prescaler_coupling(netlist_text, cell="prescaler", clock="ck", output="ps_out"):
-    """Capacitance between the clock and output nets, and every capacitance on the output, inside one subcircuit.
-
-    Returns (coupling, on_output, coupling_count, output_count) in farads and capacitors. Each capacitor between
-    the two nets counts in both sums, whatever its node order.
-    """
+def cell_capacitors(netlist_text, cell="prescaler"):
+    """Every capacitor of one subcircuit as (net, net, farads), with its ports; a garbled line raises."""
     ports, body = subckt_lines(netlist_text, cell)
-    for net in (clock, output):
-        if net not in ports:
-            raise MeasurementError(f"subckt {cell} has no port {net}")
-    coupling, on_output, coupling_count, output_count = 0.0, 0.0, 0, 0
+    capacitors = []
     for words in body:
         if not words[0].lower().startswith("c"):
             continue
@@ -335,7 +328,23 @@ def prescaler_coupling(netlist_text, cell="prescaler", clock="ck", output="ps_ou
         value = spice_value(value_text)
         if not (math.isfinite(value) and value >= 0):
             raise MeasurementError(f"subckt {cell}: capacitor {words[0]} of {value_text} is not a capacitance")
-        nodes = {words[1].lower(), words[2].lower()}
+        capacitors.append((words[1].lower(), words[2].lower(), value))
+    return ports, capacitors
+
+
+def prescaler_coupling(netlist_text, cell="prescaler", clock="ck", output="ps_out"):
+    """Capacitance between the clock and output nets, and every capacitance on the output, inside one subcircuit.
+
+    Returns (coupling, on_output, coupling_count, output_count) in farads and capacitors. Each capacitor between
+    the two nets counts in both sums, whatever its node order.
+    """
+    ports, capacitors = cell_capacitors(netlist_text, cell)
+    for net in (clock, output):
+        if net not in ports:
+            raise MeasurementError(f"subckt {cell} has no port {net}")
+    coupling, on_output, coupling_count, output_count = 0.0, 0.0, 0, 0
+    for first, second, value in capacitors:
+        nodes = {first, second}
         if output in nodes and len(nodes) == 2:
             on_output += value
             output_count += 1
@@ -343,6 +352,38 @@ def prescaler_coupling(netlist_text, cell="prescaler", clock="ck", output="ps_ou
                 coupling += value
                 coupling_count += 1
     return coupling, on_output, coupling_count, output_count
+
+
+def coupling_through_cell(netlist_text, cell="prescaler", clock="ck", output="ps_out", held=("vdd", "vss", "mc")):
+    """Capacitance from the clock to the output with every net of the cell but the held ones left floating.
+
+    The capacitor network is reduced to the two nets (the Schur complement of the floating nets), so the result
+    holds the direct capacitors and every path through the cell's own nets. Nets that the levels above drive are
+    held at AC ground. Floating nets pass the most charge, so this bounds the passive coupling from above.
+    """
+    ports, capacitors = cell_capacitors(netlist_text, cell)
+    for net in (clock, output):
+        if net not in ports:
+            raise MeasurementError(f"subckt {cell} has no port {net}")
+    nets = sorted({net for first, second, _ in capacitors for net in (first, second)} - set(held) - {clock, output})
+    order = [clock, output] + nets
+    index = {net: position for position, net in enumerate(order)}
+    matrix = np.zeros((len(order), len(order)))
+    for first, second, value in capacitors:
+        for net, other in ((first, second), (second, first)):
+            if net in index:
+                matrix[index[net], index[net]] += value
+                if other in index and other != net:
+                    matrix[index[net], index[other]] -= value
+    kept, floating = matrix[:2, :2], matrix[2:, 2:]
+    if nets:
+        if np.any(np.diag(floating) <= 0):
+            raise MeasurementError(f"subckt {cell}: a floating net holds no capacitance")
+        kept = kept - matrix[:2, 2:] @ np.linalg.solve(floating, matrix[2:, :2])
+    coupling = float(-kept[0, 1])
+    if not (math.isfinite(coupling) and coupling >= -1e-24):
+        raise MeasurementError(f"subckt {cell}: the reduced coupling {coupling!r} is not a capacitance")
+    return max(coupling, 0.0)
 
 
 def edge_slews(time, wave, vdd, settle=0.5, low=0.4, high=0.6):

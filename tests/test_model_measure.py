@@ -320,6 +320,25 @@ def test_prescaler_coupling_counts_either_node_order():
     assert cc == pytest.approx(0.2e-15, rel=1e-9)
 
 
+def test_coupling_through_the_cell_of_a_known_network():
+    print("coupling through a floating net")
+    head = ".subckt prescaler vdd vss ck mc ps_out\n"
+    chain = "c1 ck q2 0.4f\nc2 q2 ps_out 0.2f\nc3 q2 vss 1.4f\n"
+    through = measure.coupling_through_cell(head + chain + ".ends\n")
+    assert through == pytest.approx(0.4 * 0.2 / 2.0 * 1e-15, rel=1e-9)
+    direct = measure.coupling_through_cell(head + chain + "c4 ps_out ck 0.05f\n.ends\n")
+    assert direct == pytest.approx(through + 0.05e-15, rel=1e-9)
+    # A net driven from outside passes nothing
+    held = measure.coupling_through_cell(head + chain.replace("q2", "mc") + ".ends\n")
+    assert held == pytest.approx(0.0, abs=1e-24)
+    text = (CASES / "model_prescaler_extracted.spice").read_text()
+    assert measure.coupling_through_cell(text) == pytest.approx(0.043e-15, rel=1e-9)
+    with pytest.raises(MeasurementError, match="not a SPICE number"):
+        measure.coupling_through_cell(head + chain.replace("0.2f", "0.2.f") + ".ends\n")
+    with pytest.raises(MeasurementError, match="no subckt"):
+        measure.coupling_through_cell(chain)
+
+
 def test_prescaler_coupling_of_the_schematic_is_zero():
     print("schematic prescaler, no capacitor")
     text = (".subckt prescaler vdd vss ck mc ps_out\n"
