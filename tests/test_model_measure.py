@@ -558,3 +558,41 @@ def test_range_settings_and_modulator_periods():
     assert model.modulator_period((24, 23, 50)) == 100
     assert model.modulator_period((24, 0, 20)) == 1
     assert model.modulator_period((24, 10, 20)) == 4
+
+
+def _write_wrdata(path, time, columns):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    np.savetxt(path, np.column_stack([array for column in columns for array in (time, column)]))
+
+
+def test_output_coupling_adds_the_node_and_tells_the_schematic(tmp_path):
+    print("coupling figures from a netlist and a fit folder")
+    import model
+    import model_fit
+
+    # Gate loads of 20 fF on every edge of the load run
+    time = np.linspace(0, model_fit.OUTPUT_LOAD_STOP, 9001)
+    current = np.zeros_like(time)
+    for start in model_fit.OUTPUT_LOAD_EDGES:
+        for edge, sign in ((start, -1), (start + model_fit.OUTPUT_LOAD_HIGH, 1)):
+            current[(time >= edge) & (time < edge + model_fit.EDGE)] = sign * 20e-15 * 1.8 / model_fit.EDGE
+    _write_wrdata(tmp_path / "output_load" / "load.dat", time, [current])
+
+    # Divider run with 100 ps edges on ps_out
+    time = np.linspace(0, 20e-9, 20001)
+    phase = time % 4e-9
+    ps_out = np.clip(np.where(phase < 2e-9, (phase - 0.5e-9) / 100e-12, (2.6e-9 - phase) / 100e-12), 0, 1) * 1.8
+    tank = np.sin(2 * math.pi * time / 1e-9)
+    _write_wrdata(tmp_path / "divider" / "divider.dat", time, [tank, -tank, ps_out, ps_out, ps_out])
+
+    extracted = model.output_coupling(CASES / "model_prescaler_extracted.spice", tmp_path, 1.8)
+    assert extracted["extracted"]
+    assert extracted["cc"] == pytest.approx(0.043e-15, rel=1e-9)
+    assert extracted["gates"] == pytest.approx(20e-15, rel=2e-2)
+    assert extracted["total"] == pytest.approx(2.463e-15 + model.wire_on_output() + extracted["gates"], rel=1e-9)
+    assert extracted["slew_rise"] == pytest.approx(1.8 / 100e-12, rel=1e-3)
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt prescaler vdd vss ck mc ps_out\nXM1 ps_out q2 vss vss nfet L=0.15 W=1\n.ends\n")
+    assert not model.output_coupling(schematic, tmp_path, 1.8)["extracted"]
+    with pytest.raises(model.ModelError, match="no data file"):
+        model.output_coupling(schematic, tmp_path / "missing", 1.8)

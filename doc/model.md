@@ -118,7 +118,9 @@ sees Nint = 0 at its first clock. With ones, the pulsed `rst_n` reaches every as
 ## Bench model
 
 `benches/model.py` (bench `model`) fits the blocks at the corner, writes the parameters file in `$SIGNOFF_DIR`,
-builds the model and runs it from reset 34 times, two at a time and about a second each.
+builds the model and runs it from reset 43 times, two at a time and about a second each. The fits run two
+simulations at a time. You can set `MODEL_FIT_PARALLEL=1` in the environment of `signoff sim` to run them one at a
+time, which makes the bench slower.
 
 The fits come first. `fit_oscillator()` of `benches/oscillator_fit.py` finds the band and the tuning table from
 the loop deck's own top level with the pump off, run two at a time for about a minute each. Bench model asks for
@@ -136,8 +138,9 @@ the table from rail to rail (`rails=True`), while the loop bench fits it only ne
 That is 13 oscillator runs and the varactor's small-signal run, where the window's table alone takes 7. The lock point
 and its gain are taken from the window's points only, since the curve may turn near a rail. Beside the oscillator
 fit, `fit_blocks()` of `benches/model_fit.py` measures the divider's delay, the bias start, the
-oscillator start and the lock window's delay, which do not depend on the lock point. `fit_at_lock()` then measures
-the pump and the filter at the lock point. A key that the fits cannot give stops the bench, and the keys that they
+oscillator start and the lock window's delay, which do not depend on the lock point, and `fit_output_load()` then
+runs the gate loads on `ps_out` for the coupling. `fit_at_lock()` measures the pump and the filter at the lock
+point. A key that the fits cannot give stops the bench, and the keys that they
 did give are left in `model_parameters.txt` for you to read.
 
 The pump fit runs the detector, pump, amplifier and filter on the bias cell at the lock point, with the edges
@@ -160,8 +163,14 @@ Every run starts from reset and lasts 9,000 reference cycles. They run two at a 
 | n24p46_modulator | 24.46, linear pump, no coupling | the modulator's own line |
 | n24p46_pump | 24.46, no coupling | the line with the pump's currents and overlap |
 | n24p46_x10, n24p46_x100 | 24.46, 10 and 100 times the coupling | frac_spur at those couplings |
-| n24p46_fixed_instant_x1, _x10, _x100 | 24.46, fixed-instant coupling at 1, 10 and 100 times | the bound of the coupling's fixed-instant form |
+| n24p46_forward_x1, _x10, _x100 | 24.46, forward path alone at 1, 10 and 100 times | the forward term |
+| n24p46_reverse_x1, _x10, _x100 | 24.46, reverse path alone at 1, 10 and 100 times | the reverse term |
+| n24p46_fixed_instant_forward_x1, _x10, _x100 | 24.46, forward path alone in the fixed-instant form | the bound of the forward term |
+| n24p46_fixed_instant_x1, _x10, _x100 | 24.46, fixed-instant form and reverse path at 1, 10 and 100 times | the bound of the whole coupling |
 | n23p41 | 23 + 26869/65535, coupling | smallest pump pulse at the widest modulator swing |
+
+Where the netlist holds the prescaler's schematic, no run has coupling and the 15 coupled runs at 24.46 are left
+out.
 | step, step_reference | 24.46 with and without a 300 ps reference step at cycle 8000 | the step response |
 
 The range runs use M = 20, since every step of 0.05 is then a whole K (23.40 is 23 + 8/20, 24.60 is 24 + 12/20),
@@ -184,11 +193,19 @@ first asserts, the lock band, pump code, vtune and gain, and the margin.
 | lock_band, fit_lock_band | band that the logic's search chose at 24.46, and the band that the oscillator fit locks in |
 | step_residual_pct, linear_residual_pct | share of a 300 ps reference step left ten cycles after it, in the model and in the linear loop of `benches/loop_linear.py` at the same lock point |
 | pump_pulse_min_ns, pump_pulse_min_n23p41_ns | shortest UP pulse less the DN pulse over the last 2,000 cycles |
-| frac_spur_dbc, frac_spur_x10_dbc, frac_spur_x100_dbc | largest line of the output phase off the reference harmonics, whole model, at 1, 10 and 100 times the coupling |
+| frac_spur_dbc, frac_spur_x10_dbc, frac_spur_x100_dbc | largest line of the output phase off the reference harmonics, whole model, at 1, 10 and 100 times the extracted coupling (row frac_spur at 1 times) |
 | frac_spur_modulator_dbc, frac_spur_pump_dbc | the same for the modulator alone and with the pump |
 | frac_spur_coupling_x1_dbc to _x100_dbc | the coupling's own line: the largest line of the phase difference from the uncoupled run n24p46_pump |
+| frac_spur_forward_x1_dbc to _x100_dbc, frac_spur_reverse_x1_dbc to _x100_dbc | the own line of each direction alone |
+| frac_spur_fixed_instant_forward_x1_dbc to _x100_dbc | the own line of the forward path in the fixed-instant form, a bound |
 | frac_spur_fixed_instant_dbc, _x10_dbc, _x100_dbc | largest line with the coupling's fixed-instant form, a bound |
-| frac_spur_fixed_instant_coupling_x1_dbc to _x100_dbc, with _offset_mhz | the fixed-instant form's own line and its offset |
+| frac_spur_fixed_instant_coupling_x1_dbc to _x100_dbc | the fixed-instant form's own line with the reverse path |
+| coupling_cc_ff, coupling_cc_direct_ff | Cc from ck to ps_out through the prescaler, and the capacitors straight between the two nets |
+| coupling_prescaler_ps_out_ff, coupling_gate_loads_ff, coupling_wire_ff, coupling_node_total_ff | capacitance of `ps_out` inside the prescaler, in the gate loads, in the wire estimate, and their sum |
+| coupling_slew_v_per_ns | slew of the rising `ps_out` edge at half the supply |
+
+Each line's offset from the carrier follows its figure as `_offset_mhz`. The log says before the figures whether
+the netlist held the extracted prescaler layout or its schematic. Every figure of bench model comes from the model.
 
 Margin and bandwidth come from the linear loop of `benches/loop_linear.py` (open loop I Z(s) Kvco / (N s) with the
 detector's half-period delay), with I the mean of the fitted pump currents at the code that the logic chose and
@@ -213,24 +230,40 @@ which the unit check would otherwise take for a value printed without its prefix
 
 ### Coupling
 
-The coupling is the wire estimate `cc_vco_div` of `spice/pll.spice` (0.2 fF) from the oscillator clock `ck_div` onto
-`ps_out`, whose own capacitance is the 15 fF wire estimate of `spice/divider.spice`. The gate loads on `ps_out` are
-left out, which overstates the coupled share. `coupling_waveform()` in `benches/model_measure.py` takes the shape of
-`ck_div` from the divider fit's run (the kit's buffer driven by a tank swing at 2.446 GHz): the last half of the run
-is resampled on 256 phases of each tank cycle from its rising zero crossing, and the cycles are averaged, so every
-harmonic that the buffer makes is kept. `coupling_table()` turns the clock's AC part into a `div_clk` shift by
-Cc / (Cc + C_ps_out), and by the slew of `ps_out`, taken as that of a full-swing sine at the oscillator frequency
-(pi f vdd). A half-supply sine would then move an edge by Cc / (Cc + C_ps_out) / (2 pi f) at its peak. The bench
-writes one table for each factor on Cc (1, 10 and 100), since the coupled share is not linear in Cc.
+The oscillator clock `ck_div` reaches the divider output `ps_out` through the capacitance Cc of the drawn prescaler.
+Bench model reads it from the prescaler subcircuit of `$SIGNOFF_NETLIST`, which holds the flat capacitance-only
+extraction once the prescaler has its layout key. `cell_capacitors()` in `benches/model_measure.py` reads every
+capacitor of the subcircuit and stops on a missing subcircuit, a nested one, a line without a value or a value that
+is not a capacitance. `prescaler_coupling()` sums the capacitors between `ck` and `ps_out` in either node order, and
+every capacitor on `ps_out`.
 
-At tt the buffered clock has 1072 mV at the fundamental, 53 mV at the second harmonic, 200 mV at the third and
-under 10 mV beyond the seventh. The shift over a cycle spans -0.85 to +0.92 ps at 1 times the coupling, -7.6 to
-+8.2 ps at 10 times and -36.9 to +39.9 ps at 100 times.
+The extraction has no capacitor straight from `ck` to `ps_out`, because the two nets never run side by side. The
+clock still reaches the output through the cell's own nets (`ck` to `q2` and `q2b`, and those to `ps_out`), so
+`coupling_through_cell()` reduces the whole capacitor network to the two nets, with `vdd`, `vss` and `mc` held at
+AC ground and every other net floating. Floating nets pass the most charge, so this Cc bounds the passive coupling
+from above. It includes any direct capacitor, and the bench prints both.
+
+The node's total capacitance is the sum of every capacitor on `ps_out` in the prescaler, the inter-block wire
+estimate `c_wire_ps_out` of `spice/divider.spice` (15 fF, the route from the prescaler to the counters, retimer and
+frequency counter), and the gate loads of `div_counters`, `retimer` and `freq_counter`. `fit_output_load()` in
+`benches/model_fit.py` measures the gate loads by swinging `ps_out` from a source through two rising and two
+falling edges of 100 ps into the three cells, with their other inputs held, and `switched_capacitance()` divides
+the charge of each edge by the supply. A cell whose schematic holds no capacitor at all is the schematic. The bench
+then says so, runs the model without coupling, and gives no frac_spur_dbc, so the row fails on that run.
+
+`coupling_waveform()` takes the shape of `ck_div` from the divider fit's run (the kit's buffer driven by a tank
+swing at 2.446 GHz). The last half of the run is resampled on 256 phases of each tank cycle from its rising zero
+crossing, and the cycles are averaged, so every harmonic that the buffer makes is kept. `coupling_table()` scales
+the clock's AC part by Cc over the node's total and divides it by the slew of the rising `ps_out` edge at half the
+supply, which `edge_slews()` reads from the same run. A positive voltage makes a rising edge early, so the shift has
+the opposite sign. The driver's impedance is taken as infinite, which keeps the whole capacitive share. At the
+threshold crossing the driving device is saturated, so its output resistance is high, and the figure is an upper
+bound. The bench writes one table for each factor on Cc (1, 10 and 100), and adds the extra Cc to the node as well.
 
 The retimer clocks `div_clk` from the oscillator, so every retimed edge follows a rising `ck` by the same delay and
 reads the same point of the table. The model applies that constant shift, and the forward path alone cannot move
-frac_spur. The bench prints frac_spur at 1, 10 and 100 times the coupling so that this is seen, together with the
-coupling's own line (the run less the uncoupled run), which then carries the reverse path below.
+frac_spur. The bench prints each direction on its own at 1, 10 and 100 times Cc, so that a term that cannot move
+is seen.
 
 The fixed-instant form is the intermodulation model of Intermodulation spurs in fractional-N frequency synthesisers
 (section 2, equation 8). The divider edge is moved by the coupled waveform at the ideal reference instant, where the
@@ -248,11 +281,8 @@ last 100 ns of the oscillator start run (band 16 at half the supply). The bench 
 last one. Each prescaler cycle adds the sum of the two steps, which is small where both edges come at nearly the
 same phase. The number of prescaler cycles in a divider period (N / 4, rounded down) follows the modulator's ratio
 without its noise shaping, so the term gives lines on the modulator's grid (1 MHz at 23/50). The charge really
-reaches `ck_div`, whose buffer passes only part of it back to the tank, so the figure is an upper bound, and the
-transistor check of the spur prediction decides it.
-
-Cc is a wire estimate until the prescaler is extracted, and frac_spur is not judged final until the extracted
-capacitance is read.
+reaches `ck_div`, whose buffer passes only part of it back to the tank, so the figure is an upper bound until the
+transistor check of the spur prediction is made.
 
 `step_response()` in `benches/model.py` runs the model twice to the same lock state, once with a 300 ps reference
 step at cycle 8000, and gives the difference of the phase errors less its mean over the three cycles before the
@@ -332,9 +362,10 @@ fit. The model is now built while the blocks are fitted. With the divider hold i
 counters, the bench took 6.8 minutes at tt on a busier machine (lock_time 28.35 us).
 
 For development you can run the bench on a given parameters file with
-`python3 benches/model.py --params tests/cases/model_params_tt.txt --fit-folder RUN --workdir /tmp/model`, where RUN
-is the folder of an earlier bench model run (for example `build/signoff/nicfracn.sim.model/spec/model/tt`), whose
-divider and oscillator start runs give the coupling.
+`python3 benches/model.py --params tests/cases/model_params_tt.txt --fit-folder RUN --netlist
+build/extracted/prescaler.spice --workdir /tmp/model`, where RUN is the folder of an earlier bench model run (for
+example `build/signoff/nicfracn.sim.model/spec/model/tt`), whose divider, output load and oscillator start runs give
+the coupling, and `--netlist` gives the prescaler subcircuit.
 
 ## Results
 
