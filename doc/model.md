@@ -403,40 +403,65 @@ the spread is the machine's load.
 
 ### Spurs and coupling
 
-frac_spur at 24.46 with the wire estimate of the coupling (0.2 fF) and with 10 and 100 times it, the reverse path
-included in every coupled run. The retimed form is the model's own and gives the row, and the fixed-instant form is
-a bound. Each line marked alone is the coupling's own line, from the run less the uncoupled run. The offset of each
-line is in brackets.
+These runs simulate the extracted prescaler of the layout (`layout/prescaler.tcl` at commit 2571372, merged) and
+the schematics of every other cell. Each is `MODEL_FIT_PARALLEL=1 signoff sim signoff/nicfracn.toml model --corner
+CORNER -j 1` at commit 9c08f8e, one corner at a time on a machine shared with other simulations. Every figure comes
+from the model, with Cc and the capacitance of `ps_out` from the extracted prescaler layout and the other
+parameters fitted at the corner. ff_cold was not run.
 
-| Figure | Coupling | tt | ss_hot | ff_cold |
-|---|---|---|---|---|
-| frac_spur_dbc | 1 x | -57.92 (4 MHz) | -60.07 (4 MHz) | -58.81 (21 MHz) |
-| frac_spur_x10_dbc | 10 x | -58.09 (4 MHz) | -60.09 (4 MHz) | -58.84 (21 MHz) |
-| frac_spur_x100_dbc | 100 x | -50.33 (1 MHz) | -43.74 (1 MHz) | -57.45 (9 MHz) |
-| frac_spur_coupling_x1_dbc, alone | 1 x | -88.68 (1 MHz) | -82.67 (1 MHz) | -100.79 (44 MHz) |
-| frac_spur_coupling_x10_dbc, alone | 10 x | -68.61 | -62.54 | -80.64 |
-| frac_spur_coupling_x100_dbc, alone | 100 x | -48.61 | -44.56 | -61.67 |
-| frac_spur_fixed_instant_dbc | 1 x | -57.92 | -60.07 | -58.81 |
-| frac_spur_fixed_instant_x10_dbc | 10 x | -58.13 | -60.15 | -58.87 |
-| frac_spur_fixed_instant_x100_dbc | 100 x | -50.73 | -43.92 | -58.09 |
-| frac_spur_fixed_instant_coupling_x1_dbc, alone | 1 x | -88.37 (1 MHz) | -82.68 (1 MHz) | -98.63 (8 MHz) |
-| frac_spur_fixed_instant_coupling_x10_dbc, alone | 10 x | -68.42 (1 MHz) | -62.54 (1 MHz) | -79.53 (8 MHz) |
-| frac_spur_fixed_instant_coupling_x100_dbc, alone | 100 x | -48.95 (1 MHz) | -44.74 (1 MHz) | -60.79 (8 MHz) |
+| Figure | tt | ss_hot |
+|---|---|---|
+| Capacitors in the extracted prescaler | 164 | 164 |
+| coupling_cc_direct_ff (capacitors between ck and ps_out) | 0 | 0 |
+| coupling_cc_ff (through the cell, its nets floating) | 0.0549 | 0.0549 |
+| coupling_prescaler_ps_out_ff | 2.425 | 2.425 |
+| coupling_gate_loads_ff | 23.009 | 22.776 |
+| coupling_wire_ff | 15.0 | 15.0 |
+| coupling_node_total_ff | 40.434 | 40.200 |
+| coupling_slew_v_per_ns (rising ps_out) | 13.117 | 10.791 |
+| ps_out rises, falls (share of the cycle after the tank) | 0.662, 0.822 | 0.823, 0.030 |
+| Tank swing, tank capacitance | 1.115 V, 1.694 pF | 0.848 V, 1.694 pF |
+| Reverse kick on the rise, on the fall | -13.68, -11.40 urad | +14.43, -32.11 urad |
+| Bench wall time | 16.8 min | 17.1 min |
 
-The reverse path sets the coupling's own line, which grows by 20 dB for each tenfold coupling. Its kicks at 1 times
-the coupling are:
+The spur lines at 24.46, with the offset of each line from the carrier in brackets. A line marked alone is the
+coupling's own line, from the run less the uncoupled run.
 
-| Corner | ps_out rises, falls (share of the cycle) | Tank swing | Kick on the rise, on the fall |
+| Figure | Coupling | tt | ss_hot |
 |---|---|---|---|
-| tt | 0.592, 0.700 | 1.141 V | -77.8, +29.0 urad |
-| ss_hot | 0.717, 0.868 | 0.881 V | -23.3, -77.1 urad |
-| ff_cold | 0.474, 0.558 | 1.335 V | -82.5, +78.1 urad |
+| frac_spur_dbc (row frac_spur) | 1 x | -58.76 (4 MHz) | -59.83 (4 MHz) |
+| frac_spur_x10_dbc | 10 x | -58.80 (4 MHz) | -59.77 (4 MHz) |
+| frac_spur_x100_dbc | 100 x | -58.63 (1 MHz) | -59.19 (4 MHz) |
+| frac_spur_modulator_dbc, frac_spur_pump_dbc | none | -58.76, -58.76 | -59.82, -59.83 |
+| frac_spur_forward_x1_dbc, alone | 1 x | -145.14 | -139.35 |
+| frac_spur_forward_x10_dbc, alone | 10 x | -126.27 | -126.51 |
+| frac_spur_forward_x100_dbc, alone | 100 x | -131.67 | -114.47 |
+| frac_spur_reverse_x1_dbc, alone | 1 x | -94.82 (1 MHz) | -98.39 (1 MHz) |
+| frac_spur_reverse_x10_dbc, alone | 10 x | -74.57 (1 MHz) | -78.72 (1 MHz) |
+| frac_spur_reverse_x100_dbc, alone | 100 x | -54.45 (1 MHz) | -58.71 (1 MHz) |
+| frac_spur_coupling_x1_dbc, both ways alone | 1 x | -94.82 (1 MHz) | -98.40 (1 MHz) |
+| frac_spur_coupling_x100_dbc, both ways alone | 100 x | -54.45 (1 MHz) | -58.71 (1 MHz) |
+| frac_spur_fixed_instant_forward_x1_dbc, bound, alone | 1 x | -119.00 (8 MHz) | -119.66 (1 MHz) |
+| frac_spur_fixed_instant_forward_x10_dbc, bound, alone | 10 x | -99.17 (8 MHz) | -99.89 (8 MHz) |
+| frac_spur_fixed_instant_forward_x100_dbc, bound, alone | 100 x | -80.15 (8 MHz) | -80.89 (8 MHz) |
+| frac_spur_fixed_instant_coupling_x1_dbc, bound with the reverse path, alone | 1 x | -95.02 (1 MHz) | -98.58 (1 MHz) |
+| frac_spur_fixed_instant_dbc, bound, whole model | 1 x | -58.76 | -59.83 |
+| frac_spur_fixed_instant_x100_dbc, bound, whole model | 100 x | -58.64 | -58.89 |
 
-At ff_cold the two kicks nearly cancel, and at ss_hot they add, which is why ss_hot reaches -43.74 dBc at 100 times
-the coupling. With the wire estimate the modulator's own line stays the largest at every corner. The fixed-instant
-form adds little beyond the reverse path. Without the reverse path (commit 67bfc93) it gave -99.38 dBc at tt at 1
-times the coupling, at 8 MHz from the clock's second harmonic, and -66.63 dBc at 100 times, while the forward path's
-own line in the retimed form stayed below -100 dBc at every factor.
+The modulator's own line sets frac_spur at both corners, and the coupling's own line lies 36 dB (tt) and 39 dB
+(ss_hot) below it at the extracted Cc. The reverse path sets the coupling's line and grows by 20 dB for each tenfold
+Cc, as does the forward path in the fixed-instant form. The forward path in the retimed form does not move with Cc,
+because every retimed edge reads the same point of the coupled waveform, so what it prints is the numerical floor of
+the run. Three parts of the prediction are upper bounds: Cc with the cell's nets floating, the driver's impedance
+taken as infinite, and the reverse path's charge put straight into an ideal LC tank. The fixed-instant form is a
+further bound on the forward path.
+
+The other rows of bench model stay met at tt with the extracted prescaler: lock_time 31.72 us (at 24.25), phase_margin
+65.17 deg (at 24.55), loop_bandwidth 1.0188 MHz and lock_frequency 20.295 ppm (at 24.25). At ss_hot they are 35.05 us
+(at 23.90), 62.86 deg (at 24.50), 1.1116 MHz and 26.866 ppm (at 24.05).
+
+Before the layout, the coupling was a wire estimate of 0.2 fF on 15 fF, with the gate loads on `ps_out` left out and
+the slew taken as that of a full-swing sine. In the run of commit 82b3efc it gave -57.92 dBc at tt.
 
 ### Tuning table
 
@@ -552,7 +577,13 @@ the measurements on signals with known answers, and garbled or missing inputs: t
 margin picked in both orders, the frequency error where lock first asserts, the frequency error in lock (an error
 that ends before lock, one that halves the first window, a late loss, the last window that fits, the worse of two
 spans in both orders, and records where lock never asserts or asserts too late for a window), the ratio settings
-on M = 20, and the coupled waveform of a clock with a known fundamental, third harmonic and lag.
+on M = 20, and the coupled waveform of a clock with a known fundamental, third harmonic and lag. The coupling's tests
+read `tests/cases/model_prescaler_extracted.spice`, a prescaler written by hand in the form of the extraction with a
+known Cc and `ps_out` total, and check capacitors between `ck` and `ps_out` in both node orders, a chain through a
+floating net, a net held by the level above, the schematic's cell without capacitors, and a missing subcircuit, a
+garbled or negative value, a line without a value, a duplicate and an unclosed subcircuit, each of which must fail.
+They also check the shift table's sign and scale, the slews of known edges in both polarities, the gate loads from
+known charges, and the bench's sums from a netlist and a fit folder.
 `tests/test_oscillator_fit.py` checks that the refinement goes where a known curve bends and that a rail point without
 a frequency moves inwards. `tests/test_logic_params.py` gives `scripts/logic_params.py` a finished run and checks the
 header, and gives it an unfinished run, a failed one, a log that names no run, a file that lacks a key, a missing
