@@ -28,7 +28,7 @@ module divider_rn (
   end
 
   // Count oscillator edges
-  // div_shift moves the rising div_clk edge for the coupling's fixed-instant form and is zero otherwise.
+  // div_shift moves the rising div_clk edge by the coupling, and is zero without it.
   always @(posedge ck) begin
     if (cycle == 0) begin
 
