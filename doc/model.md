@@ -248,7 +248,7 @@ estimate `c_wire_ps_out` of `spice/divider.spice` (15 fF, the route from the pre
 frequency counter), and the gate loads of `div_counters`, `retimer` and `freq_counter`. `fit_output_load()` in
 `benches/model_fit.py` measures the gate loads by swinging `ps_out` from a source through two rising and two
 falling edges of 100 ps into the three cells, with their other inputs held, and `switched_capacitance()` divides
-the charge of each edge by the supply. A cell whose schematic holds no capacitor at all is the schematic. The bench
+the charge of each edge by the supply. A prescaler subcircuit without any capacitor is the schematic. The bench
 then says so, runs the model without coupling, and gives no frac_spur_dbc, so the row fails on that run.
 
 `coupling_waveform()` takes the shape of `ck_div` from the divider fit's run (the kit's buffer driven by a tank
@@ -403,62 +403,63 @@ the spread is the machine's load.
 
 ### Spurs and coupling
 
-These runs simulate the extracted prescaler of the layout (`layout/prescaler.tcl` at commit 2571372, merged) and
-the schematics of every other cell. Each is `MODEL_FIT_PARALLEL=1 signoff sim signoff/nicfracn.toml model --corner
-CORNER -j 1` at commit 9c08f8e, one corner at a time on a machine shared with other simulations. Every figure comes
-from the model, with Cc and the capacitance of `ps_out` from the extracted prescaler layout and the other
-parameters fitted at the corner. ff_cold was not run.
+These runs simulate the extracted prescaler of the layout (`layout/prescaler.tcl` at commit 2571372, merged) and the
+schematics of every other cell. Each is `MODEL_FIT_PARALLEL=1 signoff sim signoff/nicfracn.toml model --corner CORNER
+-j 1` at commit 9c08f8e, one corner at a time on a machine shared with other simulations. Every figure comes from the
+model, with Cc and the capacitance of `ps_out` from the extracted prescaler layout and the other parameters fitted at
+the corner. ff_cold ran at commit ef045c4, whose changes since 9c08f8e are in this page and a test only.
 
-| Figure | tt | ss_hot |
-|---|---|---|
-| Capacitors in the extracted prescaler | 164 | 164 |
-| coupling_cc_direct_ff (capacitors between ck and ps_out) | 0 | 0 |
-| coupling_cc_ff (through the cell, its nets floating) | 0.0549 | 0.0549 |
-| coupling_prescaler_ps_out_ff | 2.425 | 2.425 |
-| coupling_gate_loads_ff | 23.009 | 22.776 |
-| coupling_wire_ff | 15.0 | 15.0 |
-| coupling_node_total_ff | 40.434 | 40.200 |
-| coupling_slew_v_per_ns (rising ps_out) | 13.117 | 10.791 |
-| ps_out rises, falls (share of the cycle after the tank) | 0.662, 0.822 | 0.823, 0.030 |
-| Tank swing, tank capacitance | 1.115 V, 1.694 pF | 0.848 V, 1.694 pF |
-| Reverse kick on the rise, on the fall | -13.68, -11.40 urad | +14.43, -32.11 urad |
-| Bench wall time | 16.8 min | 17.1 min |
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Capacitors in the extracted prescaler | 164 | 164 | 164 |
+| coupling_cc_direct_ff (capacitors between ck and ps_out) | 0 | 0 | 0 |
+| coupling_cc_ff (through the cell, its nets floating) | 0.0549 | 0.0549 | 0.0549 |
+| coupling_prescaler_ps_out_ff | 2.425 | 2.425 | 2.425 |
+| coupling_gate_loads_ff | 23.009 | 22.776 | 23.619 |
+| coupling_wire_ff | 15.0 | 15.0 | 15.0 |
+| coupling_node_total_ff | 40.434 | 40.200 | 41.044 |
+| coupling_slew_v_per_ns (rising ps_out) | 13.117 | 10.791 | 15.906 |
+| ps_out rises, falls (share of the cycle after the tank) | 0.662, 0.822 | 0.823, 0.030 | 0.523, 0.654 |
+| Tank swing, tank capacitance | 1.115 V, 1.694 pF | 0.848 V, 1.694 pF | 1.308 V, 1.694 pF |
+| Reverse kick on the rise, on the fall | -13.68, -11.40 urad | +14.43, -32.11 urad | -23.16, +13.27 urad |
+| Bench wall time | 16.8 min | 17.1 min | 17.3 min |
 
 The spur lines at 24.46, with the offset of each line from the carrier in brackets. A line marked alone is the
 coupling's own line, from the run less the uncoupled run.
 
-| Figure | Coupling | tt | ss_hot |
-|---|---|---|---|
-| frac_spur_dbc (row frac_spur) | 1 x | -58.76 (4 MHz) | -59.83 (4 MHz) |
-| frac_spur_x10_dbc | 10 x | -58.80 (4 MHz) | -59.77 (4 MHz) |
-| frac_spur_x100_dbc | 100 x | -58.63 (1 MHz) | -59.19 (4 MHz) |
-| frac_spur_modulator_dbc, frac_spur_pump_dbc | none | -58.76, -58.76 | -59.82, -59.83 |
-| frac_spur_forward_x1_dbc, alone | 1 x | -145.14 | -139.35 |
-| frac_spur_forward_x10_dbc, alone | 10 x | -126.27 | -126.51 |
-| frac_spur_forward_x100_dbc, alone | 100 x | -131.67 | -114.47 |
-| frac_spur_reverse_x1_dbc, alone | 1 x | -94.82 (1 MHz) | -98.39 (1 MHz) |
-| frac_spur_reverse_x10_dbc, alone | 10 x | -74.57 (1 MHz) | -78.72 (1 MHz) |
-| frac_spur_reverse_x100_dbc, alone | 100 x | -54.45 (1 MHz) | -58.71 (1 MHz) |
-| frac_spur_coupling_x1_dbc, both ways alone | 1 x | -94.82 (1 MHz) | -98.40 (1 MHz) |
-| frac_spur_coupling_x100_dbc, both ways alone | 100 x | -54.45 (1 MHz) | -58.71 (1 MHz) |
-| frac_spur_fixed_instant_forward_x1_dbc, bound, alone | 1 x | -119.00 (8 MHz) | -119.66 (1 MHz) |
-| frac_spur_fixed_instant_forward_x10_dbc, bound, alone | 10 x | -99.17 (8 MHz) | -99.89 (8 MHz) |
-| frac_spur_fixed_instant_forward_x100_dbc, bound, alone | 100 x | -80.15 (8 MHz) | -80.89 (8 MHz) |
-| frac_spur_fixed_instant_coupling_x1_dbc, bound with the reverse path, alone | 1 x | -95.02 (1 MHz) | -98.58 (1 MHz) |
-| frac_spur_fixed_instant_dbc, bound, whole model | 1 x | -58.76 | -59.83 |
-| frac_spur_fixed_instant_x100_dbc, bound, whole model | 100 x | -58.64 | -58.89 |
+| Figure | Coupling | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| frac_spur_dbc (row frac_spur) | 1 x | -58.76 (4 MHz) | -59.83 (4 MHz) | -56.90 (4 MHz) |
+| frac_spur_x10_dbc | 10 x | -58.80 (4 MHz) | -59.77 (4 MHz) | -56.95 (4 MHz) |
+| frac_spur_x100_dbc | 100 x | -58.63 (1 MHz) | -59.19 (4 MHz) | -57.57 (4 MHz) |
+| frac_spur_modulator_dbc, frac_spur_pump_dbc | none | -58.76, -58.76 | -59.82, -59.83 | -56.89, -56.90 |
+| frac_spur_forward_x1_dbc, alone | 1 x | -145.14 | -139.35 | -106.09 |
+| frac_spur_forward_x10_dbc, alone | 10 x | -126.27 | -126.51 | -106.56 |
+| frac_spur_forward_x100_dbc, alone | 100 x | -131.67 | -114.47 | -103.05 |
+| frac_spur_reverse_x1_dbc, alone | 1 x | -94.82 (1 MHz) | -98.39 (1 MHz) | -102.16 (1 MHz) |
+| frac_spur_reverse_x10_dbc, alone | 10 x | -74.57 (1 MHz) | -78.72 (1 MHz) | -82.14 (1 MHz) |
+| frac_spur_reverse_x100_dbc, alone | 100 x | -54.45 (1 MHz) | -58.71 (1 MHz) | -51.41 (4 MHz) |
+| frac_spur_coupling_x1_dbc, both ways alone | 1 x | -94.82 (1 MHz) | -98.40 (1 MHz) | -102.03 (1 MHz) |
+| frac_spur_coupling_x100_dbc, both ways alone | 100 x | -54.45 (1 MHz) | -58.71 (1 MHz) | -51.41 (4 MHz) |
+| frac_spur_fixed_instant_forward_x1_dbc, bound, alone | 1 x | -119.00 (8 MHz) | -119.66 (1 MHz) | -116.34 (8 MHz) |
+| frac_spur_fixed_instant_forward_x10_dbc, bound, alone | 10 x | -99.17 (8 MHz) | -99.89 (8 MHz) | -96.44 (8 MHz) |
+| frac_spur_fixed_instant_forward_x100_dbc, bound, alone | 100 x | -80.15 (8 MHz) | -80.89 (8 MHz) | -77.41 (8 MHz) |
+| frac_spur_fixed_instant_coupling_x1_dbc, bound with the reverse path, alone | 1 x | -95.02 (1 MHz) | -98.58 (1 MHz) | -102.53 (1 MHz) |
+| frac_spur_fixed_instant_dbc, bound, whole model | 1 x | -58.76 | -59.83 | -56.91 |
+| frac_spur_fixed_instant_x100_dbc, bound, whole model | 100 x | -58.64 | -58.89 | -57.57 |
 
-The modulator's own line sets frac_spur at both corners, and the coupling's own line lies 36 dB (tt) and 39 dB
-(ss_hot) below it at the extracted Cc. The reverse path sets the coupling's line and grows by 20 dB for each tenfold
-Cc, as does the forward path in the fixed-instant form. The forward path in the retimed form does not move with Cc,
-because every retimed edge reads the same point of the coupled waveform, so what it prints is the numerical floor of
-the run. Three parts of the prediction are upper bounds: Cc with the cell's nets floating, the driver's impedance
-taken as infinite, and the reverse path's charge put straight into an ideal LC tank. The fixed-instant form is a
-further bound on the forward path.
+The modulator's own line sets frac_spur at every corner, and the coupling's own line lies 36 dB (tt), 39 dB (ss_hot)
+and 45 dB (ff_cold) below it at the extracted Cc. The reverse path sets the coupling's line and grows by 20 dB for
+each tenfold Cc, as does the forward path in the fixed-instant form. The forward path in the retimed form does not
+move with Cc, because every retimed edge reads the same point of the coupled waveform, so what it prints is the
+numerical floor of the run. Three parts of the prediction are upper bounds: Cc with the cell's nets floating, the
+driver's impedance taken as infinite, and the reverse path's charge put straight into an ideal LC tank. The
+fixed-instant form is a further bound on the forward path.
 
 The other rows of bench model stay met at tt with the extracted prescaler: lock_time 31.72 us (at 24.25), phase_margin
 65.17 deg (at 24.55), loop_bandwidth 1.0188 MHz and lock_frequency 20.295 ppm (at 24.25). At ss_hot they are 35.05 us
-(at 23.90), 62.86 deg (at 24.50), 1.1116 MHz and 26.866 ppm (at 24.05).
+(at 23.90), 62.86 deg (at 24.50), 1.1116 MHz and 26.866 ppm (at 24.05). At ff_cold they are 28.89 us (at 24.05), 65.62
+deg (at 24.55), 1.0763 MHz and 4.664 ppm (at 24.05).
 
 Before the layout, the coupling was a wire estimate of 0.2 fF on 15 fF, with the gate loads on `ps_out` left out and
 the slew taken as that of a full-swing sine. In the run of commit 82b3efc it gave -57.92 dBc at tt.
