@@ -461,6 +461,30 @@ The other rows of bench model stay met at tt with the extracted prescaler: lock_
 (at 23.90), 62.86 deg (at 24.50), 1.1116 MHz and 26.866 ppm (at 24.05). At ff_cold they are 28.89 us (at 24.05), 65.62
 deg (at 24.55), 1.0763 MHz and 4.664 ppm (at 24.05).
 
+The prescaler was then redrawn with its columns reordered and flop 3 mirrored (layout branch at 33ec218, merged in
+commit 1d8ee21), and bench model ran again on it with the same command at commit 1d8ee21. Its extraction still has
+no capacitor straight from `ck` to `ps_out`. The coupling's own line stays 34 dB (tt) and 36 dB (ss_hot) below the
+modulator's, and every row of the bench is met at both corners. ff_cold was not run on this layout.
+
+| Figure | tt | ss_hot |
+|---|---|---|
+| Capacitors in the extracted prescaler | 165 | 165 |
+| coupling_cc_ff (through the cell, its nets floating) | 0.0656 | 0.0656 |
+| coupling_prescaler_ps_out_ff | 2.142 | 2.142 |
+| coupling_node_total_ff | 40.151 | 39.918 |
+| coupling_slew_v_per_ns | 13.361 | 11.037 |
+| Reverse kick on the rise, on the fall | -17.98, -11.48 urad | +13.79, -38.94 urad |
+| frac_spur_dbc (row frac_spur) | -58.83 (4 MHz) | -59.83 (4 MHz) |
+| frac_spur_x10_dbc, frac_spur_x100_dbc | -58.87 (4 MHz), -56.53 (1 MHz) | -59.78 (4 MHz), -58.93 (6 MHz) |
+| frac_spur_modulator_dbc | -58.82 | -59.83 |
+| frac_spur_forward_x1_dbc, _x10, _x100, alone | -147.66, -120.16, -110.38 | -144.57, -126.99, -114.55 |
+| frac_spur_reverse_x1_dbc, _x10, _x100, alone | -93.18, -73.14, -53.02 (1 MHz) | -95.31, -75.34, -55.35 (1 MHz) |
+| frac_spur_fixed_instant_forward_x1_dbc, _x10, _x100, bound, alone | -117.64, -97.80, -78.97 (8 MHz) | -118.01, -98.12, -79.30 (8 MHz) |
+| frac_spur_fixed_instant_coupling_x1_dbc, bound with the reverse path, alone | -93.04 (1 MHz) | -95.21 (1 MHz) |
+| frac_spur_fixed_instant_dbc, bound, whole model | -58.83 | -59.83 |
+| lock_time_us, phase_margin_deg, bandwidth_mhz, lock_frequency_error_ppm | 31.72, 65.17, 1.0110, 20.297 | 35.08, 62.85, 1.1111, 27.016 |
+| Bench wall time | 17.7 min | 16.3 min |
+
 Before the layout, the coupling was a wire estimate of 0.2 fF on 15 fF, with the gate loads on `ps_out` left out and
 the slew taken as that of a full-swing sine. In the run of commit 82b3efc it gave -57.92 dBc at tt.
 
