@@ -118,7 +118,9 @@ sees Nint = 0 at its first clock. With ones, the pulsed `rst_n` reaches every as
 ## Bench model
 
 `benches/model.py` (bench `model`) fits the blocks at the corner, writes the parameters file in `$SIGNOFF_DIR`,
-builds the model and runs it from reset 34 times, two at a time and about a second each.
+builds the model and runs it from reset 43 times, two at a time and about a second each. The fits run two
+simulations at a time. You can set `MODEL_FIT_PARALLEL=1` in the environment of `signoff sim` to run them one at a
+time, which makes the bench slower.
 
 The fits come first. `fit_oscillator()` of `benches/oscillator_fit.py` finds the band and the tuning table from
 the loop deck's own top level with the pump off, run two at a time for about a minute each. Bench model asks for
@@ -136,8 +138,9 @@ the table from rail to rail (`rails=True`), while the loop bench fits it only ne
 That is 13 oscillator runs and the varactor's small-signal run, where the window's table alone takes 7. The lock point
 and its gain are taken from the window's points only, since the curve may turn near a rail. Beside the oscillator
 fit, `fit_blocks()` of `benches/model_fit.py` measures the divider's delay, the bias start, the
-oscillator start and the lock window's delay, which do not depend on the lock point. `fit_at_lock()` then measures
-the pump and the filter at the lock point. A key that the fits cannot give stops the bench, and the keys that they
+oscillator start and the lock window's delay, which do not depend on the lock point, and `fit_output_load()` then
+runs the gate loads on `ps_out` for the coupling. `fit_at_lock()` measures the pump and the filter at the lock
+point. A key that the fits cannot give stops the bench, and the keys that they
 did give are left in `model_parameters.txt` for you to read.
 
 The pump fit runs the detector, pump, amplifier and filter on the bias cell at the lock point, with the edges
@@ -160,8 +163,14 @@ Every run starts from reset and lasts 9,000 reference cycles. They run two at a 
 | n24p46_modulator | 24.46, linear pump, no coupling | the modulator's own line |
 | n24p46_pump | 24.46, no coupling | the line with the pump's currents and overlap |
 | n24p46_x10, n24p46_x100 | 24.46, 10 and 100 times the coupling | frac_spur at those couplings |
-| n24p46_fixed_instant_x1, _x10, _x100 | 24.46, fixed-instant coupling at 1, 10 and 100 times | the bound of the coupling's fixed-instant form |
+| n24p46_forward_x1, _x10, _x100 | 24.46, forward path alone at 1, 10 and 100 times | the forward term |
+| n24p46_reverse_x1, _x10, _x100 | 24.46, reverse path alone at 1, 10 and 100 times | the reverse term |
+| n24p46_fixed_instant_forward_x1, _x10, _x100 | 24.46, forward path alone in the fixed-instant form | the bound of the forward term |
+| n24p46_fixed_instant_x1, _x10, _x100 | 24.46, fixed-instant form and reverse path at 1, 10 and 100 times | the bound of the whole coupling |
 | n23p41 | 23 + 26869/65535, coupling | smallest pump pulse at the widest modulator swing |
+
+Where the netlist holds the prescaler's schematic, no run has coupling and the 15 coupled runs at 24.46 are left
+out.
 | step, step_reference | 24.46 with and without a 300 ps reference step at cycle 8000 | the step response |
 
 The range runs use M = 20, since every step of 0.05 is then a whole K (23.40 is 23 + 8/20, 24.60 is 24 + 12/20),
@@ -184,11 +193,19 @@ first asserts, the lock band, pump code, vtune and gain, and the margin.
 | lock_band, fit_lock_band | band that the logic's search chose at 24.46, and the band that the oscillator fit locks in |
 | step_residual_pct, linear_residual_pct | share of a 300 ps reference step left ten cycles after it, in the model and in the linear loop of `benches/loop_linear.py` at the same lock point |
 | pump_pulse_min_ns, pump_pulse_min_n23p41_ns | shortest UP pulse less the DN pulse over the last 2,000 cycles |
-| frac_spur_dbc, frac_spur_x10_dbc, frac_spur_x100_dbc | largest line of the output phase off the reference harmonics, whole model, at 1, 10 and 100 times the coupling |
+| frac_spur_dbc, frac_spur_x10_dbc, frac_spur_x100_dbc | largest line of the output phase off the reference harmonics, whole model, at 1, 10 and 100 times the extracted coupling (row frac_spur at 1 times) |
 | frac_spur_modulator_dbc, frac_spur_pump_dbc | the same for the modulator alone and with the pump |
 | frac_spur_coupling_x1_dbc to _x100_dbc | the coupling's own line: the largest line of the phase difference from the uncoupled run n24p46_pump |
+| frac_spur_forward_x1_dbc to _x100_dbc, frac_spur_reverse_x1_dbc to _x100_dbc | the own line of each direction alone |
+| frac_spur_fixed_instant_forward_x1_dbc to _x100_dbc | the own line of the forward path in the fixed-instant form, a bound |
 | frac_spur_fixed_instant_dbc, _x10_dbc, _x100_dbc | largest line with the coupling's fixed-instant form, a bound |
-| frac_spur_fixed_instant_coupling_x1_dbc to _x100_dbc, with _offset_mhz | the fixed-instant form's own line and its offset |
+| frac_spur_fixed_instant_coupling_x1_dbc to _x100_dbc | the fixed-instant form's own line with the reverse path |
+| coupling_cc_ff, coupling_cc_direct_ff | Cc from ck to ps_out through the prescaler, and the capacitors straight between the two nets |
+| coupling_prescaler_ps_out_ff, coupling_gate_loads_ff, coupling_wire_ff, coupling_node_total_ff | capacitance of `ps_out` inside the prescaler, in the gate loads, in the wire estimate, and their sum |
+| coupling_slew_v_per_ns | slew of the rising `ps_out` edge at half the supply |
+
+Each line's offset from the carrier follows its figure as `_offset_mhz`. The log says before the figures whether
+the netlist held the extracted prescaler layout or its schematic. Every figure of bench model comes from the model.
 
 Margin and bandwidth come from the linear loop of `benches/loop_linear.py` (open loop I Z(s) Kvco / (N s) with the
 detector's half-period delay), with I the mean of the fitted pump currents at the code that the logic chose and
@@ -213,24 +230,40 @@ which the unit check would otherwise take for a value printed without its prefix
 
 ### Coupling
 
-The coupling is the wire estimate `cc_vco_div` of `spice/pll.spice` (0.2 fF) from the oscillator clock `ck_div` onto
-`ps_out`, whose own capacitance is the 15 fF wire estimate of `spice/divider.spice`. The gate loads on `ps_out` are
-left out, which overstates the coupled share. `coupling_waveform()` in `benches/model_measure.py` takes the shape of
-`ck_div` from the divider fit's run (the kit's buffer driven by a tank swing at 2.446 GHz): the last half of the run
-is resampled on 256 phases of each tank cycle from its rising zero crossing, and the cycles are averaged, so every
-harmonic that the buffer makes is kept. `coupling_table()` turns the clock's AC part into a `div_clk` shift by
-Cc / (Cc + C_ps_out), and by the slew of `ps_out`, taken as that of a full-swing sine at the oscillator frequency
-(pi f vdd). A half-supply sine would then move an edge by Cc / (Cc + C_ps_out) / (2 pi f) at its peak. The bench
-writes one table for each factor on Cc (1, 10 and 100), since the coupled share is not linear in Cc.
+The oscillator clock `ck_div` reaches the divider output `ps_out` through the capacitance Cc of the drawn prescaler.
+Bench model reads it from the prescaler subcircuit of `$SIGNOFF_NETLIST`, which holds the flat capacitance-only
+extraction once the prescaler has its layout key. `cell_capacitors()` in `benches/model_measure.py` reads every
+capacitor of the subcircuit and stops on a missing subcircuit, a nested one, a line without a value or a value that
+is not a capacitance. `prescaler_coupling()` sums the capacitors between `ck` and `ps_out` in either node order, and
+every capacitor on `ps_out`.
 
-At tt the buffered clock has 1072 mV at the fundamental, 53 mV at the second harmonic, 200 mV at the third and
-under 10 mV beyond the seventh. The shift over a cycle spans -0.85 to +0.92 ps at 1 times the coupling, -7.6 to
-+8.2 ps at 10 times and -36.9 to +39.9 ps at 100 times.
+The extraction has no capacitor straight from `ck` to `ps_out`, because the two nets never run side by side. The
+clock still reaches the output through the cell's own nets (`ck` to `q2` and `q2b`, and those to `ps_out`), so
+`coupling_through_cell()` reduces the whole capacitor network to the two nets, with `vdd`, `vss` and `mc` held at
+AC ground and every other net floating. Floating nets pass the most charge, so this Cc bounds the passive coupling
+from above. It includes any direct capacitor, and the bench prints both.
+
+The node's total capacitance is the sum of every capacitor on `ps_out` in the prescaler, the inter-block wire
+estimate `c_wire_ps_out` of `spice/divider.spice` (15 fF, the route from the prescaler to the counters, retimer and
+frequency counter), and the gate loads of `div_counters`, `retimer` and `freq_counter`. `fit_output_load()` in
+`benches/model_fit.py` measures the gate loads by swinging `ps_out` from a source through two rising and two
+falling edges of 100 ps into the three cells, with their other inputs held, and `switched_capacitance()` divides
+the charge of each edge by the supply. A prescaler subcircuit without any capacitor is the schematic. The bench
+then says so, runs the model without coupling, and gives no frac_spur_dbc, so the row fails on that run.
+
+`coupling_waveform()` takes the shape of `ck_div` from the divider fit's run (the kit's buffer driven by a tank
+swing at 2.446 GHz). The last half of the run is resampled on 256 phases of each tank cycle from its rising zero
+crossing, and the cycles are averaged, so every harmonic that the buffer makes is kept. `coupling_table()` scales
+the clock's AC part by Cc over the node's total and divides it by the slew of the rising `ps_out` edge at half the
+supply, which `edge_slews()` reads from the same run. A positive voltage makes a rising edge early, so the shift has
+the opposite sign. The driver's impedance is taken as infinite, which keeps the whole capacitive share. At the
+threshold crossing the driving device is saturated, so its output resistance is high, and the figure is an upper
+bound. The bench writes one table for each factor on Cc (1, 10 and 100), and adds the extra Cc to the node as well.
 
 The retimer clocks `div_clk` from the oscillator, so every retimed edge follows a rising `ck` by the same delay and
 reads the same point of the table. The model applies that constant shift, and the forward path alone cannot move
-frac_spur. The bench prints frac_spur at 1, 10 and 100 times the coupling so that this is seen, together with the
-coupling's own line (the run less the uncoupled run), which then carries the reverse path below.
+frac_spur. The bench prints each direction on its own at 1, 10 and 100 times Cc, so that a term that cannot move
+is seen.
 
 The fixed-instant form is the intermodulation model of Intermodulation spurs in fractional-N frequency synthesisers
 (section 2, equation 8). The divider edge is moved by the coupled waveform at the ideal reference instant, where the
@@ -248,11 +281,8 @@ last 100 ns of the oscillator start run (band 16 at half the supply). The bench 
 last one. Each prescaler cycle adds the sum of the two steps, which is small where both edges come at nearly the
 same phase. The number of prescaler cycles in a divider period (N / 4, rounded down) follows the modulator's ratio
 without its noise shaping, so the term gives lines on the modulator's grid (1 MHz at 23/50). The charge really
-reaches `ck_div`, whose buffer passes only part of it back to the tank, so the figure is an upper bound, and the
-transistor check of the spur prediction decides it.
-
-Cc is a wire estimate until the prescaler is extracted, and frac_spur is not judged final until the extracted
-capacitance is read.
+reaches `ck_div`, whose buffer passes only part of it back to the tank, so the figure is an upper bound until the
+transistor check of the spur prediction is made.
 
 `step_response()` in `benches/model.py` runs the model twice to the same lock state, once with a 300 ps reference
 step at cycle 8000, and gives the difference of the phase errors less its mean over the three cycles before the
@@ -332,9 +362,10 @@ fit. The model is now built while the blocks are fitted. With the divider hold i
 counters, the bench took 6.8 minutes at tt on a busier machine (lock_time 28.35 us).
 
 For development you can run the bench on a given parameters file with
-`python3 benches/model.py --params tests/cases/model_params_tt.txt --fit-folder RUN --workdir /tmp/model`, where RUN
-is the folder of an earlier bench model run (for example `build/signoff/nicfracn.sim.model/spec/model/tt`), whose
-divider and oscillator start runs give the coupling.
+`python3 benches/model.py --params tests/cases/model_params_tt.txt --fit-folder RUN --netlist
+build/extracted/prescaler.spice --workdir /tmp/model`, where RUN is the folder of an earlier bench model run (for
+example `build/signoff/nicfracn.sim.model/spec/model/tt`), whose divider, output load and oscillator start runs give
+the coupling, and `--netlist` gives the prescaler subcircuit.
 
 ## Results
 
@@ -372,40 +403,90 @@ the spread is the machine's load.
 
 ### Spurs and coupling
 
-frac_spur at 24.46 with the wire estimate of the coupling (0.2 fF) and with 10 and 100 times it, the reverse path
-included in every coupled run. The retimed form is the model's own and gives the row, and the fixed-instant form is
-a bound. Each line marked alone is the coupling's own line, from the run less the uncoupled run. The offset of each
-line is in brackets.
+These runs simulate the extracted prescaler of the layout (`layout/prescaler.tcl` at commit 2571372, merged) and the
+schematics of every other cell. Each is `MODEL_FIT_PARALLEL=1 signoff sim signoff/nicfracn.toml model --corner CORNER
+-j 1` at commit 9c08f8e, one corner at a time on a machine shared with other simulations. Every figure comes from the
+model, with Cc and the capacitance of `ps_out` from the extracted prescaler layout and the other parameters fitted at
+the corner. ff_cold ran at commit ef045c4, whose changes since 9c08f8e are in this page and a test only.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Capacitors in the extracted prescaler | 164 | 164 | 164 |
+| coupling_cc_direct_ff (capacitors between ck and ps_out) | 0 | 0 | 0 |
+| coupling_cc_ff (through the cell, its nets floating) | 0.0549 | 0.0549 | 0.0549 |
+| coupling_prescaler_ps_out_ff | 2.425 | 2.425 | 2.425 |
+| coupling_gate_loads_ff | 23.009 | 22.776 | 23.619 |
+| coupling_wire_ff | 15.0 | 15.0 | 15.0 |
+| coupling_node_total_ff | 40.434 | 40.200 | 41.044 |
+| coupling_slew_v_per_ns (rising ps_out) | 13.117 | 10.791 | 15.906 |
+| ps_out rises, falls (share of the cycle after the tank) | 0.662, 0.822 | 0.823, 0.030 | 0.523, 0.654 |
+| Tank swing, tank capacitance | 1.115 V, 1.694 pF | 0.848 V, 1.694 pF | 1.308 V, 1.694 pF |
+| Reverse kick on the rise, on the fall | -13.68, -11.40 urad | +14.43, -32.11 urad | -23.16, +13.27 urad |
+| Bench wall time | 16.8 min | 17.1 min | 17.3 min |
+
+The spur lines at 24.46, with the offset of each line from the carrier in brackets. A line marked alone is the
+coupling's own line, from the run less the uncoupled run.
 
 | Figure | Coupling | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| frac_spur_dbc | 1 x | -57.92 (4 MHz) | -60.07 (4 MHz) | -58.81 (21 MHz) |
-| frac_spur_x10_dbc | 10 x | -58.09 (4 MHz) | -60.09 (4 MHz) | -58.84 (21 MHz) |
-| frac_spur_x100_dbc | 100 x | -50.33 (1 MHz) | -43.74 (1 MHz) | -57.45 (9 MHz) |
-| frac_spur_coupling_x1_dbc, alone | 1 x | -88.68 (1 MHz) | -82.67 (1 MHz) | -100.79 (44 MHz) |
-| frac_spur_coupling_x10_dbc, alone | 10 x | -68.61 | -62.54 | -80.64 |
-| frac_spur_coupling_x100_dbc, alone | 100 x | -48.61 | -44.56 | -61.67 |
-| frac_spur_fixed_instant_dbc | 1 x | -57.92 | -60.07 | -58.81 |
-| frac_spur_fixed_instant_x10_dbc | 10 x | -58.13 | -60.15 | -58.87 |
-| frac_spur_fixed_instant_x100_dbc | 100 x | -50.73 | -43.92 | -58.09 |
-| frac_spur_fixed_instant_coupling_x1_dbc, alone | 1 x | -88.37 (1 MHz) | -82.68 (1 MHz) | -98.63 (8 MHz) |
-| frac_spur_fixed_instant_coupling_x10_dbc, alone | 10 x | -68.42 (1 MHz) | -62.54 (1 MHz) | -79.53 (8 MHz) |
-| frac_spur_fixed_instant_coupling_x100_dbc, alone | 100 x | -48.95 (1 MHz) | -44.74 (1 MHz) | -60.79 (8 MHz) |
+| frac_spur_dbc (row frac_spur) | 1 x | -58.76 (4 MHz) | -59.83 (4 MHz) | -56.90 (4 MHz) |
+| frac_spur_x10_dbc | 10 x | -58.80 (4 MHz) | -59.77 (4 MHz) | -56.95 (4 MHz) |
+| frac_spur_x100_dbc | 100 x | -58.63 (1 MHz) | -59.19 (4 MHz) | -57.57 (4 MHz) |
+| frac_spur_modulator_dbc, frac_spur_pump_dbc | none | -58.76, -58.76 | -59.82, -59.83 | -56.89, -56.90 |
+| frac_spur_forward_x1_dbc, alone | 1 x | -145.14 | -139.35 | -106.09 |
+| frac_spur_forward_x10_dbc, alone | 10 x | -126.27 | -126.51 | -106.56 |
+| frac_spur_forward_x100_dbc, alone | 100 x | -131.67 | -114.47 | -103.05 |
+| frac_spur_reverse_x1_dbc, alone | 1 x | -94.82 (1 MHz) | -98.39 (1 MHz) | -102.16 (1 MHz) |
+| frac_spur_reverse_x10_dbc, alone | 10 x | -74.57 (1 MHz) | -78.72 (1 MHz) | -82.14 (1 MHz) |
+| frac_spur_reverse_x100_dbc, alone | 100 x | -54.45 (1 MHz) | -58.71 (1 MHz) | -51.41 (4 MHz) |
+| frac_spur_coupling_x1_dbc, both ways alone | 1 x | -94.82 (1 MHz) | -98.40 (1 MHz) | -102.03 (1 MHz) |
+| frac_spur_coupling_x100_dbc, both ways alone | 100 x | -54.45 (1 MHz) | -58.71 (1 MHz) | -51.41 (4 MHz) |
+| frac_spur_fixed_instant_forward_x1_dbc, bound, alone | 1 x | -119.00 (8 MHz) | -119.66 (1 MHz) | -116.34 (8 MHz) |
+| frac_spur_fixed_instant_forward_x10_dbc, bound, alone | 10 x | -99.17 (8 MHz) | -99.89 (8 MHz) | -96.44 (8 MHz) |
+| frac_spur_fixed_instant_forward_x100_dbc, bound, alone | 100 x | -80.15 (8 MHz) | -80.89 (8 MHz) | -77.41 (8 MHz) |
+| frac_spur_fixed_instant_coupling_x1_dbc, bound with the reverse path, alone | 1 x | -95.02 (1 MHz) | -98.58 (1 MHz) | -102.53 (1 MHz) |
+| frac_spur_fixed_instant_dbc, bound, whole model | 1 x | -58.76 | -59.83 | -56.91 |
+| frac_spur_fixed_instant_x100_dbc, bound, whole model | 100 x | -58.64 | -58.89 | -57.57 |
 
-The reverse path sets the coupling's own line, which grows by 20 dB for each tenfold coupling. Its kicks at 1 times
-the coupling are:
+The modulator's own line sets frac_spur at every corner, and the coupling's own line lies 36 dB (tt), 39 dB (ss_hot)
+and 45 dB (ff_cold) below it at the extracted Cc. The reverse path sets the coupling's line and grows by 20 dB for
+each tenfold Cc, as does the forward path in the fixed-instant form. The forward path in the retimed form does not
+move with Cc, because every retimed edge reads the same point of the coupled waveform, so what it prints is the
+numerical floor of the run. Three parts of the prediction are upper bounds: Cc with the cell's nets floating, the
+driver's impedance taken as infinite, and the reverse path's charge put straight into an ideal LC tank. The
+fixed-instant form is a further bound on the forward path.
 
-| Corner | ps_out rises, falls (share of the cycle) | Tank swing | Kick on the rise, on the fall |
-|---|---|---|---|
-| tt | 0.592, 0.700 | 1.141 V | -77.8, +29.0 urad |
-| ss_hot | 0.717, 0.868 | 0.881 V | -23.3, -77.1 urad |
-| ff_cold | 0.474, 0.558 | 1.335 V | -82.5, +78.1 urad |
+The other rows of bench model stay met at tt with the extracted prescaler: lock_time 31.72 us (at 24.25), phase_margin
+65.17 deg (at 24.55), loop_bandwidth 1.0188 MHz and lock_frequency 20.295 ppm (at 24.25). At ss_hot they are 35.05 us
+(at 23.90), 62.86 deg (at 24.50), 1.1116 MHz and 26.866 ppm (at 24.05). At ff_cold they are 28.89 us (at 24.05), 65.62
+deg (at 24.55), 1.0763 MHz and 4.664 ppm (at 24.05).
 
-At ff_cold the two kicks nearly cancel, and at ss_hot they add, which is why ss_hot reaches -43.74 dBc at 100 times
-the coupling. With the wire estimate the modulator's own line stays the largest at every corner. The fixed-instant
-form adds little beyond the reverse path. Without the reverse path (commit 67bfc93) it gave -99.38 dBc at tt at 1
-times the coupling, at 8 MHz from the clock's second harmonic, and -66.63 dBc at 100 times, while the forward path's
-own line in the retimed form stayed below -100 dBc at every factor.
+The prescaler was then redrawn with its columns reordered and flop 3 mirrored (layout branch at 33ec218, merged in
+commit 1d8ee21), and bench model ran again on it with the same command at commit 1d8ee21. Its extraction still has
+no capacitor straight from `ck` to `ps_out`. The coupling's own line stays 34 dB (tt) and 36 dB (ss_hot) below the
+modulator's, and every row of the bench is met at both corners. ff_cold was not run on this layout.
+
+| Figure | tt | ss_hot |
+|---|---|---|
+| Capacitors in the extracted prescaler | 165 | 165 |
+| coupling_cc_ff (through the cell, its nets floating) | 0.0656 | 0.0656 |
+| coupling_prescaler_ps_out_ff | 2.142 | 2.142 |
+| coupling_node_total_ff | 40.151 | 39.918 |
+| coupling_slew_v_per_ns | 13.361 | 11.037 |
+| Reverse kick on the rise, on the fall | -17.98, -11.48 urad | +13.79, -38.94 urad |
+| frac_spur_dbc (row frac_spur) | -58.83 (4 MHz) | -59.83 (4 MHz) |
+| frac_spur_x10_dbc, frac_spur_x100_dbc | -58.87 (4 MHz), -56.53 (1 MHz) | -59.78 (4 MHz), -58.93 (6 MHz) |
+| frac_spur_modulator_dbc | -58.82 | -59.83 |
+| frac_spur_forward_x1_dbc, _x10, _x100, alone | -147.66, -120.16, -110.38 | -144.57, -126.99, -114.55 |
+| frac_spur_reverse_x1_dbc, _x10, _x100, alone | -93.18, -73.14, -53.02 (1 MHz) | -95.31, -75.34, -55.35 (1 MHz) |
+| frac_spur_fixed_instant_forward_x1_dbc, _x10, _x100, bound, alone | -117.64, -97.80, -78.97 (8 MHz) | -118.01, -98.12, -79.30 (8 MHz) |
+| frac_spur_fixed_instant_coupling_x1_dbc, bound with the reverse path, alone | -93.04 (1 MHz) | -95.21 (1 MHz) |
+| frac_spur_fixed_instant_dbc, bound, whole model | -58.83 | -59.83 |
+| lock_time_us, phase_margin_deg, bandwidth_mhz, lock_frequency_error_ppm | 31.72, 65.17, 1.0110, 20.297 | 35.08, 62.85, 1.1111, 27.016 |
+| Bench wall time | 17.7 min | 16.3 min |
+
+Before the layout, the coupling was a wire estimate of 0.2 fF on 15 fF, with the gate loads on `ps_out` left out and
+the slew taken as that of a full-swing sine. In the run of commit 82b3efc it gave -57.92 dBc at tt.
 
 ### Tuning table
 
@@ -521,7 +602,13 @@ the measurements on signals with known answers, and garbled or missing inputs: t
 margin picked in both orders, the frequency error where lock first asserts, the frequency error in lock (an error
 that ends before lock, one that halves the first window, a late loss, the last window that fits, the worse of two
 spans in both orders, and records where lock never asserts or asserts too late for a window), the ratio settings
-on M = 20, and the coupled waveform of a clock with a known fundamental, third harmonic and lag.
+on M = 20, and the coupled waveform of a clock with a known fundamental, third harmonic and lag. The coupling's tests
+read `tests/cases/model_prescaler_extracted.spice`, a prescaler written by hand in the form of the extraction with a
+known Cc and `ps_out` total, and check capacitors between `ck` and `ps_out` in both node orders, a chain through a
+floating net, a net held by the level above, the schematic's cell without capacitors, and a missing subcircuit, a
+garbled or negative value, a line without a value, a duplicate and an unclosed subcircuit, each of which must fail.
+They also check the shift table's sign and scale, the slews of known edges in both polarities, the gate loads from
+known charges, and the bench's sums from a netlist and a fit folder.
 `tests/test_oscillator_fit.py` checks that the refinement goes where a known curve bends and that a rail point without
 a frequency moves inwards. `tests/test_logic_params.py` gives `scripts/logic_params.py` a finished run and checks the
 header, and gives it an unfinished run, a failed one, a log that names no run, a file that lacks a key, a missing
