@@ -509,7 +509,8 @@ def loaded_deck(env, band, vtune, time_step, full_counter=False):
     """The loop deck's analog top level with the pump disabled, the ratio held at 24 and vtune held at a preset.
 
     The counter is its load view unless full_counter is set, and the tuning monitor, whose bits the fit never reads,
-    is its gate load on vtune and ib.
+    is its gate load on vtune and ib. The view holds both bits low, so the synchroniser flops that load them in the
+    loop deck are left out. They made every fit run about 7 % slower and moved no divider edge.
     """
     vdd = env["vdd"]
     sources = "".join(level_source(f"b{4 - i}", f"b{4 - i}", bit, vdd) for i, bit in enumerate(bits(band, 5)))
@@ -533,7 +534,7 @@ x_clk div_clk 0 0 vlogic vlogic clk_in sky130_fd_sc_hd__clkbuf_1
 c_wire_div_clk div_clk 0 20f
 xload clk_out 0 0 vlogic vlogic clk_load {KIT_LOAD}
 c_load clk_out 0 100f
-{monitor_loads()}* Hold vtune through 1 kohm, because the fit reads the frequency at a fixed tuning voltage and the filter has no DC
+* Hold vtune through 1 kohm, because the fit reads the frequency at a fixed tuning voltage and the filter has no DC
 * path with the pump off. An .ic alone is lost when the operating point falls back to its transient search.
 vhold vtune_hold 0 {vtune:.5f}
 rhold vtune_hold xpll.vtune 1k
