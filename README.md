@@ -125,9 +125,12 @@ each run's first and last files, and the loop and settle benches print their own
 | monitor | 3 main runs and 30 samples | about 1 | not printed | 30 |
 | bias, logic | 3 corners, 1 run | under 3 | not printed | 30, 10 |
 
-The loop bench's CPU time rose from 38 to 44 minutes a corner in the CI run of a89b7df to 72 to 81 here. This is
-the first whole run with the tuning monitor in the closed-loop deck, and how much of the rise the monitor causes and
-how much the machine's load was not separated. At ff_cold the loop's wall time passed half its time-out.
+The loop bench's CPU time rose from 38 to 44 minutes a corner in the CI run of a89b7df to 72 to 81 here, the first
+whole run with the tuning monitor in the closed-loop deck. Most of the rise came from the machine's load. In hand runs
+of the same closed-loop deck at tt, the monitor and its flops added a sixth to the CPU time, with the same time points
+and iterations, and the fit runs took a tenth more with the monitor's gate load and flops (doc/loop.md, run time
+with the tuning monitor). Alone, the bench takes about 16 minutes a corner. At ff_cold the loop's wall time passed
+half its time-out.
 
 ## Sign-off
 

@@ -474,3 +474,93 @@ processes instead of three. None was kept.
 
 The present bench no longer fits the bias start, the oscillator start (a 1.2 us run, the longest block fit) or the
 lock window (twelve short runs), since they act only before lock.
+
+### Run time with the tuning monitor
+
+Bench loop took 35.0 to 39.5 minutes a corner (38.3 to 44.1 ngspice CPU minutes) inside the whole CI run of a89b7df,
+and 64.0 to 69.0 minutes (72.1 to 80.9 CPU minutes) inside that of 5bb9d69, the first with the tuning monitor in
+`pll`. Most of that rise came from the machine's load. The monitor costs the closed loop about a sixth of its CPU
+time, in proportion to the equations it adds, and changes neither its time points nor its iterations.
+
+The closed-loop deck with the step (`loop.sp`) of bench loop at tt (`signoff sim signoff/nicfracn.toml loop --corner
+tt -j 2`, work tree before commit dca9254, schematics) was rerun by hand with `ngspice -b`, one thread a run, with
+`rusage all` after the transient. Two diagnostic copies were run beside it. In the first, the monitor is only its gate
+load on vtune and `ib`, as in the fit decks. The second also leaves out the two synchroniser flops on the monitor's
+outputs. Neither copy is a bench deck, because the closed loop keeps the whole cell. The deck as it stands and the
+first copy ran side by side. The second copy ran next, beside another run, with the machine at the same load
+average of about 5.5.
+
+| Closed-loop run at tt, 155 ns at 2.5 ps | Deck as it stands | Monitor as its gate load | No monitor and no flops |
+|---|---|---|---|
+| Circuit equations | 4060 | 3846 | 3554 |
+| Transient timepoints (rejected) | 62303 (0) | 62303 (0) | 62303 (0) |
+| Transient iterations | 197572 | 197491 | 197491 |
+| Matrix load time | 286.6 s | 260.3 s | 242.5 s |
+| Matrix factor and solve time | 97.5 s | 92.1 s | 83.6 s |
+| CPU time | 436.7 s | 399.0 s | 368.8 s |
+
+Every run steps at the largest step throughout, at about 3.2 iterations a time point, so the monitor forces no short
+step and slows no convergence. Each time point costs more in proportion to the equations: the cell adds 9 % to the
+run and the two flops about 8 % more. In the run as it stands both outputs stay at their rails. vtune ripples by
+143 mV peak to peak at the reference rate, which moves the high comparator's first stage (`high_first`) by 88 mV and
+the ladder taps by 15 to 20 mV, with no output edge. The divider edges of the deck as it stands and of the first copy
+differ by less than 1 ps over the run.
+
+One oscillator fit run (band 11 at 0.909 V, 52 ns at 5 ps, from the same bench run) was compared in the same way. The
+fit decks carry the monitor as its gate load, and until commit dca9254 they also carried the two flops.
+
+| Fit run at tt | Circuit equations | Transient timepoints | CPU time |
+|---|---|---|---|
+| Gate load and flops (before dca9254) | 3012 | 10408 | 53.3 s, and 61.2 s in a second run |
+| No monitor and no flops | 2695 | 10408 | 48.4 s, beside the first run |
+| Gate load without the flops (from dca9254) | 2720 | 10408 | 57.1 s, beside the second run |
+
+The gate load view already holds both bits low through 10 kohm, and nothing in a fit reads them, so the flops were
+taken out of the fit decks (`loaded_deck` in `benches/oscillator_fit.py`). That saves about 7 % of every fit run in
+benches loop, model and settle, and it moved no divider edge of the fit run by more than 10 fs.
+
+In the whole CI run of 5bb9d69 the same closed-loop deck also took 62303 time points, so its step control was the
+same as here, but each run of bench loop took three to six times its wall time here. During its first 35 minutes
+eight benches ran at once (loop at three corners, settle at three, model at two), each with up to two ngspice
+processes, so up to 16 processes shared the eight cores. Bench settle, whose decks gained only the monitor's gate load
+and the flops, rose from 19.3 to 20.8 CPU minutes a corner in the run of a89b7df to 28.9 to 34.3 in that of 5bb9d69.
+The load therefore raised the CPU time of the same work by about 1.4 to 1.8 times, and the monitor's sixth of the
+closed loop and tenth of the fits account for the rest of bench loop's rise.
+
+| Run of bench loop at tt | `signoff sim` alone, commit dca9254 | Whole CI run of 5bb9d69 |
+|---|---|---|
+| Band line round (two runs) | 66.3 and 65.8 s | 347.1 and 334.4 s |
+| Bracket round (two runs) | 57.2 and 67.8 s | 305.9 and 307.2 s |
+| Last fit round (three runs) and the alignment run | 53.5, 57.3 and 52.4 s, and 101.5 s | 318.9, 282.4 and 205.0 s, and 530.6 s |
+| Six rail-to-rail fit runs | 47.4 to 55.3 s each | 155.1 to 237.6 s each |
+| Pump fit and start run | 13.5 and 24.9 s | 34.6 and 75.5 s |
+| Closed-loop pair | 467.1 and 478.7 s | 1839.1 and 1896.5 s |
+| Bench | 15.80 min wall, 30.37 ngspice CPU minutes (22 runs) | 66.69 min wall, 76.72 ngspice CPU minutes (22 runs) |
+
+Bench loop on commit dca9254 (`signoff sim signoff/nicfracn.toml loop --corner CORNER -j 2`, schematics, run alone
+with other simulations holding the load average at 5 to 7) gave the figures of the CI run of 5bb9d69 within a
+hundredth of a point.
+
+| Figure | tt, dca9254 alone | tt, CI of 5bb9d69 | ff_cold, dca9254 alone | ff_cold, CI of 5bb9d69 |
+|---|---|---|---|---|
+| count_errors (rows lock, lock_tt) | 0 | 0 | 0 | 0 |
+| residual_pct (rows correction, correction_tt) | 81.62 % | 81.62 % | 77.15 % | 77.15 % |
+| agreement_pct (row agreement) | 3.18 % | 3.18 % | 2.47 % | 2.48 % |
+| power_mw (row power) | 10.005 | 10.005 | 11.127 | 11.127 |
+| fit_band, fit_vtune_v, lock_vtune_v | 11, 0.9344 V, 0.9486 V | 11, 0.934 V, 0.949 V | 16, 0.9572 V, 0.9696 V | 16, 0.957 V, 0.970 V |
+| ngspice_cpu_minutes, bench_wall_minutes | 30.37, 15.80 | 76.72, 66.69 | 28.77, 15.09 | 80.94, 69.01 |
+
+The bench alone takes about 16 minutes a corner, and the closed-loop pair half of that, so it cannot meet 15 minutes
+inside a whole CI run that puts two ngspice processes on every core. The cell must stay whole in the closed loop, and
+its sixth of the closed loop's CPU time is the share that remains of the monitor.
+
+The attempts are listed below. The hand runs use the decks of the bench runs named in the table, run outside signoff
+with `ngspice -b` on one thread.
+
+| Attempt | Run | Result |
+|---|---|---|
+| Monitor as its gate load in the closed loop (diagnostic only) | Closed-loop deck of bench loop at tt, work tree before commit dca9254 | 399.0 s CPU against 436.7 s, the same 62303 time points |
+| Neither the monitor nor its flops in the closed loop (diagnostic only) | The same deck | 368.8 s CPU |
+| Fit decks without the synchroniser flops, kept | Fit run in band 11 at 0.909 V of that bench run, then bench loop at tt and ff_cold on commit dca9254 | Fit run 57.1 s against 61.2 s. Bench 15.80 and 15.09 minutes wall, 30.37 and 28.77 CPU minutes, alone |
+| KLU instead of Sparse in the closed loop (diagnostic only) | Closed-loop deck of bench loop at tt, work tree before commit dca9254, with `.options klu` | 363.1 s CPU, 17 % less than Sparse, with the same time points and the divider edges within 7 fs |
+

@@ -45,10 +45,11 @@ at the loop's lock point (0.934 V) reads 36 fF.
 | tune_high | out | 1 while vtune is above 0.75 of the supply |
 
 In `spice/pll.spice` the cell sits on vtune with 10 fF of wire, and each output goes to a `pll` port with 30 fF of
-wire. Every deck that instantiates `pll` loads each output with the D input of a kit `sky130_fd_sc_hd__dfrtp_1`, the
-first flop of the logic's synchroniser. The oscillator fit decks and the settling run replace the cell by its gate
-load on vtune and `ib`, since nothing in those decks reads the two bits, and the transistor loop keeps the whole
-cell.
+wire. The transistor loop, the settling run and bench monitor load each output with the D input of a kit
+`sky130_fd_sc_hd__dfrtp_1`, the first flop of the logic's synchroniser. The oscillator fit decks and the settling run
+replace the cell by its gate load on vtune and `ib`, since nothing in those decks reads the two bits, and the
+transistor loop keeps the whole cell. That view holds both outputs low through 10 kohm, so the fit decks carry no
+flops (doc/loop.md, run time).
 
 ## Bench monitor
 
