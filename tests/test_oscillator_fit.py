@@ -285,6 +285,11 @@ def test_loaded_deck_places_the_counter_view_ahead_of_the_netlist():
     assert ".subckt freq_counter" not in full and include in full.splitlines()
     assert full.index(".subckt vtune_monitor") < full.index(include)
 
+    # Check that no synchroniser flop loads the monitor's bits, which the view holds low
+    for deck in (lines, full.splitlines()):
+        assert not any(line.startswith("xsync_") or "dfrtp" in line for line in deck)
+        assert "rtune_low tune_low vss 10k" in deck and "rtune_high tune_high vss 10k" in deck
+
 
 def test_counter_view_fails_without_a_counter_or_clock_gates():
     print("counter view: a netlist without freq_counter, or whose ps_out drives no gate, fails")

@@ -479,8 +479,9 @@ lock window (twelve short runs), since they act only before lock.
 
 Bench loop took 35.0 to 39.5 minutes a corner (38.3 to 44.1 ngspice CPU minutes) inside the whole CI run of a89b7df,
 and 64.0 to 69.0 minutes (72.1 to 80.9 CPU minutes) inside that of 5bb9d69, the first with the tuning monitor in
-`pll`. Most of that rise came from the machine's load. The monitor costs the closed loop about a sixth of its CPU
-time, in proportion to the equations it adds, and changes neither its time points nor its iterations.
+`pll`. Most of that rise came from the machine's load. The monitor and the flops on its outputs cost the closed
+loop about a sixth of its CPU time, in proportion to the equations they add, and change neither its time points nor
+its iterations.
 
 The closed-loop deck with the step (`loop.sp`) of bench loop at tt (`signoff sim signoff/nicfracn.toml loop --corner
 tt -j 2`, work tree before commit dca9254, schematics) was rerun by hand with `ngspice -b`, one thread a run, with
@@ -524,10 +525,10 @@ same as here, but each run of bench loop took three to six times its wall time h
 eight benches ran at once (loop at three corners, settle at three, model at two), each with up to two ngspice
 processes, so up to 16 processes shared the eight cores. Bench settle, whose decks gained only the monitor's gate load
 and the flops, rose from 19.3 to 20.8 CPU minutes a corner in the run of a89b7df to 28.9 to 34.3 in that of 5bb9d69.
-The load therefore raised the CPU time of the same work by about 1.4 to 1.8 times, and the monitor's sixth of the
+The load therefore raised the CPU time of nearly the same work by about 1.4 to 1.8 times, and the monitor's sixth of the
 closed loop and tenth of the fits account for the rest of bench loop's rise.
 
-| Run of bench loop at tt | `signoff sim` alone, commit dca9254 | Whole CI run of 5bb9d69 |
+| Run of bench loop at tt | `signoff sim` alone, commit dca9254 (fits without the flops) | Whole CI run of 5bb9d69 |
 |---|---|---|
 | Band line round (two runs) | 66.3 and 65.8 s | 347.1 and 334.4 s |
 | Bracket round (two runs) | 57.2 and 67.8 s | 305.9 and 307.2 s |
@@ -550,9 +551,12 @@ hundredth of a point.
 | fit_band, fit_vtune_v, lock_vtune_v | 11, 0.9344 V, 0.9486 V | 11, 0.934 V, 0.949 V | 16, 0.9572 V, 0.9696 V | 16, 0.957 V, 0.970 V |
 | ngspice_cpu_minutes, bench_wall_minutes | 30.37, 15.80 | 76.72, 66.69 | 28.77, 15.09 | 80.94, 69.01 |
 
-The bench alone takes about 16 minutes a corner, and the closed-loop pair half of that, so it cannot meet 15 minutes
-inside a whole CI run that puts two ngspice processes on every core. The cell must stay whole in the closed loop, and
-its sixth of the closed loop's CPU time is the share that remains of the monitor.
+The loop decks (the alignment run, the start run and the closed-loop pair) now use KLU, which cut the closed loop's
+CPU time by a fifth at tt and ff_cold with the same time points. The failure of KLU recorded above was met on an
+earlier deck, and the present one ran clean at all three corners. The bench alone takes 13 to 16 minutes a corner,
+and the closed-loop pair about half of that, so it cannot meet 15 minutes inside a whole CI run that puts two ngspice
+processes on every core. The cell must stay whole in the closed loop, and a sixth of the closed loop's CPU time is
+the share that remains of the monitor and its flops.
 
 The attempts are listed below. The hand runs use the decks of the bench runs named in the table, run outside signoff
 with `ngspice -b` on one thread.
@@ -562,5 +566,8 @@ with `ngspice -b` on one thread.
 | Monitor as its gate load in the closed loop (diagnostic only) | Closed-loop deck of bench loop at tt, work tree before commit dca9254 | 399.0 s CPU against 436.7 s, the same 62303 time points |
 | Neither the monitor nor its flops in the closed loop (diagnostic only) | The same deck | 368.8 s CPU |
 | Fit decks without the synchroniser flops, kept | Fit run in band 11 at 0.909 V of that bench run, then bench loop at tt and ff_cold on commit dca9254 | Fit run 57.1 s against 61.2 s. Bench 15.80 and 15.09 minutes wall, 30.37 and 28.77 CPU minutes, alone |
-| KLU instead of Sparse in the closed loop (diagnostic only) | Closed-loop deck of bench loop at tt, work tree before commit dca9254, with `.options klu` | 363.1 s CPU, 17 % less than Sparse, with the same time points and the divider edges within 7 fs |
+| KLU instead of Sparse in the closed loop, by hand | Closed-loop deck of bench loop at tt, work tree before commit dca9254, with `.options klu` | 363.1 s CPU against 436.7 s on Sparse in an earlier pair of runs, the same time points, divider edges within 7 fs |
+| The same at ff_cold, side by side with Sparse | Closed-loop deck of bench loop at ff_cold, commit dca9254 | 367.3 s CPU against 452.1 s, 62452 time points and 207322 iterations in both, divider edges within 12 fs |
+| Every loop deck on KLU, kept | Bench loop at tt on commit 0c4cc1c, alone | Closed-loop pair 332.1 and 339.3 s, alignment run 64.0 s. Bench 12.77 minutes wall, 24.90 CPU minutes (22 runs), with count_errors 0, residual_pct 81.62 %, agreement_pct 3.18 % and power_mw 10.005 as on Sparse, and lock_vtune_v 0.9488 V against 0.9486 V |
+| The same | Bench loop at ss_hot on commit 0c4cc1c, alone | Closed-loop pair 366.8 and 358.8 s. Bench 13.10 minutes wall, 25.30 CPU minutes (22 runs), with count_errors 0, residual_pct 83.98 %, agreement_pct 3.08 % and power_mw 9.247 as in the CI run of 5bb9d69 |
 
