@@ -553,7 +553,8 @@ hundredth of a point.
 
 The loop decks (the alignment run, the start run and the closed-loop pair) now use KLU, which cut the closed loop's
 CPU time by a fifth at tt and ff_cold with the same time points. The failure of KLU recorded above was met on an
-earlier deck, and the present one ran clean at all three corners. The bench alone takes 13 to 16 minutes a corner,
+earlier deck. The present one ran clean on KLU in bench loop at tt and ss_hot and in the hand run of the
+closed-loop deck at ff_cold. The bench alone takes 13 to 16 minutes a corner,
 and the closed-loop pair about half of that, so it cannot meet 15 minutes inside a whole CI run that puts two ngspice
 processes on every core. The cell must stay whole in the closed loop, and a sixth of the closed loop's CPU time is
 the share that remains of the monitor and its flops.
