@@ -129,9 +129,8 @@ The loop bench's CPU time rose from 38 to 44 minutes a corner in the CI run of a
 whole run with the tuning monitor in the closed-loop deck. Most of the rise came from the machine's load. In hand runs
 of the same closed-loop deck at tt, the monitor and its flops added a sixth to the CPU time, with the same time points
 and iterations, and the fit runs took a tenth more with the monitor's gate load and flops (doc/loop.md, run time
-with the tuning monitor). Alone, the bench took 15 to 16 minutes a corner on Sparse and about 13 on KLU, which the loop
-decks now use. At ff_cold the loop's wall time passed
-half its time-out.
+with the tuning monitor). Alone, the bench took 15 to 16 minutes a corner on Sparse and about 13 on KLU, which the
+loop decks now use. At ff_cold the loop's wall time passed half its time-out.
 
 ## Sign-off
 
