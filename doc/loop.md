@@ -553,8 +553,7 @@ hundredth of a point.
 
 The loop decks (the alignment run, the start run and the closed-loop pair) now use KLU, which cut the closed loop's
 CPU time by a fifth at tt and ff_cold with the same time points. The failure of KLU recorded above was met on an
-earlier deck. The present one ran clean on KLU in bench loop at tt and ss_hot and in the hand run of the
-closed-loop deck at ff_cold. The bench alone takes 13 to 16 minutes a corner,
+earlier deck. The present one ran clean on KLU in bench loop at every corner. The bench alone takes 13 to 16 minutes a corner,
 and the closed-loop pair about half of that, so it cannot meet 15 minutes inside a whole CI run that puts two ngspice
 processes on every core. The cell must stay whole in the closed loop, and a sixth of the closed loop's CPU time is
 the share that remains of the monitor and its flops.
@@ -570,5 +569,6 @@ with `ngspice -b` on one thread.
 | KLU instead of Sparse in the closed loop, by hand | Closed-loop deck of bench loop at tt, work tree before commit dca9254, with `.options klu` | 363.1 s CPU against 436.7 s on Sparse in an earlier pair of runs, the same time points, divider edges within 7 fs |
 | The same at ff_cold, side by side with Sparse | Closed-loop deck of bench loop at ff_cold, commit dca9254 | 367.3 s CPU against 452.1 s, 62452 time points and 207322 iterations in both, divider edges within 12 fs |
 | Every loop deck on KLU, kept | Bench loop at tt on commit 0c4cc1c, alone | Closed-loop pair 332.1 and 339.3 s, alignment run 64.0 s. Bench 12.77 minutes wall, 24.90 CPU minutes (22 runs), with count_errors 0, residual_pct 81.62 %, agreement_pct 3.18 % and power_mw 10.005 as on Sparse, and lock_vtune_v 0.9488 V against 0.9486 V |
+| The same | Bench loop at ff_cold on commit f5ac313, alone | Closed-loop pair 362.7 and 348.5 s. Bench 13.49 minutes wall, 25.82 CPU minutes (22 runs), with count_errors 0, residual_pct 77.14 % (77.15 % on Sparse), agreement_pct 2.47 % and power_mw 11.127 |
 | The same | Bench loop at ss_hot on commit 0c4cc1c, alone | Closed-loop pair 366.8 and 358.8 s. Bench 13.10 minutes wall, 25.30 CPU minutes (22 runs), with count_errors 0, residual_pct 83.98 %, agreement_pct 3.08 % and power_mw 9.247 as in the CI run of 5bb9d69 |
 
