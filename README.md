@@ -2,11 +2,16 @@
 
 nicfracn is a fractional-N PLL clock generator for a system-on-chip in SKY130. It takes a 100 MHz reference and gives
 2.34 to 2.46 GHz from one 1.8 V supply (1.71 to 1.89 V, -40 to 125 C). An LC oscillator with a 5-bit capacitor bank
-is divided by a 16-to-31 pulse-swallow chain whose TSPC 4/5 prescaler will be the drawn block. A MASH 1-1-1
+is divided by a 16-to-31 pulse-swallow chain whose TSPC 4/5 prescaler is the drawn block. A MASH 1-1-1
 modulator sets the ratio each reference cycle, and a transistor flop retimes the divider output to the oscillator
 before the phase detector. The design's own feature is a prediction of the spurs that the oscillator makes by
-coupling onto the divider output, from the capacitance extracted from the drawn prescaler. Until the prescaler is
-drawn, that coupling is the wire estimate `c_couple_vco_div` in `spice/pll.spice`.
+coupling onto the divider output, from the capacitance extracted from the drawn prescaler.
+
+![Prescaler layout](doc/prescaler_layout.png)
+
+The prescaler is drawn by the Magic script `layout/prescaler.tcl` with the kit's device generators (doc/layout.md).
+Every bench of the PLL simulates its capacitance-only extraction, and every other block as its schematic with wire
+estimates. Bench model reads the coupling from ck to ps_out out of that extraction (doc/model.md, Coupling).
 
 ```
  ref_in -> refbuf ---------------------> pfd + lock_window -> charge_pump -> loop_filter -> vtune
@@ -143,29 +148,33 @@ clean run ends SIGNOFF OPEN.
 
 | Command | What it does |
 |---|---|
-| `make test` | Everything CI runs: netlists, modulator libraries, unit tests, then `signoff run signoff/nicfracn.toml`, and prints the pending list |
+| `make test` | Everything CI runs: netlists, modulator libraries, the prescaler layout, unit tests, then `signoff run` on `signoff/nicfracn.toml` and `signoff/prescaler.toml`, and prints the pending list |
+| `make layout` | Draws the prescaler with Magic into `build/layout/` (GDS and .mag, never committed) |
 | `make sim` | The transistor loop at typical: fits the oscillator, aligns the reference, runs three cycles in lock, a 300 ps reference step and ten more cycles |
 | `make loop-behavioural` | The same bench on behavioural blocks, for loop development |
 | `make model` | Builds the real-number model with its testbench (Verilator) |
 | `make crossings` | The vco, bias, monitor, pump and model benches at the four corner crossings, outside CI (doc/crossings.md) |
-| `signoff sim signoff/nicfracn.toml BENCH --corner tt` | One bench (vco, bias, pump, monitor, loop, model, settle or logic) at one corner |
+| `signoff sim signoff/nicfracn.toml BENCH --corner tt` | One bench (vco, bias, pump, monitor, loop, model, noise, settle or logic) at one corner |
+| `signoff sim signoff/prescaler.toml prescaler --corner ss_hot` | The prescaler's speed bench on its extracted layout |
+| `signoff extract signoff/prescaler.toml prescaler` | Writes the prescaler's extracted netlist to `build/extracted/` |
 
 Both `make test` and `make sim` build what they need from source. `.ci/run` installs the packages that they use on a
 fresh machine and calls `make test`. The EDA tools (ngspice 45 with vlnggen, xschem, Verilator, Icarus Verilog) and
-the kit under `$PDK_ROOT` come with the build machine.
+the kit under `$PDK_ROOT` come with the build machine, and so do Magic, netgen and KLayout for the layout.
 
 ## Layout of the project
 
 | Folder | Content |
 |---|---|
 | `cells/` | Leaf cells as xschem schematics, with the reason for each size beside the device |
+| `layout/` | The prescaler's Magic script |
 | `spice/` | Hand-written levels above the cells (`vco`, `divider`, `pll`), the coil's pi model and the modulator's co-simulation wrapper |
 | `rtl/` | The logic: sequencer, band search, lock detector, registers, divider domain with the MASH 1-1-1 modulator, and the d_cosim wrapper |
 | `model/` | The real-number model, one module a block, and its testbench |
-| `benches/` | Command benches (`vco`, `bias`, `pump`, `monitor`, `loop`, `model`, `settle`, `logic`), the shared oscillator and block fits, their measurements, and the behavioural loop blocks |
-| `scripts/` | Modulator library build, the seed search, the generator of `cells/freq_counter.sch`, the crossings run, the varactor's step deck and its gate-to-well voltage check, the bank's admittance deck, and the writer of bench logic's parameters from bench model's fit at tt |
+| `benches/` | Command benches (`vco`, `bias`, `pump`, `monitor`, `loop`, `model`, `noise`, `settle`, `logic`, `prescaler`), the shared oscillator and block fits, their measurements, and the behavioural loop blocks |
+| `scripts/` | Modulator library build, the seed search, the generator of `cells/freq_counter.sch`, the crossings run, the varactor's step deck and its gate-to-well voltage check, the bank's admittance deck, the writer of bench logic's parameters from bench model's fit at tt, and the generators of the layout and phase-noise pictures |
 | `tests/` | Unit tests of the measurements and the modulator, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | Configuration, locked limits and the pending list |
+| `signoff/` | The two configurations (`nicfracn` of kind models for the PLL, `prescaler` of kind analog for the drawn block), their locked limits and the pending list |
 | `doc/` | Block notes, design failures and the design review table |
 
 ## Documents
@@ -174,6 +183,8 @@ the kit under `$PDK_ROOT` come with the build machine.
 |---|---|
 | `doc/vco.md` | Oscillator, coil and bank |
 | `doc/divider.md` | Prescaler, counters and retimer |
+| `doc/layout.md` | Prescaler layout, its extraction and its checks |
+| `doc/prescaler.md` | Prescaler speed bench on the extracted layout |
 | `doc/pump.md` | Phase detector, charge pump, amplifier and loop filter |
 | `doc/bias.md` | Bias reference and output buffer |
 | `doc/modulator.md` | Modulator and its co-simulation |
@@ -183,6 +194,7 @@ the kit under `$PDK_ROOT` come with the build machine.
 | `doc/model.md` | Real-number model, its parameters file and bench model |
 | `doc/loop.md` | Transistor loop bench: fits, preset start, step response and figures |
 | `doc/settle.md` | Settling run with a behavioural oscillator and divider |
+| `doc/noise.md` | Random jitter estimate and phase noise by source |
 | `doc/crossings.md` | Benches at the corner crossings |
 | `doc/design_failures.rst` | Each design failure met, with its cause and fix |
 | `doc/design_review.rst` | Review findings, their fixes and the test or run that covers each |
