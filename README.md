@@ -39,51 +39,53 @@ and is fitted to block simulations at each corner. Everything not built or not m
 
 ## Results
 
-The figures below come from one CI run (`.ci/run` in a fresh clone with an empty HOME, which ends in
-`signoff run signoff/nicfracn.toml`) of the commit "Bench logic: parameters from bench model's fit at tt with the
-monitor's gates in the filter fit, and the logic notes' figures from a run on them" (5bb9d69). The commits after it
-change docs, the pending list's text, and test and measurement code whose output was checked to be unchanged
-(bench logic's cases print the same lines, and the unit tests pass). The analog figures come from the schematic
-netlists of the leaf cells, since no layout exists yet, and the rows of bench model and bench logic from the
-real-number model fitted to those schematics. Rows marked "own" are the project's own rows in
-`signoff/nicfracn.toml`. The bench column names the bench, and each value column its corner.
+The figures below come from one CI run (`.ci/run` in a fresh clone with an empty HOME, which ends in `signoff run`
+on both configurations) of the commit "README: the drawn prescaler, its configuration, layout and noise commands and
+documents" (7fa4435). The netlist column gives each bench's netlist: the prescaler is its capacitance-only extraction from the drawn
+layout in every bench that simulates it, and every other block is its schematic with wire estimates. The rows of bench model and
+bench logic come from the real-number model fitted to those netlists, and jitter is an estimate from `.noise` and
+the oscillator's impulse sensitivity. Rows marked "own" are the project's own rows in `signoff/nicfracn.toml`. The
+bench column names the bench, and each value column its corner.
 
-| Row | Limit | tt | ss_hot | ff_cold | Bench | Status |
-|---|---|---|---|---|---|---|
-| Least band overlap (band_overlap) | at least 20 % | 63.56 % | 53.97 % | 70.51 % | vco | met |
-| Lowest frequency in the window (band_low) | at most 2.34 GHz | 2.197 GHz | 2.095 GHz | 2.276 GHz | vco | met |
-| Highest frequency in the window (band_high) | at least 2.46 GHz | 2.625 GHz | 2.549 GHz | 2.683 GHz | vco | met |
-| Coil Q at 2.4 GHz (coil_q) | 10.5 to 11.5 at tt | 11.01 | | | vco | met |
-| Wrong divider periods at ratios 16 and 31, top band (divider_top) | 0 | 0 | 0 | 0 | vco | met |
-| freq_counter count against the exact count (counter_errors, own) | 0 | 0 | 0 | 0 | vco | met |
-| Loaded gain, largest over least from 0.3 to 0.7 of the supply (kvco_ratio, own) | at most 2 | 1.106 | 1.206 | 1.226 | vco | met |
-| Largest \|Vgs\|, \|Vgd\|, \|Vds\| of a 1.8 V device of core, bank and varactor (vco_mos_*, own) | at most 1.95 V | 1.827 V | 1.726 V | 1.917 V | vco | met |
-| Largest voltage across a varactor (vco_varactor_voltage, own) | at most 2.0 V | 1.402 V | 1.335 V | 1.448 V | vco | met |
-| Search window's count after a band change less the settled count (band_change, own) | at most 1 | 0.018 | 0.005 | 0.022 | vco | met |
-| Bank plate settling after a band change (bank_settle, own) | at most 12 ns | 3.88 ns | 6.28 ns | 2.71 ns | vco | met |
-| Bias start, slower of ramp and enable (bias_start) | at most 2 us | 0.81 us | 0.80 us | 0.81 us | bias | met |
-| Reference spur (ref_spur) | at most -45 dBc | -65.9 dBc | -69.3 dBc | -61.5 dBc | pump | met |
-| Static phase error, worst of five levels and 10 mismatch samples (static_phase_error) | at most 50 ps | 34.3 ps | 40.8 ps | 34.4 ps | pump | met |
-| Tuning monitor's low threshold from a quarter of the supply, worst of 10 mismatch samples (monitor_low_edge, own) | at most 2 % of the supply | 1.24 % | 1.27 % | 1.25 % | monitor | met |
-| Tuning monitor's high threshold from three quarters of the supply, as above (monitor_high_edge, own) | at most 2 % | 1.06 % | 1.11 % | 1.03 % | monitor | met |
-| Least hysteresis of the two comparators (monitor_hysteresis, own) | at least 5 mV | 16.3 mV | 15.9 mV | 17.0 mV | monitor | met |
-| Extra output edges on slow ramps across the edges (monitor_edges, own) | 0 | 0 | 0 | 0 | monitor | met |
-| Slowest monitor bit for a 50 mV step (monitor_delay, own) | at most 300 ns | 116 ns | 128 ns | 96 ns | monitor | met |
-| Monitor output level error (monitor_levels, own) | at most 0.1 V | 0 V | 0 V | 0 V | monitor | met |
-| Monitor power (monitor_power, own) | at most 50 uW | 18.4 uW | 16.0 uW | 22.9 uW | monitor | met |
-| Wrong counts in the transistor loop (lock_tt, lock) | 0 | 0 | 0 | 0 | loop | met |
-| Phase step left after ten cycles (correction_tt, correction) | 0 to 95 % | 81.62 % | 83.98 % | 77.15 % | loop | met |
-| Model as fitted against transistors on the same step (agreement) | at most 20 % | 3.18 % | 3.08 % | 2.48 % | loop | met |
-| Power of the analog blocks in the loop (power) | at most 90 mW at tt | 10.01 mW | | | loop | met |
-| Frequency error of the settling run (settle) | at most 1 ppm | 0.810 ppm | 0.821 ppm | 0.352 ppm | settle | met |
-| Dummy node less cp over the held periods, mean (dummy_offset, own) | within 5 mV | -0.44 mV | 0.08 mV | -1.68 mV | settle | met |
-| Lock from reset, worst of N = 24.46 and 23.40 to 24.60 (lock_time) | at most 40 us | 31.70 us (24.25) | 35.06 us (23.90) | 28.90 us (24.05) | model | met |
-| Frequency error in lock, averaged over a modulator period, largest after lock first asserts, same ratios (lock_frequency, own) | at most 100 ppm | 20.1 ppm (24.25) | 26.8 ppm (24.05) | 4.7 ppm (24.50) | model | met |
-| Phase margin, least over the same ratios (phase_margin) | at least 55 deg | 65.17 deg (24.55) | 62.84 deg (24.50) | 65.57 deg (24.55) | model | met |
-| Closed-loop bandwidth (loop_bandwidth) | 0.8 to 1.25 MHz at tt | 1.023 MHz | | | model | met |
-| Largest fractional spur with the extracted coupling (frac_spur) | at most -40 dBc | | | | model | pending: no layout; -58.75 / -59.85 / -56.93 dBc on the wire estimate |
-| Failed cases of the logic bench around the model (logic_bench) | 0 | 0 of 32 | | | logic | met |
-| Unknown outputs after reset in Icarus (logic_reset) | 0 | 0 | | | logic | met |
+| Row | Limit | tt | ss_hot | ff_cold | Bench | Netlist | Status |
+|---|---|---|---|---|---|---|---|
+| Least band overlap (band_overlap) | at least 20 % | 63.56 % | 53.97 % | 70.51 % | vco | schematic, extracted prescaler | met |
+| Lowest frequency in the window (band_low) | at most 2.34 GHz | 2.197 GHz | 2.095 GHz | 2.276 GHz | vco | schematic, extracted prescaler | met |
+| Highest frequency in the window (band_high) | at least 2.46 GHz | 2.625 GHz | 2.549 GHz | 2.683 GHz | vco | schematic, extracted prescaler | met |
+| Coil Q at 2.4 GHz (coil_q) | 10.5 to 11.5 at tt | 11.01 | | | vco | schematic, extracted prescaler | met |
+| Wrong divider periods at ratios 16 and 31, top band (divider_top) | 0 | 0 | 0 | 0 | vco | schematic, extracted prescaler | met |
+| freq_counter count against the exact count (counter_errors, own) | 0 | 0 | 0 | 0 | vco | schematic, extracted prescaler | met |
+| Loaded gain, largest over least from 0.3 to 0.7 of the supply (kvco_ratio, own) | at most 2 | 1.110 | 1.206 | 1.214 | vco | schematic, extracted prescaler | met |
+| Largest \|Vgs\|, \|Vgd\|, \|Vds\| of a 1.8 V device of core, bank and varactor (vco_mos_*, own) | at most 1.95 V | 1.827 V | 1.726 V | 1.917 V | vco | schematic, extracted prescaler | met |
+| Largest voltage across a varactor (vco_varactor_voltage, own) | at most 2.0 V | 1.402 V | 1.335 V | 1.448 V | vco | schematic, extracted prescaler | met |
+| Search window's count after a band change less the settled count (band_change, own) | at most 1 | 0.018 | 0.005 | 0.022 | vco | schematic, extracted prescaler | met |
+| Bank plate settling after a band change (bank_settle, own) | at most 12 ns | 3.88 ns | 6.28 ns | 2.71 ns | vco | schematic, extracted prescaler | met |
+| Bias start, slower of ramp and enable (bias_start) | at most 2 us | 0.81 us | 0.80 us | 0.81 us | bias | schematic | met |
+| Reference spur (ref_spur) | at most -45 dBc | -65.9 dBc | -69.3 dBc | -61.5 dBc | pump | schematic | met |
+| Static phase error, worst of five levels and 10 mismatch samples (static_phase_error) | at most 50 ps | 34.3 ps | 40.8 ps | 34.4 ps | pump | schematic | met |
+| Tuning monitor's low threshold from a quarter of the supply, worst of 10 mismatch samples (monitor_low_edge, own) | at most 2 % of the supply | 1.24 % | 1.27 % | 1.25 % | monitor | schematic | met |
+| Tuning monitor's high threshold from three quarters of the supply, as above (monitor_high_edge, own) | at most 2 % | 1.06 % | 1.11 % | 1.03 % | monitor | schematic | met |
+| Least hysteresis of the two comparators (monitor_hysteresis, own) | at least 5 mV | 16.3 mV | 15.9 mV | 17.0 mV | monitor | schematic | met |
+| Extra output edges on slow ramps across the edges (monitor_edges, own) | 0 | 0 | 0 | 0 | monitor | schematic | met |
+| Slowest monitor bit for a 50 mV step (monitor_delay, own) | at most 300 ns | 116 ns | 128 ns | 96 ns | monitor | schematic | met |
+| Monitor output level error (monitor_levels, own) | at most 0.1 V | 0 V | 0 V | 0 V | monitor | schematic | met |
+| Monitor power (monitor_power, own) | at most 50 uW | 18.4 uW | 16.0 uW | 22.9 uW | monitor | schematic | met |
+| Wrong counts in the transistor loop (lock_tt, lock) | 0 | 0 | 0 | 0 | loop | schematic, extracted prescaler | met |
+| Phase step left after ten cycles (correction_tt, correction) | 0 to 95 % | 81.62 % | 83.98 % | 77.14 % | loop | schematic, extracted prescaler | met |
+| Model as fitted against transistors on the same step (agreement) | at most 20 % | 2.85 % | 2.99 % | 2.66 % | loop | schematic, extracted prescaler | met |
+| Power of the analog blocks in the loop (power) | at most 90 mW at tt | 10.21 mW | | | loop | schematic, extracted prescaler | met |
+| Frequency error of the settling run (settle) | at most 1 ppm | 0.508 ppm | 0.821 ppm | 0.474 ppm | settle | schematic, extracted prescaler in the fit | met |
+| Dummy node less cp over the held periods, mean (dummy_offset, own) | within 5 mV | -0.43 mV | 0.08 mV | -1.68 mV | settle | schematic, extracted prescaler in the fit | met |
+| Lock from reset, worst of N = 24.46 and 23.40 to 24.60 (lock_time) | at most 40 us | 31.73 us (24.25) | 35.08 us (23.90) | 28.89 us (24.05) | model | model of schematic, extracted prescaler | met |
+| Frequency error in lock, averaged over a modulator period, largest after lock first asserts, same ratios (lock_frequency, own) | at most 100 ppm | 20.4 ppm (24.25) | 27.0 ppm (24.05) | 4.7 ppm (24.05) | model | model of schematic, extracted prescaler | met |
+| Phase margin, least over the same ratios (phase_margin) | at least 55 deg | 65.35 deg (24.55) | 62.85 deg (24.50) | 65.64 deg (24.55) | model | model of schematic, extracted prescaler | met |
+| Closed-loop bandwidth (loop_bandwidth) | 0.8 to 1.25 MHz at tt | 1.011 MHz | | | model | model of schematic, extracted prescaler | met |
+| Largest fractional spur with the extracted coupling (frac_spur) | at most -40 dBc | -58.83 dBc | -59.83 dBc | -56.82 dBc | model | model, coupling from the extracted prescaler | met |
+| Random jitter, 10 kHz to 50 MHz, estimate (jitter) | at most 1.5 ps at tt | 15.76 ps | | | noise | estimate, schematic, extracted prescaler | pending |
+| Random jitter, stretch (jitter_stretch) | at most 1.2 ps at tt | 15.76 ps | | | noise | as above | missed, stretch |
+| Failed cases of the logic bench around the model (logic_bench) | 0 | 0 of 32 | | | logic | model at tt | met |
+| Unknown outputs after reset in Icarus (logic_reset) | 0 | 0 | | | logic | RTL | met |
+| Prescaler speed, both moduli from every start state (prescaler_speed, configuration prescaler) | at least 2.583 GHz | 3.925 GHz | 3.050 GHz | 4.875 GHz | prescaler | extracted layout | met |
 
 The ratio in brackets is the one at which the worst lock time, the largest frequency error in lock or the least
 margin falls. Bench model runs the model from reset at 26 ratios (M = 20 for the steps of 0.05, 23/50 for 24.46).
@@ -107,40 +109,52 @@ tt, band 5 at ss_hot and band 16 at ff_cold.
 Agreement is judged on the model exactly as its block fits give it. The fits read the oscillator after its varactor
 bias has settled and remove the trapezoidal rule's frequency error at the run's steps (about 490 ppm at 5 ps), and
 the filter's fit carries the tuning monitor's gates on vtune. The model moved until it locks where the transistors
-do is printed beside it as a diagnostic (3.31, 3.40 and 2.33 %). frac_spur is defined on the extracted coupling, so
-bench model prints its figure on the wire estimate under another name (frac_spur_wire_estimate_dbc), with the spur at
-10 and 100 times the coupling and the fixed-instant form beside it (doc/model.md). jitter and the flow's rows are not
-built yet.
+do is printed beside it as a diagnostic (2.22, 3.32 and 2.80 %).
+
+The drawn prescaler (293.9 um2) has no DRC error in the kit's KLayout deck or in Magic's full rules and matches its
+schematic in LVS. Its extraction holds no capacitor straight from ck to ps_out, because the two nets never run side
+by side. Bench model therefore reduces the cell's whole capacitor network to those two nets with the cell's own nets
+floating, which bounds the passive coupling from above (0.066 fF, against 40 fF on the divider output node), and
+prints each direction of the coupling on its own at 1, 10 and 100 times that Cc, with the fixed-instant form beside
+it as a bound. The largest fractional line is the modulator's own at 4 MHz. The reverse path, an upper bound
+through an ideal tank, reads -93.3 dBc at tt at 1 times Cc and -53.0 dBc at 100 times (doc/model.md).
+
+The jitter estimate misses its row by a factor of ten. Almost all of it is the bias cell's current noise on its
+ib_vco branch, mostly flicker, which the oscillator's tail mirror multiplies by 140 and the tail gate's filter
+passes up to 8 MHz (doc/noise.md). The flow's rows are not built yet.
 
 ## Run time
 
-CI took 118 minutes on eight cores, over the 45 minutes aimed at (ci_runtime in the pending list). signoff's spec
-group took 84.8 minutes against 30, and its faults group 32.0, which caught all four planted faults: bias_startup_gate (bias_start 8 us), logic_search_ratio (26 of 32 logic cases failed), logic_loss_toggle (6 of the 12 new logic cases failed, and no older one) and loop_filter_c2_units (phase margin 36.18, 31.30 and 39.36 deg at tt, ss_hot and ff_cold).
-signoff runs eight benches at once, and the loop's fits and closed-loop pair each use two ngspice processes, so a
-bench inside the run takes two to three times as long as alone. The wall minutes below are taken from the times of
+CI took 65 minutes on eight cores, over the 45 minutes aimed at (ci_runtime in the pending list). In
+`signoff run signoff/nicfracn.toml` the spec group took 42.4 minutes against 30, and the faults group 16.0, which
+caught all four planted faults: bias_startup_gate (bias_start 8 us), logic_search_ratio (26 of 32 logic cases
+failed), logic_loss_toggle (6 cases failed) and loop_filter_c2_units (phase margin 36.49, 31.30 and 39.52 deg at tt,
+ss_hot and ff_cold). `signoff run signoff/prescaler.toml` took about 6 minutes and ended SIGNOFF PASS, with drc, lvs
+and prescaler_speed passing at every corner and its fault (layout_y1_track, y1 drawn on the q1b track) caught by lvs. The wall minutes below are taken from the times of
 each run's first and last files, and the loop and settle benches print their own ngspice CPU time.
 
 | Bench | Runs | Wall minutes a run inside CI | ngspice CPU minutes a run | `minutes` |
 |---|---|---|---|---|
-| loop | 3 corners | 64.0 to 69.0 | 72.1 to 80.9 | 135 |
-| settle | 3 corners | 36.8 to 46.4 | 28.9 to 34.3 | 60 |
-| model | 3 corners | 33.6 to 35.6 | not printed | 90 |
-| vco | 3 corners | 9 to 14 | not printed | 45 |
-| pump | 3 main runs and 30 samples | 11 to 12 a main run, 1 to 4.5 a sample | not printed | 40 |
-| monitor | 3 main runs and 30 samples | about 1 | not printed | 30 |
-| bias, logic | 3 corners, 1 run | under 3 | not printed | 30, 10 |
+| loop | 3 corners | 24.3 to 25.4 | 27.6 to 29.2 | 135 |
+| settle | 3 corners | 21.8 to 23.9 | 15.9 to 16.8 | 60 |
+| model | 3 corners | 13.7 to 16.2 | not printed | 90 |
+| vco | 3 corners | 7.0 to 10.9 | not printed | 45 |
+| noise | tt | 7.8 | not printed | 50 |
+| pump | 3 main runs and 30 samples | 5.4 to 5.7 a main run, 1.4 to 2.3 a sample | not printed | 40 |
+| monitor | 3 main runs and 30 samples | under 1 | not printed | 30 |
+| bias, logic | 3 corners, 1 run | under 1 | not printed | 30, 10 |
+| prescaler | 3 corners | 2.8 to 5.5 | not printed | 30 |
 
-The loop bench's CPU time rose from 38 to 44 minutes a corner in the CI run of a89b7df to 72 to 81 here, the first
-whole run with the tuning monitor in the closed-loop deck. Most of the rise came from the machine's load. In hand runs
-of the same closed-loop deck at tt, the monitor and its flops added a sixth to the CPU time, with the same time points
-and iterations, and the fit runs took a tenth more with the monitor's gate load and flops (doc/loop.md, run time
-with the tuning monitor). Alone, the bench took 15 to 16 minutes a corner on Sparse and about 13 on KLU, which the
-loop decks now use. At ff_cold the loop's wall time passed half its time-out.
+The loop bench took 64 to 69 minutes a corner in the CI run before this one (5bb9d69), with 72 to 81 CPU minutes.
+Its decks now run on KLU and its fit decks no longer carry the tuning monitor's synchroniser flops, which took its
+CPU time alone from 30.4 to 24.9 minutes at tt. Inside this CI run it took about twice its 12.8 to 13.5 minutes
+alone (doc/loop.md, run time with the tuning monitor). How much of the rest of the fall comes from a lighter load on
+the cores was not measured. It is still over its 15 minutes (loop_runtime).
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool installed on the build machines. It judges what the project builds
-against the locked limits in `signoff/nicfracn.limits.toml`, which is a copy of the specification's figures and is
+against the locked limits in `signoff/nicfracn.limits.toml` and `signoff/prescaler.limits.toml`, which are copies of the specification's figures and are
 never edited. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, a
 clean run ends SIGNOFF OPEN.
 

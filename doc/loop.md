@@ -572,3 +572,7 @@ with `ngspice -b` on one thread.
 | The same | Bench loop at ff_cold on commit f5ac313, alone | Closed-loop pair 362.7 and 348.5 s. Bench 13.49 minutes wall, 25.82 CPU minutes (22 runs), with count_errors 0, residual_pct 77.14 % (77.15 % on Sparse), agreement_pct 2.47 % and power_mw 11.127 |
 | The same | Bench loop at ss_hot on commit 0c4cc1c, alone | Closed-loop pair 366.8 and 358.8 s. Bench 13.10 minutes wall, 25.30 CPU minutes (22 runs), with count_errors 0, residual_pct 83.98 %, agreement_pct 3.08 % and power_mw 9.247 as in the CI run of 5bb9d69 |
 
+
+In the whole CI run of 7fa4435, with the loop decks on KLU and the extracted prescaler in every deck, bench loop took
+24.9, 24.3 and 25.4 minutes of wall time at tt, ss_hot and ff_cold (28.9, 27.6 and 29.2 ngspice CPU minutes), with
+count_errors 0, residual_pct 81.62, 83.98 and 77.14 %, agreement_pct 2.85, 2.99 and 2.66 % and power_mw 10.213 at tt.

@@ -95,9 +95,12 @@ filter resistor, each edge path) and every kick's phase and sensitivity. The run
 
 ## Results
 
+In the whole CI run of commit 7fa4435, where the prescaler is its extracted layout and every other cell its
+schematic, the bench gave 15.76 ps at tt (oscillator 15.73 ps, 99.69 % of the variance, pump 0.87 ps, quantisation
+apart 0.29 ps) in 7.8 minutes, with the oscillator locked in band 11 at 0.9358 V with 40.51 MHz/V.
+
 The figures below come from `signoff sim signoff/nicfracn.toml noise --corner tt -j 2` at commit 096c13a, on the
-schematic netlists of every cell (the prescaler's layout is not merged on this branch). They are an estimate from
-the schematic. The run took 485 s. The oscillator locked in band 11 at 0.9356 V with 40.91 MHz/V, the pump gave
+schematic netlists of every cell, the prescaler's included. They are an estimate from the schematic. The run took 485 s. The oscillator locked in band 11 at 0.9356 V with 40.91 MHz/V, the pump gave
 280.7 uA at code 4, and the loop's bandwidth was 1.023 MHz with a margin of 65.7 deg.
 The same command at commit 047f674, whose bench differs only by two unused variables, gave the same figures in
 468 s.
