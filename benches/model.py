@@ -4,7 +4,6 @@ import argparse
 import datetime
 import math
 import os
-import re
 import subprocess
 import sys
 import threading
@@ -52,11 +51,11 @@ class ModelError(RuntimeError):
 
 def wire_on_output(divider=None):
     """The inter-block wire estimate on ps_out in spice/divider.spice."""
-    divider = (ROOT / "spice" / "divider.spice").read_text() if divider is None else divider
-    node = re.search(r"^c_wire_ps_out\s+ps_out\s+vss\s+(\S+)", divider, re.MULTILINE | re.IGNORECASE)
-    if not node:
-        raise ModelError("coupling: c_wire_ps_out not found in spice/divider.spice")
-    return model_measure.spice_value(node.group(1))
+    import spice
+    try:
+        return model_measure.spice_value(spice.divider_wire("ps_out", divider))
+    except spice.SimulationError as error:
+        raise ModelError(f"coupling: {error}") from None
 
 
 def output_coupling(netlist_path, fit_folder, vdd):

@@ -24,8 +24,6 @@ SETTLE_CYCLES = 5
 PERIODS = 5
 STOP_CYCLES = 36
 SOURCE_RESISTANCE = 100
-C_WIRE_CK = "12f"
-C_WIRE_PS_OUT = "15f"
 
 # Copied from the ck_div branch of cells/vco_buffer.sch, with en tied high. The coupling capacitor and the 30 kohm
 # bias resistor are left out, so that ck starts at a logic level and not at mid-rail.
@@ -88,6 +86,7 @@ def cases():
 def deck(env, netlist, load, frequency):
     period = 1 / frequency
     vdd = env["vdd"]
+    wire_ck, wire_ps_out = spice.divider_wire("ck"), spice.divider_wire("ps_out")
 
     # The sine starts at 0 V, so ck is low and every flop holds its start state until the first rising edge.
     lines = [
@@ -113,10 +112,10 @@ def deck(env, netlist, load, frequency):
             f"* {label(state, mc)}",
             f"rsource{index} source in{index} {SOURCE_RESISTANCE}",
             f"xdriver{index} vdd 0 in{index} ck{index} ck_driver",
-            f"c_wire_ck{index} ck{index} 0 {C_WIRE_CK}",
+            f"c_wire_ck{index} ck{index} 0 {wire_ck}",
             spice.instance(f"xp{index}", CELL, netlist, nets).rstrip(),
             f"xload{index} vdd 0 ps{index} counters_input",
-            f"c_wire_ps_out{index} ps{index} 0 {C_WIRE_PS_OUT}",
+            f"c_wire_ps_out{index} ps{index} 0 {wire_ps_out}",
             f".ic v(xp{index}.q1b)={vdd * (1 - q1):.4f} v(xp{index}.q2)={vdd * q2:.4f} "
             f"v(xp{index}.q3b)={vdd * (1 - q3):.4f}",
         ]

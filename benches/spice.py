@@ -63,6 +63,15 @@ def subckt_ports(text, cell):
     return ports
 
 
+def divider_wire(net, text=None):
+    """Value, as written, of the wire estimate c_wire_NET on NET in spice/divider.spice."""
+    text = (ROOT / "spice" / "divider.spice").read_text() if text is None else text
+    match = re.search(rf"^c_wire_{re.escape(net)}\s+{re.escape(net)}\s+vss\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)
+    if match is None:
+        raise SimulationError(f"wire estimate c_wire_{net} not found in spice/divider.spice")
+    return match.group(1)
+
+
 def instance(label, cell, text, nets, spare=None):
     """Instance line that connects each port by name, so that a port added to a cell is caught.
 

@@ -42,3 +42,15 @@ def test_one_port_goes_to_spare_but_not_two():
     del nets["c"]
     with pytest.raises(spice.SimulationError):
         spice.instance("x2", "top", NETLIST, nets, spare="nc")
+
+
+def test_divider_wire_reads_each_net_apart():
+    print("divider wire estimates")
+    text = "c_wire_ck ck vss 12f\nc_wire_ps_out ps_out vss 15f\n"
+    assert spice.divider_wire("ck", text) == "12f"
+    assert spice.divider_wire("ps_out", text) == "15f"
+    assert spice.divider_wire("ps_out")
+    with pytest.raises(spice.SimulationError, match="c_wire_mc not found"):
+        spice.divider_wire("mc", text)
+    with pytest.raises(spice.SimulationError):
+        spice.divider_wire("ck", "c_wire_ck ck_div vss 12f\n")
