@@ -1,9 +1,10 @@
 """Model measurements: records, lock time, tank gain, spurs and step response"""
 import math
-import re
 from pathlib import Path
 
 import numpy as np
+
+import oscillator_fit
 
 COLUMNS = ("cycle", "t_ref", "div_edges", "t_div", "phase_cycles", "vtune", "up_width", "dn_width", "lock", "status",
            "band", "pump_code", "in_window")
@@ -14,8 +15,6 @@ PARAMETER_KEYS = ("corner", "vdd", "vco_inductance", "vco_c_fixed", "vco_c_unit"
 LIST_KEYS = ("vco_tune_v", "vco_tune_c")
 INTEGER_KEYS = ("vco_lock_band", "pump_code_fit")
 STATE_SHIFT = 8
-SCALES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
-          "g": 1e9}
 
 
 class MeasurementError(ValueError):
@@ -275,26 +274,21 @@ def coupling_table(wave, cc, total, slew):
 
 def spice_value(text):
     """A SPICE number with an optional scale suffix and unit, such as 0.21f or 1.5fF."""
-    match = re.fullmatch(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[afpnumkg])?[a-z]*",
-                         text.strip().lower())
-    if not match:
-        raise MeasurementError(f"not a SPICE number: {text!r}")
-    return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
+    try:
+        return oscillator_fit.spice_number(text)
+    except oscillator_fit.FitError as error:
+        raise MeasurementError(str(error)) from None
 
 
 def subckt_lines(netlist_text, cell):
     """Ports and body lines of the one subcircuit `cell`, continuation lines joined and comments dropped."""
-    lines = []
-    for line in netlist_text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    try:
+        lines = oscillator_fit.spice_lines(netlist_text)
+    except oscillator_fit.FitError as error:
+        raise MeasurementError(str(error)) from None
     found, inside, body, ports = 0, False, [], []
     for line in lines:
         words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
         keyword = words[0].lower()
         if keyword == ".subckt" and len(words) > 1 and words[1].lower() == cell:
             found += 1

@@ -36,7 +36,7 @@ SYNCHRONISER = "sky130_fd_sc_hd__dfrtp_1"
 # Ladder taps of vco_varactor as shares of the supply, used only as an operating-point guess
 VARACTOR_TAPS = (0.40, 0.72, 0.90)
 OSCILLATOR_KEYS = ("vco_inductance", "vco_c_fixed", "vco_c_unit", "vco_tune_v", "vco_tune_c", "vco_lock_band")
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+SUFFIXES = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
 class FitError(ValueError):
@@ -208,7 +208,8 @@ def model_frequency(band, vtune, values):
 # Netlist values
 
 def spice_number(text):
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?[a-z]*", text.strip().lower())
+    match = re.fullmatch(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[afpnumkg])?[a-z]*",
+                         text.strip().lower())
     if not match:
         raise FitError(f"not a SPICE number: {text!r}")
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)

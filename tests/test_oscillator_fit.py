@@ -196,6 +196,11 @@ def test_spice_numbers_and_coil():
     assert spice_number("5nH") == pytest.approx(5e-9)
     with pytest.raises(FitError):
         spice_number("n2.5")
+    assert spice_number("3.349e-17") == pytest.approx(3.349e-17)
+    assert spice_number("65a") == pytest.approx(65e-18)
+    assert spice_number(".5p") == pytest.approx(0.5e-12)
+    with pytest.raises(FitError):
+        spice_number("1.2.3")
     assert coil_inductance((ROOT / "spice" / "coil.spice").read_text()) == pytest.approx(2.5e-9)
     text = (CASES / "coil_split.spice").read_text()
     assert coil_inductance(text) == pytest.approx(2.5e-9)
