@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Random jitter estimate"""
-import re
 import sys
 import time
 from pathlib import Path
@@ -78,18 +77,13 @@ def pulses(times, charge):
 
 def isf_deck(env, band, vtune, kicked):
     """The loaded oscillator deck of the fits, longer, with or without the charge kicks."""
-    deck = oscillator_fit.loaded_deck(env, band, vtune, FIT_TIME_STEP)
     tank, tail, stop = kick_times(1 / TARGET_FREQUENCY)
     charges = (TANK_CHARGE, TAIL_CHARGE) if kicked else (0.0, 0.0)
     kicks = ("* Charge kicks into a tank node and into the tail node\n"
              f"ikick_tank 0 xpll.xvco.tank_p {pulses(tank, charges[0])}\n"
              f"ikick_tail 0 xpll.xvco.xcore.tail {pulses(tail, charges[1])}\n")
-    if ".options method=trap" not in deck or not re.search(r"^\.tran .*$", deck, re.MULTILINE):
-        raise NoiseBenchError("the loaded oscillator deck has changed its analysis lines")
-    deck = deck.replace(".options method=trap", kicks + ".options method=trap")
-    deck = re.sub(r"^\.tran .*$", f".tran {FIT_TIME_STEP:.3e} {stop:.4e} 0 {FIT_TIME_STEP:.3e}", deck,
-                  flags=re.MULTILINE)
-    return re.sub(r"^wrdata fit\.dat .*$", f"wrdata isf.dat {ISF_PROBES}", deck, flags=re.MULTILINE)
+    return oscillator_fit.loaded_deck(env, band, vtune, FIT_TIME_STEP, extra=kicks, stop=stop, output="isf.dat",
+                                      probes=ISF_PROBES)
 
 
 def read_isf(folder):

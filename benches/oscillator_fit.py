@@ -28,6 +28,7 @@ BAND_SHIFTS = 2
 RATIO = 24
 PUMP_CODE = (1, 0, 0)
 RUN_TIME = 52e-9
+FIT_PROBES = "v(xpll.ck_div) v(div_clk) v(xpll.vtune) v(xpll.xvco.tank_p) v(xpll.xvco.tank_n)"
 SETTLE_TIME = 30e-9
 PARALLEL = 2
 AC_FREQUENCY = 2.4e9
@@ -506,12 +507,14 @@ def monitor_loads():
                    for edge in ("low", "high"))
 
 
-def loaded_deck(env, band, vtune, time_step, full_counter=False):
+def loaded_deck(env, band, vtune, time_step, full_counter=False, extra="", stop=RUN_TIME, output="fit.dat",
+                probes=FIT_PROBES):
     """The loop deck's analog top level with the pump disabled, the ratio held at 24 and vtune held at a preset.
 
     The counter is its load view unless full_counter is set, and the tuning monitor, whose bits the fit never reads,
     is its gate load on vtune and ib. The view holds both bits low, so the synchroniser flops that load them in the
-    loop deck are left out. They made every fit run about 7 % slower and moved no divider edge.
+    loop deck are left out. They made every fit run about 7 % slower and moved no divider edge. Other benches add
+    their own sources in `extra` and choose the run's length, data file and probes.
     """
     vdd = env["vdd"]
     sources = "".join(level_source(f"b{4 - i}", f"b{4 - i}", bit, vdd) for i, bit in enumerate(bits(band, 5)))
@@ -540,11 +543,11 @@ c_load clk_out 0 100f
 vhold vtune_hold 0 {vtune:.5f}
 rhold vtune_hold xpll.vtune 1k
 {start_lines("xpll.xvco.", vdd)}.ic v(xpll.xpfd.qup)=0 v(xpll.xpfd.qdn)=0
-.options method=trap
-.tran {time_step:.3e} {RUN_TIME:.3e} 0 {time_step:.3e}
+{extra}.options method=trap
+.tran {time_step:.3e} {stop:.4e} 0 {time_step:.3e}
 .control
 run
-wrdata fit.dat v(xpll.ck_div) v(div_clk) v(xpll.vtune) v(xpll.xvco.tank_p) v(xpll.xvco.tank_n)
+wrdata {output} {probes}
 .endc
 .end
 """
