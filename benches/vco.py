@@ -44,6 +44,13 @@ HOLD_CLOCK_CYCLES = 10
 # The hold run's clock corners are breakpoints and the counter is idle for most of its 5 us, so 200 ps steps serve
 HOLD_STEP = 200e-12
 
+# Count from a clear as the band search drives it, at the top band's ps_out rate and at a low rate
+SEARCH_CLEAR_CYCLES = 4
+SEARCH_GAP_CYCLES = 1
+SEARCH_WINDOW_CYCLES = 256
+SEARCH_LOW_RATE = 100e6
+CLOCK_EDGE = 60e-12
+
 # Stress runs in the end bands, and band changes timed as the search times them
 STRESS_BANDS = (0, 31)
 STRESS_STOP = 16e-9
@@ -359,37 +366,49 @@ wrdata counter.txt v(ps_out) v(count_window) {COUNT_PROBES}
 """
 
 
-def counter_check(env, workdir, common):
-    """Count of ps_out against the exact count in the same window, and bits left set by the clear."""
+def window_count(trace, vdd, reads, preset, run):
+    """Rising ps_out edges that found the window high, the count read at each instant less preset, and the least
+    time between a window edge and a ps_out rising edge."""
     import count
 
-    vdd = env["vdd"]
-    times = counter_times()
-    spice.run(counter_deck(env, common), workdir, "counter")
-    columns = ["ps_out", "window", *COUNT_OUTPUTS]
-    trace = spice.read_wrdata(workdir / "counter.txt", columns)
     time = trace["time"]
-    outputs = columns[2:]
     try:
         clock = count.edge_times(time, trace["ps_out"], 0.5 * vdd)
         window_rise = count.edge_times(time, trace["window"], 0.5 * vdd)
         window_fall = count.edge_times(time, trace["window"], 0.5 * vdd, rising=False)
     except count.CountError as error:
-        raise spice.SimulationError(f"counter run: {error}") from None
+        raise spice.SimulationError(f"{run} run: {error}") from None
     if window_rise.size != 1 or window_fall.size != 1:
-        raise spice.SimulationError(f"counter run: {window_rise.size} window rises and {window_fall.size} falls, 1 each expected")
+        raise spice.SimulationError(f"{run} run: {window_rise.size} window rises and {window_fall.size} falls, "
+                                    "1 each expected")
     start, stop = float(window_rise[0]), float(window_fall[0])
+    if not start < stop:
+        raise spice.SimulationError(f"{run} run: the window falls before it rises")
     exact = vco_measure.edges_in_window(clock, start, stop)
     margin = min(float(np.min(np.abs(clock - start))), float(np.min(np.abs(clock - stop))))
 
-    def read(instant):
-        levels = [float(np.interp(instant, time, trace[name])) for name in outputs]
-        return vco_measure.counter_value(levels, vdd, COUNTER_BITS)
-
-    counted = (read(times["read"]) - COUNTER_PRESET) % 2 ** COUNTER_BITS
-    cleared = read(times["cleared"])
-    return {"counted": counted, "exact": exact, "margin": margin, "clear_bits": bin(cleared).count("1"),
+    # Read the outputs at each instant
+    counts = []
+    for instant in reads:
+        if not time[0] <= instant <= time[-1]:
+            raise spice.SimulationError(f"{run} run: read at {instant:.4e} s lies outside the run")
+        levels = [float(np.interp(instant, time, trace[name])) for name in COUNT_OUTPUTS]
+        counts.append((vco_measure.counter_value(levels, vdd, COUNTER_BITS) - preset) % 2 ** COUNTER_BITS)
+    return {"exact": exact, "counts": counts, "margin": margin,
             "frequency": (clock.size - 1) / (clock[-1] - clock[0])}
+
+
+def counter_check(env, workdir, common):
+    """Count of ps_out against the exact count in the same window, and bits left set by the clear."""
+    vdd = env["vdd"]
+    times = counter_times()
+    spice.run(counter_deck(env, common), workdir, "counter")
+    trace = spice.read_wrdata(workdir / "counter.txt", ["ps_out", "window", *COUNT_OUTPUTS])
+    result = window_count(trace, vdd, [times["read"], times["cleared"]], COUNTER_PRESET, "counter")
+    counted, cleared = result["counts"]
+    cleared = (cleared + COUNTER_PRESET) % 2 ** COUNTER_BITS
+    return {"counted": counted, "exact": result["exact"], "margin": result["margin"],
+            "clear_bits": bin(cleared).count("1"), "frequency": result["frequency"]}
 
 
 def hold_times():
@@ -423,37 +442,38 @@ def stopped_clock(frequency, stop, vdd):
     after a ps_out edge and an edge that close to the window is counted either way.
     """
     period = 1 / frequency
-    edge = 60e-12
     times = hold_times()
     points = ["0 0"]
     start = clock_start(period, list(times["window"]), 1e-9)
     while start + period <= stop:
-        points += [f"{start:.5e} 0", f"{start + edge:.5e} {vdd}", f"{start + period / 2:.5e} {vdd}",
-                   f"{start + period / 2 + edge:.5e} 0"]
+        points += [f"{start:.5e} 0", f"{start + CLOCK_EDGE:.5e} {vdd}", f"{start + period / 2:.5e} {vdd}",
+                   f"{start + period / 2 + CLOCK_EDGE:.5e} 0"]
         start += period
     return (f"vclock clock_src 0 pwl({' '.join(points)})\n"
             "xclock clock_src 0 0 vb vb ps_out sky130_fd_sc_hd__clkbuf_4")
 
 
-def hold_deck(env, frequency):
-    """The counter alone on a buffered ps_out, read 5 us after the window with ps_out stopped low.
+def running_clock(frequency, window, vdd):
+    """ps_out through a kit clock buffer, running to the end of the run, with both window edges between its edges."""
+    period = 1 / frequency
+    start = clock_start(period, list(window), 1e-9)
+    return (f"vclock clock_src 0 pulse(0 {vdd} {start:.5e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} "
+            f"{period / 2 - CLOCK_EDGE:.5e} {period:.5e})\n"
+            "xclock clock_src 0 0 vb vb ps_out sky130_fd_sc_hd__clkbuf_4")
 
-    A stopped ps_out leaves the window sample on its keeper, the stricter case for the gate. The stages rest alike
-    whether ps_out runs or not.
-    """
+
+def counter_alone_deck(env, title, clock, times, stop, name):
+    """The counter alone on a buffered ps_out, with window and clear from kit buffers, started at COUNTER_PRESET."""
     vdd = env["vdd"]
-    times = hold_times()
     outputs = " ".join(COUNT_OUTPUTS)
-    loads = COUNT_LOADS
-    stop = times["cleared"] + 1e-9
-    return f"""* frequency counter holding its count with ps_out stopped
+    return f"""* {title}
 .include {env['header']}
 .include {env['netlist']}
 vsupply vdd 0 {{vdd}}
 vbench vb 0 {{vdd}}
 
 * ps_out, window and clear through kit buffers
-{stopped_clock(frequency, times["clock_stop"], vdd)}
+{clock}
 c_wire_ps_out ps_out 0 15f
 c_load_ps_out ps_out 0 {PRESCALER_LOAD}
 {logic_pulse("count_window", *times["window"], vdd)}
@@ -464,47 +484,66 @@ c_wire_count_clear count_clear 0 5f
 xcounter vdd 0 ps_out count_window count_clear {outputs} freq_counter
 
 * logic inputs on the count
-{loads}
+{COUNT_LOADS}
 
 .ic {" ".join(preset_state(COUNTER_PRESET, vdd))}
 .control
 save v(ps_out) v(count_window) {COUNT_PROBES}
 tran 20p {stop:.4e} 0 {HOLD_STEP}
-wrdata hold.txt v(ps_out) v(count_window) {COUNT_PROBES}
+wrdata {name}.txt v(ps_out) v(count_window) {COUNT_PROBES}
 .endc
 .end
 """
 
 
+def hold_deck(env, frequency):
+    """The counter alone on a buffered ps_out, read 5 us after the window with ps_out stopped low.
+
+    A stopped ps_out leaves the window sample on its keeper, the stricter case for the gate. The stages rest alike
+    whether ps_out runs or not.
+    """
+    times = hold_times()
+    return counter_alone_deck(env, "frequency counter holding its count with ps_out stopped",
+                              stopped_clock(frequency, times["clock_stop"], env["vdd"]), times,
+                              times["cleared"] + 1e-9, "hold")
+
+
 def hold_check(env, workdir, frequency):
     """Count of the buffered ps_out against the exact count, read at the logic's time and 5 us later."""
-    import count
-
-    vdd = env["vdd"]
     times = hold_times()
     spice.run(hold_deck(env, frequency), workdir, "hold")
-    columns = ["ps_out", "window", *COUNT_OUTPUTS]
-    trace = spice.read_wrdata(workdir / "hold.txt", columns)
-    time = trace["time"]
-    try:
-        clock = count.edge_times(time, trace["ps_out"], 0.5 * vdd)
-        window_rise = count.edge_times(time, trace["window"], 0.5 * vdd)
-        window_fall = count.edge_times(time, trace["window"], 0.5 * vdd, rising=False)
-    except count.CountError as error:
-        raise spice.SimulationError(f"hold run: {error}") from None
-    if window_rise.size != 1 or window_fall.size != 1:
-        raise spice.SimulationError(f"hold run: {window_rise.size} window rises and {window_fall.size} falls, 1 each expected")
-    start, stop = float(window_rise[0]), float(window_fall[0])
-    exact = vco_measure.edges_in_window(clock, start, stop)
-    margin = min(float(np.min(np.abs(clock - start))), float(np.min(np.abs(clock - stop))))
+    trace = spice.read_wrdata(workdir / "hold.txt", ["ps_out", "window", *COUNT_OUTPUTS])
+    result = window_count(trace, env["vdd"], [times["read"], times["late"], times["cleared"]], COUNTER_PRESET, "hold")
+    counted, late, cleared = result["counts"]
+    cleared = (cleared + COUNTER_PRESET) % 2 ** COUNTER_BITS
+    return {"counted": counted, "late": late, "exact": result["exact"], "margin": result["margin"],
+            "clear_bits": bin(cleared).count("1")}
 
-    def read(instant):
-        levels = [float(np.interp(instant, time, trace[name])) for name in columns[2:]]
-        return vco_measure.counter_value(levels, vdd, COUNTER_BITS)
 
-    return {"counted": (read(times["read"]) - COUNTER_PRESET) % 2 ** COUNTER_BITS,
-            "late": (read(times["late"]) - COUNTER_PRESET) % 2 ** COUNTER_BITS,
-            "exact": exact, "margin": margin, "clear_bits": bin(read(times["cleared"])).count("1")}
+def search_times():
+    """Clear, gap and window of one search step on the reference grid plus the logic's own delay, and the read."""
+    clear_start = WINDOW_START
+    window_start = clear_start + (SEARCH_CLEAR_CYCLES + SEARCH_GAP_CYCLES) * REFERENCE_PERIOD
+    window_stop = window_start + SEARCH_WINDOW_CYCLES * REFERENCE_PERIOD
+    return {"clear": (clear_start + LOGIC_DELAY, clear_start + SEARCH_CLEAR_CYCLES * REFERENCE_PERIOD + LOGIC_DELAY),
+            "window": (window_start + LOGIC_DELAY, window_stop + LOGIC_DELAY),
+            "read": window_stop + HOLD_CYCLES * REFERENCE_PERIOD}
+
+
+def search_check(env, workdir, frequency, name):
+    """Count of a buffered ps_out from a clear over a search window against the exact count.
+
+    The counter starts from COUNTER_PRESET, as a previous window may leave it, so the clear empties set bits.
+    """
+    times = search_times()
+    stop = times["read"] + 1e-9
+    deck = counter_alone_deck(env, f"frequency counter from a clear over a search window, {frequency / 1e6:.1f} MHz",
+                              running_clock(frequency, times["window"], env["vdd"]), times, stop, name)
+    spice.run(deck, workdir, name)
+    trace = spice.read_wrdata(workdir / f"{name}.txt", ["ps_out", "window", *COUNT_OUTPUTS])
+    result = window_count(trace, env["vdd"], [times["read"]], 0, name)
+    return {"counted": result["counts"][0], "exact": result["exact"], "margin": result["margin"],
+            "frequency": result["frequency"]}
 
 
 def divide_deck(env, ratio, data_file, common, frequency):
@@ -837,6 +876,20 @@ def main():
     print(f"counter_hold_edge_margin_ps = {hold['margin'] * 1e12:.1f}")
     print(f"counter_errors = {max(errors)}")
     print(f"counter_clear_bits = {max(counter['clear_bits'], hold['clear_bits'])}", flush=True)
+
+    # Count from a clear over a search window, at the top band's rate and at a low rate
+    search_errors, search_margins = [], []
+    for label, frequency in (("top", counter["frequency"]), ("low", SEARCH_LOW_RATE)):
+        print(f"  counter from a clear, {SEARCH_WINDOW_CYCLES} reference cycles at {frequency / 1e6:.1f} MHz", flush=True)
+        search = search_check(env, workdir, frequency, f"search_{label}")
+        print(f"counter_search_{label}_mhz = {search['frequency'] / 1e6:.2f}")
+        print(f"counter_search_{label}_count = {search['counted']}")
+        print(f"counter_search_{label}_exact = {search['exact']}")
+        print(f"counter_search_{label}_edge_margin_ps = {search['margin'] * 1e12:.1f}", flush=True)
+        search_errors.append(abs(search["counted"] - search["exact"]))
+        search_margins.append(search["margin"])
+    print(f"counter_search_errors = {max(search_errors)}")
+    print(f"counter_search_edge_margin_ps = {min(search_margins) * 1e12:.1f}", flush=True)
 
     # Clock the divider from the top band
     if (spice.ROOT / "spice" / "divider.spice").is_file() and (spice.ROOT / "benches" / "count.py").is_file():
