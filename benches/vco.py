@@ -50,6 +50,9 @@ SEARCH_GAP_CYCLES = 1
 SEARCH_WINDOW_CYCLES = 256
 SEARCH_LOW_RATE = 100e6
 CLOCK_EDGE = 60e-12
+# A stage that toggles after a long rest fights its keeper for some hundreds of picoseconds. With 200 ps steps the
+# earlier keeper counted 186 of 1722 at tt, and 1722 of 1722 with 50, 25 and 10 ps, so this run takes 25 ps
+SEARCH_STEP = 25e-12
 
 # Stress runs in the end bands, and band changes timed as the search times them
 STRESS_BANDS = (0, 31)
@@ -462,7 +465,7 @@ def running_clock(frequency, window, vdd):
             "xclock clock_src 0 0 vb vb ps_out sky130_fd_sc_hd__clkbuf_4")
 
 
-def counter_alone_deck(env, title, clock, times, stop, name):
+def counter_alone_deck(env, title, clock, times, stop, name, step=HOLD_STEP):
     """The counter alone on a buffered ps_out, with window and clear from kit buffers, started at COUNTER_PRESET."""
     vdd = env["vdd"]
     outputs = " ".join(COUNT_OUTPUTS)
@@ -489,7 +492,7 @@ xcounter vdd 0 ps_out count_window count_clear {outputs} freq_counter
 .ic {" ".join(preset_state(COUNTER_PRESET, vdd))}
 .control
 save v(ps_out) v(count_window) {COUNT_PROBES}
-tran 20p {stop:.4e} 0 {HOLD_STEP}
+tran 20p {stop:.4e} 0 {step}
 wrdata {name}.txt v(ps_out) v(count_window) {COUNT_PROBES}
 .endc
 .end
@@ -538,7 +541,7 @@ def search_check(env, workdir, frequency, name):
     times = search_times()
     stop = times["read"] + 1e-9
     deck = counter_alone_deck(env, f"frequency counter from a clear over a search window, {frequency / 1e6:.1f} MHz",
-                              running_clock(frequency, times["window"], env["vdd"]), times, stop, name)
+                              running_clock(frequency, times["window"], env["vdd"]), times, stop, name, SEARCH_STEP)
     spice.run(deck, workdir, name)
     trace = spice.read_wrdata(workdir / f"{name}.txt", ["ps_out", "window", *COUNT_OUTPUTS])
     result = window_count(trace, env["vdd"], [times["read"]], 0, name)

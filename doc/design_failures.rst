@@ -156,6 +156,18 @@ Divider
    * - A clear NMOS on the bit of a rising stage left the stage set
      - The node between the first stage's PMOS stayed high, so the keeper that raises the inverse stayed off
      - The clear NMOS pulls that node down instead, which turns the keeper on
+   * - Counting from a clear over a search window of 256 reference cycles, freq_counter read 34 of 1762 edges at
+       688 MHz and 24 of 256 at 100 MHz at ff_cold. The band search run on such a count ended in cal_fail in band 0,
+       and lock never asserted. At tt the same deck counted 1722 of 1722 with steps of 50 ps or less but 186 with
+       200 ps steps, so the run now takes 25 ps
+     - In the falling stages the keeper for 0 (0.42/0.3 um) takes its gate from the node between the first stage's
+       NMOS, which floats at its rest level, up to 1.42 V at ff_cold, when the clock falls. The keeper then beat the
+       two series PMOS, and bit 3 stalled at 0.41 V, below the threshold that pulls that node down. The bench's counter
+       runs started from 1016 and counted about 20, so no stage toggled after a long rest
+     - The keeper for 0 is 1 um long in every falling stage, which lets the bit pass mid-supply against it at every
+       corner and crossing. In single-stage DC runs 0.5 um cleared mid-supply at ff_cold by 0.04 V, and 1.26 um
+       pull-ups with the 0.3 um keeper reached 0.93 V against 0.945 V. Bench vco counts from a clear over a search
+       window at the top band's rate and at 100 MHz (row counter_search)
    * - The counters' hold gave no div_clk edge at its release, where the first version of the model's divider gave
        one within about an oscillator cycle, and one div_clk edge just after hold rose
      - hold keeps div_out low, and the retimer turns a low div_out into a high div_clk, so div_clk rises once after

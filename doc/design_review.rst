@@ -318,3 +318,21 @@ them.
        vtune leaves the window, drop, lock_lost, a new search and relock with vtune inside). The frequency error at
        lock over the ratio sweep is bench model's row lock_frequency.
 
+
+After the fourth review
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - From a clear, a falling stage of freq_counter stalled: 34 of 1762 counts at ff_cold.
+     - serious
+     - Keepers for 0 in falling stages lengthened to 1 um.
+     - Bench vco, row counter_search: search window from a clear, two rates.

@@ -70,7 +70,8 @@ def falling_stage(sheet, bit, y, notes):
     sheet.fet(2080, y, f"MP{bit}E", "p", p, c, carry, "vdd", notes and "W: as MP1D")
     sheet.fet(2340, y, f"MP{bit}F", "p", 0.42, count, inverse, c, notes and "keeper for 1 at rest, minimum")
     sheet.fet(2600, y, f"MN{bit}F", "n", 0.42, count, a, "vss",
-              notes and "keeper for 0 at rest. Its gate a falls as the bit rises, so it barely fights the toggle", 0.3)
+              notes and "keeper for 0 at rest. L: its gate a floats near vdd - Vt once the clock falls, so MP1D and "
+              "MP1E must overpower it", KEEPER_LENGTH)
     sheet.fet(2860, y, f"MN{bit}G", "n", n, count, "count_clear", "vss", notes and "clear. W: as MN1D")
 
 
@@ -94,7 +95,8 @@ def rising_stage(sheet, bit, y, notes):
     sheet.fet(2080, y, f"MN{bit}E", "n", n, c, carry, "vss", notes and "W: as MN0D")
     sheet.fet(2340, y, f"MN{bit}F", "n", 0.42, inverse, count, c, notes and "keeper for 0 at rest, minimum")
     sheet.fet(2600, y, f"MP{bit}F", "p", 0.42, inverse, a, "vdd",
-              notes and "keeper for 1 at rest. Its gate a rises as inverse falls, so it barely fights the toggle", 0.3)
+              notes and "keeper for 1 at rest. Even with its gate a at 0 V, MN0D and MN0E pull inverse below a "
+              "fifth of vdd", 0.3)
     sheet.fet(2860, y, f"MN{bit}G", "n", n, a, "count_clear", "vss",
               notes and "clear on a, which turns MP0F on and pulls count down through MP0A. W: beats MP0B")
 

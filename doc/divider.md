@@ -73,7 +73,17 @@ Bits 0 to 9 are a ripple chain of TSPC toggle stages of 12 transistors each. Eac
 | Rising | 0, 2, 4, 6, 8 | low | rising clock edge | first-stage output | low |
 | Falling | 1, 3, 5, 7, 9 | high | falling clock edge | third-stage output | high |
 
-Each stage is the 9-transistor TSPC toggle with its clock switches next to the stage outputs, plus two keepers on the third stage and a clear transistor. At rest the first stage drives the bit's inverse from the bit and the second stage holds the carry at its rest level, so only the third stage would float. The keepers close that loop. One sits in parallel with the third stage's clock switch, where it never fights a toggle. The other takes its gate from the node between the first stage's two series transistors, which the moving output pulls away, so it lets go as soon as a toggle starts.
+Each stage is the 9-transistor TSPC toggle with its clock switches next to the stage outputs, plus two keepers on the third stage and a clear transistor. At rest the first stage drives the bit's inverse from the bit and the second stage holds the carry at its rest level, so only the third stage would float. The keepers close that loop. One sits in parallel with the third stage's clock switch, where it never fights a toggle. The other takes its gate from the node between the first stage's two series transistors, which the moving output pulls away once it passes the threshold of the lower one. Until then that node floats where the rest left it, so the keeper is still on as a toggle starts.
+
+In a falling stage the node charges towards vdd less a threshold while the bit rests at 0, and after a long rest, such as a clear, it reaches 1.10 V (ss, 1.71 V, -40 C) to 1.42 V (ff_cold). The keeper for 0 is therefore 1 um long, so that the two series PMOS raise the bit past mid-supply against it at every corner. In a rising stage the two series NMOS pull the inverse below a fifth of the supply even with the keeper's gate at 0 V, so that keeper keeps 0.3 um.
+
+| Keeper for 0, falling stage | tt | ss_hot | ff_cold | ss, 1.71 V, -40 C | ff, 1.71 V, 125 C |
+|---|---|---|---|---|---|
+| Gate after a long rest | 1.37 V | 1.29 V | 1.42 V | 1.10 V | 1.41 V |
+| Bit against the keeper, L = 1 um | 1.50 V | 1.51 V | 1.46 V | 1.55 V | 1.43 V |
+| Bit against the keeper, L = 0.3 um | 0.57 V | 1.08 V | 0.37 V | 1.27 V | 0.64 V |
+
+These are DC runs of one falling stage with the widths of bits 2 to 9, outside the bench, with the two PMOS fully on and the keeper's gate at the level where it settles at rest. The lower NMOS of the first stage turns on at 0.46 to 0.76 V. At rest the 1 um keeper holds the bit at 0.1 V with 4.0 uA at 125 C and 1.71 V on ff, 44 times the leakage of the off pull-ups.
 
 Bit 10 is a static latch that the high carry pulse of bit 9 sets, and `count11` is tied low. The count is therefore exact up to 2047, which corresponds to 3.2 GHz, while the oscillator's highest band stays below 2.8 GHz at every corner.
 
@@ -87,16 +97,20 @@ Note that a carry pulse leaves its rest level through two series transistors and
 
 ### Checks in the oscillator bench
 
-The oscillator bench (`benches/vco.py`, see `doc/vco.md`) checks the counter at each corner in two runs. In the first, the oscillator in its top band at 0.75 times the supply clocks the prescaler, and the counter counts `ps_out` for 3 reference cycles from 1016, so that every toggle stage changes and the carry into bit 10 sets its latch. Initial conditions on the outputs set that start, because every stage holds its state at rest. The count is read 4 reference cycles after the window closes and compared with the number of `ps_out` rising edges between the window's edges at the cell's input, and a clear of 2 reference cycles follows.
+The oscillator bench (`benches/vco.py`, see `doc/vco.md`) checks the counter at each corner in three runs. In the first, the oscillator in its top band at 0.75 times the supply clocks the prescaler, and the counter counts `ps_out` for 3 reference cycles from 1016, so that every toggle stage changes and the carry into bit 10 sets its latch. Initial conditions on the outputs set that start, because every stage holds its state at rest. The count is read 4 reference cycles after the window closes and compared with the number of `ps_out` rising edges between the window's edges at the cell's input, and a clear of 2 reference cycles follows.
 
 The second run holds the count. `ps_out` comes from a `clkbuf_4` at the rate that the first run measured, with its phase set so that both window edges fall between `ps_out` edges. It runs for 10 reference cycles after the window and then stops low, which leaves the window sample on its keeper. The count is read at the logic's time and 5 us after the window closes, and a clear follows. The run uses steps of up to 200 ps, so that 5 us take well under a minute.
+
+The third run counts from a clear as the band search does. `count_clear` is high for 4 reference cycles and low for 1, then `count_window` is high for 256, each through a kit `buf_2` with the logic's 0.3 ns delay after the reference grid. The counter starts from 1016, as a previous window may leave it. `ps_out` comes from a `clkbuf_4` that runs throughout, once at the rate that the first run measured and once at 100 MHz, where each stage rests longest between its carries. The count is read 4 reference cycles after the window closes. The run takes steps of up to 25 ps, because a stage that toggles after a long rest fights its keeper for a few hundred picoseconds, and with the earlier keeper and 200 ps steps that fight came out differently at tt (doc/design_failures.rst, Divider). This is the run that finds a stage that stalls after a long rest, which the first two runs cannot, because their stages toggle again a few counts after their last change.
 
 | Figure | Meaning |
 |---|---|
 | counter_errors | Largest difference from the exact count over the first run's read and the second run's two reads |
 | counter_clear_bits | Most bits still set after a clear, over both runs |
 | counter_hold_errors | Difference from the exact count 5 us after the window closes |
-| counter_edge_margin_ps, counter_hold_edge_margin_ps | Least time between a window edge and a `ps_out` rising edge in each run |
+| counter_search_errors | Largest difference from the exact count over the third run's two rates (row counter_search) |
+| counter_search_top_count, counter_search_low_count | The third run's count at the top band's rate and at 100 MHz, with `_exact` beside each |
+| counter_edge_margin_ps, counter_hold_edge_margin_ps, counter_search_edge_margin_ps | Least time between a window edge and a `ps_out` rising edge in each run |
 
 The figures below come from `signoff sim signoff/nicfracn.toml vco --corner CORNER` on the schematic netlists, one run at each corner. The whole bench took 7.5 min at tt, 6.4 min at ss_hot and 10.1 min at ff_cold, of which the hold run took about 40 s.
 
@@ -106,9 +120,9 @@ The figures below come from `signoff sim signoff/nicfracn.toml vco --corner CORN
 | ss_hot | 651.3 MHz | 20 of 20 | 20 of 20 | 20 of 20 | 0 | 257.3 ps | 294.1 ps |
 | ff_cold | 688.2 MHz | 21 of 21 | 21 of 21 | 21 of 21 | 0 | 190.7 ps | 386.2 ps |
 
-Note that the sample decides some tens of picoseconds after `ps_out` crosses mid-supply, so a window edge within about 70 ps of a `ps_out` rising edge may count that edge or not. A development run of a full window of 256 reference cycles at ss_hot, from 0 at 651 MHz, counted 1667 against 1666 edges, and its window closed 65 ps before a `ps_out` edge. The band search's cal_fail test allows half a band step plus two counts.
+Note that the sample decides some tens of picoseconds after `ps_out` crosses mid-supply, so a window edge within about 70 ps of a `ps_out` rising edge may count that edge or not. The band search's cal_fail test allows half a band step plus two counts.
 
-Development runs outside the bench, with the hold run's deck driven by a pulse source through a `clkbuf_4`, gave the margins. From 1023, where one carry runs from bit 0 into the latch, the counter counted right at 900 MHz at ss (1.71 V, 125 C and -40 C) and at 1 GHz at tt and ff_cold. At the crossings (ss, 1.71 V, -40 C and ff, 1.71 V, 125 C) it counted 21 of 21 at 690 MHz and held the count for 5 us.
+Development runs of the third run's deck outside the bench, on the present schematic, show the margins. At ss_hot it counted 1997 of 1997 at 780 MHz, just under the 800 MHz at which a window reaches 2048 counts. At the crossings (ss, 1.71 V, -40 C and ff, 1.71 V, 125 C) it counted 1766 of 1766 at 690 MHz and 256 of 256 at 100 MHz.
 
 ## Ratio timing
 

@@ -146,7 +146,7 @@ You run the bench with `signoff sim signoff/nicfracn.toml vco --corner tt` from 
 
 The bench then measures the loaded gain. It picks the band whose frequency, averaged over the window's two ends, lies nearest 2.446 GHz and runs it with the loop deck's loads: the divider at ratio 24 with its ratio bits through kit buffers, a `dfrtp_1` clock input on `div_clk`, and `out_buffer` with a `clkbuf_4` input and 100 fF on `clk_out`. The gain at mid-window, 0.25 V either side of it and at 0.3, 0.4, 0.6 and 0.7 of the supply comes from two 9 ns runs 0.05 V either side of each point, counted after 4 ns, all in one ngspice session. The gain ratio is the largest of the five gains from 0.3 to 0.7 of the supply over the least, and the project's row kvco_ratio holds it to at most 2 at every corner. A gain that reaches zero or changes sign fails the bench.
 
-Next, the oscillator in band 0 at 0.75 times the supply clocks the prescaler, with `mc` held low as the counters hold it at ratio 24, and `freq_counter` on `ps_out`. The counters and the retimer stand as 30 fF on `ps_out`, from the 15 um of gate that they put on it. The counter starts from 4088 by initial conditions on each stage, so that every bit toggles when it wraps. `count_window` and `count_clear` come from kit buffers at 0.3 ns after a reference edge. The window is 3 reference cycles (30 ns). The count is read 4 reference cycles after the window closes and compared with the number of `ps_out` rising edges between the window's edges at the cell's input. A clear of 2 reference cycles follows, and the bits still set are counted.
+Next, the oscillator in band 0 at 0.75 times the supply clocks the prescaler, with `mc` held low as the counters hold it at ratio 24, and `freq_counter` on `ps_out`. The counters and the retimer stand as 30 fF on `ps_out`, from the 15 um of gate that they put on it. The counter starts from 1016 by initial conditions on its outputs, so that every toggle stage changes and the carry into bit 10 sets its latch. `count_window` and `count_clear` come from kit buffers at 0.3 ns after a reference edge. The window is 3 reference cycles (30 ns). The count is read 4 reference cycles after the window closes and compared with the number of `ps_out` rising edges between the window's edges at the cell's input. A clear of 2 reference cycles follows, and the bits still set are counted. Two more runs of the counter alone on a buffered `ps_out` hold the count for 5 us and count from a clear over a search window (doc/divider.md, Checks in the oscillator bench).
 
 Then the oscillator in band 0 at 0.75 times the supply clocks `spice/divider.spice` at ratios 16 and 31, and the bench counts oscillator cycles in 4 divider periods of each, after 2, with the divider's own counting function. Here the detector flop on `div_clk` stands as its 2 fF clock pin, because with the flop itself the deck found no operating point at ff_cold.
 
@@ -174,6 +174,7 @@ Each plate's settling is measured on its cycle means, taken against its own tank
 | counter_errors | Difference between the counter's count and the exact count |
 | counter_clear_bits | Counter bits still set after the clear |
 | counter_edge_margin_ps | Least time between a window edge and a `ps_out` edge. Below about 30 ps the exact count is ambiguous by one |
+| counter_search_errors | The counter's count against the exact count over a search window from a clear, worse of the top band's rate and 100 MHz (doc/divider.md, Checks in the oscillator bench) |
 | stress_vgs_v, _vgd_v, _vds_v | Largest terminal voltage of any 1.8 V MOS device of the cells other than the buffer |
 | stress_junction_forward_v, _reverse_v | Extremes of the junction bias of those devices, positive for forward bias |
 | stress_varactor_v | Largest voltage across a varactor |
