@@ -157,8 +157,8 @@ Divider
      - The node between the first stage's PMOS stayed high, so the keeper that raises the inverse stayed off
      - The clear NMOS pulls that node down instead, which turns the keeper on
    * - Counting from a clear over a search window of 256 reference cycles, freq_counter read 34 of 1762 edges at
-       688 MHz and 24 of 256 at 100 MHz at ff_cold. The band search run on such a count ended in cal_fail in band 0,
-       and lock never asserted. At tt the same deck counted 1722 of 1722 with steps of 50 ps or less but 186 with
+       688 MHz and 24 of 256 at 100 MHz at ff_cold. On such a count the band search sees every band far too slow,
+       ends in cal_fail and never asserts lock. At tt the same deck counted 1722 of 1722 with steps of 50 ps or less but 186 with
        200 ps steps, so the run now takes 25 ps
      - In the falling stages the keeper for 0 (0.42/0.3 um) takes its gate from the node between the first stage's
        NMOS, which floats at its rest level, up to 1.42 V at ff_cold, when the clock falls. The keeper then beat the
