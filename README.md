@@ -41,7 +41,8 @@ and is fitted to block simulations at each corner. Everything not built or not m
 
 The figures below come from one CI run (`.ci/run` in a fresh clone with an empty HOME, which ends in `signoff run`
 on both configurations) of the commit "README: the drawn prescaler, its configuration, layout and noise commands and
-documents" (7fa4435). The netlist column gives each bench's netlist: the prescaler is its capacitance-only extraction from the drawn
+documents" (7fa4435), except the two freq_counter rows, which come from the CI run of a4b2893, made after the
+counter's keepers changed. The netlist column gives each bench's netlist: the prescaler is its capacitance-only extraction from the drawn
 layout in every bench that simulates it, and every other block is its schematic with wire estimates. The rows of bench model and
 bench logic come from the real-number model fitted to those netlists, and jitter is an estimate from `.noise` and
 the oscillator's impulse sensitivity. Rows marked "own" are the project's own rows in `signoff/nicfracn.toml`. The
@@ -55,6 +56,7 @@ bench column names the bench, and each value column its corner.
 | Coil Q at 2.4 GHz (coil_q) | 10.5 to 11.5 at tt | 11.01 | | | vco | schematic, extracted prescaler | met |
 | Wrong divider periods at ratios 16 and 31, top band (divider_top) | 0 | 0 | 0 | 0 | vco | schematic, extracted prescaler | met |
 | freq_counter count against the exact count (counter_errors, own) | 0 | 0 | 0 | 0 | vco | schematic, extracted prescaler | met |
+| freq_counter count from a clear over a search window, at the top band's rate and at 100 MHz (counter_search, own) | 0 | 0 (1681 of 1681, 256 of 256) | 0 (1632 of 1632, 256 of 256) | 0 (1718 of 1718, 256 of 256) | vco | schematic, extracted prescaler | met |
 | Loaded gain, largest over least from 0.3 to 0.7 of the supply (kvco_ratio, own) | at most 2 | 1.110 | 1.206 | 1.214 | vco | schematic, extracted prescaler | met |
 | Largest \|Vgs\|, \|Vgd\|, \|Vds\| of a 1.8 V device of core, bank and varactor (vco_mos_*, own) | at most 1.95 V | 1.827 V | 1.726 V | 1.917 V | vco | schematic, extracted prescaler | met |
 | Largest voltage across a varactor (vco_varactor_voltage, own) | at most 2.0 V | 1.402 V | 1.335 V | 1.448 V | vco | schematic, extracted prescaler | met |
@@ -125,7 +127,7 @@ passes up to 8 MHz (doc/noise.md). The flow's rows are not built yet.
 
 ## Run time
 
-CI took 65 minutes on eight cores, over the 45 minutes aimed at (ci_runtime in the pending list). In
+The CI run of 7fa4435 took 65 minutes on eight cores, over the 45 minutes aimed at (ci_runtime in the pending list). In
 `signoff run signoff/nicfracn.toml` the spec group took 42.4 minutes against 30, and the faults group 16.0, which
 caught all four planted faults: bias_startup_gate (bias_start 8 us), logic_search_ratio (26 of 32 logic cases
 failed), logic_loss_toggle (6 cases failed) and loop_filter_c2_units (phase margin 36.49, 31.30 and 39.52 deg at tt,
@@ -138,16 +140,24 @@ each run's first and last files, and the loop and settle benches print their own
 | loop | 3 corners | 24.3 to 25.4 | 27.6 to 29.2 | 135 |
 | settle | 3 corners | 21.8 to 23.9 | 15.9 to 16.8 | 60 |
 | model | 3 corners | 13.7 to 16.2 | not printed | 90 |
-| vco | 3 corners | 7.0 to 10.9 | not printed | 45 |
+| vco | 3 corners | 7.0 to 10.9 | not printed | 60 (45 in that run) |
 | noise | tt | 7.8 | not printed | 50 |
 | pump | 3 main runs and 30 samples | 5.4 to 5.7 a main run, 1.4 to 2.3 a sample | not printed | 40 |
 | monitor | 3 main runs and 30 samples | under 1 | not printed | 30 |
 | bias, logic | 3 corners, 1 run | under 1 | not printed | 30, 10 |
 | prescaler | 3 corners | 2.8 to 5.5 | not printed | 30 |
 
-The loop bench took 64 to 69 minutes a corner in the CI run before this one (5bb9d69), with 72 to 81 CPU minutes.
+The CI run of a4b2893, after bench vco gained its two search-window runs of the frequency counter, took 81 minutes.
+In it nicfracn's spec group took 55.6 minutes, its faults group 18.2, again catching all four planted faults, and the
+prescaler configuration about 7, again ending SIGNOFF PASS. Bench vco took 12.8 to 16.9 minutes a corner, about 5 of
+them in the search-window runs, and started about 39 minutes in, after the runs that the row order queues first.
+Bench loop took 31.4 to 35.1 minutes a corner with 35.5 to 40.3 ngspice CPU-minutes, and bench settle 25.5 to 27.9
+with 18.8 to 20.2, with the same loop figures as in 7fa4435. Settle holds the frequency counter as an idle view, so
+the counter does not account for its rise.
+
+The loop bench took 64 to 69 minutes a corner in the CI run before 7fa4435 (5bb9d69), with 72 to 81 CPU minutes.
 Its decks now run on KLU and its fit decks no longer carry the tuning monitor's synchroniser flops, which took its
-CPU time alone from 30.4 to 24.9 minutes at tt. Inside this CI run it took about twice its 12.8 to 13.5 minutes
+CPU time alone from 30.4 to 24.9 minutes at tt. Inside the run of 7fa4435 it took about twice its 12.8 to 13.5 minutes
 alone (doc/loop.md, run time with the tuning monitor). How much of the rest of the fall comes from a lighter load on
 the cores was not measured. It is still over its 15 minutes (loop_runtime).
 

@@ -112,17 +112,19 @@ The third run counts from a clear as the band search does. `count_clear` is high
 | counter_search_top_count, counter_search_low_count | The third run's count at the top band's rate and at 100 MHz, with `_exact` beside each |
 | counter_edge_margin_ps, counter_hold_edge_margin_ps, counter_search_edge_margin_ps | Least time between a window edge and a `ps_out` rising edge in each run |
 
-The figures below come from `signoff sim signoff/nicfracn.toml vco --corner CORNER` on the schematic netlists, one run at each corner. The whole bench took 7.5 min at tt, 6.4 min at ss_hot and 10.1 min at ff_cold, of which the hold run took about 40 s.
+The figures below come from the CI run of commit a4b2893, with the counter's schematic and the extracted prescaler. The whole bench took 14.9 min at tt, 12.8 min at ss_hot and 16.9 min at ff_cold inside that run, of which the third run took about 5 min and the hold run under 1.
 
-| Corner | ps_out | First run | Hold run at the logic's time | Hold run 5 us later | Bits set after the clears | Edge margin, first run | Edge margin, hold run |
+| Corner | ps_out | First run | Hold run at the logic's time | Hold run 5 us later | Search window at ps_out | Search window at 100 MHz | Bits set after the clears |
 |---|---|---|---|---|---|---|---|
-| tt | 672.5 MHz | 20 of 20 | 20 of 20 | 20 of 20 | 0 | 90.8 ps | 502.2 ps |
-| ss_hot | 651.3 MHz | 20 of 20 | 20 of 20 | 20 of 20 | 0 | 257.3 ps | 294.1 ps |
-| ff_cold | 688.2 MHz | 21 of 21 | 21 of 21 | 21 of 21 | 0 | 190.7 ps | 386.2 ps |
+| tt | 656.66 MHz | 20 of 20 | 20 of 20 | 20 of 20 | 1681 of 1681 | 256 of 256 | 0 |
+| ss_hot | 637.52 MHz | 19 of 19 | 19 of 19 | 19 of 19 | 1632 of 1632 | 256 of 256 | 0 |
+| ff_cold | 671.00 MHz | 20 of 20 | 20 of 20 | 20 of 20 | 1718 of 1718 | 256 of 256 | 0 |
+
+The least time between a window edge and a `ps_out` rising edge was 533.7, 186.2 and 169.6 ps in the first run, 441.8, 545.9 and 543.9 ps in the hold run and 607.6, 591.1 and 430.3 ps in the third run at the top band's rate, at tt, ss_hot and ff_cold.
 
 Note that the sample decides some tens of picoseconds after `ps_out` crosses mid-supply, so a window edge within about 70 ps of a `ps_out` rising edge may count that edge or not. The band search's cal_fail test allows half a band step plus two counts.
 
-Development runs of the third run's deck outside the bench, on the present schematic, show the margins. At ss_hot it counted 1997 of 1997 at 780 MHz, just under the 800 MHz at which a window reaches 2048 counts. At the crossings (ss, 1.71 V, -40 C and ff, 1.71 V, 125 C) it counted 1766 of 1766 at 690 MHz and 256 of 256 at 100 MHz.
+Development runs of the third run's deck outside the bench, on the present schematic with the bench's 25 ps steps, show the margins. At ss_hot it counted 1997 of 1997 at 780 MHz, just under the 800 MHz at which a window reaches 2048 counts. At the crossings (ss, 1.71 V, -40 C and ff, 1.71 V, 125 C) it counted 1766 of 1766 at 690 MHz and 256 of 256 at 100 MHz.
 
 ## Ratio timing
 
