@@ -73,6 +73,7 @@ BIT_EDGE = 100e-12
 # Counter outputs, most significant first, with the inverter and wire that load each
 COUNT_OUTPUTS = [f"count{bit}" for bit in reversed(range(COUNTER_BITS))]
 COUNT_PROBES = " ".join(f"v({name})" for name in COUNT_OUTPUTS)
+COUNTER_COLUMNS = ["ps_out", "window", *COUNT_OUTPUTS]
 COUNT_LOADS = "\n".join(f"xin{bit} count{bit} 0 0 vb vb in{bit} sky130_fd_sc_hd__inv_1\nc_wire_count{bit} count{bit} 0 5f"
                         for bit in range(COUNTER_BITS))
 
@@ -369,9 +370,9 @@ wrdata counter.txt v(ps_out) v(count_window) {COUNT_PROBES}
 """
 
 
-def window_count(trace, vdd, reads, preset, run):
-    """Rising ps_out edges that found the window high, the count read at each instant less preset, and the least
-    time between a window edge and a ps_out rising edge."""
+def window_count(trace, vdd, reads, run):
+    """Rising ps_out edges that found the window high, the counter's value at each read instant, and the least time
+    between a window edge and a ps_out rising edge."""
     import count
 
     time = trace["time"]
@@ -391,14 +392,19 @@ def window_count(trace, vdd, reads, preset, run):
     margin = min(float(np.min(np.abs(clock - start))), float(np.min(np.abs(clock - stop))))
 
     # Read the outputs at each instant
-    counts = []
+    values = []
     for instant in reads:
         if not time[0] <= instant <= time[-1]:
             raise spice.SimulationError(f"{run} run: read at {instant:.4e} s lies outside the run")
         levels = [float(np.interp(instant, time, trace[name])) for name in COUNT_OUTPUTS]
-        counts.append((vco_measure.counter_value(levels, vdd, COUNTER_BITS) - preset) % 2 ** COUNTER_BITS)
-    return {"exact": exact, "counts": counts, "margin": margin,
+        values.append(vco_measure.counter_value(levels, vdd, COUNTER_BITS))
+    return {"exact": exact, "values": values, "margin": margin,
             "frequency": (clock.size - 1) / (clock[-1] - clock[0])}
+
+
+def since_preset(value):
+    """Counts since COUNTER_PRESET, across the wrap."""
+    return (value - COUNTER_PRESET) % 2 ** COUNTER_BITS
 
 
 def counter_check(env, workdir, common):
@@ -406,11 +412,10 @@ def counter_check(env, workdir, common):
     vdd = env["vdd"]
     times = counter_times()
     spice.run(counter_deck(env, common), workdir, "counter")
-    trace = spice.read_wrdata(workdir / "counter.txt", ["ps_out", "window", *COUNT_OUTPUTS])
-    result = window_count(trace, vdd, [times["read"], times["cleared"]], COUNTER_PRESET, "counter")
-    counted, cleared = result["counts"]
-    cleared = (cleared + COUNTER_PRESET) % 2 ** COUNTER_BITS
-    return {"counted": counted, "exact": result["exact"], "margin": result["margin"],
+    trace = spice.read_wrdata(workdir / "counter.txt", COUNTER_COLUMNS)
+    result = window_count(trace, vdd, [times["read"], times["cleared"]], "counter")
+    value, cleared = result["values"]
+    return {"counted": since_preset(value), "exact": result["exact"], "margin": result["margin"],
             "clear_bits": bin(cleared).count("1"), "frequency": result["frequency"]}
 
 
@@ -515,11 +520,10 @@ def hold_check(env, workdir, frequency):
     """Count of the buffered ps_out against the exact count, read at the logic's time and 5 us later."""
     times = hold_times()
     spice.run(hold_deck(env, frequency), workdir, "hold")
-    trace = spice.read_wrdata(workdir / "hold.txt", ["ps_out", "window", *COUNT_OUTPUTS])
-    result = window_count(trace, env["vdd"], [times["read"], times["late"], times["cleared"]], COUNTER_PRESET, "hold")
-    counted, late, cleared = result["counts"]
-    cleared = (cleared + COUNTER_PRESET) % 2 ** COUNTER_BITS
-    return {"counted": counted, "late": late, "exact": result["exact"], "margin": result["margin"],
+    trace = spice.read_wrdata(workdir / "hold.txt", COUNTER_COLUMNS)
+    result = window_count(trace, env["vdd"], [times["read"], times["late"], times["cleared"]], "hold")
+    value, late, cleared = result["values"]
+    return {"counted": since_preset(value), "late": since_preset(late), "exact": result["exact"], "margin": result["margin"],
             "clear_bits": bin(cleared).count("1")}
 
 
@@ -543,9 +547,9 @@ def search_check(env, workdir, frequency, name):
     deck = counter_alone_deck(env, f"frequency counter from a clear over a search window, {frequency / 1e6:.1f} MHz",
                               running_clock(frequency, times["window"], env["vdd"]), times, stop, name, SEARCH_STEP)
     spice.run(deck, workdir, name)
-    trace = spice.read_wrdata(workdir / f"{name}.txt", ["ps_out", "window", *COUNT_OUTPUTS])
-    result = window_count(trace, env["vdd"], [times["read"]], 0, name)
-    return {"counted": result["counts"][0], "exact": result["exact"], "margin": result["margin"],
+    trace = spice.read_wrdata(workdir / f"{name}.txt", COUNTER_COLUMNS)
+    result = window_count(trace, env["vdd"], [times["read"]], name)
+    return {"counted": result["values"][0], "exact": result["exact"], "margin": result["margin"],
             "frequency": result["frequency"]}
 
 

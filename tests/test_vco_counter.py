@@ -40,7 +40,7 @@ import numpy as np  # noqa: E402
 
 import spice  # noqa: E402
 import vco_measure  # noqa: E402
-from vco import COUNT_OUTPUTS, window_count  # noqa: E402
+from vco import COUNT_OUTPUTS, since_preset, window_count  # noqa: E402
 
 VDD = 1.8
 
@@ -62,28 +62,35 @@ def counter_trace(period, window, value_after, read_switch=None, stop=200e-9, st
 def test_window_count_counts_the_edges_inside_the_window():
     # Rising edges at 2, 12, 22 ... ns; the window from 25 to 95 ns holds 32, 42 ... 92, 7 edges
     trace = counter_trace(10e-9, (25e-9, 95e-9), 7)
-    result = window_count(trace, VDD, [150e-9], 0, "test")
+    result = window_count(trace, VDD, [150e-9], "test")
     assert result["exact"] == 7
-    assert result["counts"] == [7]
+    assert result["values"] == [7]
     assert result["frequency"] == pytest.approx(100e6, rel=1e-3)
 
 
 def test_window_count_doubles_with_the_clock_rate():
     trace = counter_trace(5e-9, (25e-9, 95e-9), 14)
-    assert window_count(trace, VDD, [150e-9], 0, "test")["exact"] == 14
+    assert window_count(trace, VDD, [150e-9], "test")["exact"] == 14
 
 
-def test_window_count_reads_each_instant_less_the_preset():
-    # Outputs show 0 until 100 ns and 1023 after; less a preset of 1016 that reads 8 and then 7
+def test_window_count_reads_each_instant():
+    # Outputs show 0 until 100 ns and 1023 after
     trace = counter_trace(10e-9, (25e-9, 95e-9), 1023, read_switch=100e-9)
-    result = window_count(trace, VDD, [98e-9, 150e-9], 1016, "test")
-    assert result["counts"] == [(0 - 1016) % 4096, 7]
+    result = window_count(trace, VDD, [98e-9, 150e-9], "test")
+    assert result["values"] == [0, 1023]
+
+
+def test_since_preset_counts_across_the_wrap():
+    # From the preset of 1016, 1023 is 7 counts on and 0 is 3080, past the wrap at 4096
+    assert since_preset(1023) == 7
+    assert since_preset(0) == 3080
+    assert since_preset(1016) == 0
 
 
 def test_window_count_margin_is_the_nearer_window_edge_in_either_order():
     # Start 1 ns after an edge and stop 3 ns before one, then the other way round
-    early = window_count(counter_trace(10e-9, (23e-9, 89e-9), 7), VDD, [150e-9], 0, "test")
-    late = window_count(counter_trace(10e-9, (29e-9, 91e-9), 7), VDD, [150e-9], 0, "test")
+    early = window_count(counter_trace(10e-9, (23e-9, 89e-9), 7), VDD, [150e-9], "test")
+    late = window_count(counter_trace(10e-9, (29e-9, 91e-9), 7), VDD, [150e-9], "test")
     assert early["margin"] == pytest.approx(1e-9, abs=2e-11)
     assert late["margin"] == pytest.approx(1e-9, abs=2e-11)
 
@@ -91,7 +98,7 @@ def test_window_count_margin_is_the_nearer_window_edge_in_either_order():
 def test_window_count_refuses_a_window_that_never_closes():
     trace = counter_trace(10e-9, (25e-9, 300e-9), 7)
     with pytest.raises(spice.SimulationError):
-        window_count(trace, VDD, [150e-9], 0, "test")
+        window_count(trace, VDD, [150e-9], "test")
 
 
 def test_window_count_refuses_an_inverted_window():
@@ -99,17 +106,17 @@ def test_window_count_refuses_an_inverted_window():
     trace = counter_trace(10e-9, (25e-9, 95e-9), 7)
     trace["window"] = VDD - trace["window"]
     with pytest.raises(spice.SimulationError):
-        window_count(trace, VDD, [150e-9], 0, "test")
+        window_count(trace, VDD, [150e-9], "test")
 
 
 def test_window_count_refuses_a_read_outside_the_run():
     trace = counter_trace(10e-9, (25e-9, 95e-9), 7)
     with pytest.raises(spice.SimulationError):
-        window_count(trace, VDD, [250e-9], 0, "test")
+        window_count(trace, VDD, [250e-9], "test")
 
 
 def test_window_count_refuses_an_output_between_levels():
     trace = counter_trace(10e-9, (25e-9, 95e-9), 7)
     trace["count3"] = np.full_like(trace["time"], 0.5 * VDD)
     with pytest.raises(vco_measure.MeasureError):
-        window_count(trace, VDD, [150e-9], 0, "test")
+        window_count(trace, VDD, [150e-9], "test")
